@@ -1,0 +1,49 @@
+SHELL := /bin/bash
+# Conrill: fractional-N all-digital PLL in ASAP7.
+#   make setup   install the Python packages the benches and tests import
+#   make loop    the main job: the whole transistor loop at tt (wire = 1), printing lock and power
+#   make test    the project's tests, then the whole sign-off run, then the open items
+PYTHON ?= python3
+CONFIG := signoff/conrill.toml
+
+.PHONY: setup loop test pytest signoff pending rtl-synth bench tdc-full clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+loop:
+	signoff sim $(CONFIG) loop --corner tt --at wire=1
+
+# One bench at one corner while designing: make bench B=dco C=tt W=1
+B ?= dco
+C ?= tt
+W ?= 1
+bench:
+	signoff sim $(CONFIG) $(B) --corner $(C) --at wire=$(W)
+
+# The converter's 1,024-cycle draws (about 820 M device evaluations each; outside CI): make tdc-full C=tt W=1
+tdc-full:
+	CONRILL_TDC_FULL=1 signoff sim $(CONFIG) tdc --corner $(C) --at wire=$(W)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+rtl-synth:
+	mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top conrill_core; stat' > /dev/null
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "---- signoff/pending: open items ----"
+	@cat signoff/pending
+
+test: pytest rtl-synth
+	mkdir -p build
+	signoff lock
+	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; test $${PIPESTATUS[0]} -eq 0
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

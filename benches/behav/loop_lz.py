@@ -1,0 +1,68 @@
+"""L(z) of the Conrill phase loop, as the RTL implements it (docs/notes/logic-loop-gains.md).
+
+Sampled at the divider edge k (phi_k in UI), the fine word F_k = Kp*phi_k + I_k, I_k = I_{k-1} + Ki*phi_k
+is registered D = 0.9 reference cycles later (the next ref edge) and held; over the interval to sample
+k+1 the DCO runs (1 - D) of the cycle on F_k and D on F_{k-1}:
+    theta_{k+1} - theta_k = Kd * ((1 - D) F_k + D F_{k-1}),      Kd = K_DCO / f_ref  (UI per LSB per cycle)
+    L(z) = (Kp + Ki / (1 - z^-1)) * Kd * ((1 - D) z^-1 + D z^-2) / (1 - z^-1)
+The loop is set by a = Kp*Kd and b = Ki*Kd: Kp = a f_ref / K_DCO, Ki = b f_ref / K_DCO.
+"""
+import numpy as np
+
+FREF = 250e6      # Hz
+A = 0.16          # Kp * K_DCO / f_ref
+B = 0.0048        # Ki * K_DCO / f_ref
+D = 0.9           # fine word registered 0.9 reference cycles after the divider edge it answers
+
+
+def gains(kdco_hz_per_lsb):
+    """Kp and Ki in fine LSB per UI for a measured K_DCO (Hz per fine LSB)."""
+    return A * FREF / kdco_hz_per_lsb, B * FREF / kdco_hz_per_lsb
+
+
+def gains_q88(kdco_hz_per_lsb):
+    """The register codes (Q8.8) for the kp and ki ports."""
+    kp, ki = gains(kdco_hz_per_lsb)
+    return int(round(kp * 256)), int(round(ki * 256))
+
+
+def loop_gain(f_hz, a=A, b=B, d=D):
+    z = np.exp(2j * np.pi * np.asarray(f_hz) / FREF)
+    return (a + b / (1 - 1 / z)) * ((1 - d) / z + d / z ** 2) / (1 - 1 / z)
+
+
+def figures(a=A, b=B, d=D):
+    """Closed-loop -3 dB bandwidth (Hz), peaking (dB), phase margin (deg), crossover (Hz)."""
+    f = np.logspace(4, np.log10(FREF / 2 * 0.999), 40000)
+    lg = loop_gain(f, a, b, d)
+    h = 20 * np.log10(np.abs(lg / (1 + lg)))
+    bw = f[np.where(h >= -3)[0][-1]]
+    ic = np.where(np.abs(lg) < 1)[0][0]
+    pm = 180 + np.degrees(np.angle(lg[ic]))
+    return bw, h.max(), pm, f[ic]
+
+
+def step_error(n, a=A, b=B, d=D):
+    """phi_k / S for a reference phase step of S UI seen from sample 0 on (k = 0 .. n-1), continuous gains."""
+    phi = np.zeros(n)
+    o = 0.0          # divider edge phase, UI (later = positive)
+    integ = 0.0
+    f_prev = 0.0
+    for k in range(n):
+        phi[k] = o - 1.0                      # ref 1 UI later: phi drops by the step
+        integ += b * phi[k]
+        f = a * phi[k] + integ                # Kd * F_k
+        o -= (1 - d) * f + d * f_prev         # fine up = DCO faster = divider edges earlier
+        f_prev = f
+    return phi
+
+
+if __name__ == "__main__":
+    bw, pk, pm, fc = figures()
+    kp, ki = gains(2e6)
+    print(f"a = {A}, b = {B}, D = {D}: bandwidth {bw / 1e6:.2f} MHz, peaking {pk:.2f} dB, "
+          f"phase margin {pm:.1f} deg, crossover {fc / 1e6:.2f} MHz")
+    print(f"K_DCO = 2 MHz/LSB: Kp = {kp:.3f}, Ki = {ki:.4f} LSB/UI; Q8.8 codes {gains_q88(2e6)}")
+    for g in (0.85, 1.2):
+        bw, pk, pm, _ = figures(A * g, B * g)
+        print(f"loop gain x{g}: bandwidth {bw / 1e6:.2f} MHz, peaking {pk:.2f} dB, phase margin {pm:.1f} deg")

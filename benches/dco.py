@@ -1,0 +1,247 @@
+"""Bench `dco`: the DCO's tuning curves, range, band overlap, fine LSB, DNL, gain and power (transistors).
+
+Run by signoff (command bench, cells dco_header dco_ring dco_bank dco_tap), once a corner, from the
+project's root. Two plain ngspice decks go into $SIGNOFF_DIR, each one long transient whose code lines
+step in time (PWL), the DCO enabled from the operating point:
+
+1. sweep: every band 0..31 at fine code 0 and 255, one segment each. Each segment waits `SETTLE` after
+   its code edge, then times `NCYC` periods of ckv (trig/targ on its falling edges at vdd/2).
+   Each run starts with a power-up (vdd and en ramp from 0 V in 100 ps, no operating point) and waits
+   (WARM_*) for the header's bias to settle before its first window.
+   Accuracy (tt, checked by hand on a 60 ns run): a fine step 128 -> 255 moves the bias by 0.3 mV for
+   about 5 ns, so a sweep window reads f within about 0.1 %; 1-LSB steps disturb it 255 times less.
+2. detail: the band whose fine range holds 5.9375 GHz nearest its middle (from run 1), at fine codes
+   120..136, then 255 and 0, with more periods a code, the supply current at mid code (128), and the tap's
+   delay from n1 (rising through half its swing, vv/2) to ckv (rising through vdd/2; ckv is n1 in phase).
+
+Printed (every figure measured in this run; a failed measure or ngspice error stops the bench):
+  fmin_ghz         band 0, fine 0                       fmax_ghz   band 31, fine 255
+  overlap_pct      one line per adjacent pair whose range reaches into 4.0..6.0 GHz, overlap as a
+                   share of the narrower band's fine range (negative: a gap)
+  lsb_mhz          (f(255) - f(0)) / 255 at the detail band
+  dnl_lsb          largest |f(k+1) - f(k) - LSB| / LSB over k = 120..135 at the detail band (nominal
+                   devices: no mismatch draws in this first cut)
+  kdco_mhz_per_lsb (f(136) - f(120)) / 16 at the detail band
+  power_mw         vdd * mean supply current at the detail band, fine code 128
+  fine_range_pct   (f(255) - f(0)) / f(0) at the detail band;  detail_band;  tap_delay_ps
+  devices, newton_iters, device_evals_m (cost of both runs)
+The tuning table (band, code, GHz) is written to $SIGNOFF_DIR/dco_tuning.csv for benches/plot_dco.py.
+"""
+import os
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import ngrun  # noqa: E402
+from ngrun import fail  # noqa: E402
+
+NBANDS = 32
+F_CHANNEL = 5.9375      # GHz: the channel N = 23.75 at 250 MHz
+SETTLE = 0.3e-9         # s after a code edge: vv settles in tens of ps, the band inverters in < 0.1 ns
+NCYC = 4                # periods timed a segment in the sweep
+NCYC_DETAIL = 16        # periods a code in the detail run: the period is the least-squares slope of
+                        # its 17 edge times, which averages the edges' interpolation error
+RAMP = 100e-12          # s, vdd and en ramp from 0 V at the start of every run (a power-up)
+WARM_SWEEP = 20e-9      # s from power-up to the first segment: f within 0.1 % by about 21 ns at ss_hot,
+WARM_DETAIL = 30e-9     # 0.01 % by about 29 ns (hand-run power-ups, band 26, code 128; tt 17 ns, ff 7 ns)
+# expected speed of each corner against the tt estimate below; sizes the windows and the maximum step
+# only (a window too short for its periods stops the bench, see check_windows)
+SPEED = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.15}
+EDGE = 10e-12           # rise and fall of the code lines
+TAIL = 1e-9             # s after the last segment, so a slow last window fails check_windows, not ngspice
+CLOAD = "3f"            # the divider's prescaler and out_buf on ckv (architecture)
+DNL_CODES = list(range(120, 137))
+
+
+def f_guess_ghz(band, code):
+    """Estimate at tt (only sizes each segment; never printed): f = K / C, fitted to this design's
+    measured ends at tt (band 0 code 0: 3.21 GHz, band 31 code 255: 6.54 GHz), fine span about 7.5 %,
+    12 fF a bank unit."""
+    return 2633.0 * (0.9625 + 0.075 * code / 255) / (418 + (NBANDS - 1 - band) * 12)
+
+
+def seg_len(band, code, ncyc, speed):
+    # 0.75 of the corner's expected speed: margin for wire = 2 and the estimate's error
+    return SETTLE + ncyc / (0.75 * speed * f_guess_ghz(band, code) * 1e9)
+
+
+def pwl(points, vdd):
+    """PWL text for a logic line from [(t, level 0/1)], edges EDGE long."""
+    out = ["0", f"{points[0][1] * vdd:.4f}"]
+    last = points[0][1]
+    for t, lv in points[1:]:
+        if lv != last:
+            out += [f"{t:.6e}", f"{last * vdd:.4f}", f"{t + EDGE:.6e}", f"{lv * vdd:.4f}"]
+            last = lv
+    return "PWL(" + " ".join(out) + ")"
+
+
+def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=False):
+    """segments: [(band, code, t_start, t_end)]. Returns deck text and measure names."""
+    lines = ["* Conrill dco bench: stepped band and fine codes, one transient", ngrun.header_includes(),
+             f".include {ROOT}/analog/dco.sp"]
+    # power-up from 0 V (no operating point: see docs/notes/dco-op-convergence.md); en follows vdd
+    lines.append(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})")
+    lines.append(f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})")
+    for k in range(5):
+        pts = [(s[2], (s[0] >> k) & 1) for s in segments]
+        lines.append(f"Vb{k} b{k} 0 {pwl(pts, vdd)}")
+    for k in range(8):
+        pts = [(s[2], (s[1] >> k) & 1) for s in segments]
+        lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
+    lines.append("Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco")
+    lines.append(f"Cl ckv 0 {CLOAD}")
+    lines.append(".option method=trap")
+    lines.append(f".tran {maxstep:.3e} {tran_end:.6e} 0 {maxstep:.3e} uic")
+    lines.append(".control")
+    lines.append("run")
+    names = []
+    for i, (b, c, t0, t1) in enumerate(segments):
+        td = t0 + SETTLE
+        if edges:
+            # every falling edge's time, for a least-squares period
+            for k in range(ncyc + 1):
+                lines.append(f"meas tran te{i}_{k} when v(ckv)={vdd / 2:.4f} fall={k + 1} td={td:.6e}")
+                lines.append(f"let e{i}_{k} = te{i}_{k}")
+                lines.append(f"print e{i}_{k}")
+                names.append(f"e{i}_{k}")
+            continue
+        n = f"tp{i}"
+        lines.append(f"meas tran {n} trig v(ckv) val={vdd / 2:.4f} fall=1 td={td:.6e} "
+                     f"targ v(ckv) val={vdd / 2:.4f} fall={ncyc + 1} td={td:.6e}")
+        lines.append(f"let q{i} = {n}")
+        lines.append(f"print q{i}")
+        names.append(f"q{i}")
+    lines.append(extra_meas)
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", names
+
+
+def schedule(pairs, ncyc, t_first, speed):
+    segs = []
+    t = t_first
+    for b, c in pairs:
+        d = seg_len(b, c, ncyc, speed)
+        segs.append((b, c, t, t + d))
+        t += d
+    return segs, t
+
+
+def ls_period(times):
+    """Least-squares slope of edge time against edge number."""
+    n = len(times)
+    km = (n - 1) / 2
+    tm = sum(times) / n
+    return sum((k - km) * (t - tm) for k, t in enumerate(times)) / sum((k - km) ** 2 for k in range(n))
+
+
+def check_windows(segs, names, figs):
+    """Every timed run of periods must end inside its own segment."""
+    for (b, c, t0, t1), n in zip(segs, names):
+        if t0 + SETTLE + figs[n] > t1:
+            raise ngrun.BenchError(f"band {b} code {c}: its periods ran past the segment (too slow for "
+                                   f"the window; widen SPEED)")
+
+
+def main():
+    try:
+        work = ngrun.env("SIGNOFF_DIR")
+        vdd = float(ngrun.env("SIGNOFF_VDD"))
+        speed = SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
+        cost = ngrun.Cost()
+
+        # ---- run 1: the sweep ------------------------------------------------------------------
+        pairs = [(b, c) for b in range(NBANDS) for c in (0, 255)]
+        segs, t_end = schedule(pairs, NCYC, WARM_SWEEP, speed)
+        fmax_guess = max(f_guess_ghz(b, c) for b, c in pairs) * 1.1e9 * speed
+        text, names = deck(segs, vdd, NCYC, tran_end=t_end + TAIL, maxstep=1 / (50 * fmax_guess))
+        figs, dev, it, _ = ngrun.run(text, work, "dco_sweep", want=names)
+        cost.add(dev, it)
+        check_windows(segs, names, figs)
+        f = {}
+        for (b, c, _, _), n in zip(segs, names):
+            per = figs[n] / NCYC
+            if not per > 0:
+                raise ngrun.BenchError(f"non-positive period at band {b} code {c}")
+            f[(b, c)] = 1e-9 / per
+        for b in range(NBANDS - 1):
+            for c in (0, 255):
+                if not f[(b + 1, c)] > f[(b, c)]:
+                    raise ngrun.BenchError(f"band code not monotonic at band {b} -> {b + 1}, fine {c}")
+        for b in range(NBANDS):
+            if not f[(b, 255)] > f[(b, 0)]:
+                raise ngrun.BenchError(f"fine range not positive at band {b}")
+
+        # the band that holds the channel nearest its middle
+        holding = [b for b in range(NBANDS) if f[(b, 0)] <= F_CHANNEL <= f[(b, 255)]]
+        if not holding:
+            raise ngrun.BenchError(f"no band holds {F_CHANNEL} GHz")
+        dband = min(holding, key=lambda b: abs(F_CHANNEL - 0.5 * (f[(b, 0)] + f[(b, 255)])))
+
+        # ---- run 2: detail at that band --------------------------------------------------------
+        # mid codes first (1-LSB steps barely disturb the bias), the fine ends last
+        codes = DNL_CODES + [255, 0]
+        segs2, t_end2 = schedule([(dband, c) for c in codes], NCYC_DETAIL, WARM_DETAIL, speed)
+        mid = segs2[DNL_CODES.index(128)]
+        extra = "\n".join([
+            f"meas tran idd avg i(Vdd) from={mid[2] + SETTLE:.6e} to={mid[3]:.6e}",
+            f"meas tran vvm avg v(xd.vv) from={mid[2] + SETTLE:.6e} to={mid[3]:.6e}",
+            f"let pw = -idd*{vdd}*1e3",
+            "print pw",
+            "let th = vvm/2",
+            f"meas tran tdl trig v(xd.n1) val=$&th rise=2 td={mid[2] + SETTLE:.6e} "
+            f"targ v(ckv) val={vdd / 2:.4f} rise=2 td={mid[2] + SETTLE:.6e}",
+            "let tapd = tdl*1e12",
+            "print tapd",
+        ])
+        fd = f_guess_ghz(dband, 255) * 1.1e9 * speed
+        text2, names2 = deck(segs2, vdd, NCYC_DETAIL, extra_meas=extra, tran_end=t_end2 + TAIL,
+                             maxstep=1 / (50 * fd), edges=True)
+        figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_detail", want=names2 + ["pw", "tapd"])
+        cost.add(dev2, it2)
+        fdet = {}
+        for i, (b, c, t0, t1) in enumerate(segs2):
+            times = [figs2[f"e{i}_{k}"] for k in range(NCYC_DETAIL + 1)]
+            if times[-1] > t1 or times[0] < t0 + 0.5 * SETTLE:
+                raise ngrun.BenchError(f"detail code {c}: its edges ran past the segment")
+            fdet[c] = 1e-9 / ls_period(times)
+    except ngrun.BenchError as e:
+        ngrun.fail(str(e))
+
+    # ---- figures -------------------------------------------------------------------------------
+    print(f"fmin_ghz = {f[(0, 0)]:.4f}")
+    print(f"fmax_ghz = {f[(NBANDS - 1, 255)]:.4f}")
+    for b in range(NBANDS - 1):
+        lo_a, hi_a = f[(b, 0)], f[(b, 255)]
+        lo_b, hi_b = f[(b + 1, 0)], f[(b + 1, 255)]
+        reaches = (hi_a >= 4.0 and lo_a <= 6.0) or (hi_b >= 4.0 and lo_b <= 6.0)
+        if not reaches:
+            continue
+        ov = (hi_a - lo_b) / min(hi_a - lo_a, hi_b - lo_b) * 100
+        print(f"overlap_pct = {ov:.2f}")
+    lsb = (fdet[255] - fdet[0]) / 255 * 1e3
+    steps = [(fdet[k + 1] - fdet[k]) * 1e3 for k in DNL_CODES[:-1]]
+    dnl = max(abs(s - lsb) / lsb for s in steps)
+    kdco = (fdet[DNL_CODES[-1]] - fdet[DNL_CODES[0]]) / (DNL_CODES[-1] - DNL_CODES[0]) * 1e3
+    print(f"lsb_mhz = {lsb:.4f}")
+    print(f"dnl_lsb = {dnl:.4f}")
+    print(f"kdco_mhz_per_lsb = {kdco:.4f}")
+    print(f"power_mw = {figs2['pw']:.4f}")
+    print(f"fine_range_pct = {(fdet[255] - fdet[0]) / fdet[0] * 100:.3f}")
+    print(f"detail_band = {dband}")
+    # the delay measure pairs the n-th crossings after one instant; fold it into one period
+    period_ps = 1e3 / fdet[128]
+    tap = figs2['tapd'] % period_ps
+    if tap > 0.5 * period_ps:
+        fail(f"tap delay {tap:.1f} ps is more than half a period: the measure paired the wrong edges")
+    print(f"tap_delay_ps = {tap:.3f}")
+    cost.report()
+    with open(os.path.join(work, "dco_tuning.csv"), "w") as fh:
+        fh.write("band,code,ghz\n")
+        for (b, c), v in sorted(f.items()):
+            fh.write(f"{b},{c},{v:.6f}\n")
+
+
+if __name__ == "__main__":
+    main()

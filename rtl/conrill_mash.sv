@@ -1,0 +1,48 @@
+// conrill_mash: second-order MASH 1-1 for the divider ratio, and its accumulated error.
+//
+// N = n_int + frac/2^20, n_int 16..24. Two 20-bit accumulators in cascade, clocked on ckl:
+//   s1 = acc1 + frac                   carry c1, e1 = s1 mod 2^20
+//   s2 = acc2 + e1                     carry c2, e2 = s2 mod 2^20
+//   r  = n_int + c1 + c2 - c2(z^-1)    in n_int-1 .. n_int+2
+// With e = acc/2^20 the ratio error is r - N = -(1 - z^-1)^2 e2, so the divider edge that ends the
+// interval counted with r_k lies, against the ideal fractional divider, later by
+//   eps_acc_k = sum_{j<=k} (r_j - N) = e2_{k-1} - e2_k      in UI (T_DCO), within (-1, +1),
+// counted from the clear (both accumulators and c2(z^-1) cleared to zero while en is low).
+// eps_acc is given in units of 2^-20 UI, two's complement. The core subtracts it two cycles late:
+// a ratio registered on ckl k shapes divider edge k+2 (architecture, "Frequency plan and timing").
+`timescale 1ps/1fs
+
+module conrill_mash (
+    input  logic               clk,      // ckl (ref inverted), rising edge
+    input  logic               rst_n,    // asynchronous reset, active low
+    input  logic               en,       // 1: step every cycle; 0: hold cleared (r = n_int, eps = 0)
+    input  logic        [4:0]  n_int,    // integer part, 16..24
+    input  logic        [19:0] frac,     // fractional part, 2^-20 steps (238 Hz at 250 MHz)
+    output logic        [4:0]  r,        // divider ratio for the divider (n_int-1 .. n_int+2)
+    output logic signed [20:0] eps_acc   // accumulated error of the edge r shapes, 2^-20 UI
+);
+    logic [19:0] acc1, acc2;   // accumulator states e1, e2 (fractions of one UI)
+    logic        c2_d;         // c2 one cycle back, for (1 - z^-1) c2
+    logic [20:0] s1, s2;       // sums with their carries
+    logic [5:0]  r_next;       // n_int + c1 + c2 - c2_d, one bit of headroom
+
+    assign s1 = {1'b0, acc1} + {1'b0, frac};          // first stage: e1 + f
+    assign s2 = {1'b0, acc2} + {1'b0, s1[19:0]};      // second stage: e2 + new e1
+    assign r_next = {1'b0, n_int} + {5'd0, s1[20]} + {5'd0, s2[20]} - {5'd0, c2_d};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acc1 <= '0; acc2 <= '0; c2_d <= 1'b0;
+            r <= 5'd16; eps_acc <= '0;
+        end else if (!en) begin
+            acc1 <= '0; acc2 <= '0; c2_d <= 1'b0;
+            r <= n_int; eps_acc <= '0;                 // held: no fractional stepping yet
+        end else begin
+            acc1 <= s1[19:0];
+            acc2 <= s2[19:0];
+            c2_d <= s2[20];
+            r <= r_next[4:0];
+            eps_acc <= $signed({1'b0, acc2}) - $signed({1'b0, s2[19:0]});   // e2_{k-1} - e2_k
+        end
+    end
+endmodule

@@ -1,0 +1,44 @@
+# tdc: the residue path does not measure stage 1's error (the MASH is not working yet)
+
+Status: stage 1 works (first-order shaped); stage 2 adds error instead of cancelling stage 1's. The decode
+(rtl/conrill_tdc_decode.sv) and the bench keep the MASH equation y = +-(y1 + (1 - z^-1) y2), so the bench
+prints the MASH's figures; the stage-1-only figures below come from the same runs' words.
+
+## What was measured (tt, wire 1, no mismatch unless said; ideal ref and div_rt, interval of benches/tdc.py)
+- Stage 1 alone (y1 = P1[n] - P1[n-1]): least-squares step 9.2 to 9.3 ps, error 3.7 to 4.2 ps rms over 24
+  to 32 cycles, as a first difference of a uniform error predicts (step / sqrt(6) = 3.8 ps).
+- MASH (y1 + y2[n] - y2[n-1]): 10.4 to 11.3 ps rms over the same cycles. With y2's weight fitted freely
+  the fit gives it 1.9 ps a count instead of the 9.2 ps step: y2 carries almost none of stage 1's error.
+- en2's width against the true residue (waveforms of 15 to 23 windows, run of 2026-12-20):
+  - en2 rises C1 after the last ring edge, and C1 depends on that edge's direction: about 80 ps when the
+    ring node rose (ph fell; cleared through ck and the loaded dk), about 70 ps when it fell (ph rose;
+    cleared through ck, dk and ek). The 10 ps difference (one step) alternates with the parity of the
+    ring's position and swamps the residue (range 9.5 ps).
+  - en2 falls C2 = 145 ps after en1 falls, the same in every window (as designed).
+  - In 2 of 23 windows the last ring edge came 17 and 28 ps before en1 fell, with the edge before it
+    17 and 28 ps earlier still: the ring was slow just before it stopped (not explained yet).
+  - Before the enable split in tdc_gro (NMOS enables on en, PMOS enables on en through an inverter) the
+    last ph edge came 6 to 32 ps after en1 fell, and two ph crossings 0.5 to 2 ps apart were common: the
+    pull-up halves ran about one inverter delay longer than the pull-down halves.
+
+## Causes found, and what was changed
+1. Gating skew inside the ring: fixed by driving the NMOS enables through an always-on transmission gate
+   (delay matched to the PMOS enables' inverter). The MASH error stayed at 11.3 ps after this fix.
+2. Direction-dependent C1: ek was given the same 1 fF load as dk (it was a fast 2-fin inverter) to even
+   the two clearing paths. Run after it: MASH 10.4 ps rms, stage 1 4.0 ps (24 cycles); C1 by direction
+   was not measured again.
+
+## What the residue path still needs
+- C1 equal for both directions of the last edge to about 1 ps. Estimate with the bench's own spectrum
+  (Hann window, 8 log bands), ideal (1 - z^-1)^2 of a uniform 9.3 ps error plus a first difference of
+  +-d/2 alternating at random, 64 runs of 1,024: d = 0 gives 39.9 dB/dec and 0.020 ps in band; 0.5 ps
+  38.3 and 0.023; 1 ps 35.1 and 0.030; 2 ps 30.5 and 0.045; 5 ps 23.5 and 0.105. A first difference alone
+  (stage 1 only) gives 19.8 dB/dec and 0.108 ps. Two inverter chains of one parity cannot do it: a falling ph and a rising ph
+  reach a falling gate through paths one inverter apart. Candidates: a pseudo-differential ring 1 (each
+  phase with its true complement, crossing together, both chains alike), as the thesis chapter on the
+  1-1 MASH gated-ring converter uses (section on the delay cell); or a digital correction of the
+  alternating term from the parity of P1 (the decode knows it), learned in cal mode.
+- The ring's slow last edges (two windows in 23) explained, and the held mid-level node of the
+  pending stage shown not to move the ph crossing after en1 falls.
+- A check that y2 tracks en2's width (stage 2 alone), which was not separated from the residue error.
+- Then the second-order slope, and the in-band error under mismatch, at every corner.
