@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
-.PHONY: setup loop test pytest signoff pending rtl-synth bench tdc-full clean
+.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth bench tdc-full clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,9 +21,11 @@ W ?= 1
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C) --at wire=$(W)
 
-# The converter's 1,024-cycle draws (about 820 M device evaluations each; outside CI): make tdc-full C=tt W=1
+# The converter's 1,024-cycle draws (about 820 M device evaluations each; outside CI):
+#   make tdc-full C=tt W=1 [DRAW=draw1]      (DRAW=1: both draws)
+DRAW ?= 1
 tdc-full:
-	CONRILL_TDC_FULL=1 signoff sim $(CONFIG) tdc --corner $(C) --at wire=$(W)
+	CONRILL_TDC_FULL=$(DRAW) signoff sim $(CONFIG) tdc --corner $(C) --at wire=$(W)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -39,11 +41,19 @@ pending:
 	@echo "---- signoff/pending: open items ----"
 	@cat signoff/pending
 
-test: pytest rtl-synth
+# The sign-off run (most of the time: the transistor loop) runs beside the unit tests and the synthesis;
+# its report is printed whole when it ends. The d_cosim builds come first, so that no two of them build
+# the same file at once.
+test:
 	mkdir -p build
 	signoff lock
-	signoff run $(CONFIG) 2>&1 | tee build/signoff-run.log; test $${PIPESTATUS[0]} -eq 0
+	$(MAKE) --no-print-directory -f benches/cosim/Makefile
+	$(MAKE) --no-print-directory -j3 pytest rtl-synth signoff-log
 	@$(MAKE) --no-print-directory pending
+
+signoff-log:
+	mkdir -p build
+	signoff run $(CONFIG) > build/signoff-run.log 2>&1; rc=$$?; cat build/signoff-run.log; exit $$rc
 
 clean:
 	rm -rf build

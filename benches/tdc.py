@@ -1,5 +1,10 @@
 """Bench `tdc`: the 1-1 MASH gated-ring converter (analog/tdc.sp) over 1,024 reference cycles, two draws.
 
+Two forms (see main): CI runs the short form, 32 analysed cycles of draw1, which prints settle_ns,
+step_ps, power_mw, err_rms_ps (full-band rms error over those cycles), analysed_cycles and
+evals_per_cycle_m, and not the two 1,024-cycle figures; CONRILL_TDC_FULL=1 (make tdc-full) runs the whole
+form described below.
+
 A command bench (signoff's `command`, cells tdc_front, tdc_gro, tdc_cnt, tdc_resid). For each named
 mismatch draw it writes one plain ngspice deck into $SIGNOFF_DIR ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, then
 analog/tdc.sp), runs it one thread through benches/lib/ngrun.py, reads the converter's words once a
@@ -361,14 +366,17 @@ def main():
     cycles) unmeasured: a 1,024-cycle draw of this converter costs about 820 M device evaluations, 5.5
     times the bench's budget, and CI holds neither the 12 draws (3 corners x 2 wire loads x 2 draws)
     nor their time. CONRILL_TDC_FULL=1 (make tdc-full, outside CI) runs the 1,024 cycles of both draws
-    and prints every figure."""
+    and prints every figure; CONRILL_TDC_FULL=draw1 (or draw2) runs that draw alone."""
     workdir = ngrun.env("SIGNOFF_DIR")
     vdd = header_vdd()
     subs = read_subckts([ngrun.env("SIGNOFF_NETLIST"), TDC_SP])
     devs = flat_devices(subs, "tdc", "x1")
-    full = os.environ.get("CONRILL_TDC_FULL") == "1"
+    mode = os.environ.get("CONRILL_TDC_FULL", "")
+    full = mode != ""
+    if full and mode != "1" and mode not in dict(DRAWS):
+        raise ngrun.BenchError(f"CONRILL_TDC_FULL={mode}: give 1 (both draws) or one draw's name")
     n_cyc = N_CYC if full else N_SHORT
-    draws = DRAWS if full else DRAWS[:1]
+    draws = (DRAWS if mode == "1" else tuple(d for d in DRAWS if d[0] == mode)) if full else DRAWS[:1]
     x = intervals(n_cyc + N_WARM)
     cost = ngrun.Cost()
     results = [run_draw(vdd, x, name, seed, devs, workdir, cost, n_cyc) for name, seed in draws]

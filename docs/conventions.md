@@ -27,8 +27,13 @@ only fixes the project's own forms and the interfaces between blocks.
 | `ref_buf` | `in out vdd vss` | `out` = `ref`, the 250 MHz square clock |
 | `dco` (`dco.sp`) | `en b0..b4 f0..f7 ckv vdd vss` | `ckv` full-swing DCO clock. band code up = frequency up, fine code up = frequency up |
 | `div` (`div.sp`) | `ckv ref r0..r4 mmd_rst cnt_en div_rt q0..q9 vdd vss` | divides ckv by r (14 to 28); `mmd_rst` high holds the MMD, released on the first DCO edge after ref; `div_rt` retimed divider edge; `q` = div_cnt of ckp, counting while the ref-retimed `cnt_en` is high, frozen otherwise |
-| `tdc` (`tdc.sp`) | see `analog/tdc.sp` | start = ref, stop = div_rt; raw words decoded by `rtl/conrill_tdc_decode.sv` |
+| `tdc` (`tdc.sp`) | `ref div_rt cal sgn c1_0..c1_5 p1_0..p1_4 p2_0..p2_4 vdd vss` | start = ref, stop = div_rt; `sgn` = 1 when div_rt came first; `c1` free-running ring-1 period count (mod 64), `p1`, `p2` the rings' five state bits; the front times its own reset from ref (no ckl) and stage 2 needs no counter; decoded by `rtl/conrill_tdc_decode.sv` (raw = {p2, 4'b0, p1, c1, sgn}) |
 | `out_buf` | `in en out vdd vss` | `en` retimed on the DCO clock inside; drives 0.5 pF |
+
+Leaf ports that differ from the architecture's table, and why (each in its note): `dco_header vdd vv en
+f0..f7 vss` and `dco_bank n1 n2 n3 b0..b4 vdd vss` (docs/notes/dco-ports.md); `div_mmd in ckv ref r0..r4 rst
+mc out vdd vss` and `div_cnt ckp ref en q0..q9 vdd vss` (docs/notes/div-design.md); `tdc_cnt ck p0 q0..q5`
+(no reset: the count runs free).
 
 `ckl` (the logic clock) is `ref` inverted. The logic registers the TDC words on ckl, the fine word on the next
 ref rising edge, and the divider ratio on ckl (it shapes divider edge k+2).
