@@ -24,4 +24,4 @@ the MMD's release, then 100 ns of power window); each of its two runs took about
 the CI run, and it sets CI's wall time. The converter's short form is cheap, but its 1,024-cycle draw is not
 in CI (docs/notes/tdc-full-run.md).
 
-Whole `.ci/run` on that commit: CI_TIME.
+Whole `.ci/run` on that commit (a clean clone, empty HOME, run as CI runs it): 97 min 54 s of wall time, 358.5 min of user CPU (about 361 core-minutes with system time), over the 300 core-minutes the first issue asked for; the two loop runs alone take about 160. It ended SIGNOFF FAIL because two rows (locked at wire 2, tdc_settle at ss_hot wire 2) were not yet on the pending list; they are now.
