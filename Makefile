@@ -48,8 +48,8 @@ test:
 	mkdir -p build
 	signoff lock
 	$(MAKE) --no-print-directory -f benches/cosim/Makefile
-	$(MAKE) --no-print-directory -j3 pytest rtl-synth signoff-log
-	@$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory -j3 pytest rtl-synth signoff-log; rc=$$?; \
+	  $(MAKE) --no-print-directory pending; exit $$rc
 
 signoff-log:
 	mkdir -p build
