@@ -40,7 +40,10 @@ REF_IN ─► ref_buf ─► ref ───────────────�
 Every figure below is from one run: the clean-clone run of `.ci/run` (`make setup test`, which ends with
 `signoff run signoff/conrill.toml`) on commit e8e8f33 of 2026-12-20, at the three corners and both wire
 loads (wire 1 and 2). Worst value over the six points unless a column says otherwise. "pending" rows stand
-in `signoff/pending` with their reason.
+in `signoff/pending` with their reason. That run ended SIGNOFF FAIL because two unmet rows (locked at wire 2,
+tdc_settle at ss_hot wire 2) were not yet on the pending list; they are now, and no other change since
+touches a simulated figure. It took 98 minutes of wall time and about 361 core-minutes
+(docs/notes/sim-cost.md).
 
 | row (specification or project) | limit | figure | met |
 |---|---|---|---|
