@@ -376,7 +376,12 @@ def main():
     if full and mode != "1" and mode not in dict(DRAWS):
         raise ngrun.BenchError(f"CONRILL_TDC_FULL={mode}: give 1 (both draws) or one draw's name")
     n_cyc = N_CYC if full else N_SHORT
-    draws = (DRAWS if mode == "1" else tuple(d for d in DRAWS if d[0] == mode)) if full else DRAWS[:1]
+    if not full:
+        draws = DRAWS[:1]
+    elif mode == "1":
+        draws = DRAWS
+    else:
+        draws = tuple(d for d in DRAWS if d[0] == mode)
     x = intervals(n_cyc + N_WARM)
     cost = ngrun.Cost()
     results = [run_draw(vdd, x, name, seed, devs, workdir, cost, n_cyc) for name, seed in draws]
