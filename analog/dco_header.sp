@@ -13,7 +13,7 @@
 * cf (and cc) hold the cell gates to vdd above the reference's own bandwidth.
 * Every current source is pmos_slvt l=40n (2x minimum length); the base cell, 90 % of the current, is a
 * two-high stack under a cascode, the fine cells are two-high (bit 0 four-high) and steered.
-* Measured: supply bench and dco bench (see docs/notes/dco-*.md for the runs and the failures met).
+* Measured: supply bench and dco bench (see doc/notes/dco-*.md for the runs and the failures met).
 .subckt dco_header vdd vv en f0 f1 f2 f3 f4 f5 f6 f7 vss
 * --- enable: enb = not en
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1    $ logic inverter, minimum

@@ -4,7 +4,7 @@
 * The ring is current-fed: at a given header current its swing (vv, about 0.29 V) is set by the
 * inverters' drive, and its frequency is I/(3*C*vv), so wide inverters keep vv low and leave the header's
 * current sources and their cascode the headroom that holds them in saturation at ss_hot (0.665 V):
-* 480 fins left vv at 0.37 V there and the cascode in triode (docs/notes/dco-supply-push.md).
+* 480 fins left vv at 0.37 V there and the cascode in triode (doc/notes/dco-supply-push.md).
 .subckt dco_ring vv n1 n2 n3 vss
 N1p n2 n1 vv vv pmos_slvt l=20n nfin=960   $ 960 fins: vv about 0.29 V at 2.7 mA, all corners
 N1n n2 n1 vss vss nmos_slvt l=20n nfin=960 $ matched to the PMOS (equal drive in ASAP7)

@@ -14,7 +14,7 @@
 * Ports: ref div_rt cal sgn c1_0..c1_5 p1_0..p1_4 p2_0..p2_4 vdd vss. The words go to the logic, which
 * registers them on ckl (ref falling); their nets carry 1f*wire here.
 * Status: stage 1 works (first-order shaped); the residue path does not yet measure stage 1's error, so
-* the MASH decode is worse than stage 1 alone (docs/notes/tdc-residue.md).
+* the MASH decode is worse than stage 1 alone (doc/notes/tdc-residue.md).
 * Decode: rtl/conrill_tdc_decode.sv, raw = {p2[4:0], 4'b0, p1[4:0], c1[5:0], sgn}.
 * Changed from the proposed interface: no ckl port (the front times its own reset from ref) and no c2
 * (stage 2 needs no counter); the decode keeps its ports, raw's c2 field is ignored.

@@ -15,7 +15,7 @@
 * Budget (architecture, Blocks ports and budgets): counter span >= 9 bits of steps in cal mode.
 .subckt tdc_cnt ck p0 q0 q1 q2 q3 q4 q5 vdd vss
 * input stage: ckb = not ck (2 fins), p0 = not ckb (2 fins), and a weak keeper from p0 back to ckb
-* (1 fin, 150 nm; with 60 nm and a 2-fin bit 0, ss_hot lost more counts: docs/notes/tdc-counter.md).
+* (1 fin, 150 nm; with 60 nm and a 2-fin bit 0, ss_hot lost more counts: doc/notes/tdc-counter.md).
 * A ring held with its node 0 part-way leaves ck (ph0) at a mid level for the whole idle time; the
 * keeper regenerates ckb and p0 to the rails, so bit 0 never sits with all its gates half on (that lost
 * or doubled a count on restart in about one window in four, tt), and p0 goes out as the state bit

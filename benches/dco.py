@@ -80,7 +80,7 @@ def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=
     """segments: [(band, code, t_start, t_end)]. Returns deck text and measure names."""
     lines = ["* Conrill dco bench: stepped band and fine codes, one transient", ngrun.header_includes(),
              f".include {ROOT}/analog/dco.sp"]
-    # power-up from 0 V (no operating point: see docs/notes/dco-op-convergence.md); en follows vdd
+    # power-up from 0 V (no operating point: see doc/notes/dco-op-convergence.md); en follows vdd
     lines.append(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})")
     lines.append(f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})")
     for k in range(5):

@@ -7,7 +7,7 @@ project's root. Two steps, each a plain ngspice deck written into $SIGNOFF_DIR:
    the band whose code-128 frequency is nearest the channel at fine codes 96, 128 and 160. From these:
    the band, the fine word that puts the DCO on the channel, and K_DCO (Hz per fine LSB) at that point.
    The loop's Kp and Ki follow from the measured K_DCO (benches/behav/loop_lz.py, the arithmetic of
-   docs/notes/logic-loop-gains.md); the PI's integrator starts at that fine word (review R11: the loop
+   doc/notes/logic-loop-gains.md); the PI's integrator starts at that fine word (review R11: the loop
    run starts from the state the model predicts, here measured directly).
 2. loop: analog/conrill_analog.sp (ref_buf, dco, div, tdc, out_buf, all transistors) with the logic
    (rtl/, through d_cosim and Icarus: build/cosim/conrill_cosim.vvp) closing the loop, a 0.3 Vpp 250 MHz
@@ -44,7 +44,7 @@ N_INT, FRAC = 23, 0.75                 # the 5.9375 GHz channel
 F_CH = (N_INT + FRAC) * F_REF
 PHI_SET_S = 400e-12                    # architecture: the interval ref -> div_rt held in lock
 # Converter step preset into k_hat (the LMS that learns it comes later): the tdc bench's step at tt,
-# wire = 1 (docs/notes/tdc-design.md names the run). Only the cancellation of eps_acc uses it.
+# wire = 1 (doc/notes/tdc-design.md names the run). Only the cancellation of eps_acc uses it.
 TDC_STEP_TT_S = 9.3e-12
 SEED = 20261220                        # named seed of the random initial phase ("loop-seed-1")
 T_RST = 16e-9                          # logic reset released (DCO within 0.1 % of f 11 ns after power-up)
@@ -149,7 +149,7 @@ def loop_run(work, vdd, band, fine0, kdco, cost):
         f"+ [{' '.join(outs)}] bout",
         f".model bout dac_bridge out_low=0 out_high={vdd:.4f} t_rise=10e-12 t_fall=10e-12",
         "* a power-up (uic, vdd ramped from 0 V as in the dco bench): the converter's held rings and the",
-        "* DCO's bias loop give the operating point no unique solution (docs/notes/loop-operating-point.md);",
+        "* DCO's bias loop give the operating point no unique solution (doc/notes/loop-operating-point.md);",
         "* the held rings and the reference buffer's self-bias start from .ic where they settle",
         f".ic v(xa.xref.a)={0.47 * vdd:.4f} v(xa.xref.b)={0.47 * vdd:.4f} v(ref_in)={0.5 * vdd:.4f}",
     ] + [f".ic v(xa.xtdc.{g}.n0)=0 v(xa.xtdc.{g}.n1)={vdd:.4f} v(xa.xtdc.{g}.n2)=0 "

@@ -59,7 +59,7 @@ PHI_RMS_MAX = 0.15      # UI. Locked phi carries the converter's shaped error (0
 STEP_PHASES = [90.0, 270.0]
 WANT = ("t_rel_ns", "fine_end")
 
-# Supply-step case (docs/notes/logic-supply-step.md): in lock at N = 23.75 the DCO's supply falls from
+# Supply-step case (doc/notes/logic-supply-step.md): in lock at N = 23.75 the DCO's supply falls from
 # 0.695 to 0.665 V in 2 ns; the DCO's push, 0.011/0.030 /V, makes it a -1.1 % frequency step (0.26 UI a
 # reference cycle). Step at 400 ns (the lock flag rises near 260 ns), then 225 reference cycles.
 SUPPLY_V = (0.695, 0.665)

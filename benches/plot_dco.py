@@ -1,4 +1,4 @@
-"""Plot the DCO's tuning curves (docs/plots/dco_tuning.png) from the tables the dco bench wrote.
+"""Plot the DCO's tuning curves (doc/plots/dco_tuning.png) from the tables the dco bench wrote.
 
 Usage (from the project's root, after `signoff sim signoff/conrill.toml dco --corner C --at wire=1` for
 the corners wanted; each run leaves build/signoff/conrill.sim.dco/spec/dco/<corner>_wire_1.0/dco_tuning.csv):
@@ -50,10 +50,10 @@ def main():
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="upper left")
     ax.set_title("Conrill DCO tuning, dco bench (signoff sim), transistors", fontsize=9)
-    os.makedirs("docs/plots", exist_ok=True)
+    os.makedirs("doc/plots", exist_ok=True)
     fig.tight_layout()
-    fig.savefig("docs/plots/dco_tuning.png")
-    print("wrote docs/plots/dco_tuning.png from", ", ".join(n for n, _ in runs))
+    fig.savefig("doc/plots/dco_tuning.png")
+    print("wrote doc/plots/dco_tuning.png from", ", ".join(n for n, _ in runs))
 
 
 if __name__ == "__main__":

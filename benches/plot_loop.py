@@ -4,7 +4,7 @@
 
 RUN_DIR is a loop bench run folder (build/signoff/conrill.sim.loop/spec/loop/tt_wire_1.0 after
 `make loop`), holding cosim_trace.txt, the logic's trace (one line a reference cycle: time in ps, phi in UI,
-converter word y, sat, fine word, lock). Writes OUT.png (default docs/plots/loop_lock_tt.png): phi and the
+converter word y, sat, fine word, lock). Writes OUT.png (default doc/plots/loop_lock_tt.png): phi and the
 fine word against time, with the lock flag's rise marked. The PNG is generated: rerun this to remake it.
 """
 import os
@@ -19,7 +19,7 @@ def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
     path = os.path.join(sys.argv[1], "cosim_trace.txt")
-    out = sys.argv[2] if len(sys.argv) == 3 else "docs/plots/loop_lock_tt.png"
+    out = sys.argv[2] if len(sys.argv) == 3 else "doc/plots/loop_lock_tt.png"
     rows = []
     for line in open(path):
         f = line.split()

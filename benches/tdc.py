@@ -43,7 +43,7 @@ Simulation: trap, chgtol 1e-17 (the default 1e-14 C is far above the charge of a
 step would not follow the ring's edges at all), xmu 0.4 (pure trap also stopped on the held rings'
 floating nodes), rshunt 1e12 (the held rings' floating nodes), largest step 10 ps (with longer steps runs
 stopped with "timestep too small", even two inverters and a PULSE; 20 ps stopped one draw at 180 ns:
-docs/notes/tdc-sim-steps.md), uic with the rings' nodes set by .ic (the operating point with held rings
+doc/notes/tdc-sim-steps.md), uic with the rings' nodes set by .ic (the operating point with held rings
 did not converge); the words are written every 50 ps by `.option interp`.
 
 A bench that cannot measure a figure stops with a message on stderr and a non-zero exit: an ngspice

@@ -19,7 +19,7 @@
 // (integrator = integ_init). The integrator is frozen while the converter saturates (review R1), and
 // for |phi| > 0.5 UI only during the first pull-in (at most 32 cycles): a freeze on |phi| > 0.5 UI at
 // all times deadlocks any start more than 0.5 UI * Kp * K_DCO (20 MHz) off frequency, the proportional
-// path holding phi near 0.7 UI for ever (docs/notes/logic-integrator-freeze.md).
+// path holding phi near 0.7 UI for ever (doc/notes/logic-integrator-freeze.md).
 `timescale 1ps/1fs
 
 module conrill_core #(

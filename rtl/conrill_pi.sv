@@ -7,7 +7,7 @@
 // that follows the capture of the converter word on ckl: 0.9 reference cycles after the divider edge
 // it answers (review R7). phi is combinational from the words captured on ckl half a cycle earlier.
 // While en is low the filter is open: fine = fine_init and integ = integ_init (presets).
-// Gains and their L(z) arithmetic: docs/notes/logic-loop-gains.md.
+// Gains and their L(z) arithmetic: doc/notes/logic-loop-gains.md.
 `timescale 1ps/1fs
 
 module conrill_pi (

@@ -117,7 +117,7 @@ def test_no_flag_is_a_figure(built):
 def test_supply_step_recovers(built, up):
     """Locked at N = 23.75, the DCO's supply steps 0.695 -> 0.665 V (up: the reverse), -1.1 % (+1.1 %)
     of frequency: the 16-cycle mean of phi is back under 0.1 UI within 200 cycles and the fine word
-    reaches neither end (docs/notes/logic-supply-step.md)."""
+    reaches neither end (doc/notes/logic-supply-step.md)."""
     try:
         s = loop_behav.run_supply(up)
     except ngrun.BenchError as e:

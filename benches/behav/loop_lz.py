@@ -1,4 +1,4 @@
-"""L(z) of the Conrill phase loop, as the RTL implements it (docs/notes/logic-loop-gains.md).
+"""L(z) of the Conrill phase loop, as the RTL implements it (doc/notes/logic-loop-gains.md).
 
 Sampled at the divider edge k (phi_k in UI), the fine word F_k = Kp*phi_k + I_k, I_k = I_{k-1} + Ki*phi_k
 is registered D = 0.9 reference cycles later (the next ref edge) and held; over the interval to sample

@@ -1,5 +1,5 @@
-"""Plot the behavioural loop's lock transients and phase step into docs/notes/logic-lock-transient.png,
-or (argument `supply`) the supply-step case into docs/notes/logic-supply-step.png.
+"""Plot the behavioural loop's lock transients and phase step into doc/notes/logic-lock-transient.png,
+or (argument `supply`) the supply-step case into doc/notes/logic-supply-step.png.
 
     python3 benches/behav/plot_loop_behav.py [supply]
 
@@ -22,8 +22,8 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import loop_behav  # noqa: E402
 
-OUT = os.path.join(ROOT, "docs", "notes", "logic-lock-transient.png")
-OUT_SUPPLY = os.path.join(ROOT, "docs", "notes", "logic-supply-step.png")
+OUT = os.path.join(ROOT, "doc", "notes", "logic-lock-transient.png")
+OUT_SUPPLY = os.path.join(ROOT, "doc", "notes", "logic-supply-step.png")
 STARTS = [(90.0, None, "exact start (fine 128)"), (90.0, 98, "fine 98: -60 MHz"),
           (270.0, 158, "fine 158: +60 MHz")]
 

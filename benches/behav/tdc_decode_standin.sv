@@ -14,7 +14,7 @@
 //   y  = sgn ? -(y1 + y2 - y2') : (y1 + y2 - y2')      steps, positive when div_rt is after ref
 // Timing: raw is registered on the rising edge of clk (ckl); y, sat and cal_steps are combinational
 // from the registered words, valid half a reference cycle before the next ref rising edge, where the
-// fine word is registered (this is the latency the loop gains assume: docs/notes/logic-loop-gains.md).
+// fine word is registered (this is the latency the loop gains assume: doc/notes/logic-loop-gains.md).
 `timescale 1ps/1fs
 
 module conrill_tdc_decode (

@@ -9,7 +9,7 @@
 //   a1 [rst_n ckl p2_4..p2_0 c2_3..c2_0 p1_4..p1_0 c1_5..c1_0 sgn q9..q0]
 //      [lock out_en cnt_en tdc_cal mmd_rst r4..r0 f7..f0 b4..b0] logic
 // with .model logic d_cosim simulation="ivlng" delay=20e-12 sim_args=["<root>/build/cosim/conrill_cosim.vvp"
-// "+band=.." ...]; keep delay above the deck's largest time step (docs/notes/logic-cosim-lost-edge.md).
+// "+band=.." ...]; keep delay above the deck's largest time step (doc/notes/logic-cosim-lost-edge.md).
 // tests/cosim/wrapper_smoke.sp is a working example.
 //
 // Presets (the register block drives them in a later issue) come from plusargs, given in sim_args after
@@ -17,7 +17,7 @@
 //   +band=  +fine=  +integ=  (codes)        +khat= (UI/step, Q0.16)     +kp= +ki= (LSB/UI, Q8.8)
 //   +nint=  +frac= (2^-20)                  +phiset= (UI, Q4.16)
 // Defaults: the 5.9375 GHz channel (N = 23.75) of the behavioural loop, 12 ps step, gains for
-// K_DCO = 2 MHz/LSB (docs/notes/logic-loop-gains.md).
+// K_DCO = 2 MHz/LSB (doc/notes/logic-loop-gains.md).
 `timescale 1ps/1fs
 
 module conrill_cosim (

@@ -6,7 +6,7 @@ stepping and source stepping failed, "Transient op failed, timestep too small" (
 a scratch run of 60 ns).
 
 **Cause.** The converter's gated rings are held between windows: with the ring stopped, its nodes float and
-have no unique DC value (the converter's own bench met the same, docs/notes/tdc-sim-steps.md). The DCO's
+have no unique DC value (the converter's own bench met the same, doc/notes/tdc-sim-steps.md). The DCO's
 bias loop also has a zero-current solution beside its working one.
 
 **Fix.** The loop deck starts with `uic`: the held rings' nodes, the reference buffer's self-bias and the
@@ -14,4 +14,4 @@ DCO's bias nodes start from `.ic` values where they settle (as the tdc and dco b
 other node starts at 0 V and settles within the first nanoseconds, long before the logic's reset is
 released at 10 ns. `.option rshunt=1e12` gives the held nodes a path to ground. The adc_bridge and
 d_inverter delays are 1 ps (ngspice's floor); the d_cosim delay stays 20 ps, above the 2.5 ps largest step
-(docs/notes/logic-cosim-lost-edge.md).
+(doc/notes/logic-cosim-lost-edge.md).

@@ -10,7 +10,7 @@ steered into the ring). ckv = full-swing clock, in phase with ring node n1, from
 are static logic levels (0 / vdd); a fine-code change settles in well under 1 ns (ring supply), the bias
 sees almost nothing of it (steered cells). Leaves: `dco_header vdd vv en f0..f7 vss`,
 `dco_ring vv n1 n2 n3 vss`, `dco_bank n1 n2 n3 b0..b4 vdd vss`, `dco_tap n1 out vdd vss`
-(docs/notes/dco-ports.md: two ports beyond the architecture's table).
+(doc/notes/dco-ports.md: two ports beyond the architecture's table).
 
 ## Design
 - Ring: three pmos/nmos_slvt inverters of 960 fins, current-fed, vv about 0.29 V at every corner. At a
@@ -19,7 +19,7 @@ sees almost nothing of it (steered cells). Leaves: `dco_header vdd vv en f0..f7 
   diode is a replica of the cells (two-high pmos_slvt, l = 40 nm); cell gates and the cascode gate are
   held to vdd by 250 fF each. Base cell 1300 fins (two-high) under a 2600-fin cascode; fine cells bit k =
   2^k LSB, LSB about 0.9 uA (bit 0 a four-high single fin), steered between vv and vss. Ring current
-  about 2.6 mA at code 128, nearly the same at every corner (docs/notes/dco-bias-spread.md).
+  about 2.6 mA at code 128, nearly the same at every corner (doc/notes/dco-bias-spread.md).
 - Bank: 280 fF fixed plus 31 x 12 fF binary units a node (ideal, *cscale), nmos_lvt switches of 24 fins a
   unit; bit inverters inside the bank.
 - Tap: 40 fF coupling into a self-biased 24-fin inverter (20 kohm), then a 48-fin inverter.
@@ -36,8 +36,8 @@ sees almost nothing of it (steered cells). Leaves: `dco_header vdd vv en f0..f7 
 | ff_cold, 2 | 3.706 | 7.255 | 68.3..81.2 | 1.773 | 0.73 | 1.918 | 1.956 | 5.9 | 28.2 |
 
 dnl is nominal; at ff_cold the worst step is the MSB carry (127 -> 128, 0.27 LSB at wire = 2): bit 7 runs
-short of 128 LSB there. `supply` (wire = 1): see docs/notes/dco-supply-push.md. Plot:
-docs/plots/dco_tuning.png (benches/plot_dco.py on the tt, ss_hot and ff_cold wire = 1 runs above).
+short of 128 LSB there. `supply` (wire = 1): see doc/notes/dco-supply-push.md. Plot:
+doc/plots/dco_tuning.png (benches/plot_dco.py on the tt, ss_hot and ff_cold wire = 1 runs above).
 
 ## Not done in this first cut
 - Mismatch draws: dnl_lsb is nominal only.

@@ -17,7 +17,7 @@ A fitted step near zero means the decoded word does not follow the interval at a
 **Cause.** Not found yet. The wire load doubles the 0.15 fF on every local net and the 1 fF on the nets
 between the leaves (the ring's state bits, which also clock the edge counter and feed the residue block):
 the first suspects are the counter's first stage and the state buffers, which already lost counts at
-ss_hot with wire = 1 (docs/notes/tdc-counter.md).
+ss_hot with wire = 1 (doc/notes/tdc-counter.md).
 
 **Fix.** Open: on the pending list (`tdc_wire2`, and the settle row at ss_hot wire = 2). The next step is
 the words' waveforms of one wire = 2 window at tt against the wire = 1 run.

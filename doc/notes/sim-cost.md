@@ -22,6 +22,6 @@ The loop is over its budget about 2.3 x: 1,044 devices (the divider alone 533, o
 idle in the loop) at about 1,900 Newton iterations a nanosecond, for 0.4 us (the lock flag rose 228 ns after
 the MMD's release, then 100 ns of power window); each of its two runs took about 80 minutes of one core in
 the CI run, and it sets CI's wall time. The converter's short form is cheap, but its 1,024-cycle draw is not
-in CI (docs/notes/tdc-full-run.md).
+in CI (doc/notes/tdc-full-run.md).
 
 Whole `.ci/run` on that commit (a clean clone, empty HOME, run as CI runs it): 97 min 54 s of wall time, 358.5 min of user CPU (about 361 core-minutes with system time), over the 300 core-minutes the first issue asked for; the two loop runs alone take about 160. It ended SIGNOFF FAIL because two rows (locked at wire 2, tdc_settle at ss_hot wire 2) were not yet on the pending list; they are now.

@@ -13,7 +13,7 @@ indicator never counts 32 clean cycles. Without the flag out_en stays low and ou
 0.5 pF, hence the lower power (2.04 mW against 3.81 mW): the wire = 2 power figure is not that of a locked
 loop with its load, and the README says so.
 
-**Cause (suspected, not proven).** The converter misbehaves at wire = 2 in its own bench (docs/notes/tdc-wire2.md),
+**Cause (suspected, not proven).** The converter misbehaves at wire = 2 in its own bench (doc/notes/tdc-wire2.md),
 and k_hat is preset from the converter step at tt with wire = 1 (9.3 ps), so the MASH's eps_acc
 (+-1 UI) is cancelled with the wrong gain when the step moves. Both add a pattern-dependent error to phi.
 

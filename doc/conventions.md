@@ -31,8 +31,8 @@ only fixes the project's own forms and the interfaces between blocks.
 | `out_buf` | `in en out vdd vss` | `en` retimed on the DCO clock inside; drives 0.5 pF |
 
 Leaf ports that differ from the architecture's table, and why (each in its note): `dco_header vdd vv en
-f0..f7 vss` and `dco_bank n1 n2 n3 b0..b4 vdd vss` (docs/notes/dco-ports.md); `div_mmd in ckv ref r0..r4 rst
-mc out vdd vss` and `div_cnt ckp ref en q0..q9 vdd vss` (docs/notes/div-design.md); `tdc_cnt ck p0 q0..q5`
+f0..f7 vss` and `dco_bank n1 n2 n3 b0..b4 vdd vss` (doc/notes/dco-ports.md); `div_mmd in ckv ref r0..r4 rst
+mc out vdd vss` and `div_cnt ckp ref en q0..q9 vdd vss` (doc/notes/div-design.md); `tdc_cnt ck p0 q0..q5`
 (no reset: the count runs free).
 
 `ckl` (the logic clock) is `ref` inverted. The logic registers the TDC words on ckl, the fine word on the next

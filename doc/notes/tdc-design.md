@@ -11,11 +11,11 @@ device moves 0.5 fF by 33 mV in 5 ns at ss_hot, LVT 70 mV, SLVT 260 mV, measured
   ff_cold) and from above by the budget (<= 15 ps at ss_hot). In the converter (with its loads) the
   fitted step was 9.1 to 9.3 ps at tt.
 - Counter (tdc_cnt): 6 static master-slave toggle bits (transmission gates, clocked feedback), bits 0-1 of
-  2 fins, a regenerating input stage whose output is also the state bit p1_0 (docs/notes/tdc-counter.md).
+  2 fins, a regenerating input stage whose output is also the state bit p1_0 (doc/notes/tdc-counter.md).
 - Front: pulse-set stop latch, start-timed reset, sign latch, cal toggle flop; window offsets 2 and 5
   inverter delays (late and early divider) leave a step of about 12 ps in the transfer at zero.
 - Residue: per-phase delayed compare (C1 about 70 to 80 ps measured, C2 about 145 ps after en1 falls);
-  not working yet (docs/notes/tdc-residue.md).
+  not working yet (doc/notes/tdc-residue.md).
 - Stage 2 has no counter: its window (C2 - C1 plus the residue) is 5 to 8 steps, under one ring period,
   so its state modulo 10 places it (measured y2 values 3 to 8).
 
@@ -23,7 +23,7 @@ device moves 0.5 fF by 33 mV in 5 ns at ss_hot, LVT 70 mV, SLVT 260 mV, measured
 Uniform error of step 9.3 ps, 64 synthetic runs: first order (stage 1 alone) 0.108 ps in band and
 19.8 dB/dec; second order (ideal MASH) 0.020 ps and 39.9 dB/dec. The in-band row (1 ps) holds for stage 1
 alone with a wide margin; the slope row (30 to 50 dB/dec) needs the MASH, and it needs the residue's
-direction-dependent error under about 1 ps (docs/notes/tdc-residue.md).
+direction-dependent error under about 1 ps (doc/notes/tdc-residue.md).
 
 ## Cost
 330 BSIM-CMG devices (front 88, two rings 34 each, counter 102 with its input stage, residue 72).
@@ -46,7 +46,7 @@ each start and stop edge of the front 30 to 45 points.
 - The RTL decode (iverilog) equals the bench's Python decode on 298 random raw words (y and cal_steps).
 - signoff sim ... tdc --corner tt --at wire=1 was started to check the set-up (deck written with 330
   alters, ngspice running) and stopped after 45 s: it needs about 2 h.
-- ss_hot, draw1, 24 cycles: the counter loses counts (docs/notes/tdc-counter.md, item 3): stage-1 error
+- ss_hot, draw1, 24 cycles: the counter loses counts (doc/notes/tdc-counter.md, item 3): stage-1 error
   78 ps rms, then 46 ps after a first fix; settle 0.92 to 1.07 ns, power 0.0130 to 0.0133 mW.
 - tt, draw1, 24 cycles, after that fix: stage 1 3.89 ps rms (8.87 ps step), MASH 8.35 ps, settle 1.19 ns,
   power 0.0196 mW.

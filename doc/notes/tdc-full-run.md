@@ -9,7 +9,7 @@ ended; the draw above ran with the time-out raised to 120 minutes in a scratch c
 minutes, sized for CI's short form (a hung run must not take CI's whole time): a full draw needs the
 time-out raised by hand for that run.
 
-**Cause.** The same failure as in docs/notes/tdc-sim-steps.md (part 2): a step onto a source breakpoint
+**Cause.** The same failure as in doc/notes/tdc-sim-steps.md (part 2): a step onto a source breakpoint
 from which Newton does not converge, at the front's first inverter of the start chain, here after about
 500 reference cycles with a 10 ps largest step. Not found further.
 
