@@ -1,0 +1,316 @@
+.. ----------------------------------------------------------------------------------------------------
+.. design_review.rst  Design review findings and the tests that cover them
+.. ----------------------------------------------------------------------------------------------------
+
+=============================
+Conrill design review results
+=============================
+
+1 Scope
+=======
+
+The plan was reviewed before design work (findings R1 to R13), read again after the plan was amended
+(cases 1 to 3 of the second review), and the first closed loop was reviewed as built (L1 to L13) together
+with the amended plan (P1 to P7). Each row below gives the failing case in short, its severity, the fix or
+the reason for none, the test or run that covers it, and whether that test stands today. "Stands" means
+that the named test or row is in the project and passed in the run named in the README's results table;
+"open" means that it is on ``signoff/pending`` with its reason. Severity is *critical* (the loop fails to
+lock or a binding row cannot be met), *major* (a binding row's margin or a figure's truth is at risk) or
+*minor* (style, cost or evidence).
+
+2 Review of the plan (R1 to R13)
+================================
+
+The table below lists the first review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Stands
+   * - R1
+     - One-sided converter and an unaligned loop close: a divider edge just before ref reads as 3.9 ns
+       late and acquisition runs away.
+     - critical
+     - ``tdc_front`` records which edge came first; the MMD is held and released on the first DCO edge
+       after ref with the MASH and ε_acc pipeline cleared; integrator frozen on saturation and in the first
+       pull-in; the fine word saturates.
+     - ``loop_behav`` rows ``behav_phases_locked`` (16 phases) and ``behav_band_step``; ``loop`` bench
+       from a random phase (``lock_tt``).
+     - STATUS_R1
+   * - R2
+     - The band search cannot count the divider on the 250 MHz logic clock.
+     - critical
+     - ``div_cnt``, a transistor ripple counter of ckp gated by a ref-retimed window, read on ckl.
+     - ``divcnt`` bench, row ``div_cnt_err`` at every corner and wire load.
+     - yes
+   * - R3
+     - The band search can end on a band whose fine range cannot reach the channel.
+     - critical
+     - Count ckp against the fractional target W·N.f/P, lengthen windows as the search narrows, end on
+       the band nearest mid-code, then set the fine word by counting.
+     - ``logic`` bench start-up cases (fine word in the middle half of its range).
+     - STATUS_R3
+   * - R4
+     - The lock flag's threshold sits inside the converter's shaped noise.
+     - major
+     - Lock, gear shift and loss of lock judge the 16-cycle mean of φ.
+     - ``logic`` bench 10⁴-cycle case with the worst step; ``lock_time`` (model).
+     - STATUS_R4
+   * - R5
+     - k̂ cannot be preset from the band count, is never excited at integer channels and diverges while
+       saturated.
+     - major
+     - Cal mode measures the step (k̂ = N / cal_steps); the LMS freezes on saturation and on
+       \|φ\| > 0.5 UI; k̂ clamped to [0.5, 2] of its preset; a cal cycle every 1,024 at integer channels.
+     - ``logic`` bench cases at N = 16.0, 23.75, 24 − 2⁻⁶ (k̂ after cal and after convergence).
+     - STATUS_R5
+   * - R6
+     - The DCO gain's spread uses up the bandwidth window.
+     - major
+     - K_DCO measured through the converter; Kp and Ki scaled by g_dco.
+     - ``bandwidth`` and ``peaking`` rows over the channel set (model).
+     - STATUS_R6
+   * - R7
+     - The loop's latency is missing from L(z).
+     - major
+     - L(z) carries the 0.9-cycle fine-word latency; ε_acc subtracted two cycles late.
+     - ``behav_step_error``; ``model_agreement`` (stretch, loop bench).
+     - STATUS_R7
+   * - R8
+     - A header in triode cannot isolate the ring from the supply.
+     - critical
+     - Saturated PMOS current-source cells at 2× minimum length, gate from a vdd-referenced replica.
+     - ``supply`` bench, row ``dco_push`` at every corner, wire load and three fine codes.
+     - STATUS_R8
+   * - R9
+     - Whole-fin binary bits cannot give the planned fine LSB.
+     - major
+     - Small stacked-fin current cells.
+     - ``dco`` rows ``dco_lsb`` and ``dco_dnl`` (nominal devices); DNL over mismatch draws.
+     - partly: DNL over mismatch is open (``dco_dnl_mismatch``)
+   * - R10
+     - No range left to track temperature after lock; a relock sprays the clock tree.
+     - major
+     - out_buf enable retimed on the DCO clock, low until lock; loss of lock sticky, relock only if
+       enabled; temperature ramp after lock.
+     - ``bufs`` row ``out_runt``; ``logic`` bench loss-of-lock case; model temperature ramp (make target).
+     - STATUS_R10
+   * - R11
+     - The simulation budget was not credible.
+     - minor
+     - Budgets counted in device evaluations; every bench prints its cost.
+     - Every bench's cost lines; ``doc/notes/sim-cost.md``; the CI run's time in the README.
+     - yes
+   * - R12
+     - Two timing windows without margin (converter settle, retiming).
+     - major
+     - Words settle ≤ 1.4 ns after ref; retiming first on ckp, then on the DCO edge.
+     - ``tdc_settle``; ``div_retime_margin``.
+     - STATUS_R12
+   * - R13
+     - The jitter table missed the converter's shaped noise.
+     - minor
+     - The out-of-band term is in the budget.
+     - ``jitter`` row with phase noise by source (model).
+     - STATUS_R13
+
+3 Second review of the plan
+===========================
+
+The three cases below were read from the amended plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Stands
+   * - S1
+     - Freezing the integrator above 0.5 UI turns a recoverable supply step into a loss of lock
+       (φ settled near ±1.6 UI after a −1.1 % step).
+     - critical
+     - The integrator holds only on saturation and during the first pull-in.
+     - ``behav_supply_step``, ``behav_supply_up``; ``logic`` bench supply-step case.
+     - STATUS_S1
+   * - S2
+     - Programming a channel starts no band search and leaves the old lock flag set.
+     - major
+     - A commit write loads N_int and frac together, clears lock and out_en and restarts from the band
+       search.
+     - ``logic`` bench channel-commit case.
+     - STATUS_S2
+   * - S3
+     - The spur row models the converter as step plus noise.
+     - major
+     - The model applies the converter's measured error against interval (150 to 650 ps).
+     - ``frac_spur`` (model).
+     - STATUS_S3
+
+4 Review of the first loop (L1 to L13)
+======================================
+
+The first landed loop was read as a design review; its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Stands
+   * - L1
+     - No locked rows for lock on transistors, the logic's bench or its flow.
+     - major
+     - The locked limits are copied exactly; the project's ``locked`` row gave way to ``lock_tt``.
+     - ``signoff lock``; the rows themselves (pending until built).
+     - yes (the copy); rows as listed
+   * - L2
+     - A broken loop can read as locked, and power passed on an unlocked loop.
+     - critical
+     - The loop bench judges lock also from the measured ref→div_rt interval and the DCO edge count;
+       power only when locked with out_en high; the run lasts until the flag has held for the power window.
+     - ``lock_tt``, ``power`` (loop bench).
+     - STATUS_L2
+   * - L3
+     - The converter's second stage adds error instead of cancelling the first's (C1 differs by 10 ps
+       with the direction of the last edge).
+     - critical
+     - Last-edge detection with one path for both directions; identical phase loads; sharp enables;
+       C1 chains of at least 4 fins.
+     - ``tdc`` bench: stage 2 against en2's width, C1 by direction; ``tdc_inband``, ``tdc_slope``.
+     - STATUS_L3
+   * - L4
+     - One-fin state buffers drive the nets between blocks, so the converter fails at wire = 2.
+     - critical
+     - Taper to about 4 fins before every net leaving ``tdc_gro``; p1_0 out through its own buffer.
+     - ``tdc`` rows at wire = 2 and ss_hot.
+     - STATUS_L4
+   * - L5
+     - The settle figure cannot see a late crossing.
+     - major
+     - Search to the next ref edge; fail on any crossing after capture minus setup.
+     - ``tdc_settle``.
+     - STATUS_L5
+   * - L6
+     - Supply push is measured at fine code 128 only.
+     - major
+     - The supply bench measures at codes near 32, 128 and 224.
+     - ``dco_push``.
+     - STATUS_L6
+   * - L7
+     - The divider's two-edge ratio latency is arithmetic, not simulated.
+     - major
+     - The divider bench checks which edge each ratio change shapes at 4 and 6 GHz, 45 % and 55 % duty.
+     - ``div_latency`` (``div.latency_errors`` = 0).
+     - STATUS_L7
+   * - L8
+     - CI does not fit its time as the rows grow.
+     - critical
+     - Budgets per bench in device evaluations; held nodes with a weak path; the loop within 250 M a
+       wire load; figures shown to hold at a tighter step.
+     - Every bench's cost; the CI run's wall time and core-minutes in the README.
+     - STATUS_L8
+   * - L9
+     - k̂ is preset from the tt, wire = 1 step in every run.
+     - major
+     - Cal-mode step and the LMS.
+     - ``logic`` bench k̂ checks; ``frac_spur``; ``lock_tt`` at wire = 2.
+     - STATUS_L9
+   * - L10
+     - Rows of a bench with no corners run at every corner.
+     - minor
+     - ``corners = ["tt"]`` with the reason on such rows.
+     - The sign-off report.
+     - yes
+   * - L11
+     - The files do not follow the house style.
+     - minor
+     - One ruled banner a file; reasons beside the devices; longer reasoning in the notes.
+     - Read at the next review.
+     - STATUS_L11
+   * - L12
+     - The landed main does not pass its own CI reliably (the loop bench ran past its time-out).
+     - critical
+     - As L8; every bench run far inside its time-out; faults on short benches.
+     - The clean-clone CI run in the README (wall time, longest run against its time-out).
+     - STATUS_L12
+   * - L13
+     - Some benches feed clocks from ideal sources.
+     - minor
+     - Clocks reach each block through kit inverters or the real upstream block.
+     - ``tdc`` and ``bufs`` benches.
+     - STATUS_L13
+
+5 Review of the amended plan (P1 to P7)
+=======================================
+
+The amended plan was read against the first loop's measured costs; its findings follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Stands
+   * - P1
+     - The first budgets did not fit CI at the measured rates.
+     - critical
+     - Budgets rebased; converter cost a cycle cut about four times; no ngspice run over 30 minutes.
+     - Every bench's cost; the CI run's time.
+     - STATUS_P1
+   * - P2
+     - The two-run lock form passed a loop that never locks and failed one that does.
+     - major
+     - Settling run at the same corner and wire load with the converter fitted; ten transistor cycles
+       from its state with a 0.3 UI offset, the measured interval following the loop's response within
+       20 %.
+     - ``lock_corners`` (lock bench).
+     - STATUS_P2
+   * - P3
+     - The lock status froze on a lost reference, and some sequences had no end.
+     - major
+     - Reference monitor clocked by div_rt; cal_fail; acq_fail with one retry.
+     - ``logic`` bench cases: reference lost, calibration that cannot succeed.
+     - STATUS_P3
+   * - P4
+     - A held phase that moves between windows escapes noise shaping.
+     - major
+     - Held-phase drift ≤ 0.1 ps rms at ss_hot, wire = 2; coupling gated with the ring.
+     - ``tdc`` bench drift figure; ``tdc_slope``.
+     - STATUS_P4
+   * - P5
+     - K_DCO from div_cnt counts is too coarse to hold the bandwidth.
+     - major
+     - K_DCO read through the converter with the loop open at two codes; a cal cycle every 1,024 at
+       integer channels.
+     - ``bandwidth`` rows; the model's temperature ramp.
+     - STATUS_P5
+   * - P6
+     - The supply row had a source only for the DCO.
+     - minor
+     - The model bench measures the delay push of ref_buf, the converter, retime_ff and out_buf.
+     - ``supply_ripple`` (model).
+     - STATUS_P6
+   * - P7
+     - The jitter table's reference and buffer term had no bench source.
+     - minor
+     - ``.noise`` of ref_buf, retime_ff and out_buf in the model bench.
+     - ``jitter`` with phase noise by source.
+     - STATUS_P7
