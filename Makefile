@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
-.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth bench tdc-full clean
+.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,13 @@ pytest:
 rtl-synth:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p 'read_slang rtl/*.sv; synth -top conrill_core; stat' > /dev/null
+
+# The logic: its bench (cocotb cases around model/plant.py, and the reset test), and the reset test alone
+logic:
+	$(PYTHON) benches/logic.py
+
+rtl-reset:
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); import logic; print("unknown_outputs =", logic.reset_test())'
 
 signoff:
 	signoff run $(CONFIG)

@@ -1,148 +1,173 @@
-// conrill_core: logic top of the first closed loop (architecture, "Logic" and "Loop").
-//
-//   decode:  y   = +-(y1 + (1 - z^-1) y2)                     converter steps   (conrill_tdc_decode)
-//   phase:   phi = k_hat*y - eps_acc(z^-2) - phi_set          UI, Q.16
-//   filter:  fine = PI(phi), registered on the ref rising edge (conrill_pi)
-//   ratio:   r from the MASH 1-1 on N = n_int + frac/2^20      (conrill_mash)
-//   lock:    16-cycle mean of phi below 0.1 UI for 32 cycles   (conrill_lock); out_en = lock
-//
-// Clocking (architecture, "Frequency plan and timing"): ckl = ref inverted. Converter words and the
-// ratio are registered on the rising edge of ckl; the fine word on its falling edge (the next ref
-// rising edge, 0.9 reference cycles after the divider edge it answers). A ratio registered on ckl k
-// shapes divider edge k+2, so eps_acc is taken two ckl cycles late.
-//
-// Start-up of this first cut (band search, frequency lock, converter cal and LMS come later; their
-// results arrive as presets on ports): reset holds the MMD (mmd_rst = 1), band = band_set, fine =
-// fine_init. HOLD_CYCLES ckl cycles after reset the MMD is released (it starts on the first DCO edge
-// after the next ref edge) on the same ckl edge as the MASH's first step, with the MASH and the eps_acc
-// pipeline cleared; two ckl cycles later the first divider edge's word is in and the PI closes
-// (integrator = integ_init). The integrator is frozen while the converter saturates (review R1), and
-// for |phi| > 0.5 UI only during the first pull-in (at most 32 cycles): a freeze on |phi| > 0.5 UI at
-// all times deadlocks any start more than 0.5 UI * Kp * K_DCO (20 MHz) off frequency, the proportional
-// path holding phi near 0.7 UI for ever (doc/notes/logic-integrator-freeze.md).
+//------------------------------------------------------------------------------
+// conrill_core.sv  Logic top of the ADPLL
+//------------------------------------------------------------------------------
 `timescale 1ps/1fs
 
 module conrill_core #(
-    parameter int unsigned HOLD_CYCLES = 4           // ckl cycles from reset release to MMD release
+    parameter bit AUTO_START = 1'b1              // 0: wait for the first commit after reset
 ) (
-    input  logic               ckl,          // logic clock = ref inverted
-    input  logic               rst_n,        // asynchronous reset, active low
-    input  logic        [20:0] raw,          // converter word {p2, c2, p1, c1, sgn}
-    input  logic        [9:0]  q,            // div_cnt (band search, later issue; unused here)
-    input  logic        [4:0]  band_set,     // DCO band preset
-    input  logic        [7:0]  fine_init,    // fine word while the loop is open
-    input  logic        [7:0]  integ_init,   // integrator at loop close, fine LSB
-    input  logic        [15:0] k_hat,        // converter gain, UI per step, Q0.16 (T_step/T_DCO)
-    input  logic        [15:0] kp,           // proportional gain, fine LSB per UI, Q8.8
-    input  logic        [15:0] ki,           // integral gain, fine LSB per UI, Q8.8
-    input  logic        [4:0]  n_int,        // integer part of N, 16..24
-    input  logic        [19:0] frac,         // fractional part of N, 2^-20
-    input  logic        [19:0] phi_set,      // target interval ref -> div_rt, UI, Q4.16
-    output logic        [4:0]  band,         // DCO band
-    output logic        [7:0]  fine,         // DCO fine word
-    output logic        [4:0]  r,            // divider ratio
-    output logic               mmd_rst,      // 1 holds the MMD
-    output logic               cnt_en,       // div_cnt gate (band search, later): 0
-    output logic               tdc_cal,      // converter cal mode (later): 0
-    output logic               lock,         // lock flag
-    output logic               out_en,       // output buffer enable = lock
-    output logic signed [31:0] phi           // phase error, UI, Q.16 (status and benches)
+    input  logic               ckl,              // ref inverted
+    input  logic               rst_n,
+    input  logic        [4:0]  addr,
+    input  logic        [31:0] wdata,
+    input  logic               we,
+    output logic        [31:0] rdata,
+    input  logic        [20:0] raw,              // {p2, c2, p1, c1, sgn}
+    input  logic        [9:0]  q,                // div_cnt
+    input  logic               div_rt,
+    output logic        [4:0]  r,
+    output logic               mmd_rst,
+    output logic               cnt_en,
+    output logic        [4:0]  band,
+    output logic        [7:0]  fine,
+    output logic               tdc_cal,
+    output logic               out_en,
+    output logic               lock,
+    output logic               lol,              // sticky loss of lock or reference
+    output logic signed [31:0] phi               // UI, Q.16
 );
-    // ---- sequencer: hold, release, close ------------------------------------------------------
-    logic [3:0] seq_cnt;     // cycles since reset release, saturating
-    logic       running;     // MMD released, MASH stepping
-    logic       closed;      // loop closed (PI and lock judge enabled)
-    logic       release_now; // this ckl edge releases the MMD and steps the MASH for the first time
-    logic [1:0] close_cnt;   // ckl edges since release
+    // ---- registers -----------------------------------------------------------------------------
+    logic [4:0]  n_int, pre_band;
+    logic [19:0] frac;
+    logic        commit, relock_en, preset, preset_cal;
+    logic [7:0]  pre_fine, pre_integ;
+    logic [15:0] pre_khat, kp, ki, phi_set_fr, kdco_nom, k_hat, g_dco;
+    logic        set_lol, set_ref_lost, set_cal_fail, set_acq_fail;
+    logic [3:0]  state;
+    logic signed [24:0] integ;
 
-    assign release_now = !running && (seq_cnt == 4'(HOLD_CYCLES - 1));
+    conrill_regs u_regs (
+        .ckl(ckl), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
+        .n_int(n_int), .frac(frac), .commit(commit), .relock_en(relock_en), .preset(preset),
+        .preset_cal(preset_cal), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
+        .pre_khat(pre_khat), .kp(kp), .ki(ki), .phi_set_fr(phi_set_fr), .kdco_nom(kdco_nom),
+        .lock(lock), .out_en(out_en), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
+        .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state), .k_hat(k_hat),
+        .g_dco(g_dco), .band(band), .fine(fine), .phi(phi), .integ(integ), .lol_any(lol));
+
+    logic [24:0] n_q20;
+    assign n_q20 = {n_int, frac};
+
+    // ---- converter decode ----------------------------------------------------------------------
+    logic signed [13:0] y;
+    logic               sat;
+    logic        [9:0]  cal_steps;
+
+    conrill_tdc_decode u_dec (.clk(ckl), .rst_n(rst_n), .raw(raw), .y(y), .sat(sat),
+                              .cal_steps(cal_steps));
+
+    // ---- sequencer -----------------------------------------------------------------------------
+    logic band_start, band_abort, band_done, band_from_search, band_busy;
+    logic signed [31:0] band_err;
+    logic [4:0]  band_search;
+    logic        good, lock_flag, lol_pulse, lost, lost_ckl, ref_ack, mon_arm;
+    logic        mash_en, closed, pi_freeze, acq_gear, shift, skip, k_load, k_reload, lms_en, lock_en;
+    logic [7:0]  fine_open, integ_open;
+    logic [15:0] k_value;
+
+    conrill_seq #(.AUTO_START(AUTO_START)) u_seq (
+        .ckl(ckl), .rst_n(rst_n), .commit(commit), .preset(preset), .preset_cal(preset_cal),
+        .relock_en(relock_en), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
+        .pre_khat(pre_khat), .n_q20(n_q20), .n_integer(frac == '0), .kdco_nom(kdco_nom),
+        .band_start(band_start), .band_abort(band_abort), .band_done(band_done), .band_err(band_err),
+        .band_from_search(band_from_search), .cal_steps(cal_steps), .sat(sat), .phi(phi),
+        .fine(fine), .good(good), .lock_flag(lock_flag), .lol(lol_pulse), .ref_lost(lost_ckl),
+        .ref_lost_now(lost), .ref_ack(ref_ack), .mon_arm(mon_arm), .mmd_rst(mmd_rst),
+        .mash_en(mash_en), .tdc_cal(tdc_cal), .closed(closed), .pi_freeze(pi_freeze),
+        .acq_gear(acq_gear), .shift(shift), .skip(skip), .fine_open(fine_open),
+        .integ_open(integ_open), .k_load(k_load), .k_reload(k_reload), .k_value(k_value),
+        .g_dco(g_dco), .lms_en(lms_en), .lock_en(lock_en), .lock(lock), .out_en(out_en),
+        .set_lol(set_lol), .set_ref_lost(set_ref_lost), .set_cal_fail(set_cal_fail),
+        .set_acq_fail(set_acq_fail), .state(state));
+
+    // ---- band search ---------------------------------------------------------------------------
+    conrill_band u_band (.ckl(ckl), .rst_n(rst_n), .start(band_start), .abort(band_abort),
+                         .n_q20(n_q20), .q(q), .band(band_search), .cnt_en(cnt_en), .busy(band_busy),
+                         .done(band_done), .err_q20(band_err));
 
     always_ff @(posedge ckl or negedge rst_n) begin
-        if (!rst_n) begin
-            seq_cnt <= '0; running <= 1'b0; closed <= 1'b0; close_cnt <= '0;
-            mmd_rst <= 1'b1; band <= 5'd16;
-        end else begin
-            band <= band_set;
-            if (!running) begin
-                seq_cnt <= seq_cnt + 4'd1;
-                if (release_now) begin
-                    running <= 1'b1;
-                    mmd_rst <= 1'b0;      // MMD starts on the first DCO edge after the next ref edge
-                end
-            end else if (!closed) begin
-                close_cnt <= close_cnt + 2'd1;
-                if (close_cnt == 2'd1) closed <= 1'b1;   // word of the first divider edge is in
-            end
-        end
+        if (!rst_n) band <= 5'd16;
+        else        band <= band_from_search ? band_search : pre_band;
     end
 
-    assign cnt_en  = 1'b0;
-    assign tdc_cal = 1'b0;
+    // ---- MASH, and eps_acc two cycles late -----------------------------------------------------
+    // A ratio registered on ckl k shapes divider edge k+2.
+    logic signed [20:0] eps_acc, eps_d1, eps_d2;
 
-    // ---- converter decode -----------------------------------------------------------------------
-    logic signed [13:0] y;          // converter steps, positive when div_rt is after ref
-    logic               sat;        // converter saturated
-    logic        [9:0]  cal_steps;  // cal-mode count (later issue)
-
-    conrill_tdc_decode u_dec (.clk(ckl), .rst_n(rst_n), .raw(raw), .y(y), .sat(sat), .cal_steps(cal_steps));
-
-    // ---- MASH and eps_acc two cycles late ------------------------------------------------------
-    logic signed [20:0] eps_acc, eps_d1, eps_d2;   // 2^-20 UI
-
-    conrill_mash u_mash (.clk(ckl), .rst_n(rst_n), .en(running || release_now), .n_int(n_int),
-                         .frac(frac), .r(r), .eps_acc(eps_acc));
+    conrill_mash u_mash (.clk(ckl), .rst_n(rst_n), .en(mash_en), .n_int(n_int), .frac(frac), .r(r),
+                         .eps_acc(eps_acc));
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             eps_d1 <= '0; eps_d2 <= '0;
-        end else if (!(running || release_now)) begin
-            eps_d1 <= '0; eps_d2 <= '0;            // pipeline cleared with the MASH
+        end else if (!mash_en) begin
+            eps_d1 <= '0; eps_d2 <= '0;
         end else begin
-            eps_d1 <= eps_acc;                     // eps of the ratio registered one edge ago
-            eps_d2 <= eps_d1;                      // ... two edges ago: shapes the word now captured
+            eps_d1 <= eps_acc;
+            eps_d2 <= eps_d1;
         end
     end
 
-    // ---- phase error ----------------------------------------------------------------------------
-    logic signed [31:0] ky;      // k_hat*y, UI, Q.16
-    logic signed [31:0] eps16;   // eps_acc(z^-2), UI, Q.16 (rounded from 2^-20)
+    // ---- phase error ---------------------------------------------------------------------------
+    logic signed [31:0] ky, eps16;
+    logic        [35:0] phi_set_full;
+    logic        [19:0] phi_set;                 // UI, Q4.16: N x the interval in reference periods
 
+    assign phi_set_full = 36'(n_q20) * 36'(phi_set_fr);
+    assign phi_set      = 20'(phi_set_full >> 20);
     assign ky    = 32'(y) * $signed({16'd0, k_hat});
     assign eps16 = (32'(eps_d2) + 32'sd8) >>> 4;
     assign phi   = ky - eps16 - $signed({12'd0, phi_set});
 
-    // ---- loop filter ----------------------------------------------------------------------------
-    // Integrator hold: while the converter saturates (R1), and during the first pull-in after the loop
-    // closes while |phi| > 0.5 UI, for at most ACQ_MAX cycles: the proportional path alone takes out
-    // the start's phase error (about phi_set) without winding the integrator up, and a start too far
-    // off frequency for proportional pull-in (> 0.5 UI * Kp * K_DCO) cannot deadlock there.
-    localparam logic signed [31:0] PHI_FREEZE = 32'sd32768;   // 0.5 UI, Q.16
-    localparam logic [4:0]         ACQ_MAX    = 5'd31;        // cycles
-    logic               hold, acq, phi_big;
-    logic        [4:0]  acq_cnt;
-    logic signed [24:0] integ;
+    // ---- LMS -----------------------------------------------------------------------------------
+    localparam logic signed [31:0] PHI_HALF = 32'sd32768;
+    logic phi_big;
+    assign phi_big = (phi > PHI_HALF) || (phi < -PHI_HALF);
 
-    assign phi_big = (phi > PHI_FREEZE) || (phi < -PHI_FREEZE);
-    assign hold    = sat || (acq && phi_big);
+    conrill_lms u_lms (.ckl(ckl), .rst_n(rst_n), .load(k_load), .reload(k_reload), .k_load(k_value),
+                       .en(lms_en), .freeze(phi_big || sat || skip), .phi(phi), .eps(eps_d2),
+                       .k_hat(k_hat));
+
+    // ---- loop filter ---------------------------------------------------------------------------
+    // Integrator held while the converter saturates, and while |phi| > 0.5 UI only during the first
+    // pull-in (at most 32 cycles): a hold on |phi| > 0.5 UI at all times deadlocks a start or a supply
+    // step that the proportional path alone cannot pull within 0.5 UI.
+    localparam logic [4:0] ACQ_MAX = 5'd31;
+    logic        hold, pull_in;
+    logic [4:0]  pull_cnt;
+    logic [15:0] kp_eff, ki_eff;
+    logic [31:0] kp_g, ki_g;
+
+    assign hold = sat || (pull_in && phi_big);
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
-            acq <= 1'b1; acq_cnt <= '0;
+            pull_in <= 1'b1; pull_cnt <= '0;
         end else if (!closed) begin
-            acq <= 1'b1; acq_cnt <= '0;
-        end else if (acq) begin
-            acq_cnt <= acq_cnt + 5'd1;
-            if (!phi_big || acq_cnt == ACQ_MAX) acq <= 1'b0;       // first entry within 0.5 UI, or timeout
+            pull_in <= 1'b1; pull_cnt <= '0;
+        end else if (pull_in) begin
+            pull_cnt <= pull_cnt + 5'd1;
+            if (!phi_big || pull_cnt == ACQ_MAX) pull_in <= 1'b0;
         end
     end
 
-    conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .phi(phi), .kp(kp), .ki(ki),
-                     .fine_init(fine_init), .integ_init(integ_init), .fine(fine), .integ(integ));
+    // gains scaled by g_dco (Q4.12); acquisition gains are twice the normal ones
+    assign kp_g   = (32'(kp) * 32'(g_dco) + 32'd2048) >> 12;
+    assign ki_g   = (32'(ki) * 32'(g_dco) + 32'd2048) >> 12;
+    assign kp_eff = acq_gear ? ((kp_g[31:15] != '0) ? 16'hFFFF : {kp_g[14:0], 1'b0})
+                             : ((kp_g[31:16] != '0) ? 16'hFFFF : kp_g[15:0]);
+    assign ki_eff = acq_gear ? ((ki_g[31:15] != '0) ? 16'hFFFF : {ki_g[14:0], 1'b0})
+                             : ((ki_g[31:16] != '0) ? 16'hFFFF : ki_g[15:0]);
 
-    // ---- lock -----------------------------------------------------------------------------------
-    logic signed [31:0] mean16;
+    conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .freeze(pi_freeze),
+                     .shift(shift), .phi(phi), .kp(kp_eff), .ki(ki_eff), .fine_init(fine_open),
+                     .integ_init(integ_open), .fine(fine), .integ(integ));
 
-    conrill_lock u_lock (.clk(ckl), .rst_n(rst_n), .en(closed), .phi(phi), .lock(lock), .mean16(mean16));
+    // ---- lock and loss of lock -----------------------------------------------------------------
+    conrill_lock u_lock (.clk(ckl), .rst_n(rst_n), .en(lock_en), .skip(skip), .phi(phi), .fine(fine),
+                         .good(good), .lock(lock_flag), .lol(lol_pulse), .mean16());
 
-    assign out_en = lock;
+    // ---- reference monitor ---------------------------------------------------------------------
+    conrill_refmon u_refmon (.ckl(ckl), .div_rt(div_rt), .rst_n(rst_n), .arm(mon_arm), .lost(lost),
+                             .lost_ckl(lost_ckl), .ack(ref_ack));
 endmodule

@@ -1,5 +1,6 @@
-"""conrill_pi: the first steps follow the equations, the integrator freezes on hold, and the fine word
-and the integrator saturate at 0 and 255, never wrapping."""
+#-------------------------------------------------------------------------------
+# test_rtl_pi.py  conrill_pi: equations, hold, freeze, saturation
+#-------------------------------------------------------------------------------
 import re
 
 from rtl_sim import run
@@ -30,6 +31,11 @@ def test_first_step(tmp_path):
 def test_hold_freezes_integrator(tmp_path):
     rows = cycles(run("tb_pi", SRC, {"phi": 16384, "hold": 1, "ncyc": 8}, str(tmp_path)))
     assert all(r == (133, 128 * 65536) for r in rows)
+
+
+def test_freeze_holds_fine_and_integrator(tmp_path):
+    rows = cycles(run("tb_pi", SRC, {"phi": 16384, "freeze": 1, "ncyc": 8}, str(tmp_path)))
+    assert all(r == (128, 128 * 65536) for r in rows)
 
 
 def _saturates(rows, end):

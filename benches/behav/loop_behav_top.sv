@@ -47,7 +47,7 @@ module loop_behav_top (
     div_behav u_div (.ckv(ckv), .refc(refc), .r(ldout[17:13]), .mmd_rst(ldout[18]), .cnt_en(ldout[20]),
                      .div_rt(div_rt), .q(q));
     tdc_behav u_tdc (.refc(ref_tdc), .div_rt(div_rt), .raw(raw));
-    conrill_cosim u_logic (.din({rst_n, ckl, raw}), .dq(q), .dout(ldout));
+    conrill_cosim u_logic (.din({rst_n, ckl, raw}), .dq(q), .ddiv(div_rt), .dout(ldout));
 
     assign dout = {ldout[22], ldout[21], ldout[18], div_rt, ldout[12:0]};
 

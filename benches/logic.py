@@ -1,0 +1,138 @@
+#-------------------------------------------------------------------------------
+# logic.py  Bench of the logic: reset test and cocotb cases
+#-------------------------------------------------------------------------------
+import glob
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TOP = "conrill_core"
+CASES_MIN = 15            # cases the module holds (lock_time excluded)
+
+
+class BenchError(Exception):
+    pass
+
+
+def sources():
+    src = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv")))
+    if not any(s.endswith("conrill_tdc_decode.sv") for s in src):
+        raise BenchError("rtl/conrill_tdc_decode.sv is missing")
+    return src
+
+
+def work_dir(tag):
+    base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "logic")
+    work = os.path.join(base, tag)
+    os.makedirs(work, exist_ok=True)
+    return work
+
+
+# ---- reset test (Icarus) ---------------------------------------------------------------------------
+def reset_test():
+    """Count of output bits of conrill_core that are X or Z after reset (tests/rtl/tb_reset.sv)."""
+    work = work_dir("reset")
+    vvp = os.path.join(work, "tb_reset.vvp")
+    tb = os.path.join(ROOT, "tests", "rtl", "tb_reset.sv")
+    c = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-s", "tb_reset", "-o", vvp, tb] + sources(),
+                       capture_output=True, text=True)
+    if c.returncode != 0:
+        raise BenchError(f"reset test: iverilog failed\n{c.stderr}")
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, cwd=work)
+    if r.returncode != 0:
+        raise BenchError(f"reset test: vvp failed\n{r.stdout}\n{r.stderr}")
+    m = re.findall(r"^unknown_outputs = (\d+)$", r.stdout, flags=re.M)
+    if len(m) != 1:
+        raise BenchError(f"reset test: no unknown_outputs line\n{r.stdout}")
+    return int(m[0])
+
+
+# ---- cocotb ----------------------------------------------------------------------------------------
+def run_cocotb(tag, testcase=None, env=None):
+    from cocotb_tools.runner import get_runner
+    work = work_dir(tag)
+    results = os.path.join(work, "checks.jsonl")
+    if os.path.exists(results):
+        os.remove(results)
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=os.path.join(work, "sim_build"),
+                 timescale=("1ps", "1fs"), always=True, log_file=os.path.join(work, "build.log"))
+    extra = {"LOGIC_RESULTS": results}
+    extra.update(env or {})
+    xml = runner.test(test_module="test_logic", hdl_toplevel=TOP, test_dir=os.path.join(ROOT, "tests", "logic"),
+                      build_dir=os.path.join(work, "sim_build"), testcase=testcase, seed=1,
+                      extra_env=extra, results_xml=os.path.join(work, "results.xml"),
+                      log_file=os.path.join(work, "test.log"))
+    rows = []
+    if os.path.exists(results):
+        with open(results) as f:
+            for line in f:
+                try:
+                    rows.append(json.loads(line))
+                except json.JSONDecodeError:
+                    raise BenchError(f"{results}: unparsed line {line.strip()}") from None
+    return rows, str(xml), work
+
+
+def crashed_tests(xml):
+    """Names of cocotb tests that ended in an error (an exception, not a failed check)."""
+    text = open(xml).read()
+    return re.findall(r'<testcase name="(\w+)"[^>]*>\s*<(?:failure|error)', text)
+
+
+def lock_time_us(params, n_int, frac, seed):
+    """RTL from reset under cocotb with the plant: reset to lock flag in us, band search included.
+    Raises BenchError when the flag does not rise within 6 us."""
+    tag = f"lock_time_{n_int}_{frac}_{seed}_{os.getpid()}"
+    work = work_dir(tag)
+    pfile = os.path.join(work, "plant.json")
+    with open(pfile, "w") as f:
+        json.dump(params, f)
+    rows, xml, _ = run_cocotb(tag, testcase="case_lock_time",
+                              env={"LOGIC_PARAMS": pfile, "LOGIC_SEED": str(seed),
+                                   "LOGIC_LOCK_TIME": f"{n_int},{frac}"})
+    if len(rows) != 1 or rows[0]["extra"].get("lock_time_us") is None:
+        raise BenchError(f"lock_time_us: no lock for N = {n_int} + {frac}/2^20 (seed {seed})")
+    return rows[0]["extra"]["lock_time_us"]
+
+
+def main():
+    t0 = time.monotonic()
+    try:
+        unknown = reset_test()
+        rows, xml, work = run_cocotb("cases")
+    except BenchError as e:
+        print(f"logic bench: {e}", file=sys.stderr)
+        return 2
+    failures = 0
+    for row in rows:
+        for what, ok, detail in row["checks"]:
+            if not ok:
+                failures += 1
+                print(f"miss: {row['case']}: {what} ({detail})", file=sys.stderr)
+    crashed = crashed_tests(xml)
+    for name in crashed:
+        print(f"logic bench: {name} did not run to the end (see {work}/test.log)", file=sys.stderr)
+    print(f"failures = {failures}")
+    print(f"cases = {len(rows)}")
+    print(f"unknown_outputs = {unknown}")
+    for row in rows:
+        if row["extra"].get("lock_time_us") is not None:
+            name = re.sub(r"\W", "_", row["case"])
+            print(f"lock_time_{name}_us = {row['extra']['lock_time_us']:.4f}")
+    print("devices = 0")
+    print("newton_iters = 0")
+    print("device_evals_m = 0")
+    print(f"logic bench: {time.monotonic() - t0:.0f} s wall", file=sys.stderr)
+    if crashed or len(rows) < CASES_MIN:
+        print(f"logic bench: {len(rows)} of {CASES_MIN} cases ran to the end", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,183 @@
+#-------------------------------------------------------------------------------
+# plant.py  Cycle-level plant around the logic: DCO, divider, converter
+#-------------------------------------------------------------------------------
+import bisect
+import json
+import math
+import random
+
+T_SAT_S = 1.5e-9          # converter's linear range, each sign
+RT_HIGH_S = 1.0e-9        # div_rt high time
+PRESCALE = 2              # ckp = ckv / 2 while the MMD is held
+
+
+def load_params(path):
+    with open(path) as f:
+        p = json.load(f)
+    check_params(p)
+    return p
+
+
+def check_params(p):
+    for key in ("f_ref_hz", "tuning", "tdc_step_s", "tdc_noise_s"):
+        if key not in p:
+            raise ValueError(f"plant parameters: no {key}")
+    tun = p["tuning"]
+    if len(tun.get("f_hz", [])) != 32:
+        raise ValueError("plant parameters: tuning.f_hz needs 32 bands")
+    for band in tun["f_hz"]:
+        if len(band) != len(tun["codes"]):
+            raise ValueError("plant parameters: a band's f_hz does not match codes")
+
+
+def stage_outputs(s):
+    """Five stage outputs of the inverting ring in state s (0..9), as the converter's p bits."""
+    if s == 0:
+        j = 0
+    elif s <= 5:
+        j = (1 << s) - 1
+    else:
+        j = 0b11111 & ~((1 << (s - 5)) - 1)
+    return j ^ 0b01010
+
+
+class Plant:
+    """One reference cycle at a time. Times in seconds from the first reference edge."""
+
+    def __init__(self, params, seed=1):
+        check_params(params)
+        self.p = params
+        self.f_ref = params["f_ref_hz"]
+        self.t_ref = 1.0 / self.f_ref
+        self.codes = params["tuning"]["codes"]
+        self.f_tab = params["tuning"]["f_hz"]
+        self.step = params["tdc_step_s"]
+        self.noise = params["tdc_noise_s"]
+        self.drift = params.get("kdco_drift_per_c", 0.0)
+        self.rng = random.Random(seed)
+        self.scale = 1.0              # supply step: frequency factor
+        self.temp_c = 0.0             # drift from the start, degrees
+        self.tdc_stuck = False
+        self.force_sat = False        # every window saturates late
+        # DCO
+        self.theta = self.rng.random()   # cycles
+        self.t = 0.0
+        self.f = self.freq(16, 128)
+        # divider
+        self.running = False
+        self.start_pending = False
+        self.next_edge = None         # theta of the next output edge
+        self.div_edges = []           # times of output edges
+        # div_cnt
+        self.gate = False
+        self.theta_g = self.rng.random() * 2048
+        # converter
+        self.th1 = 0.37
+        self.th2 = 0.61
+        self.cal_odd = False
+        self.raw = 0
+        self.last_interval = 0.0
+
+    # ---- DCO -------------------------------------------------------------------------------------
+    def freq(self, band, fine):
+        row = self.f_tab[band]
+        i = bisect.bisect_right(self.codes, fine) - 1
+        i = max(0, min(i, len(self.codes) - 2))
+        c0, c1 = self.codes[i], self.codes[i + 1]
+        f = row[i] + (row[i + 1] - row[i]) * (fine - c0) / (c1 - c0)
+        return f * self.scale * (1.0 + self.drift * self.temp_c)
+
+    def set_code(self, band, fine):
+        self.f = self.freq(band, fine)
+
+    def advance(self, t_to, ratio):
+        """Run the DCO to t_to; the divider loads `ratio` at each output edge. Returns new edge times."""
+        new = []
+        if self.running and self.start_pending:
+            # the MMD starts on the first DCO edge after the reference edge
+            self.next_edge = math.floor(self.theta) + 1 + ratio
+            self.start_pending = False
+        theta_end = self.theta + self.f * (t_to - self.t)
+        if self.gate:
+            self.theta_g += theta_end - self.theta
+        while self.running and self.next_edge is not None and self.next_edge <= theta_end:
+            te = self.t + (self.next_edge - self.theta) / self.f
+            new.append(te)
+            self.next_edge += ratio
+        self.theta, self.t = theta_end, t_to
+        self.div_edges.extend(new)
+        if len(self.div_edges) > 8:
+            self.div_edges = self.div_edges[-8:]
+        return new
+
+    # ---- divider and counter at the reference edge ------------------------------------------------
+    def ref_edge(self, mmd_rst, cnt_en):
+        if mmd_rst:
+            self.running = False
+            self.next_edge = None
+        elif not self.running:
+            self.running = True
+            self.start_pending = True
+        self.gate = bool(cnt_en)
+
+    def q(self):
+        return int(self.theta_g // PRESCALE) % 1024
+
+    # ---- converter -------------------------------------------------------------------------------
+    def convert(self, t_ref, cal):
+        """The word for the reference edge at t_ref, read after t_ref + 1.5 ns."""
+        if self.tdc_stuck:
+            return self.raw
+        if cal:
+            self.cal_odd = not self.cal_odd
+            if self.cal_odd:
+                self.th1 += self.t_ref / self.step
+            return self.encode(0)
+        cand = [te for te in self.div_edges if t_ref - self.t_ref / 2 < te <= t_ref + T_SAT_S]
+        if cand and not self.force_sat:
+            tint = cand[0] - t_ref
+        else:
+            tint = T_SAT_S
+        tint += self.rng.gauss(0.0, self.noise)
+        self.last_interval = tint
+        sgn = 1 if tint < 0 else 0
+        t = min(abs(tint), T_SAT_S)
+        self.th1 += t / self.step
+        res = (self.th1 - math.floor(self.th1)) * self.step
+        self.th2 += (res + 30e-12) / self.step
+        return self.encode(sgn)
+
+    def encode(self, sgn):
+        p1 = math.floor(self.th1)
+        p2 = math.floor(self.th2)
+        self.raw = ((stage_outputs(p2 % 10) << 16) | ((((p2 + 9) // 10) % 16) << 12)
+                    | (stage_outputs(p1 % 10) << 7) | ((((p1 + 9) // 10) % 64) << 1) | sgn)
+        return self.raw
+
+
+def params_from_csv(path, tdc_step_s, tdc_noise_s, f_ref_hz=250e6):
+    """Tuning table from the dco bench's dco_tuning.csv (band, code, GHz)."""
+    rows = {}
+    with open(path) as f:
+        head = f.readline().strip().split(",")
+        if head != ["band", "code", "ghz"]:
+            raise ValueError(f"{path}: unexpected header {head}")
+        for line in f:
+            b, c, g = line.strip().split(",")
+            rows.setdefault(int(b), {})[int(c)] = float(g) * 1e9
+    codes = sorted(rows[0])
+    return {"f_ref_hz": f_ref_hz,
+            "tuning": {"codes": codes, "f_hz": [[rows[b][c] for c in codes] for b in range(32)]},
+            "tdc_step_s": tdc_step_s, "tdc_noise_s": tdc_noise_s}
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 3:
+        sys.exit("usage: python3 model/plant.py DCO_TUNING_CSV OUT_JSON")
+    prm = params_from_csv(sys.argv[1], tdc_step_s=9.3e-12, tdc_noise_s=1.0e-12)
+    prm["generated"] = ("by model/plant.py from the dco bench's dco_tuning.csv (signoff sim dco, tt, "
+                        "wire = 1); converter step 9.3 ps, the tdc bench's fitted step at tt; noise 1 ps "
+                        "rms, an assumed figure until the model bench measures it")
+    with open(sys.argv[2], "w") as f:
+        json.dump(prm, f, indent=1)

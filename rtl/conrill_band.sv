@@ -1,0 +1,96 @@
+//------------------------------------------------------------------------------
+// conrill_band.sv  Band search on div_cnt against the fractional target
+//------------------------------------------------------------------------------
+`timescale 1ps/1fs
+
+module conrill_band (
+    input  logic        ckl,
+    input  logic        rst_n,
+    input  logic        start,          // one-cycle pulse
+    input  logic        abort,
+    input  logic [24:0] n_q20,          // N, Q5.20
+    input  logic [9:0]  q,              // div_cnt, ckp = ckv/2 while the gate is open
+    output logic [4:0]  band,
+    output logic        cnt_en,
+    output logic        busy,
+    output logic        done,           // one-cycle pulse: band final
+    output logic signed [31:0] err_q20  // target - count of the final band, 32-cycle window, Q.20
+);
+    typedef enum logic [2:0] {IDLE, SETTLE, GATE, READ, DECIDE} st_t;
+    st_t st;
+
+    logic [2:0]  step;                  // 0..4 successive approximation, 5 band b, 6 band b+1
+    logic [4:0]  sar;                   // bands decided so far
+    logic [5:0]  win, wcnt;
+    logic [9:0]  q0, cnt;
+    logic signed [31:0] diff, diff_lo;
+    logic [4:0]  b_lo;
+
+    // window lengthens as the search narrows
+    always_comb begin
+        case (step)
+            3'd0, 3'd1, 3'd2: win = 6'd8;
+            3'd3, 3'd4:       win = 6'd16;
+            default:          win = 6'd32;
+        endcase
+    end
+
+    // target - count, Q.20: ckp counts W N / 2 in W reference cycles
+    assign diff = $signed({1'b0, 31'(n_q20) * 31'(win)} >> 1) - $signed({2'b0, cnt, 20'd0});
+
+    function automatic logic [31:0] mag(input logic signed [31:0] x);
+        mag = x[31] ? 32'(-x) : 32'(x);
+    endfunction
+
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            st <= IDLE; step <= '0; sar <= '0; band <= 5'd16; cnt_en <= 1'b0; wcnt <= '0;
+            q0 <= '0; cnt <= '0; diff_lo <= '0; b_lo <= '0; done <= 1'b0; err_q20 <= '0;
+        end else begin
+            done <= 1'b0;
+            if (start) begin
+                step <= '0; sar <= '0; band <= 5'd16; cnt_en <= 1'b0; st <= SETTLE;
+            end else if (abort) begin
+                st <= IDLE; cnt_en <= 1'b0;
+            end else case (st)
+                IDLE: ;
+                SETTLE: begin                                   // DCO settles on the new band
+                    cnt_en <= 1'b1; q0 <= q; wcnt <= '0; st <= GATE;
+                end
+                GATE: begin                                     // gate follows cnt_en at the next ref edge
+                    wcnt <= wcnt + 6'd1;
+                    if (wcnt == win - 6'd1) begin cnt_en <= 1'b0; st <= READ; end
+                end
+                READ: begin
+                    cnt <= q - q0; st <= DECIDE;
+                end
+                DECIDE: begin
+                    st <= SETTLE;
+                    if (step < 3'd5) begin
+                        if (diff >= 0) sar <= band;             // below target: keep the bit
+                        if (step == 3'd4) begin
+                            band <= (diff >= 0) ? band : sar;
+                        end else begin
+                            band <= ((diff >= 0) ? band : sar) | (5'd8 >> step);
+                        end
+                        step <= step + 3'd1;
+                    end else if (step == 3'd5) begin            // band b, then its neighbour above
+                        diff_lo <= diff; b_lo <= band;
+                        if (band == 5'd31) begin
+                            err_q20 <= diff; done <= 1'b1; st <= IDLE;
+                        end else begin
+                            band <= band + 5'd1; step <= 3'd6;
+                        end
+                    end else begin                              // nearest to the target at mid code
+                        if (mag(diff) < mag(diff_lo)) err_q20 <= diff;
+                        else begin band <= b_lo; err_q20 <= diff_lo; end
+                        done <= 1'b1; st <= IDLE;
+                    end
+                end
+                default: st <= IDLE;
+            endcase
+        end
+    end
+
+    assign busy = (st != IDLE);
+endmodule

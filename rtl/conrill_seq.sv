@@ -1,0 +1,352 @@
+//------------------------------------------------------------------------------
+// conrill_seq.sv  Start-up, calibration, lock and fault sequencer
+//------------------------------------------------------------------------------
+`timescale 1ps/1fs
+
+module conrill_seq #(
+    parameter bit AUTO_START = 1'b1                  // start on the reset channel without a commit
+) (
+    input  logic               ckl,
+    input  logic               rst_n,
+
+    // register block
+    input  logic               commit,
+    input  logic               preset,
+    input  logic               preset_cal,
+    input  logic               relock_en,
+    input  logic        [4:0]  pre_band,
+    input  logic        [7:0]  pre_fine,
+    input  logic        [7:0]  pre_integ,
+    input  logic        [15:0] pre_khat,
+    input  logic        [24:0] n_q20,              // running channel, Q5.20
+    input  logic               n_integer,          // frac = 0
+    input  logic        [15:0] kdco_nom,           // K_DCO,nominal / f_ref, Q0.20
+
+    // band search
+    output logic               band_start,
+    output logic               band_abort,
+    input  logic               band_done,
+    input  logic signed [31:0] band_err,           // target - count, Q.20, 32-cycle window
+    output logic               band_from_search,   // band: search result, else preset
+
+    // converter and loop
+    input  logic        [9:0]  cal_steps,
+    input  logic               sat,
+    input  logic signed [31:0] phi,
+    input  logic        [7:0]  fine,
+    input  logic               good,
+    input  logic               lock_flag,
+    input  logic               lol,
+    input  logic               ref_lost,           // lost, in the ckl domain
+    input  logic               ref_lost_now,       // lost, div_rt domain (ckl may be stopped)
+    output logic               ref_ack,
+    output logic               mon_arm,
+
+    output logic               mmd_rst,
+    output logic               mash_en,
+    output logic               tdc_cal,
+    output logic               closed,
+    output logic               pi_freeze,
+    output logic               acq_gear,
+    output logic               shift,
+    output logic               skip,
+    output logic        [7:0]  fine_open,
+    output logic        [7:0]  integ_open,
+    output logic               k_load,
+    output logic               k_reload,
+    output logic        [15:0] k_value,
+    output logic        [15:0] g_dco,              // K_DCO,nominal / K_DCO,measured, Q4.12
+    output logic               lms_en,
+    output logic               lock_en,
+    output logic               lock,
+    output logic               out_en,
+
+    output logic               set_lol,
+    output logic               set_ref_lost,
+    output logic               set_cal_fail,
+    output logic               set_acq_fail,
+    output logic        [3:0]  state
+);
+    typedef enum logic [3:0] {
+        IDLE = 4'd0, BAND = 4'd1, FEST = 4'd2, CAL = 4'd3, KDIV = 4'd4, KREL = 4'd5, KLEG = 4'd6,
+        GDIV = 4'd7, REL = 4'd8, ACQ = 4'd9, TRACK = 4'd10, FAULT = 4'd11, FAIL = 4'd12,
+        REFRESH = 4'd13
+    } st_t;
+    st_t st;
+
+    // ---- limits --------------------------------------------------------------------------------
+    localparam logic [9:0]  CAL_MIN   = 10'd200;   // steps in 4 ns: 20 ps
+    localparam logic [9:0]  CAL_MAX   = 10'd620;   // 6.45 ps
+    localparam logic [15:0] G_MIN     = 16'd1638;  // 0.4
+    localparam logic [15:0] G_MAX     = 16'd10240; // 2.5
+    localparam logic [9:0]  ACQ_LIMIT = 10'd999;   // 4 us from the MMD's release
+    localparam logic [5:0]  GEAR_GOOD = 6'd8;
+    localparam logic [9:0]  REFRESH_PERIOD = 10'd1023;
+
+    // ---- shared divider ------------------------------------------------------------------------
+    logic        div_start, div_done;
+    logic [39:0] div_num, div_quo;
+    logic [23:0] div_den;
+
+    conrill_udiv #(.WN(40), .WD(24)) u_div (.clk(ckl), .rst_n(rst_n), .start(div_start), .num(div_num),
+                                            .den(div_den), .quo(div_quo), .busy(), .done(div_done));
+
+    // ---- state ---------------------------------------------------------------------------------
+    logic [9:0]  cnt;                 // cycles in the state
+    logic [1:0]  sub;                 // step within a state
+    logic [9:0]  cs_prev;
+    logic [7:0]  c0, cstar;
+    logic        neg;                 // sign of the divided quantity
+    logic        retried;
+    logic        from_preset;         // this start uses the preset registers
+    logic [5:0]  good_run;
+    logic signed [31:0] phi_a0, phi_b0, d_a, d_b;
+    logic [9:0]  rf_cnt;
+    logic        rf_pending;
+    logic        sample_bad;
+
+    function automatic logic [7:0] clamp8(input logic signed [11:0] x, input logic [7:0] lo,
+                                          input logic [7:0] hi);
+        clamp8 = (x < $signed({4'd0, lo})) ? lo : (x > $signed({4'd0, hi})) ? hi : 8'(x);
+    endfunction
+
+    logic signed [31:0] d_sum, d_dif;
+    assign d_dif = d_a - d_b;         // 12 intervals x 128 LSB x K_DCO / f_ref, Q.16
+    assign d_sum = d_a + d_b;         // 24 x s(c0)
+
+    logic release_now;
+    assign release_now = ((st == REL) && (sub == 2'd1)) || ((st == KREL) && (cnt == 10'd1));
+    assign mash_en     = release_now || (!mmd_rst && st != IDLE && st != BAND && st != FEST &&
+                                         st != CAL && st != KDIV);
+
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            st <= AUTO_START ? BAND : IDLE;
+            band_start <= AUTO_START; band_abort <= 1'b0;
+            cnt <= '0; sub <= '0; cs_prev <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
+            retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
+            phi_a0 <= '0; phi_b0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
+            sample_bad <= 1'b0;
+            mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0; shift <= 1'b0;
+            fine_open <= 8'd128; integ_open <= 8'd128; k_load <= 1'b0; k_reload <= 1'b0;
+            k_value <= '0; g_dco <= 16'd4096; band_from_search <= 1'b1;
+            div_start <= 1'b0; div_num <= '0; div_den <= '0;
+            set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
+            ref_ack <= 1'b0;
+        end else begin
+            band_start <= 1'b0; band_abort <= 1'b0; div_start <= 1'b0; k_load <= 1'b0;
+            k_reload <= 1'b0; shift <= 1'b0;
+            set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
+            ref_ack <= ref_lost;
+            cnt <= cnt + 10'd1;
+
+            if (commit) begin
+                // clean restart on the new channel, whatever the state
+                band_abort <= 1'b1; retried <= 1'b0;
+                mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0;
+                rf_pending <= 1'b0;
+                from_preset <= preset;
+                if (preset) begin
+                    band_from_search <= 1'b0;
+                    fine_open <= pre_fine; integ_open <= pre_integ; g_dco <= 16'd4096;
+                    if (preset_cal) begin st <= CAL; end
+                    else begin k_value <= pre_khat; k_load <= 1'b1; st <= REL; end
+                end else begin
+                    band_from_search <= 1'b1; fine_open <= 8'd128; integ_open <= 8'd128;
+                    st <= BAND; band_start <= 1'b1;
+                end
+                cnt <= '0; sub <= '0; cs_prev <= '0;
+            end else case (st)
+                IDLE: ;
+
+                // ---- band search, then the fine word from its count ----------------------------
+                BAND: if (band_done) begin
+                    // |err| / (16 K_DCO,nom / f_ref): fine LSB from the mid code
+                    neg <= band_err[31];
+                    div_num <= 40'(band_err[31] ? -band_err : band_err) + 40'({kdco_nom, 3'd0});
+                    div_den <= 24'({kdco_nom, 4'd0});
+                    div_start <= 1'b1; st <= FEST; cnt <= '0;
+                end
+                FEST: if (div_done) begin
+                    c0 <= clamp8(neg ? 12'sd128 - 12'(div_quo[10:0] > 11'd127 ? 11'd127 : div_quo[10:0])
+                                     : 12'sd128 + 12'(div_quo[10:0] > 11'd127 ? 11'd127 : div_quo[10:0]),
+                                 8'd64, 8'd191);
+                    st <= CAL; cnt <= '0; cs_prev <= '0;
+                end
+
+                // ---- converter step in cal mode: k_hat = N / cal_steps ------------------------------
+                CAL: begin
+                    tdc_cal <= 1'b1;
+                    if (cnt >= 10'd4) begin
+                        cs_prev <= cal_steps;
+                        if (cnt >= 10'd5 && (cal_steps - cs_prev + 10'd1) <= 10'd2) begin
+                            tdc_cal <= 1'b0;
+                            if (cal_steps < CAL_MIN || cal_steps > CAL_MAX) begin
+                                set_cal_fail <= 1'b1; st <= FAIL;
+                            end else begin
+                                div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
+                                div_den <= 24'(cal_steps);
+                                div_start <= 1'b1; st <= KDIV; cnt <= '0;
+                            end
+                        end else if (cnt == 10'd19) begin
+                            tdc_cal <= 1'b0; set_cal_fail <= 1'b1; st <= FAIL;
+                        end
+                    end
+                end
+                KDIV: if (div_done) begin
+                    k_value <= div_quo[15:0]; k_load <= 1'b1; cnt <= '0; sub <= '0;
+                    if (from_preset) begin st <= REL; end
+                    else begin
+                        fine_open <= c0 + 8'd64; st <= KREL;
+                    end
+                end
+
+                // ---- K_DCO through the converter: open loop at c0 +- 64 -------------------------
+                KREL: begin
+                    if (cnt == 10'd0) mmd_rst <= 1'b1;
+                    else if (cnt == 10'd1) mmd_rst <= 1'b0;   // MASH steps from here (mash_en)
+                    else if (cnt == 10'd8) begin               // 7 cycles at c0 + 64: phase centred
+                        fine_open <= c0 - 8'd64; st <= KLEG; cnt <= '0; sub <= '0;
+                        sample_bad <= 1'b0;
+                    end
+                end
+                KLEG: begin
+                    if ((cnt == 10'd4 || cnt == 10'd16) && sat) sample_bad <= 1'b1;
+                    if (cnt == 10'd4) begin
+                        if (sub == 2'd0) phi_a0 <= phi; else phi_b0 <= phi;
+                    end else if (cnt == 10'd16) begin
+                        cnt <= '0;
+                        if (sub == 2'd0) begin
+                            d_a <= phi - phi_a0; sub <= 2'd1; fine_open <= c0 + 8'd64;
+                        end else begin
+                            d_b <= phi - phi_b0; sub <= 2'd0; mmd_rst <= 1'b1; st <= GDIV;
+                        end
+                    end
+                end
+                GDIV: begin
+                    if (sub == 2'd0) begin
+                        if (sample_bad || d_dif <= 0) begin
+                            set_cal_fail <= 1'b1; st <= FAIL;
+                        end else begin
+                            // g = 12 x 128 x K_nom / f_ref / d_dif
+                            div_num <= 40'(kdco_nom) * 40'd393216;
+                            div_den <= 24'(d_dif);
+                            div_start <= 1'b1; sub <= 2'd1;
+                        end
+                    end else if (sub == 2'd1 && div_done) begin
+                        if (div_quo < 40'(G_MIN) || div_quo > 40'(G_MAX)) begin
+                            set_cal_fail <= 1'b1; st <= FAIL;
+                        end else begin
+                            g_dco <= div_quo[15:0];
+                            // frequency lock: c* = c0 + 64 d_sum / d_dif
+                            neg <= d_sum[31];
+                            div_num <= (40'(d_sum[31] ? -d_sum : d_sum) << 6) + 40'(d_dif >>> 1);
+                            div_den <= 24'(d_dif);
+                            div_start <= 1'b1; sub <= 2'd2;
+                        end
+                    end else if (sub == 2'd2 && div_done) begin
+                        cstar <= clamp8(neg ? 12'(c0) - 12'(div_quo > 40'd255 ? 40'd255 : div_quo)
+                                            : 12'(c0) + 12'(div_quo > 40'd255 ? 40'd255 : div_quo),
+                                        8'd0, 8'd255);
+                        sub <= 2'd3;
+                    end else if (sub == 2'd3) begin
+                        fine_open <= cstar; integ_open <= cstar; st <= REL; sub <= '0; cnt <= '0;
+                    end
+                end
+
+                // ---- MMD released aligned to ref, MASH and eps pipeline cleared, loop closed ---------
+                REL: begin
+                    if (sub == 2'd0) begin
+                        mmd_rst <= 1'b1; closed <= 1'b0; sub <= 2'd1;
+                    end else if (sub == 2'd1) begin
+                        mmd_rst <= 1'b0; sub <= 2'd2; cnt <= '0;
+                    end else if (cnt == 10'd1) begin
+                        closed <= 1'b1; acq_gear <= !from_preset; good_run <= '0;
+                        st <= ACQ; cnt <= '0; sub <= '0;
+                    end
+                end
+                ACQ: begin
+                    if (good) good_run <= (good_run == 6'd63) ? good_run : good_run + 6'd1;
+                    else      good_run <= '0;
+                    if (acq_gear && good && good_run == GEAR_GOOD - 6'd1) begin
+                        acq_gear <= 1'b0; shift <= 1'b1;
+                    end
+                    if (lock_flag) begin
+                        st <= TRACK; rf_cnt <= '0; acq_gear <= 1'b0;
+                    end else if (cnt == ACQ_LIMIT) begin
+                        set_acq_fail <= 1'b1; closed <= 1'b0; mmd_rst <= 1'b1; acq_gear <= 1'b0;
+                        if (!retried) begin
+                            retried <= 1'b1; cnt <= '0; sub <= '0;
+                            if (from_preset) st <= REL;
+                            else begin st <= BAND; band_start <= 1'b1; fine_open <= 8'd128;
+                                       integ_open <= 8'd128; end
+                        end else st <= FAIL;
+                    end
+                end
+
+                // ---- locked ------------------------------------------------------------------------
+                TRACK: begin
+                    rf_cnt <= rf_cnt + 10'd1;
+                    if (lol) begin
+                        set_lol <= 1'b1; closed <= 1'b1;
+                        if (relock_en) begin
+                            cnt <= '0; sub <= '0; mmd_rst <= 1'b1; closed <= 1'b0;
+                            if (from_preset) st <= REL;
+                            else begin st <= BAND; band_start <= 1'b1; fine_open <= 8'd128;
+                                       integ_open <= 8'd128; end
+                        end else st <= FAULT;
+                    end else if (n_integer && rf_cnt == REFRESH_PERIOD && !rf_pending) begin
+                        st <= REFRESH; cnt <= '0; sub <= '0; tdc_cal <= 1'b1;
+                    end
+                end
+                REFRESH: begin
+                    // one cal window pair; the words around it are not phase measurements
+                    if (sub == 2'd0) begin
+                        if (cnt >= 10'd4) cs_prev <= cal_steps;
+                        if (cnt == 10'd5) begin
+                            tdc_cal <= 1'b0; sub <= 2'd1; cnt <= '0;
+                            if ((cal_steps - cs_prev + 10'd1) <= 10'd2 && cal_steps >= CAL_MIN &&
+                                cal_steps <= CAL_MAX) begin
+                                div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
+                                div_den <= 24'(cal_steps);
+                                div_start <= 1'b1; rf_pending <= 1'b1;
+                            end
+                        end
+                    end else if (cnt == 10'd3) begin
+                        st <= TRACK; rf_cnt <= '0;
+                    end
+                end
+                FAULT: ;
+                FAIL: ;
+                default: st <= IDLE;
+            endcase
+
+            if (rf_pending && div_done && !commit) begin
+                k_value <= div_quo[15:0]; k_reload <= 1'b1; rf_pending <= 1'b0;
+            end
+
+            // reference lost: the ckl domain sees it once the reference is back
+            if (ref_lost && !ref_ack && !commit && (st == TRACK || st == REFRESH)) begin
+                set_ref_lost <= 1'b1; tdc_cal <= 1'b0; rf_pending <= 1'b0;
+                if (relock_en) begin
+                    fine_open <= fine; integ_open <= fine; st <= REL; sub <= '0; cnt <= '0;
+                    mmd_rst <= 1'b1; closed <= 1'b0;
+                end else st <= FAULT;
+            end
+        end
+    end
+
+    assign state      = st;
+    assign lock       = lock_flag && (st == TRACK || st == REFRESH);
+    assign out_en     = lock && !ref_lost_now;
+    assign lock_en    = closed && (st == ACQ || st == TRACK || st == REFRESH);
+    assign lms_en     = closed && (st == ACQ || st == TRACK);
+    assign skip       = (st == REFRESH);
+    assign pi_freeze  = (st == REFRESH) || (st == FAULT) || (st == FAIL) || ref_lost_now ||
+                        (ref_lost && !ref_ack);
+    // armed only while the divider edge sits near phi_set, far from every ckl edge
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) mon_arm <= 1'b0;
+        else        mon_arm <= lock && (phi <= 32'sd32768) && (phi >= -32'sd32768);
+    end
+endmodule

@@ -1,0 +1,521 @@
+#-------------------------------------------------------------------------------
+# test_logic.py  Self-checking cocotb cases of the logic around the plant
+#-------------------------------------------------------------------------------
+import json
+import os
+import sys
+
+import cocotb
+from cocotb.triggers import Timer
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import plant as plant_mod  # noqa: E402
+
+# ---- register map (doc/registers.md) ---------------------------------------------------------------
+A_CTRL, A_NINT, A_FRAC, A_STATUS = 0x00, 0x01, 0x02, 0x03
+A_KHAT, A_GDCO, A_TUNE = 0x10, 0x11, 0x12
+CTRL_COMMIT, CTRL_RELOCK = 1, 2
+ST_LOCK, ST_OUT_EN, ST_LOL, ST_REF, ST_CAL_FAIL, ST_ACQ_FAIL, ST_WR_ERR = (1 << i for i in range(7))
+S_BAND, S_CAL, S_TRACK, S_FAULT, S_FAIL = 1, 3, 10, 11, 12
+
+FS = 1e-15
+DLY = 10e-12              # outputs read this long after a clock edge
+
+
+class Harness:
+    """The plant, stepped one reference cycle at a time, around the logic (dut = conrill_core)."""
+
+    def __init__(self, dut, params, seed):
+        self.dut = dut
+        self.pl = plant_mod.Plant(params, seed)
+        self.T = self.pl.t_ref
+        self.now = 0.0
+        self.t_next = 0.0                    # next reference edge
+        self.cycle = 0
+        self.ref_on = True
+        self.events = []                     # (time, div_rt value)
+        self.writes = []
+        self.r = 23
+        self.band = 16
+        self.fine = 128
+        self.log = []                        # (cycle, t, lock, out_en, fine, band, state, phi)
+
+    async def goto(self, t):
+        dt = round((t - self.now) / FS)
+        if dt > 0:
+            await Timer(dt, unit="fs")
+        self.now = t
+
+    def out(self, name):
+        return int(getattr(self.dut, name).value)
+
+    async def start(self):
+        d = self.dut
+        d.ckl.value = 1
+        d.rst_n.value = 0
+        d.addr.value = 0
+        d.wdata.value = 0
+        d.we.value = 0
+        d.raw.value = 0
+        d.q.value = 0
+        d.div_rt.value = 0
+        await self.goto(1e-9)
+        d.rst_n.value = 1
+        self.t_next = self.T                 # first reference edge at one period
+
+    async def drain(self, t_end):
+        while self.events and self.events[0][0] < t_end:
+            t, v = self.events.pop(0)
+            await self.goto(t)
+            self.dut.div_rt.value = v
+
+    def add_edges(self, edges):
+        for te in edges:
+            self.events.append((te, 1))
+            self.events.append((te + plant_mod.RT_HIGH_S, 0))
+        self.events.sort()
+
+    async def step(self):
+        """One reference cycle: ref rising (ckl falls), the word, ckl rising with a bus write if any."""
+        d, pl = self.dut, self.pl
+        t0 = self.t_next
+        self.t_next += self.T
+        await self.goto(t0)
+        if self.ref_on:
+            self.add_edges(pl.advance(t0, self.r))
+            d.ckl.value = 0
+            await self.goto(t0 + DLY)
+            self.fine = self.out("fine")
+            pl.ref_edge(self.out("mmd_rst"), self.out("cnt_en"))
+            pl.set_code(self.band, self.fine)
+            cal = self.out("tdc_cal")
+            self.add_edges(pl.advance(t0 + 1.6e-9, self.r))
+            await self.drain(t0 + 1.6e-9)
+            await self.goto(t0 + 1.6e-9)
+            d.raw.value = pl.convert(t0, cal)
+            self.add_edges(pl.advance(t0 + self.T / 2, self.r))
+            await self.drain(t0 + self.T / 2)
+            d.q.value = pl.q()
+            if self.writes:
+                a, v = self.writes.pop(0)
+                d.addr.value = a
+                d.wdata.value = v
+                d.we.value = 1
+            await self.goto(t0 + self.T / 2)
+            d.ckl.value = 1
+            await self.goto(t0 + self.T / 2 + DLY)
+            d.we.value = 0
+            self.r = self.out("r")
+            self.band = self.out("band")
+            pl.set_code(self.band, self.fine)
+        else:
+            self.add_edges(pl.advance(t0 + self.T / 2, self.r))
+            await self.drain(t0 + self.T / 2)
+        self.add_edges(pl.advance(t0 + self.T, self.r))
+        await self.drain(t0 + self.T)
+        await self.goto(t0 + self.T)
+        self.cycle += 1
+        self.log.append((self.cycle, t0, self.out("lock"), self.out("out_en"), self.fine, self.band,
+                         self.state(), self.phi()))
+
+    def state(self):
+        return int(self.dut.u_seq.st.value)
+
+    def phi(self):
+        return self.dut.phi.value.to_signed() / 65536.0
+
+    async def read(self, addr):
+        self.dut.addr.value = addr
+        await self.goto(self.now + 1e-12)
+        v = int(self.dut.rdata.value)
+        self.dut.addr.value = A_STATUS
+        return v
+
+    async def write(self, addr, value):
+        self.writes.append((addr, value))
+        while self.writes:
+            await self.step()
+        self.dut.addr.value = A_STATUS
+
+    async def run(self, cycles, until=None):
+        for _ in range(cycles):
+            await self.step()
+            if until is not None and until(self):
+                return True
+        return False
+
+    async def set_channel(self, n_int, frac, ctrl=CTRL_RELOCK):
+        await self.write(A_NINT, n_int)
+        await self.write(A_FRAC, frac)
+        await self.write(A_CTRL, ctrl | CTRL_COMMIT)
+
+    def locked(self):
+        return self.log[-1][2] == 1
+
+
+def fix_state(h):
+    h.dut.addr.value = A_STATUS
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+
+    def check(self, what, ok, detail=""):
+        self.checks.append([what, bool(ok), str(detail)])
+        cocotb.log.info(f"{self.name}: {'ok  ' if ok else 'FAIL'} {what} {detail}")
+
+    def done(self, extra=None):
+        path = os.environ.get("LOGIC_RESULTS")
+        if path:
+            with open(path, "a") as f:
+                f.write(json.dumps({"case": self.name, "checks": self.checks, "extra": extra or {}}) + "\n")
+
+
+def params():
+    path = os.environ.get("LOGIC_PARAMS", os.path.join(ROOT, "tests/cases/logic_plant_tt.json"))
+    return plant_mod.load_params(path)
+
+
+def seed():
+    return int(os.environ.get("LOGIC_SEED", "1"))
+
+
+def true_khat(h, n):
+    return h.pl.step * n * h.pl.f_ref
+
+
+async def new_harness(dut, prm=None, sd=None):
+    h = Harness(dut, prm or params(), seed() if sd is None else sd)
+    await h.start()
+    fix_state(h)
+    return h
+
+
+async def start_and_lock(h, c, n_int, frac, budget_us=3.0, tag=""):
+    """Channel write and commit right after reset, then run to the lock flag. Returns lock time, us."""
+    await h.set_channel(n_int, frac)
+    left = int(budget_us * 1e-6 / h.T) - h.cycle
+    await h.run(max(left, 0), until=lambda s: s.locked())
+    t_lock = h.now * 1e6
+    c.check(f"lock flag within {budget_us} us of reset{tag}", h.locked(), f"{t_lock:.3f} us")
+    return t_lock if h.locked() else None
+
+
+# ---- cases -----------------------------------------------------------------------------------------
+async def startup(dut, name, n_int, frac):
+    c = Case(name)
+    h = await new_harness(dut)
+    n = n_int + frac / 2**20
+    await h.set_channel(n_int, frac)
+    band_end = None
+    cal_khat = None
+    while h.now < 3.0e-6 and not h.locked():
+        await h.step()
+        st = h.log[-1][6]
+        if band_end is None and st not in (S_BAND,) and h.cycle > 5:
+            band_end = h.now
+        if cal_khat is None and st == 6:                       # K_DCO legs: k_hat from cal is in
+            cal_khat = (await h.read(A_KHAT)) / 65536.0
+    t_lock = h.now * 1e6
+    c.check("lock flag within 3 us of reset", h.locked(), f"{t_lock:.3f} us")
+    c.check("band search within 0.6 us", band_end is not None and band_end <= 0.6e-6 + 4 * h.T,
+            f"{(band_end or 0) * 1e6:.3f} us")
+    kt = true_khat(h, n)
+    c.check("k_hat within 2 % after cal", cal_khat is not None and abs(cal_khat / kt - 1) <= 0.02,
+            f"{cal_khat} vs {kt:.5f}")
+    await h.run(2000)
+    kh = (await h.read(A_KHAT)) / 65536.0
+    c.check("k_hat within 1 % after convergence", abs(kh / kt - 1) <= 0.01, f"{kh:.5f} vs {kt:.5f}")
+    tune = await h.read(A_TUNE)
+    fine = (tune >> 8) & 0xFF
+    c.check("fine word in the middle half of its range", 64 <= fine <= 191, f"fine {fine} band {tune & 31}")
+    f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+    c.check("mean frequency on the channel within 0.05 %", abs(f_mean / (n * h.pl.f_ref) - 1) < 5e-4,
+            f"{f_mean / 1e9:.6f} GHz")
+    c.check("lock held to the end", all(r[2] for r in h.log[-2000:]))
+    c.done({"lock_time_us": t_lock if h.locked() else None})
+
+
+@cocotb.test()
+async def case_startup_16(dut):
+    await startup(dut, "startup_16.0", 16, 0)
+
+
+@cocotb.test()
+async def case_startup_23_75(dut):
+    await startup(dut, "startup_23.75", 23, 786432)
+
+
+@cocotb.test()
+async def case_startup_24m(dut):
+    await startup(dut, "startup_24-2^-6", 23, 2**20 - 2**14)
+
+
+@cocotb.test()
+async def case_lock_time(dut):
+    """Reset to lock flag for benches/logic.py lock_time_us()."""
+    if os.environ.get("LOGIC_LOCK_TIME") is None:
+        return
+    n_int, frac = (int(v) for v in os.environ["LOGIC_LOCK_TIME"].split(","))
+    c = Case("lock_time")
+    h = await new_harness(dut)
+    t = await start_and_lock(h, c, n_int, frac, budget_us=6.0)
+    c.done({"lock_time_us": t})
+
+
+@cocotb.test()
+async def case_commit_locked(dut):
+    c = Case("commit_while_locked")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(50)
+    h.writes += [(A_NINT, 20), (A_FRAC, 2**19 + 2**14)]
+    await h.run(2)
+    h.writes.append((A_CTRL, CTRL_RELOCK | CTRL_COMMIT))
+    await h.step()
+    c.check("lock and out_en drop on the commit's edge", h.log[-1][2] == 0 and h.log[-1][3] == 0)
+    t0 = h.now
+    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
+    c.check("relock on the new channel within 3 us", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    await h.run(300)
+    n = 20.5 + 2**-6
+    f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+    c.check("new channel's frequency within 0.05 %", abs(f_mean / (n * h.pl.f_ref) - 1) < 5e-4,
+            f"{f_mean / 1e9:.6f} GHz")
+    c.done()
+
+
+@cocotb.test()
+async def case_loss_and_relock(dut):
+    c = Case("loss_of_lock_and_relock")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(50)
+    h.pl.scale = 1.06                      # a jump beyond the fine range
+    t0 = h.now
+    await h.run(400, until=lambda s: s.log[-1][2] == 0)
+    c.check("lock drops within 400 cycles", not h.locked(), f"{(h.now - t0) * 1e9:.0f} ns")
+    c.check("out_en drops with it", h.log[-1][3] == 0)
+    await h.step()
+    st = await h.read(A_STATUS)
+    c.check("loss-of-lock status bit set", st & ST_LOL)
+    await h.run(int(4e-6 / h.T), until=lambda s: s.locked())
+    c.check("relock from the band search", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    await h.write(A_STATUS, ST_LOL)
+    st = await h.read(A_STATUS)
+    c.check("status bit cleared by writing 1", not st & ST_LOL)
+    # relock disabled: a burst of converter noise takes the lock, and the fine word freezes
+    await h.write(A_CTRL, 0)
+    await h.run(100)
+    h.pl.noise = 300e-12
+    await h.run(400, until=lambda s: s.log[-1][2] == 0)
+    h.pl.noise = params()["tdc_noise_s"]
+    await h.run(2)
+    f1 = h.fine
+    await h.run(300)
+    st = await h.read(A_STATUS)
+    c.check("relock disabled: fine word frozen, out_en low, no lock",
+            all(r[4] == f1 for r in h.log[-300:]) and not h.locked() and h.log[-1][3] == 0
+            and (st >> 8) & 15 == S_FAULT and 5 < f1 < 250,
+            f"fine {f1} -> {h.fine}, state {(st >> 8) & 15}")
+    c.done()
+
+
+@cocotb.test()
+async def case_lost_reference(dut):
+    c = Case("lost_reference")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(50)
+    f_before = h.fine
+    h.ref_on = False
+    t_miss = h.now                          # the first missing reference edge
+    out_en_drop = None
+    for _ in range(12):
+        await h.step()
+        if out_en_drop is None and int(h.dut.out_en.value) == 0:
+            out_en_drop = h.now
+    c.check("out_en low within two periods of the missing edge", out_en_drop is not None and
+            out_en_drop - t_miss <= 2 * h.T, f"{((out_en_drop or 0) - t_miss) * 1e9:.2f} ns, read once a period")
+    c.check("fine word held while the reference is lost", int(h.dut.fine.value) == f_before)
+    h.ref_on = True
+    await h.run(4)
+    st = await h.read(A_STATUS)
+    c.check("reference-lost status bit set", st & ST_REF)
+    t0 = h.now
+    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
+    c.check("relock from the MMD release", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    c.done()
+
+
+@cocotb.test()
+async def case_supply_step(dut):
+    c = Case("supply_step_in_lock")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(100)
+    h.pl.scale = 1.0 - 0.011
+    k0 = len(h.log)
+    await h.run(400)
+    after = h.log[k0:]
+    c.check("lock held through a -1.1 % step", all(r[2] for r in after))
+    m16 = [abs(sum(r[7] for r in after[i - 16:i]) / 16) for i in range(16, len(after) + 1)]
+    rec = next((i for i in range(len(m16)) if all(m < 0.1 for m in m16[i:])), None)
+    c.check("16-cycle mean back under 0.1 UI within 200 cycles", rec is not None and rec + 16 <= 200,
+            f"{rec}")
+    st = await h.read(A_STATUS)
+    c.check("no loss-of-lock bit", not st & ST_LOL)
+    c.done()
+
+
+@cocotb.test()
+async def case_cal_fail(dut):
+    c = Case("calibration_cannot_succeed")
+    h = await new_harness(dut)
+    h.pl.tdc_stuck = True                   # converter words never move
+    await h.set_channel(23, 786432)
+    seen_lock = False
+    t_fail = None
+    for _ in range(int(5e-6 / h.T)):
+        await h.step()
+        seen_lock |= h.log[-1][2] == 1 or h.log[-1][3] == 1
+        if t_fail is None and h.log[-1][6] == S_FAIL:
+            t_fail = h.now
+    st = await h.read(A_STATUS)
+    c.check("cal_fail within 1 us of reset", t_fail is not None and t_fail <= 1e-6 and st & ST_CAL_FAIL,
+            f"{(t_fail or 0) * 1e6:.3f} us")
+    c.check("lock and out_en never raised in 5 us", not seen_lock)
+    c.check("sequence stopped", (st >> 8) & 15 == S_FAIL)
+    c.done()
+
+
+@cocotb.test()
+async def case_long_worst_step(dut):
+    c = Case("r4_long_run_worst_step")
+    prm = dict(params())
+    prm["tdc_step_s"] = 12.8e-12            # the tdc bench's largest step (ss_hot)
+    h = await new_harness(dut, prm)
+    await start_and_lock(h, c, 23, 786432)
+    k0 = len(h.log)
+    await h.run(10000)
+    after = h.log[k0:]
+    st = await h.read(A_STATUS)
+    c.check("lock held for 10^4 cycles", all(r[2] for r in after),
+            f"{sum(1 for r in after if not r[2])} cycles unlocked")
+    c.check("no loss-of-lock bit", not st & ST_LOL)
+    c.done()
+
+
+@cocotb.test()
+async def case_commit_in_band_search(dut):
+    c = Case("commit_during_band_search")
+    h = await new_harness(dut)
+    await h.set_channel(23, 786432)
+    await h.run(40)
+    c.check("in band search", h.log[-1][6] == S_BAND)
+    await h.set_channel(16, 0)
+    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
+    c.check("lock on the new channel", h.locked(), f"{h.now * 1e6:.3f} us")
+    await h.run(300)
+    f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+    c.check("on 4.0 GHz within 0.05 %", abs(f_mean / 4e9 - 1) < 5e-4, f"{f_mean / 1e9:.6f} GHz")
+    c.done()
+
+
+@cocotb.test()
+async def case_commit_in_cal(dut):
+    c = Case("commit_during_cal")
+    h = await new_harness(dut)
+    await h.set_channel(23, 786432)
+    await h.run(400, until=lambda s: s.log[-1][6] == S_CAL)
+    c.check("in cal", h.log[-1][6] == S_CAL)
+    await h.set_channel(24, 0)
+    c.check("cal mode left at once", int(h.dut.tdc_cal.value) == 0)
+    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
+    c.check("lock on the new channel", h.locked(), f"{h.now * 1e6:.3f} us")
+    await h.run(300)
+    f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+    c.check("on 6.0 GHz within 0.05 %", abs(f_mean / 6e9 - 1) < 5e-4, f"{f_mean / 1e9:.6f} GHz")
+    c.done()
+
+
+@cocotb.test()
+async def case_bad_writes(dut):
+    c = Case("out_of_range_writes")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    for what, a, v in (("N_int 25", A_NINT, 25), ("N_int 15", A_NINT, 15), ("frac 2^20", A_FRAC, 2**20),
+                       ("unknown address", 0x1F, 1), ("read-only k_hat", A_KHAT, 5)):
+        await h.write(a, v)
+        st = await h.read(A_STATUS)
+        c.check(f"{what}: refused with the status bit", st & ST_WR_ERR)
+        await h.write(A_STATUS, ST_WR_ERR)
+    await h.write(A_NINT, 24)
+    await h.write(A_FRAC, 1)
+    await h.write(A_CTRL, CTRL_RELOCK | CTRL_COMMIT)      # 24 + 2^-20 is above 24.0
+    st = await h.read(A_STATUS)
+    nint, frac = await h.read(A_NINT), await h.read(A_FRAC)
+    c.check("commit of N above 24.0 refused", st & ST_WR_ERR)
+    c.check("running channel kept", (nint, frac) == (23, 786432), f"{nint} {frac}")
+    await h.run(50)
+    c.check("lock kept", all(r[2] for r in h.log[-60:]))
+    c.done()
+
+
+@cocotb.test()
+async def case_integer_refresh(dut):
+    c = Case("integer_channel_cal_refresh")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 24, 0)
+    await h.run(200)
+    h.pl.step *= 1.03                       # the converter's step drifts (temperature)
+    await h.run(2300)
+    kh = (await h.read(A_KHAT)) / 65536.0
+    kt = true_khat(h, 24.0)
+    c.check("k_hat follows the step at an integer channel within 1 %", abs(kh / kt - 1) <= 0.01,
+            f"{kh:.5f} vs {kt:.5f}")
+    c.check("lock held", all(r[2] for r in h.log[-2300:]))
+    c.done()
+
+
+@cocotb.test()
+async def case_forced_saturation(dut):
+    c = Case("forced_saturation_keeps_k_hat")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(300)
+    k0 = await h.read(A_KHAT)
+    h.pl.force_sat = True
+    await h.run(60)
+    k1 = await h.read(A_KHAT)
+    c.check("k_hat unchanged over 60 saturated cycles", k1 == k0, f"{k0} -> {k1}")
+    h.pl.force_sat = False
+    c.done()
+
+
+@cocotb.test()
+async def case_acq_fail(dut):
+    c = Case("no_lock_then_acq_fail")
+    h = await new_harness(dut)
+    await h.set_channel(23, 786432)
+    await h.run(600, until=lambda s: s.log[-1][6] == 9)
+    h.pl.noise = 300e-12                    # converter noise far beyond the lock threshold
+    fails = []
+    seen_lock = False
+    for _ in range(int(12e-6 / h.T)):
+        await h.step()
+        seen_lock |= h.log[-1][2] == 1
+        if int(h.dut.u_seq.set_acq_fail.value):
+            fails.append(h.now)
+        if h.log[-1][6] == S_FAIL:
+            break
+    st = await h.read(A_STATUS)
+    c.check("acq_fail set within 4 us of the release", fails and fails[0] < 1.5e-6 + 4.1e-6,
+            f"{[round(t * 1e6, 3) for t in fails]} us")
+    c.check("one retry, then stopped", len(fails) == 2 and (st >> 8) & 15 == S_FAIL and st & ST_ACQ_FAIL,
+            f"{len(fails)} failures, state {(st >> 8) & 15}")
+    c.check("lock never raised", not seen_lock)
+    c.done()

@@ -1,0 +1,108 @@
+#-------------------------------------------------------------------------------
+# test_plant.py  Known answers of the cycle-level plant
+#-------------------------------------------------------------------------------
+import copy
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import plant  # noqa: E402
+
+PARAMS = {"f_ref_hz": 250e6, "tdc_step_s": 10e-12, "tdc_noise_s": 0.0,
+          "tuning": {"codes": [0, 255], "f_hz": [[4e9 + 0.1e9 * b, 4.255e9 + 0.1e9 * b] for b in range(32)]}}
+
+
+def p1_steps(raw):
+    """Stage-1 position (10 c1 + state) of a raw word, as the decode reads it."""
+    bits = ~(raw >> 7) & 31
+    for j in range(5):
+        if ((bits >> j) & 1) == ((bits >> ((j - 1) % 5)) & 1):
+            break
+    s = ((j + 4) % 5) + 5 * (bits & 1)
+    return 10 * ((raw >> 1) & 63) + s
+
+
+def test_frequency_table():
+    pl = plant.Plant(PARAMS)
+    assert pl.freq(0, 0) == 4e9
+    assert pl.freq(3, 255) == pytest.approx(4.555e9)
+    assert pl.freq(0, 51) == pytest.approx(4.051e9)      # 1 MHz a code, linear
+
+
+def test_divider_edges_every_ratio():
+    pl = plant.Plant(PARAMS)
+    pl.f = 5e9
+    pl.ref_edge(0, 0)
+    pl.advance(20e-9, 20)
+    d = [b - a for a, b in zip(pl.div_edges, pl.div_edges[1:])]
+    assert d and all(abs(x - 4e-9) < 1e-15 for x in d)
+
+
+def test_interval_late_and_early():
+    pl = plant.Plant(PARAMS)
+    pl.f = 5e9
+    pl.theta = 0.0
+    pl.ref_edge(0, 0)
+    pl.advance(1e-9, 20)                   # MMD starts on the edge at 0.2 ns: edges 4.2, 8.2 ns ...
+    w0 = pl.convert(0.0, cal=False)
+    pl.advance(4e-9 + 1.6e-9, 20)
+    w1 = pl.convert(4e-9, cal=False)
+    assert w1 & 1 == 0                     # divider late: sign 0
+    assert pl.last_interval == pytest.approx(0.2e-9)
+    assert (p1_steps(w1) - p1_steps(w0)) % 640 in (20, 21)   # 200 ps / 10 ps
+    pl2 = plant.Plant(PARAMS)
+    pl2.div_edges = [3.7e-9]
+    w = pl2.convert(4e-9, cal=False)
+    assert w & 1 == 1 and pl2.last_interval == pytest.approx(-0.3e-9)
+
+
+def test_saturates_with_sign():
+    pl = plant.Plant(PARAMS)
+    pl.div_edges = []
+    pl.convert(4e-9, cal=False)
+    assert pl.last_interval == plant.T_SAT_S
+    pl.div_edges = [4e-9 - 1.9e-9]
+    w0 = pl.raw
+    w = pl.convert(4e-9, cal=False)
+    assert w & 1 == 1
+    assert (p1_steps(w) - p1_steps(w0)) % 640 == 150     # clamped at 1.5 ns
+
+
+def test_cal_mode_one_period_in_two_windows():
+    pl = plant.Plant(PARAMS)
+    w = [pl.convert(4e-9 * k, cal=True) for k in range(1, 5)]
+    assert (p1_steps(w[3]) - p1_steps(w[1])) % 640 == 400
+    assert (p1_steps(w[2]) - p1_steps(w[0])) % 640 == 400
+
+
+def test_counter_counts_half_the_dco():
+    pl = plant.Plant(PARAMS)
+    pl.f = 6e9
+    pl.ref_edge(1, 1)
+    q0 = pl.q()
+    pl.advance(32 * 4e-9, 20)
+    pl.ref_edge(1, 0)
+    assert (pl.q() - q0) % 1024 in (383, 384)            # 6 GHz x 128 ns / 2
+
+
+def test_missing_or_garbled_parameters_fail():
+    for key in ("f_ref_hz", "tuning", "tdc_step_s", "tdc_noise_s"):
+        bad = copy.deepcopy(PARAMS)
+        del bad[key]
+        with pytest.raises(ValueError):
+            plant.Plant(bad)
+    bad = copy.deepcopy(PARAMS)
+    bad["tuning"]["f_hz"] = bad["tuning"]["f_hz"][:31]
+    with pytest.raises(ValueError):
+        plant.Plant(bad)
+
+
+def test_default_set_is_readable():
+    prm = plant.load_params(os.path.join(ROOT, "tests", "cases", "logic_plant_tt.json"))
+    pl = plant.Plant(prm)
+    assert 3e9 < pl.freq(0, 0) < pl.freq(31, 255) < 7e9
+    assert not math.isnan(pl.freq(16, 128))
