@@ -1,6 +1,9 @@
 #-------------------------------------------------------------------------------
 # logic.py  Bench of the logic: reset test and cocotb cases
 #-------------------------------------------------------------------------------
+#   python3 benches/logic.py            the bench: failures, cases, unknown_outputs
+#   python3 benches/logic.py --plot     doc/notes/logic-startup.png
+#   lock_time_us(params, n_int, frac, seed)   reset to lock flag for the model's bench
 import glob
 import json
 import os
@@ -11,7 +14,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "conrill_core"
-CASES_MIN = 15            # cases the module holds (lock_time excluded)
+CASES_MIN = 16            # cases the module holds (lock_time excluded)
 
 
 class BenchError(Exception):
@@ -100,7 +103,49 @@ def lock_time_us(params, n_int, frac, seed):
     return rows[0]["extra"]["lock_time_us"]
 
 
+def plot():
+    """doc/notes/logic-startup.png: the start-up at N = 23.75 from reset, from the bench's own case."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    work = work_dir("plot")
+    trace = os.path.join(work, "startup_trace.txt")
+    run_cocotb("plot", testcase="case_startup_23_75", env={"LOGIC_TRACE": trace})
+    rows = [line.split() for line in open(trace)]
+    if not rows:
+        raise BenchError(f"{trace}: empty")
+    t = [float(r[1]) * 1e6 for r in rows if float(r[1]) < 2.2e-6]
+    n = len(t)
+    fine = [int(r[4]) for r in rows[:n]]
+    band = [int(r[5]) for r in rows[:n]]
+    state = [int(r[6]) for r in rows[:n]]
+    phi = [float(r[7]) for r in rows[:n]]
+    lock = [int(r[2]) for r in rows[:n]]
+    fig, ax = plt.subplots(3, 1, figsize=(7, 5.5), sharex=True)
+    ax[0].step(t, band, where="post", label="band")
+    ax[0].step(t, state, where="post", label="sequencer state")
+    ax[0].legend(fontsize=7, loc="upper right")
+    ax[1].step(t, fine, where="post", color="C2")
+    ax[1].set_ylabel("fine word")
+    ax[2].plot(t, phi, ".", ms=2, color="C3")
+    ax[2].set_ylim(-10, 10)
+    ax[2].set_ylabel("phi, UI")
+    t_lock = next((tt for tt, lk in zip(t, lock) if lk), None)
+    for a in ax:
+        if t_lock is not None:
+            a.axvline(t_lock, color="k", lw=0.6, ls="--")
+    ax[2].set_xlabel("time from reset, us (dashed: lock flag)")
+    ax[0].set_title("Conrill logic start-up, N = 23.75, cocotb with the cycle plant (tt set)", fontsize=9)
+    fig.tight_layout()
+    out = os.path.join(ROOT, "doc", "notes", "logic-startup.png")
+    fig.savefig(out, dpi=90)
+    print(f"wrote {out}")
+
+
 def main():
+    if sys.argv[1:] == ["--plot"]:
+        plot()
+        return 0
     t0 = time.monotonic()
     try:
         unknown = reset_test()

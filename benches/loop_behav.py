@@ -1,37 +1,37 @@
-"""Driver of the behavioural loop (benches/loop_behav.sp): runs, and the sign-off command bench.
-
-    python3 benches/loop_behav.py --bench              the sign-off bench (below)
-    python3 benches/loop_behav.py [PHASE_DEG ...]      per-run figures (default: the 16 phases)
-
-Builds the vvp files (benches/cosim/Makefile), writes one deck a run into its own folder under
-$SIGNOFF_DIR when set, else build/loop_behav/ (p0900, p0900_f98, step_p0900, supply_dn, ...), with the
-phase, absolute paths, presets and +trace filled in, runs it once through benches/lib/ngrun.py (one
-thread) and reads the logic's trace (loop_trace.txt, one line a reference cycle). Per run:
-  lock_cycles  reference cycles from the MMD's release to the lock flag (ngspice meas on the nodes;
-               absent when the flag never rose within the run)
-  fine_end     fine code at the end of the run
-  phi_mean_ui, phi_rms_ui   phi after the lock flag (one sample a cycle)
-  mean16_max_ui             the largest |16-cycle mean of phi| after the lock flag
-A DCO edge lost by the divider model (dco_gaps, a d_cosim fault: note logic-cosim-lost-edge), an
-ngspice error or a missing figure is a failed run: BenchError. A flag that never rises is a figure.
-
---bench (signoff command bench, no corners: no kit devices) prints, as `name = number`:
-  phases_locked            of the 16 initial DCO phases (review R1), those that lock (judge() below)
-  lock_cycles_max          the largest lock time of the 16 (only when all 16 raised the flag)
-  phi_rms_max_ui           the largest phi rms after lock of those that raised the flag
-  band_step_locked         of the two starts one band step off (fine 98 and 158: -60 and +60 MHz)
-  supply_step_recovered    1 when, after a -1.1 % DCO step (supply 0.695 -> 0.665 V) in lock, the
-                           16-cycle mean of phi is back under 0.1 UI within 200 cycles and stays there,
-                           and the fine word never reaches 0 or 255; else 0
-  supply_step_phi_peak_ui  the largest |phi| after the step
-  supply_step_recover_cycles  reference cycles from the step to the first 16-cycle window from which on
-                           every window's |mean| < 0.1 UI (printed only when that happens in the run)
-  supply_up_*              the same for a +1.1 % step (0.665 -> 0.695 V)
-  step_error_pct           a 2 UI reference step after lock against L(z) (the larger of phases 90 and
-                           270 deg), largest difference over 40 cycles in % of the step
-  devices, newton_iters, device_evals_m   the cost over all runs (no kit devices here)
-Exit 2 when any run fails to simulate; a start that does not lock only lowers a count.
-"""
+#-------------------------------------------------------------------------------
+# loop_behav.py  Driver and bench of the behavioural loop
+#-------------------------------------------------------------------------------
+#     python3 benches/loop_behav.py --bench              the sign-off bench (below)
+#     python3 benches/loop_behav.py [PHASE_DEG ...]      per-run figures (default: the 16 phases)
+#
+# Builds the vvp files (benches/cosim/Makefile), writes one deck a run into its own folder under
+# $SIGNOFF_DIR when set, else build/loop_behav/ (p0900, p0900_f98, step_p0900, supply_dn, ...), with the
+# phase, absolute paths, presets and +trace filled in, runs it once through benches/lib/ngrun.py (one
+# thread) and reads the logic's trace (loop_trace.txt, one line a reference cycle). Per run:
+#   lock_cycles  reference cycles from the MMD's release to the lock flag (ngspice meas on the nodes;
+#                absent when the flag never rose within the run)
+#   fine_end     fine code at the end of the run
+#   phi_mean_ui, phi_rms_ui   phi after the lock flag (one sample a cycle)
+#   mean16_max_ui             the largest |16-cycle mean of phi| after the lock flag
+# A DCO edge lost by the divider model (dco_gaps, a d_cosim fault: note logic-cosim-lost-edge), an
+# ngspice error or a missing figure is a failed run: BenchError. A flag that never rises is a figure.
+#
+# --bench (signoff command bench, no corners: no kit devices) prints, as `name = number`:
+#   phases_locked            of the 16 initial DCO phases (review R1), those that lock (judge() below)
+#   lock_cycles_max          the largest lock time of the 16 (only when all 16 raised the flag)
+#   phi_rms_max_ui           the largest phi rms after lock of those that raised the flag
+#   band_step_locked         of the two starts one band step off (fine 98 and 158: -60 and +60 MHz)
+#   supply_step_recovered    1 when, after a -1.1 % DCO step (supply 0.695 -> 0.665 V) in lock, the
+#                            16-cycle mean of phi is back under 0.1 UI within 200 cycles and stays there,
+#                            and the fine word never reaches 0 or 255; else 0
+#   supply_step_phi_peak_ui  the largest |phi| after the step
+#   supply_step_recover_cycles  reference cycles from the step to the first 16-cycle window from which on
+#                            every window's |mean| < 0.1 UI (printed only when that happens in the run)
+#   supply_up_*              the same for a +1.1 % step (0.665 -> 0.695 V)
+#   step_error_pct           a 2 UI reference step after lock against L(z) (the larger of phases 90 and
+#                            270 deg), largest difference over 40 cycles in % of the step
+#   devices, newton_iters, device_evals_m   the cost over all runs (no kit devices here)
+# Exit 2 when any run fails to simulate; a start that does not lock only lowers a count.
 import fcntl
 import os
 import re

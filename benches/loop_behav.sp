@@ -1,4 +1,6 @@
-* loop_behav: the first closed loop on behavioural blocks, N = 23.75 (5.9375 GHz), logic through d_cosim.
+*-------------------------------------------------------------------------------
+* loop_behav.sp  Behavioural loop with the logic through d_cosim
+*-------------------------------------------------------------------------------
 * Plain ngspice deck; run from the project's root after `make -f benches/cosim/Makefile`:
 *   ngspice -b benches/loop_behav.sp
 * benches/loop_behav.py runs it with a given initial DCO phase and checks lock (tests/test_loop_behav.py).

@@ -36,7 +36,10 @@ module conrill_band (
     end
 
     // target - count, Q.20: ckp counts W N / 2 in W reference cycles
-    assign diff = $signed({1'b0, 31'(n_q20) * 31'(win)} >> 1) - $signed({2'b0, cnt, 20'd0});
+    logic [30:0] target;                // W N / 2, Q.20
+    assign target = (win == 6'd8) ? {3'd0, n_q20, 3'd0} >> 1 :
+                    (win == 6'd16) ? {2'd0, n_q20, 4'd0} >> 1 : {1'd0, n_q20, 5'd0} >> 1;
+    assign diff = $signed({1'b0, target}) - $signed({2'b0, cnt, 20'd0});
 
     function automatic logic [31:0] mag(input logic signed [31:0] x);
         mag = x[31] ? 32'(-x) : 32'(x);

@@ -1,15 +1,6 @@
-// conrill_mash: second-order MASH 1-1 for the divider ratio, and its accumulated error.
-//
-// N = n_int + frac/2^20, n_int 16..24. Two 20-bit accumulators in cascade, clocked on ckl:
-//   s1 = acc1 + frac                   carry c1, e1 = s1 mod 2^20
-//   s2 = acc2 + e1                     carry c2, e2 = s2 mod 2^20
-//   r  = n_int + c1 + c2 - c2(z^-1)    in n_int-1 .. n_int+2
-// With e = acc/2^20 the ratio error is r - N = -(1 - z^-1)^2 e2, so the divider edge that ends the
-// interval counted with r_k lies, against the ideal fractional divider, later by
-//   eps_acc_k = sum_{j<=k} (r_j - N) = e2_{k-1} - e2_k      in UI (T_DCO), within (-1, +1),
-// counted from the clear (both accumulators and c2(z^-1) cleared to zero while en is low).
-// eps_acc is given in units of 2^-20 UI, two's complement. The core subtracts it two cycles late:
-// a ratio registered on ckl k shapes divider edge k+2 (architecture, "Frequency plan and timing").
+//------------------------------------------------------------------------------
+// conrill_mash.sv  MASH 1-1 of the divider ratio, and its accumulated error
+//------------------------------------------------------------------------------
 `timescale 1ps/1fs
 
 module conrill_mash (
@@ -24,6 +15,8 @@ module conrill_mash (
     logic [19:0] acc1, acc2;   // accumulator states e1, e2 (fractions of one UI)
     logic        c2_d;         // c2 one cycle back, for (1 - z^-1) c2
     logic [20:0] s1, s2;       // sums with their carries
+    // r = n_int + c1 + c2 - c2(z^-1); the edge that r shapes lies e2(z^-1) - e2 UI after the ideal
+    // fractional divider's, counted from the clear
     logic [5:0]  r_next;       // n_int + c1 + c2 - c2_d, one bit of headroom
 
     assign s1 = {1'b0, acc1} + {1'b0, frac};          // first stage: e1 + f

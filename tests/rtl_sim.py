@@ -1,4 +1,6 @@
-"""Compile and run a small Icarus bench of the RTL for the unit tests (iverilog -g2012, vvp)."""
+#-------------------------------------------------------------------------------
+# rtl_sim.py  Icarus runs of small RTL benches for unit tests
+#-------------------------------------------------------------------------------
 import os
 import subprocess
 

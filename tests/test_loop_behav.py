@@ -1,11 +1,6 @@
-"""The first closed loop on behavioural blocks (benches/loop_behav.sp): N = 23.75 (5.9375 GHz), logic
-through d_cosim. Every one of 16 initial DCO phases (review R1) must lock within the cycle budget, with no
-lost DCO edge, a locked 16-cycle mean of phi within 0.1 UI and phi's rms after lock below 0.15 UI; two starts one band step (60 MHz) off
-frequency must lock too, within a longer budget; so must two other channels (N = 20.5 + 2^-6 and
-24 - 2^-6); and a reference phase step after lock must follow the
-L(z) of the loop-gains note within 20 % of the step; after a -1.1 % and a +1.1 % DCO supply step in lock,
-the loop must recover within 200 cycles (supply-step note). Lock times are printed (pytest -s) and
-written to build/loop_behav/lock_times.txt. Runs one ngspice at a time."""
+#-------------------------------------------------------------------------------
+# test_loop_behav.py  Behavioural loop with the logic: lock and recovery
+#-------------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,5 +1,6 @@
-"""conrill_mash: mean ratio = N.f over 4096 cycles, ratio within N_int-1 .. N_int+2, eps_acc bounded and
-equal every cycle to the accumulated ratio error sum(r - N) (the quantity the core subtracts)."""
+#-------------------------------------------------------------------------------
+# test_rtl_mash.py  conrill_mash: mean ratio, range, accumulated error
+#-------------------------------------------------------------------------------
 import re
 
 import pytest

@@ -1,5 +1,7 @@
-* dco_behav: behavioural DCO for the behavioural loop (bench model, not product), with the DCO's ports
-* (en b0..b4 f0..f7 ckv vdd vss; band and fine codes up = frequency up).
+*-------------------------------------------------------------------------------
+* dco_behav.sp  Behavioural DCO for the behavioural loop
+*-------------------------------------------------------------------------------
+* Ports en b0..b4 f0..f7 ckv vdd vss; band and fine codes up = frequency up.
 *   f = F0 + KBAND*(band - 16) + KFINE*(fine - 128)          a linear fit, placeholders:
 *   F0 = 5.9375 GHz at band 16 fine 128, KBAND = 60 MHz a band, KFINE = 2 MHz a fine LSB
 * (the transistor DCO's measured tuning curves replace them). Bits are read at vdd/2. The ring is an

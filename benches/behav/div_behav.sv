@@ -1,5 +1,6 @@
-// Behavioural divider for the behavioural loop (bench model, not product), with the divider's ports.
-//
+//------------------------------------------------------------------------------
+// div_behav.sv  Behavioural divider for the behavioural loop
+//------------------------------------------------------------------------------
 // MMD: while mmd_rst is high it is held. Once mmd_rst is low, the first DCO (ckv) rising edge after
 // a ref rising edge starts it (aligned loop close, review R1); that edge is count 0. It loads the ratio
 // r then, and again at every output edge: the output edge comes r DCO edges after the previous one.

@@ -1,5 +1,6 @@
-// loop_behav_top: what d_cosim runs in the behavioural loop (benches/loop_behav.sp); a bench file.
-//
+//------------------------------------------------------------------------------
+// loop_behav_top.sv  Behavioural divider, converter and logic wrapper
+//------------------------------------------------------------------------------
 // ngspice's Icarus shim runs one Verilog simulation a process, so the behavioural divider and converter
 // share this one with the logic wrapper: the wrapper conrill_cosim is instantiated with the same
 // vectors the transistor deck gives it. The DCO (and the reference) stay in the deck.

@@ -1,12 +1,12 @@
-"""L(z) of the Conrill phase loop, as the RTL implements it (doc/notes/logic-loop-gains.md).
-
-Sampled at the divider edge k (phi_k in UI), the fine word F_k = Kp*phi_k + I_k, I_k = I_{k-1} + Ki*phi_k
-is registered D = 0.9 reference cycles later (the next ref edge) and held; over the interval to sample
-k+1 the DCO runs (1 - D) of the cycle on F_k and D on F_{k-1}:
-    theta_{k+1} - theta_k = Kd * ((1 - D) F_k + D F_{k-1}),      Kd = K_DCO / f_ref  (UI per LSB per cycle)
-    L(z) = (Kp + Ki / (1 - z^-1)) * Kd * ((1 - D) z^-1 + D z^-2) / (1 - z^-1)
-The loop is set by a = Kp*Kd and b = Ki*Kd: Kp = a f_ref / K_DCO, Ki = b f_ref / K_DCO.
-"""
+#-------------------------------------------------------------------------------
+# loop_lz.py  L(z) of the phase loop with the RTL latency
+#-------------------------------------------------------------------------------
+# Sampled at the divider edge k (phi_k in UI), the fine word F_k = Kp*phi_k + I_k, I_k = I_{k-1} + Ki*phi_k
+# is registered D = 0.9 reference cycles later (the next ref edge) and held; over the interval to sample
+# k+1 the DCO runs (1 - D) of the cycle on F_k and D on F_{k-1}:
+#     theta_{k+1} - theta_k = Kd * ((1 - D) F_k + D F_{k-1}),      Kd = K_DCO / f_ref  (UI per LSB per cycle)
+#     L(z) = (Kp + Ki / (1 - z^-1)) * Kd * ((1 - D) z^-1 + D z^-2) / (1 - z^-1)
+# The loop is set by a = Kp*Kd and b = Ki*Kd: Kp = a f_ref / K_DCO, Ki = b f_ref / K_DCO.
 import numpy as np
 
 FREF = 250e6      # Hz

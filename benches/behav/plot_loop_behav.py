@@ -1,13 +1,12 @@
-"""Plot the behavioural loop's lock transients and phase step into doc/notes/logic-lock-transient.png,
-or (argument `supply`) the supply-step case into doc/notes/logic-supply-step.png.
-
-    python3 benches/behav/plot_loop_behav.py [supply]
-
-Runs three starts through benches/loop_behav.py (phase 90 deg at the exact fine code 128; phase 90 deg
-at fine 98, 60 MHz low; phase 270 deg at fine 158, 60 MHz high) and one 2 UI reference step, then
-plots phi and the fine word against reference cycles from the MMD's release, and the step against
-L(z). The figure's title names the runs.
-"""
+#-------------------------------------------------------------------------------
+# plot_loop_behav.py  Plots of the behavioural loop transients
+#-------------------------------------------------------------------------------
+#     python3 benches/behav/plot_loop_behav.py [supply]
+#
+# Runs three starts through benches/loop_behav.py (phase 90 deg at the exact fine code 128; phase 90 deg
+# at fine 98, 60 MHz low; phase 270 deg at fine 158, 60 MHz high) and one 2 UI reference step, then
+# plots phi and the fine word against reference cycles from the MMD's release, and the step against
+# L(z). The figure's title names the runs.
 import os
 import sys
 

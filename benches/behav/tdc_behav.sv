@@ -1,6 +1,6 @@
-// Behavioural converter for the behavioural loop (bench model, not product): a 1-1 MASH of two gated
-// rings, producing the raw word of the converter interface so that the decode is exercised.
-//
+//------------------------------------------------------------------------------
+// tdc_behav.sv  Behavioural 1-1 MASH converter for the behavioural loop
+//------------------------------------------------------------------------------
 // Front: pairs each ref rising edge with the div_rt rising edge nearest it. A div_rt edge in the second
 // half of a reference cycle is "early" for the next ref edge (sgn = 1, interval = t_ref - t_div); else
 // the interval is t_div - t_ref (sgn = 0). Both saturate at TSAT (linear range +-1.5 ns, right sign).

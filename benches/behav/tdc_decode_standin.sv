@@ -1,8 +1,6 @@
-// Stand-in for rtl/conrill_tdc_decode.sv (the converter helper's file) until it lands: same module
-// name and ports, a bench file, not product. It decodes the raw format that benches/behav/tdc_behav.sv
-// produces, with the state code and counter phase derived from analog/tdc_gro.sp and tdc_cnt.sp as read
-// here; the real decode may differ (e.g. in how it treats a count read mid-edge): check when it lands.
-//
+//------------------------------------------------------------------------------
+// tdc_decode_standin.sv  Stand-in of the converter decode for benches
+//------------------------------------------------------------------------------
 // raw = {p2[4:0], c2[3:0], p1[4:0], c1[5:0], sgn}
 //   p[k] = ph_k, the five state bits of a 5-stage inverting gated ring (ph_k = not n_k, analog/tdc_gro.sp);
 //   c counts rising edges of ph0, free running mod 2^bits (analog/tdc_cnt.sp).

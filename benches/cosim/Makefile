@@ -1,8 +1,6 @@
-# Builds what ngspice's d_cosim loads (Icarus vvp files) into build/cosim/ (never committed).
-#   make -f benches/cosim/Makefile            both, from the project's root (or make -C benches/cosim)
-#   build/cosim/conrill_cosim.vvp              the logic wrapper alone (top conrill_cosim): transistor decks
-#   build/cosim/loop_behav.vvp                 wrapper + behavioural divider and converter (top loop_behav_top)
-# The converter decode is rtl/conrill_tdc_decode.sv once it exists, else the bench stand-in.
+#-------------------------------------------------------------------------------
+# Makefile  Icarus builds for d_cosim
+#-------------------------------------------------------------------------------
 ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
 OUT    := $(ROOT)/build/cosim
 IVERILOG ?= iverilog

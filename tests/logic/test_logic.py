@@ -237,6 +237,11 @@ async def startup(dut, name, n_int, frac):
             f"{f_mean / 1e9:.6f} GHz")
     c.check("lock held to the end", all(r[2] for r in h.log[-2000:]))
     c.done({"lock_time_us": t_lock if h.locked() else None})
+    trace = os.environ.get("LOGIC_TRACE")
+    if trace:
+        with open(trace, "w") as f:
+            for r in h.log:
+                f.write(" ".join(str(v) for v in r) + "\n")
 
 
 @cocotb.test()
@@ -252,6 +257,26 @@ async def case_startup_23_75(dut):
 @cocotb.test()
 async def case_startup_24m(dut):
     await startup(dut, "startup_24-2^-6", 23, 2**20 - 2**14)
+
+
+@cocotb.test()
+async def case_startup_step_extremes(dut):
+    c = Case("startup_at_the_converter_step_extremes")
+    for step in (7.0e-12, 12.8e-12):        # the tdc bench's ff_cold and ss_hot steps
+        prm = dict(params())
+        prm["tdc_step_s"] = step
+        h = await new_harness(dut, prm)
+        await h.set_channel(24, 0)
+        cal_khat = None
+        while h.now < 3.0e-6 and not h.locked():
+            await h.step()
+            if cal_khat is None and h.log[-1][6] == 6:
+                cal_khat = (await h.read(A_KHAT)) / 65536.0
+        kt = true_khat(h, 24.0)
+        c.check(f"step {step * 1e12:.1f} ps: lock within 3 us", h.locked(), f"{h.now * 1e6:.3f} us")
+        c.check(f"step {step * 1e12:.1f} ps: k_hat within 2 % after cal",
+                cal_khat is not None and abs(cal_khat / kt - 1) <= 0.02, f"{cal_khat} vs {kt:.5f}")
+    c.done()
 
 
 @cocotb.test()

@@ -1,6 +1,6 @@
-// Unit bench of conrill_mash (tests/test_rtl_mash.py): steps the MASH for NCYC cycles on N = nint + frac
-// and checks, every cycle, that r stays in nint-1 .. nint+2 and that eps_acc equals the accumulated
-// ratio error sum(r - N) (in 2^-20 UI) and lies in (-1, +1) UI; prints the mean ratio.
+//------------------------------------------------------------------------------
+// tb_mash.sv  Unit bench of conrill_mash
+//------------------------------------------------------------------------------
 `timescale 1ps/1fs
 
 module tb_mash;

@@ -1,5 +1,8 @@
 # Logic, first cut: what is there, its interface and how it was checked
 
+This note describes the first cut. The full logic that replaced it (sequencer, band search, cal, LMS,
+loss of lock, reference monitor, registers) is in logic-startup.md and doc/registers.md.
+
 ## Modules (rtl/, one a file)
 
 - `conrill_mash`: MASH 1-1 on N = n_int + frac/2^20, 20-bit accumulators; r = n_int + c1 + c2 - c2(z^-1)
