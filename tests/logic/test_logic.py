@@ -14,8 +14,9 @@ import plant as plant_mod  # noqa: E402
 
 # ---- register map (doc/registers.md) ---------------------------------------------------------------
 A_CTRL, A_NINT, A_FRAC, A_STATUS = 0x00, 0x01, 0x02, 0x03
+A_PBAND, A_PFINE, A_PINTEG, A_PKHAT, A_PHISET = 0x04, 0x05, 0x06, 0x07, 0x0A
 A_KHAT, A_GDCO, A_TUNE = 0x10, 0x11, 0x12
-CTRL_COMMIT, CTRL_RELOCK = 1, 2
+CTRL_COMMIT, CTRL_RELOCK, CTRL_PRESET, CTRL_PRESET_CAL = 1, 2, 4, 8
 ST_LOCK, ST_OUT_EN, ST_LOL, ST_REF, ST_CAL_FAIL, ST_ACQ_FAIL, ST_WR_ERR = (1 << i for i in range(7))
 S_BAND, S_CAL, S_TRACK, S_FAULT, S_FAIL = 1, 3, 10, 11, 12
 
@@ -543,4 +544,34 @@ async def case_acq_fail(dut):
     c.check("one retry, then stopped", len(fails) == 2 and (st >> 8) & 15 == S_FAIL and st & ST_ACQ_FAIL,
             f"{len(fails)} failures, state {(st >> 8) & 15}")
     c.check("lock never raised", not seen_lock)
+    c.done()
+
+
+@cocotb.test()
+async def case_preset_start(dut):
+    c = Case("preset_start_for_bring_up")
+    n = 23.75
+    for measure in (False, True):
+        h = await new_harness(dut)
+        f = n * h.pl.f_ref
+        band = min(range(32), key=lambda b: abs(h.pl.freq(b, 128) - f))
+        fine = min(range(256), key=lambda k: abs(h.pl.freq(band, k) - f))
+        kt = true_khat(h, n)
+        khat = round(kt * 65536 * (1.0 if measure else 1.005))
+        for a, v in ((A_PBAND, band), (A_PFINE, fine), (A_PINTEG, fine), (A_PKHAT, khat),
+                     (A_NINT, 23), (A_FRAC, 786432)):
+            await h.write(a, v)
+        await h.write(A_CTRL, CTRL_RELOCK | CTRL_PRESET | CTRL_COMMIT | (CTRL_PRESET_CAL if measure else 0))
+        t0 = h.now
+        visited = set()
+        while h.now < t0 + 1e-6 and not h.locked():
+            await h.step()
+            visited.add(h.log[-1][6])
+        tag = "cal" if measure else "preset k_hat"
+        c.check(f"{tag}: lock within 1 us of the commit", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+        c.check(f"{tag}: no band search", S_BAND not in visited and h.band == band, f"states {sorted(visited)}")
+        kh = (await h.read(A_KHAT)) / 65536.0
+        want = kt if measure else khat / 65536.0
+        c.check(f"{tag}: k_hat {'measured within 2 %' if measure else 'taken from the register'}",
+                abs(kh / want - 1) <= (0.02 if measure else 0.002), f"{kh:.5f} vs {want:.5f}")
     c.done()
