@@ -113,8 +113,12 @@ module conrill_core #(
     logic        [35:0] phi_set_full;
     logic        [19:0] phi_set;                 // UI, Q4.16: N x the interval in reference periods
 
+    // static between commits: registered, so no timing path runs through the product
     assign phi_set_full = 36'(n_q20) * 36'(phi_set_fr);
-    assign phi_set      = 20'(phi_set_full >> 20);
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) phi_set <= '0;
+        else        phi_set <= 20'(phi_set_full >> 20);
+    end
     assign ky    = 32'(y) * $signed({16'd0, k_hat});
     assign eps16 = (32'(eps_d2) + 32'sd8) >>> 4;
     assign phi   = ky - eps16 - $signed({12'd0, phi_set});
@@ -151,9 +155,15 @@ module conrill_core #(
         end
     end
 
-    // gains scaled by g_dco (Q4.12); acquisition gains are twice the normal ones
-    assign kp_g   = (32'(kp) * 32'(g_dco) + 32'd2048) >> 12;
-    assign ki_g   = (32'(ki) * 32'(g_dco) + 32'd2048) >> 12;
+    // gains scaled by g_dco (Q4.12), registered like phi_set; acquisition gains are twice the normal ones
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            kp_g <= '0; ki_g <= '0;
+        end else begin
+            kp_g <= (32'(kp) * 32'(g_dco) + 32'd2048) >> 12;
+            ki_g <= (32'(ki) * 32'(g_dco) + 32'd2048) >> 12;
+        end
+    end
     assign kp_eff = acq_gear ? ((kp_g[31:15] != '0) ? 16'hFFFF : {kp_g[14:0], 1'b0})
                              : ((kp_g[31:16] != '0) ? 16'hFFFF : kp_g[15:0]);
     assign ki_eff = acq_gear ? ((ki_g[31:15] != '0) ? 16'hFFFF : {ki_g[14:0], 1'b0})

@@ -7,6 +7,11 @@
 //   dq[9:0]    = q[9:0]                  a port of its own: the Icarus shim keeps 32 bits a port
 //   ddiv[0:0]  = div_rt                  reference monitor clock
 //   dout[22:0] = {lock, out_en, cnt_en, tdc_cal, mmd_rst, r[4:0], fine[7:0], band[4:0]}
+// so an instance reads
+//   a1 [rst_n ckl p2_4..p2_0 c2_3..c2_0 p1_4..p1_0 c1_5..c1_0 sgn q9..q0 div_rt]
+//      [lock out_en cnt_en tdc_cal mmd_rst r4..r0 f7..f0 b4..b0] logic
+// A deck of the first cut's 33 inputs still runs (d_cosim warns of 33 for 34); div_rt then never ticks
+// and the reference monitor never fires.
 // Plusargs (codes): +band +fine +integ +khat +kp +ki +nint +frac +phiset, +khatcal (measure k_hat in
 // cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock).
 // After reset they are written over the bus, one register a ckl cycle, and a commit starts the loop
