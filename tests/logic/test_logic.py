@@ -513,8 +513,9 @@ async def case_forced_saturation(dut):
     h = await new_harness(dut)
     await start_and_lock(h, c, 23, 786432)
     await h.run(300)
-    k0 = await h.read(A_KHAT)
     h.pl.force_sat = True
+    await h.run(2)                          # the first saturated word is in: the freeze acts from here
+    k0 = await h.read(A_KHAT)
     await h.run(60)
     k1 = await h.read(A_KHAT)
     c.check("k_hat unchanged over 60 saturated cycles", k1 == k0, f"{k0} -> {k1}")
@@ -563,6 +564,8 @@ async def case_preset_start(dut):
             await h.write(a, v)
         await h.write(A_CTRL, CTRL_RELOCK | CTRL_PRESET | CTRL_COMMIT | (CTRL_PRESET_CAL if measure else 0))
         t0 = h.now
+        await h.run(2)
+        k_loaded = await h.read(A_KHAT)
         visited = set()
         while h.now < t0 + 1e-6 and not h.locked():
             await h.step()
@@ -570,8 +573,9 @@ async def case_preset_start(dut):
         tag = "cal" if measure else "preset k_hat"
         c.check(f"{tag}: lock within 1 us of the commit", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
         c.check(f"{tag}: no band search", S_BAND not in visited and h.band == band, f"states {sorted(visited)}")
-        kh = (await h.read(A_KHAT)) / 65536.0
-        want = kt if measure else khat / 65536.0
-        c.check(f"{tag}: k_hat {'measured within 2 %' if measure else 'taken from the register'}",
-                abs(kh / want - 1) <= (0.02 if measure else 0.002), f"{kh:.5f} vs {want:.5f}")
+        if measure:
+            kh = (await h.read(A_KHAT)) / 65536.0
+            c.check(f"{tag}: k_hat measured within 2 %", abs(kh / kt - 1) <= 0.02, f"{kh:.5f} vs {kt:.5f}")
+        else:
+            c.check(f"{tag}: k_hat loaded from the register", k_loaded == khat, f"{k_loaded} vs {khat}")
     c.done()
