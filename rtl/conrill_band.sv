@@ -14,7 +14,8 @@ module conrill_band (
     output logic        cnt_en,
     output logic        busy,
     output logic        done,           // one-cycle pulse: band final
-    output logic signed [31:0] err_q20  // target - count of the final band, 32-cycle window, Q.20
+    output logic signed [31:0] err_q20, // target - count of the final band, 32-cycle window, Q.20
+    output logic        [31:0] step_q20 // count of band b+1 - count of band b, 32 cycles, Q.20; 0 unknown
 );
     typedef enum logic [2:0] {IDLE, SETTLE, GATE, READ, DECIDE} st_t;
     st_t st;
@@ -48,7 +49,7 @@ module conrill_band (
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             st <= IDLE; step <= '0; sar <= '0; band <= 5'd16; cnt_en <= 1'b0; wcnt <= '0;
-            q0 <= '0; cnt <= '0; diff_lo <= '0; b_lo <= '0; done <= 1'b0; err_q20 <= '0;
+            q0 <= '0; cnt <= '0; diff_lo <= '0; b_lo <= '0; done <= 1'b0; err_q20 <= '0; step_q20 <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
@@ -80,11 +81,12 @@ module conrill_band (
                     end else if (step == 3'd5) begin            // band b, then its neighbour above
                         diff_lo <= diff; b_lo <= band;
                         if (band == 5'd31) begin
-                            err_q20 <= diff; done <= 1'b1; st <= IDLE;
+                            err_q20 <= diff; step_q20 <= '0; done <= 1'b1; st <= IDLE;
                         end else begin
                             band <= band + 5'd1; step <= 3'd6;
                         end
                     end else begin                              // nearest to the target at mid code
+                        step_q20 <= (diff_lo > diff) ? 32'(diff_lo - diff) : '0;
                         if (mag(diff) < mag(diff_lo)) err_q20 <= diff;
                         else begin band <= b_lo; err_q20 <= diff_lo; end
                         done <= 1'b1; st <= IDLE;

@@ -59,7 +59,10 @@ module conrill_core #(
     // ---- sequencer -----------------------------------------------------------------------------
     logic band_start, band_abort, band_done, band_from_search, band_busy;
     logic signed [31:0] band_err;
+    logic [31:0] band_step_q20;
     logic [4:0]  band_search;
+    logic        band_hold, band_up, band_dn;
+    logic signed [8:0] jump;
     logic        good, lock_flag, lol_pulse, lost, lost_ckl, ref_ack, mon_arm;
     logic        mash_en, closed, pi_freeze, acq_gear, shift, skip, k_load, k_reload, lms_en, lock_en;
     logic [7:0]  fine_open, integ_open;
@@ -70,7 +73,9 @@ module conrill_core #(
         .relock_en(relock_en), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
         .pre_khat(pre_khat), .n_q20(n_q20), .n_integer(frac == '0), .kdco_nom(kdco_nom),
         .band_start(band_start), .band_abort(band_abort), .band_done(band_done), .band_err(band_err),
-        .band_from_search(band_from_search), .cal_steps(cal_steps), .sat(sat), .phi(phi),
+        .band_from_search(band_from_search), .band_step_q20(band_step_q20), .band(band),
+        .integ_lsb(integ[23:16]), .band_hold(band_hold), .band_up(band_up), .band_dn(band_dn),
+        .jump(jump), .cal_steps(cal_steps), .sat(sat), .phi(phi),
         .fine(fine), .good(good), .lock_flag(lock_flag), .lol(lol_pulse), .ref_lost(lost_ckl),
         .ref_lost_now(lost), .ref_ack(ref_ack), .mon_arm(mon_arm), .mmd_rst(mmd_rst),
         .mash_en(mash_en), .tdc_cal(tdc_cal), .closed(closed), .pi_freeze(pi_freeze),
@@ -83,11 +88,14 @@ module conrill_core #(
     // ---- band search ---------------------------------------------------------------------------
     conrill_band u_band (.ckl(ckl), .rst_n(rst_n), .start(band_start), .abort(band_abort),
                          .n_q20(n_q20), .q(q), .band(band_search), .cnt_en(cnt_en), .busy(band_busy),
-                         .done(band_done), .err_q20(band_err));
+                         .done(band_done), .err_q20(band_err), .step_q20(band_step_q20));
 
-    always_ff @(posedge ckl or negedge rst_n) begin
-        if (!rst_n) band <= 5'd16;
-        else        band <= band_from_search ? band_search : pre_band;
+    // on the ref rising edge, with the fine word, so a re-centring step moves both at once
+    always_ff @(negedge ckl or negedge rst_n) begin
+        if (!rst_n)                        band <= 5'd16;
+        else if (!band_hold)               band <= band_from_search ? band_search : pre_band;
+        else if (band_up && band != 5'd31) band <= band + 5'd1;
+        else if (band_dn && band != 5'd0)  band <= band - 5'd1;
     end
 
     // ---- MASH, and eps_acc two cycles late -----------------------------------------------------
@@ -170,7 +178,7 @@ module conrill_core #(
                              : ((ki_g[31:16] != '0) ? 16'hFFFF : ki_g[15:0]);
 
     conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .freeze(pi_freeze),
-                     .shift(shift), .phi(phi), .kp(kp_eff), .ki(ki_eff), .fine_init(fine_open),
+                     .shift(shift), .jump(jump), .phi(phi), .kp(kp_eff), .ki(ki_eff), .fine_init(fine_open),
                      .integ_init(integ_open), .fine(fine), .integ(integ));
 
     // ---- lock and loss of lock -----------------------------------------------------------------

@@ -12,6 +12,7 @@ module conrill_pi (
     input  logic               hold,       // freeze the integrator (converter saturated, |phi| large)
     input  logic               freeze,     // hold fine and integrator (word invalid, loss of lock)
     input  logic               shift,      // gear shift: integrator takes the dropped proportional part
+    input  logic signed [8:0]  jump,       // added to the integrator, fine LSB (band re-centring)
     input  logic signed [31:0] phi,        // phase error, UI, Q.16
     input  logic        [15:0] kp,         // proportional gain, fine LSB per UI, Q8.8
     input  logic        [15:0] ki,         // integral gain, fine LSB per UI, Q8.8
@@ -47,7 +48,7 @@ module conrill_pi (
     assign i_full = phi_c * $signed({1'b0, ki});                  // Ki*phi, Q.24
     assign p_q16  = clamp32(p_full);
     assign i_step = clamp32(i_full);
-    assign i_sum  = 32'(integ) + (hold ? 32'sd0 : i_step) + (shift ? p_q16 : 32'sd0);
+    assign i_sum  = 32'(integ) + (hold ? 32'sd0 : i_step) + (shift ? p_q16 : 32'sd0) + (32'(jump) <<< 16);
     assign i_next = (i_sum < 0)           ? 25'sd0 :              // saturate at code 0
                     (i_sum > 32'(IMAX))   ? IMAX   :              // saturate at code 255
                                             25'(i_sum);

@@ -28,6 +28,13 @@ module conrill_seq #(
     input  logic               band_done,
     input  logic signed [31:0] band_err,           // target - count, Q.20, 32-cycle window
     output logic               band_from_search,   // band: search result, else preset
+    input  logic        [31:0] band_step_q20,      // count step to the band above, 32 cycles, Q.20
+    input  logic        [4:0]  band,
+    input  logic        [7:0]  integ_lsb,          // integrator, whole fine LSB
+    output logic               band_hold,          // band re-centred in tracking: hold it
+    output logic               band_up,
+    output logic               band_dn,
+    output logic signed [8:0]  jump,               // integrator step that goes with a band step
 
     // converter and loop
     input  logic        [9:0]  cal_steps,
@@ -82,6 +89,8 @@ module conrill_seq #(
     localparam logic [9:0]  ACQ_LIMIT = 10'd999;   // 4 us from the MMD's release
     localparam logic [5:0]  GEAR_GOOD = 6'd8;
     localparam logic [9:0]  REFRESH_PERIOD = 10'd1023;
+    localparam logic [7:0]  RECENTRE_LO = 8'd48;   // integrator codes that move the band
+    localparam logic [7:0]  RECENTRE_HI = 8'd207;
 
     // ---- shared divider ------------------------------------------------------------------------
     logic        div_start, div_done;
@@ -104,6 +113,9 @@ module conrill_seq #(
     logic [9:0]  rf_cnt;
     logic        rf_pending;
     logic        sample_bad;
+    logic        bs_pending;
+    logic [7:0]  bstep;               // fine LSB in one band step, 0 unknown
+    logic [7:0]  cool;                // cycles before the next re-centring
 
     function automatic logic [7:0] clamp8(input logic signed [11:0] x, input logic [7:0] lo,
                                           input logic [7:0] hi);
@@ -126,7 +138,8 @@ module conrill_seq #(
             cnt <= '0; sub <= '0; cs_prev <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
             phi_a0 <= '0; phi_b0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
-            sample_bad <= 1'b0;
+            sample_bad <= 1'b0; bs_pending <= 1'b0; bstep <= '0; cool <= '0;
+            band_hold <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
             mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0; shift <= 1'b0;
             fine_open <= 8'd128; integ_open <= 8'd128; k_load <= 1'b0; k_reload <= 1'b0;
             k_value <= '0; g_dco <= 16'd4096; band_from_search <= 1'b1;
@@ -135,14 +148,16 @@ module conrill_seq #(
             ref_ack <= 1'b0;
         end else begin
             band_start <= 1'b0; band_abort <= 1'b0; div_start <= 1'b0; k_load <= 1'b0;
-            k_reload <= 1'b0; shift <= 1'b0;
+            k_reload <= 1'b0; shift <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
+            if (cool != '0) cool <= cool - 8'd1;
             set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
             ref_ack <= ref_lost;
             cnt <= cnt + 10'd1;
 
             if (commit) begin
                 // clean restart on the new channel, whatever the state
-                band_abort <= 1'b1; retried <= 1'b0;
+                band_abort <= 1'b1; retried <= 1'b0; band_hold <= 1'b0; bs_pending <= 1'b0;
+                bstep <= '0;
                 mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0;
                 rf_pending <= 1'b0;
                 from_preset <= preset;
@@ -258,6 +273,12 @@ module conrill_seq #(
                 REL: begin
                     if (sub == 2'd0) begin
                         mmd_rst <= 1'b1; closed <= 1'b0; sub <= 2'd1;
+                        // fine LSB in a band step: count step x (2 f_ref / 32) / K_DCO, K_DCO = K_nom / g
+                        if (!from_preset && band_step_q20 != '0 && !band_hold) begin
+                            div_num <= ((40'(band_step_q20) * 40'(g_dco)) >> 8) + 40'({kdco_nom, 7'd0});
+                            div_den <= {kdco_nom, 8'd0};
+                            div_start <= 1'b1; bs_pending <= 1'b1;
+                        end
                     end else if (sub == 2'd1) begin
                         mmd_rst <= 1'b0; sub <= 2'd2; cnt <= '0;
                     end else if (cnt == 10'd1) begin
@@ -279,7 +300,7 @@ module conrill_seq #(
                             retried <= 1'b1; cnt <= '0; sub <= '0;
                             if (from_preset) st <= REL;
                             else begin st <= BAND; band_start <= 1'b1; fine_open <= 8'd128;
-                                       integ_open <= 8'd128; end
+                                       integ_open <= 8'd128; band_hold <= 1'b0; bstep <= '0; end
                         end else st <= FAIL;
                     end
                 end
@@ -293,10 +314,19 @@ module conrill_seq #(
                             cnt <= '0; sub <= '0; mmd_rst <= 1'b1; closed <= 1'b0;
                             if (from_preset) st <= REL;
                             else begin st <= BAND; band_start <= 1'b1; fine_open <= 8'd128;
-                                       integ_open <= 8'd128; end
+                                       integ_open <= 8'd128; band_hold <= 1'b0; bstep <= '0; end
                         end else st <= FAULT;
                     end else if (n_integer && rf_cnt == REFRESH_PERIOD && !rf_pending) begin
                         st <= REFRESH; cnt <= '0; sub <= '0; tdc_cal <= 1'b1;
+                    end else if (bstep != '0 && cool == '0 && !rf_pending && !bs_pending) begin
+                        // band re-centring: the band moves one step and the integrator the other way
+                        if (integ_lsb < RECENTRE_LO && band != 5'd0) begin
+                            band_dn <= 1'b1; jump <= $signed({1'b0, bstep}); band_hold <= 1'b1;
+                            cool <= 8'd255;
+                        end else if (integ_lsb > RECENTRE_HI && band != 5'd31) begin
+                            band_up <= 1'b1; jump <= -$signed({1'b0, bstep}); band_hold <= 1'b1;
+                            cool <= 8'd255;
+                        end
                     end
                 end
                 REFRESH: begin
@@ -323,6 +353,10 @@ module conrill_seq #(
 
             if (rf_pending && div_done && !commit) begin
                 k_value <= div_quo[15:0]; k_reload <= 1'b1; rf_pending <= 1'b0;
+            end
+            if (bs_pending && div_done && !commit) begin
+                bstep <= (div_quo > 40'd200) ? 8'd0 : div_quo[7:0];   // beyond the fine range: unusable
+                bs_pending <= 1'b0;
             end
 
             // reference lost: the ckl domain sees it once the reference is back

@@ -88,6 +88,7 @@ class Harness:
             d.ckl.value = 0
             await self.goto(t0 + DLY)
             self.fine = self.out("fine")
+            self.band = self.out("band")
             pl.ref_edge(self.out("mmd_rst"), self.out("cnt_en"))
             pl.set_code(self.band, self.fine)
             cal = self.out("tdc_cal")
@@ -578,4 +579,30 @@ async def case_preset_start(dut):
             c.check(f"{tag}: k_hat measured within 2 %", abs(kh / kt - 1) <= 0.02, f"{kh:.5f} vs {kt:.5f}")
         else:
             c.check(f"{tag}: k_hat loaded from the register", k_loaded == khat, f"{k_loaded} vs {khat}")
+    c.done()
+
+
+@cocotb.test()
+async def case_temperature_ramp(dut):
+    c = Case("temperature_ramp_in_lock")
+    prm = dict(params())
+    prm["kdco_drift_per_c"] = -0.0007       # the ring's drift, -0.07 %/degC (review R10)
+    h = await new_harness(dut, prm)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(100)
+    b0 = h.band
+    k0 = len(h.log)
+    for t_end, cycles in ((100.0, 6000), (-65.0, 10000)):      # 25 -> 125 -> -40 degC
+        t_start = h.pl.temp_c
+        for i in range(cycles):
+            h.pl.temp_c = t_start + (t_end - t_start) * (i + 1) / cycles
+            await h.step()
+    after = h.log[k0:]
+    st = await h.read(A_STATUS)
+    bands = sorted({r[5] for r in after})
+    c.check("lock held from 25 to 125 to -40 degC", all(r[2] for r in after) and not st & ST_LOL,
+            f"{sum(1 for r in after if not r[2])} cycles unlocked")
+    c.check("band re-centred both ways", min(bands) < b0 < max(bands), f"bands {bands} from {b0}")
+    c.check("fine word never within 2 % of an end", all(5 < r[4] < 250 for r in after),
+            f"{min(r[4] for r in after)} to {max(r[4] for r in after)}")
     c.done()

@@ -11,7 +11,7 @@ module tb_pi;
     logic signed [24:0] integ;
     int phi_v, kp_v, ki_v, ncyc, hold_v, init_v, freeze_v;
 
-    conrill_pi dut (.ckl(ckl), .rst_n(rst_n), .en(en), .hold(hold), .freeze(freeze), .shift(1'b0), .phi(phi), .kp(kp), .ki(ki),
+    conrill_pi dut (.ckl(ckl), .rst_n(rst_n), .en(en), .hold(hold), .freeze(freeze), .shift(1'b0), .jump(9'sd0), .phi(phi), .kp(kp), .ki(ki),
                     .fine_init(8'(init_v)), .integ_init(8'(init_v)), .fine(fine), .integ(integ));
 
     always #2000 ckl = ~ckl;

@@ -4,7 +4,7 @@
 
 After reset the sequencer runs on the reset channel (N = 23.75); a commit restarts it on the staged
 channel. The timeline below was read from the logic bench's start-up at N = 23.75 (cocotb on Icarus
-around model/plant.py with the tt parameter set, seed 1, commit 87c4741; plot logic-startup.png from `python3 benches/logic.py --plot`). The other
+around model/plant.py with the tt parameter set, seed 1, commit dbe7bf5; plot logic-startup.png from `python3 benches/logic.py --plot`). The other
 channels of the bench take the same time, because every step but the last has a fixed length.
 
 | Step | Cycles | Ends at | What it does |
@@ -40,23 +40,32 @@ channel a cal-mode refresh every 1,024 locked cycles reloads k̂, holding the fi
 
 ## Bench `logic`
 
-`python3 benches/logic.py` (commit 87c4741, 16 s of wall time on one core): failures = 0, cases = 17,
+`python3 benches/logic.py` (commit dbe7bf5, 16 s of wall time on one core): failures = 0, cases = 17,
 unknown_outputs = 0. The cases and their checks are in tests/logic/test_logic.py. The plant's tt set
 (tests/cases/logic_plant_tt.json) holds the dco bench's tuning table from `signoff sim signoff/conrill.toml
 dco --corner tt --at wire=1` (commit 3816c71, codes 0 and 255 of each band, linear between them), the
 converter's 9.3 ps step at tt (tdc-design.md) and an assumed 1 ps rms of converter noise. The long case
 and one start-up run at 12.8 ps, the largest step of the tdc bench (ss_hot), and one at 7.0 ps (ff_cold).
-The planted fault tests/faults/lms_sign.patch, applied to a copy of that commit, gives failures = 2 (k̂
+The same bench with seeds 2 to 6 (LOGIC_SEED) also gave no miss. The planted fault
+tests/faults/lms_sign.patch, applied to a copy of that commit, gives failures = 2 (k̂
 0.04999 against 0.05522 at N = 23.75 and 0.05431 against 0.05576 at 24 − 2⁻⁶ after 2,000 locked cycles).
 
 `lock_time_us(params, n_int, frac, seed)` in benches/logic.py runs one start-up under cocotb and costs
 about 1.5 s a call on one core (two calls, 2.8 s of wall time).
 
-The behavioural loop with this logic (`python3 benches/loop_behav.py --bench`, commit 87c4741, 2 min 40 s):
+The behavioural loop with this logic (`python3 benches/loop_behav.py --bench`, commit 0edc7ad, 2 min 22 s):
 16 of 16 phases lock, in at most 55 cycles; φ after lock at most 0.065 UI rms; both band-step starts
 lock; the −1.1 % and +1.1 % supply steps recover in 99 and 97 cycles (peaks 1.44 and 1.41 UI); the
 phase step follows L(z) within 6.3 %. The wrapper now starts the loop by bus writes and a preset commit,
 so the MMD is released 8 ckl cycles later than with the first cut; lock is still counted from the release.
+
+## Synthesis
+
+`make rtl-synth` (Yosys with read_slang, commit dbe7bf5): no error and no warning from Yosys, 23,172
+cells of which 1,353 flip-flops, 5.4 minutes on one core. ABC prints its usual note that a network is
+combinational. The first cut had 9,239 cells. The products that are static between commits (g_dco times
+Kp and Ki, N times PHI_SET) are registered, so no timing path runs through them; the half-cycle path
+from the captured word through k̂·y and Kp·φ to the fine word is the one to watch in the flow.
 
 ## Not run
 
