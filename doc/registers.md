@@ -60,6 +60,12 @@ by g_dco, measured at start-up, and doubled while the loop acquires (until eight
 16-cycle mean of φ below 0.1 UI; at the shift the integrator takes the proportional part that is
 dropped, so the fine word does not jump). A preset start keeps g_dco at 1 and starts on the normal gains.
 
+In lock the band follows temperature. When the integrator leaves codes 48 to 207, the band moves one
+step towards it and the integrator moves the other way by the band step in fine LSB, measured in the
+band search (the count step between the two final bands, scaled by the measured K_DCO). Band and fine
+word change on the same reference edge, and the next move waits 255 cycles. A preset start has no
+measured step and does not re-centre.
+
 ## 4 Sequencer states
 
 The STATE field reads the sequencer's state. The table below gives the codes in their order after a
@@ -77,7 +83,7 @@ commit.
 | 7 | GDIV | g_dco and the fine word for zero frequency error |
 | 8 | REL | MMD held and released aligned to ref, MASH and ε_acc pipeline cleared |
 | 9 | ACQ | loop closed, acquisition gains, LMS on |
-| 10 | TRACK | locked; every 1,024 cycles at an integer channel, one cal-mode refresh of k̂ |
+| 10 | TRACK | locked; every 1,024 cycles at an integer channel, one cal-mode refresh of k̂; band re-centring (section 3) |
 | 11 | FAULT | loss of lock or of the reference with RELOCK_EN low: fine word frozen, OUT_EN low |
 | 12 | FAIL | CAL_FAIL, or ACQ_FAIL after its one retry: stopped until a commit |
 | 13 | REFRESH | the cal-mode refresh: fine word held for 9 cycles |

@@ -4,7 +4,7 @@
 
 After reset the sequencer runs on the reset channel (N = 23.75); a commit restarts it on the staged
 channel. The timeline below was read from the logic bench's start-up at N = 23.75 (cocotb on Icarus
-around model/plant.py with the tt parameter set, seed 1, commit dbe7bf5; plot logic-startup.png from `python3 benches/logic.py --plot`). The other
+around model/plant.py with the tt parameter set, seed 1, commit e512abe; plot logic-startup.png from `python3 benches/logic.py --plot`). The other
 channels of the bench take the same time, because every step but the last has a fixed length.
 
 | Step | Cycles | Ends at | What it does |
@@ -38,22 +38,30 @@ restarts from the MMD release with the frozen fine word (or stays in FAULT with 
 acquisition (4 µs) is retried once from the band search, then the sequencer stops in FAIL. At an integer
 channel a cal-mode refresh every 1,024 locked cycles reloads k̂, holding the fine word for 9 cycles.
 
+The band re-centres in lock (review R10): when the integrator leaves codes 48 to 207 the band steps
+towards it and the integrator steps back by the band step measured in the search, both on one reference
+edge. In the logic bench's temperature case (N = 23.75, the plant's DCO drifting −0.07 %/°C from 25 to
+125 and then to −40 °C over 16,000 cycles) the band went 29, 30, 31 and back down to 27, the fine word
+stayed within 44 to 212 and the lock never dropped. The step was estimated at 96 LSB against 102 in the
+plant's table, and |φ| stayed under 0.21 UI through each of the six moves (a debug run of the same case,
+commit e512abe).
+
 ## Bench `logic`
 
-`python3 benches/logic.py` (commit dbe7bf5, 16 s of wall time on one core): failures = 0, cases = 17,
+`python3 benches/logic.py` (commit e512abe, 28 s of wall time on one core): failures = 0, cases = 18,
 unknown_outputs = 0. The cases and their checks are in tests/logic/test_logic.py. The plant's tt set
 (tests/cases/logic_plant_tt.json) holds the dco bench's tuning table from `signoff sim signoff/conrill.toml
 dco --corner tt --at wire=1` (commit 3816c71, codes 0 and 255 of each band, linear between them), the
 converter's 9.3 ps step at tt (tdc-design.md) and an assumed 1 ps rms of converter noise. The long case
 and one start-up run at 12.8 ps, the largest step of the tdc bench (ss_hot), and one at 7.0 ps (ff_cold).
-The same bench with seeds 2 to 6 (LOGIC_SEED) also gave no miss. The planted fault
+The same bench with seeds 2 to 4 (LOGIC_SEED) also gave no miss. The planted fault
 tests/faults/lms_sign.patch, applied to a copy of that commit, gives failures = 2 (k̂
-0.04999 against 0.05522 at N = 23.75 and 0.05431 against 0.05576 at 24 − 2⁻⁶ after 2,000 locked cycles).
+0.05035 against 0.05522 at N = 23.75 and 0.06390 against 0.05576 at 24 − 2⁻⁶ after 2,000 locked cycles).
 
 `lock_time_us(params, n_int, frac, seed)` in benches/logic.py runs one start-up under cocotb and costs
 about 1.5 s a call on one core (two calls, 2.8 s of wall time).
 
-The behavioural loop with this logic (`python3 benches/loop_behav.py --bench`, commit 0edc7ad, 2 min 22 s):
+The behavioural loop with this logic (`python3 benches/loop_behav.py --bench`, commit e512abe, 2 min 18 s):
 16 of 16 phases lock, in at most 55 cycles; φ after lock at most 0.065 UI rms; both band-step starts
 lock; the −1.1 % and +1.1 % supply steps recover in 99 and 97 cycles (peaks 1.44 and 1.41 UI); the
 phase step follows L(z) within 6.3 %. The wrapper now starts the loop by bus writes and a preset commit,
@@ -61,14 +69,16 @@ so the MMD is released 8 ckl cycles later than with the first cut; lock is still
 
 ## Synthesis
 
-`make rtl-synth` (Yosys with read_slang, commit dbe7bf5): no error and no warning from Yosys, 23,172
-cells of which 1,353 flip-flops, 5.4 minutes on one core. ABC prints its usual note that a network is
-combinational. The first cut had 9,239 cells. The products that are static between commits (g_dco times
+`make rtl-synth` (Yosys with read_slang, commit e512abe): no error and no warning from Yosys, 26,482
+cells of which 1,410 flip-flops, 4.9 minutes on one core. ABC prints a note that a network is
+combinational, as it does for the first cut's RTL (commit 3816c71, run the same way). The first cut had
+9,239 cells. The products that are static between commits (g_dco times
 Kp and Ki, N times PHI_SET) are registered, so no timing path runs through them; the half-cycle path
 from the captured word through k̂·y and Kp·φ to the fine word is the one to watch in the flow.
 
 ## Not run
 
-Corners other than tt in the plant, the mismatch of the DCO's fine steps, a temperature ramp, and the
-transistor loop with the new logic (its deck must append div_rt to the wrapper's inputs first; without
+Corners other than tt in the plant (two exploratory `lock_time_us` runs with the tt table scaled by
+0.958 and 1.115 and steps of 12.8 and 7.0 ps locked at N = 16.0, 24.0 and 20.5 + 2⁻⁶ in 1.68 to 1.84 µs),
+the mismatch of the DCO's fine steps, and the transistor loop with the new logic (its deck must append div_rt to the wrapper's inputs first; without
 it d_cosim warns of 33 inputs for 34 and the reference monitor never fires).
