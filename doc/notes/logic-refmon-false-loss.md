@@ -13,5 +13,5 @@ divider period held no ckl edge and the monitor read it as a missing reference e
 **Fix.** The monitor is armed only while the lock flag stands and |φ| ≤ 0.5 UI, registered each cycle.
 There the divider edge sits near φ_set, about 1.6 ns from every ckl edge, so every divider period holds
 exactly one. A reference lost in lock still leaves φ frozen at its last value, so the monitor stays
-armed. The same case now ends in LOL and relocks from the band search (bench `logic`, commit 87c4741: LOL after
+armed. The same case now ends in LOL and relocks from the band search (bench `logic`, commit e512abe: LOL after
 504 ns, relock 2.16 µs after the step).
