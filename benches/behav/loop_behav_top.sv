@@ -1,5 +1,6 @@
-// loop_behav_top: what d_cosim runs in the behavioural loop (benches/loop_behav.sp); a bench file.
-//
+//------------------------------------------------------------------------------
+// loop_behav_top.sv  Behavioural divider, converter and logic wrapper
+//------------------------------------------------------------------------------
 // ngspice's Icarus shim runs one Verilog simulation a process, so the behavioural divider and converter
 // share this one with the logic wrapper: the wrapper conrill_cosim is instantiated with the same
 // vectors the transistor deck gives it. The DCO (and the reference) stay in the deck.
@@ -47,7 +48,7 @@ module loop_behav_top (
     div_behav u_div (.ckv(ckv), .refc(refc), .r(ldout[17:13]), .mmd_rst(ldout[18]), .cnt_en(ldout[20]),
                      .div_rt(div_rt), .q(q));
     tdc_behav u_tdc (.refc(ref_tdc), .div_rt(div_rt), .raw(raw));
-    conrill_cosim u_logic (.din({rst_n, ckl, raw}), .dq(q), .dout(ldout));
+    conrill_cosim u_logic (.din({rst_n, ckl, raw}), .dq(q), .ddiv(div_rt), .dout(ldout));
 
     assign dout = {ldout[22], ldout[21], ldout[18], div_rt, ldout[12:0]};
 
