@@ -1,10 +1,12 @@
-* tdc: Conrill time-to-digital converter, a second-order noise-shaped 1-1 MASH of gated ring oscillators.
+*-------------------------------------------------------------------------------
+* tdc.sp  Time-to-digital converter: 1-1 MASH of gated rings
+*-------------------------------------------------------------------------------
 * Parent: wires the leaves only (tdc_front, tdc_gro twice, tdc_cnt, tdc_resid); 1f*wire on each net
 * between two leaves. Decks .include this file after $SIGNOFF_NETLIST (the same leaves: ngspice keeps
 * the first definition and warns on the second).
 *   front: start = ref, stop = div_rt -> en1 (stage 1 window, from the first rising edge to the second)
 *          and sgn (1 when div_rt came first); cal high: en1 runs one whole reference period.
-*   gro1:  stage 1 ring, held between windows; p1 = its five state bits (p1k = not of ring node k);
+*   gro1:  stage 1 ring, held between windows; p1 = its five state bits (p1k = ring node k, buffered);
 *          phase 0 (g1_0) goes to the counter, which regenerates it and returns it as p1_0.
 *   cnt:   6-bit ripple counter of g1_0's rising edges, free running, never reset (c1, modulo 64).
 *   resid: en2 from the last ring-1 edge plus C1 to en1's end plus C2 (stage 1's residue plus C2 - C1).
@@ -13,8 +15,9 @@
 *          (the state) is all the decode needs: stage 2 has no counter.
 * Ports: ref div_rt cal sgn c1_0..c1_5 p1_0..p1_4 p2_0..p2_4 vdd vss. The words go to the logic, which
 * registers them on ckl (ref falling); their nets carry 1f*wire here.
-* Status: stage 1 works (first-order shaped); the residue path does not yet measure stage 1's error, so
-* the MASH decode is worse than stage 1 alone (doc/notes/tdc-residue.md).
+* Status: stage 1 counts every edge at the six points (first-order shaped); the residue path does not
+* yet measure stage 1's error, so the decode reads stage 1 alone by default (SECOND_ORDER = 0 in
+* rtl/conrill_tdc_decode.sv; doc/notes/tdc-residue.md).
 * Decode: rtl/conrill_tdc_decode.sv, raw = {p2[4:0], 4'b0, p1[4:0], c1[5:0], sgn}.
 * Changed from the proposed interface: no ckl port (the front times its own reset from ref) and no c2
 * (stage 2 needs no counter); the decode keeps its ports, raw's c2 field is ignored.

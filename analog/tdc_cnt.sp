@@ -1,53 +1,50 @@
-* tdc_cnt: Conrill converter's edge counter, a 6-bit ripple counter of transistors (stage 1's ring).
-* Counts rising edges of ck (the ring's ph0) modulo 64 and runs free: it is never reset, and the decode
-* takes differences modulo 64 (times the ring's 10 states, modulo 640 steps). Span: 640 steps >= 9 bits of
-* steps, so cal mode's whole 4 ns reference period (599 steps at the 6.68 ps fitted at ff_cold) does not wrap.
-* Each bit is a static master-slave toggle flop of transmission gates with clocked feedback (no ratioed
-* keepers: the held state survives any idle time; the top bit holds for tens of ns between toggles).
-* Bit k: master transparent while its clock is low (takes qb), slave while high (takes the master's
-* inverse), so q toggles on each rising clock; bit k+1 is clocked by qb(k), i.e. on q(k) falling: an up
-* counter. The first bit gets its clock pair from the regenerating input stage; later bits take q(k) and qb(k),
-* both driven nodes, as their clock pair.
-* The count settles after the last ph0 edge in the ripple time of six bits (the bench's settle figure:
-* 0.96 to 1.16 ns after ref rising, tt, all words).
-* Ports: ck (ph0 of the ring; rising = count), p0 (ph0 regenerated: the state bit p1_0 for the logic),
-* q0..q5 (count, q0 = LSB), vdd, vss.
-* Budget (architecture, Blocks ports and budgets): counter span >= 9 bits of steps in cal mode.
+*-------------------------------------------------------------------------------
+* tdc_cnt.sp  Edge counter of the converter's stage 1
+*-------------------------------------------------------------------------------
+* 6-bit ripple counter of transistors: counts rising edges of ck (ph0 of ring 1) modulo 64, free running,
+* never reset; the decode takes differences modulo 64 (times the ring's 10 states: 640 steps, enough for
+* cal mode's whole 4 ns period at >= 6.25 ps a step).
+* Each bit: static master-slave toggle flop of transmission gates with clocked feedback (no ratioed
+* keepers: the held count survives any idle time). Bit k+1 is clocked by qb(k): an up counter.
+* Ports: ck (ph0 of the ring; rising = count), p0 (ph0 regenerated, out through its own buffer: the
+* state bit p1_0 for the logic), q0..q5 (count, q0 = LSB), vdd, vss.
 .subckt tdc_cnt ck p0 q0 q1 q2 q3 q4 q5 vdd vss
-* input stage: ckb = not ck (2 fins), p0 = not ckb (2 fins), and a weak keeper from p0 back to ckb
-* (1 fin, 150 nm; with 60 nm and a 2-fin bit 0, ss_hot lost more counts: doc/notes/tdc-counter.md).
-* A ring held with its node 0 part-way leaves ck (ph0) at a mid level for the whole idle time; the
-* keeper regenerates ckb and p0 to the rails, so bit 0 never sits with all its gates half on (that lost
-* or doubled a count on restart in about one window in four, tt), and p0 goes out as the state bit
-* p1_0: the counter and the logic read phase 0 from one regenerated node.
-* ck sees 2+2 fins of gate; tdc_resid puts the same load on ph1..ph4.
-Nckp ckb ck vdd vdd pmos_rvt l=20n nfin=2
-Nckn ckb ck vss vss nmos_rvt l=20n nfin=2
-Ncip p0 ckb vdd vdd pmos_rvt l=20n nfin=2
-Ncin p0 ckb vss vss nmos_rvt l=20n nfin=2
-Nkp ckb p0 vdd vdd pmos_rvt l=150n nfin=1
-Nkn ckb p0 vss vss nmos_rvt l=150n nfin=1
+* input stage: ckb = not ck (4 fins: it drives pc, the p0 buffer and bit 0), pc = not ckb (2 fins, bit
+* 0's clock), a weak keeper from pc back to ckb (1 fin, 150 nm) that regenerates a mid-level ck to a rail
+* (doc/notes/tdc-counter.md), and p0 = not ckb through its own 4-fin buffer, so the outgoing net's
+* 1f*wire + logic load stays off bit 0's clock (review L4). ck sees 4+4 fins of gate; tdc_resid puts
+* the same load on ph1..ph4.
+Nckp ckb ck vdd vdd pmos_rvt l=20n nfin=4
+Nckn ckb ck vss vss nmos_rvt l=20n nfin=4
+Ncip pc ckb vdd vdd pmos_rvt l=20n nfin=2
+Ncin pc ckb vss vss nmos_rvt l=20n nfin=2
+* p0 out through its own 4-fin buffer: the outgoing net's load stays off bit 0's clock
+Nobp p0 ckb vdd vdd pmos_rvt l=20n nfin=4
+Nobn p0 ckb vss vss nmos_rvt l=20n nfin=4
+Nkp ckb pc vdd vdd pmos_rvt l=150n nfin=1
+Nkn ckb pc vss vss nmos_rvt l=150n nfin=1
 Cckb ckb vss '0.15f*wire'
-* bit 0: clock p0, inverse ckb. 3 fins (2 fins lost counts at ss_hot), output 3: toggles at the ring's
+Cpc pc vss '0.15f*wire'
+* bit 0: clock pc, inverse ckb. 3 fins (2 fins lost counts at ss_hot), output 3: toggles at the ring's
 * rate (to 15 GHz, ff_cold) with the port's load
 * master: gate in from qb0 while p0 low; mb0 = not m0; mf0 fed back while p0 high
 N0mgn m0 ckb qb0 vss nmos_rvt l=20n nfin=3
-N0mgp m0 p0 qb0 vdd pmos_rvt l=20n nfin=3
+N0mgp m0 pc qb0 vdd pmos_rvt l=20n nfin=3
 N0mip mb0 m0 vdd vdd pmos_rvt l=20n nfin=3
 N0min mb0 m0 vss vss nmos_rvt l=20n nfin=3
 N0mfp mf0 mb0 vdd vdd pmos_rvt l=20n nfin=1
 N0mfn mf0 mb0 vss vss nmos_rvt l=20n nfin=1
-N0mhn m0 p0 mf0 vss nmos_rvt l=20n nfin=1
+N0mhn m0 pc mf0 vss nmos_rvt l=20n nfin=1
 N0mhp m0 ckb mf0 vdd pmos_rvt l=20n nfin=1
 * slave: gate in from mb0 while p0 high; q0 = not s0; qb0 = not q0 fed back while p0 low
-N0sgn s0 p0 mb0 vss nmos_rvt l=20n nfin=3
+N0sgn s0 pc mb0 vss nmos_rvt l=20n nfin=3
 N0sgp s0 ckb mb0 vdd pmos_rvt l=20n nfin=3
 N0sip q0 s0 vdd vdd pmos_rvt l=20n nfin=3
 N0sin q0 s0 vss vss nmos_rvt l=20n nfin=3
 N0sfp qb0 q0 vdd vdd pmos_rvt l=20n nfin=3
 N0sfn qb0 q0 vss vss nmos_rvt l=20n nfin=3
 N0shn s0 ckb qb0 vss nmos_rvt l=20n nfin=1
-N0shp s0 p0 qb0 vdd pmos_rvt l=20n nfin=1
+N0shp s0 pc qb0 vdd pmos_rvt l=20n nfin=1
 Cm0 m0 vss '0.15f*wire'
 Cmb0 mb0 vss '0.15f*wire'
 Cmf0 mf0 vss '0.15f*wire'

@@ -1,4 +1,6 @@
-* tdc_front: Conrill converter's front: the stage-1 window en1 and the sign of the interval.
+*-------------------------------------------------------------------------------
+* tdc_front.sp  Window and sign of the converter
+*-------------------------------------------------------------------------------
 * start = ref (rising edge starts a window), stop = div_rt (rising edge), cal (high: calibration mode).
 * Normal mode: en1 is high from the first of the two rising edges to the second: from start to stop when
 * the divider is late (sgn = 0), from stop to start when it is early (sgn = 1, R1 of the design review).
@@ -116,11 +118,12 @@ Nw0n w dnb a vss nmos_rvt l=20n nfin=1
 Nw0p w dn a vdd pmos_rvt l=20n nfin=1
 Nw1n w dn r5 vss nmos_rvt l=20n nfin=1
 Nw1p w dnb r5 vdd pmos_rvt l=20n nfin=1
-* en1 driver: two inverters; the output drives 12 enable gates of the ring and the residue block
-Nwbp wb w vdd vdd pmos_rvt l=20n nfin=1
-Nwbn wb w vss vss nmos_rvt l=20n nfin=1
-Nenp en1 wb vdd vdd pmos_rvt l=20n nfin=3
-Nenn en1 wb vss vss nmos_rvt l=20n nfin=3
+* en1 driver: 3 then 8 fins (a sharp edge: ring 1's enable inverter and gate, 4+4 fins each, and the
+* residue block's window)
+Nwbp wb w vdd vdd pmos_rvt l=20n nfin=3
+Nwbn wb w vss vss nmos_rvt l=20n nfin=3
+Nenp en1 wb vdd vdd pmos_rvt l=20n nfin=8
+Nenn en1 wb vss vss nmos_rvt l=20n nfin=8
 * local nets
 Cr1 r1 vss '0.15f*wire'
 Cr2 r2 vss '0.15f*wire'

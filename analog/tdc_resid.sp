@@ -1,4 +1,8 @@
-* tdc_resid: Conrill converter's residue extraction: stage 2's window en2 from stage 1's held ring.
+*-------------------------------------------------------------------------------
+* tdc_resid.sp  Residue extraction: stage 2's window
+*-------------------------------------------------------------------------------
+* en2 from stage 1's held ring. Not yet working as the MASH needs (doc/notes/tdc-residue.md): the decode
+* uses stage 1 alone by default.
 * Stage 1 quantizes its window in ring edges; its error is the time from the last ring edge before the
 * ring stopped to the window's end. en2 is high from that last edge plus C1 to the window's end plus C2
 * (C1 < C2), so stage 2 measures the residue plus a constant C2 - C1, which the MASH's (1 - z^-1) on
@@ -71,12 +75,12 @@ Nf4a x c4 f4 vss nmos_rvt l=20n nfin=1
 Nf4b f4 d4 vss vss nmos_rvt l=20n nfin=1
 Nr4a x ph4 r4 vss nmos_rvt l=20n nfin=1
 Nr4b r4 e4 vss vss nmos_rvt l=20n nfin=1
-* dummy loads: ph0 also drives the counter's input inverter (2+2 fins); the same gate load on ph1..ph4
+* dummy loads: ph0 also drives the counter's input inverter (4+4 fins); the same gate load on ph1..ph4
 * keeps the five state buffers equally loaded, so the residue starts at the same delay after every edge
-Ndm1 vss ph1 vss vss nmos_rvt l=20n nfin=4
-Ndm2 vss ph2 vss vss nmos_rvt l=20n nfin=4
-Ndm3 vss ph3 vss vss nmos_rvt l=20n nfin=4
-Ndm4 vss ph4 vss vss nmos_rvt l=20n nfin=4
+Ndm1 vss ph1 vss vss nmos_rvt l=20n nfin=8
+Ndm2 vss ph2 vss vss nmos_rvt l=20n nfin=8
+Ndm3 vss ph3 vss vss nmos_rvt l=20n nfin=8
+Ndm4 vss ph4 vss vss nmos_rvt l=20n nfin=8
 * delay line C1: load on each dk (with the branch and ek gates) so that ck+dk is longer than the
 * slowest step (12.8 ps at ss_hot) with margin
 Cd0 d0 vss '1f*cscale'
@@ -110,11 +114,11 @@ Nwna wp w1 wpx vss nmos_rvt l=20n nfin=1
 Nwnb wpx wd vss vss nmos_rvt l=20n nfin=1
 Nxp x wp vdd vdd pmos_rvt l=20n nfin=1
 Nxn x wp vss vss nmos_rvt l=20n nfin=1
-* en2 driver: two inverters from x (sharp edges for ring 2's enables)
-Nyp y x vdd vdd pmos_rvt l=20n nfin=1
-Nyn y x vss vss nmos_rvt l=20n nfin=1
-Nop en2 y vdd vdd pmos_rvt l=20n nfin=3
-Non en2 y vss vss nmos_rvt l=20n nfin=3
+* en2 driver: 3 then 8 fins from x (sharp edges for ring 2's enable inverter and gate, 4+4 fins each)
+Nyp y x vdd vdd pmos_rvt l=20n nfin=3
+Nyn y x vss vss nmos_rvt l=20n nfin=3
+Nop en2 y vdd vdd pmos_rvt l=20n nfin=8
+Non en2 y vss vss nmos_rvt l=20n nfin=8
 * local nets
 Cc0 c0 vss '0.15f*wire'
 Cc1 c1 vss '0.15f*wire'

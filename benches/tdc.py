@@ -1,58 +1,70 @@
-"""Bench `tdc`: the 1-1 MASH gated-ring converter (analog/tdc.sp) over 1,024 reference cycles, two draws.
+#-------------------------------------------------------------------------------
+# tdc.py  Converter bench: 1,024-cycle read, one draw a point
+#-------------------------------------------------------------------------------
+"""Bench `tdc`: the 1-1 MASH gated-ring converter (analog/tdc.sp) over 1,024 reference cycles.
 
-Two forms (see main): CI runs the short form, 32 analysed cycles of draw1, which prints settle_ns,
-step_ps, power_mw, err_rms_ps (full-band rms error over those cycles), analysed_cycles and
-evals_per_cycle_m, and not the two 1,024-cycle figures; CONRILL_TDC_FULL=1 (make tdc-full) runs the whole
-form described below.
+A command bench (cells tdc_front, tdc_gro, tdc_cnt, tdc_resid). At each corner and wire load it reads one
+named mismatch draw (a different one at each of the six points, DRAW_OF below). The 1,024 analysed cycles
+run as four segments of 256, each its own ngspice deck in its own folder ($SIGNOFF_DIR/segK) with eight
+warm-up cycles of its own, side by side with the tighter read (CONRILL_TDC_JOBS runs at once, default 5).
+Each deck holds $SIGNOFF_HEADER, $SIGNOFF_NETLIST, analog/tdc.sp and the drive; ngspice runs one thread
+through benches/lib/ngrun.py. Figures, printed as `name = number`:
 
-A command bench (signoff's `command`, cells tdc_front, tdc_gro, tdc_cnt, tdc_resid). For each named
-mismatch draw it writes one plain ngspice deck into $SIGNOFF_DIR ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, then
-analog/tdc.sp), runs it one thread through benches/lib/ngrun.py, reads the converter's words once a
-reference cycle and prints, as `name = number`:
+  inband_err_ps      rms of (y * step + offset - true interval) within 10 MHz: the four segments'
+                     Hann-windowed periodograms (256 points at 250 MHz) averaged, bins 1 to 10. y is
+                     decoded with the equations of rtl/conrill_tdc_decode.sv; step and offset from one
+                     least-squares fit of the interval against y over all 1,024 cycles.
+  slope_db_per_dec   slope of that averaged spectrum from 5 to 50 MHz: power averaged in 8 bands equally
+                     spaced in log f, a least-squares line through 10 log10(power) against log10(f).
+  settle_ns          latest crossing of vdd/2 by any word bit (sgn, c1, p1, p2) after a ref rising edge,
+                     searched up to the next ref rising edge (words written at every time point). A crossing
+                     after the capture (ckl, 1.8 ns) minus a 50 ps setup is counted in late_crossings and
+                     shows in settle_ns as it is (above the row's 1.4 ns).
+  en_glitches        cycles in which en1 or en2 rose above vdd/2 between 1.2 ns after ref and the next
+                     ref (a window opening out of its place moves a held ring)
+  step_ps, err_rms_ps            the decoded word's fitted step and full-band rms error
+  stage1_step_ps, stage1_err_ps  the same for stage 1 alone (y1): a first-order quantizer reads
+                                 step / sqrt(6) when it counts every edge
+  power_mw           mean power from vdd over the analysed cycles (the drive's own supply excluded)
+  mash_*             the MASH word's (stage 1 plus stage 2's first difference) step, rms error, in-band
+                     error and slope, for the second order's progress (the RTL's SECOND_ORDER = 0 word
+                     is stage 1 alone)
+  tight_*            a 64-cycle read (segment 0's first 64 analysed cycles) at a tighter step setting
+                     (TIGHT) beside the same cycles at the bench's setting: the decoded word's and the
+                     MASH word's rms errors (the bench's step and offset fits), and tight_agree = 1
+                     when each pair differs by less than three times the
+                     spread of a 64-cycle rms estimate (about 1/sqrt(2 * 64) of the figure)
+  devices / newton_iters / device_evals_m   the cost of every run of the point (all segments and the
+                     tight read); evals_per_cycle_m over all simulated cycles
 
-  inband_err_ps      for each draw: rms of (y * step + offset - true interval) within 10 MHz (Hann-windowed
-                     FFT of 1,024 cycles at 250 MHz, bins 1 to 40; the mean is the fit's offset, not an
-                     error). y is decoded
-                     from the words with the equations of rtl/conrill_tdc_decode.sv (same names below); step
-                     and offset come from a least-squares fit of the true interval against y over the run
-                     (not from a cal run).
-  slope_db_per_dec   for each draw: slope of that error's spectrum from 5 to 50 MHz: the periodogram's
-                     power averaged in 8 bands equally spaced in log f, a least-squares line through the
-                     bands' 10 log10(power) against log10(band centre).
-  settle_ns          for each draw: the latest instant, after ref rising, at which any word bit (sgn, c1,
-                     p1, p2) last crossed vdd/2, over the run (from the words sampled every 50 ps).
-  step_ps            for each draw: the fitted step (ps per count of y).
-  power_mw           for each draw: mean power from vdd over the run (the ideal ref and div_rt sources
-                     charge the two input gates themselves: not included).
-  devices / newton_iters / device_evals_m   the cost of both runs.
+Stimulus (the 5.9375 GHz channel, N = 23.75): the interval ref -> div_rt of cycle k is
+  x[k] = 400 ps + eps_acc[k] * T_DCO + 30 ps * sin(2 pi * 3 k / 1024)
+with eps_acc the second-order MASH 1-1 accumulated error as rtl/conrill_mash.sv computes it (accumulators
+cleared before cycle 0 of the warm-up), T_DCO = 1 / 5.9375 GHz.
+Drive: ref and div_rt come through two kit inverters each, of the sizes of the last two stages of ref_buf
+(4 and 8 fins) and of retime_ff (2 and 4 fins), RVT like the converter, each fed from a 0-to-vdd PWL
+(30 ps edges) behind 1 kohm with 2 fF on the inverter's input; ref is a 50 % square,
+div_rt high for 500 ps (one prescaler period). Word loads: 0.5 fF each
+(a logic flop's input) beyond the parent's 1f*wire nets.
+Mismatch: each converter device's delvtrand from N(0, 15 mV / sqrt(nfin)), one value per flattened instance
+(names sorted), from python random.Random(seed); the drive has none.
 
-Stimulus: ref is an ideal 0-to-vdd square, 250 MHz, 15 ps edges (50 % duty, the ref buffer's output);
-div_rt an ideal 0-to-vdd pulse with 15 ps edges, high for 500 ps (the retiming flop's output is high for
-one prescaler period, about three DCO periods), rising at ref + x[n]:
-  x[n] = 400 ps + eps_acc[n] * T_DCO + 30 ps * sin(2 pi * 3 n / 1024)
-eps_acc is the 5.9375 GHz channel's (N = 23.75) second-order MASH 1-1 accumulated error, as
-rtl/conrill_mash.sv computes it from cleared accumulators (eps_acc[k] = e2[k-1] - e2[k], within -1..1 UI),
-T_DCO = 1 / 5.9375 GHz. Eight cycles run first (the counter and rings start from the .ic state) and are
-not analysed. Word loads: 0.5 fF each (a logic flop's input) beyond the parent's 1f*wire nets.
+Simulation (doc/notes/tdc-sim-steps.md): trap, rshunt 1e12, uic with the rings' nodes set by .ic; STEP
+below sets xmu, the charge tolerance, the truncation tolerance and the largest step. No `interp`: in the
+long steps of the idle spans it wrote values far outside the rails; the words are written at every time
+point and read by linear interpolation at the capture instants.
 
-Mismatch: each device's delvtrand drawn from N(0, 15 mV / sqrt(nfin)), one value per flattened instance
-(names sorted), from python random.Random(seed) with the named seeds draw1 = 1 and draw2 = 2, set by
-`alter` before the transient.
-
-Simulation: trap, chgtol 1e-17 (the default 1e-14 C is far above the charge of a 0.15 fF node, so the
-step would not follow the ring's edges at all), xmu 0.4 (pure trap also stopped on the held rings'
-floating nodes), rshunt 1e12 (the held rings' floating nodes), largest step 10 ps (with longer steps runs
-stopped with "timestep too small", even two inverters and a PULSE; 20 ps stopped one draw at 180 ns:
-doc/notes/tdc-sim-steps.md), uic with the rings' nodes set by .ic (the operating point with held rings
-did not converge); the words are written every 50 ps by `.option interp`.
-
-A bench that cannot measure a figure stops with a message on stderr and a non-zero exit: an ngspice
-error, a missing or short waveform, or a decode that leaves no samples is never printed as a figure.
+A bench that cannot measure a figure stops with a message on stderr and a non-zero exit: an ngspice error,
+a missing or short waveform, or a decode that leaves no samples is never printed as a figure.
+CONRILL_TDC_SHORT=N (designing only) runs one segment of N analysed cycles and prints the diagnostics, not
+inband_err_ps or slope_db_per_dec.
 """
+import concurrent.futures
 import math
 import os
 import random
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -63,33 +75,51 @@ import ngrun  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TDC_SP = os.path.join(ROOT, "analog", "tdc.sp")
 
-F_REF = 250e6
-T_REF = 1.0 / F_REF
-T_DCO = 1.0 / 5.9375e9
-FRAC = 0.75                 # N = 23.75
-PHI_SET = 400e-12
-SINE_PS = 30e-12
-SINE_CYCLES = 3             # 250 MHz * 3 / 1024 = 732 kHz
-N_CYC = 1024                # analysed cycles (the locked rows)
-N_SHORT = 32                # analysed cycles of the short form that CI runs (see main)
-N_WARM = 8                  # cycles run first, not analysed
-T0 = 2.2e-9                 # first ref rising edge; words sampled at ref + 1.8 ns = multiples of 4 ns
-T_SAMPLE = 1.8e-9
-T_EDGE = 15e-12
-STOP_HIGH = 500e-12
-T_GRID = 50e-12             # interp grid of the written words
-T_MAX = 10e-12              # largest time step (see the module notes)
-SIGMA_1FIN = 0.015          # V, threshold sigma of a one-fin device
-DRAWS = (("draw1", 1), ("draw2", 2))
-F_BAND = 10e6
-SLOPE_F = (5e6, 50e6)
-SLOPE_BANDS = 8
+# ---- stimulus and read --------------------------------------------------------
+F_REF        = 250e6
+T_REF        = 1.0 / F_REF
+T_DCO        = 1.0 / 5.9375e9
+FRAC         = 0.75                    # N = 23.75
+PHI_SET      = 400e-12
+SINE_PS      = 30e-12
+SINE_CYCLES  = 3                       # 3 periods in 1,024 cycles: 732 kHz
+N_CYC        = 1024                    # analysed cycles (the locked rows)
+N_SEG        = 4                       # segments of N_CYC / N_SEG cycles
+N_WARM       = 8                       # warm-up cycles of each segment, not analysed
+N_TIGHT      = 64                      # analysed cycles of the tighter-step read
+T0           = 2.2e-9                  # first ref rising edge
+T_SAMPLE     = 1.8e-9                  # capture: ckl rises 1.8 ns after ref (45 % duty)
+T_SETUP      = 50e-12
+T_QUIET      = 1.2e-9                  # en1 and en2 stay low from here to the next ref (a high is a glitch)
+T_EDGE       = 30e-12
+R_SRC        = 1e3                     # source: 1 kohm and 2 fF (an upstream stage's output)
+C_SRC        = 2e-15
+STOP_HIGH    = 500e-12
+T_PRINT      = 25e-12                  # tran's print step (the words are written at every time point)
+SIGMA_1FIN   = 0.015                   # V, threshold sigma of a one-fin device
+F_BAND       = 10e6
+SLOPE_F      = (5e6, 50e6)
+SLOPE_BANDS  = 8
+RUN_TIMEOUT  = 28 * 60                 # s, one ngspice run
+
+# ---- step settings: (chgtol C, trtol, largest step s) -------------------------
+STEP  = {"chgtol": 1e-17, "trtol": 7, "tmax": 10e-12, "xmu": 0.4}
+TIGHT = {"chgtol": 2e-18, "trtol": 7, "tmax": 5e-12, "xmu": 0.4}
+# a run that stops on "timestep too small" is run again with these changes, in turn (the stop comes and
+# goes with xmu or the largest step alone: doc/notes/tdc-sim-steps.md); the bench prints how many runs
+# it repeated, and their iterations count in its cost
+RETRIES = ({"xmu": 0.5}, {"tmax": 5e-12})
+
+# ---- one named draw at each point ----------------------------------------------
+DRAW_OF = {("tt", 1): ("draw1", 1), ("tt", 2): ("draw2", 2),
+           ("ss_hot", 1): ("draw3", 3), ("ss_hot", 2): ("draw4", 4),
+           ("ff_cold", 1): ("draw5", 5), ("ff_cold", 2): ("draw6", 6)}
 
 WORDS = (["sgn"] + [f"c1_{k}" for k in range(6)] + [f"p1_{k}" for k in range(5)]
          + [f"p2_{k}" for k in range(5)])
 
 
-# ---- stimulus -----------------------------------------------------------------------------------------
+# ---- stimulus -----------------------------------------------------------------
 
 def mash_eps(n, frac=FRAC, bits=20):
     """eps_acc[k] = e2[k-1] - e2[k] in UI, as rtl/conrill_mash.sv (accumulators cleared at k = -1)."""
@@ -112,25 +142,19 @@ def intervals(n_total):
     return PHI_SET + mash_eps(n_total) * T_DCO + SINE_PS * np.sin(2 * np.pi * SINE_CYCLES * k / N_CYC)
 
 
-def pwl_text(edges, high):
-    """0-to-1 V PWL: a pulse of `high` (50 % points) at each rising edge mid-time in `edges`."""
-    pts = ["0 0"]
+def pwl_text(edges, high, v):
+    """0-to-v PWL: a pulse of `high` (50 % points) at each rising edge mid-time in `edges`."""
+    lo, hi = 0, v
+    pts = [f"0 {lo}"]
     for e in edges:
         a = e - T_EDGE / 2
         b = e + high - T_EDGE / 2
-        pts += [f"{a:.6e} 0", f"{a + T_EDGE:.6e} 1", f"{b:.6e} 1", f"{b + T_EDGE:.6e} 0"]
-    lines, row = [], []
-    for p in pts:
-        row.append(p)
-        if len(row) == 8:
-            lines.append(" ".join(row))
-            row = []
-    if row:
-        lines.append(" ".join(row))
+        pts += [f"{a:.6e} {lo}", f"{a + T_EDGE:.6e} {hi}", f"{b:.6e} {hi}", f"{b + T_EDGE:.6e} {lo}"]
+    lines = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
     return "\n+ ".join(lines)
 
 
-# ---- netlist walk (for the mismatch draws) ------------------------------------------------------------
+# ---- netlist walk (for the mismatch draw) ---------------------------------------
 
 def read_subckts(paths):
     """{name: (ports, body lines)} from SPICE files (first definition wins, as in ngspice)."""
@@ -177,16 +201,13 @@ def flat_devices(subs, top_sub, prefix):
     return out
 
 
-# ---- deck ---------------------------------------------------------------------------------------------
+# ---- deck ---------------------------------------------------------------------
 
-def deck(vdd, x, draw_seed, devs):
+def deck(vdd, x, alters, step):
     n_total = len(x)
     starts = T0 + T_REF * np.arange(n_total)
     stops = starts + x
-    t_stop = T0 + T_REF * (n_total - 1) + T_SAMPLE + T_GRID
-    rng = random.Random(draw_seed)
-    alters = [f"alter @{p}[delvtrand]={rng.gauss(0.0, SIGMA_1FIN / math.sqrt(nf)):.6e}"
-              for p, nf in sorted(devs)]
+    t_stop = T0 + T_REF * n_total
     ic = []
     for g in ("xgro1", "xgro2"):
         ic.append(f".ic v(x1.{g}.n0)=0 v(x1.{g}.n1)={vdd} v(x1.{g}.n2)=0 v(x1.{g}.n3)={vdd} "
@@ -195,42 +216,48 @@ def deck(vdd, x, draw_seed, devs):
         "* tdc: 1-1 MASH gated-ring converter, MASH-dithered interval, one mismatch draw",
         ngrun.header_includes().rstrip(),
         f".include {TDC_SP}",
-        ".option method=trap chgtol=1e-17 xmu=0.4 rshunt=1e12 interp",
-        "* ideal 0/1 V edges scaled to the corner's vdd",
-        f"Vru ru 0 PWL({pwl_text(starts, T_REF / 2)})",
-        f"Vdu du 0 PWL({pwl_text(stops, STOP_HIGH)})",
-        "Eref ref 0 ru 0 {vdd}",
-        "Ediv div_rt 0 du 0 {vdd}",
-        "Vcal cal 0 0",
+        f".option method=trap rshunt=1e12 xmu={step['xmu']:.3g} chgtol={step['chgtol']:.3g} "
+        f"trtol={step['trtol']:.3g} vntol={step.get('vntol', 1e-6):.3g}",
+        "*---- drive: the last two stages of ref_buf and of retime_ff, from 1 kohm sources",
+        f"Vsr sr 0 PWL({pwl_text(starts, T_REF / 2, vdd)})",
+        f"Vsd sd 0 PWL({pwl_text(stops, STOP_HIGH, vdd)})",
+        f"Rsr sr ri {R_SRC:g}",
+        f"Rsd sd di {R_SRC:g}",
+        f"Cri ri 0 {C_SRC:g}",
+        f"Cdi di 0 {C_SRC:g}",
+        "Nr1p rb ri vdd vdd pmos_rvt l=20n nfin=4",
+        "Nr1n rb ri 0 0 nmos_rvt l=20n nfin=4",
+        "Nr2p ref rb vdd vdd pmos_rvt l=20n nfin=8",
+        "Nr2n ref rb 0 0 nmos_rvt l=20n nfin=8",
+        "Nd1p db di vdd vdd pmos_rvt l=20n nfin=2",
+        "Nd1n db di 0 0 nmos_rvt l=20n nfin=2",
+        "Nd2p div_rt db vdd vdd pmos_rvt l=20n nfin=4",
+        "Nd2n div_rt db 0 0 nmos_rvt l=20n nfin=4",
         "Vdd vdd 0 {vdd}",
-        "X1 ref div_rt cal " + " ".join(WORDS) + " vdd 0 tdc",
+        "Vdr vdr 0 {vdd}",
+        "Vcal cal 0 0",
+        "X1 ref div_rt cal " + " ".join(WORDS) + " vdr 0 tdc",
     ]
     lines += [f"Cl_{w} {w} 0 0.5f" for w in WORDS]
     lines += ic
-    lines += [
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=7",
-    ]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     lines += alters
     t_a = T0 + T_REF * N_WARM
-    t_b = T0 + T_REF * n_total
     lines += [
-        f"tran {T_GRID:.4g} {t_stop:.6g} 0 {T_MAX:.4g} uic",
-        f"meas tran iavg avg i(vdd) from={t_a:.6g} to={t_b:.6g}",
+        f"tran {T_PRINT:.4g} {t_stop:.6g} 0 {step['tmax']:.4g} uic",
+        f"meas tran iavg avg i(vdr) from={t_a:.6g} to={t_stop:.6g}",
         "print iavg",
-        "wrdata words.txt " + " ".join(f"v({w})" for w in WORDS),
+        "wrdata words.txt " + " ".join(f"v({w})" for w in WORDS) + " v(x1.en1) v(x1.en2)",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-# ---- decode: the equations of rtl/conrill_tdc_decode.sv ------------------------------------------------
+# ---- decode: the equations of rtl/conrill_tdc_decode.sv --------------------------
 
 def ring_state(p):
-    """State index 0..9 of a 5-stage ring from its state bits p[0..4] (p = not n)."""
+    """State index 0..9 of a 5-stage ring from its state bits p[0..4] (as the RTL: n = not p)."""
     n = [1 - b for b in p]
     if n[0] == n[4]:
         j = 0
@@ -249,36 +276,49 @@ def mod_diff(a, b, m):
     return a - b if a >= b else a + m - b
 
 
+SECOND_ORDER = False         # the RTL decode's default (parameter SECOND_ORDER)
+
+
 def decode(bits):
-    """bits: array (cycles, 17) of sgn, c1[0..5], p1[0..4], p2[0..4]. Returns y (signed steps) per cycle,
-    from the third cycle on (the decode needs two windows of history)."""
+    """bits: (cycles, 17) of sgn, c1[0..5], p1[0..4], p2[0..4]. Returns (y, y1, ym) per cycle from the
+    third on (the decode needs two windows of history): y the decoded word as the RTL gives it, y1 stage
+    1 alone, ym the MASH (y1 plus stage 2's first difference), all signed."""
     pos, s2 = [], []
     for b in bits:
         c1 = sum(int(b[1 + k]) << k for k in range(6))
         pos.append(10 * c1 + ring_state(b[7:12]))
         s2.append(ring_state(b[12:17]))
-    y = []
+    y1s, yms = [], []
     for n in range(2, len(bits)):
         y1 = mod_diff(pos[n], pos[n - 1], 640)
         y2 = mod_diff(s2[n], s2[n - 1], 10)
         y2_d1 = mod_diff(s2[n - 1], s2[n - 2], 10)
-        mag = y1 + y2 - y2_d1
-        y.append(-mag if bits[n][0] else mag)
-    return np.array(y, dtype=float)
+        sg = -1 if bits[n][0] else 1
+        y1s.append(sg * y1)
+        yms.append(sg * (y1 + y2 - y2_d1))
+    y1s, yms = np.array(y1s, dtype=float), np.array(yms, dtype=float)
+    return (yms if SECOND_ORDER else y1s), y1s, yms
 
 
-# ---- figures ------------------------------------------------------------------------------------------
+# ---- figures ------------------------------------------------------------------
 
-def spectrum_figures(err):
-    """In-band rms and 5-50 MHz slope of an error sequence. Hann window (power normalised by the mean of
-    the window squared): without it the rectangular window's leakage from the shaped high-frequency
-    error fills the low-frequency bins: a synthetic (1 - z^-1)^2 of a uniform error (9.3 ps step, 64 runs
-    of 1,024) fits 39.9 dB/dec with the window and 31.1 without; a first difference fits 19.8."""
+def periodogram(err):
+    """Hann-windowed two-sided power per bin, normalised by the mean of the window squared (without the
+    window the leakage of the shaped high-frequency error fills the low bins)."""
     n = len(err)
     e = err - err.mean()
     w = np.hanning(n)
-    p = np.abs(np.fft.rfft(e * w)) ** 2 / (n ** 2 * np.mean(w ** 2))   # two-sided power per bin
+    p = np.abs(np.fft.rfft(e * w)) ** 2 / (n ** 2 * np.mean(w ** 2))
     f = np.arange(len(p)) * F_REF / n
+    return f, p
+
+
+def spectrum_figures(errs):
+    """In-band rms and 5-50 MHz slope of the averaged periodogram of equal-length error segments."""
+    f, p = periodogram(errs[0])
+    for e in errs[1:]:
+        p = p + periodogram(e)[1]
+    p = p / len(errs)
     band = (f > 0) & (f <= F_BAND)
     inband = math.sqrt(2 * p[band].sum())
     edges = np.logspace(math.log10(SLOPE_F[0]), math.log10(SLOPE_F[1]), SLOPE_BANDS + 1)
@@ -294,109 +334,191 @@ def spectrum_figures(err):
 
 
 def settle(t, v, vdd, starts):
-    """Latest crossing of vdd/2 by any word after each ref rising edge, up to the sample instant."""
-    worst = 0.0
-    for t_ref in starts:
-        m = (t >= t_ref) & (t <= t_ref + T_SAMPLE + 1e-15)
-        idx = np.nonzero(m)[0]
+    """(latest crossing of vdd/2 by any word after each ref rising edge up to the next, the crossings
+    after the capture minus setup as (cycle, word, ns))."""
+    worst, late = 0.0, []
+    hi = v > vdd / 2
+    for cyc, t_ref in enumerate(starts):
+        idx = np.nonzero((t >= t_ref) & (t < t_ref + T_REF - 1e-15))[0]
         if len(idx) < 10:
             raise ngrun.BenchError("too few word samples in a cycle")
-        seg = v[idx] > vdd / 2
-        change = np.nonzero(np.any(seg[1:] != seg[:-1], axis=1))[0]
-        if len(change) == 0:
-            continue
-        i = idx[change[-1]]
-        cols = np.nonzero(seg[change[-1] + 1] != seg[change[-1]])[0]
-        for c in cols:
-            v0, v1 = v[i, c], v[i + 1, c]
-            tc = t[i] + (t[i + 1] - t[i]) * (vdd / 2 - v0) / (v1 - v0)
-            worst = max(worst, tc - t_ref)
-    return worst
+        seg = hi[idx]
+        for i, c in zip(*np.nonzero(seg[1:] != seg[:-1])):
+            k = idx[i]
+            v0, v1 = v[k, c], v[k + 1, c]
+            tc = t[k] + (t[k + 1] - t[k]) * (vdd / 2 - v0) / (v1 - v0) - t_ref
+            worst = max(worst, tc)
+            if tc > T_SAMPLE - T_SETUP:
+                late.append((cyc, WORDS[c], tc * 1e9))
+    return worst, late
 
 
-def header_vdd():
+def header_param(name):
     text = open(ngrun.env("SIGNOFF_HEADER")).read()
-    m = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M)
+    m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
     if not m:
-        raise ngrun.BenchError("no .param vdd in $SIGNOFF_HEADER")
+        raise ngrun.BenchError(f"no .param {name} in $SIGNOFF_HEADER")
     return float(m.group(1))
 
 
-def run_draw(vdd, x, name, seed, devs, workdir, cost, n_cyc=N_CYC):
-    text = deck(vdd, x, seed, devs)
-    figs, ndev, iters, _ = ngrun.run(text, workdir, f"tdc_{name}", want=("iavg",))
-    cost.add(ndev, iters)
+def run_segment(vdd, x, alters, step, workdir, tag):
+    """One deck over x (warm-up included). Returns a dict of its decoded words and waveforms' figures."""
+    reruns, lost = 0, 0
+    while True:
+        try:
+            figs, ndev, iters, _ = ngrun.run(deck(vdd, x, alters, dict(step, **RETRIES[reruns - 1])
+                                                  if reruns else step),
+                                             workdir, tag, want=("iavg",), timeout_s=RUN_TIMEOUT)
+            break
+        except subprocess.TimeoutExpired:
+            raise ngrun.BenchError(f"{workdir}/{tag}.sp: ngspice ran over {RUN_TIMEOUT // 60} minutes")
+        except ngrun.BenchError as e:
+            log = os.path.join(workdir, f"{tag}.log")
+            if (reruns == len(RETRIES) or not os.path.isfile(log)
+                    or "timestep too small" not in open(log, errors="replace").read().lower()):
+                raise
+            m = re.search(r"^\s*Total iterations\s*=\s*(\d+)", open(log, errors="replace").read(), re.M)
+            if not m:
+                raise ngrun.BenchError(f"{log}: the stopped run printed no iteration count")
+            lost += int(m.group(1))
+            os.replace(log, os.path.join(workdir, f"{tag}_stopped{reruns}.log"))
+            print(f"tdc: {tag} stopped on a time step too small ({e}); run again with "
+                  f"{RETRIES[reruns]}", file=sys.stderr)
+            reruns += 1
     path = os.path.join(workdir, "words.txt")
     if not os.path.isfile(path):
         raise ngrun.BenchError(f"{path} was not written")
     data = np.loadtxt(path, skiprows=1)
-    os.replace(path, os.path.join(workdir, f"words_{name}.txt"))
-    if data.ndim != 2 or data.shape[1] != 1 + len(WORDS):
+    os.replace(path, os.path.join(workdir, f"words_{tag}.txt"))
+    if data.ndim != 2 or data.shape[1] != 3 + len(WORDS):
         raise ngrun.BenchError(f"{path}: unexpected shape {data.shape}")
-    t, v = data[:, 0], data[:, 1:]
+    t, v, en = data[:, 0], data[:, 1:1 + len(WORDS)], data[:, 1 + len(WORDS):]
     n_total = len(x)
     starts = T0 + T_REF * np.arange(n_total)
     t_s = starts + T_SAMPLE
-    if t[-1] < t_s[-1] - 1e-13:
-        raise ngrun.BenchError("the run ended before the last sample")
-    i_s = np.searchsorted(t, t_s - 1e-13)
-    if np.max(np.abs(t[i_s] - t_s)) > 1e-13:
-        raise ngrun.BenchError("word samples are not on the sample instants")
-    bits = (v[i_s] > vdd / 2).astype(int)
-    # the decode needs two windows of history: y[k] belongs to window k + 2 of the run
-    y = decode(bits[N_WARM - 2:])
+    if t[-1] < starts[-1] + T_REF - 1e-12:
+        raise ngrun.BenchError(f"{tag}: the run ended before the last cycle")
+    if np.any(np.diff(t) < 0):
+        raise ngrun.BenchError(f"{tag}: the written time points go back")
+    keep = np.append(np.diff(t) > 0, True)              # a time written twice (a breakpoint): the last
+    t, v, en = t[keep], v[keep], en[keep]
+    bits = (np.column_stack([np.interp(t_s, t, v[:, c]) for c in range(len(WORDS))]) > vdd / 2).astype(int)
+    y, y1, ym = decode(bits[N_WARM - 2:])
     xa = x[N_WARM:]
-    if len(y) != n_cyc or len(xa) != n_cyc:
-        raise ngrun.BenchError("decode length mismatch")
-    a, b = np.polyfit(y, xa, 1)
-    err = a * y + b - xa
-    inband, slope = spectrum_figures(err) if n_cyc == N_CYC else (float("nan"), float("nan"))
-    st = settle(t, v, vdd, starts[N_WARM:])
-    power = -figs["iavg"] * vdd
-    np.savetxt(os.path.join(workdir, f"decoded_{name}.txt"), np.column_stack([xa * 1e12, y, err * 1e12]),
-               header="x_ps y err_ps", fmt="%.4f")
-    return {"inband_err_ps": inband * 1e12, "slope_db_per_dec": slope, "settle_ns": st * 1e9,
-            "err_rms_ps": float(np.sqrt(np.mean(err ** 2))) * 1e12,
-            "step_ps": a * 1e12, "power_mw": power * 1e3}
+    if len(y) != len(xa) or len(y) == 0:
+        raise ngrun.BenchError(f"{tag}: decode length mismatch")
+    st, late = settle(t, v, vdd, starts[N_WARM:])
+    glitches = []
+    for cyc, t_ref in enumerate(starts[N_WARM:]):
+        m = (t >= t_ref + T_QUIET) & (t < t_ref + T_REF)
+        for k, name in enumerate(("en1", "en2")):
+            if np.any(en[m, k] > vdd / 2):
+                glitches.append((cyc, name, (t[m][np.argmax(en[m, k] > vdd / 2)] - t_ref) * 1e9))
+    return {"y": y, "y1": y1, "ym": ym, "x": xa, "settle": st, "late": late, "glitches": glitches, "power": -figs["iavg"] * vdd,
+            "devices": ndev, "iters": iters + lost, "reruns": reruns}
+
+
+def fit(y, x):
+    """Least-squares step and offset of the interval against a word, and the error sequence."""
+    if np.ptp(y) == 0:
+        raise ngrun.BenchError("the decoded word did not change over the read")
+    a, b = np.polyfit(y, x, 1)
+    return a, b, a * y + b - x
 
 
 def main():
-    """CI runs the short form: N_SHORT analysed cycles of draw1, which measure the settling, the step,
-    the power and the cost a cycle, and leave the two locked rows (in-band error and slope over 1,024
-    cycles) unmeasured: a 1,024-cycle draw of this converter costs about 820 M device evaluations, 5.5
-    times the bench's budget, and CI holds neither the 12 draws (3 corners x 2 wire loads x 2 draws)
-    nor their time. CONRILL_TDC_FULL=1 (make tdc-full, outside CI) runs the 1,024 cycles of both draws
-    and prints every figure; CONRILL_TDC_FULL=draw1 (or draw2) runs that draw alone."""
     workdir = ngrun.env("SIGNOFF_DIR")
-    vdd = header_vdd()
+    vdd = header_param("vdd")
+    corner = ngrun.env("SIGNOFF_CORNER")
+    wire = header_param("wire")
+    key = (corner, int(round(wire)))
+    if key not in DRAW_OF or abs(wire - key[1]) > 1e-9:
+        raise ngrun.BenchError(f"no named draw for corner {corner}, wire {wire}")
+    draw, seed = DRAW_OF[key]
     subs = read_subckts([ngrun.env("SIGNOFF_NETLIST"), TDC_SP])
     devs = flat_devices(subs, "tdc", "x1")
-    mode = os.environ.get("CONRILL_TDC_FULL", "")
-    full = mode != ""
-    if full and mode != "1" and mode not in dict(DRAWS):
-        raise ngrun.BenchError(f"CONRILL_TDC_FULL={mode}: give 1 (both draws) or one draw's name")
-    n_cyc = N_CYC if full else N_SHORT
-    if not full:
-        draws = DRAWS[:1]
-    elif mode == "1":
-        draws = DRAWS
+    rng = random.Random(seed)
+    alters = [f"alter @{p}[delvtrand]={rng.gauss(0.0, SIGMA_1FIN / math.sqrt(nf)):.6e}"
+              for p, nf in sorted(devs)]
+    jobs = int(os.environ.get("CONRILL_TDC_JOBS", "5"))
+    if not 1 <= jobs <= N_SEG + 1:
+        raise ngrun.BenchError(f"CONRILL_TDC_JOBS={jobs}: give 1 to {N_SEG + 1}")
+    short = os.environ.get("CONRILL_TDC_SHORT", "")
+    if short:
+        n_seg, seg_len = 1, int(short)
     else:
-        draws = tuple(d for d in DRAWS if d[0] == mode)
-    x = intervals(n_cyc + N_WARM)
+        n_seg, seg_len = N_SEG, N_CYC // N_SEG
+    x_all = intervals(N_WARM + n_seg * seg_len)
+    tasks = [(f"seg{k}", x_all[k * seg_len: k * seg_len + N_WARM + seg_len], STEP) for k in range(n_seg)]
+    if not short:
+        tasks.append(("tight", x_all[:N_WARM + N_TIGHT], TIGHT))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futs = {tag: pool.submit(run_segment, vdd, x, alters, step, os.path.join(workdir, tag), tag)
+                for tag, x, step in tasks}
+        res = {tag: f.result() for tag, f in futs.items()}
+    segs = [res[f"seg{k}"] for k in range(n_seg)]
+    y = np.concatenate([s["y"] for s in segs])
+    y1 = np.concatenate([s["y1"] for s in segs])
+    x = np.concatenate([s["x"] for s in segs])
+    a, b, err = fit(y, x)
+    a1, b1, err1 = fit(y1, x)
+    ym = np.concatenate([s["ym"] for s in segs])
+    am, bm, errm = fit(ym, x)
+    out = {}
+    if not short:
+        out["inband_err_ps"], out["slope_db_per_dec"] = spectrum_figures(
+            [err[k * seg_len:(k + 1) * seg_len] * 1e12 for k in range(n_seg)])
+    out["settle_ns"] = max(s["settle"] for s in segs) * 1e9
+    out["late_crossings"] = sum(len(s["late"]) for s in segs)
+    out["en_glitches"] = sum(len(s["glitches"]) for s in segs)
+    for k, sg in enumerate(segs):
+        for cyc, w, tc in sg["late"][:5]:
+            print(f"tdc: late crossing: segment {k}, cycle {cyc}, {w} at {tc:.3f} ns", file=sys.stderr)
+        for cyc, w, tc in sg["glitches"][:5]:
+            print(f"tdc: enable high out of its window: segment {k}, cycle {cyc}, {w} at {tc:.3f} ns",
+                  file=sys.stderr)
+    out["step_ps"] = a * 1e12
+    out["err_rms_ps"] = float(np.sqrt(np.mean(err ** 2))) * 1e12
+    out["stage1_step_ps"] = a1 * 1e12
+    out["stage1_err_ps"] = float(np.sqrt(np.mean(err1 ** 2))) * 1e12
+    out["mash_step_ps"] = am * 1e12
+    out["mash_err_ps"] = float(np.sqrt(np.mean(errm ** 2))) * 1e12
+    if not short:
+        out["mash_inband_err_ps"], out["mash_slope_db_per_dec"] = spectrum_figures(
+            [errm[k * seg_len:(k + 1) * seg_len] * 1e12 for k in range(n_seg)])
+    out["power_mw"] = float(np.mean([s["power"] for s in segs])) * 1e3
+    if not short:
+        tt = res["tight"]
+        n = N_TIGHT
+        pairs = {"word": (err, tt["y"], a, b), "mash": (errm, tt["ym"], am, bm)}
+        agree = 1
+        for name, (e_all, yt, aa, bb) in pairs.items():
+            r_ref = float(np.sqrt(np.mean(e_all[:n] ** 2)))
+            r_t = float(np.sqrt(np.mean((aa * yt + bb - tt["x"]) ** 2)))
+            out[f"tight_{name}_err_ps"] = r_t * 1e12
+            out[f"bench_{name}_err64_ps"] = r_ref * 1e12
+            if abs(r_t - r_ref) > 3 * r_ref / math.sqrt(2 * n):
+                agree = 0
+        out["tight_agree"] = agree
+        out["tight_settle_ns"] = tt["settle"] * 1e9
     cost = ngrun.Cost()
-    results = [run_draw(vdd, x, name, seed, devs, workdir, cost, n_cyc) for name, seed in draws]
-    keys = ["settle_ns", "step_ps", "power_mw", "err_rms_ps"]
-    if full:
-        keys = ["inband_err_ps", "slope_db_per_dec"] + keys
-    for key in keys:
-        for r in results:
-            print(f"{key} = {r[key]:.4f}")
-    print(f"analysed_cycles = {n_cyc}")
-    print(f"evals_per_cycle_m = {cost.evals / 1e6 / (len(draws) * (n_cyc + N_WARM)):.4f}")
+    for r in res.values():
+        cost.add(r["devices"], r["iters"])
+    n_sim = sum(len(xx) for _, xx, _ in tasks)
+    out["segments_rerun"] = sum(r["reruns"] for r in res.values())
+    out["evals_per_cycle_m"] = cost.evals / 1e6 / n_sim
+    print(f"draw = {seed}")
+    for k, v in out.items():
+        print(f"{k} = {v:.4f}" if isinstance(v, float) else f"{k} = {v}")
+    print(f"analysed_cycles = {n_seg * seg_len}")
     cost.report()
-    if not full:
-        print("tdc: short form (CI): inband_err_ps and slope_db_per_dec are not measured here; "
-              "the 1,024-cycle draws run with CONRILL_TDC_FULL=1 (make tdc-full)", file=sys.stderr)
+    print(f"tdc: {corner} wire {wire:g}: draw {draw}, {n_seg} segment(s) of {seg_len} cycles"
+          + ("" if short else f", tight read of {N_TIGHT} cycles at chgtol {TIGHT['chgtol']:.3g}, "
+             f"largest step {TIGHT['tmax'] * 1e12:.0f} ps against {STEP['chgtol']:.3g}, "
+             f"{STEP['tmax'] * 1e12:.0f} ps"), file=sys.stderr)
+    if short:
+        print("tdc: short read (CONRILL_TDC_SHORT): inband_err_ps and slope_db_per_dec not measured",
+              file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,9 +1,14 @@
-// conrill_tdc_decode: decode of the 1-1 MASH gated-ring converter's raw words (analog/tdc.sp).
+//------------------------------------------------------------------------------
+// conrill_tdc_decode.sv  Decode of the converter's raw words
+//------------------------------------------------------------------------------
+// The 1-1 MASH gated-ring converter of analog/tdc.sp.
 //
 // raw = {p2[4:0], c2[3:0], p1[4:0], c1[5:0], sgn}, registered on posedge clk (clk = ckl, ref falling).
 //   sgn     1 when div_rt came before ref in this window (the front's sign latch)
 //   c1      free-running count of ring-1 periods (rising p1[0]), modulo 64, never reset
-//   p1, p2  the five state bits of ring 1 and ring 2 (pk = not of ring node k), held between windows
+//   p1, p2  the five state bits of ring 1 and ring 2 (pk = ring node k through two inverters), held
+//           between windows; the decode reads n = ~p, the ring five steps on, so its state index counts
+//           from the rising p1[0] that clocks c1
 //   c2      not used: stage 2's window is shorter than one ring period, so its state alone places it
 //
 // A 5-stage inverting ring has 10 states. With n = ~p, exactly one stage j is waiting to switch
@@ -13,9 +18,12 @@
 //   P1 = 10 * c1 + s1        modulo 640
 //   y1 = P1[n] - P1[n-1]     modulo 640: stage-1 steps in window n (its length, whatever its sign)
 //   y2 = s2[n] - s2[n-1]     modulo 10: stage-2 steps in window n (the residue plus C2 - C1)
-//   y  = +-(y1 + y2[n] - y2[n-1])   the MASH: stage 1's error is cancelled by stage 2's first
-//                                   difference, leaving -(1 - z^-1)^2 times stage 2's error;
-//                                   negative when sgn (divider early), in converter steps
+//   y  = +-(y1 + y2[n] - y2[n-1])   SECOND_ORDER = 1, the MASH: stage 1's error is cancelled by stage
+//                                   2's first difference, leaving -(1 - z^-1)^2 times stage 2's error
+//   y  = +-y1                       SECOND_ORDER = 0 (default): stage 1 alone, first-order shaped; the
+//                                   residue path does not yet measure stage 1's error, and adding its
+//                                   y2 makes the word worse (doc/notes/tdc-residue.md)
+//                                   y is negative when sgn (divider early), in converter steps
 //   cal_steps = P1[n] - P1[n-2]  modulo 640: in cal mode stage 1 runs one whole reference period every
 //                                other period, so this is the steps in one reference period (on the
 //                                captures that follow a cal window, and on the others too unless a
@@ -26,7 +34,8 @@
 `timescale 1ps/1fs
 
 module conrill_tdc_decode #(
-    parameter int SAT_STEPS = 150          // 1.5 ns at the tt step (10 ps); the core may set 3/8 of cal
+    parameter int SAT_STEPS = 150,         // 1.5 ns at the tt step (10 ps); the core may set 3/8 of cal
+    parameter bit SECOND_ORDER = 1'b0      // 1: add stage 2's first difference (the MASH)
 ) (
     input  logic               clk,        // ckl
     input  logic               rst_n,      // asynchronous reset, active low
@@ -73,7 +82,8 @@ module conrill_tdc_decode #(
     assign y2     = y2w[3:0];
     assign c2_unused  = r[15:12];
     assign y2w_unused = y2w[9:4];
-    assign mag    = $signed({4'd0, y1}) + $signed({10'd0, y2}) - $signed({10'd0, y2_d1});
+    assign mag    = SECOND_ORDER ? $signed({4'd0, y1}) + $signed({10'd0, y2}) - $signed({10'd0, y2_d1})
+                                 : $signed({4'd0, y1});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
