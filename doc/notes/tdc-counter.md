@@ -7,8 +7,9 @@ period) short in about one window of four: the counter missed an edge of ph0.
 - Symptom: ph0 swung only 0.12 to 0.57 V at the ring's 11 GHz with 1f*wire + 1.5 fF of logic load on each
   state bit; the counter then missed most edges.
 - Cause: a 1-fin inverter cannot drive about 3 fF at 11 GHz.
-- Fix: the logic's load taken as 0.5 fF (a flop input) beyond the 1f*wire net; the counter's input stage
-  drives its own load. The buffers stay 1 fin so that each ring node sees little load (the step).
+- Fix then: the logic's load taken as 0.5 fF (a flop input) beyond the 1f*wire net; the counter's input
+  stage drives its own load; the buffers stayed 1 fin. That was not enough at wire = 2 and ss_hot: the
+  buffers are now tapered to 4 fins (doc/notes/tdc-wire2.md).
 
 ## 2. Bit 0 too slow, and a held phase left at a mid level
 - Symptom: with full-swing ph0, bit 0 still lost a count in about one window of four, mostly at the first
@@ -19,24 +20,17 @@ period) short in about one window of four: the counter missed an edge of ph0.
   gate of bit 0 half on.
 - Fix: bit 0 of 2-fin devices with a 3-fin output, bit 1 of 2 fins; an input stage (ckb, p0) with a weak
   keeper that regenerates a mid-level ph0 to a rail, and p0 goes out as the state bit p1_0, so the counter
-  and the logic read phase 0 from one node. After the fix: no lost count in 24 cycles (stage-1 error
+  and the logic read phase 0 from one node (p0 now goes out through its own buffer: doc/notes/tdc-wire2.md). After the fix: no lost count in 24 cycles (stage-1 error
   3.68 ps rms at a 9.31 ps step, the first difference of a uniform error: 9.31/sqrt(6) = 3.80 ps).
 
-## 3. Open: the counter still loses most counts at ss_hot
-- Symptom (ss_hot, draw1, 24 cycles, 2026-12-20): the position advanced 3 to 44 steps a window where the
-  interval asked for 22 to 43 (12.6 ps step), with no pattern; the stage-1 fit is meaningless there
-  (0.1 ps). At ff_cold the same run gave a 6.68 ps step and 4.2 ps rms stage-1 error (2.7 ps expected
-  from the step alone, so some counts are lost there too); at tt 4.6 ps at an 8.85 ps step (3.6 expected).
-- The lost counts are whole ring periods (the position falls short by 10, 20 or 30 steps, never
-  over), so the counter, not the state bits, loses them.
-- Waveforms at ss_hot without mismatch (6 windows): ph0 and ckb swing fully, bit 0 toggles on every
-  rising p0, and the two low bits match the number of p0 edges in every window. So the loss needs the
-  mismatch draw (or a window not in those six): cause not found yet.
-- With draw1's alters (ss_hot, 14 windows of waveforms): bit 0 toggled once for every count, but fewer
-  times than ph0 crossed mid-rail in 5 of 14 windows.
-- Changed: the keeper from 60 nm to 150 nm, bit 0's devices from 2 to 3 fins. ss_hot, draw1, 24 cycles:
-  stage-1 error 46 ps rms (was 78): still losing counts. tt, draw1, 24 cycles, after the change: stage 1
-  3.89 ps rms at an 8.87 ps step (3.62 ps expected), MASH 8.35 ps; no loss seen at tt.
-- Next: at ss_hot with draw1, find the windows that lose a count on waveforms of ph0, ckb, p0, q0, qb0,
-  m0, s0 (is it an edge at the freeze, or a too-short ph0 pulse at restart?); then all three corners with
-  both draws.
+## 3. The counter lost most counts at ss_hot
+- Symptom (ss_hot, draw1, 24 cycles, 2026-12-20, first circuit): the position advanced 3 to 44 steps a
+  window where the interval asked for 22 to 43 (12.6 ps step); whole ring periods were lost (the position
+  fell short by 10, 20 or 30 steps, never over). Waveforms without mismatch showed no loss; with draw1's
+  alters bit 0 toggled fewer times than ph0 crossed mid-rail in 5 of 14 windows. A wider keeper (150 nm)
+  and a 3-fin bit 0 took the stage-1 error from 78 to 46 ps rms, still losing counts.
+- Cause: not isolated on waveforms. The same weak drive as at wire = 2 (doc/notes/tdc-wire2.md) fits
+  it: ph0 came from a 1-fin buffer loaded by the outgoing net and the counter's input, and the slow
+  corner with a mismatch draw is where its swing and edge are worst.
+- Fix: the tapered state buffers and the counter's own output buffer (doc/notes/tdc-wire2.md). After
+  it, stage 1 counted every edge at ss_hot: see doc/notes/tdc-design.md, section "Runs made".

@@ -1,18 +1,29 @@
-# tdc: the 1,024-cycle draw stopped half-way on "timestep too small"
+# tdc: the 1,024-cycle read does not fit its budget or this session
 
-**Seen.** `make tdc-full C=tt W=1 DRAW=draw1` (the converter bench's full form, outside CI, on this
-session's tree after commit e8e8f33): ngspice stopped at 2.031 us of the 4.13 us run with "doAnalyses:
-TRAN: Timestep too small; time = 2.03106e-06, timestep = 1.25e-23: trouble with node x1.xfront.r1" after
-1,217,025 Newton iterations (about 31 minutes of one core). The bench stopped with the ngspice error; no
-figure was printed. An earlier try of both draws was stopped by the bench's time-out (30 minutes) before it
-ended; the draw above ran with the time-out raised to 120 minutes in a scratch copy. The project keeps 30
-minutes, sized for CI's short form (a hung run must not take CI's whole time): a full draw needs the
-time-out raised by hand for that run.
+**Seen.**
+- First bench (commit e8e8f33): `make tdc-full C=tt W=1 DRAW=draw1` stopped at 2.031 of 4.13 us on
+  "timestep too small" (x1.xfront.r1) after 1,217,025 Newton iterations (about 31 minutes of one core).
+- This bench (four 256-cycle segments with eight warm-up cycles each, side by side, and a 64-cycle read at
+  a tighter step): the short reads of the session (40 cycles, 10 ps largest step, chgtol 1e-17, xmu 0.4)
+  cost 0.77 to 0.96 M device evaluations a simulated cycle at 352 converter devices and 8 drive devices
+  (doc/notes/tdc-design.md, section "Runs made"). A point is then about 1,056 x 0.8 = 850 M for the
+  segments and about 150 M for the tighter read: about 1,000 M, five times the architecture's budget of
+  200 M a point, and each 264-cycle segment about 20 to 25 minutes of one core on an idle machine (the
+  bench's time-out is 30 minutes for the whole point, its runs side by side).
 
-**Cause.** The same failure as in doc/notes/tdc-sim-steps.md (part 2): a step onto a source breakpoint
-from which Newton does not converge, at the front's first inverter of the start chain, here after about
-500 reference cycles with a 10 ps largest step. Not found further.
+**Cause.**
+- The step. Stage 1 runs for 150 to 650 ps a cycle with an edge every 6 to 15 ps on five ring nodes,
+  their buffers, the counter and the residue chains: 300 to 350 accepted time points a cycle there, 25 %
+  of all time points rejected, 4.6 Newton iterations an accepted point (rusage, tt, wire = 2, 10 cycles,
+  200 ps largest step). The idle spans cost little once the largest step is long (about 20 points a
+  cycle at 200 ps), but a 200 ps largest step stops the runs on "timestep too small" within a few
+  cycles (doc/notes/tdc-sim-steps.md, part 4), so the bench keeps 10 ps, and the idle 3.3 ns cost about
+  330 more points a cycle.
+- chgtol 1e-16 (with trtol 14) took 40 % of the iterations off the first deck but stopped within a cycle
+  on the new one; looser step control is no fix without the tighter read agreeing (review L8).
 
-**Fix.** Open. The two locked rows of the converter stay on the pending list, not measured. Next: a
-smaller largest step only around the ideal sources' edges (breakpoints), or sources with finite-slope
-edges that are not PWL corners.
+**Fix.** Open. The locked rows tdc_inband and tdc_slope stay unmeasured on transistors: no 1,024-cycle
+read was run in this session (the machine was shared, about 0.6 of a core for each run). Next, in order:
+the cause of the stops on long steps (part 2 of doc/notes/tdc-sim-steps.md), so the idle spans can take
+200 ps steps (about 40 % of the points); then the per-cycle points of the running ring (the residue
+chains switch on every ring edge while stage 1 runs, though only the last edge matters).

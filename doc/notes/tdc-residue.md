@@ -1,8 +1,9 @@
 # tdc: the residue path does not measure stage 1's error (the MASH is not working yet)
 
 Status: stage 1 works (first-order shaped); stage 2 adds error instead of cancelling stage 1's. The decode
-(rtl/conrill_tdc_decode.sv) and the bench keep the MASH equation y = +-(y1 + (1 - z^-1) y2), so the bench
-prints the MASH's figures; the stage-1-only figures below come from the same runs' words.
+(rtl/conrill_tdc_decode.sv) therefore reads stage 1 alone by default (parameter SECOND_ORDER = 0; 1 keeps
+the MASH equation y = +-(y1 + (1 - z^-1) y2)); the bench decodes both and prints the MASH word's figures
+as mash_*. The figures below (first circuit, before the tapered buffers) come from the same runs' words.
 
 ## What was measured (tt, wire 1, no mismatch unless said; ideal ref and div_rt, interval of benches/tdc.py)
 - Stage 1 alone (y1 = P1[n] - P1[n-1]): least-squares step 9.2 to 9.3 ps, error 3.7 to 4.2 ps rms over 24
@@ -42,3 +43,9 @@ prints the MASH's figures; the stage-1-only figures below come from the same run
   pending stage shown not to move the ph crossing after en1 falls.
 - A check that y2 tracks en2's width (stage 2 alone), which was not separated from the residue error.
 - Then the second-order slope, and the in-band error under mismatch, at every corner.
+
+## After the tapered buffers (2026-12-20, short reads of 40 cycles; doc/notes/tdc-design.md)
+The MASH word still reads worse than stage 1 alone at every point tried (mash_err_ps against
+stage1_err_ps in the table of doc/notes/tdc-design.md). Nothing of the residue path was changed beyond
+the en2 driver (3 then 8 fins) and the dummy loads (8 fins, matching the counter's new input); the
+pseudo-differential ring with XOR edge detection (review L3) was not started.

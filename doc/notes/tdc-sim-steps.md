@@ -30,3 +30,30 @@ Met while building the converter bench (benches/tdc.py), at tt, ngspice-45 with 
   source (tanh of a sine, no breakpoints) failed at 1.1 ns in the two-inverter case, so the breakpoints
   are not the cause either.
 - Not done: a report to ngspice with the two-inverter deck (kept at /tmp only; rebuild it from this note).
+
+## 3. `.option interp` wrote wrong values in the long steps of the idle spans
+- Symptom: with a 200 ps largest step, the words and en1 written through `interp` (25 ps grid) showed en1
+  high and word bits toggling 1.2 to 3.9 ns after ref, en1 at -13.9 V at one grid point, and a positive
+  mean supply current (the converter returning 0.23 mW); the same deck without `interp` (tt, wire = 2,
+  draw2, 12 cycles, 2026-12-20) took the same 21,456 Newton iterations and showed none of it.
+- Cause: the values that `interp` puts on the output grid between two far-apart time points; the solution
+  itself is the same (same iteration count, same words at the capture instants in all nine cycles).
+- Fix: no `interp`; the bench writes every time point and interpolates the words at the capture
+  instants itself. The 10 ps largest step of the first bench kept the grid close to the time points, so
+  its words at the capture instants were good; its settle figure read the same output.
+
+## 4. "Timestep too small" at the drive's nodes, and the retry
+- Symptom: with ref and div_rt driven through kit inverters (1 kohm, 2 fF, two inverters), decks with a
+  200 ps largest step stopped within 1 to 12 cycles at 4 of 6 points tried, "trouble with node" ri,
+  di, rb, ref or x1.xfront.r2/r3, at tt, ss_hot and ff_cold, with or without the mismatch alters, with
+  LVT or RVT drive inverters, with xmu 0.4 or 0.5, with vntol 1e-7, with chgtol 1e-16 and trtol 14.
+  A 20 ps largest step stopped at ff_cold, wire = 1 too (three tries). The same drive alone in a small
+  deck (two inverters, 100 cycles, 200 ps and 20 ps, LVT and RVT, xmu 0.4 and 0.5) never stopped, and
+  a two-inverter deck stopped at 113 ns with xmu 0.4 and ran with 0.3, 0.45 and 0.5: which setting stops
+  is not predictable.
+- Cause: not found (see part 2). Every stop so far came at or near a source edge.
+- Fix used: the bench keeps the largest step at 10 ps with xmu 0.4 (the first bench's setting), and a
+  run that stops on "timestep too small" is run again with xmu 0.5, then with a 5 ps largest step; the
+  bench prints `segments_rerun` and counts the stopped runs' iterations in its cost. The long idle steps
+  that the architecture's cost budget needs are not in use: with 200 ps the cost a cycle fell only 25 %
+  (tt, wire = 2, 40 cycles: 65,336 against 87,066 Newton iterations), and the runs did not finish.
