@@ -19,7 +19,7 @@
 * transmission gate drives the five NMOS enables. The gate's delay matches the inverter's, so the pull-up
 * and pull-down halves of every stage stop together: with en itself on the NMOS enables (one inverter
 * ahead of enb) a rising node went on for about one step after a falling one had stopped, and the
-* residue no longer measured the ring's error. 4 fins each: five 3-fin gates and the net on each side.
+* residue no longer measured the ring's error. 4 fins each: five 3-fin and five 1-fin gates, the nets.
 Nep enb en vdd vdd pmos_rvt l=20n nfin=4
 Nen enb en vss vss nmos_rvt l=20n nfin=4
 Ntn ena vdd en vss nmos_rvt l=20n nfin=4
@@ -47,20 +47,41 @@ N4pe x4p enb vdd vdd pmos_rvt l=20n nfin=3
 N4pi n4 n3 x4p vdd pmos_rvt l=20n nfin=3
 N4ni n4 n3 x4n vss nmos_rvt l=20n nfin=3
 N4ne x4n ena vss vss nmos_rvt l=20n nfin=3
-* state buffers, tapered: a 1-fin inverter on the ring node (the lightest load, equal on all five nodes,
-* so the step stays that of the bare ring), then a 4-fin inverter that drives the net leaving the cell
-* (1f*wire, the counter or the residue block, the logic: about 3 fF at wire = 2, which a 1-fin buffer
-* could not swing at the ring's rate). phk = nk (two inversions).
-Nb0p b0 n0 vdd vdd pmos_rvt l=20n nfin=1
-Nb0n b0 n0 vss vss nmos_rvt l=20n nfin=1
-Nb1p b1 n1 vdd vdd pmos_rvt l=20n nfin=1
-Nb1n b1 n1 vss vss nmos_rvt l=20n nfin=1
-Nb2p b2 n2 vdd vdd pmos_rvt l=20n nfin=1
-Nb2n b2 n2 vss vss nmos_rvt l=20n nfin=1
-Nb3p b3 n3 vdd vdd pmos_rvt l=20n nfin=1
-Nb3n b3 n3 vss vss nmos_rvt l=20n nfin=1
-Nb4p b4 n4 vdd vdd pmos_rvt l=20n nfin=1
-Nb4n b4 n4 vss vss nmos_rvt l=20n nfin=1
+* state buffers, tapered: a 1-fin clocked inverter on the ring node (the ring's load is one light gate,
+* equal on all five nodes), enabled by enb/ena with the ring, so a held ring node that creeps across the
+* threshold while the ring is held moves no word bit (such a crossing was counted twice, and flipped
+* words after the capture: doc/notes/tdc-held-drift.md); a weak keeper from phk resolves a bk stopped
+* part-way to a rail; then a 4-fin inverter onto the net leaving the cell. phk = nk (two inversions).
+Nb0pe y0p enb vdd vdd pmos_rvt l=20n nfin=2
+Nb0p b0 n0 y0p vdd pmos_rvt l=20n nfin=1
+Nb0n b0 n0 y0n vss nmos_rvt l=20n nfin=1
+Nb0ne y0n ena vss vss nmos_rvt l=20n nfin=2
+Nk0p b0 ph0 vdd vdd pmos_rvt l=150n nfin=1
+Nk0n b0 ph0 vss vss nmos_rvt l=150n nfin=1
+Nb1pe y1p enb vdd vdd pmos_rvt l=20n nfin=2
+Nb1p b1 n1 y1p vdd pmos_rvt l=20n nfin=1
+Nb1n b1 n1 y1n vss nmos_rvt l=20n nfin=1
+Nb1ne y1n ena vss vss nmos_rvt l=20n nfin=2
+Nk1p b1 ph1 vdd vdd pmos_rvt l=150n nfin=1
+Nk1n b1 ph1 vss vss nmos_rvt l=150n nfin=1
+Nb2pe y2p enb vdd vdd pmos_rvt l=20n nfin=2
+Nb2p b2 n2 y2p vdd pmos_rvt l=20n nfin=1
+Nb2n b2 n2 y2n vss nmos_rvt l=20n nfin=1
+Nb2ne y2n ena vss vss nmos_rvt l=20n nfin=2
+Nk2p b2 ph2 vdd vdd pmos_rvt l=150n nfin=1
+Nk2n b2 ph2 vss vss nmos_rvt l=150n nfin=1
+Nb3pe y3p enb vdd vdd pmos_rvt l=20n nfin=2
+Nb3p b3 n3 y3p vdd pmos_rvt l=20n nfin=1
+Nb3n b3 n3 y3n vss nmos_rvt l=20n nfin=1
+Nb3ne y3n ena vss vss nmos_rvt l=20n nfin=2
+Nk3p b3 ph3 vdd vdd pmos_rvt l=150n nfin=1
+Nk3n b3 ph3 vss vss nmos_rvt l=150n nfin=1
+Nb4pe y4p enb vdd vdd pmos_rvt l=20n nfin=2
+Nb4p b4 n4 y4p vdd pmos_rvt l=20n nfin=1
+Nb4n b4 n4 y4n vss nmos_rvt l=20n nfin=1
+Nb4ne y4n ena vss vss nmos_rvt l=20n nfin=2
+Nk4p b4 ph4 vdd vdd pmos_rvt l=150n nfin=1
+Nk4n b4 ph4 vss vss nmos_rvt l=150n nfin=1
 No0p ph0 b0 vdd vdd pmos_rvt l=20n nfin=4
 No0n ph0 b0 vss vss nmos_rvt l=20n nfin=4
 No1p ph1 b1 vdd vdd pmos_rvt l=20n nfin=4
@@ -100,4 +121,14 @@ Cb1 b1 vss '0.15f*wire'
 Cb2 b2 vss '0.15f*wire'
 Cb3 b3 vss '0.15f*wire'
 Cb4 b4 vss '0.15f*wire'
+Cy0p y0p vss '0.15f*wire'
+Cy0n y0n vss '0.15f*wire'
+Cy1p y1p vss '0.15f*wire'
+Cy1n y1n vss '0.15f*wire'
+Cy2p y2p vss '0.15f*wire'
+Cy2n y2n vss '0.15f*wire'
+Cy3p y3p vss '0.15f*wire'
+Cy3n y3n vss '0.15f*wire'
+Cy4p y4p vss '0.15f*wire'
+Cy4n y4n vss '0.15f*wire'
 .ends tdc_gro
