@@ -19,7 +19,7 @@
 * transmission gate drives the five NMOS enables. The gate's delay matches the inverter's, so the pull-up
 * and pull-down halves of every stage stop together: with en itself on the NMOS enables (one inverter
 * ahead of enb) a rising node went on for about one step after a falling one had stopped, and the
-* residue no longer measured the ring's error. 4 fins each: five 3-fin and five 1-fin gates, the nets.
+* residue no longer measured the ring's error. 4 fins each: five 3-fin, five 2-fin and five 1-fin gates.
 Nep enb en vdd vdd pmos_rvt l=20n nfin=4
 Nen enb en vss vss nmos_rvt l=20n nfin=4
 Ntn ena vdd en vss nmos_rvt l=20n nfin=4
@@ -50,38 +50,49 @@ N4ne x4n ena vss vss nmos_rvt l=20n nfin=3
 * state buffers, tapered: a 1-fin clocked inverter on the ring node (the ring's load is one light gate,
 * equal on all five nodes), enabled by enb/ena with the ring, so a held ring node that creeps across the
 * threshold while the ring is held moves no word bit (such a crossing was counted twice, and flipped
-* words after the capture: doc/notes/tdc-held-drift.md); a weak keeper from phk resolves a bk stopped
+* words after the capture: doc/notes/tdc-held-drift.md); a keeper from phk, clocked the other way (on
+* only while the ring is held: an always-on 150 nm keeper held ph0 stuck at ss_hot), resolves a bk stopped
 * part-way to a rail; then a 4-fin inverter onto the net leaving the cell. phk = nk (two inversions).
 Nb0pe y0p enb vdd vdd pmos_rvt l=20n nfin=2
 Nb0p b0 n0 y0p vdd pmos_rvt l=20n nfin=1
 Nb0n b0 n0 y0n vss nmos_rvt l=20n nfin=1
 Nb0ne y0n ena vss vss nmos_rvt l=20n nfin=2
-Nk0p b0 ph0 vdd vdd pmos_rvt l=150n nfin=1
-Nk0n b0 ph0 vss vss nmos_rvt l=150n nfin=1
+Nk0pe z0p ena vdd vdd pmos_rvt l=20n nfin=1
+Nk0p b0 ph0 z0p vdd pmos_rvt l=20n nfin=1
+Nk0n b0 ph0 z0n vss nmos_rvt l=20n nfin=1
+Nk0ne z0n enb vss vss nmos_rvt l=20n nfin=1
 Nb1pe y1p enb vdd vdd pmos_rvt l=20n nfin=2
 Nb1p b1 n1 y1p vdd pmos_rvt l=20n nfin=1
 Nb1n b1 n1 y1n vss nmos_rvt l=20n nfin=1
 Nb1ne y1n ena vss vss nmos_rvt l=20n nfin=2
-Nk1p b1 ph1 vdd vdd pmos_rvt l=150n nfin=1
-Nk1n b1 ph1 vss vss nmos_rvt l=150n nfin=1
+Nk1pe z1p ena vdd vdd pmos_rvt l=20n nfin=1
+Nk1p b1 ph1 z1p vdd pmos_rvt l=20n nfin=1
+Nk1n b1 ph1 z1n vss nmos_rvt l=20n nfin=1
+Nk1ne z1n enb vss vss nmos_rvt l=20n nfin=1
 Nb2pe y2p enb vdd vdd pmos_rvt l=20n nfin=2
 Nb2p b2 n2 y2p vdd pmos_rvt l=20n nfin=1
 Nb2n b2 n2 y2n vss nmos_rvt l=20n nfin=1
 Nb2ne y2n ena vss vss nmos_rvt l=20n nfin=2
-Nk2p b2 ph2 vdd vdd pmos_rvt l=150n nfin=1
-Nk2n b2 ph2 vss vss nmos_rvt l=150n nfin=1
+Nk2pe z2p ena vdd vdd pmos_rvt l=20n nfin=1
+Nk2p b2 ph2 z2p vdd pmos_rvt l=20n nfin=1
+Nk2n b2 ph2 z2n vss nmos_rvt l=20n nfin=1
+Nk2ne z2n enb vss vss nmos_rvt l=20n nfin=1
 Nb3pe y3p enb vdd vdd pmos_rvt l=20n nfin=2
 Nb3p b3 n3 y3p vdd pmos_rvt l=20n nfin=1
 Nb3n b3 n3 y3n vss nmos_rvt l=20n nfin=1
 Nb3ne y3n ena vss vss nmos_rvt l=20n nfin=2
-Nk3p b3 ph3 vdd vdd pmos_rvt l=150n nfin=1
-Nk3n b3 ph3 vss vss nmos_rvt l=150n nfin=1
+Nk3pe z3p ena vdd vdd pmos_rvt l=20n nfin=1
+Nk3p b3 ph3 z3p vdd pmos_rvt l=20n nfin=1
+Nk3n b3 ph3 z3n vss nmos_rvt l=20n nfin=1
+Nk3ne z3n enb vss vss nmos_rvt l=20n nfin=1
 Nb4pe y4p enb vdd vdd pmos_rvt l=20n nfin=2
 Nb4p b4 n4 y4p vdd pmos_rvt l=20n nfin=1
 Nb4n b4 n4 y4n vss nmos_rvt l=20n nfin=1
 Nb4ne y4n ena vss vss nmos_rvt l=20n nfin=2
-Nk4p b4 ph4 vdd vdd pmos_rvt l=150n nfin=1
-Nk4n b4 ph4 vss vss nmos_rvt l=150n nfin=1
+Nk4pe z4p ena vdd vdd pmos_rvt l=20n nfin=1
+Nk4p b4 ph4 z4p vdd pmos_rvt l=20n nfin=1
+Nk4n b4 ph4 z4n vss nmos_rvt l=20n nfin=1
+Nk4ne z4n enb vss vss nmos_rvt l=20n nfin=1
 No0p ph0 b0 vdd vdd pmos_rvt l=20n nfin=4
 No0n ph0 b0 vss vss nmos_rvt l=20n nfin=4
 No1p ph1 b1 vdd vdd pmos_rvt l=20n nfin=4
@@ -123,12 +134,22 @@ Cb3 b3 vss '0.15f*wire'
 Cb4 b4 vss '0.15f*wire'
 Cy0p y0p vss '0.15f*wire'
 Cy0n y0n vss '0.15f*wire'
+Cz0p z0p vss '0.15f*wire'
+Cz0n z0n vss '0.15f*wire'
 Cy1p y1p vss '0.15f*wire'
 Cy1n y1n vss '0.15f*wire'
+Cz1p z1p vss '0.15f*wire'
+Cz1n z1n vss '0.15f*wire'
 Cy2p y2p vss '0.15f*wire'
 Cy2n y2n vss '0.15f*wire'
+Cz2p z2p vss '0.15f*wire'
+Cz2n z2n vss '0.15f*wire'
 Cy3p y3p vss '0.15f*wire'
 Cy3n y3n vss '0.15f*wire'
+Cz3p z3p vss '0.15f*wire'
+Cz3n z3n vss '0.15f*wire'
 Cy4p y4p vss '0.15f*wire'
 Cy4n y4n vss '0.15f*wire'
+Cz4p z4p vss '0.15f*wire'
+Cz4n z4n vss '0.15f*wire'
 .ends tdc_gro
