@@ -53,42 +53,42 @@ N4ne x4n ena vss vss nmos_rvt l=20n nfin=3
 * words after the capture: doc/notes/tdc-held-drift.md); a keeper from phk, clocked the other way (on
 * only while the ring is held: an always-on 150 nm keeper held ph0 stuck at ss_hot), resolves a bk stopped
 * part-way to a rail; then a 4-fin inverter onto the net leaving the cell. phk = nk (two inversions).
-Nb0pe y0p enb vdd vdd pmos_rvt l=20n nfin=2
-Nb0p b0 n0 y0p vdd pmos_rvt l=20n nfin=1
-Nb0n b0 n0 y0n vss nmos_rvt l=20n nfin=1
-Nb0ne y0n ena vss vss nmos_rvt l=20n nfin=2
+Nb0pe y0p enb vdd vdd pmos_rvt l=20n nfin=4
+Nb0p b0 n0 y0p vdd pmos_rvt l=20n nfin=2
+Nb0n b0 n0 y0n vss nmos_rvt l=20n nfin=2
+Nb0ne y0n ena vss vss nmos_rvt l=20n nfin=4
 Nk0pe z0p ena vdd vdd pmos_rvt l=20n nfin=1
 Nk0p b0 ph0 z0p vdd pmos_rvt l=20n nfin=1
 Nk0n b0 ph0 z0n vss nmos_rvt l=20n nfin=1
 Nk0ne z0n enb vss vss nmos_rvt l=20n nfin=1
-Nb1pe y1p enb vdd vdd pmos_rvt l=20n nfin=2
-Nb1p b1 n1 y1p vdd pmos_rvt l=20n nfin=1
-Nb1n b1 n1 y1n vss nmos_rvt l=20n nfin=1
-Nb1ne y1n ena vss vss nmos_rvt l=20n nfin=2
+Nb1pe y1p enb vdd vdd pmos_rvt l=20n nfin=4
+Nb1p b1 n1 y1p vdd pmos_rvt l=20n nfin=2
+Nb1n b1 n1 y1n vss nmos_rvt l=20n nfin=2
+Nb1ne y1n ena vss vss nmos_rvt l=20n nfin=4
 Nk1pe z1p ena vdd vdd pmos_rvt l=20n nfin=1
 Nk1p b1 ph1 z1p vdd pmos_rvt l=20n nfin=1
 Nk1n b1 ph1 z1n vss nmos_rvt l=20n nfin=1
 Nk1ne z1n enb vss vss nmos_rvt l=20n nfin=1
-Nb2pe y2p enb vdd vdd pmos_rvt l=20n nfin=2
-Nb2p b2 n2 y2p vdd pmos_rvt l=20n nfin=1
-Nb2n b2 n2 y2n vss nmos_rvt l=20n nfin=1
-Nb2ne y2n ena vss vss nmos_rvt l=20n nfin=2
+Nb2pe y2p enb vdd vdd pmos_rvt l=20n nfin=4
+Nb2p b2 n2 y2p vdd pmos_rvt l=20n nfin=2
+Nb2n b2 n2 y2n vss nmos_rvt l=20n nfin=2
+Nb2ne y2n ena vss vss nmos_rvt l=20n nfin=4
 Nk2pe z2p ena vdd vdd pmos_rvt l=20n nfin=1
 Nk2p b2 ph2 z2p vdd pmos_rvt l=20n nfin=1
 Nk2n b2 ph2 z2n vss nmos_rvt l=20n nfin=1
 Nk2ne z2n enb vss vss nmos_rvt l=20n nfin=1
-Nb3pe y3p enb vdd vdd pmos_rvt l=20n nfin=2
-Nb3p b3 n3 y3p vdd pmos_rvt l=20n nfin=1
-Nb3n b3 n3 y3n vss nmos_rvt l=20n nfin=1
-Nb3ne y3n ena vss vss nmos_rvt l=20n nfin=2
+Nb3pe y3p enb vdd vdd pmos_rvt l=20n nfin=4
+Nb3p b3 n3 y3p vdd pmos_rvt l=20n nfin=2
+Nb3n b3 n3 y3n vss nmos_rvt l=20n nfin=2
+Nb3ne y3n ena vss vss nmos_rvt l=20n nfin=4
 Nk3pe z3p ena vdd vdd pmos_rvt l=20n nfin=1
 Nk3p b3 ph3 z3p vdd pmos_rvt l=20n nfin=1
 Nk3n b3 ph3 z3n vss nmos_rvt l=20n nfin=1
 Nk3ne z3n enb vss vss nmos_rvt l=20n nfin=1
-Nb4pe y4p enb vdd vdd pmos_rvt l=20n nfin=2
-Nb4p b4 n4 y4p vdd pmos_rvt l=20n nfin=1
-Nb4n b4 n4 y4n vss nmos_rvt l=20n nfin=1
-Nb4ne y4n ena vss vss nmos_rvt l=20n nfin=2
+Nb4pe y4p enb vdd vdd pmos_rvt l=20n nfin=4
+Nb4p b4 n4 y4p vdd pmos_rvt l=20n nfin=2
+Nb4n b4 n4 y4n vss nmos_rvt l=20n nfin=2
+Nb4ne y4n ena vss vss nmos_rvt l=20n nfin=4
 Nk4pe z4p ena vdd vdd pmos_rvt l=20n nfin=1
 Nk4p b4 ph4 z4p vdd pmos_rvt l=20n nfin=1
 Nk4n b4 ph4 z4n vss nmos_rvt l=20n nfin=1
@@ -103,12 +103,6 @@ No3p ph3 b3 vdd vdd pmos_rvt l=20n nfin=4
 No3n ph3 b3 vss vss nmos_rvt l=20n nfin=4
 No4p ph4 b4 vdd vdd pmos_rvt l=20n nfin=4
 No4n ph4 b4 vss vss nmos_rvt l=20n nfin=4
-* ring node trim: sets the step >= 6.25 ps at ff_cold, wire = 1 (cal mode's 4 ns in 640 counts)
-Ct0 n0 vss '0.06f*cscale'
-Ct1 n1 vss '0.06f*cscale'
-Ct2 n2 vss '0.06f*cscale'
-Ct3 n3 vss '0.06f*cscale'
-Ct4 n4 vss '0.06f*cscale'
 * local nets
 Cenb enb vss '0.15f*wire'
 Cena ena vss '0.15f*wire'
