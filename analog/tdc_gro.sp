@@ -8,8 +8,9 @@
 * the gated ring oscillator).
 * A held node floats: a node held mid-way leaks on through its input device and one off enable device,
 * towards the rail it was heading for (the held phase creeps forward over the idle time).
-* phk = nk through a 1-fin and a 4-fin inverter: the ring sees one light gate, the net that leaves the
-* cell (1f*wire, counter or residue block, logic) a 4-fin driver. ph0 also clocks the edge counter.
+* phk = nk through a clocked inverter (2-fin input) and a 4-fin inverter: the ring sees one light gate,
+* the net that leaves the cell (1f*wire, counter or residue block, logic) a 4-fin driver. ph0 also clocks
+* the edge counter.
 * Step (one ring edge, a tenth of the period), measured in the converter bench (fitted, stage 1):
 * doc/notes/tdc-design.md. Budget: <= 15 ps at ss_hot (wire = 2 is the slowest point); cal mode counts a
 * whole 4 ns period in 640 counts, so >= 6.25 ps at ff_cold, wire = 1 (the fastest).
@@ -19,7 +20,7 @@
 * transmission gate drives the five NMOS enables. The gate's delay matches the inverter's, so the pull-up
 * and pull-down halves of every stage stop together: with en itself on the NMOS enables (one inverter
 * ahead of enb) a rising node went on for about one step after a falling one had stopped, and the
-* residue no longer measured the ring's error. 4 fins each: five 3-fin, five 2-fin and five 1-fin gates.
+* residue no longer measured the ring's error. 4 fins each: five 3-fin, five 4-fin and five 1-fin gates.
 Nep enb en vdd vdd pmos_rvt l=20n nfin=4
 Nen enb en vss vss nmos_rvt l=20n nfin=4
 Ntn ena vdd en vss nmos_rvt l=20n nfin=4
@@ -47,12 +48,13 @@ N4pe x4p enb vdd vdd pmos_rvt l=20n nfin=3
 N4pi n4 n3 x4p vdd pmos_rvt l=20n nfin=3
 N4ni n4 n3 x4n vss nmos_rvt l=20n nfin=3
 N4ne x4n ena vss vss nmos_rvt l=20n nfin=3
-* state buffers, tapered: a 1-fin clocked inverter on the ring node (the ring's load is one light gate,
-* equal on all five nodes), enabled by enb/ena with the ring, so a held ring node that creeps across the
-* threshold while the ring is held moves no word bit (such a crossing was counted twice, and flipped
-* words after the capture: doc/notes/tdc-held-drift.md); a keeper from phk, clocked the other way (on
-* only while the ring is held: an always-on 150 nm keeper held ph0 stuck at ss_hot), resolves a bk stopped
-* part-way to a rail; then a 4-fin inverter onto the net leaving the cell. phk = nk (two inversions).
+* state buffers, tapered: a clocked inverter on the ring node (2-fin input, equal on all five nodes; its
+* gate also sets the step: >= 6.25 ps at ff_cold, wire = 1, <= 15 at ss_hot, wire = 2; 4-fin enables),
+* enabled by enb/ena with the ring, so a held ring node that creeps across the threshold while the ring is
+* held moves no word bit (such a crossing was counted twice, and flipped words after the capture:
+* doc/notes/tdc-held-drift.md; a 1-fin input lost counts at ss_hot); a keeper from phk, clocked the other
+* way (on only while the ring is held: an always-on 150 nm keeper held ph0 stuck at ss_hot), resolves a bk
+* stopped part-way to a rail; then a 4-fin inverter onto the net leaving the cell. phk = nk.
 Nb0pe y0p enb vdd vdd pmos_rvt l=20n nfin=4
 Nb0p b0 n0 y0p vdd pmos_rvt l=20n nfin=2
 Nb0n b0 n0 y0n vss nmos_rvt l=20n nfin=2

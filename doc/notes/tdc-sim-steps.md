@@ -51,9 +51,11 @@ Met while building the converter bench (benches/tdc.py), at tt, ngspice-45 with 
   deck (two inverters, 100 cycles, 200 ps and 20 ps, LVT and RVT, xmu 0.4 and 0.5) never stopped, and
   a two-inverter deck stopped at 113 ns with xmu 0.4 and ran with 0.3, 0.45 and 0.5: which setting stops
   is not predictable.
-- Cause: not found (see part 2). Every stop so far came at or near a source edge.
+- Cause: not found (see part 2).
 - Fix used: the bench keeps the largest step at 10 ps with xmu 0.4 (the first bench's setting), and a
   run that stops on "timestep too small" is run again with xmu 0.5, then with a 5 ps largest step; the
   bench prints `segments_rerun` and counts the stopped runs' iterations in its cost. The long idle steps
   that the architecture's cost budget needs are not in use: with 200 ps the cost a cycle fell only 25 %
-  (tt, wire = 2, 40 cycles: 65,336 against 87,066 Newton iterations), and the runs did not finish.
+  (first circuit, tt, wire = 2, draw1, 40 cycles: 65,336 against 87,066 Newton iterations), and the runs
+  with the drive did not finish. In the session's 40-cycle reads at 10 ps, two of six points repeated
+  their run once (ff_cold, both wire loads; doc/notes/tdc-design.md).

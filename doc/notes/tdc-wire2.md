@@ -29,7 +29,8 @@ sat on bit 0's clock (review L4).
   p0 goes out through its own 4-fin inverter from ckb; bit 0 is clocked by pc alone. tdc_resid's
   dummy loads on ph1..ph4 follow (8 fins).
 - The ring then counted at wire = 2 but its step was 16.6 ps at ss_hot, wire = 2 (budget 15 ps): the
-  ring's stages went from 2 to 3 fins, their enable drivers from 2 to 4, and a 0.1f*cscale trim on each
-  ring node keeps the fastest point (ff_cold, wire = 1) above the 6.25 ps that cal mode needs.
+  ring's stages went from 2 to 3 fins and their enable drivers from 2 to 4. That made ff_cold, wire = 1
+  too fast for cal mode (5.99 ps against 6.25); the ring-side buffers' gate (now 2 fins, clocked:
+  doc/notes/tdc-held-drift.md) sets it back.
 
 **Result.** Stage 1 alone at the six points: doc/notes/tdc-design.md, section "Runs made".
