@@ -21,11 +21,10 @@ W ?= 1
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C) --at wire=$(W)
 
-# The converter's 1,024-cycle draws (about 820 M device evaluations each; outside CI):
-#   make tdc-full C=tt W=1 [DRAW=draw1]      (DRAW=1: both draws)
-DRAW ?= 1
+# The converter's 1,024-cycle read (four 256-cycle segments and a tighter 64-cycle read side by side; about
+# 1,100 to 1,900 M device evaluations a point, outside CI): make tdc-full C=tt W=1
 tdc-full:
-	CONRILL_TDC_FULL=$(DRAW) signoff sim $(CONFIG) tdc --corner $(C) --at wire=$(W)
+	CONRILL_TDC_FULL=1 signoff sim $(CONFIG) tdc --corner $(C) --at wire=$(W)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,10 +1,15 @@
 #-------------------------------------------------------------------------------
-# tdc.py  Converter bench: 1,024-cycle read, one draw a point
+# tdc.py  Converter bench: 40-cycle read in CI, 1,024 by hand
 #-------------------------------------------------------------------------------
-"""Bench `tdc`: the 1-1 MASH gated-ring converter (analog/tdc.sp) over 1,024 reference cycles.
+"""Bench `tdc`: the 1-1 MASH gated-ring converter (analog/tdc.sp).
 
 A command bench (cells tdc_front, tdc_gro, tdc_cnt, tdc_resid). At each corner and wire load it reads one
-named mismatch draw (a different one at each of the six points, DRAW_OF below). The 1,024 analysed cycles
+named mismatch draw (a different one at each of the six points, DRAW_OF below).
+
+In CI it reads one segment of CI_CYCLES analysed cycles: settle, step, stage-1 and MASH errors, power, but
+not inband_err_ps or slope_db_per_dec, which the specification reads over 1,024 cycles. That read costs
+1,100 to 1,900 M device evaluations a point against the architecture's 200 M (doc/notes/tdc-full-run.md),
+so it runs outside CI only, with CONRILL_TDC_FULL=1 (make tdc-full). Its 1,024 analysed cycles
 run as four segments of 256, each its own ngspice deck in its own folder ($SIGNOFF_DIR/segK) with eight
 warm-up cycles of its own, side by side with the tighter read (CONRILL_TDC_JOBS runs at once, default 5).
 Each deck holds $SIGNOFF_HEADER, $SIGNOFF_NETLIST, analog/tdc.sp and the drive; ngspice runs one thread
@@ -56,8 +61,6 @@ point and read by linear interpolation at the capture instants.
 
 A bench that cannot measure a figure stops with a message on stderr and a non-zero exit: an ngspice error,
 a missing or short waveform, or a decode that leaves no samples is never printed as a figure.
-CONRILL_TDC_SHORT=N (designing only) runs one segment of N analysed cycles and prints the diagnostics, not
-inband_err_ps or slope_db_per_dec.
 """
 import concurrent.futures
 import math
@@ -87,6 +90,7 @@ N_CYC        = 1024                    # analysed cycles (the locked rows)
 N_SEG        = 4                       # segments of N_CYC / N_SEG cycles
 N_WARM       = 8                       # warm-up cycles of each segment, not analysed
 N_TIGHT      = 64                      # analysed cycles of the tighter-step read
+CI_CYCLES    = 40                      # analysed cycles of the CI read
 T0           = 2.2e-9                  # first ref rising edge
 T_SAMPLE     = 1.8e-9                  # capture: ckl rises 1.8 ns after ref (45 % duty)
 T_SETUP      = 50e-12
@@ -443,9 +447,10 @@ def main():
     jobs = int(os.environ.get("CONRILL_TDC_JOBS", "5"))
     if not 1 <= jobs <= N_SEG + 1:
         raise ngrun.BenchError(f"CONRILL_TDC_JOBS={jobs}: give 1 to {N_SEG + 1}")
-    short = os.environ.get("CONRILL_TDC_SHORT", "")
+    full = os.environ.get("CONRILL_TDC_FULL", "") == "1"
+    short = not full
     if short:
-        n_seg, seg_len = 1, int(short)
+        n_seg, seg_len = 1, CI_CYCLES
     else:
         n_seg, seg_len = N_SEG, N_CYC // N_SEG
     x_all = intervals(N_WARM + n_seg * seg_len)
@@ -517,8 +522,8 @@ def main():
              f"largest step {TIGHT['tmax'] * 1e12:.0f} ps against {STEP['chgtol']:.3g}, "
              f"{STEP['tmax'] * 1e12:.0f} ps"), file=sys.stderr)
     if short:
-        print("tdc: short read (CONRILL_TDC_SHORT): inband_err_ps and slope_db_per_dec not measured",
-              file=sys.stderr)
+        print(f"tdc: CI read of {CI_CYCLES} cycles: inband_err_ps and slope_db_per_dec not measured "
+              "(the 1,024-cycle read runs with CONRILL_TDC_FULL=1)", file=sys.stderr)
 
 
 if __name__ == "__main__":
