@@ -6,7 +6,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
-.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full clean
+.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full temp-ramp clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,11 @@ bench:
 # 1,100 to 1,900 M device evaluations a point, outside CI): make tdc-full C=tt W=1
 tdc-full:
 	CONRILL_TDC_FULL=1 signoff sim $(CONFIG) tdc --corner $(C) --at wire=$(W)
+
+# The model's temperature ramp after lock (outside CI): make temp-ramp [PARAMS=...]
+PARAMS ?= tests/cases/model_params_tt_measured.json
+temp-ramp:
+	$(PYTHON) -m model.temp_ramp $(PARAMS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

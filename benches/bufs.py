@@ -1,37 +1,6 @@
-"""Bench `bufs`: the reference buffer (ref_buf) and the output buffer (out_buf), at one corner.
-
-A command bench (signoff's `command`, cells ref_buf and out_buf). It writes two plain ngspice decks into
-$SIGNOFF_DIR, each starting with $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs them one thread through
-benches/lib/ngrun.py, reads the waveforms they wrote and prints, as `name = number`:
-
-  ref_duty_pct        twice: for a 0.3 Vpp sine in, then for a rail-to-rail square in; high time of out
-                      over its period at vdd/2, mean over cycles 3 to 8 of 250 MHz.
-  ref_push_ps_per_mv  twice (sine, then square): |change of delay from in to out| per mV of a DC change of
-                      vdd (two copies at vdd - 10 mV and vdd + 10 mV), the worse of the rising and falling
-                      edges, each the mean over cycles 3 to 8; delay from the source's mid crossing to the
-                      nearest output crossing of the same direction at that copy's vdd/2.
-  ref_power_mw        twice (sine, then square): mean supply power of ref_buf over cycles 3 to 8.
-  out_slew_pct        worse of the 10-90 % rise and 90-10 % fall of out at 6 GHz, enabled, into
-                      0.5 pF x cscale plus the 1f*wire net, as a share of the 6 GHz period.
-  out_duty_pct        high time of out over its period at 6 GHz (for the clock tree; no budget).
-  out_runt            count of output pulses shorter than 40 % of T_DCO, plus excursions above 10 % of
-                      vdd that never reach 50 %, over a run with four enables and four disables of en at
-                      six seeded random phases and two fixed ones (on a rising and on a falling ckv edge).
-  out_power_mw        mean supply power of out_buf at 6 GHz, enabled, with the load.
-  devices / newton_iters / device_evals_m   the cost of both runs.
-
-Sources: the reference sources are ideal behind 50 ohm, a 0.3 Vpp sine about 0.2 V and a 0-to-vdd square
-with 50 ps edges (a PWL that starts at its mean, so the operating point is the steady state's; the swing
-is the corner's nominal vdd for every copy); ckv is an ideal 0-to-vdd pulse with 15 ps edges
-(the DCO tap's output) on the 1f*wire net between blocks; en is an ideal 0-to-vdd PWL with 20 ps edges.
-Loads: ref_buf drives 5 fF (the converter's start, the logic clock inverter, the divider's gate flop and
-MMD release) plus 1f*wire; out_buf drives 0.5 pF x cscale (the clock-tree root, a project assumption)
-plus 1f*wire.
-
-A bench that cannot measure a figure stops with a message on stderr and a non-zero exit: an ngspice
-error, a missing waveform, too few edges, or an out_buf that does not follow en (no pulses after an
-enable, or pulses left after a disable) is never printed as a figure.
-"""
+#-------------------------------------------------------------------------------
+# bufs.py  Reference and output buffer bench
+#-------------------------------------------------------------------------------
 import os
 import random
 import sys
@@ -46,9 +15,9 @@ T_REF = 1.0 / F_REF
 F_DCO = 6e9
 T_DCO = 1.0 / F_DCO
 DV_PUSH = 0.010          # each push copy sits this far from vdd (V)
-REF_CYCLES = (3, 8)      # reference cycles measured (the first ones settle the coupling cap)
+REF_CYCLES = (3, 7)      # reference cycles measured (the first ones settle the coupling cap)
 SEED_PHASES = 11         # named seed of the enable/disable phases
-EN_GAP = 14              # ckv cycles between en edges (covers the 2-3 cycle latency with room)
+EN_GAP = 12              # ckv cycles between en edges (covers the 2-3 cycle latency with room)
 
 
 def read_wr(path, names):
@@ -212,8 +181,8 @@ def en_edges():
     """Times of the en edges (alternately up and down) at seeded random phases plus two fixed ones."""
     rnd = random.Random(SEED_PHASES)
     phases = [rnd.random() for _ in range(6)]
-    # the fixed ones: en's mid crossing on the middle of a rising ckv edge (phase 0 + 7.5 ps) and of a
-    # falling one (T/2 + 7.5 ps), where a flop is nearest metastable
+    # the fixed ones: en's source edge on the middle of a rising and of a falling ckv source edge; the two
+    # drives add their own delays, so these land within a few ps of the flops' sampling edges
     fixed = [7.5e-12 / T_DCO, 0.5 + 7.5e-12 / T_DCO]
     phases = phases[:3] + [fixed[0]] + phases[3:] + [fixed[1]]
     t0 = 6 * T_DCO   # after the retimers have flushed their power-up state with en low
@@ -235,11 +204,23 @@ def out_deck(vdd):
         "* bufs: out_buf slew, power and enable/disable runts at 6 GHz",
         ngrun.header_includes().rstrip(),
         ".option method=trap noopiter",
-        "* ckv: ideal 0-to-vdd pulse, 15 ps edges, 6 GHz (rising edge mid at 7.5 ps + k T)",
-        f"Vck ckv 0 pulse(0 {{vdd}} 0 15p 15p {T_DCO / 2 - 15e-12:.6g} {T_DCO:.6g})",
+        "* ckv: the DCO tap's squarer and driver (24, 48 fins) behind 1 kohm, on their own supply",
+        f"Vcks cks 0 pulse(0 {{vdd}} 0 15p 15p {T_DCO / 2 - 15e-12:.6g} {T_DCO:.6g})",
+        "Vdrv vdrv 0 {vdd}",
+        "Rcks cks ckg 1k",
+        "Nck1p ckm ckg vdrv vdrv pmos_slvt l=20n nfin=24",
+        "Nck1n ckm ckg 0 0 nmos_slvt l=20n nfin=24",
+        "Nck2p ckv ckm vdrv vdrv pmos_slvt l=20n nfin=48",
+        "Nck2n ckv ckm 0 0 nmos_slvt l=20n nfin=48",
         "Cwck ckv 0 '1f*wire'",
         "Von on 0 {vdd}",
-        f"Ven en 0 pwl({' '.join(pwl)})",
+        "* en: a logic flop and buffer (1, 2 fins) behind 1 kohm",
+        f"Vens ens 0 pwl({' '.join(pwl)})",
+        "Rens ens eng 1k",
+        "Nen1p enm eng vdrv vdrv pmos_lvt l=20n nfin=1",
+        "Nen1n enm eng 0 0 nmos_lvt l=20n nfin=1",
+        "Nen2p en enm vdrv vdrv pmos_lvt l=20n nfin=2",
+        "Nen2n en enm 0 0 nmos_lvt l=20n nfin=2",
         "Cwen en 0 '1f*wire'",
         "* enabled copy: slew, duty and power",
         "Vdda vdda 0 {vdd}",
@@ -263,6 +244,21 @@ def out_deck(vdd):
     return "\n".join(lines) + "\n", edges, t_stop
 
 
+def slew_pct(t, v, vdd, lo, hi, period):
+    """Worse of the 10-90 % rises and 90-10 % falls starting in [lo, hi), % of the period."""
+    r10 = in_window(crossings(t, v, 0.1 * vdd, +1), lo, hi)
+    r90 = crossings(t, v, 0.9 * vdd, +1)
+    f90 = in_window(crossings(t, v, 0.9 * vdd, -1), lo, hi)
+    f10 = crossings(t, v, 0.1 * vdd, -1)
+    if len(r10) < 5 or len(f90) < 5:
+        raise ngrun.BenchError(f"out_buf: enabled output does not swing 10-90 % ({len(r10)} rises)")
+    rise = next_after(r10, r90) - r10
+    fall = next_after(f90, f10) - f90
+    if rise.max() > period / 2 or fall.max() > period / 2:
+        raise ngrun.BenchError("out_buf: an edge took longer than half a period")
+    return max(rise.max(), fall.max()) / period * 100
+
+
 def out_figures(w, vdd, edges, t_stop):
     t = w["time"]
     # enabled copy, measured from cycle 10 to the end (whole cycles)
@@ -270,17 +266,7 @@ def out_figures(w, vdd, edges, t_stop):
     n_cyc = int((t_stop - lo) / T_DCO) - 1
     hi = lo + n_cyc * T_DCO
     oa = w["v(out_a)"]
-    r10 = in_window(crossings(t, oa, 0.1 * vdd, +1), lo, hi)
-    r90 = crossings(t, oa, 0.9 * vdd, +1)
-    f90 = in_window(crossings(t, oa, 0.9 * vdd, -1), lo, hi)
-    f10 = crossings(t, oa, 0.1 * vdd, -1)
-    if len(r10) < 5 or len(f90) < 5:
-        raise ngrun.BenchError(f"out_buf: enabled output does not swing 10-90 % ({len(r10)} rises)")
-    rise = next_after(r10, r90) - r10
-    fall = next_after(f90, f10) - f90
-    if rise.max() > T_DCO / 2 or fall.max() > T_DCO / 2:
-        raise ngrun.BenchError("out_buf: an edge took longer than half a period")
-    slew = max(rise.max(), fall.max()) / T_DCO * 100
+    slew = slew_pct(t, oa, vdd, lo, hi, T_DCO)
     up = in_window(crossings(t, oa, vdd / 2, +1), lo, hi)
     dn = crossings(t, oa, vdd / 2, -1)
     duty = float(np.mean((next_after(up[:-1], dn) - up[:-1]) / np.diff(up)) * 100)

@@ -1,35 +1,6 @@
-"""Conrill divider bench (`div`, a command bench): the divider's transistors at one corner.
-
-Runs, all plain ngspice decks written into $SIGNOFF_DIR, one at a time, one thread:
-  dco   (only if analog/dco.sp exists) a short DCO run, written by the dco bench's own deck writer
-        (benches/dco.py), at band 0, fine 0, then at the top band and top fine code: the corner's top
-        and lowest frequencies. Without the DCO the bench uses an ideal
-        clock at 9 GHz (top) and 2.3 GHz (lowest band) times 0.71 (ss_hot) or 1.40 (ff_cold), and says
-        so: ftop_source = 0 (ideal) or 1 (measured DCO).
-  ratio the whole divider (analog/div.sp) driven by an ideal square clock at 1.1 x the top frequency
-        (15 ps edges) and an ideal 250 MHz reference. mmd_rst is held, then released on the logic's
-        schedule; the ratio then walks through every value 14..28, one reference period each,
-        changing 50 ps after each falling ref (ckl), bits 2 ps apart, in an order that flips three to
-        five bits at each step (a mix of old and new bits would read as another ratio).
-  low   the whole divider at the lowest band's frequency, ratio 14, for the retiming margin there.
-  cnt   (bench `divcnt`, `div.py cnt`, alone) the prescaler and div_cnt (leaves only; the MMD and retimer are left out of this run to save
-        its cost; mc held low, as in the band search, where the MMD is held) at 5.9375 GHz ideal,
-        counting windows of 8, 16 and 32 reference periods; the count is read on ckl while the gate
-        is low, as the logic does.
-  power the whole divider at 5.9375 GHz, ratio 24, released and counting, supply current averaged
-        over two reference periods.
-Figures (each printed as `name = number`):
-  errors            divider periods (at div_rt) that are not a whole ratio that was on the r pins in
-                    the 2 ns before the period began (old or new at a change), over the ratio and low
-                    runs; plus one for each ratio never seen as a whole period, and one for each
-                    div_rt edge while mmd_rst holds the divider.
-  retime_margin_pct the smallest distance from a change of the retimer's stage-1 output to the nearest
-                    sampling edge of its final stage, as % of T_DCO, over the ratio and low runs.
-  cnt_err           (bench `divcnt`) |count - f W Tref / 2| for each window (three values).
-  power_mw          divider supply power at 5.9375 GHz, ratio 24 (the clock's drive is the DCO's).
-  release_ps        from the ref rising edge that sees mmd_rst low to the first div_rt edge.
-  ftop_source, ftop_ghz, ftest_ghz, flow_ghz, and the cost: devices, newton_iters, device_evals_m.
-"""
+#-------------------------------------------------------------------------------
+# div.py  Divider ratios, latency, retiming, power and counter
+#-------------------------------------------------------------------------------
 import os
 import sys
 
@@ -40,21 +11,122 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import ngrun  # noqa: E402
 
 ROOT = os.getcwd()
-TREF = 4e-9                      # 250 MHz reference
-IDEAL_TOP = 9e9                  # expected top-band frequency at tt (architecture)
-IDEAL_LOW = 2.3e9                # expected lowest band at tt (architecture)
-CORNER_FACTOR = {"tt": 1.0, "ss_hot": 0.71, "ff_cold": 1.40}
+TREF = 4e-9
+T0 = 1e-9                        # first ref rising edge
+CLKQ = 60e-12                    # logic flop clock-to-q after ckl (ref falling)
+SKEW = 2e-12                     # between ratio bits
+PHI = 400e-12                    # ref to div_rt in lock (architecture)
 RATIOS = [14, 17, 22, 25, 18, 21, 26, 19, 28, 23, 24, 27, 20, 15, 16]   # 3 to 5 bits flip a step
 F_CNT = 5.9375e9
-NCYC_DCO = 8                     # DCO periods timed at each of the two codes
+NCYC_DCO = 8
+WARM_DCO = 10e-9                 # 1 % is enough for 1.1 x top
 CNT_WINDOWS = [8, 16, 32]
+# latency runs: N.f = N + 3/4, MASH 1-1 from (2/16, 0): offsets reach +-7/8 T_DCO in both duty halves
+LAT_RUNS = [(15, "4ghz"), (23, "6ghz")]
+LAT_ALPHA = 0.75
+LAT_MASH0 = (2 / 16, 0.0)
+LAT_NREG = 7                     # ratios registered after the release
+LAT_DUTY = [0.55] * 2 + [0.45] * 6   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4.. at 45 %
 
 
-def deck_head(title):
-    # chgtol below its 1e-14 default: with it, runs at the lowest band stopped on "timestep too small"
-    # at the prescaler's stage-1 stack node (see the note div-lowfreq-timestep)
-    return f"* {title}\n" + ngrun.header_includes() + ".option method=trap chgtol=1e-16\n"
+def deck_head(title, slow=False):
+    # 6 GHz and below: chgtol under its default for the prescaler's floating node (div-lowfreq-timestep)
+    opt = " chgtol=1e-16" if slow else ""
+    return f"* {title}\n" + ngrun.header_includes() + f".option method=trap{opt}\n"
 
+
+# ---- drives ------------------------------------------------------------------------------------------
+
+def pwl(pts):
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4f}" for t, v in pts) + ")"
+
+
+def levels(changes, vdd, edge):
+    """[(t, 0/1)] from t = 0 -> PWL points."""
+    pts = [(0.0, changes[0][1] * vdd)]
+    for t, lv in changes[1:]:
+        pts += [(t, pts[-1][1]), (t + edge, lv * vdd)]
+    return pts
+
+
+def drive(node, src, sizes, flavour):
+    """Ideal source behind 1 kohm, then two kit inverters (sizes in fins) to node."""
+    a, b = f"{node}_s", f"{node}_m"
+    n1, n2 = sizes
+    return (f"v{node} {a} 0 {src}\n"
+            f"r{node} {a} {node}_g 1k\n"
+            f"n{node}1p {b} {node}_g vdrv vdrv pmos_{flavour} l=20n nfin={n1}\n"
+            f"n{node}1n {b} {node}_g 0 0 nmos_{flavour} l=20n nfin={n1}\n"
+            f"n{node}2p {node} {b} vdrv vdrv pmos_{flavour} l=20n nfin={n2}\n"
+            f"n{node}2n {node} {b} 0 0 nmos_{flavour} l=20n nfin={n2}\n")
+
+
+def ckv_drive(f, t_start=0.5e-9):
+    tp = 1.0 / f
+    src = f"pulse(0 {{vdd}} {t_start:.4e} 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
+    return ("* ckv: the tap's squarer and driver (24, 48 fins), out_buf's input and the net\n"
+            + drive("ckv", src, (24, 48), "slvt") + "cckv ckv 0 '1f*wire+0.5f'\n")
+
+
+def ref_drive(rises, falls, vdd):
+    ch = [(0.0, 0)]
+    for r, f in zip(rises, falls):
+        ch += [(r, 1), (f, 0)]
+    return ("* ref: ref_buf's last two stages (4, 8 fins); converter start and logic clock\n"
+            + drive("ref", pwl(levels(ch, vdd, 20e-12)), (4, 8), "lvt") + "cref ref 0 '1f*wire+3f'\n")
+
+
+def logic_drive(node, changes, vdd):
+    """A logic flop's output inverter (2 fins) behind 1 kohm on a 1f*wire net."""
+    src = pwl(levels([(t, 1 - lv) for t, lv in changes], vdd, 10e-12))
+    return (f"v{node} {node}_s 0 {src}\nr{node} {node}_s {node}_g 1k\n"
+            f"n{node}p {node} {node}_g vdrv vdrv pmos_lvt l=20n nfin=2\n"
+            f"n{node}n {node} {node}_g 0 0 nmos_lvt l=20n nfin=2\n"
+            f"c{node} {node} 0 '1f*wire'\n")
+
+
+def ratio_drive(regs, vdd):
+    """regs: [(t_ckl, r)]; the first holds from t = 0."""
+    d = ""
+    for b in range(5):
+        ch = [(0.0, (regs[0][1] >> b) & 1)] + [(t + CLKQ + SKEW * b, (r >> b) & 1) for t, r in regs[1:]]
+        d += logic_drive(f"r{b}", ch, vdd)
+    return d
+
+
+def divider(with_cnt):
+    if with_cnt:
+        return (f".include {ROOT}/analog/div.sp\n"
+                "xdiv ckv ref r0 r1 r2 r3 r4 rst en div_rt q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 div\n")
+    # div.sp's leaves and nets without div_cnt; its ckp and ref input gates stay as the load
+    return (f".include {ROOT}/analog/div_presc.sp\n.include {ROOT}/analog/div_mmd.sp\n"
+            f".include {ROOT}/analog/retime_ff.sp\n"
+            "xpresc ckv mc ckp vdd 0 div_presc\n"
+            "xmmd ckp ckv ref r0 r1 r2 r3 r4 rst mc mout vdd 0 div_mmd\n"
+            "xrt mout ckp ckv div_rt vdd 0 retime_ff\n"
+            "cw1 ckp 0 '1f*wire'\ncw2 mc 0 '1f*wire'\ncw3 mout 0 '1f*wire'\n"
+            "* div_cnt's input gates (ckp: inverter and latch; ref: gate flop)\n"
+            "nlc1 vdd ckp vdd vdd pmos_lvt l=20n nfin=2\nnlc2 0 ckp 0 0 nmos_lvt l=20n nfin=1\n"
+            "nlr1 vdd ref vdd vdd pmos_lvt l=20n nfin=2\nnlr2 0 ref 0 0 nmos_lvt l=20n nfin=2\n")
+
+
+def div_deck(title, f, rises, falls, regs, rst_fall, t_stop, vdd, tail, with_cnt=False, cnt_en=0, slow=False):
+    d = deck_head(title, slow) + divider(with_cnt)
+    d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
+    d += ckv_drive(f) + ref_drive(rises, falls, vdd) + ratio_drive(regs, vdd)
+    d += logic_drive("rst", [(0.0, 1), (rst_fall, 0)], vdd)
+    d += logic_drive("en", [(0.0, cnt_en)], vdd)
+    d += "* the converter's stop input\ncstop div_rt 0 '2f*cscale'\n"
+    d += f".control\ntran {1 / f / 50:.4e} {t_stop:.4e} uic\n{tail}.endc\n.end\n"
+    return d
+
+
+def periodic_ref(n, duty=0.5, t0=T0):
+    rises = [t0 + k * TREF for k in range(n)]
+    return rises, [r + duty * TREF for r in rises]
+
+
+# ---- waveforms -----------------------------------------------------------------------------------------
 
 def crossings(t, v, th, rising=True):
     a, b = v[:-1], v[1:]
@@ -71,68 +143,11 @@ def read_wrdata(path, ncols):
     return d[:, 0], [d[:, 2 * k + 1] for k in range(ncols)]
 
 
-def measure_dco(work, cost, vdd):
-    """Top (b=31, f=255) and lowest (b=0, f=0) DCO frequency at this corner: one short run built by the
-    dco bench's own deck writer (benches/dco.py: its start-up guess, warm-up and load), so the DCO is run
-    here exactly as its own bench runs it."""
-    try:
-        import dco as dcobench
-        segs, t_end = dcobench.schedule([(0, 0), (31, 255)], NCYC_DCO, dcobench.WARM_SWEEP,
-                                        dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8))
-        text, names = dcobench.deck(segs, vdd, NCYC_DCO, tran_end=t_end,
-                                    maxstep=1 / (50 * 1.1 * IDEAL_TOP * CORNER_FACTOR[ngrun.env("SIGNOFF_CORNER")]))
-    except ngrun.BenchError:
-        raise
-    except Exception as e:  # the dco bench's interface moved: the measure cannot run, so it fails
-        raise ngrun.BenchError(f"cannot build the DCO run from benches/dco.py: {e!r}")
-    figs, dev, it, _ = ngrun.run(text, work, "dco", want=names)
-    cost.add(dev, it)
-    dcobench.check_windows(segs, names, figs)
-    f = [NCYC_DCO / figs[n] for n in names]
-    if not all(x > 0 for x in f):
-        raise ngrun.BenchError("dco: non-positive period")
-    return f[1], f[0]
+# ---- the checks ----------------------------------------------------------------------------------------
 
-
-def ratio_pwl(seq, t_first_ckl, vdd, bit):
-    """PWL for ratio bit `bit`: seq[0] from t=0, seq[i] from the i-th ckl after t_first_ckl."""
-    v0 = vdd * ((seq[0] >> bit) & 1)
-    pts = [(0.0, v0)]
-    for i, r in enumerate(seq[1:], start=1):
-        tc = t_first_ckl + (i - 1) * TREF + 50e-12 + 2e-12 * bit
-        pts.append((tc, pts[-1][1]))
-        pts.append((tc + 10e-12, vdd * ((r >> bit) & 1)))
-    return "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in pts) + ")"
-
-
-def div_deck(title, f, seq, t_first_change, t_stop, vdd, wr, cnt_en="0"):
-    """Whole divider: ideal ckv at f, ref rising at 2 ns + k Tref, mmd_rst falling at the ckl at 4 ns
-    (so the ref rising at 6 ns releases the MMD)."""
-    tp = 1.0 / f
-    d = deck_head(title) + f".include {ROOT}/analog/div.sp\n"
-    d += "vdd vdd 0 pwl(0 0 300p {vdd})\n"
-    d += f"vck ckv 0 pulse(0 {{vdd}} 0.5n 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})\n"
-    d += f"vref ref 0 pulse(0 {{vdd}} 2n 20p 20p {TREF / 2 - 20e-12:.5e} {TREF:.5e})\n"
-    d += "vrst rst 0 pwl(0 {vdd} 4.05n {vdd} 4.06n 0)\n"
-    d += f"ven en 0 {cnt_en}\n"
-    for b in range(5):
-        d += f"vr{b} r{b} 0 {ratio_pwl(seq, t_first_change, vdd, b)}\n"
-    d += "xdiv ckv ref r0 r1 r2 r3 r4 rst en div_rt q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 div\n"
-    d += "* the converter's stop input and its wire\ncstop div_rt 0 '2f*cscale'\n"
-    d += ".control\n"
-    d += f"tran {tp / 50:.4e} {t_stop:.4e} uic\n"
-    d += wr
-    d += ".endc\n.end\n"
-    return d
-
-
-def analyse_div(work, tag, f, seq, t_first_change, vdd, t_release):
-    """Periods at div_rt and the final stage's margin, from the run's wrdata file."""
-    t, (rt, q1b, ckd) = read_wrdata(os.path.join(work, f"{tag}.txt"), 3)
-    th = vdd / 2
-    T = 1.0 / f
-    edges = crossings(t, rt, th)
-    bad = 0
+def period_errors(edges, f, ratio_at, t_release, tag):
+    """Periods between divider edges that are not a whole ratio on the pins in the 2 ns before."""
+    bad, seen = 0, []
     early = edges[(edges > 1e-9) & (edges < t_release)]
     if len(early):
         print(f"{tag}: {len(early)} div_rt edge(s) while mmd_rst holds the divider", file=sys.stderr)
@@ -140,13 +155,6 @@ def analyse_div(work, tag, f, seq, t_first_change, vdd, t_release):
     edges = edges[edges >= t_release]
     if len(edges) < 2:
         raise ngrun.BenchError(f"{tag}: fewer than two divider edges after the release")
-    release_ps = (edges[0] - t_release) * 1e12
-
-    def ratio_at(tt):
-        k = int(np.floor((tt - t_first_change - 50e-12) / TREF)) + 1
-        return seq[min(max(k, 0), len(seq) - 1)]
-
-    seen = []
     for a, b in zip(edges[:-1], edges[1:]):
         n = (b - a) * f
         nr = int(round(n))
@@ -157,51 +165,193 @@ def analyse_div(work, tag, f, seq, t_first_change, vdd, t_release):
             bad += 1
         else:
             seen.append(nr)
-    # final-stage margin: each change of q1b against the rising ckd edges around it
+    return bad, seen, (edges[0] - t_release) * 1e12
+
+
+def retime_margin(t, q1b, ckd, th, t_release, T):
+    """Smallest distance from a q1b change to the nearest rising ckd, % of T_DCO."""
     qt = np.sort(np.concatenate([crossings(t, q1b, th), crossings(t, q1b, th, False)]))
     ck = crossings(t, ckd, th)
-    qt = qt[qt > t_release]
-    margins = []
-    for x in qt:
+    out = []
+    for x in qt[qt > t_release]:
         i = np.searchsorted(ck, x)
         if 0 < i < len(ck):
-            margins.append(min(x - ck[i - 1], ck[i] - x) / T * 100.0)
-    if not margins:
-        raise ngrun.BenchError(f"{tag}: no retimer transitions to measure")
-    return bad, seen, min(margins), release_ps
+            out.append(min(x - ck[i - 1], ck[i] - x) / T * 100.0)
+    if not out:
+        raise ngrun.BenchError("no retimer transitions to measure")
+    return min(out)
+
+
+def latency_check(edges, ref_rises, regs, f, first_k):
+    """Each divider edge k (ref k + PHI, within half a reference period) must close a period of the ratio
+    registered on ckl k-2. regs[j]: ratio registered on ckl j. Returns (errors, offsets in T_DCO by k)."""
+    T = 1.0 / f
+    errors, eps = 0, {}
+    rr = np.asarray(ref_rises)
+    ks = [int(np.argmin(np.abs(e - PHI - rr))) for e in edges]
+    for e, k in zip(edges, ks):
+        if 0 <= k < len(ref_rises):
+            eps[k] = (e - ref_rises[k] - PHI) / T
+    last = max(k for k in ks if k < len(ref_rises))
+    for k in range(first_k, last + 1):
+        at = [e for e, kk in zip(edges, ks) if kk == k]
+        prev = [e for e, kk in zip(edges, ks) if kk == k - 1]
+        if len(at) != 1 or len(prev) != 1:
+            print(f"latency: {len(at)} divider edges at ref {k}, {len(prev)} at ref {k - 1}", file=sys.stderr)
+            errors += 1
+            continue
+        n = (at[0] - prev[0]) * f
+        if abs(n - round(n)) > 0.25 or int(round(n)) != regs[k - 2]:
+            print(f"latency: edge {k} closes {n:.3f} DCO cycles, registered on ckl {k - 2}: {regs[k - 2]}",
+                  file=sys.stderr)
+            errors += 1
+    return errors, eps
+
+
+def mash11(alpha, n, a1, a2):
+    y, c2p = [], 0
+    for _ in range(n):
+        a1 += alpha
+        c1 = int(a1 >= 1)
+        a1 -= c1
+        a2 += a1
+        c2 = int(a2 >= 1)
+        a2 -= c2
+        y.append(c1 + c2 - c2p)
+        c2p = c2
+    return y
+
+
+def lat_plan(nint, d_release, d_ref=0.0):
+    """Ratios and ref edges of a latency run: MASH 1-1 ratios registered on ckl 1.., the ref after the
+    release moved once so that the offsets of the divider edges (from ref at the pin, d_ref after its
+    source) centre on PHI."""
+    f = (nint + LAT_ALPHA) / TREF
+    T = 1.0 / f
+    regs = [nint] + [nint + d for d in mash11(LAT_ALPHA, LAT_NREG, *LAT_MASH0)]   # ckl 0 .. NREG
+    e = [T0 + TREF + d_release, T0 + TREF + d_release + regs[0] * T]                # edges 1, 2
+    for k in range(2, LAT_NREG + 2):
+        e.append(e[-1] + regs[k - 1] * T)
+    off = [0.0]
+    for k in range(2, len(e)):
+        off.append(off[-1] + regs[k - 1] * T - TREF)
+    shift = PHI - (max(off) + min(off)) / 2
+    rises = [T0, T0 + TREF] + [e[1] - shift - d_ref + (k - 2) * TREF for k in range(2, len(e) + 1)]
+    duty = [LAT_DUTY[0], LAT_DUTY[0]] + LAT_DUTY
+    falls = [r + duty[min(k, len(duty) - 1)] * TREF for k, r in enumerate(rises)]
+    return f, regs, rises, falls
+
+
+# ---- runs ----------------------------------------------------------------------------------------------
+
+def measure_dco(work, cost, vdd):
+    """Top (b=31, f=255) and lowest (b=0, f=0) DCO frequency, run by the dco bench's deck writer."""
+    try:
+        import dco as dcobench
+        speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
+        segs, t_end = dcobench.schedule([(0, 0), (31, 255)], NCYC_DCO, WARM_DCO, speed)
+        text, names = dcobench.deck(segs, vdd, NCYC_DCO, tran_end=t_end + dcobench.TAIL,
+                                    maxstep=1 / (50 * 1.1e9 * speed * dcobench.f_guess_ghz(31, 255)))
+    except ngrun.BenchError:
+        raise
+    except Exception as e:  # the dco bench's interface moved
+        raise ngrun.BenchError(f"cannot build the DCO run from benches/dco.py: {e!r}")
+    figs, dev, it, _ = ngrun.run(text, work, "dco", want=names)
+    cost.add(dev, it)
+    dcobench.check_windows(segs, names, figs)
+    f = [NCYC_DCO / figs[n] for n in names]
+    if not all(x > 0 for x in f):
+        raise ngrun.BenchError("dco: non-positive period")
+    return f[1], f[0]
+
+
+def walk_run(work, cost, vdd, tag, f, seq, slow=False):
+    """Ratios seq, one a reference period from ckl 1, 50 % ref; release on ref 1."""
+    n = len(seq) + 2
+    rises, falls = periodic_ref(n)
+    regs = [(0.0, seq[0])] + [(falls[k], r) for k, r in enumerate(seq[1:], start=1)]
+    t_release = rises[1]
+    t_stop = falls[len(seq)] + 3e-9 if len(seq) > 1 else t_release + 3.5 * seq[0] / f + 1e-9
+    tail = f"wrdata {tag}.txt v(div_rt) v(xrt.q1b) v(xrt.ckd)\n"
+    _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, regs, falls[0] + CLKQ,
+                                       t_stop, vdd, tail, slow=slow), work, tag)
+    cost.add(dev, it)
+    t, (rt, q1b, ckd) = read_wrdata(os.path.join(work, f"{tag}.txt"), 3)
+    th = vdd / 2
+    changes = [(t0 + CLKQ, r) for t0, r in regs]
+
+    def ratio_at(x):
+        r = changes[0][1]
+        for t0, rr in changes:
+            if x >= t0:
+                r = rr
+        return r
+
+    bad, seen, release_ps = period_errors(crossings(t, rt, th), f, ratio_at, t_release, tag)
+    return bad, seen, retime_margin(t, q1b, ckd, th, t_release, 1.0 / f), release_ps
+
+
+def latency_run(work, cost, vdd, nint, tag):
+    """Calibrate the release (ref 1 to the first divider edge), then the MASH run."""
+    f = (nint + LAT_ALPHA) / TREF
+    rises, falls = periodic_ref(3, LAT_DUTY[0])
+    regs = [(0.0, nint)]
+    t_stop = rises[1] + 2.5e-9
+    tail = (f"meas tran tcal when v(div_rt)={vdd / 2:.4f} rise=1 td={rises[1]:.6e}\n"
+            f"meas tran tpin when v(ref)={vdd / 2:.4f} rise=1 td={rises[1]:.6e}\n"
+            f"let d_rel = tcal - {rises[1]:.6e}\nprint d_rel\n"
+            f"let d_ref = tpin - {rises[1]:.6e}\nprint d_ref\n")  # from the ref source's edge
+    figs, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag} release", f, rises, falls, regs,
+                                          falls[0] + CLKQ, t_stop, vdd, tail, slow=True),
+                                 work, f"{tag}_cal", want=["d_rel", "d_ref"])
+    cost.add(dev, it)
+    d_rel = figs["d_rel"]
+    f, regs, rises, falls = lat_plan(nint, d_rel, figs["d_ref"])
+    regt = [(0.0, regs[0])] + [(falls[k], r) for k, r in enumerate(regs[1:], start=1)]
+    t_stop = rises[-1] + PHI + 2e-9
+    tail = f"wrdata {tag}.txt v(div_rt) v(ref)\n"
+    _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, regt, falls[0] + CLKQ,
+                                       t_stop, vdd, tail, slow=True), work, tag)
+    cost.add(dev, it)
+    t, (rt, rf) = read_wrdata(os.path.join(work, f"{tag}.txt"), 2)
+    edges = crossings(t, rt, vdd / 2)
+    edges = edges[edges > rises[1]]
+    pins = crossings(t, rf, vdd / 2)
+    if len(pins) != len(rises):
+        raise ngrun.BenchError(f"{tag}: {len(pins)} ref edges at the pin, {len(rises)} driven")
+    errors, eps = latency_check(edges, list(pins), regs, f, 2)
+    lo, hi = {}, {}
+    for d in (0.45, 0.55):
+        ee = [eps[k + 1] for k in range(1, len(rises) - 1)
+              if k + 1 in eps and abs(falls[k] - rises[k] - d * TREF) < 1e-12]
+        if not ee:
+            raise ngrun.BenchError(f"{tag}: no divider edge after a {d:.0%} duty cycle")
+        lo[d], hi[d] = min(ee), max(ee)
+    return errors, f, lo, hi, d_rel
 
 
 def count_windows(work, cost, vdd):
-    """div_cnt against a known frequency at the band search's window lengths (review R2): the
-    prescaler and counter leaves alone, mc held low (the MMD is held while the band search counts)."""
-    # ---- div_cnt windows at 5.9375 GHz (prescaler and counter leaves)
-    tp = 1.0 / F_CNT
-    # gate windows: en rises at a ckl, the gate at the next ref rising; W periods later en falls
-    # at a ckl, the gate at the next ref rising; read at the ckl after the gate fell (and before it rose)
-    en_pts = [(0.0, 0.0)]
-    reads = []
-    k = 1                        # ckl index: ckl k at 4 ns + (k-1) Tref
-    ckl = lambda j: 4e-9 + (j - 1) * TREF  # noqa: E731
+    """div_cnt against a known frequency at the band search's windows (review R2). ckp comes from the
+    prescaler's output driver sizes (1, 2, 6 fins) at F_CNT / 2, as the prescaler gives it with mc low."""
+    en_pts, reads = [(0.0, 0)], []
+    k = 1
+    ckl = lambda j: T0 + TREF / 2 + (j - 1) * TREF  # noqa: E731
     for w in CNT_WINDOWS:
-        reads.append(ckl(k) + 1.5e-9)           # read before the window (gate low)
-        ton = ckl(k) + 50e-12
-        en_pts += [(ton, 0.0), (ton + 10e-12, vdd)]
-        toff = ckl(k + w) + 50e-12
-        en_pts += [(toff, vdd), (toff + 10e-12, 0.0)]
-        reads.append(ckl(k + w + 1) + 1.5e-9)   # read after: the ckl one period after the gate fell
+        reads.append(ckl(k) + 1.5e-9)
+        en_pts += [(ckl(k) + CLKQ, 1), (ckl(k + w) + CLKQ, 0)]
+        reads.append(ckl(k + w + 1) + 1.5e-9)
         k = k + w + 1
     t_stop = reads[-1] + 0.2e-9
-    en_pwl = "pwl(" + " ".join(f"{t:.5e} {v:.4f}" for t, v in en_pts) + ")"
-    d = deck_head("div bench: div_cnt windows")
-    d += "vdd vdd 0 pwl(0 0 300p {vdd})\n"
-    d += f"vck ckv 0 pulse(0 {{vdd}} 0.5n 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})\n"
-    d += f"vref ref 0 pulse(0 {{vdd}} 2n 20p 20p {TREF / 2 - 20e-12:.5e} {TREF:.5e})\n"
-    d += f"ven en 0 {en_pwl}\n"
-    d += "xpresc ckv 0 ckp vdd 0 div_presc\n"
+    rises, falls = periodic_ref(k + 1)
+    tp = 2.0 / F_CNT
+    d = deck_head("div bench: div_cnt windows", slow=True)
+    d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
+    src = f"pulse(0 {{vdd}} 0.5n 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
+    d += "* ckp: the prescaler's output inverters (2, 6 fins) and the parent's net\n"
+    d += drive("ckp", src, (2, 6), "lvt") + "cckp ckp 0 '1f*wire'\n"
+    d += ref_drive(rises, falls, vdd) + logic_drive("en", en_pts, vdd)
     d += "xcnt ckp ref en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 div_cnt\n"
-    d += "* the parent's wire on ckp\ncw ckp 0 '1f*wire'\n"
-    d += ".control\n"
-    d += f"tran {tp / 50:.4e} {t_stop:.4e} uic\n"
+    d += f".control\ntran {tp / 50:.4e} {t_stop:.4e} uic\n"
     want = []
     for ri, tr in enumerate(reads):
         for b in range(10):
@@ -219,54 +369,49 @@ def count_windows(work, cost, vdd):
                 raise ngrun.BenchError(f"cnt: bit {b} at read {ri} is {v:.3f} V, not a logic level")
             val |= (1 if v > vdd / 2 else 0) << b
         counts.append(val)
-    cnt_errs = []
-    for i, w in enumerate(CNT_WINDOWS):
-        got = (counts[2 * i + 1] - counts[2 * i]) % 1024
-        ideal = F_CNT * w * TREF / 2
-        cnt_errs.append(abs(got - ideal))
-        print(f"cnt: window {w}: {got} counts, ideal {ideal:.2f}", file=sys.stderr)
+    return cnt_errors(counts, CNT_WINDOWS, F_CNT)
 
-    return cnt_errs
+
+def cnt_errors(counts, windows, f):
+    """Readings before and after each window -> |count - f W Tref / 2| (counter modulo 1024)."""
+    if len(counts) != 2 * len(windows):
+        raise ngrun.BenchError(f"cnt: {len(counts)} readings for {len(windows)} windows")
+    out = []
+    for i, w in enumerate(windows):
+        got = (counts[2 * i + 1] - counts[2 * i]) % 1024
+        ideal = f * w * TREF / 2
+        print(f"cnt: window {w}: {got} counts, ideal {ideal:.2f}", file=sys.stderr)
+        out.append(abs(got - ideal))
+    return out
 
 
 def main():
     corner = ngrun.env("SIGNOFF_CORNER")
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     work = ngrun.env("SIGNOFF_DIR")
-    if corner not in CORNER_FACTOR:
-        raise ngrun.BenchError(f"unknown corner {corner}")
     cost = ngrun.Cost()
     if sys.argv[1:] == ["cnt"]:
-        # bench `divcnt`: the counter windows alone (kept apart from `div`, which the planted fault
-        # reruns at every corner)
+        # bench divcnt
         for e in count_windows(work, cost, vdd):
             print(f"cnt_err = {e:.2f}")
         cost.report()
         return
     if sys.argv[1:]:
         raise ngrun.BenchError(f"unknown argument {sys.argv[1:]} (none, or cnt)")
+    if not os.path.isfile(os.path.join(ROOT, "analog/dco.sp")):
+        raise ngrun.BenchError(f"analog/dco.sp is missing (corner {corner})")
 
-    # ---- top and lowest frequency
-    if os.path.isfile(os.path.join(ROOT, "analog/dco.sp")):
-        ftop, flow = measure_dco(work, cost, vdd)
-        src = 1
-    else:
-        ftop, flow = IDEAL_TOP * CORNER_FACTOR[corner], IDEAL_LOW * CORNER_FACTOR[corner]
-        src = 0
+    ftop, flow = measure_dco(work, cost, vdd)
     ftest = 1.1 * ftop
-    wr = "wrdata {tag}.txt v(div_rt) v(xdiv.xrt.q1b) v(xdiv.xrt.ckd)\n"
-    t_release = 6e-9            # ref rising that sees mmd_rst low
-    t_first_ckl = 8e-9          # first ratio change after the release
+    errors, margins = 0, []
 
-    errors = 0
-    margins = []
+    # ---- ratio latency at 3.9375 and 5.9375 GHz, 55 % then 45 % duty
+    lat = {}
+    for nint, tag in LAT_RUNS:
+        lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}")
+
     # ---- ratio walk at 1.1 x top
-    t_stop = t_first_ckl + (len(RATIOS) - 1) * TREF + 3e-9
-    deck = div_deck("div bench: ratio walk", ftest, RATIOS, t_first_ckl, t_stop, vdd,
-                    wr.format(tag="ratio"))
-    _, dev, it, _ = ngrun.run(deck, work, "ratio")
-    cost.add(dev, it)
-    bad, seen, m, release_ps = analyse_div(work, "ratio", ftest, RATIOS, t_first_ckl, vdd, t_release)
+    bad, seen, m, release_ps = walk_run(work, cost, vdd, "ratio", ftest, RATIOS)
     errors += bad
     margins.append(m)
     for r in range(14, 29):
@@ -275,35 +420,38 @@ def main():
             errors += 1
 
     # ---- lowest band, ratio 14
-    seq = [14]
-    t_stop = t_release + 3.5 * 14 / flow + 1e-9
-    deck = div_deck("div bench: lowest band", flow, seq, 1.0, t_stop, vdd, wr.format(tag="low"))
-    _, dev, it, _ = ngrun.run(deck, work, "low")
-    cost.add(dev, it)
-    bad, seen_low, m_low, _ = analyse_div(work, "low", flow, seq, 1.0, vdd, t_release)
+    bad, seen_low, m, _ = walk_run(work, cost, vdd, "low", flow, [14], slow=True)
     errors += bad
     if len(seen_low) < 2:
         print("low: fewer than two whole periods", file=sys.stderr)
         errors += 1
-    margins.append(m_low)
+    margins.append(m)
 
-    # ---- power at 5.9375 GHz, ratio 24, released and counting
-    t_stop = 16e-9
-    d = div_deck("div bench: power", F_CNT, [24], 1.0, t_stop, vdd,
-                 "meas tran ivdd avg i(vdd) from=8n to=16n\nlet idd_avg = ivdd\nprint idd_avg\n",
-                 cnt_en="{vdd}")
+    # ---- power at 5.9375 GHz, ratio 24, released and counting, one reference period
+    rises, falls = periodic_ref(4)
+    tail = (f"meas tran ivdd avg i(vdd) from={rises[2]:.6e} to={rises[3]:.6e}\n"
+            "let idd_avg = ivdd\nprint idd_avg\n")
+    d = div_deck("div bench: power", F_CNT, rises, falls, [(0.0, 24)], falls[0] + CLKQ, rises[3] + 0.1e-9,
+                 vdd, tail, with_cnt=True, cnt_en=1)
     figs, dev, it, _ = ngrun.run(d, work, "power", want=["idd_avg"])
     cost.add(dev, it)
     power_mw = -figs["idd_avg"] * vdd * 1e3
     if not power_mw > 0:
         raise ngrun.BenchError("power: supply current has the wrong sign")
 
-    print(f"ftop_source = {src}")
     print(f"ftop_ghz = {ftop / 1e9:.4f}")
     print(f"ftest_ghz = {ftest / 1e9:.4f}")
     print(f"flow_ghz = {flow / 1e9:.4f}")
     print(f"errors = {errors}")
     print(f"retime_margin_pct = {min(margins):.2f}")
+    print(f"latency_errors = {sum(v[0] for v in lat.values())}")
+    for tag, (e, f, lo, hi, d_rel) in lat.items():
+        print(f"latency_errors_{tag} = {e}")
+        print(f"latency_f_{tag}_ghz = {f / 1e9:.4f}")
+        for d in (55, 45):
+            print(f"latency_eps_lo_{tag}_d{d} = {lo[d / 100]:.3f}")
+            print(f"latency_eps_hi_{tag}_d{d} = {hi[d / 100]:.3f}")
+        print(f"latency_release_{tag}_ps = {d_rel * 1e12:.1f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"release_ps = {release_ps:.1f}")
     cost.report()

@@ -1,29 +1,35 @@
+#-------------------------------------------------------------------------------
+# loop.py  Whole transistor loop, run until lock, checked outside
+#-------------------------------------------------------------------------------
 """Bench `loop`: the whole Conrill loop in transistors on the 5.9375 GHz channel (N = 23.75).
 
-Run by signoff (command bench, every leaf cell in `cell`), once for each corner and wire load, from the
-project's root. Two steps, each a plain ngspice deck written into $SIGNOFF_DIR:
+Run by signoff (command bench, every leaf cell in `cell`) at one corner and wire load, from the project's
+root. Three plain ngspice decks in $SIGNOFF_DIR:
 
-1. dco: the DCO alone at this corner (codes stepped in one transient): every band at fine code 128, then
-   the band whose code-128 frequency is nearest the channel at fine codes 96, 128 and 160. From these:
-   the band, the fine word that puts the DCO on the channel, and K_DCO (Hz per fine LSB) at that point.
-   The loop's Kp and Ki follow from the measured K_DCO (benches/behav/loop_lz.py, the arithmetic of
-   doc/notes/logic-loop-gains.md); the PI's integrator starts at that fine word (review R11: the loop
-   run starts from the state the model predicts, here measured directly).
-2. loop: analog/conrill_analog.sp (ref_buf, dco, div, tdc, out_buf, all transistors) with the logic
-   (rtl/, through d_cosim and Icarus: build/cosim/conrill_cosim.vvp) closing the loop, a 0.3 Vpp 250 MHz
-   sine on the reference pad, 0.5 pF on the clock output. The DCO is enabled at a random instant within
-   one reference period (seed below), so its phase against the reference is random; the logic's reset is
-   released at T_RST and the MMD is released aligned to the reference by the divider (review R1).
+1. cal: ref_buf and the converter alone, cal high, ten reference periods, the words read at each ref
+   falling edge (the logic's capture) where no bit moves near it. cal_steps = P1[n] - P1[n-2] (the
+   decode's equation: one whole reference period of stage 1), step = T_ref / cal_steps, k_hat = step
+   f_ch, preset into the logic.
+2. dco: the DCO alone: band and fine word for the channel, and K_DCO, which sets Kp and Ki
+   (benches/behav/loop_lz.py); the integrator starts at that fine word.
+3. loop: analog/conrill_analog.sp with the logic (rtl/, d_cosim and Icarus), a 0.3 Vpp sine on the pad,
+   0.5 pF on the clock output, the DCO enabled at a seeded random instant. It runs until the lock flag has
+   held for the power window (W = 16 reference cycles, 64 ns: the lock detector's own window, about
+   2.7 time constants of the proportional path, 1/a = 6 cycles), or to the cap.
 
-Printed (each from this run; a failed measure, an ngspice error or a missing figure stops the bench):
-  locked        1 when the lock flag rose and stayed high to the end of the run, else 0
-  lock_ns       lock flag's rise after the MMD's release, ns
-  power_mw      vdd x mean supply current of every transistor block and the load over the run's last
-                100 ns (the lock flag high throughout them), mW
-  band, fine0, kdco_mhz_per_lsb, f_fine128_ghz    the DCO step's findings at this corner
-  fine_end      the fine word at the end of the run
-  phi_mean_ui, phi_rms_ui   phi as the PI uses it (the logic's trace) over the power window, UI
-  devices, newton_iters, device_evals_m           the cost of both runs (review R11)
+Lock is judged inside and outside the logic, over the power window (W cycles from the first ref edge
+one cycle after the flag rose):
+  flag      the flag rose, stayed high and out_en stayed high over the window
+  interval  ref -> div_rt, measured each cycle in the deck, against (phi_set + eps_acc) T_DCO, with
+            eps_acc = k_hat y - phi - phi_set from the logic's trace (the value the logic used, two
+            cycles late); |mean| <= 0.1 UI (the lock threshold) + 1 step (the front's two sides) +
+            2 steps / W (shaped error telescoped), rms <= 0.15 UI (loop_phi_rms) + 1 step
+  count     DCO edges over the window against N W: |err| <= 1 (edge quantisation) + 2 (the 1-1 MASH's
+            eps_acc spans (-1, 1) UI) + 1 (phi at both ends) = 4
+power_mw is printed only when all three hold; otherwise there is no power figure.
+
+All three decks run at one largest step, 50 steps a DCO cycle at the channel; the loop deck at trtol 7,
+vntol 100 uV and abstol 1 nA (doc/notes/loop-cost.md).
 """
 import math
 import os
@@ -39,32 +45,262 @@ import ngrun  # noqa: E402
 import loop_lz  # noqa: E402
 import dco as dcobench  # noqa: E402
 
+#---- channel and loop ----------------------------------------------------------
 F_REF = 250e6
-N_INT, FRAC = 23, 0.75                 # the 5.9375 GHz channel
-F_CH = (N_INT + FRAC) * F_REF
-PHI_SET_S = 400e-12                    # architecture: the interval ref -> div_rt held in lock
-# Converter step preset into k_hat (the LMS that learns it comes later): the tdc bench's step at tt,
-# wire = 1 (doc/notes/tdc-design.md names the run). Only the cancellation of eps_acc uses it.
-TDC_STEP_TT_S = 9.3e-12
-SEED = 20261220                        # named seed of the random initial phase ("loop-seed-1")
-T_RST = 16e-9                          # logic reset released (DCO within 0.1 % of f 11 ns after power-up)
-T_STOP = 0.4e-6                        # <= 0.5 us simulated (architecture, simulation cost)
-T_AVG = 100e-9                         # power window at the end of the run
-MAXSTEP = 2.5e-12                      # 1/67 of the DCO period at 5.94 GHz
+T_REF = 1.0 / F_REF
+N_INT, FRAC = 23, 0.75                 # 5.9375 GHz
+N_CH = N_INT + FRAC
+F_CH = N_CH * F_REF
+T_DCO = 1.0 / F_CH
+PHI_SET_S = 400e-12                    # architecture: ref -> div_rt held in lock
+SEED = 20261220                        # "loop-seed-1": the DCO's start phase
 NBANDS = 32
+
+#---- run length ----------------------------------------------------------------
+T_RST = 16e-9                          # DCO within 0.1 % of f by 11 ns
+W = 16                                 # power window, reference cycles
+CAP = 110                              # reference cycles after T_RST: a flag by cycle 92 keeps its window
+T_CAP = T_RST + CAP * T_REF
+
+#---- step control --------------------------------------------------------------
+MAXSTEP = T_DCO / 50                   # 3.37 ps
+XTRTOL = 7                             # ngspice's own default; XSPICE lowers it to 1
+OPTIONS = ".option method=trap rshunt=1e12 vntol=1e-4 abstol=1e-9"
 EDGE = 10e-12
 
+#---- converter cal -------------------------------------------------------------
+CAL_PERIODS = 10
+CAL_WARM = 4                           # captures before the first cal_steps used (power-up)
+CAL_HELD = 200e-12                     # s: a word read in cal mode has no bit moving this close
+CAL_SPREAD = 16                        # steps (4 %): successive windows alternate by up to 13 at tt
+
+#---- judgement -----------------------------------------------------------------
+LOCK_UI = 0.1                          # logic's lock threshold on the 16-cycle mean
+RMS_UI = 0.15                          # row loop_phi_rms
+COUNT_TOL = 4
+
+TRACE = "cosim_trace.txt"
+WAVES = "loop_waves.txt"
+WAVE_VECS = ["v(ref)", "v(div_rt)", "v(xa.ckv)", "v(lock)", "v(out_en)", "v(mmd_rst)", "i(vdd)"]
+CAL_BITS = [f"c1_{k}" for k in range(6)] + [f"p1_{k}" for k in range(5)]
+
+
+def q(x, frac_bits):
+    return int(round(x * (1 << frac_bits)))
+
+
+#---- waveform and trace readers ------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.isfile(path):
+        raise ngrun.BenchError(f"{path}: ngspice wrote no waveform file")
+    with open(path) as f:
+        head = f.readline().split()
+        want = ["time"] + [n.lower() for n in names]
+        if [h.lower() for h in head] != want:
+            raise ngrun.BenchError(f"{path}: columns {head}, expected {want}")
+        cols = [[] for _ in want]
+        for line in f:
+            fl = line.split()
+            if len(fl) != len(want):
+                raise ngrun.BenchError(f"{path}: unparsed line: {line.strip()}")
+            for c, v in zip(cols, fl):
+                c.append(float(v))
+    if len(cols[0]) < 2:
+        raise ngrun.BenchError(f"{path}: no samples")
+    return cols
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (linear between samples)."""
+    out = []
+    for i in range(1, len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if (rising and a < 0 <= b) or (not rising and a >= 0 > b):
+            out.append(t[i - 1] + (t[i] - t[i - 1]) * a / (a - b))
+    return out
+
+
+def value_at(t, v, tx):
+    """v at time tx (linear between samples)."""
+    lo, hi = 0, len(t) - 1
+    if not t[lo] <= tx <= t[hi]:
+        raise ngrun.BenchError(f"no sample at {tx:.4e} s")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if t[mid] <= tx:
+            lo = mid
+        else:
+            hi = mid
+    if t[hi] == t[lo]:
+        return v[hi]
+    return v[lo] + (v[hi] - v[lo]) * (tx - t[lo]) / (t[hi] - t[lo])
+
+
+def read_trace(path):
+    """The logic's trace, one line a ref rising edge: (t s, phi UI, y steps, sat, fine, lock)."""
+    if not os.path.isfile(path):
+        raise ngrun.BenchError(f"{path}: the logic wrote no trace")
+    rows = []
+    for line in open(path):
+        f = line.split()
+        try:
+            if len(f) != 6:
+                raise ValueError
+            rows.append((float(f[0]) * 1e-12, float(f[1]), int(f[2]), int(f[3]), int(f[4]), int(f[5])))
+        except ValueError:
+            raise ngrun.BenchError(f"{path}: unparsed trace line: {line.strip()}") from None
+    if not rows:
+        raise ngrun.BenchError(f"{path}: empty trace")
+    return rows
+
+
+#---- converter decode (rtl/conrill_tdc_decode.sv) ------------------------------
+
+def ring_state(p):
+    """State 0..9 of the 5-stage ring from its state bits p[0..4] (p = not n)."""
+    n = [1 - b for b in p]
+    if n[0] == n[4]:
+        j = 0
+    elif n[1] == n[0]:
+        j = 1
+    elif n[2] == n[1]:
+        j = 2
+    elif n[3] == n[2]:
+        j = 3
+    else:
+        j = 4
+    return (4 if j == 0 else j - 1) + (5 if n[0] else 0)
+
+
+def p1_position(c1, p1):
+    """P1 = 10 c1 + s1, modulo 640."""
+    return 10 * c1 + ring_state(p1)
+
+
+def cal_step(positions, t_ref=T_REF, warm=CAL_WARM, spread=CAL_SPREAD, held=None):
+    """Step (s) from P1 at successive captures in cal mode: cal_steps = P1[n] - P1[n-2] mod 640, from
+    pairs of held words only (held[n]: no word bit moved near capture n)."""
+    if held is None:
+        held = [True] * len(positions)
+    cs = [(positions[n] - positions[n - 2]) % 640 for n in range(max(2, warm), len(positions))
+          if held[n] and held[n - 2]]
+    if len(cs) < 2:
+        raise ngrun.BenchError(f"cal: {len(cs)} cal_steps values, need at least 2")
+    if max(cs) - min(cs) > spread:
+        raise ngrun.BenchError(f"cal: cal_steps spread {min(cs)}..{max(cs)} over {spread} steps")
+    return t_ref * len(cs) / sum(cs), cs
+
+
+#---- lock judgement ------------------------------------------------------------
+
+def nearest(ts, x):
+    return min(ts, key=lambda t: abs(t - x))
+
+
+def judge(ref_r, div_r, ckv_r, rows, t_from, khat_ui, phiset_ui, step_s, w=W, n_ch=N_CH,
+          t_dco=T_DCO, t_ref=T_REF):
+    """Outside measures over w cycles from the first ref rising edge at or after t_from.
+    ref_r, div_r, ckv_r: rising-edge times (s); rows: read_trace rows. Returns a dict of figures and
+    the judgement of each."""
+    starts = [t for t in ref_r if t >= t_from]
+    if len(starts) < w + 1:
+        raise ngrun.BenchError(f"window: {len(starts)} ref edges after {t_from * 1e9:.1f} ns, need {w + 1}")
+    r0, rw = starts[0], starts[w]
+    errs, tdc_errs, phis = [], [], []
+    for k in range(w):
+        tr = starts[k]
+        row = [r for r in rows if abs(r[0] - (tr + t_ref)) < t_ref / 4]
+        if len(row) != 1:
+            raise ngrun.BenchError(f"trace: {len(row)} lines for the window at {tr * 1e9:.3f} ns")
+        _, phi, y, _, _, _ = row[0]
+        eps = khat_ui * y - phi - phiset_ui
+        td = nearest(div_r, tr) - tr
+        errs.append(td - (phiset_ui + eps) * t_dco)
+        tdc_errs.append(td - khat_ui * y * t_dco)
+        phis.append(phi)
+    count = sum(1 for t in ckv_r if r0 <= t < rw)
+    mean = sum(errs) / w
+    rms = math.sqrt(sum(e * e for e in errs) / w)
+    tol_mean = LOCK_UI * t_dco + step_s + 2 * step_s / w
+    tol_rms = RMS_UI * t_dco + step_s
+    f = {
+        "t_a": r0, "t_b": rw,
+        "interval_err_mean_ps": mean * 1e12,
+        "interval_err_rms_ps": rms * 1e12,
+        "interval_tol_mean_ps": tol_mean * 1e12,
+        "interval_tol_rms_ps": tol_rms * 1e12,
+        "tdc_err_rms_ps": math.sqrt(sum(e * e for e in tdc_errs) / w) * 1e12,
+        "count": count,
+        "count_err": count - n_ch * w,
+        "phi_mean_ui": sum(phis) / w,
+        "phi_rms_ui": math.sqrt(sum(p * p for p in phis) / w),
+    }
+    f["interval_ok"] = abs(mean) <= tol_mean and rms <= tol_rms
+    f["count_ok"] = abs(f["count_err"]) <= COUNT_TOL
+    return f
+
+
+#---- step 1: converter step ----------------------------------------------------
+
+def cal_run(work, vdd, cost):
+    t_end = (CAL_PERIODS + 0.75) * T_REF
+    text = "\n".join([
+        "* Conrill loop bench, step 1: converter step in cal mode (ref_buf and tdc alone)",
+        ngrun.header_includes(),
+        f".include {ROOT}/analog/ref_buf.sp",
+        f".include {ROOT}/analog/tdc.sp",
+        f"Vdd vdd 0 PWL(0 0 {dcobench.RAMP:.3e} {vdd:.4f})",
+        f"Vref ref_in 0 sin(0.35 0.15 {F_REF:.6g} 0 0 0)",
+        "Ecal cal 0 vdd 0 1",
+        "Vdrt div_rt 0 0",
+        "Xref ref_in ref vdd 0 ref_buf",
+        "Xtdc ref div_rt cal sgn " + " ".join(f"c1_{k}" for k in range(6)) + " "
+        + " ".join(f"p1_{k}" for k in range(5)) + " " + " ".join(f"p2_{k}" for k in range(5)) + " vdd 0 tdc",
+        "Cref ref 0 '1f*wire'",
+        f".ic v(xref.a)={0.47 * vdd:.4f} v(xref.b)={0.47 * vdd:.4f} v(ref_in)={0.5 * vdd:.4f}",
+    ] + [f".ic v(xtdc.{g}.n0)=0 v(xtdc.{g}.n1)={vdd:.4f} v(xtdc.{g}.n2)=0 "
+         f"v(xtdc.{g}.n3)={vdd:.4f} v(xtdc.{g}.n4)={vdd / 2:.4f}" for g in ("xgro1", "xgro2")] + [
+        OPTIONS,
+        f".tran {MAXSTEP:.3e} {t_end:.6e} 0 {MAXSTEP:.3e} uic",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "run",
+        "wrdata cal_words.txt v(ref) " + " ".join(f"v({b})" for b in CAL_BITS),
+        ".endc",
+        ".end",
+    ]) + "\n"
+    _, dev, it, _ = ngrun.run(text, work, "cal")
+    cost.add(dev, it)
+    cols = read_wrdata(os.path.join(work, "cal_words.txt"), ["v(ref)"] + [f"v({b})" for b in CAL_BITS])
+    t = cols[0]
+    caps = crossings(t, cols[1], vdd / 2, rising=False)
+    if len(caps) < CAL_PERIODS - 1:
+        raise ngrun.BenchError(f"cal: {len(caps)} ref falling edges in {CAL_PERIODS} periods")
+    # In cal mode the window runs one whole reference period every other period, so every other capture
+    # meets the ring and the counter running: only words with no bit moving within CAL_HELD of the capture
+    # are read.
+    edges = [crossings(t, c, vdd / 2, True) + crossings(t, c, vdd / 2, False) for c in cols[2:]]
+    pos, held = [], []
+    for tc in caps:
+        bits = [1 if value_at(t, c, tc) > vdd / 2 else 0 for c in cols[2:]]
+        c1 = sum(b << k for k, b in enumerate(bits[:6]))
+        pos.append(p1_position(c1, bits[6:]))
+        held.append(not any(abs(x - tc) < CAL_HELD for e in edges for x in e))
+    return cal_step(pos, held=held)
+
+
+#---- step 2: DCO ---------------------------------------------------------------
 
 def dco_run(work, vdd, cost):
-    """Step 1: band and fine word for the channel, and K_DCO, at this corner. The DCO runs exactly as
-    its own bench runs it (benches/dco.py's deck writer: power-up from 0 V, warm-up, load)."""
+    """Band and fine word for the channel, and K_DCO: the dco bench's decks at the loop's step."""
     speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
-    # pass 1: every band at fine code 128
     segs, t_end = dcobench.schedule([(b, 128) for b in range(NBANDS)], dcobench.NCYC,
                                     dcobench.WARM_SWEEP, speed)
-    fmax = max(dcobench.f_guess_ghz(b, 128) for b in range(NBANDS)) * 1.1e9 * speed
     text, names = dcobench.deck(segs, vdd, dcobench.NCYC, tran_end=t_end + dcobench.TAIL,
-                                maxstep=1 / (50 * fmax))
+                                maxstep=MAXSTEP)
     figs, dev, it, _ = ngrun.run(text, work, "dco_bands", want=names)
     cost.add(dev, it)
     dcobench.check_windows(segs, names, figs)
@@ -73,12 +309,11 @@ def dco_run(work, vdd, cost):
         if not f128[b + 1] > f128[b]:
             raise ngrun.BenchError(f"DCO band code not monotonic at {b} -> {b + 1}")
     band = min(range(NBANDS), key=lambda b: abs(f128[b] - F_CH))
-    # pass 2: that band at fine codes 96, 128 and 160, more periods each
     codes = [96, 128, 160]
     segs2, t_end2 = dcobench.schedule([(band, c) for c in codes], dcobench.NCYC_DETAIL,
                                       dcobench.WARM_DETAIL, speed)
     text2, names2 = dcobench.deck(segs2, vdd, dcobench.NCYC_DETAIL, tran_end=t_end2 + dcobench.TAIL,
-                                  maxstep=1 / (50 * fmax))
+                                  maxstep=MAXSTEP)
     figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_fine", want=names2)
     cost.add(dev2, it2)
     dcobench.check_windows(segs2, names2, figs2)
@@ -92,29 +327,19 @@ def dco_run(work, vdd, cost):
     return band, int(round(fine0)), kdco, fk[128]
 
 
-def q(x, frac_bits):
-    return int(round(x * (1 << frac_bits)))
+#---- step 3: the loop ----------------------------------------------------------
 
-
-def loop_run(work, vdd, band, fine0, kdco, cost):
-    """Step 2: the whole transistor loop with the logic through d_cosim."""
-    vvp = os.path.join(ROOT, "build", "cosim", "conrill_cosim.vvp")
-    subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "benches/cosim/Makefile"), vvp],
-                   check=True, stdout=sys.stderr)
-    if not os.path.isfile(vvp):
-        raise ngrun.BenchError(f"{vvp} was not built")
+def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp):
     kp, ki = loop_lz.gains_q88(kdco)
-    khat = q(TDC_STEP_TT_S * F_CH, 16)
     phiset = q(PHI_SET_S * F_CH, 16)
-    rng = random.Random(SEED)
-    t_en = 1e-9 + rng.random() * (1.0 / F_REF)          # the DCO starts at a random reference phase
     args = [vvp, f"+band={band}", f"+fine={fine0}", f"+integ={fine0}", f"+khat={khat}", f"+kp={kp}",
             f"+ki={ki}", f"+nint={N_INT}", f"+frac={q(FRAC, 20)}", f"+phiset={phiset}", "+trace"]
     sim_args = " ".join(f'"{a}"' for a in args)
-    # d_cosim's input list: din = {rst_n, ckl, raw[20:0]} then dq = q[9:0], most significant bit first;
-    # raw = {p2[4:0], c2[3:0] (no stage-2 counter: zero), p1[4:0], c1[5:0], sgn}
+    # d_cosim inputs: {rst_n, ckl, raw[20:0]}, q[9:0], then div_rt (the reference monitor's clock), most
+    # significant bit first; raw = {p2[4:0], c2[3:0] (zero: no stage-2 counter), p1[4:0], c1[5:0], sgn}
     words = ([f"p2_{k}" for k in range(4, -1, -1)] + [f"p1_{k}" for k in range(4, -1, -1)]
-             + [f"c1_{k}" for k in range(5, -1, -1)] + ["sgn"] + [f"q{k}" for k in range(9, -1, -1)])
+             + [f"c1_{k}" for k in range(5, -1, -1)] + ["sgn"] + [f"q{k}" for k in range(9, -1, -1)]
+             + ["div_rt"])
     ana_in = ["rst_n", "ref", "zero"] + words
     dig_in = [n + "_d" for n in ana_in]
     raw_d = dig_in[3:8] + ["zero_d"] * 4 + dig_in[8:]
@@ -122,24 +347,25 @@ def loop_run(work, vdd, band, fine0, kdco, cost):
     outs = (["lock", "out_en", "cnt_en", "cal", "mmd_rst"] + [f"r{k}" for k in range(4, -1, -1)]
             + [f"f{k}" for k in range(7, -1, -1)] + [f"b{k}" for k in range(4, -1, -1)])
     outs_d = [n + "_d" for n in outs]
+    h = vdd / 2
     lines = [
-        "* Conrill loop bench, step 2: the whole transistor loop, N = 23.75, logic through d_cosim",
+        "* Conrill loop bench, step 3: the whole transistor loop, N = 23.75, logic through d_cosim",
         ngrun.header_includes(),
         f".include {ROOT}/analog/conrill_analog.sp",
         f"Vdd vdd 0 PWL(0 0 {dcobench.RAMP:.3e} {vdd:.4f})",
         "Vzero zero 0 0",
-        "* reference pad: 0.3 Vpp 250 MHz sine (the buffer's worst input)",
+        "*---- pad: 0.3 Vpp 250 MHz sine (the buffer's worst input)",
         f"Vref ref_in 0 sin(0.35 0.15 {F_REF:.6g} 0 0 0)",
-        f"Ven en_dco 0 PWL(0 0 {t_en:.6e} 0 {t_en + EDGE:.6e} {{vdd}})",
-        f"Vrst rst_n 0 PWL(0 0 {T_RST:.6e} 0 {T_RST + EDGE:.6e} {{vdd}})",
+        f"Ven en_dco 0 PWL(0 0 {t_en:.6e} 0 {t_en + EDGE:.6e} {vdd:.4f})",
+        f"Vrst rst_n 0 PWL(0 0 {T_RST:.6e} 0 {T_RST + EDGE:.6e} {vdd:.4f})",
         "Xa ref_in ckout en_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 r4 mmd_rst cnt_en",
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
-        "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref vdd 0 conrill_analog",
+        "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
         "Cload ckout 0 '0.5p*cscale'",
-        "* the logic: ckl = ref inverted (the logic's clock inverter); words in through bridges at vdd/2",
+        "*---- logic: ckl = ref inverted; words in through bridges at vdd/2",
         f"aain [{' '.join(ana_in)}]",
         f"+ [{' '.join(dig_in)}] bin",
-        f".model bin adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1e-12 fall_delay=1e-12",
+        f".model bin adc_bridge in_low={h:.4f} in_high={h:.4f} rise_delay=1e-12 fall_delay=1e-12",
         "ackl ref_d ckl_d inv",
         ".model inv d_inverter rise_delay=1e-12 fall_delay=1e-12",
         f"alogic [{' '.join(logic_in)}]",
@@ -148,65 +374,84 @@ def loop_run(work, vdd, band, fine0, kdco, cost):
         f"aaout [{' '.join(outs_d)}]",
         f"+ [{' '.join(outs)}] bout",
         f".model bout dac_bridge out_low=0 out_high={vdd:.4f} t_rise=10e-12 t_fall=10e-12",
-        "* a power-up (uic, vdd ramped from 0 V as in the dco bench): the converter's held rings and the",
-        "* DCO's bias loop give the operating point no unique solution (doc/notes/loop-operating-point.md);",
-        "* the held rings and the reference buffer's self-bias start from .ic where they settle",
+        "*---- power-up from 0 V: held rings and ref_buf's self-bias from .ic (doc/notes/loop-operating-point.md)",
         f".ic v(xa.xref.a)={0.47 * vdd:.4f} v(xa.xref.b)={0.47 * vdd:.4f} v(ref_in)={0.5 * vdd:.4f}",
     ] + [f".ic v(xa.xtdc.{g}.n0)=0 v(xa.xtdc.{g}.n1)={vdd:.4f} v(xa.xtdc.{g}.n2)=0 "
          f"v(xa.xtdc.{g}.n3)={vdd:.4f} v(xa.xtdc.{g}.n4)={vdd / 2:.4f}" for g in ("xgro1", "xgro2")] + [
-        ".option method=trap rshunt=1e12",
-        f".tran {MAXSTEP:.3e} {T_STOP:.6e} 0 {MAXSTEP:.3e} uic",
+        OPTIONS,
+        f".tran {MAXSTEP:.3e} {T_CAP:.6e} 0 {MAXSTEP:.3e} uic",
         ".control",
-        "save lock mmd_rst f0 f1 f2 f3 f4 f5 f6 f7 i(Vdd)",
+        f"set xtrtol={XTRTOL}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(v if not v.startswith("v(") else v[2:-1] for v in WAVE_VECS),
+        "*---- run to the lock flag, then W + 2 cycles more (or to the cap)",
+        f"stop when v(lock) > {h:.4f}",
         "run",
-        "meas tran t_rel when v(mmd_rst)={vdd/2} fall=1",
-        "meas tran lockmax max v(lock)",
-        "let t_lock_ns = -1",
-        "if lockmax > {vdd/2}",
-        "  meas tran t_lock when v(lock)={vdd/2} rise=1",
-        "  let t_lock_ns = t_lock*1e9",
+        "let t_flag = time[length(time) - 1]",
+        f"if t_flag < {T_CAP - MAXSTEP:.6e}",
+        f"  let t_end = t_flag + {(W + 2) * T_REF:.6e}",
+        "  delete all",
+        "  stop when time > $&t_end",
+        "  resume",
         "end",
-        f"meas tran idd avg i(Vdd) from={T_STOP - T_AVG:.6e} to={T_STOP:.6e}",
-        f"meas tran lockmin min v(lock) from={T_STOP - T_AVG:.6e} to={T_STOP:.6e}",
-        "let t_rel_ns = t_rel*1e9",
-        "let pw_mw = -idd*{vdd}*1e3",
-        "let lock_low = lockmin",
-        "let n = length(time) - 1",
-        "let fine_end = 0",
-        "let k = 0",
-        "foreach b f0 f1 f2 f3 f4 f5 f6 f7",
-        "  let fine_end = fine_end + (2^k)*(v($b)[n] gt {vdd/2})",
-        "  let k = k + 1",
-        "end",
-        "print t_rel_ns t_lock_ns pw_mw lock_low fine_end",
+        "let t_last = time[length(time) - 1]",
+        "print t_flag t_last",
+        f"wrdata {WAVES} " + " ".join(WAVE_VECS),
         ".endc",
         ".end",
     ]
-    # the control section takes numbers, not parameter expressions
-    text = "\n".join(lines).replace("={vdd/2}", f"={vdd / 2:.4f}").replace("*{vdd}*", f"*{vdd:.4f}*")
-    text = text.replace(" {vdd/2}", f" {vdd / 2:.4f}") + "\n"
-    figs, dev, it, _ = ngrun.run(text, work, "loop", want=["t_rel_ns", "t_lock_ns", "pw_mw", "lock_low", "fine_end"])
+    return "\n".join(lines) + "\n"
+
+
+def loop_run(work, vdd, band, fine0, kdco, khat, cost):
+    vvp = os.path.join(ROOT, "build", "cosim", "conrill_cosim.vvp")
+    subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "benches/cosim/Makefile"), vvp],
+                   check=True, stdout=sys.stderr)
+    if not os.path.isfile(vvp):
+        raise ngrun.BenchError(f"{vvp} was not built")
+    rng = random.Random(SEED)
+    t_en = 1e-9 + rng.random() * T_REF
+    text = loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp)
+    figs, dev, it, _ = ngrun.run(text, work, "loop", want=["t_flag", "t_last"])
     cost.add(dev, it)
     return figs
 
 
-def read_trace(work, t_from):
-    """phi after t_from (s), from the logic's trace (one line a reference cycle)."""
-    path = os.path.join(work, "cosim_trace.txt")
-    if not os.path.isfile(path):
-        raise ngrun.BenchError(f"{path}: the logic wrote no trace")
-    phis = []
-    for line in open(path):
-        f = line.split()
-        if len(f) != 6:
-            raise ngrun.BenchError(f"{path}: unparsed trace line: {line.strip()}")
-        if float(f[0]) * 1e-12 >= t_from:
-            phis.append(float(f[1]))
-    if len(phis) < 16:
-        raise ngrun.BenchError(f"{path}: fewer than 16 cycles after {t_from * 1e9:.0f} ns")
-    mean = sum(phis) / len(phis)
-    rms = math.sqrt(sum(p * p for p in phis) / len(phis))
-    return mean, rms
+def assess(work, vdd, khat, step_s, t_last):
+    """Everything judged from the loop run's waveforms and trace."""
+    cols = read_wrdata(os.path.join(work, WAVES), WAVE_VECS)
+    t, ref, drt, ckv, lock, oen, mrst, idd = cols
+    h = vdd / 2
+    rows = read_trace(os.path.join(work, TRACE))
+    rel = crossings(t, mrst, h, rising=False)
+    if not rel:
+        raise ngrun.BenchError("the MMD was never released")
+    r = {"t_rel": rel[0], "t_lock": None, "window": None, "fine_end": rows[-1][4]}
+    if len(rows) < W:
+        raise ngrun.BenchError(f"trace: {len(rows)} lines, fewer than the window's {W}")
+    tail = [row[1] for row in rows[-W:]]
+    r["phi_mean_ui"] = sum(tail) / W
+    r["phi_rms_ui"] = math.sqrt(sum(p * p for p in tail) / W)
+    lock_up = crossings(t, lock, h)
+    if not lock_up:
+        return r
+    r["t_lock"] = lock_up[0]
+    t_from = lock_up[0] + T_REF
+    ref_r = crossings(t, ref, h)
+    if len([x for x in ref_r if x >= t_from]) < W + 1 or t_last < t_from + W * T_REF:
+        return r
+    jd = judge(ref_r, crossings(t, drt, h), crossings(t, ckv, h), rows, t_from,
+               khat / 65536.0, q(PHI_SET_S * F_CH, 16) / 65536.0, step_s)
+    i_a = [i for i in range(len(t)) if jd["t_a"] <= t[i] <= jd["t_b"]]
+    jd["flag_held"] = min(lock[i] for i in range(len(t)) if t[i] >= r["t_lock"]) > h
+    jd["out_en_held"] = min(oen[i] for i in i_a) > h
+    e = 0.0
+    for i in i_a[1:]:
+        e += 0.5 * (idd[i] + idd[i - 1]) * (t[i] - t[i - 1])
+    jd["power_mw"] = -vdd * e / (t[i_a[-1]] - t[i_a[0]]) * 1e3
+    r["window"] = jd
+    return r
 
 
 def main():
@@ -214,24 +459,42 @@ def main():
         work = ngrun.env("SIGNOFF_DIR")
         vdd = float(ngrun.env("SIGNOFF_VDD"))
         cost = ngrun.Cost()
+        step_s, cal_steps = cal_run(work, vdd, cost)
+        khat = q(step_s * F_CH, 16)
         band, fine0, kdco, f128 = dco_run(work, vdd, cost)
-        figs = loop_run(work, vdd, band, fine0, kdco, cost)
-        phi_mean, phi_rms = read_trace(work, T_STOP - T_AVG)
+        figs = loop_run(work, vdd, band, fine0, kdco, khat, cost)
+        r = assess(work, vdd, khat, step_s, figs["t_last"])
     except (ngrun.BenchError, subprocess.CalledProcessError) as e:
         ngrun.fail(str(e))
-    rose = figs["t_lock_ns"] > 0
-    locked = rose and figs["lock_low"] > vdd / 2 and figs["t_lock_ns"] * 1e-9 < T_STOP - T_AVG
+    print(f"tdc_step_ps = {step_s * 1e12:.3f}")
+    print(f"cal_steps = {sum(cal_steps) / len(cal_steps):.2f}")
+    print(f"khat = {khat}")
     print(f"band = {band}")
     print(f"fine0 = {fine0}")
     print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
     print(f"f_fine128_ghz = {f128 / 1e9:.4f}")
-    print(f"locked = {1 if locked else 0}")
-    if rose:
-        print(f"lock_ns = {figs['t_lock_ns'] - figs['t_rel_ns']:.2f}")
-    print(f"power_mw = {figs['pw_mw']:.3f}")
-    print(f"fine_end = {int(figs['fine_end'])}")
-    print(f"phi_mean_ui = {phi_mean:.4f}")
-    print(f"phi_rms_ui = {phi_rms:.4f}")
+    print(f"fine_end = {r['fine_end']}")
+    print(f"sim_ns = {figs['t_last'] * 1e9:.1f}")
+    jd = r["window"]
+    if r["t_lock"] is not None:
+        print(f"lock_ns = {(r['t_lock'] - r['t_rel']) * 1e9:.2f}")
+    locked = False
+    if jd is None:
+        print(f"phi_mean_ui = {r['phi_mean_ui']:.4f}")
+        print(f"phi_rms_ui = {r['phi_rms_ui']:.4f}")
+    if jd is not None:
+        for k in ("interval_err_mean_ps", "interval_err_rms_ps", "interval_tol_mean_ps",
+                  "interval_tol_rms_ps", "tdc_err_rms_ps", "phi_mean_ui", "phi_rms_ui"):
+            print(f"{k} = {jd[k]:.4f}")
+        print(f"count_err = {jd['count_err']:.2f}")
+        print(f"flag_held = {int(jd['flag_held'])}")
+        print(f"out_en_held = {int(jd['out_en_held'])}")
+        print(f"interval_ok = {int(jd['interval_ok'])}")
+        print(f"count_ok = {int(jd['count_ok'])}")
+        locked = jd["flag_held"] and jd["out_en_held"] and jd["interval_ok"] and jd["count_ok"]
+    print(f"locked = {int(locked)}")
+    if locked:
+        print(f"power_mw = {jd['power_mw']:.3f}")
     cost.report()
 
 

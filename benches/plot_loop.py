@@ -1,11 +1,11 @@
-"""Plot the lock transient of the whole transistor loop from a loop bench run folder.
+#-------------------------------------------------------------------------------
+# plot_loop.py  Lock transient of the transistor loop
+#-------------------------------------------------------------------------------
+"""python3 benches/plot_loop.py RUN_DIR [OUT.png]
 
-    python3 benches/plot_loop.py RUN_DIR [OUT.png]
-
-RUN_DIR is a loop bench run folder (build/signoff/conrill.sim.loop/spec/loop/tt_wire_1.0 after
-`make loop`), holding cosim_trace.txt, the logic's trace (one line a reference cycle: time in ps, phi in UI,
-converter word y, sat, fine word, lock). Writes OUT.png (default doc/plots/loop_lock_tt.png): phi and the
-fine word against time, with the lock flag's rise marked. The PNG is generated: rerun this to remake it.
+RUN_DIR: a loop bench run folder (build/signoff/conrill.sim.loop/spec/loop/tt_wire_1.0 after `make loop`).
+Reads the logic's trace there and writes OUT.png (default doc/plots/loop_lock_tt.png, generated: rerun
+this to remake it): phi and the fine word against time, the lock flag's rise and the power window.
 """
 import os
 import sys
@@ -14,35 +14,38 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
+import loop  # noqa: E402
+import ngrun  # noqa: E402
+
 
 def main():
     if len(sys.argv) not in (2, 3):
         sys.exit(__doc__)
-    path = os.path.join(sys.argv[1], "cosim_trace.txt")
     out = sys.argv[2] if len(sys.argv) == 3 else "doc/plots/loop_lock_tt.png"
-    rows = []
-    for line in open(path):
-        f = line.split()
-        if len(f) != 6:
-            sys.exit(f"{path}: unparsed line: {line.strip()}")
-        rows.append((float(f[0]) * 1e-3, float(f[1]), int(f[4]), int(f[5])))
-    if not rows:
-        sys.exit(f"{path}: empty trace")
-    t = [r[0] for r in rows]
+    try:
+        rows = loop.read_trace(os.path.join(sys.argv[1], loop.TRACE))
+    except ngrun.BenchError as e:
+        sys.exit(str(e))
+    t = [r[0] * 1e9 for r in rows]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     a1.plot(t, [r[1] for r in rows], lw=0.8)
     a1.set_ylabel("phi (UI)")
     a1.set_ylim(-1, 3)
     a1.grid(alpha=0.3)
-    a2.plot(t, [r[2] for r in rows], lw=0.8, color="C1")
+    a2.plot(t, [r[4] for r in rows], lw=0.8, color="C1")
     a2.set_ylabel("fine word")
     a2.set_xlabel("time (ns)")
     a2.grid(alpha=0.3)
-    locks = [r[0] for r in rows if r[3]]
+    locks = [x for x, r in zip(t, rows) if r[5]]
     if locks:
+        t_a = locks[0] + loop.T_REF * 1e9
         for a in (a1, a2):
             a.axvline(locks[0], color="k", ls="--", lw=0.8)
-        a1.annotate("lock flag", (locks[0], 2.5), xytext=(4, 0), textcoords="offset points", fontsize=8)
+            a.axvspan(t_a, t_a + loop.W * loop.T_REF * 1e9, color="0.85", lw=0)
+        a1.annotate("lock flag", (locks[0], 2.5), xytext=(-52, 0), textcoords="offset points", fontsize=8)
+        a1.annotate("power window", (t_a, 2.5), xytext=(4, 0), textcoords="offset points", fontsize=8)
     fig.suptitle("Conrill transistor loop, N = 23.75 (5.9375 GHz), tt, wire = 1", fontsize=9)
     fig.tight_layout()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)

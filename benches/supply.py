@@ -1,81 +1,87 @@
-"""Bench `supply`: the DCO's supply push S = (df/f)/dV for 5 mV of sinusoidal ripple on vdd (review R8).
-
-Run by signoff (command bench, cells dco_header dco_ring dco_bank dco_tap), once a corner, from the
-project's root. Plain ngspice decks go into $SIGNOFF_DIR; every run starts with a power-up (vdd and en
-ramp from 0 V in 100 ps, no operating point) and waits WARM for the header's bias to settle.
-
-1. band: one transient at fine code 128 stepping the band code 31 -> 0, timing NCYC_BAND periods of
-   ckv in each band; the band whose mid-code frequency is nearest 5.9375 GHz is used below (the band
-   holding the channel at mid fine code).
-2. ripple at 10, 30 and 100 MHz: vdd = VDD + 5 mV sin(2 pi fr t) from t = 0 (on the power-up ramp), at that band and fine
-   code 128. The falling edges of ckv over RIPPLE_PERIODS[fr] whole ripple periods (after WARM) are
-   fitted by least squares to t_k = c0 + c1 k + a sin(2 pi fr t_k) + b cos(2 pi fr t_k): the ripple
-   moves the edges by (df/f) / (2 pi fr) in time, so S = 2 pi fr sqrt(a^2 + b^2) / 5 mV.
-3. 1 MHz, quasi-static: a 1 MHz ripple is 1 us, 6000 periods of the DCO. The DCO's own time constants
-   are the ring's supply node (tens of ps) and the header's bias (a few ns), so at 1 MHz it follows vdd
-   quasi-statically and S(1 MHz) is the settled response to a 10 mV step (VDD - 5 mV to VDD + 5 mV).
-   The bench checks that claim on the same step: the frequency, timed in windows of STEP_NCYC periods,
-   must be within 5 % (plus 0.01 /V, the windows' timing noise) of its settled change (the mean of the
-   last 40 % of the record) from STEP_SETTLE_CHECK after the step on; it prints step_settle_ns, the
-   last window that misses the settled change.
-   A part of the response slower than the record (about 100 ns) would not be seen: the header's
-   slowest node, its bias, settles within about 10 ns (tt, hand-run 60 ns record).
-
-Printed: s_per_v (one line for each ripple frequency, 1, 10, 30, 100 MHz; magnitudes), s_per_v_1mhz,
-_10mhz, _30mhz, _100mhz (the same values by name), s_step_signed_per_v (the step's sign: + means
-frequency rises with vdd), f_mid_ghz (the band's mid-code frequency), band,
-step_settle_ns, devices, newton_iters, device_evals_m.
-"""
+#-------------------------------------------------------------------------------
+# supply.py  DCO supply push at three fine codes
+#-------------------------------------------------------------------------------
+import cmath
 import math
 import os
 import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ngrun  # noqa: E402
 
 F_CHANNEL = 5.9375      # GHz
-AMP = 5e-3              # V, ripple amplitude
-RAMP = 100e-12          # s, vdd and en ramp from 0 V at the start of every run (a power-up, no .op)
-WARM = 30e-9            # s from power-up: f within 0.01 % by about 29 ns at ss_hot (17 ns tt, 7 ns ff)
-NCYC_BAND = 4
-BAND_SEG = 1.6e-9       # s a band in run 1 (0.3 ns settling, then 4 periods at >= 3.1 GHz)
-RIPPLE_PERIODS = {10e6: 1, 30e6: 2, 100e6: 4}
-STEP_AT = WARM + 15e-9  # the step comes after the baseline window (12 ns, ending at the step)
-STEP_BASE = 12e-9
-STEP_RECORD = 100e-9    # s after the step
-STEP_NCYC = 48          # periods a window in the step run
-STEP_SETTLE_CHECK = 30e-9
-CLOAD = "3f"
-SPEED = {"tt": 1.0, "ss_hot": 0.85, "ff_cold": 1.2}
+CODES = [32, 128, 224]
+F_STEP = [1e6, 10e6, 30e6]   # from the step response
+F_SINE = 100e6                # from a sinusoid: the tap's edges make the step read high here
+AMP = 5e-3                    # V, the sinusoid's amplitude
+SINE_PERIODS = 2
+DV = 10e-3              # V, step vdd - 5 mV <-> vdd + 5 mV: the span of 5 mV ripple
+RAMP = 100e-12          # s, power-up of vdd and en
+EDGE = 20e-12           # s, supply step and code edges
+WARM_BAND = 10e-9       # s, band order needs 0.5 %, not 0.01 %
+WARM = 25e-9            # s (0.01 % takes 29 ns at ss_hot, dco-bias-settling); the checks take the rest
+SETTLE_CODE = 12e-9     # s after a code change and a 10 mV fall
+BASE = 8e-9             # s of baseline before each step
+RECORD = 30e-9          # s after each step
+SETTLE_CHECK = 15e-9    # s: response settled from here on
+TAIL_FRAC = 0.4         # last share of the record: the settled level
+WIN = 32                # periods a window in the settle check
+BAND_NCYC = 4
+BAND_SPAN = (0.8, 1.25)  # candidate bands: guessed f within this share of the channel
+CLOAD = "3f"            # prescaler and out_buf on ckv
 
 
-def head(vsrc, band, code, vdd, maxstep, tstop):
-    L = ["* Conrill supply bench", ngrun.header_includes(), f".include {ROOT}/analog/dco.sp", vsrc,
-         f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
-    for k in range(5):
-        L.append(f"Vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}")
-    for k in range(8):
-        L.append(f"Vf{k} f{k} 0 {vdd if (code >> k) & 1 else 0}")
-    L.append("Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco")
-    L.append(f"Cl ckv 0 {CLOAD}")
-    L.append(".option method=trap")
-    L.append(f".tran {maxstep:.3e} {tstop:.6e} 0 {maxstep:.3e} uic")
-    return L
+# ---- transfer function from a step ------------------------------------------------------------------
+
+def ls_period(times):
+    n = len(times)
+    km = (n - 1) / 2
+    tm = sum(times) / n
+    return sum((k - km) * (t - tm) for k, t in enumerate(times)) / sum((k - km) ** 2 for k in range(n))
 
 
-def edge_meas(L, vdd, first_td, n_edges, tag):
-    names = []
-    for k in range(n_edges):
-        L.append(f"meas tran m{tag}{k} when v(ckv)={vdd / 2:.4f} fall={k + 1} td={first_td:.6e}")
-        L.append(f"let {tag}{k} = m{tag}{k}")
-        L.append(f"print {tag}{k}")
-        names.append(f"{tag}{k}")
-    return names
+def step_push(base, after, t_step, dv, t_rec):
+    """Edge times before and after a supply step of dv at t_step; returns (S at each F_STEP,
+    signed DC push, settle time, baseline drift as a share of the response)."""
+    if len(base) < 8 or len(after) < 4 * WIN:
+        raise ngrun.BenchError("step: too few edges")
+    if base[-1] > t_step or after[0] < t_step or after[-1] > t_step + t_rec:
+        raise ngrun.BenchError("step: edges outside their windows")
+    t0 = ls_period(base)
+    h = len(base) // 2
+    drift = (ls_period(base[:h]) - ls_period(base[h:])) / t0
+    # g(t) = (df/f)/dv a period, at each period's middle
+    g, tm, dt = [], [], []
+    for a, b in zip(after[:-1], after[1:]):
+        g.append((t0 / (b - a) - 1) / dv)
+        tm.append(0.5 * (a + b) - t_step)
+        dt.append(b - a)
+    dt[0] += after[0] - t_step
+    tail = [x for x, t in zip(g, tm) if t >= (1 - TAIL_FRAC) * t_rec]
+    if len(tail) < WIN:
+        raise ngrun.BenchError("step: record too short for its settled level")
+    g_inf = sum(tail) / len(tail)
+    if g_inf == 0:
+        raise ngrun.BenchError("step: no response")
+    # settle: windows of WIN periods against the settled level
+    late = 0.0
+    for j in range(0, len(g) - WIN, WIN):
+        gw = sum(g[j:j + WIN]) / WIN
+        if abs(gw - g_inf) > 0.05 * abs(g_inf) + 0.01:
+            late = max(late, tm[j + WIN - 1])
+    # H(jw) = g_inf + jw int (g - g_inf) e^-jwt dt
+    s = []
+    for fr in F_STEP:
+        w = 2 * math.pi * fr
+        acc = sum((x - g_inf) * cmath.exp(-1j * w * t) * d for x, t, d in zip(g, tm, dt))
+        s.append(abs(g_inf + 1j * w * acc))
+    return s, g_inf, late, abs(drift * dv / (g_inf * dv))
 
 
 def solve(a, b):
-    """Gaussian elimination for a small dense system a x = b."""
+    """Gaussian elimination for a small dense system."""
     n = len(b)
     m = [row[:] + [b[i]] for i, row in enumerate(a)]
     for c in range(n):
@@ -91,129 +97,188 @@ def solve(a, b):
     return [m[i][n] / m[i][i] for i in range(n)]
 
 
-def fit_fm(times, fr):
-    """Least squares t_k = c0 + c1 k + a sin(w t_k) + b cos(w t_k); returns (c1, amplitude)."""
+def sine_push(times, fr, amp):
+    """Least squares t_k = c0 + c1 k + c2 k^2 + a sin(w t_k) + b cos(w t_k): the ripple moves the edges by
+    (df/f)/w in time, so S = w sqrt(a^2 + b^2) / amp."""
+    if len(times) < 20:
+        raise ngrun.BenchError("sine: too few edges")
     w = 2 * math.pi * fr
-    rows = [[1.0, float(k), math.sin(w * t), math.cos(w * t)] for k, t in enumerate(times)]
-    ata = [[sum(r[i] * r[j] for r in rows) for j in range(4)] for i in range(4)]
-    aty = [sum(r[i] * t for r, t in zip(rows, times)) for i in range(4)]
+    rows = [[1.0, float(k), float(k * k), math.sin(w * t), math.cos(w * t)] for k, t in enumerate(times)]
+    ata = [[sum(r[i] * r[j] for r in rows) for j in range(5)] for i in range(5)]
+    aty = [sum(r[i] * t for r, t in zip(rows, times)) for i in range(5)]
     c = solve(ata, aty)
-    return c[1], math.hypot(c[2], c[3])
+    return w * math.hypot(c[3], c[4]) / amp
+
+
+# ---- decks ---------------------------------------------------------------------------------------------
+
+def levels(pts, vdd):
+    out = ["0", f"{pts[0][1] * vdd:.4f}"]
+    last = pts[0][1]
+    for t, lv in pts[1:]:
+        if lv != last:
+            out += [f"{t:.6e}", f"{last * vdd:.4f}", f"{t + EDGE:.6e}", f"{lv * vdd:.4f}"]
+            last = lv
+    return "PWL(" + " ".join(out) + ")"
+
+
+def deck(vsrc, bands, codes, vdd, maxstep, tstop, meas):
+    """bands, codes: [(t, value)] from t = 0."""
+    L = ["* Conrill supply bench", ngrun.header_includes().rstrip(), f".include {ROOT}/analog/dco.sp", vsrc,
+         f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
+    for k in range(5):
+        L.append(f"Vb{k} b{k} 0 {levels([(t, (b >> k) & 1) for t, b in bands], vdd)}")
+    for k in range(8):
+        L.append(f"Vf{k} f{k} 0 {levels([(t, (c >> k) & 1) for t, c in codes], vdd)}")
+    L += ["Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
+          f"Cl ckv 0 {CLOAD}",
+          ".option method=trap",
+          f".tran {maxstep:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
+          ".control", "run"] + meas + [".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def edges(vdd, td, n, tag, way="fall"):
+    L, names = [], []
+    for k in range(n):
+        L += [f"meas tran m{tag}{k} when v(ckv)={vdd / 2:.4f} {way}={k + 1} td={td:.6e}",
+              f"let {tag}{k} = m{tag}{k}", f"print {tag}{k}"]
+        names.append(f"{tag}{k}")
+    return L, names
+
+
+# ---- runs ----------------------------------------------------------------------------------------------
+
+def find_band(work, cost, vdd, speed):
+    import dco as dcobench
+    guess = {b: dcobench.f_guess_ghz(b, 128) * speed for b in range(32)}
+    cand = [b for b in range(31, -1, -1)
+            if BAND_SPAN[0] * F_CHANNEL <= guess[b] <= BAND_SPAN[1] * F_CHANNEL]
+    if not cand:
+        raise ngrun.BenchError("no candidate band")
+    t, segs = WARM_BAND, []
+    for b in cand:
+        d = dcobench.seg_len(b, 128, BAND_NCYC, speed)
+        segs.append((b, t, t + d))
+        t += d
+    bands = [(0.0, cand[0])] + [(t0, b) for b, t0, _ in segs[1:]]
+    meas, names = [], []
+    for i, (b, t0, _) in enumerate(segs):
+        td = t0 + dcobench.SETTLE
+        meas += [f"meas tran tb{i} trig v(ckv) val={vdd / 2:.4f} fall=1 td={td:.6e} "
+                 f"targ v(ckv) val={vdd / 2:.4f} fall={BAND_NCYC + 1} td={td:.6e}",
+                 f"let pb{i} = tb{i}", f"print pb{i}"]
+        names.append(f"pb{i}")
+    fmax = max(guess[b] for b in cand) * 1.1e9
+    text = deck(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", bands, [(0.0, 128)], vdd, 1 / (50 * fmax),
+                t + dcobench.TAIL, meas)
+    figs, dev, it, _ = ngrun.run(text, work, "supply_band", want=names)
+    cost.add(dev, it)
+    f = {}
+    for (b, t0, t1), n in zip(segs, names):
+        if t0 + dcobench.SETTLE + figs[n] > t1:
+            raise ngrun.BenchError(f"band {b}: periods ran past the segment")
+        f[b] = 1e-9 * BAND_NCYC / figs[n]
+    lo, hi = min(cand), max(cand)
+    if f[lo] > F_CHANNEL and lo > 0:
+        raise ngrun.BenchError(f"band {lo}, the lowest candidate, is above the channel: widen BAND_SPAN")
+    if f[hi] < F_CHANNEL and hi < 31:
+        raise ngrun.BenchError(f"band {hi}, the highest candidate, is below the channel: widen BAND_SPAN")
+    band = min(cand, key=lambda b: abs(f[b] - F_CHANNEL))
+    return band, f[band]
+
+
+def push_run(work, cost, vdd, band, f_mid):
+    # each code: settle, sinusoid about vdd - 5 mV, baseline, step up to vdd + 5 mV, record
+    lo, hi = vdd - DV / 2, vdd + DV / 2
+    t_sine = SINE_PERIODS / F_SINE
+    plan, t = [], WARM
+    for i, c in enumerate(CODES):
+        t_code = 0.0 if i == 0 else t
+        t_sin = t if i == 0 else t + SETTLE_CODE
+        t_base = t_sin + t_sine
+        t_step = t_base + BASE
+        plan.append((c, t_code, t_sin, t_base, t_step))
+        t = t_step + RECORD
+    tstop = t
+    pts = [(0.0, 0.0), (RAMP, lo)]
+    n_sin = 40
+    for i, (c, tc, tsn, _, ts) in enumerate(plan):
+        if i:
+            pts += [(tc, hi), (tc + EDGE, lo)]
+        for k in range(SINE_PERIODS * n_sin + 1):
+            x = tsn + k * t_sine / (SINE_PERIODS * n_sin)
+            pts.append((x, lo + AMP * math.sin(2 * math.pi * F_SINE * (x - tsn))))
+        pts += [(ts, lo), (ts + EDGE, hi)]
+    vsrc = "Vdd vdd 0 PWL(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in pts) + ")"
+    n_sin_e = int(t_sine * f_mid * 1e9 * 0.93)  # code 32 runs up to 3 % below code 128
+    n_base = int(BASE * f_mid * 1e9 * 0.93)
+    n_rec = int(RECORD * f_mid * 1e9 * 0.93)
+    meas, names = [], {}
+    for i, (c, _, tsn, tb, ts) in enumerate(plan):
+        names[i] = []
+        for way in ("fall", "rise"):
+            mq, nq = edges(vdd, tsn, n_sin_e, f"q{i}{way[0]}", way)
+            mb, nb = edges(vdd, tb, n_base, f"b{i}{way[0]}", way)
+            ma, na = edges(vdd, ts, n_rec, f"a{i}{way[0]}", way)
+            meas += mq + mb + ma
+            names[i].append((nq, nb, na))
+    text = deck(vsrc, [(0.0, band)], [(tc, c) for c, tc, _, _, _ in plan], vdd, 1 / (50 * f_mid * 1.05e9),
+                tstop, meas)
+    want = [n for v in names.values() for g in v for lst in g for n in lst]
+    figs, dev, it, _ = ngrun.run(text, work, "supply_push", want=want)
+    cost.add(dev, it)
+    out = {}
+    for i, (c, _, tsn, tb, ts) in enumerate(plan):
+        per_edge = []
+        for nq, nb, na in names[i]:
+            q = [figs[n] for n in nq]
+            if q[0] < tsn or q[-1] > tb:
+                raise ngrun.BenchError(f"code {c}: sinusoid edges outside their window")
+            st = step_push([figs[n] for n in nb], [figs[n] for n in na], ts, DV, RECORD)
+            per_edge.append((st[0] + [sine_push(q, F_SINE, AMP)], st[1], st[2], st[3]))
+        fall, rise = per_edge
+        # the tap's delay push differs between the edges: the worse edge counts
+        out[c] = ([max(a, b) for a, b in zip(fall[0], rise[0])], fall[1], max(fall[2], rise[2]),
+                  max(fall[3], rise[3]), fall[0][-1], rise[0][-1])
+    return out
 
 
 def main():
     try:
+        import dco as dcobench
         work = ngrun.env("SIGNOFF_DIR")
         vdd = float(ngrun.env("SIGNOFF_VDD"))
-        speed = SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
+        speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
         cost = ngrun.Cost()
-
-        # ---- 1: the band nearest the channel at mid code ---------------------------------------
-        bands = list(range(31, -1, -1))
-        tstop = WARM + BAND_SEG * len(bands) + 2e-9    # room for the last band's periods
-        L = head(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", 31, 128, vdd, 1 / (50 * 9.0e9 * speed), tstop)
-        # band lines step 31 -> 0
-        for k in range(5):
-            pts = ["0", f"{vdd if (31 >> k) & 1 else 0}"]
-            last = (31 >> k) & 1
-            for i, b in enumerate(bands[1:], start=1):
-                lv = (b >> k) & 1
-                if lv != last:
-                    t = WARM + i * BAND_SEG
-                    pts += [f"{t:.6e}", f"{last * vdd}", f"{t + 10e-12:.6e}", f"{lv * vdd}"]
-                    last = lv
-            L = [f"Vb{k} b{k} 0 PWL({' '.join(pts)})" if ln.startswith(f"Vb{k} ") else ln for ln in L]
-        L += [".control", "run"]
-        names = []
-        for i, b in enumerate(bands):
-            td = WARM + i * BAND_SEG + 0.3e-9
-            L.append(f"meas tran tb{i} trig v(ckv) val={vdd / 2:.4f} fall=1 td={td:.6e} "
-                     f"targ v(ckv) val={vdd / 2:.4f} fall={NCYC_BAND + 1} td={td:.6e}")
-            L += [f"let pb{i} = tb{i}", f"print pb{i}"]
-            names.append(f"pb{i}")
-        L += [".endc", ".end"]
-        figs, dev, it, _ = ngrun.run("\n".join(L) + "\n", work, "supply_band", want=names)
-        cost.add(dev, it)
-        fb = {}
-        for i, b in enumerate(bands):
-            if WARM + i * BAND_SEG + 0.3e-9 + figs[f"pb{i}"] > WARM + (i + 1) * BAND_SEG:
-                fb[b] = None      # too slow for its window: far below the channel
-                continue
-            fb[b] = 1e-9 * NCYC_BAND / figs[f"pb{i}"]
-        cand = [b for b in fb if fb[b] is not None]
-        if not cand:
-            raise ngrun.BenchError("no band measured")
-        band = min(cand, key=lambda b: abs(fb[b] - F_CHANNEL))
-        f_mid = fb[band]
-        maxstep = 1 / (50 * f_mid * 1.1e9)
-
-        s = {}
-        # ---- 2: ripple at 10, 30, 100 MHz ------------------------------------------------------
-        for fr, nper in RIPPLE_PERIODS.items():
-            rec = nper / fr
-            tstop = WARM + rec
-            n_edges = int(rec * f_mid * 1e9 * 0.97)
-            L = head(f"Vdd vdd vrip PWL(0 0 {RAMP:.3e} {vdd})\nVrip vrip 0 SIN(0 {AMP} {fr:.6e} 0 0 0)",
-                     band, 128, vdd, maxstep, tstop)
-            L += [".control", "run"]
-            tag = f"r{int(fr / 1e6)}e"
-            names = edge_meas(L, vdd, WARM, n_edges, tag)
-            L += [".endc", ".end"]
-            figs, dev, it, _ = ngrun.run("\n".join(L) + "\n", work, f"supply_{int(fr / 1e6)}mhz",
-                                         want=names)
-            cost.add(dev, it)
-            times = [figs[n] for n in names]
-            if times[-1] > tstop:
-                raise ngrun.BenchError(f"ripple {fr / 1e6:g} MHz: edges past the record")
-            period, amp_t = fit_fm(times, fr)
-            s[fr] = 2 * math.pi * fr * amp_t / AMP
-
-        # ---- 3: 1 MHz from the settled step, with its check ------------------------------------
-        t1 = STEP_AT
-        tstop = t1 + STEP_RECORD
-        L = head(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd - AMP} {t1:.6e} {vdd - AMP} {t1 + 20e-12:.6e} "
-                 f"{vdd + AMP})",
-                 band, 128, vdd, maxstep, tstop)
-        L += [".control", "run"]
-        n_before = int(STEP_BASE * f_mid * 1e9 * 0.97)
-        names_b = edge_meas(L, vdd, t1 - STEP_BASE, n_before, "sb")
-        n_after = int(STEP_RECORD * f_mid * 1e9 * 0.97)
-        names_a = edge_meas(L, vdd, t1, n_after, "sa")
-        L += [".endc", ".end"]
-        figs, dev, it, _ = ngrun.run("\n".join(L) + "\n", work, "supply_step", want=names_b + names_a)
-        cost.add(dev, it)
-        tb = [figs[n] for n in names_b]
-        ta = [figs[n] for n in names_a]
-        if tb[-1] > t1 or ta[-1] > tstop:
-            raise ngrun.BenchError("step run: edges outside their records")
-        f0 = (len(tb) - 1) / (tb[-1] - tb[0])
-        wins = []
-        for j in range(0, len(ta) - STEP_NCYC, STEP_NCYC):
-            fw = STEP_NCYC / (ta[j + STEP_NCYC] - ta[j])
-            wins.append(((ta[j] + ta[j + STEP_NCYC]) / 2 - t1, (fw - f0) / f0 / (2 * AMP)))
-        tail = [v for t, v in wins if t >= 0.6 * STEP_RECORD]
-        if len(tail) < 3:
-            raise ngrun.BenchError("step run: record too short")
-        s_settled = sum(tail) / len(tail)
-        late = [t for t, v in wins
-                if abs(v - s_settled) > 0.05 * abs(s_settled) + 0.01]
-        settle_ns = max(late) * 1e9 if late else 0.0
-        if settle_ns * 1e-9 > STEP_SETTLE_CHECK:
-            raise ngrun.BenchError(f"step response not settled {STEP_SETTLE_CHECK * 1e9:g} ns after the "
-                                   f"step (last miss at {settle_ns:.1f} ns): 1 MHz is not quasi-static")
-        s[1e6] = abs(s_settled)
-        s_dc_signed = s_settled
+        band, f_mid = find_band(work, cost, vdd, speed)
+        res = push_run(work, cost, vdd, band, f_mid)
+        for c in CODES:
+            s, g, late, drift = res[c][:4]
+            if late > SETTLE_CHECK:
+                raise ngrun.BenchError(f"code {c}: step response not settled {SETTLE_CHECK * 1e9:g} ns "
+                                       f"after the step (last miss at {late * 1e9:.1f} ns)")
+            if drift > 0.05:
+                raise ngrun.BenchError(f"code {c}: baseline drifts {drift * 100:.1f} % of the response")
     except ngrun.BenchError as e:
         ngrun.fail(str(e))
 
-    for fr in sorted(s):
-        print(f"s_per_v = {s[fr]:.4f}")
-    for fr in sorted(s):
-        print(f"s_per_v_{int(fr / 1e6)}mhz = {s[fr]:.4f}")
-    print(f"s_step_signed_per_v = {s_dc_signed:.4f}")
+    # ---- figures -----------------------------------------------------------------------------------
+    for c in CODES:
+        for v in res[c][0]:
+            print(f"s_per_v = {v:.4f}")
+    for c in CODES:
+        for fr, v in zip(F_STEP + [F_SINE], res[c][0]):
+            print(f"s_per_v_c{c}_{int(fr / 1e6)}mhz = {v:.4f}")
+    for c in CODES:
+        print(f"s_per_v_c{c}_100mhz_fall = {res[c][4]:.4f}")
+        print(f"s_per_v_c{c}_100mhz_rise = {res[c][5]:.4f}")
+    for c in CODES:
+        print(f"s_dc_signed_c{c}_per_v = {res[c][1]:.4f}")
+    print(f"step_settle_ns = {max(res[c][2] for c in CODES) * 1e9:.2f}")
+    print(f"base_drift_pct = {max(res[c][3] for c in CODES) * 100:.2f}")
     print(f"f_mid_ghz = {f_mid:.4f}")
     print(f"band = {band}")
-    print(f"step_settle_ns = {settle_ns:.2f}")
     cost.report()
 
 

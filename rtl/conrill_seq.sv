@@ -103,7 +103,7 @@ module conrill_seq #(
     // ---- state ---------------------------------------------------------------------------------
     logic [9:0]  cnt;                 // cycles in the state
     logic [1:0]  sub;                 // step within a state
-    logic [9:0]  cs_prev;
+    logic [9:0]  cs_prev, cs_prev2;
     logic [7:0]  c0, cstar;
     logic        neg;                 // sign of the divided quantity
     logic        retried;
@@ -135,7 +135,7 @@ module conrill_seq #(
         if (!rst_n) begin
             st <= AUTO_START ? BAND : IDLE;
             band_start <= AUTO_START; band_abort <= 1'b0;
-            cnt <= '0; sub <= '0; cs_prev <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
+            cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
             phi_a0 <= '0; phi_b0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
             sample_bad <= 1'b0; bs_pending <= 1'b0; bstep <= '0; cool <= '0;
@@ -170,7 +170,7 @@ module conrill_seq #(
                     band_from_search <= 1'b1; fine_open <= 8'd128; integ_open <= 8'd128;
                     st <= BAND; band_start <= 1'b1;
                 end
-                cnt <= '0; sub <= '0; cs_prev <= '0;
+                cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0;
             end else case (st)
                 IDLE: ;
 
@@ -186,15 +186,17 @@ module conrill_seq #(
                     c0 <= clamp8(neg ? 12'sd128 - 12'(div_quo[10:0] > 11'd127 ? 11'd127 : div_quo[10:0])
                                      : 12'sd128 + 12'(div_quo[10:0] > 11'd127 ? 11'd127 : div_quo[10:0]),
                                  8'd64, 8'd191);
-                    st <= CAL; cnt <= '0; cs_prev <= '0;
+                    st <= CAL; cnt <= '0; cs_prev <= '0; cs_prev2 <= '0;
                 end
 
                 // ---- converter step in cal mode: k_hat = N / cal_steps ------------------------------
                 CAL: begin
                     tdc_cal <= 1'b1;
+                    // Two counts two captures apart must agree: on the transistor converter every other
+                    // capture meets the ring and its counter still running in the cal window.
                     if (cnt >= 10'd4) begin
-                        cs_prev <= cal_steps;
-                        if (cnt >= 10'd5 && (cal_steps - cs_prev + 10'd1) <= 10'd2) begin
+                        cs_prev <= cal_steps; cs_prev2 <= cs_prev;
+                        if (cnt >= 10'd6 && (cal_steps - cs_prev2 + 10'd1) <= 10'd2) begin
                             tdc_cal <= 1'b0;
                             if (cal_steps < CAL_MIN || cal_steps > CAL_MAX) begin
                                 set_cal_fail <= 1'b1; st <= FAIL;
@@ -332,10 +334,10 @@ module conrill_seq #(
                 REFRESH: begin
                     // one cal window pair; the words around it are not phase measurements
                     if (sub == 2'd0) begin
-                        if (cnt >= 10'd4) cs_prev <= cal_steps;
-                        if (cnt == 10'd5) begin
+                        if (cnt >= 10'd4) begin cs_prev <= cal_steps; cs_prev2 <= cs_prev; end
+                        if (cnt == 10'd6) begin
                             tdc_cal <= 1'b0; sub <= 2'd1; cnt <= '0;
-                            if ((cal_steps - cs_prev + 10'd1) <= 10'd2 && cal_steps >= CAL_MIN &&
+                            if ((cal_steps - cs_prev2 + 10'd1) <= 10'd2 && cal_steps >= CAL_MIN &&
                                 cal_steps <= CAL_MAX) begin
                                 div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
                                 div_den <= 24'(cal_steps);

@@ -1,0 +1,126 @@
+#-------------------------------------------------------------------------------
+# model.py  Bench model: block measurements, then the phase-domain model
+#-------------------------------------------------------------------------------
+# signoff runs it once a corner and wire load; `--params FILE` skips the measurement and reads a
+# parameter file instead, for developing the model only (its figures come from that file).
+import argparse
+import importlib.util
+import math
+import os
+import sys
+
+ROOT = os.getcwd()
+BENCHES = os.path.join(ROOT, "benches")
+# this file's own name would hide the model package
+sys.path = [p for p in sys.path if os.path.abspath(p or ".") != os.path.dirname(os.path.abspath(__file__))]
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(BENCHES, "lib"))
+import ngrun  # noqa: E402
+from ngrun import fail  # noqa: E402
+
+from model import params as model_params  # noqa: E402
+from model import rows  # noqa: E402
+
+NOTE = ("# model: every figure below is an estimate of the phase-domain model from simulated "
+        "sensitivities and device noise")
+
+
+def emit(name, value):
+    """Print one figure; a value that is not a finite number stops the bench."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"figure {name} is not a finite number: {value!r}")
+    print(f"{name} = {value:.4f}")
+
+
+def bench_module(name):
+    """A sibling bench module by file, or None when it is not there."""
+    path = os.path.join(BENCHES, f"{name}.py")
+    if not os.path.isfile(path):
+        return None
+    spec = importlib.util.spec_from_file_location(f"conrill_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def measured(cost):
+    """The parameter dict from the block benches at this corner and wire load."""
+    mod = bench_module("model_measure")
+    if mod is None or not hasattr(mod, "measure"):
+        raise ngrun.BenchError("benches/model_measure.py (measure) is not in place")
+    measure = mod.measure
+    work = ngrun.env("SIGNOFF_DIR")
+    vdd = float(ngrun.env("SIGNOFF_VDD"))
+    return measure(work, vdd, cost)
+
+
+def lock_times(raw, chans):
+    """lock_us for each channel from the logic's bench, or None with the reason."""
+    mod = bench_module("logic")
+    if mod is None or not hasattr(mod, "lock_time_us"):
+        return None, "the logic's lock-time run (lock_time_us in benches/logic.py) is not in place"
+    lock_time_us = mod.lock_time_us
+    plant = {"f_ref_hz": raw["f_ref_hz"], "tuning": raw["tuning"],
+             "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"]}
+    out = []
+    for seed, ch in enumerate(chans, start=1):
+        try:
+            t = lock_time_us(plant, ch.n_int, ch.frac, seed)
+        except Exception as e:
+            raise ngrun.BenchError(f"the logic's lock-time run failed at {ch.label} (seed {seed}): {e}")
+        if t is None or not math.isfinite(t):
+            raise ngrun.BenchError(f"no lock flag at {ch.label} (seed {seed})")
+        out.append(t)
+    return out, None
+
+
+def main(argv):
+    ap = argparse.ArgumentParser(description="bench model")
+    ap.add_argument("--params", help="parameter file (JSON) in place of the measurement: development only")
+    ap.add_argument("--no-lock", action="store_true", help="skip the logic's lock-time runs")
+    args = ap.parse_args(argv)
+
+    cost = ngrun.Cost()
+    try:
+        if args.params:
+            import json
+            print(f"# development mode: parameters from {args.params}, no block measured", file=sys.stderr)
+            print(f"# parameters from the file {args.params}, not measured at this run")
+            p = model_params.load(args.params)
+            with open(args.params) as fh:
+                raw = json.load(fh)
+        else:
+            raw = measured(cost)
+            p = model_params.check(raw)
+        chans, spurs = rows.evaluate(p)
+        locks, why = (None, "skipped by --no-lock") if args.no_lock else lock_times(raw, [r["channel"] for r in chans])
+    except (model_params.ParamError, ngrun.BenchError, ValueError) as e:
+        fail(str(e))
+
+    print(NOTE)
+    print(f"# corner {p['corner']}, wire {p['wire']:g}; channels, in order: "
+          + ", ".join(f"N {r['channel'].n:.6f}" for r in chans))
+    try:
+        for name in ("bw_mhz", "peaking_db", "jitter_ps", "supply_dev_ps"):
+            for r in chans:
+                emit(name, r[name])
+        print("# spur set, in order: " + ", ".join(f"N {r['channel'].n:.6f}" for r in spurs))
+        for r in spurs:
+            emit("spur_dbc", r["spur_dbc"])
+        if locks is None:
+            print(f"bench model: no lock_us: {why}", file=sys.stderr)
+        else:
+            for t in locks:
+                emit("lock_us", t)
+        for r in chans:
+            src = ", ".join(f"{k} {v:.3f}" for k, v in r["jitter_by_source_ps"].items())
+            print(f"# jitter by source, ps rms, N {r['channel'].n:.6f}: {src}")
+        for r in spurs:
+            print(f"# largest spur, N {r['channel'].n:.6f}: {r['spur_dbc']:.2f} dBc at {r['spur_mhz']:.3f} MHz")
+    except ValueError as e:
+        fail(str(e))
+    cost.report()
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

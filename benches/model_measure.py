@@ -1,0 +1,948 @@
+#-------------------------------------------------------------------------------
+# model_measure.py  Block measurements for the phase-domain model
+#-------------------------------------------------------------------------------
+# measure() runs plain ngspice decks at the corner and wire load that signoff set, through
+# $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and returns the model's parameter dict. ngspice's devices are
+# silent in transient: every noise figure here is an estimate from .noise at frozen bias points and
+# from simulated sensitivities (the DCO's impulse sensitivity, the buffers' input slopes).
+# Running this file directly is for development only (see dev_main).
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(HERE, "lib"))
+sys.path.insert(0, HERE)
+import dco  # noqa: E402
+import ngrun  # noqa: E402
+from ngrun import BenchError  # noqa: E402
+
+F_REF = 250e6
+F_CHANNEL = 5.9375e9
+NBANDS = 32
+TUNING_CODES = (0, 128, 255)
+OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
+CLOAD = "3f"                # divider and out_buf on ckv, as the dco bench
+RAMP = 100e-12              # power-up ramp of vdd and en
+WARM = 15e-9                # header bias within about 0.2 % at ss_hot (dco bench note): band 0 first
+WARM_DYN = 12e-9            # before the kicks: each kick is judged against its own neighbours
+
+# DCO kicks: impulse sensitivity of ring node n1 and of the ring supply vv
+KICK_Q = {"n1": 5e-15, "vv": 5e-15}
+KICKS = {"n1": 24, "vv": 6}
+KICK_GAP = {"n1": 6, "vv": 10}      # periods from one kick to the next
+KICK_WAIT = {"n1": 2, "vv": 4}      # periods after a kick before the after-fit
+KICK_FIT = 3                        # edges each side
+KICK_WIDTH = 4e-12
+
+# supply push: one slow triangle about vdd (quasi-static), then two tones together about vdd
+AMP = 5e-3
+TONES = (30e6, 100e6)
+RECORD = 1 / 30e6
+TRIANGLE = 40e-9            # period; its peaks are AMP
+LEAD = 10e-9                # the tones' start-up settles in it
+
+# converter
+# evenly spaced intervals alias with the quantiser when the spacing is near a whole number of steps
+# (55.6 ps against 9.34 ps at tt read a slow ramp): each is moved by a golden-ratio share of 45 ps,
+# which leaves no gap over a quarter of a step in the quantiser's phase for steps of 6 to 15 ps
+INTERVALS = (np.linspace(157.5e-12, 642.5e-12, 10)
+             + ((np.arange(1, 11) * 0.6180339887) % 1.0 - 0.5) * 45e-12)
+TDC_WARM = 2
+T0_TDC = 2.2e-9
+T_SAMPLE = 1.8e-9
+DV = 10e-3                  # supply offsets of the push copies and of the converter's cal windows
+
+WORDS = (["sgn"] + [f"c1_{k}" for k in range(6)] + [f"p1_{k}" for k in range(5)]
+         + [f"p2_{k}" for k in range(5)])
+
+
+#-------------------------------------------------------------------------------
+# arithmetic
+#-------------------------------------------------------------------------------
+def crossings(t, v, level, direction):
+    """Times where v crosses level upward (+1) or downward (-1), linearly interpolated."""
+    t = np.asarray(t, float)
+    s = np.asarray(v, float) - level
+    if direction > 0:
+        idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        idx = np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
+
+
+def period_from_edges(times):
+    """Least-squares period of equally spaced edges."""
+    times = np.asarray(times, float)
+    if len(times) < 3:
+        raise BenchError("too few edges for a period")
+    k = np.arange(len(times))
+    return float(np.polyfit(k, times, 1)[0])
+
+
+def kick_shift(edges, t_kick, n_fit, wait):
+    """Delay of the edges after a kick against the edges before it, both lines taken to the kick's
+    instant (seconds, + when the kick made the edges later)."""
+    before = edges[edges < t_kick][-n_fit:]
+    after = edges[edges > t_kick][wait:wait + n_fit]
+    if len(before) < n_fit or len(after) < n_fit:
+        raise BenchError(f"kick at {t_kick * 1e9:.3f} ns: too few edges around it")
+    per = 0.5 * (period_from_edges(before) + period_from_edges(after))
+    # edge numbers counted from the last edge before the kick
+    kb = np.arange(-n_fit + 1, 1)
+    ka = np.arange(wait + 1, wait + 1 + n_fit)
+    cb = np.mean(before - kb * per)
+    ca = np.mean(after - ka * per)
+    return float(ca - cb), per
+
+
+def lstsq_scaled(cols, y):
+    """Least squares with each column scaled to unit peak first (columns of very different size)."""
+    scale = np.array([np.max(np.abs(c)) or 1.0 for c in cols])
+    c, *_ = np.linalg.lstsq(np.column_stack(cols) / scale, y, rcond=None)
+    return c / scale
+
+
+def triangle_integral(t, t0, period, amp):
+    """Integral from t0 to t of one period of a triangle about zero (0, +amp, -amp, 0), V s."""
+    u = np.clip((np.asarray(t, float) - t0) / period, 0.0, 1.0)
+    g = np.where(u < 0.25, 2 * u * u, np.where(u < 0.75, 2 * u - 2 * u * u - 0.25, 2 * (1 - u) ** 2))
+    return amp * period * g
+
+
+def fit_triangle(times, t0, period, amp):
+    """Quasi-static push (signed, (df/f)/V) from edge times under a supply triangle o(t): the phase
+    f0 (t + S G(t)), G the integral of o, gives t_k = c0 + c1 k + c2 k^2 - S G(t_k); c2 takes a
+    slow drift of the frequency."""
+    t = np.asarray(times, float)
+    k = np.arange(len(t), dtype=float)
+    return float(-lstsq_scaled([np.ones_like(k), k, k * k, triangle_integral(t, t0, period, amp)], t)[3])
+
+
+def fit_tones(times, tones, t0, amp):
+    """Push magnitude of each tone from edge times t_k = c0 + c1 k + sum_j (a_j sin + b_j cos)
+    (w_j (t_k - t0)): the edge displacement's amplitude times w over the tone's amplitude."""
+    t = np.asarray(times, float)
+    k = np.arange(len(t), dtype=float)
+    cols = [np.ones_like(k), k]
+    for fr in tones:
+        w = 2 * math.pi * fr
+        cols += [np.sin(w * (t - t0)), np.cos(w * (t - t0))]
+    c = lstsq_scaled(cols, t)
+    return [2 * math.pi * fr * math.hypot(c[2 + 2 * j], c[3 + 2 * j]) / amp for j, fr in enumerate(tones)]
+
+
+def edge_slope(t, v, level, t_from):
+    """Mean slope (V/s) of v's rising crossings of level after t_from, from the samples either side."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    s = v - level
+    idx = np.nonzero((s[:-1] < 0) & (s[1:] >= 0) & (t[:-1] > t_from))[0]
+    if len(idx) < 1:
+        raise BenchError("no rising edge to take a slope from")
+    sl = (v[idx + 1] - v[idx]) / (t[idx + 1] - t[idx])
+    if not np.all(sl > 0):
+        raise BenchError("non-positive edge slope")
+    return float(np.mean(sl))
+
+
+def periodic_interp(x, xs, ys):
+    """Linear interpolation of a 1-periodic function sampled at xs (any order, in [0, 1))."""
+    xs = np.asarray(xs, float) % 1.0
+    order = np.argsort(xs)
+    xs, ys = xs[order], np.asarray(ys, float)[order]
+    xe = np.concatenate([xs - 1, xs, xs + 1])
+    ye = np.concatenate([ys, ys, ys])
+    return np.interp(np.asarray(x, float) % 1.0, xe, ye)
+
+
+def lag_of(v_ref, v, n):
+    """Fraction of a period by which v lags v_ref (both sampled at n equal phases of one period)."""
+    a = np.asarray(v_ref, float) - np.mean(v_ref)
+    b = np.asarray(v, float) - np.mean(v)
+    cc = [np.dot(a, np.roll(b, -s)) for s in range(n)]
+    s = int(np.argmax(cc))
+    # parabolic refinement of the peak
+    y0, y1, y2 = cc[(s - 1) % n], cc[s], cc[(s + 1) % n]
+    den = y0 - 2 * y1 + y2
+    frac = 0.5 * (y0 - y2) / den if den != 0 else 0.0
+    return ((s + frac) / n) % 1.0
+
+
+def l_from_diffusion(f0, c_white, flick, offsets):
+    """Phase noise L(df) in dBc/Hz of an oscillator at f0 whose edge time diffuses with constant
+    c_white (s^2/s: var = c t) plus a flicker part flick(df) (s^2/s at df): L = f0^2 (c + flick) / df^2."""
+    out = []
+    for df, fl in zip(offsets, flick):
+        lin = f0 * f0 * (c_white + fl) / (df * df)
+        if not lin > 0:
+            raise BenchError("non-positive phase-noise density")
+        out.append(10 * math.log10(lin))
+    return out
+
+
+def l_from_edge_noise(f_clk, s_tau_white, s_tau_flick, offsets):
+    """Phase noise in dBc/Hz of a clock at f_clk whose edges carry a timing error of one-sided
+    density s_tau (s^2/Hz): L = (2 pi f_clk)^2 s_tau / 2."""
+    out = []
+    for fl in s_tau_flick:
+        lin = (2 * math.pi * f_clk) ** 2 * (s_tau_white + fl) / 2
+        if not lin > 0:
+            raise BenchError("non-positive phase-noise density")
+        out.append(10 * math.log10(lin))
+    return out
+
+
+def white_edge_density(sigma, f_clk):
+    """One-sided density (s^2/Hz) of a white timing error of sigma rms per edge, edges at f_clk."""
+    return 2 * sigma * sigma / f_clk
+
+
+#-------------------------------------------------------------------------------
+# ngspice files
+#-------------------------------------------------------------------------------
+def read_wave(path, ncols):
+    """An ngspice wrdata file (wr_singlescale, wr_vecnames): time and ncols columns."""
+    if not os.path.isfile(path):
+        raise BenchError(f"waveform {path} was not written")
+    try:
+        data = np.loadtxt(path, skiprows=1)
+    except ValueError as e:
+        raise BenchError(f"waveform {path} is garbled: {e}")
+    if data.ndim != 2 or data.shape[1] != ncols + 1 or data.shape[0] < 10:
+        raise BenchError(f"waveform {path} has shape {data.shape}, {ncols + 1} columns expected")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise BenchError(f"waveform {path} holds non-finite values or time running back")
+    return data
+
+
+def read_raw_ascii(path):
+    """An ngspice ascii raw file: {vector name: array}."""
+    if not os.path.isfile(path):
+        raise BenchError(f"raw file {path} was not written")
+    lines = open(path, errors="replace").read().splitlines()
+    try:
+        nvar = int(next(x for x in lines if x.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(x for x in lines if x.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError) as e:
+        raise BenchError(f"raw file {path} is garbled: {e}")
+    names = [lines[iv + 1 + j].split()[1] for j in range(nvar)]
+    vals = []
+    for ln in lines[ival + 1:]:
+        ln = ln.strip()
+        if ln:
+            vals.append(ln.split()[-1])
+    if len(vals) != nvar * npts:
+        raise BenchError(f"raw file {path}: {len(vals)} values for {nvar} x {npts}")
+    try:
+        arr = np.array([float(v.split(",")[0]) for v in vals]).reshape(npts, nvar)
+    except ValueError as e:
+        raise BenchError(f"raw file {path} is garbled: {e}")
+    out = {}
+    for j, n in enumerate(names):
+        out.setdefault(n, arr[:, j])
+    return out
+
+
+def read_noise(path):
+    """A noise1 raw file (frequency, onoise_spectrum, each device's parts)."""
+    raw = read_raw_ascii(path)
+    for key in ("frequency", "onoise_spectrum"):
+        if key not in raw:
+            raise BenchError(f"{path} holds no {key}: not a noise spectrum")
+    if len(raw["frequency"]) < 10 or not np.all(np.isfinite(raw["onoise_spectrum"])):
+        raise BenchError(f"{path}: too few points or non-finite noise")
+    return raw
+
+
+def run(text, work, tag, cost, want=()):
+    figs, dev, it, _ = ngrun.run(text, work, tag, want=want)
+    cost.add(dev, it)
+    return figs
+
+
+def head(title):
+    return [f"* {title}", ngrun.header_includes().rstrip()]
+
+
+def code_sources(band, code, vdd):
+    out = [f"Vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5)]
+    out += [f"Vf{k} f{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(8)]
+    return out
+
+
+def dco_leaves(n1="n1", n2="n2", n3="n3", vv="vv"):
+    """The DCO's leaves wired as analog/dco.sp wires them, with the ring nodes named, so that a noise
+    deck can hold them."""
+    return [
+        f"Xhdr vdd {vv} en f0 f1 f2 f3 f4 f5 f6 f7 0 dco_header",
+        f"Xring {vv} {n1} {n2} {n3} 0 dco_ring",
+        f"Xbank {n1} {n2} {n3} b0 b1 b2 b3 b4 vdd 0 dco_bank",
+        f"Xtap {n1} ckv vdd 0 dco_tap",
+        f"Cvv {vv} 0 '1f*wire'", f"Cn1 {n1} 0 '1f*wire'", f"Cn2 {n2} 0 '1f*wire'",
+        f"Cn3 {n3} 0 '1f*wire'", "Cck ckv 0 '1f*wire'",
+    ]
+
+
+#-------------------------------------------------------------------------------
+# DCO tuning
+#-------------------------------------------------------------------------------
+def dco_tuning(work, vdd, corner, cost):
+    speed = dco.SPEED.get(corner, 0.8)
+    pairs = [(b, c) for b in range(NBANDS) for c in TUNING_CODES]
+    ncyc = 2
+    segs, t_end = dco.schedule(pairs, ncyc, WARM, speed)
+    fmax = max(dco.f_guess_ghz(b, c) for b, c in pairs) * 1.1e9 * speed
+    text, names = dco.deck(segs, vdd, ncyc, tran_end=t_end + dco.TAIL, maxstep=1 / (50 * fmax))
+    figs = run(text, work, "mm_tuning", cost, want=names)
+    dco.check_windows(segs, names, figs)
+    f = np.zeros((NBANDS, len(TUNING_CODES)))
+    for (b, c, _, _), n in zip(segs, names):
+        per = figs[n] / ncyc
+        if not per > 0:
+            raise BenchError(f"tuning: non-positive period at band {b} code {c}")
+        f[b, TUNING_CODES.index(c)] = 1.0 / per
+    if np.any(np.diff(f, axis=1) <= 0):
+        raise BenchError("tuning: frequency not rising with the fine code in some band")
+    if np.any(np.diff(f[:, 0]) <= 0):
+        raise BenchError("tuning: frequency not rising with the band code")
+    return f
+
+
+def channel_band(f):
+    holding = [b for b in range(NBANDS) if f[b, 0] <= F_CHANNEL <= f[b, -1]]
+    if not holding:
+        raise BenchError(f"no band holds {F_CHANNEL / 1e9} GHz")
+    return min(holding, key=lambda b: abs(F_CHANNEL - f[b, TUNING_CODES.index(128)]))
+
+
+#-------------------------------------------------------------------------------
+# DCO kicks and supply push (one transient at the channel's band, code 128)
+#-------------------------------------------------------------------------------
+def dco_dynamic(work, vdd, band, f_est, cost):
+    """Kicks of charge into n1 and vv at spread phases, then vdd with a slow ramp and two tones."""
+    t_est = 1.0 / f_est
+    kicks = []
+    t = WARM_DYN + 6 * t_est
+    for node in ("n1", "vv"):
+        for j in range(KICKS[node]):
+            kicks.append((node, t + (j / KICKS[node]) * t_est))
+            t += KICK_GAP[node] * t_est
+    # one triangle from t_tri, then the tones from t_tone (each from its zero), both about vdd
+    t_tri = t + 2 * t_est
+    t_tone = t_tri + TRIANGLE
+    t_stop = t_tone + LEAD + RECORD + 2 * t_est
+    records = {"triangle": (t_tri, t_tone), "tones": (t_tone + LEAD, t_tone + LEAD + RECORD),
+               "t_tri": t_tri, "t_tone": t_tone}
+    tri = [(t_tri, 0.0), (t_tri + TRIANGLE / 4, AMP), (t_tri + 3 * TRIANGLE / 4, -AMP), (t_tone, 0.0)]
+
+    tones = " + ".join(f"{AMP}*sin({2 * math.pi * fr:.8e}*(time-{t_tone:.8e}))" for fr in TONES)
+    lines = head("model_measure: DCO kicks, then a supply triangle, then supply tones")
+    lines += [f"Vdd vdd vtri PWL(0 0 {RAMP:.3e} {vdd})",
+              "Vtri vtri vrip PWL(0 0 " + " ".join(f"{a:.8e} {b:.6e}" for a, b in tri) + ")",
+              f"Brip vrip 0 V = time < {t_tone:.8e} ? 0 : {tones}",
+              f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
+    lines += code_sources(band, 128, vdd) + dco_leaves() + [f"Cl ckv 0 {CLOAD}"]
+    for i, (node, tk) in enumerate(kicks):
+        peak = 2 * KICK_Q[node] / KICK_WIDTH          # triangle of charge q
+        lines.append(f"Ik{i} 0 {node} PWL(0 0 {tk - KICK_WIDTH / 2:.9e} 0 {tk:.9e} {peak:.6e} "
+                     f"{tk + KICK_WIDTH / 2:.9e} 0)")
+    maxstep = t_est / 60
+    lines += [".option method=trap", ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              f"tran {maxstep:.3e} {t_stop:.6e} 0 {maxstep:.3e} uic",
+              "wrdata mm_dco_wave.txt v(ckv) v(n1) v(n2) v(n3) v(vv) v(vdd)",
+              ".endc", ".end"]
+    run("\n".join(lines) + "\n", work, "mm_dco", cost)
+    w = read_wave(os.path.join(work, "mm_dco_wave.txt"), 6)
+    if w[-1, 0] < t_stop * 0.999:
+        raise BenchError("DCO run ended early")
+    return w, kicks, records
+
+
+def isf(w, kicks, vdd):
+    """Sensitivities h(x) = edge delay / injected charge (s/C) at each kicked phase x (cycles after a
+    rising ckv edge), per node, and the unkicked period's waveforms at the n1 kick phases."""
+    t = w[:, 0]
+    rise = crossings(t, w[:, 1], vdd / 2, +1)
+    fall = crossings(t, w[:, 1], vdd / 2, -1)
+    out = {"n1": ([], []), "vv": ([], [])}
+    pers = []
+    for node, tk in kicks:
+        shift, per = kick_shift(rise, tk, KICK_FIT, KICK_WAIT[node])
+        shift_f, _ = kick_shift(fall, tk, KICK_FIT, KICK_WAIT[node])
+        pers.append(per)
+        r0 = rise[rise <= tk][-1]
+        out[node][0].append(((tk - r0) / per) % 1.0)
+        out[node][1].append(0.5 * (shift + shift_f) / KICK_Q[node])
+    per = float(np.median(pers))
+    # one unkicked period, just before the first kick, sampled at the n1 kick phases
+    tk0 = kicks[0][1]
+    r0 = rise[rise < tk0 - 2 * per][-1]
+    xs = np.array(out["n1"][0])
+    ts = r0 + xs * per
+    bias = {name: np.interp(ts, t, w[:, col]) for name, col in (("n1", 2), ("n2", 3), ("n3", 4),
+                                                                ("vv", 5))}
+    # the same period, finely sampled, for the ring's node-to-node lags
+    fine = r0 + np.arange(240) / 240 * per
+    wf = {name: np.interp(fine, t, w[:, col]) for name, col in (("n1", 2), ("n2", 3), ("n3", 4))}
+    lag2 = lag_of(wf["n1"], wf["n2"], 240)
+    lag3 = lag_of(wf["n1"], wf["n3"], 240)
+    return out, per, xs, bias, (lag2, lag3)
+
+
+def push_from_wave(w, records, vdd):
+    t = w[:, 0]
+    fall = crossings(t, w[:, 1], vdd / 2, -1)
+    sel = {}
+    for name in ("triangle", "tones"):
+        a, b = records[name]
+        sel[name] = fall[(fall >= a) & (fall <= b)]
+        if len(sel[name]) < 100:
+            raise BenchError(f"supply push: only {len(sel[name])} edges in the {name} record")
+    return (fit_triangle(sel["triangle"], records["t_tri"], TRIANGLE, AMP),
+            fit_tones(sel["tones"], TONES, records["t_tone"], AMP))
+
+
+def dco_noise_deck(vdd, band, phases, bias, h):
+    """One .noise a phase: the ring nodes and vv held at that phase's values by voltage sources whose
+    currents (the noise injected into each node) are summed with the node's sensitivity as weight.
+    KLU breaks .noise: the deck asks for the sparse solver. A direct Newton start, and gmin stepping
+    too, met singular matrices at some phases (internal nodes of idle header devices), so every
+    operating point comes from source stepping; rshunt (1 Gohm, 4kT/R far below any device's noise)
+    holds the bank's floating switch nodes."""
+    lines = head("model_measure: DCO device noise at the cycle's bias points")
+    lines += [".option sparse noopiter gminsteps=0 rshunt=1e9", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+    lines += code_sources(band, 128, vdd)
+    lines += dco_leaves()
+    lines.append(f"Cl ckv 0 {CLOAD}")
+    nodes = ("n1", "n2", "n3", "vv")
+    for n in nodes:
+        lines += [f"Vh{n} {n} 0 dc {bias[n][0]:.6f}", f"Hs{n} s{n} 0 Vh{n} 1"]
+    # u = sum of h_k * i_k (the edge delay's rate, dimensionless)
+    lines += [f"Eun1 u m1 sn1 0 {h['n1'][0]:.6e}", f"Eun2 m1 m2 sn2 0 {h['n2'][0]:.6e}",
+              f"Eun3 m2 m3 sn3 0 {h['n3'][0]:.6e}", f"Euvv m3 0 svv 0 {h['vv'][0]:.6e}",
+              "Vdum dum 0 dc 0 ac 1", "Rdum dum 0 1k noisy=0"]
+    lines += [".control", "set filetype=ascii"]
+    for j in range(len(phases)):
+        for n in nodes:
+            lines.append(f"alter vh{n} dc={bias[n][j]:.6f}")
+            gname = {"n1": "eun1", "n2": "eun2", "n3": "eun3", "vv": "euvv"}[n]
+            lines.append(f"alter @{gname}[gain]={h[n][j]:.6e}")
+        lines += ["noise v(u) vdum dec 4 1e4 1e10 1", "setplot previous", f"write mm_dconz_{j}.raw"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def noise_parts(raw, f_eval):
+    """Thermal density (everything but the 1/f parts, at the highest frequency below f_eval) and each
+    device's 1/f amplitude spectrum, from a noise1 raw file."""
+    f = raw["frequency"]
+    tot = raw["onoise_spectrum"] ** 2
+    flick = {n: a for n, a in raw.items() if n.startswith("onoise_") and n.endswith("_1overf")}
+    fl2 = sum(a ** 2 for a in flick.values()) if flick else np.zeros_like(f)
+    k = int(np.nonzero(f <= f_eval)[0][-1])
+    white = float(tot[k] - fl2[k])
+    return f, white, flick
+
+
+def dco_pn(work, vdd, band, cost, w, kicks):
+    sens, per, xs, bias, (lag2, lag3) = isf(w, kicks, vdd)
+    f0 = 1.0 / per
+    h_n1 = np.array(sens["n1"][1])
+    # ring symmetry: n2 and n3 carry n1's sensitivity delayed by their measured lags
+    h = {"n1": h_n1,
+         "n2": periodic_interp(xs - lag2, sens["n1"][0], sens["n1"][1]),
+         "n3": periodic_interp(xs - lag3, sens["n1"][0], sens["n1"][1]),
+         "vv": periodic_interp(xs, sens["vv"][0], sens["vv"][1])}
+    text = dco_noise_deck(vdd, band, xs, bias, h)
+    run(text, work, "mm_dco_noise", cost)
+    whites, flicks, freqs = [], {}, None
+    for j in range(len(xs)):
+        raw = read_noise(os.path.join(work, f"mm_dconz_{j}.raw"))
+        freqs, white, flick = noise_parts(raw, 1e9)
+        whites.append(white)
+        for n, a in flick.items():
+            flicks.setdefault(n, []).append(a)
+    # white: <h^2 S>/2; flicker: each device coherent over the cycle (its sign taken as constant,
+    # an upper bound for the ring's devices, exact for the header's steady ones)
+    c_white = float(np.mean(whites)) / 2
+    fl = np.zeros_like(freqs)
+    for a in flicks.values():
+        fl += np.mean(np.array(a), axis=0) ** 2
+    fl_at = np.interp(np.log(OFFSETS), np.log(freqs), fl) / 2
+    l_dbc = l_from_diffusion(f0, c_white, fl_at, OFFSETS)
+    info = {"f0": f0, "h_n1_rms": float(np.sqrt(np.mean(h_n1 ** 2))),
+            "h_vv_mean": float(np.mean(sens["vv"][1])), "lags": (lag2, lag3)}
+    return {"f_hz": f0, "offsets_hz": list(OFFSETS), "l_dbc_hz": l_dbc}, info
+
+
+#-------------------------------------------------------------------------------
+# buffers: delay push (two supply copies) and edge noise (.noise at the trip point)
+#-------------------------------------------------------------------------------
+REF_SINE = (0.2, 0.15)          # reference pad: 0.3 Vpp sine, the slowest input the buffer takes
+RT_LOAD = "0.5f"                # converter's stop input beyond the 1f*wire net
+REF_LOAD = "5f"                 # as the bufs bench
+
+
+def ref_push_deck(vdd):
+    t_stop = 6 / F_REF
+    lines = head("model_measure: ref_buf delay push") + [
+        ".option method=trap noopiter",
+        f"Vsin sin 0 sin({REF_SINE[0]} {REF_SINE[1]} {F_REF:.6e} 0 0 0)"]
+    for tag, dv in (("l", -DV), ("h", DV)):
+        lines += [f"Rs{tag} sin in_{tag} 50", f"Vdd{tag} vdd_{tag} 0 {{vdd{dv:+.4f}}}",
+                  f"Xr{tag} in_{tag} out_{tag} vdd_{tag} 0 ref_buf",
+                  f"Cl{tag} out_{tag} 0 {REF_LOAD}", f"Cw{tag} out_{tag} 0 '1f*wire'",
+                  f".nodeset v(xr{tag}.a)={{vdd/2}} v(xr{tag}.b)={{vdd/2}} v(xr{tag}.c)={{vdd/2}}"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              f"tran 1p {t_stop:.6e} 0 4p", "wrdata mm_ref_wave.txt v(out_l) v(out_h) v(sin)",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_stop
+
+
+def fast_push_deck(vdd, f_ck):
+    """retime_ff and out_buf, each at vdd - DV and vdd + DV, from one clock at the channel's frequency."""
+    t = 1.0 / f_ck
+    n_cyc = 28
+    t_stop = n_cyc * t
+    # ckp: the prescaler's output, ckv / 2 about 25 ps late; d: the MMD's output, one ckp period high
+    # in four, changing just after a falling ckp (a whole ckp period of setup)
+    d_pts = ["0 0"]
+    for k in range(2, n_cyc // 2, 4):
+        a = (2 * k + 1) * t + 25e-12 + 30e-12
+        b = a + 2 * t
+        d_pts += [f"{a:.6e} 0", f"{a + 15e-12:.6e} {{vdd}}", f"{b:.6e} {{vdd}}", f"{b + 15e-12:.6e} 0"]
+    lines = head("model_measure: retime_ff and out_buf delay push") + [
+        ".option method=trap noopiter",
+        f"Vck ckv 0 pulse(0 {{vdd}} 0 15p 15p {t / 2 - 15e-12:.6e} {t:.6e})", "Cwck ckv 0 '1f*wire'",
+        f"Vckp ckp 0 pulse(0 {{vdd}} 25p 15p 15p {t - 15e-12:.6e} {2 * t:.6e})", "Cwckp ckp 0 '1f*wire'",
+        f"Vd d 0 PWL({' '.join(d_pts)})", "Cwd d 0 '1f*wire'",
+        f"Ven en 0 PWL(0 0 {4 * t:.6e} 0 {4 * t + 20e-12:.6e} {{vdd}})"]
+    for tag, dv in (("l", -DV), ("h", DV)):
+        lines += [f"Vdd{tag} vdd_{tag} 0 {{vdd{dv:+.4f}}}",
+                  f"Xt{tag} d ckp ckv q_{tag} vdd_{tag} 0 retime_ff",
+                  f"Cq{tag} q_{tag} 0 {RT_LOAD}", f"Cwq{tag} q_{tag} 0 '1f*wire'",
+                  f"Xo{tag} ckv en out_{tag} vdd_{tag} 0 out_buf",
+                  f"Co{tag} out_{tag} 0 '0.5p*cscale'", f"Cwo{tag} out_{tag} 0 '1f*wire'"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              f"tran 1p {t_stop:.6e} 0 2p uic",
+              "wrdata mm_fast_wave.txt v(q_l) v(q_h) v(out_l) v(out_h) v(ckv)", ".endc", ".end"]
+    return "\n".join(lines) + "\n", t_stop
+
+
+def copy_shift(t, v_lo, v_hi, vdd, t_from, direction=+1, n_min=2):
+    """Mean delay of the high-supply copy's edges against the low one's (each at its own vdd/2)."""
+    lo = crossings(t, v_lo, (vdd - DV) / 2, direction)
+    hi = crossings(t, v_hi, (vdd + DV) / 2, direction)
+    lo, hi = lo[lo > t_from], hi[hi > t_from]
+    n = min(len(lo), len(hi))
+    if n < n_min:
+        raise BenchError(f"only {n} edges to compare between the supply copies")
+    d = hi[:n] - lo[:n]
+    if np.max(np.abs(d)) > 50e-12:
+        raise BenchError("supply copies' edges do not pair up")
+    return float(np.mean(d))
+
+
+def bufs_push(work, vdd, f_ck, cost):
+    text, t_stop = ref_push_deck(vdd)
+    run(text, work, "mm_ref_push", cost)
+    w = read_wave(os.path.join(work, "mm_ref_wave.txt"), 3)
+    t = w[:, 0]
+    push = {"ref_buf": copy_shift(t, w[:, 1], w[:, 2], vdd, 2 / F_REF, n_min=3) / (2 * DV)}
+    slope_ref_out = edge_slope(t, w[:, 1], (vdd - DV) / 2, 2 / F_REF)
+    text, t_stop = fast_push_deck(vdd, f_ck)
+    run(text, work, "mm_fast_push", cost)
+    w = read_wave(os.path.join(work, "mm_fast_wave.txt"), 5)
+    t = w[:, 0]
+    push["retime_ff"] = copy_shift(t, w[:, 1], w[:, 2], vdd, 4 / f_ck) / (2 * DV)
+    push["out_buf"] = copy_shift(t, w[:, 3], w[:, 4], vdd, 12 / f_ck, n_min=10) / (2 * DV)
+    return push, slope_ref_out
+
+
+RAMP_IN = "Vramp {src}0 0 PWL(0 0 {t_ramp} {vdd})"
+NOISE_BLOCKS = {
+    # tag: (block, instance lines, input source, output node, trip search)
+    "ref": ("ref_buf", ["Vin rin 0 dc {ref_dc} ac 1", "Rs rin rin2 50 noisy=0", "Xr rin2 rout vdd 0 ref_buf",
+                        f"Cl rout 0 {REF_LOAD}", "Cw rout 0 '1f*wire'",
+                        ".nodeset v(xr.a)={vdd/2} v(xr.b)={vdd/2} v(xr.c)={vdd/2}"], "vin", "rout", False),
+    "rt": ("retime_ff", ["Vin tck tck0 dc 0 ac 1", RAMP_IN.format(src="tck", t_ramp="{t_ramp}", vdd="{vdd}"),
+                         "Vtp tckp 0 dc 0", "Vtd td 0 dc 0", "Xt td tckp tck tq vdd 0 retime_ff",
+                         f"Ctq tq 0 {RT_LOAD}", "Cwq tq 0 '1f*wire'"], "vin", "xt.r1", True),
+    "ob": ("out_buf", ["Vin ock ock0 dc 0 ac 1", RAMP_IN.format(src="ock", t_ramp="{t_ramp}", vdd="{vdd}"),
+                       "Voe oen 0 {vdd}", "Xo ock oen oout vdd 0 out_buf", "Coo oout 0 '0.5p*cscale'",
+                       "Cwo oout 0 '1f*wire'"], "vin", "xo.ckb", True),
+    "fr": ("tdc_front", ["Vin fst fst0 dc 0 ac 1", RAMP_IN.format(src="fst", t_ramp="{t_ramp}", vdd="{vdd}"),
+                         "Vfs fsp 0 dc 0", "Vfc fcal 0 dc 0", "Xf fst fsp fcal fen fsgn vdd 0 tdc_front",
+                         "Cfe fen 0 '1f*wire'"], "vin", "xf.r1", True),
+}
+
+
+NOISE_OP = {"ref": "noopiter", "rt": "noopiter gminsteps=0", "ob": "noopiter", "fr": "noopiter"}
+T_RAMP = 10e-9
+FIRST_STAGE_LEVEL = 0.6     # of vdd: the first stage switching, the next one not yet
+
+
+def bufs_noise_deck(vdd, tag, op=None):
+    """.noise of one block's first stage, its input held at the DC level found on a slow ramp where
+    that stage's output has fallen to 0.6 vdd (switching; the stages after it are not, so the operating
+    point is a plain logic state: with every stage at its trip point the chain's gain made the
+    operating point fail). ref_buf is AC-coupled and self-biased: its chain sits at its trip points by
+    itself and is taken whole. The operating point starts from gmin stepping, or for retime_ff from
+    source stepping (the other ways met singular matrices at the devices' self-heating nodes at tt);
+    bufs_noise tries the others where that fails."""
+    name, inst, src, out, search = NOISE_BLOCKS[tag]
+    lines = head(f"model_measure: {name} noise at the switching point")
+    lines += [f".option sparse {NOISE_OP[tag] if op is None else op} rshunt=1e9", "Vdd vdd 0 {vdd}"]
+    lines += [x.replace("{ref_dc}", f"{REF_SINE[0]}").replace("{t_ramp}", f"{T_RAMP:.3e}") for x in inst]
+    lines += [".control", "set filetype=ascii"]
+    if search:
+        lines += [f"tran 5p {T_RAMP:.3e}",
+                  f"meas tran ttrip when v({out})={FIRST_STAGE_LEVEL * vdd:.5f} fall=1",
+                  f"let vtrip = ttrip / {T_RAMP:.3e} * {vdd}", "print vtrip", f"alter {src} dc=$&vtrip"]
+    lines += [f"noise v({out}) {src} dec 4 1e4 1e10 1", "setplot previous", f"write mm_nz_{tag}.raw",
+              f"ac lin 1 {F_REF:.6e} {F_REF:.6e}", f"let g_{tag} = mag(v({out}))", f"print g_{tag}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edge_sigma(raw, gain):
+    """Input-referred white (thermal) rms and 1/f density of a trip-point .noise run."""
+    f = raw["frequency"]
+    tot = raw["onoise_spectrum"] ** 2
+    fl = sum(a ** 2 for n, a in raw.items() if n.startswith("onoise_") and n.endswith("_1overf"))
+    if isinstance(fl, int):
+        fl = np.zeros_like(f)
+    white = np.maximum(tot - fl, 0.0)
+    var = float(np.trapezoid(white, f)) / gain ** 2
+    return math.sqrt(var), f, fl / gain ** 2
+
+
+def bufs_noise(work, vdd, slopes, f_clk, cost):
+    out, sig = {}, {}
+    for tag, name in (("ref", "ref_buf"), ("rt", "retime_ff"), ("ob", "out_buf"), ("fr", "tdc_front")):
+        want = (f"g_{tag}", "vtrip") if NOISE_BLOCKS[tag][4] else (f"g_{tag}",)
+        # the same operating point by the first way that runs clean (each has failed at some corner);
+        # a failed try costs a few thousand iterations and is not counted
+        tried = []
+        for op in dict.fromkeys([NOISE_OP[tag], "noopiter", "noopiter gminsteps=0", ""]):
+            try:
+                figs = run(bufs_noise_deck(vdd, tag, op), work, f"mm_noise_{tag}", cost, want=want)
+                break
+            except BenchError as e:
+                tried.append(f"[{op or 'newton'}] {e}")
+        else:
+            raise BenchError(f"{name}: no clean operating point: " + "; ".join(tried))
+        gain = figs[f"g_{tag}"]
+        if not gain > 1e-3:
+            raise BenchError(f"{name}: no gain from its input at the trip point ({gain:g})")
+        raw = read_noise(os.path.join(work, f"mm_nz_{tag}.raw"))
+        s_in, f, fl_in = edge_sigma(raw, gain)
+        slope = slopes[name]
+        sigma = s_in / slope
+        sig[name] = sigma
+        if name == "tdc_front":
+            continue
+        fl_tau = np.interp(np.log(OFFSETS), np.log(f), fl_in) / slope ** 2
+        out[name] = {"f_hz": f_clk[name], "offsets_hz": list(OFFSETS),
+                     "l_dbc_hz": l_from_edge_noise(f_clk[name], white_edge_density(sigma, f_clk[name]),
+                                                   fl_tau, OFFSETS)}
+    return out, sig
+
+
+#-------------------------------------------------------------------------------
+# converter: stage-1 word against interval, step, cal-mode step at two supplies
+#-------------------------------------------------------------------------------
+def ring_state(p):
+    """State index 0..9 of the 5-stage ring from its state bits (rtl/conrill_tdc_decode.sv)."""
+    n = [1 - b for b in p]
+    if n[0] == n[4]:
+        j = 0
+    elif n[1] == n[0]:
+        j = 1
+    elif n[2] == n[1]:
+        j = 2
+    elif n[3] == n[2]:
+        j = 3
+    else:
+        j = 4
+    return (4 if j == 0 else j - 1) + (5 if n[0] else 0)
+
+
+def stage1_position(bits):
+    """P1 = 10 c1 + s1 (modulo 640) from sgn, c1[0..5], p1[0..4], p2[0..4]."""
+    c1 = sum(int(bits[1 + k]) << k for k in range(6))
+    return 10 * c1 + ring_state([int(b) for b in bits[7:12]])
+
+
+def fit_step(intervals, y1):
+    """Least squares interval = step * y1 + offset; the error of each word against its interval."""
+    y1 = np.asarray(y1, float)
+    x = np.asarray(intervals, float)
+    if len(set(y1.tolist())) < 3:
+        raise BenchError("converter: fewer than three distinct words over the intervals")
+    step, off = np.polyfit(y1, x, 1)
+    if not step > 0:
+        raise BenchError(f"converter: word does not rise with the interval (step {step:g})")
+    return float(step), float(off), step * y1 + off - x
+
+
+def tdc_pwl(edges, width, level="1"):
+    pts = ["0 0"]
+    for e in edges:
+        a = e - 7.5e-12
+        pts += [f"{a:.6e} 0", f"{a + 15e-12:.6e} {level}", f"{a + width:.6e} {level}",
+                f"{a + width + 15e-12:.6e} 0"]
+    return " ".join(pts)
+
+
+def tdc_deck(vdd, order, n_cal):
+    """Stage 1 over the intervals in the given order, then cal mode at vdd - DV and vdd + DV."""
+    n_norm = TDC_WARM + len(order)
+    n_total = n_norm + 2 * n_cal
+    starts = T0_TDC + np.arange(n_total) / F_REF
+    x = np.concatenate([np.full(TDC_WARM, 400e-12), INTERVALS[order]])
+    stops = starts[:n_norm] + x
+    t_cal = starts[n_norm] - 1.0e-9
+    t_step = starts[n_norm + n_cal] - 1.0e-9
+    t_stop = starts[-1] + T_SAMPLE + 60e-12
+    lines = head("model_measure: converter words against interval, then cal mode at two supplies")
+    lines += [f".include {ROOT}/analog/tdc.sp",
+              ".option method=trap chgtol=1e-17 xmu=0.4 rshunt=1e12 interp",
+              "Vdrv vdrv 0 {vdd}",
+              f"Vru ru 0 PWL({tdc_pwl(starts, 0.5 / F_REF - 15e-12)})",
+              f"Vdu du 0 PWL({tdc_pwl(stops, 500e-12)})",
+              f"Vcal cal 0 PWL(0 0 {t_cal:.6e} 0 {t_cal + 20e-12:.6e} {{vdd}})",
+              "* bench drivers: two kit inverters on each edge (real edges and source impedance)",
+              "Nra ra ru2 vdrv vdrv pmos_lvt l=20n nfin=4", "Nrb ra ru2 0 0 nmos_lvt l=20n nfin=4",
+              "Nrc ref ra vdrv vdrv pmos_lvt l=20n nfin=8", "Nrd ref ra 0 0 nmos_lvt l=20n nfin=8",
+              "Nda da du2 vdrv vdrv pmos_lvt l=20n nfin=4", "Ndb da du2 0 0 nmos_lvt l=20n nfin=4",
+              "Ndc div_rt da vdrv vdrv pmos_lvt l=20n nfin=8", "Ndd div_rt da 0 0 nmos_lvt l=20n nfin=8",
+              "Eru ru2 0 ru 0 {vdd}", "Edu du2 0 du 0 {vdd}",
+              "Cwr ref 0 '1f*wire'", "Cwd div_rt 0 '1f*wire'",
+              f"Vdd vdd 0 PWL(0 {{vdd-{DV}}} {t_step:.6e} {{vdd-{DV}}} {t_step + 50e-12:.6e} {{vdd+{DV}}})",
+              "X1 ref div_rt cal " + " ".join(WORDS) + " vdd 0 tdc"]
+    lines += [f"Cl_{w} {w} 0 0.5f" for w in WORDS]
+    for g in ("xgro1", "xgro2"):
+        lines.append(f".ic v(x1.{g}.n0)=0 v(x1.{g}.n1)={vdd} v(x1.{g}.n2)=0 v(x1.{g}.n3)={vdd} "
+                     f"v(x1.{g}.n4)={vdd / 2}")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=7",
+              f"tran 50p {t_stop:.6e} 0 10p uic",
+              "wrdata mm_tdc_words.txt " + " ".join(f"v({w})" for w in WORDS), ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts, n_norm
+
+
+TDC_ORDER_SEED = 7
+N_CAL = 4                   # reference periods in cal mode at each supply
+
+
+def tdc_measure(work, vdd, cost):
+    order = np.random.default_rng(TDC_ORDER_SEED).permutation(len(INTERVALS))
+    text, starts, n_norm = tdc_deck(vdd, order, N_CAL)
+    run(text, work, "mm_tdc", cost)
+    return tdc_analyse(work, vdd, order, starts, n_norm)
+
+
+def tdc_analyse(work, vdd, order, starts, n_norm):
+    w = read_wave(os.path.join(work, "mm_tdc_words.txt"), len(WORDS))
+    t = w[:, 0]
+    ts = starts + T_SAMPLE
+    if t[-1] < ts[-1] - 1e-13:
+        raise BenchError("converter run ended before its last sample")
+    i_s = np.searchsorted(t, ts - 1e-13)
+    if np.max(np.abs(t[i_s] - ts)) > 1e-13:
+        raise BenchError("converter words are not on the sample instants")
+    high = w[:, 1:] > vdd / 2
+    bits = high[i_s].astype(int)
+    # a word is read only while stage 1 is held: no bit moves within 200 ps of the sample
+    quiet = [bool(np.all(high[max(i - 4, 0):i + 5] == high[i])) for i in i_s]
+    pos = [stage1_position(b) for b in bits]
+    y1 = [(pos[n] - pos[n - 1]) % 640 for n in range(TDC_WARM, n_norm)]
+    if not all(quiet[TDC_WARM - 1:n_norm]):
+        raise BenchError("converter: a word was still moving at its sample instant")
+    wrong = sum(int(bits[n][0]) for n in range(TDC_WARM, n_norm))
+    if wrong:
+        raise BenchError(f"converter: sign set on {wrong} of {n_norm - TDC_WARM} late divider edges "
+                         f"(150..650 ps after ref): its words do not follow the interval")
+    step, off, err = fit_step(INTERVALS[order], y1)
+
+    # cal mode: stage 1 runs a whole reference period every other period, so two held samples two
+    # periods apart hold the steps of one period; at vdd - DV, then at vdd + DV
+    expect = 1.0 / F_REF / step
+
+    def cal_counts(first, last):
+        out = []
+        for n in range(first, last + 1):
+            if quiet[n] and quiet[n - 2]:
+                c = (pos[n] - pos[n - 2]) % 640
+                out.append(c + 640 * round((expect - c) / 640))
+        if not out or max(out) - min(out) > 1:
+            raise BenchError(f"converter cal counts missing or disagreeing: {out}")
+        return float(np.mean(out))
+    c_lo = cal_counts(n_norm + 2, n_norm + N_CAL - 1)
+    c_hi = cal_counts(n_norm + N_CAL + 2, n_norm + 2 * N_CAL - 1)
+    if abs(0.5 * (c_lo + c_hi) - expect) > 0.1 * expect:
+        raise BenchError(f"converter cal count {c_lo:g} far from the fitted step's {expect:.1f}")
+    # the interval of 400 ps read in steps grows as the step shrinks with vdd
+    push = 400e-12 * (c_hi - c_lo) / (0.5 * (c_lo + c_hi)) / (2 * DV)
+    k = np.argsort(INTERVALS[order])
+    return {"step_s": step, "err_curve": {"interval_s": INTERVALS[order][k].tolist(),
+                                          "err_s": err[k].tolist()},
+            "push": push, "cal": (c_lo, c_hi), "offset_s": off}
+
+
+#-------------------------------------------------------------------------------
+# the parameter dict
+#-------------------------------------------------------------------------------
+SOURCES = {
+    "method": "measured by benches/model_measure.py at this corner and wire load (transistors); "
+              "noise figures are estimates from .noise and simulated sensitivities",
+    "tuning": "every band at fine codes 0, 128, 255, two periods a segment",
+    "dco_push": "band holding 5.9375 GHz, code 128: 1 MHz is the quasi-static push from one 40 ns "
+                "triangle of 5 mV peaks about vdd; 30 and 100 MHz from 5 mV tones applied together about "
+                "vdd, read after 10 ns",
+    "delay_push_s_per_v": "ref_buf (0.3 Vpp sine in), retime_ff (ckv to q) and out_buf: copies at "
+                          "vdd -+ 10 mV; tdc: 400 ps times the cal-mode step's change",
+    "dco_pn": f"impulse sensitivity from charge kicks ({KICKS['n1']} on n1, {KICKS['vv']} on vv; n2, "
+              f"n3 by the ring's lags), device noise from .noise at {KICKS['n1']} bias points of the "
+              "cycle; 1/f parts taken coherent over the cycle device by device (an upper bound); "
+              "the tap's own edge noise is not included",
+    "buf_pn": "input-referred .noise of the first stage at its switching point over the input "
+              "edge's slope, per rising edge (ref_buf: the whole self-biased chain)",
+    "tdc": f"stage-1 word against {len(INTERVALS)} intervals in 150..650 ps, spread over the step's phase "
+           "(least-squares step); noise "
+           "from the front's first stage, twice (window opening and closing); the ring's own jitter "
+           "over the window is not included",
+}
+
+
+def measure_blocks(work, vdd, cost):
+    """Everything but the converter: tuning, the DCO's push and phase noise, the buffers."""
+    f = dco_tuning(work, vdd, ngrun.env("SIGNOFF_CORNER"), cost)
+    band = channel_band(f)
+    f_mid = f[band, TUNING_CODES.index(128)]
+
+    w, kicks, records = dco_dynamic(work, vdd, band, f_mid, cost)
+    s_dc, s_tones = push_from_wave(w, records, vdd)
+    pn, info = dco_pn(work, vdd, band, cost, w, kicks)
+    slope_ckv = edge_slope(w[:, 0], w[:, 1], vdd / 2, WARM_DYN)
+
+    delay_push, slope_ref = bufs_push(work, vdd, f_mid, cost)
+    slopes = {"ref_buf": 2 * math.pi * F_REF * REF_SINE[1], "retime_ff": slope_ckv, "out_buf": slope_ckv,
+              "tdc_front": slope_ref}
+    f_clk = {"ref_buf": F_REF, "retime_ff": F_REF, "out_buf": f_mid}
+    buf_pn, sigma = bufs_noise(work, vdd, slopes, f_clk, cost)
+    return {
+        "tuning": {"codes": list(TUNING_CODES), "f_hz": f.tolist()},
+        "dco_push": {"f_hz": [1e6] + list(TONES), "s_per_v": [abs(s_dc)] + list(s_tones)},
+        "delay_push_s_per_v": delay_push,
+        "dco_pn": pn,
+        "buf_pn": buf_pn,
+        "fine_lsb_hz": float((f[band, -1] - f[band, 0]) / 255),
+        "diagnostics": {"band": band, "s_dc_signed_per_v": s_dc, "h_n1_rms_s_per_c": info["h_n1_rms"],
+                        "h_vv_mean_s_per_c": info["h_vv_mean"], "ring_lags": list(info["lags"]),
+                        "edge_sigma_s": sigma},
+    }
+
+
+def measure(work, vdd, cost):
+    """Measure the blocks at this corner and wire load; return the model's parameter dict and write
+    it as model_params.json in work. Raises BenchError on any failed measure."""
+    blocks = measure_blocks(work, vdd, cost)
+    tdc = tdc_measure(work, vdd, cost)
+    blocks["delay_push_s_per_v"]["tdc"] = tdc["push"]
+    # opening and closing edges of the window, the closing one taken equal to the opening one
+    tdc_noise = math.sqrt(2) * blocks["diagnostics"]["edge_sigma_s"]["tdc_front"]
+    blocks["diagnostics"].update({"cal_counts": list(tdc["cal"]), "tdc_offset_s": tdc["offset_s"]})
+    params = {
+        "corner": ngrun.env("SIGNOFF_CORNER"), "wire": float(ngrun.env("SIGNOFF_WIRE")), "vdd": vdd,
+        "temp_c": float(ngrun.env("SIGNOFF_TEMP")), "f_ref_hz": F_REF,
+        "tuning": blocks["tuning"],
+        "dco_push": blocks["dco_push"],
+        "delay_push_s_per_v": blocks["delay_push_s_per_v"],
+        "dco_pn": blocks["dco_pn"],
+        "buf_pn": blocks["buf_pn"],
+        "tdc": {"step_s": tdc["step_s"], "noise_s_rms": tdc_noise, "err_curve": tdc["err_curve"]},
+        "fine_lsb_hz": blocks["fine_lsb_hz"],
+        "sources": SOURCES,
+        "diagnostics": blocks["diagnostics"],
+    }
+    check_finite(params, "params")
+    with open(os.path.join(work, "model_params.json"), "w") as fh:
+        json.dump(params, fh, indent=1)
+    return params
+
+
+def check_finite(x, where):
+    if isinstance(x, dict):
+        for k, v in x.items():
+            check_finite(v, f"{where}.{k}")
+    elif isinstance(x, (list, tuple)):
+        for i, v in enumerate(x):
+            check_finite(v, f"{where}[{i}]")
+    elif isinstance(x, float) and not math.isfinite(x):
+        raise BenchError(f"{where} is not finite")
+
+
+#-------------------------------------------------------------------------------
+# development driver
+#-------------------------------------------------------------------------------
+CORNERS = {"tt": ("TT", 0.70, 25, 1.0), "ss_hot": ("SS", 0.665, 125, 1.2),
+           "ff_cold": ("FF", 0.735, -40, 0.8)}
+LEAVES = ("ref_buf", "dco_header", "dco_ring", "dco_bank", "dco_tap", "div_presc", "div_mmd", "retime_ff",
+          "div_cnt", "tdc_front", "tdc_gro", "tdc_cnt", "tdc_resid", "out_buf")
+
+
+def dev_env(work, corner, wire):
+    """Header, netlist and environment as signoff gives a command bench (development only)."""
+    proc, vdd, temp, scale = CORNERS[corner]
+    os.makedirs(work, exist_ok=True)
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    hdr = os.path.join(work, "header.spice")
+    with open(hdr, "w") as f:
+        f.write(f"* {corner} wire={wire}\n.include {pdk}/asap7/models/ngspice/7nm_{proc}.pm\n"
+                f".option seed=1 method=trap\n.temp {temp}\n.param vdd={vdd}\n.param rscale={scale}\n"
+                f".param cscale={scale}\n.param wire={wire}\n")
+    net = os.path.join(work, "cells.spice")
+    with open(net, "w") as f:
+        for c in LEAVES:
+            f.write(open(os.path.join(ROOT, "analog", f"{c}.sp")).read() + "\n")
+    os.environ.update({"SIGNOFF_DIR": work, "SIGNOFF_HEADER": hdr, "SIGNOFF_NETLIST": net,
+                       "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
+                       "SIGNOFF_WIRE": str(wire)})
+    return vdd
+
+
+def dev_main():
+    """python3 benches/model_measure.py [corner] [wire] [--blocks]: measure() (or all but the converter)
+    in build/model_measure/<point>, with the header and netlist that signoff would give."""
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    corner = args[0] if args else "tt"
+    wire = float(args[1]) if len(args) > 1 else 1.0
+    work = os.path.join(ROOT, "build", "model_measure", f"{corner}_wire_{wire:g}")
+    vdd = dev_env(work, corner, wire)
+    cost = ngrun.Cost()
+    try:
+        if "--blocks" in sys.argv:
+            # everything but the converter, for a point where the converter fails
+            print(json.dumps(measure_blocks(work, vdd, cost)["diagnostics"], indent=1))
+            cost.report()
+            return
+        p = measure(work, vdd, cost)
+    except BenchError as e:
+        cost.report()
+        ngrun.fail(str(e))
+    print(json.dumps({k: p[k] for k in ("dco_push", "delay_push_s_per_v", "dco_pn", "diagnostics")},
+                     indent=1))
+    print(f"tdc step_s = {p['tdc']['step_s']:.4e}, noise_s_rms = {p['tdc']['noise_s_rms']:.4e}")
+    cost.report()
+
+
+if __name__ == "__main__":
+    dev_main()

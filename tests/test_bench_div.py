@@ -1,0 +1,115 @@
+#-------------------------------------------------------------------------------
+# test_bench_div.py  Divider bench: latency, periods, margin, counts
+#-------------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import div  # noqa: E402
+import ngrun  # noqa: E402
+
+
+def divider_edges(nint, d_release, latency):
+    """Edges of an ideal divider that takes the ratio registered on ckl k at edge k + latency."""
+    f, regs, rises, falls = div.lat_plan(nint, d_release)
+    T = 1.0 / f
+    e = [rises[1] + d_release]
+    k = 1
+    while len(e) < len(rises) - 1:
+        k += 1
+        r = regs[min(max(k - latency, 0), len(regs) - 1)]
+        e.append(e[-1] + r * T)
+    return f, regs, rises, np.array(e)
+
+
+@pytest.mark.parametrize("nint", [15, 23])
+def test_latency_two_edges_is_clean(nint):
+    f, regs, rises, e = divider_edges(nint, 0.7e-9, 2)
+    errors, eps = div.latency_check(e, rises, regs, f, 2)
+    assert errors == 0
+    # the plan centres the offsets on PHI and reaches near +-7/8 T_DCO
+    v = [eps[k] for k in sorted(eps) if k >= 2]
+    assert min(v) == pytest.approx(-0.875, abs=0.01)
+    assert max(v) == pytest.approx(0.875, abs=0.01)
+
+
+@pytest.mark.parametrize("latency", [1, 3])
+def test_latency_off_by_one_is_caught(latency):
+    f, regs, rises, e = divider_edges(15, 0.7e-9, latency)
+    errors, _ = div.latency_check(e, rises, regs, f, 2)
+    assert errors >= 3
+
+
+def test_latency_missing_edge_is_an_error():
+    f, regs, rises, e = divider_edges(23, 0.7e-9, 2)
+    errors, _ = div.latency_check(np.delete(e, 5), rises, regs, f, 2)
+    assert errors >= 1
+
+
+def test_mash_mean_and_range():
+    y = div.mash11(0.75, 64, 0.0, 0.0)
+    assert np.mean(y) == pytest.approx(0.75, abs=0.05)
+    assert set(y) <= {-1, 0, 1, 2}
+
+
+def test_period_errors():
+    f = 5e9
+    t_rel = 5e-9
+    ratio = {True: 20, False: 24}
+    e = [t_rel + 0.3e-9]
+    for r in (20, 20, 24, 24):
+        e.append(e[-1] + r / f)
+    at = lambda x: ratio[x < 12e-9]  # noqa: E731
+    bad, seen, rel = div.period_errors(np.array(e), f, at, t_rel, "t")
+    assert bad == 0 and seen == [20, 20, 24, 24] and rel == pytest.approx(300, abs=1e-6)
+    e2 = list(e)
+    e2[2] += 1 / f                      # a period of 21 and one of 19
+    bad, _, _ = div.period_errors(np.array(e2), f, at, t_rel, "t")
+    assert bad == 2
+    bad, _, _ = div.period_errors(np.array([2e-9] + e), f, at, t_rel, "t")
+    assert bad == 1                     # an edge while the divider is held
+    with pytest.raises(ngrun.BenchError):
+        div.period_errors(np.array(e[:1]), f, at, t_rel, "t")
+
+
+def square(t, period, delay):
+    return np.where(((t - delay) % period) < period / 2, 1.0, 0.0)
+
+
+@pytest.mark.parametrize("early,late", [(0.2, 0.3), (0.3, 0.2)])
+def test_retime_margin_picks_the_smaller(early, late):
+    T = 200e-12
+    t = np.arange(0, 20e-9, 0.5e-12)
+    ckd = square(t, T, 0.0)
+    # q1b changes early*T after a ckd edge, then late*T before one
+    q1b = np.zeros_like(t)
+    q1b[(t > 3e-9 + early * T) & (t < 4e-9 - late * T)] = 1.0
+    m = div.retime_margin(t, q1b, ckd, 0.5, 1e-9, T)
+    assert m == pytest.approx(100 * min(early, late), abs=0.5)
+
+
+def test_retime_margin_needs_transitions():
+    t = np.arange(0, 5e-9, 1e-12)
+    with pytest.raises(ngrun.BenchError):
+        div.retime_margin(t, np.zeros_like(t), square(t, 2e-10, 0), 0.5, 1e-9, 2e-10)
+
+
+def test_cnt_errors():
+    # 5.9375 GHz, 8 reference periods: 95 counts; the counter wraps at 1024
+    assert div.cnt_errors([1000, 71], [8], 5.9375e9) == [0.0]
+    assert div.cnt_errors([10, 106], [8], 5.9375e9) == [1.0]
+    assert div.cnt_errors([10, 104], [8], 5.9375e9) == [1.0]
+    with pytest.raises(ngrun.BenchError):
+        div.cnt_errors([10], [8], 5.9375e9)
+
+
+def test_crossings():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert div.crossings(t, v, 0.25).tolist() == [0.25]
+    assert div.crossings(t, v, 0.25, False).tolist() == [2.75]

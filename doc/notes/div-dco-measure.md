@@ -20,3 +20,8 @@ the DCO is started exactly as its own bench starts it; a change of that interfac
 with a message. While the DCO did not converge cleanly, the divider was designed and checked on a copy of
 the project without analog/dco.sp, so the bench took its ideal-clock branch (`ftop_source = 0`). The
 bench in the project measures the DCO again as soon as the DCO's operating point converges cleanly.
+
+Later: the div bench starts its DCO run after 10 ns (`WARM_DCO`), not after the dco bench's `WARM_SWEEP`.
+1.1 × the top frequency needs about 1 % of accuracy, and the shorter warm-up halved that run's cost
+(16,961 against 36,385 Newton iterations at tt, wire = 1). Without analog/dco.sp the bench now stops; it
+no longer falls back to ideal clocks.

@@ -8,8 +8,16 @@ div-lowfreq-timestep, div-dco-measure).
 - div_presc (in mc out): 2/3 TSPC prescaler on ckv, 30 devices. P = 2 so div_cnt resolves 0.26 % of f in
   32 reference periods at 6 GHz.
 - div_mmd (in ckv ref r0..r4 rst mc out): pulse-swallow counter, r = 2M + S, M = r[4:1] counted on ckp,
-  S = r0 stretches the last ckp period before the divider edge; ratio copied on ckp 2 to 3 ckp periods
-  after ref falls; mmd_rst sampled on ref rising, then on falling ckv; 293 devices.
+  S = r0 stretches the last ckp period before the divider edge. A 4-bit down counter c runs M .. 1; t is
+  high while c = 1 and reloads c with M (and the swallow bit with S) on the next edge; mc = sw while c = 2,
+  so that period lasts three DCO periods. The period that starts as t rises is always two DCO periods, so
+  the retimer sees the same delay whatever S. The ratio is copied into a ckp-timed register on the ckp
+  edge after the first sample of ref low (en = u1 AND u2), M and S together, so a ratio change at any
+  instant gives one whole period of the old or the new ratio; the ratio registered on ckl k shapes divider
+  edge k+2 (div-ratio-latency). mmd_rst is sampled on ref rising, then on a falling ckv (half a DCO period
+  from any ckp edge); while held, c = 2, t = 0, mc = 0, so the prescaler divides by 2 for div_cnt. All
+  devices one fin (t's driver two): ckp is at most about 8 GHz, the slowest loop about six gates, and one
+  fin keeps the ckp load small; 284 devices.
 - retime_ff (d ckp ckv q): stage 1 on ckp, stage 2 on falling ckv delayed by a seven-inverter replica of
   the prescaler-and-stage-1 delay; 36 devices.
 - div_cnt (ckp ref en q0..q9): cnt_en retimed on ref rising; bit 0 counts ckp gated by a latch; ten static
@@ -34,4 +42,10 @@ the lowest band gave 46.8 % (tt), 46.4 % (ff_cold) by the same measure, read fro
 Planted fault (tests/faults/mmd_swallow_stuck.patch, mc stuck low) on a patched copy at tt, wire = 1:
 errors = 20 (13 wrong periods, seven odd ratios never seen); retime margin 36.11 %, cnt_err 0, power
 0.0441 mW, release 578.7 ps.
-Not run: wire = 2; mismatch; the k+2 ratio latency in lock (argued in div_mmd's header, not simulated).
+Not run: wire = 2; mismatch. (wire = 2 and the k+2 ratio latency are run by the div bench since; see
+div-ratio-latency and sim-cost.)
+
+Planted fault after the ratio-capture change (div-ratio-latency): tests/faults/mmd_swallow_stuck.patch
+was regenerated against the restyled div_mmd (the same two gates tied to vss) and applies with `patch -p1`.
+On a patched copy at tt, wire = 1, the DCO run and the ratio walk at 1.1 × top (the part of the div bench
+that feeds `errors`) gave errors = 16. The whole div bench was not run on the patched copy.

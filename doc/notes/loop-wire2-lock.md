@@ -1,21 +1,21 @@
 # loop: no lock flag at tt with doubled wire loads
 
-**Seen.** The loop bench in the clean-clone run of `.ci/run` on commit e8e8f33 (tt, seed 20261220):
+**Seen.** The loop bench in the clean-clone run of `.ci/run` on commit e8e8f33 (tt, seed 20261220, k_hat
+preset from a 9.3 ps step, 400 ns fixed): wire = 1 raised the flag 228 ns after the MMD's release; at
+wire = 2 the flag never rose (phi rms 0.129 UI, its 16-cycle mean dipping below -0.1 UI every few tens of
+cycles), so out_en stayed low and the power figure was not that of a locked loop.
 
-| wire | locked | lock_ns | power_mw | phi_mean_ui | phi_rms_ui | Newton iterations | M evaluations |
-|---|---|---|---|---|---|---|---|
-| 1 | 1 | 228.0 | 3.807 | -0.021 | 0.074 | 770,493 | 690.2 |
-| 2 | 0 | - | 2.042 | -0.024 | 0.129 | 717,840 | 635.6 |
+**Cause.** k_hat was wrong at wire = 2 by 30 %. The bench now measures the converter's step at its own
+corner and wire load first (cal mode, ref_buf and the converter alone): 12.09 ps at wire = 2 against
+9.42 ps at wire = 1 (cal_steps 331 and about 425; `signoff sim signoff/conrill.toml loop --corner tt
+--at wire=2`, working tree of 2026-12-20 17:13). With the 9.3 ps preset, eps_acc (up to +-1 UI) was
+cancelled with 0.77 of its gain, a pattern of up to 0.23 UI in phi: enough to hold the 16-cycle mean near
+the 0.1 UI threshold.
 
-At wire = 2 the loop holds phase (phi within about +-0.36 UI of zero from 100 ns on, the fine word 105 to
-124), but phi is noisier and its 16-cycle mean dips below -0.1 UI every few tens of cycles, so the lock
-indicator never counts 32 clean cycles. Without the flag out_en stays low and out_buf does not drive the
-0.5 pF, hence the lower power (2.04 mW against 3.81 mW): the wire = 2 power figure is not that of a locked
-loop with its load, and the README says so.
-
-**Cause (suspected, not proven).** The converter misbehaves at wire = 2 in its own bench (doc/notes/tdc-wire2.md),
-and k_hat is preset from the converter step at tt with wire = 1 (9.3 ps), so the MASH's eps_acc
-(+-1 UI) is cancelled with the wrong gain when the step moves. Both add a pattern-dependent error to phi.
-
-**Fix.** Open, on the pending list (`conrill:spec:locked`). Next: fix the converter at wire = 2, then set
-k_hat from the converter's cal-mode step at the corner (the LMS of the next issue learns it).
+**Fix.** k_hat from the corner's cal step. In that run the flag rose 280 ns after the MMD's release (at
+310 ns; phi over the run's last 16 cycles: mean -0.030 UI, rms 0.131 UI), but the run stops at its cap
+(80 reference cycles after reset, 336 ns, 401 M evaluations, 65 minutes) before the 16-cycle power window,
+so `locked` reads 0 and no power is printed. Open: the flag comes 38 ns later than at wire = 1, and the
+cap can't grow within the architecture's budget (doc/notes/loop-cost.md). In cal mode stage 1 advances
+166 steps at every capture at wire = 2, where the converter's own bench fits a 0.1 ps step in normal mode
+(doc/notes/tdc-wire2.md): in cal mode the ring and its counter do follow a 4 ns window there.

@@ -1,0 +1,49 @@
+# loop bench: Newton iterations, not steps, set the cost
+
+**Seen.** The loop bench cost about 660 M device evaluations a run (1,044 devices, about 1,900 Newton
+iterations a nanosecond at a 2.5 ps largest step) and passed CI's 90-minute time-out at 386 of 400 ns. The
+architecture's budget is 250 M a wire load: 0.8 M a nanosecond, from 50 steps a DCO cycle and about 2.5
+iterations a step.
+
+**Where the iterations go.** Scratch copies of the loop deck (tt, wire = 1, seed 20261220, band 29, fine
+word 101, k_hat preset from a 9.3 ps step; power-up to 16 ns, then five loop cycles to 36 ns), each run
+alone, `rusage` read at 16 ns and at the end (working tree of 2026-12-20, 16:30 to 17:08):
+
+| deck | largest step | trtol | tolerances | iterations 0-16 ns | iterations 16-36 ns | a step, 16-36 ns |
+|---|---|---|---|---|---|---|
+| loop, as it was | 2.5 ps | 1 (XSPICE) | default | 22,420 (6,457 points) | not run | |
+| loop | 3.37 ps (T_DCO/50) | 7 | default | 17,340 (4,774 points) | 24,461 (5,951 points) | 4.1 |
+| loop | 3.37 ps | 7 | vntol 100 uV, abstol 1 nA | 15,978 | 23,053 | 3.9 |
+| loop | 3.37 ps | 7 | also reltol 3e-3, chgtol 1e-15 | 15,573 | 22,671 | 3.8 |
+| loop | 4.68 ps (T_DCO/36) | 1 (XSPICE) | default | 13,809 | 26,255 (1,235 of 9,614 points rejected) | |
+| loop | 4.68 ps | 7 | vntol 100 uV, abstol 1 nA | 12,427 | aborted at 26.8 ns (1,414 iterations on its last point) | |
+| logic replaced by fixed codes (no XSPICE) | 3.37 ps | 7 | default | 17,666 | 24,276 | 4.1 |
+| the same without the converter | 3.37 ps | 7 | default | 16,072 | 23,848 | 4.0 |
+
+The DCO alone (the dco bench's fine-code deck, 42.6 ns, 108 devices): 3.01 iterations a step at a 2 ps
+largest step, 3.17 at 2.89 ps, 3.46 at 5 ps; reltol 1e-2 at 2.89 ps gives 3.01.
+
+**Cause.** Every accepted step sits at the largest step (the points above equal the run over the step),
+so neither XSPICE's trtol of 1 nor the logic's edges add steps. What costs is Newton: about four
+iterations a step wherever the DCO, its tap and the divider's TSPC stages switch, which is always. The DCO
+alone needs three; the converter adds 2 %, the bridges and d_cosim nothing measurable. Looser tolerances
+buy 6 to 7 %. A longer step saves little (more iterations a step, rejected points at trtol 1) and at
+trtol 7 the run stopped. At 50 steps a DCO cycle the loop costs about 1.2 M evaluations a nanosecond, not
+0.8; the shortest honest run (16 ns of power-up, at least 48 cycles for the lock detector to qualify, a
+16-cycle power window) is about 290 ns, so about 350 M for the run and 20 M for the bench's first two
+steps.
+
+**Fix (partial).** The bench now runs at T_DCO/50 with trtol 7 (ngspice's own default, which XSPICE
+lowers to 1), vntol 100 uV and abstol 1 nA, and stops once the lock flag has held for the power window
+instead of at a fixed 400 ns. `signoff sim signoff/conrill.toml loop --corner tt --at wire=1` (and
+`wire=2`), working tree of 2026-12-20 17:13, run side by side: 416.6 M evaluations at wire = 1 (loop deck
+394.4 M for 334 ns, 1.18 M a nanosecond, 3.8 iterations a step; converter cal 10.7 M; DCO 11.5 M) in
+66.8 minutes of wall time, and 400.8 M at wire = 2 (to the cap, 336 ns) in 65.0 minutes, on a machine
+shared with other simulations (about 10 us an evaluation). The budget of 250 M is not met. What would meet it is not in the bench: fewer iterations a step in
+the DCO and divider, or fewer cycles before the lock flag (the detector's 16 + 32 cycles are most of the
+run).
+
+**Tighter setting.** The words the logic read (y, phi, the fine word) were the same, cycle by cycle, at
+the three tolerance settings of 3.37 ps above over the first nine captures (the first four of them after
+the MMD's release). A longer comparison against a 2.5 ps step with XSPICE's trtol of 1 was not run in
+this round.
