@@ -42,6 +42,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "behav"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import ngrun  # noqa: E402
+from tdcword import ring_state  # noqa: E402
 import loop_lz  # noqa: E402
 import dco as dcobench  # noqa: E402
 
@@ -157,22 +158,6 @@ def read_trace(path):
 
 
 #---- converter decode (rtl/conrill_tdc_decode.sv) ------------------------------
-
-def ring_state(p):
-    """State 0..9 of the 5-stage ring from its state bits p[0..4] (p = not n)."""
-    n = [1 - b for b in p]
-    if n[0] == n[4]:
-        j = 0
-    elif n[1] == n[0]:
-        j = 1
-    elif n[2] == n[1]:
-        j = 2
-    elif n[3] == n[2]:
-        j = 3
-    else:
-        j = 4
-    return (4 if j == 0 else j - 1) + (5 if n[0] else 0)
-
 
 def p1_position(c1, p1):
     """P1 = 10 c1 + s1, modulo 640."""

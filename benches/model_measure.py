@@ -19,6 +19,7 @@ sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, HERE)
 import dco  # noqa: E402
 import ngrun  # noqa: E402
+from tdcword import ring_state  # noqa: E402
 from ngrun import BenchError  # noqa: E402
 
 F_REF = 250e6
@@ -659,22 +660,6 @@ def bufs_noise(work, vdd, slopes, f_clk, cost):
 #-------------------------------------------------------------------------------
 # converter: stage-1 word against interval, step, cal-mode step at two supplies
 #-------------------------------------------------------------------------------
-def ring_state(p):
-    """State index 0..9 of the 5-stage ring from its state bits (rtl/conrill_tdc_decode.sv)."""
-    n = [1 - b for b in p]
-    if n[0] == n[4]:
-        j = 0
-    elif n[1] == n[0]:
-        j = 1
-    elif n[2] == n[1]:
-        j = 2
-    elif n[3] == n[2]:
-        j = 3
-    else:
-        j = 4
-    return (4 if j == 0 else j - 1) + (5 if n[0] else 0)
-
-
 def stage1_position(bits):
     """P1 = 10 c1 + s1 (modulo 640) from sgn, c1[0..5], p1[0..4], p2[0..4]."""
     c1 = sum(int(bits[1 + k]) << k for k in range(6))

@@ -74,6 +74,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import ngrun  # noqa: E402
+from tdcword import ring_state  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TDC_SP = os.path.join(ROOT, "analog", "tdc.sp")
@@ -259,22 +260,6 @@ def deck(vdd, x, alters, step):
 
 
 # ---- decode: the equations of rtl/conrill_tdc_decode.sv --------------------------
-
-def ring_state(p):
-    """State index 0..9 of a 5-stage ring from its state bits p[0..4] (as the RTL: n = not p)."""
-    n = [1 - b for b in p]
-    if n[0] == n[4]:
-        j = 0
-    elif n[1] == n[0]:
-        j = 1
-    elif n[2] == n[1]:
-        j = 2
-    elif n[3] == n[2]:
-        j = 3
-    else:
-        j = 4
-    return (4 if j == 0 else j - 1) + (5 if n[0] else 0)
-
 
 def mod_diff(a, b, m):
     return a - b if a >= b else a + m - b

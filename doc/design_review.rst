@@ -42,7 +42,7 @@ The table below lists the first review's findings.
        pull-in; the fine word saturates.
      - ``loop_behav`` rows ``behav_phases_locked`` (16 phases) and ``behav_band_step``; ``loop`` bench
        from a random phase (``lock_tt``).
-     - STATUS_R1
+     - partly: behavioural rows yes; ``lock_tt`` as in the README
    * - R2
      - The band search cannot count the divider on the 250 MHz logic clock.
      - critical
@@ -55,13 +55,13 @@ The table below lists the first review's findings.
      - Count ckp against the fractional target W·N.f/P, lengthen windows as the search narrows, end on
        the band nearest mid-code, then set the fine word by counting.
      - ``logic`` bench start-up cases (fine word in the middle half of its range).
-     - STATUS_R3
+     - yes (on the cycle plant)
    * - R4
      - The lock flag's threshold sits inside the converter's shaped noise.
      - major
      - Lock, gear shift and loss of lock judge the 16-cycle mean of φ.
      - ``logic`` bench 10⁴-cycle case with the worst step; ``lock_time`` (model).
-     - STATUS_R4
+     - yes (on the cycle plant); ``lock_time`` as in the README
    * - R5
      - k̂ cannot be preset from the band count, is never excited at integer channels and diverges while
        saturated.
@@ -69,25 +69,25 @@ The table below lists the first review's findings.
      - Cal mode measures the step (k̂ = N / cal_steps); the LMS freezes on saturation and on
        \|φ\| > 0.5 UI; k̂ clamped to [0.5, 2] of its preset; a cal cycle every 1,024 at integer channels.
      - ``logic`` bench cases at N = 16.0, 23.75, 24 − 2⁻⁶ (k̂ after cal and after convergence).
-     - STATUS_R5
+     - yes (on the cycle plant)
    * - R6
      - The DCO gain's spread uses up the bandwidth window.
      - major
      - K_DCO measured through the converter; Kp and Ki scaled by g_dco.
      - ``bandwidth`` and ``peaking`` rows over the channel set (model).
-     - STATUS_R6
+     - partly: model rows as in the README
    * - R7
      - The loop's latency is missing from L(z).
      - major
      - L(z) carries the 0.9-cycle fine-word latency; ε_acc subtracted two cycles late.
      - ``behav_step_error``; ``model_agreement`` (stretch, loop bench).
-     - STATUS_R7
+     - partly: ``model_agreement`` not built
    * - R8
      - A header in triode cannot isolate the ring from the supply.
      - critical
      - Saturated PMOS current-source cells at 2× minimum length, gate from a vdd-referenced replica.
      - ``supply`` bench, row ``dco_push`` at every corner, wire load and three fine codes.
-     - STATUS_R8
+     - yes
    * - R9
      - Whole-fin binary bits cannot give the planned fine LSB.
      - major
@@ -100,7 +100,7 @@ The table below lists the first review's findings.
      - out_buf enable retimed on the DCO clock, low until lock; loss of lock sticky, relock only if
        enabled; temperature ramp after lock.
      - ``bufs`` row ``out_runt``; ``logic`` bench loss-of-lock case; model temperature ramp (make target).
-     - STATUS_R10
+     - partly: the temperature ramp is open
    * - R11
      - The simulation budget was not credible.
      - minor
@@ -112,13 +112,13 @@ The table below lists the first review's findings.
      - major
      - Words settle ≤ 1.4 ns after ref; retiming first on ckp, then on the DCO edge.
      - ``tdc_settle``; ``div_retime_margin``.
-     - STATUS_R12
+     - yes (``tdc_settle`` on 40-cycle reads)
    * - R13
      - The jitter table missed the converter's shaped noise.
      - minor
      - The out-of-band term is in the budget.
      - ``jitter`` row with phase noise by source (model).
-     - STATUS_R13
+     - partly: ``jitter`` as in the README
 
 3 Second review of the plan
 ===========================
@@ -141,20 +141,20 @@ The three cases below were read from the amended plan.
      - critical
      - The integrator holds only on saturation and during the first pull-in.
      - ``behav_supply_step``, ``behav_supply_up``; ``logic`` bench supply-step case.
-     - STATUS_S1
+     - yes
    * - S2
      - Programming a channel starts no band search and leaves the old lock flag set.
      - major
      - A commit write loads N_int and frac together, clears lock and out_en and restarts from the band
        search.
      - ``logic`` bench channel-commit case.
-     - STATUS_S2
+     - yes (on the cycle plant)
    * - S3
      - The spur row models the converter as step plus noise.
      - major
      - The model applies the converter's measured error against interval (150 to 650 ps).
      - ``frac_spur`` (model).
-     - STATUS_S3
+     - partly: the curve is ten single reads
 
 4 Review of the first loop (L1 to L13)
 ======================================
@@ -183,7 +183,7 @@ The first landed loop was read as a design review; its findings follow.
      - The loop bench judges lock also from the measured ref→div_rt interval and the DCO edge count;
        power only when locked with out_en high; the run lasts until the flag has held for the power window.
      - ``lock_tt``, ``power`` (loop bench).
-     - STATUS_L2
+     - partly: ``lock_tt`` as in the README
    * - L3
      - The converter's second stage adds error instead of cancelling the first's (C1 differs by 10 ps
        with the direction of the last edge).
@@ -191,44 +191,44 @@ The first landed loop was read as a design review; its findings follow.
      - Last-edge detection with one path for both directions; identical phase loads; sharp enables;
        C1 chains of at least 4 fins.
      - ``tdc`` bench: stage 2 against en2's width, C1 by direction; ``tdc_inband``, ``tdc_slope``.
-     - STATUS_L3
+     - open (``tdc_second_order``)
    * - L4
      - One-fin state buffers drive the nets between blocks, so the converter fails at wire = 2.
      - critical
      - Taper to about 4 fins before every net leaving ``tdc_gro``; p1_0 out through its own buffer.
      - ``tdc`` rows at wire = 2 and ss_hot.
-     - STATUS_L4
+     - yes (stage 1 on 40-cycle reads)
    * - L5
      - The settle figure cannot see a late crossing.
      - major
      - Search to the next ref edge; fail on any crossing after capture minus setup.
      - ``tdc_settle``.
-     - STATUS_L5
+     - yes
    * - L6
      - Supply push is measured at fine code 128 only.
      - major
      - The supply bench measures at codes near 32, 128 and 224.
      - ``dco_push``.
-     - STATUS_L6
+     - yes
    * - L7
      - The divider's two-edge ratio latency is arithmetic, not simulated.
      - major
      - The divider bench checks which edge each ratio change shapes at 4 and 6 GHz, 45 % and 55 % duty.
      - ``div_latency`` (``div.latency_errors`` = 0).
-     - STATUS_L7
+     - yes (after the capture fix in ``div_mmd``)
    * - L8
      - CI does not fit its time as the rows grow.
      - critical
      - Budgets per bench in device evaluations; held nodes with a weak path; the loop within 250 M a
        wire load; figures shown to hold at a tighter step.
      - Every bench's cost; the CI run's wall time and core-minutes in the README.
-     - STATUS_L8
+     - open: loop, converter and divider over budget
    * - L9
      - k̂ is preset from the tt, wire = 1 step in every run.
      - major
      - Cal-mode step and the LMS.
      - ``logic`` bench k̂ checks; ``frac_spur``; ``lock_tt`` at wire = 2.
-     - STATUS_L9
+     - partly: the loop bench presets k̂ from a cal read at its corner
    * - L10
      - Rows of a bench with no corners run at every corner.
      - minor
@@ -240,19 +240,19 @@ The first landed loop was read as a design review; its findings follow.
      - minor
      - One ruled banner a file; reasons beside the devices; longer reasoning in the notes.
      - Read at the next review.
-     - STATUS_L11
+     - partly: the files touched in this round
    * - L12
      - The landed main does not pass its own CI reliably (the loop bench ran past its time-out).
      - critical
      - As L8; every bench run far inside its time-out; faults on short benches.
      - The clean-clone CI run in the README (wall time, longest run against its time-out).
-     - STATUS_L12
+     - as in the README (CI run)
    * - L13
      - Some benches feed clocks from ideal sources.
      - minor
      - Clocks reach each block through kit inverters or the real upstream block.
      - ``tdc`` and ``bufs`` benches.
-     - STATUS_L13
+     - yes
 
 5 Review of the amended plan (P1 to P7)
 =======================================
@@ -274,7 +274,7 @@ The amended plan was read against the first loop's measured costs; its findings 
      - critical
      - Budgets rebased; converter cost a cycle cut about four times; no ngspice run over 30 minutes.
      - Every bench's cost; the CI run's time.
-     - STATUS_P1
+     - open (``tdc_cost``, ``loop_cost``, ``div_cost``)
    * - P2
      - The two-run lock form passed a loop that never locks and failed one that does.
      - major
@@ -282,35 +282,35 @@ The amended plan was read against the first loop's measured costs; its findings 
        from its state with a 0.3 UI offset, the measured interval following the loop's response within
        20 %.
      - ``lock_corners`` (lock bench).
-     - STATUS_P2
+     - open: the lock bench is not built
    * - P3
      - The lock status froze on a lost reference, and some sequences had no end.
      - major
      - Reference monitor clocked by div_rt; cal_fail; acq_fail with one retry.
      - ``logic`` bench cases: reference lost, calibration that cannot succeed.
-     - STATUS_P3
+     - yes (on the cycle plant)
    * - P4
      - A held phase that moves between windows escapes noise shaping.
      - major
      - Held-phase drift ≤ 0.1 ps rms at ss_hot, wire = 2; coupling gated with the ring.
      - ``tdc`` bench drift figure; ``tdc_slope``.
-     - STATUS_P4
+     - open: the drift is not printed yet
    * - P5
      - K_DCO from div_cnt counts is too coarse to hold the bandwidth.
      - major
      - K_DCO read through the converter with the loop open at two codes; a cal cycle every 1,024 at
        integer channels.
      - ``bandwidth`` rows; the model's temperature ramp.
-     - STATUS_P5
+     - partly: bandwidth rows as in the README
    * - P6
      - The supply row had a source only for the DCO.
      - minor
      - The model bench measures the delay push of ref_buf, the converter, retime_ff and out_buf.
      - ``supply_ripple`` (model).
-     - STATUS_P6
+     - partly: the converter front's own push is not measured
    * - P7
      - The jitter table's reference and buffer term had no bench source.
      - minor
      - ``.noise`` of ref_buf, retime_ff and out_buf in the model bench.
      - ``jitter`` with phase noise by source.
-     - STATUS_P7
+     - yes (first stages only)
