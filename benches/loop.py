@@ -72,7 +72,7 @@ EDGE = 10e-12
 #---- converter cal -------------------------------------------------------------
 CAL_PERIODS = 10
 CAL_WARM = 4                           # captures before the first cal_steps used (power-up)
-CAL_HELD = 200e-12                     # s: a word read in cal mode has no bit moving this close
+CAL_HELD = 50e-12                      # s: no word bit moves this close to a capture (its setup)
 CAL_SPREAD = 16                        # steps (4 %): successive windows alternate by up to 13 at tt
 
 #---- judgement -----------------------------------------------------------------
