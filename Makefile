@@ -1,8 +1,7 @@
+#-------------------------------------------------------------------------------
+# Makefile  Conrill set-up, main job, tests and sign-off
+#-------------------------------------------------------------------------------
 SHELL := /bin/bash
-# Conrill: fractional-N all-digital PLL in ASAP7.
-#   make setup   install the Python packages the benches and tests import
-#   make loop    the main job: the whole transistor loop at tt (wire = 1), printing lock and power
-#   make test    the project's tests, then the whole sign-off run, then the open items
 PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 

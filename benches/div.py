@@ -396,19 +396,29 @@ def main():
             print(f"cnt_err = {e:.2f}")
         cost.report()
         return
+    if sys.argv[1:] == ["lat"]:
+        # bench divlat: ratio latency at 3.9375 and 5.9375 GHz, 55 % then 45 % duty
+        lat = {}
+        for nint, tag in LAT_RUNS:
+            lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}")
+        print(f"latency_errors = {sum(v[0] for v in lat.values())}")
+        for tag, (e, f, lo, hi, d_rel) in lat.items():
+            print(f"latency_errors_{tag} = {e}")
+            print(f"latency_f_{tag}_ghz = {f / 1e9:.4f}")
+            for d in (55, 45):
+                print(f"latency_eps_lo_{tag}_d{d} = {lo[d / 100]:.3f}")
+                print(f"latency_eps_hi_{tag}_d{d} = {hi[d / 100]:.3f}")
+            print(f"latency_release_{tag}_ps = {d_rel * 1e12:.1f}")
+        cost.report()
+        return
     if sys.argv[1:]:
-        raise ngrun.BenchError(f"unknown argument {sys.argv[1:]} (none, or cnt)")
+        raise ngrun.BenchError(f"unknown argument {sys.argv[1:]} (none, cnt or lat)")
     if not os.path.isfile(os.path.join(ROOT, "analog/dco.sp")):
         raise ngrun.BenchError(f"analog/dco.sp is missing (corner {corner})")
 
     ftop, flow = measure_dco(work, cost, vdd)
     ftest = 1.1 * ftop
     errors, margins = 0, []
-
-    # ---- ratio latency at 3.9375 and 5.9375 GHz, 55 % then 45 % duty
-    lat = {}
-    for nint, tag in LAT_RUNS:
-        lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}")
 
     # ---- ratio walk at 1.1 x top
     bad, seen, m, release_ps = walk_run(work, cost, vdd, "ratio", ftest, RATIOS)
@@ -444,14 +454,6 @@ def main():
     print(f"flow_ghz = {flow / 1e9:.4f}")
     print(f"errors = {errors}")
     print(f"retime_margin_pct = {min(margins):.2f}")
-    print(f"latency_errors = {sum(v[0] for v in lat.values())}")
-    for tag, (e, f, lo, hi, d_rel) in lat.items():
-        print(f"latency_errors_{tag} = {e}")
-        print(f"latency_f_{tag}_ghz = {f / 1e9:.4f}")
-        for d in (55, 45):
-            print(f"latency_eps_lo_{tag}_d{d} = {lo[d / 100]:.3f}")
-            print(f"latency_eps_hi_{tag}_d{d} = {hi[d / 100]:.3f}")
-        print(f"latency_release_{tag}_ps = {d_rel * 1e12:.1f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"release_ps = {release_ps:.1f}")
     cost.report()

@@ -3,11 +3,16 @@
 Conrill is a fractional-N all-digital PLL (ADPLL) for a system on chip, designed in ASAP7 FinFETs
 (predictive models, pre-layout) at 0.7 V ±5 % from −40 to 125 °C. It takes one 250 MHz reference and
 delivers 4.0 to 6.0 GHz in 238 Hz steps into a clock-tree load, next to cores that dump switching current
-into its supply. Every analog block is a hand-written SPICE subcircuit on the kit's transistors; the loop's
-logic is synthesisable SystemVerilog, simulated with the transistors through ngspice's d_cosim.
+into its supply. Every analog block is a hand-written SPICE subcircuit on the kit's transistors. The loop's
+logic is synthesisable SystemVerilog, simulated with the transistors through ngspice's d_cosim and around a
+cycle-level plant under cocotb. A phase-domain model in Python takes its parameters from block simulations
+at every corner and wire load.
 
-This is the first cut (the whole loop in transistors at the typical corner). What is built, what each
-requirement measured, and what is still open are below and in `signoff/pending`.
+This is the second cut. The logic now starts the loop by itself (band search, converter calibration, K_DCO
+measured through the converter, LMS, lock and loss of lock, a reference monitor, a register block). The
+model judges the loop's rows. The converter's first stage counts at every corner with doubled wire loads,
+but its second stage does not yet cancel the first's error. What each requirement measured, and what is
+still open, are below and in `signoff/pending`.
 
 ## Block diagram
 
@@ -16,66 +21,98 @@ REF_IN ─► ref_buf ─► ref ───────────────�
                        │ start             │ gate, MMD release
                        ▼                   ▼
           tdc: front (sign) ─► gro1 ─► cnt1 ─┐        logic (rtl/, SystemVerilog)
-                  ▲    resid ─► gro2 ────────┼──────► decode: y = ±(y1 + (1−z⁻¹)·y2)
-                  │ stop                     │        φ = k̂·y − ε_acc(z⁻²) − φ_set
-   div_rt ◄─ retime_ff ◄─ div_mmd ◄─ div_presc ◄──┤    pi: (Kp + Ki/(1−z⁻¹))·φ ─► fine
-   (ckp, then DCO edge)      ▲ ratio  │ ckp        │    mash: N.f ─► ratio 15..26, ε_acc
-                             │        └─► div_cnt ──────► lock (16-cycle mean of φ)
+                  ▲    resid ─► gro2 ────────┼──────► decode: y = ±y1 (stage 1; the MASH word when stage 2 works)
+                  │ stop                     │        lms: φ = k̂·y − ε_acc(z⁻²) − φ_set, k̂ learned
+   div_rt ◄─ retime_ff ◄─ div_mmd ◄─ div_presc ◄──┤    pi: (Kp + Ki/(1−z⁻¹))·g_dco·φ ─► fine
+     │ (ckp, then DCO edge)  ▲ ratio  │ ckp        │    mash: N.f ─► ratio 15..26, ε_acc
+     │                       │        └─► div_cnt ──────► seq, band search, cal, lock / loss of lock, regs
+     └──────────────────────────────────────────────────► refmon (reference lost)
  band[4:0], fine[7:0] ─► dco: header (current cells) ─► ring (bank on its nodes) ─► tap ─┬─► divider
                                                                                         └─► out_buf (en) ─► CLK_OUT, 0.5 pF
 ```
+
+The table below lists the blocks and where each is described.
 
 | block | files | what it is |
 |---|---|---|
 | reference buffer | `analog/ref_buf.sp` | AC-coupled self-biased inverter and squarers |
 | DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` (parent `dco.sp`) | three-inverter ring, five-bit switched-capacitor band bank, binary-weighted PMOS current-source header (8-bit fine word), tap buffer |
 | divider | `analog/div_presc.sp`, `div_mmd.sp`, `retime_ff.sp`, `div_cnt.sp` (parent `div.sp`) | TSPC 2/3 prescaler, pulse-swallow multi-modulus counter 14 to 28 with aligned release, two-step retiming, ripple counter of the prescaler output for the band search |
-| converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` (parent `tdc.sp`) | 1-1 MASH of five-stage gated rings, residue passed as a time interval, transistor edge counter, sign front |
+| converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` (parent `tdc.sp`) | 1-1 MASH of five-stage gated rings with clocked, kept state buffers, residue passed as a time interval, transistor edge counter, sign front |
 | output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |
 | top | `analog/conrill_analog.sp` | wires the blocks |
-| logic | `rtl/conrill_tdc_decode.sv`, `conrill_mash.sv`, `conrill_pi.sv`, `conrill_lock.sv`, `conrill_core.sv` | decode, MASH 1-1, PI filter with its latency, lock indicator |
+| logic | `rtl/conrill_core.sv` (top), `conrill_seq.sv`, `conrill_band.sv`, `conrill_tdc_decode.sv`, `conrill_mash.sv`, `conrill_lms.sv`, `conrill_pi.sv`, `conrill_lock.sv`, `conrill_refmon.sv`, `conrill_regs.sv`, `conrill_udiv.sv` | sequencer, band search, decode, MASH 1-1, LMS, PI filter with g_dco, lock and loss of lock, reference monitor, register block (`doc/registers.md`) |
+| model | `model/` | L(z) with the measured latency, noise by source, per-cycle spur loop, supply ripple, the cycle plant around the logic |
 
 ## Results
 
-Every figure below is from one run: the clean-clone run of `.ci/run` (`make setup test`, which ends with
-`signoff run signoff/conrill.toml`) on commit e8e8f33 of 2026-12-20, at the three corners and both wire
-loads (wire 1 and 2). Worst value over the six points unless a column says otherwise. "pending" rows stand
-in `signoff/pending` with their reason. That run ended SIGNOFF FAIL because two unmet rows (locked at wire 2,
-tdc_settle at ss_hot wire 2) were not yet on the pending list; they are now, and no other change since
-touches a simulated figure. It took 98 minutes of wall time and about 361 core-minutes
-(doc/notes/sim-cost.md).
+Every figure below comes from one run unless it says otherwise: the clean-clone rehearsal of `.ci/run`
+(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit abe9dfc of 2026-12-20, at the
+three corners and both wire loads. The loop at wire = 2 stopped in that run on a bench fault (its cal read
+found no held word); its figures come from `signoff sim signoff/conrill.toml loop --corner tt --at wire=2`
+on commit beeae91, which differs from abe9dfc only in that read and in no simulated circuit. Each figure
+says where it comes from: transistors (T), the model (M), or the logic on its cycle plant (L). The worst
+value over the points is given, with its point. "pending" rows stand in `signoff/pending` with the reason.
 
-| row (specification or project) | limit | figure | met |
-|---|---|---|---|
-| dco_fmin: lowest band, lowest fine code (locked) | ≤ 4.0 GHz | 3.71 GHz (ff_cold, wire 1) | yes |
-| dco_fmax: top band, top fine code (locked) | ≥ 6.0 GHz | 6.25 GHz (ss_hot, wire 2) | yes |
-| dco_overlap: adjacent bands within 4–6 GHz (locked) | ≥ 20 % | 53.8 % (ss_hot, wire 1) | yes |
-| tdc_inband: converter in-band error, 1,024 cycles (locked) | ≤ 1 ps | not measured | pending |
-| tdc_slope: converter error slope 5–50 MHz (locked) | 30–50 dB/dec | not measured | pending |
-| bandwidth, peaking, lock_time, jitter, frac_spur, supply_ripple (locked, model) | see specification | model not built | pending |
-| power: locked loop, 5.9375 GHz, tt (locked) | ≤ 50 mW | 3.81 mW at wire 1 (locked); 2.04 mW at wire 2, where the lock flag stayed low and out_buf was off | yes (wire 2: not a locked figure) |
-| locked: transistor loop from a random phase, tt | = 1 | 1 at wire 1 (lock flag 228 ns after the MMD release); 0 at wire 2 | pending (wire 2) |
-| loop_phi_rms: φ over the power window, tt | ≤ 0.15 UI | 0.074 UI (wire 1); 0.129 UI (wire 2) | yes |
-| dco_push: supply push at 1, 10, 30, 100 MHz (R8) | ≤ 0.37 /V | 0.354 /V (ff_cold, 100 MHz, wire 2); tt 0.283, ss_hot 0.276 | yes |
-| dco_lsb: fine LSB near 6 GHz (R9) | ≤ 2 MHz | 1.78 MHz (ff_cold) | yes |
-| dco_dnl: DNL codes 120–136, nominal devices (R9) | ≤ 1 LSB | 0.73 LSB (ff_cold, wire 2) | yes |
-| dco_tap_delay | ≤ 15 ps | 13.1 ps (ss_hot, wire 2) | yes |
-| dco_power, tt | ≤ 5 mW | 1.86 mW | yes |
-| div_errors: ratios 14–28 at 1.1 × top, and lowest band | 0 | 0 | yes |
-| div_retime_margin (R12) | ≥ 25 % of T_DCO | 36.5 % (ss_hot, wire 2) | yes |
-| div_cnt_err: windows 8, 16, 32 (R2) | ≤ 1 count | 0 | yes |
-| div_power, tt | ≤ 2 mW | 0.064 mW (wire 2) | yes |
-| tdc_settle: words settled after ref (R12) | ≤ 1.4 ns | 1.58 ns (ss_hot, wire 2); 1.27 ns at tt | pending |
-| ref_duty / ref_push / ref_power (tt) | 45–55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8–50.2 % / 0.066 ps/mV / 0.098 mW | yes |
-| out_slew (6 GHz) / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | yes |
-| behavioural loop: 16 phases, band-step starts, supply steps, step error (R1, R7) | see configuration | 16 of 16 (≤ 60 cycles), 2 of 2, both steps recovered (96 and 95 cycles), 7.5 % | yes |
+The table below gives the specification's rows.
 
-The transistor loop's lock transient (tt, wire 1, the run above): `doc/plots/loop_lock_tt.png`
-(generated by `benches/plot_loop.py` from that run's logic trace). The DCO's tuning curves:
-`doc/plots/dco_tuning.png` (generated by `benches/plot_dco.py` from the dco bench's runs at tt, ss_hot and
-ff_cold, wire 1). The converter (`tdc`) is the block furthest from its rows: its residue path does not yet
-cancel stage 1's error, its counter loses counts at ss_hot, it does not count at wire 2, and a 1,024-cycle
-draw costs 5.5 times its budget (doc/notes/tdc-*.md).
+| Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
+|---|---|---|---|---|---|
+| dco_fmin | ≤ 4.0 GHz | 3.713 GHz (ff_cold) | 3.706 GHz (ff_cold) | T | yes |
+| dco_fmax | ≥ 6.0 GHz | 6.268 GHz (ss_hot) | 6.246 GHz (ss_hot) | T | yes |
+| dco_overlap | ≥ 20 % | 53.8 % (ss_hot) | 54.5 % (ss_hot) | T | yes |
+| tdc_inband | ≤ 1 ps | not measured (the 1,024-cycle read is outside CI) | not measured | T | pending |
+| tdc_slope | 30 to 50 dB/dec | not measured | not measured | T | pending |
+| bandwidth | 5 to 15 MHz | 10.34 MHz (tt, ss_hot); no figure at ff_cold | 10.34 MHz (tt, ff_cold); no figure at ss_hot | M | pending |
+| peaking | ≤ 2.5 dB | 1.17 dB | 1.17 dB | M | pending |
+| lock_time | ≤ 3 µs | 1.680 µs | 1.684 µs | M with L | pending |
+| jitter | ≤ 4 ps | 2.58 ps (tt, N = 16 + 2⁻⁶) | 2.68 ps (ff_cold) | M | pending |
+| frac_spur | ≤ −35 dBc | −31.8 dBc (tt, N = 16 + 2⁻⁶) | −36.2 dBc (ff_cold, N = 20 + 2⁻¹⁰) | M | pending (unmet) |
+| supply_ripple | ≤ 60 ps | 35.6 ps (tt) | 37.3 ps (ff_cold) | M | pending |
+| power (tt, locked) | ≤ 50 mW | 3.80 mW | 3.83 mW | T | yes |
+| lock_tt | 1 | 1 (flag 244 ns after the MMD's release; interval error −1.1 ps mean, 2.1 ps rms; edge count exact) | 1 (flag 296 ns after the release; interval error −5.8 ps mean, 6.2 ps rms; edge count exact) | T | yes |
+| lock_corners | 1 | not built | not built | T | pending |
+| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 18 / 0 | | L | yes |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not built | | | pending |
+| jitter_stretch | ≤ 3 ps | 2.58 ps | 2.68 ps | M | yes at the four points measured |
+| supply_ripple_stretch | ≤ 30 ps | 35.6 ps | 37.3 ps | M | no (stretch) |
+| model_agreement | ≤ 20 % | not built | not built | T, M | no (stretch) |
+
+The model's figures are estimates from simulated sensitivities and device noise. The model bench stops at
+ff_cold, wire = 1 (the noise deck of retime_ff finds no operating point) and at ss_hot, wire = 2 (its
+converter deck reads the sign set on every late edge), so each model row lacks those two points.
+
+The table below gives the project's own rows (architecture budgets and review findings).
+
+| Row | Limit | Worst (point) | Source | Met |
+|---|---|---|---|---|
+| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.364 /V (ff_cold, wire 2, code 32) | T | yes |
+| dco_lsb / dco_dnl (nominal) / dco_tap_delay / dco_power (tt) | ≤ 2 MHz / ≤ 1 LSB / ≤ 15 ps / ≤ 5 mW | 1.78 MHz / 0.73 LSB / 13.1 ps / 1.86 mW | T | yes |
+| div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | T | yes |
+| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 37.5 % (ss_hot, wire 2) / 0.063 mW | T | yes |
+| tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.98 ns (ss_hot, wire 2) | T | yes |
+| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 to 50.1 % / 0.066 ps/mV / 0.098 mW | T | yes |
+| out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
+| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 55 cycles, 2 of 2, recovered in 96 and 95 cycles, 4.5 % | behavioural blocks with the RTL | yes |
+| loop_phi_rms (tt) | ≤ 0.15 UI | 0.061 UI (wire 1), 0.070 UI (wire 2) | T | yes |
+| loop_cost (tt) | ≤ 250 M evaluations | 504 M (wire 1), 549 M (wire 2) | T | pending |
+
+The transistor loop's lock transient (tt, wire = 1, the rehearsal above) is in `doc/plots/loop_lock_tt.png`,
+generated by `benches/plot_loop.py` from that run's logic trace. The DCO's tuning curves are in
+`doc/plots/dco_tuning.png` (`benches/plot_dco.py`), phase noise by source in `doc/plots/phase_noise_tt.png`
+and the supply-ripple sweep in `doc/plots/supply_ripple_tt.png` (`model/plots.py`, from the model bench's
+measured parameters at tt, wire = 1, working tree of 2026-12-20 17:07). The start-up from reset on the
+cycle plant is in `doc/notes/logic-startup.png` (`benches/logic.py --plot`).
+
+The converter is the block furthest from its rows: its second stage does not yet cancel the first's
+error, so the decode reads stage 1 alone (first order), and its 1,024-cycle read costs five to ten times
+its budget.
+
+Two changes followed the rehearsal, both to keep CI inside its time: the ratio-latency runs moved from the
+`div` bench to a bench of their own (`divlat`), so the divider fault reruns only the ratio walk (at tt,
+wire = 1 the split benches read the same figures: 0 errors, 40.64 % margin, 0 latency errors); and the
+header fault is caught on `dco_push` rather than on the model's `supply_ripple` (on the pending list as
+`fault_model_row`). The whole rehearsal took CI_TIME.
 
 ## Commands
 
@@ -84,16 +121,17 @@ ASAP7 kit under `$PDK_ROOT`, and `signoff`):
 
 ```
 make setup loop     # the main job: installs the Python packages, then runs the whole transistor loop at tt
-make setup test     # the tests: RTL unit tests, the behavioural loop, logic synthesis, then `signoff run`
+make setup test     # the tests: unit tests, the behavioural loop, logic synthesis, then `signoff run`
 ```
 
 `make test` ends with the whole sign-off run, `signoff run signoff/conrill.toml`, and prints
 `signoff/pending`, the one list of what is not met or not built yet. `.ci/run` installs what it uses
-and runs `make setup test`.
+and runs `make setup test`. Outside CI: `make tdc-full C=tt W=1` (the converter's 1,024-cycle read),
+`make temp-ramp` (the model's temperature ramp after lock), `make bench B=NAME C=CORNER W=WIRE`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace: it runs every bench at every corner
+The project needs `signoff`, the sign-off tool of this workplace. It runs every bench at every corner
 (tt; ss_hot: SS, 0.665 V, 125 °C, R and C ×1.2; ff_cold: FF, 0.735 V, −40 °C, R and C ×0.8) and both wire
 loads, judges each row of the specification (`signoff/conrill.limits.toml`, an exact copy of the locked
 file) and the project's own rows (`signoff/conrill.toml`), and plants the project's faults. Its last line
@@ -106,7 +144,10 @@ the pending list; it is not a sign-off.
 - `benches/`: the benches (plain ngspice decks written by short Python drivers; `benches/lib/ngrun.py`
   runs them and refuses any run that did not finish cleanly); `benches/behav/` and `benches/cosim/` hold
   the behavioural models and the d_cosim wrapper used by benches (not product).
-- `rtl/`: the logic. `tests/`: unit tests of the logic, the behavioural loop, the planted faults.
+- `rtl/`: the logic. `model/`: the phase-domain model and the cycle plant.
+- `tests/`: unit tests, the logic's cocotb bench (`tests/logic/`), the behavioural loop, the planted
+  faults (`tests/faults/`), inputs the project writes (`tests/cases/`).
 - `signoff/`: the configuration, the locked limits and the pending list.
-- `doc/`: `conventions.md` (forms and interfaces), `review.md` (the review table: each finding and its
-  test), `notes/` (each design failure with its cause and fix, and the measured cost of each bench).
+- `doc/`: `conventions.md` (forms and interfaces), `registers.md` (the register map),
+  `design_review.rst` (each review finding, its severity and its test), `notes/` (each design failure with
+  its cause and fix, and the measured cost of each bench), `plots/`.
