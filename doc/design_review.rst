@@ -246,7 +246,7 @@ The first landed loop was read as a design review; its findings follow.
      - critical
      - As L8; every bench run far inside its time-out; faults on short benches.
      - The clean-clone CI run in the README (wall time, longest run against its time-out).
-     - as in the README (CI run)
+     - open: the rehearsal took 118 minutes against CI's 120
    * - L13
      - Some benches feed clocks from ideal sources.
      - minor

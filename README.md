@@ -112,7 +112,7 @@ Two changes followed the rehearsal, both to keep CI inside its time: the ratio-l
 `div` bench to a bench of their own (`divlat`), so the divider fault reruns only the ratio walk (at tt,
 wire = 1 the split benches read the same figures: 0 errors, 40.64 % margin, 0 latency errors); and the
 header fault is caught on `dco_push` rather than on the model's `supply_ripple` (on the pending list as
-`fault_model_row`). The whole rehearsal took CI_TIME.
+`fault_model_row`). The whole rehearsal took 118 minutes of wall time and about 424 core-minutes (25,199 s of user and 222 s of system CPU), over the 75 minutes and 420 core-minutes that the architecture allows and within 2 minutes of CI's hard limit of 120; it ended SIGNOFF FAIL because its pending list did not yet match (the loop's wire-2 cal read and the circuit fault's target, both changed since). Scratch runs of this session shared the machine with it. The split of the divider bench and the shorter circuit fault take an estimated 15 to 20 minutes off the fault phase, while the loop at wire = 2 now runs to lock (about 70 minutes) instead of stopping at its cal read, so a whole run is expected near 105 to 115 minutes: CI's time is the most urgent open item (pending `loop_cost`, `div_cost`, `tdc_cost`).
 
 ## Commands
 

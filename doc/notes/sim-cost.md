@@ -29,4 +29,4 @@ divider's ratio walk and latency runs need 15 and about 20 reference periods at 
 so no form of the div bench that keeps its measurements fits 60 M. The planted faults rerun the div and
 model benches at every point after the rows.
 
-The whole rehearsal took CI_TIME.
+The whole rehearsal took 118 minutes of wall time and about 424 core-minutes (25,199 s of user and 222 s of system CPU), over the 75 minutes and 420 core-minutes that the architecture allows and within 2 minutes of CI's hard limit of 120; it ended SIGNOFF FAIL because its pending list did not yet match (the loop's wire-2 cal read and the circuit fault's target, both changed since). Scratch runs of this session shared the machine with it. The split of the divider bench and the shorter circuit fault take an estimated 15 to 20 minutes off the fault phase, while the loop at wire = 2 now runs to lock (about 70 minutes) instead of stopping at its cal read, so a whole run is expected near 105 to 115 minutes: CI's time is the most urgent open item (pending `loop_cost`, `div_cost`, `tdc_cost`).
