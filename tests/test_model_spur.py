@@ -24,8 +24,8 @@ F = 1 << 20
                                        (16, 0), (21, 0x5A5A5)])
 def test_mash_bit_exact(nint, frac, tmp_path):
     n = 300
-    out = run("model_tb_mash", ["rtl/conrill_mash.sv", "tests/cases/model_tb_mash.sv"],
-              {"nint": nint, "frac": frac, "ncyc": n}, str(tmp_path))
+    out = run("tb_mash", ["rtl/conrill_mash.sv", "tests/rtl/tb_mash.sv"],
+              {"nint": nint, "frac": frac, "ncyc": n, "trace": 1}, str(tmp_path))
     steps = [tuple(int(v) for v in l.split()[1:]) for l in out if l.startswith("STEP")]
     assert len(steps) == n
     r, eps = spur.mash(nint, frac, n)

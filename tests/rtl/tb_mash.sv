@@ -30,6 +30,7 @@ module tb_mash;
         @(negedge clk) en = 1;
         for (int k = 0; k < ncyc; k++) begin
             @(posedge clk); #1;
+            if ($test$plusargs("trace")) $display("STEP %0d %0d", r, eps_acc);
             sum_r += r;
             acc_err += (longint'(r) <<< 20) - ((longint'(nint_v) <<< 20) + frac_v);
             if (r < rmin) rmin = r;
