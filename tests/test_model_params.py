@@ -8,7 +8,7 @@ import sys
 
 import pytest
 
-# the project's root first: benches/model.py carries the package's name
+# the project's root, for the model package
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import channels, params  # noqa: E402
 
@@ -104,7 +104,7 @@ def test_kdco_from_the_table():
 
 
 def bench(*args):
-    return subprocess.run([sys.executable, "benches/model.py", *args], cwd=ROOT, capture_output=True, text=True)
+    return subprocess.run([sys.executable, "benches/model_bench.py", *args], cwd=ROOT, capture_output=True, text=True)
 
 
 def printed_figures(stdout):
@@ -129,13 +129,13 @@ def test_bench_refuses_missing_params(tmp_path):
 
 def test_bench_without_signoff_fails():
     env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
-    r = subprocess.run([sys.executable, "benches/model.py"], cwd=ROOT, capture_output=True, text=True, env=env)
+    r = subprocess.run([sys.executable, "benches/model_bench.py"], cwd=ROOT, capture_output=True, text=True, env=env)
     assert r.returncode != 0 and printed_figures(r.stdout) == []
 
 
 def test_emit_refuses_garbage(capsys):
     import importlib.util
-    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model.py"))
+    spec = importlib.util.spec_from_file_location("model_bench", os.path.join(ROOT, "benches", "model_bench.py"))
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     for bad in (float("nan"), float("inf"), None, "3.0"):

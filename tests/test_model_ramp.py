@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-# the project's root first: benches/model.py carries the package's name
+# the project's root, for the model package
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import params, temp_ramp  # noqa: E402
 

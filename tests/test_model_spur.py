@@ -9,7 +9,7 @@ import sys
 import numpy as np
 import pytest
 
-# the project's root first: benches/model.py carries the package's name
+# the project's root, for the model package
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import channels, params, spur  # noqa: E402
 from rtl_sim import run  # noqa: E402

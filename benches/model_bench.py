@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# model.py  Bench model: block measurements, then the phase-domain model
+# model_bench.py  Bench model: block measurements, then the phase-domain model
 #-------------------------------------------------------------------------------
 # signoff runs it once a corner and wire load; `--params FILE` skips the measurement and reads a
 # parameter file instead, for developing the model only (its figures come from that file).
@@ -11,8 +11,6 @@ import sys
 
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
-# this file's own name would hide the model package
-sys.path = [p for p in sys.path if os.path.abspath(p or ".") != os.path.dirname(os.path.abspath(__file__))]
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(BENCHES, "lib"))
 import ngrun  # noqa: E402

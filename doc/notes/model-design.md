@@ -5,7 +5,7 @@
 The model (`model/`) computes the rows that the specification gives to the model: bandwidth, peaking,
 integrated jitter, the worst fractional spur and the supply-ripple deviation, for every channel of the
 architecture's set. It takes one parameter dict (the block measurements at one corner and wire load) and
-nothing else. The bench `model` (`benches/model.py`) measures the blocks through `benches/model_measure.py`,
+nothing else. The bench `model` (`benches/model_bench.py`) measures the blocks through `benches/model_measure.py`,
 checks the dict (`model/params.py`), runs the model (`model/rows.py`) and prints one value for each channel.
 Lock time comes from the logic's own run under cocotb (`lock_time_us` in `benches/logic.py`); while that
 function is not in place the bench prints no `lock_us` and says so on stderr, so the lock_time row fails.
@@ -110,7 +110,7 @@ Plots: `doc/plots/phase_noise_tt.png` and `doc/plots/supply_ripple_tt.png`, from
 
 The test dict (`tests/cases/model_params_tt.json`, written by its generator beside it) is built from
 recorded figures and placeholders, each value's source named in the file. With it
-(`python3 benches/model.py --params tests/cases/model_params_tt.json`, a development mode that measures
+(`python3 benches/model_bench.py --params tests/cases/model_params_tt.json`, a development mode that measures
 nothing, same working tree) the bench printed bandwidth 10.34 MHz, peaking 1.17 dB, jitter 1.23 ps and
 supply deviation 34.2 ps on every channel, and spurs from −55.3 to −38.3 dBc (the worst at 20 + 2⁻¹⁰).
 
