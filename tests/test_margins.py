@@ -137,7 +137,7 @@ def test_known_report(tmp_path):
            "−0.05 (−83.3 %) **falls by more than half** |" in text
     assert "| fmin | tt | ≤ 4 GHz | 3.2 | 0.8 (20.0 %) | 3.65 | 0.35 (8.8 %) | −0.45 (−56.2 %) " \
            "**falls by more than half** |" in text
-    assert "| duty | tt | 45 to 55 % | 54.5 (worst of 2) | 0.5 (0.9 %) | 54.5 (worst of 2) | 0.5 (0.9 %) |" in text
+    assert "| duty | tt | 45 to 55 % | 54.5 (worst of several) | 0.5 (0.9 %) | 54.5 (worst of several) | 0.5 (0.9 %) |" in text
     assert "| failures | tt | ≤ 0 checks | 0 | 0 (—) |" in text
     stretch = text.split("## 4 Stretch rows")[1]
     assert "| jitter_stretch | tt | ≤ 3 ps | 2.5 | 0.5 (16.7 %) | 3.2 | −0.2 (−6.7 %) |" in stretch
@@ -261,3 +261,57 @@ def test_whole_run_abe9dfc(tmp_path):
     assert "gave no value" in rows["bandwidth"]["unmeasured"]
     assert "gave no value" in rows["model_agreement"]["unmeasured"]
     assert result["verdict"] == "FAIL"
+
+
+#---- the datasheet's generated blocks ----------------------------------------------
+
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+import gen_datasheet  # noqa: E402
+
+
+def datasheet_args(tmp_path, values_lines):
+    config = project(tmp_path, config="margins_run_abe9dfc.toml", locked=())
+    shutil.copy(os.path.join(ROOT, "signoff", "conrill.limits.toml"), tmp_path / "signoff" / "conrill.limits.toml")
+    run = run_dir(tmp_path, values_lines, os.path.join(CASES, "margins_run_abe9dfc_report.json"))
+    (tmp_path / "doc").mkdir(exist_ok=True)
+    registers = tmp_path / "doc" / "registers.md"
+    registers.write_text("| Addr | Name |\n|---|---|\n| 0x01 | N_INT (section 2) |\n\n"
+                         "| Code | State |\n|---|---|\n| 1 | BAND |\n")
+    sheet = tmp_path / "doc" / "datasheet.md"
+    shutil.copy(os.path.join(ROOT, "doc", "datasheet.md"), sheet)
+    return sheet, ["--run", run, "--config", config, "--commit", "abe9dfc", "--date", "2026-12-20",
+                   "--pending", os.path.join(ROOT, "signoff", "pending"),
+                   "--registers", str(registers),
+                   "--datasheet", str(sheet), "--margins", str(tmp_path / "doc" / "margins.md")]
+
+
+def run_lines():
+    with open(os.path.join(CASES, "margins_run_abe9dfc_values.csv")) as f:
+        return f.readlines()
+
+
+def test_datasheet_from_the_run_abe9dfc(tmp_path):
+    sheet, args = datasheet_args(tmp_path, run_lines())
+    assert gen_datasheet.main(args) == 0
+    text = sheet.read_text()
+    assert "run of commit abe9dfc of 2026-12-20, verdict SIGNOFF FAIL" in text and "so its figures are superseded" not in text
+    assert "| dco_fmax | ≥ 6 GHz | 6.268 (ss_hot) | 6.246 (ss_hot) | 0.2457 (4.1 %) | transistors (schematic) | met |" in text
+    assert "| 0x01 | N_INT (the register map, section 2) |" in text and "| 1 | BAND |" in text
+    assert "| dco_push | ff_cold | ≤ 0.37 /V |" in text
+    assert (tmp_path / "doc" / "margins.md").is_file()
+    assert gen_datasheet.main(args) == 0
+    assert sheet.read_text() == text
+
+
+def test_datasheet_unchanged_on_bad_values(tmp_path):
+    lines = [ln for ln in run_lines() if not ln.startswith("dco_fmax,ss_hot wire=2")]
+    sheet, args = datasheet_args(tmp_path, lines)
+    before = sheet.read_text()
+    assert gen_datasheet.main(args) == 2
+    assert sheet.read_text() == before
+    assert not (tmp_path / "doc" / "margins.md").exists()
+
+
+def test_datasheet_block_without_markers():
+    with pytest.raises(InputError, match="'open' must appear once"):
+        gen_datasheet.fill("no markers here\n", {"open": ["x"]})

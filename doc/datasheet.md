@@ -1,0 +1,432 @@
+# Conrill fractional-N ADPLL datasheet
+
+## 1 Description
+
+Conrill is a fractional-N all-digital PLL that clocks a system on chip. It takes one 250 MHz reference and
+delivers 4.0 to 6.0 GHz in 238 Hz steps into the root of a clock tree (0.5 pF). It is designed in ASAP7
+FinFETs (predictive models, pre-layout) for 0.7 V ±5 % and −40 to 125 °C, next to cores that dump their
+switching current into its supply.
+
+The oscillator is a three-inverter ring fed through a binary-weighted PMOS current header, which sets the
+fine frequency and isolates the ring from the supply. A five-bit switched-capacitor bank on the ring's nodes
+selects one of 32 bands. A time-to-digital converter of gated ring oscillators measures the interval from
+each reference edge to the divider's edge, and the loop's logic turns that interval into the fine word
+through a proportional-integral filter. A MASH 1-1 modulator dithers the divider's ratio for the fractional
+part, and its accumulated error is subtracted from the converter's word, scaled by a gain that an LMS loop
+learns. The same learned gain normalizes the filter's coefficients, so the bandwidth holds over bands,
+channels and corners. The logic starts the loop by itself after reset, with a band search, a calibration of
+the converter and a measurement of the oscillator's gain.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's transistors, and the logic is
+synthesisable SystemVerilog. A phase-domain model in Python, whose parameters come from block simulations
+at every corner and wire load, judges the loop's noise, spur, bandwidth and supply rows.
+
+## 2 Block diagram
+
+The diagram below shows the blocks and the signals between them.
+
+```
+REF_IN ─► ref_buf ─► ref ──────────────────┬──────────────────────────► ckl = ref inverted (logic clock)
+                       │ start             │ gate, MMD release
+                       ▼                   ▼
+          tdc: front (sign) ─► gro1 ─► cnt1 ─┐        logic (SystemVerilog)
+                  ▲    resid ─► gro2 ────────┼──────► decode: converter word y
+                  │ stop                     │        lms: φ = k̂·y − ε_acc(z⁻²) − φ_set, k̂ learned
+   div_rt ◄─ retime_ff ◄─ div_mmd ◄─ div_presc ◄──┤    pi: (Kp + Ki/(1−z⁻¹))·g_dco·φ ─► fine
+     │ (ckp, then DCO edge)  ▲ ratio  │ ckp        │    mash: N.f ─► ratio 15..26, ε_acc
+     │                       │        └─► div_cnt ──────► seq, band search, cal, lock / loss of lock, regs
+     └──────────────────────────────────────────────────► refmon (reference lost)
+ band[4:0], fine[7:0] ─► dco: header (current cells) ─► ring (bank on its nodes) ─► tap ─┬─► divider
+                                                                                        └─► out_buf (en) ─► CLK_OUT, 0.5 pF
+```
+
+The table below lists the blocks and their sources.
+
+| Block | Sources | Contents |
+|---|---|---|
+| Reference buffer | `analog/ref_buf.sp` | AC-coupled self-biased inverter and squarers, 0.3 Vpp to rail-to-rail in |
+| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` | current header with an 8-bit fine word, three-inverter ring, 5-bit band bank, tap buffer |
+| Divider | `analog/div_presc.sp`, `div_mmd.sp`, `retime_ff.sp`, `div_cnt.sp` | TSPC 2/3 prescaler, pulse-swallow counter 14 to 28 with aligned release, two-step retiming, ripple counter for the band search |
+| Converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` | sign front, two five-stage gated rings, residue passed as a time interval, transistor edge counter |
+| Output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |
+| Logic | `rtl/conrill_core.sv` and its modules | sequencer, band search, decode, MASH 1-1, LMS, PI filter, lock and loss of lock, reference monitor, registers |
+| Model | `model/` | loop transfer with the measured latency, noise by source, spur loop, supply ripple, cycle plant |
+
+## 3 Frequency plan and timing
+
+The output frequency is f_out = N · f_ref with N = N_int + frac, N_int from 16 to 24 and frac a 20-bit
+fraction, so one step of frac is 250 MHz / 2²⁰ = 238 Hz. The MASH 1-1 puts ratios from N_int − 1 to
+N_int + 2 on the divider (15 to 26), which takes 14 to 28. Its accumulated error ε_acc spans −1 to +1 DCO
+period.
+
+The table below gives the channels at the ends and at the reset channel.
+
+| N | f_out | Note |
+|---|---|---|
+| 16.0 | 4.000 GHz | lowest channel |
+| 23.75 | 5.9375 GHz | reset channel; power is specified here |
+| 24.0 | 6.000 GHz | highest channel |
+
+In lock the mean interval from ref to the retimed divider edge (div_rt) is held at φ_set = 400 ps, so the
+converter reads 150 to 650 ps. Its words settle within 1.4 ns of the reference's rising edge and are
+captured on ckl, the reference inverted. The fine word is registered on the next rising edge of the
+reference, and a ratio registered on ckl shapes the divider edge two cycles later, so ε_acc is subtracted
+two cycles late.
+
+## 4 Operating conditions
+
+The supply is 0.7 V ±5 % and the junction temperature −40 to 125 °C. A three-inverter ring of the kit runs
+faster cold than hot at both process extremes, so the slow corner is hot and the fast corner is cold. Ideal
+resistors and capacitors spread by ±20 %, paired with the transistors' direction. Every local net carries
+0.15 fF and every net between blocks 1 fF at wire = 1; every row is judged again at wire = 2, with both
+doubled.
+
+<!-- generated by doc/gen_datasheet.py: corners (begin) -->
+The table below gives the corners at which every row is judged.
+
+| Corner | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| tt | TT | 0.7 V | 25 °C | ×1 and ×1 |
+| ss_hot | SS | 0.665 V | 125 °C | ×1.2 and ×1.2 |
+| ff_cold | FF | 0.735 V | −40 °C | ×0.8 and ×0.8 |
+<!-- generated by doc/gen_datasheet.py: corners (end) -->
+
+## 5 Electrical characteristics
+
+<!-- generated by doc/gen_datasheet.py: run (begin) -->
+The tables of sections 4, 5 and 9 are generated by `doc/gen_datasheet.py` from the whole sign-off run of commit abe9dfc of 2026-12-20, verdict SIGNOFF FAIL, at the three corners and both wire loads. Those of sections 7, 8 and 10 are generated from `doc/registers.md`, `doc/plots/` and `signoff/pending` as they stand in this tree. The design has changed since that run, so its figures are superseded; they stand here until the next whole run regenerates them.
+<!-- generated by doc/gen_datasheet.py: run (end) -->
+
+A margin is the distance from the worst figure to the limit, in the row's unit and as a share of the limit,
+positive when met; for a row with two bounds it is taken to the nearer one. Where a point has several values
+(channels, band pairs, fine codes, draws), its worst counts. The source says whether a figure comes from
+transistors on the schematic, from the model (whose parameters are measured on the schematic), or from the
+logic. The model's figures are estimates from simulated sensitivities and device noise, since ngspice has
+no periodic noise analysis and its devices are silent in a transient.
+
+<!-- generated by doc/gen_datasheet.py: characteristics (begin) -->
+The table below gives every row of the specification with its worst figure at each wire load (the corner in parentheses) and its least margin over both.
+
+| Row | Limit | Worst, wire = 1 | Worst, wire = 2 | Least margin | Source | Status |
+|---|---|---|---|---|---|---|
+| dco_fmin | ≤ 4 GHz | 3.713 (ff_cold) | 3.706 (ff_cold) | 0.2874 (7.2 %) | transistors (schematic) | met |
+| dco_fmax | ≥ 6 GHz | 6.268 (ss_hot) | 6.246 (ss_hot) | 0.2457 (4.1 %) | transistors (schematic) | met |
+| dco_overlap | ≥ 20 % | 53.75 (ss_hot) | 54.51 (ss_hot) | 33.75 (168.8 %) | transistors (schematic) | met |
+| tdc_inband | ≤ 1 ps | not measured | not measured | — | transistors | not measured, open (section 10) |
+| tdc_slope | 30 to 50 dB/dec | not measured | not measured | — | transistors | not measured, open (section 10) |
+| bandwidth | 5 to 15 MHz | not measured | not measured | — | model | not measured, open (section 10) |
+| peaking | ≤ 2.5 dB | not measured | not measured | — | model | not measured, open (section 10) |
+| lock_time | ≤ 3 us | not measured | not measured | — | model | not measured, open (section 10) |
+| jitter | ≤ 4 ps | not measured | not measured | — | model | not measured, open (section 10) |
+| frac_spur | ≤ −35 dBc | not measured | not measured | — | model | not measured, open (section 10) |
+| supply_ripple | ≤ 60 ps | not measured | not measured | — | model | not measured, open (section 10) |
+| power | ≤ 50 mW | not measured | not measured | — | transistors, whole loop | not measured |
+| lock_tt | ≥ 1 flag | not measured | not measured | — | transistors, whole loop | not measured |
+| lock_corners | ≥ 1 flag | not measured | not measured | — | transistors with a behavioural settling run | not measured, open (section 10) |
+| logic_failures | ≤ 0 checks | 0 (tt, no wire load) | — | 0 (—) | logic on its cycle plant | met |
+| logic_cases | ≥ 6 cases | 18 (tt, no wire load) | — | 12 (200.0 %) | logic on its cycle plant | met |
+| logic_reset | ≤ 0 outputs | 0 (tt, no wire load) | — | 0 (—) | logic on its cycle plant | met |
+| flow_violations | ≤ 0 violations | not measured | not measured | — | routed logic | not measured, open (section 10) |
+| flow_slack_slow | ≥ 0 ns | not measured | not measured | — | routed logic | not measured, open (section 10) |
+| flow_slack_fast | ≥ 0 ns | not measured | not measured | — | routed logic | not measured, open (section 10) |
+
+The table below gives the project's own rows, from the architecture's budgets and the design review's findings.
+
+| Row | Limit | Worst, wire = 1 | Worst, wire = 2 | Least margin | Source | Status |
+|---|---|---|---|---|---|---|
+| ref_duty | 45 to 55 % | 49.79 (ss_hot) | 49.78 (ss_hot) | 4.784 (10.6 %) | transistors (schematic) | met |
+| ref_push | ≤ 0.3 ps/mV | 0.0593 (ff_cold) | 0.0657 (ss_hot) | 0.2343 (78.1 %) | transistors (schematic) | met |
+| ref_power | ≤ 0.3 mW | 0.0977 (tt) | 0.098 (tt) | 0.202 (67.3 %) | transistors (schematic) | met |
+| out_slew | ≤ 25 % | 22.41 (ss_hot) | 22.45 (ss_hot) | 2.549 (10.2 %) | transistors (schematic) | met |
+| out_runt | ≤ 0 pulses | 0 (tt) | 0 (tt) | 0 (—) | transistors (schematic) | met |
+| out_power | ≤ 4 mW | 1.82 (tt) | 1.825 (tt) | 2.175 (54.4 %) | transistors (schematic) | met |
+| behav_phases_locked | ≥ 16 starts | 16 (tt, no wire load) | — | 0 (0.0 %) | behavioural blocks with the logic | met |
+| behav_lock_cycles | ≤ 120 cycles | 55 (tt, no wire load) | — | 65 (54.2 %) | behavioural blocks with the logic | met |
+| behav_phi_rms | ≤ 0.15 UI | 0.038 (tt, no wire load) | — | 0.112 (74.7 %) | behavioural blocks with the logic | met |
+| behav_band_step | ≥ 2 starts | 2 (tt, no wire load) | — | 0 (0.0 %) | behavioural blocks with the logic | met |
+| behav_supply_step | ≥ 1 flag | 1 (tt, no wire load) | — | 0 (0.0 %) | behavioural blocks with the logic | met |
+| behav_supply_up | ≥ 1 flag | 1 (tt, no wire load) | — | 0 (0.0 %) | behavioural blocks with the logic | met |
+| behav_step_error | ≤ 20 % | 4.48 (tt, no wire load) | — | 15.52 (77.6 %) | behavioural blocks with the logic | met |
+| tdc_settle | ≤ 1.4 ns | 0.9207 (ss_hot) | 0.9784 (ss_hot) | 0.4216 (30.1 %) | transistors (schematic) | met |
+| div_errors | ≤ 0 periods | 0 (tt) | 0 (tt) | 0 (—) | transistors (schematic) | met |
+| div_retime_margin | ≥ 25 % | 38.45 (ss_hot) | 37.49 (ss_hot) | 12.49 (50.0 %) | transistors (schematic) | met |
+| div_power | ≤ 2 mW | 0.0429 (tt) | 0.0625 (tt) | 1.938 (96.9 %) | transistors (schematic) | met |
+| div_cnt_err | ≤ 1 counts | 0 (tt) | 0 (tt) | 1 (100.0 %) | transistors (schematic) | met |
+| div_latency | ≤ 0 edges | 0 (tt) | 0 (tt) | 0 (—) | transistors (schematic) | met |
+| dco_push | ≤ 0.37 /V | 0.3602 (ff_cold) | 0.364 (ff_cold) | 0.006 (1.6 %) | transistors (schematic) | met |
+| dco_lsb | ≤ 2 MHz | 1.783 (ff_cold) | 1.773 (ff_cold) | 0.2172 (10.9 %) | transistors (schematic) | met |
+| dco_dnl | ≤ 1 LSB | 0.4806 (ff_cold) | 0.7273 (ff_cold) | 0.2727 (27.3 %) | transistors (schematic) | met |
+| dco_tap_delay | ≤ 15 ps | 12.6 (ss_hot) | 13.14 (ss_hot) | 1.863 (12.4 %) | transistors (schematic) | met |
+| dco_power | ≤ 5 mW | 1.855 (tt) | 1.856 (tt) | 3.144 (62.9 %) | transistors (schematic) | met |
+| loop_cost | ≤ 250 M evaluations | not measured | not measured | — | transistors, whole loop | not measured, open (section 10) |
+| loop_phi_rms | ≤ 0.15 UI | not measured | not measured | — | transistors, whole loop | not measured |
+
+The table below gives the stretch rows, which gate nothing.
+
+| Row | Limit | Worst, wire = 1 | Worst, wire = 2 | Least margin | Source | Status |
+|---|---|---|---|---|---|---|
+| jitter_stretch | ≤ 3 ps | not measured | not measured | — | model | not measured |
+| supply_ripple_stretch | ≤ 30 ps | not measured | not measured | — | model | not measured |
+| model_agreement | ≤ 20 % | not measured | not measured | — | transistors, whole loop | not measured |
+| dco_push_stretch | ≤ 0.25 /V | 0.3602 (ff_cold) | 0.364 (ff_cold) | −0.114 (−45.6 %) | transistors (schematic) | missed |
+
+The table below gives the sign-off's record for each row that has no value in this run. Where some of a row's runs gave no value, the sign-off keeps none of that row's values, so the row has no figure here even at the points that ran.
+
+| Row | The sign-off's record |
+|---|---|
+| tdc_inband | 6 of 6 runs gave no value: at tt wire=1, no line 'inband_err_ps = number' was printed (only: draw, settle_ns, late_crossings, en_glitches, step_ps, err_rms_ps, stage1_step_ps, stage1_err_ps and 9 more) |
+| tdc_slope | 6 of 6 runs gave no value: at tt wire=1, no line 'slope_db_per_dec = number' was printed (only: draw, settle_ns, late_crossings, en_glitches, step_ps, err_rms_ps, stage1_step_ps, stage1_err_ps and 9 more) |
+| bandwidth | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| peaking | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| lock_time | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| jitter | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| frac_spur | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| supply_ripple | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| power | 1 of 2 runs gave no value: at tt wire=2, the command of bench loop exited with 2: bench error: cal: 0 cal_steps values, need at least 2 |
+| lock_tt | 1 of 2 runs gave no value: at tt wire=2, the command of bench loop exited with 2: bench error: cal: 0 cal_steps values, need at least 2 |
+| lock_corners | there is no [[bench]] named lock yet |
+| flow_violations | there is no [[bench]] named flow yet |
+| flow_slack_slow | there is no [[bench]] named flow yet |
+| flow_slack_fast | there is no [[bench]] named flow yet |
+| jitter_stretch | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| supply_ripple_stretch | 2 of 6 runs gave no value: at ss_hot wire=2, the command of bench model exited with 2: bench error: converter: sign set on 10 of 10 late divider edges (150..650 ps after ref): its words do not follow the interval |
+| model_agreement | 2 of 2 runs gave no value: at tt wire=1, no line 'step_error_pct = number' was printed (only: tdc_step_ps, cal_steps, khat, band, fine0, kdco_mhz_per_lsb, f_fine128_ghz, fine_end and 19 more) |
+| loop_cost | 1 of 2 runs gave no value: at tt wire=2, the command of bench loop exited with 2: bench error: cal: 0 cal_steps values, need at least 2 |
+| loop_phi_rms | 1 of 2 runs gave no value: at tt wire=2, the command of bench loop exited with 2: bench error: cal: 0 cal_steps values, need at least 2 |
+<!-- generated by doc/gen_datasheet.py: characteristics (end) -->
+
+## 6 Start-up and bring-up
+
+After reset the sequencer starts by itself on the reset channel (N = 23.75, 5.9375 GHz). The DCO starts at
+mid fine code, and the band search counts the prescaler's output against the reference in windows that
+lengthen as it narrows, ending on the band nearest mid-code. The fine word is then set by counting
+(frequency lock). The converter runs in cal mode for one whole reference period to measure its step, which
+gives k̂. The oscillator's gain is measured through the converter, with the loop held open for 16 cycles at
+each of two fine codes, and sets g_dco. The divider is then released aligned to the reference, the MASH and
+ε_acc pipeline are cleared, and the loop closes with acquisition gains and the LMS on. Normal gains follow
+once the 16-cycle mean of φ stays below 0.1 UI, the lock flag follows 32 such cycles later, and the output
+buffer is enabled with it. The specification allows 3 µs from reset to the lock flag.
+
+A channel is programmed in three writes, after which the loop restarts from the band search:
+
+1. Write N_INT (16 to 24).
+2. Write FRAC (0 to 2²⁰ − 1).
+3. Write CTRL with COMMIT set. LOCK and OUT_EN drop on the same edge.
+
+Bring-up software then polls STATUS until LOCK is set and reads the learned gain from KHAT. A write outside
+a field's range, or a commit of a channel outside 16.0 to 24.0, is refused and sets WR_ERR, and the running
+channel is kept.
+
+Every sequence ends. A converter step or oscillator gain outside the corners' range sets CAL_FAIL and stops
+the sequence. No lock within 4 µs of the divider's release sets ACQ_FAIL after one retry. Loss of lock (the
+mean of |φ| above 0.5 UI over 128 cycles, or the fine word within 2 % of an end for 128 cycles) sets LOL, and
+a missing reference edge sets REF_LOST. Either drops OUT_EN and freezes the fine word, and the loop relocks
+only while RELOCK_EN is set. In lock the band follows temperature, moving one step when the integrator
+leaves codes 48 to 207.
+
+## 7 Register map
+
+The register block sits on ckl. A write takes one rising edge of ckl with `we` high and `addr[4:0]` and
+`wdata[31:0]` set up before it, and `rdata[31:0]` follows `addr`. Addresses are word addresses, and writing
+1 to a sticky bit clears it.
+
+<!-- The register tables below are copied from doc/registers.md by doc/gen_datasheet.py (--registers);
+     point that option at the register map's single source once it is generated. -->
+<!-- generated by doc/gen_datasheet.py: registers (begin) -->
+The table below lists every register with its reset value (bus and field rules in `doc/registers.md`).
+
+| Addr | Name | Bits | Access | Reset | Range | Description |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | 0 COMMIT | W | 0 | | 1 loads the staged channel and restarts; reads 0 |
+| | | 1 RELOCK_EN | RW | 1 | | relock after a loss of lock or of the reference |
+| | | 2 PRESET | RW | 0 | | start from the preset registers, without band search or K_DCO measurement |
+| | | 3 PRESET_CAL | RW | 0 | | in preset mode, measure k̂ in cal mode instead of taking PRE_KHAT |
+| 0x01 | N_INT | 4:0 | RW | 23 | 16 to 24 | integer part of N |
+| 0x02 | FRAC | 19:0 | RW | 786432 | 0 to 2²⁰−1 | fractional part of N, 2⁻²⁰ (238 Hz) |
+| 0x03 | STATUS | 0 LOCK | R | 0 | | lock flag |
+| | | 1 OUT_EN | R | 0 | | output buffer enable |
+| | | 2 LOL | R/W1C | 0 | | sticky: loss of lock |
+| | | 3 REF_LOST | R/W1C | 0 | | sticky: reference lost |
+| | | 4 CAL_FAIL | R/W1C | 0 | | sticky: converter step or K_DCO outside the corners' range |
+| | | 5 ACQ_FAIL | R/W1C | 0 | | sticky: no lock within 4 µs of the MMD's release |
+| | | 6 WR_ERR | R/W1C | 0 | | sticky: a write was refused |
+| | | 11:8 STATE | R | 1 | | sequencer state (the register map, section 4) |
+| 0x04 | PRE_BAND | 4:0 | RW | 16 | | preset band |
+| 0x05 | PRE_FINE | 7:0 | RW | 128 | | preset fine word while the loop is open |
+| 0x06 | PRE_INTEG | 7:0 | RW | 128 | | preset integrator at loop close, fine LSB |
+| 0x07 | PRE_KHAT | 15:0 | RW | 4669 | 1 to 65535 | preset k̂, UI per converter step, Q0.16 |
+| 0x08 | KP | 15:0 | RW | 5120 | | proportional gain at K_DCO,nominal, fine LSB per UI, Q8.8 (20.0) |
+| 0x09 | KI | 15:0 | RW | 154 | | integral gain at K_DCO,nominal, fine LSB per UI, Q8.8 (0.60) |
+| 0x0A | PHI_SET | 15:0 | RW | 6554 | | locked interval ref to div_rt as a share of T_ref, Q0.16 (400 ps) |
+| 0x0B | KDCO_NOM | 15:0 | RW | 8389 | 1 to 65535 | K_DCO,nominal / f_ref per fine LSB, Q0.20 (2 MHz at 250 MHz) |
+| 0x10 | KHAT | 15:0 | R | 0 | | k̂ in use, Q0.16 |
+| 0x11 | GDCO | 15:0 | R | 4096 | | g_dco = K_DCO,nominal / K_DCO,measured, Q4.12 |
+| 0x12 | TUNE | 4:0 band, 15:8 fine | R | 16, 128 | | DCO codes |
+| 0x13 | PHI | 31:0 | R | | | phase error, UI, Q.16, signed |
+| 0x14 | INTEG | 31:0 | R | | | integrator, fine LSB, Q.16, signed |
+
+The table below gives the sequencer's states as the STATE field reads them.
+
+| Code | State | What runs |
+|---|---|---|
+| 0 | IDLE | waiting for a commit (only with the bring-up option of no start after reset) |
+| 1 | BAND | band search on div_cnt: windows of 8, 8, 8, 16 and 16 cycles, then the two nearest bands at 32 |
+| 2 | FEST | fine word from the last count (frequency lock) |
+| 3 | CAL | converter in cal mode; k̂ = N / cal_steps |
+| 4 | KDIV | k̂ division |
+| 5 | KREL | MMD released; loop open at fine + 64 to centre the phase |
+| 6 | KLEG | loop open 16 cycles at fine − 64, then 16 at fine + 64; phase ramps read |
+| 7 | GDIV | g_dco and the fine word for zero frequency error |
+| 8 | REL | MMD held and released aligned to ref, MASH and ε_acc pipeline cleared |
+| 9 | ACQ | loop closed, acquisition gains, LMS on |
+| 10 | TRACK | locked; every 1,024 cycles at an integer channel, one cal-mode refresh of k̂; band re-centring (the register map, section 3) |
+| 11 | FAULT | loss of lock or of the reference with RELOCK_EN low: fine word frozen, OUT_EN low |
+| 12 | FAIL | CAL_FAIL, or ACQ_FAIL after its one retry: stopped until a commit |
+| 13 | REFRESH | the cal-mode refresh: fine word held for 9 cycles |
+<!-- generated by doc/gen_datasheet.py: registers (end) -->
+
+## 8 Plots
+
+<!-- generated by doc/gen_datasheet.py: plots (begin) -->
+The table below lists the plots, each with its generator.
+
+| Plot | What it shows | Made by |
+|---|---|---|
+| `plots/dco_tuning.png` | DCO tuning curves, every band at fine codes 0 and 255 | `benches/plot_dco.py` from the dco bench's tuning table |
+| `plots/loop_lock_tt.png` | lock transient of the whole transistor loop at tt, wire = 1 | `benches/plot_loop.py` from the loop bench's logic trace |
+| `plots/phase_noise_tt.png` | output phase noise by source at tt, wire = 1 | `model/plots.py` from the model bench's measured parameters |
+| `plots/supply_ripple_tt.png` | output phase deviation against supply ripple frequency at tt, wire = 1 | `model/plots.py` from the model bench's measured parameters |
+| `plots/logic_routed.png` | the logic after the kit's OpenROAD flow routes it | the logic's flow; not yet in this tree |
+
+![DCO tuning curves, every band at fine codes 0 and 255](plots/dco_tuning.png)
+
+![lock transient of the whole transistor loop at tt, wire = 1](plots/loop_lock_tt.png)
+
+![output phase noise by source at tt, wire = 1](plots/phase_noise_tt.png)
+
+![output phase deviation against supply ripple frequency at tt, wire = 1](plots/supply_ripple_tt.png)
+<!-- generated by doc/gen_datasheet.py: plots (end) -->
+
+## 9 Margins at doubled wire loads
+
+A drawn block lands near wire = 2, where every local net carries 0.30 fF and every net between blocks 2 fF.
+The same figures, with the rows of no wire load and the rows not measured, are in `doc/margins.md`, which
+`benches/margins.py` writes from the same run.
+
+<!-- generated by doc/gen_datasheet.py: margins (begin) -->
+The table below gives each row's margin at each corner at wire = 1 and wire = 2, and its movement. No margin falls by more than half. Rows with no wire load and rows not measured are in section 5.
+
+| Row | Corner | Limit | Worst, wire = 1 | Margin, wire = 1 | Worst, wire = 2 | Margin, wire = 2 | Movement |
+|---|---|---|---|---|---|---|---|
+| dco_fmin | tt | ≤ 4 GHz | 3.206 | 0.7936 (19.8 %) | 3.202 | 0.798 (20.0 %) | +0.0044 (0.6 %) |
+| dco_fmin | ss_hot | ≤ 4 GHz | 3.03 | 0.9703 (24.3 %) | 3.026 | 0.9738 (24.3 %) | +0.0035 (0.4 %) |
+| dco_fmin | ff_cold | ≤ 4 GHz | 3.713 | 0.2874 (7.2 %) | 3.706 | 0.294 (7.4 %) | +0.0066 (2.3 %) |
+| dco_fmax | tt | ≥ 6 GHz | 6.542 | 0.5416 (9.0 %) | 6.514 | 0.5136 (8.6 %) | −0.028 (−5.2 %) |
+| dco_fmax | ss_hot | ≥ 6 GHz | 6.268 | 0.2683 (4.5 %) | 6.246 | 0.2457 (4.1 %) | −0.0226 (−8.4 %) |
+| dco_fmax | ff_cold | ≥ 6 GHz | 7.289 | 1.289 (21.5 %) | 7.255 | 1.255 (20.9 %) | −0.0341 (−2.6 %) |
+| dco_overlap | tt | ≥ 20 % | 60.88 (worst of several) | 40.88 (204.4 %) | 61.25 (worst of several) | 41.25 (206.2 %) | +0.37 (0.9 %) |
+| dco_overlap | ss_hot | ≥ 20 % | 53.75 (worst of several) | 33.75 (168.8 %) | 54.51 (worst of several) | 34.51 (172.5 %) | +0.76 (2.3 %) |
+| dco_overlap | ff_cold | ≥ 20 % | 68.96 (worst of several) | 48.96 (244.8 %) | 68.29 (worst of several) | 48.29 (241.5 %) | −0.67 (−1.4 %) |
+| ref_duty | tt | 45 to 55 % | 49.87 (worst of several) | 4.868 (10.8 %) | 49.87 (worst of several) | 4.866 (10.8 %) | −0.002 (−0.0 %) |
+| ref_duty | ss_hot | 45 to 55 % | 49.79 (worst of several) | 4.788 (10.6 %) | 49.78 (worst of several) | 4.784 (10.6 %) | −0.004 (−0.1 %) |
+| ref_duty | ff_cold | 45 to 55 % | 50.09 (worst of several) | 4.91 (8.9 %) | 50.09 (worst of several) | 4.91 (8.9 %) | 0 (0.0 %) |
+| ref_push | tt | ≤ 0.3 ps/mV | 0.0453 (worst of several) | 0.2547 (84.9 %) | 0.0498 (worst of several) | 0.2502 (83.4 %) | −0.0045 (−1.8 %) |
+| ref_push | ss_hot | ≤ 0.3 ps/mV | 0.059 (worst of several) | 0.241 (80.3 %) | 0.0657 (worst of several) | 0.2343 (78.1 %) | −0.0067 (−2.8 %) |
+| ref_push | ff_cold | ≤ 0.3 ps/mV | 0.0593 (worst of several) | 0.2407 (80.2 %) | 0.0623 (worst of several) | 0.2377 (79.2 %) | −0.003 (−1.2 %) |
+| ref_power | tt | ≤ 0.3 mW | 0.0977 (worst of several) | 0.2023 (67.4 %) | 0.098 (worst of several) | 0.202 (67.3 %) | −0.0003 (−0.1 %) |
+| out_slew | tt | ≤ 25 % | 13.48 | 11.52 (46.1 %) | 13.51 | 11.49 (46.0 %) | −0.028 (−0.2 %) |
+| out_slew | ss_hot | ≤ 25 % | 22.41 | 2.589 (10.4 %) | 22.45 | 2.549 (10.2 %) | −0.04 (−1.5 %) |
+| out_slew | ff_cold | ≤ 25 % | 8.318 | 16.68 (66.7 %) | 8.339 | 16.66 (66.6 %) | −0.021 (−0.1 %) |
+| out_runt | tt | ≤ 0 pulses | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| out_runt | ss_hot | ≤ 0 pulses | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| out_runt | ff_cold | ≤ 0 pulses | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| out_power | tt | ≤ 4 mW | 1.82 | 2.18 (54.5 %) | 1.825 | 2.175 (54.4 %) | −0.0054 (−0.2 %) |
+| tdc_settle | tt | ≤ 1.4 ns | 0.8027 | 0.5973 (42.7 %) | 0.8346 | 0.5654 (40.4 %) | −0.0319 (−5.3 %) |
+| tdc_settle | ss_hot | ≤ 1.4 ns | 0.9207 | 0.4793 (34.2 %) | 0.9784 | 0.4216 (30.1 %) | −0.0577 (−12.0 %) |
+| tdc_settle | ff_cold | ≤ 1.4 ns | 0.7146 | 0.6854 (49.0 %) | 0.8077 | 0.5923 (42.3 %) | −0.0931 (−13.6 %) |
+| div_errors | tt | ≤ 0 periods | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| div_errors | ss_hot | ≤ 0 periods | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| div_errors | ff_cold | ≤ 0 periods | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| div_retime_margin | tt | ≥ 25 % | 40.64 | 15.64 (62.6 %) | 39.79 | 14.79 (59.2 %) | −0.85 (−5.4 %) |
+| div_retime_margin | ss_hot | ≥ 25 % | 38.45 | 13.45 (53.8 %) | 37.49 | 12.49 (50.0 %) | −0.96 (−7.1 %) |
+| div_retime_margin | ff_cold | ≥ 25 % | 41.65 | 16.65 (66.6 %) | 40.94 | 15.94 (63.8 %) | −0.71 (−4.3 %) |
+| div_power | tt | ≤ 2 mW | 0.0429 | 1.957 (97.9 %) | 0.0625 | 1.938 (96.9 %) | −0.0196 (−1.0 %) |
+| div_cnt_err | tt | ≤ 1 counts | 0 | 1 (100.0 %) | 0 | 1 (100.0 %) | 0 (0.0 %) |
+| div_cnt_err | ss_hot | ≤ 1 counts | 0 | 1 (100.0 %) | 0 | 1 (100.0 %) | 0 (0.0 %) |
+| div_cnt_err | ff_cold | ≤ 1 counts | 0 | 1 (100.0 %) | 0 | 1 (100.0 %) | 0 (0.0 %) |
+| div_latency | tt | ≤ 0 edges | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| div_latency | ss_hot | ≤ 0 edges | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| div_latency | ff_cold | ≤ 0 edges | 0 | 0 (—) | 0 | 0 (—) | 0 |
+| dco_push | tt | ≤ 0.37 /V | 0.2991 (worst of several) | 0.0709 (19.2 %) | 0.3024 (worst of several) | 0.0676 (18.3 %) | −0.0033 (−4.7 %) |
+| dco_push | ss_hot | ≤ 0.37 /V | 0.3116 (worst of several) | 0.0584 (15.8 %) | 0.311 (worst of several) | 0.059 (15.9 %) | +0.0006 (1.0 %) |
+| dco_push | ff_cold | ≤ 0.37 /V | 0.3602 (worst of several) | 0.0098 (2.6 %) | 0.364 (worst of several) | 0.006 (1.6 %) | −0.0038 (−38.8 %) |
+| dco_lsb | tt | ≤ 2 MHz | 1.664 | 0.3357 (16.8 %) | 1.659 | 0.341 (17.0 %) | +0.0053 (1.6 %) |
+| dco_lsb | ss_hot | ≤ 2 MHz | 1.433 | 0.5674 (28.4 %) | 1.427 | 0.5734 (28.7 %) | +0.006 (1.1 %) |
+| dco_lsb | ff_cold | ≤ 2 MHz | 1.783 | 0.2172 (10.9 %) | 1.773 | 0.2272 (11.4 %) | +0.01 (4.6 %) |
+| dco_dnl | tt | ≤ 1 LSB | 0.3607 | 0.6393 (63.9 %) | 0.2925 | 0.7075 (70.8 %) | +0.0682 (10.7 %) |
+| dco_dnl | ss_hot | ≤ 1 LSB | 0.2789 | 0.7211 (72.1 %) | 0.2382 | 0.7618 (76.2 %) | +0.0407 (5.6 %) |
+| dco_dnl | ff_cold | ≤ 1 LSB | 0.4806 | 0.5194 (51.9 %) | 0.7273 | 0.2727 (27.3 %) | −0.2467 (−47.5 %) |
+| dco_tap_delay | tt | ≤ 15 ps | 8.949 | 6.051 (40.3 %) | 9.39 | 5.61 (37.4 %) | −0.441 (−7.3 %) |
+| dco_tap_delay | ss_hot | ≤ 15 ps | 12.6 | 2.402 (16.0 %) | 13.14 | 1.863 (12.4 %) | −0.539 (−22.4 %) |
+| dco_tap_delay | ff_cold | ≤ 15 ps | 5.474 | 9.526 (63.5 %) | 5.9 | 9.1 (60.7 %) | −0.426 (−4.5 %) |
+| dco_power | tt | ≤ 5 mW | 1.855 | 3.145 (62.9 %) | 1.856 | 3.144 (62.9 %) | −0.0014 (−0.0 %) |
+
+The table below gives the stretch rows in the same form.
+
+| Row | Corner | Limit | Worst, wire = 1 | Margin, wire = 1 | Worst, wire = 2 | Margin, wire = 2 | Movement |
+|---|---|---|---|---|---|---|---|
+| dco_push_stretch | tt | ≤ 0.25 /V | 0.2991 (worst of several) | −0.0491 (−19.6 %) | 0.3024 (worst of several) | −0.0524 (−21.0 %) | −0.0033 (−6.7 %) |
+| dco_push_stretch | ss_hot | ≤ 0.25 /V | 0.3116 (worst of several) | −0.0616 (−24.6 %) | 0.311 (worst of several) | −0.061 (−24.4 %) | +0.0006 (1.0 %) |
+| dco_push_stretch | ff_cold | ≤ 0.25 /V | 0.3602 (worst of several) | −0.1102 (−44.1 %) | 0.364 (worst of several) | −0.114 (−45.6 %) | −0.0038 (−3.4 %) |
+<!-- generated by doc/gen_datasheet.py: margins (end) -->
+
+## 10 Open rows
+
+A row or part that is not yet met or not yet built stands in `signoff/pending`, from which this section is
+generated. No release is cut while a binding row stands there.
+
+<!-- generated by doc/gen_datasheet.py: open (begin) -->
+The table below lists the rows that stand open, with their best figures and the reasons.
+
+| Row | Best figure and reason |
+|---|---|
+| bandwidth | no figure at ff_cold, wire = 1 (the model bench's retime_ff noise deck finds no operating point) and at ss_hot, wire = 2 (its converter deck reads the sign set on every late edge); 10.34 MHz at the other four points (model, rehearsal of commit abe9dfc) |
+| peaking | no figure at ff_cold, wire = 1 and ss_hot, wire = 2 (model bench, as bandwidth); 1.17 dB at the other four points |
+| lock_time | no figure at ff_cold, wire = 1 and ss_hot, wire = 2 (model bench, as bandwidth); 1.68 us at the other four points (the RTL under cocotb on the cycle plant fitted to the point) |
+| jitter | no figure at ff_cold, wire = 1 and ss_hot, wire = 2 (model bench, as bandwidth); worst 2.68 ps at ff_cold, wire = 2 (DCO term 1.9 ps: dco_phase_noise) |
+| frac_spur | unmet: -31.8 dBc at tt, wire = 1, N = 16 + 2^-6 (-35.8 at ss_hot, wire = 1; -36.2 at ff_cold, wire = 2); the converter's error curve is ten single stage-1 reads whose scatter sets the spur (doc/notes/model-tdc-err-curve.md); no figure at ff_cold, wire = 1 and ss_hot, wire = 2 |
+| supply_ripple | no figure at ff_cold, wire = 1 and ss_hot, wire = 2 (model bench, as bandwidth); worst 37.3 ps at ff_cold, wire = 2 |
+| lock_corners | not built yet: the lock bench (behavioural settling run fitted to the corner's benches, then ten transistor cycles from its settled state) |
+| flow_violations | not built yet: the logic's OpenROAD flow comes with its own issue (flow, register map, bring-up, datasheet) |
+| flow_slack_slow | not built yet: the logic's OpenROAD flow comes with its own issue |
+| flow_slack_fast | not built yet: the logic's OpenROAD flow comes with its own issue |
+| tdc_inband | not measured in CI: the 1,024-cycle read costs 1,100 to 1,900 M device evaluations a point (0.90 to 1.54 M a cycle, 420 devices) against the architecture's 200 M and passes the 30-minute time-out at ff_cold; CI reads 40 cycles (stage 1 counts every edge at the six points, error 0.44 to 0.60 step rms); not yet run outside CI either (doc/notes/tdc-full-run.md) |
+| tdc_slope | not measured in CI, as tdc_inband; the decode reads stage 1 alone (first order, about 20 dB/dec expected), because the residue path adds error (MASH 6.6 to 49.5 ps rms against stage 1's 4.0 to 8.5 ps; doc/notes/tdc-residue.md) |
+| loop_cost | unmet: 504 M (wire 1) and 549 M (wire 2) device evaluations against the architecture's 250 M (tt; about 1.2 M a simulated nanosecond, 3.9 Newton iterations a step; the lock detector's 48 cycles set the run's length; doc/notes/loop-cost.md) |
+
+The table below lists the parts and design items that stand open.
+
+| Item | Best figure and reason |
+|---|---|
+| cpp_bringup | not built yet: register map and C++ bring-up code (g++) against the model |
+| logic_flow | not built yet: the logic's OpenROAD flow (power <= 3 mW tt from its report) |
+| datasheet | generated from the whole run of commit abe9dfc, whose figures are superseded (no model or loop row has a value in it); regenerate from the next whole run with doc/gen_datasheet.py |
+| dco_dnl_mismatch | not built yet: DNL over mismatch draws (review R9); the dco bench's dnl_lsb is for nominal devices |
+| tdc_cost | design failure, open: the converter's 1,024-cycle read costs 1,100 to 1,900 M device evaluations a point against 200 M; long idle steps stop on 'timestep too small' (doc/notes/tdc-full-run.md, tdc-sim-steps.md) |
+| tdc_second_order | not built yet: last-edge detection with one path for both directions (pseudo-differential stage-1 ring with XOR edge detection, or the cal-mode parity correction; reviews L3, P4); the bench does not yet print stage 2 alone, C1 by direction or the held-phase drift |
+| tdc_stage1_excess | design failure, open: stage-1 error 0.44 to 0.60 step rms against 0.41 for a uniform quantizer since the clocked state buffers (doc/notes/tdc-design.md) |
+| div_cost | over the architecture's budget: div and divcnt together 130 to 173 M device evaluations a point against 60 M (doc/notes/sim-cost.md) |
+| supply_cost | over the architecture's budget at ff_cold: 30.1 to 30.3 M device evaluations against 30 M (doc/notes/sim-cost.md) |
+| dco_phase_noise | design failure, open: -77.0 dBc/Hz at 1 MHz from 5.99 GHz (model bench estimate, tt, wire 1) against the architecture's -86; flicker of the header's bias reference (doc/notes/model-measure-dco-flicker.md) |
+| fine_quant_jitter | 0.63 to 0.64 ps against the jitter table's 0.3 ps (review R9): the fine word is not dithered (doc/notes/model-fine-quantisation.md) |
+| model_tdc_noise | partly measured: the converter's noise is its front's first stage (24.5 fs at tt); the ring's jitter over the window is not measured |
+| review2_spur_nonlinearity | partly built: the model applies the measured error curve (a cubic through ten single stage-1 reads), whose read scatter sets the worst spur; the curve needs averaged reads (doc/notes/model-tdc-err-curve.md) |
+| temp_ramp_recentre | open: the model's temperature ramp (make temp-ramp) with the fine range alone fires loss of lock; the logic's band re-centring is not yet in the model's ramp (doc/notes/model-temp-ramp.md) |
+| behav_stage1_24 | design failure, open: with the stage-1 decode the behavioural loop at N = 24 - 2^-6 raises its flag and then leaves lock (phi rms 3.5 UI); a strict expected failure in tests/test_loop_behav.py (doc/notes/logic-stage1-decode-24.md) |
+| loop_tighter_step | open: the loop's figures at a tighter step setting were compared over the first nine captures only, on the first-cut logic (doc/notes/loop-cost.md) |
+| model_cost | over the architecture's budget: the model bench takes 62.9 to 76.6 M device evaluations at tt and ff_cold, wire = 2 against 60 M (doc/notes/sim-cost.md) |
+| model_measure_points | design failure, open: the model bench stops at ff_cold, wire = 1 (retime_ff's noise deck: no operating point, doc/notes/model-measure-retime-ff-cold.md) and at ss_hot, wire = 2 (its converter deck reads the sign set on every late edge, where the tdc bench reads it right) |
+| model_agreement_step | not built yet: the phase step in lock on the transistor loop compared with the model (stretch row model_agreement) |
+| layout_fault | not built yet: the fourth [[fault]], in the layout, comes with the logic's flow |
+| fault_model_row | open: the circuit fault (dco_cascode_gate_vv) is caught in CI by dco_push, not by the model row supply_ripple, whose bench rerun at six points would add about half an hour to CI; outside signoff its push read 0.815 to 1.006 /V against 0.234 to 0.283 (tt, wire 1, benches/model_measure.py), about 100 ps of deviation by the architecture's formula against the row's 60 ps |
+<!-- generated by doc/gen_datasheet.py: open (end) -->
