@@ -1,8 +1,9 @@
 # Margin report: rows the sign-off kept no values for
 
 The margin report (`benches/margins.py`) and the datasheet's tables (`doc/gen_datasheet.py`) read one whole
-run's table of values, `build/signoff/conrill/spec/values.csv`. Run on the whole run of commit abe9dfc of
-2026-12-20, the first form stopped at its first row, bandwidth, because that row had no line in the table.
+run's table of values, `build/signoff/conrill/spec/values.csv`. The table of the whole run of commit abe9dfc
+of 2026-12-20 has no line for 19 of the 50 rows, bandwidth among them, so a report that stops on every
+missing row could not be made from that run at all.
 
 Cause: where some of a row's runs give no value, the sign-off keeps none of that row's values. In that run
 the model bench stopped at ff_cold, wire = 1 and ss_hot, wire = 2, so the six model rows and both model
