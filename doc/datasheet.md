@@ -75,7 +75,7 @@ two cycles late.
 
 ## 4 Operating conditions
 
-The supply is 0.7 V ±5 % and the junction temperature −40 to 125 °C. A three-inverter ring of the kit runs
+The supply is 0.7 V ±5 % and the temperature −40 to 125 °C. A three-inverter ring of the kit runs
 faster cold than hot at both process extremes, so the slow corner is hot and the fast corner is cold. Ideal
 resistors and capacitors spread by ±20 %, paired with the transistors' direction. Every local net carries
 0.15 fF and every net between blocks 1 fF at wire = 1; every row is judged again at wire = 2, with both
@@ -218,9 +218,9 @@ a field's range, or a commit of a channel outside 16.0 to 24.0, is refused and s
 channel is kept.
 
 Every sequence ends. A converter step or oscillator gain outside the corners' range sets CAL_FAIL and stops
-the sequence. No lock within 4 µs of the divider's release sets ACQ_FAIL after one retry. Loss of lock (the
-mean of |φ| above 0.5 UI over 128 cycles, or the fine word within 2 % of an end for 128 cycles) sets LOL, and
-a missing reference edge sets REF_LOST. Either drops OUT_EN and freezes the fine word, and the loop relocks
+the sequence. No lock within 4 µs of the divider's release sets ACQ_FAIL, and the sequence stops after one
+retry. Loss of lock (the 16-cycle mean of |φ| above 0.5 UI in eight windows in a row, or the fine word within
+2 % of an end for 128 cycles) sets LOL, and a reference edge missing for two periods sets REF_LOST. Either drops OUT_EN and freezes the fine word, and the loop relocks
 only while RELOCK_EN is set. In lock the band follows temperature, moving one step when the integrator
 leaves codes 48 to 207.
 
