@@ -13,8 +13,8 @@ selects one of 32 bands. A time-to-digital converter of gated ring oscillators m
 each reference edge to the divider's edge, and the loop's logic turns that interval into the fine word
 through a proportional-integral filter. A MASH 1-1 modulator dithers the divider's ratio for the fractional
 part, and its accumulated error is subtracted from the converter's word, scaled by a gain that an LMS loop
-learns. The same learned gain normalizes the filter's coefficients, so the bandwidth holds over bands,
-channels and corners. The logic starts the loop by itself after reset, with a band search, a calibration of
+learns. The same learned gain, with the oscillator's gain measured at start-up, normalizes the filter's
+coefficients, so that the bandwidth is designed for 10 MHz over bands, channels and corners. The logic starts the loop by itself after reset, with a band search, a calibration of
 the converter and a measurement of the oscillator's gain.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's transistors, and the logic is
