@@ -5,7 +5,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
-.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full temp-ramp clean
+.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full temp-ramp \
+        margins datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +30,16 @@ tdc-full:
 PARAMS ?= tests/cases/model_params_tt_measured.json
 temp-ramp:
 	$(PYTHON) -m model.temp_ramp $(PARAMS)
+
+# Margin report and the datasheet's tables from one whole run (default: the last `signoff run` here):
+# make datasheet [RUN=build/signoff/conrill] [COMMIT=abc1234 DATE=2026-12-21] [SUPERSEDED=1]
+RUN ?= build/signoff/conrill
+RUN_ID = $(if $(COMMIT),--commit $(COMMIT)) $(if $(DATE),--date "$(DATE)") $(if $(SUPERSEDED),--superseded)
+margins:
+	$(PYTHON) benches/margins.py --run $(RUN) $(RUN_ID)
+
+datasheet:
+	$(PYTHON) doc/gen_datasheet.py --run $(RUN) $(RUN_ID)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
