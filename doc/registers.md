@@ -19,7 +19,9 @@ the sequencer was doing (calibration and band search included). N_INT and FRAC r
 channel, not the staged one. After reset the sequencer starts by itself on the reset channel (23.75,
 5.9375 GHz).
 
-The table below lists every register with its reset value.
+<!-- generated table begins -->
+The table below lists every register with its reset value. It is generated from
+`rtl/regmap.toml` by `python3 sw/regmap.py`.
 
 | Addr | Name | Bits | Access | Reset | Range | Description |
 |---|---|---|---|---|---|---|
@@ -28,7 +30,7 @@ The table below lists every register with its reset value.
 | | | 2 PRESET | RW | 0 | | start from the preset registers, without band search or K_DCO measurement |
 | | | 3 PRESET_CAL | RW | 0 | | in preset mode, measure k̂ in cal mode instead of taking PRE_KHAT |
 | 0x01 | N_INT | 4:0 | RW | 23 | 16 to 24 | integer part of N |
-| 0x02 | FRAC | 19:0 | RW | 786432 | 0 to 2²⁰−1 | fractional part of N, 2⁻²⁰ (238 Hz) |
+| 0x02 | FRAC | 19:0 | RW | 786432 | | fractional part of N, 2⁻²⁰ (238 Hz) |
 | 0x03 | STATUS | 0 LOCK | R | 0 | | lock flag |
 | | | 1 OUT_EN | R | 0 | | output buffer enable |
 | | | 2 LOL | R/W1C | 0 | | sticky: loss of lock |
@@ -47,9 +49,11 @@ The table below lists every register with its reset value.
 | 0x0B | KDCO_NOM | 15:0 | RW | 8389 | 1 to 65535 | K_DCO,nominal / f_ref per fine LSB, Q0.20 (2 MHz at 250 MHz) |
 | 0x10 | KHAT | 15:0 | R | 0 | | k̂ in use, Q0.16 |
 | 0x11 | GDCO | 15:0 | R | 4096 | | g_dco = K_DCO,nominal / K_DCO,measured, Q4.12 |
-| 0x12 | TUNE | 4:0 band, 15:8 fine | R | 16, 128 | | DCO codes |
+| 0x12 | TUNE | 4:0 BAND | R | 16 | | DCO band |
+| | | 15:8 FINE | R | 128 | | DCO fine word |
 | 0x13 | PHI | 31:0 | R | | | phase error, UI, Q.16, signed |
 | 0x14 | INTEG | 31:0 | R | | | integrator, fine LSB, Q.16, signed |
+<!-- generated table ends -->
 
 Writing 1 to a sticky bit clears it; a bit whose event recurs in the same cycle stays set.
 
