@@ -1,0 +1,116 @@
+#-------------------------------------------------------------------------------
+# test_bringup.py  C++ bring-up against the logic and cycle plant
+#-------------------------------------------------------------------------------
+import json
+import os
+import re
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+WORK = os.path.join(ROOT, "build", "bringup")
+PROGRAM = os.path.join(ROOT, "build", "sw", "conrill_bringup")
+
+# The architecture gives k_hat within 2 % from the cal-mode step, and K_DCO through the converter within
+# about 1 %; g_dco = K_DCO,nominal / K_DCO,measured carries that 1 %.
+KHAT_TOL = 0.02
+GDCO_TOL = 0.01
+
+# channels of the architecture's set, N_INT:FRAC with FRAC in 2^-20
+CHANNELS = {"16+2^-6": "16:16384", "20.5+2^-6": "20:540672", "23.75": "23:786432"}
+CASES = [{"name": f"lock_{name}", "args": [arg]} for name, arg in CHANNELS.items()] + [
+    {"name": "refused_commit", "args": ["20:540672", "24:1"]},     # 24 + 2^-20 lies above 24.0
+    {"name": "refused_n_int", "args": ["23:786432", "25:0"]},
+    {"name": "timeout", "args": ["--polls", "100", "23:786432"]},
+    {"name": "cal_fail", "args": ["23:786432"], "plant": {"tdc_stuck": True}},
+    {"name": "acq_fail", "args": ["23:786432"], "acq_noise_s": 300e-12},
+]
+EXIT = {"refused": 3, "timeout": 4, "cal_fail": 5, "acq_fail": 6}
+
+
+def figures(text):
+    return dict(re.findall(r"^(\w+) = (.*)$", text, flags=re.M))
+
+
+@pytest.fixture(scope="module")
+def runs():
+    from cocotb_tools.runner import get_runner
+    subprocess.run(["make", "--no-print-directory", "-C", os.path.join(ROOT, "sw")], check=True,
+                   capture_output=True)
+    os.makedirs(WORK, exist_ok=True)
+    cases = os.path.join(WORK, "cases.json")
+    results = os.path.join(WORK, "results.jsonl")
+    with open(cases, "w") as f:
+        json.dump(CASES, f)
+    if os.path.exists(results):
+        os.remove(results)
+    src = sorted(os.path.join(ROOT, "rtl", s) for s in os.listdir(os.path.join(ROOT, "rtl")) if s.endswith(".sv"))
+    runner = get_runner("icarus")
+    build = os.path.join(WORK, "sim_build")
+    runner.build(sources=src, hdl_toplevel="conrill_core", build_dir=build, timescale=("1ps", "1fs"),
+                 always=True, log_file=os.path.join(WORK, "build.log"))
+    runner.test(test_module="bringup_sim", hdl_toplevel="conrill_core", test_dir=os.path.join(ROOT, "sw"),
+                build_dir=build, seed=1, results_xml=os.path.join(WORK, "results.xml"),
+                log_file=os.path.join(WORK, "test.log"),
+                extra_env={"BRINGUP_CASES": cases, "BRINGUP_PROGRAM": PROGRAM, "BRINGUP_RESULTS": results,
+                           "BRINGUP_DIR": WORK})
+    rows = {}
+    if os.path.exists(results):
+        for line in open(results):
+            row = json.loads(line)
+            rows[row["case"]] = row
+    return rows
+
+
+def case(runs, name):
+    if name not in runs:
+        pytest.fail(f"case {name} did not run (see {WORK}/test.log)")
+    row = runs[name]
+    assert not row["hung"] and not row["capped"], f"{name}: the program stopped answering or ran away"
+    return row
+
+
+@pytest.mark.parametrize("name", CHANNELS)
+def test_lock_and_read_back(runs, name):
+    row = case(runs, f"lock_{name}")
+    fig = figures(row["stdout"])
+    assert row["rc"] == 0, row["stderr"]
+    n_int, frac = (int(v) for v in CHANNELS[name].split(":"))
+    assert row["running"] == [n_int, frac] and row["lock"] == 1
+    k_hat = int(fig["k_hat_q16"]) / 2**16
+    g_dco = int(fig["g_dco_q12"]) / 2**12
+    true = row["truth"]
+    assert abs(k_hat / true["k_hat"] - 1) <= KHAT_TOL, f"k_hat {k_hat:.6f} against {true['k_hat']:.6f}"
+    assert abs(g_dco / true["g_dco"] - 1) <= GDCO_TOL, f"g_dco {g_dco:.5f} against {true['g_dco']:.5f}"
+
+
+@pytest.mark.parametrize("name", ["refused_commit", "refused_n_int"])
+def test_refused_channel_keeps_the_loop(runs, name):
+    row = case(runs, name)
+    fig = figures(row["stdout"])
+    first = [int(v) for v in row["args"][0].split(":")]
+    assert row["rc"] == EXIT["refused"], row["stderr"]
+    assert "WR_ERR" in fig["refused_status"] and "refused" in row["stderr"]
+    assert fig["running"] == row["args"][0] and "kept" in row["stderr"]
+    assert row["running"] == first and row["lock"] == 1          # read by the bench, past the program
+    assert "LOCK" in fig["running_status"].split()
+
+
+def test_wait_runs_out(runs):
+    row = case(runs, "timeout")
+    assert row["rc"] == EXIT["timeout"], row["stderr"]
+    assert "no lock within 100 polls" in row["stderr"] and figures(row["stdout"])["polls"] == "100"
+
+
+def test_cal_fail(runs):
+    row = case(runs, "cal_fail")
+    assert row["rc"] == EXIT["cal_fail"], row["stderr"]
+    assert "CAL_FAIL" in row["stderr"] and "STATE FAIL" in row["stderr"]
+
+
+def test_acq_fail_after_one_retry(runs):
+    row = case(runs, "acq_fail")
+    fig = figures(row["stdout"])
+    assert row["rc"] == EXIT["acq_fail"], row["stderr"]
+    assert fig.get("acq_retry") == "1" and "ACQ_FAIL" in row["stderr"] and "STATE FAIL" in row["stderr"]
