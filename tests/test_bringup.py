@@ -17,9 +17,11 @@ PROGRAM = os.path.join(ROOT, "build", "sw", "conrill_bringup")
 KHAT_TOL = 0.02
 GDCO_TOL = 0.01
 
-# channels of the architecture's set, N_INT:FRAC with FRAC in 2^-20
+# channels of the architecture's set, N_INT:FRAC with FRAC in 2^-20; plant seeds, e.g. BRINGUP_SEEDS=1,2,3
 CHANNELS = {"16+2^-6": "16:16384", "20.5+2^-6": "20:540672", "23.75": "23:786432"}
-CASES = [{"name": f"lock_{name}", "args": [arg]} for name, arg in CHANNELS.items()] + [
+SEEDS = [int(s) for s in os.environ.get("BRINGUP_SEEDS", "1").split(",")]
+LOCKS = [(name, seed) for seed in SEEDS for name in CHANNELS]
+CASES = [{"name": f"lock_{name}_seed{seed}", "args": [CHANNELS[name]], "seed": seed} for name, seed in LOCKS] + [
     {"name": "refused_commit", "args": ["20:540672", "24:1"]},     # 24 + 2^-20 lies above 24.0
     {"name": "refused_n_int", "args": ["23:786432", "25:0"]},
     {"name": "timeout", "args": ["--polls", "100", "23:786432"]},
@@ -71,9 +73,9 @@ def case(runs, name):
     return row
 
 
-@pytest.mark.parametrize("name", CHANNELS)
-def test_lock_and_read_back(runs, name):
-    row = case(runs, f"lock_{name}")
+@pytest.mark.parametrize("name, seed", LOCKS)
+def test_lock_and_read_back(runs, name, seed):
+    row = case(runs, f"lock_{name}_seed{seed}")
     fig = figures(row["stdout"])
     assert row["rc"] == 0, row["stderr"]
     n_int, frac = (int(v) for v in CHANNELS[name].split(":"))
