@@ -22,6 +22,7 @@ CHANNELS = {"16+2^-6": "16:16384", "20.5+2^-6": "20:540672", "23.75": "23:786432
 SEEDS = [int(s) for s in os.environ.get("BRINGUP_SEEDS", "1").split(",")]
 LOCKS = [(name, seed) for seed in SEEDS for name in CHANNELS]
 CASES = [{"name": f"lock_{name}_seed{seed}", "args": [CHANNELS[name]], "seed": seed} for name, seed in LOCKS] + [
+    {"name": "gdco_seed19", "args": ["20:540672"], "seed": 19},
     {"name": "refused_commit", "args": ["20:540672", "24:1"]},     # 24 + 2^-20 lies above 24.0
     {"name": "refused_n_int", "args": ["23:786432", "25:0"]},
     {"name": "timeout", "args": ["--polls", "100", "23:786432"]},
@@ -85,6 +86,17 @@ def test_lock_and_read_back(runs, name, seed):
     true = row["truth"]
     assert abs(k_hat / true["k_hat"] - 1) <= KHAT_TOL, f"k_hat {k_hat:.6f} against {true['k_hat']:.6f}"
     assert abs(g_dco / true["g_dco"] - 1) <= GDCO_TOL, f"g_dco {g_dco:.5f} against {true['g_dco']:.5f}"
+
+
+# Listed miss: g_dco is measured from four stage-1 reads over legs of 12 cycles, whose difference resolves one
+# converter step in about 180 (0.55 %); at plant seed 19 the read-back is 1.33 % high (doc/notes/sw-gdco-resolution.md).
+@pytest.mark.xfail(strict=True, reason="g_dco resolution of the K_DCO legs, 1.33 % at seed 19")
+def test_gdco_within_one_percent_at_seed_19(runs):
+    row = case(runs, "gdco_seed19")
+    fig = figures(row["stdout"])
+    assert row["rc"] == 0, row["stderr"]
+    g_dco = int(fig["g_dco_q12"]) / 2**12
+    assert abs(g_dco / row["truth"]["g_dco"] - 1) <= GDCO_TOL, f"g_dco {g_dco:.5f} against {row['truth']['g_dco']:.5f}"
 
 
 @pytest.mark.parametrize("name", ["refused_commit", "refused_n_int"])
