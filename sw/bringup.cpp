@@ -38,7 +38,7 @@ const char *usage =
 bool parse_uint(const char *text, unsigned long &value)
 {
     char *end = nullptr;
-    value = std::strtoul(text, &end, 0);
+    value = std::strtoul(text, &end, 10);
     return *text != '\0' && *end == '\0' && text[0] != '-';
 }
 
