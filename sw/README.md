@@ -60,11 +60,11 @@ K_DCO,nominal over the plant's slope between the two fine codes that the sequenc
 measurement. The read-backs must agree within 2 % for k̂ (the architecture's cal-mode accuracy) and 1 %
 for g_dco (its K_DCO accuracy).
 
-The table below gives the read-backs of `python3 -m pytest -q tests/test_bringup.py` (plant seed 1, commit
-19dbf5b in a clean clone, 2026-12-20 23:36, 8 passed and 1 expected failure, 7.7 s with the builds), and
-the worst errors with `BRINGUP_SEEDS` set to seeds 1 to 8 and 9 to 40 (commit fd9bae9, 120 bring-ups in 8.5 s and 25.7 s; it differs from 19dbf5b
-only in documents, the listed seed-19 case, and the program's reading of numbers, which now refuses
-octal and hexadecimal arguments).
+The table below gives the read-backs of `python3 -m pytest -q tests/test_bringup.py` (plant seed 1,
+commit 19dbf5b in a clean clone, 2026-12-20 23:36, 8 passed and 1 expected failure, 7.7 s with the
+builds), and the worst errors with `BRINGUP_SEEDS` set to seeds 1 to 8 and 9 to 40 (commit fd9bae9, 120
+bring-ups in 8.5 s and 25.7 s; it differs from 19dbf5b only in documents, the listed seed-19 case, and
+the program's reading of numbers, which now refuses octal and hexadecimal arguments).
 
 | Channel N | Lock, polls | k̂ read | k̂ true | Error | g_dco read | g_dco true | Error | Worst k̂, g_dco, seeds 1 to 40 |
 |---|---|---|---|---|---|---|---|---|
