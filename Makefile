@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
 .PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full temp-ramp \
-        margins datasheet clean
+        margins datasheet sw regmap-check clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -40,6 +40,13 @@ margins:
 
 datasheet:
 	$(PYTHON) doc/gen_datasheet.py --run $(RUN) $(RUN_ID)
+
+# The C++ bring-up program (built by its test too) and the register map's generated files
+sw:
+	$(MAKE) --no-print-directory -C sw
+
+regmap-check:
+	$(PYTHON) sw/regmap.py --check
 
 pytest:
 	$(PYTHON) -m pytest -q tests
