@@ -11,7 +11,7 @@
 *   cnt:   6-bit ripple counter of g1_0's rising edges, free running, never reset (c1, modulo 64).
 *   resid: en2 from the last ring-1 edge plus C1 to en1's end plus C2 (stage 1's residue plus C2 - C1).
 *   gro2:  stage 2 ring, held between windows; p2 = its state bits. Its window is shorter than one ring
-*          period (C2 - C1 plus at most one step: 3 to 8 steps measured), so its position modulo 10
+*          period (C2 - C1 plus at most one step: 1 to 7 steps measured), so its position modulo 10
 *          (the state) is all the decode needs: stage 2 has no counter.
 * Ports: ref div_rt cal sgn c1_0..c1_5 p1_0..p1_4 p2_0..p2_4 vdd vss. The words go to the logic, which
 * registers them on ckl (ref falling); their nets carry 1f*wire here.

@@ -106,8 +106,8 @@ Nw3p w3 w2 vdd vdd pmos_rvt l=20n nfin=1
 Nw3n w3 w2 vss vss nmos_rvt l=20n nfin=1
 Nw4p wd w3 vdd vdd pmos_rvt l=20n nfin=1
 Nw4n wd w3 vss vss nmos_rvt l=20n nfin=1
-Cw2 w2 vss '2f*cscale'
-Cw3 w3 vss '2f*cscale'
+Cw2 w2 vss '1.5f*cscale'                             $ C2: 2 fF wrapped stage 2 at tt, 1 fF
+Cw3 w3 vss '1.5f*cscale'                             $ left no window at ss_hot, wire = 2
 Nwpa wp w1 vdd vdd pmos_rvt l=20n nfin=1
 Nwpb wp wd vdd vdd pmos_rvt l=20n nfin=1
 Nwna wp w1 wpx vss nmos_rvt l=20n nfin=1

@@ -31,6 +31,17 @@ through benches/lib/ngrun.py. Figures, printed as `name = number`:
   stage1_step_ps, stage1_err_ps  the same for stage 1 alone (y1): a first-order quantizer reads
                                  step / sqrt(6) when it counts every edge
   power_mw           mean power from vdd over the analysed cycles (the drive's own supply excluded)
+  c1_rise_ps, c1_fall_ps, c1_dir_ps, c1_spread_ps
+                     the residue path's C1 (en2 rising - ring 1's last node crossing of vdd/2 before en1
+                     falls, 40 ps of gating delay allowed) by the direction of that crossing, their
+                     difference (rise - fall; the architecture asks <= 1 ps) and the rms within a direction
+  stage2_step_ps, stage2_err_ps  en2's width fitted against stage 2's count (stage 2 alone)
+  en2_resid_err_ps   rms of en2's width minus the true residue (en1 falling - that last crossing), mean
+                     removed: the error the residue path adds before stage 2 counts
+  held_drift_ps, held_drift_mean_ps
+                     ring 1's held phase moving over the idle span: the part-way node's change from 50 ps
+                     after en1 falls to 5 ps before it rises again, over the ring nodes' slew at mid-rail,
+                     in ps forward; rms about the mean (unshaped) and the mean (an offset)
   mash_*             the MASH word's (stage 1 plus stage 2's first difference) step, rms error, in-band
                      error and slope, for the second order's progress (the RTL's SECOND_ORDER = 0 word
                      is stage 1 alone)
@@ -221,8 +232,8 @@ def deck(vdd, x, alters, step):
         "* tdc: 1-1 MASH gated-ring converter, MASH-dithered interval, one mismatch draw",
         ngrun.header_includes().rstrip(),
         f".include {TDC_SP}",
-        f".option method=trap rshunt=1e12 xmu={step['xmu']:.3g} chgtol={step['chgtol']:.3g} "
-        f"trtol={step['trtol']:.3g} vntol={step.get('vntol', 1e-6):.3g}",
+        f".option method={step.get('method', 'trap')} rshunt=1e12 xmu={step['xmu']:.3g} chgtol={step['chgtol']:.3g} "
+        f"trtol={step['trtol']:.3g} vntol={step.get('vntol', 1e-6):.3g} {step.get('extra', '')}",
         "*---- drive: the last two stages of ref_buf and of retime_ff, from 1 kohm sources",
         f"Vsr sr 0 PWL({pwl_text(starts, T_REF / 2, vdd)})",
         f"Vsd sd 0 PWL({pwl_text(stops, STOP_HIGH, vdd)})",
@@ -252,7 +263,8 @@ def deck(vdd, x, alters, step):
         f"tran {T_PRINT:.4g} {t_stop:.6g} 0 {step['tmax']:.4g} uic",
         f"meas tran iavg avg i(vdr) from={t_a:.6g} to={t_stop:.6g}",
         "print iavg",
-        "wrdata words.txt " + " ".join(f"v({w})" for w in WORDS) + " v(x1.en1) v(x1.en2)",
+        "wrdata words.txt " + " ".join(f"v({w})" for w in WORDS) + " v(x1.en1) v(x1.en2) "
+        + " ".join(f"v(x1.xgro1.n{k})" for k in range(5)),
         ".endc",
         ".end",
     ]
@@ -342,6 +354,90 @@ def settle(t, v, vdd, starts):
     return worst, late
 
 
+def crossings(t, v, level):
+    """[(time, +1 rising / -1 falling)] of v through level, linearly interpolated."""
+    hi = v > level
+    out = []
+    for i in np.nonzero(hi[1:] != hi[:-1])[0]:
+        tc = t[i] + (t[i + 1] - t[i]) * (level - v[i]) / (v[i + 1] - v[i])
+        out.append((tc, 1 if hi[i + 1] else -1))
+    return out
+
+
+def residue_path(t, en, ring, vdd, starts):
+    """Per analysed cycle: (C1, direction of ring 1's last edge, true residue, en2's width, held-phase
+    drift), as the module's docstring defines them; NaN where a cycle has no such event."""
+    mid = vdd / 2
+    e1 = crossings(t, en[:, 0], mid)
+    e2 = crossings(t, en[:, 1], mid)
+    nodes = [crossings(t, ring[:, k], mid) for k in range(5)]
+    slews = []
+    for k in range(5):
+        for tc, _ in nodes[k][:400]:
+            i = np.searchsorted(t, tc)
+            if 0 < i < len(t):
+                slews.append(abs(ring[i, k] - ring[i - 1, k]) / (t[i] - t[i - 1]))
+    slew = float(np.median(slews)) if slews else float("nan")
+    rows = []
+    for t_ref in starts:
+        r1 = [tc for tc, d in e1 if t_ref <= tc < t_ref + T_QUIET and d > 0]
+        f1 = [tc for tc, d in e1 if t_ref <= tc < t_ref + T_QUIET and d < 0]
+        r2 = [tc for tc, d in e2 if t_ref <= tc < t_ref + T_QUIET and d > 0]
+        f2 = [tc for tc, d in e2 if t_ref <= tc < t_ref + T_QUIET and d < 0]
+        nxt = [tc for tc, d in e1 if t_ref + T_REF <= tc < t_ref + T_REF + T_QUIET and d > 0]
+        if not (r1 and f1 and r2 and f2):
+            rows.append((np.nan,) * 5)
+            continue
+        edges = [(tc, d) for k in range(5) for tc, d in nodes[k] if r1[0] <= tc < f1[-1] + 40e-12]
+        if not edges:
+            rows.append((np.nan,) * 5)
+            continue
+        t_last, d_last = max(edges)
+        drift = np.nan
+        if nxt:
+            th, tn = f1[-1] + 50e-12, nxt[0] - 5e-12
+            vh = np.array([np.interp(th, t, ring[:, k]) for k in range(5)])
+            k = int(np.argmin(np.abs(vh - mid)))
+            if 0.1 * vdd < vh[k] < 0.9 * vdd:
+                heading = np.sign(vh[k] - np.interp(th - 60e-12, t, ring[:, k]))
+                drift = heading * (np.interp(tn, t, ring[:, k]) - vh[k]) / slew
+        rows.append((r2[0] - t_last, d_last, f1[-1] - t_last, f2[-1] - r2[0], drift))
+    return np.array(rows)
+
+
+def residue_figures(rs, y2):
+    """C1 by direction, stage 2 alone against en2's width, en2's width against the true residue, and the
+    held-phase drift (ps). No row reads these: a figure that a read cannot give (too few last edges of one
+    direction, stage 2's count constant, no part-way node) is left out with a message on stderr."""
+    ok = ~np.isnan(rs[:, 0])
+    c1, d, res, w2 = rs[ok, 0], rs[ok, 1], rs[ok, 2], rs[ok, 3]
+    out = {}
+    if (d > 0).sum() >= 2 and (d < 0).sum() >= 2:
+        out["c1_rise_ps"] = float(c1[d > 0].mean()) * 1e12
+        out["c1_fall_ps"] = float(c1[d < 0].mean()) * 1e12
+        out["c1_dir_ps"] = out["c1_rise_ps"] - out["c1_fall_ps"]
+        out["c1_spread_ps"] = float(np.sqrt(0.5 * (c1[d > 0].var() + c1[d < 0].var()))) * 1e12
+    else:
+        print(f"tdc: C1 by direction not measured: {(d > 0).sum()} rising and {(d < 0).sum()} falling "
+              "last edges", file=sys.stderr)
+    yy = y2[ok]
+    if len(yy) > 2 and np.ptp(yy) > 0:
+        a2, b2 = np.polyfit(yy, w2, 1)
+        out["stage2_step_ps"] = float(a2) * 1e12
+        out["stage2_err_ps"] = float(np.sqrt(np.mean((a2 * yy + b2 - w2) ** 2))) * 1e12
+    else:
+        print("tdc: stage 2 alone not measured: its count did not change", file=sys.stderr)
+    if len(w2) > 2:
+        out["en2_resid_err_ps"] = float((w2 - res).std()) * 1e12
+    dr = rs[:, 4][~np.isnan(rs[:, 4])]
+    if len(dr) > 2:
+        out["held_drift_mean_ps"] = float(dr.mean()) * 1e12
+        out["held_drift_ps"] = float(dr.std()) * 1e12
+    else:
+        print("tdc: held-phase drift not measured: no part-way node", file=sys.stderr)
+    return out
+
+
 def header_param(name):
     text = open(ngrun.env("SIGNOFF_HEADER")).read()
     m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
@@ -379,9 +475,10 @@ def run_segment(vdd, x, alters, step, workdir, tag):
         raise ngrun.BenchError(f"{path} was not written")
     data = np.loadtxt(path, skiprows=1)
     os.replace(path, os.path.join(workdir, f"words_{tag}.txt"))
-    if data.ndim != 2 or data.shape[1] != 3 + len(WORDS):
+    if data.ndim != 2 or data.shape[1] != 8 + len(WORDS):
         raise ngrun.BenchError(f"{path}: unexpected shape {data.shape}")
-    t, v, en = data[:, 0], data[:, 1:1 + len(WORDS)], data[:, 1 + len(WORDS):]
+    t, v = data[:, 0], data[:, 1:1 + len(WORDS)]
+    en, ring = data[:, 1 + len(WORDS):3 + len(WORDS)], data[:, 3 + len(WORDS):]
     n_total = len(x)
     starts = T0 + T_REF * np.arange(n_total)
     t_s = starts + T_SAMPLE
@@ -390,7 +487,7 @@ def run_segment(vdd, x, alters, step, workdir, tag):
     if np.any(np.diff(t) < 0):
         raise ngrun.BenchError(f"{tag}: the written time points go back")
     keep = np.append(np.diff(t) > 0, True)              # a time written twice (a breakpoint): the last
-    t, v, en = t[keep], v[keep], en[keep]
+    t, v, en, ring = t[keep], v[keep], en[keep], ring[keep]
     bits = (np.column_stack([np.interp(t_s, t, v[:, c]) for c in range(len(WORDS))]) > vdd / 2).astype(int)
     y, y1, ym = decode(bits[N_WARM - 2:])
     xa = x[N_WARM:]
@@ -403,7 +500,11 @@ def run_segment(vdd, x, alters, step, workdir, tag):
         for k, name in enumerate(("en1", "en2")):
             if np.any(en[m, k] > vdd / 2):
                 glitches.append((cyc, name, (t[m][np.argmax(en[m, k] > vdd / 2)] - t_ref) * 1e9))
-    return {"y": y, "y1": y1, "ym": ym, "x": xa, "settle": st, "late": late, "glitches": glitches, "power": -figs["iavg"] * vdd,
+    s2 = [ring_state(b[12:17]) for b in bits[N_WARM - 1:]]
+    y2 = np.array([mod_diff(s2[n], s2[n - 1], 10) for n in range(1, len(s2))], dtype=float)
+    resid = residue_path(t, en, ring, vdd, starts[N_WARM:])
+    return {"y": y, "y1": y1, "ym": ym, "y2": y2, "x": xa, "resid": resid, "settle": st, "late": late,
+            "glitches": glitches, "power": -figs["iavg"] * vdd,
             "devices": ndev, "iters": iters + lost, "reruns": reruns}
 
 
@@ -477,6 +578,7 @@ def main():
         out["mash_inband_err_ps"], out["mash_slope_db_per_dec"] = spectrum_figures(
             [errm[k * seg_len:(k + 1) * seg_len] * 1e12 for k in range(n_seg)])
     out["power_mw"] = float(np.mean([s["power"] for s in segs])) * 1e3
+    out.update(residue_figures(np.vstack([s["resid"] for s in segs]), np.concatenate([s["y2"] for s in segs])))
     if not short:
         tt = res["tight"]
         n = N_TIGHT

@@ -30,3 +30,19 @@ had three cores). Next, in order:
 the cause of the stops on long steps (part 2 of doc/notes/tdc-sim-steps.md), so the idle spans can take
 200 ps steps (about 40 % of the points); then the per-cycle points of the running ring (the residue
 chains switch on every ring edge while stage 1 runs, though only the last edge matters).
+
+**Second session's attempts** (doc/notes/tdc-step-agreement.md has the runs). Three were recorded:
+1. Long idle steps (200 ps largest step, trap, chgtol 1e-17): 0.963 M device evaluations a cycle at tt,
+   wire = 1 against 1.241 M, the same 16 stage-1 words; the run at ff_cold, wire = 1 stopped in its
+   second cycle on "timestep too small" at the drive's node.
+2. A looser charge tolerance with them (chgtol 1e-16): 0.530 M a cycle at tt; its words differ from a
+   tighter setting's (chgtol 1e-18, 2 ps, 3.27 M a cycle) by 0.8 step rms, and its stage-1 error reads
+   3.65 ps against 5.88 ps there. Gear at 200 ps: 1.49 M a cycle.
+3. The floor: the active spans of each cycle (the ring's window, stage 2, the front's edges) take 180 to
+   900 accepted points by setting, at 4 to 5 Newton iterations a point and 420 devices: 0.3 to 0.4 M a
+   cycle at the cheapest setting before any idle step.
+
+**Result.** Out of reach for this converter on ngspice: the budget of 0.2 M a cycle is below the active
+spans' own cost at any setting tried, and a setting that agrees with a tighter one costs more than the
+bench's. CI keeps the 40-cycle read at the bench's setting (its row, tdc_settle, reads the same at
+every setting tried: 0.78 to 0.79 ns at tt); the 1,024-cycle read stays a make target.

@@ -49,3 +49,36 @@ The MASH word still reads worse than stage 1 alone at every point tried (mash_er
 stage1_err_ps in the table of doc/notes/tdc-design.md). Nothing of the residue path was changed beyond
 the en2 driver (3 then 8 fins) and the dummy loads (8 fins, matching the counter's new input); the
 pseudo-differential ring with XOR edge detection (review L3) was not started.
+
+## The bench's residue-path figures, and stage 2's window past one ring period at tt (2026-12-20, late)
+The bench now writes ring 1's nodes beside the words and prints C1 by the direction of the last edge,
+stage 2 alone against en2's width, en2's width against the true residue, and the held-phase drift (no
+extra simulation; benches/tdc.py, figures c1_*, stage2_*, en2_resid_err_ps, held_drift_*).
+
+**Seen.** Scratch reads through the bench's deck (8 warm-up and 16 analysed cycles, the point's draw,
+the bench's step setting, working tree of 23:35 to 23:47):
+
+| point | circuit | C1 rise / fall ps | C1 dir ps | en2 width ps | stage-2 count | stage2 step ps | en2 - residue rms ps | MASH err ps | stage-1 err ps |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, w1 | C2 loads 2 fF | 71.6 / 62.6 | 9.1 | 60 to 85 | 6 to 9, one 0 (wrapped) | -0.5 (wrap) | 4.8 | 15.95 | 3.54 |
+| ss_hot, w2 | C2 loads 2 fF | 141.6 / 124.1 | 17.5 | 82 to 128 | 6 to 8 | 14.6 | 10.3 | 19.65 | 6.64 |
+| tt, w1 | C2 loads 1 fF, ek loads 0.5 fF | 69.4 / 60.7 | 8.7 | 19 to 47 | 0 to 5 | 8.8 | 5.9 | 10.93 | 3.54 |
+| ss_hot, w2 | C2 loads 1 fF, ek loads 0.5 fF | 139.5 / 123.0 | 16.5 | none in 6 of 16 cycles | 0 to 4 | 7.2 | 13.7 | 24.51 | 6.64 |
+| tt, w1 | C2 loads 1.5 fF | 69.9 / 62.5 | 7.4 | 41 to 67 | 4 to 7 | 6.8 | 6.2 | 8.20 | 3.42 |
+
+"Rise" is a last edge where ring 1's node rose (its phase then clears through ek, three inverters),
+"fall" one where it fell (through dk, two).
+
+**Cause.**
+1. At tt, wire = 1, stage 2's window (C2 - C1 plus the residue, 60 to 85 ps) reached one period of its
+   ring (10 steps of 8.7 ps): its count wrapped modulo 10 (a window of 85 ps read 0), which the decode
+   cannot see. C1 (1-fin chains with 1 fF loads) grows more from tt to ss_hot, wire = 2 (x 2.0) than
+   the ring's step (x 1.7), so a window in range at ss_hot is too long at tt.
+2. C1 by direction: the three-inverter path (node rose) is 7 to 9 ps slower than the two-inverter one at
+   tt and 16.5 to 17.5 ps at ss_hot, wire = 2; halving ek's load moved it by 0.4 and 1 ps only, so ek's
+   load is not what sets it (not found yet). The architecture asks for 1 ps.
+
+**Fix.** C2's two loads from 2 fF to 1.5 fF (1 fF left no window at all in 6 of 16 cycles at ss_hot,
+wire = 2); ek's loads kept at 1 fF. The direction term stays: the second order stays off (decode
+SECOND_ORDER = 0). The one-path detection (pseudo-differential ring 1 with XOR edge detection) was not
+started in this session.
