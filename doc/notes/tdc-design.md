@@ -48,7 +48,22 @@ wire=W`, 40 analysed cycles after 8 of warm-up, one segment, the point's named d
 1 alone over the 40 cycles; step / sqrt(6) is what a first-order quantizer that counts every edge gives
 (a 40-cycle rms spreads about 11 %). No read of 1,024 cycles was run (doc/notes/tdc-full-run.md).
 
-Present circuit (commit 7be44d1; clocked state buffers):
+Present circuit (commit c59e30f; C2's loads 1.5 fF, the bench's residue-path figures), the same command
+and settings, 2026-12-20 23:52 to 2026-12-21 00:30 (ss_hot w2, ff_cold w1 and the later points from a
+clone of the branch at that commit):
+
+| corner | wire | draw | step ps | stage1_err ps | mash_err ps | C1 rise / fall ps | held drift ps | settle ns | evals/cycle M | run's evals M | wall |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | draw1 | 8.757 | 4.85 | 12.18 | 68.4 / 61.5 | 0.259 | 0.803 | 1.228 | 58.9 | 5 min 37 s |
+| ss_hot | 2 | draw4 | 14.644 | 8.45 | 27.94 | 141.0 / 125.7 | 0.396 | 0.979 | 0.892 | 42.8 | 3 min 47 s |
+| ff_cold | 1 | draw5 | 6.723 | 4.79 | 9.84 | 47.8 / 43.3 | 0.125 | 0.715 | 1.867 (one run stopped and was repeated) | 89.6 | 11 min 41 s |
+
+Stage 1's figures at ss_hot, wire = 2 are those of commit 7be44d1; at tt, wire = 1 (5.12 to 4.85 ps)
+and ff_cold, wire = 1 (4.01 to 4.79 ps, the same step) they moved by the numerical divergence of
+doc/notes/tdc-step-agreement.md: the deck's time points moved with the residue block's change, which no
+stage-1 device sees.
+
+Before it (commit 7be44d1; clocked state buffers):
 
 | corner | wire | draw | step ps | stage1_err ps | step/sqrt(6) | mash_err ps | settle ns | late | evals/cycle M | run's evals M |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -35,3 +35,21 @@ bits and the counter's clock change only while the ring runs.
   files): no late crossing, no enable out of its window, settle 0.978 ns, every window within 1.2 steps
   (stage-1 error 8.45 ps rms at a 14.64 ps step; step / sqrt(6) is 5.98 ps). Result: doc/notes/tdc-design.md, section "Runs
 made". The held phase itself still creeps (an unshaped error, review P4); the bench does not yet print it.
+
+## Measured (review P4): the held phase still moves more than 0.1 ps rms
+The bench prints the drift since commit c59e30f (held_drift_ps: ring 1's part-way node's change from
+50 ps after en1 falls to 5 ps before the next window, over the ring nodes' slew at mid-rail, rms about
+its mean). `signoff sim signoff/conrill.toml tdc --corner C --at wire=W`, 40 analysed cycles, commit
+c59e30f, 2026-12-20 23:52 to 2026-12-21 00:09:
+
+| corner | wire | draw | held_drift_ps | held_drift_mean_ps |
+|---|---|---|---|---|
+| tt | 1 | draw1 | 0.259 | -0.055 |
+| ss_hot | 2 | draw4 | 0.396 | 0.076 |
+| ff_cold | 1 | draw5 | 0.125 | 0.017 |
+
+Scratch reads of 16 cycles gave 0.17 to 0.18 ps at tt, wire = 1, 0.35 to 0.39 ps at ss_hot, wire = 2
+and 0.10 ps at ff_cold, wire = 1 (xmu 0.5). The architecture asks for 0.1 ps rms at ss_hot, wire = 2
+under mismatch: open (pending tdc_held_drift). Not separated yet: how much is leakage through the off
+enable devices and how much the ring still settling 50 ps after en1 falls (the slow last edges of
+doc/notes/tdc-residue.md).
