@@ -66,7 +66,8 @@ Mismatch: each converter device's delvtrand from N(0, 15 mV / sqrt(nfin)), one v
 (names sorted), from python random.Random(seed); the drive has none.
 
 Simulation (doc/notes/tdc-sim-steps.md): trap, rshunt 1e12, uic with the rings' nodes set by .ic; STEP
-below sets xmu, the charge tolerance, the truncation tolerance and the largest step. No `interp`: in the
+below sets xmu, the charge tolerance, the truncation tolerance and the largest step (a setting may
+also name the method and extra options: doc/notes/tdc-step-agreement.md). No `interp`: in the
 long steps of the idle spans it wrote values far outside the rails; the words are written at every time
 point and read by linear interpolation at the capture instants.
 

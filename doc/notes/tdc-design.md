@@ -49,14 +49,17 @@ wire=W`, 40 analysed cycles after 8 of warm-up, one segment, the point's named d
 (a 40-cycle rms spreads about 11 %). No read of 1,024 cycles was run (doc/notes/tdc-full-run.md).
 
 Present circuit (commit c59e30f; C2's loads 1.5 fF, the bench's residue-path figures), the same command
-and settings, 2026-12-20 23:52 to 2026-12-21 00:30 (ss_hot w2, ff_cold w1 and the later points from a
-clone of the branch at that commit):
+and settings, 2026-12-20 23:52 to 2026-12-21 00:33 (all but tt, wire = 1 from a clone of the branch at
+that commit; two runs at a time on a shared machine):
 
 | corner | wire | draw | step ps | stage1_err ps | mash_err ps | C1 rise / fall ps | held drift ps | settle ns | evals/cycle M | run's evals M | wall |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 1 | draw1 | 8.757 | 4.85 | 12.18 | 68.4 / 61.5 | 0.259 | 0.803 | 1.228 | 58.9 | 5 min 37 s |
 | ss_hot | 2 | draw4 | 14.644 | 8.45 | 27.94 | 141.0 / 125.7 | 0.396 | 0.979 | 0.892 | 42.8 | 3 min 47 s |
 | ff_cold | 1 | draw5 | 6.723 | 4.79 | 9.84 | 47.8 / 43.3 | 0.125 | 0.715 | 1.867 (one run stopped and was repeated) | 89.6 | 11 min 41 s |
+| ss_hot | 1 | draw3 | 12.278 | 5.67 | 17.76 | 111.2 / 100.6 | 0.274 | 0.887 | 0.985 | 47.3 | 5 min 40 s |
+| tt | 2 | draw2 | 10.897 | 4.50 | 15.71 | 92.3 / 79.0 | 0.372 | 0.840 | 1.120 | 53.8 | 7 min 42 s |
+| ff_cold | 2 | draw6 | 7.885 | 4.17 | 13.02 | 63.9 / 56.5 | 0.226 | 0.808 | 1.508 (one run stopped and was repeated) | 72.4 | 8 min 15 s |
 
 Stage 1's figures at ss_hot, wire = 2 are those of commit 7be44d1; at tt, wire = 1 (5.12 to 4.85 ps)
 and ff_cold, wire = 1 (4.01 to 4.79 ps, the same step) they moved by the numerical divergence of

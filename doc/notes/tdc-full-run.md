@@ -46,3 +46,8 @@ chains switch on every ring edge while stage 1 runs, though only the last edge m
 spans' own cost at any setting tried, and a setting that agrees with a tighter one costs more than the
 bench's. CI keeps the 40-cycle read at the bench's setting (its row, tdc_settle, reads the same at
 every setting tried: 0.78 to 0.79 ns at tt); the 1,024-cycle read stays a make target.
+
+One segment of the full read was tried outside the bench (the bench's deck and setting, 8 warm-up and 256
+analysed cycles, tt, wire = 1, draw1, commit c59e30f, 2026-12-20 23:58, beside one other converter run):
+it reached 734 of 1,058 ns in the bench's 28-minute time-out per run, so a segment takes about 40
+minutes here and the full read cannot run under the 30-minute limit a run, even at tt.

@@ -40,13 +40,16 @@ made". The held phase itself still creeps (an unshaped error, review P4); the be
 The bench prints the drift since commit c59e30f (held_drift_ps: ring 1's part-way node's change from
 50 ps after en1 falls to 5 ps before the next window, over the ring nodes' slew at mid-rail, rms about
 its mean). `signoff sim signoff/conrill.toml tdc --corner C --at wire=W`, 40 analysed cycles, commit
-c59e30f, 2026-12-20 23:52 to 2026-12-21 00:09:
+c59e30f, 2026-12-20 23:52 to 2026-12-21 00:33:
 
 | corner | wire | draw | held_drift_ps | held_drift_mean_ps |
 |---|---|---|---|---|
 | tt | 1 | draw1 | 0.259 | -0.055 |
 | ss_hot | 2 | draw4 | 0.396 | 0.076 |
 | ff_cold | 1 | draw5 | 0.125 | 0.017 |
+| ss_hot | 1 | draw3 | 0.274 | -0.050 |
+| tt | 2 | draw2 | 0.372 | 0.214 |
+| ff_cold | 2 | draw6 | 0.226 | 0.167 |
 
 Scratch reads of 16 cycles gave 0.17 to 0.18 ps at tt, wire = 1, 0.35 to 0.39 ps at ss_hot, wire = 2
 and 0.10 ps at ff_cold, wire = 1 (xmu 0.5). The architecture asks for 0.1 ps rms at ss_hot, wire = 2

@@ -82,3 +82,10 @@ the bench's step setting, working tree of 23:35 to 23:47):
 wire = 2); ek's loads kept at 1 fF. The direction term stays: the second order stays off (decode
 SECOND_ORDER = 0). The one-path detection (pseudo-differential ring 1 with XOR edge detection) was not
 started in this session.
+
+The bench at the six points after the fix (40 cycles, commit c59e30f; doc/notes/tdc-design.md, section
+"Runs made"): C1 by direction 6.9 ps (tt, w1), 13.3 (tt, w2), 10.6 (ss_hot, w1), 15.3 (ss_hot, w2), 4.5
+(ff_cold, w1), 7.4 (ff_cold, w2); en2's width against the true residue 7.3, 7.9, 7.9, 14.6, 3.0, 4.9 ps
+rms; MASH word 12.2, 15.7, 17.8, 27.9, 9.8, 13.0 ps rms against stage 1's 4.2 to 8.5. The direction term
+grows with the chains' delay (slow corner, doubled wire); stage 2 now counts inside one ring period at
+every point (stage2_step_ps 3.8 to 11.0).
