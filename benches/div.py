@@ -61,6 +61,14 @@ def drive(node, src, sizes, flavour):
             f"n{node}2n {node} {b} 0 0 nmos_{flavour} l=20n nfin={n2}\n")
 
 
+def sine(f, t_start):
+    """Full-swing sinusoid from t_start (0 V before): no corners, so ngspice sets no breakpoints on it; the
+    kit inverters after it give the edges. Used for ckp at 2.97 GHz only: at the DCO's rates a largest step
+    short of T/50 is then needed at ff_cold (doc/notes/div-bench-cost.md), and the pulse's breakpoints are
+    cheaper."""
+    return f"sin({{vdd/2}} {{vdd/2}} {f:.6e} {t_start:.4e} 0 -90)"
+
+
 def ckv_drive(f, t_start=0.5e-9):
     tp = 1.0 / f
     src = f"pulse(0 {{vdd}} {t_start:.4e} 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
@@ -271,7 +279,7 @@ def walk_run(work, cost, vdd, tag, f, seq, slow=False):
     rises, falls = periodic_ref(n)
     regs = [(0.0, seq[0])] + [(falls[k], r) for k, r in enumerate(seq[1:], start=1)]
     t_release = rises[1]
-    t_stop = falls[len(seq)] + 3e-9 if len(seq) > 1 else t_release + 3.5 * seq[0] / f + 1e-9
+    t_stop = falls[len(seq)] + 3e-9 if len(seq) > 1 else t_release + 2.5 * seq[0] / f + 1e-9
     tail = f"wrdata {tag}.txt v(div_rt) v(xrt.q1b) v(xrt.ckd)\n"
     _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, regs, falls[0] + CLKQ,
                                        t_stop, vdd, tail, slow=slow), work, tag)
@@ -308,7 +316,7 @@ def latency_run(work, cost, vdd, nint, tag):
     d_rel = figs["d_rel"]
     f, regs, rises, falls = lat_plan(nint, d_rel, figs["d_ref"])
     regt = [(0.0, regs[0])] + [(falls[k], r) for k, r in enumerate(regs[1:], start=1)]
-    t_stop = rises[-1] + PHI + 2e-9
+    t_stop = rises[-1] + PHI + 1e-9
     tail = f"wrdata {tag}.txt v(div_rt) v(ref)\n"
     _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, regt, falls[0] + CLKQ,
                                        t_stop, vdd, tail, slow=True), work, tag)
@@ -332,44 +340,62 @@ def latency_run(work, cost, vdd, nint, tag):
 
 def count_windows(work, cost, vdd):
     """div_cnt against a known frequency at the band search's windows (review R2). ckp comes from the
-    prescaler's output driver sizes (1, 2, 6 fins) at F_CNT / 2, as the prescaler gives it with mc low."""
-    en_pts, reads = [(0.0, 0)], []
-    k = 1
+    prescaler's output driver sizes (1, 2, 6 fins) at F_CNT / 2, as the prescaler gives it with mc low.
+    The windows nest: the gate opens once for the longest window; the shorter ones are read from the running
+    counter at their closing ref edge, just before its next count (a quarter ckp period before bit 0 moves,
+    so the previous carry has settled)."""
     ckl = lambda j: T0 + TREF / 2 + (j - 1) * TREF  # noqa: E731
-    for w in CNT_WINDOWS:
-        reads.append(ckl(k) + 1.5e-9)
-        en_pts += [(ckl(k) + CLKQ, 1), (ckl(k + w) + CLKQ, 0)]
-        reads.append(ckl(k + w + 1) + 1.5e-9)
-        k = k + w + 1
-    t_stop = reads[-1] + 0.2e-9
-    rises, falls = periodic_ref(k + 1)
+    w_max = max(CNT_WINDOWS)
+    en_pts = [(0.0, 0), (ckl(1) + CLKQ, 1), (ckl(1 + w_max) + CLKQ, 0)]
+    t_first, t_last = ckl(1) + 0.1e-9, ckl(2 + w_max) + 0.1e-9      # frozen reads, on ckl as the logic
+    t_stop = t_last + 0.2e-9
+    rises, falls = periodic_ref(w_max + 2)
     tp = 2.0 / F_CNT
     d = deck_head("div bench: div_cnt windows", slow=True)
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
-    src = f"pulse(0 {{vdd}} 0.5n 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
     d += "* ckp: the prescaler's output inverters (2, 6 fins) and the parent's net\n"
-    d += drive("ckp", src, (2, 6), "lvt") + "cckp ckp 0 '1f*wire'\n"
+    d += drive("ckp", sine(F_CNT / 2, 0.5e-9), (2, 6), "lvt") + "cckp ckp 0 '1f*wire'\n"
     d += ref_drive(rises, falls, vdd) + logic_drive("en", en_pts, vdd)
     d += "xcnt ckp ref en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 div_cnt\n"
     d += f".control\ntran {tp / 50:.4e} {t_stop:.4e} uic\n"
-    want = []
-    for ri, tr in enumerate(reads):
-        for b in range(10):
-            d += f"meas tran c{ri}b{b} find v(q{b}) at={tr:.5e}\n"
-            want.append(f"c{ri}b{b}")
-    d += ".endc\n.end\n"
-    figs, dev, it, _ = ngrun.run(d, work, "cnt", want=want)
+    d += "wrdata cnt.txt v(ref) " + " ".join(f"v(q{b})" for b in range(10)) + "\n.endc\n.end\n"
+    _, dev, it, _ = ngrun.run(d, work, "cnt")
     cost.add(dev, it)
-    counts = []
-    for ri in range(len(reads)):
+    t, cols = read_wrdata(os.path.join(work, "cnt.txt"), 11)
+    return cnt_errors(cnt_reads(t, cols, vdd, len(rises), t_first, t_last), CNT_WINDOWS, F_CNT)
+
+
+def cnt_reads(t, cols, vdd, n_ref, t_first, t_last):
+    """Counts before and after each window from the waveforms of ref and q0..q9."""
+    ref, q = cols[0], cols[1:]
+    th = vdd / 2
+    tp = 2.0 / F_CNT
+    w_max = max(CNT_WINDOWS)
+    pins = crossings(t, ref, th)
+    if len(pins) != n_ref:
+        raise ngrun.BenchError(f"cnt: {len(pins)} ref edges at the pin, {n_ref} driven")
+    steps = np.sort(np.concatenate([crossings(t, q[0], th), crossings(t, q[0], th, False)]))
+
+    def count_at(x, what):
         val = 0
         for b in range(10):
-            v = figs[f"c{ri}b{b}"]
+            v = float(np.interp(x, t, q[b]))
             if 0.2 * vdd < v < 0.8 * vdd:
-                raise ngrun.BenchError(f"cnt: bit {b} at read {ri} is {v:.3f} V, not a logic level")
-            val |= (1 if v > vdd / 2 else 0) << b
-        counts.append(val)
-    return cnt_errors(counts, CNT_WINDOWS, F_CNT)
+                raise ngrun.BenchError(f"cnt: bit {b} at the {what} read is {v:.3f} V, not a logic level")
+            val |= (1 if v > th else 0) << b
+        return val
+
+    c0 = count_at(t_first, "first")
+    counts = []
+    for w in CNT_WINDOWS:
+        if w == w_max:
+            counts += [c0, count_at(t_last, "last")]
+            continue
+        nxt = steps[steps > pins[1 + w]]
+        if not len(nxt):
+            raise ngrun.BenchError(f"cnt: the counter stopped before ref edge {1 + w}")
+        counts += [c0, count_at(nxt[0] - tp / 4, f"{w}-period")]
+    return counts
 
 
 def cnt_errors(counts, windows, f):
@@ -383,6 +409,21 @@ def cnt_errors(counts, windows, f):
         print(f"cnt: window {w}: {got} counts, ideal {ideal:.2f}", file=sys.stderr)
         out.append(abs(got - ideal))
     return out
+
+
+def power_run(work, cost, vdd):
+    """Divider supply power at 5.9375 GHz, ratio 24, counting, over the reference period the release opens."""
+    rises, falls = periodic_ref(3)
+    tail = (f"meas tran ivdd avg i(vdd) from={rises[1]:.6e} to={rises[2]:.6e}\n"
+            "let idd_avg = ivdd\nprint idd_avg\n")
+    d = div_deck("div bench: power", F_CNT, rises, falls, [(0.0, 24)], falls[0] + CLKQ, rises[2] + 0.1e-9,
+                 vdd, tail, with_cnt=True, cnt_en=1)
+    figs, dev, it, _ = ngrun.run(d, work, "power", want=["idd_avg"])
+    cost.add(dev, it)
+    power_mw = -figs["idd_avg"] * vdd * 1e3
+    if not power_mw > 0:
+        raise ngrun.BenchError("power: supply current has the wrong sign")
+    return power_mw
 
 
 def main():
@@ -409,6 +450,7 @@ def main():
                 print(f"latency_eps_lo_{tag}_d{d} = {lo[d / 100]:.3f}")
                 print(f"latency_eps_hi_{tag}_d{d} = {hi[d / 100]:.3f}")
             print(f"latency_release_{tag}_ps = {d_rel * 1e12:.1f}")
+        print(f"power_mw = {power_run(work, cost, vdd):.4f}")
         cost.report()
         return
     if sys.argv[1:]:
@@ -437,24 +479,12 @@ def main():
         errors += 1
     margins.append(m)
 
-    # ---- power at 5.9375 GHz, ratio 24, released and counting, one reference period
-    rises, falls = periodic_ref(4)
-    tail = (f"meas tran ivdd avg i(vdd) from={rises[2]:.6e} to={rises[3]:.6e}\n"
-            "let idd_avg = ivdd\nprint idd_avg\n")
-    d = div_deck("div bench: power", F_CNT, rises, falls, [(0.0, 24)], falls[0] + CLKQ, rises[3] + 0.1e-9,
-                 vdd, tail, with_cnt=True, cnt_en=1)
-    figs, dev, it, _ = ngrun.run(d, work, "power", want=["idd_avg"])
-    cost.add(dev, it)
-    power_mw = -figs["idd_avg"] * vdd * 1e3
-    if not power_mw > 0:
-        raise ngrun.BenchError("power: supply current has the wrong sign")
 
     print(f"ftop_ghz = {ftop / 1e9:.4f}")
     print(f"ftest_ghz = {ftest / 1e9:.4f}")
     print(f"flow_ghz = {flow / 1e9:.4f}")
     print(f"errors = {errors}")
     print(f"retime_margin_pct = {min(margins):.2f}")
-    print(f"power_mw = {power_mw:.4f}")
     print(f"release_ps = {release_ps:.1f}")
     cost.report()
 

@@ -29,7 +29,7 @@ SETTLE_CHECK = 15e-9    # s: response settled from here on
 TAIL_FRAC = 0.4         # last share of the record: the settled level
 WIN = 32                # periods a window in the settle check
 BAND_NCYC = 4
-BAND_SPAN = (0.8, 1.25)  # candidate bands: guessed f within this share of the channel
+BAND_SPAN = (0.88, 1.14)  # candidate bands: guessed f within this share of the channel (guess within 4 %)
 CLOAD = "3f"            # prescaler and out_buf on ckv
 
 

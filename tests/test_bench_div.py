@@ -113,3 +113,36 @@ def test_crossings():
     v = np.array([0.0, 1.0, 1.0, 0.0])
     assert div.crossings(t, v, 0.25).tolist() == [0.25]
     assert div.crossings(t, v, 0.25, False).tolist() == [2.75]
+
+
+def counter_waves(extra_at=None):
+    """ref and q0..q9 of an ideal gated counter from 1000 (wraps): counts ckp edges from ref edge 1 to 33."""
+    vdd, tp = 0.7, 2.0 / div.F_CNT
+    t = np.arange(0.0, 136e-9, 2e-12)
+    rises, _ = div.periodic_ref(34)
+    ref = np.where(((t - div.T0) % div.TREF < div.TREF / 2) & (t >= div.T0), vdd, 0.0)
+    edges = np.arange(0.5e-9 + tp / 3, t[-1], tp)
+    edges = edges[(edges > rises[1] + 20e-12) & (edges < rises[33] + 20e-12)]
+    n = np.searchsorted(edges + 15e-12, t)
+    if extra_at is not None:
+        n = n + 2 * (t > extra_at)
+    cnt = (1000 + n) % 1024
+    q = [np.where((cnt >> b) & 1, vdd, 0.0) for b in range(10)]
+    return t, [ref] + q, vdd, len(rises)
+
+
+def read_windows(extra_at=None):
+    t, cols, vdd, nref = counter_waves(extra_at)
+    ckl = lambda j: div.T0 + div.TREF / 2 + (j - 1) * div.TREF  # noqa: E731
+    counts = div.cnt_reads(t, cols, vdd, nref, ckl(1) + 0.1e-9, ckl(34) + 0.1e-9)
+    return div.cnt_errors(counts, div.CNT_WINDOWS, div.F_CNT)
+
+
+def test_nested_windows_known_answer():
+    assert max(read_windows()) <= 1.0
+
+
+def test_nested_windows_catch_a_double_count():
+    # two counts too many in the first 8 periods show in every window
+    err = read_windows(extra_at=10e-9)
+    assert min(err) >= 1.0 and max(err) > 1.0
