@@ -342,8 +342,8 @@ def count_windows(work, cost, vdd):
     """div_cnt against a known frequency at the band search's windows (review R2). ckp comes from the
     prescaler's output driver sizes (1, 2, 6 fins) at F_CNT / 2, as the prescaler gives it with mc low.
     The windows nest: the gate opens once for the longest window; the shorter ones are read from the running
-    counter at their closing ref edge, just before its next count (a quarter ckp period before bit 0 moves,
-    so the previous carry has settled)."""
+    counter where their gate would have closed, a quarter ckp period before bit 0 moves (the previous carry
+    has settled)."""
     ckl = lambda j: T0 + TREF / 2 + (j - 1) * TREF  # noqa: E731
     w_max = max(CNT_WINDOWS)
     en_pts = [(0.0, 0), (ckl(1) + CLKQ, 1), (ckl(1 + w_max) + CLKQ, 0)]
@@ -386,15 +386,20 @@ def cnt_reads(t, cols, vdd, n_ref, t_first, t_last):
         return val
 
     c0 = count_at(t_first, "first")
+    opened = steps[steps > pins[1]]
+    if not len(opened):
+        raise ngrun.BenchError("cnt: the counter never counted")
     counts = []
     for w in CNT_WINDOWS:
         if w == w_max:
             counts += [c0, count_at(t_last, "last")]
             continue
-        nxt = steps[steps > pins[1 + w]]
-        if not len(nxt):
-            raise ngrun.BenchError(f"cnt: the counter stopped before ref edge {1 + w}")
-        counts += [c0, count_at(nxt[0] - tp / 4, f"{w}-period")]
+        # the gate's own delay, from ref to bit 0's first step, carried to the window's closing ref edge
+        x = pins[1 + w] + (opened[0] - pins[1])
+        j = int(np.argmin(np.abs(steps - x)))
+        if abs(steps[j] - x) > tp / 4:
+            raise ngrun.BenchError(f"cnt: no step of bit 0 near the {w}-period close")
+        counts += [c0, count_at(steps[j] - tp / 4, f"{w}-period")]
     return counts
 
 
