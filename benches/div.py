@@ -61,14 +61,6 @@ def drive(node, src, sizes, flavour):
             f"n{node}2n {node} {b} 0 0 nmos_{flavour} l=20n nfin={n2}\n")
 
 
-def sine(f, t_start):
-    """Full-swing sinusoid from t_start (0 V before): no corners, so ngspice sets no breakpoints on it; the
-    kit inverters after it give the edges. Used for ckp at 2.97 GHz only: at the DCO's rates a largest step
-    short of T/50 is then needed at ff_cold (doc/notes/div-bench-cost.md), and the pulse's breakpoints are
-    cheaper."""
-    return f"sin({{vdd/2}} {{vdd/2}} {f:.6e} {t_start:.4e} 0 -90)"
-
-
 def ckv_drive(f, t_start=0.5e-9):
     tp = 1.0 / f
     src = f"pulse(0 {{vdd}} {t_start:.4e} 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
@@ -354,7 +346,8 @@ def count_windows(work, cost, vdd):
     d = deck_head("div bench: div_cnt windows", slow=True)
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
     d += "* ckp: the prescaler's output inverters (2, 6 fins) and the parent's net\n"
-    d += drive("ckp", sine(F_CNT / 2, 0.5e-9), (2, 6), "lvt") + "cckp ckp 0 '1f*wire'\n"
+    src = f"pulse(0 {{vdd}} 0.5n 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
+    d += drive("ckp", src, (2, 6), "lvt") + "cckp ckp 0 '1f*wire'\n"
     d += ref_drive(rises, falls, vdd) + logic_drive("en", en_pts, vdd)
     d += "xcnt ckp ref en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd 0 div_cnt\n"
     d += f".control\ntran {tp / 50:.4e} {t_stop:.4e} uic\n"
