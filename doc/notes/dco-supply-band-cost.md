@@ -30,4 +30,5 @@ low-frequency push does.
 Before: the rehearsal on commit abe9dfc (its supply bench is the one on main). After:
 `signoff sim signoff/conrill.toml supply --corner C --at wire=W` on commit ad6ac5b, one run at a time on
 the shared machine; the band deck's share at tt and ss_hot is the total less the push deck, the same
-deck as before. ff_cold, wire = 2 (30.1 M before) and the other two points were not run.
+deck as before. ff_cold, wire = 2 (30.1 M before) and the other two points were not run. The bench of commit 6a8a9c3,
+rerun at ff_cold, wire = 1 on the same machine, took 30.34 M and 207 s (after: 161 s).

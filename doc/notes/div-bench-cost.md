@@ -56,7 +56,8 @@ divlat).
 | ff_cold, 1 | 69.0 / 56.6 | 59.7 / 65.7 | 43.9 / 24.8 | 172.6 / 147.1 |
 
 Wall time after (s; div, divlat, divcnt): tt 306, 501, 154; ss_hot 221, 376, 105; ff_cold 339, 483, 145.
-The rehearsal ran eight benches at once, so its wall times do not compare.
+The rehearsal ran eight benches at once, so its wall times do not compare; divcnt of commit 6a8a9c3 (before
+these changes), rerun at tt, wire = 1 on the same machine after them, took 41.37 M and 275 s.
 
 Figures after, against before: errors 0 (0), retime margin 40.64, 37.49, 41.65 % (the same), release
 649.1, 723.5, 614.1 ps (the same), latency errors 0 (0) with every offset and release delay the same
