@@ -115,6 +115,14 @@ def main(argv):
             print(f"# jitter by source, ps rms, N {r['channel'].n:.6f}: {src}")
         for r in spurs:
             print(f"# largest spur, N {r['channel'].n:.6f}: {r['spur_dbc']:.2f} dBc at {r['spur_mhz']:.3f} MHz")
+        fit = raw.get("diagnostics", {}).get("tdc_fit")
+        if fit:
+            err = raw["tdc"]["err_curve"]["err_s"]
+            print(f"# converter error curve (smooth fit to the reads' running sums): "
+                  f"{min(err) * 1e12:.2f} to {max(err) * 1e12:.2f} ps over 150..650 ps; residual "
+                  f"{fit['read_residual_rms_steps']:.2f} step rms a read (peak {fit['read_residual_peak_steps']:.2f}), "
+                  f"{fit['sum_residual_pp_steps']:.2f} step peak to peak in the running sums; single reads "
+                  f"about their line {fit['single_read_err_rms_s'] * 1e12:.2f} ps rms")
     except ValueError as e:
         fail(str(e))
     cost.report()

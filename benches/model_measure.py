@@ -18,6 +18,7 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, HERE)
 import dco  # noqa: E402
+import tdc as tdcb  # noqa: E402
 import ngrun  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 from ngrun import BenchError  # noqa: E402
@@ -34,7 +35,7 @@ WARM_DYN = 12e-9            # before the kicks: each kick is judged against its 
 
 # DCO kicks: impulse sensitivity of ring node n1 and of the ring supply vv
 KICK_Q = {"n1": 5e-15, "vv": 5e-15}
-KICKS = {"n1": 24, "vv": 6}
+KICKS = {"n1": 16, "vv": 4}
 KICK_GAP = {"n1": 6, "vv": 10}      # periods from one kick to the next
 KICK_WAIT = {"n1": 2, "vv": 4}      # periods after a kick before the after-fit
 KICK_FIT = 3                        # edges each side
@@ -51,9 +52,8 @@ LEAD = 10e-9                # the tones' start-up settles in it
 # evenly spaced intervals alias with the quantiser when the spacing is near a whole number of steps
 # (55.6 ps against 9.34 ps at tt read a slow ramp): each is moved by a golden-ratio share of 45 ps,
 # which leaves no gap over a quarter of a step in the quantiser's phase for steps of 6 to 15 ps
-INTERVALS = (np.linspace(157.5e-12, 642.5e-12, 10)
-             + ((np.arange(1, 11) * 0.6180339887) % 1.0 - 0.5) * 45e-12)
-TDC_WARM = 2
+INTERVALS = (np.linspace(157.5e-12, 642.5e-12, 8)
+             + ((np.arange(1, 9) * 0.6180339887) % 1.0 - 0.5) * 45e-12)
 T0_TDC = 2.2e-9
 T_SAMPLE = 1.8e-9
 DV = 10e-3                  # supply offsets of the push copies and of the converter's cal windows
@@ -266,6 +266,16 @@ def run(text, work, tag, cost, want=()):
     figs, dev, it, _ = ngrun.run(text, work, tag, want=want)
     cost.add(dev, it)
     return figs
+
+
+def log_cost(path):
+    """(devices, iterations) of a run that stopped, read from its log (zero where it printed none)."""
+    if not os.path.isfile(path):
+        return 0, 0
+    text = open(path, errors="replace").read().splitlines()
+    dev = sum(1 for ln in text if ngrun.DEVICE.match(ln))
+    its = [int(m.group(1)) for m in map(ngrun.ITERS.match, text) if m]
+    return dev, (its[-1] if its else 0)
 
 
 def head(title):
@@ -585,28 +595,62 @@ NOISE_BLOCKS = {
 }
 
 
-NOISE_OP = {"ref": "noopiter", "rt": "noopiter gminsteps=0", "ob": "noopiter", "fr": "noopiter"}
+NOISE_OP = {"ref": "noopiter", "rt": "", "ob": "", "fr": ""}
 T_RAMP = 10e-9
 FIRST_STAGE_LEVEL = 0.6     # of vdd: the first stage switching, the next one not yet
 
 
-def bufs_noise_deck(vdd, tag, op=None):
+def bufs_trip_deck(vdd, tag):
+    """A slow ramp of the block's input: the input level where its first stage's output has fallen to
+    0.6 vdd (switching; the stages after it are not), and every node's voltage along the ramp."""
+    name, inst, src, out, _ = NOISE_BLOCKS[tag]
+    lines = head(f"model_measure: {name} switching point on a slow input ramp")
+    lines += [".option rshunt=1e9", "Vdd vdd 0 {vdd}"]
+    lines += [x.replace("{t_ramp}", f"{T_RAMP:.3e}") for x in inst]
+    lines += [".control", "set filetype=ascii", f"tran 5p {T_RAMP:.3e}",
+              f"meas tran ttrip when v({out})={FIRST_STAGE_LEVEL * vdd:.5f} fall=1",
+              f"let vtrip = ttrip / {T_RAMP:.3e} * {vdd}", "print ttrip", "print vtrip",
+              f"write mm_trip_{tag}.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_nodeset(raw, t_at):
+    """.nodeset of every node voltage of a ramp run at t_at (device-internal nodes left out)."""
+    t = raw.get("time")
+    if t is None:
+        raise BenchError("ramp run holds no time vector")
+    sets = []
+    for n, v in raw.items():
+        low = n.lower()
+        if low == "time" or "#" in low or low.startswith("i(") or low.endswith("branch"):
+            continue
+        node = low[2:-1] if low.startswith("v(") else low
+        sets.append(f"v({node})={float(np.interp(t_at, t, v)):.6f}")
+    if not sets:
+        raise BenchError("ramp run holds no node voltages")
+    return [".nodeset " + " ".join(sets[i:i + 6]) if i == 0 else "+ " + " ".join(sets[i:i + 6])
+            for i in range(0, len(sets), 6)]
+
+
+def bufs_noise_deck(vdd, tag, op=None, vtrip=None, nodeset=()):
     """.noise of one block's first stage, its input held at the DC level found on a slow ramp where
-    that stage's output has fallen to 0.6 vdd (switching; the stages after it are not, so the operating
-    point is a plain logic state: with every stage at its trip point the chain's gain made the
-    operating point fail). ref_buf is AC-coupled and self-biased: its chain sits at its trip points by
-    itself and is taken whole. The operating point starts from gmin stepping, or for retime_ff from
-    source stepping (the other ways met singular matrices at the devices' self-heating nodes at tt);
-    bufs_noise tries the others where that fails."""
+    that stage's output has fallen to 0.6 vdd (bufs_trip_deck), so the stages after it are in a plain
+    logic state: with every stage at its trip point the chain's gain made the operating point fail.
+    Newton starts from the ramp's node voltages at that instant (.nodeset): at ff_cold, without them,
+    retime_ff's held TSPC nodes gave no operating point by any stepping (doc/notes/
+    model-measure-retime-ff-cold.md). The nodesets only start the iteration; the point is the circuit's
+    own. ref_buf is AC-coupled and self-biased: its chain sits at its trip points by itself and is
+    taken whole."""
     name, inst, src, out, search = NOISE_BLOCKS[tag]
     lines = head(f"model_measure: {name} noise at the switching point")
     lines += [f".option sparse {NOISE_OP[tag] if op is None else op} rshunt=1e9", "Vdd vdd 0 {vdd}"]
-    lines += [x.replace("{ref_dc}", f"{REF_SINE[0]}").replace("{t_ramp}", f"{T_RAMP:.3e}") for x in inst]
+    for x in inst:
+        x = x.replace("{ref_dc}", f"{REF_SINE[0]}").replace("{t_ramp}", f"{T_RAMP:.3e}")
+        if search and x.startswith("Vin "):
+            x = x.replace("dc 0 ac 1", f"dc {vtrip:.6f} ac 1")
+        lines.append(x)
+    lines += list(nodeset)
     lines += [".control", "set filetype=ascii"]
-    if search:
-        lines += [f"tran 5p {T_RAMP:.3e}",
-                  f"meas tran ttrip when v({out})={FIRST_STAGE_LEVEL * vdd:.5f} fall=1",
-                  f"let vtrip = ttrip / {T_RAMP:.3e} * {vdd}", "print vtrip", f"alter {src} dc=$&vtrip"]
     lines += [f"noise v({out}) {src} dec 4 1e4 1e10 1", "setplot previous", f"write mm_nz_{tag}.raw",
               f"ac lin 1 {F_REF:.6e} {F_REF:.6e}", f"let g_{tag} = mag(v({out}))", f"print g_{tag}",
               ".endc", ".end"]
@@ -628,15 +672,20 @@ def edge_sigma(raw, gain):
 def bufs_noise(work, vdd, slopes, f_clk, cost):
     out, sig = {}, {}
     for tag, name in (("ref", "ref_buf"), ("rt", "retime_ff"), ("ob", "out_buf"), ("fr", "tdc_front")):
-        want = (f"g_{tag}", "vtrip") if NOISE_BLOCKS[tag][4] else (f"g_{tag}",)
-        # the same operating point by the first way that runs clean (each has failed at some corner);
-        # a failed try costs a few thousand iterations and is not counted
+        vtrip, nodeset = None, ()
+        if NOISE_BLOCKS[tag][4]:
+            figs = run(bufs_trip_deck(vdd, tag), work, f"mm_trip_{tag}", cost, want=("ttrip", "vtrip"))
+            vtrip = figs["vtrip"]
+            nodeset = ramp_nodeset(read_raw_ascii(os.path.join(work, f"mm_trip_{tag}.raw")), figs["ttrip"])
+        # the same operating point by the first way that runs clean; every try's iterations count
         tried = []
-        for op in dict.fromkeys([NOISE_OP[tag], "noopiter", "noopiter gminsteps=0", ""]):
+        for op in dict.fromkeys([NOISE_OP[tag], "noopiter", "noopiter gminsteps=0"]):
             try:
-                figs = run(bufs_noise_deck(vdd, tag, op), work, f"mm_noise_{tag}", cost, want=want)
+                figs = run(bufs_noise_deck(vdd, tag, op, vtrip, nodeset), work, f"mm_noise_{tag}", cost,
+                           want=(f"g_{tag}",))
                 break
             except BenchError as e:
+                cost.add(*log_cost(os.path.join(work, f"mm_noise_{tag}.log")))
                 tried.append(f"[{op or 'newton'}] {e}")
         else:
             raise BenchError(f"{name}: no clean operating point: " + "; ".join(tried))
@@ -658,7 +707,7 @@ def bufs_noise(work, vdd, slopes, f_clk, cost):
 
 
 #-------------------------------------------------------------------------------
-# converter: stage-1 word against interval, step, cal-mode step at two supplies
+# converter: stage-1 words against interval at two supplies, smooth fit
 #-------------------------------------------------------------------------------
 def stage1_position(bits):
     """P1 = 10 c1 + s1 (modulo 640) from sgn, c1[0..5], p1[0..4], p2[0..4]."""
@@ -678,108 +727,180 @@ def fit_step(intervals, y1):
     return float(step), float(off), step * y1 + off - x
 
 
-def tdc_pwl(edges, width, level="1"):
-    pts = ["0 0"]
-    for e in edges:
-        a = e - 7.5e-12
-        pts += [f"{a:.6e} 0", f"{a + 15e-12:.6e} {level}", f"{a + width:.6e} {level}",
-                f"{a + width + 15e-12:.6e} 0"]
-    return " ".join(pts)
+X_MID, X_HALF = 400e-12, 250e-12    # the curve's terms are Legendre polynomials over 150..650 ps
 
 
-def tdc_deck(vdd, order, n_cal):
-    """Stage 1 over the intervals in the given order, then cal mode at vdd - DV and vdd + DV."""
-    n_norm = TDC_WARM + len(order)
-    n_total = n_norm + 2 * n_cal
-    starts = T0_TDC + np.arange(n_total) / F_REF
-    x = np.concatenate([np.full(TDC_WARM, 400e-12), INTERVALS[order]])
-    stops = starts[:n_norm] + x
-    t_cal = starts[n_norm] - 1.0e-9
-    t_step = starts[n_norm + n_cal] - 1.0e-9
-    t_stop = starts[-1] + T_SAMPLE + 60e-12
-    lines = head("model_measure: converter words against interval, then cal mode at two supplies")
+def curve_terms(x):
+    u = (np.asarray(x, float) - X_MID) / X_HALF
+    return np.column_stack([(3 * u * u - 1) / 2, (5 * u ** 3 - 3 * u) / 2])
+
+
+def fit_words(chains):
+    """Smooth fit of stage-1 words read in chains at two supplies.
+
+    A chain is (intervals, words) of consecutive windows; the ring holds its phase between windows, so
+    a word is y = g x + o + c2 P2(u) + c3 P3(u) + q[n] - q[n-1], q the held phase's fraction in [0, 1).
+    Summed along a chain the quantisation telescopes to q[n] - q[0]: the fit is made on those running
+    sums, where a single read's scatter of up to one step is bounded for the whole chain. g and o are the
+    chain's own (its supply), c2 and c3 are shared. Returns (g per chain in steps/s, o per chain in steps,
+    (c2, c3) in steps, each read's residual, each running sum's residual), residuals in steps."""
+    nch = len(chains)
+    rows, rhs = [], []
+    for j, (x, y) in enumerate(chains):
+        x = np.asarray(x, float)
+        y = np.asarray(y, float)
+        if len(x) != len(y) or len(x) < 4:
+            raise BenchError("converter: a chain needs four or more reads")
+        terms = np.cumsum(curve_terms(x), axis=0)
+        sx, n = np.cumsum(x), np.arange(1, len(x) + 1)
+        csum = np.cumsum(y)
+        for k in range(-1, len(x)):
+            r = np.zeros(3 * nch + 2)
+            if k >= 0:
+                r[j], r[nch + j], r[2 * nch:2 * nch + 2] = sx[k], n[k], terms[k]
+            r[2 * nch + 2 + j] = 1.0
+            rows.append(r)
+            rhs.append(csum[k] if k >= 0 else 0.0)
+    a, b = np.array(rows), np.array(rhs)
+    scale = np.max(np.abs(a), axis=0)
+    scale[scale == 0] = 1.0
+    c, *_ = np.linalg.lstsq(a / scale, b, rcond=None)
+    c = c / scale
+    g, o, cc = c[:nch], c[nch:2 * nch], c[2 * nch:2 * nch + 2]
+    if not np.all(g > 0):
+        raise BenchError(f"converter: word does not rise with the interval (gain {g})")
+    cum_res = b - a @ c
+    read_res = []
+    for j, (x, y) in enumerate(chains):
+        x = np.asarray(x, float)
+        read_res += list(np.asarray(y, float) - (g[j] * x + o[j] + curve_terms(x) @ cc))
+    return g, o, cc, np.array(read_res), cum_res
+
+
+def tdc_deck(vdd, x, t_step, st=None):
+    """Stage 1 over the intervals x, one a reference cycle; the converter's supply steps from vdd - DV
+    to vdd + DV at t_step. Drive as the tdc bench drives it: ref and div_rt through two kit inverters
+    each, fed from 0-to-vdd sources behind 1 kohm and 2 fF, the drive on its own supply."""
+    starts = T0_TDC + np.arange(len(x)) / F_REF
+    stops = starts + x
+    t_stop = starts[-1] + T_SAMPLE + 2 * T_QUIET
+    st = tdcb.STEP if st is None else st
+    lines = head("model_measure: converter words against interval at two supplies")
     lines += [f".include {ROOT}/analog/tdc.sp",
-              ".option method=trap chgtol=1e-17 xmu=0.4 rshunt=1e12 interp",
-              "Vdrv vdrv 0 {vdd}",
-              f"Vru ru 0 PWL({tdc_pwl(starts, 0.5 / F_REF - 15e-12)})",
-              f"Vdu du 0 PWL({tdc_pwl(stops, 500e-12)})",
-              f"Vcal cal 0 PWL(0 0 {t_cal:.6e} 0 {t_cal + 20e-12:.6e} {{vdd}})",
-              "* bench drivers: two kit inverters on each edge (real edges and source impedance)",
-              "Nra ra ru2 vdrv vdrv pmos_lvt l=20n nfin=4", "Nrb ra ru2 0 0 nmos_lvt l=20n nfin=4",
-              "Nrc ref ra vdrv vdrv pmos_lvt l=20n nfin=8", "Nrd ref ra 0 0 nmos_lvt l=20n nfin=8",
-              "Nda da du2 vdrv vdrv pmos_lvt l=20n nfin=4", "Ndb da du2 0 0 nmos_lvt l=20n nfin=4",
-              "Ndc div_rt da vdrv vdrv pmos_lvt l=20n nfin=8", "Ndd div_rt da 0 0 nmos_lvt l=20n nfin=8",
-              "Eru ru2 0 ru 0 {vdd}", "Edu du2 0 du 0 {vdd}",
-              "Cwr ref 0 '1f*wire'", "Cwd div_rt 0 '1f*wire'",
-              f"Vdd vdd 0 PWL(0 {{vdd-{DV}}} {t_step:.6e} {{vdd-{DV}}} {t_step + 50e-12:.6e} {{vdd+{DV}}})",
-              "X1 ref div_rt cal " + " ".join(WORDS) + " vdd 0 tdc"]
+              f".option method=trap rshunt=1e12 xmu={st['xmu']:.3g} chgtol={st['chgtol']:.3g} "
+              f"trtol={st['trtol']:.3g} vntol={st.get('vntol', 1e-6):.3g}",
+              f"Vsr sr 0 PWL({tdcb.pwl_text(starts, 0.5 / F_REF, vdd)})",
+              f"Vsd sd 0 PWL({tdcb.pwl_text(stops, tdcb.STOP_HIGH, vdd)})",
+              f"Rsr sr ri {tdcb.R_SRC:g}", f"Rsd sd di {tdcb.R_SRC:g}",
+              f"Cri ri 0 {tdcb.C_SRC:g}", f"Cdi di 0 {tdcb.C_SRC:g}",
+              "Nr1p rb ri vdd vdd pmos_rvt l=20n nfin=4", "Nr1n rb ri 0 0 nmos_rvt l=20n nfin=4",
+              "Nr2p ref rb vdd vdd pmos_rvt l=20n nfin=8", "Nr2n ref rb 0 0 nmos_rvt l=20n nfin=8",
+              "Nd1p db di vdd vdd pmos_rvt l=20n nfin=2", "Nd1n db di 0 0 nmos_rvt l=20n nfin=2",
+              "Nd2p div_rt db vdd vdd pmos_rvt l=20n nfin=4", "Nd2n div_rt db 0 0 nmos_rvt l=20n nfin=4",
+              "Vdd vdd 0 {vdd}",
+              f"Vdr vdr 0 PWL(0 {{vdd-{DV}}} {t_step:.6e} {{vdd-{DV}}} {t_step + 50e-12:.6e} {{vdd+{DV}}})",
+              "Vcal cal 0 0",
+              "X1 ref div_rt cal " + " ".join(WORDS) + " vdr 0 tdc"]
     lines += [f"Cl_{w} {w} 0 0.5f" for w in WORDS]
     for g in ("xgro1", "xgro2"):
         lines.append(f".ic v(x1.{g}.n0)=0 v(x1.{g}.n1)={vdd} v(x1.{g}.n2)=0 v(x1.{g}.n3)={vdd} "
                      f"v(x1.{g}.n4)={vdd / 2}")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=7",
-              f"tran 50p {t_stop:.6e} 0 10p uic",
+              f"tran {tdcb.T_PRINT:.4g} {t_stop:.6e} 0 {st['tmax']:.4g} uic",
               "wrdata mm_tdc_words.txt " + " ".join(f"v({w})" for w in WORDS), ".endc", ".end"]
-    return "\n".join(lines) + "\n", starts, n_norm
+    return "\n".join(lines) + "\n", starts
 
 
+TDC_WARM = 1
 TDC_ORDER_SEED = 7
-N_CAL = 4                   # reference periods in cal mode at each supply
+T_QUIET = 200e-12           # no word bit moves this close to a sample instant
+
+
+def tdc_plan():
+    """Intervals of the run: warm-up reads at 400 ps, then every interval once at vdd - DV and once at
+    vdd + DV, each in its own shuffled order; the supply steps in the idle span after the last low read."""
+    rng = np.random.default_rng(TDC_ORDER_SEED)
+    order_lo, order_hi = rng.permutation(len(INTERVALS)), rng.permutation(len(INTERVALS))
+    x = np.concatenate([np.full(TDC_WARM, 400e-12), INTERVALS[order_lo], INTERVALS[order_hi]])
+    n_lo = TDC_WARM + len(INTERVALS)
+    t_step = T0_TDC + (n_lo - 1) / F_REF + T_SAMPLE + 2 * T_QUIET
+    return x, n_lo, t_step
 
 
 def tdc_measure(work, vdd, cost):
-    order = np.random.default_rng(TDC_ORDER_SEED).permutation(len(INTERVALS))
-    text, starts, n_norm = tdc_deck(vdd, order, N_CAL)
-    run(text, work, "mm_tdc", cost)
-    return tdc_analyse(work, vdd, order, starts, n_norm)
+    x, n_lo, t_step = tdc_plan()
+    # a run that stops on a time step too small is run again with the tdc bench's changes, in turn;
+    # the stopped runs' iterations count
+    tried = []
+    for change in ({},) + tuple(tdcb.RETRIES):
+        text, starts = tdc_deck(vdd, x, t_step, {**tdcb.STEP, **change})
+        try:
+            run(text, work, "mm_tdc", cost)
+            break
+        except BenchError as e:
+            log = os.path.join(work, "mm_tdc.log")
+            if not os.path.isfile(log) or "timestep too small" not in open(log, errors="replace").read().lower():
+                raise
+            cost.add(*log_cost(log))
+            tried.append(f"{change or 'bench setting'}: {e}")
+    else:
+        raise BenchError("converter: every step setting stopped: " + "; ".join(tried))
+    if tried:
+        print(f"# converter deck repeated {len(tried)} time(s) after a time step too small", file=sys.stderr)
+    return tdc_analyse(work, vdd, x, starts, n_lo)
 
 
-def tdc_analyse(work, vdd, order, starts, n_norm):
+def held_words(t, w, vdd, ts):
+    """Bits at each sample instant (linear interpolation between time points), and whether every bit
+    stays on its side of vdd/2 within T_QUIET of the instant."""
+    bits, quiet = [], []
+    for tsi in ts:
+        v = np.array([np.interp(tsi, t, w[:, j]) for j in range(w.shape[1])])
+        hi = v > vdd / 2
+        m = (t >= tsi - T_QUIET) & (t <= tsi + T_QUIET)
+        near = w[m] > vdd / 2
+        bits.append(hi.astype(int))
+        quiet.append(bool(np.all(near == hi)) and m.sum() >= 2)
+    return np.array(bits), quiet
+
+
+def tdc_analyse(work, vdd, x, starts, n_lo):
     w = read_wave(os.path.join(work, "mm_tdc_words.txt"), len(WORDS))
     t = w[:, 0]
     ts = starts + T_SAMPLE
-    if t[-1] < ts[-1] - 1e-13:
+    if t[-1] < ts[-1] + T_QUIET:
         raise BenchError("converter run ended before its last sample")
-    i_s = np.searchsorted(t, ts - 1e-13)
-    if np.max(np.abs(t[i_s] - ts)) > 1e-13:
-        raise BenchError("converter words are not on the sample instants")
-    high = w[:, 1:] > vdd / 2
-    bits = high[i_s].astype(int)
-    # a word is read only while stage 1 is held: no bit moves within 200 ps of the sample
-    quiet = [bool(np.all(high[max(i - 4, 0):i + 5] == high[i])) for i in i_s]
-    pos = [stage1_position(b) for b in bits]
-    y1 = [(pos[n] - pos[n - 1]) % 640 for n in range(TDC_WARM, n_norm)]
-    if not all(quiet[TDC_WARM - 1:n_norm]):
-        raise BenchError("converter: a word was still moving at its sample instant")
-    wrong = sum(int(bits[n][0]) for n in range(TDC_WARM, n_norm))
+    bits, quiet = held_words(t, w[:, 1:], vdd, ts)
+    if not all(quiet[TDC_WARM - 1:]):
+        late = [n for n in range(TDC_WARM - 1, len(ts)) if not quiet[n]]
+        raise BenchError(f"converter: words still moving at their sample instants (cycles {late})")
+    n_read = len(x) - TDC_WARM
+    wrong = int(sum(bits[n][0] for n in range(TDC_WARM, len(x))))
     if wrong:
-        raise BenchError(f"converter: sign set on {wrong} of {n_norm - TDC_WARM} late divider edges "
+        raise BenchError(f"converter: sign set on {wrong} of {n_read} late divider edges "
                          f"(150..650 ps after ref): its words do not follow the interval")
-    step, off, err = fit_step(INTERVALS[order], y1)
-
-    # cal mode: stage 1 runs a whole reference period every other period, so two held samples two
-    # periods apart hold the steps of one period; at vdd - DV, then at vdd + DV
-    expect = 1.0 / F_REF / step
-
-    def cal_counts(first, last):
-        out = []
-        for n in range(first, last + 1):
-            if quiet[n] and quiet[n - 2]:
-                c = (pos[n] - pos[n - 2]) % 640
-                out.append(c + 640 * round((expect - c) / 640))
-        if not out or max(out) - min(out) > 1:
-            raise BenchError(f"converter cal counts missing or disagreeing: {out}")
-        return float(np.mean(out))
-    c_lo = cal_counts(n_norm + 2, n_norm + N_CAL - 1)
-    c_hi = cal_counts(n_norm + N_CAL + 2, n_norm + 2 * N_CAL - 1)
-    if abs(0.5 * (c_lo + c_hi) - expect) > 0.1 * expect:
-        raise BenchError(f"converter cal count {c_lo:g} far from the fitted step's {expect:.1f}")
-    # the interval of 400 ps read in steps grows as the step shrinks with vdd
-    push = 400e-12 * (c_hi - c_lo) / (0.5 * (c_lo + c_hi)) / (2 * DV)
-    k = np.argsort(INTERVALS[order])
-    return {"step_s": step, "err_curve": {"interval_s": INTERVALS[order][k].tolist(),
-                                          "err_s": err[k].tolist()},
-            "push": push, "cal": (c_lo, c_hi), "offset_s": off}
+    pos = [stage1_position(b) for b in bits]
+    y1 = np.array([(pos[n] - pos[n - 1]) % 640 for n in range(TDC_WARM, len(x))], float)
+    k = n_lo - TDC_WARM
+    chains = [(x[TDC_WARM:n_lo], y1[:k]), (x[n_lo:], y1[k:])]
+    for cx, cy in chains:
+        fit_step(cx, cy)                # raises on words that do not follow the interval
+    g, o, cc, read_res, cum_res = fit_words(chains)
+    step = 2.0 / (g[0] + g[1])
+    # the 400 ps interval's reading, in seconds, per volt of the converter's supply
+    read400 = g * 400e-12 + o
+    push = step * (read400[1] - read400[0]) / (2 * DV)
+    xs = np.sort(INTERVALS)
+    err = step * (curve_terms(xs) @ cc)
+    return {"step_s": float(step), "err_curve": {"interval_s": xs.tolist(), "err_s": err.tolist()},
+            "push": float(push), "offset_s": float(-step * 0.5 * (o[0] + o[1])),
+            "fit": {"steps_lo_hi_s": [float(1 / g[0]), float(1 / g[1])],
+                    "curve_steps": [float(c) for c in cc],
+                    "read_residual_rms_steps": float(np.sqrt(np.mean(read_res ** 2))),
+                    "read_residual_peak_steps": float(np.max(np.abs(read_res))),
+                    "sum_residual_pp_steps": float(np.ptp(cum_res)),
+                    "single_read_err_rms_s": float(np.sqrt(np.mean(np.concatenate(
+                        [fit_step(cx, cy)[2] ** 2 for cx, cy in chains]))))}}
 
 
 #-------------------------------------------------------------------------------
@@ -793,15 +914,18 @@ SOURCES = {
                 "triangle of 5 mV peaks about vdd; 30 and 100 MHz from 5 mV tones applied together about "
                 "vdd, read after 10 ns",
     "delay_push_s_per_v": "ref_buf (0.3 Vpp sine in), retime_ff (ckv to q) and out_buf: copies at "
-                          "vdd -+ 10 mV; tdc: 400 ps times the cal-mode step's change",
+                          "vdd -+ 10 mV; tdc: change of the 400 ps interval's reading (step and offset)",
     "dco_pn": f"impulse sensitivity from charge kicks ({KICKS['n1']} on n1, {KICKS['vv']} on vv; n2, "
               f"n3 by the ring's lags), device noise from .noise at {KICKS['n1']} bias points of the "
               "cycle; 1/f parts taken coherent over the cycle device by device (an upper bound); "
               "the tap's own edge noise is not included",
     "buf_pn": "input-referred .noise of the first stage at its switching point over the input "
               "edge's slope, per rising edge (ref_buf: the whole self-biased chain)",
-    "tdc": f"stage-1 word against {len(INTERVALS)} intervals in 150..650 ps, spread over the step's phase "
-           "(least-squares step); noise "
+    "tdc": f"stage-1 words at {len(INTERVALS)} intervals in 150..650 ps, each read once at vdd - 10 mV "
+           "and once at vdd + 10 mV in chains of consecutive windows; step, offset and a Legendre cubic "
+           "error curve fitted to the chains' running sums, where the held ring's quantisation "
+           "telescopes (residual in diagnostics.tdc_fit); push from the 400 ps reading at the two "
+           "supplies; drive as the tdc bench's; noise "
            "from the front's first stage, twice (window opening and closing); the ring's own jitter "
            "over the window is not included",
 }
@@ -844,7 +968,7 @@ def measure(work, vdd, cost):
     blocks["delay_push_s_per_v"]["tdc"] = tdc["push"]
     # opening and closing edges of the window, the closing one taken equal to the opening one
     tdc_noise = math.sqrt(2) * blocks["diagnostics"]["edge_sigma_s"]["tdc_front"]
-    blocks["diagnostics"].update({"cal_counts": list(tdc["cal"]), "tdc_offset_s": tdc["offset_s"]})
+    blocks["diagnostics"].update({"tdc_fit": tdc["fit"], "tdc_offset_s": tdc["offset_s"]})
     params = {
         "corner": ngrun.env("SIGNOFF_CORNER"), "wire": float(ngrun.env("SIGNOFF_WIRE")), "vdd": vdd,
         "temp_c": float(ngrun.env("SIGNOFF_TEMP")), "f_ref_hz": F_REF,

@@ -188,6 +188,81 @@ def test_fit_step_and_error_sign():
         mm.fit_step(x, np.ones_like(x))
 
 
+def held_chain(x, gain, offset, curve, q0):
+    """Stage-1 words of consecutive windows of a ring that holds its phase: floor of the running
+    phase's growth (curve: the Legendre terms' coefficients, in steps)."""
+    q, out = q0, []
+    for xi in x:
+        total = q + gain * xi + offset + float(mm.curve_terms([xi])[0] @ np.asarray(curve))
+        word = np.floor(total)
+        q = total - word
+        out.append(word)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("steps", [(9.3e-12, 8.8e-12), (8.8e-12, 9.3e-12)])
+def test_fit_words_known_answer_both_orders(steps):
+    rng = np.random.default_rng(3)
+    curve = (0.8, -0.6)
+    chains = []
+    for j, st in enumerate(steps):
+        x = mm.INTERVALS[rng.permutation(len(mm.INTERVALS))]
+        chains.append((x, held_chain(x, 1 / st, 2.0 + j, curve, 0.3 + 0.4 * j)))
+    g, o, cc, read_res, sum_res = mm.fit_words(chains)
+    assert 1 / g[0] == pytest.approx(steps[0], rel=0.02)
+    assert 1 / g[1] == pytest.approx(steps[1], rel=0.02)
+    assert cc == pytest.approx(curve, abs=0.4)
+    # quantisation alone is left: within one step a read, and a step in the running sums
+    assert np.max(np.abs(read_res)) < 1.2
+    assert np.ptp(sum_res) < 1.2
+
+
+def test_fit_words_smooths_single_read_scatter():
+    # a straight converter: the fitted curve stays well inside the single reads' scatter
+    rng = np.random.default_rng(5)
+    xs = np.linspace(150e-12, 650e-12, 51)
+    fitted, single = [], []
+    for _ in range(40):
+        chains = []
+        for st in (9.3e-12, 8.9e-12):
+            x = mm.INTERVALS[rng.permutation(len(mm.INTERVALS))]
+            chains.append((x, held_chain(x, 1 / st, 1.0, (0.0, 0.0), rng.random())))
+        g, o, cc, _, _ = mm.fit_words(chains)
+        fitted.append(np.sqrt(np.mean((2 / (g[0] + g[1]) * (mm.curve_terms(xs) @ cc)) ** 2)))
+        single.append(np.sqrt(np.mean(mm.fit_step(*chains[0])[2] ** 2)))
+    assert np.mean(fitted) < 0.5 * np.mean(single)
+
+
+def test_fit_words_refuses_short_or_falling_chains():
+    x = mm.INTERVALS
+    y = held_chain(x, 1 / 9e-12, 0.0, (0.0, 0.0), 0.5)
+    with pytest.raises(BenchError):
+        mm.fit_words([(x[:3], y[:3]), (x, y)])
+    with pytest.raises(BenchError):
+        mm.fit_words([(x, -y), (x, -y)])
+
+
+def test_held_words_flags_a_moving_bit():
+    t = np.linspace(0, 4e-9, 4001)
+    w = np.zeros((len(t), 2))
+    w[:, 0] = np.where(t > 1.0e-9, 0.7, 0.0)      # moves 0.1 ns after the first sample
+    w[:, 1] = 0.7
+    bits, quiet = mm.held_words(t, w, 0.7, [0.9e-9, 3.0e-9])
+    assert quiet == [False, True]
+    assert bits.tolist() == [[0, 1], [1, 1]]
+
+
+def test_ramp_nodeset_leaves_out_internal_nodes():
+    t = np.array([0.0, 1e-9, 2e-9])
+    raw = {"time": t, "v(xt.p1)": np.array([0.0, 0.4, 0.8]), "xt.q1b": np.array([0.7, 0.7, 0.7]),
+           "n.xt.np1d#dint": np.zeros(3), "vdd#branch": np.zeros(3)}
+    text = " ".join(mm.ramp_nodeset(raw, 1.5e-9))
+    assert "v(xt.p1)=0.600000" in text and "v(xt.q1b)=0.700000" in text
+    assert "#" not in text and "branch" not in text
+    with pytest.raises(BenchError):
+        mm.ramp_nodeset({"v(a)": t}, 0.0)
+
+
 def test_channel_band_picks_nearest_middle():
     f = np.zeros((mm.NBANDS, 3))
     for b in range(mm.NBANDS):
