@@ -6,18 +6,58 @@
 # Quasi-static: the ramp is slow against the loop, so the fine word sits where the frequency needs it,
 #   f_band(code) (1 + drift (T - T_params)) = N f_ref
 # Loss of lock fires when the word stays within 2 % of an end (codes <= 5 or >= 250) for 128 cycles.
-# Re-centring, as the logic is to do it: a word past RECENTRE codes from an end steps the band one
-# toward the middle of the fine range and presets the word from the tuning table.
+# Re-centring, as rtl/conrill_seq.sv does it: a word below RECENTRE_LO or above RECENTRE_HI steps the
+# band one toward the middle and moves the integrator the other way by the band step that the search
+# measured at mid-code. Where the curves are not parallel that jump misses the new band's code; the
+# frequency error it leaves is run through the loop (hop_transient).
 import sys
 
 import numpy as np
 
-from . import channels, params
+from . import channels, loop, params
 
 DRIFT_PCT_PER_C = -0.07       # assumed ring drift (design review R10); no corner tables in hand
 LOL_CODES = 5                 # 2 % of 255
-RECENTRE = 32
+RECENTRE_LO, RECENTRE_HI = 48, 207
+RECENTRE = RECENTRE_LO
 T_RAMP = np.arange(-40.0, 125.01, 0.5)
+LOL_MEAN_UI = 0.5             # 16-cycle mean of |phi| over this for 8 windows in a row: loss of lock
+HOP_CYCLES = 512
+
+
+def band_step_lsb(curves, band, up, kdco_meas):
+    """The integrator jump of a band step: the step at mid-code over the measured K_DCO (fine LSB)."""
+    other = band + (1 if up else -1)
+    return abs(float(curves[other](127.5) - curves[band](127.5))) / kdco_meas
+
+
+def hop_transient(f_ref, df, kdco, kdco_meas, ncyc=HOP_CYCLES):
+    """Phase error (UI) after the DCO's frequency steps by df (Hz) in lock: the loop of loop.py, gains
+    from the measured K_DCO, run on the local one."""
+    kp, ki = loop.gains(f_ref, kdco_meas)
+    a, b = loop.coefficients(f_ref, kp, ki, kdco)
+    phi = np.zeros(ncyc)
+    u = np.zeros(ncyc)
+    acc = 0.0
+    for n in range(1, ncyc):
+        fb = (1 - loop.D) * u[n - 1] + (loop.D * u[n - 2] if n >= 2 else 0.0)
+        phi[n] = phi[n - 1] + df / f_ref - fb
+        acc += phi[n]
+        u[n] = a * phi[n] + b * acc
+    return phi
+
+
+def lol_from_phase(phi):
+    """Worst 16-cycle mean of |phi| (UI) and whether 8 windows in a row exceed LOL_MEAN_UI."""
+    n = len(phi) // 16
+    if n == 0:
+        raise ValueError("fewer than 16 cycles of phase to judge")
+    means = np.abs(phi[:16 * n]).reshape(n, 16).mean(axis=1)
+    run, worst_run = 0, 0
+    for m in means:
+        run = run + 1 if m > LOL_MEAN_UI else 0
+        worst_run = max(worst_run, run)
+    return float(means.max()), worst_run >= 8
 
 
 def code_for(curve, f):
@@ -28,9 +68,9 @@ def code_for(curve, f):
     return float(np.interp(f, fg, grid))
 
 
-def ramp(p, n_int, frac, drift_pct=DRIFT_PCT_PER_C, temps=T_RAMP, recentre=True):
+def ramp(p, n_int, frac, drift_pct=DRIFT_PCT_PER_C, temps=T_RAMP, recentre=True, hops=None):
     """Ramp from the first to the last temperature after locking at the first. Returns the codes, the
-    bands and whether loss of lock fires."""
+    bands and whether loss of lock fires; each band hop's transient is appended to hops if given."""
     alpha = drift_pct / 100
     f_target = (n_int + frac / channels.F) * p["f_ref_hz"]
     t0 = p["temp_c"]
@@ -48,14 +88,24 @@ def ramp(p, n_int, frac, drift_pct=DRIFT_PCT_PER_C, temps=T_RAMP, recentre=True)
     if ch is not None:
         band = ch.band
     codes, used, lol = [], [], False
+    hops = [] if hops is None else hops
     for t in temps:
         c = code_for(curves[band], scaled(t))
-        if recentre and (c is None or c < RECENTRE or c > 255 - RECENTRE):
-            step = 1 if (c is None and scaled(t) > curves[band](255.0)) or (c is not None and c > 127.5) else -1
-            nb = band + step
-            if nb in curves:
+        if recentre and (c is None or c < RECENTRE_LO or c > RECENTRE_HI):
+            up = (c is None and scaled(t) > curves[band](255.0)) or (c is not None and c > 127.5)
+            nb = band + (1 if up else -1)
+            if nb in curves and c is not None:
+                kd_meas = (curves[band](min(255.0, c + 64)) - curves[band](max(0.0, c - 64))) / (
+                    min(255.0, c + 64) - max(0.0, c - 64))
+                jumped = c + (-1 if up else 1) * band_step_lsb(curves, band, up, kd_meas)
                 c2 = code_for(curves[nb], scaled(t))
-                if c2 is not None:
+                if c2 is not None and 0.0 <= jumped <= 255.0:
+                    df = float(curves[nb](jumped)) - scaled(t)
+                    phi = hop_transient(p["f_ref_hz"], df, float(curves[nb](c2, 1)), kd_meas)
+                    worst, fired = lol_from_phase(phi)
+                    hops.append({"temp_c": float(t), "band": nb, "df_hz": df, "code_miss": c2 - jumped,
+                                 "peak_ui": float(np.max(np.abs(phi))), "mean16_ui": worst, "lol": fired})
+                    lol = lol or fired
                     band, c = nb, c2
         if c is None:
             c = 0.0 if scaled(t) < curves[band](0.0) else 255.0
@@ -76,11 +126,18 @@ def main(argv):
     for n_int, frac in ((16, 0), (24, 0)):
         for temps, way in ((T_RAMP, "-40 to 125 C"), (T_RAMP[::-1], "125 to -40 C")):
             for rc in (False, True):
-                codes, bands, lol = ramp(p, n_int, frac, drift, temps, rc)
+                hop_list = []
+                codes, bands, lol = ramp(p, n_int, frac, drift, temps, rc, hop_list)
                 hops = int(np.count_nonzero(np.diff(bands)))
+                hop_text = ""
+                if rc and hop_list:
+                    worst = max(hop_list, key=lambda h: h["peak_ui"])
+                    hop_text = (f"; worst hop {worst['df_hz'] / 1e6:+.2f} MHz ({worst['code_miss']:+.1f} LSB "
+                                f"missed), phase peak {worst['peak_ui']:.3f} UI, 16-cycle mean "
+                                f"{worst['mean16_ui']:.3f} UI")
                 print(f"N {n_int + frac / channels.F:.4f}, {way}, {'band re-centring' if rc else 'fine range only'}: "
                       f"code {codes.min():.1f} to {codes.max():.1f}, bands {sorted(set(bands.tolist()))}, "
-                      f"{hops} band steps, loss of lock {'fires' if lol else 'does not fire'}")
+                      f"{hops} band steps, loss of lock {'fires' if lol else 'does not fire'}{hop_text}")
 
 
 if __name__ == "__main__":

@@ -36,3 +36,31 @@ def test_fine_range_alone_runs_out_and_recentring_holds():
     codes, bands, lol = temp_ramp.ramp(p, 16, 0, drift_pct=-0.07, recentre=True)
     assert not lol and len(set(bands.tolist())) > 1
     assert codes.min() >= temp_ramp.RECENTRE - 1 and codes.max() <= 255 - temp_ramp.RECENTRE + 1
+
+
+def test_hop_transient_sign_and_settling():
+    f_ref, kdco = 250e6, 1.6e6
+    assert np.all(temp_ramp.hop_transient(f_ref, 0.0, kdco, kdco) == 0.0)
+    phi = temp_ramp.hop_transient(f_ref, 2e6, kdco, kdco)
+    # a DCO stepped fast runs ahead, and the type-II loop pulls the phase back to zero
+    assert phi[1] > 0 and np.max(phi) > 0.02
+    assert abs(phi[-1]) < 1e-3 * np.max(phi)
+    # twice the step, twice the error (a linear loop)
+    assert np.allclose(temp_ramp.hop_transient(f_ref, 4e6, kdco, kdco), 2 * phi)
+
+
+def test_lol_rule_on_the_16_cycle_mean():
+    worst, fired = temp_ramp.lol_from_phase(np.full(256, 0.6))
+    assert fired and worst == 0.6
+    worst, fired = temp_ramp.lol_from_phase(np.full(256, -0.4))
+    assert not fired and worst == 0.4
+    # seven windows over the line, then one under: no loss of lock
+    phi = np.concatenate([np.full(7 * 16, 0.7), np.full(16, 0.1), np.full(7 * 16, 0.7)])
+    assert not temp_ramp.lol_from_phase(phi)[1]
+    # a missing answer must not pass as a small one
+    try:
+        temp_ramp.lol_from_phase(np.zeros(8))
+        raised = False
+    except ValueError:
+        raised = True
+    assert raised

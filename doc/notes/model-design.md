@@ -68,9 +68,10 @@ after convergence), and the worse of the two is printed. The level is that of th
 phase sampled at the reference edges (Blackman-Harris window, power of the main lobe), read as β/2 for a
 phase modulation β. Noise alone shows as lines near −55 dBc, so a figure there is an upper bound.
 
-The converter's error against interval is applied as the least-squares cubic through the measured points:
-single reads of a stage-1 count scatter by up to half a step about it, which is quantisation and is already
-in the model's quantiser.
+The converter's error against interval is applied as the least-squares cubic through the measured points.
+The bench gives those points from a smooth fit to chains of stage-1 reads, in which the held ring's
+quantisation telescopes (doc/notes/model-tdc-err-curve.md): quantisation is already in the model's
+quantiser and is kept out of the curve.
 
 ## 5 Supply ripple
 
