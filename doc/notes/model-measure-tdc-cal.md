@@ -14,3 +14,6 @@ words are on a 50 ps grid), and a cal count only where both of its samples are h
 424 at vdd − 10 mV and 445 at vdd + 10 mV: the 400 ps interval reads 0.97 ps longer for each mV of vdd
 (one count is 0.05 ps/mV). Every interval word of the stage-1 sweep is checked the same way and the bench
 stops if one was still moving.
+
+**Later.** The model bench no longer reads the converter's cal mode: its push now comes from the same
+stage-1 chains as the error curve, read at vdd − 10 mV and vdd + 10 mV (doc/notes/model-tdc-err-curve.md).
