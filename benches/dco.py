@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# dco.py  DCO tuning curves, range, fine LSB and power
+#-------------------------------------------------------------------------------
 """Bench `dco`: the DCO's tuning curves, range, band overlap, fine LSB, DNL, gain and power (transistors).
 
 Run by signoff (command bench, cells dco_header dco_ring dco_bank dco_tap), once a corner, from the
@@ -20,7 +23,7 @@ Printed (every figure measured in this run; a failed measure or ngspice error st
                    share of the narrower band's fine range (negative: a gap)
   lsb_mhz          (f(255) - f(0)) / 255 at the detail band
   dnl_lsb          largest |f(k+1) - f(k) - LSB| / LSB over k = 120..135 at the detail band (nominal
-                   devices: no mismatch draws in this first cut)
+                   devices; the dnl bench reads it over mismatch draws)
   kdco_mhz_per_lsb (f(136) - f(120)) / 16 at the detail band
   power_mw         vdd * mean supply current at the detail band, fine code 128
   fine_range_pct   (f(255) - f(0)) / f(0) at the detail band;  detail_band;  tap_delay_ps
@@ -46,7 +49,10 @@ WARM_SWEEP = 20e-9      # s from power-up to the first segment: f within 0.1 % b
 WARM_DETAIL = 30e-9     # 0.01 % by about 29 ns (hand-run power-ups, band 26, code 128; tt 17 ns, ff 7 ns)
 # expected speed of each corner against the tt estimate below; sizes the windows and the maximum step
 # only (a window too short for its periods stops the bench, see check_windows)
-SPEED = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.15}
+SPEED = {"tt": 1.0, "ss_hot": 0.95, "ff_cold": 1.15,
+         # the crossings (signoff/crossings.toml, outside CI): the header's current goes as T / R and f as
+         # I / C, so cold with high R and C runs at about half speed (ss_cold read 0.56 on a first run)
+         "ss_cold": 0.5, "ff_rc_slow": 0.5, "ff_hot_low": 1.5, "ss_rc_fast": 1.5}
 EDGE = 10e-12           # rise and fall of the code lines
 TAIL = 1e-9             # s after the last segment, so a slow last window fails check_windows, not ngspice
 CLOAD = "3f"            # the divider's prescaler and out_buf on ckv (architecture)
@@ -144,6 +150,21 @@ def check_windows(segs, names, figs):
                                    f"the window; widen SPEED)")
 
 
+def print_range(f):
+    """The sweep's figures, printed before the detail run so that a point where no band holds the
+    channel still shows its range."""
+    print(f"fmin_ghz = {f[(0, 0)]:.4f}")
+    print(f"fmax_ghz = {f[(NBANDS - 1, 255)]:.4f}")
+    for b in range(NBANDS - 1):
+        lo_a, hi_a = f[(b, 0)], f[(b, 255)]
+        lo_b, hi_b = f[(b + 1, 0)], f[(b + 1, 255)]
+        reaches = (hi_a >= 4.0 and lo_a <= 6.0) or (hi_b >= 4.0 and lo_b <= 6.0)
+        if not reaches:
+            continue
+        ov = (hi_a - lo_b) / min(hi_a - lo_a, hi_b - lo_b) * 100
+        print(f"overlap_pct = {ov:.2f}")
+
+
 def main():
     try:
         work = ngrun.env("SIGNOFF_DIR")
@@ -172,6 +193,8 @@ def main():
         for b in range(NBANDS):
             if not f[(b, 255)] > f[(b, 0)]:
                 raise ngrun.BenchError(f"fine range not positive at band {b}")
+
+        print_range(f)
 
         # the band that holds the channel nearest its middle
         holding = [b for b in range(NBANDS) if f[(b, 0)] <= F_CHANNEL <= f[(b, 255)]]
@@ -210,16 +233,6 @@ def main():
         ngrun.fail(str(e))
 
     # ---- figures -------------------------------------------------------------------------------
-    print(f"fmin_ghz = {f[(0, 0)]:.4f}")
-    print(f"fmax_ghz = {f[(NBANDS - 1, 255)]:.4f}")
-    for b in range(NBANDS - 1):
-        lo_a, hi_a = f[(b, 0)], f[(b, 255)]
-        lo_b, hi_b = f[(b + 1, 0)], f[(b + 1, 255)]
-        reaches = (hi_a >= 4.0 and lo_a <= 6.0) or (hi_b >= 4.0 and lo_b <= 6.0)
-        if not reaches:
-            continue
-        ov = (hi_a - lo_b) / min(hi_a - lo_a, hi_b - lo_b) * 100
-        print(f"overlap_pct = {ov:.2f}")
     lsb = (fdet[255] - fdet[0]) / 255 * 1e3
     steps = [(fdet[k + 1] - fdet[k]) * 1e3 for k in DNL_CODES[:-1]]
     dnl = max(abs(s - lsb) / lsb for s in steps)

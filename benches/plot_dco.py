@@ -1,3 +1,6 @@
+#-------------------------------------------------------------------------------
+# plot_dco.py  Plot of the DCO's tuning curves
+#-------------------------------------------------------------------------------
 """Plot the DCO's tuning curves (doc/plots/dco_tuning.png) from the tables the dco bench wrote.
 
 Usage (from the project's root, after `signoff sim signoff/conrill.toml dco --corner C --at wire=1` for

@@ -1,0 +1,311 @@
+#-------------------------------------------------------------------------------
+# dnl.py  DCO fine-code DNL over named mismatch draws
+#-------------------------------------------------------------------------------
+"""Bench `dnl`: the DCO's fine-code DNL with mismatch (transistors, command bench, cells dco_header
+dco_ring dco_bank dco_tap).
+
+One plain ngspice deck a draw in $SIGNOFF_DIR/<draw>/: a power-up (vdd and en from 0 V in 100 ps, no
+operating point, as the dco bench), WARM for the header's bias, then a staircase of fine codes at a fixed
+band, SETTLE after each code edge and WINDOW of ckv's falling edges a code. The frequency of a code is the
+least-squares slope of its edge times, read from the waveform (wrdata) by linear interpolation at vdd/2.
+
+Codes: 120 to 136, then 255 and 0 (the ends give the LSB, as the dco bench's dnl_lsb). The fine word in
+lock moves a few codes around its lock value, which the band search leaves between 64 and 191; 120 to 136
+holds the largest carry of the binary cells (127 -> 128, bit 7 against bits 0 to 6, the step that mismatch
+moves most) with the carries of bits 3 and below on both sides of it.
+
+Band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not depend on
+the band to first order. The band is the one that held 5.9375 GHz at the locked corner with this
+capacitor scale in the dco bench (BAND_OF_CSCALE); each draw checks that it still holds the channel
+between its own codes 0 and 255, and stops otherwise.
+
+Mismatch: every DCO device's delvtrand from N(0, 15 mV / sqrt(nfin)), one value per flattened instance,
+names sorted, from python random.Random(seed), applied with alter before the run. Named draws: three at
+each locked point (DRAWS_OF, a different three at each); CONRILL_DNL_DRAWS (for example "1001-1020" or
+"5,7,9") sets them by hand (make mismatch), and CONRILL_DNL_DRAWS=nominal runs the devices without
+mismatch, to compare with the dco bench's dnl_lsb.
+
+Printed (every figure measured in this run; a failed run, measure or check stops the bench):
+  dnl_mm_lsb       one line a draw: largest |f(k+1) - f(k) - LSB| / LSB over k = 120..135,
+                   LSB = (f(255) - f(0)) / 255 of the same draw
+  dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
+  draws, band      how many draws, and the band
+  devices, newton_iters, device_evals_m   cost of every draw's run
+On stderr, a line a draw: its seed, LSB, worst step and f at code 128.
+"""
+import math
+import os
+import random
+import re
+import sys
+
+import numpy as np
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import ngrun  # noqa: E402
+
+DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
+F_CHANNEL = 5.9375e9
+CODES = list(range(120, 137))
+ENDS = [255, 0]
+SIGMA_1FIN = 15e-3
+BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
+
+RAMP = 100e-12
+EDGE = 10e-12
+SETTLE = 0.3e-9
+WINDOW = 1.3e-9
+MIN_PERIODS = 6
+TAIL = 0.2e-9
+WARM = {"tt": 20e-9, "ss_hot": 30e-9, "ff_cold": 12e-9}
+WARM_OTHER = 30e-9
+F_MAX = 7.5e9           # sets the largest step: 50 steps a period up to this frequency
+CLOAD = "3f"
+
+# ---- named draws --------------------------------------------------------------
+DRAWS_OF = {("tt", 1): (101, 102, 103), ("tt", 2): (201, 202, 203),
+            ("ss_hot", 1): (301, 302, 303), ("ss_hot", 2): (401, 402, 403),
+            ("ff_cold", 1): (501, 502, 503), ("ff_cold", 2): (601, 602, 603)}
+
+
+def parse_draws(text):
+    """'1001-1020' or '5,7,9' (or a mix) -> list of seeds, in order, no repeats; 'nominal' -> [None]."""
+    if text.strip().lower() == "nominal":
+        return [None]
+    out = []
+    for part in text.split(","):
+        part = part.strip()
+        m = re.fullmatch(r"(\d+)\s*-\s*(\d+)", part)
+        if m:
+            a, b = int(m.group(1)), int(m.group(2))
+            if b < a:
+                raise ngrun.BenchError(f"draw range {part} runs backwards")
+            out += range(a, b + 1)
+        elif re.fullmatch(r"\d+", part):
+            out.append(int(part))
+        else:
+            raise ngrun.BenchError(f"cannot read draw '{part}' in CONRILL_DNL_DRAWS")
+    if not out or len(set(out)) != len(out):
+        raise ngrun.BenchError("CONRILL_DNL_DRAWS is empty or repeats a draw")
+    return out
+
+
+# ---- netlist walk ---------------------------------------------------------------
+
+def read_subckts(paths):
+    """{name: body lines} from SPICE files (first definition wins, as in ngspice)."""
+    subs = {}
+    for path in paths:
+        text = open(path).read().replace("\n+", " ")
+        cur = None
+        for raw in text.splitlines():
+            line = raw.split("$")[0].strip()
+            if not line or line.startswith("*"):
+                continue
+            low = line.lower()
+            if low.startswith(".subckt"):
+                name = line.split()[1].lower()
+                cur = None if name in subs else name
+                if cur:
+                    subs[cur] = []
+            elif low.startswith(".ends"):
+                cur = None
+            elif cur:
+                subs[cur].append(line)
+    return subs
+
+
+def flat_devices(subs, top, prefix):
+    """[(instance path as ngspice names it, nfin)] of every kit device under an instance of top."""
+    out = []
+    for line in subs[top]:
+        f = line.split()
+        name = f[0].lower()
+        if name.startswith("n"):
+            m = re.search(r"nfin\s*=\s*(\d+)", line, re.I)
+            if not m:
+                raise ngrun.BenchError(f"device without nfin: {line}")
+            out.append((f"n.{prefix}.{name}", int(m.group(1))))
+        elif name.startswith("x"):
+            sub = f[-1].lower()
+            if sub not in subs:
+                raise ngrun.BenchError(f"subcircuit {sub} is not defined")
+            out += flat_devices(subs, sub, f"{prefix}.{name}")
+    return out
+
+
+def draw_alters(devs, seed):
+    if seed is None:
+        return []
+    rng = random.Random(seed)
+    return [f"alter @{p}[delvtrand]={rng.gauss(0.0, SIGMA_1FIN / math.sqrt(nf)):.6e}"
+            for p, nf in sorted(devs)]
+
+
+# ---- measurement ----------------------------------------------------------------
+
+def falling_edges(t, v, level):
+    """Times at which v falls through level, by linear interpolation between time points."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise ngrun.BenchError("waveform is empty, misshapen or not increasing in time")
+    i = np.where((v[:-1] > level) & (v[1:] <= level))[0]
+    return t[i] + (v[i] - level) * (t[i + 1] - t[i]) / (v[i] - v[i + 1])
+
+
+def ls_period(times):
+    times = np.asarray(times, float)
+    k = np.arange(len(times))
+    return float(np.polyfit(k, times, 1)[0])
+
+
+def code_freqs(edges, segments):
+    """{code: Hz} from the edges inside each segment's window [t0 + SETTLE, t0 + SETTLE + WINDOW]."""
+    out = {}
+    for code, t0 in segments:
+        e = edges[(edges >= t0 + SETTLE) & (edges <= t0 + SETTLE + WINDOW)]
+        if len(e) < MIN_PERIODS + 1:
+            raise ngrun.BenchError(f"code {code}: {len(e)} edges in its window, fewer than {MIN_PERIODS + 1}")
+        per = ls_period(e)
+        if not per > 0:
+            raise ngrun.BenchError(f"code {code}: non-positive period")
+        out[code] = 1.0 / per
+    return out
+
+
+def dnl(freqs):
+    """(largest |step - LSB| / LSB over CODES, LSB in Hz, code k of the worst step k -> k+1)."""
+    missing = [c for c in CODES + ENDS if c not in freqs]
+    if missing:
+        raise ngrun.BenchError(f"no frequency for codes {missing}")
+    lsb = (freqs[255] - freqs[0]) / 255
+    if not lsb > 0:
+        raise ngrun.BenchError("fine range not positive (f(255) <= f(0))")
+    worst, at = -1.0, None
+    for k in CODES[:-1]:
+        d = abs(freqs[k + 1] - freqs[k] - lsb) / lsb
+        if d > worst:
+            worst, at = d, k
+    return worst, lsb, at
+
+
+# ---- deck ------------------------------------------------------------------------
+
+def pwl(points, vdd):
+    """PWL text for a logic line from [(t, level 0/1)], edges EDGE long."""
+    out = ["0", f"{points[0][1] * vdd:.4f}"]
+    last = points[0][1]
+    for t, lv in points[1:]:
+        if lv != last:
+            out += [f"{t:.6e}", f"{last * vdd:.4f}", f"{t + EDGE:.6e}", f"{lv * vdd:.4f}"]
+            last = lv
+    return "PWL(" + " ".join(out) + ")"
+
+
+def schedule(warm):
+    segs, t = [], warm
+    for c in CODES + ENDS:
+        segs.append((c, t))
+        t += SETTLE + WINDOW
+    return segs, t + TAIL
+
+
+def deck(band, vdd, segments, t_end, alters):
+    lines = ["* Conrill dnl bench: fine-code staircase at a fixed band, one mismatch draw",
+             ngrun.header_includes().rstrip(),
+             f".include {DCO_SP}",
+             f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})",
+             f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
+    for k in range(5):
+        lines.append(f"Vb{k} b{k} 0 {(band >> k & 1) * vdd:.4f}")
+    for k in range(8):
+        pts = [(t, (c >> k) & 1) for c, t in segments]
+        lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
+    maxstep = 1 / (50 * F_MAX)
+    lines += ["Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
+              f"Cl ckv 0 {CLOAD}",
+              ".option method=trap",
+              f".tran {maxstep:.3e} {t_end:.6e} 0 {maxstep:.3e} uic",
+              ".control", "set wr_singlescale", "set numdgt=12"]
+    lines += alters
+    lines += ["run", "wrdata ckv.txt v(ckv)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_wave(path):
+    if not os.path.isfile(path):
+        raise ngrun.BenchError(f"{path} was not written")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise ngrun.BenchError(f"{path}: {e}")
+    if d.shape[1] != 2:
+        raise ngrun.BenchError(f"{path}: {d.shape[1]} columns, not 2")
+    return d[:, 0], d[:, 1]
+
+
+# ---- bench -----------------------------------------------------------------------
+
+def header_param(name):
+    text = open(ngrun.env("SIGNOFF_HEADER")).read()
+    m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
+    if not m:
+        raise ngrun.BenchError(f"no .param {name} in $SIGNOFF_HEADER")
+    return float(m.group(1))
+
+
+def main():
+    work = ngrun.env("SIGNOFF_DIR")
+    corner = ngrun.env("SIGNOFF_CORNER")
+    vdd = float(ngrun.env("SIGNOFF_VDD"))
+    wire = header_param("wire")
+    cscale = header_param("cscale")
+    band = next((b for c, b in BAND_OF_CSCALE.items() if abs(c - cscale) < 1e-9), None)
+    if band is None:
+        raise ngrun.BenchError(f"no band for cscale {cscale}")
+    hand = os.environ.get("CONRILL_DNL_DRAWS", "").strip()
+    if hand:
+        seeds = parse_draws(hand)
+    else:
+        key = (corner, int(round(wire)))
+        if key not in DRAWS_OF or abs(wire - key[1]) > 1e-9:
+            raise ngrun.BenchError(f"no named draws for corner {corner}, wire {wire:g}")
+        seeds = list(DRAWS_OF[key])
+
+    devs = flat_devices(read_subckts([ngrun.env("SIGNOFF_NETLIST"), DCO_SP]), "dco", "xd")
+    segments, t_end = schedule(WARM.get(corner, WARM_OTHER))
+    cost = ngrun.Cost()
+    results = []
+    for seed in seeds:
+        tag = "nominal" if seed is None else f"draw{seed}"
+        folder = os.path.join(work, tag)
+        wave = os.path.join(folder, "ckv.txt")
+        if os.path.exists(wave):
+            os.remove(wave)
+        _, ndev, iters, _ = ngrun.run(deck(band, vdd, segments, t_end, draw_alters(devs, seed)), folder, tag)
+        cost.add(ndev, iters)
+        t, v = read_wave(wave)
+        freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)
+        if not freqs[0] <= F_CHANNEL <= freqs[255]:
+            raise ngrun.BenchError(f"{tag}: band {band} spans {freqs[0] / 1e9:.4f} to {freqs[255] / 1e9:.4f} "
+                                   f"GHz, not the channel")
+        worst, lsb, at = dnl(freqs)
+        results.append((seed, worst))
+        print(f"dnl: {corner} wire {wire:g} {tag}: lsb {lsb / 1e6:.4f} MHz, worst step {at} -> {at + 1} "
+              f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, f(128) {freqs[128] / 1e9:.5f} GHz",
+              file=sys.stderr)
+
+    for seed, worst in results:
+        print(f"{'dnl_nominal_lsb' if seed is None else 'dnl_mm_lsb'} = {worst:.4f}")
+    print(f"draws = {len(results)}")
+    print(f"band = {band}")
+    cost.report()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ngrun.BenchError as e:
+        ngrun.fail(str(e))
