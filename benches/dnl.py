@@ -31,7 +31,8 @@ Printed (every figure measured in this run; a failed run, measure or check stops
   dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
   draws, band      how many draws, and the band
   devices, newton_iters, device_evals_m   cost of every draw's run
-On stderr, a line a draw: its seed, LSB, worst step and f at code 128.
+On stderr, a line a draw: its seed, LSB, worst step and f at code 128. Each step k -> k+1 in LSB goes to
+$SIGNOFF_DIR/dnl_steps.csv for benches/plot_dco.py.
 """
 import math
 import os
@@ -278,6 +279,7 @@ def main():
     segments, t_end = schedule(WARM.get(corner, WARM_OTHER))
     cost = ngrun.Cost()
     results = []
+    table = ["draw,code,step_lsb"]
     for seed in seeds:
         tag = "nominal" if seed is None else f"draw{seed}"
         folder = os.path.join(work, tag)
@@ -293,6 +295,7 @@ def main():
                                    f"GHz, not the channel")
         worst, lsb, at = dnl(freqs)
         results.append((seed, worst))
+        table += [f"{tag},{k},{(freqs[k + 1] - freqs[k]) / lsb:.5f}" for k in CODES[:-1]]
         print(f"dnl: {corner} wire {wire:g} {tag}: lsb {lsb / 1e6:.4f} MHz, worst step {at} -> {at + 1} "
               f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, f(128) {freqs[128] / 1e9:.5f} GHz",
               file=sys.stderr)
@@ -302,6 +305,8 @@ def main():
     print(f"draws = {len(results)}")
     print(f"band = {band}")
     cost.report()
+    with open(os.path.join(work, "dnl_steps.csv"), "w") as fh:
+        fh.write("\n".join(table) + "\n")
 
 
 if __name__ == "__main__":
