@@ -8,6 +8,10 @@ One plain ngspice deck a draw in $SIGNOFF_DIR/<draw>/: a power-up (vdd and en fr
 operating point, as the dco bench), WARM for the header's bias, then a staircase of fine codes at a fixed
 band, SETTLE after each code edge and WINDOW of ckv's falling edges a code. The frequency of a code is the
 least-squares slope of its edge times, read from the waveform (wrdata) by linear interpolation at vdd/2.
+Steps and windows (draw 101, tt, wire = 1, run by hand): at 50 time steps a period the simulated period
+ripples with the step grid (about 2 MHz a period) and a code's frequency moved by up to 0.35 LSB with its
+window's place; at 126 steps a period, windows from 1.0 and from 1.5 ns after the code edge to 3.0 ns gave
+every step within 0.06 LSB of each other. After the carry into bit 7 the bias settles for about 1 ns.
 
 Codes: 120 to 136, then 255 and 0 (the ends give the LSB, as the dco bench's dnl_lsb). The fine word in
 lock moves a few codes around its lock value, which the band search leaves between 64 and 191; 120 to 136
@@ -15,9 +19,10 @@ holds the largest carry of the binary cells (127 -> 128, bit 7 against bits 0 to
 moves most) with the carries of bits 3 and below on both sides of it.
 
 Band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not depend on
-the band to first order. The band is the one that held 5.9375 GHz at the locked corner with this
-capacitor scale in the dco bench (BAND_OF_CSCALE); each draw checks that it still holds the channel
-between its own codes 0 and 255, and stops otherwise.
+the band to first order. The band is fixed: the one that holds 5.9375 GHz with nominal devices at the
+locked corner of this capacitor scale (dco bench, BAND_OF_CSCALE). A draw moves the whole range by a few
+per cent (the bias reference's pair mismatches), so in lock it may use the next band; its span is
+printed on stderr.
 
 Mismatch: every DCO device's delvtrand from N(0, 15 mV / sqrt(nfin)), one value per flattened instance,
 names sorted, from python random.Random(seed), applied with alter before the run. Named draws: three at
@@ -31,7 +36,7 @@ Printed (every figure measured in this run; a failed run, measure or check stops
   dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
   draws, band      how many draws, and the band
   devices, newton_iters, device_evals_m   cost of every draw's run
-On stderr, a line a draw: its seed, LSB, worst step and f at code 128. Each step k -> k+1 in LSB goes to
+On stderr, a line a draw: its seed, LSB, worst step and the band's span. Each step k -> k+1 in LSB goes to
 $SIGNOFF_DIR/dnl_steps.csv for benches/plot_dco.py.
 """
 import math
@@ -47,7 +52,6 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import ngrun  # noqa: E402
 
 DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
-F_CHANNEL = 5.9375e9
 CODES = list(range(120, 137))
 ENDS = [255, 0]
 SIGMA_1FIN = 15e-3
@@ -55,13 +59,14 @@ BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
 
 RAMP = 100e-12
 EDGE = 10e-12
-SETTLE = 0.3e-9
-WINDOW = 1.3e-9
-MIN_PERIODS = 6
+SETTLE = 1.0e-9         # the carry into bit 7 disturbs the bias for about 1 ns (0.6 LSB at 0.3 ns)
+WINDOW = 1.5e-9
+MIN_PERIODS = 7
 TAIL = 0.2e-9
 WARM = {"tt": 20e-9, "ss_hot": 30e-9, "ff_cold": 12e-9}
 WARM_OTHER = 30e-9
-F_MAX = 7.5e9           # sets the largest step: 50 steps a period up to this frequency
+F_MAX = 7.5e9           # the largest step: STEPS a period up to this frequency
+STEPS = 100             # at 50 a period, steps moved by up to 0.35 LSB with the window's place
 CLOAD = "3f"
 
 # ---- named draws --------------------------------------------------------------
@@ -224,7 +229,7 @@ def deck(band, vdd, segments, t_end, alters):
     for k in range(8):
         pts = [(t, (c >> k) & 1) for c, t in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
-    maxstep = 1 / (50 * F_MAX)
+    maxstep = 1 / (STEPS * F_MAX)
     lines += ["Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
               f"Cl ckv 0 {CLOAD}",
               ".option method=trap",
@@ -290,14 +295,12 @@ def main():
         cost.add(ndev, iters)
         t, v = read_wave(wave)
         freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)
-        if not freqs[0] <= F_CHANNEL <= freqs[255]:
-            raise ngrun.BenchError(f"{tag}: band {band} spans {freqs[0] / 1e9:.4f} to {freqs[255] / 1e9:.4f} "
-                                   f"GHz, not the channel")
         worst, lsb, at = dnl(freqs)
         results.append((seed, worst))
         table += [f"{tag},{k},{(freqs[k + 1] - freqs[k]) / lsb:.5f}" for k in CODES[:-1]]
         print(f"dnl: {corner} wire {wire:g} {tag}: lsb {lsb / 1e6:.4f} MHz, worst step {at} -> {at + 1} "
-              f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, f(128) {freqs[128] / 1e9:.5f} GHz",
+              f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, band {band} spans {freqs[0] / 1e9:.4f} to "
+              f"{freqs[255] / 1e9:.4f} GHz",
               file=sys.stderr)
 
     for seed, worst in results:
