@@ -1,0 +1,38 @@
+# DCO DNL over mismatch draws: the binary cells miss 1 LSB
+
+**Seen.** The dnl bench (commit c90018c) reads the fine-code DNL over codes 120 to 136 with every DCO
+device's threshold drawn from N(0, 15 mV / sqrt(nfin)). Every draw run so far misses the architecture's
+1 LSB, and the worst step is nearly always the carry into bit 7 (127 -> 128).
+
+| run | draw | LSB, MHz | DNL, LSB | worst step | band span, GHz |
+|---|---|---|---|---|---|
+| tt, wire = 1 | 101 | 1.671 | 1.15 | 127 -> 128, -0.26 MHz | 5.739 to 6.165 |
+| tt, wire = 1 | 102 | 1.601 | 2.97 | 127 -> 128, -3.16 MHz | 5.456 to 5.864 |
+| tt, wire = 1 | 103 | 1.800 | 1.81 | 135 -> 136, +5.06 MHz | 6.104 to 6.563 |
+| ff_cold, wire = 2 | 601 | 1.680 | 2.30 | 127 -> 128, -2.18 MHz | 5.298 to 5.726 |
+| ff_cold, wire = 2 | 602 | 1.710 | 7.47 | 127 -> 128, -11.06 MHz | 5.624 to 6.060 |
+| ff_cold, wire = 2 | 603 | 1.906 | 3.53 | 127 -> 128, +8.64 MHz | 6.367 to 6.853 |
+
+Runs: `signoff sim signoff/conrill.toml dnl --corner tt --at wire=1` (49.2 M device evaluations) and
+`--corner ff_cold --at wire=2` (44.1 M), commit c90018c. The twenty draws of make mismatch are in
+doc/notes/mismatch-run.md.
+
+**Cause.** The fine word steers binary-weighted current cells (dco_header, bit k of 2^k LSB, two-high
+pmos_slvt stacks at low overdrive, bit 0 a four-high single fin). At the carry into bit 7 the 64-fin stack of
+bit 7 replaces the cells of bits 0 to 6, so the step carries the sum of their current errors. At low
+overdrive a cell's current moves by gm/I times its threshold error, about 2 to 3 % for bit 7's 64 fins and
+16 to 21 % for a one-fin cell, so the error of that step is of the order of 4 LSB rms. The review's
+estimate (0.7 LSB for a 128-fin MSB) did not carry the high gm/I of the low-overdrive cells.
+
+A draw also moves the whole tuning range by several per cent (band 24 at ff_cold spans 5.30 to 6.85 GHz
+over three draws), mostly through the bias reference's weak-inversion pair, whose threshold error adds
+to the 70 mV that sets its current. The range rows are read on nominal devices, with 4 % of margin at
+fmax (6.25 GHz at ss_hot, wire = 2).
+
+**Fix (not made here).** The cells belong to analog/dco_header.sp. Two changes together would bring the
+carry's error under 1 LSB with margin: thermometer-coded upper bits (for example 15 units of 16 LSB over
+4 binary bits), so that a carry swaps one unit against the binary part instead of 128 LSB against 127;
+and more fins in each unit at the same current (deeper stacks), since the current error falls as one
+over the square root of the fins of a cell. The architecture's alternative (review R9) is to dither the
+lower bits at a DCO-derived clock and keep the upper part unary. Each needs the header redrawn and the
+fine word's decode in the logic.
