@@ -20,8 +20,9 @@ doc/notes/mismatch-run.md.
 **Cause.** The fine word steers binary-weighted current cells (dco_header, bit k of 2^k LSB, two-high
 pmos_slvt stacks at low overdrive, bit 0 a four-high single fin). At the carry into bit 7 the 64-fin stack of
 bit 7 replaces the cells of bits 0 to 6, so the step carries the sum of their current errors. At low
-overdrive a cell's current moves by gm/I times its threshold error, about 2 to 3 % for bit 7's 64 fins and
-16 to 21 % for a one-fin cell, so the error of that step is of the order of 4 LSB rms. The review's
+overdrive a cell's current moves by gm/I times its threshold error, and gm/I is high there. Over the twenty
+draws of make mismatch (tt, wire = 2) that step's error is 2.9 LSB rms and the carries of bits 0 to 2 are
+0.44 LSB rms, which grow as the square root of the cells swapped (doc/notes/mismatch-run.md). The review's
 estimate (0.7 LSB for a 128-fin MSB) did not carry the high gm/I of the low-overdrive cells.
 
 A draw also moves the whole tuning range by several per cent (band 24 at ff_cold spans 5.30 to 6.85 GHz
@@ -31,8 +32,9 @@ fmax (6.25 GHz at ss_hot, wire = 2).
 
 **Fix (not made here).** The cells belong to analog/dco_header.sp. Two changes together would bring the
 carry's error under 1 LSB with margin: thermometer-coded upper bits (for example 15 units of 16 LSB over
-4 binary bits), so that a carry swaps one unit against the binary part instead of 128 LSB against 127;
+4 binary bits), so that a carry swaps one unit against the binary part instead of 128 LSB against 127
+(from the measured scaling, about 1.2 LSB rms for a 16-LSB unit against bits 0 to 3 as drawn now);
 and more fins in each unit at the same current (deeper stacks), since the current error falls as one
-over the square root of the fins of a cell. The architecture's alternative (review R9) is to dither the
+over the square root of the fins of a cell, by a factor of four or more to leave margin over many draws. The architecture's alternative (review R9) is to dither the
 lower bits at a DCO-derived clock and keep the upper part unary. Each needs the header redrawn and the
 fine word's decode in the logic.
