@@ -33,7 +33,7 @@ fmax (6.25 GHz at ss_hot, wire = 2).
 **Fix (not made here).** The cells belong to analog/dco_header.sp. Two changes together would bring the
 carry's error under 1 LSB with margin: thermometer-coded upper bits (for example 15 units of 16 LSB over
 4 binary bits), so that a carry swaps one unit against the binary part instead of 128 LSB against 127
-(from the measured scaling, about 1.2 LSB rms for a 16-LSB unit against bits 0 to 3 as drawn now);
+(from the measured scaling, about 1.1 LSB rms for a 16-LSB unit against bits 0 to 3 as drawn now);
 and more fins in each unit at the same current (deeper stacks), since the current error falls as one
 over the square root of the fins of a cell, by a factor of four or more to leave margin over many draws. The architecture's alternative (review R9) is to dither the
 lower bits at a DCO-derived clock and keep the upper part unary. Each needs the header redrawn and the
