@@ -20,6 +20,10 @@ On the same draw, windows from 1.0 and from 1.5 ns to 3.0 ns then gave every ste
 each other. A draw costs about 16 M device evaluations at tt (20 ns of warm-up and 19 codes of 2.5 ns at
 0.24 M a nanosecond), against about 6 M for the first cut.
 
+With nominal devices the bench reads 0.25 LSB at tt, wire = 1 (worst step 133 -> 134, LSB 1.675 MHz;
+`CONRILL_DNL_DRAWS=nominal signoff sim signoff/conrill.toml dnl --corner tt --at wire=1`, commit c90018c,
+16.4 M), where the dco bench read 0.36 LSB.
+
 **Open.** The dco bench's nominal dnl_lsb is read as the first cut was (50 steps a period, 0.3 ns,
 16 periods), so its figures (0.24 to 0.73 LSB) carry an error of the same size. Its detail run at this
 setting would add about 12 M to a bench that uses 25 to 28 M of its 30 M budget, so it is left as it is.
