@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
 .PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full temp-ramp \
-        margins datasheet sw regmap-check clean
+        margins datasheet sw regmap-check mismatch mismatch-dnl mismatch-tdc crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -25,6 +25,37 @@ bench:
 # 1,100 to 1,900 M device evaluations a point, outside CI): make tdc-full C=tt W=1
 tdc-full:
 	CONRILL_TDC_FULL=1 signoff sim $(CONFIG) tdc --corner $(C) --at wire=$(W)
+
+# Mismatch beyond CI (tt, wire = 2, 20 named draws): the DCO's DNL, and the converter's 1,024-cycle read
+MM_DRAWS := 1001-1005 1006-1010 1011-1015 1016-1020
+MM_SEEDS := $(shell seq 1001 1020)
+mismatch: mismatch-dnl mismatch-tdc
+mismatch-dnl:
+	mkdir -p build/mismatch
+	rc=0; for d in $(MM_DRAWS); do \
+	  CONRILL_DNL_DRAWS=$$d signoff sim $(CONFIG) dnl --corner tt --at wire=2 | tee build/mismatch/dnl_$$d.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	  cp build/signoff/conrill.sim.dnl/spec/dnl/tt_wire_2.0/command.log build/mismatch/dnl_$$d.command.log || rc=1; \
+	  cp build/signoff/conrill.sim.dnl/spec/dnl/tt_wire_2.0/dnl_steps.csv build/mismatch/dnl_steps_$$d.csv || rc=1; \
+	done; \
+	{ echo draw,code,step_lsb; for d in $(MM_DRAWS); do tail -n +2 build/mismatch/dnl_steps_$$d.csv; done; } \
+	  > build/mismatch/dnl_steps.csv; exit $$rc
+mismatch-tdc:
+	@grep -q CONRILL_TDC_SEED benches/tdc.py || { echo "mismatch-tdc: benches/tdc.py does not read CONRILL_TDC_SEED, so no draw can be chosen: not run" >&2; exit 1; }
+	mkdir -p build/mismatch
+	rc=0; for s in $(MM_SEEDS); do \
+	  CONRILL_TDC_FULL=1 CONRILL_TDC_SEED=$$s signoff sim $(CONFIG) tdc --corner tt --at wire=2 | tee build/mismatch/tdc_$$s.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	done; exit $$rc
+
+# Each block's shortest benches once at the corner crossings (outside CI; signoff/crossings.toml)
+CROSSINGS := ss_cold ff_hot_low ss_rc_fast ff_rc_slow
+crossings:
+	mkdir -p build/crossings
+	rc=0; for c in $(CROSSINGS); do for b in bufs dco supply divcnt; do \
+	  signoff sim signoff/crossings.toml $$b --corner $$c --at wire=1 | tee build/crossings/$$c.$$b.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
+	done; done; exit $$rc
 
 # The model's temperature ramp after lock (outside CI): make temp-ramp [PARAMS=...]
 PARAMS ?= tests/cases/model_params_tt_measured.json
