@@ -523,9 +523,16 @@ def main():
     corner = ngrun.env("SIGNOFF_CORNER")
     wire = header_param("wire")
     key = (corner, int(round(wire)))
-    if key not in DRAW_OF or abs(wire - key[1]) > 1e-9:
-        raise ngrun.BenchError(f"no named draw for corner {corner}, wire {wire}")
-    draw, seed = DRAW_OF[key]
+    chosen = os.environ.get("CONRILL_TDC_SEED", "")
+    if chosen:
+        # make mismatch: a named draw chosen from outside, at any point
+        if not chosen.isdigit():
+            raise ngrun.BenchError(f"CONRILL_TDC_SEED={chosen!r}: give a whole number")
+        draw, seed = f"draw{chosen}", int(chosen)
+    else:
+        if key not in DRAW_OF or abs(wire - key[1]) > 1e-9:
+            raise ngrun.BenchError(f"no named draw for corner {corner}, wire {wire}")
+        draw, seed = DRAW_OF[key]
     subs = read_subckts([ngrun.env("SIGNOFF_NETLIST"), TDC_SP])
     devs = flat_devices(subs, "tdc", "x1")
     rng = random.Random(seed)
