@@ -3,8 +3,14 @@
 #-------------------------------------------------------------------------------
 """Bench `loop`: the whole Conrill loop in transistors on the 5.9375 GHz channel (N = 23.75).
 
-Run by signoff (command bench, every leaf cell in `cell`) at one corner and wire load, from the project's
-root. Three plain ngspice decks in $SIGNOFF_DIR:
+In CI it runs the two-run form (main(), benches/lib/tworun.py, the same code as the lock bench): the
+settling run fitted at tt, then the whole transistor loop from its settled state, a phase offset of about
+0.3 UI, ten closed cycles compared with L(z) (step_error_pct), then W more for the power window, judged as
+below. It prints form = 2; lock_ns has no meaning in this form and is not printed.
+
+With CONRILL_LOOP_FULL=1 (make loop-full, outside CI) it runs the whole loop from preset codes to the held
+lock flag (main_full()), as follows. Run by signoff (command bench, every leaf cell in `cell`) at one
+corner and wire load, from the project's root. Three plain ngspice decks in $SIGNOFF_DIR:
 
 1. cal: ref_buf and the converter alone, cal high, ten reference periods, the words read at each ref
    falling edge (the logic's capture) where no bit moves near it. cal_steps = P1[n] - P1[n-2] (the
@@ -309,7 +315,7 @@ def dco_run(work, vdd, cost):
     fine0 = 128 + (F_CH - fk[128]) / kdco
     if not 16 <= fine0 <= 239:
         raise ngrun.BenchError(f"band {band} reaches {F_CH / 1e9:.4f} GHz only at fine code {fine0:.0f}")
-    return band, int(round(fine0)), kdco, fk[128]
+    return band, int(round(fine0)), kdco, fk
 
 
 #---- step 3: the loop ----------------------------------------------------------
@@ -439,14 +445,15 @@ def assess(work, vdd, khat, step_s, t_last):
     return r
 
 
-def main():
+def main_full():
     try:
         work = ngrun.env("SIGNOFF_DIR")
         vdd = float(ngrun.env("SIGNOFF_VDD"))
         cost = ngrun.Cost()
         step_s, cal_steps = cal_run(work, vdd, cost)
         khat = q(step_s * F_CH, 16)
-        band, fine0, kdco, f128 = dco_run(work, vdd, cost)
+        band, fine0, kdco, fk = dco_run(work, vdd, cost)
+        f128 = fk[128]
         figs = loop_run(work, vdd, band, fine0, kdco, khat, cost)
         r = assess(work, vdd, khat, step_s, figs["t_last"])
     except (ngrun.BenchError, subprocess.CalledProcessError) as e:
@@ -483,5 +490,54 @@ def main():
     cost.report()
 
 
+#---- two-run form (CI) ----------------------------------------------------------
+
+def main():
+    """The two-run form of benches/lib/tworun.py, W more closed cycles for the power window."""
+    import tworun
+    try:
+        work = ngrun.env("SIGNOFF_DIR")
+        vdd = float(ngrun.env("SIGNOFF_VDD"))
+        cost = ngrun.Cost()
+        fit, st, settled, rc, rows, cols = tworun.run(work, vdd, W, cost)
+        t, ref, drt, ckv, lock, oen, mrst, idd = cols
+        h = vdd / 2
+        rows6 = [r[:6] for r in rows]
+        t_from = rc["t_close"] + tworun.CLOSED * T_REF - T_REF / 4
+        jd = judge(crossings(t, ref, h), crossings(t, drt, h), crossings(t, ckv, h), rows6, t_from,
+                   settled["khat"], fit["phiset"] / 65536.0, fit["step_s"])
+        t_c = rc["t_close"] + T_REF / 2
+        jd["flag_held"] = min(lock[i] for i in range(len(t)) if t[i] >= t_c) > h
+        i_a = [i for i in range(len(t)) if jd["t_a"] <= t[i] <= jd["t_b"]]
+        jd["out_en_held"] = min(oen[i] for i in i_a) > h
+        e = 0.0
+        for i in i_a[1:]:
+            e += 0.5 * (idd[i] + idd[i - 1]) * (t[i] - t[i - 1])
+        jd["power_mw"] = -vdd * e / (t[i_a[-1]] - t[i_a[0]]) * 1e3
+    except (ngrun.BenchError, subprocess.CalledProcessError) as e:
+        ngrun.fail(str(e))
+    tworun.print_lock(fit, st, settled, rc)
+    print(f"step_error_pct = {rc['resp_err_pct']:.2f}")
+    print(f"* power window: {W} reference cycles after the {tworun.CLOSED} closed ones "
+          f"({jd['t_a'] * 1e9:.2f} to {jd['t_b'] * 1e9:.2f} ns)")
+    for k in ("interval_err_mean_ps", "interval_err_rms_ps", "interval_tol_mean_ps",
+              "interval_tol_rms_ps", "tdc_err_rms_ps", "phi_mean_ui", "phi_rms_ui"):
+        print(f"{k} = {jd[k]:.4f}")
+    print(f"count_err = {jd['count_err']:.2f}")
+    print(f"flag_held = {int(jd['flag_held'])}")
+    print(f"out_en_held = {int(jd['out_en_held'])}")
+    print(f"interval_ok = {int(jd['interval_ok'])}")
+    print(f"count_ok = {int(jd['count_ok'])}")
+    locked = (rc["locked"] and jd["flag_held"] and jd["out_en_held"] and jd["interval_ok"]
+              and jd["count_ok"])
+    print(f"locked = {int(locked)}")
+    if locked:
+        print(f"power_mw = {jd['power_mw']:.3f}")
+    cost.report()
+
+
 if __name__ == "__main__":
-    main()
+    if os.environ.get("CONRILL_LOOP_FULL") == "1":
+        main_full()
+    else:
+        main()

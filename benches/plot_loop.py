@@ -1,11 +1,13 @@
 #-------------------------------------------------------------------------------
-# plot_loop.py  Lock transient of the transistor loop
+# plot_loop.py  Transistor loop's response to its phase offset
 #-------------------------------------------------------------------------------
 """python3 benches/plot_loop.py RUN_DIR [OUT.png]
 
-RUN_DIR: a loop bench run folder (build/signoff/conrill.sim.loop/spec/loop/tt_wire_1.0 after `make loop`).
-Reads the logic's trace there and writes OUT.png (default doc/plots/loop_lock_tt.png, generated: rerun
-this to remake it): phi and the fine word against time, the lock flag's rise and the power window.
+RUN_DIR: a loop or lock bench run folder (build/signoff/conrill.sim.loop/spec/loop/tt_wire_1.0 after
+`make loop`). Reads tran/response.txt there (written by benches/lib/tworun.py) and writes OUT.png
+(default doc/plots/loop_lock_tt.png, generated: rerun this to remake it): the physical phase psi from
+the measured ref to div_rt interval, L(z)'s prediction, and phi as the logic read it, a sample a
+reference cycle, the close at k = 0.
 """
 import os
 import sys
@@ -14,10 +16,9 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
-import loop  # noqa: E402
 import ngrun  # noqa: E402
+import tworun  # noqa: E402
 
 
 def main():
@@ -25,28 +26,22 @@ def main():
         sys.exit(__doc__)
     out = sys.argv[2] if len(sys.argv) == 3 else "doc/plots/loop_lock_tt.png"
     try:
-        rows = loop.read_trace(os.path.join(sys.argv[1], loop.TRACE))
+        rows = tworun.read_response(os.path.join(sys.argv[1], "tran", tworun.RESPONSE))
     except ngrun.BenchError as e:
         sys.exit(str(e))
-    t = [r[0] * 1e9 for r in rows]
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    a1.plot(t, [r[1] for r in rows], lw=0.8)
-    a1.set_ylabel("phi (UI)")
-    a1.set_ylim(-1, 3)
-    a1.grid(alpha=0.3)
-    a2.plot(t, [r[4] for r in rows], lw=0.8, color="C1")
-    a2.set_ylabel("fine word")
-    a2.set_xlabel("time (ns)")
-    a2.grid(alpha=0.3)
-    locks = [x for x, r in zip(t, rows) if r[5]]
-    if locks:
-        t_a = locks[0] + loop.T_REF * 1e9
-        for a in (a1, a2):
-            a.axvline(locks[0], color="k", ls="--", lw=0.8)
-            a.axvspan(t_a, t_a + loop.W * loop.T_REF * 1e9, color="0.85", lw=0)
-        a1.annotate("lock flag", (locks[0], 2.5), xytext=(-52, 0), textcoords="offset points", fontsize=8)
-        a1.annotate("power window", (t_a, 2.5), xytext=(4, 0), textcoords="offset points", fontsize=8)
-    fig.suptitle("Conrill transistor loop, N = 23.75 (5.9375 GHz), tt, wire = 1", fontsize=9)
+    k = [r[0] for r in rows]
+    fig, ax = plt.subplots(figsize=(6.4, 3.4))
+    ax.plot(k, [r[2] for r in rows], "o-", ms=4, lw=1, label="psi, measured interval (transistors)")
+    ax.plot(k, [r[3] for r in rows], "s--", ms=3, lw=1, label="psi, L(z) from the offset")
+    ax.plot(k, [r[1] for r in rows], "x:", ms=4, lw=0.8, label="phi, the logic's word")
+    ax.axvline(-0.5, color="k", lw=0.8)
+    ax.annotate("loop closed", (-0.5, ax.get_ylim()[1]), xytext=(4, -12), textcoords="offset points",
+                fontsize=8)
+    ax.set_xlabel("reference cycle")
+    ax.set_ylabel("phase (UI)")
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
+    fig.suptitle("Conrill transistor loop, N = 23.75 (5.9375 GHz), tt, wire = 1: two-run form", fontsize=9)
     fig.tight_layout()
     os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
     fig.savefig(out, dpi=90)

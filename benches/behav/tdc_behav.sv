@@ -11,7 +11,8 @@
 // inverting ring (ph_k = not n_k, as analog/tdc_gro.sp: a Johnson code with ph1 and ph3 inverted, see
 // the stand-in decode), and c = the count of ph0 rising edges (state 0 -> 1), as analog/tdc_cnt.sp,
 // free running mod 2^bits. Words appear at stop (or at ref + TSAT when saturated), before ckl captures them.
-// Placeholders: STEP1 = STEP2 = 12 ps, C21 = 30 ps (the transistor converter's own figures replace them).
+// Placeholders: STEP1 = STEP2 = 12 ps, C21 = 30 ps (the transistor converter's own figures replace them);
+// +tdcstep=FS sets both steps at run time, in femtoseconds (a corner's fitted step).
 `timescale 1ps/1fs
 
 module tdc_behav #(
@@ -26,6 +27,13 @@ module tdc_behav #(
     output logic [20:0] raw          // {p2[4:0], c2[3:0], p1[4:0], c1[5:0], sgn}
 );
     real th1 = 0.37, th2 = 0.61;     // ring phases in steps (arbitrary, fixed start)
+    real step1 = STEP1, step2 = STEP2;
+    initial begin : fitted_step
+        int fs;
+        if ($value$plusargs("tdcstep=%d", fs)) begin
+            step1 = real'(fs) / 1000.0; step2 = step1;
+        end
+    end
     real t_ref = -1.0e9, t_div = -1.0e9;
     bit  armed = 0;                  // waiting for div_rt after a ref edge
     bit  early = 0;                  // a div_rt edge came in the second half of the cycle
@@ -44,10 +52,10 @@ module tdc_behav #(
         longint p1, p2;
         t = (tint > TSAT) ? TSAT : tint;
         t_last = sgn ? -t : t;
-        th1 = th1 + t / STEP1;
+        th1 = th1 + t / step1;
         p1  = longint'($floor(th1));
-        res = (th1 - p1) * STEP1;                 // last stage-1 edge to stop
-        th2 = th2 + (res + C21) / STEP2;
+        res = (th1 - p1) * step1;                 // last stage-1 edge to stop
+        th2 = th2 + (res + C21) / step2;
         p2  = longint'($floor(th2));
         // c counts rising edges of ph0, the step into state 1: c = floor((Q + 9) / 10) after Q steps
         raw = {stage_outputs(int'(p2 % 10)), 4'(((p2 + 9) / 10) % 16),

@@ -16,6 +16,18 @@
 // cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock).
 // After reset they are written over the bus, one register a ckl cycle, and a commit starts the loop
 // from them (preset mode): the MMD is released on the 12th ckl rising edge after reset.
+// +logstate writes cosim_statelog.txt, one line of the core's state a ckl rising edge (STATE_FIELDS).
+// +loadstate loads cosim_state.txt (one such line) instead of the bus writes, for the two-run lock form:
+//   rst_n rising        the state's static part (channel, presets, band, fine, k_hat, g_dco), loop open
+//   ckl rising 1        sequencer to REL; 2: MASH and ratio pipeline deposited; 3: the MMD's release
+//   ckl rising 3..10    open loop (the sequencer parked in FAULT: MASH running, PI open, lock clear)
+//   ckl rising 7        phase set to +target UI: a one-cycle ratio offset (whole UI) and a one-cycle
+//                       fine offset (the rest), from the mean phi of risings 6 and 7; +kdcoui = K_DCO /
+//                       f_ref in UI a fine LSB, Q0.16; +target in UI, Q.16
+//   ckl rising 10       loop closed in TRACK with the state's integrator, LMS and lock detector
+// Every deposit is made 1 ps after the clock edge of the register's own domain, so it replaces what
+// the edge wrote.
+// +xtrace writes cosim_tracex.txt, one line a ref rising edge: time phi y sat fine lock r eps_d2 k_hat.
 `timescale 1ps/1fs
 
 module conrill_cosim (
@@ -28,6 +40,7 @@ module conrill_cosim (
     int band_set = 16, fine_init = 128, integ_init = 128, k_hat = 4669, kp = 5120, ki = 154;
     int n_int = 23, frac = 786432, phi_set = 155648;
     bit khat_cal = 0;
+    bit state_mode = 0;
 
     initial begin : presets
         int v;
@@ -41,6 +54,7 @@ module conrill_cosim (
         if ($value$plusargs("frac=%d", v))   frac       = v;
         if ($value$plusargs("phiset=%d", v)) phi_set    = v;
         khat_cal = $test$plusargs("khatcal");
+        state_mode = $test$plusargs("loadstate");
         $display("conrill_cosim presets: band %0d fine %0d integ %0d khat %0d kp %0d ki %0d nint %0d frac %0d phiset %0d khatcal %0d",
                  band_set, fine_init, integ_init, k_hat, kp, ki, n_int, frac, phi_set, khat_cal);
     end
@@ -58,7 +72,7 @@ module conrill_cosim (
     always_comb begin
         nq     = (longint'(n_int) <<< 20) + longint'(frac);
         phi_fr = (nq > 0) ? ((longint'(phi_set) <<< 20) + nq / 2) / nq : 0;   // interval / T_ref
-        we = (widx < 10);
+        we = (widx < 10) && !state_mode;
         case (widx)
             0:       begin addr = 5'h04; wdata = 32'(band_set);   end
             1:       begin addr = 5'h05; wdata = 32'(fine_init);  end
@@ -90,7 +104,10 @@ module conrill_cosim (
         .band(band), .fine(fine), .tdc_cal(tdc_cal), .out_en(out_en), .lock(lock), .lol(lol),
         .phi(phi));
 
-    assign dout = {lock, out_en, cnt_en, tdc_cal, mmd_rst, r, fine, band};
+    logic signed [4:0] r_adj = '0;                 // bench-side one-cycle ratio offset (+state)
+    logic [4:0] r_out;
+    assign r_out = 5'($signed({1'b0, r}) + r_adj);
+    assign dout = {lock, out_en, cnt_en, tdc_cal, mmd_rst, r_out, fine, band};
 
     // ---- trace: one line a ref rising edge, as the PI uses it --------------------------------------
     int fd = 0;
@@ -98,4 +115,119 @@ module conrill_cosim (
     always @(negedge ckl) if (fd != 0)
         $fdisplay(fd, "%0.3f %0.6f %0d %0d %0d %0d", $realtime, $itor(phi) / 65536.0, u_core.y,
                   u_core.sat, fine, lock);
+    int fx = 0;
+    initial if ($test$plusargs("xtrace")) fx = $fopen("cosim_tracex.txt", "w");
+    always @(negedge ckl) if (fx != 0)
+        $fdisplay(fx, "%0.3f %0.6f %0d %0d %0d %0d %0d %0d %0d", $realtime, $itor(phi) / 65536.0,
+                  u_core.y, u_core.sat, fine, lock, r_out, u_core.eps_d2, u_core.k_hat);
+
+    // ---- state log and state load (two-run lock form) ------------------------------------------
+    // STATE_FIELDS: band fine integ lms_acc k_pre g_dco acc1 acc2 c2_d r eps_acc eps_d1 eps_d2
+    //               lock good_cnt fill sum abs_sum abs_n bad_wins end_cnt win[0..15] phi
+    int fs = 0;
+    initial if ($test$plusargs("logstate")) fs = $fopen("cosim_statelog.txt", "w");
+    always @(posedge ckl) if (fs != 0) begin
+        #1;
+        $fwrite(fs, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime,
+                u_core.band, u_core.fine, u_core.integ, u_core.u_lms.acc, u_core.u_lms.k_pre,
+                u_core.g_dco, u_core.u_mash.acc1, u_core.u_mash.acc2, u_core.u_mash.c2_d,
+                u_core.u_mash.r, u_core.u_mash.eps_acc, u_core.eps_d1, u_core.eps_d2);
+        $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.lock, u_core.u_lock.good_cnt,
+                u_core.u_lock.fill, u_core.u_lock.sum, u_core.u_lock.abs_sum, u_core.u_lock.abs_n,
+                u_core.u_lock.bad_wins, u_core.u_lock.end_cnt);
+        for (int i = 0; i < 16; i++) $fwrite(fs, " %0d", u_core.u_lock.win[i]);
+        $fwrite(fs, " %0d\n", u_core.phi);
+    end
+
+    longint sv[46];
+    int     target_q16 = 19661, kdcoui_q16 = 467, ncl = 0;
+    longint phi_sum;
+    int     dphi, dr, rem, dfine, fnew;
+
+    initial if (state_mode) begin : load
+        int fd_s, n;
+        real t_s;
+        fd_s = $fopen("cosim_state.txt", "r");
+        if (fd_s == 0) begin
+            $display("conrill_cosim: +loadstate given but cosim_state.txt is missing"); $fatal(1);
+        end
+        n = $fscanf(fd_s, "%f", t_s);
+        for (int i = 0; i < 38; i++) n += $fscanf(fd_s, "%d", sv[i]);
+        $fclose(fd_s);
+        if (n != 39) begin
+            $display("conrill_cosim: cosim_state.txt has %0d fields, 39 expected", n); $fatal(1);
+        end
+        void'($value$plusargs("target=%d", target_q16));
+        void'($value$plusargs("kdcoui=%d", kdcoui_q16));
+        $display("conrill_cosim state: band %0d fine %0d integ %0d acc %0d g %0d mash %0d %0d %0d r %0d target %0d kdcoui %0d",
+                 sv[0], sv[1], sv[2], sv[3], sv[5], sv[6], sv[7], sv[8], sv[9], target_q16, kdcoui_q16);
+    end
+
+    always @(posedge rst_n) if (state_mode) begin
+        #1;
+                u_core.u_regs.n_int = 5'(n_int);     u_core.u_regs.frac = 20'(frac);
+                u_core.u_regs.pre_band = 5'(sv[0]);  u_core.u_regs.pre_fine = 8'(sv[1]);
+                u_core.u_regs.pre_integ = 8'(sv[1]); u_core.u_regs.pre_khat = 16'(sv[4]);
+                u_core.u_regs.kp = 16'(kp);          u_core.u_regs.ki = 16'(ki);
+                u_core.u_regs.phi_set_fr = 16'(phi_fr);
+                u_core.u_regs.relock_q = 1'b0;       u_core.u_regs.preset_q = 1'b1;
+                u_core.u_seq.st = u_core.u_seq.IDLE;
+                u_core.u_seq.from_preset = 1'b1;     u_core.u_seq.band_from_search = 1'b0;
+                u_core.u_seq.band_hold = 1'b0;       u_core.u_seq.bstep = '0;
+                u_core.u_seq.fine_open = 8'(sv[1]);  u_core.u_seq.integ_open = 8'(sv[1]);
+                u_core.u_seq.g_dco = 16'(sv[5]);     u_core.u_seq.acq_gear = 1'b0;
+                u_core.u_seq.closed = 1'b0;          u_core.u_seq.mmd_rst = 1'b1;
+                u_core.u_lms.acc = 36'(sv[3]);       u_core.u_lms.k_pre = 16'(sv[4]);
+                u_core.band = 5'(sv[0]);             u_core.u_pi.fine = 8'(sv[1]);
+    end
+
+    always @(posedge ckl) if (state_mode && rst_n) begin
+        ncl = ncl + 1;
+        #1;
+        case (ncl)
+            1: begin
+                u_core.u_seq.st = u_core.u_seq.REL; u_core.u_seq.sub = '0; u_core.u_seq.cnt = '0;
+            end
+            2: begin
+                u_core.u_mash.acc1 = 20'(sv[6]);  u_core.u_mash.acc2 = 20'(sv[7]);
+                u_core.u_mash.c2_d = 1'(sv[8]);   u_core.u_mash.r = 5'(sv[9]);
+                u_core.u_mash.eps_acc = 21'(sv[10]);
+                u_core.eps_d1 = 21'(sv[11]);      u_core.eps_d2 = 21'(sv[12]);
+            end
+            3: begin
+                u_core.u_seq.st = u_core.u_seq.FAULT;
+            end
+            6: phi_sum = longint'(u_core.phi);
+            7: begin
+                // phase to the target: whole UI by the ratio, the rest by the fine word, one cycle each
+                phi_sum = phi_sum + longint'(u_core.phi);
+                dphi = target_q16 - int'(phi_sum / 2);
+                dr = (dphi >= 0) ? (dphi + 32768) / 65536 : -((-dphi + 32768) / 65536);
+                rem = dphi - dr * 65536;
+                dfine = (rem >= 0) ? -((rem + kdcoui_q16 / 2) / kdcoui_q16)
+                                   : ((-rem + kdcoui_q16 / 2) / kdcoui_q16);
+                fnew = int'(sv[1]) + dfine;
+                if (fnew < 0) fnew = 0;
+                if (fnew > 255) fnew = 255;
+                r_adj = 5'(dr);
+                u_core.u_seq.fine_open = 8'(fnew);
+                $display("conrill_cosim steer: phi %0d dphi %0d ratio %0d fine %0d", phi_sum / 2, dphi, dr, fnew);
+            end
+            8: begin
+                r_adj = '0;
+                u_core.u_seq.fine_open = 8'(sv[1]);
+            end
+            10: begin
+                u_core.u_seq.st = u_core.u_seq.TRACK; u_core.u_seq.closed = 1'b1;
+                u_core.u_seq.rf_cnt = '0;             u_core.u_seq.cool = '0;
+                u_core.pull_in = 1'b0;                u_core.u_pi.integ = 25'(sv[2]);
+                u_core.u_lock.lock = 1'(sv[13]);      u_core.u_lock.good_cnt = 6'(sv[14]);
+                u_core.u_lock.fill = 5'(sv[15]);      u_core.u_lock.sum = 22'(sv[16]);
+                u_core.u_lock.abs_sum = 22'(sv[17]);  u_core.u_lock.abs_n = 4'(sv[18]);
+                u_core.u_lock.bad_wins = 3'(sv[19]);  u_core.u_lock.end_cnt = 7'(sv[20]);
+                for (int i = 0; i < 16; i++) u_core.u_lock.win[i] = 16'(sv[21 + i]);
+            end
+            default: ;
+        endcase
+    end
 endmodule

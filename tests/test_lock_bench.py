@@ -1,0 +1,183 @@
+#-------------------------------------------------------------------------------
+# test_lock_bench.py  Two-run lock form's checks on known answers
+#-------------------------------------------------------------------------------
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import ngrun  # noqa: E402
+import tworun  # noqa: E402
+
+T_REF = 4e-9
+T_DCO = 1 / 5.9375e9
+A, B, D = 0.16, 0.0048, 0.9
+
+
+#---- divider count -------------------------------------------------------------
+
+def synthetic(ratios, first=0.4e-9, delay=30e-12):
+    """ref edges, divider edges (delay after the DCO edge ending each count) and DCO edges for a
+    divider that counts `ratios`, starting on a DCO edge `first` after ref 0; trace rows carry them."""
+    ref = [k * T_REF for k in range(len(ratios) + 2)]
+    ckv, div = [], []
+    t = first
+    for r in ratios:
+        div.append(t + delay)
+        for _ in range(r):
+            ckv.append(t)
+            t += T_DCO
+    div.append(t + delay)
+    ckv.append(t)
+    # the line at ref edge j carries the ratio of the interval from divider edge j to j + 1
+    rows = [(ref[j], 0.0, 0, 0, 128, 0, ratios[j], 0.0, 3600) for j in range(len(ratios))]
+    return ref, div, ckv, rows
+
+
+def drifting_ratios(n):
+    """Ratios that keep each divider edge within half a reference period of its ref edge at 23.75."""
+    out, acc = [], 0.0
+    for _ in range(n):
+        acc += 23.75
+        r = int(round(acc)) - sum(out)
+        out.append(r)
+    return out
+
+
+def test_count_known():
+    ref, div, ckv, rows = synthetic(drifting_ratios(12))
+    n, err, detail = tworun.count_check(ref, div, ckv, rows, T_REF, T_DCO, 0.0)
+    assert n == 12 and err == 0
+    assert [d[1] for d in detail] == drifting_ratios(12)
+
+
+def test_count_wrong_ratio_sent():
+    ratios = drifting_ratios(12)
+    ref, div, ckv, rows = synthetic(ratios)
+    rows[5] = rows[5][:6] + (ratios[5] + 1,) + rows[5][7:]
+    n, err, _ = tworun.count_check(ref, div, ckv, rows, T_REF, T_DCO, 0.0)
+    assert n == 12 and err == 1
+
+
+def test_count_lost_edge():
+    ref, div, ckv, rows = synthetic(drifting_ratios(12))
+    del ckv[100]
+    _, err, _ = tworun.count_check(ref, div, ckv, rows, T_REF, T_DCO, 0.0)
+    assert err == 1
+
+
+def test_count_two_edges_near_one_ref():
+    ref, div, ckv, rows = synthetic(drifting_ratios(6))
+    div.append(div[2] + 0.1e-9)
+    with pytest.raises(ngrun.BenchError):
+        tworun.count_check(ref, div, ckv, rows, T_REF, T_DCO, 0.0)
+
+
+#---- response to the offset ----------------------------------------------------
+
+def test_model_response_first_steps():
+    resp = tworun.model_response(3, A, B, D)
+    assert resp[0] == pytest.approx(1.0)
+    assert resp[1] == pytest.approx(1 - (1 - D) * (A + B))
+    assert resp[2] < resp[1]
+
+
+def samples_for(s_off, c, n_open=4, closed=10, gain=1.0, sign=1.0):
+    """(phi, psi) samples: psi at the offset in the open cycles, then the loop's response scaled."""
+    resp = tworun.model_response(closed, A * gain, B * gain, D)
+    psi = [-c + s_off] * n_open + [-c + s_off * (1 + sign * (r - 1)) for r in resp]
+    return [(p + c, p) for p in psi]
+
+
+def test_response_follows_model():
+    f = tworun.response_check(samples_for(0.3, 0.02), 4, A, B, D)
+    assert f["offset_ui"] == pytest.approx(0.3)
+    assert f["tdc_offset_ui"] == pytest.approx(0.02)
+    assert f["resp_err_pct"] < 1e-6 and f["resp_ok"] and f["offset_ok"]
+
+
+def test_response_open_loop_fails():
+    f = tworun.response_check(samples_for(0.3, 0.0, gain=0.0), 4, A, B, D)
+    assert f["resp_err_pct"] > 20 and not f["resp_ok"]
+
+
+def test_response_wrong_sign_fails():
+    f = tworun.response_check(samples_for(-0.3, 0.0, sign=-1.0), 4, A, B, D)
+    assert not f["resp_ok"]
+
+
+def test_response_gain_twice_fails():
+    # twice the loop gain: 42 % of the offset off the model (half the gain: 33 %)
+    f = tworun.response_check(samples_for(0.3, 0.0, gain=2.0), 4, A, B, D)
+    assert not f["resp_ok"]
+
+
+def test_response_small_offset_flagged():
+    f = tworun.response_check(samples_for(0.05, 0.0), 4, A, B, D)
+    assert not f["offset_ok"]
+
+
+def test_response_too_few_samples():
+    with pytest.raises(ngrun.BenchError):
+        tworun.response_check(samples_for(0.3, 0.0)[:5], 4, A, B, D)
+
+
+#---- state file ----------------------------------------------------------------
+
+def test_state_round_trip(tmp_path):
+    fields = list(range(-5, tworun.STATE_FIELDS - 5))
+    p = str(tmp_path / "s.txt")
+    tworun.write_state(p, 123456.5, fields)
+    log = tworun.read_statelog(p)
+    assert log == [(123456.5, fields)]
+    s = tworun.state_summary(fields)
+    assert s["band"] == -5 and s["phi_ui"] == fields[37] / 65536.0
+
+
+def test_state_wrong_length(tmp_path):
+    with pytest.raises(ngrun.BenchError):
+        tworun.write_state(str(tmp_path / "s.txt"), 0.0, [1] * (tworun.STATE_FIELDS - 1))
+
+
+@pytest.mark.parametrize("bad", ["1.0 " + " ".join(["1"] * 37) + "\n",
+                                 "1.0 " + " ".join(["1"] * 37) + " x\n",
+                                 "1.0 " + " ".join(["1"] * 37) + " 1.5\n"])
+def test_statelog_garbled(tmp_path, bad):
+    p = tmp_path / "s.txt"
+    p.write_text(bad)
+    with pytest.raises(ngrun.BenchError):
+        tworun.read_statelog(str(p))
+
+
+def test_statelog_missing_or_empty(tmp_path):
+    with pytest.raises(ngrun.BenchError):
+        tworun.read_statelog(str(tmp_path / "none.txt"))
+    p = tmp_path / "e.txt"
+    p.write_text("")
+    with pytest.raises(ngrun.BenchError):
+        tworun.read_statelog(str(p))
+
+
+#---- trace ---------------------------------------------------------------------
+
+def test_tracex_known(tmp_path):
+    p = tmp_path / "t.txt"
+    p.write_text("4002.000 0.125000 45 0 101 1 24 524288 3650\n")
+    assert tworun.read_tracex(str(p)) == [(4002e-12, 0.125, 45, 0, 101, 1, 24, 0.5, 3650)]
+
+
+@pytest.mark.parametrize("bad", ["4002.000 0.125 45 0 101 1 24 524288\n",
+                                 "4002.000 0.125 45 0 101 1 24 524288 3650 7\n",
+                                 "4002.000 0.125 45 0 101 1 2.4 524288 3650\n"])
+def test_tracex_garbled(tmp_path, bad):
+    p = tmp_path / "t.txt"
+    p.write_text(bad)
+    with pytest.raises(ngrun.BenchError):
+        tworun.read_tracex(str(p))
+
+
+def test_tracex_missing(tmp_path):
+    with pytest.raises(ngrun.BenchError):
+        tworun.read_tracex(str(tmp_path / "none.txt"))
