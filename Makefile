@@ -5,7 +5,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
-.PHONY: setup loop test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full temp-ramp clean
+.PHONY: setup loop loop-full test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full temp-ramp clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +19,11 @@ C ?= tt
 W ?= 1
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C) --at wire=$(W)
+
+# The whole transistor loop from preset codes to the held lock flag (the first form of the loop bench;
+# 400 to 550 M device evaluations and 65 to 72 minutes a wire load, outside CI): make loop-full W=1
+loop-full:
+	CONRILL_LOOP_FULL=1 signoff sim $(CONFIG) loop --corner tt --at wire=$(W)
 
 # The converter's 1,024-cycle read (four 256-cycle segments and a tighter 64-cycle read side by side; about
 # 1,100 to 1,900 M device evaluations a point, outside CI): make tdc-full C=tt W=1

@@ -506,7 +506,9 @@ def main():
         t_from = rc["t_close"] + tworun.CLOSED * T_REF - T_REF / 4
         jd = judge(crossings(t, ref, h), crossings(t, drt, h), crossings(t, ckv, h), rows6, t_from,
                    settled["khat"], fit["phiset"] / 65536.0, fit["step_s"])
-        t_c = rc["t_close"] + T_REF / 2
+        # the flag is deposited on the ckl rising edge of the close and reaches the deck through
+        # d_cosim's 20 ps and the bridge: judged from the next ref edge (the close's trace line) on
+        t_c = rows[rc["i_close"]][0]
         jd["flag_held"] = min(lock[i] for i in range(len(t)) if t[i] >= t_c) > h
         i_a = [i for i in range(len(t)) if jd["t_a"] <= t[i] <= jd["t_b"]]
         jd["out_en_held"] = min(oen[i] for i in i_a) > h

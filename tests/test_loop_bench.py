@@ -184,3 +184,33 @@ def test_judge_short_window_fails():
     ref, div, ckv, rows = locked_case(w=8)
     with pytest.raises(ngrun.BenchError):
         loop.judge(ref, div, ckv, rows, ref[0], KHAT, PHISET, STEP)
+
+
+#---- two-run form: the response file behind the plot ---------------------------
+
+def test_response_file_round_trip(tmp_path):
+    import tworun
+    rc = {"samples": [(0.35, -1.70), (0.34, -1.70), (0.30, -1.74)], "resp": [1.0, 0.9],
+          "tdc_offset_ui": 2.04, "offset_ui": 0.34}
+    p = str(tmp_path / "response.txt")
+    tworun.write_response(p, rc)
+    rows = tworun.read_response(p)
+    assert [r[0] for r in rows] == [-1, 0, 1]
+    assert rows[1][3] == pytest.approx(-2.04 + 0.34)
+    assert rows[2][3] == pytest.approx(-2.04 + 0.34 * 0.9)
+
+
+@pytest.mark.parametrize("text", ["", "k phi_ui psi_ui model_ui\n", "k phi psi\n0 1 2\n",
+                                  "k phi_ui psi_ui model_ui\n0 0.1 x 0.2\n"])
+def test_response_file_garbled(tmp_path, text):
+    import tworun
+    p = tmp_path / "response.txt"
+    p.write_text(text)
+    with pytest.raises(ngrun.BenchError):
+        tworun.read_response(str(p))
+
+
+def test_response_file_missing(tmp_path):
+    import tworun
+    with pytest.raises(ngrun.BenchError):
+        tworun.read_response(str(tmp_path / "none.txt"))
