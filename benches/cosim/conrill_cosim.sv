@@ -21,9 +21,10 @@
 //   rst_n rising        the state's static part (channel, presets, band, fine, k_hat, g_dco), loop open
 //   ckl rising 1        sequencer to REL; 2: MASH and ratio pipeline deposited; 3: the MMD's release
 //   ckl rising 3..10    open loop (the sequencer parked in FAULT: MASH running, PI open, lock clear)
-//   ckl rising 7        phase set to +target UI: a one-cycle ratio offset (whole UI) and a one-cycle
-//                       fine offset (the rest), from the mean phi of risings 6 and 7; +kdcoui = K_DCO /
-//                       f_ref in UI a fine LSB, Q0.16; +target in UI, Q.16
+//   ckl rising 5        phase moved to +target UI in whole UI: a one-cycle ratio offset
+//   ckl rising 7        the rest, from that edge's phi (now small, so the converter's gain error stays
+//                       small in it): a one-cycle fine offset through +kdcoui = K_DCO / f_ref in UI a
+//                       fine LSB, Q0.16; +target in UI, Q.16
 //   ckl rising 10       loop closed in TRACK with the state's integrator, LMS and lock detector
 // Every deposit is made 1 ps after the clock edge of the register's own domain, so it replaces what
 // the edge wrote.
@@ -141,7 +142,6 @@ module conrill_cosim (
 
     longint sv[46];
     int     target_q16 = 19661, kdcoui_q16 = 467, ncl = 0;
-    longint phi_sum;
     int     dphi, dr, rem, dfine, fnew;
 
     initial if (state_mode) begin : load
@@ -197,26 +197,26 @@ module conrill_cosim (
             3: begin
                 u_core.u_seq.st = u_core.u_seq.FAULT;
             end
-            6: phi_sum = longint'(u_core.phi);
-            7: begin
-                // phase to the target: whole UI by the ratio, the rest by the fine word, one cycle each
-                phi_sum = phi_sum + longint'(u_core.phi);
-                dphi = target_q16 - int'(phi_sum / 2);
+            5: begin
+                // whole UI by the ratio: a ratio registered on this edge shapes the word of edge 7
+                dphi = target_q16 - int'(u_core.phi);
                 dr = (dphi >= 0) ? (dphi + 32768) / 65536 : -((-dphi + 32768) / 65536);
-                rem = dphi - dr * 65536;
+                r_adj = 5'(dr);
+                $display("conrill_cosim steer: phi %0d ratio %0d", u_core.phi, dr);
+            end
+            6: r_adj = '0;
+            7: begin
+                // the rest by the fine word for one reference cycle (DCO faster: phi falls)
+                rem = target_q16 - int'(u_core.phi);
                 dfine = (rem >= 0) ? -((rem + kdcoui_q16 / 2) / kdcoui_q16)
                                    : ((-rem + kdcoui_q16 / 2) / kdcoui_q16);
                 fnew = int'(sv[1]) + dfine;
                 if (fnew < 0) fnew = 0;
                 if (fnew > 255) fnew = 255;
-                r_adj = 5'(dr);
                 u_core.u_seq.fine_open = 8'(fnew);
-                $display("conrill_cosim steer: phi %0d dphi %0d ratio %0d fine %0d", phi_sum / 2, dphi, dr, fnew);
+                $display("conrill_cosim steer: phi %0d fine %0d", u_core.phi, fnew);
             end
-            8: begin
-                r_adj = '0;
-                u_core.u_seq.fine_open = 8'(sv[1]);
-            end
+            8: u_core.u_seq.fine_open = 8'(sv[1]);
             10: begin
                 u_core.u_seq.st = u_core.u_seq.TRACK; u_core.u_seq.closed = 1'b1;
                 u_core.u_seq.rf_cnt = '0;             u_core.u_seq.cool = '0;
