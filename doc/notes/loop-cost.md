@@ -47,3 +47,10 @@ run).
 the three tolerance settings of 3.37 ps above over the first nine captures (the first four of them after
 the MMD's release). A longer comparison against a 2.5 ps step with XSPICE's trtol of 1 was not run in
 this round.
+
+**Two-run form.** The loop bench now runs the two-run form in CI (doc/notes/lock-two-run.md): the cal and
+DCO decks, the behavioural settling run (no kit devices, about 5 s) and 140.6 ns of the whole transistor
+loop (10 open, 10 closed and 16 power-window cycles). `signoff sim signoff/conrill.toml loop --corner tt
+--at wire=2` on commit 5c5eb14 took 200.4 M evaluations (transistor run about 1.13 M a nanosecond) and
+31 minutes of wall time on a shared machine; at wire = 1 on commit 791dc13 the same deck took 205.6 M and
+35 minutes. The whole run from preset codes stays as `make loop-full`, outside CI.

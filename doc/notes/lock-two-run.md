@@ -1,0 +1,76 @@
+# Lock on transistors in the two-run form
+
+The whole transistor loop from preset codes to a held lock flag costs 400 to 550 M device evaluations
+and 65 to 72 minutes a wire load (doc/notes/loop-cost.md), over the 30 minutes a run that the
+specification allows before the two-run form may serve. The `lock` bench (every corner and wire load)
+and the `loop` bench (tt) therefore run the two-run form, one implementation in `benches/lib/tworun.py`.
+Both print `form = 2`.
+
+## 1 Fit
+
+The bench measures at its own corner and wire load what the behavioural blocks need: the converter's
+step in cal mode (ref_buf and the converter, ten reference periods) and the DCO (all 32 bands at fine
+code 128, then codes 96, 128 and 160 at the band nearest 5.9375 GHz). The behavioural DCO takes the
+frequency at code 128 and the slope over the half of the code range that holds the start code. The
+behavioural converter takes the fitted step (`+tdcstep`). The divider delay is not fitted: the
+behavioural divider's edge carries no delay, and the transistor run sets its phase from the converter's
+reading instead (section 3), which a separate DCO and divider deck would have cost about 15 M
+evaluations to replace.
+
+## 2 Settling run
+
+The behavioural loop (`benches/behav`, the RTL through d_cosim) starts as the transistor loop would: the
+preset band, fine word and integrator at the fitted code, k_hat from the cal step, Kp and Ki from the
+fitted K_DCO (`benches/behav/loop_lz.py`). It runs 0.7 us, past the lock flag. The d_cosim wrapper logs
+the core's state on every ckl rising edge (`+logstate`): band, fine word, integrator, the LMS
+accumulator and its clamp centre, g_dco, the MASH accumulators and ratio, the eps_acc pipeline and the
+lock detector's window and counters. The last line, with the flag high, is the settled state. The bench
+also prints the DCO's phase against ref there, from the behavioural converter's last interval.
+
+## 3 Transistor run
+
+`analog/conrill_analog.sp` runs with the logic loaded from that line (`+loadstate`, bench-side code in
+`benches/cosim/conrill_cosim.sv` only). The static part is deposited when reset is released at 0.2 ns,
+so the DCO starts at the settled band and fine word. The MASH state and ratio pipeline are deposited
+before the MMD's release on the third ckl rising edge. The loop then stays open for seven reference
+cycles. On the seventh ckl edge the wrapper reads the mean phase of the last two words and moves the
+DCO to the target of 0.3 UI with a one-cycle ratio offset (whole UI) and a one-cycle fine-word offset
+(the rest, through the fitted K_DCO). The loop closes on the tenth edge in TRACK, with the settled
+integrator, LMS and lock detector, and runs ten closed cycles (the loop bench runs 16 more for its power
+window).
+
+The settled phase cannot be carried over directly, because the MMD's release re-aligns the divider to
+the first DCO edge after ref. The open cycles give the converter a valid history and give the bench two
+measured quantities: the offset c between the logic's phase and the phase from the measured interval,
+and the offset S itself.
+
+## 4 Judgement
+
+Every interval between divider edges from the release on must hold exactly the ratio that the logic
+sent for it (`count_errors`). The physical phase psi_k, from the measured ref to div_rt interval, must
+follow L(z)'s response to S with the gains and the latency measured in the run, within 20 % of S
+(`resp_err_pct`), and S must lie within 0.15 to 0.5 UI. The known-answer tests are in
+`tests/test_lock_bench.py`: an open loop reads 91 % off the model, twice or half the loop gain 42 % and
+33 %.
+
+## 5 Results
+
+The table below lists each run, `signoff sim signoff/conrill.toml BENCH --corner C --at wire=W`, with the
+commit it ran on (791dc13 and 5c5eb14 set the phase in one step from a two-word mean, d90e06d in two
+steps, doc/notes/lock-phase-set-gain.md). Wall times are from a machine shared with other simulations.
+
+| Bench | Corner | Wire | Commit | locked | S (UI) | resp_err_pct | Count errors | M evaluations | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| lock | tt | 1 | 791dc13 | 1 | 0.348 | 3.84 | 0 of 16 | 124.8 | 23 min |
+| lock | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 16 | 124.6 | 18 min |
+| lock | ss_hot | 2 | 791dc13 | 0 | 0.087 | 188 | 0 of 16 | 110.1 | 20 min |
+| lock | ss_hot | 2 | d90e06d | 0 | 0.205 | 110 | 0 of 16 | 110.1 | 16 min |
+| loop | tt | 2 | 5c5eb14 | 1 | 0.238 | 8.58 | 0 of 32 | 200.4 | 31 min |
+
+The loop run at tt, wire = 2 also gave 3.825 mW over its 16-cycle power window (four periods of the
+MASH pattern at N = 23.75), phi 0.0795 UI rms and an interval error of -9.8 ps mean and 9.9 ps rms
+against the converter's reading. The ss_hot miss is described in doc/notes/lock-ss-hot-response.md.
+
+The lock bench costs about 124.6 M evaluations at tt, wire = 1 (transistor run 96.6 M for 76.6 ns, cal
+deck 16.7 M, DCO decks 11.5 M), over the architecture's 120 M. Releasing the MMD one reference cycle
+earlier would save about 4.5 M; it was not run.
