@@ -65,13 +65,14 @@ steps, doc/notes/lock-phase-set-gain.md). Wall times are from a machine shared w
 | lock | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 16 | 124.6 | 18 min |
 | lock | ss_hot | 2 | 791dc13 | 0 | 0.087 | 188 | 0 of 16 | 110.1 | 20 min |
 | lock | ss_hot | 2 | d90e06d | 0 | 0.205 | 110 | 0 of 16 | 110.1 | 16 min |
+| lock | ff_cold | 1 | f90f4bd | no figure | | | | 4.1 (to the stop) | 19 min |
 | loop | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 32 | 205.3 | 34 min |
 | loop | tt | 2 | 5c5eb14 | 1 | 0.238 | 8.58 | 0 of 32 | 200.4 | 31 min |
 
 The loop run at tt, wire = 1 gave 3.800 mW over its 16-cycle power window (four periods of the MASH
 pattern at N = 23.75), phi 0.0573 UI rms and an interval error of -6.4 ps mean and 6.6 ps rms against
 the converter's reading (`doc/plots/loop_lock_tt.png`, from `benches/plot_loop.py`). The run at wire = 2 gave 3.825 mW, phi 0.0795 UI rms and an interval error of -9.8 ps mean and 9.9 ps rms
-against the converter's reading. The ss_hot miss is described in doc/notes/lock-ss-hot-response.md.
+against the converter's reading. The ss_hot miss is described in doc/notes/lock-ss-hot-response.md. At ff_cold, wire = 1 the transistor run stopped at 9.41 ns on 'timestep too small' (time step 4e-24 s), before the MMD's release; its cause was not looked into in this round.
 
 The lock bench costs about 124.6 M evaluations at tt, wire = 1 (transistor run 96.6 M for 76.6 ns, cal
 deck 16.7 M, DCO decks 11.5 M), over the architecture's 120 M. Releasing the MMD one reference cycle
