@@ -65,7 +65,7 @@ steps, doc/notes/lock-phase-set-gain.md). Wall times are from a machine shared w
 | lock | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 16 | 124.6 | 18 min |
 | lock | ss_hot | 2 | 791dc13 | 0 | 0.087 | 188 | 0 of 16 | 110.1 | 20 min |
 | lock | ss_hot | 2 | d90e06d | 0 | 0.205 | 110 | 0 of 16 | 110.1 | 16 min |
-| lock | ff_cold | 1 | f90f4bd | no figure | | | | 4.1 (to the stop) | 19 min |
+| lock | ff_cold | 1 | f90f4bd | no figure | | | | not printed (transistor run 13.5 M to its stop) | about 18 min |
 | loop | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 32 | 205.3 | 34 min |
 | loop | tt | 2 | 5c5eb14 | 1 | 0.238 | 8.58 | 0 of 32 | 200.4 | 31 min |
 
