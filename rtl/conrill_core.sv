@@ -118,11 +118,11 @@ module conrill_core #(
 
     // ---- phase error ---------------------------------------------------------------------------
     logic signed [31:0] ky, eps16;
-    logic        [35:0] phi_set_full;
+    logic        [40:0] phi_set_full;            // 25-bit N (Q5.20) x 16-bit interval (Q0.16)
     logic        [19:0] phi_set;                 // UI, Q4.16: N x the interval in reference periods
 
     // static between commits: registered, so no timing path runs through the product
-    assign phi_set_full = 36'(n_q20) * 36'(phi_set_fr);
+    assign phi_set_full = 41'(n_q20) * 41'(phi_set_fr);
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) phi_set <= '0;
         else        phi_set <= 20'(phi_set_full >> 20);

@@ -366,7 +366,8 @@ async def case_lost_reference(dut):
         if out_en_drop is None and int(h.dut.out_en.value) == 0:
             out_en_drop = h.now
     c.check("out_en low within two periods of the missing edge", out_en_drop is not None and
-            out_en_drop - t_miss <= 2 * h.T, f"{((out_en_drop or 0) - t_miss) * 1e9:.2f} ns, read once a period")
+            round((out_en_drop - t_miss) / h.T) <= 2,     # whole periods: read once a period
+            f"{((out_en_drop or 0) - t_miss) * 1e9:.2f} ns, read once a period")
     c.check("fine word held while the reference is lost", int(h.dut.fine.value) == f_before)
     h.ref_on = True
     await h.run(4)
