@@ -182,8 +182,9 @@ The first landed loop was read as a design review; its findings follow.
      - critical
      - The loop bench judges lock also from the measured ref→div_rt interval and the DCO edge count;
        power only when locked with out_en high; the run lasts until the flag has held for the power window.
-     - ``lock_tt``, ``power`` (loop bench).
-     - partly: ``lock_tt`` as in the README
+     - ``lock_tt``, ``power`` (loop bench); the two-run form's count and response checks (``lock`` and
+       ``loop`` benches).
+     - yes at tt (two-run form, count and response checks)
    * - L3
      - The converter's second stage adds error instead of cancelling the first's (C1 differs by 10 ps
        with the direction of the last edge).
@@ -191,7 +192,8 @@ The first landed loop was read as a design review; its findings follow.
      - Last-edge detection with one path for both directions; identical phase loads; sharp enables;
        C1 chains of at least 4 fins.
      - ``tdc`` bench: stage 2 against en2's width, C1 by direction; ``tdc_inband``, ``tdc_slope``.
-     - open (``tdc_second_order``)
+     - open (``tdc_second_order``): C1 differs by 4.5 to 15.3 ps with the direction; stage 2's window
+       now stays under one ring period (C2 shortened)
    * - L4
      - One-fin state buffers drive the nets between blocks, so the converter fails at wire = 2.
      - critical
@@ -222,7 +224,9 @@ The first landed loop was read as a design review; its findings follow.
      - Budgets per bench in device evaluations; held nodes with a weak path; the loop within 250 M a
        wire load; figures shown to hold at a tighter step.
      - Every bench's cost; the CI run's wall time and core-minutes in the README.
-     - open: loop, converter and divider over budget
+     - partly: the loop in the two-run form (about 200 M a wire load) is within budget; converter
+       (``tdc_cost``, three recorded attempts), divider (``div_cost``), lock (``lock_cost``) and DNL
+       (``dnl_cost``) over
    * - L9
      - k̂ is preset from the tt, wire = 1 step in every run.
      - major
@@ -246,7 +250,8 @@ The first landed loop was read as a design review; its findings follow.
      - critical
      - As L8; every bench run far inside its time-out; faults on short benches.
      - The clean-clone CI run in the README (wall time, longest run against its time-out).
-     - open: the rehearsal took 118 minutes against CI's 120
+     - partly: the landed CI of commit d268b42 took 99 minutes; the loop's longest run is now about
+       35 minutes against its 75-minute time-out
    * - L13
      - Some benches feed clocks from ideal sources.
      - minor
@@ -274,7 +279,7 @@ The amended plan was read against the first loop's measured costs; its findings 
      - critical
      - Budgets rebased; converter cost a cycle cut about four times; no ngspice run over 30 minutes.
      - Every bench's cost; the CI run's time.
-     - open (``tdc_cost``, ``loop_cost``, ``div_cost``)
+     - open (``tdc_cost``, ``div_cost``, ``lock_cost``, ``dnl_cost``); the loop's cost is met
    * - P2
      - The two-run lock form passed a loop that never locks and failed one that does.
      - major
@@ -282,7 +287,7 @@ The amended plan was read against the first loop's measured costs; its findings 
        from its state with a 0.3 UI offset, the measured interval following the loop's response within
        20 %.
      - ``lock_corners`` (lock bench).
-     - open: the lock bench is not built
+     - partly: built; locks at tt, misses at ss_hot, wire = 2 (``lock_corners`` pending)
    * - P3
      - The lock status froze on a lost reference, and some sequences had no end.
      - major
@@ -294,7 +299,7 @@ The amended plan was read against the first loop's measured costs; its findings 
      - major
      - Held-phase drift ≤ 0.1 ps rms at ss_hot, wire = 2; coupling gated with the ring.
      - ``tdc`` bench drift figure; ``tdc_slope``.
-     - open: the drift is not printed yet
+     - open (``tdc_held_drift``): 0.13 to 0.40 ps rms, 0.40 at ss_hot, wire = 2
    * - P5
      - K_DCO from div_cnt counts is too coarse to hold the bandwidth.
      - major
@@ -307,10 +312,70 @@ The amended plan was read against the first loop's measured costs; its findings 
      - minor
      - The model bench measures the delay push of ref_buf, the converter, retime_ff and out_buf.
      - ``supply_ripple`` (model).
-     - partly: the converter front's own push is not measured
+     - yes: the converter's push now comes from its reads at two supplies
    * - P7
      - The jitter table's reference and buffer term had no bench source.
      - minor
      - ``.noise`` of ref_buf, retime_ff and out_buf in the model bench.
      - ``jitter`` with phase noise by source.
      - yes (first stages only)
+
+6 Findings of the wire-load, mismatch and logic work
+====================================================
+
+The work on doubled wire loads, mismatch, the two-run lock form and the logic's flow found the cases
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Stands
+   * - W1
+     - The logic held the ref to div_rt interval at 63 ps, not 400 ps: the product N x interval wrapped
+       in 36 bits.
+     - critical
+     - The product is 41 bits wide.
+     - ``lock_tt``, ``lock_corners`` (the converter's offset read in the two-run form);
+       ``logic`` bench.
+     - yes (doc/notes/logic-phi-set-width.md)
+   * - W2
+     - The DCO's fine DNL over mismatch draws reaches 7.5 LSB: the carry into the header's top binary
+       cell is 2.9 LSB rms.
+     - major
+     - None yet: thermometer-coded upper bits with larger cells, or a dithered fine word.
+     - ``dco_dnl_mm`` (``dnl`` bench, three draws a point); ``make mismatch`` (20 draws).
+     - open (``dco_dnl_mm``)
+   * - W3
+     - At the corner crossings the DCO's range leaves 4.0 to 6.0 GHz: the header's reference current
+       follows T/R, which the locked corners pair so that the two cancel.
+     - major
+     - None yet: a reference current that does not follow T/R.
+     - ``make crossings``.
+     - open (``crossings_dco_range``, ``crossings_supply_push``)
+   * - W4
+     - The converter front's reset pulse reaches only 0.5 V at ss_hot, wire = 2 with nominal devices, so
+       the sign sets on every late edge; the tdc bench's one draw hid it.
+     - critical
+     - The front's reset (doc/notes/tdc-front-reset.md, where it is mended).
+     - ``model`` bench's converter deck at ss_hot, wire = 2; ``tdc`` bench.
+     - as in ``signoff/pending`` (``model_measure_points``)
+   * - W5
+     - The register map was kept by hand in the RTL and in the document.
+     - minor
+     - One source (rtl/regmap.toml) and a generator for the RTL's constants, the C++ header and the
+       document's table; the RTL shown equal before and after with Yosys.
+     - ``tests/test_regmap.py``; the bring-up test.
+     - yes
+   * - W6
+     - g_dco from the K_DCO legs misses 1 % on 5 of 120 bring-ups over 40 plant seeds (one converter
+       step is about 1/180 of the legs' phase difference).
+     - minor
+     - None yet: longer or averaged legs within the converter's range.
+     - ``tests/test_bringup.py`` (a strict expected failure at seed 19).
+     - open (``gdco_resolution``)
