@@ -1,0 +1,28 @@
+#-------------------------------------------------------------------------------
+# conrill_core.sdc  Clocks and port timing of the logic (ps, fF)
+#-------------------------------------------------------------------------------
+current_design conrill_core
+
+#---- clocks --------------------------------------------------------------------
+set period 4000
+
+create_clock -name ckl    -period $period [get_ports ckl]
+create_clock -name div_rt -period $period [get_ports div_rt]
+
+# The reference monitor samples ckl's toggle on div_rt, and every other crossing passes two flops.
+set_clock_groups -asynchronous -group {ckl} -group {div_rt}
+
+set_clock_uncertainty 20 [all_clocks]
+
+#---- derate --------------------------------------------------------------------
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+#---- ports ---------------------------------------------------------------------
+# converter words settle 1.4 ns after the ref rising edge, which is ckl's falling edge
+set_input_delay 1400 -clock ckl -clock_fall [get_ports {raw[*]}]
+set_input_delay 800  -clock ckl [get_ports {addr[*] wdata[*] we rst_n q[*]}]
+set_output_delay 800 -clock ckl [all_outputs]
+
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+set_load 2 [all_outputs]

@@ -1,0 +1,138 @@
+#-------------------------------------------------------------------------------
+# run.py  The logic through the stock flow, and its figures
+#-------------------------------------------------------------------------------
+#   python3 flow/run.py                 flow in $SIGNOFF_DIR/flow (or build/flow), then figures
+#   python3 flow/run.py --parse DIR     figures of a finished run in DIR
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIG = os.path.join(ROOT, "flow", "config.mk")
+REPORT_TCL = os.path.join(ROOT, "flow", "report.tcl")
+STAGE = os.path.join("asap7", "conrill_core", "base")
+CORES = "2"
+
+KEYS = ("slack_slow_setup_ns", "slack_slow_hold_ns", "slack_fast_setup_ns", "slack_fast_hold_ns",
+        "power_typ_mw", "antenna_nets", "unrouted_nets", "cells")
+COUNTS = ("antenna_nets", "unrouted_nets", "cells")
+
+
+class FlowError(Exception):
+    pass
+
+
+# ---- parsing -------------------------------------------------------------------------------------
+def parse_report(text):
+    """Figures of report.tcl's report: every key once, nothing else."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        m = re.fullmatch(r"([a-z_]+) = (\S+)", line)
+        if not m or m.group(1) not in KEYS:
+            raise FlowError(f"report line {number} not understood: {line!r}")
+        key, value = m.groups()
+        if key in found:
+            raise FlowError(f"report line {number}: {key} given twice")
+        try:
+            found[key] = int(value) if key in COUNTS else float(value)
+        except ValueError:
+            raise FlowError(f"report line {number}: {key} is not a number: {value!r}")
+        if key not in COUNTS and not math.isfinite(found[key]):
+            raise FlowError(f"report line {number}: {key} is not finite: {value!r}")
+        if key in COUNTS and found[key] < 0:
+            raise FlowError(f"report line {number}: {key} is negative")
+    missing = [k for k in KEYS if k not in found]
+    if missing:
+        raise FlowError(f"report has no {', '.join(missing)}")
+    return found
+
+
+def parse_drc(text):
+    """Violations in the detailed router's final DRC report; an empty report is a clean route."""
+    if not text.strip():
+        return 0
+    count = len(re.findall(r"^\s*violation type:", text, flags=re.M))
+    if count == 0:
+        raise FlowError("DRC report is not empty but lists no 'violation type:'")
+    return count
+
+
+def figures(report, drc):
+    return {
+        "violations":    drc + report["antenna_nets"] + report["unrouted_nets"],
+        "drc_violations": drc,
+        "antenna_nets":  report["antenna_nets"],
+        "unrouted_nets": report["unrouted_nets"],
+        "slack_slow_ns": min(report["slack_slow_setup_ns"], report["slack_slow_hold_ns"]),
+        "slack_fast_ns": min(report["slack_fast_setup_ns"], report["slack_fast_hold_ns"]),
+        "slack_slow_setup_ns": report["slack_slow_setup_ns"],
+        "slack_slow_hold_ns":  report["slack_slow_hold_ns"],
+        "slack_fast_setup_ns": report["slack_fast_setup_ns"],
+        "slack_fast_hold_ns":  report["slack_fast_hold_ns"],
+        "power_mw":      report["power_typ_mw"],
+        "cells":         report["cells"],
+    }
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise FlowError(f"{path} is missing")
+    with open(path) as f:
+        return f.read()
+
+
+# Checks: the detailed router's DRC, check_antennas and unrouted nets on the final database. The stock
+# flow's `make lvs` fails as installed, so it does not run; nor does the KLayout deck of `make drc`.
+def collect(work):
+    reports = os.path.join(work, "reports", STAGE)
+    report = parse_report(read(os.path.join(reports, "conrill_signoff.rpt")))
+    drc = parse_drc(read(os.path.join(reports, "5_route_drc.rpt")))
+    return figures(report, drc)
+
+
+# ---- flow ----------------------------------------------------------------------------------------
+def make(work, target, *extra):
+    env = dict(os.environ, CONRILL_ROOT=ROOT, TMPDIR="/tmp", NUM_CORES=CORES)
+    flow_home = env.get("FLOW_HOME")
+    if not flow_home:
+        raise FlowError("FLOW_HOME is not set")
+    log = os.path.join(work, f"make_{target}.log")
+    cmd = ["make", "-f", os.path.join(flow_home, "Makefile"), f"DESIGN_CONFIG={CONFIG}",
+           f"WORK_HOME={work}", f"NUM_CORES={CORES}", target, *extra]
+    with open(log, "w") as f:
+        r = subprocess.run(cmd, cwd=work, env=env, stdout=f, stderr=subprocess.STDOUT)
+    if r.returncode != 0:
+        raise FlowError(f"make {target} failed (exit {r.returncode}); log in {log}")
+
+
+def run_flow(work):
+    os.makedirs(work, exist_ok=True)
+    make(work, "finish")
+    make(work, "run", f"RUN_SCRIPT={REPORT_TCL}", "RUN_LOG_NAME_STEM=conrill_signoff")
+
+
+def main(argv):
+    if len(argv) == 2 and argv[0] == "--parse":
+        work = argv[1]
+    elif not argv:
+        base = os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build")
+        work = os.path.join(base, "flow")
+        run_flow(work)
+    else:
+        raise FlowError("usage: run.py [--parse DIR]")
+    for name, value in collect(work).items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except FlowError as e:
+        print(f"flow: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,24 @@
+# Flow: the fine word's half-period path misses timing
+
+**Failure.** The routed logic has negative setup slack at the slow library. The worst path starts at the
+registered converter word (`u_dec.r`, on ckl's rising edge, the reference's falling edge) and ends at the
+fine word (`u_pi.fine`, on ckl's falling edge, the reference's rising edge), half a period (2.0 ns) later.
+Before any repair its data arrive 5.84 ns after the launch on the slow library (SS, 0.63 V, 100 °C, 5 %
+late derate): slack −3.87 ns (`2_floorplan_final.rpt` of the flow, working tree of 2026-12-20 23:15).
+After placement and the resizer's repair the slack is still −3.90 ns, with 67 endpoints failing.
+
+**Cause.** The path holds, in series, the ring-state decode (1.37 ns), the product k̂·y (14 × 16), the
+subtraction of ε_acc and φ_set, the PI's product Kp·φ (25 × 17), the integrator sum, rounding and the
+0 to 255 clamp: 123 cell outputs on the reported path. The fine word is taken on the next reference
+rising edge by design (the plan's latency of 0.9 cycle), so the whole chain has half a reference period.
+
+**Fix, open.** No bit-exact change at the ports closes 3.9 ns: the converter word itself settles 1.4 ns
+after the reference's rising edge, so the time from a valid word to the fine register is fixed by the
+two clock edges. Closing it needs a change of the loop's latency or of the arithmetic, which the model
+and the logic bench must follow: register φ on ckl's rising edge and take the fine word one reference
+period later (a latency that the model's L(z) must then carry), or split the products into pipelined
+partial sums.
+
+Setup repair after the clock tree spent six minutes on the worst endpoint and moved its slack by 0.15 ns,
+with all endpoints or with 5 % of them in its scope. The flow therefore repairs setup only in the stock
+floorplan step, and hold alone after the clock tree (`flow/post_cts.tcl`).
