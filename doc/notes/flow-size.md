@@ -22,3 +22,24 @@ The multipliers and the sequencer's wide operand paths make up about three quart
 products whose operands change only at a commit or during calibration (N·φ_set, Kp·g_dco, Ki·g_dco, the
 band step) could share one serial multiplier, and the sequencer's 40-bit operands could be narrowed, but
 neither is bit-exact at the ports cycle by cycle, so the RTL was left as it is.
+
+## Run time on two cores
+
+The table below gives the stage times of the flow bench's run on commit 8894b62 (`signoff sim
+signoff/conrill.toml flow`, started 2026-12-20 23:53, NUM_CORES = 2, on a machine shared with other
+simulations), read from the stages' logs.
+
+| Stage | Wall time |
+|---|---|
+| synthesis | 0:57 |
+| floorplan (with the stock setup repair) | 1:33 |
+| global placement | 2:26 |
+| resizing | 1:04 |
+| detailed placement | 1:13 |
+| clock tree and hold repair (621 buffers) | 2:18 |
+| global routing | 6:00 |
+| detailed routing, first pass (4,518 violations left) | about 12 minutes |
+| detailed routing, second pass | over 15 minutes, unfinished at 00:50 |
+
+The logic is too large for the twenty minutes aimed for. The detailed router dominates, and its passes
+scale with the cell count, so the size table above is where the time goes.
