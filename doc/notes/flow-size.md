@@ -39,7 +39,7 @@ simulations), read from the stages' logs.
 | clock tree and hold repair (621 buffers) | 2:18 |
 | global routing | 6:00 |
 | detailed routing, first pass (4,518 violations left) | about 12 minutes |
-| detailed routing, second pass | over 15 minutes, unfinished at 00:50 |
+| detailed routing, second pass | over 10 minutes, unfinished at 00:38 |
 
 The logic is too large for the twenty minutes aimed for. The detailed router dominates, and its passes
 scale with the cell count, so the size table above is where the time goes.
