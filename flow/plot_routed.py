@@ -19,15 +19,8 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.load_layout(gds, lyp, True)                        # noqa: F821
+view.add_missing_layers()
 view.max_hier()
-
-# cell outlines and wells crowd the picture: wires, vias and pins only
-iterator = view.begin_layers()
-while not iterator.at_end():
-    node = iterator.current()
-    name = node.source_name(True).split("/")[0].strip().upper() if node.source_name(True) else ""
-    node.visible = name.startswith(("M", "V", "PAD")) and not name.startswith("MINT")
-    iterator.next()
 
 view.zoom_fit()
 view.save_image(png, 800, 800)                          # noqa: F821

@@ -5,7 +5,10 @@ registered converter word (`u_dec.r`, on ckl's rising edge, the reference's fall
 fine word (`u_pi.fine`, on ckl's falling edge, the reference's rising edge), half a period (2.0 ns) later.
 Before any repair its data arrive 5.84 ns after the launch on the slow library (SS, 0.63 V, 100 °C, 5 %
 late derate): slack −3.87 ns (`2_floorplan_final.rpt` of the flow, working tree of 2026-12-20 23:15).
-After placement and the resizer's repair the slack is still −3.90 ns, with 67 endpoints failing.
+After placement and the resizer's repair the slack is still −3.90 ns, with 67 endpoints failing. The
+routed logic reads −3.938 ns at the slow library and −0.734 ns at the fast one (FF, 0.77 V, 0 °C), with
+hold met at both (+0.047 and +0.012 ns): bench `flow`, `signoff sim signoff/conrill.toml flow`, commit
+8894b62.
 
 **Cause.** The path holds, in series, the ring-state decode (1.37 ns), the product k̂·y (14 × 16), the
 subtraction of ε_acc and φ_set, the PI's product Kp·φ (25 × 17), the integrator sum, rounding and the

@@ -11,6 +11,7 @@ transitions a cycle on a net, which no real net makes.
 
 **Fix.** `flow/report.tcl` sets every net but the clocks to 0.2 transitions a ckl period
 (`set_power_activity -global -activity 0.2`); the clock nets keep their clocks' rate. On the same design
-this gave 1.36 mW at 0.1 transitions a period and 2.03 mW at 0.2 (clock tree 0.44 mW in both). The figure
-rests on that assumed activity: activity read from a simulation of the logic in lock (VCD or SAIF from
+this gave 1.36 mW at 0.1 transitions a period and 2.03 mW at 0.2 (clock tree 0.44 mW in both). The routed logic
+reads 1.90 mW (bench `flow`, `signoff sim signoff/conrill.toml flow`, commit 8894b62). The figure rests
+on that assumed activity: activity read from a simulation of the logic in lock (VCD or SAIF from
 the logic bench) is not yet used.

@@ -38,8 +38,9 @@ simulations), read from the stages' logs.
 | detailed placement | 1:13 |
 | clock tree and hold repair (621 buffers) | 2:18 |
 | global routing | 6:00 |
-| detailed routing, first pass (4,518 violations left) | about 12 minutes |
-| detailed routing, second pass | over 10 minutes, unfinished at 00:38 |
+| detailed routing (passes left 4,518, 511, 1 and 0 violations) | 35:42 |
+| other stages (I/O placement, taps, power grid, fill, extraction, final report, GDS, figures) | about 3 minutes |
 
-The logic is too large for the twenty minutes aimed for. The detailed router dominates, and its passes
-scale with the cell count, so the size table above is where the time goes.
+The whole bench took 54 minutes 31 seconds (23:53:08 to 00:47:39). The logic is too large for the
+twenty minutes aimed for. The detailed router dominates, and its passes scale with the cell count, so the
+size table above is where the time goes.
