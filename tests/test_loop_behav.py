@@ -70,12 +70,9 @@ def test_lock_one_band_step_off(built, phase, fine0):
 
 # Two more channels of the model set (architecture, "Loop") that the placeholder DCO fit reaches
 # (4.72 to 7.09 GHz: N = 16.0 and 16 + 2^-6 are below it), with presets from loop_behav.channel(N).
-# Listed miss: with the decode reading stage 1 alone (rtl/conrill_tdc_decode.sv, SECOND_ORDER = 0) the
-# loop at N = 24 - 2^-6 raises its flag and then leaves lock (phi rms 3.5 UI); with the MASH decode it
-# holds (doc/notes/logic-stage1-decode-24.md).
-CHANNELS = [20.5 + 2 ** -6,
-            pytest.param(24 - 2 ** -6, marks=pytest.mark.xfail(
-                strict=True, reason="stage-1 decode: lock lost at N = 24 - 2^-6 (listed miss)"))]
+# N = 24 - 2^-6 left lock with the stage-1 decode while the logic's phi_set wrapped to 63 ps
+# (doc/notes/logic-stage1-decode-24.md, logic-phi-set-width.md); with 400 ps it holds.
+CHANNELS = [20.5 + 2 ** -6, 24 - 2 ** -6]
 
 
 @pytest.mark.parametrize("n", CHANNELS)

@@ -13,3 +13,9 @@ almost one (ε_acc close to ±1 UI most cycles) and the band re-centring in trac
 
 **Fix.** Open. The case stays in the test suite as a strict expected failure (a listed miss) and on the
 pending list (`behav_stage1_24`). The transistor loop runs N = 23.75, where the stage-1 decode holds.
+
+**Cause found (later).** The logic's phi_set product wrapped in 36 bits, so the loop held the interval at
+63 ps instead of 400 ps (doc/notes/logic-phi-set-width.md). With eps_acc spanning (-1, 1) UI, at
+N = 24 - 2^-6 the divider edge fell before ref on many cycles. With the 41-bit product the loop at
+N = 24 - 2^-6 locks and holds with the stage-1 decode (`python3 -m pytest -q tests/test_loop_behav.py`,
+25 passed; at phase 90 deg: lock in 60 cycles, phi rms 0.029 UI), so the expected failure is gone.
