@@ -39,9 +39,7 @@ Printed (every figure measured in this run; a failed run, measure or check stops
 On stderr, a line a draw: its seed, LSB, worst step and the band's span. Each step k -> k+1 in LSB goes to
 $SIGNOFF_DIR/dnl_steps.csv for benches/plot_dco.py.
 """
-import math
 import os
-import random
 import re
 import sys
 
@@ -50,11 +48,11 @@ import numpy as np
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import ngrun  # noqa: E402
+from mismatch import SIGMA_1FIN, read_subckts, flat_devices, draw_alters  # noqa: E402,F401
 
 DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
 CODES = list(range(120, 137))
 ENDS = [255, 0]
-SIGMA_1FIN = 15e-3
 BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
 
 RAMP = 100e-12
@@ -95,58 +93,6 @@ def parse_draws(text):
     if not out or len(set(out)) != len(out):
         raise ngrun.BenchError("CONRILL_DNL_DRAWS is empty or repeats a draw")
     return out
-
-
-# ---- netlist walk ---------------------------------------------------------------
-
-def read_subckts(paths):
-    """{name: body lines} from SPICE files (first definition wins, as in ngspice)."""
-    subs = {}
-    for path in paths:
-        text = open(path).read().replace("\n+", " ")
-        cur = None
-        for raw in text.splitlines():
-            line = raw.split("$")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            low = line.lower()
-            if low.startswith(".subckt"):
-                name = line.split()[1].lower()
-                cur = None if name in subs else name
-                if cur:
-                    subs[cur] = []
-            elif low.startswith(".ends"):
-                cur = None
-            elif cur:
-                subs[cur].append(line)
-    return subs
-
-
-def flat_devices(subs, top, prefix):
-    """[(instance path as ngspice names it, nfin)] of every kit device under an instance of top."""
-    out = []
-    for line in subs[top]:
-        f = line.split()
-        name = f[0].lower()
-        if name.startswith("n"):
-            m = re.search(r"nfin\s*=\s*(\d+)", line, re.I)
-            if not m:
-                raise ngrun.BenchError(f"device without nfin: {line}")
-            out.append((f"n.{prefix}.{name}", int(m.group(1))))
-        elif name.startswith("x"):
-            sub = f[-1].lower()
-            if sub not in subs:
-                raise ngrun.BenchError(f"subcircuit {sub} is not defined")
-            out += flat_devices(subs, sub, f"{prefix}.{name}")
-    return out
-
-
-def draw_alters(devs, seed):
-    if seed is None:
-        return []
-    rng = random.Random(seed)
-    return [f"alter @{p}[delvtrand]={rng.gauss(0.0, SIGMA_1FIN / math.sqrt(nf)):.6e}"
-            for p, nf in sorted(devs)]
 
 
 # ---- measurement ----------------------------------------------------------------

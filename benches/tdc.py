@@ -77,7 +77,6 @@ a missing or short waveform, or a decode that leaves no samples is never printed
 import concurrent.futures
 import math
 import os
-import random
 import re
 import subprocess
 import sys
@@ -86,6 +85,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 import ngrun  # noqa: E402
+from mismatch import read_subckts, flat_devices, draw_alters  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -113,7 +113,6 @@ R_SRC        = 1e3                     # source: 1 kohm and 2 fF (an upstream st
 C_SRC        = 2e-15
 STOP_HIGH    = 500e-12
 T_PRINT      = 25e-12                  # tran's print step (the words are written at every time point)
-SIGMA_1FIN   = 0.015                   # V, threshold sigma of a one-fin device
 F_BAND       = 10e6
 SLOPE_F      = (5e6, 50e6)
 SLOPE_BANDS  = 8
@@ -169,53 +168,6 @@ def pwl_text(edges, high, v):
         pts += [f"{a:.6e} {lo}", f"{a + T_EDGE:.6e} {hi}", f"{b:.6e} {hi}", f"{b + T_EDGE:.6e} {lo}"]
     lines = [" ".join(pts[i:i + 8]) for i in range(0, len(pts), 8)]
     return "\n+ ".join(lines)
-
-
-# ---- netlist walk (for the mismatch draw) ---------------------------------------
-
-def read_subckts(paths):
-    """{name: (ports, body lines)} from SPICE files (first definition wins, as in ngspice)."""
-    subs = {}
-    for path in paths:
-        text = open(path).read().replace("\n+", " ")
-        cur = None
-        for raw in text.splitlines():
-            line = raw.split("$")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            low = line.lower()
-            if low.startswith(".subckt"):
-                f = line.split()
-                cur = f[1].lower()
-                body = []
-                if cur in subs:
-                    cur = "_ignored_"
-                    continue
-                subs[cur] = (f[2:], body)
-            elif low.startswith(".ends"):
-                cur = None
-            elif cur and cur != "_ignored_":
-                subs[cur][1].append(line)
-    return subs
-
-
-def flat_devices(subs, top_sub, prefix):
-    """[(ngspice instance path, nfin)] of every BSIM-CMG device under an instance of top_sub."""
-    out = []
-    for line in subs[top_sub][1]:
-        f = line.split()
-        name = f[0].lower()
-        if name.startswith("n"):
-            m = re.search(r"nfin\s*=\s*(\d+)", line, re.I)
-            if not m:
-                raise ngrun.BenchError(f"device without nfin: {line}")
-            out.append((f"n.{prefix}.{name}", int(m.group(1))))
-        elif name.startswith("x"):
-            sub = f[-1].lower()
-            if sub not in subs:
-                raise ngrun.BenchError(f"subcircuit {sub} is not defined")
-            out += flat_devices(subs, sub, f"{prefix}.{name}")
-    return out
 
 
 # ---- deck ---------------------------------------------------------------------
@@ -533,11 +485,8 @@ def main():
         if key not in DRAW_OF or abs(wire - key[1]) > 1e-9:
             raise ngrun.BenchError(f"no named draw for corner {corner}, wire {wire}")
         draw, seed = DRAW_OF[key]
-    subs = read_subckts([ngrun.env("SIGNOFF_NETLIST"), TDC_SP])
-    devs = flat_devices(subs, "tdc", "x1")
-    rng = random.Random(seed)
-    alters = [f"alter @{p}[delvtrand]={rng.gauss(0.0, SIGMA_1FIN / math.sqrt(nf)):.6e}"
-              for p, nf in sorted(devs)]
+    devs = flat_devices(read_subckts([ngrun.env("SIGNOFF_NETLIST"), TDC_SP]), "tdc", "x1")
+    alters = draw_alters(devs, seed)
     jobs = int(os.environ.get("CONRILL_TDC_JOBS", "5"))
     if not 1 <= jobs <= N_SEG + 1:
         raise ngrun.BenchError(f"CONRILL_TDC_JOBS={jobs}: give 1 to {N_SEG + 1}")
