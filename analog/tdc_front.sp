@@ -35,11 +35,14 @@ Nr5p r5 r4 vdd vdd pmos_rvt l=20n nfin=1
 Nr5n r5 r4 vss vss nmos_rvt l=20n nfin=1
 Nr6p r6 r5 vdd vdd pmos_rvt l=20n nfin=1
 Nr6n r6 r5 vss vss nmos_rvt l=20n nfin=1
-* r = nor(start, r3): a pulse of about 3 inverter delays after start falls (resets dn)
+* r = nor(start, r5): a pulse of about 5 inverter delays after start falls (resets dn).
+* r5, not r3: two inverter delays more pulse (with r3 and 1 fin r peaked at 0.58 V at ss_hot, wire 2 and dn
+* came back high: doc/notes/tdc-front-reset.md); dn still falls well before r5 rises: no en1 glitch.
+* 2 fins on the r5 side only: 2 on the start side left the model bench's front .noise with no op.
 Nrpa ra start vdd vdd pmos_rvt l=20n nfin=1
-Nrpb r r3 ra vdd pmos_rvt l=20n nfin=1
+Nrpb r r5 ra vdd pmos_rvt l=20n nfin=2
 Nrna r start vss vss nmos_rvt l=20n nfin=1
-Nrnb r r3 vss vss nmos_rvt l=20n nfin=1
+Nrnb r r5 vss vss nmos_rvt l=20n nfin=1
 * stop chain: s1 = nand(stop, calb) = not stop (held high in cal mode), s2 ... s6 one inverter each
 Ns1pa s1 stop vdd vdd pmos_rvt l=20n nfin=1
 Ns1pb s1 calb vdd vdd pmos_rvt l=20n nfin=1
