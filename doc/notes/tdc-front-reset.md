@@ -45,12 +45,19 @@ first or en1 glitches). Worst over the six late cycles; "draws" is the worst of 
 | ff_cold | 2 | passes | 37.8 | 26.0 | 18.5 | 25.7 / 17.8 |
 
 Every run after the fix: sign right on all eight cycles (set for the two early edges), dn reset, no
-en1 out of its window.
+en1 out of its window. The window's delays (start or stop to en1 at vdd/2, nominal, wire = 1, ps) old /
+new: tt open 78.5 / 78.6, late close 86.6 / 86.6, early close 87.8 / 87.5; ss_hot 102.3 / 102.4, 112.9
+/ 112.8, 114.1 / 113.9; ff_cold 62.0 / 62.3, 68.3 / 68.2, 69.4 / 69.2.
 
 Benches (`signoff sim signoff/conrill.toml BENCH --corner C --at wire=W`, working tree with the fix,
 2026-12-21 01:11 to 01:25, three runs at a time):
-- model, tt, wire 1: figures as before (bandwidth 10.343 MHz, peaking 1.17 dB, lock 1.68 us, jitter
+- model, ss_hot, wire 2: gives figures (bandwidth 10.343 MHz, peaking 1.17 dB, lock 1.68 us, jitter
+  1.89 ps, fractional spur -38.74 dBc, supply 35.43 ps); 44.2 M device evaluations, 5 min 19 s.
+- model, tt, wire 1: gives figures (bandwidth 10.343 MHz, peaking 1.17 dB, lock 1.68 us, jitter
   2.10 ps, fractional spur -40.73 dBc, supply 35.70 ps); 51.2 M device evaluations, 5 min 25 s.
 - tdc, ss_hot, wire 2 (draw4): settle 0.977 ns (0.979 with the old front, same command), no late
   crossing or en1 glitch, step 14.644 ps and stage-1 error 8.45 ps (both as before), MASH error 24.8 ps
   (27.9), C1 by direction 13.8 ps (15.3), held drift 0.370 ps (0.396); 42.8 M, 4 min 32 s.
+- tdc, tt, wire 1 (draw1): settle 0.802 ns, no late crossing or en1 glitch, step 8.679 ps, stage-1
+  error 4.99 ps, MASH error 11.71 ps, C1 68.3 / 61.4 ps, held drift 0.260 ps (commit c59e30f's table in
+  doc/notes/tdc-design.md: 0.803, 8.757, 4.85, 12.18, 68.4 / 61.5, 0.259); 59.0 M, 7 min 30 s.
