@@ -50,11 +50,14 @@ new: tt open 78.5 / 78.6, late close 86.6 / 86.6, early close 87.8 / 87.5; ss_ho
 / 112.8, 114.1 / 113.9; ff_cold 62.0 / 62.3, 68.3 / 68.2, 69.4 / 69.2.
 
 Benches (`signoff sim signoff/conrill.toml BENCH --corner C --at wire=W`, working tree with the fix,
-2026-12-21 01:11 to 01:25, three runs at a time):
+2026-12-21 01:11 to 01:28, up to three runs at a time):
 - model, ss_hot, wire 2: gives figures (bandwidth 10.343 MHz, peaking 1.17 dB, lock 1.68 us, jitter
   1.89 ps, fractional spur -38.74 dBc, supply 35.43 ps); 44.2 M device evaluations, 5 min 19 s.
 - model, tt, wire 1: gives figures (bandwidth 10.343 MHz, peaking 1.17 dB, lock 1.68 us, jitter
   2.10 ps, fractional spur -40.73 dBc, supply 35.70 ps); 51.2 M device evaluations, 5 min 25 s.
+- model, ff_cold, wire 1: gives figures (bandwidth 10.341 MHz, jitter 2.69 ps, fractional spur -35.13
+  dBc, supply 36.84 ps); 59.0 M, 6 min 50 s. ff_cold, wire 2: figures (jitter 2.77 ps, spur -36.36 dBc,
+  supply 36.89 ps); 56.0 M, 6 min 40 s. ss_hot, wire 1 and tt, wire 2 were not run.
 - tdc, ss_hot, wire 2 (draw4): settle 0.977 ns (0.979 with the old front, same command), no late
   crossing or en1 glitch, step 14.644 ps and stage-1 error 8.45 ps (both as before), MASH error 24.8 ps
   (27.9), C1 by direction 13.8 ps (15.3), held drift 0.370 ps (0.396); 42.8 M, 4 min 32 s.
