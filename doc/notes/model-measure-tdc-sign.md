@@ -1,4 +1,4 @@
-# Model bench: the converter's sign sticks at ss_hot, wire = 2 (open, in the converter's front)
+# Model bench: the converter's sign sticks at ss_hot, wire = 2 (mended in the converter's front)
 
 **Seen.** In the clean-clone rehearsal of `.ci/run` on commit abe9dfc (2026-12-20), the model bench at
 ss_hot, wire = 2 stopped with "converter: sign set on 10 of 10 late divider edges (150..650 ps after ref)".
@@ -25,3 +25,7 @@ cause.
 wire = 2 over mismatch (a wider pulse, for example start delayed five inverters, or a stronger reset
 device in the latch), checked on the tdc bench with several draws. The model bench keeps its stop at this
 point: it measures the nominal converter, and that converter reads every late edge as early.
+
+**Fix.** The front's reset pulse now ends two inverter delays later and its pull-up is stronger
+(doc/notes/tdc-front-reset.md); with it the model bench gives figures at ss_hot, wire = 2 (working tree
+equal to commit 4a12170, 2026-12-21 01:11 to 01:28).
