@@ -8,11 +8,15 @@ logic is synthesisable SystemVerilog, simulated with the transistors through ngs
 cycle-level plant under cocotb. A phase-domain model in Python takes its parameters from block simulations
 at every corner and wire load.
 
-This is the second cut. The logic now starts the loop by itself (band search, converter calibration, K_DCO
-measured through the converter, LMS, lock and loss of lock, a reference monitor, a register block). The
-model judges the loop's rows. The converter's first stage counts at every corner with doubled wire loads,
-but its second stage does not yet cancel the first's error. What each requirement measured, and what is
-still open, are below and in `signoff/pending`.
+This is the third cut. The logic starts the loop by itself (band search, converter calibration, K_DCO
+measured through the converter, LMS, lock and loss of lock, a reference monitor, a register block kept in
+one source with C++ bring-up code that runs against the logic and the model). The model judges the loop's
+rows at every corner and wire load. The whole transistor loop locks at tt; at every corner and wire load
+lock is judged in the two-run form that the locked rows allow (a behavioural settling run fitted to the
+corner, then transistor cycles from its state). The logic runs through the kit's stock OpenROAD flow. The
+converter's second stage does not yet cancel the first's error, the routed logic misses its setup slack,
+and the DCO's fine DNL misses under mismatch. What each requirement measured, and what is still open, are
+below, in `doc/datasheet.md` and in `signoff/pending`.
 
 ## Block diagram
 
@@ -126,8 +130,19 @@ make setup test     # the tests: unit tests, the behavioural loop, logic synthes
 
 `make test` ends with the whole sign-off run, `signoff run signoff/conrill.toml`, and prints
 `signoff/pending`, the one list of what is not met or not built yet. `.ci/run` installs what it uses
-and runs `make setup test`. Outside CI: `make tdc-full C=tt W=1` (the converter's 1,024-cycle read),
-`make temp-ramp` (the model's temperature ramp after lock), `make bench B=NAME C=CORNER W=WIRE`.
+and runs `make setup test`. Outside CI:
+
+- `make loop-full W=1`: the whole transistor loop from preset codes to the held lock flag (about 500 M
+  device evaluations, over an hour);
+- `make tdc-full C=tt W=1`: the converter's 1,024-cycle read;
+- `make mismatch`: 20 named mismatch draws at tt, wire = 2 (the DCO's DNL; the converter's read);
+- `make crossings`: the short benches at the corner crossings (`signoff/crossings.toml`);
+- `make temp-ramp`: the model's temperature ramp after lock;
+- `make margins` and `make datasheet RUN=build/signoff/conrill COMMIT=... DATE=...`: the margin report and
+  the datasheet's tables from one whole run;
+- `make sw`: the C++ bring-up program (`sw/`), which `tests/test_bringup.py` runs against the logic and the
+  cycle plant;
+- `make bench B=NAME C=CORNER W=WIRE`: one bench at one point.
 
 ## Sign-off
 
@@ -144,7 +159,12 @@ the pending list; it is not a sign-off.
 - `benches/`: the benches (plain ngspice decks written by short Python drivers; `benches/lib/ngrun.py`
   runs them and refuses any run that did not finish cleanly); `benches/behav/` and `benches/cosim/` hold
   the behavioural models and the d_cosim wrapper used by benches (not product).
-- `rtl/`: the logic. `model/`: the phase-domain model and the cycle plant.
+- `rtl/`: the logic; `rtl/regmap.toml` is the register map's one source (`sw/regmap.py` generates the
+  RTL's constants, `sw/conrill_regs.h` and the table in `doc/registers.md`). `model/`: the phase-domain
+  model and the cycle plant. `flow/`: the logic's OpenROAD flow on ASAP7 (bench `flow`). `sw/`: the C++
+  driver and bring-up program.
+- `doc/`: the datasheet (`doc/datasheet.md`), the margin report (`doc/margins.md`, generated), the review
+  table (`doc/design_review.rst`), the register map, plots and one note a design failure (`doc/notes/`).
 - `tests/`: unit tests, the logic's cocotb bench (`tests/logic/`), the behavioural loop, the planted
   faults (`tests/faults/`), inputs the project writes (`tests/cases/`).
 - `signoff/`: the configuration, the locked limits and the pending list.
