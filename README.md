@@ -163,11 +163,10 @@ the pending list; it is not a sign-off.
   RTL's constants, `sw/conrill_regs.h` and the table in `doc/registers.md`). `model/`: the phase-domain
   model and the cycle plant. `flow/`: the logic's OpenROAD flow on ASAP7 (bench `flow`). `sw/`: the C++
   driver and bring-up program.
-- `doc/`: the datasheet (`doc/datasheet.md`), the margin report (`doc/margins.md`, generated), the review
-  table (`doc/design_review.rst`), the register map, plots and one note a design failure (`doc/notes/`).
 - `tests/`: unit tests, the logic's cocotb bench (`tests/logic/`), the behavioural loop, the planted
   faults (`tests/faults/`), inputs the project writes (`tests/cases/`).
 - `signoff/`: the configuration, the locked limits and the pending list.
-- `doc/`: `conventions.md` (forms and interfaces), `registers.md` (the register map),
+- `doc/`: `datasheet.md`, `margins.md` (generated), `conventions.md` (forms and interfaces),
+  `registers.md` (the register map),
   `design_review.rst` (each review finding, its severity and its test), `notes/` (each design failure with
   its cause and fix, and the measured cost of each bench), `plots/`.
