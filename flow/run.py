@@ -98,6 +98,10 @@ def collect(work):
 # ---- flow ----------------------------------------------------------------------------------------
 def make(work, target, *extra):
     env = dict(os.environ, CONRILL_ROOT=ROOT, TMPDIR="/tmp", NUM_CORES=CORES)
+    # a parent make's -j (make test) would reach the flow's make through MAKEFLAGS, and the flow's
+    # rules that make two files in one step fail when run in parallel (doc/notes/flow-nested-make.md)
+    for var in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"):
+        env.pop(var, None)
     flow_home = env.get("FLOW_HOME")
     if not flow_home:
         raise FlowError("FLOW_HOME is not set")
