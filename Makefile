@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
 .PHONY: setup loop loop-full test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full \
-        temp-ramp margins datasheet sw regmap-check mismatch mismatch-dnl mismatch-tdc crossings clean
+        temp-ramp margins datasheet sw regmap-check flow mismatch mismatch-dnl mismatch-tdc crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -76,6 +76,11 @@ margins:
 
 datasheet:
 	$(PYTHON) doc/gen_datasheet.py --run $(RUN) $(RUN_ID)
+
+# The logic through the kit's stock OpenROAD flow on ASAP7 (outside CI; about an hour on 2 cores)
+flow:
+	mkdir -p build/flow-run
+	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} SIGNOFF_DIR=$(CURDIR)/build/flow-run $(PYTHON) flow/run.py
 
 # The C++ bring-up program (built by its test too) and the register map's generated files
 sw:
