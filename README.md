@@ -51,12 +51,13 @@ The table below lists the blocks and where each is described.
 ## Results
 
 Every figure below comes from one run unless it says otherwise: the clean-clone rehearsal of `.ci/run`
-(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit abe9dfc of 2026-12-20, at the
-three corners and both wire loads. The loop at wire = 2 stopped in that run on a bench fault (its cal read
-found no held word); its figures come from `signoff sim signoff/conrill.toml loop --corner tt --at wire=2`
-on commit beeae91, which differs from abe9dfc only in that read and in no simulated circuit. Each figure
-says where it comes from: transistors (T), the model (M), or the logic on its cycle plant (L). The worst
-value over the points is given, with its point. "pending" rows stand in `signoff/pending` with the reason.
+(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit 4632cbf of 2026-12-21, at the
+three corners and both wire loads (77 minutes of wall time, about 491 core-minutes). Each figure says where
+it comes from: transistors (T), transistors after a behavioural settling run (T2, the two-run form), the
+model (M), or the logic on its cycle plant (L). The worst value over the points is given, with its point;
+`doc/datasheet.md` gives every row with its margin, and `doc/margins.md` how each margin moves from
+wire = 1 to wire = 2 (both generated from this run). "pending" rows stand in `signoff/pending` with the
+reason.
 
 The table below gives the specification's rows.
 
@@ -65,58 +66,61 @@ The table below gives the specification's rows.
 | dco_fmin | ≤ 4.0 GHz | 3.713 GHz (ff_cold) | 3.706 GHz (ff_cold) | T | yes |
 | dco_fmax | ≥ 6.0 GHz | 6.268 GHz (ss_hot) | 6.246 GHz (ss_hot) | T | yes |
 | dco_overlap | ≥ 20 % | 53.8 % (ss_hot) | 54.5 % (ss_hot) | T | yes |
-| tdc_inband | ≤ 1 ps | not measured (the 1,024-cycle read is outside CI) | not measured | T | pending |
+| tdc_inband | ≤ 1 ps | not measured (1,024-cycle read out of reach in CI) | not measured | T | pending |
 | tdc_slope | 30 to 50 dB/dec | not measured | not measured | T | pending |
-| bandwidth | 5 to 15 MHz | 10.34 MHz (tt, ss_hot); no figure at ff_cold | 10.34 MHz (tt, ff_cold); no figure at ss_hot | M | pending |
-| peaking | ≤ 2.5 dB | 1.17 dB | 1.17 dB | M | pending |
-| lock_time | ≤ 3 µs | 1.680 µs | 1.684 µs | M with L | pending |
-| jitter | ≤ 4 ps | 2.58 ps (tt, N = 16 + 2⁻⁶) | 2.68 ps (ff_cold) | M | pending |
-| frac_spur | ≤ −35 dBc | −31.8 dBc (tt, N = 16 + 2⁻⁶) | −36.2 dBc (ff_cold, N = 20 + 2⁻¹⁰) | M | pending (unmet) |
-| supply_ripple | ≤ 60 ps | 35.6 ps (tt) | 37.3 ps (ff_cold) | M | pending |
-| power (tt, locked) | ≤ 50 mW | 3.80 mW | 3.83 mW | T | yes |
-| lock_tt | 1 | 1 (flag 244 ns after the MMD's release; interval error −1.1 ps mean, 2.1 ps rms; edge count exact) | 1 (flag 296 ns after the release; interval error −5.8 ps mean, 6.2 ps rms; edge count exact) | T | yes |
-| lock_corners | 1 | not built | not built | T | pending |
+| bandwidth | 5 to 15 MHz | 10.34 MHz | 10.34 MHz | M | yes |
+| peaking | ≤ 2.5 dB | 1.171 dB (ff_cold) | 1.171 dB (ff_cold) | M | yes |
+| lock_time | ≤ 3 µs | 1.692 µs (tt) | 1.696 µs (ss_hot) | M with L | yes |
+| jitter | ≤ 4 ps | 2.69 ps (ff_cold) | 2.77 ps (ff_cold) | M | yes |
+| frac_spur | ≤ −35 dBc | −35.13 dBc (ff_cold; 0.13 dB of margin) | −36.36 dBc (ff_cold) | M | yes |
+| supply_ripple | ≤ 60 ps | 36.8 ps (ff_cold) | 36.9 ps (ff_cold) | M | yes |
+| power (tt, locked) | ≤ 50 mW | 3.818 mW | 3.843 mW | T2 | yes |
+| lock_tt | 1 | 1 (phase step 0.327 UI followed within 4.5 %) | 1 (within 7.7 %) | T2 | yes |
+| lock_corners | 1 | 1 at tt; 0 at ss_hot (37.9 %); no figure at ff_cold (time-step stop) | 1 at tt and ff_cold; 0 at ss_hot (36.6 %) | T2 | pending |
 | logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 18 / 0 | | L | yes |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not built | | | pending |
-| jitter_stretch | ≤ 3 ps | 2.58 ps | 2.68 ps | M | yes at the four points measured |
-| supply_ripple_stretch | ≤ 30 ps | 35.6 ps | 37.3 ps | M | no (stretch) |
-| model_agreement | ≤ 20 % | not built | not built | T, M | no (stretch) |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not run in CI; the flow's last run (commit 8894b62): 0, −3.938 ns, −0.734 ns | | routed logic | pending |
+| jitter_stretch | ≤ 3 ps | 2.69 ps | 2.77 ps | M | yes |
+| supply_ripple_stretch | ≤ 30 ps | 36.8 ps | 36.9 ps | M | no (stretch) |
+| model_agreement | ≤ 20 % | 4.51 % | 7.66 % | T2, M | yes |
 
-The model's figures are estimates from simulated sensitivities and device noise. The model bench stops at
-ff_cold, wire = 1 (the noise deck of retime_ff finds no operating point) and at ss_hot, wire = 2 (its
-converter deck reads the sign set on every late edge), so each model row lacks those two points.
+The model's figures are estimates from simulated sensitivities and device noise.
 
 The table below gives the project's own rows (architecture budgets and review findings).
 
-| Row | Limit | Worst (point) | Source | Met |
-|---|---|---|---|---|
-| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.364 /V (ff_cold, wire 2, code 32) | T | yes |
-| dco_lsb / dco_dnl (nominal) / dco_tap_delay / dco_power (tt) | ≤ 2 MHz / ≤ 1 LSB / ≤ 15 ps / ≤ 5 mW | 1.78 MHz / 0.73 LSB / 13.1 ps / 1.86 mW | T | yes |
-| div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | T | yes |
-| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 37.5 % (ss_hot, wire 2) / 0.063 mW | T | yes |
-| tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.98 ns (ss_hot, wire 2) | T | yes |
-| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 to 50.1 % / 0.066 ps/mV / 0.098 mW | T | yes |
-| out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
-| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 55 cycles, 2 of 2, recovered in 96 and 95 cycles, 4.5 % | behavioural blocks with the RTL | yes |
-| loop_phi_rms (tt) | ≤ 0.15 UI | 0.061 UI (wire 1), 0.070 UI (wire 2) | T | yes |
-| loop_cost (tt) | ≤ 250 M evaluations | 504 M (wire 1), 549 M (wire 2) | T | pending |
+| Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
+|---|---|---|---|---|---|
+| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.360 /V (ff_cold) | 0.364 /V (ff_cold) | T | yes |
+| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.783 MHz / 0.48 LSB | 1.773 MHz / 0.73 LSB | T | yes |
+| dco_dnl_mm (three mismatch draws a point) | ≤ 1 LSB | 7.20 LSB (ff_cold) | 7.47 LSB (ff_cold) | T | pending (unmet) |
+| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.6 ps / 1.855 mW | 13.1 ps / 1.856 mW | T | yes |
+| div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | 0 / 0 / 0 | T | yes |
+| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 38.5 % (ss_hot) / 0.044 mW | 37.5 % (ss_hot) / 0.063 mW | T | yes |
+| tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.86 ns (ss_hot) | 0.98 ns (ss_hot) | T | yes |
+| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 % / 0.059 ps/mV / 0.098 mW | 49.8 % / 0.066 ps/mV / 0.098 mW | T | yes |
+| out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.4 % (ss_hot) / 0 / 1.82 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
+| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 60 cycles, 2 of 2, recovered in 95 and 96 cycles, 3.8 % | | behavioural blocks with the RTL | yes |
+| loop_phi_rms (tt) | ≤ 0.15 UI | 0.035 UI | 0.066 UI | T2 | yes |
+| loop_cost (tt) | ≤ 250 M evaluations | 206.4 M | 200.7 M | T2 | yes |
+| flow_power | ≤ 3 mW | not run in CI; 1.90 mW in the flow's last run | | routed logic | pending |
 
-The transistor loop's lock transient (tt, wire = 1, the rehearsal above) is in `doc/plots/loop_lock_tt.png`,
-generated by `benches/plot_loop.py` from that run's logic trace. The DCO's tuning curves are in
-`doc/plots/dco_tuning.png` (`benches/plot_dco.py`), phase noise by source in `doc/plots/phase_noise_tt.png`
-and the supply-ripple sweep in `doc/plots/supply_ripple_tt.png` (`model/plots.py`, from the model bench's
-measured parameters at tt, wire = 1, working tree of 2026-12-20 17:07). The start-up from reset on the
-cycle plant is in `doc/notes/logic-startup.png` (`benches/logic.py --plot`).
+Faults: the divider's (`mmd_swallow_stuck`, caught by div_errors), the logic's (`lms_sign`, caught by
+logic_failures) and the header's (`dco_cascode_gate_vv`, caught by dco_push) were caught in this run; the
+layout fault is written (`tests/faults/flow_route_one_pass.patch`) but not yet listed (pending
+`layout_fault`).
 
-The converter is the block furthest from its rows: its second stage does not yet cancel the first's
-error, so the decode reads stage 1 alone (first order), and its 1,024-cycle read costs five to ten times
-its budget.
+The transistor loop's phase step in lock (tt, wire = 1, two-run form, `signoff sim` on commit d90e06d) is in
+`doc/plots/loop_lock_tt.png` (`benches/plot_loop.py`). The DCO's tuning curves are in
+`doc/plots/dco_tuning.png` (`benches/plot_dco.py`), its DNL over mismatch draws in
+`doc/plots/dco_dnl_mismatch.png`, phase noise by source in `doc/plots/phase_noise_tt.png` and the
+supply-ripple sweep in `doc/plots/supply_ripple_tt.png` (`model/plots.py`, from the model bench's measured
+parameters at tt, wire = 1, working tree of 2026-12-20 17:07), the routed logic in
+`doc/plots/logic_routed.png` (`flow/plot_routed.py`, commit 8894b62).
 
-Two changes followed the rehearsal, both to keep CI inside its time: the ratio-latency runs moved from the
-`div` bench to a bench of their own (`divlat`), so the divider fault reruns only the ratio walk (at tt,
-wire = 1 the split benches read the same figures: 0 errors, 40.64 % margin, 0 latency errors); and the
-header fault is caught on `dco_push` rather than on the model's `supply_ripple` (on the pending list as
-`fault_model_row`). The whole rehearsal took 118 minutes of wall time and about 424 core-minutes (25,199 s of user and 222 s of system CPU), over the 75 minutes and 420 core-minutes that the architecture allows and within 2 minutes of CI's hard limit of 120; it ended SIGNOFF FAIL because its pending list did not yet match (the loop's wire-2 cal read and the circuit fault's target, both changed since). Scratch runs of this session shared the machine with it. The split of the divider bench and the shorter circuit fault take an estimated 15 to 20 minutes off the fault phase, while the loop at wire = 2 now runs to lock (about 70 minutes) instead of stopping at its cal read, so a whole run is expected near 105 to 115 minutes: CI's time is the most urgent open item (pending `loop_cost`, `div_cost`, `tdc_cost`).
+What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
+the decode reads stage 1 alone; its 1,024-cycle read costs five to ten times its budget), the DCO's fine
+DNL under mismatch and its range at the corner crossings (the header's binary cells and its bias), lock at
+ss_hot in the two-run form, and the logic's setup slack and area (its flow takes about an hour, so it runs
+outside CI).
 
 ## Commands
 
