@@ -364,7 +364,7 @@ below.
      - critical
      - The front's reset (doc/notes/tdc-front-reset.md, where it is mended).
      - ``model`` bench's converter deck at ss_hot, wire = 2; ``tdc`` bench.
-     - as in ``signoff/pending`` (``model_measure_points``)
+     - yes: the model rows have figures at all six points (rehearsal of commit 4632cbf)
    * - W5
      - The register map was kept by hand in the RTL and in the document.
      - minor
@@ -372,6 +372,14 @@ below.
        document's table; the RTL shown equal before and after with Yosys.
      - ``tests/test_regmap.py``; the bring-up test.
      - yes
+   * - W7
+     - The flow bench stopped at once under ``make test``: the parent make's jobs reached the flow's make,
+       whose two-file steps fail in parallel.
+     - major
+     - The flow's make runs without the parent's MAKEFLAGS; the flow runs outside CI until its area and
+       time fit (about 54 minutes on 2 cores).
+     - ``make flow``; ``flow_violations``, ``flow_slack_*`` (pending ``logic_flow``).
+     - open (``logic_flow``)
    * - W6
      - g_dco from the K_DCO legs misses 1 % on 5 of 120 bring-ups over 40 plant seeds (one converter
        step is about 1/180 of the legs' phase difference).
