@@ -8,5 +8,4 @@ frequency up, so a bank unit is switched in while its bit is low: the NMOS switc
 and the bank's inverters need vdd (a parent only wires, so the inversion cannot sit there).
 
 **Fix.** `dco_header vdd vv en f0..f7 vss` and `dco_bank n1 n2 n3 b0..b4 vdd vss`. The parent's interface
-(`dco en b0..b4 f0..f7 ckv vdd vss`) is unchanged. The architecture's table needs the two extra ports
-(for the lead).
+(`dco en b0..b4 f0..f7 ckv vdd vss`) is unchanged. The architecture's table lacks the two extra ports.

@@ -17,7 +17,7 @@ loss of lock, reference monitor, registers) is in logic-startup.md and doc/regis
   step, loop closed two ckl edges later (integrator = integ_init); integrator held while the converter
   saturates and, during the first pull-in only, while |phi| > 0.5 UI (logic-integrator-freeze.md);
   out_en = lock; cnt_en = tdc_cal = 0 (band search and cal come later).
-- `conrill_tdc_decode` is the converter helper's. Until it landed, `benches/behav/tdc_decode_standin.sv`
+- `conrill_tdc_decode` came later. Until it landed, `benches/behav/tdc_decode_standin.sv`
   stood in; benches/cosim/Makefile takes the rtl/ file whenever it exists. The behavioural converter's raw
   words were checked against the real decode's state code (positions step by one over 700 steps) and the
   behavioural loop passes with it.

@@ -17,11 +17,11 @@ needed 91 cycles instead of 58.
 
 **Fix.** conrill_core holds the integrator while the converter saturates, and while |phi| > 0.5 UI only
 during the first pull-in after the loop closes: until phi first comes within 0.5 UI, or 32 cycles at
-most. Results (benches/loop_behav.py, with the converter helper's rtl/conrill_tdc_decode.sv): exact
+most. Results (benches/loop_behav.py, with rtl/conrill_tdc_decode.sv): exact
 starts 57 to 60 cycles (16 phases); fine 98 and 158 (-60 / +60 MHz) 133 and 154 cycles; fine 113 117
 cycles, fine 140 130 cycles (phase 90 deg, 0.8 us runs).
 
-**For the lead.** The architecture's "Logic" section still says the integrator is frozen for
+**Open in the plan.** The architecture's "Logic" section still says the integrator is frozen for
 |phi| > 0.5 UI; that freeze should stay for the LMS (review R5) and, for the integrator, be limited to the
 first pull-in as above, or the architecture should carry acquisition gains large enough that
 0.5 UI Kp K_DCO exceeds the frequency-lock error.

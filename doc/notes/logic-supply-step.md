@@ -63,13 +63,13 @@ conclusion (no recovery) holds.
 - Loss of lock, when it comes: the 16-cycle mean stays above 0.5 UI for 43 consecutive cycles. The
   architecture's "16-cycle mean of |phi| > 0.5 UI for 8 windows" would fire on this in-range step if
   the 8 windows are 8 sliding (one a cycle) windows; not if they are 8 disjoint 16-cycle windows
-  (128 cycles). The lead should fix which.
+  (128 cycles); the logic uses 8 disjoint windows (rtl/conrill_lock.sv).
 - Not run: steps at other channels, phases or pushes; the supply seen by the converter, divider and
   logic; the transistor loop.
 
-## For the lead
+## Sign-off entry
 
-signoff/conrill.toml needs the bench entry (not added here: not this helper's file):
+The bench entry in signoff/conrill.toml:
 
     [[bench]]
     name = "loop_behav"
