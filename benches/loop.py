@@ -51,6 +51,7 @@ import ngrun  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 import loop_lz  # noqa: E402
 import dco as dcobench  # noqa: E402
+import tworun  # noqa: E402
 
 #---- channel and loop ----------------------------------------------------------
 F_REF = 250e6
@@ -326,18 +327,6 @@ def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp):
     args = [vvp, f"+band={band}", f"+fine={fine0}", f"+integ={fine0}", f"+khat={khat}", f"+kp={kp}",
             f"+ki={ki}", f"+nint={N_INT}", f"+frac={q(FRAC, 20)}", f"+phiset={phiset}", "+trace"]
     sim_args = " ".join(f'"{a}"' for a in args)
-    # d_cosim inputs: {rst_n, ckl, raw[20:0]}, q[9:0], then div_rt (the reference monitor's clock), most
-    # significant bit first; raw = {p2[4:0], c2[3:0] (zero: no stage-2 counter), p1[4:0], c1[5:0], sgn}
-    words = ([f"p2_{k}" for k in range(4, -1, -1)] + [f"p1_{k}" for k in range(4, -1, -1)]
-             + [f"c1_{k}" for k in range(5, -1, -1)] + ["sgn"] + [f"q{k}" for k in range(9, -1, -1)]
-             + ["div_rt"])
-    ana_in = ["rst_n", "ref", "zero"] + words
-    dig_in = [n + "_d" for n in ana_in]
-    raw_d = dig_in[3:8] + ["zero_d"] * 4 + dig_in[8:]
-    logic_in = ["rst_n_d", "ckl_d"] + raw_d
-    outs = (["lock", "out_en", "cnt_en", "cal", "mmd_rst"] + [f"r{k}" for k in range(4, -1, -1)]
-            + [f"f{k}" for k in range(7, -1, -1)] + [f"b{k}" for k in range(4, -1, -1)])
-    outs_d = [n + "_d" for n in outs]
     h = vdd / 2
     lines = [
         "* Conrill loop bench, step 3: the whole transistor loop, N = 23.75, logic through d_cosim",
@@ -349,26 +338,7 @@ def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp):
         f"Vref ref_in 0 sin(0.35 0.15 {F_REF:.6g} 0 0 0)",
         f"Ven en_dco 0 PWL(0 0 {t_en:.6e} 0 {t_en + EDGE:.6e} {vdd:.4f})",
         f"Vrst rst_n 0 PWL(0 0 {T_RST:.6e} 0 {T_RST + EDGE:.6e} {vdd:.4f})",
-        "Xa ref_in ckout en_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 r4 mmd_rst cnt_en",
-        "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
-        "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
-        "Cload ckout 0 '0.5p*cscale'",
-        "*---- logic: ckl = ref inverted; words in through bridges at vdd/2",
-        f"aain [{' '.join(ana_in)}]",
-        f"+ [{' '.join(dig_in)}] bin",
-        f".model bin adc_bridge in_low={h:.4f} in_high={h:.4f} rise_delay=1e-12 fall_delay=1e-12",
-        "ackl ref_d ckl_d inv",
-        ".model inv d_inverter rise_delay=1e-12 fall_delay=1e-12",
-        f"alogic [{' '.join(logic_in)}]",
-        f"+ [{' '.join(outs_d)}] logic",
-        f".model logic d_cosim simulation=\"ivlng\" delay=20e-12 sim_args=[{sim_args}]",
-        f"aaout [{' '.join(outs_d)}]",
-        f"+ [{' '.join(outs)}] bout",
-        f".model bout dac_bridge out_low=0 out_high={vdd:.4f} t_rise=10e-12 t_fall=10e-12",
-        "*---- power-up from 0 V: held rings and ref_buf's self-bias from .ic (doc/notes/loop-operating-point.md)",
-        f".ic v(xa.xref.a)={0.47 * vdd:.4f} v(xa.xref.b)={0.47 * vdd:.4f} v(ref_in)={0.5 * vdd:.4f}",
-    ] + [f".ic v(xa.xtdc.{g}.n0)=0 v(xa.xtdc.{g}.n1)={vdd:.4f} v(xa.xtdc.{g}.n2)=0 "
-         f"v(xa.xtdc.{g}.n3)={vdd:.4f} v(xa.xtdc.{g}.n4)={vdd / 2:.4f}" for g in ("xgro1", "xgro2")] + [
+    ] + tworun.loop_core(vdd, sim_args) + [
         OPTIONS,
         f".tran {MAXSTEP:.3e} {T_CAP:.6e} 0 {MAXSTEP:.3e} uic",
         ".control",
@@ -494,7 +464,6 @@ def main_full():
 
 def main():
     """The two-run form of benches/lib/tworun.py, W more closed cycles for the power window."""
-    import tworun
     try:
         work = ngrun.env("SIGNOFF_DIR")
         vdd = float(ngrun.env("SIGNOFF_VDD"))

@@ -277,12 +277,11 @@ WAVES = "lock_waves.txt"
 WAVE_VECS = ["v(ref)", "v(div_rt)", "v(xa.ckv)", "v(lock)", "v(out_en)", "v(mmd_rst)", "i(vdd)"]
 
 
-def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol):
-    kdcoui = q16(dco_fit(fit)["kfine"] / fit["f_ref"])
-    args = [vvp, f"+nint={fit['nint']}", f"+frac={fit['frac']}", f"+phiset={fit['phiset']}",
-            f"+kp={fit['kp']}", f"+ki={fit['ki']}", "+loadstate", "+xtrace", f"+target={q16(TARGET_UI)}",
-            f"+kdcoui={kdcoui}"]
-    sim_args = " ".join(f'"{a}"' for a in args)
+def loop_core(vdd, sim_args):
+    """Deck lines shared by the two-run form and the whole-loop run (benches/loop.py): conrill_analog
+    with its 0.5 pF load, the logic through d_cosim behind bridges at vdd/2, and the power-up .ic."""
+    # d_cosim inputs: {rst_n, ckl, raw[20:0]}, q[9:0], then div_rt (the reference monitor's clock), most
+    # significant bit first; raw = {p2[4:0], c2[3:0] (zero: no stage-2 counter), p1[4:0], c1[5:0], sgn}
     words = ([f"p2_{k}" for k in range(4, -1, -1)] + [f"p1_{k}" for k in range(4, -1, -1)]
              + [f"c1_{k}" for k in range(5, -1, -1)] + ["sgn"] + [f"q{k}" for k in range(9, -1, -1)]
              + ["div_rt"])
@@ -294,19 +293,12 @@ def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol):
             + [f"f{k}" for k in range(7, -1, -1)] + [f"b{k}" for k in range(4, -1, -1)])
     outs_d = [n + "_d" for n in outs]
     h = vdd / 2
-    lines = [
-        "* Conrill two-run lock form, transistor run: the whole loop from the settled state, N = 23.75",
-        ngrun.header_includes(),
-        f".include {ROOT}/analog/conrill_analog.sp",
-        f"Vdd vdd 0 PWL(0 0 100p {vdd:.4f})",
-        "Vzero zero 0 0",
-        f"Vref ref_in 0 sin(0.35 0.15 {fit['f_ref']:.6g} 0 0 0)",
-        f"Ven en_dco 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {vdd:.4f})",
-        f"Vrst rst_n 0 PWL(0 0 {T_RSTN:.4e} 0 {T_RSTN + 10e-12:.4e} {vdd:.4f})",
+    return [
         "Xa ref_in ckout en_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 r4 mmd_rst cnt_en",
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
         "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
         "Cload ckout 0 '0.5p*cscale'",
+        "*---- logic: ckl = ref inverted; words in through bridges at vdd/2",
         f"aain [{' '.join(ana_in)}]",
         f"+ [{' '.join(dig_in)}] bin",
         f".model bin adc_bridge in_low={h:.4f} in_high={h:.4f} rise_delay=1e-12 fall_delay=1e-12",
@@ -318,9 +310,28 @@ def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol):
         f"aaout [{' '.join(outs_d)}]",
         f"+ [{' '.join(outs)}] bout",
         f".model bout dac_bridge out_low=0 out_high={vdd:.4f} t_rise=10e-12 t_fall=10e-12",
+        "*---- power-up from 0 V: held rings and ref_buf's self-bias from .ic (doc/notes/loop-operating-point.md)",
         f".ic v(xa.xref.a)={0.47 * vdd:.4f} v(xa.xref.b)={0.47 * vdd:.4f} v(ref_in)={0.5 * vdd:.4f}",
     ] + [f".ic v(xa.xtdc.{g}.n0)=0 v(xa.xtdc.{g}.n1)={vdd:.4f} v(xa.xtdc.{g}.n2)=0 "
-         f"v(xa.xtdc.{g}.n3)={vdd:.4f} v(xa.xtdc.{g}.n4)={vdd / 2:.4f}" for g in ("xgro1", "xgro2")] + [
+         f"v(xa.xtdc.{g}.n3)={vdd:.4f} v(xa.xtdc.{g}.n4)={vdd / 2:.4f}" for g in ("xgro1", "xgro2")]
+
+
+def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol):
+    kdcoui = q16(dco_fit(fit)["kfine"] / fit["f_ref"])
+    args = [vvp, f"+nint={fit['nint']}", f"+frac={fit['frac']}", f"+phiset={fit['phiset']}",
+            f"+kp={fit['kp']}", f"+ki={fit['ki']}", "+loadstate", "+xtrace", f"+target={q16(TARGET_UI)}",
+            f"+kdcoui={kdcoui}"]
+    sim_args = " ".join(f'"{a}"' for a in args)
+    lines = [
+        "* Conrill two-run lock form, transistor run: the whole loop from the settled state, N = 23.75",
+        ngrun.header_includes(),
+        f".include {ROOT}/analog/conrill_analog.sp",
+        f"Vdd vdd 0 PWL(0 0 100p {vdd:.4f})",
+        "Vzero zero 0 0",
+        f"Vref ref_in 0 sin(0.35 0.15 {fit['f_ref']:.6g} 0 0 0)",
+        f"Ven en_dco 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {vdd:.4f})",
+        f"Vrst rst_n 0 PWL(0 0 {T_RSTN:.4e} 0 {T_RSTN + 10e-12:.4e} {vdd:.4f})",
+    ] + loop_core(vdd, sim_args) + [
         options,
         f".tran {maxstep:.3e} {t_end:.6e} 0 {maxstep:.3e} uic",
         ".control",
