@@ -49,6 +49,8 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 import ngrun  # noqa: E402
 from mismatch import SIGMA_1FIN, read_subckts, flat_devices, draw_alters  # noqa: E402,F401
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from dco import pwl  # noqa: E402
 
 DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
 CODES = list(range(120, 137))
@@ -56,7 +58,6 @@ ENDS = [255, 0]
 BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
 
 RAMP = 100e-12
-EDGE = 10e-12
 SETTLE = 1.0e-9         # the carry into bit 7 disturbs the bias for about 1 ns (0.6 LSB at 0.3 ns)
 WINDOW = 1.5e-9
 MIN_PERIODS = 7
@@ -144,17 +145,6 @@ def dnl(freqs):
 
 
 # ---- deck ------------------------------------------------------------------------
-
-def pwl(points, vdd):
-    """PWL text for a logic line from [(t, level 0/1)], edges EDGE long."""
-    out = ["0", f"{points[0][1] * vdd:.4f}"]
-    last = points[0][1]
-    for t, lv in points[1:]:
-        if lv != last:
-            out += [f"{t:.6e}", f"{last * vdd:.4f}", f"{t + EDGE:.6e}", f"{lv * vdd:.4f}"]
-            last = lv
-    return "PWL(" + " ".join(out) + ")"
-
 
 def schedule(warm):
     segs, t = [], warm
