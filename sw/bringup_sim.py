@@ -70,17 +70,6 @@ class Bus:
         return "ERR unparsed"
 
 
-def start_signals(dut):
-    dut.ckl.value = 1
-    dut.rst_n.value = 0
-    dut.addr.value = 0
-    dut.wdata.value = 0
-    dut.we.value = 0
-    dut.raw.value = 0
-    dut.q.value = 0
-    dut.div_rt.value = 0
-
-
 def truth(h, bus, n, kdco_nom):
     """The plant's k_hat (UI per converter step) and g_dco (K_DCO,nominal over the legs' secant slope)."""
     out = {"k_hat": h.pl.step * n * h.pl.f_ref}
@@ -104,7 +93,7 @@ async def run_case(dut, case, program, work):
     h = Harness(dut, prm, case.get("seed", 1))
     for key, value in case.get("plant", {}).items():
         setattr(h.pl, key, value)
-    start_signals(dut)
+    h.hold()
     bus = Bus(h, case)
 
     ours, theirs = socket.socketpair()

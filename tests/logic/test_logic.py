@@ -51,7 +51,8 @@ class Harness:
     def out(self, name):
         return int(getattr(self.dut, name).value)
 
-    async def start(self):
+    def hold(self):
+        """Inputs at rest, reset asserted."""
         d = self.dut
         d.ckl.value = 1
         d.rst_n.value = 0
@@ -61,8 +62,11 @@ class Harness:
         d.raw.value = 0
         d.q.value = 0
         d.div_rt.value = 0
+
+    async def start(self):
+        self.hold()
         await self.goto(1e-9)
-        d.rst_n.value = 1
+        self.dut.rst_n.value = 1
         self.t_next = self.T                 # first reference edge at one period
 
     async def drain(self, t_end):
