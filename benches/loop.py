@@ -445,19 +445,24 @@ def main_full():
         print(f"phi_mean_ui = {r['phi_mean_ui']:.4f}")
         print(f"phi_rms_ui = {r['phi_rms_ui']:.4f}")
     if jd is not None:
-        for k in ("interval_err_mean_ps", "interval_err_rms_ps", "interval_tol_mean_ps",
-                  "interval_tol_rms_ps", "tdc_err_rms_ps", "phi_mean_ui", "phi_rms_ui"):
-            print(f"{k} = {jd[k]:.4f}")
-        print(f"count_err = {jd['count_err']:.2f}")
-        print(f"flag_held = {int(jd['flag_held'])}")
-        print(f"out_en_held = {int(jd['out_en_held'])}")
-        print(f"interval_ok = {int(jd['interval_ok'])}")
-        print(f"count_ok = {int(jd['count_ok'])}")
+        print_judge(jd)
         locked = jd["flag_held"] and jd["out_en_held"] and jd["interval_ok"] and jd["count_ok"]
     print(f"locked = {int(locked)}")
     if locked:
         print(f"power_mw = {jd['power_mw']:.3f}")
     cost.report()
+
+
+def print_judge(jd):
+    """The outside measures of the power window (judge())."""
+    for k in ("interval_err_mean_ps", "interval_err_rms_ps", "interval_tol_mean_ps",
+              "interval_tol_rms_ps", "tdc_err_rms_ps", "phi_mean_ui", "phi_rms_ui"):
+        print(f"{k} = {jd[k]:.4f}")
+    print(f"count_err = {jd['count_err']:.2f}")
+    print(f"flag_held = {int(jd['flag_held'])}")
+    print(f"out_en_held = {int(jd['out_en_held'])}")
+    print(f"interval_ok = {int(jd['interval_ok'])}")
+    print(f"count_ok = {int(jd['count_ok'])}")
 
 
 #---- two-run form (CI) ----------------------------------------------------------
@@ -491,14 +496,7 @@ def main():
     print(f"step_error_pct = {rc['resp_err_pct']:.2f}")
     print(f"* power window: {W} reference cycles after the {tworun.CLOSED} closed ones "
           f"({jd['t_a'] * 1e9:.2f} to {jd['t_b'] * 1e9:.2f} ns)")
-    for k in ("interval_err_mean_ps", "interval_err_rms_ps", "interval_tol_mean_ps",
-              "interval_tol_rms_ps", "tdc_err_rms_ps", "phi_mean_ui", "phi_rms_ui"):
-        print(f"{k} = {jd[k]:.4f}")
-    print(f"count_err = {jd['count_err']:.2f}")
-    print(f"flag_held = {int(jd['flag_held'])}")
-    print(f"out_en_held = {int(jd['out_en_held'])}")
-    print(f"interval_ok = {int(jd['interval_ok'])}")
-    print(f"count_ok = {int(jd['count_ok'])}")
+    print_judge(jd)
     locked = (rc["locked"] and jd["flag_held"] and jd["out_en_held"] and jd["interval_ok"]
               and jd["count_ok"])
     print(f"locked = {int(locked)}")
