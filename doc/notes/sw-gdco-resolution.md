@@ -13,7 +13,14 @@ converter step of quantization. Over 12 cycles and 128 codes the ramps differ by
 channel (1,536·K_DCO / (f_ref·f_DCO·step)), so one step is 0.55 % of g_dco and the four reads together
 can move it by up to 1.1 %. The values read back fall on levels about 0.55 % apart.
 
-**Fix.** Open, since it lies in the sequencer. Legs read over 32 cycles would bring one step to 0.2 % and
-the worst case to about 0.45 %, for 160 ns more start-up (lock at about 1.84 µs against 3 µs). The
-converter's second stage, once it cancels the first stage's error, would do the same without the longer
-legs. The test keeps seed 1 and lists seed 19 (20.5 + 2⁻⁶, +1.33 %) as a strict expected failure.
+**Fix.** Each leg's phase is now the sum of the reads at cycles 13 to 16 less the sum at cycles 4 to 7
+(conrill_seq, state KLEG): four reads at each end, 9 intervals between their centres, 36 interval-reads
+in all against 12, so the quantization of one read weighs about 0.6 of what it did and the legs keep the
+architecture's 16 cycles (start-up time unchanged). The constant of g = 36 x 128 x K_nom / f_ref / d_dif
+follows; the frequency-lock estimate c* = c0 + 64 d_sum / d_dif is a ratio and is unchanged. Any
+saturated read among the eight voids the leg as before.
+
+After the change, over plant seeds 1 to 40 (`BRINGUP_SEEDS=1,...,40 python3 -m pytest -q
+tests/test_bringup.py`, working tree of 2026-12-21 04:55): 0 of 120 read-backs lie outside 1 %; the rms
+errors are 0.29 %, 0.31 % and 0.38 % for 16 + 2⁻⁶, 20.5 + 2⁻⁶ and 23.75, the worst +0.81 % (20.5 + 2⁻⁶,
+seed 14). Seed 19 reads +0.23 %, and its case is an ordinary test again.
