@@ -45,8 +45,27 @@ run).
 
 **Tighter setting.** The words the logic read (y, phi, the fine word) were the same, cycle by cycle, at
 the three tolerance settings of 3.37 ps above over the first nine captures (the first four of them after
-the MMD's release). A longer comparison against a 2.5 ps step with XSPICE's trtol of 1 was not run in
-this round.
+the MMD's release). The two-run loop bench was then run whole at half the largest step (T_DCO / 100,
+1.69 ps, in every deck of the bench: cal, DCO fit and transistor run) beside the bench's own setting, both
+`signoff sim signoff/conrill.toml loop --corner tt --at wire=1` on commit 570d1ae (scratch copies, the
+tight one with only MAXSTEP changed), 2026-12-21 04:51 to 05:44:
+
+| figure | T_DCO / 50 (bench) | T_DCO / 100 |
+|---|---|---|
+| converter step, ps | 9.05 | 8.99 |
+| K_DCO, MHz a code | 1.682 | 1.690 |
+| offset applied, UI | 0.327 | 0.262 |
+| count errors (32 intervals) | 0 | 0 |
+| response error, % (row limit 20) | 4.51 | 3.03 |
+| interval error mean / rms, ps | −9.5 / 9.9 | −10.5 / 10.9 |
+| φ rms over the power window, UI | 0.035 | 0.042 |
+| power in lock, mW | 3.818 | 3.812 |
+| M evaluations / wall time | 206.4 / 33 min | 349.7 / 53 min |
+
+Every row reads the same verdict at both settings. Power agrees within 0.2 %, the fitted step and gain
+within 0.7 %, the interval error within 1 ps; φ's rms over the 16-cycle window differs by 20 %, which is
+about the spread of an rms over 16 cycles (1/√32 ≈ 18 %), and the offsets differ because the fit decks'
+figures set the settled state. The bench keeps T_DCO / 50.
 
 **Two-run form.** The loop bench now runs the two-run form in CI (doc/notes/lock-two-run.md): the cal and
 DCO decks, the behavioural settling run (no kit devices, about 5 s) and 140.6 ns of the whole transistor
