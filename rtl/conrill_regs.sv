@@ -220,8 +220,9 @@ module conrill_regs (
                 rdata[STATUS_OUT_EN_LSB]   = out_en;
                 rdata[STATUS_LOL_LSB]      = st_lol;
                 rdata[STATUS_REF_LOST_LSB] = st_ref;
-                rdata[STATUS_CAL_FAIL_LSB] = st_cal;
-                rdata[STATUS_ACQ_FAIL_LSB] = st_acq;
+                // the sequencer's set pulse too, so a reason shows in the cycle that STATE reads FAIL
+                rdata[STATUS_CAL_FAIL_LSB] = st_cal | set_cal_fail;
+                rdata[STATUS_ACQ_FAIL_LSB] = st_acq | set_acq_fail;
                 rdata[STATUS_WR_ERR_LSB]   = st_wr;
                 rdata[STATUS_STATE_LSB +: 4] = state;
             end

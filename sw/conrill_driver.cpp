@@ -75,12 +75,6 @@ Wait Pll::wait_lock(unsigned max_polls)
             return w;
         }
         if (st::state.get(w.status) == regs::status::state_fail) {
-            // The reason bit reaches STATUS one reference cycle after the state, so a read in between
-            // shows FAIL alone.
-            if (!st::acq_fail.get(w.status)) {
-                w.status = bus_.read(st::addr);
-                ++w.polls;
-            }
             w.outcome = st::cal_fail.get(w.status)   ? Outcome::cal_fail
                         : st::acq_fail.get(w.status) ? Outcome::acq_fail
                                                      : Outcome::stopped;

@@ -9,7 +9,8 @@ register block makes the sticky bit from that pulse on the next edge. STATUS the
 no reason bit for one reference cycle, and a poll in that cycle saw exactly that. The driver had reported
 any FAIL without ACQ_FAIL as a calibration failure, so the message was right only by chance.
 
-**Fix.** The driver reads STATUS once more when it meets FAIL without a reason bit, and reports the bit it
-finds. A FAIL with neither bit after that read is a separate error (exit 7). The case now reads "STATUS
-0x00000c10 CAL_FAIL STATE FAIL". The logic was left as it is, because the lag is one cycle and only a
-reader of STATE meets it. Note that software should never read STATE alone as the reason for a stop.
+**Fix.** STATUS now reads each reason bit as the sticky bit or the sequencer's set pulse
+(`rtl/conrill_regs.sv`), so the reason shows in the same cycle as STATE = FAIL, and the driver reads STATUS
+once and reports the bit it finds. A FAIL with neither bit is still a separate error (exit 7). The
+bring-up test's cal_fail and acq_fail cases pass on it (`python3 -m pytest -q tests/test_bringup.py`,
+working tree of 2026-12-21 06:00). Software should still never read STATE alone as the reason for a stop.
