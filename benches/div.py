@@ -17,6 +17,9 @@ CLKQ = 60e-12                    # logic flop clock-to-q after ckl (ref falling)
 SKEW = 2e-12                     # between ratio bits
 PHI = 400e-12                    # ref to div_rt in lock (architecture)
 RATIOS = [14, 17, 22, 25, 18, 21, 26, 19, 28, 23, 24, 27, 20, 15, 16]   # 3 to 5 bits flip a step
+# ratio walk: ref's edges follow the divider's, one period a ratio
+WALK_TPRE = 2e-9                 # hold to release (ckp at 1.1 x top is 3 GHz or more)
+WALK_DREL = 0.68e-9              # release to first divider edge, 0.61 to 0.72 ns at 1.1 x top
 F_CNT = 5.9375e9
 NCYC_DCO = 8
 WARM_DCO = 10e-9                 # 1 % is enough for 1.1 x top
@@ -265,29 +268,76 @@ def measure_dco(work, cost, vdd):
     return f[1], f[0]
 
 
-def walk_run(work, cost, vdd, tag, f, seq, slow=False):
-    """Ratios seq, one a reference period from ckl 1, 50 % ref; release on ref 1."""
-    n = len(seq) + 2
-    rises, falls = periodic_ref(n)
-    regs = [(0.0, seq[0])] + [(falls[k], r) for k, r in enumerate(seq[1:], start=1)]
-    t_release = rises[1]
-    t_stop = falls[len(seq)] + 3e-9 if len(seq) > 1 else t_release + 2.5 * seq[0] / f + 1e-9
+def walk_plan(f, seq):
+    """ref edges of the ratio walk. The divider edges E_j are predicted from the release (WALK_DREL); ratio
+    seq[j] is registered on ckl j so that its copy (1 to 2 ckp periods after ckl) falls half-way between
+    the reloads before E_(j-1) and E_j, and shapes the period from E_j to E_(j+1). ref rises half-way
+    between two ckl."""
+    T = 1.0 / f
+    t_rel = T0 + WALK_TPRE
+    e = [t_rel + WALK_DREL]
+    for r in seq:
+        e.append(e[-1] + r * T)
+    reload = [x - T / 2 - 80e-12 for x in e]     # the ckp edge that samples t, half a period before ckd
+    rises, falls = [T0, t_rel], [T0 + WALK_TPRE / 2]
+    for j in range(1, len(seq)):
+        falls.append((reload[j - 1] + reload[j]) / 2 - 3 * T)
+        if j >= 2:
+            rises.append((falls[j - 1] + falls[j]) / 2)
+    regs = [(0.0, seq[0])] + [(falls[j], r) for j, r in enumerate(seq[1:], start=1)]
+    return rises, falls, regs, t_rel, e[-1] + 0.4e-9
+
+
+def walk_errors(edges, f, seq, t_release, tag):
+    """Period j after the release must be seq[j] DCO cycles; early edges and missing periods are errors."""
+    bad, seen = 0, []
+    early = edges[(edges > 1e-9) & (edges < t_release)]
+    if len(early):
+        print(f"{tag}: {len(early)} div_rt edge(s) while mmd_rst holds the divider", file=sys.stderr)
+        bad += len(early)
+    edges = edges[edges >= t_release]
+    if len(edges) < 2:
+        raise ngrun.BenchError(f"{tag}: fewer than two divider edges after the release")
+    for j, (a, b) in enumerate(zip(edges[:-1], edges[1:])):
+        n = (b - a) * f
+        want = seq[min(j, len(seq) - 1)]
+        if abs(n - round(n)) > 0.25 or int(round(n)) != want:
+            print(f"{tag}: period {j} at {a * 1e9:.3f} ns is {n:.3f} DCO cycles, registered {want}",
+                  file=sys.stderr)
+            bad += 1
+        else:
+            seen.append(want)
+    if len(edges) - 1 < len(seq):
+        print(f"{tag}: {len(seq) - len(edges) + 1} period(s) missing", file=sys.stderr)
+        bad += len(seq) - len(edges) + 1
+    return bad, seen, (edges[0] - t_release) * 1e12
+
+
+def walk_run(work, cost, vdd, tag, f, seq):
+    """Ratios seq at f, one period each (walk_plan)."""
+    rises, falls, regs, t_release, t_stop = walk_plan(f, seq)
     tail = f"wrdata {tag}.txt v(div_rt) v(xrt.q1b) v(xrt.ckd)\n"
     _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, regs, falls[0] + CLKQ,
+                                       t_stop, vdd, tail), work, tag)
+    cost.add(dev, it)
+    t, (rt, q1b, ckd) = read_wrdata(os.path.join(work, f"{tag}.txt"), 3)
+    th = vdd / 2
+    bad, seen, release_ps = walk_errors(crossings(t, rt, th), f, seq, t_release, tag)
+    return bad, seen, retime_margin(t, q1b, ckd, th, t_release, 1.0 / f), release_ps
+
+
+def held_run(work, cost, vdd, tag, f, r, slow=False):
+    """Ratio r held from before the release, 50 % ref, release on ref 1; two and a half periods."""
+    rises, falls = periodic_ref(3)
+    t_release = rises[1]
+    t_stop = t_release + 2.5 * r / f + 1e-9
+    tail = f"wrdata {tag}.txt v(div_rt) v(xrt.q1b) v(xrt.ckd)\n"
+    _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, [(0.0, r)], falls[0] + CLKQ,
                                        t_stop, vdd, tail, slow=slow), work, tag)
     cost.add(dev, it)
     t, (rt, q1b, ckd) = read_wrdata(os.path.join(work, f"{tag}.txt"), 3)
     th = vdd / 2
-    changes = [(t0 + CLKQ, r) for t0, r in regs]
-
-    def ratio_at(x):
-        r = changes[0][1]
-        for t0, rr in changes:
-            if x >= t0:
-                r = rr
-        return r
-
-    bad, seen, release_ps = period_errors(crossings(t, rt, th), f, ratio_at, t_release, tag)
+    bad, seen, release_ps = period_errors(crossings(t, rt, th), f, lambda x: r, t_release, tag)
     return bad, seen, retime_margin(t, q1b, ckd, th, t_release, 1.0 / f), release_ps
 
 
@@ -470,7 +520,7 @@ def main():
             errors += 1
 
     # ---- lowest band, ratio 14
-    bad, seen_low, m, _ = walk_run(work, cost, vdd, "low", flow, [14], slow=True)
+    bad, seen_low, m, _ = held_run(work, cost, vdd, "low", flow, 14, slow=True)
     errors += bad
     if len(seen_low) < 2:
         print("low: fewer than two whole periods", file=sys.stderr)
