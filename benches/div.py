@@ -28,8 +28,9 @@ CNT_WINDOWS = [8, 16, 32]
 LAT_RUNS = [(15, "4ghz"), (23, "6ghz")]
 LAT_ALPHA = 0.75
 LAT_MASH0 = (2 / 16, 0.0)
-LAT_NREG = 7                     # ratios registered after the release
-LAT_DUTY = [0.55] * 2 + [0.45] * 6   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4.. at 45 %
+LAT_NREG = 5                     # ratios registered after the release
+LAT_DUTY = [0.55] * 2 + [0.45] * 4   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4.. at 45 %
+LAT_TPRE = 2.5e-9                # hold to release: 2.5 ckp periods high, 2.5 low at 3.9375 GHz
 
 
 def deck_head(title, slow=False):
@@ -225,6 +226,13 @@ def mash11(alpha, n, a1, a2):
     return y
 
 
+def lat_pre(duty, n=3):
+    """ref of the latency, release and power decks: hold on ref 0, release on ref 1 after LAT_TPRE, then
+    reference periods."""
+    rises = [T0] + [T0 + LAT_TPRE + k * TREF for k in range(n - 1)]
+    return rises, [T0 + LAT_TPRE / 2] + [r + duty * TREF for r in rises[1:]]
+
+
 def lat_plan(nint, d_release, d_ref=0.0):
     """Ratios and ref edges of a latency run: MASH 1-1 ratios registered on ckl 1.., the ref after the
     release moved once so that the offsets of the divider edges (from ref at the pin, d_ref after its
@@ -232,16 +240,18 @@ def lat_plan(nint, d_release, d_ref=0.0):
     f = (nint + LAT_ALPHA) / TREF
     T = 1.0 / f
     regs = [nint] + [nint + d for d in mash11(LAT_ALPHA, LAT_NREG, *LAT_MASH0)]   # ckl 0 .. NREG
-    e = [T0 + TREF + d_release, T0 + TREF + d_release + regs[0] * T]                # edges 1, 2
+    t_rel = T0 + LAT_TPRE
+    e = [t_rel + d_release, t_rel + d_release + regs[0] * T]                        # edges 1, 2
     for k in range(2, LAT_NREG + 2):
         e.append(e[-1] + regs[k - 1] * T)
     off = [0.0]
     for k in range(2, len(e)):
         off.append(off[-1] + regs[k - 1] * T - TREF)
     shift = PHI - (max(off) + min(off)) / 2
-    rises = [T0, T0 + TREF] + [e[1] - shift - d_ref + (k - 2) * TREF for k in range(2, len(e) + 1)]
+    rises = [T0, t_rel] + [e[1] - shift - d_ref + (k - 2) * TREF for k in range(2, len(e) + 1)]
     duty = [LAT_DUTY[0], LAT_DUTY[0]] + LAT_DUTY
-    falls = [r + duty[min(k, len(duty) - 1)] * TREF for k, r in enumerate(rises)]
+    falls = [T0 + LAT_TPRE / 2] + [r + duty[min(k, len(duty) - 1)] * TREF for k, r in enumerate(rises)
+                                   if k >= 1]
     return f, regs, rises, falls
 
 
@@ -341,22 +351,29 @@ def held_run(work, cost, vdd, tag, f, r, slow=False):
     return bad, seen, retime_margin(t, q1b, ckd, th, t_release, 1.0 / f), release_ps
 
 
-def latency_run(work, cost, vdd, nint, tag):
-    """Calibrate the release (ref 1 to the first divider edge), then the MASH run."""
+def release_meas(t_rel, vdd):
+    """Measures of ref 1 to the first divider edge (d_rel) and to ref at the pin (d_ref)."""
+    return (f"meas tran tcal when v(div_rt)={vdd / 2:.4f} rise=1 td={t_rel:.6e}\n"
+            f"meas tran tpin when v(ref)={vdd / 2:.4f} rise=1 td={t_rel:.6e}\n"
+            f"let d_rel = tcal - {t_rel:.6e}\nprint d_rel\n"
+            f"let d_ref = tpin - {t_rel:.6e}\nprint d_ref\n")  # from the ref source's edge
+
+
+def latency_run(work, cost, vdd, nint, tag, cal=None):
+    """The MASH run, after a release run that gives (d_rel, d_ref) unless cal has them (the power run's, at
+    the same frequency and release instant)."""
     f = (nint + LAT_ALPHA) / TREF
-    rises, falls = periodic_ref(3, LAT_DUTY[0])
-    regs = [(0.0, nint)]
-    t_stop = rises[1] + 2.5e-9
-    tail = (f"meas tran tcal when v(div_rt)={vdd / 2:.4f} rise=1 td={rises[1]:.6e}\n"
-            f"meas tran tpin when v(ref)={vdd / 2:.4f} rise=1 td={rises[1]:.6e}\n"
-            f"let d_rel = tcal - {rises[1]:.6e}\nprint d_rel\n"
-            f"let d_ref = tpin - {rises[1]:.6e}\nprint d_ref\n")  # from the ref source's edge
-    figs, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag} release", f, rises, falls, regs,
-                                          falls[0] + CLKQ, t_stop, vdd, tail, slow=True),
-                                 work, f"{tag}_cal", want=["d_rel", "d_ref"])
-    cost.add(dev, it)
-    d_rel = figs["d_rel"]
-    f, regs, rises, falls = lat_plan(nint, d_rel, figs["d_ref"])
+    if cal is None:
+        rises, falls = lat_pre(LAT_DUTY[0])
+        t_stop = rises[1] + 2.5e-9
+        figs, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag} release", f, rises, falls, [(0.0, nint)],
+                                              falls[0] + CLKQ, t_stop, vdd, release_meas(rises[1], vdd),
+                                              slow=True),
+                                     work, f"{tag}_cal", want=["d_rel", "d_ref"])
+        cost.add(dev, it)
+        cal = (figs["d_rel"], figs["d_ref"])
+    d_rel = cal[0]
+    f, regs, rises, falls = lat_plan(nint, d_rel, cal[1])
     regt = [(0.0, regs[0])] + [(falls[k], r) for k, r in enumerate(regs[1:], start=1)]
     t_stop = rises[-1] + PHI + 1e-9
     tail = f"wrdata {tag}.txt v(div_rt) v(ref)\n"
@@ -393,7 +410,8 @@ def count_windows(work, cost, vdd):
     t_stop = t_last + 0.2e-9
     rises, falls = periodic_ref(w_max + 2)
     tp = 2.0 / F_CNT
-    d = deck_head("div bench: div_cnt windows", slow=True)
+    # no prescaler here: ngspice's default chgtol (doc/notes/div-bench-cost.md)
+    d = deck_head("div bench: div_cnt windows")
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
     d += "* ckp: the prescaler's output inverters (2, 6 fins) and the parent's net\n"
     src = f"pulse(0 {{vdd}} 0.5n 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
@@ -460,18 +478,20 @@ def cnt_errors(counts, windows, f):
 
 
 def power_run(work, cost, vdd):
-    """Divider supply power at 5.9375 GHz, ratio 24, counting, over the reference period the release opens."""
-    rises, falls = periodic_ref(3)
+    """Divider supply power at 5.9375 GHz, ratio 24, counting, over the reference period the release opens.
+    The release instant is the latency runs', so the run also gives the 5.9375 GHz run its (d_rel, d_ref):
+    the first divider edge after the release does not depend on the ratio (the counter is held at 2)."""
+    rises, falls = lat_pre(0.5)
     tail = (f"meas tran ivdd avg i(vdd) from={rises[1]:.6e} to={rises[2]:.6e}\n"
-            "let idd_avg = ivdd\nprint idd_avg\n")
+            "let idd_avg = ivdd\nprint idd_avg\n" + release_meas(rises[1], vdd))
     d = div_deck("div bench: power", F_CNT, rises, falls, [(0.0, 24)], falls[0] + CLKQ, rises[2] + 0.1e-9,
                  vdd, tail, with_cnt=True, cnt_en=1)
-    figs, dev, it, _ = ngrun.run(d, work, "power", want=["idd_avg"])
+    figs, dev, it, _ = ngrun.run(d, work, "power", want=["idd_avg", "d_rel", "d_ref"])
     cost.add(dev, it)
     power_mw = -figs["idd_avg"] * vdd * 1e3
     if not power_mw > 0:
         raise ngrun.BenchError("power: supply current has the wrong sign")
-    return power_mw
+    return power_mw, (figs["d_rel"], figs["d_ref"])
 
 
 def main():
@@ -488,8 +508,10 @@ def main():
     if sys.argv[1:] == ["lat"]:
         # bench divlat: ratio latency at 3.9375 and 5.9375 GHz, 55 % then 45 % duty
         lat = {}
+        power_mw, cal6 = power_run(work, cost, vdd)
         for nint, tag in LAT_RUNS:
-            lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}")
+            cal = cal6 if abs((nint + LAT_ALPHA) / TREF - F_CNT) < 1.0 else None
+            lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}", cal)
         print(f"latency_errors = {sum(v[0] for v in lat.values())}")
         for tag, (e, f, lo, hi, d_rel) in lat.items():
             print(f"latency_errors_{tag} = {e}")
@@ -498,7 +520,7 @@ def main():
                 print(f"latency_eps_lo_{tag}_d{d} = {lo[d / 100]:.3f}")
                 print(f"latency_eps_hi_{tag}_d{d} = {hi[d / 100]:.3f}")
             print(f"latency_release_{tag}_ps = {d_rel * 1e12:.1f}")
-        print(f"power_mw = {power_run(work, cost, vdd):.4f}")
+        print(f"power_mw = {power_mw:.4f}")
         cost.report()
         return
     if sys.argv[1:]:
