@@ -19,7 +19,7 @@ PHI = 400e-12                    # ref to div_rt in lock (architecture)
 RATIOS = [14, 17, 22, 25, 18, 21, 26, 19, 28, 23, 24, 27, 20, 15, 16]   # 3 to 5 bits flip a step
 # ratio walk: ref's edges follow the divider's, one period a ratio
 WALK_TPRE = 2e-9                 # hold to release (ckp at 1.1 x top is 3 GHz or more)
-WALK_DREL = 0.68e-9              # release to first divider edge, 0.61 to 0.72 ns at 1.1 x top
+WALK_DREL = 0.68e-9              # release to first divider edge (0.6 to 0.75 ns at 1.1 x top)
 F_CNT = 5.9375e9
 NCYC_DCO = 8
 WARM_DCO = 10e-9                 # 1 % is enough for 1.1 x top
@@ -28,8 +28,8 @@ CNT_WINDOWS = [8, 16, 32]
 LAT_RUNS = [(15, "4ghz"), (23, "6ghz")]
 LAT_ALPHA = 0.75
 LAT_MASH0 = (2 / 16, 0.0)
-LAT_NREG = 5                     # ratios registered after the release
-LAT_DUTY = [0.55] * 2 + [0.45] * 4   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4.. at 45 %
+LAT_NREG = 4                     # ratios registered after the release
+LAT_DUTY = [0.55] * 2 + [0.45] * 3   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4, 5 at 45 %
 LAT_TPRE = 2.5e-9                # hold to release: 2.5 ckp periods high, 2.5 low at 3.9375 GHz
 
 
@@ -119,7 +119,8 @@ def div_deck(title, f, rises, falls, regs, rst_fall, t_stop, vdd, tail, with_cnt
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
     d += ckv_drive(f) + ref_drive(rises, falls, vdd) + ratio_drive(regs, vdd)
     d += logic_drive("rst", [(0.0, 1), (rst_fall, 0)], vdd)
-    d += logic_drive("en", [(0.0, cnt_en)], vdd)
+    if with_cnt:
+        d += logic_drive("en", [(0.0, cnt_en)], vdd)
     d += "* the converter's stop input\ncstop div_rt 0 '2f*cscale'\n"
     d += f".control\ntran {1 / f / 50:.4e} {t_stop:.4e} uic\n{tail}.endc\n.end\n"
     return d
@@ -196,8 +197,7 @@ def latency_check(edges, ref_rises, regs, f, first_k):
     for e, k in zip(edges, ks):
         if 0 <= k < len(ref_rises):
             eps[k] = (e - ref_rises[k] - PHI) / T
-    last = max(k for k in ks if k < len(ref_rises))
-    for k in range(first_k, last + 1):
+    for k in range(first_k, len(ref_rises)):           # an edge at every ref, the last one too
         at = [e for e, kk in zip(edges, ks) if kk == k]
         prev = [e for e, kk in zip(edges, ks) if kk == k - 1]
         if len(at) != 1 or len(prev) != 1:

@@ -146,3 +146,43 @@ def test_nested_windows_catch_a_double_count():
     # two counts too many in the first 8 periods show in every window
     err = read_windows(extra_at=10e-9)
     assert min(err) >= 1.0 and max(err) > 1.0
+
+
+@pytest.mark.parametrize("f", [6.0e9, 7.2e9, 8.6e9])
+def test_walk_plan_copies_between_reloads(f):
+    T = 1.0 / f
+    rises, falls, regs, t_rel, t_stop = div.walk_plan(f, div.RATIOS)
+    e = [t_rel + div.WALK_DREL]
+    for r in div.RATIOS:
+        e.append(e[-1] + r * T)
+    for j in range(1, len(div.RATIOS)):
+        for lag in (2 * T, 4 * T):      # the copy: 1 to 2 ckp periods after ckl
+            c = falls[j] + div.CLKQ + lag
+            assert e[j - 1] + 0.3e-9 < c + T / 2 + 80e-12 < e[j] - 0.3e-9
+    assert min(b - a for a, b in zip(rises, falls)) >= 4 * T         # ref high 2 ckp periods or more
+    assert min(a - b for a, b in zip(rises[1:], falls)) >= 4 * T     # and low
+    assert t_stop > e[-1]
+    assert [r for _, r in regs] == div.RATIOS
+
+
+def walk_edges(f, seq, stuck=False):
+    rises, falls, regs, t_rel, t_stop = div.walk_plan(f, seq)
+    e = [t_rel + div.WALK_DREL]
+    for r in seq:
+        e.append(e[-1] + (r - (r & 1 if stuck else 0)) / f)
+    return np.array(e), t_rel
+
+
+def test_walk_errors():
+    f = 7.2e9
+    e, t_rel = walk_edges(f, div.RATIOS)
+    bad, seen, _ = div.walk_errors(e, f, div.RATIOS, t_rel, "t")
+    assert bad == 0 and sorted(seen) == list(range(14, 29))
+    e, _ = walk_edges(f, div.RATIOS, stuck=True)           # the swallow never stretches
+    bad, _, _ = div.walk_errors(e, f, div.RATIOS, t_rel, "t")
+    assert bad == 7
+    bad, _, _ = div.walk_errors(np.delete(e, -1), f, div.RATIOS, t_rel, "t")
+    assert bad == 8                                          # and the last period (16) missing
+    bad, _, _ = div.walk_errors(np.concatenate([[2e-9], walk_edges(f, div.RATIOS)[0]]), f, div.RATIOS,
+                                t_rel, "t")
+    assert bad == 1                                          # an edge while the divider is held
