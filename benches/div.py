@@ -410,8 +410,8 @@ def count_windows(work, cost, vdd):
     t_stop = t_last + 0.2e-9
     rises, falls = periodic_ref(w_max + 2)
     tp = 2.0 / F_CNT
-    # no prescaler here: ngspice's default chgtol (doc/notes/div-bench-cost.md)
-    d = deck_head("div bench: div_cnt windows")
+    # chgtol under its default here too: ckp_g stopped the default at ff_cold (div-step-collapse)
+    d = deck_head("div bench: div_cnt windows", slow=True)
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
     d += "* ckp: the prescaler's output inverters (2, 6 fins) and the parent's net\n"
     src = f"pulse(0 {{vdd}} 0.5n 15p 15p {tp / 2 - 15e-12:.5e} {tp:.5e})"
