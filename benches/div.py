@@ -17,6 +17,9 @@ CLKQ = 60e-12                    # logic flop clock-to-q after ckl (ref falling)
 SKEW = 2e-12                     # between ratio bits
 PHI = 400e-12                    # ref to div_rt in lock (architecture)
 RATIOS = [14, 17, 22, 25, 18, 21, 26, 19, 28, 23, 24, 27, 20, 15, 16]   # 3 to 5 bits flip a step
+# ratio walk: ref's edges follow the divider's, one period a ratio
+WALK_TPRE = 2e-9                 # hold to release (ckp at 1.1 x top is 3 GHz or more)
+WALK_DREL = 0.68e-9              # release to first divider edge (0.6 to 0.75 ns at 1.1 x top)
 F_CNT = 5.9375e9
 NCYC_DCO = 8
 WARM_DCO = 10e-9                 # 1 % is enough for 1.1 x top
@@ -25,8 +28,9 @@ CNT_WINDOWS = [8, 16, 32]
 LAT_RUNS = [(15, "4ghz"), (23, "6ghz")]
 LAT_ALPHA = 0.75
 LAT_MASH0 = (2 / 16, 0.0)
-LAT_NREG = 7                     # ratios registered after the release
-LAT_DUTY = [0.55] * 2 + [0.45] * 6   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4.. at 45 %
+LAT_NREG = 4                     # ratios registered after the release
+LAT_DUTY = [0.55] * 2 + [0.45] * 3   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4, 5 at 45 %
+LAT_TPRE = 2.5e-9                # hold to release: 2.5 ckp periods high, 2.5 low at 3.9375 GHz
 
 
 def deck_head(title, slow=False):
@@ -115,7 +119,8 @@ def div_deck(title, f, rises, falls, regs, rst_fall, t_stop, vdd, tail, with_cnt
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
     d += ckv_drive(f) + ref_drive(rises, falls, vdd) + ratio_drive(regs, vdd)
     d += logic_drive("rst", [(0.0, 1), (rst_fall, 0)], vdd)
-    d += logic_drive("en", [(0.0, cnt_en)], vdd)
+    if with_cnt:
+        d += logic_drive("en", [(0.0, cnt_en)], vdd)
     d += "* the converter's stop input\ncstop div_rt 0 '2f*cscale'\n"
     d += f".control\ntran {1 / f / 50:.4e} {t_stop:.4e} uic\n{tail}.endc\n.end\n"
     return d
@@ -192,8 +197,7 @@ def latency_check(edges, ref_rises, regs, f, first_k):
     for e, k in zip(edges, ks):
         if 0 <= k < len(ref_rises):
             eps[k] = (e - ref_rises[k] - PHI) / T
-    last = max(k for k in ks if k < len(ref_rises))
-    for k in range(first_k, last + 1):
+    for k in range(first_k, len(ref_rises)):           # an edge at every ref, the last one too
         at = [e for e, kk in zip(edges, ks) if kk == k]
         prev = [e for e, kk in zip(edges, ks) if kk == k - 1]
         if len(at) != 1 or len(prev) != 1:
@@ -222,6 +226,13 @@ def mash11(alpha, n, a1, a2):
     return y
 
 
+def lat_pre(duty, n=3):
+    """ref of the latency, release and power decks: hold on ref 0, release on ref 1 after LAT_TPRE, then
+    reference periods."""
+    rises = [T0] + [T0 + LAT_TPRE + k * TREF for k in range(n - 1)]
+    return rises, [T0 + LAT_TPRE / 2] + [r + duty * TREF for r in rises[1:]]
+
+
 def lat_plan(nint, d_release, d_ref=0.0):
     """Ratios and ref edges of a latency run: MASH 1-1 ratios registered on ckl 1.., the ref after the
     release moved once so that the offsets of the divider edges (from ref at the pin, d_ref after its
@@ -229,16 +240,18 @@ def lat_plan(nint, d_release, d_ref=0.0):
     f = (nint + LAT_ALPHA) / TREF
     T = 1.0 / f
     regs = [nint] + [nint + d for d in mash11(LAT_ALPHA, LAT_NREG, *LAT_MASH0)]   # ckl 0 .. NREG
-    e = [T0 + TREF + d_release, T0 + TREF + d_release + regs[0] * T]                # edges 1, 2
+    t_rel = T0 + LAT_TPRE
+    e = [t_rel + d_release, t_rel + d_release + regs[0] * T]                        # edges 1, 2
     for k in range(2, LAT_NREG + 2):
         e.append(e[-1] + regs[k - 1] * T)
     off = [0.0]
     for k in range(2, len(e)):
         off.append(off[-1] + regs[k - 1] * T - TREF)
     shift = PHI - (max(off) + min(off)) / 2
-    rises = [T0, T0 + TREF] + [e[1] - shift - d_ref + (k - 2) * TREF for k in range(2, len(e) + 1)]
+    rises = [T0, t_rel] + [e[1] - shift - d_ref + (k - 2) * TREF for k in range(2, len(e) + 1)]
     duty = [LAT_DUTY[0], LAT_DUTY[0]] + LAT_DUTY
-    falls = [r + duty[min(k, len(duty) - 1)] * TREF for k, r in enumerate(rises)]
+    falls = [T0 + LAT_TPRE / 2] + [r + duty[min(k, len(duty) - 1)] * TREF for k, r in enumerate(rises)
+                                   if k >= 1]
     return f, regs, rises, falls
 
 
@@ -265,48 +278,102 @@ def measure_dco(work, cost, vdd):
     return f[1], f[0]
 
 
-def walk_run(work, cost, vdd, tag, f, seq, slow=False):
-    """Ratios seq, one a reference period from ckl 1, 50 % ref; release on ref 1."""
-    n = len(seq) + 2
-    rises, falls = periodic_ref(n)
-    regs = [(0.0, seq[0])] + [(falls[k], r) for k, r in enumerate(seq[1:], start=1)]
-    t_release = rises[1]
-    t_stop = falls[len(seq)] + 3e-9 if len(seq) > 1 else t_release + 2.5 * seq[0] / f + 1e-9
+def walk_plan(f, seq):
+    """ref edges of the ratio walk. The divider edges E_j are predicted from the release (WALK_DREL); ratio
+    seq[j] is registered on ckl j so that its copy (1 to 2 ckp periods after ckl) falls half-way between
+    the reloads before E_(j-1) and E_j, and shapes the period from E_j to E_(j+1). ref rises half-way
+    between two ckl."""
+    T = 1.0 / f
+    t_rel = T0 + WALK_TPRE
+    e = [t_rel + WALK_DREL]
+    for r in seq:
+        e.append(e[-1] + r * T)
+    reload = [x - T / 2 - 80e-12 for x in e]     # the ckp edge that samples t, half a period before ckd
+    rises, falls = [T0, t_rel], [T0 + WALK_TPRE / 2]
+    for j in range(1, len(seq)):
+        falls.append((reload[j - 1] + reload[j]) / 2 - 3 * T)
+        if j >= 2:
+            rises.append((falls[j - 1] + falls[j]) / 2)
+    regs = [(0.0, seq[0])] + [(falls[j], r) for j, r in enumerate(seq[1:], start=1)]
+    return rises, falls, regs, t_rel, e[-1] + 0.4e-9
+
+
+def walk_errors(edges, f, seq, t_release, tag):
+    """Period j after the release must be seq[j] DCO cycles; early edges and missing periods are errors."""
+    bad, seen = 0, []
+    early = edges[(edges > 1e-9) & (edges < t_release)]
+    if len(early):
+        print(f"{tag}: {len(early)} div_rt edge(s) while mmd_rst holds the divider", file=sys.stderr)
+        bad += len(early)
+    edges = edges[edges >= t_release]
+    if len(edges) < 2:
+        raise ngrun.BenchError(f"{tag}: fewer than two divider edges after the release")
+    for j, (a, b) in enumerate(zip(edges[:-1], edges[1:])):
+        n = (b - a) * f
+        want = seq[min(j, len(seq) - 1)]
+        if abs(n - round(n)) > 0.25 or int(round(n)) != want:
+            print(f"{tag}: period {j} at {a * 1e9:.3f} ns is {n:.3f} DCO cycles, registered {want}",
+                  file=sys.stderr)
+            bad += 1
+        else:
+            seen.append(want)
+    if len(edges) - 1 < len(seq):
+        print(f"{tag}: {len(seq) - len(edges) + 1} period(s) missing", file=sys.stderr)
+        bad += len(seq) - len(edges) + 1
+    return bad, seen, (edges[0] - t_release) * 1e12
+
+
+def walk_run(work, cost, vdd, tag, f, seq):
+    """Ratios seq at f, one period each (walk_plan)."""
+    rises, falls, regs, t_release, t_stop = walk_plan(f, seq)
     tail = f"wrdata {tag}.txt v(div_rt) v(xrt.q1b) v(xrt.ckd)\n"
     _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, regs, falls[0] + CLKQ,
+                                       t_stop, vdd, tail), work, tag)
+    cost.add(dev, it)
+    t, (rt, q1b, ckd) = read_wrdata(os.path.join(work, f"{tag}.txt"), 3)
+    th = vdd / 2
+    bad, seen, release_ps = walk_errors(crossings(t, rt, th), f, seq, t_release, tag)
+    return bad, seen, retime_margin(t, q1b, ckd, th, t_release, 1.0 / f), release_ps
+
+
+def held_run(work, cost, vdd, tag, f, r, slow=False):
+    """Ratio r held from before the release, 50 % ref, release on ref 1; two and a half periods."""
+    rises, falls = periodic_ref(3)
+    t_release = rises[1]
+    t_stop = t_release + 2.5 * r / f + 1e-9
+    tail = f"wrdata {tag}.txt v(div_rt) v(xrt.q1b) v(xrt.ckd)\n"
+    _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, [(0.0, r)], falls[0] + CLKQ,
                                        t_stop, vdd, tail, slow=slow), work, tag)
     cost.add(dev, it)
     t, (rt, q1b, ckd) = read_wrdata(os.path.join(work, f"{tag}.txt"), 3)
     th = vdd / 2
-    changes = [(t0 + CLKQ, r) for t0, r in regs]
-
-    def ratio_at(x):
-        r = changes[0][1]
-        for t0, rr in changes:
-            if x >= t0:
-                r = rr
-        return r
-
-    bad, seen, release_ps = period_errors(crossings(t, rt, th), f, ratio_at, t_release, tag)
+    bad, seen, release_ps = period_errors(crossings(t, rt, th), f, lambda x: r, t_release, tag)
     return bad, seen, retime_margin(t, q1b, ckd, th, t_release, 1.0 / f), release_ps
 
 
-def latency_run(work, cost, vdd, nint, tag):
-    """Calibrate the release (ref 1 to the first divider edge), then the MASH run."""
+def release_meas(t_rel, vdd):
+    """Measures of ref 1 to the first divider edge (d_rel) and to ref at the pin (d_ref)."""
+    return (f"meas tran tcal when v(div_rt)={vdd / 2:.4f} rise=1 td={t_rel:.6e}\n"
+            f"meas tran tpin when v(ref)={vdd / 2:.4f} rise=1 td={t_rel:.6e}\n"
+            f"let d_rel = tcal - {t_rel:.6e}\nprint d_rel\n"
+            f"let d_ref = tpin - {t_rel:.6e}\nprint d_ref\n")  # from the ref source's edge
+
+
+def latency_run(work, cost, vdd, nint, tag, cal=None):
+    """The MASH run, after a release run that gives (d_rel, d_ref) unless cal has them (the power run's, at
+    the same frequency and release instant)."""
     f = (nint + LAT_ALPHA) / TREF
-    rises, falls = periodic_ref(3, LAT_DUTY[0])
-    regs = [(0.0, nint)]
-    t_stop = rises[1] + 2.5e-9
-    tail = (f"meas tran tcal when v(div_rt)={vdd / 2:.4f} rise=1 td={rises[1]:.6e}\n"
-            f"meas tran tpin when v(ref)={vdd / 2:.4f} rise=1 td={rises[1]:.6e}\n"
-            f"let d_rel = tcal - {rises[1]:.6e}\nprint d_rel\n"
-            f"let d_ref = tpin - {rises[1]:.6e}\nprint d_ref\n")  # from the ref source's edge
-    figs, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag} release", f, rises, falls, regs,
-                                          falls[0] + CLKQ, t_stop, vdd, tail, slow=True),
-                                 work, f"{tag}_cal", want=["d_rel", "d_ref"])
-    cost.add(dev, it)
-    d_rel = figs["d_rel"]
-    f, regs, rises, falls = lat_plan(nint, d_rel, figs["d_ref"])
+    if cal is None:
+        rises, falls = lat_pre(LAT_DUTY[0])
+        t_stop = rises[1] + 2.5e-9
+        figs, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag} release", f, rises, falls, [(0.0, nint)],
+                                              falls[0] + CLKQ, t_stop, vdd, release_meas(rises[1], vdd),
+                                              slow=True),
+                                     work, f"{tag}_cal", want=["d_rel", "d_ref"])
+        cost.add(dev, it)
+        cal = (figs["d_rel"], figs["d_ref"])
+    d_rel = cal[0]
+    f, regs, rises, falls = lat_plan(nint, d_rel, cal[1])
     regt = [(0.0, regs[0])] + [(falls[k], r) for k, r in enumerate(regs[1:], start=1)]
     t_stop = rises[-1] + PHI + 1e-9
     tail = f"wrdata {tag}.txt v(div_rt) v(ref)\n"
@@ -343,6 +410,7 @@ def count_windows(work, cost, vdd):
     t_stop = t_last + 0.2e-9
     rises, falls = periodic_ref(w_max + 2)
     tp = 2.0 / F_CNT
+    # chgtol under its default here too: ckp_g stopped the default at ff_cold (div-step-collapse)
     d = deck_head("div bench: div_cnt windows", slow=True)
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
     d += "* ckp: the prescaler's output inverters (2, 6 fins) and the parent's net\n"
@@ -410,18 +478,20 @@ def cnt_errors(counts, windows, f):
 
 
 def power_run(work, cost, vdd):
-    """Divider supply power at 5.9375 GHz, ratio 24, counting, over the reference period the release opens."""
-    rises, falls = periodic_ref(3)
+    """Divider supply power at 5.9375 GHz, ratio 24, counting, over the reference period the release opens.
+    The release instant is the latency runs', so the run also gives the 5.9375 GHz run its (d_rel, d_ref):
+    the first divider edge after the release does not depend on the ratio (the counter is held at 2)."""
+    rises, falls = lat_pre(0.5)
     tail = (f"meas tran ivdd avg i(vdd) from={rises[1]:.6e} to={rises[2]:.6e}\n"
-            "let idd_avg = ivdd\nprint idd_avg\n")
+            "let idd_avg = ivdd\nprint idd_avg\n" + release_meas(rises[1], vdd))
     d = div_deck("div bench: power", F_CNT, rises, falls, [(0.0, 24)], falls[0] + CLKQ, rises[2] + 0.1e-9,
                  vdd, tail, with_cnt=True, cnt_en=1)
-    figs, dev, it, _ = ngrun.run(d, work, "power", want=["idd_avg"])
+    figs, dev, it, _ = ngrun.run(d, work, "power", want=["idd_avg", "d_rel", "d_ref"])
     cost.add(dev, it)
     power_mw = -figs["idd_avg"] * vdd * 1e3
     if not power_mw > 0:
         raise ngrun.BenchError("power: supply current has the wrong sign")
-    return power_mw
+    return power_mw, (figs["d_rel"], figs["d_ref"])
 
 
 def main():
@@ -438,8 +508,10 @@ def main():
     if sys.argv[1:] == ["lat"]:
         # bench divlat: ratio latency at 3.9375 and 5.9375 GHz, 55 % then 45 % duty
         lat = {}
+        power_mw, cal6 = power_run(work, cost, vdd)
         for nint, tag in LAT_RUNS:
-            lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}")
+            cal = cal6 if abs((nint + LAT_ALPHA) / TREF - F_CNT) < 1.0 else None
+            lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}", cal)
         print(f"latency_errors = {sum(v[0] for v in lat.values())}")
         for tag, (e, f, lo, hi, d_rel) in lat.items():
             print(f"latency_errors_{tag} = {e}")
@@ -448,7 +520,7 @@ def main():
                 print(f"latency_eps_lo_{tag}_d{d} = {lo[d / 100]:.3f}")
                 print(f"latency_eps_hi_{tag}_d{d} = {hi[d / 100]:.3f}")
             print(f"latency_release_{tag}_ps = {d_rel * 1e12:.1f}")
-        print(f"power_mw = {power_run(work, cost, vdd):.4f}")
+        print(f"power_mw = {power_mw:.4f}")
         cost.report()
         return
     if sys.argv[1:]:
@@ -470,7 +542,7 @@ def main():
             errors += 1
 
     # ---- lowest band, ratio 14
-    bad, seen_low, m, _ = walk_run(work, cost, vdd, "low", flow, [14], slow=True)
+    bad, seen_low, m, _ = held_run(work, cost, vdd, "low", flow, 14, slow=True)
     errors += bad
     if len(seen_low) < 2:
         print("low: fewer than two whole periods", file=sys.stderr)
