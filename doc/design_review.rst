@@ -388,3 +388,19 @@ below.
        0 of 120 over 1 %, worst +0.81 % (doc/notes/sw-gdco-resolution.md).
      - ``tests/test_bringup.py`` (seed 19 an ordinary case; 40 seeds with ``BRINGUP_SEEDS``).
      - stands
+   * - W8
+     - STATUS read FAIL with no reason bit for one reference cycle: the sticky bit was set on the edge
+       after the sequencer entered FAIL.
+     - minor
+     - Each reason bit reads as the sticky bit or the sequencer's set pulse; the driver reads STATUS once
+       (doc/notes/sw-fail-reason-lag.md).
+     - ``tests/test_bringup.py`` (cal_fail, acq_fail).
+     - stands
+   * - W9
+     - The header's circuit fault was caught by the project's push row, not by a row of the model as the
+       specification asks.
+     - minor
+     - The fault names ``supply_ripple``; the model bench with the slip reads 112 ps against 60 (tt,
+       wire = 1).
+     - ``[[fault]]`` ``dco_cascode_gate_vv`` in ``signoff/conrill.toml``.
+     - stands
