@@ -38,6 +38,11 @@ through benches/lib/ngrun.py. Figures, printed as `name = number`:
   stage2_step_ps, stage2_err_ps  en2's width fitted against stage 2's count (stage 2 alone)
   en2_resid_err_ps   rms of en2's width minus the true residue (en1 falling - that last crossing), mean
                      removed: the error the residue path adds before stage 2 counts
+  resid_gain, resid_track_ps, stop_spread_ps
+                     stage 2's input against stage 1's error, with no last edge defined: the slope of en2's
+                     width, window to window, against minus stage 1's error (1 when stage 2 sees the whole
+                     residue), the rms of what is left, and the rms place of ring 1's last crossing after
+                     en1 falls (step / sqrt(12) for a ring that stops at once)
   held_drift_ps, held_drift_mean_ps
                      ring 1's held phase moving over the idle span: the part-way node's change from 50 ps
                      after en1 falls to 5 ps before it rises again, over the ring nodes' slew at mid-rail,
@@ -391,6 +396,27 @@ def residue_figures(rs, y2):
     return out
 
 
+def tracking_figures(dw2, err1, resid):
+    """What the MASH needs of stage 2, read without defining the last edge: window to window, en2's width
+    must change by minus stage 1's error (err1 = fitted y1 * step + offset - interval = e1[n-1] - e1[n]).
+    dw2, err1: (s) pairs of consecutive analysed windows; resid: (s) en1 falling - ring 1's last crossing.
+    resid_gain is the slope of dw2 against -err1 (1 when stage 2 sees the whole residue), resid_track_ps
+    the rms of dw2 + err1 (what the MASH leaves before stage 2's own quantization), stop_spread_ps the
+    rms of the last crossing's place: step / sqrt(12) for a ring that stops at once, more for one that
+    runs on after en1 falls and slows."""
+    out = {}
+    ok = ~(np.isnan(dw2) | np.isnan(err1))
+    if ok.sum() > 2 and np.ptp(err1[ok]) > 0:
+        out["resid_gain"] = float(np.polyfit(-err1[ok], dw2[ok], 1)[0])
+        out["resid_track_ps"] = float(np.sqrt(np.mean((dw2[ok] + err1[ok]) ** 2))) * 1e12
+    else:
+        print("tdc: stage 2's tracking of the residue not measured: too few windows with en2", file=sys.stderr)
+    r = resid[~np.isnan(resid)]
+    if len(r) > 2:
+        out["stop_spread_ps"] = float(r.std()) * 1e12
+    return out
+
+
 def header_param(name):
     text = open(ngrun.env("SIGNOFF_HEADER")).read()
     m = re.search(rf"^\s*\.param\s+{name}\s*=\s*([0-9.eE+-]+)", text, re.M)
@@ -536,6 +562,13 @@ def main():
             [errm[k * seg_len:(k + 1) * seg_len] * 1e12 for k in range(n_seg)])
     out["power_mw"] = float(np.mean([s["power"] for s in segs])) * 1e3
     out.update(residue_figures(np.vstack([s["resid"] for s in segs]), np.concatenate([s["y2"] for s in segs])))
+    dw2, e1p = [], []
+    for k, sg in enumerate(segs):
+        w2 = sg["resid"][:, 3]
+        dw2.append(w2[1:] - w2[:-1])
+        e1p.append(err1[k * seg_len:(k + 1) * seg_len][1:])
+    out.update(tracking_figures(np.concatenate(dw2), np.concatenate(e1p),
+                                np.concatenate([sg["resid"][:, 2] for sg in segs])))
     if not short:
         tt = res["tight"]
         n = N_TIGHT

@@ -97,3 +97,16 @@ def test_decode_stage1():
 def _ring_bits():
     for n in range(32):
         yield [(n >> k) & 1 for k in range(5)]
+
+
+def test_tracking_figures():
+    rng = np.random.default_rng(3)
+    e1 = rng.uniform(0, 9e-12, 41)
+    err1 = e1[:-1] - e1[1:]                              # stage 1's error, window to window
+    w2 = 40e-12 + e1[1:]                                 # en2's width follows the residue
+    dw2 = np.diff(np.append(40e-12 + e1[0], w2))
+    figs = tdc.tracking_figures(dw2, err1, 9e-12 - e1)
+    assert abs(figs["resid_gain"] - 1) < 1e-6 and figs["resid_track_ps"] < 1e-6
+    assert abs(figs["stop_spread_ps"] - 9 / math.sqrt(12)) < 0.6
+    half = tdc.tracking_figures(0.5 * dw2, err1, 9e-12 - e1)
+    assert abs(half["resid_gain"] - 0.5) < 1e-6
