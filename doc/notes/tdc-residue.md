@@ -89,3 +89,8 @@ The bench at the six points after the fix (40 cycles, commit c59e30f; doc/notes/
 rms; MASH word 12.2, 15.7, 17.8, 27.9, 9.8, 13.0 ps rms against stage 1's 4.2 to 8.5. The direction term
 grows with the chains' delay (slow corner, doubled wire); stage 2 now counts inside one ring period at
 every point (stage2_step_ps 3.8 to 11.0).
+
+## The one-path detection, tried (2026-12-21)
+The pseudo-differential stage 1 with a falling-edge detector on every true and complement phase made C1
+the same for both directions (45.6 to 46.1 ps at tt, nominal devices), but stage 2 still did not follow
+stage 1's error: the ring runs on after en1 falls. Not landed; doc/notes/tdc-second-order.md.
