@@ -25,7 +25,7 @@ but not the MASH, for a cause found on the way: the ring does not stop when en1 
 
 ## 2 Failures met, in order, with cause and fix
 
-Scratch decks outside the tree (working tree of 2026-12-21 04:40 to 05:56): "bench scratch" is the
+Scratch decks outside the tree (working tree of 2026-12-21 04:40 to 06:14): "bench scratch" is the
 bench's own deck and analysis (`deck()`, `run_segment()`, `main()` of benches/tdc.py) with 8 warm-up and
 16 analysed cycles and the point's named draw; "ring deck" is tdc_gro_pd alone, free running, with the
 loads of tdc.sp; "MASH deck" is ring 1, the residue block and ring 2 with en1 from a PWL through two
@@ -78,6 +78,13 @@ largest step; its stage-1 count is unwrapped modulo 10 from the known window.
    at one point and not at the other. Not separated: the l = 150 nm stage's slow fall at ss_hot, and what
    the mismatch draw does to the ten detectors.
 
+7. **The landed ring with its enable devices next to the output** (both rings, nothing else changed;
+   bench scratch, tt, wire = 1, draw1, 16 cycles, 420 devices, 1.21 M device evaluations a cycle, 209 s):
+   stop_spread_ps 3.89 against step / sqrt(12) = 3.43 (4.54 against 2.51 as landed, 40 cycles), so the
+   ring now stops at once; the step grew to 11.87 ps (8.68); C1 by direction -8.4 ps, resid_gain 0.20,
+   resid_track_ps 7.03, MASH word 5.04 ps rms against stage 1's 4.72. With a hard stop the two-parity
+   detection's direction term is what is left: both fixes are needed together.
+
 ## 3 Why it was not landed
 
 It does not yet give a second order, the ring misses the step budget at ss_hot, wire = 2, and it costs
@@ -108,9 +115,10 @@ on after en1 falls too, so a one-path detection alone will not give it a second 
 
 ## 5 Next, in order
 
-1. A hard stop: the enable devices next to the output (shown to make stage 2 follow, item 5) with the
+1. A hard stop: the enable devices next to the output (it made stage 2 follow in the MASH deck, item 5,
+   and brought stop_spread_ps to step / sqrt(12) on the landed ring, item 7), with the pseudo-differential
    ring brought back under 15 ps at ss_hot, wire = 2 (wider stages or fewer buffer loads on the
-   complement half), and stop_spread_ps near step / sqrt(12) at the six points.
+   complement half) and still over 6.25 ps at ff_cold, wire = 1.
 2. resid_gain within a few per cent of 1 at the six points with their draws, then C1 by direction
    against the buffered phases.
 3. Then the decode's SECOND_ORDER = 1 (the bench's MASH word is bit-exact to it: tests/test_rtl_tdc_decode.py
