@@ -102,16 +102,21 @@ stop_spread_ps (the rms place of the last ring crossing after en1 falls: step / 
 stops at once). benches/tdc.py, function `tracking_figures`.
 
 On the landed converter (`signoff sim signoff/conrill.toml tdc --corner C --at wire=W`, 40 analysed
-cycles, the point's named draw, commit 2769ef8, whose circuit is the landed one; the other figures are
-those of the reads at the end of doc/notes/tdc-front-reset.md to the last digit):
+cycles, the point's named draw, commit 2769ef8, whose circuit is the landed one; at tt and ss_hot the
+other figures are those of the reads at the end of doc/notes/tdc-front-reset.md to the last digit):
 
 | point | draw | step ps | resid_gain | resid_track_ps | stop_spread_ps | step / sqrt(12) | C1 by direction ps | M evals | wall |
 |---|---|---|---|---|---|---|---|---|---|
 | tt, w1 | draw1 | 8.679 | 0.642 | 9.87 | 4.54 | 2.51 | 6.93 | 59.01 | 7 min 33 s |
 | ss_hot, w2 | draw4 | 14.644 | 0.839 | 22.78 | 8.53 | 4.23 | 13.76 | 42.79 | 5 min 29 s |
+| ff_cold, w1 | draw5 | 6.751 | 1.054 | 3.89 | 2.81 | 1.95 | 4.31 | 75.99 | 8 min 31 s |
 
-The landed ring's last crossing spreads over about twice what a ring that stops at once gives: it runs
-on after en1 falls too, so a one-path detection alone will not give it a second order.
+At ff_cold, wire = 1 (working tree of 06:07, the code of commit 2769ef8) stage 2 follows (MASH word
+6.50 ps rms, against 0.71 step = 4.79 ps for an ideal second order and stage 1's 4.24 ps): there the
+direction term and the run-on are smallest.
+
+The landed ring's last crossing spreads over 1.4 to 2 times what a ring that stops at once gives: it
+runs on after en1 falls too, so a one-path detection alone will not give it a second order.
 
 ## 5 Next, in order
 
