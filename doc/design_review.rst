@@ -384,10 +384,11 @@ below.
      - g_dco from the K_DCO legs misses 1 % on 5 of 120 bring-ups over 40 plant seeds (one converter
        step is about 1/180 of the legs' phase difference).
      - minor
-     - Each leg's phase from four reads at each end (cycles 4 to 7 and 13 to 16), legs still 16 cycles:
-       0 of 120 over 1 %, worst +0.81 % (doc/notes/sw-gdco-resolution.md).
-     - ``tests/test_bringup.py`` (seed 19 an ordinary case; 40 seeds with ``BRINGUP_SEEDS``).
-     - stands
+     - None landed: four reads at each end of each leg brought the 120 bring-ups within 1 %, but a read
+       late in a leg saturates the converter at ff_cold, wire = 2 and calibration failed there
+       (doc/notes/sw-gdco-resolution.md, attempt 1).
+     - ``tests/test_bringup.py`` (a strict expected failure at seed 19).
+     - open (``gdco_resolution``)
    * - W8
      - STATUS read FAIL with no reason bit for one reference cycle: the sticky bit was set on the edge
        after the sequencer entered FAIL.

@@ -123,8 +123,8 @@ module conrill_seq #(
     endfunction
 
     logic signed [31:0] d_sum, d_dif;
-    assign d_dif = d_a - d_b;         // 36 intervals x 128 LSB x K_DCO / f_ref, Q.16
-    assign d_sum = d_a + d_b;         // 72 x s(c0)
+    assign d_dif = d_a - d_b;         // 12 intervals x 128 LSB x K_DCO / f_ref, Q.16
+    assign d_sum = d_a + d_b;         // 24 x s(c0)
 
     logic release_now;
     assign release_now = ((st == REL) && (sub == 2'd1)) || ((st == KREL) && (cnt == 10'd1));
@@ -227,21 +227,16 @@ module conrill_seq #(
                         sample_bad <= 1'b0;
                     end
                 end
-                // each leg: phase at cycles 13 to 16 summed, less cycles 4 to 7 (9 intervals x 4 reads)
                 KLEG: begin
-                    if (((cnt >= 10'd4 && cnt <= 10'd7) || cnt >= 10'd13) && sat) sample_bad <= 1'b1;
+                    if ((cnt == 10'd4 || cnt == 10'd16) && sat) sample_bad <= 1'b1;
                     if (cnt == 10'd4) begin
-                        if (sub == 2'd0) phi_a0 <= -phi; else phi_b0 <= -phi;
-                    end else if (cnt >= 10'd5 && cnt <= 10'd7) begin
-                        if (sub == 2'd0) phi_a0 <= phi_a0 - phi; else phi_b0 <= phi_b0 - phi;
-                    end else if (cnt >= 10'd13 && cnt <= 10'd15) begin
-                        if (sub == 2'd0) phi_a0 <= phi_a0 + phi; else phi_b0 <= phi_b0 + phi;
+                        if (sub == 2'd0) phi_a0 <= phi; else phi_b0 <= phi;
                     end else if (cnt == 10'd16) begin
                         cnt <= '0;
                         if (sub == 2'd0) begin
-                            d_a <= phi_a0 + phi; sub <= 2'd1; fine_open <= c0 + 8'd64;
+                            d_a <= phi - phi_a0; sub <= 2'd1; fine_open <= c0 + 8'd64;
                         end else begin
-                            d_b <= phi_b0 + phi; sub <= 2'd0; mmd_rst <= 1'b1; st <= GDIV;
+                            d_b <= phi - phi_b0; sub <= 2'd0; mmd_rst <= 1'b1; st <= GDIV;
                         end
                     end
                 end
@@ -250,8 +245,8 @@ module conrill_seq #(
                         if (sample_bad || d_dif <= 0) begin
                             set_cal_fail <= 1'b1; st <= FAIL;
                         end else begin
-                            // g = 36 x 128 x K_nom / f_ref / d_dif
-                            div_num <= 40'(kdco_nom) * 40'd1179648;
+                            // g = 12 x 128 x K_nom / f_ref / d_dif
+                            div_num <= 40'(kdco_nom) * 40'd393216;
                             div_den <= 24'(d_dif);
                             div_start <= 1'b1; sub <= 2'd1;
                         end

@@ -13,14 +13,19 @@ converter step of quantization. Over 12 cycles and 128 codes the ramps differ by
 channel (1,536·K_DCO / (f_ref·f_DCO·step)), so one step is 0.55 % of g_dco and the four reads together
 can move it by up to 1.1 %. The values read back fall on levels about 0.55 % apart.
 
-**Fix.** Each leg's phase is now the sum of the reads at cycles 13 to 16 less the sum at cycles 4 to 7
-(conrill_seq, state KLEG): four reads at each end, 9 intervals between their centres, 36 interval-reads
-in all against 12, so the quantization of one read weighs about 0.6 of what it did and the legs keep the
-architecture's 16 cycles (start-up time unchanged). The constant of g = 36 x 128 x K_nom / f_ref / d_dif
-follows; the frequency-lock estimate c* = c0 + 64 d_sum / d_dif is a ratio and is unchanged. Any
-saturated read among the eight voids the leg as before.
+**Fix.** Open, since it lies in the sequencer. Legs read over 32 cycles would bring one step to 0.2 % and
+the worst case to about 0.45 %, for 160 ns more start-up (lock at about 1.84 µs against 3 µs). The
+converter's second stage, once it cancels the first stage's error, would do the same without the longer
+legs. The test keeps seed 1 and lists seed 19 (20.5 + 2⁻⁶, +1.33 %) as a strict expected failure.
 
-After the change, over plant seeds 1 to 40 (`BRINGUP_SEEDS=1,...,40 python3 -m pytest -q
-tests/test_bringup.py`, working tree of 2026-12-21 04:55): 0 of 120 read-backs lie outside 1 %; the rms
-errors are 0.29 %, 0.31 % and 0.38 % for 16 + 2⁻⁶, 20.5 + 2⁻⁶ and 23.75, the worst +0.81 % (20.5 + 2⁻⁶,
-seed 14). Seed 19 reads +0.23 %, and its case is an ordinary test again.
+**Attempt 1 (not landed).** Each leg's phase taken as the sum of the reads at cycles 13 to 16 less the sum
+at cycles 4 to 7 (four reads at each end, 9 intervals between their centres; the legs keep the
+architecture's 16 cycles), with any saturated read among the eight voiding the leg. Over plant seeds 1 to
+40 on the cycle plant's defaults all 120 read-backs came within 1 % (rms 0.29 to 0.38 %, worst +0.81 %;
+working tree of 2026-12-21 04:55). But the model bench's lock-time run at ff_cold, wire = 2 (plant from
+that point's measured DCO, with the fine cells of the redrawn header) found no lock at N = 16 + 2⁻⁶, seed
+2: the phase ramp of a leg reaches the converter's 1.5 ns range within cycles 13 to 15, so a summed read
+saturated and calibration failed, where the two single reads at cycles 4 and 16 did not (the same plant,
+RTL before and after, 2026-12-21 06:25). Reads that avoid the range's end need a leg that starts its ramp
+from the other side of the window, or legs at ±32 codes, which halve the ramp but also the difference
+that sets the resolution; neither was run.
