@@ -13,10 +13,12 @@ ripples with the step grid (about 2 MHz a period) and a code's frequency moved b
 window's place; at 126 steps a period, windows from 1.0 and from 1.5 ns after the code edge to 3.0 ns gave
 every step within 0.06 LSB of each other. After the carry into bit 7 the bias settles for about 1 ns.
 
-Codes: 120 to 136, then 255 and 0 (the ends give the LSB, as the dco bench's dnl_lsb). The fine word in
-lock moves a few codes around its lock value, which the band search leaves between 64 and 191; 120 to 136
-holds the largest carry of the binary cells (127 -> 128, bit 7 against bits 0 to 6, the step that mismatch
-moves most) with the carries of bits 3 and below on both sides of it.
+Codes: the steps that swap one 64-LSB unit of the header against the six binary cells (63 -> 64,
+127 -> 128, 191 -> 192: 127 LSB of current change sides, the most that any step of the split moves), each
+read as its two codes one after the other, then 255 and 0 (the ends give the LSB, as the dco bench's
+dnl_lsb). The band search leaves the fine word in lock between 64 and 191, and the loop toggles a few
+codes around it, so these three are the worst steps it can meet. CONRILL_DNL_CODES=window reads codes
+120 to 136 one after the other instead (the setting of the binary header, kept to compare the two).
 
 Band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not depend on
 the band to first order. The band is fixed: the one that holds 5.9375 GHz with nominal devices at the
@@ -31,7 +33,7 @@ each locked point (DRAWS_OF, a different three at each); CONRILL_DNL_DRAWS (for 
 mismatch, to compare with the dco bench's dnl_lsb.
 
 Printed (every figure measured in this run; a failed run, measure or check stops the bench):
-  dnl_mm_lsb       one line a draw: largest |f(k+1) - f(k) - LSB| / LSB over k = 120..135,
+  dnl_mm_lsb       one line a draw: largest |f(k+1) - f(k) - LSB| / LSB over the steps read,
                    LSB = (f(255) - f(0)) / 255 of the same draw
   dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
   draws, band      how many draws, and the band
@@ -53,12 +55,13 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from dco import pwl  # noqa: E402
 
 DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
-CODES = list(range(120, 137))
+UNIT_STEPS = [(127, 128), (63, 64), (191, 192)]
+WINDOW_CODES = list(range(120, 137))
 ENDS = [255, 0]
 BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
 
 RAMP = 100e-12
-SETTLE = 1.0e-9         # the carry into bit 7 disturbs the bias for about 1 ns (0.6 LSB at 0.3 ns)
+SETTLE = 1.0e-9         # the binary header's carry into bit 7 disturbed its bias for about 1 ns
 WINDOW = 1.5e-9
 MIN_PERIODS = 7
 TAIL = 0.2e-9
@@ -96,6 +99,16 @@ def parse_draws(text):
     return out
 
 
+def read_plan(text):
+    """'' or 'units' -> the unit steps; 'window' -> codes 120..136. Returns (codes in order, steps)."""
+    key = text.strip().lower() or "units"
+    if key == "units":
+        return [c for st in UNIT_STEPS for c in st], list(UNIT_STEPS)
+    if key == "window":
+        return list(WINDOW_CODES), [(k, k + 1) for k in WINDOW_CODES[:-1]]
+    raise ngrun.BenchError(f"CONRILL_DNL_CODES is '{text}', not 'units' or 'window'")
+
+
 # ---- measurement ----------------------------------------------------------------
 
 def falling_edges(t, v, level):
@@ -128,27 +141,29 @@ def code_freqs(edges, segments):
     return out
 
 
-def dnl(freqs):
-    """(largest |step - LSB| / LSB over CODES, LSB in Hz, code k of the worst step k -> k+1)."""
-    missing = [c for c in CODES + ENDS if c not in freqs]
+def dnl(freqs, steps):
+    """(largest |f(b) - f(a) - LSB| / LSB over the steps (a, b), LSB in Hz, code a of the worst step)."""
+    missing = sorted({c for st in steps for c in st} - set(freqs)) + [c for c in ENDS if c not in freqs]
     if missing:
         raise ngrun.BenchError(f"no frequency for codes {missing}")
     lsb = (freqs[255] - freqs[0]) / 255
     if not lsb > 0:
         raise ngrun.BenchError("fine range not positive (f(255) <= f(0))")
     worst, at = -1.0, None
-    for k in CODES[:-1]:
-        d = abs(freqs[k + 1] - freqs[k] - lsb) / lsb
+    for a, b in steps:
+        if b != a + 1:
+            raise ngrun.BenchError(f"step {a} -> {b} is not one code")
+        d = abs(freqs[b] - freqs[a] - lsb) / lsb
         if d > worst:
-            worst, at = d, k
+            worst, at = d, a
     return worst, lsb, at
 
 
 # ---- deck ------------------------------------------------------------------------
 
-def schedule(warm):
+def schedule(warm, codes):
     segs, t = [], warm
-    for c in CODES + ENDS:
+    for c in codes + ENDS:
         segs.append((c, t))
         t += SETTLE + WINDOW
     return segs, t + TAIL
@@ -216,8 +231,9 @@ def main():
             raise ngrun.BenchError(f"no named draws for corner {corner}, wire {wire:g}")
         seeds = list(DRAWS_OF[key])
 
+    codes, steps = read_plan(os.environ.get("CONRILL_DNL_CODES", ""))
     devs = flat_devices(read_subckts([ngrun.env("SIGNOFF_NETLIST"), DCO_SP]), "dco", "xd")
-    segments, t_end = schedule(WARM.get(corner, WARM_OTHER))
+    segments, t_end = schedule(WARM.get(corner, WARM_OTHER), codes)
     cost = ngrun.Cost()
     results = []
     table = ["draw,code,step_lsb"]
@@ -231,9 +247,9 @@ def main():
         cost.add(ndev, iters)
         t, v = read_wave(wave)
         freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)
-        worst, lsb, at = dnl(freqs)
+        worst, lsb, at = dnl(freqs, steps)
         results.append((seed, worst))
-        table += [f"{tag},{k},{(freqs[k + 1] - freqs[k]) / lsb:.5f}" for k in CODES[:-1]]
+        table += [f"{tag},{a},{(freqs[b] - freqs[a]) / lsb:.5f}" for a, b in steps]
         print(f"dnl: {corner} wire {wire:g} {tag}: lsb {lsb / 1e6:.4f} MHz, worst step {at} -> {at + 1} "
               f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, band {band} spans {freqs[0] / 1e9:.4f} to "
               f"{freqs[255] / 1e9:.4f} GHz",

@@ -28,14 +28,26 @@ def square(freq_of_t, t_end, dt=1e-12, vdd=0.7):
     return t, v
 
 
+CODES, STEPS = dnl.read_plan("window")
+
+
 def staircase_freqs(steps):
     """{code: Hz} with step k -> k+1 given in LSB for codes 120..135, ends at 0 and 255 for an LSB of LSB."""
     f = {120: F0}
-    for k in dnl.CODES[:-1]:
+    for k in CODES[:-1]:
         f[k + 1] = f[k] + steps.get(k, 1.0) * LSB
     f[0] = F0 - 120 * LSB
     f[255] = f[0] + 255 * LSB
     return f
+
+
+def full_freqs(steps):
+    """{code: Hz} for every code 0..255, step k -> k+1 given in LSB (1 LSB elsewhere), LSB from the ends."""
+    f = {0: F0 - 128 * LSB}
+    for k in range(255):
+        f[k + 1] = f[k] + steps.get(k, 1.0) * LSB
+    scale = 255 * LSB / (f[255] - f[0])
+    return {k: f[0] + (v - f[0]) * scale for k, v in f.items()}
 
 
 # ---- edges and periods ------------------------------------------------------------
@@ -56,7 +68,7 @@ def test_ls_period_exact_line():
 
 
 def test_code_freqs_reads_each_window():
-    segs, t_end = dnl.schedule(1e-9)
+    segs, t_end = dnl.schedule(1e-9, dnl.read_plan("")[0])
     f_of = {c: F0 + (c - 128) * 2 * LSB for c, _ in segs}
 
     def freq(x):
@@ -81,21 +93,21 @@ def test_code_freqs_short_window_fails():
 # ---- DNL from the steps -----------------------------------------------------------
 
 def test_dnl_uniform_is_zero():
-    worst, lsb, _ = dnl.dnl(staircase_freqs({}))
+    worst, lsb, _ = dnl.dnl(staircase_freqs({}), STEPS)
     assert lsb == pytest.approx(LSB, rel=1e-9)
     assert worst == pytest.approx(0.0, abs=1e-6)
 
 
 def test_dnl_known_step_and_place():
     # a carry 1.5 LSB short (non-monotonic) at 127 -> 128
-    worst, _, at = dnl.dnl(staircase_freqs({127: -0.5}))
+    worst, _, at = dnl.dnl(staircase_freqs({127: -0.5}), STEPS)
     assert at == 127
     assert worst == pytest.approx(1.5, abs=1e-6)
 
 
 @pytest.mark.parametrize("first, second", [(0.4, 1.7), (1.7, 0.4)])
 def test_dnl_picks_the_worst_in_both_orders(first, second):
-    worst, _, at = dnl.dnl(staircase_freqs({122: first, 131: second}))
+    worst, _, at = dnl.dnl(staircase_freqs({122: first, 131: second}), STEPS)
     assert worst == pytest.approx(0.7, abs=1e-6)
     assert at == (131 if second == 1.7 else 122)
 
@@ -103,23 +115,48 @@ def test_dnl_picks_the_worst_in_both_orders(first, second):
 def test_dnl_uses_the_ends_for_the_lsb():
     f = staircase_freqs({})
     f[255] = f[0] + 255 * 2 * LSB       # twice the LSB: every step is half an LSB short
-    worst, lsb, _ = dnl.dnl(f)
+    worst, lsb, _ = dnl.dnl(f, STEPS)
     assert lsb == pytest.approx(2 * LSB)
     assert worst == pytest.approx(0.5, abs=1e-6)
+
+
+def test_unit_plan_reads_the_unit_carries():
+    codes, steps = dnl.read_plan("")
+    assert sorted(steps) == [(63, 64), (127, 128), (191, 192)]
+    assert codes == [c for st in steps for c in st]
+    assert dnl.read_plan("units") == (codes, steps)
+    with pytest.raises(ngrun.BenchError):
+        dnl.read_plan("all")
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 2.1), (2.1, 0.2)])
+def test_unit_plan_picks_the_worst_carry_in_both_orders(first, second):
+    _, steps = dnl.read_plan("")
+    worst, lsb, at = dnl.dnl(full_freqs({63: first, 191: second, 100: 3.0}), steps)
+    # every other step is one LSB after the ends' rescale; 100 -> 101 is not read
+    scale = 255 / (252 + first + second + 3.0)
+    assert lsb == pytest.approx(LSB, rel=1e-9)
+    assert at == (191 if second == 2.1 else 63)
+    assert worst == pytest.approx(abs(2.1 * scale - 1), abs=1e-6)
+
+
+def test_dnl_step_of_more_than_one_code_fails():
+    with pytest.raises(ngrun.BenchError):
+        dnl.dnl(full_freqs({}), [(127, 129)])
 
 
 def test_dnl_missing_code_fails():
     f = staircase_freqs({})
     del f[130]
     with pytest.raises(ngrun.BenchError):
-        dnl.dnl(f)
+        dnl.dnl(f, STEPS)
 
 
 def test_dnl_reversed_range_fails():
     f = staircase_freqs({})
     f[0], f[255] = f[255], f[0]
     with pytest.raises(ngrun.BenchError):
-        dnl.dnl(f)
+        dnl.dnl(f, STEPS)
 
 
 # ---- waveform file ------------------------------------------------------------------
