@@ -3,15 +3,14 @@
 *-------------------------------------------------------------------------------
 * Ports: vdd vv en f0..f7 vss. en high = on; en low = every source off, vv pulled to vss.
 * f up = more current into vv = frequency up. The fine word is split inside the cell: f0..f5 steer six
-* binary cells (1 to 32 LSB) and f6, f7 steer three unary units of 64 LSB through their own switch
-* networks (unit j on while the code is at least 64*(j+1)), so that no carry swaps more than one unit
-* against the binary part (127 -> 128 swaps 64 LSB against 63, where the binary header swapped 128
-* against 127).
+* binary cells (1 to 32 LSB) and f6, f7 steer three unary units of 64 LSB through a small decode (unit j
+* on while the code is at least 64*(j+1)), so that no carry swaps more than one unit against the binary
+* part (127 -> 128 swaps 64 LSB against 63, where the binary header swapped 128 against 127).
 *
 * Fine cells are degenerated lvt sources at 16 fins an LSB: a draw's threshold error moves a cell's
 * current by gm/(1 + gm*R) instead of gm, and the fins bring the threshold sigma down as one over their
-* square root. Measured scaling (DC draws of a 64-LSB unit, 60 cells): 0.14 to 0.15 LSB rms over the
-* corners, against 0.95 to 1.8 LSB for the same unit of two-high one-fin cells at vb.
+* square root. DC draws of a 64-LSB unit (60 cells a corner): 0.15 to 0.17 LSB rms, against 0.95 to
+* 1.8 LSB for the same unit of the binary header's two-high one-fin cells at vb.
 * Every fine cell and its replica drop 0.13 V across R (R*I the same for all), so the cells track the
 * replica at every corner and R's spread (rscale) cancels.
 .subckt dco_header vdd vv en f0 f1 f2 f3 f4 f5 f6 f7 vss
@@ -62,7 +61,7 @@ Nbb bm vb ba vdd pmos_slvt l=40n nfin=1300
 Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V below vdd, so vv's swing
 *                                               and vdd's ripple barely reach the source (review R8)
 *---- fine bias -----------------------------------------------------------------
-* A second mirror of the reference into a degenerated replica of the fine cells (fins and R scaled by 1.118).
+* A second mirror of the reference into a degenerated replica of the fine cells.
 Nn4   vf vn vss vss nmos_lvt l=40n nfin=64    $ same as nn1: 36 uA
 Rq    vdd sq '3.6k*rscale'                    $ 0.13 V at 36 uA
 Nq    vf vf sq vdd pmos_lvt l=40n nfin=716    $ 36 uA = 44.7 LSB: sets the LSB to the binary header's
@@ -71,57 +70,69 @@ Noffq vf en vdd vdd pmos_slvt l=20n nfin=2    $ en low: fine gates to vdd
 
 *---- fine cells ----------------------------------------------------------------
 * A cell's current is steered, never stopped: an nmos_slvt to vv while its bit is high, a pmos_slvt to
-* vss while it is low, both driven by the bit itself. Their drain node then moves by tens of mV between
-* the two states (vv plus the NMOS drop, or one V_sg of the PMOS), so a toggle barely kicks the bias.
+* vss while it is low, both driven by the bit itself. The NMOS carries about 1.2 uA a fin (10 mV above
+* vv) and the PMOS about 6 uA a fin (one V_sg, 0.31 V at tt), so a cell's drain moves by about 15 mV
+* between the two states. At 70 mV the drains' charge kicked vf by 6 mV on a 127-code move.
 * bit 0: 1 LSB
 Rc0  vdd s0 '160k*rscale'                     $ R*I = 0.13 V, as the replica
-Nc0  d0 vf s0 vdd pmos_lvt l=40n nfin=16
-Nv0  d0 f0 vv vss nmos_slvt l=20n nfin=1
-Ng0  d0 f0 vss vdd pmos_slvt l=20n nfin=1
+Nc0  d0 vf s0 vdd pmos_lvt l=40n nfin=16        $ 16 fins an LSB
+Nv0  d0 f0 vv vss nmos_slvt l=20n nfin=1        $ about 1.2 uA a fin
+Ng0  d0 f0 vss vdd pmos_slvt l=20n nfin=1       $ one fin is the least: 0.2 V at 0.8 uA
 * bit 1: 2 LSB
 Rc1  vdd s1 '80k*rscale'
 Nc1  d1 vf s1 vdd pmos_lvt l=40n nfin=32
-Nv1  d1 f1 vv vss nmos_slvt l=20n nfin=1
+Nv1  d1 f1 vv vss nmos_slvt l=20n nfin=2
 Ng1  d1 f1 vss vdd pmos_slvt l=20n nfin=1
 * bit 2: 4 LSB
 Rc2  vdd s2 '40k*rscale'
 Nc2  d2 vf s2 vdd pmos_lvt l=40n nfin=64
-Nv2  d2 f2 vv vss nmos_slvt l=20n nfin=1
+Nv2  d2 f2 vv vss nmos_slvt l=20n nfin=3
 Ng2  d2 f2 vss vdd pmos_slvt l=20n nfin=1
 * bit 3: 8 LSB
 Rc3  vdd s3 '20k*rscale'
 Nc3  d3 vf s3 vdd pmos_lvt l=40n nfin=128
-Nv3  d3 f3 vv vss nmos_slvt l=20n nfin=1
-Ng3  d3 f3 vss vdd pmos_slvt l=20n nfin=2
+Nv3  d3 f3 vv vss nmos_slvt l=20n nfin=6
+Ng3  d3 f3 vss vdd pmos_slvt l=20n nfin=1
 * bit 4: 16 LSB
 Rc4  vdd s4 '10k*rscale'
 Nc4  d4 vf s4 vdd pmos_lvt l=40n nfin=256
-Nv4  d4 f4 vv vss nmos_slvt l=20n nfin=2
-Ng4  d4 f4 vss vdd pmos_slvt l=20n nfin=4
+Nv4  d4 f4 vv vss nmos_slvt l=20n nfin=12
+Ng4  d4 f4 vss vdd pmos_slvt l=20n nfin=3
 * bit 5: 32 LSB
 Rc5  vdd s5 '5k*rscale'
 Nc5  d5 vf s5 vdd pmos_lvt l=40n nfin=512
-Nv5  d5 f5 vv vss nmos_slvt l=20n nfin=4
-Ng5  d5 f5 vss vdd pmos_slvt l=20n nfin=8
-* unit 0: 64 LSB while f7 or f6
+Nv5  d5 f5 vv vss nmos_slvt l=20n nfin=24
+Ng5  d5 f5 vss vdd pmos_slvt l=20n nfin=5       $ about 6 uA a fin
+* unary decode: t0 = f6 or f7, t1 = f7, t2 = f6 and f7
+Nno1 no1 f6 vdd vdd pmos_rvt l=20n nfin=2      $ nor, series pull-up
+Nno2 t0b f7 no1 vdd pmos_rvt l=20n nfin=2
+Nno3 t0b f6 vss vss nmos_rvt l=20n nfin=1
+Nno4 t0b f7 vss vss nmos_rvt l=20n nfin=1
+Nnt0 t0 t0b vdd vdd pmos_rvt l=20n nfin=4      $ drives 58 fins of switch gate
+Nnu0 t0 t0b vss vss nmos_rvt l=20n nfin=4
+Nna1 t2b f6 vdd vdd pmos_rvt l=20n nfin=1      $ nand, series pull-down
+Nna2 t2b f7 vdd vdd pmos_rvt l=20n nfin=1
+Nna3 t2b f7 na1 vss nmos_rvt l=20n nfin=2
+Nna4 na1 f6 vss vss nmos_rvt l=20n nfin=2
+Nnt2 t2 t2b vdd vdd pmos_rvt l=20n nfin=4
+Nnu2 t2 t2b vss vss nmos_rvt l=20n nfin=4
+* Every unit has the same two switches, so each unit carry puts the same drain nodes on vv. Series and
+* parallel switch pairs in place of the gates moved the unit carries by 0.3 to 0.6 LSB (nominal, tt).
+* unit 0: 64 LSB while t0
 Rcu0 vdd su0 '2.5k*rscale'
-Ncu0 du0 vf su0 vdd pmos_lvt l=40n nfin=1024
-Nv6a du0 f6 vv vss nmos_slvt l=20n nfin=8
-Nv6b du0 f7 vv vss nmos_slvt l=20n nfin=8
-Ng6a du0 f6 gu0 vdd pmos_slvt l=20n nfin=32   $ series pair: twice the fins for the same drop
-Ng6b gu0 f7 vss vdd pmos_slvt l=20n nfin=32
+Ncu0 du0 vf su0 vdd pmos_lvt l=40n nfin=1024    $ 64 LSB at 16 fins an LSB
+Nv6  du0 t0 vv vss nmos_slvt l=20n nfin=48
+Ng6  du0 t0 vss vdd pmos_slvt l=20n nfin=10
 * unit 1: 64 LSB while f7
 Rcu1 vdd su1 '2.5k*rscale'
 Ncu1 du1 vf su1 vdd pmos_lvt l=40n nfin=1024
-Nv7  du1 f7 vv vss nmos_slvt l=20n nfin=8
-Ng7  du1 f7 vss vdd pmos_slvt l=20n nfin=16
-* unit 2: 64 LSB while f7 and f6
+Nv7  du1 f7 vv vss nmos_slvt l=20n nfin=48
+Ng7  du1 f7 vss vdd pmos_slvt l=20n nfin=10
+* unit 2: 64 LSB while t2
 Rcu2 vdd su2 '2.5k*rscale'
 Ncu2 du2 vf su2 vdd pmos_lvt l=40n nfin=1024
-Nv8a du2 f7 vu2 vss nmos_slvt l=20n nfin=16   $ series pair: twice the fins for the same drop
-Nv8b vu2 f6 vv vss nmos_slvt l=20n nfin=16
-Ng8a du2 f6 vss vdd pmos_slvt l=20n nfin=16
-Ng8b du2 f7 vss vdd pmos_slvt l=20n nfin=16
+Nv8  du2 t2 vv vss nmos_slvt l=20n nfin=48
+Ng8  du2 t2 vss vdd pmos_slvt l=20n nfin=10
 
 *---- local nets ----------------------------------------------------------------
 Cw1  enb vss '0.15f*wire'
@@ -156,6 +167,10 @@ Cw29 d5  vss '0.15f*wire'
 Cw30 du0 vss '0.15f*wire'
 Cw31 du1 vss '0.15f*wire'
 Cw32 du2 vss '0.15f*wire'
-Cw33 gu0 vss '0.15f*wire'
-Cw34 vu2 vss '0.15f*wire'
+Cw33 no1 vss '0.15f*wire'
+Cw34 na1 vss '0.15f*wire'
+Cw35 t0b vss '0.15f*wire'
+Cw36 t0  vss '0.15f*wire'
+Cw37 t2b vss '0.15f*wire'
+Cw38 t2  vss '0.15f*wire'
 .ends dco_header

@@ -5,20 +5,22 @@
 dco_ring dco_bank dco_tap).
 
 One plain ngspice deck a draw in $SIGNOFF_DIR/<draw>/: a power-up (vdd and en from 0 V in 100 ps, no
-operating point, as the dco bench), WARM for the header's bias, then a staircase of fine codes at a fixed
-band, SETTLE after each code edge and WINDOW of ckv's falling edges a code. The frequency of a code is the
+operating point, as the dco bench), WARM for the header's bias, then fine codes at a fixed band, each
+held for a settle time and then a window of ckv's falling edges. The frequency of a code is the
 least-squares slope of its edge times, read from the waveform (wrdata) by linear interpolation at vdd/2.
-Steps and windows (draw 101, tt, wire = 1, run by hand): at 50 time steps a period the simulated period
-ripples with the step grid (about 2 MHz a period) and a code's frequency moved by up to 0.35 LSB with its
-window's place; at 126 steps a period, windows from 1.0 and from 1.5 ns after the code edge to 3.0 ns gave
-every step within 0.06 LSB of each other. After the carry into bit 7 the bias settles for about 1 ns.
+At 50 time steps a period the simulated period ripples with the step grid and a code's frequency moved
+by up to 0.35 LSB with its window's place; at 100 steps a period at 7.5 GHz the frequency still ripples
+by about 1 MHz from one 0.2-ns stretch to the next, and a step read in a 1.5-ns window differs by up to
+0.1 LSB from one run to another with the same devices (doc/notes/dco-dnl-timestep.md).
 
-Codes: the steps that swap one 64-LSB unit of the header against the six binary cells (63 -> 64,
-127 -> 128, 191 -> 192: 127 LSB of current change sides, the most that any step of the split moves), each
-read as its two codes one after the other, then 255 and 0 (the ends give the LSB, as the dco bench's
-dnl_lsb). The band search leaves the fine word in lock between 64 and 191, and the loop toggles a few
-codes around it, so these three are the worst steps it can meet. CONRILL_DNL_CODES=window reads codes
-120 to 136 one after the other instead (the setting of the binary header, kept to compare the two).
+Codes: the ends first (255 then 0, which give the LSB as the dco bench's dnl_lsb, so the first windows
+of the steps come after WARM plus 2.6 ns), then the steps that swap one 64-LSB unit of the header
+against the six binary cells (127 -> 128, 63 -> 64, 191 -> 192: 127 LSB of current change sides, the
+most that any step of the split moves), each read as its two codes one after the other. The band search
+leaves the fine word in lock between 64 and 191 and the loop toggles a few codes around it, so these are
+the worst steps it can meet. The frequency is flat within 0.2 ns of the 129-code moves between the
+pairs, so 0.6 ns of settling serves. CONRILL_DNL_CODES=window reads codes 120 to 136 one after the
+other and then the ends, with the binary header's 1 ns settling and warm-up, to compare the two.
 
 Band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not depend on
 the band to first order. The band is fixed: the one that holds 5.9375 GHz with nominal devices at the
@@ -61,11 +63,14 @@ ENDS = [255, 0]
 BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
 
 RAMP = 100e-12
-SETTLE = 1.0e-9         # the binary header's carry into bit 7 disturbed its bias for about 1 ns
-WINDOW = 1.5e-9
-MIN_PERIODS = 7
+# (settle after the code edge, window) a segment, seconds
+STEP_READ = (0.6e-9, 1.5e-9)    # the unary header settles within 0.2 ns of a 129-code move
+END_READ = (0.3e-9, 1.0e-9)     # the ends set the LSB only: 1 MHz off is 0.002 LSB
+WINDOW_READ = (1.0e-9, 1.5e-9)  # the binary header's carry into bit 7 disturbed its bias for about 1 ns
+MIN_PERIODS = 5
 TAIL = 0.2e-9
-WARM = {"tt": 20e-9, "ss_hot": 30e-9, "ff_cold": 12e-9}
+WARM = {"tt": 20e-9, "ss_hot": 27e-9, "ff_cold": 12e-9}
+WARM_WINDOW = {"tt": 20e-9, "ss_hot": 30e-9, "ff_cold": 12e-9}
 WARM_OTHER = 30e-9
 F_MAX = 7.5e9           # the largest step: STEPS a period up to this frequency
 STEPS = 100             # at 50 a period, steps moved by up to 0.35 LSB with the window's place
@@ -100,12 +105,15 @@ def parse_draws(text):
 
 
 def read_plan(text):
-    """'' or 'units' -> the unit steps; 'window' -> codes 120..136. Returns (codes in order, steps)."""
+    """'' or 'units': the ends first, then the unit steps; 'window': codes 120..136, then the ends, at the
+    binary header's timing. Returns ([(code, settle, window)] in order, steps, warm-up of each corner)."""
     key = text.strip().lower() or "units"
     if key == "units":
-        return [c for st in UNIT_STEPS for c in st], list(UNIT_STEPS)
+        reads = [(c,) + END_READ for c in ENDS] + [(c,) + STEP_READ for st in UNIT_STEPS for c in st]
+        return reads, list(UNIT_STEPS), WARM
     if key == "window":
-        return list(WINDOW_CODES), [(k, k + 1) for k in WINDOW_CODES[:-1]]
+        reads = [(c,) + WINDOW_READ for c in WINDOW_CODES + ENDS]
+        return reads, [(k, k + 1) for k in WINDOW_CODES[:-1]], WARM_WINDOW
     raise ngrun.BenchError(f"CONRILL_DNL_CODES is '{text}', not 'units' or 'window'")
 
 
@@ -128,10 +136,10 @@ def ls_period(times):
 
 
 def code_freqs(edges, segments):
-    """{code: Hz} from the edges inside each segment's window [t0 + SETTLE, t0 + SETTLE + WINDOW]."""
+    """{code: Hz} from the edges inside each segment's window [t0 + settle, t0 + settle + window]."""
     out = {}
-    for code, t0 in segments:
-        e = edges[(edges >= t0 + SETTLE) & (edges <= t0 + SETTLE + WINDOW)]
+    for code, t0, settle, window in segments:
+        e = edges[(edges >= t0 + settle) & (edges <= t0 + settle + window)]
         if len(e) < MIN_PERIODS + 1:
             raise ngrun.BenchError(f"code {code}: {len(e)} edges in its window, fewer than {MIN_PERIODS + 1}")
         per = ls_period(e)
@@ -161,11 +169,12 @@ def dnl(freqs, steps):
 
 # ---- deck ------------------------------------------------------------------------
 
-def schedule(warm, codes):
+def schedule(warm, reads):
+    """[(code, start, settle, window)] from [(code, settle, window)], and the run's end."""
     segs, t = [], warm
-    for c in codes + ENDS:
-        segs.append((c, t))
-        t += SETTLE + WINDOW
+    for c, settle, window in reads:
+        segs.append((c, t, settle, window))
+        t += settle + window
     return segs, t + TAIL
 
 
@@ -178,7 +187,7 @@ def deck(band, vdd, segments, t_end, alters):
     for k in range(5):
         lines.append(f"Vb{k} b{k} 0 {(band >> k & 1) * vdd:.4f}")
     for k in range(8):
-        pts = [(t, (c >> k) & 1) for c, t in segments]
+        pts = [(seg[1], (seg[0] >> k) & 1) for seg in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
     maxstep = 1 / (STEPS * F_MAX)
     lines += ["Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
@@ -231,9 +240,9 @@ def main():
             raise ngrun.BenchError(f"no named draws for corner {corner}, wire {wire:g}")
         seeds = list(DRAWS_OF[key])
 
-    codes, steps = read_plan(os.environ.get("CONRILL_DNL_CODES", ""))
+    reads, steps, warm = read_plan(os.environ.get("CONRILL_DNL_CODES", ""))
     devs = flat_devices(read_subckts([ngrun.env("SIGNOFF_NETLIST"), DCO_SP]), "dco", "xd")
-    segments, t_end = schedule(WARM.get(corner, WARM_OTHER), codes)
+    segments, t_end = schedule(warm.get(corner, WARM_OTHER), reads)
     cost = ngrun.Cost()
     results = []
     table = ["draw,code,step_lsb"]

@@ -28,7 +28,8 @@ def square(freq_of_t, t_end, dt=1e-12, vdd=0.7):
     return t, v
 
 
-CODES, STEPS = dnl.read_plan("window")
+_WINDOW_READS, STEPS, _ = dnl.read_plan("window")
+CODES = [c for c, _, _ in _WINDOW_READS[:-2]]
 
 
 def staircase_freqs(steps):
@@ -69,22 +70,22 @@ def test_ls_period_exact_line():
 
 def test_code_freqs_reads_each_window():
     segs, t_end = dnl.schedule(1e-9, dnl.read_plan("")[0])
-    f_of = {c: F0 + (c - 128) * 2 * LSB for c, _ in segs}
+    f_of = {c: F0 + (c - 128) * 2 * LSB for c, _, _, _ in segs}
 
     def freq(x):
-        for c, t0 in reversed(segs):
+        for c, t0, _, _ in reversed(segs):
             if x >= t0:
                 return f_of[c]
         return F0
 
     t, v = square(freq, t_end)
     got = dnl.code_freqs(dnl.falling_edges(t, v, 0.35), segs)
-    for c, _ in segs:
+    for c, _, _, _ in segs:
         assert got[c] == pytest.approx(f_of[c], rel=1e-4)
 
 
 def test_code_freqs_short_window_fails():
-    segs = [(128, 0.0)]
+    segs = [(128, 0.0, 0.3e-9, 1.0e-9)]
     e = np.array([0.35e-9, 0.52e-9, 0.69e-9])
     with pytest.raises(ngrun.BenchError):
         dnl.code_freqs(e, segs)
@@ -121,17 +122,18 @@ def test_dnl_uses_the_ends_for_the_lsb():
 
 
 def test_unit_plan_reads_the_unit_carries():
-    codes, steps = dnl.read_plan("")
+    reads, steps, _ = dnl.read_plan("")
     assert sorted(steps) == [(63, 64), (127, 128), (191, 192)]
-    assert codes == [c for st in steps for c in st]
-    assert dnl.read_plan("units") == (codes, steps)
+    codes = [c for c, _, _ in reads]
+    assert codes[:2] == dnl.ENDS and codes[2:] == [c for st in steps for c in st]
+    assert dnl.read_plan("units") == dnl.read_plan("")
     with pytest.raises(ngrun.BenchError):
         dnl.read_plan("all")
 
 
 @pytest.mark.parametrize("first, second", [(0.2, 2.1), (2.1, 0.2)])
 def test_unit_plan_picks_the_worst_carry_in_both_orders(first, second):
-    _, steps = dnl.read_plan("")
+    _, steps, _ = dnl.read_plan("")
     worst, lsb, at = dnl.dnl(full_freqs({63: first, 191: second, 100: 3.0}), steps)
     # every other step is one LSB after the ends' rescale; 100 -> 101 is not read
     scale = 255 / (252 + first + second + 3.0)
