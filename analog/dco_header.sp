@@ -61,11 +61,12 @@ Nbb bm vb ba vdd pmos_slvt l=40n nfin=1300
 Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V below vdd, so vv's swing
 *                                               and vdd's ripple barely reach the source (review R8)
 *---- fine bias -----------------------------------------------------------------
-* A second mirror of the reference into a degenerated replica of the fine cells.
-Nn4   vf vn vss vss nmos_lvt l=40n nfin=64    $ same as nn1: 36 uA
-Rq    vdd sq '3.6k*rscale'                    $ 0.13 V at 36 uA
-Nq    vf vf sq vdd pmos_lvt l=40n nfin=716    $ 36 uA = 44.7 LSB: sets the LSB to the binary header's
-Cq    vf vdd '100f*cscale'                    $ holds the fine gates to vdd above the replica's bandwidth
+* A 4x mirror of the reference into a degenerated replica of the fine cells. At 36 uA and 1 pF to vdd,
+* vf took over 20 ns to settle from power-up; at 100 fF it did not follow vdd at 100 MHz (push 0.40 /V).
+Nn4   vf vn vss vss nmos_lvt l=40n nfin=256   $ 4x nn1: 144 uA, for a low-impedance vf
+Rq    vdd sq '0.9k*rscale'                    $ 0.13 V at 144 uA
+Nq    vf vf sq vdd pmos_lvt l=40n nfin=2864   $ 144 uA = 179 LSB: sets the LSB to the binary header's
+Cq    vf vdd '250f*cscale'                    $ with the replica's 0.9 mS, holds vf to vdd at 100 MHz
 Noffq vf en vdd vdd pmos_slvt l=20n nfin=2    $ en low: fine gates to vdd
 
 *---- fine cells ----------------------------------------------------------------

@@ -13,14 +13,17 @@ by up to 0.35 LSB with its window's place; at 100 steps a period at 7.5 GHz the 
 by about 1 MHz from one 0.2-ns stretch to the next, and a step read in a 1.5-ns window differs by up to
 0.1 LSB from one run to another with the same devices (doc/notes/dco-dnl-timestep.md).
 
-Codes: the ends first (255 then 0, which give the LSB as the dco bench's dnl_lsb, so the first windows
-of the steps come after WARM plus 2.6 ns), then the steps that swap one 64-LSB unit of the header
-against the six binary cells (127 -> 128, 63 -> 64, 191 -> 192: 127 LSB of current change sides, the
-most that any step of the split moves), each read as its two codes one after the other. The band search
-leaves the fine word in lock between 64 and 191 and the loop toggles a few codes around it, so these are
-the worst steps it can meet. The frequency is flat within 0.2 ns of the 129-code moves between the
-pairs, so 0.6 ns of settling serves. CONRILL_DNL_CODES=window reads codes 120 to 136 one after the
-other and then the ends, with the binary header's 1 ns settling and warm-up, to compare the two.
+Codes: the ends first (255 then 0, which give the LSB as the dco bench's dnl_lsb and barely feel the
+bias's last drift), then the steps that swap one 64-LSB unit of the header against the six binary
+cells (63 -> 64, 127 -> 128, 191 -> 192: 127 LSB of current change sides, the most that any step of the
+split moves), each read as its two codes one after the other. The band search leaves the fine word in
+lock between 64 and 191 and the loop toggles a few codes around it, so these are the worst steps it can
+meet. Each pair is reached by a 63-code move up; the bias then drifts for a few ns, so the first code of
+a pair waits 1.2 ns (at 0.6 ns a bit-0 step read 1.31 LSB after a 124-code move up and 0.80 after a
+65-code move down, nominal devices, tt) and the second 0.6 ns after its 1-code move. Read so, bit-0
+steps and unit steps both read 1.04 to 1.14 LSB with nominal devices (tt, wire = 1).
+CONRILL_DNL_CODES=window reads codes 120 to 136 one after the other and then the ends, with the binary
+header's 1 ns settling and warm-up, to compare the two.
 
 Band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not depend on
 the band to first order. The band is fixed: the one that holds 5.9375 GHz with nominal devices at the
@@ -57,14 +60,15 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from dco import pwl  # noqa: E402
 
 DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
-UNIT_STEPS = [(127, 128), (63, 64), (191, 192)]
+UNIT_STEPS = [(63, 64), (127, 128), (191, 192)]
 WINDOW_CODES = list(range(120, 137))
 ENDS = [255, 0]
 BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
 
 RAMP = 100e-12
 # (settle after the code edge, window) a segment, seconds
-STEP_READ = (0.6e-9, 1.5e-9)    # the unary header settles within 0.2 ns of a 129-code move
+FIRST_READ = (1.2e-9, 1.5e-9)   # after a 63-code move: 0.6 ns left 0.3 LSB of the bias's tail
+STEP_READ = (0.6e-9, 1.5e-9)    # after a 1-code move
 END_READ = (0.3e-9, 1.0e-9)     # the ends set the LSB only: 1 MHz off is 0.002 LSB
 WINDOW_READ = (1.0e-9, 1.5e-9)  # the binary header's carry into bit 7 disturbed its bias for about 1 ns
 MIN_PERIODS = 5
@@ -109,7 +113,9 @@ def read_plan(text):
     binary header's timing. Returns ([(code, settle, window)] in order, steps, warm-up of each corner)."""
     key = text.strip().lower() or "units"
     if key == "units":
-        reads = [(c,) + END_READ for c in ENDS] + [(c,) + STEP_READ for st in UNIT_STEPS for c in st]
+        reads = [(c,) + END_READ for c in ENDS]
+        for a, b in UNIT_STEPS:
+            reads += [(a,) + FIRST_READ, (b,) + STEP_READ]
         return reads, list(UNIT_STEPS), WARM
     if key == "window":
         reads = [(c,) + WINDOW_READ for c in WINDOW_CODES + ENDS]
