@@ -69,7 +69,7 @@ RAMP = 100e-12
 # (settle after the code edge, window) a segment, seconds
 FIRST_READ = (1.2e-9, 1.5e-9)   # after a 63-code move: 0.6 ns left 0.3 LSB of the bias's tail
 STEP_READ = (0.6e-9, 1.5e-9)    # after a 1-code move
-END_READ = (0.3e-9, 1.0e-9)     # the ends set the LSB only: 1 MHz off is 0.002 LSB
+END_READ = (0.3e-9, 1.2e-9)     # the ends set the LSB only: 1 MHz off is 0.002 LSB
 WINDOW_READ = (1.0e-9, 1.5e-9)  # the binary header's carry into bit 7 disturbed its bias for about 1 ns
 MIN_PERIODS = 5
 TAIL = 0.2e-9
