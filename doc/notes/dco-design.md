@@ -47,3 +47,10 @@ doc/plots/dco_tuning.png (benches/plot_dco.py on the tt, ss_hot and ff_cold wire
   supply was not simulated on its own.
 - Temperature tracking after lock (R10) is left to band re-centring in the logic: the fine range is
   about 6 to 7.5 % of f.
+
+## Second cut of the header's fine cells
+The binary fine cells above were replaced by three unary units of 64 LSB over six binary cells, each a
+degenerated pmos_lvt source on its own replica bias, to meet the DNL over mismatch draws; the base cell,
+its cascode and the reference are unchanged. The design, its scaling and the failures met are in
+doc/notes/dco-header-unary.md, the draws in doc/notes/dco-dnl-mismatch.md. The table above is the first
+cut's.

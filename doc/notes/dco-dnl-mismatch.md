@@ -1,4 +1,6 @@
-# DCO DNL over mismatch draws: the binary cells miss 1 LSB
+# DCO DNL over mismatch draws
+
+## Attempt one: binary cells (the first loop's header)
 
 **Seen.** The dnl bench (commit c90018c) reads the fine-code DNL over codes 120 to 136 with every DCO
 device's threshold drawn from N(0, 15 mV / sqrt(nfin)). Every draw run so far misses the architecture's
@@ -30,7 +32,7 @@ over three draws), mostly through the bias reference's weak-inversion pair, whos
 to the 70 mV that sets its current. The range rows are read on nominal devices, with 4 % of margin at
 fmax (6.25 GHz at ss_hot, wire = 2).
 
-**Fix (not made here).** The cells belong to analog/dco_header.sp. Two changes together would bring the
+**Fix proposed then.** The cells belong to analog/dco_header.sp. Two changes together would bring the
 carry's error under 1 LSB with margin: thermometer-coded upper bits (for example 15 units of 16 LSB over
 4 binary bits), so that a carry swaps one unit against the binary part instead of 128 LSB against 127
 (from the measured scaling, about 1.1 LSB rms for a 16-LSB unit against bits 0 to 3 as drawn now);
@@ -38,3 +40,39 @@ and more fins in each unit at the same current (deeper stacks), since the curren
 over the square root of the fins of a cell, by a factor of four or more to leave margin over many draws. The architecture's alternative (review R9) is to dither the
 lower bits at a DCO-derived clock and keep the upper part unary. Each needs the header redrawn and the
 fine word's decode in the logic.
+
+## Attempt two: unary units over binary cells, degenerated fine cells
+
+The header was redrawn as the fix above proposed, with degeneration in place of deeper stacks
+(doc/notes/dco-header-unary.md): three unary units of 64 LSB over six binary cells, every fine cell a
+single pmos_lvt device at 8 fins an LSB above a resistor that drops 0.13 V. A unit carry now swaps
+127 LSB of current (64 against 63) where the binary header's carry into bit 7 swapped 255, and the
+spread of a cell's current an LSB is about 35 times smaller (DC draws of a 64-LSB unit: 0.22 LSB rms
+at tt against 1.33 for the binary header's cells). The dnl bench now reads the three unit carries
+(63 -> 64, 127 -> 128, 191 -> 192), which are the worst steps of the split over the codes the loop can
+sit at (64 to 191); CONRILL_DNL_CODES=window reads the first loop's window of codes 120 to 136.
+
+The table below gives every draw of the named three at the two points that the first attempt read.
+Each step is in LSB of its own draw; the DNL is the largest distance of the three from one LSB.
+
+| run | draw | LSB, MHz | 63 -> 64 | 127 -> 128 | 191 -> 192 | DNL, LSB | first attempt, LSB |
+|---|---|---|---|---|---|---|---|
+| tt, wire = 1 | 101 | 1.697 | 1.421 | 1.195 | 0.854 | 0.42 | 1.15 |
+| tt, wire = 1 | 102 | 2.070 | 1.051 | 1.238 | 1.264 | 0.26 | 2.97 |
+| tt, wire = 1 | 103 | 1.490 | 1.647 | 1.837 | 1.782 | 0.84 | 1.81 |
+| ff_cold, wire = 2 | 601 | 1.784 | 1.295 | 0.999 | 0.524 | 0.48 | 2.30 |
+| ff_cold, wire = 2 | 602 | 1.995 | 0.450 | 1.012 | 1.018 | 0.55 | 7.47 |
+| ff_cold, wire = 2 | 603 | 1.962 | 1.276 | 0.623 | 0.880 | 0.38 | 3.53 |
+
+Runs: `signoff sim signoff/conrill.toml dnl --corner tt --at wire=1` (24.9 M device evaluations, 145 s)
+and `--corner ff_cold --at wire=2` (20.0 M, 122 s), commit b25eb59, schematic, transistors.
+
+Every draw meets 1 LSB. Draw 103 reads all three unit steps 0.65 to 0.84 LSB high, so its binary cells
+together carry about 0.7 LSB less than a unit minus one LSB (a hand check of its waveform gives the
+same LSB, 1.48 MHz, from every quarter of the range, so the ends read right). That is about three times
+the spread that the DC draws give for the six binary cells together (0.22 LSB rms), and the nine steps at
+tt also read 0.36 LSB high on average, against 0.12 to 0.19 LSB for the same steps with nominal
+devices (the bench run by hand on this header, tt, wire = 1), of which about 0.1 LSB is the bench's own
+read bias (bit-0 steps read in the same places on an earlier cut). A systematic part of a few tenths of an LSB at the unit carries is
+therefore likely, and a larger set of draws (make mismatch-dnl, not run for this attempt) is the check
+that the row holds over draws and not only over these six.

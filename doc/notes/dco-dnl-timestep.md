@@ -27,3 +27,26 @@ With nominal devices the bench reads 0.25 LSB at tt, wire = 1 (worst step 133 ->
 **Open.** The dco bench's nominal dnl_lsb is read as the first cut was (50 steps a period, 0.3 ns,
 16 periods), so its figures (0.24 to 0.73 LSB) carry an error of the same size. Its detail run at this
 setting would add about 12 M to a bench that uses 25 to 28 M of its 30 M budget, so it is left as it is.
+
+## Read plan of the unary header, and the bench's cost
+
+**Seen.** The first loop's read plan (codes 120 to 136 one after the other, then 255 and 0, 1 ns of
+settling and a 1.5 ns window a code) cost 44.1 to 49.2 M device evaluations a point for three draws,
+against the 30 M that the architecture gives the DCO's benches, and on the unary header it reads only
+one of the three unit carries.
+
+**Cause.** 19 codes of 2.5 ns after a 12 to 30 ns warm-up, three times; 17 of the codes read steps
+that swap a few LSB and cannot set the figure.
+
+**Fix.** The bench reads the ends first (0.3 ns settle, 1.2 ns window: they set the LSB, where 1 MHz
+is 0.002 LSB), then the three unit carries as pairs, each reached by a 63-code move up. After such a
+move the bias drifts for a few ns: with 0.6 ns of settling a bit-0 step read 1.31 LSB after a 124-code
+move up and 0.80 LSB after a 65-code move down (nominal devices, tt, wire = 1), so the first code of a
+pair waits 1.2 ns and the second 0.6 ns after its 1-code move. The warm-up at ss_hot is 27 ns (30 in the
+window plan), so that the first pair's first window still starts after 30 ns. The table below gives the
+cost of both plans on the same header and draws (RESULTS).
+
+A nominal step read in a 1.5 ns window at 100 steps a period differs by up to 0.1 LSB from one run to
+another (the frequency ripples by about 1 MHz from one 0.2 ns stretch to the next with the step grid,
+seen on the ckv waveform at tt). A run at 200 steps a period gave the same unit steps within 0.06 LSB, so
+the read is not limited by the step size but by the window's length.
