@@ -67,6 +67,21 @@ Each step is in LSB of its own draw; the DNL is the largest distance of the thre
 Runs: `signoff sim signoff/conrill.toml dnl --corner tt --at wire=1` (24.9 M device evaluations, 145 s)
 and `--corner ff_cold --at wire=2` (20.0 M, 122 s), commit b25eb59, schematic, transistors.
 
+The other four points of the row, run the same way on commit 390d173 (the same header), read:
+
+| run | draws | DNL, LSB | worst step | M evaluations |
+|---|---|---|---|---|
+| tt, wire = 2 | 201, 202, 203 | 0.74, 0.14, 0.32 | 63 -> 64 of draw 201, 1.74 LSB | 25.0 |
+| ss_hot, wire = 1 | 301, 302, 303 | 0.65, 0.78, 0.62 | 127 -> 128 of draw 302, 1.78 LSB | 29.4 |
+| ss_hot, wire = 2 | 401, 402, 403 | 0.18, 0.32, 0.57 | 127 -> 128 of draw 403, 1.57 LSB | 29.4 |
+| ff_cold, wire = 1 | 501, 502, 503 | 0.77, 0.60, 0.43 | 127 -> 128 of draw 501, 1.77 LSB | 20.0 |
+
+All eighteen named draws meet 1 LSB; the largest is 0.84 LSB (draw 103, tt, wire = 1).
+
+The first loop's window of codes 120 to 136 (CONRILL_DNL_CODES=window) on the same header and draws reads
+0.20, 0.18 and 0.67 LSB at tt, wire = 1, and 0.66, 0.24 and 0.33 LSB at ff_cold, wire = 2
+(doc/notes/dco-dnl-timestep.md gives both plans side by side).
+
 Every draw meets 1 LSB. Draw 103 reads all three unit steps 0.65 to 0.84 LSB high, so its binary cells
 together carry about 0.7 LSB less than a unit minus one LSB (a hand check of its waveform gives the
 same LSB, 1.48 MHz, from every quarter of the range, so the ends read right). That is about three times

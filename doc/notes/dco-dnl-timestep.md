@@ -44,7 +44,22 @@ move the bias drifts for a few ns: with 0.6 ns of settling a bit-0 step read 1.3
 move up and 0.80 LSB after a 65-code move down (nominal devices, tt, wire = 1), so the first code of a
 pair waits 1.2 ns and the second 0.6 ns after its 1-code move. The warm-up at ss_hot is 27 ns (30 in the
 window plan), so that the first pair's first window still starts after 30 ns. The table below gives the
-cost of both plans on the same header and draws (RESULTS).
+cost of both plans on the same header and draws (`signoff sim signoff/conrill.toml dnl`, with
+CONRILL_DNL_CODES=window for the first loop's plan; unary header of commit b25eb59, the window runs on
+commit 390d173, which differs only in notes).
+
+| point | plan | M evaluations | wall, s | DNL of draws (LSB) | step 127 -> 128 of draws (LSB) |
+|---|---|---|---|---|---|
+| tt, wire = 1 | units | 24.9 | 145 | 0.42, 0.26, 0.84 | 1.20, 1.24, 1.84 |
+| tt, wire = 1 | window | 45.5 | 244 | 0.20, 0.18, 0.67 | 1.08, 1.18, 1.67 |
+| ff_cold, wire = 2 | units | 20.0 | 122 | 0.48, 0.55, 0.38 | 1.00, 1.01, 0.62 |
+| ff_cold, wire = 2 | window | 40.8 | 283 | 0.66, 0.24, 0.33 | 1.00, 1.18, 0.85 |
+
+The step both plans read, 127 -> 128, agrees within 0.23 LSB (0.06 to 0.17 LSB higher in the unit plan at
+tt, where its pairs follow 63-code moves up). The unit plan reads every draw's DNL higher than the window
+plan at tt, because it also reads 63 -> 64 and 191 -> 192. At ff_cold the window plan's worst step of
+every draw is its first, 120 -> 121 (1.24 to 1.66 LSB), read 1 ns after its 12 ns warm-up while the fine
+bias still settles; the unit plan reads the ends there instead.
 
 A nominal step read in a 1.5 ns window at 100 steps a period differs by up to 0.1 LSB from one run to
 another (the frequency ripples by about 1 MHz from one 0.2 ns stretch to the next with the step grid,
