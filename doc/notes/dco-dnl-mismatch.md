@@ -47,8 +47,9 @@ The header was redrawn as the fix above proposed, with degeneration in place of 
 (doc/notes/dco-header-unary.md): three unary units of 64 LSB over six binary cells, every fine cell a
 single pmos_lvt device at 8 fins an LSB above a resistor that drops 0.13 V. A unit carry now swaps
 127 LSB of current (64 against 63) where the binary header's carry into bit 7 swapped 255, and the
-spread of a cell's current an LSB is about 35 times smaller (DC draws of a 64-LSB unit: 0.22 LSB rms
-at tt against 1.33 for the binary header's cells). The dnl bench now reads the three unit carries
+variance of a cell's current an LSB is about 36 times smaller (DC draws of a 64-LSB unit: 0.22 LSB rms
+at tt against 1.33 for the binary header's cells). This is the row's second attempt; the first was the
+binary header above. The dnl bench now reads the three unit carries
 (63 -> 64, 127 -> 128, 191 -> 192), which are the worst steps of the split over the codes the loop can
 sit at (64 to 191); CONRILL_DNL_CODES=window reads the first loop's window of codes 120 to 136.
 
@@ -82,12 +83,12 @@ The first loop's window of codes 120 to 136 (CONRILL_DNL_CODES=window) on the sa
 0.20, 0.18 and 0.67 LSB at tt, wire = 1, and 0.66, 0.24 and 0.33 LSB at ff_cold, wire = 2
 (doc/notes/dco-dnl-timestep.md gives both plans side by side).
 
-Every draw meets 1 LSB. Draw 103 reads all three unit steps 0.65 to 0.84 LSB high, so its binary cells
+Draw 103 reads all three unit steps 0.65 to 0.84 LSB high, so its binary cells
 together carry about 0.7 LSB less than a unit minus one LSB (a hand check of its waveform gives the
 same LSB, 1.48 MHz, from every quarter of the range, so the ends read right). That is about three times
 the spread that the DC draws give for the six binary cells together (0.22 LSB rms), and the nine steps at
 tt also read 0.36 LSB high on average, against 0.12 to 0.19 LSB for the same steps with nominal
 devices (the bench run by hand on this header, tt, wire = 1), of which about 0.1 LSB is the bench's own
-read bias (bit-0 steps read in the same places on an earlier cut). A systematic part of a few tenths of an LSB at the unit carries is
-therefore likely, and a larger set of draws (make mismatch-dnl, not run for this attempt) is the check
-that the row holds over draws and not only over these six.
+read bias (bit-0 steps read in the same places on an earlier cut). A systematic part of a few tenths
+of an LSB at the unit carries is therefore likely, and a larger set of draws (make mismatch-dnl, not
+run for this attempt) is the check that the row holds over draws and not only over these eighteen.
