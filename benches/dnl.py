@@ -5,18 +5,25 @@
 dco_ring dco_bank dco_tap).
 
 One plain ngspice deck a draw in $SIGNOFF_DIR/<draw>/: a power-up (vdd and en from 0 V in 100 ps, no
-operating point, as the dco bench), WARM for the header's bias, then a staircase of fine codes at a fixed
-band, SETTLE after each code edge and WINDOW of ckv's falling edges a code. The frequency of a code is the
+operating point, as the dco bench), WARM for the header's bias, then fine codes at a fixed band, each
+held for a settle time and then a window of ckv's falling edges. The frequency of a code is the
 least-squares slope of its edge times, read from the waveform (wrdata) by linear interpolation at vdd/2.
-Steps and windows (draw 101, tt, wire = 1, run by hand): at 50 time steps a period the simulated period
-ripples with the step grid (about 2 MHz a period) and a code's frequency moved by up to 0.35 LSB with its
-window's place; at 126 steps a period, windows from 1.0 and from 1.5 ns after the code edge to 3.0 ns gave
-every step within 0.06 LSB of each other. After the carry into bit 7 the bias settles for about 1 ns.
+At 50 time steps a period the simulated period ripples with the step grid and a code's frequency moved
+by up to 0.35 LSB with its window's place; at 100 steps a period at 7.5 GHz the frequency still ripples
+by about 1 MHz from one 0.2-ns stretch to the next, and a step read in a 1.5-ns window differs by up to
+0.1 LSB from one run to another with the same devices (doc/notes/dco-dnl-timestep.md).
 
-Codes: 120 to 136, then 255 and 0 (the ends give the LSB, as the dco bench's dnl_lsb). The fine word in
-lock moves a few codes around its lock value, which the band search leaves between 64 and 191; 120 to 136
-holds the largest carry of the binary cells (127 -> 128, bit 7 against bits 0 to 6, the step that mismatch
-moves most) with the carries of bits 3 and below on both sides of it.
+Codes: the ends first (255 then 0, which give the LSB as the dco bench's dnl_lsb and barely feel the
+bias's last drift), then the steps that swap one 64-LSB unit of the header against the six binary
+cells (63 -> 64, 127 -> 128, 191 -> 192: 127 LSB of current change sides, the most that any step of the
+split moves), each read as its two codes one after the other. The band search leaves the fine word in
+lock between 64 and 191 and the loop toggles a few codes around it, so these are the worst steps it can
+meet. Each pair is reached by a 63-code move up; the bias then drifts for a few ns, so the first code of
+a pair waits 1.2 ns (at 0.6 ns a bit-0 step read 1.31 LSB after a 124-code move up and 0.80 after a
+65-code move down, nominal devices, tt) and the second 0.6 ns after its 1-code move. Read so, bit-0
+steps and unit steps both read 1.04 to 1.14 LSB with nominal devices (tt, wire = 1).
+CONRILL_DNL_CODES=window reads codes 120 to 136 one after the other and then the ends, with the binary
+header's 1 ns settling and warm-up, to compare the two.
 
 Band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not depend on
 the band to first order. The band is fixed: the one that holds 5.9375 GHz with nominal devices at the
@@ -31,7 +38,7 @@ each locked point (DRAWS_OF, a different three at each); CONRILL_DNL_DRAWS (for 
 mismatch, to compare with the dco bench's dnl_lsb.
 
 Printed (every figure measured in this run; a failed run, measure or check stops the bench):
-  dnl_mm_lsb       one line a draw: largest |f(k+1) - f(k) - LSB| / LSB over k = 120..135,
+  dnl_mm_lsb       one line a draw: largest |f(k+1) - f(k) - LSB| / LSB over the steps read,
                    LSB = (f(255) - f(0)) / 255 of the same draw
   dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
   draws, band      how many draws, and the band
@@ -53,16 +60,21 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 from dco import pwl  # noqa: E402
 
 DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
-CODES = list(range(120, 137))
+UNIT_STEPS = [(63, 64), (127, 128), (191, 192)]
+WINDOW_CODES = list(range(120, 137))
 ENDS = [255, 0]
 BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
 
 RAMP = 100e-12
-SETTLE = 1.0e-9         # the carry into bit 7 disturbs the bias for about 1 ns (0.6 LSB at 0.3 ns)
-WINDOW = 1.5e-9
-MIN_PERIODS = 7
+# (settle after the code edge, window) a segment, seconds
+FIRST_READ = (1.2e-9, 1.5e-9)   # after a 63-code move: 0.6 ns left 0.3 LSB of the bias's tail
+STEP_READ = (0.6e-9, 1.5e-9)    # after a 1-code move
+END_READ = (0.3e-9, 1.2e-9)     # the ends set the LSB only: 1 MHz off is 0.002 LSB
+WINDOW_READ = (1.0e-9, 1.5e-9)  # the binary header's carry into bit 7 disturbed its bias for about 1 ns
+MIN_PERIODS = 5
 TAIL = 0.2e-9
-WARM = {"tt": 20e-9, "ss_hot": 30e-9, "ff_cold": 12e-9}
+WARM = {"tt": 20e-9, "ss_hot": 27e-9, "ff_cold": 12e-9}
+WARM_WINDOW = {"tt": 20e-9, "ss_hot": 30e-9, "ff_cold": 12e-9}
 WARM_OTHER = 30e-9
 F_MAX = 7.5e9           # the largest step: STEPS a period up to this frequency
 STEPS = 100             # at 50 a period, steps moved by up to 0.35 LSB with the window's place
@@ -96,6 +108,21 @@ def parse_draws(text):
     return out
 
 
+def read_plan(text):
+    """'' or 'units': the ends first, then the unit steps; 'window': codes 120..136, then the ends, at the
+    binary header's timing. Returns ([(code, settle, window)] in order, steps, warm-up of each corner)."""
+    key = text.strip().lower() or "units"
+    if key == "units":
+        reads = [(c,) + END_READ for c in ENDS]
+        for a, b in UNIT_STEPS:
+            reads += [(a,) + FIRST_READ, (b,) + STEP_READ]
+        return reads, list(UNIT_STEPS), WARM
+    if key == "window":
+        reads = [(c,) + WINDOW_READ for c in WINDOW_CODES + ENDS]
+        return reads, [(k, k + 1) for k in WINDOW_CODES[:-1]], WARM_WINDOW
+    raise ngrun.BenchError(f"CONRILL_DNL_CODES is '{text}', not 'units' or 'window'")
+
+
 # ---- measurement ----------------------------------------------------------------
 
 def falling_edges(t, v, level):
@@ -115,10 +142,10 @@ def ls_period(times):
 
 
 def code_freqs(edges, segments):
-    """{code: Hz} from the edges inside each segment's window [t0 + SETTLE, t0 + SETTLE + WINDOW]."""
+    """{code: Hz} from the edges inside each segment's window [t0 + settle, t0 + settle + window]."""
     out = {}
-    for code, t0 in segments:
-        e = edges[(edges >= t0 + SETTLE) & (edges <= t0 + SETTLE + WINDOW)]
+    for code, t0, settle, window in segments:
+        e = edges[(edges >= t0 + settle) & (edges <= t0 + settle + window)]
         if len(e) < MIN_PERIODS + 1:
             raise ngrun.BenchError(f"code {code}: {len(e)} edges in its window, fewer than {MIN_PERIODS + 1}")
         per = ls_period(e)
@@ -128,29 +155,32 @@ def code_freqs(edges, segments):
     return out
 
 
-def dnl(freqs):
-    """(largest |step - LSB| / LSB over CODES, LSB in Hz, code k of the worst step k -> k+1)."""
-    missing = [c for c in CODES + ENDS if c not in freqs]
+def dnl(freqs, steps):
+    """(largest |f(b) - f(a) - LSB| / LSB over the steps (a, b), LSB in Hz, code a of the worst step)."""
+    missing = sorted({c for st in steps for c in st} - set(freqs)) + [c for c in ENDS if c not in freqs]
     if missing:
         raise ngrun.BenchError(f"no frequency for codes {missing}")
     lsb = (freqs[255] - freqs[0]) / 255
     if not lsb > 0:
         raise ngrun.BenchError("fine range not positive (f(255) <= f(0))")
     worst, at = -1.0, None
-    for k in CODES[:-1]:
-        d = abs(freqs[k + 1] - freqs[k] - lsb) / lsb
+    for a, b in steps:
+        if b != a + 1:
+            raise ngrun.BenchError(f"step {a} -> {b} is not one code")
+        d = abs(freqs[b] - freqs[a] - lsb) / lsb
         if d > worst:
-            worst, at = d, k
+            worst, at = d, a
     return worst, lsb, at
 
 
 # ---- deck ------------------------------------------------------------------------
 
-def schedule(warm):
+def schedule(warm, reads):
+    """[(code, start, settle, window)] from [(code, settle, window)], and the run's end."""
     segs, t = [], warm
-    for c in CODES + ENDS:
-        segs.append((c, t))
-        t += SETTLE + WINDOW
+    for c, settle, window in reads:
+        segs.append((c, t, settle, window))
+        t += settle + window
     return segs, t + TAIL
 
 
@@ -163,7 +193,7 @@ def deck(band, vdd, segments, t_end, alters):
     for k in range(5):
         lines.append(f"Vb{k} b{k} 0 {(band >> k & 1) * vdd:.4f}")
     for k in range(8):
-        pts = [(t, (c >> k) & 1) for c, t in segments]
+        pts = [(seg[1], (seg[0] >> k) & 1) for seg in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
     maxstep = 1 / (STEPS * F_MAX)
     lines += ["Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
@@ -216,8 +246,9 @@ def main():
             raise ngrun.BenchError(f"no named draws for corner {corner}, wire {wire:g}")
         seeds = list(DRAWS_OF[key])
 
+    reads, steps, warm = read_plan(os.environ.get("CONRILL_DNL_CODES", ""))
     devs = flat_devices(read_subckts([ngrun.env("SIGNOFF_NETLIST"), DCO_SP]), "dco", "xd")
-    segments, t_end = schedule(WARM.get(corner, WARM_OTHER))
+    segments, t_end = schedule(warm.get(corner, WARM_OTHER), reads)
     cost = ngrun.Cost()
     results = []
     table = ["draw,code,step_lsb"]
@@ -231,9 +262,9 @@ def main():
         cost.add(ndev, iters)
         t, v = read_wave(wave)
         freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)
-        worst, lsb, at = dnl(freqs)
+        worst, lsb, at = dnl(freqs, steps)
         results.append((seed, worst))
-        table += [f"{tag},{k},{(freqs[k + 1] - freqs[k]) / lsb:.5f}" for k in CODES[:-1]]
+        table += [f"{tag},{a},{(freqs[b] - freqs[a]) / lsb:.5f}" for a, b in steps]
         print(f"dnl: {corner} wire {wire:g} {tag}: lsb {lsb / 1e6:.4f} MHz, worst step {at} -> {at + 1} "
               f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, band {band} spans {freqs[0] / 1e9:.4f} to "
               f"{freqs[255] / 1e9:.4f} GHz",
