@@ -19,10 +19,10 @@ export SLOW_LIB_FILES       = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES       = $(BC_NLDM_LIB_FILES)
 
 #---- floorplan -----------------------------------------------------------------
-export CORE_UTILIZATION     = 50
+export CORE_UTILIZATION     = 40
 export CORE_ASPECT_RATIO    = 1
 export CORE_MARGIN          = 2
-export PLACE_DENSITY        = 0.60
+export PLACE_DENSITY        = 0.45
 
 #---- repair --------------------------------------------------------------------
 export HOLD_SLACK_MARGIN    = 20
