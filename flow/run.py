@@ -15,6 +15,12 @@ REPORT_TCL = os.path.join(ROOT, "flow", "report.tcl")
 STAGE = os.path.join("asap7", "conrill_core", "base")
 CORES = "2"
 
+REPORT_LOG = "conrill_signoff"
+
+# stages by their logs' names, in the flow's order; the report's log (make run) carries no time
+STAGES = (("synth", ("1_",)), ("floorplan", ("2_",)), ("place", ("3_",)), ("cts", ("4_",)),
+          ("grt", ("5_1_",)), ("route", ("5_2_", "5_3_")), ("finish", ("6_",)))
+
 KEYS = ("slack_slow_setup_ns", "slack_slow_hold_ns", "slack_fast_setup_ns", "slack_fast_hold_ns",
         "power_typ_mw", "antenna_nets", "unrouted_nets", "cells")
 COUNTS = ("antenna_nets", "unrouted_nets", "cells")
@@ -60,6 +66,39 @@ def parse_drc(text):
     if count == 0:
         raise FlowError("DRC report is not empty but lists no 'violation type:'")
     return count
+
+
+def elapsed_s(text):
+    """Wall and CPU seconds of GNU time's 'Elapsed time: [h:]m:s ... CPU time: user U sys S' lines in one
+    stage log (summed)."""
+    times = re.findall(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                       r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ", text, flags=re.M)
+    if not times:
+        raise FlowError("log has no 'Elapsed time' line")
+    wall = sum(3600 * int(h or 0) + 60 * int(m) + float(sec) for h, m, sec, _, _ in times)
+    cpu = sum(float(user) + float(system) for _, _, _, user, system in times)
+    return wall, cpu
+
+
+def stage_times(logs):
+    """Wall and CPU minutes of each stage from the logs in LOGS; every log belongs to one stage."""
+    if not os.path.isdir(logs):
+        raise FlowError(f"{logs} is missing")
+    minutes = {name: None for name, _ in STAGES}
+    for log in sorted(f for f in os.listdir(logs) if f.endswith(".log") and f != REPORT_LOG + ".log"):
+        stage = next((name for name, prefixes in STAGES if log.startswith(prefixes)), None)
+        if stage is None:
+            raise FlowError(f"log {log} belongs to no stage")
+        try:
+            wall, cpu = elapsed_s(read(os.path.join(logs, log)))
+        except FlowError as e:
+            raise FlowError(f"{log}: {e}")
+        before = minutes[stage] or (0.0, 0.0)
+        minutes[stage] = (before[0] + wall / 60, before[1] + cpu / 60)
+    missing = [name for name, value in minutes.items() if value is None]
+    if missing:
+        raise FlowError(f"no log of {', '.join(missing)} in {logs}")
+    return minutes
 
 
 def figures(report, drc):
@@ -117,7 +156,7 @@ def make(work, target, *extra):
 def run_flow(work):
     os.makedirs(work, exist_ok=True)
     make(work, "finish")
-    make(work, "run", f"RUN_SCRIPT={REPORT_TCL}", "RUN_LOG_NAME_STEM=conrill_signoff")
+    make(work, "run", f"RUN_SCRIPT={REPORT_TCL}", f"RUN_LOG_NAME_STEM={REPORT_LOG}")
 
 
 def main(argv):
@@ -131,6 +170,11 @@ def main(argv):
         raise FlowError("usage: run.py [--parse DIR]")
     for name, value in collect(work).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    minutes = stage_times(os.path.join(work, "logs", STAGE))
+    for name, (wall, _) in minutes.items():
+        print(f"stage_{name}_min = {wall:.2f}")
+    print(f"stage_total_min = {sum(wall for wall, _ in minutes.values()):.2f}")
+    print(f"stage_total_cpu_min = {sum(cpu for _, cpu in minutes.values()):.2f}")
     return 0
 
 

@@ -87,3 +87,54 @@ def test_garbled_drc_fails():
 def test_missing_reports_fail(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.collect(str(tmp_path))
+
+
+# ---- stage times ----------------------------------------------------------------------------------
+def test_elapsed_known():
+    one = "x\nElapsed time: 1:33.07[h:]min:sec. CPU time: user 137.53 sys 42.13 (193%). Peak memory: 1KB.\n"
+    assert flow.elapsed_s(one) == pytest.approx((93.07, 179.66))
+    two = one + "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 7000.00 sys 1.00 (188%). Peak\n"
+    assert flow.elapsed_s(two) == pytest.approx((3816.57, 7180.66))
+
+
+@pytest.mark.parametrize("text", ["", "Elapsed time: soon\n", "elapsed 1:33.07\n",
+                                  "Elapsed time: 1:33.07[h:]min:sec. CPU time: user ? sys 1.0 (9%).\n"])
+def test_elapsed_garbled_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.elapsed_s(text)
+
+
+def stage_logs(path, skip=(), extra=()):
+    logs = {"1_1_yosys_canonicalize": "0:02.00", "1_2_yosys": "0:58.00", "2_1_floorplan": "1:30.00",
+            "3_3_place_gp": "2:00.00", "4_1_cts": "3:00.00", "5_1_grt": "6:00.00",
+            "5_2_route": "1:00:00.00", "5_3_fillcell": "0:06.00", "6_report": "2:00.00"}
+    for name, elapsed in logs.items():
+        if name not in skip:
+            (path / f"{name}.log").write_text(f"run\nElapsed time: {elapsed}[h:]min:sec. "
+                                              "CPU time: user 30.00 sys 0.00 (50%). Peak memory: 1KB.\n")
+    (path / "conrill_signoff.log").write_text("report, no time\n")
+    for name in extra:
+        (path / f"{name}.log").write_text("Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1 sys 0 (9%).\n")
+
+
+def test_stage_times_known(tmp_path):
+    stage_logs(tmp_path)
+    minutes = flow.stage_times(str(tmp_path))
+    assert list(minutes) == ["synth", "floorplan", "place", "cts", "grt", "route", "finish"]
+    assert minutes["synth"] == pytest.approx((1.0, 1.0))
+    assert minutes["route"] == pytest.approx((60.1, 1.0))
+    assert minutes["grt"] == pytest.approx((6.0, 0.5))
+
+
+@pytest.mark.parametrize("skip, extra", [(("5_2_route", "5_3_fillcell"), ()), ((), ("7_unknown",))])
+def test_stage_times_incomplete_fails(tmp_path, skip, extra):
+    stage_logs(tmp_path, skip, extra)
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(str(tmp_path))
+
+
+def test_stage_log_without_time_fails(tmp_path):
+    stage_logs(tmp_path)
+    (tmp_path / "4_1_cts.log").write_text("Command terminated by signal 15\n")
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(str(tmp_path))

@@ -22,6 +22,16 @@ and the logic bench must follow: register φ on ckl's rising edge and take the f
 period later (a latency that the model's L(z) must then carry), or split the products into pipelined
 partial sums.
 
-Setup repair after the clock tree spent six minutes on the worst endpoint and moved its slack by 0.15 ns,
-with all endpoints or with 5 % of them in its scope. The flow therefore repairs setup only in the stock
-floorplan step, and hold alone after the clock tree (`flow/post_cts.tcl`).
+## Attempts
+
+The slack rows stay unmet while these attempts are the best recorded.
+
+1. The stock setup repair. In the floorplan step it moves the slow-library slack from −4.07 to −3.76 ns
+   in 249 s (1,200 passes, 122 cells upsized), bench `flow` on commit 70041a1. After the clock tree it
+   spent six minutes on the worst endpoint and moved its slack by 0.15 ns, with all endpoints or with 5 %
+   of them in its scope (working tree of 2026-12-20). The flow therefore repairs setup only in the
+   floorplan step, and hold alone after the clock tree (`flow/post_cts.tcl`).
+2. Other stock synthesis settings (doc/notes/flow-synth-abc.md). Before placement the fine word's slack at
+   the slow library is −4.07 ns with the flow's setting, −3.73 ns with the `abc_area` script, −5.11 ns
+   with Booth multipliers and −2.68 ns without full-adder extraction, where the adders map to
+   parallel-prefix logic instead of ripple chains of the kit's FAx1 (30,043 cells against 24,294).
