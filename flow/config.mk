@@ -19,10 +19,10 @@ export SLOW_LIB_FILES       = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES       = $(BC_NLDM_LIB_FILES)
 
 #---- floorplan -----------------------------------------------------------------
-# below the platform's 0.60: the router's first pass leaves 4,035 violations instead of 4,518
 export CORE_UTILIZATION     = 40
 export CORE_ASPECT_RATIO    = 1
 export CORE_MARGIN          = 2
+# below the platform's 0.60: the router's first pass leaves 4,035 violations instead of 4,518
 export PLACE_DENSITY        = 0.45
 
 #---- repair --------------------------------------------------------------------
