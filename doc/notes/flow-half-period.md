@@ -8,14 +8,15 @@ late derate): slack −3.87 ns (`2_floorplan_final.rpt` of the flow, working tre
 After placement and the resizer's repair the slack is still −3.90 ns, with 67 endpoints failing. The
 routed logic reads −3.938 ns at the slow library and −0.734 ns at the fast one (FF, 0.77 V, 0 °C), with
 hold met at both (+0.047 and +0.012 ns): bench `flow`, `signoff sim signoff/conrill.toml flow`, commit
-8894b62.
+8894b62. At the lower placement density of commit 70041a1 the same bench reads −3.787 ns and −0.663 ns,
+hold +0.049 and +0.012 ns.
 
 **Cause.** The path holds, in series, the ring-state decode (1.37 ns), the product k̂·y (14 × 16), the
 subtraction of ε_acc and φ_set, the PI's product Kp·φ (25 × 17), the integrator sum, rounding and the
 0 to 255 clamp: 123 cell outputs on the reported path. The fine word is taken on the next reference
 rising edge by design (the plan's latency of 0.9 cycle), so the whole chain has half a reference period.
 
-**Fix, open.** No bit-exact change at the ports closes 3.9 ns: the converter word itself settles 1.4 ns
+**Fix, open.** No bit-exact change at the ports closes 3.8 ns: the converter word itself settles 1.4 ns
 after the reference's rising edge, so the time from a valid word to the fine register is fixed by the
 two clock edges. Closing it needs a change of the loop's latency or of the arithmetic, which the model
 and the logic bench must follow: register φ on ckl's rising edge and take the fine word one reference
@@ -34,4 +35,16 @@ The slack rows stay unmet while these attempts are the best recorded.
 2. Other stock synthesis settings (doc/notes/flow-synth-abc.md). Before placement the fine word's slack at
    the slow library is −4.07 ns with the flow's setting, −3.73 ns with the `abc_area` script, −5.11 ns
    with Booth multipliers and −2.68 ns without full-adder extraction, where the adders map to
-   parallel-prefix logic instead of ripple chains of the kit's FAx1 (30,043 cells against 24,294).
+   parallel-prefix logic instead of ripple chains of the kit's FAx1 (30,043 cells against 24,294). At the
+   fast library the flow's netlist reads −0.944 ns and the one without full-adder extraction −0.241 ns
+   (OpenROAD's timer on the netlists with the flow's SDC, working tree of 2026-12-21 04:44 and 05:44). The routed logic gains about 0.3 ns at
+   the fast library over its netlist (−0.663 against −0.944 ns), so the netlist without full-adder
+   extraction may meet the fast row once routed, but that run was not made: it would add about a fifth to
+   the cells and to the router's time.
+
+A bit-exact restructuring that keeps the ports was considered and not built. Kp·φ and Ki·φ can be formed
+from Kp·k̂ and Ki·k̂, registered on the edge before from the next values of k̂ and of the gains, so that
+the half period holds the decode, one product with y, and the sums. The clamp of φ to ±128 UI must then
+be decided from k̂·y in parallel, and ε_acc and φ_set enter through a registered Kp·(ε + φ_set). It takes
+one product out of the chain but keeps the decode (1.37 ns) and a wider product, so it does not close
+3.8 ns at the slow library alone.

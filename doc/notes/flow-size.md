@@ -25,22 +25,30 @@ neither is bit-exact at the ports cycle by cycle, so the RTL was left as it is.
 
 ## Run time on two cores
 
-The table below gives the stage times of the flow bench's run on commit 8894b62 (`signoff sim
-signoff/conrill.toml flow`, started 2026-12-20 23:53, NUM_CORES = 2, on a machine shared with other
-simulations), read from the stages' logs.
+The flow bench takes about an hour on two cores, three times the twenty minutes in which it could join CI.
+The table below gives the stage times of two runs of `signoff sim signoff/conrill.toml flow`
+(NUM_CORES = 2, on a machine shared with other simulations, load average 5 to 9 in the second), read
+from the stages' logs (the bench prints them since commit 7398c08).
 
-| Stage | Wall time |
-|---|---|
-| synthesis | 0:57 |
-| floorplan (with the stock setup repair) | 1:33 |
-| global placement | 2:26 |
-| resizing | 1:04 |
-| detailed placement | 1:13 |
-| clock tree and hold repair (621 buffers) | 2:18 |
-| global routing | 6:00 |
-| detailed routing (passes left 4,518, 511, 1 and 0 violations) | 35:42 |
-| other stages (I/O placement, taps, power grid, fill, extraction, final report, GDS, figures) | about 3 minutes |
+| Stage | Commit 8894b62, 50 % and density 0.60 | Commit 70041a1, 40 % and density 0.45 |
+|---|---|---|
+| synthesis | 0:57 | 1:39 |
+| floorplan (with the stock setup repair) | 1:33 | 5:13 (the repair 4:09) |
+| placement (global, resizing, detailed) | 4:43 | 5:15 |
+| clock tree and hold repair | 2:18 | 2:14 |
+| global routing (pin access 4:10 of it) | 6:00 | 6:00 |
+| detailed routing (pin access 3:55 of it) and filler cells | 35:42 | 34:29 |
+| fill, extraction, final report, GDS | about 3 minutes | 2:35 |
+| whole bench | 54:31 | 59:09 |
 
-The whole bench took 54 minutes 31 seconds (23:53:08 to 00:47:39). The logic is too large for the
-twenty minutes aimed for. The detailed router dominates, and its passes scale with the cell count, so the
-size table above is where the time goes.
+In the second run the router's passes left 4,035, 313, 141 and 0 violations (4,518, 511, 1 and 0 in the
+first) and took 12:25 and 12:49 for the first two. The lower density takes a tenth off the first pass's
+violations but nothing off its time, and the die grows from 77.7 to 87.0 µm square (26,086 cells after
+the clock tree against 25,508). The bench used 97.7 core-minutes in its stages.
+
+Without the detailed router's passes the flow already takes about 25 minutes: pin access alone runs
+twice (global and detailed routing, four minutes each), and the stock setup repair in the floorplan step
+works through 1,491 failing endpoints. The passes themselves take about 12 minutes each on two cores for
+the first two. The stock synthesis settings give no smaller netlist (doc/notes/flow-synth-abc.md), so
+the time can come down only with fewer cells, which needs the RTL changes of the size table above, or with
+more cores for the router.
