@@ -118,6 +118,13 @@ def figures(report, drc):
     }
 
 
+def check_report_log(text):
+    """The report step runs through a pipe (make run), so its own errors reach only its log."""
+    m = re.search(r"^(Error: .*|\[ERROR [A-Z]+-\d+\].*)$", text, flags=re.M)
+    if m:
+        raise FlowError(f"report step failed: {m.group(1)}")
+
+
 def read(path):
     if not os.path.isfile(path):
         raise FlowError(f"{path} is missing")
@@ -156,7 +163,11 @@ def make(work, target, *extra):
 def run_flow(work):
     os.makedirs(work, exist_ok=True)
     make(work, "finish")
+    report = os.path.join(work, "reports", STAGE, "conrill_signoff.rpt")
+    if os.path.exists(report):
+        os.remove(report)
     make(work, "run", f"RUN_SCRIPT={REPORT_TCL}", f"RUN_LOG_NAME_STEM={REPORT_LOG}")
+    check_report_log(read(os.path.join(work, "logs", STAGE, REPORT_LOG + ".log")))
 
 
 def main(argv):

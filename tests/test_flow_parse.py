@@ -84,6 +84,17 @@ def test_garbled_drc_fails():
         flow.parse_drc("[ERROR DRT-0000] something went wrong\n")
 
 
+@pytest.mark.parametrize("line", ["Error: report.tcl, 12 report: 6_final.spef is missing",
+                                  "[ERROR STA-0345] unknown corner"])
+def test_report_log_error_fails(line):
+    with pytest.raises(flow.FlowError):
+        flow.check_report_log("read_db 6_final.odb\n" + line + "\n")
+
+
+def test_report_log_clean():
+    flow.check_report_log("[WARNING STA-1111] timing group not found\n  -0.42   slack (VIOLATED)\n")
+
+
 def test_missing_reports_fail(tmp_path):
     with pytest.raises(flow.FlowError):
         flow.collect(str(tmp_path))
