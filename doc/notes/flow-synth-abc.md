@@ -28,8 +28,8 @@ wires, the 5 % derate).
 | Booth multipliers (`SYNTH_ARGS = -noabc -booth`) | 25,496 | 2,982 | 110 s | −5.11 ns |
 
 None gives fewer cells than the flow's setting, so synthesis is not where the router's time can be won.
-A quarter to a third of the cells are inverters (7,128 of 24,294 in the flow's netlist): the kit's full and half
-adders (FAx1, HAxp5) have inverted outputs, and the registers with asynchronous reset (DFFASRHQNx1) have
-only QN. Without full-adder extraction (2,060 inverters) the adders map to ABC's parallel-prefix logic instead of ripple
-chains of FAx1, which shortens the half-period path by 1.4 ns (doc/notes/flow-half-period.md) at 24 %
-more cells.
+Over a quarter of the cells are inverters (7,128 of 24,294 in the flow's netlist): the kit's full and
+half adders (FAx1, HAxp5) have inverted outputs, and the registers with asynchronous reset
+(DFFASRHQNx1) have only QN. Without full-adder extraction (2,060 inverters) the adders map to ABC's
+parallel-prefix logic instead of ripple chains of FAx1, which shortens the half-period path by 1.4 ns at
+24 % more cells (doc/notes/flow-half-period.md).
