@@ -23,6 +23,6 @@ Every step before the detailed router gives the same result in both runs (global
 4,035 violations after the first pass), so the fault's run costs the clean run less the router's last
 two passes. The flow row that catches it is `flow_violations`; `flow_power` stays met.
 
-An unsuitable candidate was weighed and not run: skipping the detailed router (`SKIP_DETAILED_ROUTE = 1`) would
-take about half an hour off the fault's run, but the flow's route step then writes no DRC report and the bench stops on the
-missing file, which is a crash, not a catch.
+An unsuitable candidate was weighed and not run: skipping the detailed router (`SKIP_DETAILED_ROUTE = 1`)
+would take about half an hour off the fault's run, but the flow's route step then writes no DRC report and
+the bench stops on the missing file, which is a crash, not a catch.
