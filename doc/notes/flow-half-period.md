@@ -37,10 +37,15 @@ The slack rows stay unmet while these attempts are the best recorded.
    with Booth multipliers and −2.68 ns without full-adder extraction, where the adders map to
    parallel-prefix logic instead of ripple chains of the kit's FAx1 (30,043 cells against 24,294). At the
    fast library the flow's netlist reads −0.944 ns and the one without full-adder extraction −0.241 ns
-   (OpenROAD's timer on the netlists with the flow's SDC, working tree of 2026-12-21 04:44 and 05:44). The routed logic gains about 0.3 ns at
-   the fast library over its netlist (−0.663 against −0.944 ns), so the netlist without full-adder
-   extraction may meet the fast row once routed, but that run was not made: it would add about a fifth to
-   the cells and to the router's time.
+   (OpenROAD's timer on the netlists with the flow's SDC, working tree of 2026-12-21 04:44 and 05:44).
+3. The netlist without full-adder extraction through the flow's floorplan step and its stock setup
+   repair (`ADDER_MAP_FILE` empty, the configuration of commit 70041a1, `make ... floorplan` with
+   NUM_CORES = 2, working tree of 2026-12-21 06:27 to 06:34). The fine word's slack after the repair is
+   −2.635 ns at the slow library and −0.219 ns at the fast one, against −3.758 and −0.793 ns for the
+   flow's netlist at the same step (OpenROAD's timer on each step's database, the flow's SDC); routing
+   moved the flow's netlist from there by −0.029 and +0.130 ns.
+   Routed, the fast row would still miss by about 0.1 ns, and the netlist adds 24 % to the cells and so
+   to the router's time; the full run was not made.
 
 A bit-exact restructuring that keeps the ports was considered and not built. Kp·φ and Ki·φ can be formed
 from Kp·k̂ and Ki·k̂, registered on the edge before from the next values of k̂ and of the gains, so that
