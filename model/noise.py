@@ -111,9 +111,10 @@ def sources(params, ch, khat_err=0.01, f=GRID):
     s["tdc_inband"] = np.where(f <= bw, tdc, 0.0)
     s["tdc_outband"] = np.where(f > bw, tdc, 0.0)
 
-    # fine word: uniform rounding each cycle, integrated by the DCO
+    # fine word: uniform rounding each cycle with its remainder fed back, so the frequency error is
+    # shaped by |1 - z^-1|^2 and the DCO's integration 1 / |1 - z^-1|^2 leaves it white in phase
     lsb = fine_lsb(params, ch)
-    s["fine_quant"] = (lsb / f_ref / ch.f_hz) ** 2 / 12 / nyq / np.abs(1 - zi) ** 2 * e2
+    s["fine_quant"] = (lsb / f_ref / ch.f_hz) ** 2 / 12 / nyq * e2
 
     s["mash_residue"] = mash_residue(params, ch, khat_err, a, b)[1]
     s["reference"] = l_to_sx(reference_l(f), f_ref) * h2

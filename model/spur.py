@@ -8,7 +8,8 @@
 #   y_k      = Q2(x_k + err(x_k) + n_k) / step           MASH 1-1 converter, second-order shaped
 #   phi_k    = k_hat y_k - eps_k - phi_set               UI (eps two cycles late: folded into k)
 #   I_k      = clamp(I_k-1 + Ki phi_k, 0, 255)
-#   F_k      = clamp(round(I_k + Kp phi_k), 0, 255)      registered at ref_k+1
+#   F_k      = clamp(round(I_k + Kp phi_k + r_k-1), 0, 255)  registered at ref_k+1,
+#   r_k      = I_k + Kp phi_k + r_k-1 - F_k (0 at a rail)   the rounding's remainder, fed back
 #   psi_k+1  = psi_k + f_k / f_ref - N + w_k,    f_k = f(F_k-1)
 # w_k is the DCO's white frequency noise as a per-cycle phase step, from its phase noise at 10 MHz
 # taken as -20 dB/dec there: var(w) = 10^(L/10) (2 pi f)^2 / f_ref / (2 pi)^2 UI^2.
@@ -18,6 +19,11 @@ from scipy.signal.windows import blackmanharris
 
 from . import loop
 from .channels import F
+
+
+def rnd(x):
+    """Round half up, as the RTL's (x + 0.5) >>> 0."""
+    return float(np.floor(x + 0.5))
 
 PHI_SET_S = 400e-12     # mean interval ref -> div_rt in lock (architecture, "Frequency plan")
 
@@ -116,6 +122,7 @@ def simulate(params, ch, khat_err=0.0, ncyc=1 << 16, settle=4096, seed=1,
     ring1 = rng.random()          # stage-1 and stage-2 ring phases, steps
     ring2 = rng.random()
     y2_prev = 0
+    r_fb = 0.0
     out = np.empty(ncyc)
     for k in range(total):
         f_k = f_of(word)
@@ -134,8 +141,9 @@ def simulate(params, ch, khat_err=0.0, ncyc=1 << 16, settle=4096, seed=1,
             y = v
         phi = k_hat * y - eps16[k] - phi_set
         integ = min(max(integ + ki * phi, 0.0), 255.0)
-        word_new = integ + kp * phi
-        word_new = min(max(round(word_new) if quantise_fine else word_new, 0.0), 255.0)
+        word_u = integ + kp * phi + r_fb
+        word_new = min(max(rnd(word_u) if quantise_fine else word_u, 0.0), 255.0)
+        r_fb = word_u - word_new if quantise_fine and 0.0 < word_new < 255.0 else 0.0
         if k >= settle:
             out[k - settle] = psi
         psi += f_k * t_ref - n + walk[k]

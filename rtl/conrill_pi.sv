@@ -1,8 +1,9 @@
 //------------------------------------------------------------------------------
 // conrill_pi.sv  PI loop filter, phase error to the fine word
 //------------------------------------------------------------------------------
-// fine = clamp(round(integ + Kp phi)), integ = clamp(integ + Ki phi), registered on ckl falling
-// (the ref rising edge). Saturates, never wraps.
+// fine = clamp(round(integ + Kp phi + r)), integ = clamp(integ + Ki phi), registered on ckl falling
+// (the ref rising edge); r is the last rounding's remainder (error feedback: the fine word's rounding
+// error reaches the DCO's frequency shaped by 1 - z^-1). Saturates, never wraps.
 `timescale 1ps/1fs
 
 module conrill_pi (
@@ -32,6 +33,8 @@ module conrill_pi (
     logic signed [24:0] i_next;  // clamped integrator
     logic signed [31:0] f_sum;   // integ + proportional, Q.16
     logic signed [31:0] f_rnd;   // rounded to whole LSB
+    logic signed [16:0] fres;    // remainder of the last rounding, Q.16, -0.5 to 0.5 LSB
+    logic signed [31:0] f_res;   // this rounding's remainder
 
     function automatic logic signed [31:0] clamp32(input logic signed [40:0] x);
         // Q.24 -> Q.16 with a clamp to +-2^30 (far beyond the fine range; only keeps sign and saturation)
@@ -52,21 +55,28 @@ module conrill_pi (
     assign i_next = (i_sum < 0)           ? 25'sd0 :              // saturate at code 0
                     (i_sum > 32'(IMAX))   ? IMAX   :              // saturate at code 255
                                             25'(i_sum);
-    assign f_sum  = 32'(i_next) + p_q16;                          // integ + Kp*phi
+    assign f_sum  = 32'(i_next) + p_q16 + 32'(fres);              // integ + Kp*phi + remainder
     assign f_rnd  = (f_sum + 32'sd32768) >>> 16;                  // round to the nearest LSB
+    assign f_res  = f_sum - (f_rnd <<< 16);
 
     always_ff @(negedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             fine  <= 8'd128;
             integ <= 25'sd128 <<< 16;
+            fres  <= '0;
         end else if (!en) begin
             fine  <= fine_init;
             integ <= $signed({1'b0, integ_init, 16'd0});
+            fres  <= '0;
         end else if (!freeze) begin
             integ <= i_next;
-            if (f_rnd < 0)              fine <= 8'd0;             // never wraps below 0
-            else if (f_rnd > 32'sd255)  fine <= 8'd255;           // never wraps above 255
-            else                        fine <= f_rnd[7:0];
+            if (f_rnd < 0) begin                                  // never wraps below 0
+                fine <= 8'd0;   fres <= '0;
+            end else if (f_rnd > 32'sd255) begin                  // never wraps above 255
+                fine <= 8'd255; fres <= '0;
+            end else begin
+                fine <= f_rnd[7:0]; fres <= 17'(f_res);
+            end
         end
     end
 endmodule

@@ -60,3 +60,12 @@ def test_huge_phi_clamps(tmp_path):
     assert all(r == (255, 255 * 65536) for r in rows)
     rows = cycles(run("tb_pi", SRC, {"phi": -2**30, "kp": 65535, "ki": 65535, "ncyc": 4}, str(tmp_path)))
     assert all(r == (0, 0) for r in rows)
+
+
+def test_rounding_remainder_fed_back(tmp_path):
+    # integ held at 128, Kp*phi = 0.25 * 20.25 = 5.0625: the fine word reads 134 once in 16 cycles, so its
+    # mean over 32 cycles is 133.0625 exactly (plain rounding would read 133 every cycle)
+    rows = cycles(run("tb_pi", SRC, {"phi": 16384, "kp": 5184, "hold": 1, "ncyc": 32}, str(tmp_path)))
+    fines = [r[0] for r in rows[:32]]
+    assert len(fines) == 32 and set(fines) == {133, 134}
+    assert sum(fines) == 32 * 133 + 2
