@@ -16,8 +16,10 @@ corner and wire load, from the project's root. Three plain ngspice decks in $SIG
    falling edge (the logic's capture) where no bit moves near it. cal_steps = P1[n] - P1[n-2] (the
    decode's equation: one whole reference period of stage 1), step = T_ref / cal_steps, k_hat = step
    f_ch, preset into the logic.
-2. dco: the DCO alone: band and fine word for the channel, and K_DCO, which sets Kp and Ki
-   (benches/behav/loop_lz.py); the integrator starts at that fine word.
+2. dco: the DCO alone: bands 16 to 31 at code 128 pick the band; then the start code is held from
+   power-up and timed once settled, and 16 codes above it after the step's tail (doc/notes/lock-dco-fit.md).
+   The fine word for the channel and K_DCO, which sets Kp and Ki (benches/behav/loop_lz.py), come from
+   those two codes; the integrator starts at that fine word.
 3. loop: analog/conrill_analog.sp with the logic (rtl/, d_cosim and Icarus), a 0.3 Vpp sine on the pad,
    0.5 pF on the clock output, the DCO enabled at a seeded random instant. It runs until the lock flag has
    held for the power window (W = 16 reference cycles, 64 ns: the lock detector's own window, about
@@ -77,10 +79,20 @@ OPTIONS = ".option method=trap rshunt=1e12 vntol=1e-4 abstol=1e-9"
 EDGE = 10e-12
 
 #---- converter cal -------------------------------------------------------------
-CAL_PERIODS = 10
+CAL_PERIODS = 8                        # three held cal_steps values from capture 4 on
 CAL_WARM = 4                           # captures before the first cal_steps used (power-up)
 CAL_HELD = 50e-12                      # s: no word bit moves this close to a capture (its setup)
 CAL_SPREAD = 16                        # steps (4 %): successive windows alternate by up to 13 at tt
+
+#---- DCO fit (step 2) -----------------------------------------------------------
+SWEEP_BANDS = list(range(16, NBANDS))  # band 15 at code 128: 4.96 GHz at ff_cold, far below the channel; a
+                                       # channel outside bands 16 to 31 stops the bench at the fine code check
+KDCO_GUESS = 1.7e6                     # Hz a fine LSB: picks the start code only
+FIT_SPAN = 16                          # LSB above the start code for K_DCO: the codes the closed cycles visit
+FIT_WARM = 32e-9                       # s at the start code from power-up: the DCO alone at ss_hot within
+                                       # 0.3 LSB of its final frequency by 32 ns
+FIT_WAIT = 8e-9                        # s at the second code before its window: a step leaves about 4 % of
+                                       # itself in the next 4 ns, 1 % in the 4 ns after
 
 #---- judgement -----------------------------------------------------------------
 LOCK_UI = 0.1                          # logic's lock threshold on the 16-cycle mean
@@ -286,34 +298,58 @@ def cal_run(work, vdd, cost):
 
 #---- step 2: DCO ---------------------------------------------------------------
 
+def fine_fit(segs, figs, ncyc):
+    """The fit deck's figures: segs[0] the start code, segs[1] the second code's tail (not timed),
+    segs[2] the second code; figs e{i}_{k}, the falling-edge times. Returns ({code: f}, K_DCO Hz a LSB)."""
+    fk = {}
+    for i in (0, 2):
+        b, c, t0, t1 = segs[i]
+        try:
+            times = [figs[f"e{i}_{k}"] for k in range(ncyc + 1)]
+        except KeyError as e:
+            raise ngrun.BenchError(f"fit deck: edge {e} of code {c} was not printed") from None
+        if any(x <= y for x, y in zip(times[1:], times)) or times[0] < t0 or times[-1] > t1:
+            raise ngrun.BenchError(f"band {b} code {c}: edges not in order within the segment")
+        fk[c] = 1.0 / dcobench.ls_period(times)
+    (c_lo, f_lo), (c_hi, f_hi) = sorted(fk.items())
+    kdco = (f_hi - f_lo) / (c_hi - c_lo)
+    if not kdco > 0:
+        raise ngrun.BenchError(f"fine code does not raise the frequency at band {segs[0][0]}")
+    return fk, kdco
+
+
 def dco_run(work, vdd, cost):
     """Band and fine word for the channel, and K_DCO: the dco bench's decks at the loop's step."""
     speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
-    segs, t_end = dcobench.schedule([(b, 128) for b in range(NBANDS)], dcobench.NCYC,
+    segs, t_end = dcobench.schedule([(b, 128) for b in SWEEP_BANDS], dcobench.NCYC,
                                     dcobench.WARM_SWEEP, speed)
     text, names = dcobench.deck(segs, vdd, dcobench.NCYC, tran_end=t_end + dcobench.TAIL,
                                 maxstep=MAXSTEP)
     figs, dev, it, _ = ngrun.run(text, work, "dco_bands", want=names)
     cost.add(dev, it)
     dcobench.check_windows(segs, names, figs)
-    f128 = [dcobench.NCYC / figs[n] for n in names]
-    for b in range(NBANDS - 1):
+    f128 = {b: dcobench.NCYC / figs[n] for b, n in zip(SWEEP_BANDS, names)}
+    for b in SWEEP_BANDS[:-1]:
         if not f128[b + 1] > f128[b]:
             raise ngrun.BenchError(f"DCO band code not monotonic at {b} -> {b + 1}")
-    band = min(range(NBANDS), key=lambda b: abs(f128[b] - F_CH))
-    codes = [96, 128, 160]
-    segs2, t_end2 = dcobench.schedule([(band, c) for c in codes], dcobench.NCYC_DETAIL,
-                                      dcobench.WARM_DETAIL, speed)
-    text2, names2 = dcobench.deck(segs2, vdd, dcobench.NCYC_DETAIL, tran_end=t_end2 + dcobench.TAIL,
-                                  maxstep=MAXSTEP)
+    band = min(SWEEP_BANDS, key=lambda b: abs(f128[b] - F_CH))
+    # the fit: the start code held from power-up, timed once settled, then FIT_SPAN codes above it after
+    # the step's tail (doc/notes/lock-dco-fit.md)
+    c0 = int(round(128 + (F_CH - f128[band]) / KDCO_GUESS))
+    c0 = min(max(c0, 16), 239 - FIT_SPAN)
+    codes = [c0, c0 + FIT_SPAN]
+    w0 = dcobench.seg_len(band, codes[0], dcobench.NCYC_DETAIL, speed)
+    w1 = dcobench.seg_len(band, codes[1], dcobench.NCYC_DETAIL, speed)
+    t_a = FIT_WARM + w0
+    segs2 = [(band, codes[0], FIT_WARM, t_a),
+             (band, codes[1], t_a, t_a + FIT_WAIT),                    # the step's tail: not timed
+             (band, codes[1], t_a + FIT_WAIT, t_a + FIT_WAIT + w1)]
+    text2, names2 = dcobench.deck(segs2, vdd, dcobench.NCYC_DETAIL, tran_end=segs2[-1][3] + dcobench.TAIL,
+                                  maxstep=MAXSTEP, edges=True)
     figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_fine", want=names2)
     cost.add(dev2, it2)
-    dcobench.check_windows(segs2, names2, figs2)
-    fk = {c: dcobench.NCYC_DETAIL / figs2[n] for c, n in zip(codes, names2)}
-    kdco = (fk[160] - fk[96]) / 64.0
-    if not kdco > 0:
-        raise ngrun.BenchError(f"fine code does not raise the frequency at band {band}")
-    fine0 = 128 + (F_CH - fk[128]) / kdco
+    fk, kdco = fine_fit(segs2, figs2, dcobench.NCYC_DETAIL)
+    fine0 = codes[0] + (F_CH - fk[codes[0]]) / kdco
     if not 16 <= fine0 <= 239:
         raise ngrun.BenchError(f"band {band} reaches {F_CH / 1e9:.4f} GHz only at fine code {fine0:.0f}")
     return band, int(round(fine0)), kdco, fk
@@ -423,7 +459,7 @@ def main_full():
         step_s, cal_steps = cal_run(work, vdd, cost)
         khat = q(step_s * F_CH, 16)
         band, fine0, kdco, fk = dco_run(work, vdd, cost)
-        f128 = fk[128]
+        c_fit = min(fk)
         figs = loop_run(work, vdd, band, fine0, kdco, khat, cost)
         r = assess(work, vdd, khat, step_s, figs["t_last"])
     except (ngrun.BenchError, subprocess.CalledProcessError) as e:
@@ -434,7 +470,8 @@ def main_full():
     print(f"band = {band}")
     print(f"fine0 = {fine0}")
     print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")
-    print(f"f_fine128_ghz = {f128 / 1e9:.4f}")
+    print(f"fit_code = {c_fit}")
+    print(f"f_fit_ghz = {fk[c_fit] / 1e9:.4f}")
     print(f"fine_end = {r['fine_end']}")
     print(f"sim_ns = {figs['t_last'] * 1e9:.1f}")
     jd = r["window"]

@@ -1,6 +1,7 @@
 #-------------------------------------------------------------------------------
 # test_lock_bench.py  Two-run lock form's checks on known answers
 #-------------------------------------------------------------------------------
+import math
 import os
 import sys
 
@@ -119,6 +120,35 @@ def test_response_small_offset_flagged():
     assert not f["offset_ok"]
 
 
+def test_offset_from_every_word():
+    # words scattered +-0.1 UI about c = 0.05: c from all 14 words, open and closed
+    smp = samples_for(0.3, 0.05)
+    smp = [(p + (0.1 if i % 2 else -0.1), s) for i, (p, s) in enumerate(smp)]
+    f = tworun.response_check(smp, 4, A, B, D)
+    assert f["tdc_offset_ui"] == pytest.approx(0.05)
+    assert f["tdc_offset_rms_ui"] == pytest.approx(0.1 * math.sqrt(14 / 13))
+    assert f["tdc_offset_se_ui"] == pytest.approx(f["tdc_offset_rms_ui"] / math.sqrt(14))
+    assert f["resp_ok"] and f["offset_ok"]
+
+
+def test_offset_scatter_averaged_over_every_word():
+    # two of the three open words read 0.1 UI high: from them alone c would be 0.067 UI off (more than
+    # the 0.06 UI that 20 % of 0.3 UI allows), from all 13 words 0.015 UI
+    smp = samples_for(0.3, 0.05, n_open=3)
+    smp = [(p + (0.1 if i in (0, 2) else 0.0), s) for i, (p, s) in enumerate(smp)]
+    assert sum(p - s for p, s in smp[:3]) / 3 - 0.05 == pytest.approx(0.2 / 3)
+    f = tworun.response_check(smp, 3, A, B, D)
+    assert f["tdc_offset_ui"] - 0.05 == pytest.approx(0.2 / 13)
+
+
+def test_dco_fit_known():
+    fit = {"f_codes": {162: 5.964e9, 146: 5.94e9}}
+    f = tworun.dco_fit(fit)
+    assert f["kfine"] == pytest.approx(1.5e6)
+    assert f["c_fit"] == 146 and f["f_fit"] == pytest.approx(5.94e9)
+    assert f["f128"] == pytest.approx(5.94e9 - 18 * 1.5e6)
+
+
 def test_response_too_few_samples():
     with pytest.raises(ngrun.BenchError):
         tworun.response_check(samples_for(0.3, 0.0)[:5], 4, A, B, D)
@@ -181,3 +211,19 @@ def test_tracex_garbled(tmp_path, bad):
 def test_tracex_missing(tmp_path):
     with pytest.raises(ngrun.BenchError):
         tworun.read_tracex(str(tmp_path / "none.txt"))
+
+
+#---- cost of a stopped transistor run ------------------------------------------
+
+def test_stopped_cost_known(tmp_path):
+    p = tmp_path / "tran.log"
+    p.write_text("  12 : n.xa.n1 a b c d nmos_lvt l=20n nfin=1\n  13 : n.xa.n2 a b c d pmos_lvt l=20n nfin=1\n"
+                 "doAnalyses: TRAN:  Timestep too small; time = 1.5e-08\nTotal iterations = 19436\n")
+    assert tworun.stopped_cost(str(p)) == (2, 19436)
+
+
+def test_stopped_cost_no_count_fails(tmp_path):
+    p = tmp_path / "tran.log"
+    p.write_text("  12 : n.xa.n1 a b c d nmos_lvt l=20n nfin=1\ndoAnalyses: TRAN:  Timestep too small\n")
+    with pytest.raises(ngrun.BenchError):
+        tworun.stopped_cost(str(p))

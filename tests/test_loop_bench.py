@@ -214,3 +214,44 @@ def test_response_file_missing(tmp_path):
     import tworun
     with pytest.raises(ngrun.BenchError):
         tworun.read_response(str(tmp_path / "none.txt"))
+
+
+#---- DCO fit: the start code and FIT_SPAN above it ------------------------------
+
+def fit_segments(f0=5.94e9, k=1.5e6, c0=146):
+    segs = [(30, c0, 32e-9, 36e-9), (30, c0 + loop.FIT_SPAN, 36e-9, 44e-9),
+            (30, c0 + loop.FIT_SPAN, 44e-9, 48e-9)]
+    figs = {}
+    for i, (_, c, t0, _) in enumerate(segs):
+        p = 1.0 / (f0 + k * (c - c0))
+        for n in range(17):
+            figs[f"e{i}_{n}"] = t0 + 0.3e-9 + n * p + (0.05e-12 if n % 2 else -0.05e-12)
+    return segs, figs
+
+
+def test_fine_fit_known():
+    segs, figs = fit_segments()
+    fk, kdco = loop.fine_fit(segs, figs, 16)
+    assert sorted(fk) == [146, 146 + loop.FIT_SPAN]
+    assert fk[146] == pytest.approx(5.94e9, rel=1e-5)
+    assert kdco == pytest.approx(1.5e6, rel=0.02)
+
+
+def test_fine_fit_missing_edge_fails():
+    segs, figs = fit_segments()
+    del figs["e2_7"]
+    with pytest.raises(ngrun.BenchError):
+        loop.fine_fit(segs, figs, 16)
+
+
+def test_fine_fit_edges_past_segment_fail():
+    segs, figs = fit_segments()
+    figs["e0_16"] = 36.5e-9
+    with pytest.raises(ngrun.BenchError):
+        loop.fine_fit(segs, figs, 16)
+
+
+def test_fine_fit_falling_gain_fails():
+    segs, figs = fit_segments(k=-1.5e6)
+    with pytest.raises(ngrun.BenchError):
+        loop.fine_fit(segs, figs, 16)

@@ -3,7 +3,8 @@
 #-------------------------------------------------------------------------------
 """Shared by the `lock` and `loop` benches (benches/lock.py, benches/loop.py), on N = 23.75.
 
-1. fit        converter step in cal mode and the DCO at the channel (benches/loop.py's cal and dco decks)
+1. fit        converter step in cal mode and the DCO at the channel (benches/loop.py's cal and dco decks:
+              the frequency at the start code, settled, and K_DCO over the 16 codes above it)
 2. settle     the behavioural loop (benches/behav, the RTL through d_cosim) fitted with those figures,
               started as the transistor loop would be (preset band, fine word and k_hat), run past the
               lock flag; its state at the last ckl rising edge is the settled state (cosim_statelog.txt)
@@ -16,8 +17,8 @@ Checks on the transistor run, from the deck's waveforms and the logic's trace:
             (the trace line at ref edge j carries the ratio of the interval from the divider edge at j
             to the one at j + 1), every interval from the first whole one after the release
   response  psi_k = (ref -> div_rt interval - phi_set)/T_DCO - eps_acc (the logic's eps_d2), the
-            physical phase; c = mean(phi - psi) over the open cycles is the converter's own offset, so
-            the loop settles at psi = -c; from the offset S = psi + c at the close, L(z) predicts
+            physical phase; c = mean(phi - psi) over the open and closed cycles is the converter's own
+            offset, so the loop settles at psi = -c; from the offset S = psi + c at the close, L(z) predicts
             psi_k = -c + S resp_k (benches/behav/loop_lz.py, with the gains and the measured latency);
             resp_err_pct = max |psi_k - prediction| / |S| over the closed cycles, at most 20 %
   offset    0.15 <= |S| <= 0.5 UI (about 0.3 UI asked; below 0.5 UI the LMS and integrator run)
@@ -46,6 +47,7 @@ RESP_MAX_PCT = 20.0
 OFFSET_MIN, OFFSET_MAX = 0.15, 0.5
 T_EN = 0.3e-9                          # DCO enable
 T_RSTN = 0.2e-9                        # logic reset released, state loaded
+RETRY_STEP = 50 / 56                   # largest step of the one rerun after 'timestep too small' (T_DCO/56)
 
 #---- settling run --------------------------------------------------------------
 SETTLE_TSTOP = 0.7e-6                  # preset start: release near 58 ns, flag within 120 cycles
@@ -158,15 +160,21 @@ def model_response(n, a, b, d):
 
 def response_check(samples, n_open, a, b, d):
     """samples: (phi UI, psi UI) per capture, in order, the last n_open before the close first, then
-    the closed ones (k = 0 is the close's own word). Returns the figures of the module's docstring."""
+    the closed ones (k = 0 is the close's own word). Returns the figures of the module's docstring.
+    c, the converter's own offset phi - psi, holds open or closed: it is the mean over every sample
+    (the loop moves phi and psi together), its word-to-word scatter and standard error are returned."""
     if n_open < 2 or len(samples) < n_open + 2:
         raise ngrun.BenchError(f"response: {n_open} open and {len(samples) - n_open} closed samples")
     opened, closed = samples[:n_open], samples[n_open:]
-    c = sum(p - s for p, s in opened) / n_open
+    diffs = [p - s for p, s in samples]
+    n = len(diffs)
+    c = sum(diffs) / n
+    c_rms = math.sqrt(sum((x - c) ** 2 for x in diffs) / (n - 1))
     s_off = 0.5 * (opened[-1][1] + closed[0][1]) + c
     resp = model_response(len(closed), a, b, d)
     err = [s - (-c + s_off * r) for (_, s), r in zip(closed, resp)]
-    f = {"tdc_offset_ui": c, "offset_ui": s_off, "resp": resp, "err": err,
+    f = {"tdc_offset_ui": c, "tdc_offset_rms_ui": c_rms, "tdc_offset_se_ui": c_rms / math.sqrt(n),
+         "offset_ui": s_off, "resp": resp, "err": err,
          "resp_err_pct": 100 * max(abs(e) for e in err) / abs(s_off) if s_off != 0 else float("inf")}
     f["offset_ok"] = OFFSET_MIN <= abs(s_off) <= OFFSET_MAX
     f["resp_ok"] = f["resp_err_pct"] <= RESP_MAX_PCT
@@ -176,11 +184,12 @@ def response_check(samples, n_open, a, b, d):
 #---- step 2: settling run ------------------------------------------------------
 
 def dco_fit(fit):
-    """Behavioural DCO (benches/behav/dco_behav.sp) through the measured points nearest the fine word."""
-    fk, fine0 = fit["f_codes"], fit["fine0"]
-    lo, hi = (96, 128) if fine0 <= 128 else (128, 160)
-    kfine = (fk[hi] - fk[lo]) / (hi - lo)
-    return {"f128": fk[128], "kfine": kfine}
+    """Behavioural DCO (benches/behav/dco_behav.sp) through the two measured codes (loop.dco_run): the
+    start code and FIT_SPAN above it, the codes the closed cycles visit. f128 is the line's value at
+    code 128, the behavioural model's reference point."""
+    (c_lo, f_lo), (c_hi, f_hi) = sorted(fit["f_codes"].items())
+    kfine = (f_hi - f_lo) / (c_hi - c_lo)
+    return {"f128": f_lo + kfine * (128 - c_lo), "kfine": kfine, "c_fit": c_lo, "f_fit": f_lo}
 
 
 def settle_deck(fit, vvp):
@@ -350,21 +359,44 @@ def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol):
 
 
 def transistor(work, vdd, fit, state_t_ps, state, extra, cost, maxstep, options, xtrtol):
-    """The transistor run from the settled state: CLOSED + extra closed cycles. Returns its file names."""
-    tdir = os.path.join(work, "tran")
-    os.makedirs(tdir, exist_ok=True)
-    for name in (TRACEX, WAVES):
-        if os.path.exists(os.path.join(tdir, name)):
-            os.remove(os.path.join(tdir, name))
-    write_state(os.path.join(tdir, STATE), state_t_ps, state)
+    """The transistor run from the settled state: CLOSED + extra closed cycles. A run that ngspice stops
+    on 'timestep too small' is run once more at RETRY_STEP of the largest step (its cost counts too;
+    doc/notes/lock-ff-cold-stop.md). Returns (run folder, last time, largest step, retries)."""
     vvp = os.path.join(ROOT, "build", "cosim", "conrill_cosim.vvp")
     # the last closed word is captured on ckl rising NCL_CLOSE + CLOSED + extra - 1 (4k - 2 ns) and
     # traced at the ref edge 2 ns later
     t_end = 4e-9 * (NCL_CLOSE + CLOSED + extra - 1) + 0.6e-9
-    figs, dev, it, _ = ngrun.run(tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol), tdir, "tran",
-                                 want=["t_last"])
-    cost.add(dev, it)
-    return tdir, figs["t_last"]
+    for retry, step in enumerate((maxstep, maxstep * RETRY_STEP)):
+        tdir = os.path.join(work, "tran" if retry == 0 else "tran_retry")
+        os.makedirs(tdir, exist_ok=True)
+        for name in (TRACEX, WAVES):
+            if os.path.exists(os.path.join(tdir, name)):
+                os.remove(os.path.join(tdir, name))
+        write_state(os.path.join(tdir, STATE), state_t_ps, state)
+        try:
+            figs, dev, it, _ = ngrun.run(tran_deck(vdd, fit, vvp, t_end, step, options, xtrtol), tdir,
+                                         "tran", want=["t_last"])
+        except ngrun.BenchError as e:
+            if retry or "timestep too small" not in str(e).lower():
+                raise
+            dev, it = stopped_cost(os.path.join(tdir, "tran.log"))
+            cost.add(dev, it)
+            print(f"* transistor run stopped on 'timestep too small' (see {tdir}/tran.log); run again at a "
+                  f"largest step of {step * RETRY_STEP * 1e12:.3f} ps")
+            continue
+        cost.add(dev, it)
+        return tdir, figs["t_last"], step, retry
+    raise ngrun.BenchError("transistor run: no retry left")
+
+
+def stopped_cost(log):
+    """Devices and Newton iterations of a run that ngspice stopped (ngrun's counts, read from its log)."""
+    text = open(log, errors="replace").read()
+    dev = sum(1 for line in text.splitlines() if ngrun.DEVICE.match(line))
+    its = [int(m.group(1)) for m in map(ngrun.ITERS.match, text.splitlines()) if m]
+    if not its or not dev:
+        raise ngrun.BenchError(f"{log}: the stopped run left no cost")
+    return dev, its[-1]
 
 
 def assess(tdir, vdd, fit, crossings, read_wrdata):
@@ -422,7 +454,8 @@ def print_lock(fit, st, settled, rc):
     print(f"band = {fit['band']}")
     print(f"fine0 = {fit['fine0']}")
     print(f"kdco_mhz_per_lsb = {dco_fit(fit)['kfine'] / 1e6:.4f}")
-    print(f"f_fine128_ghz = {fit['f_codes'][128] / 1e9:.4f}")
+    print(f"fit_code = {dco_fit(fit)['c_fit']}")
+    print(f"f_fit_ghz = {dco_fit(fit)['f_fit'] / 1e9:.4f}")
     print(f"settle_lock_cycles = {st['lock_cycles']:.1f}")
     print(f"settle_phi_mean_ui = {st['phi_mean_ui']:.4f}")
     print(f"settle_phi_rms_ui = {st['phi_rms_ui']:.4f}")
@@ -432,8 +465,12 @@ def print_lock(fit, st, settled, rc):
     print(f"settled_khat = {settled['khat']:.6f}")
     print(f"settled_g_dco = {settled['g_dco']:.4f}")
     print(f"tdc_offset_ui = {rc['tdc_offset_ui']:.4f}")
+    print(f"tdc_offset_rms_ui = {rc['tdc_offset_rms_ui']:.4f}")
+    print(f"tdc_offset_se_ui = {rc['tdc_offset_se_ui']:.4f}")
     print(f"offset_ui = {rc['offset_ui']:.4f}")
     print(f"latency_cycles = {rc['latency_cycles']:.4f}")
+    print(f"tran_maxstep_ps = {rc['tran_maxstep_ps']:.3f}")
+    print(f"tran_retries = {rc['tran_retries']}")
     print(f"count_intervals = {rc['count_intervals']}")
     print(f"count_errors = {rc['count_errors']}")
     print(f"resp_err_pct = {rc['resp_err_pct']:.2f}")
@@ -461,9 +498,10 @@ def run(work, vdd, extra, cost):
     build_cosim()
     fit = fit_point(work, vdd, cost)
     st, fields = settle(work, fit, cost)
-    tdir, _ = transistor(work, vdd, fit, st["t_state_ps"], fields, extra, cost, loop.MAXSTEP, loop.OPTIONS,
-                         loop.XTRTOL)
+    tdir, _, step, retries = transistor(work, vdd, fit, st["t_state_ps"], fields, extra, cost, loop.MAXSTEP,
+                                        loop.OPTIONS, loop.XTRTOL)
     rc, rows, cols = assess(tdir, vdd, fit, loop.crossings, loop.read_wrdata)
+    rc.update({"tran_maxstep_ps": step * 1e12, "tran_retries": retries})
     write_response(os.path.join(tdir, RESPONSE), rc)
     return fit, st, state_summary(fields), rc, rows, cols
 
