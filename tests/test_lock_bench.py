@@ -227,3 +227,12 @@ def test_stopped_cost_no_count_fails(tmp_path):
     p.write_text("  12 : n.xa.n1 a b c d nmos_lvt l=20n nfin=1\ndoAnalyses: TRAN:  Timestep too small\n")
     with pytest.raises(ngrun.BenchError):
         tworun.stopped_cost(str(p))
+
+
+def test_stopped_on_step(tmp_path):
+    p = tmp_path / "tran.log"
+    p.write_text("doAnalyses: TRAN:  Timestep too small; time = 7.4e-09, timestep = 4.21e-24\n")
+    assert tworun.stopped_on_step(str(p))
+    p.write_text("Error: no such vector\n")
+    assert not tworun.stopped_on_step(str(p))
+    assert not tworun.stopped_on_step(str(tmp_path / "none.log"))

@@ -376,8 +376,8 @@ def transistor(work, vdd, fit, state_t_ps, state, extra, cost, maxstep, options,
         try:
             figs, dev, it, _ = ngrun.run(tran_deck(vdd, fit, vvp, t_end, step, options, xtrtol), tdir,
                                          "tran", want=["t_last"])
-        except ngrun.BenchError as e:
-            if retry or "timestep too small" not in str(e).lower():
+        except ngrun.BenchError:
+            if retry or not stopped_on_step(os.path.join(tdir, "tran.log")):
                 raise
             dev, it = stopped_cost(os.path.join(tdir, "tran.log"))
             cost.add(dev, it)
@@ -387,6 +387,11 @@ def transistor(work, vdd, fit, state_t_ps, state, extra, cost, maxstep, options,
         cost.add(dev, it)
         return tdir, figs["t_last"], step, retry
     raise ngrun.BenchError("transistor run: no retry left")
+
+
+def stopped_on_step(log):
+    """True when ngspice's log says the transient stopped on 'timestep too small'."""
+    return os.path.isfile(log) and "timestep too small" in open(log, errors="replace").read().lower()
 
 
 def stopped_cost(log):
