@@ -89,8 +89,9 @@ SWEEP_BANDS = list(range(16, NBANDS))  # band 15 at code 128: 4.96 GHz at ff_col
                                        # channel outside bands 16 to 31 stops the bench at the fine code check
 KDCO_GUESS = 1.7e6                     # Hz a fine LSB: picks the start code only
 FIT_SPAN = 16                          # LSB above the start code for K_DCO: the codes the closed cycles visit
-FIT_WARM = 32e-9                       # s at the start code from power-up: the DCO alone at ss_hot within
-                                       # 0.3 LSB of its final frequency by 32 ns
+FIT_WARM = 40e-9                       # s at the start code from power-up: the DCO alone at ss_hot rises
+                                       # 0.3 LSB from 32 to 40 ns, then holds within 0.15 LSB (the closed
+                                       # cycles of the lock bench run from 38 to 78 ns)
 FIT_WAIT = 8e-9                        # s at the second code before its window: a step leaves about 4 % of
                                        # itself in the next 4 ns, 1 % in the 4 ns after
 
