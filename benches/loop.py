@@ -12,7 +12,7 @@ With CONRILL_LOOP_FULL=1 (make loop-full, outside CI) it runs the whole loop fro
 lock flag (main_full()), as follows. Run by signoff (command bench, every leaf cell in `cell`) at one
 corner and wire load, from the project's root. Three plain ngspice decks in $SIGNOFF_DIR:
 
-1. cal: ref_buf and the converter alone, cal high, ten reference periods, the words read at each ref
+1. cal: ref_buf and the converter alone, cal high, eight reference periods, the words read at each ref
    falling edge (the logic's capture) where no bit moves near it. cal_steps = P1[n] - P1[n-2] (the
    decode's equation: one whole reference period of stage 1), step = T_ref / cal_steps, k_hat = step
    f_ch, preset into the logic.

@@ -17,12 +17,19 @@ about 2 LSB too high. The DCO alone reads +2.9 LSB at code 147, the same as insi
 clock-tree and divider loads are not the cause.
 
 **Fix.** `benches/loop.py` (dco_run, used by the lock and loop benches) now holds the start code from
-power-up and times it at 40 ns, when the closed cycles run (the DCO alone
-rises 0.3 LSB from 32 to 40 ns and then holds within 0.15 LSB). It then steps 16 codes up and times that code 8 ns after the step. The
-start code comes from the band sweep's frequency at code 128. K_DCO comes from those two codes, which are
-the codes the closed cycles visit (about 0 to 10 above the start). The fine word for the channel is read
-from the start code's frequency. The fit deck runs 49 ns instead of 43 ns. The band sweep now covers
-bands 16 to 31: band 15 at code 128 reads 4.96 GHz at ff_cold, far below the channel.
+power-up and times it at 40 ns, when the closed cycles run: the DCO alone rises 0.3 LSB from 32 to
+40 ns and then holds within 0.15 LSB. It then steps 16 codes up and times that code 8 ns after the step.
+The start code comes from the band sweep's frequency at code 128. K_DCO comes from those two codes, which
+are the codes the closed cycles visit (about 0 to 10 above the start). The fine word for the channel is
+read from the start code's frequency. The fit deck runs 57 ns instead of 43 ns. The band sweep now
+covers bands 16 to 31: band 15 at code 128 reads 4.96 GHz at ff_cold, far below the channel.
+
+**After the fix.** `signoff sim signoff/conrill.toml lock --corner ss_hot --at wire=1`: with the start
+code timed at 32 ns (commit 8c1bf84, 04:54 to 05:11) resp_err_pct fell from 37.9 to 21.27. The closed
+cycles' own frequencies, fitted against the fine word in force, put the channel at code 143.73 against
+the settled integrator's 144.57, 0.84 LSB fast. Timed at 40 ns (commit de9b418, 05:16 to 05:34) the
+point locks: resp_err_pct 14.53, with the channel at code 143.78 against 144.22, 0.44 LSB fast. At this
+point one LSB of frequency error at the close costs about 10 % of the check.
 
 **Also seen, for the DCO.** A fine-word step leaves about 4 % of itself in the next reference cycle and
 1 % in the one after (ss_hot); at tt, 5.5 % and 1.5 % after the phase set's +65 LSB step. The header

@@ -1,20 +1,34 @@
-# Design failure: the response check misses at ss_hot, wire = 2
+# Design failure: the response check missed at ss_hot
 
 **Seen.** `signoff sim signoff/conrill.toml lock --corner ss_hot --at wire=2` on commit d90e06d (00:01 to
-00:17, 110.1 M evaluations): every divider interval carried the ratio sent (16 of 16), the offset was
-0.205 UI, and the physical phase fell from -1.71 to -2.14 UI over the ten closed cycles, the way the
-loop's response goes. The model, started from the converter offset c = 1.94 UI of the three open
-words, predicts a settling point of -1.94 UI, so resp_err_pct = 110 and locked = 0.
+00:17, 110.1 M evaluations): every divider interval carried the ratio sent (16 of 16) and the offset was
+0.205 UI. The physical phase fell from -1.71 to -2.14 UI over the ten closed cycles, the way the loop's
+response goes, but resp_err_pct read 110 and locked = 0. In the rehearsal of commit 4632cbf (the
+phi_set fix in) the point read 36.6 % and ss_hot, wire = 1 read 37.9 %, with the counts right.
 
-**Cause.** The words' offset from the measured phase (phi - psi) scatters by 0.13 UI rms from word to
-word at this point's 15.6 ps step (1.4 steps), where the first-order shaped quantization alone gives
-about half a step. Three open words do not pin c within the 0.06 UI that 20 % of a 0.3 UI offset
-allows. The closed words average 2.09 UI, and the loop settles the physical phase at about -2.14 UI.
-A re-analysis of the same waveforms with c from every word after the ratio step (13 words) gives
-48 %: the phase also falls about 0.1 UI further than L(z) between the fourth and sixth closed cycle,
-while the fine word runs from 157 to 175, partly above the 128 to 160 segment whose slope sets the
-model's gain. That re-analysis is not a bench figure.
+**Cause.** Two parts, found on the rehearsal's waveforms (tt, ss_hot and ff_cold, wire = 2, and every
+wire = 1 point but ff_cold's).
+- The converter offset c came from the three open words. The words' offset from the measured phase
+  (phi - psi) scatters 0.035 to 0.045 UI rms at ss_hot in the rehearsal (0.13 UI at d90e06d), so three
+  words pin c to about 0.025 UI.
+- The larger part: the transistor cycles did not start in lock. The DCO's frequency, from a
+  least-squares period of its own edges in each reference cycle, against the fine word in force, puts the
+  channel 2.3 to 2.4 LSB below the settled integrator at ss_hot (wire 1: code 143.85 against 146.19;
+  wire 2: 157.23 against 159.63). The loop then takes up about 0.015 UI a cycle through its integrator,
+  and the phase falls about 0.1 UI below L(z)'s response to the offset alone. The DCO fit read the
+  frequency during a code step's tail (doc/notes/lock-dco-fit.md).
 
-**Fix (open).** Pin c over more words at the target offset (about 4.5 M evaluations a reference cycle),
-and fit K_DCO over the codes the closed cycles visit. Neither was run in this round; the point stays a
-listed miss.
+**Attempts.**
+1. Commit d90e06d: the phase set in two steps (doc/notes/lock-phase-set-gain.md). The offset landed
+   within 0.15 to 0.5 UI, but resp_err_pct read 110 (wire 2).
+2. Commit 4632cbf (rehearsal): the phi_set product widened in the logic. 37.9 % (wire 1) and 36.6 %
+   (wire 2).
+3. Commit 8c1bf84 (ss_hot, wire = 1, 04:54 to 05:11, 114.6 M): c over every word from the first after the
+   ratio step to the last closed one (13 words); the DCO fitted at the start code held from power-up and
+   timed at 32 ns, and 16 codes above it after the step's tail. resp_err_pct 21.27, c = 0.0523 UI with a
+   word scatter of 0.0368 UI rms and a standard error of 0.0102 UI. The channel sat 0.84 LSB below the
+   settled integrator.
+4. Commit de9b418 (ss_hot, wire = 1, 05:16 to 05:34, 115.5 M): the start code timed at 40 ns, when the
+   closed cycles run. locked = 1, resp_err_pct 14.53, offset 0.273 UI, c = 0.0427 UI (scatter 0.0378 UI
+   rms, standard error 0.0105 UI, against the 0.06 UI that 20 % of 0.3 UI allows), counts 16 of 16. The
+   channel sat 0.44 LSB below the settled integrator.
