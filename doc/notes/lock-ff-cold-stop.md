@@ -33,3 +33,11 @@ passes the device's bad point.
 a largest step of T_DCO/56 (3.0 ps; `benches/lib/tworun.py`, RETRY_STEP). The stopped run's cost counts.
 The bench prints the step that made its figures (`tran_maxstep_ps`) and `tran_retries`. Points that do
 not stop keep the 3.368 ps step, so their figures do not move.
+
+**After the fix.** `signoff sim signoff/conrill.toml lock --corner ff_cold --at wire=1`: on commit
+3e70cca the first run stopped at 7.408 ns (before the MMD's release at 10 ns) and the rerun at 3.008 ps
+ran to its end: locked = 1, resp_err_pct 13.37, counts 16 of 16, 144.2 M evaluations (10.7 M of them in
+the stopped run), 22 minutes. On commit de9b418 the first run stopped at the same 7.408 ns after the same
+9,541 iterations (the state up to the release is the same) and the rerun locked: resp_err_pct 17.22,
+offset 0.335 UI, counts 16 of 16, 145.0 M evaluations, 19 minutes. Open: the device, and a deck that
+does not stop at the 3.368 ps step; the rerun puts this point 25 M over the lock bench's budget.

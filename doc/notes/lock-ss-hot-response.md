@@ -32,3 +32,7 @@ wire = 1 point but ff_cold's).
    closed cycles run. locked = 1, resp_err_pct 14.53, offset 0.273 UI, c = 0.0427 UI (scatter 0.0378 UI
    rms, standard error 0.0105 UI, against the 0.06 UI that 20 % of 0.3 UI allows), counts 16 of 16. The
    channel sat 0.44 LSB below the settled integrator.
+   At ss_hot, wire = 2 (05:36 to 05:50, 106.1 M): locked = 1, resp_err_pct 16.47, offset 0.217 UI,
+   c = 0.0679 UI (scatter 0.0442 UI rms, standard error 0.0122 UI), counts 16 of 16; the channel sat
+   0.28 LSB below the settled integrator. At tt, wire = 1 the same commit reads 3.40 % (offset
+   0.356 UI), against 4.5 % in the rehearsal.

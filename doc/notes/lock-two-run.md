@@ -79,15 +79,20 @@ machine shared with other simulations.
 | lock | ss_hot | 1 | de9b418 | 1 | 0.273 | 14.53 | 0 of 16 | 115.5 | 18 min |
 | lock | ss_hot | 2 | de9b418 | 1 | 0.217 | 16.47 | 0 of 16 | 106.1 | 14 min |
 | lock | tt | 1 | de9b418 | 1 | 0.356 | 3.40 | 0 of 16 | 120.8 | 16 min |
+| lock | ff_cold | 1 | de9b418 | 1 | 0.335 | 17.22 | 0 of 16 | 145.0 (stopped run 10.7, rerun at 3.0 ps 109.9) | 19 min |
+| lock | tt | 2 | de9b418 | 1 | 0.263 | 9.70 | 0 of 16 | 116.8 | 15 min |
+| loop | tt | 1 | de9b418 | 1 | 0.356 | 3.40 | 0 of 32 | 201.9 | 27 min |
 | loop | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 32 | 205.3 | 34 min |
 | loop | tt | 2 | 5c5eb14 | 1 | 0.238 | 8.58 | 0 of 32 | 200.4 | 31 min |
 
-The loop run at tt, wire = 1 gave 3.800 mW over its 16-cycle power window (four periods of the MASH
-pattern at N = 23.75), phi 0.0573 UI rms and an interval error of -6.4 ps mean and 6.6 ps rms against the
-converter's reading (`doc/plots/loop_lock_tt.png`, from `benches/plot_loop.py`). The run at wire = 2 gave
-3.825 mW, phi 0.0795 UI rms and an interval error of -9.8 ps mean and 9.9 ps rms against the converter's
-reading. The ss_hot miss and its fix are described in doc/notes/lock-ss-hot-response.md, the stop at
-ff_cold, wire = 1 in doc/notes/lock-ff-cold-stop.md.
+The loop run at tt, wire = 1 on commit d90e06d gave 3.800 mW over its 16-cycle power window (four periods
+of the MASH pattern at N = 23.75), phi 0.0573 UI rms and an interval error of -6.4 ps mean and 6.6 ps rms
+against the converter's reading (`doc/plots/loop_lock_tt.png`, from `benches/plot_loop.py`). The run at
+wire = 2 (5c5eb14) gave 3.825 mW, phi 0.0795 UI rms and an interval error of -9.8 ps mean and 9.9 ps rms
+against the converter's reading. The loop run at tt, wire = 1 on commit de9b418 gave 3.818 mW, phi 0.045
+UI rms and an interval error of -9.8 ps mean and 10.3 ps rms against the converter's reading. The ss_hot
+miss and its fix are described in doc/notes/lock-ss-hot-response.md, the stop at ff_cold, wire = 1 in
+doc/notes/lock-ff-cold- stop.md.
 
 The lock bench cost 124.6 to 126.7 M evaluations at tt and ff_cold before this round (cal deck 16.7 M,
 DCO decks 11.5 M). The cal deck now runs eight periods (three held readings; at all six points of the
