@@ -92,7 +92,7 @@ wire = 2 (5c5eb14) gave 3.825 mW, phi 0.0795 UI rms and an interval error of -9.
 against the converter's reading. The loop run at tt, wire = 1 on commit de9b418 gave 3.818 mW, phi 0.045
 UI rms and an interval error of -9.8 ps mean and 10.3 ps rms against the converter's reading. The ss_hot
 miss and its fix are described in doc/notes/lock-ss-hot-response.md, the stop at ff_cold, wire = 1 in
-doc/notes/lock-ff-cold- stop.md.
+doc/notes/lock-ff-cold-stop.md.
 
 The lock bench cost 124.6 to 126.7 M evaluations at tt and ff_cold before this round (cal deck 16.7 M,
 DCO decks 11.5 M). The cal deck now runs eight periods (three held readings; at all six points of the
