@@ -81,6 +81,7 @@ machine shared with other simulations.
 | lock | tt | 1 | de9b418 | 1 | 0.356 | 3.40 | 0 of 16 | 120.8 | 16 min |
 | lock | ff_cold | 1 | de9b418 | 1 | 0.335 | 17.22 | 0 of 16 | 145.0 (stopped run 10.7, rerun at 3.0 ps 109.9) | 19 min |
 | lock | tt | 2 | de9b418 | 1 | 0.263 | 9.70 | 0 of 16 | 116.8 | 15 min |
+| lock | ff_cold | 2 | de9b418 | 1 | 0.380 | 18.73 | 0 of 16 | 122.7 | 16 min |
 | loop | tt | 1 | de9b418 | 1 | 0.356 | 3.40 | 0 of 32 | 201.9 | 27 min |
 | loop | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 32 | 205.3 | 34 min |
 | loop | tt | 2 | 5c5eb14 | 1 | 0.238 | 8.58 | 0 of 32 | 200.4 | 31 min |
@@ -98,7 +99,8 @@ The lock bench cost 124.6 to 126.7 M evaluations at tt and ff_cold before this r
 DCO decks 11.5 M). The cal deck now runs eight periods (three held readings; at all six points of the
 rehearsal the first three readings gave the step of all four within 0.05 %) and the band sweep covers
 bands 16 to 31, while the DCO fit runs 57 ns. At tt, wire = 1 (de9b418) that is cal 13.6 M, DCO decks
-10.2 M and the transistor run 96.9 M: 120.8 M, still 0.8 M over the architecture's 120 M. ss_hot costs
-106 to 116 M. A point whose transistor run stops and runs again costs about 145 M (ff_cold, wire = 1).
+10.2 M and the transistor run 96.9 M: 120.8 M, still 0.8 M over the architecture's 120 M; ff_cold,
+wire = 2 takes 122.7 M, ss_hot and tt, wire = 2 106.1 to 116.8 M. A point whose transistor run stops and
+runs again costs about 145 M (ff_cold, wire = 1).
 Releasing the MMD one reference cycle earlier would save about 4.5 M, but it moves the phase set into the
 DCO's power-up settling at ss_hot (still 20 LSB slow at 16 ns); it was not run.
