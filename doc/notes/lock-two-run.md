@@ -83,6 +83,7 @@ machine shared with other simulations.
 | lock | tt | 2 | de9b418 | 1 | 0.263 | 9.70 | 0 of 16 | 116.8 | 15 min |
 | lock | ff_cold | 2 | de9b418 | 1 | 0.380 | 18.73 | 0 of 16 | 122.7 | 16 min |
 | loop | tt | 1 | de9b418 | 1 | 0.356 | 3.40 | 0 of 32 | 201.9 | 27 min |
+| loop | tt | 2 | de9b418 | 1 | 0.263 | 9.70 | 0 of 32 | 196.4 | 26 min |
 | loop | tt | 1 | d90e06d | 1 | 0.303 | 4.85 | 0 of 32 | 205.3 | 34 min |
 | loop | tt | 2 | 5c5eb14 | 1 | 0.238 | 8.58 | 0 of 32 | 200.4 | 31 min |
 
@@ -91,7 +92,8 @@ of the MASH pattern at N = 23.75), phi 0.0573 UI rms and an interval error of -6
 against the converter's reading (`doc/plots/loop_lock_tt.png`, from `benches/plot_loop.py`). The run at
 wire = 2 (5c5eb14) gave 3.825 mW, phi 0.0795 UI rms and an interval error of -9.8 ps mean and 9.9 ps rms
 against the converter's reading. The loop run at tt, wire = 1 on commit de9b418 gave 3.818 mW, phi 0.045
-UI rms and an interval error of -9.8 ps mean and 10.3 ps rms against the converter's reading. The ss_hot
+UI rms and an interval error of -9.8 ps mean and 10.3 ps rms against the converter's reading. At wire = 2 the same commit gave 3.844 mW,
+phi 0.045 UI rms, -11.7 ps mean and 12.1 ps rms. The ss_hot
 miss and its fix are described in doc/notes/lock-ss-hot-response.md, the stop at ff_cold, wire = 1 in
 doc/notes/lock-ff-cold-stop.md.
 
