@@ -12,3 +12,10 @@ and above the bandwidth E(z) passes it whole.
 **Fix.** Not in the model's hands. The architecture's own way (review R9) is to ΣΔ-dither the lower fine
 bits at a DCO-derived clock of at least 600 MHz, which moves the rounding noise far above 100 MHz. Until
 the logic does so the model keeps the term as it is.
+
+**Since (2026-12-21).** The fine word is rounded with its remainder fed back (rtl/conrill_pi.sv), so
+the rounding error reaches the frequency shaped by 1 − z⁻¹ and the phase white; the model's term follows
+(model/noise.py). Model bench at ff_cold, wire = 1 (commit bdf0b5e): 0.33 to 0.37 ps over the channel
+set, against 0.72 to 0.76 ps on the same header without it. Still above the jitter table's 0.3 ps: first-
+order shaping at f_ref leaves the noise white in phase up to f_ref / 2, most of it inside 100 MHz; the
+ΣΔ dither at a DCO-derived clock of the architecture would move it above 100 MHz.
