@@ -93,7 +93,8 @@ The table below lists the first review's findings.
      - major
      - Small stacked-fin current cells.
      - ``dco`` rows ``dco_lsb`` and ``dco_dnl`` (nominal devices); DNL over mismatch draws.
-     - partly: DNL over mismatch is open (``dco_dnl_mismatch``)
+     - yes: the header's fine cells are degenerated lvt cells with three unary units of 64 LSB
+       (``dco_dnl_mm``, W2)
    * - R10
      - No range left to track temperature after lock; a relock sprays the clock tree.
      - major
@@ -192,8 +193,10 @@ The first landed loop was read as a design review; its findings follow.
      - Last-edge detection with one path for both directions; identical phase loads; sharp enables;
        C1 chains of at least 4 fins.
      - ``tdc`` bench: stage 2 against en2's width, C1 by direction; ``tdc_inband``, ``tdc_slope``.
-     - open (``tdc_second_order``): C1 differs by 4.5 to 15.3 ps with the direction; stage 2's window
-       now stays under one ring period (C2 shortened)
+     - open (``tdc_second_order``): C1 differs by 4.3 to 13.8 ps with the direction; a pseudo-
+       differential stage 1 with one-path detection was built in scratch decks and removed the direction
+       term, but stage 2 still did not follow stage 1's error because the ring runs on after en1 falls
+       (doc/notes/tdc-second-order.md)
    * - L4
      - One-fin state buffers drive the nets between blocks, so the converter fails at wire = 2.
      - critical
@@ -287,7 +290,9 @@ The amended plan was read against the first loop's measured costs; its findings 
        from its state with a 0.3 UI offset, the measured interval following the loop's response within
        20 %.
      - ``lock_corners`` (lock bench).
-     - partly: built; locks at tt, misses at ss_hot, wire = 2 (``lock_corners`` pending)
+     - yes: locked at all six points (signoff sim on commit de9b418: response within 3.4 to 18.7 %,
+       counts 16 of 16), after the DCO fit was timed where the closed cycles run and the converter's
+       offset taken over every word (doc/notes/lock-ss-hot-response.md, lock-ff-cold-stop.md)
    * - P3
      - The lock status froze on a lost reference, and some sequences had no end.
      - major
@@ -299,7 +304,7 @@ The amended plan was read against the first loop's measured costs; its findings 
      - major
      - Held-phase drift ≤ 0.1 ps rms at ss_hot, wire = 2; coupling gated with the ring.
      - ``tdc`` bench drift figure; ``tdc_slope``.
-     - open (``tdc_held_drift``): 0.13 to 0.40 ps rms, 0.40 at ss_hot, wire = 2
+     - open (``tdc_held_drift``): 0.11 to 0.40 ps rms, 0.37 at ss_hot, wire = 2
    * - P5
      - K_DCO from div_cnt counts is too coarse to hold the bandwidth.
      - major
@@ -348,9 +353,11 @@ below.
      - The DCO's fine DNL over mismatch draws reaches 7.5 LSB: the carry into the header's top binary
        cell is 2.9 LSB rms.
      - major
-     - None yet: thermometer-coded upper bits with larger cells, or a dithered fine word.
-     - ``dco_dnl_mm`` (``dnl`` bench, three draws a point); ``make mismatch`` (20 draws).
-     - open (``dco_dnl_mm``)
+     - Three unary units of 64 LSB over six binary cells, degenerated lvt fine cells at 8 fins an LSB
+       on their own replica (doc/notes/dco-header-unary.md).
+     - ``dco_dnl_mm`` (``dnl`` bench, the three unit carries, three draws a point).
+     - yes: 0.14 to 0.84 LSB over 18 draws at the six points (signoff sim of the dnl bench,
+       doc/notes/dco-dnl-mismatch.md); the 20-draw ``make mismatch`` not rerun on this header
    * - W3
      - At the corner crossings the DCO's range leaves 4.0 to 6.0 GHz: the header's reference current
        follows T/R, which the locked corners pair so that the two cancel.
@@ -405,3 +412,12 @@ below.
        wire = 1).
      - ``[[fault]]`` ``dco_cascode_gate_vv`` in ``signoff/conrill.toml``.
      - stands
+   * - W10
+     - With the redrawn header the worst fractional spur read −34.9 to −35.0 dBc at ff_cold, wire = 2
+       and ss_hot, wire = 1 against −35: the fine word's rounding and the converter's steps fold the
+       MASH's pattern into band, and the margin rested on the LSB.
+     - major
+     - The fine word is rounded with its remainder fed back (first-order shaping at f_ref), the model's
+       spur loop bit-exact to it (doc/notes/model-frac-spur.md).
+     - ``frac_spur`` (model bench, spur set); ``tests/test_rtl_pi.py`` (remainder fed back).
+     - yes: −45.6, −41.5 and −38.8 dBc at ff_cold w1, ff_cold w2 and ss_hot w2 (commit bdf0b5e)
