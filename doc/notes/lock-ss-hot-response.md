@@ -36,3 +36,11 @@ wire = 1 point but ff_cold's).
    c = 0.0679 UI (scatter 0.0442 UI rms, standard error 0.0122 UI), counts 16 of 16; the channel sat
    0.28 LSB below the settled integrator. At tt, wire = 1 the same commit reads 3.40 % (offset
    0.356 UI), against 4.5 % in the rehearsal.
+
+**After the header and the fine word's error feedback.** On the merge of the redrawn DCO header and the
+fine word's error feedback with this bench (`signoff sim signoff/conrill.toml lock`, 2026-12-21 06:52 to
+07:12, scratch clones of one commit), five points locked: tt, wire = 2 8.08 %, ss_hot 16.42 % (wire 1)
+and 12.39 % (wire 2), ff_cold, wire = 1 13.86 % (one rerun at a 3.0 ps step). ff_cold, wire = 2 read
+20.33 % against 20 %, counts right 16 of 16, offset 0.319 UI, the converter offset's standard error 0.007
+UI: a listed miss (18.73 % on commit de9b418, before the two changes). Not investigated further in this
+round.
