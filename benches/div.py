@@ -150,16 +150,21 @@ def read_wrdata(path, ncols):
 
 # ---- the checks ----------------------------------------------------------------------------------------
 
-def period_errors(edges, f, ratio_at, t_release, tag):
-    """Periods between divider edges that are not a whole ratio on the pins in the 2 ns before."""
-    bad, seen = 0, []
+def after_release(edges, t_release, tag):
+    """Edges while mmd_rst holds the divider (each an error) and the edges after the release."""
     early = edges[(edges > 1e-9) & (edges < t_release)]
     if len(early):
         print(f"{tag}: {len(early)} div_rt edge(s) while mmd_rst holds the divider", file=sys.stderr)
-        bad += len(early)
     edges = edges[edges >= t_release]
     if len(edges) < 2:
         raise ngrun.BenchError(f"{tag}: fewer than two divider edges after the release")
+    return len(early), edges
+
+
+def period_errors(edges, f, ratio_at, t_release, tag):
+    """Periods between divider edges that are not a whole ratio on the pins in the 2 ns before."""
+    bad, edges = after_release(edges, t_release, tag)
+    seen = []
     for a, b in zip(edges[:-1], edges[1:]):
         n = (b - a) * f
         nr = int(round(n))
@@ -300,14 +305,8 @@ def walk_plan(f, seq):
 
 def walk_errors(edges, f, seq, t_release, tag):
     """Period j after the release must be seq[j] DCO cycles; early edges and missing periods are errors."""
-    bad, seen = 0, []
-    early = edges[(edges > 1e-9) & (edges < t_release)]
-    if len(early):
-        print(f"{tag}: {len(early)} div_rt edge(s) while mmd_rst holds the divider", file=sys.stderr)
-        bad += len(early)
-    edges = edges[edges >= t_release]
-    if len(edges) < 2:
-        raise ngrun.BenchError(f"{tag}: fewer than two divider edges after the release")
+    bad, edges = after_release(edges, t_release, tag)
+    seen = []
     for j, (a, b) in enumerate(zip(edges[:-1], edges[1:])):
         n = (b - a) * f
         want = seq[min(j, len(seq) - 1)]
