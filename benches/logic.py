@@ -87,9 +87,13 @@ def crashed_tests(xml):
     return re.findall(r'<testcase name="(\w+)"[^>]*>\s*<(?:failure|error)', text)
 
 
+LOCK_SEARCH_US = 6.0     # tests/logic/test_logic.py case_lock_time: start_and_lock(..., budget_us=6.0)
+
+
 def lock_time_us(params, n_int, frac, seed):
     """RTL from reset under cocotb with the plant: reset to lock flag in us, band search included.
-    Raises BenchError when the flag does not rise within 6 us."""
+    Returns None when the run ends with no lock flag within LOCK_SEARCH_US (its check recorded false);
+    raises BenchError when the run gives no such record."""
     tag = f"lock_time_{n_int}_{frac}_{seed}_{os.getpid()}"
     work = work_dir(tag)
     pfile = os.path.join(work, "plant.json")
@@ -98,9 +102,16 @@ def lock_time_us(params, n_int, frac, seed):
     rows, xml, _ = run_cocotb(tag, testcase="case_lock_time",
                               env={"LOGIC_PARAMS": pfile, "LOGIC_SEED": str(seed),
                                    "LOGIC_LOCK_TIME": f"{n_int},{frac}"})
-    if len(rows) != 1 or rows[0]["extra"].get("lock_time_us") is None:
-        raise BenchError(f"lock_time_us: no lock for N = {n_int} + {frac}/2^20 (seed {seed})")
-    return rows[0]["extra"]["lock_time_us"]
+    if len(rows) != 1:
+        raise BenchError(f"lock_time_us: {len(rows)} records for N = {n_int} + {frac}/2^20 (seed {seed})")
+    t = rows[0]["extra"].get("lock_time_us")
+    if t is None:
+        checks = rows[0].get("checks", [])
+        if not (len(checks) == 1 and checks[0][0].startswith("lock flag within") and checks[0][1] is False):
+            raise BenchError(f"lock_time_us: no lock time and no failed lock check for N = {n_int} + "
+                             f"{frac}/2^20 (seed {seed})")
+        return None
+    return t
 
 
 def plot():

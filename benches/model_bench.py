@@ -66,8 +66,16 @@ def lock_times(raw, chans):
             t = lock_time_us(plant, ch.n_int, ch.frac, seed)
         except Exception as e:
             raise ngrun.BenchError(f"the logic's lock-time run failed at {ch.label} (seed {seed}): {e}")
-        if t is None or not math.isfinite(t):
-            raise ngrun.BenchError(f"no lock flag at {ch.label} (seed {seed})")
+        if t is None:
+            # a run that ended with no lock flag: its search bound is a lower bound of the lock time,
+            # printed so that the row fails at this channel instead of losing it
+            bound = mod.LOCK_SEARCH_US
+            print(f"# lock_us at {ch.label} (seed {seed}): no lock flag within {bound:g} us of reset; "
+                  f"printed as {bound:g}, a lower bound")
+            print(f"bench model: no lock flag at {ch.label} (seed {seed}) within {bound:g} us", file=sys.stderr)
+            t = bound
+        if not math.isfinite(t):
+            raise ngrun.BenchError(f"lock time not finite at {ch.label} (seed {seed})")
         out.append(t)
     return out, None
 

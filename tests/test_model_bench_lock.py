@@ -1,0 +1,43 @@
+#-------------------------------------------------------------------------------
+# test_model_bench_lock.py  Model bench: lock times from the logic's runs
+#-------------------------------------------------------------------------------
+import os
+import sys
+import types
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import model_bench  # noqa: E402
+import ngrun  # noqa: E402  (model_bench puts benches/lib on the path)
+
+RAW = {"f_ref_hz": 250e6, "tuning": {}, "tdc": {"step_s": 9e-12, "noise_s_rms": 2e-14}}
+CH = [types.SimpleNamespace(n_int=16, frac=0, label="N=16.000000"),
+      types.SimpleNamespace(n_int=23, frac=786432, label="N=23.750000")]
+
+
+def fake_logic(monkeypatch, fn):
+    mod = types.SimpleNamespace(lock_time_us=fn, LOCK_SEARCH_US=6.0)
+    monkeypatch.setattr(model_bench, "bench_module", lambda name: mod)
+
+
+def test_no_lock_prints_the_bound(monkeypatch, capsys):
+    fake_logic(monkeypatch, lambda p, n, f, s: None if n == 16 else 1.69)
+    out, why = model_bench.lock_times(RAW, CH)
+    assert out == [6.0, 1.69] and why is None
+    assert "no lock flag within 6 us" in capsys.readouterr().out
+
+
+def test_failed_run_stops_the_bench(monkeypatch):
+    def boom(p, n, f, s):
+        raise ngrun.BenchError("lock_time_us: 0 records")
+    fake_logic(monkeypatch, boom)
+    with pytest.raises(ngrun.BenchError):
+        model_bench.lock_times(RAW, CH)
+
+
+def test_nan_stops_the_bench(monkeypatch):
+    fake_logic(monkeypatch, lambda p, n, f, s: float("nan"))
+    with pytest.raises(ngrun.BenchError):
+        model_bench.lock_times(RAW, CH)
