@@ -408,10 +408,12 @@ below.
      - The header's circuit fault was caught by the project's push row, not by a row of the model as the
        specification asks.
      - minor
-     - The fault names ``supply_ripple``; the model bench with the slip reads 112 ps against 60 (tt,
-       wire = 1).
-     - ``[[fault]]`` ``dco_cascode_gate_vv`` in ``signoff/conrill.toml``.
-     - stands
+     - The fault names ``supply_ripple``; the model bench with the slip reads 112 to 150 ps against 60
+       at tt and ss_hot. At ff_cold the slipped DCO did not lock in the logic's lock-time run and the
+       bench stopped, which signoff counts as no catch (rehearsal of commit 189ac2d); the bench now prints
+       the lock-time search's bound as a lower bound there, and reads 72 ps at ff_cold, wire = 1.
+     - ``[[fault]]`` ``dco_cascode_gate_vv`` in ``signoff/conrill.toml``; ``tests/test_model_bench_lock.py``.
+     - stands at four points in the rehearsal; ff_cold shown by one patched run
    * - W10
      - With the redrawn header the worst fractional spur read −34.9 to −35.0 dBc at ff_cold, wire = 2
        and ss_hot, wire = 1 against −35: the fine word's rounding and the converter's steps fold the
@@ -420,4 +422,5 @@ below.
      - The fine word is rounded with its remainder fed back (first-order shaping at f_ref), the model's
        spur loop bit-exact to it (doc/notes/model-frac-spur.md).
      - ``frac_spur`` (model bench, spur set); ``tests/test_rtl_pi.py`` (remainder fed back).
-     - yes: −45.6, −41.5 and −38.8 dBc at ff_cold w1, ff_cold w2 and ss_hot w2 (commit bdf0b5e)
+     - yes: worst −44.3 dBc (wire = 1, tt) and −38.8 dBc (wire = 2, ss_hot) over the six points
+       (rehearsal of commit 189ac2d)

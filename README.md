@@ -51,37 +51,37 @@ The table below lists the blocks and where each is described.
 ## Results
 
 Every figure below comes from one run unless it says otherwise: the clean-clone rehearsal of `.ci/run`
-(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit 4632cbf of 2026-12-21, at the
-three corners and both wire loads (77 minutes of wall time, about 491 core-minutes). Each figure says where
+(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit 189ac2d of 2026-12-21, at the
+three corners and both wire loads (57.5 minutes of wall time, about 383 core-minutes). Each figure says where
 it comes from: transistors (T), transistors after a behavioural settling run (T2, the two-run form), the
 model (M), or the logic on its cycle plant (L). The worst value over the points is given, with its point;
 `doc/datasheet.md` gives every row with its margin, and `doc/margins.md` how each margin moves from
 wire = 1 to wire = 2 (both generated from this run). "pending" rows stand in `signoff/pending` with the
-reason.
+reason. That run ended SIGNOFF FAIL on one fault alone (see below), which the final commit mends.
 
 The table below gives the specification's rows.
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
-| dco_fmin | ≤ 4.0 GHz | 3.713 GHz (ff_cold) | 3.706 GHz (ff_cold) | T | yes |
-| dco_fmax | ≥ 6.0 GHz | 6.268 GHz (ss_hot) | 6.246 GHz (ss_hot) | T | yes |
-| dco_overlap | ≥ 20 % | 53.8 % (ss_hot) | 54.5 % (ss_hot) | T | yes |
+| dco_fmin | ≤ 4.0 GHz | 3.712 GHz (ff_cold) | 3.706 GHz (ff_cold) | T | yes |
+| dco_fmax | ≥ 6.0 GHz | 6.260 GHz (ss_hot) | 6.237 GHz (ss_hot) | T | yes |
+| dco_overlap | ≥ 20 % | 54.6 % (ss_hot) | 55.4 % (ss_hot) | T | yes |
 | tdc_inband | ≤ 1 ps | not measured (1,024-cycle read out of reach in CI) | not measured | T | pending |
 | tdc_slope | 30 to 50 dB/dec | not measured | not measured | T | pending |
 | bandwidth | 5 to 15 MHz | 10.34 MHz | 10.34 MHz | M | yes |
-| peaking | ≤ 2.5 dB | 1.171 dB (ff_cold) | 1.171 dB (ff_cold) | M | yes |
-| lock_time | ≤ 3 µs | 1.692 µs (tt) | 1.696 µs (ss_hot) | M with L | yes |
-| jitter | ≤ 4 ps | 2.69 ps (ff_cold) | 2.77 ps (ff_cold) | M | yes |
-| frac_spur | ≤ −35 dBc | −35.13 dBc (ff_cold; 0.13 dB of margin) | −36.36 dBc (ff_cold) | M | yes |
-| supply_ripple | ≤ 60 ps | 36.8 ps (ff_cold) | 36.9 ps (ff_cold) | M | yes |
-| power (tt, locked) | ≤ 50 mW | 3.818 mW | 3.843 mW | T2 | yes |
-| lock_tt | 1 | 1 (phase step 0.327 UI followed within 4.5 %) | 1 (within 7.7 %) | T2 | yes |
-| lock_corners | 1 | 1 at tt; 0 at ss_hot (37.9 %); no figure at ff_cold (time-step stop) | 1 at tt and ff_cold; 0 at ss_hot (36.6 %) | T2 | pending |
+| peaking | ≤ 2.5 dB | 1.171 dB | 1.171 dB | M | yes |
+| lock_time | ≤ 3 µs | 1.700 µs (ff_cold) | 1.696 µs (ff_cold) | M with L | yes |
+| jitter | ≤ 4 ps | 2.60 ps (ff_cold) | 2.73 ps (ff_cold) | M | yes |
+| frac_spur | ≤ −35 dBc | −44.31 dBc (tt) | −38.79 dBc (ss_hot) | M | yes |
+| supply_ripple | ≤ 60 ps | 38.4 ps (ff_cold) | 38.0 ps (ff_cold) | M | yes |
+| power (tt, locked) | ≤ 50 mW | 3.832 mW | 3.857 mW | T2 | yes |
+| lock_tt | 1 | 1 (phase step 0.322 UI followed within 4.7 %) | 1 (within 8.1 %) | T2 | yes |
+| lock_corners | 1 | 1 at every corner (worst 16.4 %, ss_hot) | 1 at tt and ss_hot; 0 at ff_cold (20.33 % against 20 %) | T2 | pending |
 | logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 18 / 0 | | L | yes |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not run in CI; the flow's last run (commit 8894b62): 0, −3.938 ns, −0.734 ns | | routed logic | pending |
-| jitter_stretch | ≤ 3 ps | 2.69 ps | 2.77 ps | M | yes |
-| supply_ripple_stretch | ≤ 30 ps | 36.8 ps | 36.9 ps | M | no (stretch) |
-| model_agreement | ≤ 20 % | 4.51 % | 7.66 % | T2, M | yes |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not run in CI; the flow's last run (commit 70041a1): 0, −3.787 ns, −0.663 ns | | routed logic | pending |
+| jitter_stretch | ≤ 3 ps | 2.60 ps | 2.73 ps | M | yes |
+| supply_ripple_stretch | ≤ 30 ps | 38.4 ps | 38.0 ps | M | no (stretch) |
+| model_agreement | ≤ 20 % | 4.70 % | 8.08 % | T2, M | yes |
 
 The model's figures are estimates from simulated sensitivities and device noise.
 
@@ -89,38 +89,42 @@ The table below gives the project's own rows (architecture budgets and review fi
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
-| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.360 /V (ff_cold) | 0.364 /V (ff_cold) | T | yes |
-| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.783 MHz / 0.48 LSB | 1.773 MHz / 0.73 LSB | T | yes |
-| dco_dnl_mm (three mismatch draws a point) | ≤ 1 LSB | 7.20 LSB (ff_cold) | 7.47 LSB (ff_cold) | T | pending (unmet) |
-| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.6 ps / 1.855 mW | 13.1 ps / 1.856 mW | T | yes |
+| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.356 /V (ff_cold) | 0.363 /V (ff_cold) | T | yes |
+| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.855 MHz / 0.46 LSB (ff_cold) | 1.852 MHz / 0.51 LSB (ff_cold) | T | yes |
+| dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.84 LSB (tt) | 0.74 LSB (tt) | T | yes |
+| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.6 ps / 1.868 mW | 13.2 ps / 1.871 mW | T | yes |
 | div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | 0 / 0 / 0 | T | yes |
-| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 38.5 % (ss_hot) / 0.044 mW | 37.5 % (ss_hot) / 0.063 mW | T | yes |
+| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 38.4 % (ss_hot) / 0.044 mW | 37.5 % (ss_hot) / 0.063 mW | T | yes |
 | tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.86 ns (ss_hot) | 0.98 ns (ss_hot) | T | yes |
-| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 % / 0.059 ps/mV / 0.098 mW | 49.8 % / 0.066 ps/mV / 0.098 mW | T | yes |
+| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 50.1 % / 0.059 ps/mV / 0.098 mW | 50.1 % / 0.066 ps/mV / 0.098 mW | T | yes |
 | out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.4 % (ss_hot) / 0 / 1.82 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
-| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 60 cycles, 2 of 2, recovered in 95 and 96 cycles, 3.8 % | | behavioural blocks with the RTL | yes |
-| loop_phi_rms (tt) | ≤ 0.15 UI | 0.035 UI | 0.066 UI | T2 | yes |
-| loop_cost (tt) | ≤ 250 M evaluations | 206.4 M | 200.7 M | T2 | yes |
-| flow_power | ≤ 3 mW | not run in CI; 1.90 mW in the flow's last run | | routed logic | pending |
+| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 60 cycles, 2 of 2, both supply steps recovered, 3.7 % | | behavioural blocks with the RTL | yes |
+| loop_phi_rms (tt) | ≤ 0.15 UI | 0.049 UI | 0.042 UI | T2 | yes |
+| loop_cost (tt) | ≤ 250 M evaluations | 199.8 M | 194.8 M | T2 | yes |
+| flow_power | ≤ 3 mW | not run in CI; 1.96 mW in the flow's last run | | routed logic | pending |
 
-Faults: the divider's (`mmd_swallow_stuck`, caught by div_errors), the logic's (`lms_sign`, caught by
-logic_failures) and the header's (`dco_cascode_gate_vv`, caught by dco_push) were caught in this run; the
-layout fault is written (`tests/faults/flow_route_one_pass.patch`) but not yet listed (pending
-`layout_fault`).
+Faults: the divider's (`mmd_swallow_stuck`, caught by div_errors) and the logic's (`lms_sign`, caught by
+logic_failures) were caught in this run. The header's (`dco_cascode_gate_vv`) moved supply_ripple to 112 to
+150 ps against 60 at tt and ss_hot, but at ff_cold the model bench stopped, because the slipped DCO no
+longer locked in the logic's lock-time run, and signoff counts a stopped bench as no catch. The final commit
+prints the lock-time search's 6 µs bound as a lower bound in that case (the row then fails at that channel
+and the others keep their figures); with it the model bench under the slip at ff_cold, wire = 1 read
+supply_ripple 71.7 to 72.3 ps and no lock within 6 µs at one channel (`signoff sim` in a patched scratch
+copy of the final bench, 2026-12-21 08:14); the final CI is its first whole run. The layout fault is caught outside CI (`tests/faults/flow_route_one_pass.patch`,
+313 violations) and not listed while the flow stays outside CI (pending `layout_fault`).
 
-The transistor loop's phase step in lock (tt, wire = 1, two-run form, `signoff sim` on commit d90e06d) is in
-`doc/plots/loop_lock_tt.png` (`benches/plot_loop.py`). The DCO's tuning curves are in
-`doc/plots/dco_tuning.png` (`benches/plot_dco.py`), its DNL over mismatch draws in
-`doc/plots/dco_dnl_mismatch.png`, phase noise by source in `doc/plots/phase_noise_tt.png` and the
-supply-ripple sweep in `doc/plots/supply_ripple_tt.png` (`model/plots.py`, from the model bench's measured
-parameters at tt, wire = 1, working tree of 2026-12-20 17:07), the routed logic in
-`doc/plots/logic_routed.png` (`flow/plot_routed.py`, commit 8894b62).
+The transistor loop's phase step in lock (tt, wire = 1, two-run form) is in `doc/plots/loop_lock_tt.png`
+(`benches/plot_loop.py`). The DCO's tuning curves are in `doc/plots/dco_tuning.png` (`benches/plot_dco.py`),
+its DNL over mismatch draws in `doc/plots/dco_dnl_mismatch.png`, phase noise by source in
+`doc/plots/phase_noise_tt.png` and the supply-ripple sweep in `doc/plots/supply_ripple_tt.png`
+(`model/plots.py`, from the model bench's measured parameters at tt, wire = 1, working tree of 2026-12-20
+17:07, before this round's header and fine-word changes), the routed logic in `doc/plots/logic_routed.png`
+(`flow/plot_routed.py`, commit 70041a1).
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
-the decode reads stage 1 alone; its 1,024-cycle read costs five to ten times its budget), the DCO's fine
-DNL under mismatch and its range at the corner crossings (the header's binary cells and its bias), lock at
-ss_hot in the two-run form, and the logic's setup slack and area (its flow takes about an hour, so it runs
-outside CI).
+the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
+setup slack and area (its flow takes about an hour, so it runs outside CI), lock at ff_cold, wire = 2
+(20.33 % against 20 %), and the DCO's range at the corner crossings (the header's bias).
 
 ## Commands
 
