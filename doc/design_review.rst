@@ -227,9 +227,10 @@ The first landed loop was read as a design review; its findings follow.
      - Budgets per bench in device evaluations; held nodes with a weak path; the loop within 250 M a
        wire load; figures shown to hold at a tighter step.
      - Every bench's cost; the CI run's wall time and core-minutes in the README.
-     - partly: the loop in the two-run form (about 200 M a wire load) is within budget; converter
-       (``tdc_cost``, three recorded attempts), divider (``div_cost``), lock (``lock_cost``) and DNL
-       (``dnl_cost``) over
+     - partly: the whole ``.ci/run`` took 57.5 minutes and about 383 core-minutes (rehearsal of commit
+       189ac2d), within the 75 and 420; the loop, dco, dnl, supply, bufs and model benches are within
+       their budgets; converter (``tdc_cost``, three recorded attempts), divider (``div_cost``, 90 to
+       107 M against 60) and lock at ff_cold (``lock_cost``) over
    * - L9
      - k̂ is preset from the tt, wire = 1 step in every run.
      - major
