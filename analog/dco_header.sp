@@ -56,7 +56,7 @@ Noffv vv enb vss vss nmos_lvt l=20n nfin=8   $ ring supply to vss: the ring stop
 *---- base cell -----------------------------------------------------------------
 Rf vr vb '1k*rscale'
 Cf vb vdd '250f*cscale'
-* the fine cells add 0 to 255 LSB (LSB = half a unit, about 0.9 uA), a 9.8 % span: about 6 to 7.5 % of f
+* the fine cells add 0 to 255 LSB (LSB about 0.8 uA, set by the fine replica), an 8.6 % span: 7.5 % of f at tt
 Nba ba vb vdd vdd pmos_slvt l=40n nfin=1300   $ two-high source, 1300 unit cells (about 2.4 mA)
 Nbb bm vb ba vdd pmos_slvt l=40n nfin=1300
 Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V below vdd, so vv's swing
