@@ -412,9 +412,9 @@ below.
      - The fault names ``supply_ripple``; the model bench with the slip reads 112 to 150 ps against 60
        at tt and ss_hot. At ff_cold the slipped DCO did not lock in the logic's lock-time run and the
        bench stopped, which signoff counts as no catch (rehearsal of commit 189ac2d); the bench now prints
-       the lock-time search's bound as a lower bound there, and reads 72 ps at ff_cold, wire = 1.
+       the lock-time search's bound as a lower bound there, and reads 72 to 73 ps at ff_cold (both wires).
      - ``[[fault]]`` ``dco_cascode_gate_vv`` in ``signoff/conrill.toml``; ``tests/test_model_bench_lock.py``.
-     - stands at four points in the rehearsal; ff_cold shown by one patched run
+     - stands at four points in the rehearsal; ff_cold shown by two patched runs
    * - W10
      - With the redrawn header the worst fractional spur read −34.9 to −35.0 dBc at ff_cold, wire = 2
        and ss_hot, wire = 1 against −35: the fine word's rounding and the converter's steps fold the

@@ -108,9 +108,10 @@ logic_failures) were caught in this run. The header's (`dco_cascode_gate_vv`) mo
 150 ps against 60 at tt and ss_hot, but at ff_cold the model bench stopped, because the slipped DCO no
 longer locked in the logic's lock-time run, and signoff counts a stopped bench as no catch. The final commit
 prints the lock-time search's 6 µs bound as a lower bound in that case (the row then fails at that channel
-and the others keep their figures); with it the model bench under the slip at ff_cold, wire = 1 read
-supply_ripple 71.7 to 72.3 ps and no lock within 6 µs at one channel (`signoff sim` in a patched scratch
-copy of the final bench, 2026-12-21 08:14); the final CI is its first whole run. The layout fault is caught outside CI (`tests/faults/flow_route_one_pass.patch`,
+and the others keep their figures); with it the model bench under the slip read supply_ripple 71.7 to
+72.3 ps at ff_cold, wire = 1 and 72.6 ps at wire = 2, with no lock within 6 µs at one channel (`signoff sim`
+in patched scratch copies of the final bench, 2026-12-21 08:14 and 08:26); the final CI is its first whole
+run. The layout fault is caught outside CI (`tests/faults/flow_route_one_pass.patch`,
 313 violations) and not listed while the flow stays outside CI (pending `layout_fault`).
 
 The transistor loop's phase step in lock (tt, wire = 1, two-run form) is in `doc/plots/loop_lock_tt.png`
