@@ -1,7 +1,9 @@
 *-------------------------------------------------------------------------------
 * dco_header.sp  DCO supply header: base source and fine current cells
 *-------------------------------------------------------------------------------
-* Ports: vdd vv en f0..f7 vss. en high = on; en low = every source off, vv pulled to vss.
+* Ports: vdd vv en rel f0..f7 vss. en high = on; en low = every source off, vv pulled to vss.
+* rel high = the base cell's gate filter released; rel low = bypassed (fast start, the filter capacitor
+* precharged), as the logic holds it through the band search.
 * f up = more current into vv = frequency up. The fine word is split inside the cell: f0..f5 steer six
 * binary cells (1 to 32 LSB) and f6, f7 steer three unary units of 64 LSB through a small decode (unit j
 * on while the code is at least 64*(j+1)), so that no carry swaps more than one unit against the binary
@@ -14,7 +16,7 @@
 * of the binary header's two-high one-fin cells at vb.
 * Every fine cell and its replica drop 0.13 V across R (R*I the same for all), so the cells track the
 * replica at every corner and R's spread (rscale) cancels.
-.subckt dco_header vdd vv en f0 f1 f2 f3 f4 f5 f6 f7 vss
+.subckt dco_header vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 vss
 
 *---- enable --------------------------------------------------------------------
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1    $ logic inverter, minimum
@@ -48,14 +50,37 @@ Nst  vr vx vss vss nmos_rvt l=20n nfin=1     $ start-up kick, off in operation
 
 *---- off state -----------------------------------------------------------------
 Noffr vr en vdd vdd pmos_slvt l=20n nfin=2   $ replica gate to vdd
-Noffb vb en vdd vdd pmos_slvt l=20n nfin=4   $ base cell gate to vdd
+Noffb vb en vdd vdd pmos_rvt l=20n nfin=1    $ base cell gate to vdd; rvt: its leakage flows in Rfl
 Noffn vn enb vss vss nmos_lvt l=20n nfin=1   $ NMOS pair off
 Noffx vx enb vss vss nmos_lvt l=20n nfin=1   $ start-up off
 Noffv vv enb vss vss nmos_lvt l=20n nfin=8   $ ring supply to vss: the ring stops
 
+*---- base bias replica ---------------------------------------------------------
+* The reference's vr branch copied 8 times over behind its own copy of vn (vq), so vp sits at vr's level,
+* charges the filter's capacitor within the logic's 256 ns bypass, and keeps vdd's ripple on vp's drains off
+* vn (a 32x copy hung on vn itself moved the fine and cascode bias with the ripple: 0.75 /V at 100 MHz).
+Nqa qa vr vdd vdd pmos_slvt l=40n nfin=20     $ copy of the mirror leg nr2a, nr2b
+Nqb vq vr qa vdd pmos_slvt l=40n nfin=20
+Nqd vq vq vss vss nmos_lvt l=40n nfin=64      $ copy of nn1: vq = vn
+Npa pa vp vdd vdd pmos_slvt l=40n nfin=160    $ 8 x nr1a
+Npb vp vp pa vdd pmos_slvt l=40n nfin=160     $ 8 x nr1b, diode end
+Npn vp vq rp vss nmos_lvt l=40n nfin=4096     $ 8 x nn2
+Rp  rp vss '218.75*rscale'                    $ rr / 8
+Noffp vp en vdd vdd pmos_slvt l=20n nfin=4    $ en low: vp to vdd
+Noffvq vq enb vss vss nmos_lvt l=20n nfin=1   $ en low: vq to vss
+
+*---- base filter ---------------------------------------------------------------
+* Corner 16 kHz: the reference's noise is down 36 dB at 1 MHz, and the resistor's own noise above the
+* corner falls as 4kT/(R (2 pi f Cfl)^2), which sets Cfl. While rel is low the gate follows vp through the
+* switch and Cfl charges from the replica; released, no DC flows in Rfl, so the frequency does not step.
+Rfl vp vb '200k*rscale'
+Cfl vb vdd '50p*cscale'                       $ about 0.004 mm2 of gate oxide
+Nrlp relb rel vdd vdd pmos_rvt l=20n nfin=8   $ rel inverted; drives 64 fins of switch gate
+Nrln relb rel vss vss nmos_rvt l=20n nfin=8
+Nbyp vb rel vp vdd pmos_slvt l=20n nfin=64     $ bypass: about 100 ohm with its pair at 0.35 V
+Nbyn vb relb vp vss nmos_slvt l=20n nfin=64
+
 *---- base cell -----------------------------------------------------------------
-Rf vr vb '1k*rscale'
-Cf vb vdd '250f*cscale'
 * the fine cells add 0 to 255 LSB (LSB about 0.8 uA, set by the fine replica), an 8.6 % span: 7.5 % of f at tt
 Nba ba vb vdd vdd pmos_slvt l=40n nfin=1300   $ two-high source, 1300 unit cells (about 2.4 mA)
 Nbb bm vb ba vdd pmos_slvt l=40n nfin=1300
@@ -177,4 +202,10 @@ Cw35 t0b vss '0.15f*wire'
 Cw36 t0  vss '0.15f*wire'
 Cw37 t2b vss '0.15f*wire'
 Cw38 t2  vss '0.15f*wire'
+Cw39 pa  vss '0.15f*wire'
+Cw40 vp  vss '0.15f*wire'
+Cw41 rp  vss '0.15f*wire'
+Cw43 qa  vss '0.15f*wire'
+Cw44 vq  vss '0.15f*wire'
+Cw42 relb vss '0.15f*wire'
 .ends dco_header

@@ -16,6 +16,9 @@ step in time (PWL), the DCO enabled from the operating point:
 2. detail: the band whose fine range holds 5.9375 GHz nearest its middle (from run 1), at fine codes
    120..136, then 255 and 0, with more periods a code, the supply current at mid code (128), and the tap's
    delay from n1 (rising through half its swing, vv/2) to ckv (rising through vdd/2; ckv is n1 in phase).
+Both run with the header's base filter released and settled, as in lock (benches/lib/dcobias.py).
+3. the base filter's fast start, the header alone (benches/lib/dcobias.py, precharge): from power-up with
+   rel low for 256 ns (the logic's shortest bypass), then released.
 
 Printed (every figure measured in this run; a failed measure or ngspice error stops the bench):
   fmin_ghz         band 0, fine 0                       fmax_ghz   band 31, fine 255
@@ -27,6 +30,8 @@ Printed (every figure measured in this run; a failed measure or ngspice error st
   kdco_mhz_per_lsb (f(136) - f(120)) / 16 at the detail band
   power_mw         vdd * mean supply current at the detail band, fine code 128
   fine_range_pct   (f(255) - f(0)) / f(0) at the detail band;  detail_band;  tap_delay_ps
+  filter_precharge_uv  |vb - its bypassed level| at the release, after 256 ns of bypass from power-up
+  filter_release_pct   the header's current released against bypassed (the gate leakage across Rfl)
   devices, newton_iters, device_evals_m (cost of both runs)
 The tuning table (band, code, GHz) is written to $SIGNOFF_DIR/dco_tuning.csv for benches/plot_dco.py.
 """
@@ -35,6 +40,7 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 from ngrun import fail  # noqa: E402
 
@@ -82,8 +88,9 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(out) + ")"
 
 
-def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=False):
-    """segments: [(band, code, t_start, t_end)]. Returns deck text and measure names."""
+def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=False, *, filter_ic):
+    """segments: [(band, code, t_start, t_end)]; filter_ic: vb's start (benches/lib/dcobias.py, start_ic).
+    Returns deck text and measure names."""
     lines = ["* Conrill dco bench: stepped band and fine codes, one transient", ngrun.header_includes(),
              f".include {ROOT}/analog/dco.sp"]
     # power-up from 0 V (no operating point: see doc/notes/dco-op-convergence.md); en follows vdd
@@ -95,7 +102,9 @@ def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=
     for k in range(8):
         pts = [(s[2], (s[1] >> k) & 1) for s in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
-    lines.append("Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco")
+    # base filter released and settled, as in lock (benches/lib/dcobias.py)
+    lines += dcobias.deck_lines("rel", "xd.xhdr.vb", vdd, filter_ic)
+    lines.append("Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco")
     lines.append(f"Cl ckv 0 {CLOAD}")
     lines.append(".option method=trap")
     lines.append(f".tran {maxstep:.3e} {tran_end:.6e} 0 {maxstep:.3e} uic")
@@ -171,12 +180,14 @@ def main():
         vdd = float(ngrun.env("SIGNOFF_VDD"))
         speed = SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
         cost = ngrun.Cost()
+        filter_ic = dcobias.start_ic(work, vdd, cost)
 
         # ---- run 1: the sweep ------------------------------------------------------------------
         pairs = [(b, c) for b in range(NBANDS) for c in (0, 255)]
         segs, t_end = schedule(pairs, NCYC, WARM_SWEEP, speed)
         fmax_guess = max(f_guess_ghz(b, c) for b, c in pairs) * 1.1e9 * speed
-        text, names = deck(segs, vdd, NCYC, tran_end=t_end + TAIL, maxstep=1 / (50 * fmax_guess))
+        text, names = deck(segs, vdd, NCYC, tran_end=t_end + TAIL, maxstep=1 / (50 * fmax_guess),
+                           filter_ic=filter_ic)
         figs, dev, it, _ = ngrun.run(text, work, "dco_sweep", want=names)
         cost.add(dev, it)
         check_windows(segs, names, figs)
@@ -220,7 +231,7 @@ def main():
         ])
         fd = f_guess_ghz(dband, 255) * 1.1e9 * speed
         text2, names2 = deck(segs2, vdd, NCYC_DETAIL, extra_meas=extra, tran_end=t_end2 + TAIL,
-                             maxstep=1 / (50 * fd), edges=True)
+                             maxstep=1 / (50 * fd), edges=True, filter_ic=filter_ic)
         figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_detail", want=names2 + ["pw", "tapd"])
         cost.add(dev2, it2)
         fdet = {}
@@ -229,6 +240,10 @@ def main():
             if times[-1] > t1 or times[0] < t0 + 0.5 * SETTLE:
                 raise ngrun.BenchError(f"detail code {c}: its edges ran past the segment")
             fdet[c] = 1e-9 / ls_period(times)
+
+        # ---- run 3: the base filter's fast start (header alone) ----------------------------------
+        pre_err, _ = dcobias.precharge(work, vdd, cost)
+        release = dcobias.released_level(work, vdd, cost)["step"]
     except ngrun.BenchError as e:
         ngrun.fail(str(e))
 
@@ -249,6 +264,8 @@ def main():
     if tap > 0.5 * period_ps:
         fail(f"tap delay {tap:.1f} ps is more than half a period: the measure paired the wrong edges")
     print(f"tap_delay_ps = {tap:.3f}")
+    print(f"filter_precharge_uv = {abs(pre_err) * 1e6:.3f}")
+    print(f"filter_release_pct = {release * 100:.4f}")
     cost.report()
     with open(os.path.join(work, "dco_tuning.csv"), "w") as fh:
         fh.write("band,code,ghz\n")

@@ -8,6 +8,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "lib"))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 
 ROOT = os.getcwd()
@@ -268,8 +269,10 @@ def measure_dco(work, cost, vdd):
         import dco as dcobench
         speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
         segs, t_end = dcobench.schedule([(0, 0), (31, 255)], NCYC_DCO, WARM_DCO, speed)
+        filter_ic = dcobias.start_ic(work, vdd, cost)
         text, names = dcobench.deck(segs, vdd, NCYC_DCO, tran_end=t_end + dcobench.TAIL,
-                                    maxstep=1 / (50 * 1.1e9 * speed * dcobench.f_guess_ghz(31, 255)))
+                                    maxstep=1 / (50 * 1.1e9 * speed * dcobench.f_guess_ghz(31, 255)),
+                                    filter_ic=filter_ic)
     except ngrun.BenchError:
         raise
     except Exception as e:  # the dco bench's interface moved

@@ -54,6 +54,7 @@ import numpy as np
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
+import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 from mismatch import SIGMA_1FIN, read_subckts, flat_devices, draw_alters  # noqa: E402,F401
 sys.path.insert(0, os.path.join(ROOT, "benches"))
@@ -184,7 +185,7 @@ def schedule(warm, reads):
     return segs, t + TAIL
 
 
-def deck(band, vdd, segments, t_end, alters):
+def deck(band, vdd, segments, t_end, alters, filter_ic):
     lines = ["* Conrill dnl bench: fine-code staircase at a fixed band, one mismatch draw",
              ngrun.header_includes().rstrip(),
              f".include {DCO_SP}",
@@ -196,7 +197,9 @@ def deck(band, vdd, segments, t_end, alters):
         pts = [(seg[1], (seg[0] >> k) & 1) for seg in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
     maxstep = 1 / (STEPS * F_MAX)
-    lines += ["Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
+    # base filter released and settled under this draw (benches/lib/dcobias.py, the draw's header lines)
+    lines += dcobias.deck_lines("rel", "xd.xhdr.vb", vdd, filter_ic)
+    lines += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
               f"Cl ckv 0 {CLOAD}",
               ".option method=trap",
               f".tran {maxstep:.3e} {t_end:.6e} 0 {maxstep:.3e} uic",
@@ -258,7 +261,9 @@ def main():
         wave = os.path.join(folder, "ckv.txt")
         if os.path.exists(wave):
             os.remove(wave)
-        _, ndev, iters, _ = ngrun.run(deck(band, vdd, segments, t_end, draw_alters(devs, seed)), folder, tag)
+        alters = draw_alters(devs, seed)
+        filter_ic = dcobias.start_ic(folder, vdd, cost, alters=alters)
+        _, ndev, iters, _ = ngrun.run(deck(band, vdd, segments, t_end, alters, filter_ic), folder, tag)
         cost.add(ndev, iters)
         t, v = read_wave(wave)
         freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)

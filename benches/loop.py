@@ -49,6 +49,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "behav"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 import loop_lz  # noqa: E402
@@ -324,8 +325,9 @@ def dco_run(work, vdd, cost):
     speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
     segs, t_end = dcobench.schedule([(b, 128) for b in SWEEP_BANDS], dcobench.NCYC,
                                     dcobench.WARM_SWEEP, speed)
+    filter_ic = dcobias.start_ic(work, vdd, cost)
     text, names = dcobench.deck(segs, vdd, dcobench.NCYC, tran_end=t_end + dcobench.TAIL,
-                                maxstep=MAXSTEP)
+                                maxstep=MAXSTEP, filter_ic=filter_ic)
     figs, dev, it, _ = ngrun.run(text, work, "dco_bands", want=names)
     cost.add(dev, it)
     dcobench.check_windows(segs, names, figs)
@@ -346,7 +348,7 @@ def dco_run(work, vdd, cost):
              (band, codes[1], t_a, t_a + FIT_WAIT),                    # the step's tail: not timed
              (band, codes[1], t_a + FIT_WAIT, t_a + FIT_WAIT + w1)]
     text2, names2 = dcobench.deck(segs2, vdd, dcobench.NCYC_DETAIL, tran_end=segs2[-1][3] + dcobench.TAIL,
-                                  maxstep=MAXSTEP, edges=True)
+                                  maxstep=MAXSTEP, edges=True, filter_ic=filter_ic)
     figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_fine", want=names2)
     cost.add(dev2, it2)
     fk, kdco = fine_fit(segs2, figs2, dcobench.NCYC_DETAIL)
@@ -358,7 +360,7 @@ def dco_run(work, vdd, cost):
 
 #---- step 3: the loop ----------------------------------------------------------
 
-def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp):
+def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, filter_ic):
     kp, ki = loop_lz.gains_q88(kdco)
     phiset = q(PHI_SET_S * F_CH, 16)
     args = [vvp, f"+band={band}", f"+fine={fine0}", f"+integ={fine0}", f"+khat={khat}", f"+kp={kp}",
@@ -375,7 +377,7 @@ def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp):
         f"Vref ref_in 0 sin(0.35 0.15 {F_REF:.6g} 0 0 0)",
         f"Ven en_dco 0 PWL(0 0 {t_en:.6e} 0 {t_en + EDGE:.6e} {vdd:.4f})",
         f"Vrst rst_n 0 PWL(0 0 {T_RST:.6e} 0 {T_RST + EDGE:.6e} {vdd:.4f})",
-    ] + tworun.loop_core(vdd, sim_args) + [
+    ] + tworun.loop_core(vdd, sim_args, filter_ic) + [
         OPTIONS,
         f".tran {MAXSTEP:.3e} {T_CAP:.6e} 0 {MAXSTEP:.3e} uic",
         ".control",
@@ -410,7 +412,7 @@ def loop_run(work, vdd, band, fine0, kdco, khat, cost):
         raise ngrun.BenchError(f"{vvp} was not built")
     rng = random.Random(SEED)
     t_en = 1e-9 + rng.random() * T_REF
-    text = loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp)
+    text = loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, dcobias.start_ic(work, vdd, cost, t_en=t_en))
     figs, dev, it, _ = ngrun.run(text, work, "loop", want=["t_flag", "t_last"])
     cost.add(dev, it)
     return figs

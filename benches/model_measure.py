@@ -19,6 +19,7 @@ sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, HERE)
 import dco  # noqa: E402
 import tdc as tdcb  # noqa: E402
+import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 from ngrun import BenchError  # noqa: E402
@@ -292,7 +293,7 @@ def dco_leaves(n1="n1", n2="n2", n3="n3", vv="vv"):
     """The DCO's leaves wired as analog/dco.sp wires them, with the ring nodes named, so that a noise
     deck can hold them."""
     return [
-        f"Xhdr vdd {vv} en f0 f1 f2 f3 f4 f5 f6 f7 0 dco_header",
+        f"Xhdr vdd {vv} en rel f0 f1 f2 f3 f4 f5 f6 f7 0 dco_header",
         f"Xring {vv} {n1} {n2} {n3} 0 dco_ring",
         f"Xbank {n1} {n2} {n3} b0 b1 b2 b3 b4 vdd 0 dco_bank",
         f"Xtap {n1} ckv vdd 0 dco_tap",
@@ -310,7 +311,8 @@ def dco_tuning(work, vdd, corner, cost):
     ncyc = 2
     segs, t_end = dco.schedule(pairs, ncyc, WARM, speed)
     fmax = max(dco.f_guess_ghz(b, c) for b, c in pairs) * 1.1e9 * speed
-    text, names = dco.deck(segs, vdd, ncyc, tran_end=t_end + dco.TAIL, maxstep=1 / (50 * fmax))
+    text, names = dco.deck(segs, vdd, ncyc, tran_end=t_end + dco.TAIL, maxstep=1 / (50 * fmax),
+                           filter_ic=dcobias.start_ic(work, vdd, cost))
     figs = run(text, work, "mm_tuning", cost, want=names)
     dco.check_windows(segs, names, figs)
     f = np.zeros((NBANDS, len(TUNING_CODES)))
@@ -359,6 +361,8 @@ def dco_dynamic(work, vdd, band, f_est, cost):
               "Vtri vtri vrip PWL(0 0 " + " ".join(f"{a:.8e} {b:.6e}" for a, b in tri) + ")",
               f"Brip vrip 0 V = time < {t_tone:.8e} ? 0 : {tones}",
               f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
+    # base filter released and settled, as in lock (benches/lib/dcobias.py)
+    lines += dcobias.deck_lines("rel", "xhdr.vb", vdd, dcobias.start_ic(work, vdd, cost))
     lines += code_sources(band, 128, vdd) + dco_leaves() + [f"Cl ckv 0 {CLOAD}"]
     for i, (node, tk) in enumerate(kicks):
         peak = 2 * KICK_Q[node] / KICK_WIDTH          # triangle of charge q
@@ -428,7 +432,8 @@ def dco_noise_deck(vdd, band, phases, bias, h):
     operating point comes from source stepping; rshunt (1 Gohm, 4kT/R far below any device's noise)
     holds the bank's floating switch nodes."""
     lines = head("model_measure: DCO device noise at the cycle's bias points")
-    lines += [".option sparse noopiter gminsteps=0 rshunt=1e9", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}"]
+    lines += [".option sparse noopiter gminsteps=0 rshunt=1e9", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
+              "Vrel rel 0 {vdd}"]
     lines += code_sources(band, 128, vdd)
     lines += dco_leaves()
     lines.append(f"Cl ckv 0 {CLOAD}")

@@ -9,6 +9,7 @@ import sys
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 
 F_CHANNEL = 5.9375      # GHz
@@ -122,15 +123,17 @@ def levels(pts, vdd):
     return "PWL(" + " ".join(out) + ")"
 
 
-def deck(vsrc, bands, codes, vdd, maxstep, tstop, meas):
-    """bands, codes: [(t, value)] from t = 0."""
+def deck(vsrc, bands, codes, vdd, maxstep, tstop, meas, filter_ic):
+    """bands, codes: [(t, value)] from t = 0; filter_ic: vb's start (benches/lib/dcobias.py)."""
     L = ["* Conrill supply bench", ngrun.header_includes().rstrip(), f".include {ROOT}/analog/dco.sp", vsrc,
          f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
     for k in range(5):
         L.append(f"Vb{k} b{k} 0 {levels([(t, (b >> k) & 1) for t, b in bands], vdd)}")
     for k in range(8):
         L.append(f"Vf{k} f{k} 0 {levels([(t, (c >> k) & 1) for t, c in codes], vdd)}")
-    L += ["Xd en b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
+    # base filter released and settled, as in lock: vdd's ripple reaches vb through Cfl
+    L += dcobias.deck_lines("rel", "xd.xhdr.vb", vdd, filter_ic)
+    L += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
           f"Cl ckv 0 {CLOAD}",
           ".option method=trap",
           f".tran {maxstep:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",
@@ -171,7 +174,7 @@ def find_band(work, cost, vdd, speed):
         names.append(f"pb{i}")
     fmax = max(guess[b] for b in cand) * 1.1e9
     text = deck(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", bands, [(0.0, 128)], vdd, 1 / (50 * fmax),
-                t + dcobench.TAIL, meas)
+                t + dcobench.TAIL, meas, dcobias.start_ic(work, vdd, cost))
     figs, dev, it, _ = ngrun.run(text, work, "supply_band", want=names)
     cost.add(dev, it)
     f = {}
@@ -223,8 +226,9 @@ def push_run(work, cost, vdd, band, f_mid):
             ma, na = edges(vdd, ts, n_rec, f"a{i}{way[0]}", way)
             meas += mq + mb + ma
             names[i].append((nq, nb, na))
+    # the supply ramps to lo, so Cfl starts at the released level there
     text = deck(vsrc, [(0.0, band)], [(tc, c) for c, tc, _, _, _ in plan], vdd, 1 / (50 * f_mid * 1.05e9),
-                tstop, meas)
+                tstop, meas, dcobias.start_ic(work, lo, cost))
     want = [n for v in names.values() for g in v for lst in g for n in lst]
     figs, dev, it, _ = ngrun.run(text, work, "supply_push", want=want)
     cost.add(dev, it)

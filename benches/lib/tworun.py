@@ -33,6 +33,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches", "behav"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 import loop_lz  # noqa: E402
 
@@ -286,9 +287,11 @@ WAVES = "lock_waves.txt"
 WAVE_VECS = ["v(ref)", "v(div_rt)", "v(xa.ckv)", "v(lock)", "v(out_en)", "v(mmd_rst)", "i(vdd)"]
 
 
-def loop_core(vdd, sim_args):
+def loop_core(vdd, sim_args, filter_ic):
     """Deck lines shared by the two-run form and the whole-loop run (benches/loop.py): conrill_analog
-    with its 0.5 pF load, the logic through d_cosim behind bridges at vdd/2, and the power-up .ic."""
+    with its 0.5 pF load, the logic through d_cosim behind bridges at vdd/2, and the power-up .ic.
+    The DCO's base filter is held released and settled (filter_ic from benches/lib/dcobias.py): the
+    loop starts from the state the band search leaves, so the logic's dco_rel is not wired here."""
     # d_cosim inputs: {rst_n, ckl, raw[20:0]}, q[9:0], then div_rt (the reference monitor's clock), most
     # significant bit first; raw = {p2[4:0], c2[3:0] (zero: no stage-2 counter), p1[4:0], c1[5:0], sgn}
     words = ([f"p2_{k}" for k in range(4, -1, -1)] + [f"p1_{k}" for k in range(4, -1, -1)]
@@ -303,10 +306,11 @@ def loop_core(vdd, sim_args):
     outs_d = [n + "_d" for n in outs]
     h = vdd / 2
     return [
-        "Xa ref_in ckout en_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 r4 mmd_rst cnt_en",
+        "Xa ref_in ckout en_dco rel_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 r4 mmd_rst cnt_en",
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
         "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
         "Cload ckout 0 '0.5p*cscale'",
+    ] + dcobias.deck_lines("rel_dco", "xa.xdco.xhdr.vb", vdd, filter_ic) + [
         "*---- logic: ckl = ref inverted; words in through bridges at vdd/2",
         f"aain [{' '.join(ana_in)}]",
         f"+ [{' '.join(dig_in)}] bin",
@@ -325,7 +329,7 @@ def loop_core(vdd, sim_args):
          f"v(xa.xtdc.{g}.n3)={vdd:.4f} v(xa.xtdc.{g}.n4)={vdd / 2:.4f}" for g in ("xgro1", "xgro2")]
 
 
-def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol):
+def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol, filter_ic):
     kdcoui = q16(dco_fit(fit)["kfine"] / fit["f_ref"])
     args = [vvp, f"+nint={fit['nint']}", f"+frac={fit['frac']}", f"+phiset={fit['phiset']}",
             f"+kp={fit['kp']}", f"+ki={fit['ki']}", "+loadstate", "+xtrace", f"+target={q16(TARGET_UI)}",
@@ -340,7 +344,7 @@ def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol):
         f"Vref ref_in 0 sin(0.35 0.15 {fit['f_ref']:.6g} 0 0 0)",
         f"Ven en_dco 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {vdd:.4f})",
         f"Vrst rst_n 0 PWL(0 0 {T_RSTN:.4e} 0 {T_RSTN + 10e-12:.4e} {vdd:.4f})",
-    ] + loop_core(vdd, sim_args) + [
+    ] + loop_core(vdd, sim_args, filter_ic) + [
         options,
         f".tran {maxstep:.3e} {t_end:.6e} 0 {maxstep:.3e} uic",
         ".control",
@@ -366,6 +370,7 @@ def transistor(work, vdd, fit, state_t_ps, state, extra, cost, maxstep, options,
     # the last closed word is captured on ckl rising NCL_CLOSE + CLOSED + extra - 1 (4k - 2 ns) and
     # traced at the ref edge 2 ns later
     t_end = 4e-9 * (NCL_CLOSE + CLOSED + extra - 1) + 0.6e-9
+    filter_ic = dcobias.start_ic(work, vdd, cost, t_en=T_EN)
     for retry, step in enumerate((maxstep, maxstep * RETRY_STEP)):
         tdir = os.path.join(work, "tran" if retry == 0 else "tran_retry")
         os.makedirs(tdir, exist_ok=True)
@@ -374,7 +379,7 @@ def transistor(work, vdd, fit, state_t_ps, state, extra, cost, maxstep, options,
                 os.remove(os.path.join(tdir, name))
         write_state(os.path.join(tdir, STATE), state_t_ps, state)
         try:
-            figs, dev, it, _ = ngrun.run(tran_deck(vdd, fit, vvp, t_end, step, options, xtrtol), tdir,
+            figs, dev, it, _ = ngrun.run(tran_deck(vdd, fit, vvp, t_end, step, options, xtrtol, filter_ic), tdir,
                                          "tran", want=["t_last"])
         except ngrun.BenchError:
             if retry or not stopped_on_step(os.path.join(tdir, "tran.log")):
