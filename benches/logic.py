@@ -14,7 +14,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "conrill_core"
-CASES_MIN = 18            # cases the module holds (lock_time excluded)
+CASES_MIN = 21            # cases the module holds (lock_time excluded)
 
 
 class BenchError(Exception):
@@ -92,6 +92,8 @@ LOCK_SEARCH_US = 6.0     # tests/logic/test_logic.py case_lock_time: start_and_l
 
 def lock_time_us(params, n_int, frac, seed):
     """RTL from reset under cocotb with the plant: reset to lock flag in us, band search included.
+    The plant follows the logic's dco_rel with the step and time constant of params (dco_release_step,
+    dco_filter_tau_s; defaults 0 and 10 us).
     Returns None when the run ends with no lock flag within LOCK_SEARCH_US (its check recorded false);
     raises BenchError when the run gives no such record."""
     tag = f"lock_time_{n_int}_{frac}_{seed}_{os.getpid()}"

@@ -9,6 +9,7 @@ import random
 T_SAT_S = 1.5e-9          # converter's linear range, each sign
 RT_HIGH_S = 1.0e-9        # div_rt high time
 PRESCALE = 2              # ckp = ckv / 2 while the MMD is held
+REL_STEP_MAX = 0.05       # bias filter release: largest relative step accepted
 
 
 def load_params(path):
@@ -28,6 +29,15 @@ def check_params(p):
     for band in tun["f_hz"]:
         if len(band) != len(tun["codes"]):
             raise ValueError("plant parameters: a band's f_hz does not match codes")
+    step = p.get("dco_release_step", 0.0)
+    tau = p.get("dco_filter_tau_s", 10e-6)
+    for key, v in (("dco_release_step", step), ("dco_filter_tau_s", tau)):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"plant parameters: {key} is not a finite number ({v!r})")
+    if abs(step) >= REL_STEP_MAX:
+        raise ValueError(f"plant parameters: |dco_release_step| {abs(step):g} is not below {REL_STEP_MAX:g}")
+    if tau <= 0:
+        raise ValueError(f"plant parameters: dco_filter_tau_s {tau:g} is not positive")
 
 
 def stage_outputs(s):
@@ -54,12 +64,16 @@ class Plant:
         self.step = params["tdc_step_s"]
         self.noise = params["tdc_noise_s"]
         self.drift = params.get("kdco_drift_per_c", 0.0)
+        self.rel_step = params.get("dco_release_step", 0.0)
+        self.rel_tau = params.get("dco_filter_tau_s", 10e-6)
         self.rng = random.Random(seed)
         self.scale = 1.0              # supply step: frequency factor
         self.temp_c = 0.0             # drift from the start, degrees
         self.tdc_stuck = False
         self.force_sat = False        # every window saturates late
-        # DCO
+        # DCO, its bias filter bypassed until released
+        self.rel = False
+        self.t_rel = 0.0
         self.theta = self.rng.random()   # cycles
         self.t = 0.0
         self.f = self.freq(16, 128)
@@ -85,7 +99,20 @@ class Plant:
         i = max(0, min(i, len(self.codes) - 2))
         c0, c1 = self.codes[i], self.codes[i + 1]
         f = row[i] + (row[i + 1] - row[i]) * (fine - c0) / (c1 - c0)
-        return f * self.scale * (1.0 + self.drift * self.temp_c)
+        return f * self.scale * (1.0 + self.drift * self.temp_c) * self.rel_factor()
+
+    def rel_factor(self):
+        # released: the gate leakage's offset across the filter resistor settles with the filter
+        if not self.rel:
+            return 1.0
+        return 1.0 + self.rel_step * (1.0 - math.exp(-(self.t - self.t_rel) / self.rel_tau))
+
+    def set_rel(self, rel, t):
+        """Bias filter released (1) or bypassed (0) from time t; a bypass drives the gate at once."""
+        rel = bool(rel)
+        if rel and not self.rel:
+            self.t_rel = t
+        self.rel = rel
 
     def set_code(self, band, fine):
         self.f = self.freq(band, fine)

@@ -24,6 +24,7 @@ module conrill_core #(
     output logic               out_en,
     output logic               lock,
     output logic               lol,              // sticky loss of lock or reference
+    output logic               dco_rel,          // DCO bias filter released (registered)
     output logic signed [31:0] phi               // UI, Q.16
 );
     // ---- registers -----------------------------------------------------------------------------
@@ -82,7 +83,7 @@ module conrill_core #(
         .acq_gear(acq_gear), .shift(shift), .skip(skip), .fine_open(fine_open),
         .integ_open(integ_open), .k_load(k_load), .k_reload(k_reload), .k_value(k_value),
         .g_dco(g_dco), .lms_en(lms_en), .lock_en(lock_en), .lock(lock), .out_en(out_en),
-        .set_lol(set_lol), .set_ref_lost(set_ref_lost), .set_cal_fail(set_cal_fail),
+        .dco_rel(dco_rel), .set_lol(set_lol), .set_ref_lost(set_ref_lost), .set_cal_fail(set_cal_fail),
         .set_acq_fail(set_acq_fail), .state(state));
 
     // ---- band search ---------------------------------------------------------------------------

@@ -1,6 +1,11 @@
 //------------------------------------------------------------------------------
 // conrill_seq.sv  Start-up, calibration, lock and fault sequencer
 //------------------------------------------------------------------------------
+// dco_rel releases the DCO's bias filter from its fast-start bypass. It is low from reset and through
+// every band search (IDLE, BAND, also one restarted by a commit or a relock), high from the edge that
+// ends the search (or from a preset start's commit) through FEST, CAL, the K_DCO legs, acquisition and
+// tracking, and never high before 32 ckl cycles of bypass since reset (precharge): a preset start right
+// after reset releases on the 32nd edge, and the sequence does not wait for it.
 `timescale 1ps/1fs
 
 module conrill_seq #(
@@ -67,6 +72,7 @@ module conrill_seq #(
     output logic               lock_en,
     output logic               lock,
     output logic               out_en,
+    output logic               dco_rel,            // 1: DCO bias filter released
 
     output logic               set_lol,
     output logic               set_ref_lost,
@@ -116,6 +122,8 @@ module conrill_seq #(
     logic        bs_pending;
     logic [7:0]  bstep;               // fine LSB in one band step, 0 unknown
     logic [7:0]  cool;                // cycles before the next re-centring
+    logic [5:0]  pre_cnt;             // bypass cycles since reset, saturating at 32
+    logic        pre_ok;              // this edge completes the precharge
 
     function automatic logic [7:0] clamp8(input logic signed [11:0] x, input logic [7:0] lo,
                                           input logic [7:0] hi);
@@ -131,9 +139,17 @@ module conrill_seq #(
     assign mash_en     = release_now || (!mmd_rst && st != IDLE && st != BAND && st != FEST &&
                                          st != CAL && st != KDIV);
 
+    // ---- bias filter precharge -------------------------------------------------------------------
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n)           pre_cnt <= '0;
+        else if (!pre_cnt[5]) pre_cnt <= pre_cnt + 6'd1;
+    end
+    assign pre_ok = pre_cnt[5] || (pre_cnt[4:0] == 5'd31);
+
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             st <= AUTO_START ? BAND : IDLE;
+            dco_rel <= 1'b0;
             band_start <= AUTO_START; band_abort <= 1'b0;
             cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
@@ -153,6 +169,9 @@ module conrill_seq #(
             set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
             ref_ack <= ref_lost;
             cnt <= cnt + 10'd1;
+            // Each entry to IDLE or BAND below bypasses again; this only covers a start whose precharge
+            // was still running when it left the search (a preset start right after reset).
+            if (st != IDLE && st != BAND && pre_ok) dco_rel <= 1'b1;
 
             if (commit) begin
                 // clean restart on the new channel, whatever the state
@@ -161,6 +180,7 @@ module conrill_seq #(
                 mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0;
                 rf_pending <= 1'b0;
                 from_preset <= preset;
+                dco_rel <= preset && pre_ok;
                 if (preset) begin
                     band_from_search <= 1'b0;
                     fine_open <= pre_fine; integ_open <= pre_integ; g_dco <= 16'd4096;
@@ -180,7 +200,7 @@ module conrill_seq #(
                     neg <= band_err[31];
                     div_num <= 40'(band_err[31] ? -band_err : band_err) + 40'({kdco_nom, 3'd0});
                     div_den <= 24'({kdco_nom, 4'd0});
-                    div_start <= 1'b1; st <= FEST; cnt <= '0;
+                    div_start <= 1'b1; st <= FEST; cnt <= '0; dco_rel <= pre_ok;
                 end
                 FEST: if (div_done) begin
                     c0 <= clamp8(neg ? 12'sd128 - 12'(div_quo[10:0] > 11'd127 ? 11'd127 : div_quo[10:0])
@@ -302,7 +322,8 @@ module conrill_seq #(
                             retried <= 1'b1; cnt <= '0; sub <= '0;
                             if (from_preset) st <= REL;
                             else begin st <= BAND; band_start <= 1'b1; fine_open <= 8'd128;
-                                       integ_open <= 8'd128; band_hold <= 1'b0; bstep <= '0; end
+                                       integ_open <= 8'd128; band_hold <= 1'b0; bstep <= '0;
+                                       dco_rel <= 1'b0; end
                         end else st <= FAIL;
                     end
                 end
@@ -316,7 +337,8 @@ module conrill_seq #(
                             cnt <= '0; sub <= '0; mmd_rst <= 1'b1; closed <= 1'b0;
                             if (from_preset) st <= REL;
                             else begin st <= BAND; band_start <= 1'b1; fine_open <= 8'd128;
-                                       integ_open <= 8'd128; band_hold <= 1'b0; bstep <= '0; end
+                                       integ_open <= 8'd128; band_hold <= 1'b0; bstep <= '0;
+                                       dco_rel <= 1'b0; end
                         end else st <= FAULT;
                     end else if (n_integer && rf_cnt == REFRESH_PERIOD && !rf_pending) begin
                         st <= REFRESH; cnt <= '0; sub <= '0; tdc_cal <= 1'b1;
@@ -350,7 +372,7 @@ module conrill_seq #(
                 end
                 FAULT: ;
                 FAIL: ;
-                default: st <= IDLE;
+                default: begin st <= IDLE; dco_rel <= 1'b0; end
             endcase
 
             if (rf_pending && div_done && !commit) begin

@@ -97,13 +97,14 @@ module conrill_cosim (
     logic [4:0] band, r;
     logic [7:0] fine;
     logic       lock, lol, out_en, cnt_en, tdc_cal, mmd_rst;
+    logic       dco_rel;                           // not on dout: the decks set the DCO's rel port
     logic signed [31:0] phi;
 
     conrill_core #(.AUTO_START(1'b0)) u_core (
         .ckl(ckl), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .raw(din[20:0]), .q(dq), .div_rt(ddiv[0]), .r(r), .mmd_rst(mmd_rst), .cnt_en(cnt_en),
         .band(band), .fine(fine), .tdc_cal(tdc_cal), .out_en(out_en), .lock(lock), .lol(lol),
-        .phi(phi));
+        .dco_rel(dco_rel), .phi(phi));
 
     logic signed [4:0] r_adj = '0;                 // bench-side one-cycle ratio offset (+state)
     logic [4:0] r_out;

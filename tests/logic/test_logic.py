@@ -18,7 +18,8 @@ A_PBAND, A_PFINE, A_PINTEG, A_PKHAT, A_PHISET = 0x04, 0x05, 0x06, 0x07, 0x0A
 A_KHAT, A_GDCO, A_TUNE = 0x10, 0x11, 0x12
 CTRL_COMMIT, CTRL_RELOCK, CTRL_PRESET, CTRL_PRESET_CAL = 1, 2, 4, 8
 ST_LOCK, ST_OUT_EN, ST_LOL, ST_REF, ST_CAL_FAIL, ST_ACQ_FAIL, ST_WR_ERR = (1 << i for i in range(7))
-S_BAND, S_CAL, S_TRACK, S_FAULT, S_FAIL = 1, 3, 10, 11, 12
+S_IDLE, S_BAND, S_CAL, S_TRACK, S_FAULT, S_FAIL = 0, 1, 3, 10, 11, 12
+PRECHARGE = 32            # ckl cycles of bias filter bypass from reset before dco_rel may rise
 
 FS = 1e-15
 DLY = 10e-12              # outputs read this long after a clock edge
@@ -40,7 +41,7 @@ class Harness:
         self.r = 23
         self.band = 16
         self.fine = 128
-        self.log = []                        # (cycle, t, lock, out_en, fine, band, state, phi)
+        self.log = []                        # (cycle, t, lock, out_en, fine, band, state, phi, rel, band_done)
 
     async def goto(self, t):
         dt = round((t - self.now) / FS)
@@ -114,6 +115,7 @@ class Harness:
             d.we.value = 0
             self.r = self.out("r")
             self.band = self.out("band")
+            pl.set_rel(self.out("dco_rel"), t0 + self.T / 2)
             pl.set_code(self.band, self.fine)
         else:
             self.add_edges(pl.advance(t0 + self.T / 2, self.r))
@@ -123,7 +125,7 @@ class Harness:
         await self.goto(t0 + self.T)
         self.cycle += 1
         self.log.append((self.cycle, t0, self.out("lock"), self.out("out_en"), self.fine, self.band,
-                         self.state(), self.phi()))
+                         self.state(), self.phi(), self.out("dco_rel"), int(self.dut.u_band.done.value)))
 
     def state(self):
         return int(self.dut.u_seq.st.value)
@@ -210,6 +212,34 @@ async def start_and_lock(h, c, n_int, frac, budget_us=3.0, tag=""):
     return t_lock if h.locked() else None
 
 
+# ---- bias filter release ---------------------------------------------------------------------------
+def rel_follows_state(c, h, tag=""):
+    """Every logged cycle: dco_rel low through the precharge and in IDLE and BAND, high in every other state."""
+    bad = [r[0] for r in h.log if r[8] != int(r[0] >= PRECHARGE and r[6] not in (S_IDLE, S_BAND))]
+    c.check(f"dco_rel low in the precharge, IDLE and BAND, high in every other state{tag}", not bad,
+            f"{len(bad)} of {len(h.log)} cycles off, first {bad[:4]}")
+
+
+def search_release(c, h, k0, what, tag=""):
+    """A band search from log index k0: dco_rel low from k0 through band_done, up 1 to 3 cycles after it,
+    and high from there to the end of the log. Returns the release cycle, or None."""
+    span = h.log[k0:]
+    done = next((i for i, r in enumerate(span) if r[9]), None)
+    rise = next((i for i, r in enumerate(span) if r[8]), None)
+    c.check(f"dco_rel low from {what} (band search) through band_done{tag}",
+            span and span[0][6] == S_BAND and done is not None and all(r[8] == 0 for r in span[:done + 1]),
+            f"state {span[0][6] if span else None} at cycle {span[0][0] if span else None}, "
+            f"band_done at cycle {span[done][0] if done is not None else None}, "
+            f"first release at cycle {span[rise][0] if rise is not None else None}")
+    c.check(f"dco_rel up 1 to 3 cycles after band_done{tag}",
+            done is not None and rise is not None and 1 <= rise - done <= 3,
+            f"{rise - done if done is not None and rise is not None else None} cycles")
+    c.check(f"dco_rel held high from its rise to the end of the run{tag}",
+            rise is not None and all(r[8] for r in span[rise:]),
+            f"{sum(1 for r in span[rise:] if not r[8]) if rise is not None else None} cycles low")
+    return span[rise][0] if rise is not None else None
+
+
 # ---- cases -----------------------------------------------------------------------------------------
 async def startup(dut, name, n_int, frac):
     c = Case(name)
@@ -242,7 +272,9 @@ async def startup(dut, name, n_int, frac):
     c.check("mean frequency on the channel within 0.05 %", abs(f_mean / (n * h.pl.f_ref) - 1) < 5e-4,
             f"{f_mean / 1e9:.6f} GHz")
     c.check("lock held to the end", all(r[2] for r in h.log[-2000:]))
-    c.done({"lock_time_us": t_lock if h.locked() else None})
+    rel_cycle = search_release(c, h, 0, "reset")
+    rel_follows_state(c, h)
+    c.done({"lock_time_us": t_lock if h.locked() else None, "rel_cycle": rel_cycle})
     trace = os.environ.get("LOGIC_TRACE")
     if trace:
         with open(trace, "w") as f:
@@ -308,10 +340,14 @@ async def case_commit_locked(dut):
     h.writes.append((A_CTRL, CTRL_RELOCK | CTRL_COMMIT))
     await h.step()
     c.check("lock and out_en drop on the commit's edge", h.log[-1][2] == 0 and h.log[-1][3] == 0)
+    k_commit = len(h.log) - 1
+    c.check("dco_rel high until the commit", all(r[8] for r in h.log[k_commit - 50:k_commit]))
     t0 = h.now
     await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
     c.check("relock on the new channel within 3 us", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
     await h.run(300)
+    search_release(c, h, k_commit, "the commit's edge")
+    rel_follows_state(c, h)
     n = 20.5 + 2**-6
     f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
     c.check("new channel's frequency within 0.05 %", abs(f_mean / (n * h.pl.f_ref) - 1) < 5e-4,
@@ -335,6 +371,10 @@ async def case_loss_and_relock(dut):
     c.check("loss-of-lock status bit set", st & ST_LOL)
     await h.run(int(4e-6 / h.T), until=lambda s: s.locked())
     c.check("relock from the band search", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    k_search = next((k for k in range(len(h.log)) if h.log[k][1] >= t0 and h.log[k][6] == S_BAND), None)
+    c.check("dco_rel high from the first lock to the relock's band search",
+            k_search is not None and all(r[8] for r in h.log[k_search - 50:k_search]))
+    search_release(c, h, k_search if k_search is not None else len(h.log), "the relock")
     await h.write(A_STATUS, ST_LOL)
     st = await h.read(A_STATUS)
     c.check("status bit cleared by writing 1", not st & ST_LOL)
@@ -352,6 +392,7 @@ async def case_loss_and_relock(dut):
             all(r[4] == f1 for r in h.log[-300:]) and not h.locked() and h.log[-1][3] == 0
             and (st >> 8) & 15 == S_FAULT and 5 < f1 < 250,
             f"fine {f1} -> {h.fine}, state {(st >> 8) & 15}")
+    rel_follows_state(c, h)
     c.done()
 
 
@@ -454,6 +495,7 @@ async def case_commit_in_band_search(dut):
     await h.run(300)
     f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
     c.check("on 4.0 GHz within 0.05 %", abs(f_mean / 4e9 - 1) < 5e-4, f"{f_mean / 1e9:.6f} GHz")
+    rel_follows_state(c, h)
     c.done()
 
 
@@ -471,6 +513,7 @@ async def case_commit_in_cal(dut):
     await h.run(300)
     f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
     c.check("on 6.0 GHz within 0.05 %", abs(f_mean / 6e9 - 1) < 5e-4, f"{f_mean / 1e9:.6f} GHz")
+    rel_follows_state(c, h)
     c.done()
 
 
@@ -551,6 +594,7 @@ async def case_acq_fail(dut):
     c.check("one retry, then stopped", len(fails) == 2 and (st >> 8) & 15 == S_FAIL and st & ST_ACQ_FAIL,
             f"{len(fails)} failures, state {(st >> 8) & 15}")
     c.check("lock never raised", not seen_lock)
+    rel_follows_state(c, h)
     c.done()
 
 
@@ -611,3 +655,85 @@ async def case_temperature_ramp(dut):
     c.check("fine word never within 2 % of an end", all(5 < r[4] < 250 for r in after),
             f"{min(r[4] for r in after)} to {max(r[4] for r in after)}")
     c.done()
+
+
+@cocotb.test()
+async def case_preset_release_precharge(dut):
+    c = Case("preset_start_release_after_precharge")
+    h = await new_harness(dut)
+    n = 23.75                               # the reset channel: no channel writes
+    f = n * h.pl.f_ref
+    band = min(range(32), key=lambda b: abs(h.pl.freq(b, 128) - f))
+    fine = min(range(256), key=lambda k: abs(h.pl.freq(band, k) - f))
+    khat = round(true_khat(h, n) * 65536)
+    for a, v in ((A_PBAND, band), (A_PFINE, fine), (A_PINTEG, fine), (A_PKHAT, khat)):
+        await h.write(a, v)
+    await h.write(A_CTRL, CTRL_RELOCK | CTRL_PRESET | CTRL_COMMIT)
+    k_commit = len(h.log) - 1
+    t0 = h.now
+    await h.run(int(1e-6 / h.T), until=lambda s: s.locked())
+    c.check("lock within 1 us of the commit", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    await h.run(100)
+    rise = next((r[0] for r in h.log if r[8]), None)
+    left = next((r[0] for r in h.log[k_commit:] if r[6] not in (S_IDLE, S_BAND)), None)
+    c.check("sequence leaves the search on the commit, before the precharge ends",
+            left is not None and left <= h.log[k_commit][0] + 1 and left < PRECHARGE,
+            f"commit at cycle {h.log[k_commit][0]}, left at cycle {left}")
+    c.check(f"dco_rel up no earlier than cycle {PRECHARGE}", rise is not None and rise >= PRECHARGE,
+            f"cycle {rise}")
+    c.check("dco_rel up within 2 cycles of the precharge's end", rise is not None and rise <= PRECHARGE + 2,
+            f"cycle {rise}")
+    c.check("dco_rel held high from its rise", rise is not None and all(r[8] for r in h.log[rise - 1:]))
+    rel_follows_state(c, h)
+    c.done({"rel_cycle": rise})
+
+
+async def release_step(dut, name, step):
+    """The DCO's frequency steps by `step` at the release and settles with the filter (10 us)."""
+    c = Case(name)
+    for n_int, frac in ((16, 0), (23, 786432)):
+        prm = dict(params())
+        prm["dco_release_step"] = step
+        prm["dco_filter_tau_s"] = 10e-6
+        h = await new_harness(dut, prm)
+        tag = f", N = {n_int + frac / 2**20:g}"
+        await start_and_lock(h, c, n_int, frac, budget_us=3.0, tag=tag)
+        k0 = len(h.log)
+        await h.run(int(2e-6 / h.T))
+        after = h.log[k0:]
+        st = await h.read(A_STATUS)
+        c.check(f"lock held 2 us after the lock flag{tag}", h.log[k0 - 1][2] and all(r[2] for r in after)
+                and not st & ST_LOL, f"{sum(1 for r in after if not r[2])} cycles unlocked")
+        rise = next((r for r in h.log if r[8]), None)
+        t_rel = rise[1] + h.T / 2 if rise else None
+        c.check(f"plant released on the logic's edge{tag}", h.pl.rel and rise is not None
+                and abs(h.pl.t_rel - t_rel) < 1e-12, f"{h.pl.t_rel * 1e6:.4f} us")
+        early = h.pl.rel_factor() - 1
+        c.check(f"the release step in effect 2 us after lock{tag}", abs(early) > 0.1 * abs(step),
+                f"{early * 100:+.3f} %")
+        # on through five time constants: the whole step
+        k1 = len(h.log)
+        await h.run(max(int(50e-6 / h.T) - h.cycle, 0))
+        after = h.log[k1:]
+        st = await h.read(A_STATUS)
+        settled = h.pl.rel_factor() - 1
+        c.check(f"lock held to 50 us from reset, the step settled{tag}", all(r[2] for r in after)
+                and not st & ST_LOL and abs(settled) > 0.99 * abs(step),
+                f"{sum(1 for r in after if not r[2])} cycles unlocked, step {settled * 100:+.3f} %, "
+                f"fine {min(r[4] for r in after)} to {max(r[4] for r in after)}")
+        n = n_int + frac / 2**20
+        f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+        c.check(f"mean frequency on the channel within 0.05 % at 50 us{tag}",
+                abs(f_mean / (n * h.pl.f_ref) - 1) < 5e-4, f"{f_mean / 1e9:.6f} GHz")
+        rel_follows_state(c, h, tag)
+    c.done()
+
+
+@cocotb.test()
+async def case_release_step_up(dut):
+    await release_step(dut, "release_step_+1%", +0.01)
+
+
+@cocotb.test()
+async def case_release_step_down(dut):
+    await release_step(dut, "release_step_-1%", -0.01)

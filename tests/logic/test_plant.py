@@ -106,3 +106,37 @@ def test_default_set_is_readable():
     pl = plant.Plant(prm)
     assert 3e9 < pl.freq(0, 0) < pl.freq(31, 255) < 7e9
     assert not math.isnan(pl.freq(16, 128))
+
+
+def test_release_step_settles_with_the_filter():
+    prm = dict(PARAMS, dco_release_step=0.01, dco_filter_tau_s=10e-6)
+    pl = plant.Plant(prm)
+    pl.t = 1e-6
+    pl.set_code(0, 0)
+    assert pl.f == 4e9                                   # bypassed: no step
+    pl.set_rel(1, 1e-6)
+    pl.set_code(0, 0)
+    assert pl.f == 4e9                                   # released: the step starts from 0
+    pl.t = 11e-6
+    pl.set_code(0, 0)
+    assert pl.f == pytest.approx(4e9 * (1 + 0.01 * (1 - math.exp(-1))), rel=1e-12)
+    pl.set_rel(1, 12e-6)                                 # still released: t_rel kept
+    assert pl.t_rel == 1e-6
+    pl.set_rel(0, 12e-6)                                 # bypass: back at once
+    pl.set_code(0, 0)
+    assert pl.f == 4e9
+
+
+def test_release_defaults_leave_the_frequency():
+    pl = plant.Plant(PARAMS)
+    pl.set_rel(1, 0.0)
+    pl.t = 1e-3
+    assert pl.freq(0, 0) == 4e9
+
+
+def test_bad_release_parameters_fail():
+    for key, v in (("dco_release_step", 0.05), ("dco_release_step", -0.06), ("dco_release_step", math.nan),
+                   ("dco_release_step", "0.01"), ("dco_filter_tau_s", 0.0), ("dco_filter_tau_s", -1e-6),
+                   ("dco_filter_tau_s", math.inf), ("dco_filter_tau_s", None)):
+        with pytest.raises(ValueError):
+            plant.Plant(dict(PARAMS, **{key: v}))
