@@ -5,8 +5,9 @@
 * dco -> ckv -> divider (prescaler, MMD, retiming, div_cnt) -> div_rt -> converter stop, and out to the
 * logic's reference monitor (a port beside ref)
 * dco -> ckv -> out_buf (enable retimed on ckv) -> ckout (the clock-tree root, 0.5 pF in the benches)
-* The logic (rtl/, through d_cosim in the decks) drives en_dco, rel_dco (the DCO's base filter), band b[4:0], fine f[7:0], ratio r[4:0],
-* mmd_rst, cnt_en, cal and out_en, and reads q[9:0] (div_cnt) and the converter's words (sgn, c1, p1, p2).
+* The logic (rtl/, through d_cosim in the decks) drives en_dco, rel_dco (the DCO's bias filters), band
+* b[4:0], fine f[7:0], ratio r[4:0], mmd_rst, cnt_en, cal and out_en, and reads q[9:0] (div_cnt) and the
+* converter's words (sgn, c1, p1, p2).
 * Each net between two blocks carries 1f*wire (the project's allowance, architecture "Blocks, ports and
 * budgets"); the blocks' own parents carry theirs on the nets between their leaves.
 .include ref_buf.sp

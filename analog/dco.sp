@@ -1,7 +1,7 @@
 * dco: the Conrill DCO. Wires the header, ring, bank and tap; only wiring here.
 * Ports: en rel b0..b4 f0..f7 ckv vdd vss. en high = oscillating (low: no current); rel high = the
-* header's base filter released, low = bypassed (dco_header.sp). Band code b up =
-* frequency up, fine code f up = frequency up (monotonic). ckv = full-swing clock from the tap (n1 inverted).
+* header's bias filters released, low = bypassed (dco_header.sp). Band code b up = frequency up, fine
+* code f up = frequency up (monotonic). ckv = full-swing clock from the tap (n1 inverted).
 * Each net between two leaves carries 1f*wire (architecture, Blocks ports and budgets).
 .include dco_header.sp
 .include dco_ring.sp

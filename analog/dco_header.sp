@@ -2,8 +2,8 @@
 * dco_header.sp  DCO supply header: base source and fine current cells
 *-------------------------------------------------------------------------------
 * Ports: vdd vv en rel f0..f7 vss. en high = on; en low = every source off, vv pulled to vss.
-* rel high = the base cell's gate filter released; rel low = bypassed (fast start, the filter capacitor
-* precharged), as the logic holds it through the band search.
+* rel high = the bias filters (base cell's and cascode's gates) released; rel low = bypassed (fast start,
+* the filter capacitors precharged), as the logic holds it through the band search.
 * f up = more current into vv = frequency up. The fine word is split inside the cell: f0..f5 steer six
 * binary cells (1 to 32 LSB) and f6, f7 steer three unary units of 64 LSB through a small decode (unit j
 * on while the code is at least 64*(j+1)), so that no carry swaps more than one unit against the binary
@@ -35,11 +35,16 @@ Nn2  vr vn rs vss nmos_lvt l=40n nfin=512    $ 8x device; its V_gs deficit acros
 Rr   rs vss '1.75k*rscale'
 
 *---- cascode bias --------------------------------------------------------------
-* vc = vdd - V_sg of a narrow diode, about 0.1 V deeper than the cascode's own V_sg.
-Nn3   vc vn vss vss nmos_lvt l=40n nfin=64    $ same as nn1: about 36 uA
-Npc   vc vc vdd vdd pmos_slvt l=40n nfin=6    $ 6 fins against the cascode's 2600: enough for ss_hot
-Cc    vc vdd '250f*cscale'
-Noffc vc en vdd vdd pmos_slvt l=20n nfin=2    $ en low: cascode gate to vdd
+* vcd = vdd - V_sg of a narrow diode, about 0.1 V deeper than the cascode's own V_sg. The cascode passes its
+* gate's noise to the ring current only about 9 dB below the base cell's gate, so vc is filtered at 16 kHz as
+* vb is (the reference's noise through nn3 read -77 dBc/Hz at 1 MHz unfiltered) and bypassed with it.
+Nn3   vcd vn vss vss nmos_lvt l=40n nfin=256   $ 4 x nn1: about 144 uA, for a quick precharge of Ccf
+Npc   vcd vcd vdd vdd pmos_slvt l=40n nfin=24  $ 24 fins against the cascode's 2600: enough for ss_hot
+Rcf   vcd vc '500k*rscale'                   $ leakage drop 1.6 mV at ss_hot
+Ccf   vc vdd '20p*cscale'
+Ncbp  vc rel vcd vdd pmos_slvt l=20n nfin=32   $ bypass: vc sits 0.26 V above vss at ss_hot
+Ncbn  vc relb vcd vss nmos_slvt l=20n nfin=32
+Noffc vc en vdd vdd pmos_rvt l=20n nfin=1      $ en low: cascode gate to vdd; rvt: its leakage flows in Rcf
 
 *---- start-up ------------------------------------------------------------------
 * While vn is low, nsen is off, vx is high and nst pulls vr down; once running, nsen holds vx low.
@@ -56,26 +61,28 @@ Noffx vx enb vss vss nmos_lvt l=20n nfin=1   $ start-up off
 Noffv vv enb vss vss nmos_lvt l=20n nfin=8   $ ring supply to vss: the ring stops
 
 *---- base bias replica ---------------------------------------------------------
-* The reference's vr branch copied 8 times over behind its own copy of vn (vq), so vp sits at vr's level,
-* charges the filter's capacitor within the logic's 256 ns bypass, and keeps vdd's ripple on vp's drains off
-* vn (a 32x copy hung on vn itself moved the fine and cascode bias with the ripple: 0.75 /V at 100 MHz).
+* The reference's vr branch copied 16 times over behind its own copy of vn (vq), so vp sits at vr's level,
+* charges Cfl within the logic's 512 ns bypass, and keeps vdd's ripple on vp's drains off vn (a 32x copy
+* hung on vn itself moved the fine and cascode bias with the ripple: 0.75 /V at 100 MHz).
 Nqa qa vr vdd vdd pmos_slvt l=40n nfin=20     $ copy of the mirror leg nr2a, nr2b
 Nqb vq vr qa vdd pmos_slvt l=40n nfin=20
 Nqd vq vq vss vss nmos_lvt l=40n nfin=64      $ copy of nn1: vq = vn
-Npa pa vp vdd vdd pmos_slvt l=40n nfin=160    $ 8 x nr1a
-Npb vp vp pa vdd pmos_slvt l=40n nfin=160     $ 8 x nr1b, diode end
-Npn vp vq rp vss nmos_lvt l=40n nfin=4096     $ 8 x nn2
-Rp  rp vss '218.75*rscale'                    $ rr / 8
+Npa pa vp vdd vdd pmos_slvt l=40n nfin=320    $ 16 x nr1a
+Npb vp vp pa vdd pmos_slvt l=40n nfin=320     $ 16 x nr1b, diode end
+Npn vp vq rp vss nmos_lvt l=40n nfin=8192     $ 16 x nn2
+Rp  rp vss '109.375*rscale'                   $ rr / 16
 Noffp vp en vdd vdd pmos_slvt l=20n nfin=4    $ en low: vp to vdd
 Noffvq vq enb vss vss nmos_lvt l=20n nfin=1   $ en low: vq to vss
 
 *---- base filter ---------------------------------------------------------------
-* Corner 16 kHz: the reference's noise is down 36 dB at 1 MHz, and the resistor's own noise above the
-* corner falls as 4kT/(R (2 pi f Cfl)^2), which sets Cfl. While rel is low the gate follows vp through the
-* switch and Cfl charges from the replica; released, no DC flows in Rfl, so the frequency does not step.
-Rfl vp vb '200k*rscale'
-Cfl vb vdd '50p*cscale'                       $ about 0.004 mm2 of gate oxide
-Nrlp relb rel vdd vdd pmos_rvt l=20n nfin=8   $ rel inverted; drives 64 fins of switch gate
+* Corner 8 kHz: the reference's noise is down 40 dB at 1 MHz, and the resistor's own noise above the
+* corner falls as 4kT/(R (2 pi f Cfl)^2), which sets Cfl (at 50 pF Rfl read -92 dBc/Hz at 1 MHz). While
+* rel is low the gate follows vp through the switch and Cfl charges from the replica; released, only the
+* base cell's gate leakage flows in Rfl, a step of -0.15 to -0.65 % in the header's current that settles
+* over Rfl*Cfl.
+Rfl vp vb '200k*rscale'                       $ leakage drop 0.4 mV at tt, 1.3 mV at ss_hot
+Cfl vb vdd '100p*cscale'                      $ to vdd: vb rides on vdd's ripple; about 0.01 mm2
+Nrlp relb rel vdd vdd pmos_rvt l=20n nfin=8   $ rel inverted; drives 96 fins of switch gate
 Nrln relb rel vss vss nmos_rvt l=20n nfin=8
 Nbyp vb rel vp vdd pmos_slvt l=20n nfin=64     $ bypass: about 100 ohm with its pair at 0.35 V
 Nbyn vb relb vp vss nmos_slvt l=20n nfin=64
@@ -87,11 +94,15 @@ Nbb bm vb ba vdd pmos_slvt l=40n nfin=1300
 Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V below vdd, so vv's swing
 *                                               and vdd's ripple barely reach the source (review R8)
 *---- fine bias -----------------------------------------------------------------
-* A second mirror of the reference into a degenerated replica of the fine cells. vf must follow vdd at
-* 100 MHz against the fine cells' gate-drain capacitance, hence cq; the replica's 36 uA then settles it
-* within about 20 ns of power-up. Tried (ff_cold, wire 2, push at 100 MHz): 100 fF, 0.40 /V; 1 pF, vf
-* still settling at 20 ns; 72 and 144 uA, 0.37 and 0.39 /V (the larger mirror's drain charge reaches vn).
-Nn4   vf vn vss vss nmos_lvt l=40n nfin=64    $ same as nn1: 36 uA
+* A copy of the base cell on its filtered gate, mirrored into a degenerated replica of the fine cells, so
+* the reference's noise reaches the fine cells filtered as it reaches the base cell (from vn through nn4 it
+* read -90 dBc/Hz at 1 MHz). vf must follow vdd at 100 MHz against the fine cells' gate-drain capacitance,
+* hence cq; the replica's 36 uA then settles it within about 20 ns of power-up. Tried (ff_cold, wire 2,
+* push at 100 MHz): 100 fF, 0.40 /V; 1 pF, vf still settling at 20 ns; 72 and 144 uA, 0.37 and 0.39 /V.
+Nfsa  fsa vb vdd vdd pmos_slvt l=40n nfin=20  $ 20 base unit cells: about 36 uA
+Nfsb  vg vb fsa vdd pmos_slvt l=40n nfin=20
+Nfd   vg vg vss vss nmos_lvt l=40n nfin=64    $ diode, as nn1
+Nn4   vf vg vss vss nmos_lvt l=40n nfin=64    $ 36 uA
 Rq    vdd sq '3.6k*rscale'                    $ 0.13 V at 36 uA
 Nq    vf vf sq vdd pmos_lvt l=40n nfin=358    $ 36 uA = 44.7 LSB: sets the LSB to the binary header's
 Cq    vf vdd '500f*cscale'
@@ -207,5 +218,8 @@ Cw40 vp  vss '0.15f*wire'
 Cw41 rp  vss '0.15f*wire'
 Cw43 qa  vss '0.15f*wire'
 Cw44 vq  vss '0.15f*wire'
+Cw45 vcd vss '0.15f*wire'
+Cw46 fsa vss '0.15f*wire'
+Cw47 vg  vss '0.15f*wire'
 Cw42 relb vss '0.15f*wire'
 .ends dco_header

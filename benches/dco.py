@@ -16,9 +16,9 @@ step in time (PWL), the DCO enabled from the operating point:
 2. detail: the band whose fine range holds 5.9375 GHz nearest its middle (from run 1), at fine codes
    120..136, then 255 and 0, with more periods a code, the supply current at mid code (128), and the tap's
    delay from n1 (rising through half its swing, vv/2) to ckv (rising through vdd/2; ckv is n1 in phase).
-Both run with the header's base filter released and settled, as in lock (benches/lib/dcobias.py).
-3. the base filter's fast start, the header alone (benches/lib/dcobias.py, precharge): from power-up with
-   rel low for 256 ns (the logic's shortest bypass), then released.
+Both run with the header's bias filters released and settled, as in lock (benches/lib/dcobias.py).
+3. the bias filters' fast start, the header alone (benches/lib/dcobias.py, precharge): from power-up with
+   rel low for 512 ns (the logic's shortest bypass), then released.
 
 Printed (every figure measured in this run; a failed measure or ngspice error stops the bench):
   fmin_ghz         band 0, fine 0                       fmax_ghz   band 31, fine 255
@@ -30,7 +30,8 @@ Printed (every figure measured in this run; a failed measure or ngspice error st
   kdco_mhz_per_lsb (f(136) - f(120)) / 16 at the detail band
   power_mw         vdd * mean supply current at the detail band, fine code 128
   fine_range_pct   (f(255) - f(0)) / f(0) at the detail band;  detail_band;  tap_delay_ps
-  filter_precharge_uv  |vb - its bypassed level| at the release, after 256 ns of bypass from power-up
+  filter_precharge_uv  the filtered gates' (vb, vc) largest distance from their bypassed levels at the
+                       release, after 512 ns of bypass from power-up
   filter_release_pct   the header's current released against bypassed (the gate leakage across Rfl)
   devices, newton_iters, device_evals_m (cost of both runs)
 The tuning table (band, code, GHz) is written to $SIGNOFF_DIR/dco_tuning.csv for benches/plot_dco.py.
@@ -49,7 +50,7 @@ F_CHANNEL = 5.9375      # GHz: the channel N = 23.75 at 250 MHz
 SETTLE = 0.3e-9         # s after a code edge: vv settles in tens of ps, the band inverters in < 0.1 ns
 NCYC = 4                # periods timed a segment in the sweep
 NCYC_DETAIL = 16        # periods a code in the detail run: the period is the least-squares slope of
-                        # its 17 edge times, which averages the edges' interpolation error
+                        # its last 16 edge times, which averages the edges' interpolation error
 RAMP = 100e-12          # s, vdd and en ramp from 0 V at the start of every run (a power-up)
 WARM_SWEEP = 20e-9      # s from power-up to the first segment: f within 0.1 % by about 21 ns at ss_hot,
 WARM_DETAIL = 30e-9     # 0.01 % by about 29 ns (hand-run power-ups, band 26, code 128; tt 17 ns, ff 7 ns)
@@ -102,8 +103,8 @@ def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=
     for k in range(8):
         pts = [(s[2], (s[1] >> k) & 1) for s in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
-    # base filter released and settled, as in lock (benches/lib/dcobias.py)
-    lines += dcobias.deck_lines("rel", "xd.xhdr.vb", vdd, filter_ic)
+    # bias filters released and settled, as in lock (benches/lib/dcobias.py)
+    lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
     lines.append("Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco")
     lines.append(f"Cl ckv 0 {CLOAD}")
     lines.append(".option method=trap")
@@ -239,10 +240,12 @@ def main():
             times = [figs2[f"e{i}_{k}"] for k in range(NCYC_DETAIL + 1)]
             if times[-1] > t1 or times[0] < t0 + 0.5 * SETTLE:
                 raise ngrun.BenchError(f"detail code {c}: its edges ran past the segment")
-            fdet[c] = 1e-9 / ls_period(times)
+            # The first edge after a code step is left out: after some carries it came up to 3 ps early
+            # while the rest lay on their line within 0.2 ps (doc/notes/dco-bias-filter-decks.md).
+            fdet[c] = 1e-9 / ls_period(times[1:])
 
-        # ---- run 3: the base filter's fast start (header alone) ----------------------------------
-        pre_err, _ = dcobias.precharge(work, vdd, cost)
+        # ---- run 3: the bias filters' fast start (header alone) ---------------------------------
+        pre_err = dcobias.precharge(work, vdd, cost)
         release = dcobias.released_level(work, vdd, cost)["step"]
     except ngrun.BenchError as e:
         ngrun.fail(str(e))
@@ -264,7 +267,7 @@ def main():
     if tap > 0.5 * period_ps:
         fail(f"tap delay {tap:.1f} ps is more than half a period: the measure paired the wrong edges")
     print(f"tap_delay_ps = {tap:.3f}")
-    print(f"filter_precharge_uv = {abs(pre_err) * 1e6:.3f}")
+    print(f"filter_precharge_uv = {max(abs(v) for v in pre_err.values()) * 1e6:.3f}")
     print(f"filter_release_pct = {release * 100:.4f}")
     cost.report()
     with open(os.path.join(work, "dco_tuning.csv"), "w") as fh:

@@ -197,8 +197,8 @@ def deck(band, vdd, segments, t_end, alters, filter_ic):
         pts = [(seg[1], (seg[0] >> k) & 1) for seg in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
     maxstep = 1 / (STEPS * F_MAX)
-    # base filter released and settled under this draw (benches/lib/dcobias.py, the draw's header lines)
-    lines += dcobias.deck_lines("rel", "xd.xhdr.vb", vdd, filter_ic)
+    # bias filters released and settled under this draw (benches/lib/dcobias.py, the draw's header lines)
+    lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
     lines += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
               f"Cl ckv 0 {CLOAD}",
               ".option method=trap",

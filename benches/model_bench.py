@@ -59,7 +59,8 @@ def lock_times(raw, chans):
         return None, "the logic's lock-time run (lock_time_us in benches/logic.py) is not in place"
     lock_time_us = mod.lock_time_us
     plant = {"f_ref_hz": raw["f_ref_hz"], "tuning": raw["tuning"],
-             "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"]}
+             "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"],
+             "dco_release_step": raw.get("dco_release_step", 0.0)}
     out = []
     for seed, ch in enumerate(chans, start=1):
         try:

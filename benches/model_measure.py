@@ -361,8 +361,8 @@ def dco_dynamic(work, vdd, band, f_est, cost):
               "Vtri vtri vrip PWL(0 0 " + " ".join(f"{a:.8e} {b:.6e}" for a, b in tri) + ")",
               f"Brip vrip 0 V = time < {t_tone:.8e} ? 0 : {tones}",
               f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
-    # base filter released and settled, as in lock (benches/lib/dcobias.py)
-    lines += dcobias.deck_lines("rel", "xhdr.vb", vdd, dcobias.start_ic(work, vdd, cost))
+    # bias filters released and settled, as in lock (benches/lib/dcobias.py)
+    lines += dcobias.deck_lines("rel", "xhdr", vdd, dcobias.start_ic(work, vdd, cost))
     lines += code_sources(band, 128, vdd) + dco_leaves() + [f"Cl ckv 0 {CLOAD}"]
     for i, (node, tk) in enumerate(kicks):
         peak = 2 * KICK_Q[node] / KICK_WIDTH          # triangle of charge q
@@ -924,6 +924,8 @@ SOURCES = {
               f"n3 by the ring's lags), device noise from .noise at {KICKS['n1']} bias points of the "
               "cycle; 1/f parts taken coherent over the cycle device by device (an upper bound); "
               "the tap's own edge noise is not included",
+    "dco_release_step": "the header's current released against bypassed, from two operating points of the "
+                        "header alone (benches/lib/dcobias.py), taken as the frequency's step at the release",
     "buf_pn": "input-referred .noise of the first stage at its switching point over the input "
               "edge's slope, per rising edge (ref_buf: the whole self-biased chain)",
     "tdc": f"stage-1 words at {len(INTERVALS)} intervals in 150..650 ps, each read once at vdd - 10 mV "
@@ -952,6 +954,7 @@ def measure_blocks(work, vdd, cost):
               "tdc_front": slope_ref}
     f_clk = {"ref_buf": F_REF, "retime_ff": F_REF, "out_buf": f_mid}
     buf_pn, sigma = bufs_noise(work, vdd, slopes, f_clk, cost)
+    release = dcobias.released_level(work, vdd, cost)["step"]
     return {
         "tuning": {"codes": list(TUNING_CODES), "f_hz": f.tolist()},
         "dco_push": {"f_hz": [1e6] + list(TONES), "s_per_v": [abs(s_dc)] + list(s_tones)},
@@ -959,6 +962,7 @@ def measure_blocks(work, vdd, cost):
         "dco_pn": pn,
         "buf_pn": buf_pn,
         "fine_lsb_hz": float((f[band, -1] - f[band, 0]) / 255),
+        "dco_release_step": release,
         "diagnostics": {"band": band, "s_dc_signed_per_v": s_dc, "h_n1_rms_s_per_c": info["h_n1_rms"],
                         "h_vv_mean_s_per_c": info["h_vv_mean"], "ring_lags": list(info["lags"]),
                         "edge_sigma_s": sigma},
@@ -984,6 +988,7 @@ def measure(work, vdd, cost):
         "buf_pn": blocks["buf_pn"],
         "tdc": {"step_s": tdc["step_s"], "noise_s_rms": tdc_noise, "err_curve": tdc["err_curve"]},
         "fine_lsb_hz": blocks["fine_lsb_hz"],
+        "dco_release_step": blocks["dco_release_step"],
         "sources": SOURCES,
         "diagnostics": blocks["diagnostics"],
     }

@@ -4,8 +4,8 @@
 // dco_rel releases the DCO's bias filter from its fast-start bypass. It is low from reset and through
 // every band search (IDLE, BAND, also one restarted by a commit or a relock), high from the edge that
 // ends the search (or from a preset start's commit) through FEST, CAL, the K_DCO legs, acquisition and
-// tracking, and never high before 32 ckl cycles of bypass since reset (precharge): a preset start right
-// after reset releases on the 32nd edge, and the sequence does not wait for it.
+// tracking, and never high before 128 ckl cycles of bypass since reset (the filter's precharge, 512 ns):
+// a preset start right after reset releases on the 128th edge, and the sequence does not wait for it.
 `timescale 1ps/1fs
 
 module conrill_seq #(
@@ -122,7 +122,7 @@ module conrill_seq #(
     logic        bs_pending;
     logic [7:0]  bstep;               // fine LSB in one band step, 0 unknown
     logic [7:0]  cool;                // cycles before the next re-centring
-    logic [5:0]  pre_cnt;             // bypass cycles since reset, saturating at 32
+    logic [7:0]  pre_cnt;             // bypass cycles since reset, saturating at 128
     logic        pre_ok;              // this edge completes the precharge
 
     function automatic logic [7:0] clamp8(input logic signed [11:0] x, input logic [7:0] lo,
@@ -142,9 +142,9 @@ module conrill_seq #(
     // ---- bias filter precharge -------------------------------------------------------------------
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n)           pre_cnt <= '0;
-        else if (!pre_cnt[5]) pre_cnt <= pre_cnt + 6'd1;
+        else if (!pre_cnt[7]) pre_cnt <= pre_cnt + 8'd1;
     end
-    assign pre_ok = pre_cnt[5] || (pre_cnt[4:0] == 5'd31);
+    assign pre_ok = pre_cnt[7] || (pre_cnt[6:0] == 7'd127);
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin

@@ -290,7 +290,7 @@ WAVE_VECS = ["v(ref)", "v(div_rt)", "v(xa.ckv)", "v(lock)", "v(out_en)", "v(mmd_
 def loop_core(vdd, sim_args, filter_ic):
     """Deck lines shared by the two-run form and the whole-loop run (benches/loop.py): conrill_analog
     with its 0.5 pF load, the logic through d_cosim behind bridges at vdd/2, and the power-up .ic.
-    The DCO's base filter is held released and settled (filter_ic from benches/lib/dcobias.py): the
+    The DCO's bias filters are held released and settled (filter_ic, benches/lib/dcobias.py): the
     loop starts from the state the band search leaves, so the logic's dco_rel is not wired here."""
     # d_cosim inputs: {rst_n, ckl, raw[20:0]}, q[9:0], then div_rt (the reference monitor's clock), most
     # significant bit first; raw = {p2[4:0], c2[3:0] (zero: no stage-2 counter), p1[4:0], c1[5:0], sgn}
@@ -310,7 +310,7 @@ def loop_core(vdd, sim_args, filter_ic):
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
         "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
         "Cload ckout 0 '0.5p*cscale'",
-    ] + dcobias.deck_lines("rel_dco", "xa.xdco.xhdr.vb", vdd, filter_ic) + [
+    ] + dcobias.deck_lines("rel_dco", "xa.xdco.xhdr", vdd, filter_ic) + [
         "*---- logic: ckl = ref inverted; words in through bridges at vdd/2",
         f"aain [{' '.join(ana_in)}]",
         f"+ [{' '.join(dig_in)}] bin",

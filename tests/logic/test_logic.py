@@ -19,7 +19,7 @@ A_KHAT, A_GDCO, A_TUNE = 0x10, 0x11, 0x12
 CTRL_COMMIT, CTRL_RELOCK, CTRL_PRESET, CTRL_PRESET_CAL = 1, 2, 4, 8
 ST_LOCK, ST_OUT_EN, ST_LOL, ST_REF, ST_CAL_FAIL, ST_ACQ_FAIL, ST_WR_ERR = (1 << i for i in range(7))
 S_IDLE, S_BAND, S_CAL, S_TRACK, S_FAULT, S_FAIL = 0, 1, 3, 10, 11, 12
-PRECHARGE = 32            # ckl cycles of bias filter bypass from reset before dco_rel may rise
+PRECHARGE = 128           # ckl cycles of bias filter bypass from reset before dco_rel may rise
 
 FS = 1e-15
 DLY = 10e-12              # outputs read this long after a clock edge
