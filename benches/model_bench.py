@@ -9,6 +9,8 @@ import math
 import os
 import sys
 
+import numpy as np
+
 ROOT = os.getcwd()
 BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, ROOT)
@@ -39,6 +41,18 @@ def bench_module(name):
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     return mod
+
+
+def dco_split_line(pn):
+    """Comment line: the DCO's phase noise at 1 MHz from 6 GHz, by source."""
+    by = pn.get("by_source")
+    if by is None:
+        return "# DCO phase noise by source: not in this parameter file"
+    move = 20 * math.log10(6e9 / pn["f_hz"])
+    lx = np.log10(pn["offsets_hz"])
+    parts = [f"{g} {float(np.interp(6.0, lx, v)) + move:.2f}" for g, v in by.items()]
+    return ("# DCO phase noise at 1 MHz from 6 GHz by source, dBc/Hz: " + ", ".join(parts)
+            + f"; total {pn['l_1mhz_6ghz_dbc_hz']:.2f}")
 
 
 def measured(cost):
@@ -97,7 +111,7 @@ def main(argv):
                 raw = json.load(fh)
         else:
             raw = measured(cost)
-            p = model_params.check(raw)
+            p = model_params.check(raw, measured=True)
         chans, spurs = rows.evaluate(p)
         locks, why = (None, "skipped by --no-lock") if args.no_lock else lock_times(raw, [r["channel"] for r in chans])
     except (model_params.ParamError, ngrun.BenchError, ValueError) as e:
@@ -118,6 +132,8 @@ def main(argv):
         else:
             for t in locks:
                 emit("lock_us", t)
+        emit("dco_pn_1mhz_dbc", p["dco_pn"]["l_1mhz_6ghz_dbc_hz"])
+        print(dco_split_line(p["dco_pn"]))
         for r in chans:
             src = ", ".join(f"{k} {v:.3f}" for k, v in r["jitter_by_source_ps"].items())
             print(f"# jitter by source, ps rms, N {r['channel'].n:.6f}: {src}")

@@ -9,6 +9,7 @@
 import json
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -17,17 +18,20 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
 import dco  # noqa: E402
 import tdc as tdcb  # noqa: E402
 import ngrun  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 from ngrun import BenchError  # noqa: E402
+from model.params import DCO_GROUPS  # noqa: E402
 
 F_REF = 250e6
 F_CHANNEL = 5.9375e9
 NBANDS = 32
 TUNING_CODES = (0, 128, 255)
 OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
+NOISE_GAP_DEC = 0.5         # widest step of a noise run's frequencies across the offsets
 CLOAD = "3f"                # divider and out_buf on ckv, as the dco bench
 RAMP = 100e-12              # power-up ramp of vdd and en
 WARM = 15e-9                # header bias within about 0.2 % at ss_hot (dco bench note): band 0 first
@@ -175,11 +179,13 @@ def lag_of(v_ref, v, n):
 
 
 def l_from_diffusion(f0, c_white, flick, offsets):
-    """Phase noise L(df) in dBc/Hz of an oscillator at f0 whose edge time diffuses with constant
-    c_white (s^2/s: var = c t) plus a flicker part flick(df) (s^2/s at df): L = f0^2 (c + flick) / df^2."""
+    """Phase noise L(df) in dBc/Hz of an oscillator at f0 whose edge time diffuses with c_white
+    (s^2/s: var = c t; one value, or one an offset) plus a flicker part flick(df) (s^2/s at df):
+    L = f0^2 (c + flick) / df^2."""
+    c_white = np.broadcast_to(np.asarray(c_white, float), (len(offsets),))
     out = []
-    for df, fl in zip(offsets, flick):
-        lin = f0 * f0 * (c_white + fl) / (df * df)
+    for df, cw, fl in zip(offsets, c_white, flick):
+        lin = f0 * f0 * (cw + fl) / (df * df)
         if not lin > 0:
             raise BenchError("non-positive phase-noise density")
         out.append(10 * math.log10(lin))
@@ -251,14 +257,33 @@ def read_raw_ascii(path):
     return out
 
 
-def read_noise(path):
-    """A noise1 raw file (frequency, onoise_spectrum, each device's parts)."""
+def read_noise(path, offsets=OFFSETS):
+    """A noise1 raw file (frequency, onoise_spectrum, each device's parts). Every density must be finite
+    and >= 0, and the frequencies must reach from the lowest offset to the highest with no step over
+    NOISE_GAP_DEC decades between them, so that no offset is extrapolated."""
     raw = read_raw_ascii(path)
     for key in ("frequency", "onoise_spectrum"):
         if key not in raw:
             raise BenchError(f"{path} holds no {key}: not a noise spectrum")
-    if len(raw["frequency"]) < 10 or not np.all(np.isfinite(raw["onoise_spectrum"])):
-        raise BenchError(f"{path}: too few points or non-finite noise")
+    f = raw["frequency"]
+    if not np.all(np.isfinite(f)) or np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise BenchError(f"{path}: frequencies not positive, finite and rising")
+    for n, a in raw.items():
+        if n.startswith("onoise_"):
+            if not np.all(np.isfinite(a)):
+                raise BenchError(f"{path}: non-finite density in {n}")
+            if np.any(a < 0):
+                raise BenchError(f"{path}: negative density in {n}")
+    lo, hi = min(offsets), max(offsets)
+    if len(f) < 10 or f[0] > lo * (1 + 1e-9) or f[-1] < hi * (1 - 1e-9):
+        raise BenchError(f"{path}: {len(f)} points over {f[0]:.4g} to {f[-1]:.4g} Hz, where the offsets "
+                         f"need ten or more over {lo:.4g} to {hi:.4g} Hz")
+    a = np.searchsorted(f, lo * (1 + 1e-9), side="right") - 1
+    b = np.searchsorted(f, hi * (1 - 1e-9), side="left")
+    gap = float(np.max(np.diff(np.log10(f[a:b + 1]))))
+    if gap > NOISE_GAP_DEC:
+        raise BenchError(f"{path}: frequencies {gap:.2f} decades apart across the offsets "
+                         f"(at most {NOISE_GAP_DEC})")
     return raw
 
 
@@ -445,21 +470,154 @@ def dco_noise_deck(vdd, band, phases, bias, h):
             lines.append(f"alter vh{n} dc={bias[n][j]:.6f}")
             gname = {"n1": "eun1", "n2": "eun2", "n3": "eun3", "vv": "euvv"}[n]
             lines.append(f"alter @{gname}[gain]={h[n][j]:.6e}")
-        lines += ["noise v(u) vdum dec 4 1e4 1e10 1", "setplot previous", f"write mm_dconz_{j}.raw"]
+        lines += ["noise v(u) vdum dec 10 1e4 1e10 1", "setplot previous", f"write mm_dconz_{j}.raw"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def noise_parts(raw, f_eval):
-    """Thermal density (everything but the 1/f parts, at the highest frequency below f_eval) and each
-    device's 1/f amplitude spectrum, from a noise1 raw file."""
-    f = raw["frequency"]
-    tot = raw["onoise_spectrum"] ** 2
-    flick = {n: a for n, a in raw.items() if n.startswith("onoise_") and n.endswith("_1overf")}
-    fl2 = sum(a ** 2 for a in flick.values()) if flick else np.zeros_like(f)
-    k = int(np.nonzero(f <= f_eval)[0][-1])
-    white = float(tot[k] - fl2[k])
-    return f, white, flick
+#-------------------------------------------------------------------------------
+# DCO noise read at each offset, by source
+#-------------------------------------------------------------------------------
+HEADER_SP = os.path.join(ROOT, "analog", "dco_header.sp")
+RING_INSTANCES = ("xring", "xbank", "xtap")
+HEADER_SECTIONS = {
+    "enable": "bias_reference", "beta-multiplier reference": "bias_reference",
+    "start-up": "bias_reference", "off state": "bias_reference", "base bias replica": "bias_reference",
+    "base filter": "filter",
+    "base cell": "base_cell",
+    "cascode bias": "cascode",
+    "fine bias": "fine_cells", "fine cells": "fine_cells",
+    "local nets": None,
+}
+SECTION_TITLE = re.compile(r"^\*-{2,}\s*(\S.*?)\s*-{2,}\s*$")
+
+
+def header_groups(path=None):
+    """{device name: group} of the dco_header subcircuit, each device in the group of the ruled section
+    title it stands under; the local nets' capacitors map to None."""
+    path = path or HEADER_SP
+    if not os.path.isfile(path):
+        raise BenchError(f"header {path} is missing")
+    out, section, inside = {}, None, False
+    for ln in open(path, errors="replace").read().splitlines():
+        s = ln.strip()
+        low = s.lower()
+        if low.startswith(".subckt") and low.split()[1:2] == ["dco_header"]:
+            inside = True
+            continue
+        if not inside:
+            continue
+        if low.startswith(".ends"):
+            break
+        m = SECTION_TITLE.match(s)
+        if m:
+            section = m.group(1).lower()
+            if section not in HEADER_SECTIONS:
+                raise BenchError(f"{path}: unknown section '{m.group(1)}': no noise group for it")
+            continue
+        if not s or s[0] in "*.+$":
+            continue
+        name = s.split()[0].lower()
+        if section is None:
+            raise BenchError(f"{path}: device {name} stands under no section title")
+        group = HEADER_SECTIONS[section]
+        if group is None and not name.startswith("c"):
+            raise BenchError(f"{path}: {name} under 'local nets', which holds capacitors only")
+        if name in out:
+            raise BenchError(f"{path}: device {name} named twice")
+        out[name] = group
+    if not inside:
+        raise BenchError(f"{path} holds no subcircuit dco_header")
+    return out
+
+
+def device_group(dev, hdr):
+    """Group of a device as a noise file names it (type letter, then its path: n.xhdr.nr1a)."""
+    parts = dev.partition(".")[2].split(".")
+    if len(parts) >= 2 and parts[0] in RING_INSTANCES:
+        return "ring"
+    if len(parts) == 2 and parts[0] == "xhdr" and hdr.get(parts[1]):
+        return hdr[parts[1]]
+    if len(parts) == 2 and parts[0] == "xhdr":
+        where = "under 'local nets'" if parts[1] in hdr else "not in the header's file"
+        raise BenchError(f"noisy header device {dev} is {where}: no noise group")
+    raise BenchError(f"noisy device {dev} belongs to no noise group")
+
+
+def device_spectra(raw, path):
+    """{device: (thermal power, 1/f amplitude)} of a noise1 raw file, from each device's total
+    onoise_<dev> and its onoise_<dev>_1overf. The other parts (_id, _igd, _igs twice each, a resistor's
+    _thermal) are in the total already and are never summed again."""
+    names = [n for n in raw if n.startswith("onoise_") and n != "onoise_spectrum"]
+    have = set(names)
+    start = len("onoise_") + 1
+    totals = [n for n in names if not any(n[i] == "_" and n[:i] in have for i in range(start, len(n)))]
+    out = {}
+    sum_sq = np.zeros_like(raw["frequency"])
+    for n in totals:
+        tot = raw[n]
+        fl = raw.get(n + "_1overf", np.zeros_like(tot))
+        th = tot ** 2 - fl ** 2
+        if np.any(th < -1e-9 * tot ** 2):
+            raise BenchError(f"{path}: {n}'s 1/f part exceeds its total")
+        sum_sq += tot ** 2
+        out[n[len("onoise_"):]] = (np.maximum(th, 0.0), fl)
+    if not out:
+        raise BenchError(f"{path} holds no device noise")
+    if not np.allclose(sum_sq, raw["onoise_spectrum"] ** 2, rtol=1e-6, atol=0.0):
+        raise BenchError(f"{path}: the devices' totals do not add up to onoise_spectrum")
+    return out
+
+
+def loglog_at(f, y, at):
+    """y (>= 0) at the frequencies `at`, on straight lines of log y against log f between the run's
+    points (of y against log f where a neighbour is zero); no point outside the run."""
+    f, y, at = np.asarray(f, float), np.asarray(y, float), np.asarray(at, float)
+    if np.any(at < f[0] * (1 - 1e-9)) or np.any(at > f[-1] * (1 + 1e-9)):
+        raise BenchError("offset outside the noise run's frequencies")
+    lf, la = np.log(f), np.log(at)
+    k = np.clip(np.searchsorted(lf, la, side="right") - 1, 0, len(f) - 2)
+    u = np.clip((la - lf[k]) / (lf[k + 1] - lf[k]), 0.0, 1.0)
+    y0, y1 = y[k], y[k + 1]
+    both = (y0 > 0) & (y1 > 0)
+    g0, g1 = np.log(np.where(both, y0, 1.0)), np.log(np.where(both, y1, 1.0))
+    return np.where(both, np.exp(g0 + u * (g1 - g0)), y0 + u * (y1 - y0))
+
+
+def dco_pn_read(paths, f0, header=None, offsets=OFFSETS):
+    """Phase noise of the DCO (dBc/Hz at each offset) from one noise1 raw file a phase of its cycle, in all
+    and by source group, each device's density read at the offset itself:
+      thermal  <S_th>   mean over the phases in power (the ring's cyclostationary white noise)
+      1/f      <A_1/f>^2  mean of the amplitudes, squared (coherent: exact for the header's steady
+               devices, an upper bound for the ring's)
+      L(df) = f0^2 (c_th + c_1/f) / df^2, c = S / 2.
+    Also each device's share of the total at 1 MHz (thermal, 1/f), in percent."""
+    header = header or HEADER_SP
+    hdr = header_groups(header)
+    th, fl, group = {}, {}, {}
+    for j, p in enumerate(paths):
+        raw = read_noise(p, offsets)
+        devs = device_spectra(raw, p)
+        if j and set(devs) != set(group):
+            raise BenchError(f"{p}: not the devices of {paths[0]}")
+        for d, (t, a) in devs.items():
+            if d not in group:
+                group[d] = device_group(d, hdr)
+            th.setdefault(d, []).append(loglog_at(raw["frequency"], t, offsets))
+            fl.setdefault(d, []).append(loglog_at(raw["frequency"], a, offsets))
+    empty = [g for g in DCO_GROUPS if g not in group.values()]
+    if empty:
+        raise BenchError(f"no noisy device in group(s) {', '.join(empty)} (sections of {header})")
+    c_th = {d: np.mean(th[d], axis=0) / 2 for d in group}
+    c_fl = {d: np.mean(fl[d], axis=0) ** 2 / 2 for d in group}
+    by_c = {g: sum(c_th[d] + c_fl[d] for d in group if group[d] == g) for g in DCO_GROUPS}
+    zeros = np.zeros(len(offsets))
+    by_source = {g: l_from_diffusion(f0, by_c[g], zeros, offsets) for g in DCO_GROUPS}
+    total = l_from_diffusion(f0, sum(c_th.values()), sum(c_fl.values()), offsets)
+    k = list(offsets).index(1e6)
+    c_all = sum(by_c.values())[k]
+    share = {d: [100 * float(c_th[d][k] / c_all), 100 * float(c_fl[d][k] / c_all)] for d in group}
+    return total, by_source, share, group
 
 
 def dco_pn(work, vdd, band, cost, w, kicks):
@@ -473,24 +631,16 @@ def dco_pn(work, vdd, band, cost, w, kicks):
          "vv": periodic_interp(xs, sens["vv"][0], sens["vv"][1])}
     text = dco_noise_deck(vdd, band, xs, bias, h)
     run(text, work, "mm_dco_noise", cost)
-    whites, flicks, freqs = [], {}, None
-    for j in range(len(xs)):
-        raw = read_noise(os.path.join(work, f"mm_dconz_{j}.raw"))
-        freqs, white, flick = noise_parts(raw, 1e9)
-        whites.append(white)
-        for n, a in flick.items():
-            flicks.setdefault(n, []).append(a)
-    # white: <h^2 S>/2; flicker: each device coherent over the cycle (its sign taken as constant,
-    # an upper bound for the ring's devices, exact for the header's steady ones)
-    c_white = float(np.mean(whites)) / 2
-    fl = np.zeros_like(freqs)
-    for a in flicks.values():
-        fl += np.mean(np.array(a), axis=0) ** 2
-    fl_at = np.interp(np.log(OFFSETS), np.log(freqs), fl) / 2
-    l_dbc = l_from_diffusion(f0, c_white, fl_at, OFFSETS)
+    paths = [os.path.join(work, f"mm_dconz_{j}.raw") for j in range(len(xs))]
+    l_dbc, by_source, share, group = dco_pn_read(paths, f0)
+    k = OFFSETS.index(1e6)
+    top = sorted(share, key=lambda d: -sum(share[d]))[:10]
+    by_group = {g: [sum(share[d][i] for d in share if group[d] == g) for i in (0, 1)] for g in DCO_GROUPS}
     info = {"f0": f0, "h_n1_rms": float(np.sqrt(np.mean(h_n1 ** 2))),
-            "h_vv_mean": float(np.mean(sens["vv"][1])), "lags": (lag2, lag3)}
-    return {"f_hz": f0, "offsets_hz": list(OFFSETS), "l_dbc_hz": l_dbc}, info
+            "h_vv_mean": float(np.mean(sens["vv"][1])), "lags": (lag2, lag3),
+            "pct_1mhz_by_source": by_group, "pct_1mhz_top_devices": {d: share[d] for d in top}}
+    return {"f_hz": f0, "offsets_hz": list(OFFSETS), "l_dbc_hz": l_dbc,
+            "by_source": by_source, "l_1mhz_6ghz_dbc_hz": l_dbc[k] + 20 * math.log10(6e9 / f0)}, info
 
 
 #-------------------------------------------------------------------------------
@@ -917,8 +1067,10 @@ SOURCES = {
                           "vdd -+ 10 mV; tdc: change of the 400 ps interval's reading (step and offset)",
     "dco_pn": f"impulse sensitivity from charge kicks ({KICKS['n1']} on n1, {KICKS['vv']} on vv; n2, "
               f"n3 by the ring's lags), device noise from .noise at {KICKS['n1']} bias points of the "
-              "cycle; 1/f parts taken coherent over the cycle device by device (an upper bound); "
-              "the tap's own edge noise is not included",
+              "cycle (10 points a decade), each device's density read at each offset (log-log between "
+              "the run's points): thermal part averaged over the cycle in power, 1/f part coherent "
+              "over the cycle (an upper bound for the ring's devices); by_source groups the devices "
+              "by block and by the header's section titles; the tap's own edge noise is not included",
     "buf_pn": "input-referred .noise of the first stage at its switching point over the input "
               "edge's slope, per rising edge (ref_buf: the whole self-biased chain)",
     "tdc": f"stage-1 words at {len(INTERVALS)} intervals in 150..650 ps, each read once at vdd - 10 mV "
@@ -956,6 +1108,8 @@ def measure_blocks(work, vdd, cost):
         "fine_lsb_hz": float((f[band, -1] - f[band, 0]) / 255),
         "diagnostics": {"band": band, "s_dc_signed_per_v": s_dc, "h_n1_rms_s_per_c": info["h_n1_rms"],
                         "h_vv_mean_s_per_c": info["h_vv_mean"], "ring_lags": list(info["lags"]),
+                        "dco_pn_pct_1mhz_by_source": info["pct_1mhz_by_source"],
+                        "dco_pn_pct_1mhz_top_devices": info["pct_1mhz_top_devices"],
                         "edge_sigma_s": sigma},
     }
 
@@ -1029,8 +1183,14 @@ def dev_env(work, corner, wire):
 
 
 def dev_main():
-    """python3 benches/model_measure.py [corner] [wire] [--blocks]: measure() (or all but the converter)
-    in build/model_measure/<point>, with the header and netlist that signoff would give."""
+    """python3 benches/model_measure.py [corner] [wire] [--blocks] [--sections=FILE]: measure() (or all but
+    the converter) in build/model_measure/<point>, with the header and netlist that signoff would give.
+    --sections takes the DCO noise groups from FILE's section titles in place of analog/dco_header.sp's
+    (the netlist is analog/'s all the same)."""
+    global HEADER_SP
+    for a in sys.argv[1:]:
+        if a.startswith("--sections="):
+            HEADER_SP = os.path.abspath(a.split("=", 1)[1])
     args = [a for a in sys.argv[1:] if not a.startswith("--")]
     corner = args[0] if args else "tt"
     wire = float(args[1]) if len(args) > 1 else 1.0
@@ -1040,7 +1200,8 @@ def dev_main():
     try:
         if "--blocks" in sys.argv:
             # everything but the converter, for a point where the converter fails
-            print(json.dumps(measure_blocks(work, vdd, cost)["diagnostics"], indent=1))
+            b = measure_blocks(work, vdd, cost)
+            print(json.dumps({k: b[k] for k in ("dco_pn", "diagnostics")}, indent=1))
             cost.report()
             return
         p = measure(work, vdd, cost)

@@ -9,6 +9,7 @@ import numpy as np
 NBANDS = 32
 BUFFERS = ("ref_buf", "retime_ff", "out_buf")
 PUSHED = ("ref_buf", "tdc", "retime_ff", "out_buf")
+DCO_GROUPS = ("bias_reference", "filter", "base_cell", "cascode", "ring", "fine_cells")
 
 
 class ParamError(ValueError):
@@ -52,8 +53,48 @@ def _spectrum(d, where):
     return {"offsets_hz": off, "l_dbc_hz": l_dbc}
 
 
-def check(raw):
-    """The parameter dict as arrays, or ParamError naming the first fault."""
+def _dco_pn(pn, measured):
+    """The DCO's phase noise: the total at each offset, its split by source (required of a measured dict,
+    optional in a file) and L at 1 MHz normalised to 6 GHz (from the total where the file has none)."""
+    out = _spectrum(pn, "dco_pn")
+    out["f_hz"] = _number(_get(pn, "f_hz", "dco_pn"), "dco_pn.f_hz")
+    if out["f_hz"] <= 0:
+        raise ParamError("dco_pn.f_hz must be positive")
+    off, total = out["offsets_hz"], out["l_dbc_hz"]
+    if measured:
+        for key in ("by_source", "l_1mhz_6ghz_dbc_hz"):
+            _get(pn, key, "dco_pn")
+    if "by_source" in pn:
+        by = pn["by_source"]
+        if not isinstance(by, dict) or sorted(by) != sorted(DCO_GROUPS):
+            raise ParamError(f"dco_pn.by_source must hold the groups {', '.join(DCO_GROUPS)}")
+        out["by_source"] = {}
+        for g in DCO_GROUPS:
+            v = _vector(by[g], f"dco_pn.by_source.{g}", n=len(off))
+            if np.any(v >= 0):
+                raise ParamError(f"dco_pn.by_source.{g} holds a level >= 0 dBc/Hz")
+            out["by_source"][g] = v
+        summed = 10 * np.log10(sum(10 ** (v / 10) for v in out["by_source"].values()))
+        if np.any(np.abs(summed - total) > 0.01):
+            raise ParamError("dco_pn.by_source does not add up to dco_pn.l_dbc_hz")
+    at_1mhz = None
+    if off[0] <= 1e6 <= off[-1]:
+        at_1mhz = float(np.interp(6.0, np.log10(off), total)) + 20 * math.log10(6e9 / out["f_hz"])
+    if "l_1mhz_6ghz_dbc_hz" in pn:
+        v = _number(pn["l_1mhz_6ghz_dbc_hz"], "dco_pn.l_1mhz_6ghz_dbc_hz")
+        if at_1mhz is None or abs(v - at_1mhz) > 0.01:
+            raise ParamError("dco_pn.l_1mhz_6ghz_dbc_hz is not dco_pn.l_dbc_hz at 1 MHz moved to 6 GHz")
+        out["l_1mhz_6ghz_dbc_hz"] = v
+    elif at_1mhz is not None:
+        out["l_1mhz_6ghz_dbc_hz"] = at_1mhz
+    else:
+        raise ParamError("dco_pn.offsets_hz does not reach 1 MHz and the file gives no l_1mhz_6ghz_dbc_hz")
+    return out
+
+
+def check(raw, measured=False):
+    """The parameter dict as arrays, or ParamError naming the first fault. measured: the dict comes
+    from the block measurements, which give every field (a file may lack the newer ones)."""
     p = {}
     p["corner"] = _get(raw, "corner", "params")
     if not isinstance(p["corner"], str) or not p["corner"]:
@@ -87,9 +128,7 @@ def check(raw):
                                for k in PUSHED}
 
     # noise
-    pn = _get(raw, "dco_pn", "params")
-    p["dco_pn"] = _spectrum(pn, "dco_pn")
-    p["dco_pn"]["f_hz"] = _number(_get(pn, "f_hz", "dco_pn"), "dco_pn.f_hz")
+    p["dco_pn"] = _dco_pn(_get(raw, "dco_pn", "params"), measured)
     bp = _get(raw, "buf_pn", "params")
     p["buf_pn"] = {}
     for k in BUFFERS:

@@ -141,16 +141,17 @@ def test_edge_noise_to_phase_noise():
         mm.l_from_edge_noise(f_clk, 0.0, [0.0], [1e6])
 
 
-def test_noise_parts_split_flicker_from_thermal():
+def test_device_spectra_split_flicker_from_thermal():
     f = np.logspace(4, 10, 25)
     fl = 1e-8 / np.sqrt(f)                      # amplitude, 1/f in power
     th = np.full_like(f, 2e-12)
     raw = {"frequency": f, "onoise_spectrum": np.sqrt(fl ** 2 + th ** 2),
            "onoise_n.x.n1": np.sqrt(fl ** 2 + th ** 2), "onoise_n.x.n1_1overf": fl,
            "onoise_n.x.n1_id": th}
-    ff, white, flick = mm.noise_parts(raw, 1e9)
-    assert white == pytest.approx(4e-24, rel=1e-9)
-    assert list(flick) == ["onoise_n.x.n1_1overf"]
+    devs = mm.device_spectra(raw, "test")
+    assert list(devs) == ["n.x.n1"]
+    assert devs["n.x.n1"][0] == pytest.approx(np.full_like(f, 4e-24), rel=1e-9)
+    assert devs["n.x.n1"][1] is fl
     sigma, f2, fl_in = mm.edge_sigma(raw, 2.0)
     assert sigma ** 2 == pytest.approx(4e-24 * (1e10 - 1e4) / 4, rel=0.02)
     assert fl_in[0] == pytest.approx(fl[0] ** 2 / 4)

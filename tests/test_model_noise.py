@@ -81,3 +81,19 @@ def test_fine_quantisation_follows_the_lsb():
     assert noise.jitter(p2, ch)[1]["fine_quant"] == pytest.approx(2 * base, rel=1e-6)
     low = channels.select(p2, 16, 0)
     assert noise.fine_lsb(p2, low) == pytest.approx(noise.fine_lsb(p2, ch) * low.kdco_meas_hz / ch.kdco_meas_hz)
+
+
+def test_dco_source_follows_the_curve_between_offsets():
+    # the DCO term takes L at every offset, straight on log offset between them: 10 dB more at 3 MHz
+    # alone is 10 dB at 3 MHz, half of it midway to 1 MHz, none at 1 and 10 MHz
+    p = params.load(TEST_DICT)
+    p["dco_pn"]["offsets_hz"] = np.array([1e4, 1e5, 1e6, 3e6, 1e7, 1e8])
+    p["dco_pn"]["l_dbc_hz"] = np.array([-40.0, -60.0, -80.0, -89.54, -100.0, -120.0])
+    ch = channels.select(p, 23, 3 << 18)
+    f = np.array([1e6, np.sqrt(3) * 1e6, 3e6, 1e7])
+    base = noise.sources(p, ch, f=f)[0]["dco"]
+    louder = copy.deepcopy(p)
+    louder["dco_pn"]["l_dbc_hz"][3] += 10.0
+    up = noise.sources(louder, ch, f=f)[0]["dco"]
+    assert 10 * np.log10(up / base) == pytest.approx([0.0, 5.0, 10.0, 0.0], abs=1e-9)
+    assert noise.jitter(louder, ch)[1]["dco"] > 1.05 * noise.jitter(p, ch)[1]["dco"]

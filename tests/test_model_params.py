@@ -2,6 +2,7 @@
 # test_model_params.py  Parameter dict, channels and the bench's refusals
 #-------------------------------------------------------------------------------
 import json
+import math
 import os
 import subprocess
 import sys
@@ -14,7 +15,9 @@ from model import channels, params  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEST_DICT = os.path.join(ROOT, "tests", "cases", "model_params_tt.json")
-FIGURES = ("bw_mhz", "peaking_db", "jitter_ps", "supply_dev_ps", "spur_dbc", "lock_us")
+FIGURES = ("bw_mhz", "peaking_db", "jitter_ps", "supply_dev_ps", "spur_dbc", "lock_us", "dco_pn_1mhz_dbc")
+SHARES = {"bias_reference": 0.5, "filter": 0.2, "base_cell": 0.1, "cascode": 0.1, "ring": 0.05,
+          "fine_cells": 0.05}
 
 
 def raw():
@@ -145,6 +148,60 @@ def test_emit_refuses_garbage(capsys):
     assert capsys.readouterr().out == "jitter_ps = 1.2500\n"
 
 
+def with_split(d):
+    """The test dict with a DCO split by source (fixed shares of the total) and its 1 MHz figure."""
+    pn = d["dco_pn"]
+    pn["by_source"] = {g: [x + 10 * math.log10(w) for x in pn["l_dbc_hz"]] for g, w in SHARES.items()}
+    k = pn["offsets_hz"].index(1e6)
+    pn["l_1mhz_6ghz_dbc_hz"] = pn["l_dbc_hz"][k] + 20 * math.log10(6e9 / pn["f_hz"])
+    return d
+
+
+def test_old_files_load_without_the_split():
+    for name in ("model_params_tt.json", "model_params_tt_measured.json"):
+        p = params.load(os.path.join(ROOT, "tests", "cases", name))
+        assert "by_source" not in p["dco_pn"]
+        k = list(p["dco_pn"]["offsets_hz"]).index(1e6)
+        assert p["dco_pn"]["l_1mhz_6ghz_dbc_hz"] == pytest.approx(
+            p["dco_pn"]["l_dbc_hz"][k] + 20 * math.log10(6e9 / p["dco_pn"]["f_hz"]))
+    with pytest.raises(params.ParamError, match="by_source"):
+        params.check(raw(), measured=True)
+
+
+def test_split_checked():
+    p = params.check(with_split(raw()), measured=True)
+    assert sorted(p["dco_pn"]["by_source"]) == sorted(params.DCO_GROUPS)
+    # 5.9375 GHz to 6 GHz: +0.09 dB
+    assert p["dco_pn"]["l_1mhz_6ghz_dbc_hz"] == pytest.approx(-85.90, abs=0.01)
+    d = with_split(raw())
+    d["dco_pn"]["by_source"]["ring"][2] += 3.0
+    with pytest.raises(params.ParamError, match="add up"):
+        params.check(d)
+    d = with_split(raw())
+    d["dco_pn"]["by_source"]["header"] = d["dco_pn"]["by_source"].pop("filter")
+    with pytest.raises(params.ParamError, match="groups"):
+        params.check(d)
+    d = with_split(raw())
+    d["dco_pn"]["by_source"]["cascode"] = d["dco_pn"]["by_source"]["cascode"][:-1]
+    with pytest.raises(params.ParamError, match="cascode"):
+        params.check(d)
+    d = with_split(raw())
+    d["dco_pn"]["l_1mhz_6ghz_dbc_hz"] -= 0.5
+    with pytest.raises(params.ParamError, match="l_1mhz_6ghz"):
+        params.check(d)
+
+
+def test_bench_prints_the_dco_figure_and_split(tmp_path):
+    f = tmp_path / "p.json"
+    f.write_text(json.dumps(with_split(raw())))
+    r = bench("--params", str(f), "--no-lock")
+    assert r.returncode == 0, r.stderr
+    lines = r.stdout.splitlines()
+    assert [ln for ln in lines if ln.startswith("dco_pn_1mhz_dbc")] == ["dco_pn_1mhz_dbc = -85.8990"]
+    split = [ln for ln in lines if ln.startswith("# DCO phase noise at 1 MHz from 6 GHz by source")]
+    assert len(split) == 1 and "bias_reference -88.91" in split[0] and "total -85.90" in split[0]
+
+
 def test_measured_dict_matches_the_test_dict():
     measured = os.path.join(ROOT, "tests", "cases", "model_params_tt_measured.json")
     with open(measured) as fh:
@@ -156,3 +213,13 @@ def test_measured_dict_matches_the_test_dict():
     p = params.load(measured)
     for n_int, frac in channels.CHANNELS:
         channels.select(p, n_int, frac)
+
+
+def test_dco_split_plot_drawn_only_with_a_split(tmp_path):
+    from model import plots
+    p = params.check(with_split(raw()))
+    out = tmp_path / "split.png"
+    plots.dco_split(p, "run X", str(out))
+    assert out.stat().st_size > 10000
+    with pytest.raises(params.ParamError, match="by_source"):
+        plots.dco_split(params.check(raw()), "run X", str(tmp_path / "none.png"))

@@ -29,3 +29,7 @@ injected currents weighted by their sensitivities, with each device's thermal an
 = f0² (⟨S_u,thermal⟩/2 + Σ_devices ⟨A_u,1/f(Δf)⟩²/2) / Δf², where A is a device's 1/f amplitude at u.
 Each device's 1/f part is taken coherent over the cycle, exact for the header's steady devices and an
 upper bound for the ring's.
+
+**Later.** The figures above took the thermal density at one high frequency. Read at each offset, the
+same oscillator gives −66.0 dBc/Hz at 1 MHz, and the reference's thermal noise dominates its 1/f noise
+(doc/notes/model-dco-pn-reading.md).
