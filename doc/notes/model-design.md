@@ -19,7 +19,7 @@ function is not in place the bench prints no `lock_us` and says so on stderr, so
 | `spur.py` | the per-cycle loop with the MASH, the converter and the fine word |
 | `supply.py` | the supply-ripple sweep |
 | `temp_ramp.py` | the temperature ramp after lock (outside CI) |
-| `plots.py` | phase noise and supply-ripple plots |
+| `plots.py` | phase noise by source, the DCO's own phase noise by source, supply-ripple plots |
 
 ## 2 Loop
 
@@ -107,7 +107,9 @@ DCO's measured phase noise, −77 dBc/Hz at 1 MHz from 5.99 GHz, is 9 dB above t
 its term is above the jitter table's 1.5 ps; the total still meets the 4 ps row and the 3 ps stretch. The
 supply deviation meets the 60 ps row and misses the 30 ps stretch (the DCO's push gives 29 ps of it).
 Plots: `doc/plots/phase_noise_tt.png` and `doc/plots/supply_ripple_tt.png`, from
-`python3 -m model.plots tests/cases/model_params_tt_measured.json "..."`.
+`python3 -m model.plots tests/cases/model_params_tt_measured.json "..."`. The same command draws
+`doc/plots/dco_pn_by_source_tt.png` from a parameter file that holds the DCO's split (`dco_pn.by_source`,
+doc/notes/model-dco-pn-reading.md), and stops without it.
 
 The test dict (`tests/cases/model_params_tt.json`, written by its generator beside it) is built from
 recorded figures and placeholders, each value's source named in the file. With it
