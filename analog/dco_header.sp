@@ -71,8 +71,7 @@ Npa pa vp vdd vdd pmos_slvt l=40n nfin=320    $ 16 x nr1a
 Npb vp vp pa vdd pmos_slvt l=40n nfin=320     $ 16 x nr1b, diode end
 Npn vp vq rp vss nmos_lvt l=40n nfin=8192     $ 16 x nn2
 Rp  rp vss '109.375*rscale'                   $ rr / 16
-Noffp vp en vdd vdd pmos_slvt l=20n nfin=4    $ en low: vp to vdd
-Noffvq vq enb vss vss nmos_lvt l=20n nfin=1   $ en low: vq to vss
+* No off devices: with en low vr sits at vdd, so the copy carries nothing; Noffb holds vb at vdd.
 
 *---- base filter ---------------------------------------------------------------
 * Corner 8 kHz: the reference's noise is down 40 dB at 1 MHz, and the resistor's own noise above the

@@ -133,6 +133,8 @@ def main(argv):
         else:
             for t in locks:
                 emit("lock_us", t)
+            print(f"# lock_us: the bias filters' release steps f by {raw.get('dco_release_step', 0.0) * 100:+.3f} % "
+                  f"(measured, the header alone), settling over an assumed 10 us (Rfl Cfl at tt)")
         emit("dco_pn_1mhz_dbc", p["dco_pn"]["l_1mhz_6ghz_dbc_hz"])
         print(dco_split_line(p["dco_pn"]))
         for r in chans:

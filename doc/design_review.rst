@@ -425,3 +425,47 @@ below.
      - ``frac_spur`` (model bench, spur set); ``tests/test_rtl_pi.py`` (remainder fed back).
      - yes: worst −44.3 dBc (wire = 1, tt) and −38.8 dBc (wire = 2, ss_hot) over the six points
        (rehearsal of commit 189ac2d)
+
+7 Review of the third cut (V1 to V20) and of the plan amended after it (Q1 to Q5)
+=================================================================================
+
+The third cut was read cell by cell and bench by bench, and the amended plan was reviewed again. The
+table below lists the findings taken up so far; the others stay open with the work that they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 30 8
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Stands
+   * - V1
+     - The DCO's phase noise was read at 1 GHz; below the bias nodes' corner the reference's thermal
+       noise is a hundred times higher, so read at each offset L(1 MHz) was about −66 dBc/Hz and the
+       loop's jitter about 10 ps, and the jitter row passed on an artefact.
+     - critical
+     - The model bench reads each device's ``.noise`` density at each offset, thermal and 1/f alike, and
+       splits it by source (doc/notes/model-dco-pn-reading.md). The header filters the base cell's gate
+       (8 kHz, 100 pF) and the cascode's (16 kHz), and feeds the fine bias from the filtered gate
+       (doc/notes/dco-bias-filter.md).
+     - ``tests/test_model_dco_pn.py`` (a density that steps at a known frequency, coherent and
+       incoherent parts, garbled and short files); ``jitter`` and the project row ``dco_pn`` (model
+       bench, L at 1 MHz from 6 GHz and its split by source at every point).
+     - yes (see the README's run)
+   * - Q3
+     - The bias filter brings its own noise and settling: 4kT/(ω²τC) gives 3.6 ps of jitter at 1 pF, and a
+       bypass that leaves C on the reference node takes 0.35 to 1.15 µs to settle.
+     - major
+     - Cfl 100 pF, its resistor's noise in the split (``filter``); Cfl charged from a 16x replica of the
+       reference branch (vp), never from vr; both filters bypassed while the logic's ``dco_rel`` is low
+       (reset, every band search, at least 128 cycles) and released at the search's end. The gate
+       leakage across Rfl leaves a step of −0.15 to −0.76 % at the release
+       (doc/notes/dco-bias-filter-leakage.md).
+     - Project rows ``dco_filter_precharge`` (≤ 50 µV after 512 ns) and ``dco_filter_release`` (within
+       1 %), dco bench; ``lock_time`` with the measured release step (model bench); the logic bench's
+       release cases (±1 % step, bypass on every band search, preset start after 128 cycles);
+       ``dco_push`` and ``supply_ripple`` with the filters released.
+     - yes (see the README's run)

@@ -1,0 +1,34 @@
+# DCO header: the bias reference's noise, and the filters that remove it
+
+**Seen.** Read at each offset (doc/notes/model-dco-pn-reading.md), the header of commit 11ea32f gave
+L(1 MHz) = -66 dBc/Hz at tt, wire = 1, and the loop's jitter about 10 ps against 4 ps. The split of the
+same `.noise` runs at 1 MHz (`python3 benches/model_measure.py tt 1 --blocks`): bias reference -65.0
+(Rr, nr1a, nn1 most), the 1 kohm between vr and vb -79.5, cascode bias -85.0, ring -93.6, base cell
+-93.0, fine cells -96.3 dBc/Hz. The reference's thermal noise reached the ring through three gates: the
+base cell's (vb), the cascode's (vc, through nn3 from vn) and the fine cells' (vf, through nn4 from vn).
+
+**Fix.** Each path is filtered or fed from a filtered node (analog/dco_header.sp):
+
+- vb: Rfl = 200 kohm from a bias replica vp, Cfl = 100 pF to vdd, corner 8 kHz. The resistor's own noise
+  above the corner is 4kT/(Rfl (2 pi f Cfl)^2): at 50 pF it read -92.1 dBc/Hz at 1 MHz, at 100 pF 6 dB
+  less. Cfl goes to vdd, so vb rides on vdd's ripple and the base cell's V_sg holds.
+- vp is a 16x copy of the reference's vr branch behind its own copy of vn (doc/notes/dco-bias-replica-push.md),
+  so Cfl never loads vr and charges within 512 ns through the bypass switch.
+- vc: Rcf = 500 kohm, Ccf = 20 pF (16 kHz) behind the cascode's diode, whose current is 4x the first
+  cut's for a quicker precharge. Without it the reference's noise through nn3 read -77 dBc/Hz and the
+  diode's own -85 (first filtered run, tt).
+- vf: the fine replica's current comes from a 20-cell copy of the base cell on vb, mirrored by its own
+  NMOS diode, instead of from vn; through nn4 the reference read -90 dBc/Hz at 1 MHz after the two other
+  paths were filtered.
+- A bypass switch across each resistor, closed while rel is low, lets the logic precharge both
+  capacitors during the band search (rtl/conrill_seq.sv, dco_rel) and release them at its end.
+
+**Result.** See the model bench's `dco_pn_1mhz_dbc` and its split at every point in the run named in the
+README; at tt, wire = 1, the filtered header's blocks run gave ring -93.3, base cell -92.8, filter -92.1
+(Cfl 50 pF), bias reference -90.3 (through vf), cascode -104.8, fine cells -97.0, total -85.6 dBc/Hz at
+5.96 GHz, before the fine bias and Cfl changes above. The ring's and the base cell's own device noise
+(about -90 together) is now the floor.
+
+**Cost of the fix.** Cfl and Ccf, about 0.012 mm2 of gate oxide; 0.58 mA for the replica and 0.11 mA
+more in the cascode bias (dco_power 2.4 mW at tt against 1.9 mW); a step of -0.15 to -0.76 % in the
+header's current at the release (doc/notes/dco-bias-filter-leakage.md).
