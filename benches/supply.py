@@ -174,7 +174,7 @@ def find_band(work, cost, vdd, speed):
         names.append(f"pb{i}")
     fmax = max(guess[b] for b in cand) * 1.1e9
     text = deck(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", bands, [(0.0, 128)], vdd, 1 / (50 * fmax),
-                t + dcobench.TAIL, meas, dcobias.start_ic(work, vdd, cost))
+                t + dcobench.TAIL, meas, dcobias.start_ic(work, vdd - DV / 2, cost))
     figs, dev, it, _ = ngrun.run(text, work, "supply_band", want=names)
     cost.add(dev, it)
     f = {}
@@ -226,7 +226,8 @@ def push_run(work, cost, vdd, band, f_mid):
             ma, na = edges(vdd, ts, n_rec, f"a{i}{way[0]}", way)
             meas += mq + mb + ma
             names[i].append((nq, nb, na))
-    # the supply ramps to lo, so Cfl starts at the released level there
+    # the supply ramps to lo, so the filters start at their released levels there (the band run, which
+    # only picks a band, starts from the same levels)
     text = deck(vsrc, [(0.0, band)], [(tc, c) for c, tc, _, _, _ in plan], vdd, 1 / (50 * f_mid * 1.05e9),
                 tstop, meas, dcobias.start_ic(work, lo, cost))
     want = [n for v in names.values() for g in v for lst in g for n in lst]

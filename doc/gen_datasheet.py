@@ -30,6 +30,8 @@ PLOTS = [
      "`benches/plot_loop.py` from the loop bench's logic trace"),
     ("phase_noise_tt.png", "output phase noise by source at tt, wire = 1",
      "`model/plots.py` from the model bench's measured parameters"),
+    ("dco_pn_by_source_tt.png", "the DCO's free-running phase noise by source at tt, wire = 1",
+     "`model/plots.py` from the model bench's measured parameters"),
     ("supply_ripple_tt.png", "output phase deviation against supply ripple frequency at tt, wire = 1",
      "`model/plots.py` from the model bench's measured parameters"),
     ("logic_routed.png", "the logic after the kit's OpenROAD flow routes it",

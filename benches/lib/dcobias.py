@@ -27,7 +27,7 @@ CODE = 128
 PRECHARGE_S = 512e-9        # the logic's shortest bypass before a release (128 reference cycles)
 STEP_PRE = 0.5e-9
 T_AFTER = 10e-9
-T_CHECK = 25e-9             # the reference runs by 15 ns at ss_hot
+T_CHECK = 15e-9             # vb and vc read here: at 25 ns they moved 0.1 and 4 uV more
 STEP = 10e-12               # the 100 ps power-up at ff_cold (a 20 ps step stops at enb)
 
 _MEMO = {}
@@ -92,7 +92,7 @@ def start_ic(work, vdd, cost, t_en=None, ramp=100e-12, alters=()):
         return _MEMO[key]
     rel = released_level(work, vdd, cost, alters)["rel"]
     ic = {n: -v for n, v in rel.items()}
-    ctl = [f"tran 1e-12 {T_CHECK:.4e} 0 {STEP:.3e} uic"] + _vsg("chk")
+    ctl = [f"tran 1e-12 {T_CHECK + 10 * STEP:.4e} 0 {STEP:.3e} uic"] + _vsg("chk")
     ctl += [f"meas tran m_{n} find chk_{n} at={T_CHECK:.4e}" for n in NODES]
     text = _header_deck("the filters from power-up, released", vdd, f"Vrel rel 0 {vdd:.4f}", ctl, ic=ic,
                         t_en=t_en, ramp=ramp, alters=alters)
