@@ -176,6 +176,6 @@ the pending list; it is not a sign-off.
   faults (`tests/faults/`), inputs the project writes (`tests/cases/`).
 - `signoff/`: the configuration, the locked limits and the pending list.
 - `doc/`: `datasheet.md`, `margins.md` (generated), `conventions.md` (forms and interfaces),
-  `registers.md` (the register map),
-  `design_review.rst` (each review finding, its severity and its test), `notes/` (each design failure with
-  its cause and fix, and the measured cost of each bench), `plots/`.
+  `registers.md` (the register map), `design_review.rst` (each review finding, its severity and its
+  test), `notes/` (each design failure with its cause and fix, and the measured cost of each bench,
+  indexed in `notes/README.md`), `plots/`.
