@@ -61,30 +61,31 @@ Noffx vx enb vss vss nmos_lvt l=20n nfin=1   $ start-up off
 Noffv vv enb vss vss nmos_lvt l=20n nfin=8   $ ring supply to vss: the ring stops
 
 *---- base bias replica ---------------------------------------------------------
-* The reference's vr branch copied 16 times over behind its own copy of vn (vq), so vp sits at vr's level,
+* The reference's vr branch copied 32 times over behind its own copy of vn (vq), so vp sits at vr's level,
 * charges Cfl within the logic's 512 ns bypass, and keeps vdd's ripple on vp's drains off vn (a 32x copy
 * hung on vn itself moved the fine and cascode bias with the ripple: 0.75 /V at 100 MHz).
 Nqa qa vr vdd vdd pmos_slvt l=40n nfin=20     $ copy of the mirror leg nr2a, nr2b
 Nqb vq vr qa vdd pmos_slvt l=40n nfin=20
 Nqd vq vq vss vss nmos_lvt l=40n nfin=64      $ copy of nn1: vq = vn
-Npa pa vp vdd vdd pmos_slvt l=40n nfin=320    $ 16 x nr1a
-Npb vp vp pa vdd pmos_slvt l=40n nfin=320     $ 16 x nr1b, diode end
-Npn vp vq rp vss nmos_lvt l=40n nfin=8192     $ 16 x nn2
-Rp  rp vss '109.375*rscale'                   $ rr / 16
+Npa pa vp vdd vdd pmos_slvt l=40n nfin=640    $ 32 x nr1a
+Npb vp vp pa vdd pmos_slvt l=40n nfin=640     $ 32 x nr1b, diode end
+Npn vp vq rp vss nmos_lvt l=40n nfin=16384    $ 32 x nn2
+Rp  rp vss '54.6875*rscale'                   $ rr / 32
 * No off devices: with en low vr sits at vdd, so the copy carries nothing; Noffb holds vb at vdd.
 
 *---- base filter ---------------------------------------------------------------
-* Corner 8 kHz: the reference's noise is down 40 dB at 1 MHz, and the resistor's own noise above the
-* corner falls as 4kT/(R (2 pi f Cfl)^2), which sets Cfl (at 50 pF Rfl read -92 dBc/Hz at 1 MHz). While
+* Corner 4 kHz: the reference's noise is down 48 dB at 1 MHz, and the resistor's own noise above the
+* corner falls as 4kT/(R (2 pi f Cfl)^2), which sets Cfl (at 100 pF Rfl was a quarter of the DCO's noise at
+* 1 MHz at ff_cold, wire = 2, against a sixteenth now). While
 * rel is low the gate follows vp through the switch and Cfl charges from the replica; released, only the
 * base cell's gate leakage flows in Rfl, a step of -0.15 to -0.65 % in the header's current that settles
 * over Rfl*Cfl.
 Rfl vp vb '200k*rscale'                       $ leakage drop 0.4 mV at tt, 1.3 mV at ss_hot
-Cfl vb vdd '100p*cscale'                      $ to vdd: vb rides on vdd's ripple; about 0.01 mm2
-Nrlp relb rel vdd vdd pmos_rvt l=20n nfin=8   $ rel inverted; drives 96 fins of switch gate
-Nrln relb rel vss vss nmos_rvt l=20n nfin=8
-Nbyp vb rel vp vdd pmos_slvt l=20n nfin=64     $ bypass: about 100 ohm with its pair at 0.35 V
-Nbyn vb relb vp vss nmos_slvt l=20n nfin=64
+Cfl vb vdd '200p*cscale'                      $ to vdd: vb rides on vdd's ripple; about 0.02 mm2
+Nrlp relb rel vdd vdd pmos_rvt l=20n nfin=16  $ rel inverted; drives 160 fins of switch gate
+Nrln relb rel vss vss nmos_rvt l=20n nfin=16
+Nbyp vb rel vp vdd pmos_slvt l=20n nfin=128    $ bypass: about 50 ohm with its pair at 0.35 V
+Nbyn vb relb vp vss nmos_slvt l=20n nfin=128
 
 *---- base cell -----------------------------------------------------------------
 * the fine cells add 0 to 255 LSB (LSB about 0.8 uA, set by the fine replica), an 8.6 % span: 7.5 % of f at tt

@@ -93,6 +93,7 @@ module conrill_seq #(
     localparam logic [15:0] G_MIN     = 16'd1638;  // 0.4
     localparam logic [15:0] G_MAX     = 16'd10240; // 2.5
     localparam logic [9:0]  ACQ_LIMIT = 10'd999;   // 4 us from the MMD's release
+    localparam logic [1:0]  K_READS_MAX = 2'd2;    // K_DCO ramps read again at most twice
     localparam logic [5:0]  GEAR_GOOD = 6'd8;
     localparam logic [9:0]  REFRESH_PERIOD = 10'd1023;
     localparam logic [7:0]  RECENTRE_LO = 8'd48;   // integrator codes that move the band
@@ -119,6 +120,7 @@ module conrill_seq #(
     logic [9:0]  rf_cnt;
     logic        rf_pending;
     logic        sample_bad;
+    logic [1:0]  k_reads;             // K_DCO ramps read again after a saturated sample
     logic        bs_pending;
     logic [7:0]  bstep;               // fine LSB in one band step, 0 unknown
     logic [7:0]  cool;                // cycles before the next re-centring
@@ -154,7 +156,7 @@ module conrill_seq #(
             cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
             phi_a0 <= '0; phi_b0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
-            sample_bad <= 1'b0; bs_pending <= 1'b0; bstep <= '0; cool <= '0;
+            sample_bad <= 1'b0; k_reads <= '0; bs_pending <= 1'b0; bstep <= '0; cool <= '0;
             band_hold <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
             mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0; shift <= 1'b0;
             fine_open <= 8'd128; integ_open <= 8'd128; k_load <= 1'b0; k_reload <= 1'b0;
@@ -234,7 +236,7 @@ module conrill_seq #(
                     k_value <= div_quo[15:0]; k_load <= 1'b1; cnt <= '0; sub <= '0;
                     if (from_preset) begin st <= REL; end
                     else begin
-                        fine_open <= c0 + 8'd64; st <= KREL;
+                        fine_open <= c0 + 8'd64; st <= KREL; k_reads <= '0;
                     end
                 end
 
@@ -262,7 +264,11 @@ module conrill_seq #(
                 end
                 GDIV: begin
                     if (sub == 2'd0) begin
-                        if (sample_bad || d_dif <= 0) begin
+                        if (sample_bad && k_reads != K_READS_MAX) begin
+                            // a ramp that left the converter's range is read again from a new release
+                            k_reads <= k_reads + 2'd1; fine_open <= c0 + 8'd64; st <= KREL;
+                            cnt <= '0; sub <= '0;
+                        end else if (sample_bad || d_dif <= 0) begin
                             set_cal_fail <= 1'b1; st <= FAIL;
                         end else begin
                             // g = 12 x 128 x K_nom / f_ref / d_dif

@@ -737,3 +737,41 @@ async def case_release_step_up(dut):
 @cocotb.test()
 async def case_release_step_down(dut):
     await release_step(dut, "release_step_-1%", -0.01)
+
+
+# ---- K_DCO ramp read again after a saturated sample -------------------------------------------------
+S_KLEG, S_GDIV = 6, 7
+
+
+@cocotb.test()
+async def case_kdco_ramp_read_again(dut):
+    c = Case("kdco_ramp_saturated_read_again")
+    h = await new_harness(dut)
+    await h.set_channel(23, 786432)
+    await h.run(600, until=lambda s: s.log[-1][6] == S_KLEG)
+    h.pl.force_sat = True                   # the first ramp's windows saturate
+    await h.run(600, until=lambda s: s.log[-1][6] == S_GDIV)
+    h.pl.force_sat = False
+    k1 = int(h.dut.u_seq.k_reads.value)
+    await h.run(int(3e-6 / h.T) - h.cycle, until=lambda s: s.locked())
+    c.check("the saturated ramp read again, not failed", k1 == 0 and int(h.dut.u_seq.k_reads.value) == 1
+            and all(r[6] != S_FAIL for r in h.log), f"reads again {int(h.dut.u_seq.k_reads.value)}")
+    c.check("lock flag within 3 us of reset", h.locked(), f"{h.now * 1e6:.3f} us")
+    c.done()
+
+
+@cocotb.test()
+async def case_kdco_ramp_always_saturated(dut):
+    c = Case("kdco_ramp_always_saturated_cal_fail")
+    h = await new_harness(dut)
+    await h.set_channel(23, 786432)
+    await h.run(600, until=lambda s: s.log[-1][6] == S_KLEG)
+    h.pl.force_sat = True                   # every ramp's windows saturate
+    await h.run(int(4e-6 / h.T), until=lambda s: s.log[-1][6] == S_FAIL)
+    h.pl.force_sat = False
+    ramps = sum(1 for a, b in zip(h.log, h.log[1:]) if a[6] != S_KLEG and b[6] == S_KLEG)
+    st = await h.read(A_STATUS)
+    c.check("three ramps, then cal_fail", ramps == 3 and (st >> 8) & 15 == S_FAIL and st & ST_CAL_FAIL,
+            f"{ramps} ramps, state {(st >> 8) & 15}, status {st:#x}")
+    c.check("lock never raised", not any(r[2] for r in h.log))
+    c.done()

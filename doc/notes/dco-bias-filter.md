@@ -9,11 +9,14 @@ base cell's (vb), the cascode's (vc, through nn3 from vn) and the fine cells' (v
 
 **Fix.** Each path is filtered or fed from a filtered node (analog/dco_header.sp):
 
-- vb: Rfl = 200 kohm from a bias replica vp, Cfl = 100 pF to vdd, corner 8 kHz. The resistor's own noise
-  above the corner is 4kT/(Rfl (2 pi f Cfl)^2): at 50 pF it read -92.1 dBc/Hz at 1 MHz, at 100 pF 6 dB
-  less. Cfl goes to vdd, so vb rides on vdd's ripple and the base cell's V_sg holds.
-- vp is a 16x copy of the reference's vr branch behind its own copy of vn (doc/notes/dco-bias-replica-push.md),
-  so Cfl never loads vr and charges within 512 ns through the bypass switch.
+- vb: Rfl = 200 kohm from a bias replica vp, Cfl = 200 pF to vdd, corner 4 kHz. The resistor's own noise
+  above the corner is 4kT/(Rfl (2 pi f Cfl)^2): at 50 pF it read -92.1 dBc/Hz at 1 MHz at tt; at 100 pF it
+  was still a quarter of the DCO's noise at ff_cold, wire = 2, where the total read -85.99 dBc/Hz (the
+  rehearsal of commit 47369d8). Cfl goes to vdd, so vb rides on vdd's ripple and the base cell's V_sg
+  holds.
+- vp is a 32x copy of the reference's vr branch behind its own copy of vn (doc/notes/dco-bias-replica-push.md),
+  so Cfl never loads vr and charges within 512 ns through the bypass switch (a 16x copy left 164 uV at
+  ss_hot with 200 pF).
 - vc: Rcf = 500 kohm, Ccf = 20 pF (16 kHz) behind the cascode's diode, whose current is 4x the first
   cut's for a quicker precharge. Without it the reference's noise through nn3 read -77 dBc/Hz and the
   diode's own -85 (first filtered run, tt).
@@ -29,6 +32,6 @@ README; at tt, wire = 1, the filtered header's blocks run gave ring -93.3, base 
 5.96 GHz, before the fine bias and Cfl changes above. The ring's and the base cell's own device noise
 (about -90 together) is now the floor.
 
-**Cost of the fix.** Cfl and Ccf, about 0.012 mm2 of gate oxide; 0.58 mA for the replica and 0.11 mA
-more in the cascode bias (dco_power 2.4 mW at tt against 1.9 mW); a step of -0.15 to -0.76 % in the
-header's current at the release (doc/notes/dco-bias-filter-leakage.md).
+**Cost of the fix.** Cfl and Ccf, about 0.022 mm2 of gate oxide; 1.15 mA for the replica and 0.11 mA
+more in the cascode bias; a step of -0.14 to -0.64 % in the header's current at the release
+(doc/notes/dco-bias-filter-leakage.md).
