@@ -76,10 +76,9 @@ Rp  rp vss '54.6875*rscale'                   $ rr / 32
 *---- base filter ---------------------------------------------------------------
 * Corner 4 kHz: the reference's noise is down 48 dB at 1 MHz, and the resistor's own noise above the
 * corner falls as 4kT/(R (2 pi f Cfl)^2), which sets Cfl (at 100 pF Rfl was a quarter of the DCO's noise at
-* 1 MHz at ff_cold, wire = 2, against a sixteenth now). While
-* rel is low the gate follows vp through the switch and Cfl charges from the replica; released, only the
-* base cell's gate leakage flows in Rfl, a step of -0.15 to -0.65 % in the header's current that settles
-* over Rfl*Cfl.
+* 1 MHz at ff_cold, wire = 2, against a sixteenth now). While rel is low the gate follows vp through the
+* switch and Cfl charges from the replica; released, only the base cell's gate leakage flows in Rfl, a step
+* of -0.14 to -0.64 % in the header's current that settles over Rfl*Cfl (40 us at tt).
 Rfl vp vb '200k*rscale'                       $ leakage drop 0.4 mV at tt, 1.3 mV at ss_hot
 Cfl vb vdd '200p*cscale'                      $ to vdd: vb rides on vdd's ripple; about 0.02 mm2
 Nrlp relb rel vdd vdd pmos_rvt l=20n nfin=16  $ rel inverted; drives 160 fins of switch gate

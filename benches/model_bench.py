@@ -21,6 +21,7 @@ from ngrun import fail  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model import rows  # noqa: E402
 
+FILTER_TAU_S = 40e-6     # Rfl Cfl of analog/dco_header.sp at tt: an assumption of the lock-time runs
 NOTE = ("# model: every figure below is an estimate of the phase-domain model from simulated "
         "sensitivities and device noise")
 
@@ -74,7 +75,7 @@ def lock_times(raw, chans):
     lock_time_us = mod.lock_time_us
     plant = {"f_ref_hz": raw["f_ref_hz"], "tuning": raw["tuning"],
              "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"],
-             "dco_release_step": raw.get("dco_release_step", 0.0)}
+             "dco_release_step": raw.get("dco_release_step", 0.0), "dco_filter_tau_s": FILTER_TAU_S}
     out = []
     for seed, ch in enumerate(chans, start=1):
         try:
@@ -134,7 +135,7 @@ def main(argv):
             for t in locks:
                 emit("lock_us", t)
             print(f"# lock_us: the bias filters' release steps f by {raw.get('dco_release_step', 0.0) * 100:+.3f} % "
-                  f"(measured, the header alone), settling over an assumed 10 us (Rfl Cfl at tt)")
+                  f"(measured, the header alone), settling over an assumed {FILTER_TAU_S * 1e6:g} us (Rfl Cfl at tt)")
         emit("dco_pn_1mhz_dbc", p["dco_pn"]["l_1mhz_6ghz_dbc_hz"])
         print(dco_split_line(p["dco_pn"]))
         for r in chans:

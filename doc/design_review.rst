@@ -449,7 +449,7 @@ table below lists the findings taken up so far; the others stay open with the wo
      - critical
      - The model bench reads each device's ``.noise`` density at each offset, thermal and 1/f alike, and
        splits it by source (doc/notes/model-dco-pn-reading.md). The header filters the base cell's gate
-       (8 kHz, 100 pF) and the cascode's (16 kHz), and feeds the fine bias from the filtered gate
+       (4 kHz, 200 pF) and the cascode's (16 kHz), and feeds the fine bias from the filtered gate
        (doc/notes/dco-bias-filter.md).
      - ``tests/test_model_dco_pn.py`` (a density that steps at a known frequency, coherent and
        incoherent parts, garbled and short files); ``jitter`` and the project row ``dco_pn`` (model
@@ -459,10 +459,10 @@ table below lists the findings taken up so far; the others stay open with the wo
      - The bias filter brings its own noise and settling: 4kT/(ω²τC) gives 3.6 ps of jitter at 1 pF, and a
        bypass that leaves C on the reference node takes 0.35 to 1.15 µs to settle.
      - major
-     - Cfl 100 pF, its resistor's noise in the split (``filter``); Cfl charged from a 16x replica of the
+     - Cfl 200 pF, its resistor's noise in the split (``filter``); Cfl charged from a 32x replica of the
        reference branch (vp), never from vr; both filters bypassed while the logic's ``dco_rel`` is low
        (reset, every band search, at least 128 cycles) and released at the search's end. The gate
-       leakage across Rfl leaves a step of −0.15 to −0.76 % at the release
+       leakage across Rfl leaves a step of −0.14 to −0.64 % at the release
        (doc/notes/dco-bias-filter-leakage.md).
      - Project rows ``dco_filter_precharge`` (≤ 50 µV after 512 ns) and ``dco_filter_release`` (within
        1 %), dco bench; ``lock_time`` with the measured release step (model bench); the logic bench's

@@ -1,7 +1,7 @@
 #-------------------------------------------------------------------------------
 # dcobias.py  The DCO header's bias filters released and settled in decks
 #-------------------------------------------------------------------------------
-"""The header filters the base cell's gate vb (Rfl, Cfl: 8 kHz) and the cascode's gate vc (Rcf, Ccf:
+"""The header filters the base cell's gate vb (Rfl, Cfl: 4 kHz) and the cascode's gate vc (Rcf, Ccf:
 16 kHz); they settle in tens of microseconds, far beyond any deck. The logic precharges them through their
 bypass during the band search and releases them at the search's end, so in lock both are released and
 settled. Decks that run the DCO in that state hold rel high from t = 0 and start both capacitors charged:

@@ -40,7 +40,7 @@ The table below lists the blocks and where each is described.
 | block | files | what it is |
 |---|---|---|
 | reference buffer | `analog/ref_buf.sp` | AC-coupled self-biased inverter and squarers |
-| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` (parent `dco.sp`) | three-inverter ring, five-bit switched-capacitor band bank, PMOS current-source header (8-bit fine word) whose base and cascode gates are filtered at 8 and 16 kHz with a fast-start bypass, tap buffer |
+| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` (parent `dco.sp`) | three-inverter ring, five-bit switched-capacitor band bank, PMOS current-source header (8-bit fine word) whose base and cascode gates are filtered at 4 and 16 kHz with a fast-start bypass, tap buffer |
 | divider | `analog/div_presc.sp`, `div_mmd.sp`, `retime_ff.sp`, `div_cnt.sp` (parent `div.sp`) | TSPC 2/3 prescaler, pulse-swallow multi-modulus counter 14 to 28 with aligned release, two-step retiming, ripple counter of the prescaler output for the band search |
 | converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` (parent `tdc.sp`) | 1-1 MASH of five-stage gated rings with clocked, kept state buffers, residue passed as a time interval, transistor edge counter, sign front |
 | output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |

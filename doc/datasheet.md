@@ -47,7 +47,7 @@ The table below lists the blocks and their sources.
 | Block | Sources | Contents |
 |---|---|---|
 | Reference buffer | `analog/ref_buf.sp` | AC-coupled self-biased inverter and squarers, 0.3 Vpp to rail-to-rail in |
-| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` | current header with an 8-bit fine word, three-inverter ring, 5-bit band bank, tap buffer |
+| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` | current header with an 8-bit fine word, its base and cascode gates filtered at 4 and 16 kHz with a fast-start bypass, three-inverter ring, 5-bit band bank, tap buffer |
 | Divider | `analog/div_presc.sp`, `div_mmd.sp`, `retime_ff.sp`, `div_cnt.sp` | TSPC 2/3 prescaler, pulse-swallow counter 14 to 28 with aligned release, two-step retiming, ripple counter for the band search |
 | Converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` | sign front, two five-stage gated rings, residue passed as a time interval, transistor edge counter |
 | Output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |
@@ -189,11 +189,14 @@ The table below gives the sign-off's record for each row that has no value in th
 ## 6 Start-up and bring-up
 
 After reset the sequencer starts by itself on the reset channel (N = 23.75, 5.9375 GHz). The DCO starts at
-mid fine code, and the band search counts the prescaler's output against the reference in windows that
-lengthen as it narrows, ending on the band nearest mid-code. The fine word is then set by counting
-(frequency lock). The converter runs in cal mode for one whole reference period to measure its step, which
+mid fine code with its bias filters bypassed (dco_rel low), so that their capacitors precharge from the
+header's bias replica, and the band search counts the prescaler's output against the reference in windows
+that lengthen as it narrows, ending on the band nearest mid-code. The filters are released at the search's
+end (never before 128 cycles from reset), and every later band search bypasses them again. The fine word
+is then set by counting (frequency lock). The converter runs in cal mode for one whole reference period to measure its step, which
 gives k̂. The oscillator's gain is measured through the converter, with the loop held open for 16 cycles at
-each of two fine codes, and sets g_dco. The divider is then released aligned to the reference, the MASH and
+each of two fine codes, and sets g_dco; a ramp with a saturated sample is read again from a new
+release, at most twice, before cal_fail. The divider is then released aligned to the reference, the MASH and
 ε_acc pipeline are cleared, and the loop closes with acquisition gains and the LMS on. Normal gains follow
 once the 16-cycle mean of φ stays below 0.1 UI, the lock flag follows 32 such cycles later, and the output
 buffer is enabled with it. The specification allows 3 µs from reset to the lock flag.

@@ -12,6 +12,6 @@ that current flows in Rfl. Without Noffb, 1.15 mV remained at ss_hot: the base c
 leakage, which no resistor filter avoids. Rfl stays at 200 kohm and the filter corner is set by Cfl (100
 pF) rather than by a larger resistor. The remaining step in the header's current at the release
 (`filter_release_pct`, dco bench, the header alone) is -0.35 % at tt and -0.76 % at ss_hot, wire = 1; it
-settles over Rfl Cfl (20 us at tt). The logic's bench runs the loop with a step of +1 % and -1 % at the
+settles over Rfl Cfl (40 us at tt). The logic's bench runs the loop with a step of +1 % and -1 % at the
 release at N = 16.0 and 23.75 (lock within 3 us, held for 2 us after), and the model's lock-time runs use
 the step measured at the point. The row `dco_filter_release` holds it within 1 %.
