@@ -51,11 +51,15 @@ module conrill_core #(
 
     // ---- converter decode ----------------------------------------------------------------------
     logic signed [13:0] y;
-    logic               sat;
-    logic        [9:0]  cal_steps;
+    logic               sat, sat_fixed_unused;
+    logic        [9:0]  cal_steps, sat_lim;
 
-    conrill_tdc_decode u_dec (.clk(ckl), .rst_n(rst_n), .raw(raw), .y(y), .sat(sat),
+    conrill_tdc_decode u_dec (.clk(ckl), .rst_n(rst_n), .raw(raw), .y(y), .sat(sat_fixed_unused),
                               .cal_steps(cal_steps));
+
+    // The range is judged against the measured step (sat_lim, 3/8 of the cal count), not the decode's
+    // fixed 150 steps, which at ff_cold's 6.8 ps closed it at 1.0 ns and failed K_DCO ramps.
+    assign sat = ((y < 0) ? -y : y) >= $signed({4'd0, sat_lim});
 
     // ---- sequencer -----------------------------------------------------------------------------
     logic band_start, band_abort, band_done, band_from_search, band_busy;
@@ -83,8 +87,8 @@ module conrill_core #(
         .acq_gear(acq_gear), .shift(shift), .skip(skip), .fine_open(fine_open),
         .integ_open(integ_open), .k_load(k_load), .k_reload(k_reload), .k_value(k_value),
         .g_dco(g_dco), .lms_en(lms_en), .lock_en(lock_en), .lock(lock), .out_en(out_en),
-        .dco_rel(dco_rel), .set_lol(set_lol), .set_ref_lost(set_ref_lost), .set_cal_fail(set_cal_fail),
-        .set_acq_fail(set_acq_fail), .state(state));
+        .dco_rel(dco_rel), .sat_lim(sat_lim), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
+        .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state));
 
     // ---- band search ---------------------------------------------------------------------------
     conrill_band u_band (.ckl(ckl), .rst_n(rst_n), .start(band_start), .abort(band_abort),

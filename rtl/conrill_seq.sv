@@ -73,6 +73,7 @@ module conrill_seq #(
     output logic               lock,
     output logic               out_en,
     output logic               dco_rel,            // 1: DCO bias filter released
+    output logic        [9:0]  sat_lim,            // converter steps in its 1.5 ns linear range
 
     output logic               set_lol,
     output logic               set_ref_lost,
@@ -94,6 +95,7 @@ module conrill_seq #(
     localparam logic [15:0] G_MAX     = 16'd10240; // 2.5
     localparam logic [9:0]  ACQ_LIMIT = 10'd999;   // 4 us from the MMD's release
     localparam logic [1:0]  K_READS_MAX = 2'd2;    // K_DCO ramps read again at most twice
+    localparam logic [9:0]  SAT_LIM_TT = 10'd150;  // 1.5 ns at the tt step, until cal has run
     localparam logic [5:0]  GEAR_GOOD = 6'd8;
     localparam logic [9:0]  REFRESH_PERIOD = 10'd1023;
     localparam logic [7:0]  RECENTRE_LO = 8'd48;   // integrator codes that move the band
@@ -127,6 +129,13 @@ module conrill_seq #(
     logic [7:0]  pre_cnt;             // bypass cycles since reset, saturating at 128
     logic        pre_ok;              // this edge completes the precharge
 
+    // 3/8 of the steps in one 4 ns reference period: the converter's 1.5 ns linear range
+    function automatic logic [9:0] range_steps(input logic [9:0] steps);
+        logic [11:0] x3;
+        x3 = {2'd0, steps} + {1'b0, steps, 1'b0};
+        range_steps = {1'b0, x3[11:3]};
+    endfunction
+
     function automatic logic [7:0] clamp8(input logic signed [11:0] x, input logic [7:0] lo,
                                           input logic [7:0] hi);
         clamp8 = (x < $signed({4'd0, lo})) ? lo : (x > $signed({4'd0, hi})) ? hi : 8'(x);
@@ -151,7 +160,7 @@ module conrill_seq #(
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             st <= AUTO_START ? BAND : IDLE;
-            dco_rel <= 1'b0;
+            dco_rel <= 1'b0; sat_lim <= SAT_LIM_TT;
             band_start <= AUTO_START; band_abort <= 1'b0;
             cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
@@ -226,6 +235,7 @@ module conrill_seq #(
                                 div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
                                 div_den <= 24'(cal_steps);
                                 div_start <= 1'b1; st <= KDIV; cnt <= '0;
+                                sat_lim <= range_steps(cal_steps);
                             end
                         end else if (cnt == 10'd19) begin
                             tdc_cal <= 1'b0; set_cal_fail <= 1'b1; st <= FAIL;
@@ -370,6 +380,7 @@ module conrill_seq #(
                                 div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
                                 div_den <= 24'(cal_steps);
                                 div_start <= 1'b1; rf_pending <= 1'b1;
+                                sat_lim <= range_steps(cal_steps);
                             end
                         end
                     end else if (cnt == 10'd3) begin

@@ -14,9 +14,11 @@ one source with C++ bring-up code that runs against the logic and the model). Th
 rows at every corner and wire load. The whole transistor loop locks at tt; at every corner and wire load
 lock is judged in the two-run form that the locked rows allow (a behavioural settling run fitted to the
 corner, then transistor cycles from its state). The logic runs through the kit's stock OpenROAD flow. The
-converter's second stage does not yet cancel the first's error, the routed logic misses its setup slack,
-and the DCO's fine DNL misses under mismatch. What each requirement measured, and what is still open, are
-below, in `doc/datasheet.md` and in `signoff/pending`.
+DCO's header filters its bias reference's noise out of the base cell's and the cascode's gates (4 and
+16 kHz, precharged through a bypass during the band search), and the model reads the DCO's phase noise at
+each offset from `.noise`, split by source. The converter's second stage does not yet cancel the first's
+error, and the routed logic misses its setup slack. What each requirement measured, and what is still
+open, are below, in `doc/datasheet.md` and in `signoff/pending`.
 
 ## Block diagram
 
