@@ -54,9 +54,10 @@ def _header_deck(title, vdd, rel, body_ctl, ic=None, t_en=None, ramp=100e-12, al
     if ic is not None:
         lines.append(".ic " + " ".join(f"v(xd.xhdr.{n})={v:.7f}" for n, v in ic.items()))
     mine = [a for a in alters if "n.xd.xhdr." in a.lower()]
-    # a shunt far below the gate leakage that the filter resistors carry: without it gmin stepping met a
-    # singular matrix at ss_hot (the idle decode's nodes), and source stepping failed at ff_cold
-    lines += [".option method=trap rshunt=1e12", ".control"] + mine + body_ctl + [".endc", ".end"]
+    # a 10 Gohm shunt on every node (about 40 pA, 8 uV across Rfl, against its 2 to 7 nA of gate leakage):
+    # without a shunt gmin stepping met a singular matrix at ss_hot (the idle decode's nodes) and source
+    # stepping failed at ff_cold; with 1 Tohm both failed at ff_cold under two mismatch draws
+    lines += [".option method=trap rshunt=1e10", ".control"] + mine + body_ctl + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

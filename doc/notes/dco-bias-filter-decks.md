@@ -19,8 +19,11 @@ discharged (vb and vc at vdd), and runs at a 0.5 ns step. It leaves out the refe
 15 ns at ss_hot), against the 512 ns it checks.
 
 **Operating point.** gmin stepping met a singular matrix at ss_hot on the idle decode's nodes, and source
-stepping failed at ff_cold; a 1 Tohm shunt on every node (far below the 5 nA of gate leakage that Rfl
-carries) gave clean operating points at all three corners and vdd -+ 5 mV.
+stepping failed at ff_cold. A 1 Tohm shunt on every node gave clean operating points at all three corners
+and vdd -+ 5 mV with nominal devices, but under two of the dnl bench's draws at ff_cold (draw501, wire = 1;
+draw603, wire = 2) gmin and source stepping both failed (rehearsal of commit 61d5781). A 10 Gohm shunt
+converges there; it moves the released level of vb by about 30 uV (0.03 % of f), which the decks, having
+no shunt, then carry as a fixed offset that drifts over Rfl Cfl.
 
 **The dco bench's detail read.** With the filtered header, dnl_lsb read 3.64, 1.12 (tt) and 1.67 LSB
 (ss_hot) in three runs. In each, one code's first edge after its code step came 2.9 to 8.3 ps early while
