@@ -425,6 +425,17 @@ below.
      - ``frac_spur`` (model bench, spur set); ``tests/test_rtl_pi.py`` (remainder fed back).
      - yes: worst −44.3 dBc (wire = 1, tt) and −38.8 dBc (wire = 2, ss_hot) over the six points
        (rehearsal of commit 189ac2d)
+   * - W11
+     - At ff_cold the decode called a window saturated at a fixed 150 steps (1.0 ns at 6.8 ps), so a K_DCO
+       ramp that reached 1.1 ns at 4.0 GHz ended the start in cal_fail: no lock within 6 µs at N = 16.0
+       (rehearsal of commit 61d5781), after a 0.2 % move of the tuning table.
+     - critical
+     - Saturation judged against 3/8 of the measured cal count (1.5 ns at the measured step); a saturated
+       ramp read again from a new release, at most twice (doc/notes/logic-kdco-reread.md).
+     - ``lock_time`` (model bench, six channels at every point); the logic bench's cases
+       ``kdco_ramp_saturated_read_again`` and ``kdco_ramp_always_saturated_cal_fail``.
+     - yes: 1.684 to 1.764 µs at every point with the final commit (lock-time runs recomputed from the
+       rehearsal's parameters, and the model bench at six points)
 
 7 Review of the third cut (V1 to V20) and of the plan amended after it (Q1 to Q5)
 =================================================================================

@@ -53,81 +53,95 @@ The table below lists the blocks and where each is described.
 ## Results
 
 Every figure below comes from one run unless it says otherwise: the clean-clone rehearsal of `.ci/run`
-(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit 189ac2d of 2026-12-21, at the
-three corners and both wire loads (57.5 minutes of wall time, about 383 core-minutes). Each figure says where
+(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit 61d5781 of 2026-12-21, at the
+three corners and both wire loads (78.2 minutes of wall time, about 528 core-minutes). Each figure says where
 it comes from: transistors (T), transistors after a behavioural settling run (T2, the two-run form), the
 model (M), or the logic on its cycle plant (L). The worst value over the points is given, with its point;
 `doc/datasheet.md` gives every row with its margin, and `doc/margins.md` how each margin moves from
 wire = 1 to wire = 2 (both generated from this run). "pending" rows stand in `signoff/pending` with the
-reason. That run ended SIGNOFF FAIL on one fault alone (see below), which the final commit mends.
+reason. That run ended SIGNOFF FAIL on three items, each mended in the final commit and rerun as the next
+paragraph says.
+
+The final commit differs from 61d5781 in the logic's saturation threshold (3/8 of the measured cal count
+instead of a fixed 150 steps, which at ff_cold's 6.8 ps step called a 1.0 ns K_DCO ramp saturated and ended
+the start at N = 16.0 in cal_fail: lock_time read 6 µs there), in a 10 Gohm shunt for the operating points
+that set the bias filters' start levels (two mismatch draws of the dnl bench at ff_cold, and the header
+fault's model runs at ff_cold, found none at 1 Tohm), and in documents. With the final commit, the model
+bench's lock-time runs recomputed from each point's measured parameters give 1.688 to 1.764 µs at all six
+points. `signoff sim` on the final commit, in a clean clone: the model bench at the six points (lock_time
+1.684 to 1.700 µs, dco_pn −87.01 / −87.34 dBc/Hz at ff_cold, wire = 1 / 2, and −88.06 to −88.92 at the other
+four points), the dnl bench at ff_cold (dco_dnl_mm 0.77 to 0.89 LSB at wire = 1, 0.16 to 0.41 at wire = 2)
+and the header fault's model bench at ff_cold, wire = 1, which now runs to its end (supply_ripple 45 ps
+there, no lock within 6 µs at one channel) (doc/notes/logic-kdco-reread.md, dco-bias-filter-decks.md).
 
 The table below gives the specification's rows.
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
-| dco_fmin | ≤ 4.0 GHz | 3.712 GHz (ff_cold) | 3.706 GHz (ff_cold) | T | yes |
-| dco_fmax | ≥ 6.0 GHz | 6.260 GHz (ss_hot) | 6.237 GHz (ss_hot) | T | yes |
-| dco_overlap | ≥ 20 % | 54.6 % (ss_hot) | 55.4 % (ss_hot) | T | yes |
+| dco_fmin | ≤ 4.0 GHz | 3.704 GHz (ff_cold) | 3.697 GHz (ff_cold) | T | yes |
+| dco_fmax | ≥ 6.0 GHz | 6.248 GHz (ss_hot) | 6.223 GHz (ss_hot) | T | yes |
+| dco_overlap | ≥ 20 % | 55.6 % (ss_hot) | 56.2 % (ss_hot) | T | yes |
 | tdc_inband | ≤ 1 ps | not measured (1,024-cycle read out of reach in CI) | not measured | T | pending |
 | tdc_slope | 30 to 50 dB/dec | not measured | not measured | T | pending |
-| bandwidth | 5 to 15 MHz | 10.34 MHz | 10.34 MHz | M | yes |
-| peaking | ≤ 2.5 dB | 1.171 dB | 1.171 dB | M | yes |
-| lock_time | ≤ 3 µs | 1.700 µs (ff_cold) | 1.696 µs (ff_cold) | M with L | yes |
-| jitter | ≤ 4 ps | 2.60 ps (ff_cold) | 2.73 ps (ff_cold) | M | yes |
-| frac_spur | ≤ −35 dBc | −44.31 dBc (tt) | −38.79 dBc (ss_hot) | M | yes |
-| supply_ripple | ≤ 60 ps | 38.4 ps (ff_cold) | 38.0 ps (ff_cold) | M | yes |
-| power (tt, locked) | ≤ 50 mW | 3.832 mW | 3.857 mW | T2 | yes |
-| lock_tt | 1 | 1 (phase step 0.322 UI followed within 4.7 %) | 1 (within 8.1 %) | T2 | yes |
-| lock_corners | 1 | 1 at every corner (worst 16.4 %, ss_hot) | 1 at tt and ss_hot; 0 at ff_cold (20.33 % against 20 %) | T2 | pending |
-| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 18 / 0 | | L | yes |
+| bandwidth | 5 to 15 MHz | 10.34 MHz | 10.35 MHz | M | yes |
+| peaking | ≤ 2.5 dB | 1.175 dB | 1.171 dB | M | yes |
+| lock_time | ≤ 3 µs | 6 µs (ff_cold, N = 16.0; 1.688 to 1.764 µs with the final commit's logic) | 1.700 µs (ff_cold) | M with L | yes with the final commit |
+| jitter | ≤ 4 ps | 1.06 ps (ss_hot) | 1.27 ps (ss_hot) | M | yes |
+| frac_spur | ≤ −35 dBc | −44.89 dBc (tt) | −38.75 dBc (ss_hot) | M | yes |
+| supply_ripple | ≤ 60 ps | 15.7 ps (ss_hot) | 16.9 ps (ss_hot) | M | yes |
+| power (tt, locked) | ≤ 50 mW | 4.773 mW | 4.799 mW | T2 | yes |
+| lock_tt | 1 | 1 (phase step followed within 3.29 %) | 1 (within 5.56 %) | T2 | yes |
+| lock_corners | 1 | 1 at tt, ff_cold; 0 at ss_hot (23.15 % against 20 %) | 1 at every corner (worst 19.15 %, ss_hot) | T2 | pending |
+| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 23 / 0 | | L | yes |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not run in CI; the flow's last run (commit 70041a1): 0, −3.787 ns, −0.663 ns | | routed logic | pending |
-| jitter_stretch | ≤ 3 ps | 2.60 ps | 2.73 ps | M | yes |
-| supply_ripple_stretch | ≤ 30 ps | 38.4 ps | 38.0 ps | M | no (stretch) |
-| model_agreement | ≤ 20 % | 4.70 % | 8.08 % | T2, M | yes |
+| jitter_stretch | ≤ 3 ps | 1.06 ps | 1.27 ps | M | yes |
+| supply_ripple_stretch | ≤ 30 ps | 15.7 ps | 16.9 ps | M | yes |
+| model_agreement | ≤ 20 % | 3.29 % | 5.56 % | T2, M | yes |
 
-The model's figures are estimates from simulated sensitivities and device noise.
+The model's figures are estimates from simulated sensitivities and device noise. The jitter is read from
+the DCO's `.noise` density at each offset (the third cut read it at 1 GHz and its 2.6 ps hid about 10 ps);
+the DCO contributes 0.77 ps at tt, wire = 1 (`doc/plots/phase_noise_tt.png`).
 
 The table below gives the project's own rows (architecture budgets and review findings).
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
-| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.356 /V (ff_cold) | 0.363 /V (ff_cold) | T | yes |
-| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.855 MHz / 0.46 LSB (ff_cold) | 1.852 MHz / 0.51 LSB (ff_cold) | T | yes |
-| dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.84 LSB (tt) | 0.74 LSB (tt) | T | yes |
-| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.6 ps / 1.868 mW | 13.2 ps / 1.871 mW | T | yes |
+| dco_pn (L at 1 MHz from 6 GHz) | ≤ −86 dBc/Hz | −86.42 dBc/Hz (ff_cold) | −86.90 dBc/Hz (ff_cold) | M | yes |
+| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.107 /V (ss_hot) | 0.112 /V (ss_hot) | T | yes |
+| dco_filter_precharge / dco_filter_release | ≤ 50 µV / within 1 % | 0.82 µV / −0.64 % (ss_hot) | 0.82 µV / −0.64 % (ss_hot) | T | yes |
+| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.857 MHz / 0.56 LSB (ff_cold) | 1.849 MHz / 0.15 LSB (ff_cold) | T | yes |
+| dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.51 LSB (tt) in this run; 0.89 LSB (ff_cold) with the final commit | 0.59 LSB (tt) in this run; 0.41 LSB (ff_cold) with the final commit | T | yes with the final commit |
+| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.6 ps / 2.809 mW | 13.3 ps / 2.812 mW | T | yes |
 | div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | 0 / 0 / 0 | T | yes |
-| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 38.4 % (ss_hot) / 0.044 mW | 37.5 % (ss_hot) / 0.063 mW | T | yes |
+| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 38.2 % (ss_hot) / 0.044 mW | 37.2 % (ss_hot) / 0.063 mW | T | yes |
 | tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.86 ns (ss_hot) | 0.98 ns (ss_hot) | T | yes |
-| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 50.1 % / 0.059 ps/mV / 0.098 mW | 50.1 % / 0.066 ps/mV / 0.098 mW | T | yes |
+| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 % / 0.059 ps/mV / 0.098 mW | 49.8 % / 0.066 ps/mV / 0.098 mW | T | yes |
 | out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.4 % (ss_hot) / 0 / 1.82 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
 | behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 60 cycles, 2 of 2, both supply steps recovered, 3.7 % | | behavioural blocks with the RTL | yes |
-| loop_phi_rms (tt) | ≤ 0.15 UI | 0.049 UI | 0.042 UI | T2 | yes |
-| loop_cost (tt) | ≤ 250 M evaluations | 199.8 M | 194.8 M | T2 | yes |
+| loop_phi_rms (tt) | ≤ 0.15 UI | 0.042 UI | 0.046 UI | T2 | yes |
+| loop_cost (tt) | ≤ 250 M evaluations | 205.6 M | 200.4 M | T2 | yes |
 | flow_power | ≤ 3 mW | not run in CI; 1.96 mW in the flow's last run | | routed logic | pending |
 
-Faults: the divider's (`mmd_swallow_stuck`, caught by div_errors) and the logic's (`lms_sign`, caught by
-logic_failures) were caught in this run. The header's (`dco_cascode_gate_vv`) moved supply_ripple to 112 to
-150 ps against 60 at tt and ss_hot, but at ff_cold the model bench stopped, because the slipped DCO no
-longer locked in the logic's lock-time run, and signoff counts a stopped bench as no catch. The final commit
-prints the lock-time search's 6 µs bound as a lower bound in that case (the row then fails at that channel
-and the others keep their figures); with it the model bench under the slip read supply_ripple 71.7 to
-72.3 ps at ff_cold, wire = 1 and 72.6 ps at wire = 2, with no lock within 6 µs at one channel (`signoff sim`
-in patched scratch copies of the final bench, 2026-12-21 08:14 and 08:26); the final CI is its first whole
-run. The layout fault is caught outside CI (`tests/faults/flow_route_one_pass.patch`,
-313 violations) and not listed while the flow stays outside CI (pending `layout_fault`).
+Faults: the logic's (`lms_sign`, caught by logic_failures) and the divider's (`mmd_swallow_stuck`, caught by
+div_errors) were caught in this run. The header's (`dco_cascode_gate_vv`) moved supply_ripple to 88 to
+138 ps against 60 at tt and ss_hot, but at ff_cold the model bench stopped at the operating point of the
+slipped header alone (the bias filters' start levels), and signoff counts a stopped bench as no catch; the
+final commit's shunt mends that operating point. The layout fault is caught outside CI
+(`tests/faults/flow_route_one_pass.patch`, 313 violations) and not listed while the flow stays outside CI
+(pending `layout_fault`).
 
 The transistor loop's phase step in lock (tt, wire = 1, two-run form) is in `doc/plots/loop_lock_tt.png`
-(`benches/plot_loop.py`). The DCO's tuning curves are in `doc/plots/dco_tuning.png` (`benches/plot_dco.py`),
-its DNL over mismatch draws in `doc/plots/dco_dnl_mismatch.png`, phase noise by source in
-`doc/plots/phase_noise_tt.png` and the supply-ripple sweep in `doc/plots/supply_ripple_tt.png`
-(`model/plots.py`, from the model bench's measured parameters at tt, wire = 1, working tree of 2026-12-20
-17:07, before this round's header and fine-word changes), the routed logic in `doc/plots/logic_routed.png`
-(`flow/plot_routed.py`, commit 70041a1).
+(`benches/plot_loop.py`), the DCO's tuning curves in `doc/plots/dco_tuning.png` (`benches/plot_dco.py`), its
+DNL over mismatch draws in `doc/plots/dco_dnl_mismatch.png` (an earlier run, on the header before its
+filters), phase noise by source in `doc/plots/phase_noise_tt.png`, the DCO's own phase noise by source in
+`doc/plots/dco_pn_by_source_tt.png` and the supply-ripple sweep in `doc/plots/supply_ripple_tt.png`
+(`model/plots.py`), all from the rehearsal of commit 61d5781 at tt (the tuning curves at all three corners),
+wire = 1; the routed logic in `doc/plots/logic_routed.png` (`flow/plot_routed.py`, commit 70041a1).
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
-setup slack and area (its flow takes about an hour, so it runs outside CI), lock at ff_cold, wire = 2
-(20.33 % against 20 %), and the DCO's range at the corner crossings (the header's bias).
+setup slack and area (its flow takes about an hour, so it runs outside CI), the lock check's scatter
+(ss_hot, wire = 1 at 23.15 % against 20 %), and the DCO's range at the corner crossings (the header's bias).
 
 ## Commands
 

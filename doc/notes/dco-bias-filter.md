@@ -26,11 +26,16 @@ base cell's (vb), the cascode's (vc, through nn3 from vn) and the fine cells' (v
 - A bypass switch across each resistor, closed while rel is low, lets the logic precharge both
   capacitors during the band search (rtl/conrill_seq.sv, dco_rel) and release them at its end.
 
-**Result.** See the model bench's `dco_pn_1mhz_dbc` and its split at every point in the run named in the
-README; at tt, wire = 1, the filtered header's blocks run gave ring -93.3, base cell -92.8, filter -92.1
-(Cfl 50 pF), bias reference -90.3 (through vf), cascode -104.8, fine cells -97.0, total -85.6 dBc/Hz at
-5.96 GHz, before the fine bias and Cfl changes above. The ring's and the base cell's own device noise
-(about -90 together) is now the floor.
+**Result.** Clean-clone rehearsal of `.ci/run` on commit 61d5781 (model bench, L at 1 MHz from 6 GHz):
+-88.23 / -88.09 dBc/Hz at tt, -88.80 / -88.84 at ss_hot, -86.42 / -86.90 at ff_cold (wire = 1 / 2), against
+the architecture's -86 (row `dco_pn`). On the final commit (`signoff sim`, clean clone) ff_cold read -87.01 and
+-87.34: the filters' start levels in the kick deck moved by about 30 uV between the two, and the reading
+moved by up to 0.6 dB with them, which is its spread. At tt, wire = 1 the split is ring -93.2, base cell -92.6, fine bias and
+cells -93.8, filter -97.5, cascode -102.6, bias reference -110.2 dBc/Hz: the ring's and the base cell's own
+device noise is now the floor, and the filters' resistors sit 4 to 9 dB under it. The loop's jitter is 1.01
+to 1.27 ps over the points, the DCO's share 0.77 ps at tt (`doc/plots/dco_pn_by_source_tt.png`,
+`phase_noise_tt.png`). The supply push fell to 0.02 to 0.11 /V (dco_push), and supply_ripple to 8.7 to
+16.9 ps, because both filtered gates now ride on vdd through their capacitors.
 
 **Cost of the fix.** Cfl and Ccf, about 0.022 mm2 of gate oxide; 1.15 mA for the replica and 0.11 mA
 more in the cascode bias; a step of -0.14 to -0.64 % in the header's current at the release

@@ -11,4 +11,6 @@ gates through it, and neither is filtered at 100 MHz.
 **Fix.** The replica's NMOS takes its gate from its own copy of vn (vq: a copy of the mirror leg on vr
 into a copy of nn1), so nothing of the replica touches vn, and the copy is 32x (enough to precharge Cfl's
 200 pF within 512 ns at ss_hot). supply bench, tt, wire = 1, with the copy on vq and the filters released: 0.11
-to 0.18 /V over 1 to 100 MHz and codes 32, 128, 224 (worst 0.184 /V at code 224, 100 MHz).
+to 0.18 /V over 1 to 100 MHz and codes 32, 128, 224 (worst 0.184 /V at code 224, 100 MHz), before the
+cascode's gate was filtered; with it, 0.02 to 0.11 /V over the six points (clean-clone rehearsal of .ci/run
+on commit 61d5781).
