@@ -71,8 +71,8 @@ bench's lock-time runs recomputed from each point's measured parameters give 1.6
 points. `signoff sim` on the final commit, in a clean clone: the model bench at the six points (lock_time
 1.684 to 1.700 µs, dco_pn −87.01 / −87.34 dBc/Hz at ff_cold, wire = 1 / 2, and −88.06 to −88.92 at the other
 four points), the dnl bench at ff_cold (dco_dnl_mm 0.77 to 0.89 LSB at wire = 1, 0.16 to 0.41 at wire = 2)
-and the header fault's model bench at ff_cold, wire = 1, which now runs to its end (supply_ripple 45 ps
-there, no lock within 6 µs at one channel) (doc/notes/logic-kdco-reread.md, dco-bias-filter-decks.md).
+and the header fault's model bench at ff_cold, which now runs to its end at both wire loads (supply_ripple
+45 ps there, under the row, and no lock within 6 µs at one channel; the fault is caught at tt and ss_hot) (doc/notes/logic-kdco-reread.md, dco-bias-filter-decks.md).
 
 The table below gives the specification's rows.
 
