@@ -23,3 +23,9 @@ saturation. With the parameters measured in the rehearsal of 61d5781, lock_us at
 points is 1.688 to 1.764 us (benches/logic.py lock_time_us, recomputed from each point's
 model_params.json); the logic bench has a case for each exit of the re-read (a first ramp forced to
 saturate, read again and locked within 3 us; every ramp saturated, three ramps and then cal_fail).
+
+**Where the limit sits.** The comparison is made in the core on |y| (equal to stage 1's count in the first-order
+decode), and the decode's own fixed-count flag is left unconnected. Moving the limit into the decode as an
+input was tried: `make rtl-synth` then spent over 7 and 12 minutes in ABC in two runs, against 2 min 55 s with
+the comparison in the core, so it was not kept.
+
