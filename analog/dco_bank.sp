@@ -21,7 +21,7 @@ Nip3 bb3 b3 vdd vdd pmos_rvt l=20n nfin=24   $ bit inverter: one fin a 24 fins o
 Nin3 bb3 b3 vss vss nmos_rvt l=20n nfin=24
 Nip4 bb4 b4 vdd vdd pmos_rvt l=20n nfin=48   $ bit inverter: one fin a 24 fins of switch gate (band steps settle in tens of ps)
 Nin4 bb4 b4 vss vss nmos_rvt l=20n nfin=48
-C0n1 n1 vss '280f*cscale'   $ fixed: top band
+C0n1 n1 vss '170f*cscale'   $ fixed: top band
 Cb0n1 n1 x0n1 '12f*cscale'
 Ns0n1 x0n1 bb0 vss vss nmos_lvt l=20n nfin=24
 Cb1n1 n1 x1n1 '24f*cscale'
@@ -32,7 +32,7 @@ Cb3n1 n1 x3n1 '96f*cscale'
 Ns3n1 x3n1 bb3 vss vss nmos_lvt l=20n nfin=192
 Cb4n1 n1 x4n1 '192f*cscale'
 Ns4n1 x4n1 bb4 vss vss nmos_lvt l=20n nfin=384
-C0n2 n2 vss '280f*cscale'   $ fixed: top band
+C0n2 n2 vss '170f*cscale'   $ fixed: top band
 Cb0n2 n2 x0n2 '12f*cscale'
 Ns0n2 x0n2 bb0 vss vss nmos_lvt l=20n nfin=24
 Cb1n2 n2 x1n2 '24f*cscale'
@@ -43,7 +43,7 @@ Cb3n2 n2 x3n2 '96f*cscale'
 Ns3n2 x3n2 bb3 vss vss nmos_lvt l=20n nfin=192
 Cb4n2 n2 x4n2 '192f*cscale'
 Ns4n2 x4n2 bb4 vss vss nmos_lvt l=20n nfin=384
-C0n3 n3 vss '280f*cscale'   $ fixed: top band
+C0n3 n3 vss '170f*cscale'   $ fixed: top band
 Cb0n3 n3 x0n3 '12f*cscale'
 Ns0n3 x0n3 bb0 vss vss nmos_lvt l=20n nfin=24
 Cb1n3 n3 x1n3 '24f*cscale'

@@ -1,9 +1,11 @@
 *-------------------------------------------------------------------------------
 * dco_header.sp  DCO supply header: base source and fine current cells
 *-------------------------------------------------------------------------------
-* Ports: vdd vv en rel f0..f7 vss. en high = on; en low = every source off, vv pulled to vss.
+* Ports: vdd vv en rel f0..f7 r0..r2 vss. en high = on; en low = every source off, vv pulled to vss.
 * rel high = the bias filters (base cell's and cascode's gates) released; rel low = bypassed (fast start,
 * the filter capacitors precharged), as the logic holds it through the band search.
+* r2..r0 = range trim k, 0 to 7: the base and fine currents together scale by about 1.2 a step (f by
+* about 1.15), so the fine LSB and the unit carries hold as a share of f.
 * f up = more current into vv = frequency up. The fine word is split inside the cell: f0..f5 steer six
 * binary cells (1 to 32 LSB) and f6, f7 steer three unary units of 64 LSB through a small decode (unit j
 * on while the code is at least 64*(j+1)), so that no carry swaps more than one unit against the binary
@@ -16,29 +18,28 @@
 * of the binary header's two-high one-fin cells at vb.
 * Every fine cell and its replica drop 0.13 V across R (R*I the same for all), so the cells track the
 * replica at every corner and R's spread (rscale) cancels.
-.subckt dco_header vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 vss
+.subckt dco_header vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 vss
 
 *---- enable --------------------------------------------------------------------
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1    $ logic inverter, minimum
 Nenn enb en vss vss nmos_rvt l=20n nfin=1
 
-*---- beta-multiplier reference -------------------------------------------------
-* About 36 uA a branch at tt: enough gm at vr that the cell gates settle within 0.01 % in about 7 ns
-* from a disturbance. Its PMOS diode is a replica of the base cell (two-high pmos_slvt, l = 40 nm); its
-* current, n*(kT/q)*ln(8)/rr, barely moves over the corners (temperature and rscale cancel).
-Nr1a ra vr vdd vdd pmos_slvt l=40n nfin=20   $ replica of the base cell: 20 fins = 20 unit cells
-Nr1b vr vr ra vdd pmos_slvt l=40n nfin=20    $ diode end of the two-high replica stack
-Nr2a rb vr vdd vdd pmos_slvt l=40n nfin=20   $ mirror leg, same as the replica
-Nr2b vn vr rb vdd pmos_slvt l=40n nfin=20
-Nn1  vn vn vss vss nmos_lvt l=40n nfin=64    $ 1x diode of the 8:1 pair: 0.6 uA a fin, weak inversion
-Nn2  vr vn rs vss nmos_lvt l=40n nfin=512    $ 8x device; its V_gs deficit across rr sets the current
-Rr   rs vss '1.75k*rscale'
+*---- reference -----------------------------------------------------------------
+* I = V_gs(nm1)/Rr, about 40 uA at tt. The ring runs at I/(3*C*vv), and nm1's V_gs falls with temperature
+* and moves with process as the ring's swing vv does, so f at fixed codes holds within about 8 % over
+* -40 to 125 C at every process and supply; a beta multiplier's n*(kT/q)*ln(8)/R moved f by +0.33 %/C.
+* nm1 in moderate inversion: 8 fins left f rising 22 % with temperature at trim 0, 32 fins falling 8 % at 7.
+Nr1  vr vr vdd vdd pmos_slvt l=40n nfin=20    $ diode end of the mirror
+Nr2  vn vr vdd vdd pmos_slvt l=40n nfin=20
+Nm1  vn vs vss vss nmos_slvt l=20n nfin=24    $ its V_gs sets the current
+Nm2  vr vn vs vss nmos_slvt l=40n nfin=64     $ follower: holds V_gs(nm1) across Rr
+Rr   vs vss '4.5k*rscale'
 
 *---- cascode bias --------------------------------------------------------------
 * vcd = vdd - V_sg of a narrow diode, about 0.1 V deeper than the cascode's own V_sg. The cascode passes its
 * gate's noise to the ring current only about 9 dB below the base cell's gate, so vc is filtered at 16 kHz as
 * vb is (the reference's noise through nn3 read -77 dBc/Hz at 1 MHz unfiltered) and bypassed with it.
-Nn3   vcd vn vss vss nmos_lvt l=40n nfin=256   $ 4 x nn1: about 144 uA, for a quick precharge of Ccf
+Nn3   vcd vg vss vss nmos_lvt l=40n nfin=256   $ 4 x the fine-bias diode: follows the trim
 Npc   vcd vcd vdd vdd pmos_slvt l=40n nfin=24  $ 24 fins against the cascode's 2600: enough for ss_hot
 Rcf   vcd vc '500k*rscale'                   $ leakage drop 1.6 mV at ss_hot
 Ccf   vc vdd '20p*cscale'
@@ -50,27 +51,41 @@ Noffc vc en vdd vdd pmos_rvt l=20n nfin=1      $ en low: cascode gate to vdd; rv
 * While vn is low, nsen is off, vx is high and nst pulls vr down; once running, nsen holds vx low.
 Npu1 pu enb vdd vdd pmos_rvt l=40n nfin=1    $ weak pull-up of vx (two-high, 40 nm)
 Npu2 vx enb pu vdd pmos_rvt l=40n nfin=1
-Nsen vx vn vss vss nmos_slvt l=20n nfin=4    $ beats the weak pull-up once vn is up (0.27 V at ss_hot)
+Nsen vx vn vss vss nmos_slvt l=20n nfin=4    $ beats the weak pull-up once vn is up
 Nst  vr vx vss vss nmos_rvt l=20n nfin=1     $ start-up kick, off in operation
 
 *---- off state -----------------------------------------------------------------
 Noffr vr en vdd vdd pmos_slvt l=20n nfin=2   $ replica gate to vdd
 Noffb vb en vdd vdd pmos_rvt l=20n nfin=1    $ base cell gate to vdd; rvt: its leakage flows in Rfl
-Noffn vn enb vss vss nmos_lvt l=20n nfin=1   $ NMOS pair off
+Noffn vn enb vss vss nmos_lvt l=20n nfin=1   $ follower off
 Noffx vx enb vss vss nmos_lvt l=20n nfin=1   $ start-up off
 Noffv vv enb vss vss nmos_lvt l=20n nfin=8   $ ring supply to vss: the ring stops
 
-*---- base bias replica ---------------------------------------------------------
-* The reference's vr branch copied 32 times over behind its own copy of vn (vq), so vp sits at vr's level,
-* charges Cfl within the logic's 512 ns bypass, and keeps vdd's ripple on vp's drains off vn (a 32x copy
-* hung on vn itself moved the fine and cascode bias with the ripple: 0.75 /V at 100 MHz).
-Nqa qa vr vdd vdd pmos_slvt l=40n nfin=20     $ copy of the mirror leg nr2a, nr2b
-Nqb vq vr qa vdd pmos_slvt l=40n nfin=20
-Nqd vq vq vss vss nmos_lvt l=40n nfin=64      $ copy of nn1: vq = vn
-Npa pa vp vdd vdd pmos_slvt l=40n nfin=640    $ 32 x nr1a
-Npb vp vp pa vdd pmos_slvt l=40n nfin=640     $ 32 x nr1b, diode end
-Npn vp vq rp vss nmos_lvt l=40n nfin=16384    $ 32 x nn2
-Rp  rp vss '54.6875*rscale'                   $ rr / 32
+*---- base bias replica and range trim -------------------------------------------
+* vq copies the reference's current; the sinks into vp's diode are 20-fin units of vq's device, 30 always
+* on and 84 switched by the trim: units = 30 + 8 r0 + 16 r1 + 33 r2 + 9 r0 r2 + 18 r1 r2, that is 30, 38,
+* 46, 54, 63, 80, 97, 114 (the upper four 2.1 times the lower, so the steps stay near 1.2 throughout).
+* Each sink's switch sits at its source, sized to the same current a fin as vq's own, so the drops match
+* (a 20 mV drop alone takes 40 % off a weak-inversion sink).
+Nqb vq vr vdd vdd pmos_slvt l=40n nfin=20     $ copy of nr2
+Nqd vq vq sq0 vss nmos_lvt l=40n nfin=64      $ 3.2 units
+Nwq sq0 vdd vss vss nmos_slvt l=20n nfin=4
+Npa pa vp vdd vdd pmos_slvt l=40n nfin=640    $ two-high diode, half the base cell
+Npb vp vp pa vdd pmos_slvt l=40n nfin=640
+Nsa vp vq sa vss nmos_lvt l=40n nfin=600      $ 30 units, always on
+Nwa sa vdd vss vss nmos_slvt l=20n nfin=38
+Nsb vp vq sb vss nmos_lvt l=40n nfin=160      $ 8 units: r0
+Nwb sb r0 vss vss nmos_slvt l=20n nfin=10
+Nsc vp vq sc vss nmos_lvt l=40n nfin=320      $ 16 units: r1
+Nwc sc r1 vss vss nmos_slvt l=20n nfin=20
+Nsd vp vq sd vss nmos_lvt l=40n nfin=660      $ 33 units: r2
+Nwd sd r2 vss vss nmos_slvt l=20n nfin=41
+Nse vp vq se vss nmos_lvt l=40n nfin=180      $ 9 units: r0 and r2
+Nwe se r2 sy vss nmos_slvt l=20n nfin=22
+Nwy sy r0 vss vss nmos_slvt l=20n nfin=22
+Nsf vp vq sf vss nmos_lvt l=40n nfin=360      $ 18 units: r1 and r2
+Nwf sf r2 sz vss nmos_slvt l=20n nfin=45
+Nwz sz r1 vss vss nmos_slvt l=20n nfin=45
 * No off devices: with en low vr sits at vdd, so the copy carries nothing; Noffb holds vb at vdd.
 
 *---- base filter ---------------------------------------------------------------
@@ -100,7 +115,7 @@ Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V bel
 * push at 100 MHz): 100 fF, 0.40 /V; 1 pF, vf still settling at 20 ns; 72 and 144 uA, 0.37 and 0.39 /V.
 Nfsa  fsa vb vdd vdd pmos_slvt l=40n nfin=20  $ 20 base unit cells: about 36 uA
 Nfsb  vg vb fsa vdd pmos_slvt l=40n nfin=20
-Nfd   vg vg vss vss nmos_lvt l=40n nfin=64    $ diode, as nn1
+Nfd   vg vg vss vss nmos_lvt l=40n nfin=64    $ diode
 Nn4   vf vg vss vss nmos_lvt l=40n nfin=64    $ 36 uA
 Rq    vdd sq '3.6k*rscale'                    $ 0.13 V at 36 uA
 Nq    vf vf sq vdd pmos_lvt l=40n nfin=358    $ 36 uA = 44.7 LSB: sets the LSB to the binary header's
@@ -175,11 +190,9 @@ Ng8  du2 t2 vss vdd pmos_slvt l=20n nfin=10
 
 *---- local nets ----------------------------------------------------------------
 Cw1  enb vss '0.15f*wire'
-Cw2  ra  vss '0.15f*wire'
-Cw3  rb  vss '0.15f*wire'
 Cw4  vr  vss '0.15f*wire'
 Cw5  vn  vss '0.15f*wire'
-Cw6  rs  vss '0.15f*wire'
+Cw6  vs  vss '0.15f*wire'
 Cw7  vx  vss '0.15f*wire'
 Cw8  pu  vss '0.15f*wire'
 Cw9  vb  vss '0.15f*wire'
@@ -214,8 +227,15 @@ Cw37 t2b vss '0.15f*wire'
 Cw38 t2  vss '0.15f*wire'
 Cw39 pa  vss '0.15f*wire'
 Cw40 vp  vss '0.15f*wire'
-Cw41 rp  vss '0.15f*wire'
-Cw43 qa  vss '0.15f*wire'
+Cw41 sa  vss '0.15f*wire'
+Cw2  sb  vss '0.15f*wire'
+Cw3  sc  vss '0.15f*wire'
+Cw48 sd  vss '0.15f*wire'
+Cw49 se  vss '0.15f*wire'
+Cw50 sf  vss '0.15f*wire'
+Cw51 sy  vss '0.15f*wire'
+Cw52 sz  vss '0.15f*wire'
+Cw53 sq0 vss '0.15f*wire'
 Cw44 vq  vss '0.15f*wire'
 Cw45 vcd vss '0.15f*wire'
 Cw46 fsa vss '0.15f*wire'

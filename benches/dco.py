@@ -105,7 +105,7 @@ def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
     # bias filters released and settled, as in lock (benches/lib/dcobias.py)
     lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
-    lines.append("Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco")
+    lines.append("Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 ckv vdd 0 dco")
     lines.append(f"Cl ckv 0 {CLOAD}")
     lines.append(".option method=trap")
     lines.append(f".tran {maxstep:.3e} {tran_end:.6e} 0 {maxstep:.3e} uic")

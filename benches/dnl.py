@@ -199,7 +199,7 @@ def deck(band, vdd, segments, t_end, alters, filter_ic):
     maxstep = 1 / (STEPS * F_MAX)
     # bias filters released and settled under this draw (benches/lib/dcobias.py, the draw's header lines)
     lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
-    lines += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
+    lines += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 ckv vdd 0 dco",
               f"Cl ckv 0 {CLOAD}",
               ".option method=trap",
               f".tran {maxstep:.3e} {t_end:.6e} 0 {maxstep:.3e} uic",

@@ -308,9 +308,12 @@ def head(title):
     return [f"* {title}", ngrun.header_includes().rstrip()]
 
 
-def code_sources(band, code, vdd):
+def code_sources(band, code, vdd, trim=None):
+    """Band and fine code lines; the range trim's too unless None (dcobias.deck_lines holds it)."""
     out = [f"Vb{k} b{k} 0 {vdd if (band >> k) & 1 else 0}" for k in range(5)]
     out += [f"Vf{k} f{k} 0 {vdd if (code >> k) & 1 else 0}" for k in range(8)]
+    if trim is not None:
+        out += dcobias.trim_sources(trim, vdd)
     return out
 
 
@@ -318,7 +321,7 @@ def dco_leaves(n1="n1", n2="n2", n3="n3", vv="vv"):
     """The DCO's leaves wired as analog/dco.sp wires them, with the ring nodes named, so that a noise
     deck can hold them."""
     return [
-        f"Xhdr vdd {vv} en rel f0 f1 f2 f3 f4 f5 f6 f7 0 dco_header",
+        f"Xhdr vdd {vv} en rel f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 0 dco_header",
         f"Xring {vv} {n1} {n2} {n3} 0 dco_ring",
         f"Xbank {n1} {n2} {n3} b0 b1 b2 b3 b4 vdd 0 dco_bank",
         f"Xtap {n1} ckv vdd 0 dco_tap",
@@ -459,7 +462,7 @@ def dco_noise_deck(vdd, band, phases, bias, h):
     lines = head("model_measure: DCO device noise at the cycle's bias points")
     lines += [".option sparse noopiter gminsteps=0 rshunt=1e9", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
               "Vrel rel 0 {vdd}"]
-    lines += code_sources(band, 128, vdd)
+    lines += code_sources(band, 128, vdd, trim=dcobias.TRIM_PRESET)
     lines += dco_leaves()
     lines.append(f"Cl ckv 0 {CLOAD}")
     nodes = ("n1", "n2", "n3", "vv")

@@ -133,7 +133,7 @@ def deck(vsrc, bands, codes, vdd, maxstep, tstop, meas, filter_ic):
         L.append(f"Vf{k} f{k} 0 {levels([(t, (c >> k) & 1) for t, c in codes], vdd)}")
     # bias filters released and settled, as in lock: vdd's ripple reaches vb and vc through their capacitors
     L += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
-    L += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 ckv vdd 0 dco",
+    L += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 ckv vdd 0 dco",
           f"Cl ckv 0 {CLOAD}",
           ".option method=trap",
           f".tran {maxstep:.3e} {tstop:.6e} 0 {maxstep:.3e} uic",

@@ -24,6 +24,7 @@ import ngrun
 NODES = ("vb", "vc")        # filtered gates: base cell, cascode
 RING_LOAD = "107"           # ohm: the ring's 0.24 V at about 2.3 mA, tt
 CODE = 128
+TRIM_PRESET = 4          # range trim of decks that pick none (the header's r2..r0)
 PRECHARGE_S = 512e-9        # the logic's shortest bypass before a release (128 reference cycles)
 STEP_PRE = 0.5e-9
 T_AFTER = 10e-9
@@ -33,14 +34,15 @@ STEP = 10e-12               # the 100 ps power-up at ff_cold (a 20 ps step stops
 _MEMO = {}
 
 
-def _header_deck(title, vdd, rel, body_ctl, ic=None, t_en=None, ramp=100e-12, alters=(), powered=False):
+def _header_deck(title, vdd, rel, body_ctl, ic=None, t_en=None, ramp=100e-12, alters=(), powered=False,
+                 trim=TRIM_PRESET):
     """The header alone as `Xd.Xhdr`, the ring replaced by RING_LOAD, so that its devices carry the names
     they have in a dco deck (n.xd.xhdr.*) and a mismatch draw's alter lines apply unchanged. ic: {node: V}
     at t = 0 (a transient from power-up), None for operating points; powered: vdd and en held, the .ic
     nodes held only for the operating point at t = 0."""
     lines = [f"* dcobias: {title}", ngrun.header_includes().rstrip(),
-             ".subckt hdr_alone vdd en rel f0 f1 f2 f3 f4 f5 f6 f7 vss",
-             "Xhdr vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 vss dco_header", f"Rl vv vss {RING_LOAD}",
+             ".subckt hdr_alone vdd en rel f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 vss",
+             "Xhdr vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 vss dco_header", f"Rl vv vss {RING_LOAD}",
              ".ends hdr_alone"]
     if ic is None or powered:
         lines += [f"Vdd vdd 0 {vdd:.4f}", f"Ven en 0 {vdd:.4f}"]
@@ -50,7 +52,8 @@ def _header_deck(title, vdd, rel, body_ctl, ic=None, t_en=None, ramp=100e-12, al
                      f"Ven en 0 PWL(0 0 {t_en:.4e} 0 {t_en + 10e-12:.4e} {vdd:.4f})")
     lines.append(rel)
     lines += [f"Vf{k} f{k} 0 {vdd if (CODE >> k) & 1 else 0:.4f}" for k in range(8)]
-    lines.append("Xd vdd en rel f0 f1 f2 f3 f4 f5 f6 f7 0 hdr_alone")
+    lines += trim_sources(trim, vdd)
+    lines.append("Xd vdd en rel f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 0 hdr_alone")
     if ic is not None:
         lines.append(".ic " + " ".join(f"v(xd.xhdr.{n})={v:.7f}" for n, v in ic.items()))
     mine = [a for a in alters if "n.xd.xhdr." in a.lower()]
@@ -65,16 +68,16 @@ def _vsg(tag):
     return [f"let {tag}_{n} = v(vdd) - v(xd.xhdr.{n})" for n in NODES]
 
 
-def released_level(work, vdd, cost, alters=()):
+def released_level(work, vdd, cost, alters=(), trim=TRIM_PRESET):
     """vdd - v of each filtered node released and settled, the same bypassed, and the release's relative
     step in the header's current, from two operating points of the header alone."""
     ctl = (["op"] + _vsg("rel") + ["let i_rel = -i(vdd)", "print " + " ".join(f"rel_{n}" for n in NODES) + " i_rel",
             "alter vrel dc=0", "op"] + _vsg("byp")
            + ["let i_byp = -i(vdd)", "print " + " ".join(f"byp_{n}" for n in NODES) + " i_byp"])
     text = _header_deck("the filters' released and bypassed levels", vdd, f"Vrel rel 0 {vdd:.4f}", ctl,
-                        alters=alters)
+                        alters=alters, trim=trim)
     want = [f"{s}_{n}" for s in ("rel", "byp") for n in NODES] + ["i_rel", "i_byp"]
-    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), "level", want=want)
+    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), f"level_t{trim}", want=want)
     cost.add(dev, it)
     for name in want[:-2]:
         if not 0.05 < figs[name] < vdd:
@@ -83,21 +86,21 @@ def released_level(work, vdd, cost, alters=()):
             "step": figs["i_rel"] / figs["i_byp"] - 1.0}
 
 
-def start_ic(work, vdd, cost, t_en=None, ramp=100e-12, alters=()):
+def start_ic(work, vdd, cost, t_en=None, ramp=100e-12, alters=(), trim=TRIM_PRESET):
     """{node: .ic value at t = 0} that leaves the released levels on the filter capacitors once the
     reference runs, for a deck whose vdd ramps from 0 V in `ramp` and whose en rises at t_en (None: with
     vdd); alters: a mismatch draw's lines (those of the header's devices apply). Found once a bench run
     and setting."""
-    key = (work, vdd, t_en, ramp, tuple(alters))
+    key = (work, vdd, t_en, ramp, tuple(alters), trim)
     if key in _MEMO:
         return _MEMO[key]
-    rel = released_level(work, vdd, cost, alters)["rel"]
+    rel = released_level(work, vdd, cost, alters, trim)["rel"]
     ic = {n: -v for n, v in rel.items()}
     ctl = [f"tran 1e-12 {T_CHECK + 10 * STEP:.4e} 0 {STEP:.3e} uic"] + _vsg("chk")
     ctl += [f"meas tran m_{n} find chk_{n} at={T_CHECK:.4e}" for n in NODES]
     text = _header_deck("the filters from power-up, released", vdd, f"Vrel rel 0 {vdd:.4f}", ctl, ic=ic,
-                        t_en=t_en, ramp=ramp, alters=alters)
-    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), "start", want=[f"m_{n}" for n in NODES])
+                        t_en=t_en, ramp=ramp, alters=alters, trim=trim)
+    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), f"start_t{trim}", want=[f"m_{n}" for n in NODES])
     cost.add(dev, it)
     out = {}
     for n in NODES:
@@ -125,7 +128,15 @@ def precharge(work, vdd, cost):
     return {n: figs[f"m_{n}"] - lv["byp"][n] for n in NODES}
 
 
-def deck_lines(rel_node, path, vdd, ic):
-    """Lines that hold the filters released from t = 0 with their capacitors charged (ic from start_ic);
-    path: the header's instance (xd.xhdr)."""
-    return [f"Vrel {rel_node} 0 {vdd:.4f}", ".ic " + " ".join(f"v({path}.{n})={v:.7f}" for n, v in ic.items())]
+def trim_sources(trim, vdd, prefix="t"):
+    """The range trim's three lines (t0 = r0 of the header) held at code `trim`."""
+    if not 0 <= trim <= 7:
+        raise ngrun.BenchError(f"dcobias: range trim {trim} is outside 0..7")
+    return [f"V{prefix}{k} {prefix}{k} 0 {vdd if (trim >> k) & 1 else 0:.4f}" for k in range(3)]
+
+
+def deck_lines(rel_node, path, vdd, ic, trim=TRIM_PRESET):
+    """Lines that hold the filters released from t = 0 with their capacitors charged (ic from start_ic at
+    the same trim) and the range trim at `trim`; path: the header's instance (xd.xhdr)."""
+    return ([f"Vrel {rel_node} 0 {vdd:.4f}", ".ic " + " ".join(f"v({path}.{n})={v:.7f}" for n, v in ic.items())]
+            + trim_sources(trim, vdd))

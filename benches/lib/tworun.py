@@ -306,7 +306,7 @@ def loop_core(vdd, sim_args, filter_ic):
     outs_d = [n + "_d" for n in outs]
     h = vdd / 2
     return [
-        "Xa ref_in ckout en_dco rel_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 r3 r4 mmd_rst cnt_en",
+        "Xa ref_in ckout en_dco rel_dco b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 r0 r1 r2 r3 r4 mmd_rst cnt_en",
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
         "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
         "Cload ckout 0 '0.5p*cscale'",
