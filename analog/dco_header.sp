@@ -25,15 +25,16 @@ Nenp enb en vdd vdd pmos_rvt l=20n nfin=1    $ logic inverter, minimum
 Nenn enb en vss vss nmos_rvt l=20n nfin=1
 
 *---- reference -----------------------------------------------------------------
-* I = V_gs(nm1)/Rr, about 40 uA at tt. The ring runs at I/(3*C*vv), and nm1's V_gs falls with temperature
+* I = V_gs(nm1)/Rr, about 48 uA at tt. The ring runs at I/(3*C*vv), and nm1's V_gs falls with temperature
 * and moves with process as the ring's swing vv does, so f at fixed codes holds within about 8 % over
 * -40 to 125 C at every process and supply; a beta multiplier's n*(kT/q)*ln(8)/R moved f by +0.33 %/C.
-* nm1 in moderate inversion: 8 fins left f rising 22 % with temperature at trim 0, 32 fins falling 8 % at 7.
+* The ring's own drift grows as its current falls, so nm1's fins set the balance between the trim's ends:
+* at tt, 24 fins gave +16.7 % at trim 0 and +0.2 % at trim 7, 48 fins +7.5 % and -6.8 %.
 Nr1  vr vr vdd vdd pmos_slvt l=40n nfin=20    $ diode end of the mirror
 Nr2  vn vr vdd vdd pmos_slvt l=40n nfin=20
-Nm1  vn vs vss vss nmos_slvt l=20n nfin=24    $ its V_gs sets the current
+Nm1  vn vs vss vss nmos_slvt l=20n nfin=48    $ its V_gs sets the current
 Nm2  vr vn vs vss nmos_slvt l=40n nfin=64     $ follower: holds V_gs(nm1) across Rr
-Rr   vs vss '4.5k*rscale'
+Rr   vs vss '4k*rscale'
 
 *---- cascode bias --------------------------------------------------------------
 * vcd = vdd - V_sg of a narrow diode, about 0.1 V deeper than the cascode's own V_sg. The cascode passes its
