@@ -25,6 +25,7 @@ for each note.
 | [dco-header-unary.md](dco-header-unary.md) | DCO | DCO header: unary upper bits and degenerated fine cells |
 | [dco-op-convergence.md](dco-op-convergence.md) | DCO | DCO benches: no clean operating point |
 | [dco-ports.md](dco-ports.md) | DCO | DCO leaves: two port lists differ from the architecture's table |
+| [dco-reference-vgs.md](dco-reference-vgs.md) | DCO | DCO header: a V_gs reference and a range trim in place of the beta multiplier |
 | [dco-supply-band-cost.md](dco-supply-band-cost.md) | DCO | Supply bench: 1 % over its 30 M at ff_cold |
 | [dco-supply-push-codes.md](dco-supply-push-codes.md) | DCO | DCO supply push at three codes: the sinusoids did not fit the budget, and one edge read low |
 | [dco-supply-push.md](dco-supply-push.md) | DCO | DCO header: the fast supply push was 0.45 /V at 100 MHz |
