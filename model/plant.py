@@ -11,6 +11,13 @@ RT_HIGH_S = 1.0e-9        # div_rt high time
 PRESCALE = 2              # ckp = ckv / 2 while the MMD is held
 REL_STEP_MAX = 0.05       # bias filter release: largest relative step accepted
 
+# range trim: f(trim, band, code) = f(band, code at TRIM_REF) x ratio[trim] / ratio[TRIM_REF]
+TRIM_RATIO = [1.0, 1.197, 1.383, 1.560, 1.746, 2.081, 2.396, 2.685]   # tt, band 18, code 128, Rr 5k
+TRIM_TAU_S = 13e-9        # bias settling after a trim change (the bypassed replica node, tt)
+TRIM_REF = 4              # trim of the tuning table (the decks' preset)
+TRIM_PIECE_S = 0.25e-9    # frequency held constant over pieces this long while the bias settles
+TRIM_SETTLED = 20         # time constants after which the settle is complete
+
 
 def load_params(path):
     with open(path) as f:
@@ -38,6 +45,19 @@ def check_params(p):
         raise ValueError(f"plant parameters: |dco_release_step| {abs(step):g} is not below {REL_STEP_MAX:g}")
     if tau <= 0:
         raise ValueError(f"plant parameters: dco_filter_tau_s {tau:g} is not positive")
+    ratio = p.get("trim_ratio", TRIM_RATIO)
+    if (not isinstance(ratio, list) or len(ratio) != 8
+            or any(isinstance(r, bool) or not isinstance(r, (int, float)) or not math.isfinite(r) or r <= 0
+                   for r in ratio)):
+        raise ValueError(f"plant parameters: trim_ratio needs 8 positive finite numbers ({ratio!r})")
+    if ratio[0] != 1.0:
+        raise ValueError(f"plant parameters: trim_ratio[0] is {ratio[0]!r}, not 1")
+    ttau = p.get("trim_tau_s", TRIM_TAU_S)
+    if isinstance(ttau, bool) or not isinstance(ttau, (int, float)) or not math.isfinite(ttau) or ttau <= 0:
+        raise ValueError(f"plant parameters: trim_tau_s is not a positive finite number ({ttau!r})")
+    tref = p.get("trim_ref", TRIM_REF)
+    if isinstance(tref, bool) or not isinstance(tref, int) or not 0 <= tref <= 7:
+        raise ValueError(f"plant parameters: trim_ref is not a trim 0..7 ({tref!r})")
 
 
 def stage_outputs(s):
@@ -66,6 +86,9 @@ class Plant:
         self.drift = params.get("kdco_drift_per_c", 0.0)
         self.rel_step = params.get("dco_release_step", 0.0)
         self.rel_tau = params.get("dco_filter_tau_s", 10e-6)
+        self.trim_ratio = list(params.get("trim_ratio", TRIM_RATIO))
+        self.trim_tau = params.get("trim_tau_s", TRIM_TAU_S)
+        self.trim_ref = params.get("trim_ref", TRIM_REF)
         self.rng = random.Random(seed)
         self.scale = 1.0              # supply step: frequency factor
         self.temp_c = 0.0             # drift from the start, degrees
@@ -76,7 +99,12 @@ class Plant:
         self.t_rel = 0.0
         self.theta = self.rng.random()   # cycles
         self.t = 0.0
+        # range trim: the bias moves from r_from to r_to from t_trim
+        self.trim = self.trim_ref
+        self.r_from = self.r_to = self.trim_ratio[self.trim_ref]
+        self.t_trim = 0.0
         self.f = self.freq(16, 128)
+        self.f_code = self.f
         # divider
         self.running = False
         self.start_pending = False
@@ -94,12 +122,33 @@ class Plant:
 
     # ---- DCO -------------------------------------------------------------------------------------
     def freq(self, band, fine):
+        """At the trim in use, as its bias stands now."""
+        return self.freq_code(band, fine) * self.trim_factor(self.t)
+
+    def freq_code(self, band, fine):
+        """At the reference trim."""
         row = self.f_tab[band]
         i = bisect.bisect_right(self.codes, fine) - 1
         i = max(0, min(i, len(self.codes) - 2))
         c0, c1 = self.codes[i], self.codes[i + 1]
         f = row[i] + (row[i + 1] - row[i]) * (fine - c0) / (c1 - c0)
         return f * self.scale * (1.0 + self.drift * self.temp_c) * self.rel_factor()
+
+    def trim_factor(self, t):
+        r = self.r_to + (self.r_from - self.r_to) * math.exp(-max(t - self.t_trim, 0.0) / self.trim_tau)
+        return r / self.trim_ratio[self.trim_ref]
+
+    def trim_settling(self):
+        return self.r_from != self.r_to and self.t - self.t_trim < TRIM_SETTLED * self.trim_tau
+
+    def set_trim(self, trim, t):
+        """Range trim from time t: the bias settles from where it stands, first order."""
+        if trim == self.trim:
+            return
+        self.r_from = self.trim_factor(t) * self.trim_ratio[self.trim_ref]
+        self.r_to = self.trim_ratio[trim]
+        self.t_trim = t
+        self.trim = trim
 
     def rel_factor(self):
         # released: the gate leakage's offset across the filter resistor settles with the filter
@@ -115,7 +164,8 @@ class Plant:
         self.rel = rel
 
     def set_code(self, band, fine):
-        self.f = self.freq(band, fine)
+        self.f_code = self.freq_code(band, fine)
+        self.f = self.f_code * self.trim_factor(self.t)
 
     def advance(self, t_to, ratio):
         """Run the DCO to t_to; the divider loads `ratio` at each output edge. Returns new edge times."""
@@ -124,17 +174,28 @@ class Plant:
             # the MMD starts on the first DCO edge after the reference edge
             self.next_edge = math.floor(self.theta) + 1 + ratio
             self.start_pending = False
+        while self.t < t_to:
+            if self.trim_settling():
+                t_b = min(t_to, self.t + TRIM_PIECE_S)
+                self.f = self.f_code * self.trim_factor(0.5 * (self.t + t_b))
+            else:
+                t_b = t_to
+            new += self.run_to(t_b, ratio)
+        self.div_edges.extend(new)
+        if len(self.div_edges) > 8:
+            self.div_edges = self.div_edges[-8:]
+        return new
+
+    def run_to(self, t_to, ratio):
+        """The DCO at self.f to t_to; output edge times."""
+        new = []
         theta_end = self.theta + self.f * (t_to - self.t)
         if self.gate:
             self.theta_g += theta_end - self.theta
         while self.running and self.next_edge is not None and self.next_edge <= theta_end:
-            te = self.t + (self.next_edge - self.theta) / self.f
-            new.append(te)
+            new.append(self.t + (self.next_edge - self.theta) / self.f)
             self.next_edge += ratio
         self.theta, self.t = theta_end, t_to
-        self.div_edges.extend(new)
-        if len(self.div_edges) > 8:
-            self.div_edges = self.div_edges[-8:]
         return new
 
     # ---- divider and counter at the reference edge ------------------------------------------------

@@ -1,6 +1,11 @@
 //------------------------------------------------------------------------------
-// conrill_band.sv  Band search on div_cnt against the fractional target
+// conrill_band.sv  Range trim pick and band search on div_cnt
 //------------------------------------------------------------------------------
+// With pick, a start first sets the range trim at band 18 and the fine word's mid code (the sequencer
+// holds fine = 128 and the bias filter bypassed through the search): three steps of successive
+// approximation from trim 4 keep the largest trim whose 16-cycle count lies below the target
+// x (1 + 1/16 + 1/128), else 0. Each step waits TRIM_SETTLE cycles for the bias (13 ns at tt), so the
+// pick takes 3 x 43 = 129 cycles, and 24 more before the search when its last step drops the trim.
 `timescale 1ps/1fs
 
 module conrill_band (
@@ -10,6 +15,10 @@ module conrill_band (
     input  logic        abort,
     input  logic [24:0] n_q20,          // N, Q5.20
     input  logic [9:0]  q,              // div_cnt, ckp = ckv/2 while the gate is open
+    input  logic        pick,           // at start: pick the trim, else take pre_trim
+    input  logic [2:0]  pre_trim,
+    input  logic        load_trim,      // preset start: trim <= pre_trim
+    output logic [2:0]  trim,
     output logic [4:0]  band,
     output logic        cnt_en,
     output logic        busy,
@@ -20,7 +29,13 @@ module conrill_band (
     typedef enum logic [2:0] {IDLE, SETTLE, GATE, READ, DECIDE} st_t;
     st_t st;
 
+    localparam logic [5:0] TRIM_SETTLE = 6'd24;   // 7.4 tau at 13 ns; 1 % of a trim step at 21 ns
+    localparam logic [4:0] TRIM_BAND   = 5'd18;   // the array's logarithmic centre
+
     logic [2:0]  step;                  // 0..4 successive approximation, 5 band b, 6 band b+1
+    logic        tphase;                // trim steps 0..2
+    logic        tsettle;               // the trim moved: the next settle waits for the bias
+    logic [2:0]  tsar;                  // trims kept so far
     logic [4:0]  sar;                   // bands decided so far
     logic [5:0]  win, wcnt;
     logic [9:0]  q0, cnt;
@@ -29,7 +44,8 @@ module conrill_band (
 
     // window lengthens as the search narrows
     always_comb begin
-        case (step)
+        if (tphase) win = 6'd16;
+        else case (step)
             3'd0, 3'd1, 3'd2: win = 6'd8;
             3'd3, 3'd4:       win = 6'd16;
             default:          win = 6'd32;
@@ -40,7 +56,10 @@ module conrill_band (
     logic [30:0] target;                // W N / 2, Q.20
     assign target = (win == 6'd8) ? {3'd0, n_q20, 3'd0} >> 1 :
                     (win == 6'd16) ? {2'd0, n_q20, 4'd0} >> 1 : {1'd0, n_q20, 5'd0} >> 1;
-    assign diff = $signed({1'b0, target}) - $signed({2'b0, cnt, 20'd0});
+    // trim steps: target x (1 + 1/16 + 1/128)
+    logic [30:0] thr;
+    assign thr  = tphase ? target + (target >> 4) + (target >> 7) : target;
+    assign diff = $signed({1'b0, thr}) - $signed({2'b0, cnt, 20'd0});
 
     function automatic logic [31:0] mag(input logic signed [31:0] x);
         mag = x[31] ? 32'(-x) : 32'(x);
@@ -50,16 +69,24 @@ module conrill_band (
         if (!rst_n) begin
             st <= IDLE; step <= '0; sar <= '0; band <= 5'd16; cnt_en <= 1'b0; wcnt <= '0;
             q0 <= '0; cnt <= '0; diff_lo <= '0; b_lo <= '0; done <= 1'b0; err_q20 <= '0; step_q20 <= '0;
+            trim <= 3'd4; tphase <= 1'b0; tsettle <= 1'b0; tsar <= '0;
         end else begin
             done <= 1'b0;
             if (start) begin
-                step <= '0; sar <= '0; band <= 5'd16; cnt_en <= 1'b0; st <= SETTLE;
+                step <= '0; sar <= '0; cnt_en <= 1'b0; st <= SETTLE; wcnt <= '0; tsar <= '0;
+                tphase <= pick;
+                band <= pick ? TRIM_BAND : 5'd16;
+                trim <= pick ? 3'd4 : pre_trim;
+                tsettle <= pick || (pre_trim != trim);
             end else if (abort) begin
-                st <= IDLE; cnt_en <= 1'b0;
+                st <= IDLE; cnt_en <= 1'b0; tphase <= 1'b0;
             end else case (st)
                 IDLE: ;
-                SETTLE: begin                                   // DCO settles on the new band
-                    cnt_en <= 1'b1; q0 <= q; wcnt <= '0; st <= GATE;
+                SETTLE: begin                                   // DCO settles on the new band or trim
+                    if (tsettle && wcnt != TRIM_SETTLE - 6'd1) wcnt <= wcnt + 6'd1;
+                    else begin
+                        cnt_en <= 1'b1; q0 <= q; wcnt <= '0; st <= GATE; tsettle <= 1'b0;
+                    end
                 end
                 GATE: begin                                     // gate follows cnt_en at the next ref edge
                     wcnt <= wcnt + 6'd1;
@@ -69,8 +96,17 @@ module conrill_band (
                     cnt <= q - q0; st <= DECIDE;
                 end
                 DECIDE: begin
-                    st <= SETTLE;
-                    if (step < 3'd5) begin
+                    st <= SETTLE; wcnt <= '0;
+                    if (tphase) begin                           // below the limit: keep the trim
+                        if (diff > 0) tsar <= trim;
+                        if (step == 3'd2) begin
+                            if (diff <= 0) begin trim <= tsar; tsettle <= (tsar != trim); end
+                            tphase <= 1'b0; step <= '0; band <= 5'd16;
+                        end else begin
+                            trim <= ((diff > 0) ? trim : tsar) | (3'd2 >> step);
+                            tsettle <= 1'b1; step <= step + 3'd1;
+                        end
+                    end else if (step < 3'd5) begin
                         if (diff >= 0) sar <= band;             // below target: keep the bit
                         if (step == 3'd4) begin
                             band <= (diff >= 0) ? band : sar;
@@ -94,6 +130,7 @@ module conrill_band (
                 end
                 default: st <= IDLE;
             endcase
+            if (load_trim) trim <= pre_trim;
         end
     end
 

@@ -20,6 +20,7 @@ module conrill_core #(
     output logic               cnt_en,
     output logic        [4:0]  band,
     output logic        [7:0]  fine,
+    output logic        [2:0]  trim,             // DCO range trim, t2..t0
     output logic               tdc_cal,
     output logic               out_en,
     output logic               lock,
@@ -32,6 +33,8 @@ module conrill_core #(
     logic [19:0] frac;
     logic        commit, relock_en, preset, preset_cal;
     logic [7:0]  pre_fine, pre_integ;
+    logic [2:0]  pre_trim;
+    logic        pre_trim_en;
     logic [15:0] pre_khat, kp, ki, phi_set_fr, kdco_nom, k_hat, g_dco;
     logic        set_lol, set_ref_lost, set_cal_fail, set_acq_fail;
     logic [3:0]  state;
@@ -41,10 +44,11 @@ module conrill_core #(
         .ckl(ckl), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .n_int(n_int), .frac(frac), .commit(commit), .relock_en(relock_en), .preset(preset),
         .preset_cal(preset_cal), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
-        .pre_khat(pre_khat), .kp(kp), .ki(ki), .phi_set_fr(phi_set_fr), .kdco_nom(kdco_nom),
+        .pre_trim(pre_trim), .pre_trim_en(pre_trim_en), .pre_khat(pre_khat), .kp(kp), .ki(ki),
+        .phi_set_fr(phi_set_fr), .kdco_nom(kdco_nom),
         .lock(lock), .out_en(out_en), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
         .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state), .k_hat(k_hat),
-        .g_dco(g_dco), .band(band), .fine(fine), .phi(phi), .integ(integ), .lol_any(lol));
+        .g_dco(g_dco), .band(band), .fine(fine), .trim(trim), .phi(phi), .integ(integ), .lol_any(lol));
 
     logic [24:0] n_q20;
     assign n_q20 = {n_int, frac};
@@ -90,10 +94,12 @@ module conrill_core #(
         .dco_rel(dco_rel), .sat_lim(sat_lim), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
         .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state));
 
-    // ---- band search ---------------------------------------------------------------------------
+    // ---- range trim and band search -------------------------------------------------------------
+    // A search start picks the trim unless PRE_TRIM.EN; a preset start takes PRE_TRIM.VALUE.
     conrill_band u_band (.ckl(ckl), .rst_n(rst_n), .start(band_start), .abort(band_abort),
-                         .n_q20(n_q20), .q(q), .band(band_search), .cnt_en(cnt_en), .busy(band_busy),
-                         .done(band_done), .err_q20(band_err), .step_q20(band_step_q20));
+                         .n_q20(n_q20), .q(q), .pick(!pre_trim_en), .pre_trim(pre_trim),
+                         .load_trim(commit && preset), .trim(trim), .band(band_search), .cnt_en(cnt_en),
+                         .busy(band_busy), .done(band_done), .err_q20(band_err), .step_q20(band_step_q20));
 
     // on the ref rising edge, with the fine word, so a re-centring step moves both at once
     always_ff @(negedge ckl or negedge rst_n) begin

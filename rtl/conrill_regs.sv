@@ -21,6 +21,8 @@ module conrill_regs (
     output logic        [4:0]  pre_band,
     output logic        [7:0]  pre_fine,
     output logic        [7:0]  pre_integ,
+    output logic        [2:0]  pre_trim,
+    output logic               pre_trim_en,
     output logic        [15:0] pre_khat,
     output logic        [15:0] kp,
     output logic        [15:0] ki,
@@ -39,6 +41,7 @@ module conrill_regs (
     input  logic        [15:0] g_dco,
     input  logic        [4:0]  band,
     input  logic        [7:0]  fine,
+    input  logic        [2:0]  trim,
     input  logic signed [31:0] phi,
     input  logic signed [24:0] integ,
     output logic               lol_any              // sticky loss of lock or of the reference
@@ -56,6 +59,7 @@ module conrill_regs (
     localparam logic [4:0]  A_KI                  = 5'h09;
     localparam logic [4:0]  A_PHI_SET             = 5'h0A;
     localparam logic [4:0]  A_KDCO_NOM            = 5'h0B;
+    localparam logic [4:0]  A_PRE_TRIM            = 5'h0C;
     localparam logic [4:0]  A_KHAT                = 5'h10;
     localparam logic [4:0]  A_GDCO                = 5'h11;
     localparam logic [4:0]  A_TUNE                = 5'h12;
@@ -104,8 +108,16 @@ module conrill_regs (
     localparam logic [15:0] KDCO_NOM_RESET        = 16'd8389;
     localparam logic [31:0] KDCO_NOM_MIN          = 32'd1;
     localparam logic [31:0] KDCO_NOM_MAX          = 32'd65535;
+    localparam logic [31:0] PRE_TRIM_MASK         = 32'h0000001F;
+    localparam int          PRE_TRIM_VALUE_LSB    = 0;
+    localparam logic [3:0]  PRE_TRIM_VALUE_RESET  = 4'd4;
+    localparam logic [31:0] PRE_TRIM_VALUE_MIN    = 32'd0;
+    localparam logic [31:0] PRE_TRIM_VALUE_MAX    = 32'd7;
+    localparam int          PRE_TRIM_EN_LSB       = 4;
+    localparam logic [0:0]  PRE_TRIM_EN_RESET     = 1'd0;
     localparam int          TUNE_BAND_LSB         = 0;
     localparam int          TUNE_FINE_LSB         = 8;
+    localparam int          TUNE_TRIM_LSB         = 16;
     // ---- end of the generated map --------------------------------------------------------------
 
     logic [4:0]  n_int_wr;            // written, not yet committed
@@ -136,6 +148,8 @@ module conrill_regs (
             A_PRE_BAND:  ok = fits(wdata, PRE_BAND_MASK);
             A_PRE_FINE:  ok = fits(wdata, PRE_FINE_MASK);
             A_PRE_INTEG: ok = fits(wdata, PRE_INTEG_MASK);
+            A_PRE_TRIM:  ok = fits(wdata, PRE_TRIM_MASK) && in_range(32'(wdata[PRE_TRIM_VALUE_LSB +: 4]),
+                                                                     PRE_TRIM_VALUE_MIN, PRE_TRIM_VALUE_MAX);
             A_PRE_KHAT:  ok = fits(wdata, PRE_KHAT_MASK) && in_range(wdata, PRE_KHAT_MIN, PRE_KHAT_MAX);
             A_KP:        ok = fits(wdata, KP_MASK);
             A_KI:        ok = fits(wdata, KI_MASK);
@@ -162,6 +176,7 @@ module conrill_regs (
             preset_cal_q <= CTRL_PRESET_CAL_RESET;
             pre_band <= PRE_BAND_RESET;  pre_fine  <= PRE_FINE_RESET;
             pre_integ <= PRE_INTEG_RESET; pre_khat <= PRE_KHAT_RESET;
+            pre_trim <= 3'(PRE_TRIM_VALUE_RESET); pre_trim_en <= PRE_TRIM_EN_RESET;
             kp       <= KP_RESET;        ki        <= KI_RESET;
             phi_set_fr <= PHI_SET_RESET; kdco_nom  <= KDCO_NOM_RESET;
             st_lol <= 1'b0; st_ref <= 1'b0; st_cal <= 1'b0; st_acq <= 1'b0; st_wr <= 1'b0;
@@ -191,6 +206,10 @@ module conrill_regs (
                     A_PRE_BAND:  pre_band   <= wdata[4:0];
                     A_PRE_FINE:  pre_fine   <= wdata[7:0];
                     A_PRE_INTEG: pre_integ  <= wdata[7:0];
+                    A_PRE_TRIM: begin
+                        pre_trim    <= wdata[PRE_TRIM_VALUE_LSB +: 3];
+                        pre_trim_en <= wdata[PRE_TRIM_EN_LSB];
+                    end
                     A_PRE_KHAT:  pre_khat   <= wdata[15:0];
                     A_KP:        kp         <= wdata[15:0];
                     A_KI:        ki         <= wdata[15:0];
@@ -229,6 +248,10 @@ module conrill_regs (
             A_PRE_BAND:  rdata[4:0]  = pre_band;
             A_PRE_FINE:  rdata[7:0]  = pre_fine;
             A_PRE_INTEG: rdata[7:0]  = pre_integ;
+            A_PRE_TRIM: begin
+                rdata[PRE_TRIM_VALUE_LSB +: 3] = pre_trim;
+                rdata[PRE_TRIM_EN_LSB]         = pre_trim_en;
+            end
             A_PRE_KHAT:  rdata[15:0] = pre_khat;
             A_KP:        rdata[15:0] = kp;
             A_KI:        rdata[15:0] = ki;
@@ -239,6 +262,7 @@ module conrill_regs (
             A_TUNE: begin
                 rdata[TUNE_BAND_LSB +: 5] = band;
                 rdata[TUNE_FINE_LSB +: 8] = fine;
+                rdata[TUNE_TRIM_LSB +: 3] = trim;
             end
             A_PHI:       rdata = phi;
             A_INTEG:     rdata = {{7{integ[24]}}, integ};

@@ -30,9 +30,10 @@ constexpr int stopped_exit  = 7;
 constexpr unsigned default_polls = 4000;
 
 const char *usage =
-    "usage: conrill_bringup --bus-fd FD [--polls N] N_INT:FRAC [N_INT:FRAC ...]\n"
-    "  brings the loop up on each channel in turn (FRAC in 2^-20) and reads back k_hat and g_dco\n"
-    "  exit: 0 locked, 1 usage, 2 bus or reset value, 3 channel refused, 4 no lock within N polls,\n"
+    "usage: conrill_bringup --bus-fd FD [--polls N] [--trim K] N_INT:FRAC [[--trim K] N_INT:FRAC ...]\n"
+    "  brings the loop up on each channel in turn (FRAC in 2^-20) and reads back k_hat, g_dco and the trim;\n"
+    "  --trim presets the range trim (0..7) for the channels after it, which then skip the trim pick\n"
+    "  exit: 0 locked, 1 usage, 2 bus or reset value, 3 channel or trim refused, 4 no lock within N polls,\n"
     "        5 cal_fail, 6 acq_fail, 7 stopped in FAIL with no reason bit\n";
 
 bool parse_uint(const char *text, unsigned long &value)
@@ -58,6 +59,29 @@ int fail(int code, const std::string &message)
 {
     std::fprintf(stderr, "conrill_bringup: %s\n", message.c_str());
     return code;
+}
+
+// A step: a channel, with the trim preset written before it (negative: none).
+struct Step {
+    Channel channel;
+    long    trim;
+};
+
+// ---- trim preset ---------------------------------------------------------------------------------
+int preset_trim(Pll &pll, unsigned long value)
+{
+    std::printf("trim_preset = %lu\n", value);
+    uint32_t status = 0;
+    uint32_t before = pll.trim();
+    if (pll.preset_trim(static_cast<uint32_t>(value > 0xffffffffUL ? 0xffffffffUL : value), status))
+        return ok_exit;
+    uint32_t after = pll.trim();
+    std::printf("refused_status = %s\n", Pll::describe(status).c_str());
+    std::printf("running_trim = %u\n", after);
+    char line[160];
+    std::snprintf(line, sizeof line, "trim preset %lu refused (STATUS %s); running trim %u%s", value,
+                  Pll::describe(status).c_str(), after, after == before ? " kept" : ", NOT the one before");
+    return fail(refused_exit, line);
 }
 
 // ---- one channel ---------------------------------------------------------------------------------
@@ -112,6 +136,7 @@ int bring_up(Pll &pll, const Channel &channel, const Channel *previous, unsigned
     std::printf("g_dco = %.5f\n", Pll::g_dco(g));
     std::printf("band = %u\n", conrill::regs::tune::band.get(tune));
     std::printf("fine = %u\n", conrill::regs::tune::fine.get(tune));
+    std::printf("trim = %u\n", conrill::regs::tune::trim.get(tune));
     return ok_exit;
 }
 
@@ -122,7 +147,8 @@ int main(int argc, char **argv)
 {
     long fd = -1;
     unsigned max_polls = default_polls;
-    std::vector<Channel> channels;
+    long trim = -1;
+    std::vector<Step> steps;
     for (int i = 1; i < argc; ++i) {
         unsigned long value;
         if (!std::strcmp(argv[i], "--bus-fd") && i + 1 < argc && parse_uint(argv[i + 1], value)) {
@@ -131,16 +157,21 @@ int main(int argc, char **argv)
         } else if (!std::strcmp(argv[i], "--polls") && i + 1 < argc && parse_uint(argv[i + 1], value) && value) {
             max_polls = static_cast<unsigned>(value);
             ++i;
+        } else if (!std::strcmp(argv[i], "--trim") && i + 1 < argc && parse_uint(argv[i + 1], value) &&
+                   value <= 0x7fffffffUL) {
+            trim = static_cast<long>(value);
+            ++i;
         } else {
             Channel c;
             if (!parse_channel(argv[i], c)) {
                 std::fprintf(stderr, "conrill_bringup: cannot read '%s'\n%s", argv[i], usage);
                 return usage_exit;
             }
-            channels.push_back(c);
+            steps.push_back({c, trim});
+            trim = -1;
         }
     }
-    if (fd < 0 || channels.empty()) {
+    if (fd < 0 || steps.empty() || trim >= 0) {
         std::fputs(usage, stderr);
         return usage_exit;
     }
@@ -157,12 +188,14 @@ int main(int argc, char **argv)
         std::printf("power_up = reset values read back\n");
 
         const Channel *previous = nullptr;
-        for (const auto &c : channels) {
-            int rc = bring_up(pll, c, previous, max_polls);
+        for (const auto &s : steps) {
+            int rc = s.trim >= 0 ? preset_trim(pll, static_cast<unsigned long>(s.trim)) : ok_exit;
+            if (rc == ok_exit)
+                rc = bring_up(pll, s.channel, previous, max_polls);
             std::fflush(stdout);
             if (rc != ok_exit)
                 return rc;
-            previous = &c;
+            previous = &s.channel;
         }
     } catch (const conrill::BusError &e) {
         return fail(bus_exit, std::string("bus: ") + e.what());

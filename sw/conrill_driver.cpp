@@ -60,6 +60,19 @@ bool Pll::program(const Channel &channel, uint32_t &status)
     return !refused(status);
 }
 
+bool Pll::preset_trim(uint32_t value, uint32_t &status)
+{
+    namespace pt = regs::pre_trim;
+    bus_.write(st::addr, sticky);
+    if (value > pt::value.ones()) {
+        // would spill into EN: never sent
+        status = bus_.read(st::addr);
+        return false;
+    }
+    bus_.write(pt::addr, pt::value.put(value) | pt::en.put(1));
+    return !refused(status);
+}
+
 Wait Pll::wait_lock(unsigned max_polls)
 {
     Wait w{Outcome::timeout, 0, 0, false};
@@ -112,6 +125,11 @@ uint32_t Pll::g_dco_raw()
 uint32_t Pll::tune()
 {
     return bus_.read(regs::tune::addr);
+}
+
+uint32_t Pll::trim()
+{
+    return regs::tune::trim.get(bus_.read(regs::tune::addr));
 }
 
 std::string Pll::describe(uint32_t status)

@@ -39,12 +39,17 @@ public:
     bool program(const Channel &channel, uint32_t &status);
     Wait wait_lock(unsigned max_polls);
 
+    // range trim for the starts that follow: false when refused (a value outside the field is refused here,
+    // one outside 0..7 by the logic with WR_ERR), with STATUS after it in `status`
+    bool preset_trim(uint32_t value, uint32_t &status);
+
     // read-back
     uint32_t status();
     Channel running();
     uint32_t k_hat_raw();                               // Q0.16, UI per converter step
     uint32_t g_dco_raw();                               // Q4.12
     uint32_t tune();
+    uint32_t trim();                                    // range trim in use
     static double k_hat(uint32_t raw) { return raw / 65536.0; }
     static double g_dco(uint32_t raw) { return raw / 4096.0; }
     static std::string describe(uint32_t status);

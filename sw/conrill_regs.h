@@ -147,6 +147,14 @@ constexpr uint32_t reset = 0x000020c5;
 constexpr Field    value = {0, 16, 1u, 65535u};
 }  // namespace kdco_nom
 
+// ---- PRE_TRIM ----------------------------------------------------------------------------------
+namespace pre_trim {
+constexpr uint32_t addr  = 0x0c;
+constexpr uint32_t reset = 0x00000004;
+constexpr Field    value = {0, 4, 0u, 7u};
+constexpr Field    en    = {4, 1, 0u, 1u};
+}  // namespace pre_trim
+
 // ---- KHAT --------------------------------------------------------------------------------------
 namespace khat {
 constexpr uint32_t addr  = 0x10;
@@ -164,9 +172,10 @@ constexpr Field    value = {0, 16, 0u, 65535u};
 // ---- TUNE --------------------------------------------------------------------------------------
 namespace tune {
 constexpr uint32_t addr  = 0x12;
-constexpr uint32_t reset = 0x00008010;
+constexpr uint32_t reset = 0x00048010;
 constexpr Field    band  = {0, 5, 0u, 31u};
 constexpr Field    fine  = {8, 8, 0u, 255u};
+constexpr Field    trim  = {16, 3, 0u, 7u};
 }  // namespace tune
 
 // ---- PHI ---------------------------------------------------------------------------------------
@@ -202,9 +211,10 @@ constexpr Register registers[] = {
     {"KI",        0x09, 0x0000009a, true },
     {"PHI_SET",   0x0a, 0x0000199a, true },
     {"KDCO_NOM",  0x0b, 0x000020c5, true },
+    {"PRE_TRIM",  0x0c, 0x00000004, true },
     {"KHAT",      0x10, 0x00000000, false},
     {"GDCO",      0x11, 0x00001000, false},
-    {"TUNE",      0x12, 0x00008010, false},
+    {"TUNE",      0x12, 0x00048010, false},
     {"PHI",       0x13, 0x00000000, false},
     {"INTEG",     0x14, 0x00000000, false},
 };

@@ -28,6 +28,8 @@ CASES = [{"name": f"lock_{name}_seed{seed}", "args": [CHANNELS[name]], "seed": s
     {"name": "timeout", "args": ["--polls", "100", "23:786432"]},
     {"name": "cal_fail", "args": ["23:786432"], "plant": {"tdc_stuck": True}},
     {"name": "acq_fail", "args": ["23:786432"], "acq_noise_s": 300e-12},
+    {"name": "trim_preset", "args": ["--trim", "5", "23:786432"]},
+    {"name": "trim_refused", "args": ["23:786432", "--trim", "9", "20:540672"]},
 ]
 EXIT = {"refused": 3, "timeout": 4, "cal_fail": 5, "acq_fail": 6}
 
@@ -128,3 +130,26 @@ def test_acq_fail_after_one_retry(runs):
     fig = figures(row["stdout"])
     assert row["rc"] == EXIT["acq_fail"], row["stderr"]
     assert fig.get("acq_retry") == "1" and "ACQ_FAIL" in row["stderr"] and "STATE FAIL" in row["stderr"]
+
+
+def test_trim_read_back_after_the_pick(runs):
+    row = case(runs, "lock_23.75_seed1") if "lock_23.75_seed1" in runs else case(runs, f"lock_23.75_seed{SEEDS[0]}")
+    assert 0 <= int(figures(row["stdout"])["trim"]) <= 7
+
+
+def test_trim_preset(runs):
+    row = case(runs, "trim_preset")
+    fig = figures(row["stdout"])
+    assert row["rc"] == 0, row["stderr"]
+    assert fig["trim_preset"] == "5" and fig["trim"] == "5" and row["lock"] == 1
+    k_hat = int(fig["k_hat_q16"]) / 2**16
+    assert abs(k_hat / row["truth"]["k_hat"] - 1) <= KHAT_TOL
+
+
+def test_trim_preset_out_of_range_refused(runs):
+    row = case(runs, "trim_refused")
+    fig = figures(row["stdout"])
+    assert row["rc"] == EXIT["refused"], row["stderr"]
+    assert "WR_ERR" in fig["refused_status"] and "trim preset 9 refused" in row["stderr"]
+    assert "kept" in row["stderr"] and fig["running_trim"] == fig["trim"]     # the one picked at 23.75
+    assert row["running"] == [23, 786432] and row["lock"] == 1

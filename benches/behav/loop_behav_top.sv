@@ -22,7 +22,7 @@ module loop_behav_top (
     logic        rst_n, refc, ckv, ckl;
     logic [20:0] raw;
     logic [9:0]  q;
-    logic [22:0] ldout;
+    logic [25:0] ldout;
     logic        div_rt;
 
     assign rst_n = din[2];
@@ -30,7 +30,8 @@ module loop_behav_top (
     assign ckv   = din[0];
     assign ckl   = ~refc;                      // logic clock = ref inverted
 
-    // ldout = {lock, out_en, cnt_en, tdc_cal, mmd_rst, r[4:0], fine[7:0], band[4:0]}
+    // ldout = {trim[2:0], lock, out_en, cnt_en, tdc_cal, mmd_rst, r[4:0], fine[7:0], band[4:0]}; the
+    // behavioural DCO takes the trim as a parameter (benches/behav/dco_behav.sp), so trim stays here
     // reference phase step seen by the converter
     int  pstep_ps = 0, pstep_cyc = -1, nref = 0;
     real dly = 0.0;

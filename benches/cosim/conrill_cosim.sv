@@ -6,19 +6,22 @@
 //   din[22:0]  = {rst_n, ckl, raw[20:0]}
 //   dq[9:0]    = q[9:0]                  a port of its own: the Icarus shim keeps 32 bits a port
 //   ddiv[0:0]  = div_rt                  reference monitor clock
-//   dout[22:0] = {lock, out_en, cnt_en, tdc_cal, mmd_rst, r[4:0], fine[7:0], band[4:0]}
+//   dout[25:0] = {trim[2:0], lock, out_en, cnt_en, tdc_cal, mmd_rst, r[4:0], fine[7:0], band[4:0]}
 // so an instance reads
 //   a1 [rst_n ckl p2_4..p2_0 c2_3..c2_0 p1_4..p1_0 c1_5..c1_0 sgn q9..q0 div_rt]
-//      [lock out_en cnt_en tdc_cal mmd_rst r4..r0 f7..f0 b4..b0] logic
+//      [t2 t1 t0 lock out_en cnt_en tdc_cal mmd_rst r4..r0 f7..f0 b4..b0] logic
 // A deck of the first cut's 33 inputs still runs (d_cosim warns of 33 for 34); div_rt then never ticks
 // and the reference monitor never fires.
-// Plusargs (codes): +band +fine +integ +khat +kp +ki +nint +frac +phiset, +khatcal (measure k_hat in
-// cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock).
+// Plusargs (codes): +band +fine +integ +khat +kp +ki +nint +frac +phiset +trim, +khatcal (measure k_hat
+// in cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock).
 // After reset they are written over the bus, one register a ckl cycle, and a commit starts the loop
-// from them (preset mode): the MMD is released on the 12th ckl rising edge after reset.
+// from them (preset mode): the MMD is released on the 12th ckl rising edge after reset. +trim (PRE_TRIM,
+// the range trim on t2..t0) is written first, and only when it differs from the reset value 4, so a
+// deck without it keeps that schedule; with it the release comes one edge later.
 // +logstate writes cosim_statelog.txt, one line of the core's state a ckl rising edge (STATE_FIELDS).
 // +loadstate loads cosim_state.txt (one such line) instead of the bus writes, for the two-run lock form:
-//   rst_n rising        the state's static part (channel, presets, band, fine, k_hat, g_dco), loop open
+//   rst_n rising        the state's static part (channel, presets, band, fine, k_hat, g_dco), loop open,
+//                       and the trim from +trim
 //   ckl rising 1        sequencer to REL; 2: MASH and ratio pipeline deposited; 3: the MMD's release
 //   ckl rising 3..10    open loop (the sequencer parked in FAULT: MASH running, PI open, lock clear)
 //   ckl rising 5        phase moved to +target UI in whole UI: a one-cycle ratio offset
@@ -35,11 +38,11 @@ module conrill_cosim (
     input  logic [22:0] din,
     input  logic [9:0]  dq,
     input  logic [0:0]  ddiv,
-    output logic [22:0] dout
+    output logic [25:0] dout
 );
     // ---- presets -------------------------------------------------------------------------------
     int band_set = 16, fine_init = 128, integ_init = 128, k_hat = 4669, kp = 5120, ki = 154;
-    int n_int = 23, frac = 786432, phi_set = 155648;
+    int n_int = 23, frac = 786432, phi_set = 155648, trim_set = 4;
     bit khat_cal = 0;
     bit state_mode = 0;
 
@@ -54,17 +57,18 @@ module conrill_cosim (
         if ($value$plusargs("nint=%d", v))   n_int      = v;
         if ($value$plusargs("frac=%d", v))   frac       = v;
         if ($value$plusargs("phiset=%d", v)) phi_set    = v;
+        if ($value$plusargs("trim=%d", v))   trim_set   = v;
         khat_cal = $test$plusargs("khatcal");
         state_mode = $test$plusargs("loadstate");
-        $display("conrill_cosim presets: band %0d fine %0d integ %0d khat %0d kp %0d ki %0d nint %0d frac %0d phiset %0d khatcal %0d",
-                 band_set, fine_init, integ_init, k_hat, kp, ki, n_int, frac, phi_set, khat_cal);
+        $display("conrill_cosim presets: band %0d fine %0d integ %0d khat %0d kp %0d ki %0d nint %0d frac %0d phiset %0d khatcal %0d trim %0d",
+                 band_set, fine_init, integ_init, k_hat, kp, ki, n_int, frac, phi_set, khat_cal, trim_set);
     end
 
     // ---- bus writes of the preset start ----------------------------------------------------------
     logic        ckl, rst_n, we;
     logic [4:0]  addr;
     logic [31:0] wdata, rdata;
-    int          widx;
+    int          widx, wsel, nwr;
     longint      nq, phi_fr;
 
     assign rst_n = din[22];
@@ -73,8 +77,11 @@ module conrill_cosim (
     always_comb begin
         nq     = (longint'(n_int) <<< 20) + longint'(frac);
         phi_fr = (nq > 0) ? ((longint'(phi_set) <<< 20) + nq / 2) / nq : 0;   // interval / T_ref
-        we = (widx < 10) && !state_mode;
-        case (widx)
+        nwr  = (trim_set != 4) ? 11 : 10;
+        wsel = widx - nwr + 10;                    // -1: PRE_TRIM
+        we = (widx < nwr) && !state_mode;
+        case (wsel)
+            -1:      begin addr = 5'h0C; wdata = 32'(trim_set);   end
             0:       begin addr = 5'h04; wdata = 32'(band_set);   end
             1:       begin addr = 5'h05; wdata = 32'(fine_init);  end
             2:       begin addr = 5'h06; wdata = 32'(integ_init); end
@@ -91,11 +98,12 @@ module conrill_cosim (
 
     always @(posedge ckl or negedge rst_n)
         if (!rst_n) widx <= 0;
-        else if (widx < 10) widx <= widx + 1;
+        else if (widx < nwr) widx <= widx + 1;
 
     // ---- logic ---------------------------------------------------------------------------------
     logic [4:0] band, r;
     logic [7:0] fine;
+    logic [2:0] trim;
     logic       lock, lol, out_en, cnt_en, tdc_cal, mmd_rst;
     logic       dco_rel;                           // not on dout: the decks set the DCO's rel port
     logic signed [31:0] phi;
@@ -103,13 +111,13 @@ module conrill_cosim (
     conrill_core #(.AUTO_START(1'b0)) u_core (
         .ckl(ckl), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .raw(din[20:0]), .q(dq), .div_rt(ddiv[0]), .r(r), .mmd_rst(mmd_rst), .cnt_en(cnt_en),
-        .band(band), .fine(fine), .tdc_cal(tdc_cal), .out_en(out_en), .lock(lock), .lol(lol),
+        .band(band), .fine(fine), .trim(trim), .tdc_cal(tdc_cal), .out_en(out_en), .lock(lock), .lol(lol),
         .dco_rel(dco_rel), .phi(phi));
 
     logic signed [4:0] r_adj = '0;                 // bench-side one-cycle ratio offset (+state)
     logic [4:0] r_out;
     assign r_out = 5'($signed({1'b0, r}) + r_adj);
-    assign dout = {lock, out_en, cnt_en, tdc_cal, mmd_rst, r_out, fine, band};
+    assign dout = {trim, lock, out_en, cnt_en, tdc_cal, mmd_rst, r_out, fine, band};
 
     // ---- trace: one line a ref rising edge, as the PI uses it --------------------------------------
     int fd = 0;
@@ -180,6 +188,7 @@ module conrill_cosim (
                 u_core.u_seq.closed = 1'b0;          u_core.u_seq.mmd_rst = 1'b1;
                 u_core.u_lms.acc = 36'(sv[3]);       u_core.u_lms.k_pre = 16'(sv[4]);
                 u_core.band = 5'(sv[0]);             u_core.u_pi.fine = 8'(sv[1]);
+                u_core.u_regs.pre_trim = 3'(trim_set); u_core.u_band.trim = 3'(trim_set);
     end
 
     always @(posedge ckl) if (state_mode && rst_n) begin

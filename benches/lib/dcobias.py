@@ -137,6 +137,7 @@ def trim_sources(trim, vdd, prefix="t"):
 
 def deck_lines(rel_node, path, vdd, ic, trim=TRIM_PRESET):
     """Lines that hold the filters released from t = 0 with their capacitors charged (ic from start_ic at
-    the same trim) and the range trim at `trim`; path: the header's instance (xd.xhdr)."""
+    the same trim) and the range trim at `trim`; path: the header's instance (xd.xhdr). trim=None: no
+    trim sources, for decks whose logic drives t0..t2."""
     return ([f"Vrel {rel_node} 0 {vdd:.4f}", ".ic " + " ".join(f"v({path}.{n})={v:.7f}" for n, v in ic.items())]
-            + trim_sources(trim, vdd))
+            + ([] if trim is None else trim_sources(trim, vdd)))

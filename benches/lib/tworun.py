@@ -301,7 +301,7 @@ def loop_core(vdd, sim_args, filter_ic):
     dig_in = [n + "_d" for n in ana_in]
     raw_d = dig_in[3:8] + ["zero_d"] * 4 + dig_in[8:]
     logic_in = ["rst_n_d", "ckl_d"] + raw_d
-    outs = (["lock", "out_en", "cnt_en", "cal", "mmd_rst"] + [f"r{k}" for k in range(4, -1, -1)]
+    outs = (["t2", "t1", "t0", "lock", "out_en", "cnt_en", "cal", "mmd_rst"] + [f"r{k}" for k in range(4, -1, -1)]
             + [f"f{k}" for k in range(7, -1, -1)] + [f"b{k}" for k in range(4, -1, -1)])
     outs_d = [n + "_d" for n in outs]
     h = vdd / 2
@@ -310,7 +310,7 @@ def loop_core(vdd, sim_args, filter_ic):
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
         "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
         "Cload ckout 0 '0.5p*cscale'",
-    ] + dcobias.deck_lines("rel_dco", "xa.xdco.xhdr", vdd, filter_ic) + [
+    ] + dcobias.deck_lines("rel_dco", "xa.xdco.xhdr", vdd, filter_ic, trim=None) + [
         "*---- logic: ckl = ref inverted; words in through bridges at vdd/2",
         f"aain [{' '.join(ana_in)}]",
         f"+ [{' '.join(dig_in)}] bin",

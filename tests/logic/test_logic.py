@@ -14,12 +14,15 @@ import plant as plant_mod  # noqa: E402
 
 # ---- register map (doc/registers.md) ---------------------------------------------------------------
 A_CTRL, A_NINT, A_FRAC, A_STATUS = 0x00, 0x01, 0x02, 0x03
-A_PBAND, A_PFINE, A_PINTEG, A_PKHAT, A_PHISET = 0x04, 0x05, 0x06, 0x07, 0x0A
+A_PBAND, A_PFINE, A_PINTEG, A_PKHAT, A_PHISET, A_PTRIM = 0x04, 0x05, 0x06, 0x07, 0x0A, 0x0C
 A_KHAT, A_GDCO, A_TUNE = 0x10, 0x11, 0x12
 CTRL_COMMIT, CTRL_RELOCK, CTRL_PRESET, CTRL_PRESET_CAL = 1, 2, 4, 8
 ST_LOCK, ST_OUT_EN, ST_LOL, ST_REF, ST_CAL_FAIL, ST_ACQ_FAIL, ST_WR_ERR = (1 << i for i in range(7))
 S_IDLE, S_BAND, S_CAL, S_TRACK, S_FAULT, S_FAIL = 0, 1, 3, 10, 11, 12
 PRECHARGE = 128           # ckl cycles of bias filter bypass from reset before dco_rel may rise
+PTRIM_EN = 1 << 4         # PRE_TRIM: a search start takes the preset instead of picking
+TRIM_BAND, TRIM_CODE = 18, 128
+TRIM_LIMIT = 1 + 1 / 16 + 1 / 128
 
 FS = 1e-15
 DLY = 10e-12              # outputs read this long after a clock edge
@@ -41,7 +44,8 @@ class Harness:
         self.r = 23
         self.band = 16
         self.fine = 128
-        self.log = []                        # (cycle, t, lock, out_en, fine, band, state, phi, rel, band_done)
+        self.log = []                        # (cycle, t, lock, out_en, fine, band, state, phi, rel, band_done,
+        #                                       trim, picking, trim settle pending)
 
     async def goto(self, t):
         dt = round((t - self.now) / FS)
@@ -116,6 +120,7 @@ class Harness:
             self.r = self.out("r")
             self.band = self.out("band")
             pl.set_rel(self.out("dco_rel"), t0 + self.T / 2)
+            pl.set_trim(self.out("trim"), t0 + self.T / 2)
             pl.set_code(self.band, self.fine)
         else:
             self.add_edges(pl.advance(t0 + self.T / 2, self.r))
@@ -125,7 +130,9 @@ class Harness:
         await self.goto(t0 + self.T)
         self.cycle += 1
         self.log.append((self.cycle, t0, self.out("lock"), self.out("out_en"), self.fine, self.band,
-                         self.state(), self.phi(), self.out("dco_rel"), int(self.dut.u_band.done.value)))
+                         self.state(), self.phi(), self.out("dco_rel"), int(self.dut.u_band.done.value),
+                         self.out("trim"), int(self.dut.u_band.tphase.value),
+                         int(self.dut.u_band.tsettle.value)))
 
     def state(self):
         return int(self.dut.u_seq.st.value)
@@ -157,6 +164,7 @@ class Harness:
         await self.write(A_NINT, n_int)
         await self.write(A_FRAC, frac)
         await self.write(A_CTRL, ctrl | CTRL_COMMIT)
+        self.k_commit = len(self.log)        # first log row after the commit's edge
 
     def locked(self):
         return self.log[-1][2] == 1
@@ -240,6 +248,194 @@ def search_release(c, h, k0, what, tag=""):
     return span[rise][0] if rise is not None else None
 
 
+# ---- range trim -------------------------------------------------------------------------------------
+def rule_trims(h, n):
+    """Trims the pick may give at channel n: the largest whose frequency at band 18, code 128 lies below
+    n f_ref (1 + 1/16 + 1/128), else 0; with a neighbour too where a trim lies within 1 % of the limit,
+    inside the 16-cycle count's reach."""
+    lim = n * h.pl.f_ref * TRIM_LIMIT
+    f = [h.pl.freq_code(TRIM_BAND, TRIM_CODE) * h.pl.trim_ratio[k] / h.pl.trim_ratio[h.pl.trim_ref]
+         for k in range(8)]
+    below = [k for k in range(8) if f[k] < lim]
+    want = {max(below) if below else 0}
+    for k in range(8):
+        if abs(f[k] / lim - 1) < 0.01:
+            want |= {k, k - 1} if k > 0 else {0}
+    return want, f, lim
+
+
+def pick_span(h, k0):
+    """(first, last) log index of the first trim pick from log index k0, None if none ran; the last
+    includes the bias's settle on the picked trim when the last step dropped it."""
+    k = next((i for i in range(k0, len(h.log)) if h.log[i][11]), None)
+    if k is None:
+        return None
+    e = next((i for i in range(k, len(h.log)) if not (h.log[i][11] or h.log[i][12])), len(h.log)) - 1
+    return k, e
+
+
+def check_pick(c, h, n, k0, tag=""):
+    """The pick from log index k0: ran at band 18, fine 128 with the filter bypassed, and ended on the
+    rule's trim, which the DCO holds to the end of the log."""
+    want, f, lim = rule_trims(h, n)
+    span = pick_span(h, k0)
+    c.check(f"trim pick ran{tag}", span is not None, "" if span else "no pick")
+    if span is None:
+        return None
+    a, e = span
+    rows = [r for r in h.log[a:e + 1] if r[11]]
+    # the band register follows on the next reference edge: the first row may show the band before it
+    c.check(f"pick at band 18, fine 128, filter bypassed{tag}",
+            all(r[5] == TRIM_BAND and r[4] == TRIM_CODE and r[8] == 0 for r in rows[1:]),
+            f"bands {sorted({r[5] for r in rows})}, fines {sorted({r[4] for r in rows})}")
+    tried = [rows[0][10]] + [b[10] for a_, b in zip(rows, rows[1:]) if b[10] != a_[10]]
+    c.check(f"three steps from trim 4{tag}", len(tried) <= 4 and tried[0] == 4, f"trims {tried}")
+    got = h.log[e + 1][10] if e + 1 < len(h.log) else None
+    c.check(f"picked trim is the rule's{tag}", got in want,
+            f"trim {got}, rule {sorted(want)}; limit {lim / 1e9:.4f} GHz, trims "
+            + " ".join(f"{x / 1e9:.3f}" for x in f))
+    c.check(f"trim held from the pick to the end{tag}", all(r[10] == got for r in h.log[e + 1:]))
+    return got
+
+
+def corner(speed):
+    """The plant's tuning table scaled by a process speed."""
+    prm = json.loads(json.dumps(params()))
+    prm["tuning"]["f_hz"] = [[f * speed for f in row] for row in prm["tuning"]["f_hz"]]
+    return prm
+
+
+async def trim_end(dut, name, n_int, speed, end):
+    """A start-up on a plant whose speed puts the pick at one end of the trim range."""
+    c = Case(name)
+    h = await new_harness(dut, corner(speed))
+    want, _, _ = rule_trims(h, n_int)
+    c.check(f"speed {speed} puts the rule's pick at trim {end}", want == {end}, f"rule {sorted(want)}")
+    t = await start_and_lock(h, c, n_int, 0)
+    got = check_pick(c, h, n_int, h.k_commit)
+    await h.run(300)
+    tune = await h.read(A_TUNE)
+    c.check("TUNE.TRIM reads the trim in use", (tune >> 16) & 7 == got, f"{(tune >> 16) & 7}")
+    f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+    c.check("mean frequency on the channel within 0.05 %", abs(f_mean / (n_int * h.pl.f_ref) - 1) < 5e-4,
+            f"{f_mean / 1e9:.6f} GHz, band {tune & 31}, fine {(tune >> 8) & 255}")
+    rel_follows_state(c, h)
+    c.done({"lock_time_us": t, "trim": got})
+
+
+# Speeds against the tt table (band 18, code 128 at 4.61 GHz with trim 4); the rule's pick is checked
+# first. Measured corners reach 0.79 (ss_hot) to 1.36 (ff_cold) of tt.
+@cocotb.test()
+async def case_trim_0_n16(dut):
+    await trim_end(dut, "trim_pick_0_N16_speed1.48", 16, 1.48, 0)
+
+
+@cocotb.test()
+async def case_trim_7_n16(dut):
+    await trim_end(dut, "trim_pick_7_N16_speed0.54", 16, 0.54, 7)
+
+
+@cocotb.test()
+async def case_trim_0_n24(dut):
+    await trim_end(dut, "trim_pick_0_N24_speed2.22", 24, 2.22, 0)
+
+
+@cocotb.test()
+async def case_trim_7_n24(dut):
+    await trim_end(dut, "trim_pick_7_N24_speed0.80", 24, 0.80, 7)
+
+
+@cocotb.test()
+async def case_trim_preset(dut):
+    c = Case("trim_preset_no_pick")
+    # search start with PRE_TRIM.EN: the band search on trim 5, no pick
+    h = await new_harness(dut)
+    await h.write(A_PTRIM, PTRIM_EN | 5)
+    c.check("PRE_TRIM reads back", await h.read(A_PTRIM) == PTRIM_EN | 5)
+    t = await start_and_lock(h, c, 23, 786432, tag=", search start on trim 5")
+    k0 = h.k_commit
+    c.check("no pick", pick_span(h, k0) is None)
+    c.check("trim 5 from the commit to the lock", all(r[10] == 5 for r in h.log[k0:]),
+            f"trims {sorted({r[10] for r in h.log[k0:]})}")
+    tune = await h.read(A_TUNE)
+    c.check("TUNE.TRIM reads 5", (tune >> 16) & 7 == 5, f"{(tune >> 16) & 7}")
+    # preset start: band, fine and trim from the registers, at trim 2
+    h = await new_harness(dut)
+    n = 20.5 + 2**-6
+    f = n * h.pl.f_ref
+    trim = 2
+    ft = lambda b, k: h.pl.freq_code(b, k) * h.pl.trim_ratio[trim] / h.pl.trim_ratio[h.pl.trim_ref]  # noqa: E731
+    band = min(range(32), key=lambda b: abs(ft(b, 128) - f))
+    fine = min(range(256), key=lambda k: abs(ft(band, k) - f))
+    for a, v in ((A_PTRIM, trim), (A_PBAND, band), (A_PFINE, fine), (A_PINTEG, fine),
+                 (A_PKHAT, round(true_khat(h, n) * 65536)), (A_NINT, 20), (A_FRAC, 2**19 + 2**14)):
+        await h.write(a, v)
+    await h.write(A_CTRL, CTRL_RELOCK | CTRL_PRESET | CTRL_COMMIT)
+    k0 = len(h.log)
+    t0 = h.now
+    await h.run(int(1e-6 / h.T), until=lambda s: s.locked())
+    c.check("preset start: lock within 1 us of the commit", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    c.check("preset start: no pick, no band search", pick_span(h, k0) is None
+            and all(r[6] != S_BAND for r in h.log[k0:]))
+    c.check("preset start: trim 2 from the commit", all(r[10] == trim for r in h.log[k0:]),
+            f"trims {sorted({r[10] for r in h.log[k0:]})}")
+    await h.run(300)
+    f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+    c.check("preset start: on the channel within 0.05 %", abs(f_mean / f - 1) < 5e-4, f"{f_mean / 1e9:.6f} GHz")
+    c.done({"lock_time_us": t})
+
+
+@cocotb.test()
+async def case_trim_preset_refused(dut):
+    c = Case("trim_preset_out_of_range_refused")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(20)
+    trim0 = h.log[-1][10]
+    k_w = len(h.log)
+    for what, v in (("value 8", 8), ("value 15", 15), ("value 8 with EN", PTRIM_EN | 8), ("bit 5", 1 << 5)):
+        await h.write(A_PTRIM, v)
+        st = await h.read(A_STATUS)
+        c.check(f"PRE_TRIM {what}: refused with the write-error bit", st & ST_WR_ERR, f"status {st:#x}")
+        pre = await h.read(A_PTRIM)
+        c.check(f"PRE_TRIM {what}: preset kept", pre == 4, f"reads {pre:#x}")
+        await h.write(A_STATUS, ST_WR_ERR)
+    c.check("running trim kept, lock kept", all(r[10] == trim0 and r[2] for r in h.log[k_w:]),
+            f"trim {trim0}")
+    # a relock picks again, untouched by the refused writes
+    await h.write(A_CTRL, CTRL_RELOCK | CTRL_COMMIT)
+    k0 = len(h.log)
+    t0 = h.now
+    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
+    c.check("commit after the refusals: lock within 3 us", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    got = check_pick(c, h, 23.75, k0, ", after the refusals")
+    c.check("the same trim picked again", got == trim0, f"{got} vs {trim0}")
+    c.done()
+
+
+@cocotb.test()
+async def case_commit_restarts_pick(dut):
+    c = Case("commit_restarts_the_trim_pick")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 16, 0)
+    t16 = check_pick(c, h, 16.0, h.k_commit, ", N = 16")
+    await h.run(50)
+    await h.set_channel(24, 0)
+    k0 = h.k_commit
+    t0 = h.now
+    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
+    t_relock = (h.now - t0) * 1e6
+    c.check("relock on 24.0 within 3 us of the commit", h.locked(), f"{t_relock:.3f} us")
+    t24 = check_pick(c, h, 24.0, k0, ", N = 24 after the commit")
+    c.check("the trim moved up with the channel", t24 is not None and t16 is not None and t24 > t16,
+            f"{t16} -> {t24}")
+    await h.run(300)
+    f_mean = sum(h.pl.freq(r[5], r[4]) for r in h.log[-256:]) / 256
+    c.check("on 6.0 GHz within 0.05 %", abs(f_mean / 6e9 - 1) < 5e-4, f"{f_mean / 1e9:.6f} GHz")
+    rel_follows_state(c, h)
+    c.done({"relock_us": t_relock})
+
+
 # ---- cases -----------------------------------------------------------------------------------------
 async def startup(dut, name, n_int, frac):
     c = Case(name)
@@ -257,8 +453,11 @@ async def startup(dut, name, n_int, frac):
             cal_khat = (await h.read(A_KHAT)) / 65536.0
     t_lock = h.now * 1e6
     c.check("lock flag within 3 us of reset", h.locked(), f"{t_lock:.3f} us")
-    c.check("band search within 0.6 us", band_end is not None and band_end <= 0.6e-6 + 4 * h.T,
-            f"{(band_end or 0) * 1e6:.3f} us")
+    pick = pick_span(h, h.k_commit)
+    c.check("band search within 0.6 us of the trim pick's end", band_end is not None and pick is not None
+            and band_end - h.log[pick[1]][1] <= 0.6e-6 + 4 * h.T,
+            f"{(band_end - h.log[pick[1]][1]) * 1e6 if band_end and pick else 0:.3f} us")
+    check_pick(c, h, n, h.k_commit)
     kt = true_khat(h, n)
     c.check("k_hat within 2 % after cal", cal_khat is not None and abs(cal_khat / kt - 1) <= 0.02,
             f"{cal_khat} vs {kt:.5f}")
@@ -274,7 +473,8 @@ async def startup(dut, name, n_int, frac):
     c.check("lock held to the end", all(r[2] for r in h.log[-2000:]))
     rel_cycle = search_release(c, h, 0, "reset")
     rel_follows_state(c, h)
-    c.done({"lock_time_us": t_lock if h.locked() else None, "rel_cycle": rel_cycle})
+    c.done({"lock_time_us": t_lock if h.locked() else None, "rel_cycle": rel_cycle,
+            "pick_cycles": pick[1] - pick[0] + 1 if pick else None})
     trace = os.environ.get("LOGIC_TRACE")
     if trace:
         with open(trace, "w") as f:
@@ -375,6 +575,7 @@ async def case_loss_and_relock(dut):
     c.check("dco_rel high from the first lock to the relock's band search",
             k_search is not None and all(r[8] for r in h.log[k_search - 50:k_search]))
     search_release(c, h, k_search if k_search is not None else len(h.log), "the relock")
+    check_pick(c, h, 23.75, k_search if k_search is not None else len(h.log), ", the relock")
     await h.write(A_STATUS, ST_LOL)
     st = await h.read(A_STATUS)
     c.check("status bit cleared by writing 1", not st & ST_LOL)

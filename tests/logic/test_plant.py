@@ -140,3 +140,46 @@ def test_bad_release_parameters_fail():
                    ("dco_filter_tau_s", math.inf), ("dco_filter_tau_s", None)):
         with pytest.raises(ValueError):
             plant.Plant(dict(PARAMS, **{key: v}))
+
+
+def test_trim_scales_by_its_ratio():
+    pl = plant.Plant(PARAMS)
+    assert pl.trim == plant.TRIM_REF and pl.freq(0, 0) == 4e9
+    pl.set_trim(0, 0.0)
+    pl.t = 1e-6
+    assert pl.freq(0, 0) == pytest.approx(4e9 / plant.TRIM_RATIO[plant.TRIM_REF], rel=1e-12)
+    pl.set_trim(7, 1e-6)
+    pl.t = 2e-6
+    assert pl.freq(3, 255) == pytest.approx(4.555e9 * 2.685 / 1.746, rel=1e-12)
+
+
+def test_trim_settles_first_order():
+    prm = dict(PARAMS, trim_ratio=[1, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4], trim_tau_s=10e-9, trim_ref=0)
+    pl = plant.Plant(prm)
+    pl.set_trim(5, 0.0)
+    assert pl.trim_factor(0.0) == 1.0
+    assert pl.trim_factor(10e-9) == pytest.approx(2.0 - math.exp(-1), rel=1e-12)
+    pl.set_trim(0, 10e-9)                                # back before it settled: from where it stands
+    assert pl.trim_factor(10e-9) == pytest.approx(2.0 - math.exp(-1), rel=1e-12)
+    assert pl.trim_factor(20e-9) == pytest.approx(1.0 + (1.0 - math.exp(-1)) * math.exp(-1), rel=1e-12)
+
+
+def test_dco_phase_through_a_trim_step():
+    prm = dict(PARAMS, trim_ratio=[1, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4], trim_tau_s=10e-9, trim_ref=0)
+    pl = plant.Plant(prm)
+    pl.set_code(0, 0)
+    th0 = pl.theta
+    pl.set_trim(1, 0.0)
+    pl.advance(400e-9, 20)
+    # 4 GHz x (1.2 t - 0.2 tau (1 - exp(-t/tau)))
+    want = 4e9 * (1.2 * 400e-9 - 0.2 * 10e-9 * (1 - math.exp(-40)))
+    assert pl.theta - th0 == pytest.approx(want, rel=1e-5)
+    assert pl.f == pytest.approx(4.8e9, rel=1e-6)
+
+
+def test_bad_trim_parameters_fail():
+    for key, v in (("trim_ratio", [1.0] * 7), ("trim_ratio", [1.1] + [1.2] * 7), ("trim_ratio", [1.0, 0.0] + [2.0] * 6),
+                   ("trim_ratio", [1.0, math.nan] + [2.0] * 6), ("trim_tau_s", 0.0), ("trim_tau_s", math.inf),
+                   ("trim_tau_s", "13e-9"), ("trim_ref", 8), ("trim_ref", 1.0)):
+        with pytest.raises(ValueError):
+            plant.Plant(dict(PARAMS, **{key: v}))

@@ -12,11 +12,12 @@ module tb_reset;
     logic [31:0] rdata, phi;
     logic [4:0]  r, band;
     logic [7:0]  fine;
+    logic [2:0]  trim;
     logic        mmd_rst, cnt_en, tdc_cal, out_en, lock, lol, dco_rel;
 
     conrill_core dut (.ckl(ckl), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
                       .raw(raw), .q(q), .div_rt(div_rt), .r(r), .mmd_rst(mmd_rst), .cnt_en(cnt_en),
-                      .band(band), .fine(fine), .tdc_cal(tdc_cal), .out_en(out_en), .lock(lock),
+                      .band(band), .fine(fine), .trim(trim), .tdc_cal(tdc_cal), .out_en(out_en), .lock(lock),
                       .lol(lol), .dco_rel(dco_rel), .phi(phi));
 
     function automatic int unknown_bits(input logic [31:0] v, input int width);
@@ -27,7 +28,7 @@ module tb_reset;
 
     function automatic int count_all();
         return unknown_bits(rdata, 32) + unknown_bits(phi, 32) + unknown_bits(32'(r), 5) +
-               unknown_bits(32'(band), 5) + unknown_bits(32'(fine), 8) + unknown_bits(32'(mmd_rst), 1) +
+               unknown_bits(32'(band), 5) + unknown_bits(32'(fine), 8) + unknown_bits(32'(trim), 3) + unknown_bits(32'(mmd_rst), 1) +
                unknown_bits(32'(cnt_en), 1) + unknown_bits(32'(tdc_cal), 1) + unknown_bits(32'(out_en), 1) +
                unknown_bits(32'(lock), 1) + unknown_bits(32'(lol), 1) + unknown_bits(32'(dco_rel), 1);
     endfunction

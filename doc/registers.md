@@ -14,10 +14,17 @@ running channel, its lock and the staged values are kept.
 ## 2 Channel and control
 
 The channel is staged in N_INT and FRAC and takes effect only with a commit, which loads both together,
-drops LOCK and OUT_EN on the same edge and restarts the start-up sequence from the band search, whatever
-the sequencer was doing (calibration and band search included). N_INT and FRAC read back the running
-channel, not the staged one. After reset the sequencer starts by itself on the reset channel (23.75,
-5.9375 GHz).
+drops LOCK and OUT_EN on the same edge and restarts the start-up sequence from the range trim pick and the
+band search, whatever the sequencer was doing (calibration and band search included). N_INT and FRAC read
+back the running channel, not the staged one. After reset the sequencer starts by itself on the reset
+channel (23.75, 5.9375 GHz).
+
+The range trim (t2..t0 to the DCO, TUNE.TRIM) is picked before every band search, also one restarted by a
+relock: at band 18 and fine code 128 with the bias filter bypassed, three counts of 16 cycles, each after a
+24-cycle settle, keep the largest trim whose count lies below the channel's target × (1 + 1/16 + 1/128), or
+trim 0 when none does. With PRE_TRIM.EN a search start takes PRE_TRIM.VALUE instead, and a preset start
+(CTRL.PRESET) always does, as it takes PRE_BAND and PRE_FINE. A PRE_TRIM write with VALUE outside 0 to 7
+is refused, and the running trim is kept.
 
 <!-- generated table begins -->
 The table below lists every register with its reset value. It is generated from
@@ -47,10 +54,13 @@ The table below lists every register with its reset value. It is generated from
 | 0x09 | KI | 15:0 | RW | 154 | | integral gain at K_DCO,nominal, fine LSB per UI, Q8.8 (0.60) |
 | 0x0A | PHI_SET | 15:0 | RW | 6554 | | locked interval ref to div_rt as a share of T_ref, Q0.16 (400 ps) |
 | 0x0B | KDCO_NOM | 15:0 | RW | 8389 | 1 to 65535 | K_DCO,nominal / f_ref per fine LSB, Q0.20 (2 MHz at 250 MHz) |
+| 0x0C | PRE_TRIM | 3:0 VALUE | RW | 4 | 0 to 7 | preset range trim: taken by a preset start, and by a search start with EN |
+| | | 4 EN | RW | 0 | | 1: a search start (commit, relock) takes VALUE instead of picking the trim |
 | 0x10 | KHAT | 15:0 | R | 0 | | k̂ in use, Q0.16 |
 | 0x11 | GDCO | 15:0 | R | 4096 | | g_dco = K_DCO,nominal / K_DCO,measured, Q4.12 |
 | 0x12 | TUNE | 4:0 BAND | R | 16 | | DCO band |
 | | | 15:8 FINE | R | 128 | | DCO fine word |
+| | | 18:16 TRIM | R | 4 | | DCO range trim in use (picked or preset) |
 | 0x13 | PHI | 31:0 | R | | | phase error, UI, Q.16, signed |
 | 0x14 | INTEG | 31:0 | R | | | integrator, fine LSB, Q.16, signed |
 <!-- generated table ends -->
@@ -78,7 +88,7 @@ commit.
 | Code | State | What runs |
 |---|---|---|
 | 0 | IDLE | waiting for a commit (only with the bring-up option of no start after reset) |
-| 1 | BAND | band search on div_cnt: windows of 8, 8, 8, 16 and 16 cycles, then the two nearest bands at 32 |
+| 1 | BAND | range trim pick (section 2), then band search on div_cnt: windows of 8, 8, 8, 16 and 16 cycles, then the two nearest bands at 32 |
 | 2 | FEST | fine word from the last count (frequency lock) |
 | 3 | CAL | converter in cal mode; k̂ = N / cal_steps |
 | 4 | KDIV | k̂ division |
