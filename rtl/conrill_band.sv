@@ -5,7 +5,7 @@
 // holds fine = 128 and the bias filter bypassed through the search): three steps of successive
 // approximation from trim 4 keep the largest trim whose 16-cycle count lies below the target
 // x (1 + 1/16 + 1/128), else 0. Each step waits TRIM_SETTLE cycles for the bias (13 ns at tt), so the
-// pick takes 3 x 43 = 129 cycles, and 24 more before the search when its last step drops the trim.
+// pick takes 3 x 42 = 126 cycles, and 24 more before the search when its last step drops the trim.
 `timescale 1ps/1fs
 
 module conrill_band (

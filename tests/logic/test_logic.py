@@ -474,7 +474,7 @@ async def startup(dut, name, n_int, frac):
     rel_cycle = search_release(c, h, 0, "reset")
     rel_follows_state(c, h)
     c.done({"lock_time_us": t_lock if h.locked() else None, "rel_cycle": rel_cycle,
-            "pick_cycles": pick[1] - pick[0] + 1 if pick else None})
+            "pick_cycles": pick[1] - pick[0] + 1 if pick else None, "trim": h.log[-1][10]})
     trace = os.environ.get("LOGIC_TRACE")
     if trace:
         with open(trace, "w") as f:
@@ -779,6 +779,7 @@ async def case_acq_fail(dut):
     h = await new_harness(dut)
     await h.set_channel(23, 786432)
     await h.run(600, until=lambda s: s.log[-1][6] == 9)
+    t_rel = h.now                           # the MMD's release: REL ends on it
     h.pl.noise = 300e-12                    # converter noise far beyond the lock threshold
     fails = []
     seen_lock = False
@@ -790,8 +791,8 @@ async def case_acq_fail(dut):
         if h.log[-1][6] == S_FAIL:
             break
     st = await h.read(A_STATUS)
-    c.check("acq_fail set within 4 us of the release", fails and fails[0] < 1.5e-6 + 4.1e-6,
-            f"{[round(t * 1e6, 3) for t in fails]} us")
+    c.check("acq_fail set within 4 us of the release", fails and fails[0] < t_rel + 4.1e-6,
+            f"{[round(t * 1e6, 3) for t in fails]} us, release at {t_rel * 1e6:.3f} us")
     c.check("one retry, then stopped", len(fails) == 2 and (st >> 8) & 15 == S_FAIL and st & ST_ACQ_FAIL,
             f"{len(fails)} failures, state {(st >> 8) & 15}")
     c.check("lock never raised", not seen_lock)

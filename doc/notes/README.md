@@ -64,6 +64,7 @@ for each note.
 | [logic-stage1-decode-24.md](logic-stage1-decode-24.md) | logic | Behavioural loop: lock lost at N = 24 − 2⁻⁶ with the stage-1 decode (open) |
 | [logic-startup.md](logic-startup.md) | logic | Logic: start-up, calibration and supervision, as built and as measured |
 | [logic-supply-step.md](logic-supply-step.md) | logic | Supply step in lock: the behavioural loop recovers with the present integrator rule |
+| [logic-trim-pick.md](logic-trim-pick.md) | logic | The range trim pick before the band search: rule, cycles, cases |
 | [loop-cost.md](loop-cost.md) | loop bench | loop bench: Newton iterations, not steps, set the cost |
 | [loop-operating-point.md](loop-operating-point.md) | loop bench | loop bench: no operating point for the whole transistor loop |
 | [loop-wire2-lock.md](loop-wire2-lock.md) | loop bench | loop: no lock flag at tt with doubled wire loads |

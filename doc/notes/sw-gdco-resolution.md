@@ -18,6 +18,15 @@ the worst case to about 0.45 %, for 160 ns more start-up (lock at about 1.84 µs
 converter's second stage, once it cancels the first stage's error, would do the same without the longer
 legs. The test keeps seed 1 and lists seed 19 (20.5 + 2⁻⁶, +1.33 %) as a strict expected failure.
 
+**With the trim pick.** The pick before the band search (logic-trim-pick.md) moves every later read in
+time and sets the trim by channel: 3 at 16 + 2⁻⁶, 4 at 20.5 + 2⁻⁶, 6 at 23.75 on the cycle plant's
+defaults. A lower trim lowers K_DCO and with it the ramps' difference (about 160 steps at trim 3), so one
+step is about 0.62 % of g_dco there. Over plant seeds 1 to 40 (`BRINGUP_SEEDS=1,...,40 python3 -m pytest
+-q tests/test_bringup.py` on the working tree of the trim pick) 9 of the 120 read-backs lie outside 1 %:
++1.17 % at 16 + 2⁻⁶ (seeds 3, 5, 20, 23, 26 and 32, one level) and +1.41 to +1.63 % at 20.5 + 2⁻⁶ (seeds
+25, 21 and 17). Seed 19 now reads +0.78 %, so its strict expected failure passed; the listed miss is now
+seed 17 (20.5 + 2⁻⁶, +1.63 %), the worst of the scan. The fix above still stands open.
+
 **Attempt 1 (not landed).** Each leg's phase taken as the sum of the reads at cycles 13 to 16 less the sum
 at cycles 4 to 7 (four reads at each end, 9 intervals between their centres; the legs keep the
 architecture's 16 cycles), with any saturated read among the eight voiding the leg. Over plant seeds 1 to
