@@ -17,7 +17,8 @@ PRE_FINE. A PRE_TRIM write with VALUE above 7 is refused with WR_ERR and changes
 (N = 23.75 and 24 − 2⁻⁶) in the logic bench; the band search itself still takes 0.56 µs after the pick.
 The pick adds eight flops (the trim, its partial result, a phase and a settle flag) and a threshold
 adder to the band search block; the counter, the gate and the target are the search's own. `make
-rtl-synth` reads 27,456 cells for the whole logic with the pick.
+rtl-synth` reads 27,456 cells for the whole logic with the pick, against 26,817 for the RTL of commit
+8214836 through the same yosys command (+639, 2.4 %; generic cells, not the flow's ASAP7 mapping).
 
 **Plant.** `model/plant.py` scales its tuning table (measured at `trim_ref`, default 4) by
 `trim_ratio[trim] / trim_ratio[trim_ref]`, with `trim_ratio` defaulting to the header's ratios at 5 kΩ
