@@ -22,12 +22,14 @@ CHANNELS = {"16+2^-6": "16:16384", "20.5+2^-6": "20:540672", "23.75": "23:786432
 SEEDS = [int(s) for s in os.environ.get("BRINGUP_SEEDS", "1").split(",")]
 LOCKS = [(name, seed) for seed in SEEDS for name in CHANNELS]
 CASES = [{"name": f"lock_{name}_seed{seed}", "args": [CHANNELS[name]], "seed": seed} for name, seed in LOCKS] + [
-    {"name": "gdco_seed19", "args": ["20:540672"], "seed": 19},
+    {"name": "gdco_seed17", "args": ["20:540672"], "seed": 17},
     {"name": "refused_commit", "args": ["20:540672", "24:1"]},     # 24 + 2^-20 lies above 24.0
     {"name": "refused_n_int", "args": ["23:786432", "25:0"]},
     {"name": "timeout", "args": ["--polls", "100", "23:786432"]},
     {"name": "cal_fail", "args": ["23:786432"], "plant": {"tdc_stuck": True}},
     {"name": "acq_fail", "args": ["23:786432"], "acq_noise_s": 300e-12},
+    {"name": "trim_preset", "args": ["--trim", "5", "23:786432"]},
+    {"name": "trim_refused", "args": ["23:786432", "--trim", "9", "20:540672"]},
 ]
 EXIT = {"refused": 3, "timeout": 4, "cal_fail": 5, "acq_fail": 6}
 
@@ -89,10 +91,11 @@ def test_lock_and_read_back(runs, name, seed):
 
 
 # Listed miss: g_dco is measured from four stage-1 reads over legs of 12 cycles, whose difference resolves one
-# converter step in about 180 (0.55 %); at plant seed 19 the read-back is 1.33 % high (doc/notes/sw-gdco-resolution.md).
-@pytest.mark.xfail(strict=True, reason="g_dco resolution of the K_DCO legs, 1.33 % at seed 19")
-def test_gdco_within_one_percent_at_seed_19(runs):
-    row = case(runs, "gdco_seed19")
+# converter step in about 160 to 180 (0.55 to 0.62 %); at plant seed 17 the read-back is 1.63 % high
+# (doc/notes/sw-gdco-resolution.md; seed 19, listed before the trim pick, now reads +0.78 %).
+@pytest.mark.xfail(strict=True, reason="g_dco resolution of the K_DCO legs, 1.63 % at seed 17")
+def test_gdco_within_one_percent_at_seed_17(runs):
+    row = case(runs, "gdco_seed17")
     fig = figures(row["stdout"])
     assert row["rc"] == 0, row["stderr"]
     g_dco = int(fig["g_dco_q12"]) / 2**12
@@ -128,3 +131,26 @@ def test_acq_fail_after_one_retry(runs):
     fig = figures(row["stdout"])
     assert row["rc"] == EXIT["acq_fail"], row["stderr"]
     assert fig.get("acq_retry") == "1" and "ACQ_FAIL" in row["stderr"] and "STATE FAIL" in row["stderr"]
+
+
+def test_trim_read_back_after_the_pick(runs):
+    row = case(runs, f"lock_23.75_seed{SEEDS[0]}")
+    assert row["rc"] == 0 and 0 <= int(figures(row["stdout"])["trim"]) <= 7
+
+
+def test_trim_preset(runs):
+    row = case(runs, "trim_preset")
+    fig = figures(row["stdout"])
+    assert row["rc"] == 0, row["stderr"]
+    assert fig["trim_preset"] == "5" and fig["trim"] == "5" and row["lock"] == 1
+    k_hat = int(fig["k_hat_q16"]) / 2**16
+    assert abs(k_hat / row["truth"]["k_hat"] - 1) <= KHAT_TOL
+
+
+def test_trim_preset_out_of_range_refused(runs):
+    row = case(runs, "trim_refused")
+    fig = figures(row["stdout"])
+    assert row["rc"] == EXIT["refused"], row["stderr"]
+    assert "WR_ERR" in fig["refused_status"] and "trim preset 9 refused" in row["stderr"]
+    assert "kept" in row["stderr"] and fig["running_trim"] == fig["trim"]     # the one picked at 23.75
+    assert row["running"] == [23, 786432] and row["lock"] == 1
