@@ -89,9 +89,10 @@ def pwl(points, vdd):
     return "PWL(" + " ".join(out) + ")"
 
 
-def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=False, *, filter_ic):
-    """segments: [(band, code, t_start, t_end)]; filter_ic: vb's start (benches/lib/dcobias.py, start_ic).
-    Returns deck text and measure names."""
+def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=False, *, filter_ic,
+         trim=dcobias.TRIM_PRESET):
+    """segments: [(band, code, t_start, t_end)]; filter_ic: vb's start (benches/lib/dcobias.py, start_ic,
+    at the same trim); trim: the range trim held. Returns deck text and measure names."""
     lines = ["* Conrill dco bench: stepped band and fine codes, one transient", ngrun.header_includes(),
              f".include {ROOT}/analog/dco.sp"]
     # power-up from 0 V (no operating point: see doc/notes/dco-op-convergence.md); en follows vdd
@@ -104,7 +105,7 @@ def deck(segments, vdd, ncyc, extra_meas="", tran_end=None, maxstep=None, edges=
         pts = [(s[2], (s[1] >> k) & 1) for s in segments]
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
     # bias filters released and settled, as in lock (benches/lib/dcobias.py)
-    lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
+    lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic, trim=trim)
     lines.append("Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 ckv vdd 0 dco")
     lines.append(f"Cl ckv 0 {CLOAD}")
     lines.append(".option method=trap")

@@ -50,6 +50,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches", "lib"))
 sys.path.insert(0, os.path.join(ROOT, "benches", "behav"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dcobias  # noqa: E402
+import dcotrim  # noqa: E402
 import ngrun  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 import loop_lz  # noqa: E402
@@ -320,14 +321,15 @@ def fine_fit(segs, figs, ncyc):
     return fk, kdco
 
 
-def dco_run(work, vdd, cost):
-    """Band and fine word for the channel, and K_DCO: the dco bench's decks at the loop's step."""
+def dco_run(work, vdd, cost, trim=dcobias.TRIM_PRESET):
+    """Band and fine word for the channel, and K_DCO: the dco bench's decks at the loop's step, at range
+    trim `trim`."""
     speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
     segs, t_end = dcobench.schedule([(b, 128) for b in SWEEP_BANDS], dcobench.NCYC,
                                     dcobench.WARM_SWEEP, speed)
-    filter_ic = dcobias.start_ic(work, vdd, cost)
+    filter_ic = dcobias.start_ic(work, vdd, cost, trim=trim)
     text, names = dcobench.deck(segs, vdd, dcobench.NCYC, tran_end=t_end + dcobench.TAIL,
-                                maxstep=MAXSTEP, filter_ic=filter_ic)
+                                maxstep=MAXSTEP, filter_ic=filter_ic, trim=trim)
     figs, dev, it, _ = ngrun.run(text, work, "dco_bands", want=names)
     cost.add(dev, it)
     dcobench.check_windows(segs, names, figs)
@@ -348,7 +350,7 @@ def dco_run(work, vdd, cost):
              (band, codes[1], t_a, t_a + FIT_WAIT),                    # the step's tail: not timed
              (band, codes[1], t_a + FIT_WAIT, t_a + FIT_WAIT + w1)]
     text2, names2 = dcobench.deck(segs2, vdd, dcobench.NCYC_DETAIL, tran_end=segs2[-1][3] + dcobench.TAIL,
-                                  maxstep=MAXSTEP, edges=True, filter_ic=filter_ic)
+                                  maxstep=MAXSTEP, edges=True, filter_ic=filter_ic, trim=trim)
     figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_fine", want=names2)
     cost.add(dev2, it2)
     fk, kdco = fine_fit(segs2, figs2, dcobench.NCYC_DETAIL)
@@ -360,7 +362,7 @@ def dco_run(work, vdd, cost):
 
 #---- step 3: the loop ----------------------------------------------------------
 
-def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, filter_ic):
+def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, filter_ic, trim):
     kp, ki = loop_lz.gains_q88(kdco)
     phiset = q(PHI_SET_S * F_CH, 16)
     args = [vvp, f"+band={band}", f"+fine={fine0}", f"+integ={fine0}", f"+khat={khat}", f"+kp={kp}",
@@ -377,7 +379,7 @@ def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, filter_ic):
         f"Vref ref_in 0 sin(0.35 0.15 {F_REF:.6g} 0 0 0)",
         f"Ven en_dco 0 PWL(0 0 {t_en:.6e} 0 {t_en + EDGE:.6e} {vdd:.4f})",
         f"Vrst rst_n 0 PWL(0 0 {T_RST:.6e} 0 {T_RST + EDGE:.6e} {vdd:.4f})",
-    ] + tworun.loop_core(vdd, sim_args, filter_ic) + [
+    ] + tworun.loop_core(vdd, sim_args, filter_ic, trim) + [
         OPTIONS,
         f".tran {MAXSTEP:.3e} {T_CAP:.6e} 0 {MAXSTEP:.3e} uic",
         ".control",
@@ -404,7 +406,7 @@ def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, filter_ic):
     return "\n".join(lines) + "\n"
 
 
-def loop_run(work, vdd, band, fine0, kdco, khat, cost):
+def loop_run(work, vdd, band, fine0, kdco, khat, trim, cost):
     vvp = os.path.join(ROOT, "build", "cosim", "conrill_cosim.vvp")
     subprocess.run(["make", "-s", "-f", os.path.join(ROOT, "benches/cosim/Makefile"), vvp],
                    check=True, stdout=sys.stderr)
@@ -412,7 +414,8 @@ def loop_run(work, vdd, band, fine0, kdco, khat, cost):
         raise ngrun.BenchError(f"{vvp} was not built")
     rng = random.Random(SEED)
     t_en = 1e-9 + rng.random() * T_REF
-    text = loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, dcobias.start_ic(work, vdd, cost, t_en=t_en))
+    text = loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp,
+                     dcobias.start_ic(work, vdd, cost, t_en=t_en, trim=trim), trim)
     figs, dev, it, _ = ngrun.run(text, work, "loop", want=["t_flag", "t_last"])
     cost.add(dev, it)
     return figs
@@ -461,15 +464,18 @@ def main_full():
         cost = ngrun.Cost()
         step_s, cal_steps = cal_run(work, vdd, cost)
         khat = q(step_s * F_CH, 16)
-        band, fine0, kdco, fk = dco_run(work, vdd, cost)
+        centre = dcotrim.CentreFreq(work, vdd, cost)
+        trim = centre.pick(F_CH / 1e9)
+        band, fine0, kdco, fk = dco_run(work, vdd, cost, trim)
         c_fit = min(fk)
-        figs = loop_run(work, vdd, band, fine0, kdco, khat, cost)
+        figs = loop_run(work, vdd, band, fine0, kdco, khat, trim, cost)
         r = assess(work, vdd, khat, step_s, figs["t_last"])
     except (ngrun.BenchError, subprocess.CalledProcessError) as e:
         ngrun.fail(str(e))
     print(f"tdc_step_ps = {step_s * 1e12:.3f}")
     print(f"cal_steps = {sum(cal_steps) / len(cal_steps):.2f}")
     print(f"khat = {khat}")
+    tworun.print_trim(trim, centre.f)
     print(f"band = {band}")
     print(f"fine0 = {fine0}")
     print(f"kdco_mhz_per_lsb = {kdco / 1e6:.4f}")

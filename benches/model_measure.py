@@ -489,8 +489,9 @@ def dco_noise_deck(vdd, band, phases, bias, h):
 HEADER_SP = os.path.join(ROOT, "analog", "dco_header.sp")
 RING_INSTANCES = ("xring", "xbank", "xtap")
 HEADER_SECTIONS = {
-    "enable": "bias_reference", "beta-multiplier reference": "bias_reference",
-    "start-up": "bias_reference", "off state": "bias_reference", "base bias replica": "bias_reference",
+    "enable": "bias_reference", "reference": "bias_reference",
+    "start-up": "bias_reference", "off state": "bias_reference",
+    "base bias replica and range trim": "bias_reference",
     "base filter": "filter",
     "base cell": "base_cell",
     "cascode bias": "cascode",

@@ -25,7 +25,7 @@ HEADER = """\
 .subckt dco_header vdd vv en f0 f1 f2 f3 f4 f5 f6 f7 vss
 *---- enable --------------------------------------------------------------------
 Nenp enb en vdd vdd pmos_rvt l=20n nfin=1
-*---- beta-multiplier reference -------------------------------------------------
+*---- reference -----------------------------------------------------------------
 Nr1a ra vr vdd vdd pmos_slvt l=40n nfin=20
 Rr   rs vss '1.75k*rscale'
 *---- base filter ---------------------------------------------------------------
@@ -243,7 +243,9 @@ def test_header_groups_from_section_titles(tmp_path):
 def test_the_project_header_maps():
     # every device of analog/dco_header.sp stands under a known title
     g = mm.header_groups()
-    assert g["nr1a"] == "bias_reference" and g["rr"] == "bias_reference"
+    assert g["nr1"] == "bias_reference" and g["nm1"] == "bias_reference" and g["rr"] == "bias_reference"
+    assert all(g[d] == "bias_reference" for d in ("nqd", "npa", "nsa", "nsf", "nwz"))
+    assert g["rfl"] == "filter" and g["nba"] == "base_cell" and g["rcf"] == "cascode"
     assert all(v is None for k, v in g.items() if k.startswith("cw"))
     assert all(v is not None for k, v in g.items() if k[0] in "nr")
 

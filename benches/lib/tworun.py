@@ -3,12 +3,14 @@
 #-------------------------------------------------------------------------------
 """Shared by the `lock` and `loop` benches (benches/lock.py, benches/loop.py), on N = 23.75.
 
-1. fit        converter step in cal mode and the DCO at the channel (benches/loop.py's cal and dco decks:
-              the frequency at the start code, settled, and K_DCO over the 16 codes above it)
+1. fit        converter step in cal mode; the range trim the logic picks for the channel (benches/lib/
+              dcotrim.py); the DCO at the channel at that trim (benches/loop.py's cal and dco decks: the
+              frequency at the start code, settled, and K_DCO over the 16 codes above it)
 2. settle     the behavioural loop (benches/behav, the RTL through d_cosim) fitted with those figures,
               started as the transistor loop would be (preset band, fine word and k_hat), run past the
               lock flag; its state at the last ckl rising edge is the settled state (cosim_statelog.txt)
-3. transistor analog/conrill_analog.sp with the logic loaded from that state (benches/cosim, +state):
+3. transistor analog/conrill_analog.sp at the picked trim, with the logic loaded from that state
+              (benches/cosim, +state):
               MMD released, open cycles, the phase set to TARGET_UI by the bench, then CLOSED cycles
               closed (and `extra` more for the loop bench's power window)
 
@@ -34,6 +36,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "benches", "behav"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import dcobias  # noqa: E402
+import dcotrim  # noqa: E402
 import ngrun  # noqa: E402
 import loop_lz  # noqa: E402
 
@@ -287,11 +290,12 @@ WAVES = "lock_waves.txt"
 WAVE_VECS = ["v(ref)", "v(div_rt)", "v(xa.ckv)", "v(lock)", "v(out_en)", "v(mmd_rst)", "i(vdd)"]
 
 
-def loop_core(vdd, sim_args, filter_ic):
+def loop_core(vdd, sim_args, filter_ic, trim):
     """Deck lines shared by the two-run form and the whole-loop run (benches/loop.py): conrill_analog
     with its 0.5 pF load, the logic through d_cosim behind bridges at vdd/2, and the power-up .ic.
     The DCO's bias filters are held released and settled (filter_ic, benches/lib/dcobias.py): the
-    loop starts from the state the band search leaves, so the logic's dco_rel is not wired here."""
+    loop starts from the state the band search leaves, so the logic's dco_rel is not wired here; the
+    range trim is held by sources at the trim the pick found (trim)."""
     # d_cosim inputs: {rst_n, ckl, raw[20:0]}, q[9:0], then div_rt (the reference monitor's clock), most
     # significant bit first; raw = {p2[4:0], c2[3:0] (zero: no stage-2 counter), p1[4:0], c1[5:0], sgn}
     words = ([f"p2_{k}" for k in range(4, -1, -1)] + [f"p1_{k}" for k in range(4, -1, -1)]
@@ -310,7 +314,7 @@ def loop_core(vdd, sim_args, filter_ic):
         "+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 cal sgn c1_0 c1_1 c1_2 c1_3 c1_4 c1_5 p1_0 p1_1 p1_2 p1_3 p1_4",
         "+ p2_0 p2_1 p2_2 p2_3 p2_4 out_en ref div_rt vdd 0 conrill_analog",
         "Cload ckout 0 '0.5p*cscale'",
-    ] + dcobias.deck_lines("rel_dco", "xa.xdco.xhdr", vdd, filter_ic) + [
+    ] + dcobias.deck_lines("rel_dco", "xa.xdco.xhdr", vdd, filter_ic, trim=trim) + [
         "*---- logic: ckl = ref inverted; words in through bridges at vdd/2",
         f"aain [{' '.join(ana_in)}]",
         f"+ [{' '.join(dig_in)}] bin",
@@ -344,7 +348,7 @@ def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol, filter_ic):
         f"Vref ref_in 0 sin(0.35 0.15 {fit['f_ref']:.6g} 0 0 0)",
         f"Ven en_dco 0 PWL(0 0 {T_EN:.4e} 0 {T_EN + 10e-12:.4e} {vdd:.4f})",
         f"Vrst rst_n 0 PWL(0 0 {T_RSTN:.4e} 0 {T_RSTN + 10e-12:.4e} {vdd:.4f})",
-    ] + loop_core(vdd, sim_args, filter_ic) + [
+    ] + loop_core(vdd, sim_args, filter_ic, fit["trim"]) + [
         options,
         f".tran {maxstep:.3e} {t_end:.6e} 0 {maxstep:.3e} uic",
         ".control",
@@ -370,7 +374,7 @@ def transistor(work, vdd, fit, state_t_ps, state, extra, cost, maxstep, options,
     # the last closed word is captured on ckl rising NCL_CLOSE + CLOSED + extra - 1 (4k - 2 ns) and
     # traced at the ref edge 2 ns later
     t_end = 4e-9 * (NCL_CLOSE + CLOSED + extra - 1) + 0.6e-9
-    filter_ic = dcobias.start_ic(work, vdd, cost, t_en=T_EN)
+    filter_ic = dcobias.start_ic(work, vdd, cost, t_en=T_EN, trim=fit["trim"])
     for retry, step in enumerate((maxstep, maxstep * RETRY_STEP)):
         tdir = os.path.join(work, "tran" if retry == 0 else "tran_retry")
         os.makedirs(tdir, exist_ok=True)
@@ -455,12 +459,20 @@ def assess(tdir, vdd, fit, crossings, read_wrdata):
     return rc, rows, cols
 
 
+def print_trim(trim, read):
+    """The picked range trim and the centre frequencies the pick read (benches/lib/dcotrim.py)."""
+    print("* trim pick: " + ", ".join(f"trim {k} {read[k]:.4f} GHz" for k in sorted(read))
+          + f" at band {dcotrim.CENTRE_BAND}, code {dcotrim.CENTRE_CODE}")
+    print(f"trim = {trim}")
+
+
 def print_lock(fit, st, settled, rc):
     """The figures both benches print for the two-run form."""
     print("* two-run form: behavioural settling run fitted at this point, then transistor cycles")
     print(f"form = {FORM}")
     print(f"tdc_step_ps = {fit['step_s'] * 1e12:.3f}")
     print(f"khat_preset = {fit['khat']}")
+    print_trim(fit["trim"], fit["trim_ghz"])
     print(f"band = {fit['band']}")
     print(f"fine0 = {fit['fine0']}")
     print(f"kdco_mhz_per_lsb = {dco_fit(fit)['kfine'] / 1e6:.4f}")
@@ -493,8 +505,11 @@ def fit_point(work, vdd, cost):
     """The converter's step and the DCO at the channel, measured at this corner and wire load."""
     import loop
     step_s, cal_steps = loop.cal_run(work, vdd, cost)
-    band, fine0, kdco, fk = loop.dco_run(work, vdd, cost)
+    centre = dcotrim.CentreFreq(work, vdd, cost)
+    trim = centre.pick(loop.F_CH / 1e9)
+    band, fine0, kdco, fk = loop.dco_run(work, vdd, cost, trim)
     fit = {"step_s": step_s, "cal_steps": cal_steps, "khat": q16(step_s * loop.F_CH), "band": band,
+           "trim": trim, "trim_ghz": dict(centre.f),
            "fine0": fine0, "kdco": kdco, "f_codes": fk, "nint": loop.N_INT, "frac": loop.q(loop.FRAC, 20),
            "phiset": loop.q(loop.PHI_SET_S * loop.F_CH, 16), "f_ch": loop.F_CH, "f_ref": loop.F_REF}
     fit["kp"], fit["ki"] = loop_lz.gains_q88(dco_fit(fit)["kfine"])
