@@ -20,6 +20,9 @@ WARM = 12e-9                       # s from power-up: vf settles within 0.1 % by
 NCYC = 8                           # periods timed
 RAMP = 100e-12
 CLOAD = "3f"
+# nominal f against trim 0 (tt, Rr 5k): sizes each deck's step and end only, never printed
+RATIO = (1.0, 1.197, 1.383, 1.560, 1.746, 2.081, 2.396, 2.685)
+F_TOP_GHZ = 4.2                    # trim 0 at its fastest (ff_cold 4.03 GHz): 50 steps a period
 
 
 def pick(target_ghz, freq_of):
@@ -38,9 +41,10 @@ def pick(target_ghz, freq_of):
 
 
 def _deck(trim, vdd, ic, f_guess_ghz):
-    per = 1 / (f_guess_ghz * 1e9)
-    t_end = WARM + (NCYC + 3) * per * 1.6
-    step = per / 50
+    # a step sized by the slowest corner (10 ps) stopped at enb in the power-up at tt and gave a fast
+    # trim 13 points a period
+    t_end = WARM + (NCYC + 3) * 1.6 / (f_guess_ghz * 1e9 * RATIO[trim])
+    step = 1 / (50 * F_TOP_GHZ * 1e9 * RATIO[trim])
     lines = ["* Conrill trim pick: the DCO at the centre band and mid code, one trim",
              ngrun.header_includes().rstrip(), f".include {os.getcwd()}/analog/dco.sp",
              f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
