@@ -67,17 +67,49 @@ def measured(cost):
     return measure(work, vdd, cost)
 
 
+def plant_params(raw, n):
+    """The cycle plant's parameters for channel N. With trim_ratio (a plant that models the trim), the
+    table at trim 0 and the eight ratios; otherwise the table at the trim the logic picks for N."""
+    tun = raw["tuning"]
+    tr = raw.get("trims")
+    base = {"f_ref_hz": raw["f_ref_hz"], "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"],
+            "dco_release_step": raw.get("dco_release_step", 0.0), "dco_filter_tau_s": FILTER_TAU_S}
+    if tr is None:
+        return {**base, "tuning": tun}
+    if "trim_ratio" in tr:
+        s = 1.0 / tr["trim_ratio"][tr["table_trim"]]
+        base["trim_ratio"] = list(tr["trim_ratio"])
+    else:
+        k = [k for m, k in tr["channel_trim"] if abs(m - n) < 1e-9]
+        if not k:
+            raise ngrun.BenchError(f"no trim pick for N = {n}")
+        s = tr["centre_hz"][str(k[0])] / tr["centre_hz"][str(tr["table_trim"])]
+    return {**base, "tuning": {"codes": tun["codes"], "f_hz": [[s * v for v in row] for row in tun["f_hz"]]}}
+
+
+def trim_lines(raw, chans):
+    """Comment lines: the centre frequencies the trim pick read and each channel's trim."""
+    tr = raw.get("trims")
+    if tr is None:
+        return ["# trim pick: not in this parameter file"]
+    read = ", ".join(f"trim {k} {v / 1e9:.4f} GHz" for k, v in sorted(tr["centre_hz"].items(), key=lambda x: int(x[0])))
+    out = [f"# trim pick at band {tr['centre_band']}, code {tr['centre_code']}: {read}; tables measured at trim "
+           f"{tr['table_trim']}"]
+    out.append("# trim by channel: " + ", ".join(f"N {ch.n:.6f} trim {ch.trim}" for ch in chans))
+    if "trim_ratio" in tr:
+        out.append("# trim_ratio to the plant: " + " ".join(f"{v:.4f}" for v in tr["trim_ratio"]))
+    return out
+
+
 def lock_times(raw, chans):
     """lock_us for each channel from the logic's bench, or None with the reason."""
     mod = bench_module("logic")
     if mod is None or not hasattr(mod, "lock_time_us"):
         return None, "the logic's lock-time run (lock_time_us in benches/logic.py) is not in place"
     lock_time_us = mod.lock_time_us
-    plant = {"f_ref_hz": raw["f_ref_hz"], "tuning": raw["tuning"],
-             "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"],
-             "dco_release_step": raw.get("dco_release_step", 0.0), "dco_filter_tau_s": FILTER_TAU_S}
     out = []
     for seed, ch in enumerate(chans, start=1):
+        plant = plant_params(raw, ch.n_int + ch.frac / (1 << 20))
         try:
             t = lock_time_us(plant, ch.n_int, ch.frac, seed)
         except Exception as e:
@@ -136,6 +168,8 @@ def main(argv):
                 emit("lock_us", t)
             print(f"# lock_us: the bias filters' release steps f by {raw.get('dco_release_step', 0.0) * 100:+.3f} % "
                   f"(measured, the header alone), settling over an assumed {FILTER_TAU_S * 1e6:g} us (Rfl Cfl at tt)")
+        for line in trim_lines(raw, [r["channel"] for r in chans]):
+            print(line)
         emit("dco_pn_1mhz_dbc", p["dco_pn"]["l_1mhz_6ghz_dbc_hz"])
         print(dco_split_line(p["dco_pn"]))
         for r in chans:

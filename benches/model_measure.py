@@ -22,10 +22,12 @@ sys.path.insert(0, ROOT)
 import dco  # noqa: E402
 import tdc as tdcb  # noqa: E402
 import dcobias  # noqa: E402
+import dcotrim  # noqa: E402
 import ngrun  # noqa: E402
 from tdcword import ring_state  # noqa: E402
 from ngrun import BenchError  # noqa: E402
 from model.params import DCO_GROUPS  # noqa: E402
+from model.channels import SPUR_CHANNELS, F as FRAC_ONE  # noqa: E402
 
 F_REF = 250e6
 F_CHANNEL = 5.9375e9
@@ -333,15 +335,19 @@ def dco_leaves(n1="n1", n2="n2", n3="n3", vv="vv"):
 #-------------------------------------------------------------------------------
 # DCO tuning
 #-------------------------------------------------------------------------------
-def dco_tuning(work, vdd, corner, cost):
-    speed = dco.SPEED.get(corner, 0.8)
+def dco_tuning(work, vdd, corner, cost, trim, speed=None):
+    """Every band at TUNING_CODES, range trim `trim`: f (Hz), bands by codes."""
+    if speed is None:
+        speed = dco.SPEED.get(corner, 0.8)
+    # dco.f_guess_ghz is the preset trim's
+    speed *= dcotrim.RATIO[trim] / dcotrim.RATIO[dcobias.TRIM_PRESET]
     pairs = [(b, c) for b in range(NBANDS) for c in TUNING_CODES]
     ncyc = 2
     segs, t_end = dco.schedule(pairs, ncyc, WARM, speed)
     fmax = max(dco.f_guess_ghz(b, c) for b, c in pairs) * 1.1e9 * speed
     text, names = dco.deck(segs, vdd, ncyc, tran_end=t_end + dco.TAIL, maxstep=1 / (50 * fmax),
-                           filter_ic=dcobias.start_ic(work, vdd, cost))
-    figs = run(text, work, "mm_tuning", cost, want=names)
+                           filter_ic=dcobias.start_ic(work, vdd, cost, trim=trim), trim=trim)
+    figs = run(text, work, f"mm_tuning_t{trim}", cost, want=names)
     dco.check_windows(segs, names, figs)
     f = np.zeros((NBANDS, len(TUNING_CODES)))
     for (b, c, _, _), n in zip(segs, names):
@@ -366,7 +372,7 @@ def channel_band(f):
 #-------------------------------------------------------------------------------
 # DCO kicks and supply push (one transient at the channel's band, code 128)
 #-------------------------------------------------------------------------------
-def dco_dynamic(work, vdd, band, f_est, cost):
+def dco_dynamic(work, vdd, band, f_est, cost, trim):
     """Kicks of charge into n1 and vv at spread phases, then vdd with a slow ramp and two tones."""
     t_est = 1.0 / f_est
     kicks = []
@@ -390,7 +396,7 @@ def dco_dynamic(work, vdd, band, f_est, cost):
               f"Brip vrip 0 V = time < {t_tone:.8e} ? 0 : {tones}",
               f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
     # bias filters released and settled, as in lock (benches/lib/dcobias.py)
-    lines += dcobias.deck_lines("rel", "xhdr", vdd, dcobias.start_ic(work, vdd, cost))
+    lines += dcobias.deck_lines("rel", "xhdr", vdd, dcobias.start_ic(work, vdd, cost, trim=trim), trim=trim)
     lines += code_sources(band, 128, vdd) + dco_leaves() + [f"Cl ckv 0 {CLOAD}"]
     for i, (node, tk) in enumerate(kicks):
         peak = 2 * KICK_Q[node] / KICK_WIDTH          # triangle of charge q
@@ -452,7 +458,7 @@ def push_from_wave(w, records, vdd):
             fit_tones(sel["tones"], TONES, records["t_tone"], AMP))
 
 
-def dco_noise_deck(vdd, band, phases, bias, h):
+def dco_noise_deck(vdd, band, phases, bias, h, trim):
     """One .noise a phase: the ring nodes and vv held at that phase's values by voltage sources whose
     currents (the noise injected into each node) are summed with the node's sensitivity as weight.
     KLU breaks .noise: the deck asks for the sparse solver. A direct Newton start, and gmin stepping
@@ -462,7 +468,7 @@ def dco_noise_deck(vdd, band, phases, bias, h):
     lines = head("model_measure: DCO device noise at the cycle's bias points")
     lines += [".option sparse noopiter gminsteps=0 rshunt=1e9", "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
               "Vrel rel 0 {vdd}"]
-    lines += code_sources(band, 128, vdd, trim=dcobias.TRIM_PRESET)
+    lines += code_sources(band, 128, vdd, trim=trim)
     lines += dco_leaves()
     lines.append(f"Cl ckv 0 {CLOAD}")
     nodes = ("n1", "n2", "n3", "vv")
@@ -629,7 +635,7 @@ def dco_pn_read(paths, f0, header=None, offsets=OFFSETS):
     return total, by_source, share, group
 
 
-def dco_pn(work, vdd, band, cost, w, kicks):
+def dco_pn(work, vdd, band, cost, w, kicks, trim):
     sens, per, xs, bias, (lag2, lag3) = isf(w, kicks, vdd)
     f0 = 1.0 / per
     h_n1 = np.array(sens["n1"][1])
@@ -638,7 +644,7 @@ def dco_pn(work, vdd, band, cost, w, kicks):
          "n2": periodic_interp(xs - lag2, sens["n1"][0], sens["n1"][1]),
          "n3": periodic_interp(xs - lag3, sens["n1"][0], sens["n1"][1]),
          "vv": periodic_interp(xs, sens["vv"][0], sens["vv"][1])}
-    text = dco_noise_deck(vdd, band, xs, bias, h)
+    text = dco_noise_deck(vdd, band, xs, bias, h, trim)
     run(text, work, "mm_dco_noise", cost)
     paths = [os.path.join(work, f"mm_dconz_{j}.raw") for j in range(len(xs))]
     l_dbc, by_source, share, group = dco_pn_read(paths, f0)
@@ -1068,7 +1074,12 @@ def tdc_analyse(work, vdd, x, starts, n_lo):
 SOURCES = {
     "method": "measured by benches/model_measure.py at this corner and wire load (transistors); "
               "noise figures are estimates from .noise and simulated sensitivities",
-    "tuning": "every band at fine codes 0, 128, 255, two periods a segment",
+    "tuning": "every band at fine codes 0, 128, 255, two periods a segment, at the range trim the logic "
+              "picks for 5.9375 GHz (trims.table_trim); the DCO's kicks, push and noise at the same trim",
+    "trims": "the logic's trim pick on transistors (benches/lib/dcotrim.py): the DCO at band 18, code 128 "
+             "at each trim the pick reads for the channels (centre_hz); a channel picked onto another trim "
+             "uses the table scaled by the two trims' centre-band ratio; trim_ratio (for the cycle plant) "
+             "from the trims read, trim 0 read for it, the others between read ones geometrically",
     "dco_push": "band holding 5.9375 GHz, code 128: 1 MHz is the quasi-static push from one 40 ns "
                 "triangle of 5 mV peaks about vdd; 30 and 100 MHz from 5 mV tones applied together about "
                 "vdd, read after 10 ns",
@@ -1094,15 +1105,58 @@ SOURCES = {
 }
 
 
+def plant_takes_trims():
+    """Whether the cycle plant (model/plant.py) reads trim_ratio."""
+    import inspect
+    from model import plant
+    return "trim_ratio" in inspect.getsource(plant)
+
+
+def trim_picks(centre):
+    """{N: trim} the logic picks for every channel of the model (benches/lib/dcotrim.py), from one
+    CentreFreq, so that each trim is read once."""
+    return {n_int + frac / FRAC_ONE: centre.pick((n_int + frac / FRAC_ONE) * F_REF / 1e9)
+            for n_int, frac in SPUR_CHANNELS}
+
+
+def trim_ratio(read):
+    """Eight factors, trim 0 = 1, from the centre frequencies read (trim 0 among them); a trim not read
+    is the geometric mean of its neighbours, or the last step repeated at an end."""
+    if 0 not in read:
+        raise BenchError("trim ratios: trim 0 was not read")
+    f = {k: read[k] for k in read}
+    for k in range(dcotrim.TRIMS):
+        if k in f:
+            continue
+        lo = max(j for j in f if j < k)
+        hi = [j for j in f if j > k]
+        if hi:
+            hi = min(hi)
+            f[k] = f[lo] * (f[hi] / f[lo]) ** ((k - lo) / (hi - lo))
+        else:
+            below = max(j for j in f if j < lo) if any(j < lo for j in f) else None
+            if below is None:
+                raise BenchError("trim ratios: too few trims read to extend to trim 7")
+            f[k] = f[lo] * (f[lo] / f[below]) ** ((k - lo) / (lo - below))
+    return [float(f[k] / f[0]) for k in range(dcotrim.TRIMS)]
+
+
 def measure_blocks(work, vdd, cost):
-    """Everything but the converter: tuning, the DCO's push and phase noise, the buffers."""
-    f = dco_tuning(work, vdd, ngrun.env("SIGNOFF_CORNER"), cost)
+    """Everything but the converter: the trim picks, tuning, the DCO's push and phase noise, the buffers.
+    The DCO is measured at the trim the logic picks for the 5.9375 GHz channel."""
+    centre = dcotrim.CentreFreq(work, vdd, cost)
+    picks = trim_picks(centre)
+    trim = picks[F_CHANNEL / F_REF]
+    takes = plant_takes_trims()
+    if takes:
+        centre(0)
+    f = dco_tuning(work, vdd, ngrun.env("SIGNOFF_CORNER"), cost, trim)
     band = channel_band(f)
     f_mid = f[band, TUNING_CODES.index(128)]
 
-    w, kicks, records = dco_dynamic(work, vdd, band, f_mid, cost)
+    w, kicks, records = dco_dynamic(work, vdd, band, f_mid, cost, trim)
     s_dc, s_tones = push_from_wave(w, records, vdd)
-    pn, info = dco_pn(work, vdd, band, cost, w, kicks)
+    pn, info = dco_pn(work, vdd, band, cost, w, kicks, trim)
     slope_ckv = edge_slope(w[:, 0], w[:, 1], vdd / 2, WARM_DYN)
 
     delay_push, slope_ref = bufs_push(work, vdd, f_mid, cost)
@@ -1110,9 +1164,15 @@ def measure_blocks(work, vdd, cost):
               "tdc_front": slope_ref}
     f_clk = {"ref_buf": F_REF, "retime_ff": F_REF, "out_buf": f_mid}
     buf_pn, sigma = bufs_noise(work, vdd, slopes, f_clk, cost)
-    release = dcobias.released_level(work, vdd, cost)["step"]
+    release = dcobias.released_level(work, vdd, cost, trim=trim)["step"]
+    trims = {"table_trim": trim, "centre_band": dcotrim.CENTRE_BAND, "centre_code": dcotrim.CENTRE_CODE,
+             "centre_hz": {str(k): v * 1e9 for k, v in sorted(centre.f.items())},
+             "channel_trim": [[n, k] for n, k in sorted(picks.items())]}
+    if takes:
+        trims["trim_ratio"] = trim_ratio(centre.f)
     return {
         "tuning": {"codes": list(TUNING_CODES), "f_hz": f.tolist()},
+        "trims": trims,
         "dco_push": {"f_hz": [1e6] + list(TONES), "s_per_v": [abs(s_dc)] + list(s_tones)},
         "delay_push_s_per_v": delay_push,
         "dco_pn": pn,
@@ -1140,6 +1200,7 @@ def measure(work, vdd, cost):
         "corner": ngrun.env("SIGNOFF_CORNER"), "wire": float(ngrun.env("SIGNOFF_WIRE")), "vdd": vdd,
         "temp_c": float(ngrun.env("SIGNOFF_TEMP")), "f_ref_hz": F_REF,
         "tuning": blocks["tuning"],
+        "trims": blocks["trims"],
         "dco_push": blocks["dco_push"],
         "delay_push_s_per_v": blocks["delay_push_s_per_v"],
         "dco_pn": blocks["dco_pn"],

@@ -22,6 +22,19 @@ SPUR_CHANNELS = CHANNELS + [(20, F >> 10), (20, (F >> 1) + (F >> 8))]
 KDCO_SPAN = 64       # K_DCO read at the lock code +-1/4 of the range (architecture, "Logic")
 
 
+def trim_scale(params, n):
+    """(trim, factor) of channel N: the logic's pick, and the factor from the table's trim to it (the
+    two trims' measured centre-band ratio); (None, 1) where the parameters give no picks."""
+    tr = params.get("trims")
+    if tr is None:
+        return None, 1.0
+    near = [k for m, k in tr["channel_trim"] if abs(m - n) < 1e-9]
+    if not near:
+        raise ValueError(f"no trim pick for N = {n} in the parameters")
+    k = near[0]
+    return k, tr["centre_hz"][k] / tr["centre_hz"][tr["table_trim"]]
+
+
 @dataclass
 class Channel:
     n_int: int
@@ -33,30 +46,32 @@ class Channel:
     kdco_hz: float      # local gain df/dcode at code, Hz per LSB
     kdco_meas_hz: float # gain the logic measures: secant over code +-KDCO_SPAN
     curve: object       # f(code) of this band
+    trim: object = None # range trim the logic picks (None: not in the parameters)
 
     @property
     def label(self):
         return f"N={self.n:.6f}"
 
 
-def band_curve(params, band):
+def band_curve(params, band, scale=1.0):
     t = params["tuning"]
-    return PchipInterpolator(t["codes"], t["f_hz"][band])
+    return PchipInterpolator(t["codes"], scale * t["f_hz"][band])
 
 
 def select(params, n_int, frac):
     """The band and fine word a band search ends on: the band whose fine code for f is nearest mid-code."""
     n = n_int + frac / F
     f = n * params["f_ref_hz"]
+    trim, scale = trim_scale(params, n)
     t = params["tuning"]
     lo, hi = t["codes"][0], t["codes"][-1]
     mid = 0.5 * (lo + hi)
     best = None
     for b in range(t["f_hz"].shape[0]):
-        row = t["f_hz"][b]
+        row = scale * t["f_hz"][b]
         if not row[0] <= f <= row[-1]:
             continue
-        curve = band_curve(params, b)
+        curve = band_curve(params, b, scale)
         grid = np.linspace(lo, hi, 2041)
         code = float(np.interp(f, curve(grid), grid))
         if best is None or abs(code - mid) < abs(best[1] - mid):
@@ -67,4 +82,4 @@ def select(params, n_int, frac):
     kdco = float(curve(code, 1))
     c_lo, c_hi = max(lo, code - KDCO_SPAN), min(hi, code + KDCO_SPAN)
     kmeas = float((curve(c_hi) - curve(c_lo)) / (c_hi - c_lo))
-    return Channel(n_int, frac, n, f, b, code, kdco, kmeas, curve)
+    return Channel(n_int, frac, n, f, b, code, kdco, kmeas, curve, trim)

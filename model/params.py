@@ -92,6 +92,35 @@ def _dco_pn(pn, measured):
     return out
 
 
+def _trims(tr):
+    """The range trim picks: the table's trim, the centre frequencies read and each channel's trim."""
+    out = {}
+    k = _get(tr, "table_trim", "trims")
+    if isinstance(k, bool) or not isinstance(k, int) or not 0 <= k <= 7:
+        raise ParamError("trims.table_trim must be a trim 0..7")
+    out["table_trim"] = k
+    read = _get(tr, "centre_hz", "trims")
+    if not isinstance(read, dict) or not read:
+        raise ParamError("trims.centre_hz must map trims to frequencies")
+    out["centre_hz"] = {}
+    for key, v in read.items():
+        if not key.isdigit() or not 0 <= int(key) <= 7:
+            raise ParamError(f"trims.centre_hz: '{key}' is not a trim 0..7")
+        out["centre_hz"][int(key)] = _number(v, f"trims.centre_hz.{key}")
+        if out["centre_hz"][int(key)] <= 0:
+            raise ParamError(f"trims.centre_hz.{key} is not positive")
+    if k not in out["centre_hz"]:
+        raise ParamError("trims.centre_hz does not hold the table's trim")
+    out["channel_trim"] = []
+    for row in _get(tr, "channel_trim", "trims"):
+        if not isinstance(row, list) or len(row) != 2 or row[1] not in out["centre_hz"]:
+            raise ParamError(f"trims.channel_trim: {row!r} is not [N, a trim that was read]")
+        out["channel_trim"].append((_number(row[0], "trims.channel_trim N"), row[1]))
+    if "trim_ratio" in tr:
+        out["trim_ratio"] = _vector(tr["trim_ratio"], "trims.trim_ratio", n=8, positive=True)
+    return out
+
+
 def check(raw, measured=False):
     """The parameter dict as arrays, or ParamError naming the first fault. measured: the dict comes
     from the block measurements, which give every field (a file may lack the newer ones)."""
@@ -117,6 +146,8 @@ def check(raw, measured=False):
     f = np.array([_vector(r, f"tuning.f_hz[{b}]", n=len(codes), positive=True, increasing=True)
                   for b, r in enumerate(rows)])
     p["tuning"] = {"codes": codes, "f_hz": f}
+    if "trims" in raw:
+        p["trims"] = _trims(raw["trims"])
 
     # supply and delay pushes
     dp = _get(raw, "dco_push", "params")
