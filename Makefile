@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/conrill.toml
 
 .PHONY: setup loop loop-full test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full \
-        temp-ramp margins datasheet sw regmap-check flow mismatch mismatch-dnl mismatch-tdc crossings clean
+        temp-tables temp-ramp margins datasheet sw regmap-check flow mismatch mismatch-dnl mismatch-tdc crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -62,10 +62,15 @@ crossings:
 	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	done; done; exit $$rc
 
-# The model's temperature ramp after lock (outside CI): make temp-ramp [PARAMS=...]
-PARAMS ?= tests/cases/model_params_tt_measured.json
+# The DCO's tuning tables at tt, -40 and 125 C, at the trims the pick chooses for N = 16 and 24 (outside
+# CI; writes model/data/dco_tables_tt_temp.json)
+temp-tables:
+	$(PYTHON) benches/temp_tables.py
+
+# The model's temperature ramp after lock on those tables (outside CI): make temp-ramp [TABLES=...]
+TABLES ?= model/data/dco_tables_tt_temp.json
 temp-ramp:
-	$(PYTHON) -m model.temp_ramp $(PARAMS)
+	$(PYTHON) -m model.temp_ramp $(TABLES)
 
 # Margin report and the datasheet's tables from one whole run (default: the last `signoff run` here):
 # make datasheet [RUN=build/signoff/conrill] [COMMIT=abc1234 DATE=2026-12-21] [SUPERSEDED=1]

@@ -1,20 +1,33 @@
 #-------------------------------------------------------------------------------
 # temp_ramp.py  Temperature ramp after lock: fine range and band re-centring
 #-------------------------------------------------------------------------------
-# python3 -m model.temp_ramp PARAMS.json [DRIFT_PCT_PER_C]
+# python3 -m model.temp_ramp [TABLES.json]        measured tables (benches/temp_tables.py), the default
+# python3 -m model.temp_ramp PARAMS.json DRIFT    one table and an assumed drift, %/C
 #
 # Quasi-static: the ramp is slow against the loop, so the fine word sits where the frequency needs it,
-#   f_band(code) (1 + drift (T - T_params)) = N f_ref
+#   f_band(code, T) = N f_ref
+# with f_band(code, T) log-linear in T between the tables measured at -40 and 125 C (tt), at the trim the
+# logic picked at the ramp's start; the trim holds through the ramp (it is picked only before a search).
 # Loss of lock fires when the word stays within 2 % of an end (codes <= 5 or >= 250) for 128 cycles.
 # Re-centring, as rtl/conrill_seq.sv does it: a word below RECENTRE_LO or above RECENTRE_HI steps the
 # band one toward the middle and moves the integrator the other way by the band step that the search
 # measured at mid-code. Where the curves are not parallel that jump misses the new band's code; the
 # frequency error it leaves is run through the loop (hop_transient).
+#
+# Trim quantisation: the pick keeps the largest trim k with f_c(k) < N f_ref THRESHOLD (f_c: band 18,
+# code 128), so the channel lies between f_c(k) / THRESHOLD and f_c(k+1) / THRESHOLD. Each ramp runs
+# with the channel where the tables put it, and with both tables scaled (as a process shift would) so
+# that it sits at either edge of that window: 'top' is the farthest above the centre band the pick allows.
+import json
+import os
 import sys
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from . import channels, loop, params
+
+TABLES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "data", "dco_tables_tt_temp.json")
 
 DRIFT_PCT_PER_C = -0.07       # assumed ring drift (design review R10); no corner tables in hand
 LOL_CODES = 5                 # 2 % of 255
@@ -116,13 +129,125 @@ def ramp(p, n_int, frac, drift_pct=DRIFT_PCT_PER_C, temps=T_RAMP, recentre=True,
     return np.array(codes), np.array(used), lol
 
 
+def load_tables(path=TABLES):
+    """The measured tables: {temp: {trim: f_hz [band][code]}}, the centre frequencies and picks."""
+    try:
+        with open(path) as fh:
+            d = json.load(fh)
+    except FileNotFoundError:
+        raise ValueError(f"{path} is missing: make temp-tables writes it")
+    temps = [float(t) for t in d["temps_c"]]
+    if temps != [-40.0, 125.0]:
+        raise ValueError(f"{path}: tables at {temps}, -40 and 125 C expected")
+    tabs = {float(t): {int(k): np.array(v, float) for k, v in by.items()} for t, by in d["tables"].items()}
+    for t, by in tabs.items():
+        for k, f in by.items():
+            if f.shape != (32, len(d["codes"])) or not np.all(f > 0) or np.any(np.diff(f, axis=1) <= 0):
+                raise ValueError(f"{path}: the table at {t:g} C, trim {k} is not 32 rising bands")
+    return {"codes": np.array(d["codes"], float), "tabs": tabs, "f_ref_hz": d["f_ref_hz"],
+            "threshold": d["threshold"], "generated": d["generated"],
+            "centre": {float(t): {int(k): v for k, v in by.items()} for t, by in d["centre_hz"].items()},
+            "picks": {float(t): {float(n): k for n, k in by.items()} for t, by in d["picks"].items()}}
+
+
+def curves_at(tb, trim, t, scale=1.0):
+    """{band: f(code)} at temperature t: log-linear between the two tables."""
+    w = (t + 40.0) / 165.0
+    f = scale * np.exp((1 - w) * np.log(tb["tabs"][-40.0][trim]) + w * np.log(tb["tabs"][125.0][trim]))
+    return {b: PchipInterpolator(tb["codes"], f[b]) for b in range(f.shape[0])}
+
+
+def window_scales(tb, n, t0):
+    """The trim picked for N at t0, and the table scales: as measured, the channel at the window's top
+    (farthest above the centre band the pick allows) and at its bottom."""
+    k = tb["picks"][t0][n]
+    fc = tb["centre"][t0]
+    f = n * tb["f_ref_hz"]
+    out = {"as measured": 1.0}
+    if k + 1 in fc:
+        out["top"] = f * tb["threshold"] / fc[k + 1] * (1 + 1e-6)
+    if k > 0:
+        out["bottom"] = f * tb["threshold"] / fc[k] * (1 - 1e-6)
+    return k, out
+
+
+def ramp_tables(tb, n, trim, temps, scale=1.0, recentre=True, hops=None):
+    """ramp() on the measured tables. Returns codes, bands, loss of lock and the channel's place against
+    the centre band at the start (f / f_c(trim))."""
+    f = n * tb["f_ref_hz"]
+    cur = curves_at(tb, trim, temps[0], scale)
+    start = [(abs(c - 127.5), b, c) for b in cur for c in [code_for(cur[b], f)] if c is not None]
+    if not start:
+        raise ValueError(f"no band holds N = {n} at {temps[0]} C, trim {trim}")
+    _, band, _ = min(start)
+    codes, used, lol = [], [], False
+    hops = [] if hops is None else hops
+    for t in temps:
+        cur = curves_at(tb, trim, t, scale)
+        c = code_for(cur[band], f)
+        if recentre and (c is None or c < RECENTRE_LO or c > RECENTRE_HI):
+            up = (c is None and f > cur[band](255.0)) or (c is not None and c > 127.5)
+            nb = band + (1 if up else -1)
+            if nb in cur and c is not None:
+                kd_meas = (cur[band](min(255.0, c + 64)) - cur[band](max(0.0, c - 64))) / (
+                    min(255.0, c + 64) - max(0.0, c - 64))
+                jumped = c + (-1 if up else 1) * band_step_lsb(cur, band, up, kd_meas)
+                c2 = code_for(cur[nb], f)
+                if c2 is not None and 0.0 <= jumped <= 255.0:
+                    df = float(cur[nb](jumped)) - f
+                    phi = hop_transient(tb["f_ref_hz"], df, float(cur[nb](c2, 1)), kd_meas)
+                    worst, fired = lol_from_phase(phi)
+                    hops.append({"temp_c": float(t), "band": nb, "df_hz": df, "code_miss": c2 - jumped,
+                                 "peak_ui": float(np.max(np.abs(phi))), "mean16_ui": worst, "lol": fired})
+                    lol = lol or fired
+                    band, c = nb, c2
+        if c is None:
+            c = 0.0 if f < cur[band](0.0) else 255.0
+        if c <= LOL_CODES or c >= 255 - LOL_CODES:
+            lol = True
+        codes.append(c)
+        used.append(band)
+    place = f / (scale * tb["centre"][float(temps[0])][trim]) if trim in tb["centre"][float(temps[0])] else None
+    return np.array(codes), np.array(used), lol, place
+
+
+def main_tables(path):
+    tb = load_tables(path)
+    print(f"# temperature ramp after lock, model, on measured tables: {path} ({tb['generated']}); quasi-static, "
+          f"0.5 C steps, band re-centring")
+    for n in (16.0, 24.0):
+        for temps, way in ((T_RAMP, "-40 to 125 C"), (T_RAMP[::-1], "125 to -40 C")):
+            k, scales = window_scales(tb, n, float(temps[0]))
+            for where, s in scales.items():
+                for rc in (False, True):
+                    hop_list = []
+                    codes, bands, lol, place = ramp_tables(tb, n, k, temps, s, rc, hop_list)
+                    steps = int(np.count_nonzero(np.diff(bands)))
+                    text = ""
+                    if rc and hop_list:
+                        w = max(hop_list, key=lambda h: h["peak_ui"])
+                        text = (f"; worst hop {w['df_hz'] / 1e6:+.2f} MHz ({w['code_miss']:+.1f} LSB missed), "
+                                f"phase peak {w['peak_ui']:.3f} UI, 16-cycle mean {w['mean16_ui']:.3f} UI")
+                    print(f"N {n:.4f}, {way}, trim {k}, {where} (table x {s:.4f}, f / f_c "
+                          f"{'not read' if place is None else f'{place:.4f}'}), "
+                          f"{'band re-centring' if rc else 'fine range only'}: code {codes.min():.1f} to "
+                          f"{codes.max():.1f}, bands {sorted(set(bands.tolist()))}, {steps} band steps, loss of "
+                          f"lock {'fires' if lol else 'does not fire'}{text}")
+
+
 def main(argv):
-    if not 1 <= len(argv) <= 2:
-        sys.exit("usage: python3 -m model.temp_ramp PARAMS.json [DRIFT_PCT_PER_C]")
+    if len(argv) <= 1:
+        try:
+            main_tables(argv[0] if argv else TABLES)
+        except (ValueError, KeyError) as e:
+            sys.exit(f"temp_ramp: {e}")
+        return
+    if len(argv) != 2:
+        sys.exit("usage: python3 -m model.temp_ramp [TABLES.json] | PARAMS.json DRIFT_PCT_PER_C")
     p = params.load(argv[0])
-    drift = float(argv[1]) if len(argv) == 2 else DRIFT_PCT_PER_C
+    drift = float(argv[1])
     print(f"# temperature ramp after lock, model; parameters {argv[0]} ({p['corner']}, wire {p['wire']:g}); "
-          f"DCO drift {drift:+.3f} %/C ({'assumed' if len(argv) == 1 else 'given'}), quasi-static")
+          f"DCO drift {drift:+.3f} %/C (given), quasi-static")
     for n_int, frac in ((16, 0), (24, 0)):
         for temps, way in ((T_RAMP, "-40 to 125 C"), (T_RAMP[::-1], "125 to -40 C")):
             for rc in (False, True):
