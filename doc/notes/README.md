@@ -29,6 +29,7 @@ for each note.
 | [dco-supply-push-codes.md](dco-supply-push-codes.md) | DCO | DCO supply push at three codes: the sinusoids did not fit the budget, and one edge read low |
 | [dco-supply-push.md](dco-supply-push.md) | DCO | DCO header: the fast supply push was 0.45 /V at 100 MHz |
 | [dco-tap-delay.md](dco-tap-delay.md) | DCO | DCO tap: 20 ps at ss_hot against a 15 ps budget |
+| [dco-trim-pick-step.md](dco-trim-pick-step.md) | DCO (trim pick) | Design failure: the trim pick's deck stopped at enb in the power-up at tt |
 | [div-bench-cost.md](div-bench-cost.md) | divider | Divider benches: over the architecture's 60 M a point |
 | [div-cnt-charge-sharing.md](div-cnt-charge-sharing.md) | divider | div_cnt: bit 0 counted a third too many (charge sharing in a TSPC stage 1) |
 | [div-dco-measure.md](div-dco-measure.md) | divider | div bench: measuring the DCO's top and lowest frequency |
@@ -53,6 +54,7 @@ for each note.
 | [lock-phi-set-overflow.md](lock-phi-set-overflow.md) | lock bench | Design failure: the logic holds the interval at 63 ps, not at phi_set = 400 ps |
 | [lock-ss-hot-response.md](lock-ss-hot-response.md) | lock bench | Design failure: the response check missed at ss_hot |
 | [lock-two-run.md](lock-two-run.md) | lock bench | Lock on transistors in the two-run form |
+| [lock-two-run-trim.md](lock-two-run-trim.md) | lock bench | Lock and loop benches at the picked trim: figures and cost |
 | [logic-commit-mode-bits.md](logic-commit-mode-bits.md) | logic | Design failure: a preset commit started the band search |
 | [logic-cosim-lost-edge.md](logic-cosim-lost-edge.md) | logic | Design failure: d_cosim lost a DCO edge with a 1 ps output delay (and other d_cosim limits) |
 | [logic-first-cut.md](logic-first-cut.md) | logic | Logic, first cut: what is there, its interface and how it was checked |
@@ -84,7 +86,9 @@ for each note.
 | [model-measure-tdc-cal.md](model-measure-tdc-cal.md) | model | Model bench: converter cal counts disagreed by three steps |
 | [model-measure-tdc-sign.md](model-measure-tdc-sign.md) | model | Model bench: the converter's sign sticks at ss_hot, wire = 2 (mended in the converter's front) |
 | [model-tdc-err-curve.md](model-tdc-err-curve.md) | model | Model: the converter's error curve was set by read scatter |
-| [model-temp-ramp.md](model-temp-ramp.md) | model | Model: temperature ramp after lock (outside CI) |
+| [model-temp-ramp.md](model-temp-ramp.md) | model | Model: temperature ramp after lock on an assumed drift (superseded) |
+| [model-temp-ramp-measured.md](model-temp-ramp-measured.md) | model | Model: temperature ramp on tables measured at -40 and 125 C, at the picked trim and its window's edges |
+| [model-trim-pick.md](model-trim-pick.md) | model | Model bench at the picked trim: figures, and its cost over the 60 M budget |
 | [model-wire2-gain.md](model-wire2-gain.md) | model | Model: the DCO's gain, the loop and the supply push at wire = 2 |
 | [sim-cost.md](sim-cost.md) | all benches | Simulation cost of each bench (reviews R11, L8, P1) |
 | [sw-fail-reason-lag.md](sw-fail-reason-lag.md) | bring-up | Bring-up: STATUS showed FAIL with no reason bit |

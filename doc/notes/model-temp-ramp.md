@@ -1,5 +1,8 @@
 # Model: temperature ramp after lock (outside CI)
 
+Superseded by doc/notes/model-temp-ramp-measured.md (tables measured at -40 and 125 C, with the range
+trim); the assumed-drift form below now needs its drift given: `python3 -m model.temp_ramp PARAMS.json DRIFT`.
+
 `python3 -m model.temp_ramp PARAMS.json [DRIFT_PCT_PER_C]` locks at N = 16.0 and 24.0 at one end of
 −40 to 125 °C and ramps to the other, in 0.5 °C steps. The ramp is taken as slow against the loop, so the
 fine word sits where the frequency needs it. The DCO drifts −0.07 %/°C, an assumption (design review R10):
