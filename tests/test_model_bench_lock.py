@@ -41,3 +41,25 @@ def test_nan_stops_the_bench(monkeypatch):
     fake_logic(monkeypatch, lambda p, n, f, s: float("nan"))
     with pytest.raises(ngrun.BenchError):
         model_bench.lock_times(RAW, CH)
+
+
+TRIMS = {"table_trim": 5, "centre_band": 18, "centre_code": 128,
+         "centre_hz": {"2": 4.0e9, "4": 5.0e9, "5": 6.0e9}, "channel_trim": [[16.0, 2], [23.75, 5]]}
+TUNED = {"f_ref_hz": 250e6, "tuning": {"codes": [0, 128, 255], "f_hz": [[5.8e9, 6.0e9, 6.2e9]] * 32},
+         "tdc": {"step_s": 9e-12, "noise_s_rms": 2e-14}, "trims": TRIMS}
+
+
+def test_plant_table_at_the_channel_trim():
+    p = model_bench.plant_params(TUNED, 16.0)
+    assert p["tuning"]["f_hz"][0][1] == pytest.approx(4.0e9) and "trim_ratio" not in p
+    p = model_bench.plant_params(TUNED, 23.75)
+    assert p["tuning"]["f_hz"][3] == pytest.approx([5.8e9, 6.0e9, 6.2e9])
+    with pytest.raises(ngrun.BenchError):
+        model_bench.plant_params(TUNED, 20.0)
+
+
+def test_plant_table_at_trim_0_with_ratios():
+    raw = {**TUNED, "trims": {**TRIMS, "trim_ratio": [1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.4, 2.7]}}
+    p = model_bench.plant_params(raw, 16.0)
+    assert p["trim_ratio"][5] == 2.0
+    assert p["tuning"]["f_hz"][0][1] * p["trim_ratio"][5] == pytest.approx(6.0e9)

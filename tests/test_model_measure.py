@@ -324,3 +324,12 @@ def test_raw_without_noise_spectrum_fails(tmp_path):
                  "\t1\tv(out)\tvoltage\nValues:\n 0\t1e4\n\t0.5\n")
     with pytest.raises(BenchError):
         mm.read_noise(str(p))
+
+
+def test_trim_ratio_fills_unread_trims():
+    r = mm.trim_ratio({0: 3.0, 2: 4.32, 3: 4.8, 4: 5.4, 5: 6.3, 6: 7.2})
+    assert len(r) == 8 and r[0] == 1.0
+    assert r[1] == pytest.approx((4.32 / 3.0) ** 0.5)
+    assert r[7] == pytest.approx(7.2 * 7.2 / 6.3 / 3.0)
+    with pytest.raises(BenchError):
+        mm.trim_ratio({2: 4.0, 4: 5.0})

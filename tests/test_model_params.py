@@ -223,3 +223,23 @@ def test_dco_split_plot_drawn_only_with_a_split(tmp_path):
     assert out.stat().st_size > 10000
     with pytest.raises(params.ParamError, match="by_source"):
         plots.dco_split(params.check(raw()), "run X", str(tmp_path / "none.png"))
+
+
+def test_trims_scale_each_channel_to_its_trim():
+    d = raw()
+    n_a, n_b = 16.0, 23.75
+    d["trims"] = {"table_trim": 5, "centre_band": 18, "centre_code": 128,
+                  "centre_hz": {"2": 4.0e9, "5": 6.0e9}, "channel_trim": [[n_a, 2], [n_b, 5]]}
+    p = params.check(d)
+    plain = params.check(raw())
+    ch = channels.select(p, 23, 3 << 18)
+    ref = channels.select(plain, 23, 3 << 18)
+    assert ch.trim == 5 and ch.band == ref.band and ch.code == pytest.approx(ref.code)
+    ch = channels.select(p, 16, 0)
+    assert ch.trim == 2
+    assert float(ch.curve(ch.code)) == pytest.approx(4.0e9, rel=1e-6)
+    tab = plain["tuning"]["f_hz"] * (4.0 / 6.0)
+    assert float(ch.curve(128)) == pytest.approx(tab[ch.band][list(plain["tuning"]["codes"]).index(128)])
+    d["trims"]["channel_trim"] = [[n_a, 3]]
+    with pytest.raises(params.ParamError, match="channel_trim"):
+        params.check(d)
