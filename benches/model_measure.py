@@ -1078,8 +1078,8 @@ SOURCES = {
               "picks for 5.9375 GHz (trims.table_trim); the DCO's kicks, push and noise at the same trim",
     "trims": "the logic's trim pick on transistors (benches/lib/dcotrim.py): the DCO at band 18, code 128 "
              "at each trim the pick reads for the channels (centre_hz); a channel picked onto another trim "
-             "uses the table scaled by the two trims' centre-band ratio; trim_ratio (for the cycle plant) "
-             "from the trims read, trim 0 read for it, the others between read ones geometrically",
+             "uses the table scaled by the two trims' centre-band ratio; trim_ratio, only where the cycle plant "
+             "reads it, from the trims read and trim 0 (read for it), the others between read ones geometrically",
     "dco_push": "band holding 5.9375 GHz, code 128: 1 MHz is the quasi-static push from one 40 ns "
                 "triangle of 5 mV peaks about vdd; 30 and 100 MHz from 5 mV tones applied together about "
                 "vdd, read after 10 ns",
