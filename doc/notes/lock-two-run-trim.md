@@ -22,4 +22,10 @@ transistor run 99.4 M (96.9 M at trim 4, commit de9b418), the converter's cal 13
 
 **Open.** Not fixed: the pick's three decks are the new cost (see doc/notes/model-trim-pick.md for the
 candidates). Once the logic presets its own trim, the pick decks stay: the bench still has to know which
-trim to preset. The loop bench (two-run form, about 35 minutes) was not run at the picked trim.
+trim to preset.
+
+**Loop bench.** `signoff sim signoff/conrill.toml loop --corner tt --at wire=1 --out build/x_loop` (same
+working tree, about 26 minutes) picked trim 5 the same way and gave: locked = 1, step_error_pct 7.05,
+32 intervals counted with no error, phi 0.0355 UI rms and -0.0235 UI mean over the power window,
+interval error -8.99 ps mean and 9.66 ps rms (tolerances 27.0 and 34.3 ps), power 5.017 mW,
+218.1 M device evaluations (row loop_cost at most 250 M; 200 to 206 M at trim 4).
