@@ -16,6 +16,7 @@ BENCHES = os.path.join(ROOT, "benches")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(BENCHES, "lib"))
 import ngrun  # noqa: E402
+from model import plant  # noqa: E402
 from ngrun import fail  # noqa: E402
 
 from model import params as model_params  # noqa: E402
@@ -69,7 +70,8 @@ def measured(cost):
 
 def plant_params(raw, n):
     """The cycle plant's parameters for channel N. With trim_ratio (a plant that models the trim), the
-    table at trim 0 and the eight ratios; otherwise the table at the trim the logic picks for N."""
+    table at its own trim (trim_ref) and the eight ratios; otherwise the table at the trim the logic picks
+    for N."""
     tun = raw["tuning"]
     tr = raw.get("trims")
     base = {"f_ref_hz": raw["f_ref_hz"], "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"],
@@ -77,8 +79,9 @@ def plant_params(raw, n):
     if tr is None:
         return {**base, "tuning": tun}
     if "trim_ratio" in tr:
-        s = 1.0 / tr["trim_ratio"][tr["table_trim"]]
+        s = 1.0
         base["trim_ratio"] = list(tr["trim_ratio"])
+        base["trim_ref"] = tr["table_trim"]
     else:
         k = [k for m, k in tr["channel_trim"] if abs(m - n) < 1e-9]
         if not k:
@@ -167,7 +170,9 @@ def main(argv):
             for t in locks:
                 emit("lock_us", t)
             print(f"# lock_us: the bias filters' release steps f by {raw.get('dco_release_step', 0.0) * 100:+.3f} % "
-                  f"(measured, the header alone), settling over an assumed {FILTER_TAU_S * 1e6:g} us (Rfl Cfl at tt)")
+                  f"(measured, the header alone), settling over an assumed {FILTER_TAU_S * 1e6:g} us (Rfl Cfl at tt); "
+                  f"the bias settles after each trim step of the pick over an assumed {plant.TRIM_TAU_S * 1e9:g} ns "
+                  f"(the bypassed replica node at tt)")
         for line in trim_lines(raw, [r["channel"] for r in chans]):
             print(line)
         emit("dco_pn_1mhz_dbc", p["dco_pn"]["l_1mhz_6ghz_dbc_hz"])

@@ -1120,24 +1120,25 @@ def trim_picks(centre):
 
 
 def trim_ratio(read):
-    """Eight factors, trim 0 = 1, from the centre frequencies read (trim 0 among them); a trim not read
-    is the geometric mean of its neighbours, or the last step repeated at an end."""
-    if 0 not in read:
-        raise BenchError("trim ratios: trim 0 was not read")
-    f = {k: read[k] for k in read}
+    """Eight factors, trim 0 = 1, from the centre frequencies read. A trim not read is the geometric mean
+    of its neighbours, or the nearest step repeated beyond the last one read; trim 0's own value only
+    normalises, and cancels in the plant's ratio between any two trims, which for the trims read is as
+    measured."""
+    if len(read) < 2:
+        raise BenchError("trim ratios: fewer than two trims read")
+    f = dict(read)
     for k in range(dcotrim.TRIMS):
         if k in f:
             continue
-        lo = max(j for j in f if j < k)
+        lo = [j for j in f if j < k]
         hi = [j for j in f if j > k]
-        if hi:
-            hi = min(hi)
-            f[k] = f[lo] * (f[hi] / f[lo]) ** ((k - lo) / (hi - lo))
+        if lo and hi:
+            a, b = max(lo), min(hi)
+        elif hi:
+            a, b = sorted(hi)[:2]
         else:
-            below = max(j for j in f if j < lo) if any(j < lo for j in f) else None
-            if below is None:
-                raise BenchError("trim ratios: too few trims read to extend to trim 7")
-            f[k] = f[lo] * (f[lo] / f[below]) ** ((k - lo) / (lo - below))
+            b, a = sorted(lo)[-1], sorted(lo)[-2]
+        f[k] = f[a] * (f[b] / f[a]) ** ((k - a) / (b - a))
     return [float(f[k] / f[0]) for k in range(dcotrim.TRIMS)]
 
 
@@ -1148,8 +1149,6 @@ def measure_blocks(work, vdd, cost):
     picks = trim_picks(centre)
     trim = picks[F_CHANNEL / F_REF]
     takes = plant_takes_trims()
-    if takes:
-        centre(0)
     f = dco_tuning(work, vdd, ngrun.env("SIGNOFF_CORNER"), cost, trim)
     band = channel_band(f)
     f_mid = f[band, TUNING_CODES.index(128)]

@@ -58,8 +58,8 @@ def test_plant_table_at_the_channel_trim():
         model_bench.plant_params(TUNED, 20.0)
 
 
-def test_plant_table_at_trim_0_with_ratios():
+def test_plant_table_at_its_trim_with_ratios():
     raw = {**TUNED, "trims": {**TRIMS, "trim_ratio": [1.0, 1.2, 1.4, 1.6, 1.8, 2.0, 2.4, 2.7]}}
     p = model_bench.plant_params(raw, 16.0)
-    assert p["trim_ratio"][5] == 2.0
-    assert p["tuning"]["f_hz"][0][1] * p["trim_ratio"][5] == pytest.approx(6.0e9)
+    assert p["trim_ratio"][5] == 2.0 and p["trim_ref"] == TRIMS["table_trim"]
+    assert p["tuning"]["f_hz"][0][1] == pytest.approx(TUNED["tuning"]["f_hz"][0][1])

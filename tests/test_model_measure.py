@@ -331,5 +331,9 @@ def test_trim_ratio_fills_unread_trims():
     assert len(r) == 8 and r[0] == 1.0
     assert r[1] == pytest.approx((4.32 / 3.0) ** 0.5)
     assert r[7] == pytest.approx(7.2 * 7.2 / 6.3 / 3.0)
+    # trim 0 not read: extended from the two lowest, and the ratio between two trims read is as measured
+    q = mm.trim_ratio({2: 4.0, 4: 5.0, 5: 6.0})
+    assert q[0] == 1.0 and q[4] / q[2] == pytest.approx(5.0 / 4.0) and q[5] / q[4] == pytest.approx(1.2)
+    assert q[3] / q[2] == pytest.approx((5.0 / 4.0) ** 0.5)
     with pytest.raises(BenchError):
-        mm.trim_ratio({2: 4.0, 4: 5.0})
+        mm.trim_ratio({4: 5.0})
