@@ -4,8 +4,9 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/conrill.toml
+CROSSINGS_CONFIG := signoff/crossings.toml
 
-.PHONY: setup loop loop-full test pytest signoff signoff-log pending rtl-synth rtl-reset logic bench tdc-full \
+.PHONY: setup loop loop-full test pytest signoff signoff-log crossings-log pending rtl-synth rtl-reset logic bench tdc-full \
         temp-ramp margins datasheet sw regmap-check flow mismatch mismatch-dnl mismatch-tdc crossings clean
 
 setup:
@@ -53,12 +54,13 @@ mismatch-tdc:
 	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	done; exit $$rc
 
-# Each block's shortest benches once at the corner crossings (outside CI; signoff/crossings.toml)
-CROSSINGS := ss_cold ff_hot_low ss_rc_fast ff_rc_slow
+# Each block's shortest benches once at the corner crossings (outside CI; signoff/crossings.toml, whose
+# rows CI runs)
+CROSSINGS := ss_cold ff_hot ss_rc_fast ff_rc_slow
 crossings:
 	mkdir -p build/crossings
 	rc=0; for c in $(CROSSINGS); do for b in bufs dco supply divcnt; do \
-	  signoff sim signoff/crossings.toml $$b --corner $$c --at wire=1 | tee build/crossings/$$c.$$b.log; \
+	  signoff sim $(CROSSINGS_CONFIG) $$b --corner $$c --at wire=1 | tee build/crossings/$$c.$$b.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	done; done; exit $$rc
 
@@ -104,25 +106,29 @@ rtl-reset:
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "benches"); import logic; print("unknown_outputs =", logic.reset_test())'
 
 signoff:
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); rc=$$?; signoff run $(CROSSINGS_CONFIG) || rc=1; exit $$rc
 
 pending:
 	@echo "---- signoff/pending: open items ----"
 	@cat signoff/pending
 
-# The sign-off run (most of the time: the transistor loop) runs beside the unit tests and the synthesis;
-# its report is printed whole when it ends. The d_cosim builds come first, so that no two of them build
-# the same file at once.
+# The two sign-off runs (most of the time: the transistor loop) run beside the unit tests and the
+# synthesis; each report is printed whole when its run ends, and either failing fails the test. The
+# d_cosim builds come first, so that no two of them build the same file at once.
 test:
 	mkdir -p build
 	signoff lock
 	$(MAKE) --no-print-directory -f benches/cosim/Makefile
-	$(MAKE) --no-print-directory -j3 pytest rtl-synth signoff-log; rc=$$?; \
+	$(MAKE) --no-print-directory -k -j4 pytest rtl-synth signoff-log crossings-log; rc=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$rc
 
 signoff-log:
 	mkdir -p build
 	signoff run $(CONFIG) > build/signoff-run.log 2>&1; rc=$$?; cat build/signoff-run.log; exit $$rc
+
+crossings-log:
+	mkdir -p build
+	signoff run $(CROSSINGS_CONFIG) > build/crossings-run.log 2>&1; rc=$$?; cat build/crossings-run.log; exit $$rc
 
 clean:
 	rm -rf build

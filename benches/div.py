@@ -264,26 +264,26 @@ def lat_plan(nint, d_release, d_ref=0.0):
 # ---- runs ----------------------------------------------------------------------------------------------
 
 def measure_dco(work, cost, vdd):
-    """Top (b=31, f=255) and lowest (b=0, f=0) DCO frequency, run by the dco bench's deck writer."""
+    """The divider's top and lowest DCO frequency: the logic's trim picks for 4.0 and 6.0 GHz (benches/dco.py
+    Picks), band 0 fine 0 at the first and band 31 fine 255 at the second, by the dco bench's deck
+    writer; the top is the highest of that and the centre band at every trim the picks read (fast
+    corners), the lowest the lowest of band 0 and those reads."""
     try:
         import dco as dcobench
-        speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
-        segs, t_end = dcobench.schedule([(0, 0), (31, 255)], NCYC_DCO, WARM_DCO, speed)
-        filter_ic = dcobias.start_ic(work, vdd, cost)
-        text, names = dcobench.deck(segs, vdd, NCYC_DCO, tran_end=t_end + dcobench.TAIL,
-                                    maxstep=1 / (50 * 1.1e9 * speed * dcobench.f_guess_ghz(31, 255)),
-                                    filter_ic=filter_ic)
+        picks = dcobench.Picks(work, vdd, cost, ngrun.env("SIGNOFF_CORNER"))
+        t_lo, t_hi = picks.pick(dcobench.F_LOW), picks.pick(dcobench.F_HIGH)
+        if t_lo == t_hi:
+            f = dcobench.run_codes(work, vdd, cost, picks, t_hi, [(0, 0), (31, 255)], "dco", WARM_DCO, NCYC_DCO)
+        else:
+            f = dcobench.run_codes(work, vdd, cost, picks, t_lo, [(0, 0)], "dco_lo", WARM_DCO, NCYC_DCO)
+            f.update(dcobench.run_codes(work, vdd, cost, picks, t_hi, [(31, 255)], "dco_hi", WARM_DCO, NCYC_DCO))
     except ngrun.BenchError:
         raise
     except Exception as e:  # the dco bench's interface moved
         raise ngrun.BenchError(f"cannot build the DCO run from benches/dco.py: {e!r}")
-    figs, dev, it, _ = ngrun.run(text, work, "dco", want=names)
-    cost.add(dev, it)
-    dcobench.check_windows(segs, names, figs)
-    f = [NCYC_DCO / figs[n] for n in names]
-    if not all(x > 0 for x in f):
-        raise ngrun.BenchError("dco: non-positive period")
-    return f[1], f[0]
+    top = max([f[(31, 255)]] + list(picks.cf.f.values()))
+    low = min([f[(0, 0)]] + list(picks.cf.f.values()))
+    return top * 1e9, low * 1e9
 
 
 def walk_plan(f, seq):

@@ -25,11 +25,12 @@ steps and unit steps both read 1.04 to 1.14 LSB with nominal devices (tt, wire =
 CONRILL_DNL_CODES=window reads codes 120 to 136 one after the other and then the ends, with the binary
 header's 1 ns settling and warm-up, to compare the two.
 
-Band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not depend on
-the band to first order. The band is fixed: the one that holds 5.9375 GHz with nominal devices at the
-locked corner of this capacitor scale (dco bench, BAND_OF_CSCALE). A draw moves the whole range by a few
-per cent (the bias reference's pair mismatches), so in lock it may use the next band; its span is
-printed on stderr.
+Trim and band: DNL in LSB is a ratio of the header's current steps (f = I / (3 C vv)), so it does not
+depend on the band to first order. Once a run, with nominal devices, the logic's trim pick for 5.9375 GHz
+(benches/dco.py Picks: three short decks at band 18, fine 128); a pick per draw would add three decks a
+draw, so every draw runs at the nominal pick. The band is the one whose code 128 the pick's read at band
+18 puts nearest 6 GHz (dco.f_guess_ghz scaled by that read). A draw moves the whole range by a few per
+cent, so in lock it may use the next band; its span is printed on stderr.
 
 Mismatch: every DCO device's delvtrand from N(0, 15 mV / sqrt(nfin)), one value per flattened instance,
 names sorted, from python random.Random(seed), applied with alter before the run. Named draws: three at
@@ -40,8 +41,10 @@ mismatch, to compare with the dco bench's dnl_lsb.
 Printed (every figure measured in this run; a failed run, measure or check stops the bench):
   dnl_mm_lsb       one line a draw: largest |f(k+1) - f(k) - LSB| / LSB over the steps read,
                    LSB = (f(255) - f(0)) / 255 of the same draw
+  lsb_mhz          one line a draw: that LSB, MHz
   dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
   draws, band      how many draws, and the band
+  trim, fcentre_t<k>_ghz   the trim picked, and band 18, fine 128 at each trim the pick read
   devices, newton_iters, device_evals_m   cost of every draw's run
 On stderr, a line a draw: its seed, LSB, worst step and the band's span. Each step k -> k+1 in LSB goes to
 $SIGNOFF_DIR/dnl_steps.csv for benches/plot_dco.py.
@@ -58,13 +61,15 @@ import dcobias  # noqa: E402
 import ngrun  # noqa: E402
 from mismatch import SIGMA_1FIN, read_subckts, flat_devices, draw_alters  # noqa: E402,F401
 sys.path.insert(0, os.path.join(ROOT, "benches"))
+import dco as dcobench  # noqa: E402
 from dco import pwl  # noqa: E402
 
 DCO_SP = os.path.join(ROOT, "analog", "dco.sp")
 UNIT_STEPS = [(63, 64), (127, 128), (191, 192)]
 WINDOW_CODES = list(range(120, 137))
 ENDS = [255, 0]
-BAND_OF_CSCALE = {0.8: 24, 1.0: 29, 1.2: 30}
+F_CHANNEL = 5.9375      # GHz: the trim's channel
+F_BAND = 6.0            # GHz: the band nearest this at code 128
 
 RAMP = 100e-12
 # (settle after the code edge, window) a segment, seconds
@@ -185,7 +190,7 @@ def schedule(warm, reads):
     return segs, t + TAIL
 
 
-def deck(band, vdd, segments, t_end, alters, filter_ic):
+def deck(band, vdd, segments, t_end, alters, filter_ic, trim):
     lines = ["* Conrill dnl bench: fine-code staircase at a fixed band, one mismatch draw",
              ngrun.header_includes().rstrip(),
              f".include {DCO_SP}",
@@ -198,7 +203,7 @@ def deck(band, vdd, segments, t_end, alters, filter_ic):
         lines.append(f"Vf{k} f{k} 0 {pwl(pts, vdd)}")
     maxstep = 1 / (STEPS * F_MAX)
     # bias filters released and settled under this draw (benches/lib/dcobias.py, the draw's header lines)
-    lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
+    lines += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic, trim=trim)
     lines += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 ckv vdd 0 dco",
               f"Cl ckv 0 {CLOAD}",
               ".option method=trap",
@@ -236,10 +241,6 @@ def main():
     corner = ngrun.env("SIGNOFF_CORNER")
     vdd = float(ngrun.env("SIGNOFF_VDD"))
     wire = header_param("wire")
-    cscale = header_param("cscale")
-    band = next((b for c, b in BAND_OF_CSCALE.items() if abs(c - cscale) < 1e-9), None)
-    if band is None:
-        raise ngrun.BenchError(f"no band for cscale {cscale}")
     hand = os.environ.get("CONRILL_DNL_DRAWS", "").strip()
     if hand:
         seeds = parse_draws(hand)
@@ -253,6 +254,10 @@ def main():
     devs = flat_devices(read_subckts([ngrun.env("SIGNOFF_NETLIST"), DCO_SP]), "dco", "xd")
     segments, t_end = schedule(warm.get(corner, WARM_OTHER), reads)
     cost = ngrun.Cost()
+    picks = dcobench.Picks(work, vdd, cost, corner)
+    trim = picks.pick(F_CHANNEL)
+    speed = picks.speed(trim)
+    band = min(range(32), key=lambda b: abs(dcobench.f_guess_ghz(b, 128, trim) * speed - F_BAND))
     results = []
     table = ["draw,code,step_lsb"]
     for seed in seeds:
@@ -262,23 +267,28 @@ def main():
         if os.path.exists(wave):
             os.remove(wave)
         alters = draw_alters(devs, seed)
-        filter_ic = dcobias.start_ic(folder, vdd, cost, alters=alters)
-        _, ndev, iters, _ = ngrun.run(deck(band, vdd, segments, t_end, alters, filter_ic), folder, tag)
+        filter_ic = dcobias.start_ic(folder, vdd, cost, alters=alters, trim=trim)
+        _, ndev, iters, _ = ngrun.run(deck(band, vdd, segments, t_end, alters, filter_ic, trim), folder, tag)
         cost.add(ndev, iters)
         t, v = read_wave(wave)
         freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)
         worst, lsb, at = dnl(freqs, steps)
-        results.append((seed, worst))
+        results.append((seed, worst, lsb))
         table += [f"{tag},{a},{(freqs[b] - freqs[a]) / lsb:.5f}" for a, b in steps]
         print(f"dnl: {corner} wire {wire:g} {tag}: lsb {lsb / 1e6:.4f} MHz, worst step {at} -> {at + 1} "
               f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, band {band} spans {freqs[0] / 1e9:.4f} to "
               f"{freqs[255] / 1e9:.4f} GHz",
               file=sys.stderr)
 
-    for seed, worst in results:
+    for seed, worst, _ in results:
         print(f"{'dnl_nominal_lsb' if seed is None else 'dnl_mm_lsb'} = {worst:.4f}")
+    for _, _, lsb in results:
+        print(f"lsb_mhz = {lsb / 1e6:.4f}")
     print(f"draws = {len(results)}")
     print(f"band = {band}")
+    print(f"trim = {trim}")
+    for k, f in sorted(picks.cf.f.items()):
+        print(f"fcentre_t{k}_ghz = {f:.4f}")
     cost.report()
     with open(os.path.join(work, "dnl_steps.csv"), "w") as fh:
         fh.write("\n".join(table) + "\n")

@@ -1,6 +1,19 @@
 #-------------------------------------------------------------------------------
 # supply.py  DCO supply push at three fine codes
 #-------------------------------------------------------------------------------
+"""Bench `supply`: the DCO's supply push (df/f)/dV (transistors, command bench, cells dco_header
+dco_ring dco_bank dco_tap).
+
+The logic's trim pick for 5.9375 GHz first (benches/dco.py Picks, benches/lib/dcotrim.py), then, at that
+trim, a short deck over the bands whose code 128 the pick's read puts within BAND_SPAN of the channel,
+and the band nearest it. At that band, one deck: fine codes 32, 128 and 224 in turn, each with a 5 mV
+sinusoid at 100 MHz on vdd and a 10 mV step, the bias filters released and settled at the trim.
+`python3 benches/supply.py push` (signoff/crossings.toml) reads fine code 128 only.
+
+Printed: s_per_v (one line a code and frequency: 1, 10, 30 MHz from the step, 100 MHz from the
+sinusoid), the same by name, each edge's 100 MHz figure, the signed DC push, step_settle_ns,
+base_drift_pct, trim, fcentre_t<k>_ghz (band 18, fine 128 at each trim read), f_mid_ghz, band, cost.
+"""
 import cmath
 import math
 import os
@@ -14,6 +27,7 @@ import ngrun  # noqa: E402
 
 F_CHANNEL = 5.9375      # GHz
 CODES = [32, 128, 224]
+PUSH_CODES = [128]      # `push` mode (the crossings): mid code only
 F_STEP = [1e6, 10e6, 30e6]   # from the step response
 F_SINE = 100e6                # from a sinusoid: the tap's edges make the step read high here
 AMP = 5e-3                    # V, the sinusoid's amplitude
@@ -123,8 +137,8 @@ def levels(pts, vdd):
     return "PWL(" + " ".join(out) + ")"
 
 
-def deck(vsrc, bands, codes, vdd, maxstep, tstop, meas, filter_ic):
-    """bands, codes: [(t, value)] from t = 0; filter_ic: vb's start (benches/lib/dcobias.py)."""
+def deck(vsrc, bands, codes, vdd, maxstep, tstop, meas, filter_ic, trim):
+    """bands, codes: [(t, value)] from t = 0; filter_ic: vb's start at `trim` (benches/lib/dcobias.py)."""
     L = ["* Conrill supply bench", ngrun.header_includes().rstrip(), f".include {ROOT}/analog/dco.sp", vsrc,
          f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
     for k in range(5):
@@ -132,7 +146,7 @@ def deck(vsrc, bands, codes, vdd, maxstep, tstop, meas, filter_ic):
     for k in range(8):
         L.append(f"Vf{k} f{k} 0 {levels([(t, (c >> k) & 1) for t, c in codes], vdd)}")
     # bias filters released and settled, as in lock: vdd's ripple reaches vb and vc through their capacitors
-    L += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic)
+    L += dcobias.deck_lines("rel", "xd.xhdr", vdd, filter_ic, trim=trim)
     L += ["Xd en rel b0 b1 b2 b3 b4 f0 f1 f2 f3 f4 f5 f6 f7 t0 t1 t2 ckv vdd 0 dco",
           f"Cl ckv 0 {CLOAD}",
           ".option method=trap",
@@ -152,16 +166,19 @@ def edges(vdd, td, n, tag, way="fall"):
 
 # ---- runs ----------------------------------------------------------------------------------------------
 
-def find_band(work, cost, vdd, speed):
+def find_band(work, cost, vdd, picks):
+    """The logic's trim for the channel, then the band at that trim whose code 128 lies nearest it."""
     import dco as dcobench
-    guess = {b: dcobench.f_guess_ghz(b, 128) * speed for b in range(32)}
+    trim = picks.pick(F_CHANNEL)
+    speed = picks.speed(trim)
+    guess = {b: dcobench.f_guess_ghz(b, 128, trim) * speed for b in range(32)}
     cand = [b for b in range(31, -1, -1)
             if BAND_SPAN[0] * F_CHANNEL <= guess[b] <= BAND_SPAN[1] * F_CHANNEL]
     if not cand:
-        raise ngrun.BenchError("no candidate band")
+        raise ngrun.BenchError(f"no candidate band at trim {trim}")
     t, segs = WARM_BAND, []
     for b in cand:
-        d = dcobench.seg_len(b, 128, BAND_NCYC, speed)
+        d = dcobench.seg_len(b, 128, BAND_NCYC, speed, trim)
         segs.append((b, t, t + d))
         t += d
     bands = [(0.0, cand[0])] + [(t0, b) for b, t0, _ in segs[1:]]
@@ -174,7 +191,7 @@ def find_band(work, cost, vdd, speed):
         names.append(f"pb{i}")
     fmax = max(guess[b] for b in cand) * 1.1e9
     text = deck(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", bands, [(0.0, 128)], vdd, 1 / (50 * fmax),
-                t + dcobench.TAIL, meas, dcobias.start_ic(work, vdd - DV / 2, cost))
+                t + dcobench.TAIL, meas, dcobias.start_ic(work, vdd - DV / 2, cost, trim=trim), trim)
     figs, dev, it, _ = ngrun.run(text, work, "supply_band", want=names)
     cost.add(dev, it)
     f = {}
@@ -188,15 +205,15 @@ def find_band(work, cost, vdd, speed):
     if f[hi] < F_CHANNEL and hi < 31:
         raise ngrun.BenchError(f"band {hi}, the highest candidate, is below the channel: widen BAND_SPAN")
     band = min(cand, key=lambda b: abs(f[b] - F_CHANNEL))
-    return band, f[band]
+    return trim, band, f[band]
 
 
-def push_run(work, cost, vdd, band, f_mid):
+def push_run(work, cost, vdd, trim, band, f_mid, codes=CODES):
     # each code: settle, sinusoid about vdd - 5 mV, baseline, step up to vdd + 5 mV, record
     lo, hi = vdd - DV / 2, vdd + DV / 2
     t_sine = SINE_PERIODS / F_SINE
     plan, t = [], WARM
-    for i, c in enumerate(CODES):
+    for i, c in enumerate(codes):
         t_code = 0.0 if i == 0 else t
         t_sin = t if i == 0 else t + SETTLE_CODE
         t_base = t_sin + t_sine
@@ -229,7 +246,7 @@ def push_run(work, cost, vdd, band, f_mid):
     # the supply ramps to lo, so the filters start at their released levels there (the band run, which
     # only picks a band, starts from the same levels)
     text = deck(vsrc, [(0.0, band)], [(tc, c) for c, tc, _, _, _ in plan], vdd, 1 / (50 * f_mid * 1.05e9),
-                tstop, meas, dcobias.start_ic(work, lo, cost))
+                tstop, meas, dcobias.start_ic(work, lo, cost, trim=trim), trim)
     want = [n for v in names.values() for g in v for lst in g for n in lst]
     figs, dev, it, _ = ngrun.run(text, work, "supply_push", want=want)
     cost.add(dev, it)
@@ -249,16 +266,17 @@ def push_run(work, cost, vdd, band, f_mid):
     return out
 
 
-def main():
+def main(push_only=False):
+    codes = PUSH_CODES if push_only else CODES
     try:
         import dco as dcobench
         work = ngrun.env("SIGNOFF_DIR")
         vdd = float(ngrun.env("SIGNOFF_VDD"))
-        speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
         cost = ngrun.Cost()
-        band, f_mid = find_band(work, cost, vdd, speed)
-        res = push_run(work, cost, vdd, band, f_mid)
-        for c in CODES:
+        picks = dcobench.Picks(work, vdd, cost, ngrun.env("SIGNOFF_CORNER"))
+        trim, band, f_mid = find_band(work, cost, vdd, picks)
+        res = push_run(work, cost, vdd, trim, band, f_mid, codes)
+        for c in codes:
             s, g, late, drift = res[c][:4]
             if late > SETTLE_CHECK:
                 raise ngrun.BenchError(f"code {c}: step response not settled {SETTLE_CHECK * 1e9:g} ns "
@@ -269,23 +287,31 @@ def main():
         ngrun.fail(str(e))
 
     # ---- figures -----------------------------------------------------------------------------------
-    for c in CODES:
+    for c in codes:
         for v in res[c][0]:
             print(f"s_per_v = {v:.4f}")
-    for c in CODES:
+    for c in codes:
         for fr, v in zip(F_STEP + [F_SINE], res[c][0]):
             print(f"s_per_v_c{c}_{int(fr / 1e6)}mhz = {v:.4f}")
-    for c in CODES:
+    for c in codes:
         print(f"s_per_v_c{c}_100mhz_fall = {res[c][4]:.4f}")
         print(f"s_per_v_c{c}_100mhz_rise = {res[c][5]:.4f}")
-    for c in CODES:
+    for c in codes:
         print(f"s_dc_signed_c{c}_per_v = {res[c][1]:.4f}")
-    print(f"step_settle_ns = {max(res[c][2] for c in CODES) * 1e9:.2f}")
-    print(f"base_drift_pct = {max(res[c][3] for c in CODES) * 100:.2f}")
+    print(f"step_settle_ns = {max(res[c][2] for c in codes) * 1e9:.2f}")
+    print(f"base_drift_pct = {max(res[c][3] for c in codes) * 100:.2f}")
+    print(f"trim = {trim}")
+    for k, f in sorted(picks.cf.f.items()):
+        print(f"fcentre_t{k}_ghz = {f:.4f}")
     print(f"f_mid_ghz = {f_mid:.4f}")
     print(f"band = {band}")
     cost.report()
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["push"]:
+        main(push_only=True)
+    elif sys.argv[1:]:
+        ngrun.fail(f"unknown mode {' '.join(sys.argv[1:])}: none, or 'push'")
+    else:
+        main()

@@ -112,18 +112,18 @@ def start_ic(work, vdd, cost, t_en=None, ramp=100e-12, alters=(), trim=TRIM_PRES
     return out
 
 
-def precharge(work, vdd, cost):
+def precharge(work, vdd, cost, trim=TRIM_PRESET):
     """The product's fast start: the header alone with its capacitors discharged (the filtered gates at
     vdd, the reference running) and rel low for PRECHARGE_S, then released. Returns {node: distance from
     the bypassed level at the release, V}. The reference's own start (about 15 ns) is left out: a
     transient from power-up with vdd and en ramping stops on ngspice's time step at enb at ff_cold."""
-    lv = released_level(work, vdd, cost)
+    lv = released_level(work, vdd, cost, trim=trim)
     rel = f"Vrel rel 0 PWL(0 0 {PRECHARGE_S:.4e} 0 {PRECHARGE_S + 20e-12:.4e} {vdd:.4f})"
     ctl = [f"tran 1e-12 {PRECHARGE_S + T_AFTER:.4e} 0 {STEP_PRE:.3e}"] + _vsg("pre")
     ctl += [f"meas tran m_{n} find pre_{n} at={PRECHARGE_S:.4e}" for n in NODES]
     text = _header_deck("precharge through the bypass, then release", vdd, rel, ctl,
-                        ic={n: vdd for n in NODES}, powered=True)
-    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), "precharge", want=[f"m_{n}" for n in NODES])
+                        ic={n: vdd for n in NODES}, powered=True, trim=trim)
+    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), f"precharge_t{trim}", want=[f"m_{n}" for n in NODES])
     cost.add(dev, it)
     return {n: figs[f"m_{n}"] - lv["byp"][n] for n in NODES}
 

@@ -16,7 +16,8 @@ CENTRE_BAND = 18
 CENTRE_CODE = 128
 TRIMS = 8
 THRESHOLD = 1 + 1 / 16 + 1 / 128   # the logic's shift-and-add threshold, 1.0703
-WARM = 12e-9                       # s from power-up: vf settles within 0.1 % by about 10 ns (tt)
+WARM = 8e-9                        # s from power-up: f within 1 % by 5 ns, 0.35 % by 7.6 ns (tt, trim 4);
+                                   # ss_hot settles about 1.7 times slower, and the pick needs 1 %
 NCYC = 8                           # periods timed
 RAMP = 100e-12
 CLOAD = "3f"
@@ -37,10 +38,10 @@ def pick(target_ghz, freq_of):
     return lo, read
 
 
-def _deck(trim, vdd, ic, f_guess_ghz):
-    per = 1 / (f_guess_ghz * 1e9)
+def _deck(trim, vdd, ic, f_lo_ghz, f_hi_ghz):
+    per = 1 / (f_lo_ghz * 1e9)
     t_end = WARM + (NCYC + 3) * per * 1.6
-    step = per / 50
+    step = 1 / (50 * f_hi_ghz * 1e9)
     lines = ["* Conrill trim pick: the DCO at the centre band and mid code, one trim",
              ngrun.header_includes().rstrip(), f".include {os.getcwd()}/analog/dco.sp",
              f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
@@ -60,13 +61,15 @@ class CentreFreq:
 
     def __init__(self, work, vdd, cost, alters=(), f_guess_ghz=2.0):
         self.work, self.vdd, self.cost, self.alters = work, vdd, cost, tuple(alters)
-        self.f_guess = f_guess_ghz     # lowest expected: sizes the run's end, never printed
+        # (lowest, highest) expected at a trim, GHz, or a function of the trim giving them: the lowest
+        # sizes the run's end, the highest its step; never printed
+        self.f_guess = f_guess_ghz if callable(f_guess_ghz) else (lambda trim: (f_guess_ghz, 4 * f_guess_ghz))
         self.f = {}
 
     def __call__(self, trim):
         if trim not in self.f:
             ic = dcobias.start_ic(self.work, self.vdd, self.cost, alters=self.alters, trim=trim)
-            text = _deck(trim, self.vdd, ic, self.f_guess)
+            text = _deck(trim, self.vdd, ic, *self.f_guess(trim))
             if self.alters:
                 text = text.replace(".control\nrun", ".control\n" + "\n".join(self.alters) + "\nrun")
             figs, dev, it, _ = ngrun.run(text, os.path.join(self.work, "trim"), f"centre_t{trim}", want=["q"])
