@@ -68,9 +68,18 @@ NCYC = 4                # periods timed a segment in the sweep
 NCYC_DETAIL = 16        # periods a code in the detail run: the period is the least-squares slope of
                         # its last 16 edge times, which averages the edges' interpolation error
 RAMP = 100e-12          # s, vdd and en ramp from 0 V at the start of every run (a power-up)
-WARM_SWEEP = 20e-9      # s from power-up to the first segment: f within 0.1 % by about 21 ns at ss_hot,
+WARM_SWEEP = 12e-9      # s from power-up to the first segment: f within 0.07 % by 11.5 ns at tt (band 18,
+                        # trim 4; ss_hot settles about 1.7 times slower); the sweep's pairs are read
+                        # one after the other, so what drift is left moves an overlap by tenths of a point
 WARM_DETAIL = 30e-9     # 0.01 % by about 29 ns (hand-run power-ups, band 26, code 128; tt 17 ns, ff 7 ns)
 WARM_ENDS = 10e-9       # s, the ends' short decks: 0.14 % at tt (a power-up at band 18, trim 4)
+STEPS_SWEEP = 30        # time steps a period at the sweep's top: against 50, every f within 0.11 % and
+                        # every overlap within 0.62 points, 36 % fewer iterations (tt, trim 5)
+STEPS_DETAIL = 50       # the DNL reads 0.03 % steps
+MAX_STEP = 5e-12        # s, largest step of any DCO deck: an 11.6 ps step stopped on ngspice's time step
+                        # at the header's enable inverter (xd.xhdr.enb) 4.6 ns into a power-up (tt)
+MARGIN = 0.9            # of the speed measured by the pick: f_guess_ghz scaled so is within 1.3 % at
+                        # every band (tt, trim 5)
 # expected speed of each corner at band 18, fine 128 against f_guess_ghz at tt (the header of commit
 # 8214836: trim 0 and 7 at band 18, code 128); sizes the pick's decks only, the other windows come from
 # the frequencies that the pick reads
@@ -94,8 +103,7 @@ def f_guess_ghz(band, code, trim=dcobias.TRIM_PRESET):
 
 
 def seg_len(band, code, ncyc, speed, trim=dcobias.TRIM_PRESET):
-    # 0.75 of the expected speed: margin for the estimate's error from band to band
-    return SETTLE + ncyc / (0.75 * speed * f_guess_ghz(band, code, trim) * 1e9)
+    return SETTLE + ncyc / (MARGIN * speed * f_guess_ghz(band, code, trim) * 1e9)
 
 
 def pwl(points, vdd):
@@ -178,7 +186,7 @@ def check_windows(segs, names, figs):
     for (b, c, t0, t1), n in zip(segs, names):
         if t0 + SETTLE + figs[n] > t1:
             raise ngrun.BenchError(f"band {b} code {c}: its periods ran past the segment (too slow for "
-                                   f"the window; widen SPEED)")
+                                   f"the window; lower MARGIN)")
 
 
 # ---- the trim pick -------------------------------------------------------------------------------------
@@ -218,7 +226,7 @@ def run_codes(work, vdd, cost, picks, trim, pairs, tag, warm, ncyc=NCYC):
     segs, t_end = schedule(pairs, ncyc, warm, speed, trim)
     fmax_guess = max(f_guess_ghz(b, c, trim) for b, c in pairs) * 1.1e9 * speed
     filter_ic = dcobias.start_ic(work, vdd, cost, trim=trim)
-    text, names = deck(segs, vdd, ncyc, tran_end=t_end + TAIL, maxstep=1 / (50 * fmax_guess),
+    text, names = deck(segs, vdd, ncyc, tran_end=t_end + TAIL, maxstep=min(MAX_STEP, 1 / (STEPS_SWEEP * fmax_guess)),
                        filter_ic=filter_ic, trim=trim)
     figs, dev, it, _ = ngrun.run(text, work, tag, want=names)
     cost.add(dev, it)
@@ -331,7 +339,7 @@ def main():
         ])
         fd = f_guess_ghz(dband, 255, trim) * 1.1e9 * speed
         text2, names2 = deck(segs2, vdd, NCYC_DETAIL, extra_meas=extra, tran_end=t_end2 + TAIL,
-                             maxstep=1 / (50 * fd), edges=True,
+                             maxstep=min(MAX_STEP, 1 / (STEPS_DETAIL * fd)), edges=True,
                              filter_ic=dcobias.start_ic(work, vdd, cost, trim=trim), trim=trim)
         figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_detail", want=names2 + ["pw", "tapd"])
         cost.add(dev2, it2)

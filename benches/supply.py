@@ -8,11 +8,13 @@ The logic's trim pick for 5.9375 GHz first (benches/dco.py Picks, benches/lib/dc
 trim, a short deck over the bands whose code 128 the pick's read puts within BAND_SPAN of the channel,
 and the band nearest it. At that band, one deck: fine codes 32, 128 and 224 in turn, each with a 5 mV
 sinusoid at 100 MHz on vdd and a 10 mV step, the bias filters released and settled at the trim.
-`python3 benches/supply.py push` (signoff/crossings.toml) reads fine code 128 only.
+`python3 benches/supply.py push` (signoff/crossings.toml) reads fine code 128 only, at the band whose
+code 128 the pick's read puts nearest the channel (no band run), with a shorter warm-up and record.
 
 Printed: s_per_v (one line a code and frequency: 1, 10, 30 MHz from the step, 100 MHz from the
 sinusoid), the same by name, each edge's 100 MHz figure, the signed DC push, step_settle_ns,
-base_drift_pct, trim, fcentre_t<k>_ghz (band 18, fine 128 at each trim read), f_mid_ghz, band, cost.
+base_drift_pct, trim, fcentre_t<k>_ghz (band 18, fine 128 at each trim read), f_mid_ghz (the band run;
+not in push mode), f_c<code>_ghz (each code's baseline before its step), band, cost.
 """
 import cmath
 import math
@@ -41,10 +43,14 @@ SETTLE_CODE = 12e-9     # s after a code change and a 10 mV fall
 BASE = 8e-9             # s of baseline before each step
 RECORD = 30e-9          # s after each step
 SETTLE_CHECK = 15e-9    # s: response settled from here on
+WARM_PUSH = 15e-9       # s, push mode: the reference settles with about 2.7 ns (tt) and 4.6 ns (ss_hot)
+                        # time constants; base_drift_pct read 0.05 % of the response at 25 ns (tt)
+RECORD_PUSH = 25e-9     # s, push mode: 128 periods at least (step_push); the step settled in 5.4 ns (tt)
 TAIL_FRAC = 0.4         # last share of the record: the settled level
 WIN = 32                # periods a window in the settle check
 BAND_NCYC = 4
-BAND_SPAN = (0.88, 1.14)  # candidate bands: guessed f within this share of the channel (guess within 4 %)
+BAND_SPAN = (0.95, 1.06)  # candidate bands: guessed f within this share of the channel (the guess, scaled by
+                          # the pick's read at band 18, within 0.3 % at bands 12 to 24, tt, trim 5)
 CLOAD = "3f"            # prescaler and out_buf on ckv
 
 
@@ -208,18 +214,18 @@ def find_band(work, cost, vdd, picks):
     return trim, band, f[band]
 
 
-def push_run(work, cost, vdd, trim, band, f_mid, codes=CODES):
+def push_run(work, cost, vdd, trim, band, f_mid, codes=CODES, warm=WARM, record=RECORD):
     # each code: settle, sinusoid about vdd - 5 mV, baseline, step up to vdd + 5 mV, record
     lo, hi = vdd - DV / 2, vdd + DV / 2
     t_sine = SINE_PERIODS / F_SINE
-    plan, t = [], WARM
+    plan, t = [], warm
     for i, c in enumerate(codes):
         t_code = 0.0 if i == 0 else t
         t_sin = t if i == 0 else t + SETTLE_CODE
         t_base = t_sin + t_sine
         t_step = t_base + BASE
         plan.append((c, t_code, t_sin, t_base, t_step))
-        t = t_step + RECORD
+        t = t_step + record
     tstop = t
     pts = [(0.0, 0.0), (RAMP, lo)]
     n_sin = 40
@@ -233,7 +239,7 @@ def push_run(work, cost, vdd, trim, band, f_mid, codes=CODES):
     vsrc = "Vdd vdd 0 PWL(" + " ".join(f"{a:.6e} {b:.6f}" for a, b in pts) + ")"
     n_sin_e = int(t_sine * f_mid * 1e9 * 0.93)  # code 32 runs up to 3 % below code 128
     n_base = int(BASE * f_mid * 1e9 * 0.93)
-    n_rec = int(RECORD * f_mid * 1e9 * 0.93)
+    n_rec = int(record * f_mid * 1e9 * 0.93)
     meas, names = [], {}
     for i, (c, _, tsn, tb, ts) in enumerate(plan):
         names[i] = []
@@ -257,12 +263,13 @@ def push_run(work, cost, vdd, trim, band, f_mid, codes=CODES):
             q = [figs[n] for n in nq]
             if q[0] < tsn or q[-1] > tb:
                 raise ngrun.BenchError(f"code {c}: sinusoid edges outside their window")
-            st = step_push([figs[n] for n in nb], [figs[n] for n in na], ts, DV, RECORD)
-            per_edge.append((st[0] + [sine_push(q, F_SINE, AMP)], st[1], st[2], st[3]))
+            base = [figs[n] for n in nb]
+            st = step_push(base, [figs[n] for n in na], ts, DV, record)
+            per_edge.append((st[0] + [sine_push(q, F_SINE, AMP)], st[1], st[2], st[3], 1e-9 / ls_period(base)))
         fall, rise = per_edge
         # the tap's delay push differs between the edges: the worse edge counts
         out[c] = ([max(a, b) for a, b in zip(fall[0], rise[0])], fall[1], max(fall[2], rise[2]),
-                  max(fall[3], rise[3]), fall[0][-1], rise[0][-1])
+                  max(fall[3], rise[3]), fall[0][-1], rise[0][-1], fall[4])
     return out
 
 
@@ -274,8 +281,16 @@ def main(push_only=False):
         vdd = float(ngrun.env("SIGNOFF_VDD"))
         cost = ngrun.Cost()
         picks = dcobench.Picks(work, vdd, cost, ngrun.env("SIGNOFF_CORNER"))
-        trim, band, f_mid = find_band(work, cost, vdd, picks)
-        res = push_run(work, cost, vdd, trim, band, f_mid, codes)
+        if push_only:
+            # the band from the pick's read at band 18 (f_guess_ghz scaled by it), no band run
+            trim = picks.pick(F_CHANNEL)
+            speed = picks.speed(trim)
+            band = min(range(32), key=lambda b: abs(dcobench.f_guess_ghz(b, 128, trim) * speed - F_CHANNEL))
+            f_mid = dcobench.f_guess_ghz(band, 128, trim) * speed
+            res = push_run(work, cost, vdd, trim, band, f_mid, codes, WARM_PUSH, RECORD_PUSH)
+        else:
+            trim, band, f_mid = find_band(work, cost, vdd, picks)
+            res = push_run(work, cost, vdd, trim, band, f_mid, codes)
         for c in codes:
             s, g, late, drift = res[c][:4]
             if late > SETTLE_CHECK:
@@ -303,7 +318,10 @@ def main(push_only=False):
     print(f"trim = {trim}")
     for k, f in sorted(picks.cf.f.items()):
         print(f"fcentre_t{k}_ghz = {f:.4f}")
-    print(f"f_mid_ghz = {f_mid:.4f}")
+    if not push_only:
+        print(f"f_mid_ghz = {f_mid:.4f}")
+    for c in codes:
+        print(f"f_c{c}_ghz = {res[c][6]:.4f}")
     print(f"band = {band}")
     cost.report()
 

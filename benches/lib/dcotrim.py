@@ -19,8 +19,11 @@ THRESHOLD = 1 + 1 / 16 + 1 / 128   # the logic's shift-and-add threshold, 1.0703
 WARM = 8e-9                        # s from power-up: f within 1 % by 5 ns, 0.35 % by 7.6 ns (tt, trim 4);
                                    # ss_hot settles about 1.7 times slower, and the pick needs 1 %
 NCYC = 8                           # periods timed
+STEPS = 30                         # a period at the highest expected f: the dco bench's sweep read every
+                                   # band within 0.11 % of a 50-step run (tt)
 RAMP = 100e-12
 CLOAD = "3f"
+MAX_STEP = 5e-12                   # s: longer steps stopped at the header's enable inverter (xd.xhdr.enb)
 
 
 def pick(target_ghz, freq_of):
@@ -41,7 +44,7 @@ def pick(target_ghz, freq_of):
 def _deck(trim, vdd, ic, f_lo_ghz, f_hi_ghz):
     per = 1 / (f_lo_ghz * 1e9)
     t_end = WARM + (NCYC + 3) * per * 1.6
-    step = 1 / (50 * f_hi_ghz * 1e9)
+    step = min(MAX_STEP, 1 / (STEPS * f_hi_ghz * 1e9))
     lines = ["* Conrill trim pick: the DCO at the centre band and mid code, one trim",
              ngrun.header_includes().rstrip(), f".include {os.getcwd()}/analog/dco.sp",
              f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]

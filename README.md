@@ -150,18 +150,20 @@ ASAP7 kit under `$PDK_ROOT`, and `signoff`):
 
 ```
 make setup loop     # the main job: installs the Python packages, then runs the whole transistor loop at tt
-make setup test     # the tests: unit tests, the behavioural loop, logic synthesis, then `signoff run`
+make setup test     # the tests: unit tests, the behavioural loop, logic synthesis, then both sign-off runs
 ```
 
-`make test` ends with the whole sign-off run, `signoff run signoff/conrill.toml`, and prints
-`signoff/pending`, the one list of what is not met or not built yet. `.ci/run` installs what it uses
+`make test` ends with two sign-off runs side by side, `signoff run signoff/conrill.toml` (the locked
+corners) and `signoff run signoff/crossings.toml` (the DCO's range and push at the corner crossings, its
+drift over temperature at tt), prints both reports, fails if either fails, and prints
+`signoff/pending`, the one list of what is not met or not built yet for both. `.ci/run` installs what it uses
 and runs `make setup test`. Outside CI:
 
 - `make loop-full W=1`: the whole transistor loop from preset codes to the held lock flag (about 500 M
   device evaluations, over an hour);
 - `make tdc-full C=tt W=1`: the converter's 1,024-cycle read;
 - `make mismatch`: 20 named mismatch draws at tt, wire = 2 (the DCO's DNL; the converter's read);
-- `make crossings`: the short benches at the corner crossings (`signoff/crossings.toml`);
+- `make crossings`: each block's short benches at the corner crossings (`signoff/crossings.toml`);
 - `make temp-ramp`: the model's temperature ramp after lock;
 - `make margins` and `make datasheet RUN=build/signoff/conrill COMMIT=... DATE=...`: the margin report and
   the datasheet's tables from one whole run;
