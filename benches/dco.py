@@ -76,8 +76,9 @@ WARM_ENDS = 10e-9       # s, the ends' short decks: 0.14 % at tt (a power-up at 
 STEPS_SWEEP = 30        # time steps a period at the sweep's top: against 50, every f within 0.11 % and
                         # every overlap within 0.62 points, 36 % fewer iterations (tt, trim 5)
 STEPS_DETAIL = 50       # the DNL reads 0.03 % steps
-MAX_STEP = 5e-12        # s, largest step of any DCO deck: an 11.6 ps step stopped on ngspice's time step
-                        # at the header's enable inverter (xd.xhdr.enb) 4.6 ns into a power-up (tt)
+MAX_STEP = 3e-12        # s, largest step of any DCO deck: ngspice's time step stopped at the header's enable
+                        # inverter (xd.xhdr.enb) at 11.6 ps (tt) and at 5 ps (ff_rc_slow, the pick at trim
+                        # 4); that deck ran at 3 and 2 ps, f within 0.01 %
 MARGIN = 0.9            # of the speed measured by the pick: f_guess_ghz scaled so is within 1.3 % at
                         # every band (tt, trim 5)
 # expected speed of each corner at band 18, fine 128 against f_guess_ghz at tt (the header of commit

@@ -23,7 +23,8 @@ STEPS = 30                         # a period at the highest expected f: the dco
                                    # band within 0.11 % of a 50-step run (tt)
 RAMP = 100e-12
 CLOAD = "3f"
-MAX_STEP = 5e-12                   # s: longer steps stopped at the header's enable inverter (xd.xhdr.enb)
+MAX_STEP = 3e-12                   # s: 5 ps stopped at the header's enable inverter (xd.xhdr.enb) at
+                                   # ff_rc_slow (benches/dco.py MAX_STEP)
 
 
 def pick(target_ghz, freq_of):
