@@ -141,7 +141,8 @@ wire = 1; the routed logic in `doc/plots/logic_routed.png` (`flow/plot_routed.py
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
 setup slack and area (its flow takes about an hour, so it runs outside CI), the lock check's scatter
-(ss_hot, wire = 1 at 23.15 % against 20 %), and the DCO's range at the corner crossings (the header's bias).
+(ss_hot, wire = 1 at 23.15 % against 20 %), and the cost of the DCO benches, which now run the logic's trim
+pick first (doc/notes/dco-bench-trim-pick.md).
 
 ## Commands
 

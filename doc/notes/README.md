@@ -11,7 +11,8 @@ for each note.
 | [bufs-real-drive.md](bufs-real-drive.md) | ref_buf, out_buf | bufs bench: a real clock drive took the bench over its budget |
 | [bufs-ref-push.md](bufs-ref-push.md) | ref_buf, out_buf | ref_buf: delay push of the first cut near the limit |
 | [bufs-square-settle.md](bufs-square-settle.md) | ref_buf, out_buf | bufs bench: false push of 40 ps/mV with the square in at ff_cold |
-| [crossings-run.md](crossings-run.md) | DCO (crossings) | Corner crossings: the DCO's range follows the bias current's T / R |
+| [crossings-run.md](crossings-run.md) | DCO (crossings) | Corner crossings: the DCO's range, push and drift with the trimmed header |
+| [dco-bench-trim-pick.md](dco-bench-trim-pick.md) | DCO | DCO benches at the picked trim: a time-step stop, and the cost of the pick |
 | [dco-bias-filter-decks.md](dco-bias-filter-decks.md) | DCO | DCO decks with the bias filters: starting state, time-step stops, the detail read |
 | [dco-bias-filter-leakage.md](dco-bias-filter-leakage.md) | DCO | DCO header: leakage across the filter resistors |
 | [dco-bias-filter.md](dco-bias-filter.md) | DCO | DCO header: the bias reference's noise, and the filters that remove it |
