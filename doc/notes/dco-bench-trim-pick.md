@@ -24,13 +24,15 @@ own decks (dco-bias-filter-decks.md): a long step through the enable inverter.
 | sweep warm-up | 20 ns | 12 ns | the power-up above |
 | window margin on the guess | 0.75 | 0.9 | f_guess_ghz scaled by the pick's read at band 18 is within 1.3 % at every band (trim 5) |
 | supply candidate bands | 0.88 to 1.14 of the channel | 0.95 to 1.06 | the same guess within 0.3 % at bands 12 to 24 |
-| largest step of any DCO deck | none | 5 ps | the stop above at 11.6 ps |
+| largest step of any DCO deck | none | 3 ps | the stop above at 11.6 ps (tt), and one at 5 ps in the pick's trim-4 deck at ff_rc_slow, which ran at 3 and at 2 ps with f within 0.01 % |
 
 The detail read (codes 120 to 136, 16 periods, 50 steps a period, 30 ns warm-up) is unchanged: its 1-LSB
 steps are 0.03 % of f.
 
-**Left over.** The dco bench takes 36.5 M at tt (signoff sim, 6ee7773's parent settings with the pick at
-50 steps; the pick's decks at 30 steps take about 3 M less): detail 13.1 M, sweep 11.0 M, pick 8.9 M, the
-band-0 deck at trim 2 1.05 M. The supply bench's push mode (code 128 only, band from the pick's read, 15 ns
-warm-up, 25 ns record) takes 14.4 M and the range mode 11.3 M at tt, 25.7 M together against 20 M a point.
-Both stay over their budgets; see signoff/pending, dco_cost.
+**Left over.** At tt, wire = 1 (signoff sim at commit 4e367eb) the dco bench takes 37.4 M: detail 13.1 M,
+sweep 11.4 M, pick 8.7 M, the band-0 deck at trim 2 1.7 M; the supply bench 38.1 M and the dnl bench 39.9 M
+(three draws of 10.8 M and the pick), each against 30 M. At the crossings the range mode takes 12.1 to
+13.8 M and the push mode (code 128 only, band from the pick's read, 15 ns warm-up, 25 ns record) 14.8 to
+17.1 M, 26.9 to 30.9 M together against 20 M (crossings-run.md). Under the 3 ps cap the pick's decks cost what
+they did at 50 steps a period (trim 4 at tt: 13.9 k iterations, against 9.2 k under a 5 ps cap). Both stay over their budgets: signoff/pending, dco_cost and
+crossings_cost.
