@@ -50,5 +50,17 @@ the bands.
 own pick (five and three short decks), and every DCO deck now runs at 3 ps or less
 (dco-bench-trim-pick.md).
 
-**make crossings** (each block's shortest bench, the divider's and the buffers' too) was not rerun for
-this header.
+**make crossings.** Of its benches only the full dco bench was rerun for this header, once at each
+crossing (`signoff sim signoff/crossings.toml dco --corner NAME --at wire=1`, commit 4e367eb); supply,
+bufs and divcnt were not. Its figures, against the main configuration's rows, are below; every one holds.
+
+| dco bench figure (row) | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|
+| trim for 4.0 / 5.9375 / 6.0 GHz | 4 / 7 / 7 | 0 / 2 / 2 | 0 / 2 / 2 | 4 / 7 / 7 |
+| fmin_ghz, fmax_ghz | 2.294, 9.176 | 3.101, 9.275 | 2.882, 8.762 | 2.395, 9.467 |
+| overlap_pct, least (>= 20) | 52.6 | 61.7 | 60.3 | 48.9 |
+| lsb_mhz (<= 2), detail band | 1.610, 19 | 1.739, 16 | 1.614, 19 | 1.770, 18 |
+| dnl_lsb (<= 1) | 0.107 | 0.083 | 0.230 | 0.151 |
+| tap_delay_ps (<= 15) | 10.65 | 7.83 | 11.10 | 7.53 |
+| power_mw | 3.51 | 2.39 | 2.14 | 3.77 |
+| cost, M | 36.9 | 33.9 | 34.3 | 37.4 |

@@ -36,3 +36,8 @@ sweep 11.4 M, pick 8.7 M, the band-0 deck at trim 2 1.7 M; the supply bench 38.1
 17.1 M, 26.9 to 30.9 M together against 20 M (crossings-run.md). Under the 3 ps cap the pick's decks cost what
 they did at 50 steps a period (trim 4 at tt: 13.9 k iterations, against 9.2 k under a 5 ps cap). Both stay over their budgets: signoff/pending, dco_cost and
 crossings_cost.
+
+**The divider's top.** The div bench's top is now band 31, fine 255 at the trim picked for 6.0 GHz (trim
+5 at tt: 9.460 GHz, above every centre-band read of the pick), so its ratio walk runs at 10.41 GHz
+against 7.2 GHz before. At tt, wire = 1 (signoff sim at commit 4e367eb) it counted every period right
+(errors 0, retime margin 36.07 %, low band 2.635 GHz) in 52.8 M; the other points were not run.
