@@ -16,13 +16,19 @@ CENTRE_BAND = 18
 CENTRE_CODE = 128
 TRIMS = 8
 THRESHOLD = 1 + 1 / 16 + 1 / 128   # the logic's shift-and-add threshold, 1.0703
-WARM = 12e-9                       # s from power-up: vf settles within 0.1 % by about 10 ns (tt)
+WARM = 8e-9                        # s from power-up: f within 1 % by 5 ns, 0.35 % by 7.6 ns (tt, trim 4);
+                                   # ss_hot settles about 1.7 times slower, and the pick needs 1 %
 NCYC = 8                           # periods timed
+STEPS = 30                         # a period at the highest expected f: the dco bench's sweep read every
+                                   # band within 0.11 % of a 50-step run (tt)
 RAMP = 100e-12
 CLOAD = "3f"
-# nominal f against trim 0 (tt, Rr 5k): sizes each deck's step and end only, never printed
+# nominal f against trim 0 (tt, Rr 5k) and trim 0 at its fastest (ff_cold 4.03 GHz): the default guesses
+# that size a deck's end and step, never printed
 RATIO = (1.0, 1.197, 1.383, 1.560, 1.746, 2.081, 2.396, 2.685)
-F_TOP_GHZ = 4.2                    # trim 0 at its fastest (ff_cold 4.03 GHz): 50 steps a period
+F_TOP_GHZ = 4.2
+MAX_STEP = 3e-12                   # s: 5 ps stopped at the header's enable inverter (xd.xhdr.enb) at
+                                   # ff_rc_slow (benches/dco.py MAX_STEP)
 
 
 def pick(target_ghz, freq_of):
@@ -40,11 +46,10 @@ def pick(target_ghz, freq_of):
     return lo, read
 
 
-def _deck(trim, vdd, ic, f_guess_ghz):
-    # a step sized by the slowest corner (10 ps) stopped at enb in the power-up at tt and gave a fast
-    # trim 13 points a period
-    t_end = WARM + (NCYC + 3) * 1.6 / (f_guess_ghz * 1e9 * RATIO[trim])
-    step = 1 / (50 * F_TOP_GHZ * 1e9 * RATIO[trim])
+def _deck(trim, vdd, ic, f_lo_ghz, f_hi_ghz):
+    per = 1 / (f_lo_ghz * 1e9)
+    t_end = WARM + (NCYC + 3) * per * 1.6
+    step = min(MAX_STEP, 1 / (STEPS * f_hi_ghz * 1e9))
     lines = ["* Conrill trim pick: the DCO at the centre band and mid code, one trim",
              ngrun.header_includes().rstrip(), f".include {os.getcwd()}/analog/dco.sp",
              f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", f"Ven en 0 PWL(0 0 {RAMP:.3e} {vdd})"]
@@ -64,13 +69,16 @@ class CentreFreq:
 
     def __init__(self, work, vdd, cost, alters=(), f_guess_ghz=2.0):
         self.work, self.vdd, self.cost, self.alters = work, vdd, cost, tuple(alters)
-        self.f_guess = f_guess_ghz     # lowest expected: sizes the run's end, never printed
+        # (lowest, highest) expected at a trim, GHz, or a function of the trim giving them: the lowest
+        # sizes the run's end, the highest its step; never printed. A number is trim 0's lowest.
+        self.f_guess = f_guess_ghz if callable(f_guess_ghz) else (
+            lambda trim: (f_guess_ghz * RATIO[trim], F_TOP_GHZ * RATIO[trim]))
         self.f = {}
 
     def __call__(self, trim):
         if trim not in self.f:
             ic = dcobias.start_ic(self.work, self.vdd, self.cost, alters=self.alters, trim=trim)
-            text = _deck(trim, self.vdd, ic, self.f_guess)
+            text = _deck(trim, self.vdd, ic, *self.f_guess(trim))
             if self.alters:
                 text = text.replace(".control\nrun", ".control\n" + "\n".join(self.alters) + "\nrun")
             figs, dev, it, _ = ngrun.run(text, os.path.join(self.work, "trim"), f"centre_t{trim}", want=["q"])
