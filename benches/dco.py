@@ -68,11 +68,12 @@ NCYC = 4                # periods timed a segment in the sweep
 NCYC_DETAIL = 16        # periods a code in the detail run: the period is the least-squares slope of
                         # its last 16 edge times, which averages the edges' interpolation error
 RAMP = 100e-12          # s, vdd and en ramp from 0 V at the start of every run (a power-up)
-WARM_SWEEP = 12e-9      # s from power-up to the first segment: f within 0.07 % by 11.5 ns at tt (band 18,
-                        # trim 4; ss_hot settles about 1.7 times slower); the sweep's pairs are read
-                        # one after the other, so what drift is left moves an overlap by tenths of a point
-WARM_DETAIL = 30e-9     # 0.01 % by about 29 ns (hand-run power-ups, band 26, code 128; tt 17 ns, ff 7 ns)
-WARM_ENDS = 10e-9       # s, the ends' short decks: 0.14 % at tt (a power-up at band 18, trim 4)
+WARM_SWEEP = 6e-9       # s from power-up to the first segment: f within 0.1 % by 5 ns with vf started at its
+                        # level (benches/lib/dcobias.py; scratch power-ups at band 18, trim 4, tt, ss_hot and
+                        # ff_cold); the sweep's pairs are read one after the other, so what drift is left
+                        # moves an overlap by tenths of a point
+WARM_DETAIL = 14e-9     # 0.01 % by 12 ns (the same power-ups; 29 ns with vf from 0 V)
+WARM_ENDS = 6e-9        # s, the ends' short decks: 0.1 % by 5 ns
 STEPS_SWEEP = 30        # time steps a period at the sweep's top: against 50, every f within 0.11 % and
                         # every overlap within 0.62 points, 36 % fewer iterations (tt, trim 5)
 STEPS_DETAIL = 50       # the DNL reads 0.03 % steps
@@ -229,7 +230,7 @@ def run_codes(work, vdd, cost, picks, trim, pairs, tag, warm, ncyc=NCYC):
     filter_ic = dcobias.start_ic(work, vdd, cost, trim=trim)
     text, names = deck(segs, vdd, ncyc, tran_end=t_end + TAIL, maxstep=min(MAX_STEP, 1 / (STEPS_SWEEP * fmax_guess)),
                        filter_ic=filter_ic, trim=trim)
-    figs, dev, it, _ = ngrun.run(text, work, tag, want=names)
+    figs, dev, it, _ = ngrun.run(text, work, tag, want=names, retry=True)
     cost.add(dev, it)
     check_windows(segs, names, figs)
     f = {}
@@ -342,7 +343,7 @@ def main():
         text2, names2 = deck(segs2, vdd, NCYC_DETAIL, extra_meas=extra, tran_end=t_end2 + TAIL,
                              maxstep=min(MAX_STEP, 1 / (STEPS_DETAIL * fd)), edges=True,
                              filter_ic=dcobias.start_ic(work, vdd, cost, trim=trim), trim=trim)
-        figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_detail", want=names2 + ["pw", "tapd"])
+        figs2, dev2, it2, _ = ngrun.run(text2, work, "dco_detail", want=names2 + ["pw", "tapd"], retry=True)
         cost.add(dev2, it2)
         fdet = {}
         for i, (b, c, t0, t1) in enumerate(segs2):

@@ -79,9 +79,11 @@ END_READ = (0.3e-9, 1.2e-9)     # the ends set the LSB only: 1 MHz off is 0.002 
 WINDOW_READ = (1.0e-9, 1.5e-9)  # the binary header's carry into bit 7 disturbed its bias for about 1 ns
 MIN_PERIODS = 5
 TAIL = 0.2e-9
-WARM = {"tt": 20e-9, "ss_hot": 27e-9, "ff_cold": 12e-9}
-WARM_WINDOW = {"tt": 20e-9, "ss_hot": 30e-9, "ff_cold": 12e-9}
-WARM_OTHER = 30e-9
+# f within 0.01 % by 12 ns from power-up with vf started at its level (benches/lib/dcobias.py; scratch
+# power-ups at band 18, trim 4, tt, ss_hot and ff_cold; 20 to 30 ns with vf from 0 V)
+WARM = {"tt": 14e-9, "ss_hot": 14e-9, "ff_cold": 14e-9}
+WARM_WINDOW = {"tt": 14e-9, "ss_hot": 14e-9, "ff_cold": 14e-9}
+WARM_OTHER = 14e-9
 F_MAX = 7.5e9           # the largest step: STEPS a period up to this frequency
 STEPS = 100             # at 50 a period, steps moved by up to 0.35 LSB with the window's place
 CLOAD = "3f"
@@ -268,7 +270,8 @@ def main():
             os.remove(wave)
         alters = draw_alters(devs, seed)
         filter_ic = dcobias.start_ic(folder, vdd, cost, alters=alters, trim=trim)
-        _, ndev, iters, _ = ngrun.run(deck(band, vdd, segments, t_end, alters, filter_ic, trim), folder, tag)
+        _, ndev, iters, _ = ngrun.run(deck(band, vdd, segments, t_end, alters, filter_ic, trim), folder, tag,
+                                      retry=True)
         cost.add(ndev, iters)
         t, v = read_wave(wave)
         freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)

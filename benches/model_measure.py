@@ -37,7 +37,7 @@ OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7, 3e7, 1e8)
 NOISE_GAP_DEC = 0.5         # widest step of a noise run's frequencies across the offsets
 CLOAD = "3f"                # divider and out_buf on ckv, as the dco bench
 RAMP = 100e-12              # power-up ramp of vdd and en
-WARM = 15e-9                # header bias within about 0.2 % at ss_hot (dco bench note): band 0 first
+WARM = 6e-9                 # f within 0.1 % by 5 ns with vf started at its level (benches/lib/dcobias.py)
 WARM_DYN = 12e-9            # before the kicks: each kick is judged against its own neighbours
 
 # DCO kicks: impulse sensitivity of ring node n1 and of the ring supply vv
@@ -290,8 +290,8 @@ def read_noise(path, offsets=OFFSETS):
     return raw
 
 
-def run(text, work, tag, cost, want=()):
-    figs, dev, it, _ = ngrun.run(text, work, tag, want=want)
+def run(text, work, tag, cost, want=(), retry=True):
+    figs, dev, it, _ = ngrun.run(text, work, tag, want=want, retry=retry)
     cost.add(dev, it)
     return figs
 
@@ -1000,7 +1000,7 @@ def tdc_measure(work, vdd, cost):
     for change in ({},) + tuple(tdcb.RETRIES):
         text, starts = tdc_deck(vdd, x, t_step, {**tdcb.STEP, **change})
         try:
-            run(text, work, "mm_tdc", cost)
+            run(text, work, "mm_tdc", cost, retry=False)
             break
         except BenchError as e:
             log = os.path.join(work, "mm_tdc.log")

@@ -37,8 +37,9 @@ SINE_PERIODS = 2
 DV = 10e-3              # V, step vdd - 5 mV <-> vdd + 5 mV: the span of 5 mV ripple
 RAMP = 100e-12          # s, power-up of vdd and en
 EDGE = 20e-12           # s, supply step and code edges
-WARM_BAND = 10e-9       # s, band order needs 0.5 %, not 0.01 %
-WARM = 25e-9            # s (0.01 % takes 29 ns at ss_hot, dco-bias-settling); the checks take the rest
+WARM_BAND = 3e-9        # s, band order needs 0.5 %, not 0.01 %: within 0.5 % at 1 ns with vf started at its
+                        # level (benches/lib/dcobias.py; scratch power-ups at tt, ss_hot and ff_cold)
+WARM = 14e-9            # s, 0.01 % by 12 ns (the same power-ups); the checks take the rest
 SETTLE_CODE = 12e-9     # s after a code change and a 10 mV fall
 BASE = 8e-9             # s of baseline before each step
 RECORD = 30e-9          # s after each step
@@ -198,7 +199,7 @@ def find_band(work, cost, vdd, picks):
     fmax = max(guess[b] for b in cand) * 1.1e9
     text = deck(f"Vdd vdd 0 PWL(0 0 {RAMP:.3e} {vdd})", bands, [(0.0, 128)], vdd, 1 / (50 * fmax),
                 t + dcobench.TAIL, meas, dcobias.start_ic(work, vdd - DV / 2, cost, trim=trim), trim)
-    figs, dev, it, _ = ngrun.run(text, work, "supply_band", want=names)
+    figs, dev, it, _ = ngrun.run(text, work, "supply_band", want=names, retry=True)
     cost.add(dev, it)
     f = {}
     for (b, t0, t1), n in zip(segs, names):
@@ -254,7 +255,7 @@ def push_run(work, cost, vdd, trim, band, f_mid, codes=CODES, warm=WARM, record=
     text = deck(vsrc, [(0.0, band)], [(tc, c) for c, tc, _, _, _ in plan], vdd, 1 / (50 * f_mid * 1.05e9),
                 tstop, meas, dcobias.start_ic(work, lo, cost, trim=trim), trim)
     want = [n for v in names.values() for g in v for lst in g for n in lst]
-    figs, dev, it, _ = ngrun.run(text, work, "supply_push", want=want)
+    figs, dev, it, _ = ngrun.run(text, work, "supply_push", want=want, retry=True)
     cost.add(dev, it)
     out = {}
     for i, (c, _, tsn, tb, ts) in enumerate(plan):

@@ -466,6 +466,63 @@ table below lists the findings taken up so far; the others stay open with the wo
        incoherent parts, garbled and short files); ``jitter`` and the project row ``dco_pn`` (model
        bench, L at 1 MHz from 6 GHz and its split by source at every point).
      - yes (see the README's run)
+   * - V2
+     - The header's weak-inversion beta multiplier made the ring current follow T/R: off the locked
+       pairings the bands spanned 1.71 to 3.68 GHz (SS, 0.665 V, −40 °C, R and C ×1.2) and 6.47 to
+       12.16 GHz (FF, 125 °C, R and C ×0.8).
+     - critical
+     - A V_gs-referenced source (I = V_gs/R, the V_gs device tracking the ring's swing over process and
+       temperature) and a three-bit range trim r0..r2 (about ×1.2 in current a step, ×2.7 in f over the
+       eight), picked by the logic before the band search at the band array's logarithmic centre (band
+       18); the bank's fixed capacitor 170 fF (doc/notes/dco-reference-vgs.md, logic-trim-pick.md).
+     - ``dco_fmin``, ``dco_fmax``, ``dco_overlap`` at the three corners (dco bench, at the trims the pick
+       gives 4.0 and 6.0 GHz) and at the four crossings in ``signoff/crossings.toml`` (range mode), both
+       wire loads.
+     - see the README's run
+   * - V3
+     - The temperature ramp ran on an assumed drift of −0.07 %/°C; the crossings showed +0.32 to
+       +0.35 %/°C.
+     - major
+     - Drift at fixed codes held within 10 % by the reference; the ramp runs on tuning tables measured at
+       tt at −40 and 125 °C (``make temp-tables``, ``make temp-ramp``; doc/notes/model-temp-ramp-measured.md).
+     - ``dco_drift`` at tt in ``signoff/crossings.toml`` (drift bench); ``make temp-ramp`` (N = 16.0 and
+       24.0, both directions, at both edges of the trim's window).
+     - see the README's run and the note
+   * - V4
+     - Supply push 0.61 to 0.70 /V at SS, 0.665 V, 125 °C, R and C ×0.8: 1.7 times tt's current left
+       the cascode no headroom.
+     - major
+     - The trim takes the current down there (the channel is reached at trim 2 with the smaller fixed
+       capacitor), and the cascode's bias follows the trim (fed from the fine-bias diode).
+     - ``dco_push`` at the four crossings (push mode) and at the three corners (supply bench), both wire
+       loads.
+     - see the README's run
+   * - V5
+     - Range and LSB were judged on nominal devices only: three draws moved band 24's low end by ×0.93
+       to ×1.12, and one draw's LSB read 2.07 MHz at tt.
+     - major
+     - The trim, picked on the part itself, absorbs the range error; the LSB is read on every mismatch
+       draw of the dnl bench.
+     - Project row ``dco_lsb_mm`` (dnl bench, ≤ 2 MHz, three named draws a point).
+     - see the README's run
+   * - V20
+     - ``signoff/crossings.toml`` held no row and CI did not run it.
+     - minor
+     - The crossings carry the range, overlap and push rows with the specification's limits and the
+       drift row; ``make test`` runs both configurations whole and prints both reports.
+     - ``.ci/run`` (``make test``): the crossings configuration's report in its output.
+     - see the README's run
+   * - Q1
+     - A trim picked at a middle band left the lowest code 0.2 to 2.3 % below 4.0 GHz, so a 10 % drift
+       pinned the fine word and every relock repeated it.
+     - major
+     - The pick puts the channel nearest band 18, the array's logarithmic centre (5.9375 GHz at 48 % of
+       the array's logarithmic span at tt, trim 5; the pick's quantization moves a channel by at most
+       about 8 % of the span), and a commit or relock restarts from the pick; band re-centring follows
+       the drift in lock.
+     - The logic bench's trim cases (both ends of the trim range at N = 16.0 and 24.0, presets, refused
+       presets, restarts); ``make temp-ramp`` at the worst quantization of the pick.
+     - see the notes
    * - Q3
      - The bias filter brings its own noise and settling: 4kT/(ω²τC) gives 3.6 ps of jitter at 1 pF, and a
        bypass that leaves C on the reference node takes 0.35 to 1.15 µs to settle.

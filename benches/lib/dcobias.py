@@ -6,7 +6,9 @@
 bypass during the band search and releases them at the search's end, so in lock both are released and
 settled. Decks that run the DCO in that state hold rel high from t = 0 and start both capacitors charged:
 `.ic` sets vb and vc to minus their released source-gate voltages at t = 0, when vdd is still 0 V, so that
-each capacitor holds vdd - v through the power-up ramp.
+each capacitor holds vdd - v through the power-up ramp. The fine cells' gate vf (Cq to vdd) starts the same
+way, because from 0 V it held f 0.6 % low for 6 ns (tt, scratch power-ups at band 18, trim 4); from its
+level f reads within 0.5 % at 1 ns, 0.1 % at 5 ns and 0.01 % at 12 ns at tt, ss_hot and ff_cold.
 
 The released levels come from an operating point of the header alone at the corner (its ring replaced
 by a resistor), rel high. During a deck's first nanoseconds the reference is still starting and the
@@ -22,6 +24,8 @@ import os
 import ngrun
 
 NODES = ("vb", "vc")        # filtered gates: base cell, cascode
+START = NODES + ("vf",)     # started at their levels: the filters, and the fine cells' gate (Cq to vdd), which
+                            # took the DCO tens of ns to settle from 0 V (0.1 % by 5 ns, 0.01 % by 12 ns with it)
 RING_LOAD = "107"           # ohm: the ring's 0.24 V at about 2.3 mA, tt
 CODE = 128
 TRIM_PRESET = 4          # range trim of decks that pick none (the header's r2..r0)
@@ -64,25 +68,25 @@ def _header_deck(title, vdd, rel, body_ctl, ic=None, t_en=None, ramp=100e-12, al
     return "\n".join(lines) + "\n"
 
 
-def _vsg(tag):
-    return [f"let {tag}_{n} = v(vdd) - v(xd.xhdr.{n})" for n in NODES]
+def _vsg(tag, nodes=START):
+    return [f"let {tag}_{n} = v(vdd) - v(xd.xhdr.{n})" for n in nodes]
 
 
 def released_level(work, vdd, cost, alters=(), trim=TRIM_PRESET):
     """vdd - v of each filtered node released and settled, the same bypassed, and the release's relative
     step in the header's current, from two operating points of the header alone."""
-    ctl = (["op"] + _vsg("rel") + ["let i_rel = -i(vdd)", "print " + " ".join(f"rel_{n}" for n in NODES) + " i_rel",
+    ctl = (["op"] + _vsg("rel") + ["let i_rel = -i(vdd)", "print " + " ".join(f"rel_{n}" for n in START) + " i_rel",
             "alter vrel dc=0", "op"] + _vsg("byp")
-           + ["let i_byp = -i(vdd)", "print " + " ".join(f"byp_{n}" for n in NODES) + " i_byp"])
+           + ["let i_byp = -i(vdd)", "print " + " ".join(f"byp_{n}" for n in START) + " i_byp"])
     text = _header_deck("the filters' released and bypassed levels", vdd, f"Vrel rel 0 {vdd:.4f}", ctl,
                         alters=alters, trim=trim)
-    want = [f"{s}_{n}" for s in ("rel", "byp") for n in NODES] + ["i_rel", "i_byp"]
+    want = [f"{s}_{n}" for s in ("rel", "byp") for n in START] + ["i_rel", "i_byp"]
     figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), f"level_t{trim}", want=want)
     cost.add(dev, it)
     for name in want[:-2]:
         if not 0.05 < figs[name] < vdd:
             raise ngrun.BenchError(f"dcobias: source-gate voltage {name} = {figs[name]:.4f} V is off its range")
-    return {"rel": {n: figs[f"rel_{n}"] for n in NODES}, "byp": {n: figs[f"byp_{n}"] for n in NODES},
+    return {"rel": {n: figs[f"rel_{n}"] for n in START}, "byp": {n: figs[f"byp_{n}"] for n in START},
             "step": figs["i_rel"] / figs["i_byp"] - 1.0}
 
 
@@ -97,13 +101,13 @@ def start_ic(work, vdd, cost, t_en=None, ramp=100e-12, alters=(), trim=TRIM_PRES
     rel = released_level(work, vdd, cost, alters, trim)["rel"]
     ic = {n: -v for n, v in rel.items()}
     ctl = [f"tran 1e-12 {T_CHECK + 10 * STEP:.4e} 0 {STEP:.3e} uic"] + _vsg("chk")
-    ctl += [f"meas tran m_{n} find chk_{n} at={T_CHECK:.4e}" for n in NODES]
+    ctl += [f"meas tran m_{n} find chk_{n} at={T_CHECK:.4e}" for n in START]
     text = _header_deck("the filters from power-up, released", vdd, f"Vrel rel 0 {vdd:.4f}", ctl, ic=ic,
                         t_en=t_en, ramp=ramp, alters=alters, trim=trim)
-    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), f"start_t{trim}", want=[f"m_{n}" for n in NODES])
+    figs, dev, it, _ = ngrun.run(text, os.path.join(work, "dcobias"), f"start_t{trim}", want=[f"m_{n}" for n in START])
     cost.add(dev, it)
     out = {}
-    for n in NODES:
+    for n in START:
         shift = figs[f"m_{n}"] - rel[n]
         if abs(shift) > 5e-3:
             raise ngrun.BenchError(f"dcobias: {n}'s capacitor moved {shift * 1e3:.2f} mV during the power-up")
@@ -119,7 +123,7 @@ def precharge(work, vdd, cost, trim=TRIM_PRESET):
     transient from power-up with vdd and en ramping stops on ngspice's time step at enb at ff_cold."""
     lv = released_level(work, vdd, cost, trim=trim)
     rel = f"Vrel rel 0 PWL(0 0 {PRECHARGE_S:.4e} 0 {PRECHARGE_S + 20e-12:.4e} {vdd:.4f})"
-    ctl = [f"tran 1e-12 {PRECHARGE_S + T_AFTER:.4e} 0 {STEP_PRE:.3e}"] + _vsg("pre")
+    ctl = [f"tran 1e-12 {PRECHARGE_S + T_AFTER:.4e} 0 {STEP_PRE:.3e}"] + _vsg("pre", NODES)
     ctl += [f"meas tran m_{n} find pre_{n} at={PRECHARGE_S:.4e}" for n in NODES]
     text = _header_deck("precharge through the bypass, then release", vdd, rel, ctl,
                         ic={n: vdd for n in NODES}, powered=True, trim=trim)

@@ -16,8 +16,8 @@ CENTRE_BAND = 18
 CENTRE_CODE = 128
 TRIMS = 8
 THRESHOLD = 1 + 1 / 16 + 1 / 128   # the logic's shift-and-add threshold, 1.0703
-WARM = 8e-9                        # s from power-up: f within 1 % by 5 ns, 0.35 % by 7.6 ns (tt, trim 4);
-                                   # ss_hot settles about 1.7 times slower, and the pick needs 1 %
+WARM = 2e-9                        # s from power-up: the pick needs 1 %; with vf started at its level f is
+                                   # within 0.5 % at 1 ns (tt, ss_hot, ff_cold; benches/lib/dcobias.py)
 NCYC = 8                           # periods timed
 STEPS = 30                         # a period at the highest expected f: the dco bench's sweep read every
                                    # band within 0.11 % of a 50-step run (tt)
@@ -81,7 +81,8 @@ class CentreFreq:
             text = _deck(trim, self.vdd, ic, *self.f_guess(trim))
             if self.alters:
                 text = text.replace(".control\nrun", ".control\n" + "\n".join(self.alters) + "\nrun")
-            figs, dev, it, _ = ngrun.run(text, os.path.join(self.work, "trim"), f"centre_t{trim}", want=["q"])
+            figs, dev, it, _ = ngrun.run(text, os.path.join(self.work, "trim"), f"centre_t{trim}", want=["q"],
+                                         retry=True)
             self.cost.add(dev, it)
             if not figs["q"] > 0:
                 raise ngrun.BenchError(f"trim {trim}: no period at the centre band")

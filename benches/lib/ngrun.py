@@ -81,7 +81,63 @@ def header_includes():
     return f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
 
 
-def run(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=()):
+STEP_RETRY = 0.8                 # the largest step of a run that collapsed, again
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def _seconds(word):
+    w = word.lower().rstrip("s")
+    if w and w[-1] in SUFFIX:
+        return float(w[:-1]) * SUFFIX[w[-1]]
+    return float(w)
+
+
+def _tighter(deck_text, factor):
+    """The deck with every transient's time step and largest step scaled by factor."""
+    out = []
+    for line in deck_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() in (".tran", "tran") and len(words) >= 3:
+            words[1] = f"{_seconds(words[1]) * factor:.4e}"
+            if len(words) >= 5 and not words[4].lower().startswith("uic"):
+                words[4] = f"{_seconds(words[4]) * factor:.4e}"
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+RETRIES = []                     # (tag, first run's error) of every run taken again at a tighter step
+
+
+def run(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=(), retry=False):
+    """run_once; with retry, once more with every time step scaled by STEP_RETRY when ngspice stops on
+    a time step too small (a collapse that the kit's devices meet at some edge phases and not at others:
+    a DCO tuning deck stopped at 26.1 ns at a 1.9 ps step and ran through at 1.5 and 2.5 ps). The
+    iterations returned include the stopped run's, and the retry is listed in RETRIES."""
+    if not retry:
+        return run_once(deck_text, workdir, tag, want, timeout_s, may_fail)
+    try:
+        return run_once(deck_text, workdir, tag, want, timeout_s, may_fail)
+    except StepCollapse as e:
+        RETRIES.append((tag, str(e)))
+        print(f"* {tag}: time step collapsed ({e.where}); run again with the step x{STEP_RETRY}",
+              file=sys.stderr)
+        figs, dev, it, text = run_once(_tighter(deck_text, STEP_RETRY), workdir, f"{tag}_r", want, timeout_s,
+                                       may_fail)
+        return figs, max(dev, e.devices), it + e.iters, text
+
+
+class StepCollapse(BenchError):
+    """ngspice stopped on a time step too small; devices and iterations of the stopped run."""
+
+    def __init__(self, msg, where, devices, iters):
+        super().__init__(msg)
+        self.where, self.devices, self.iters = where, devices, iters
+
+
+def run_once(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=()):
     """Write `tag`.sp into workdir, run ngspice in batch mode there and return
     (figures, devices, iterations, log text). The deck must end with `.end`.
     may_fail: names of measures whose failure is an answer (e.g. a flag that never rose); their
@@ -110,6 +166,12 @@ def run(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=()):
         if any(t.search(line) for t in tolerated):
             continue
         if any(e.search(line) for e in ERROR_PATTERNS):
+            if re.search(r"timestep too small", line, re.I):
+                dev = sum(1 for ln in text.splitlines() if DEVICE.match(ln))
+                its = [int(m.group(1)) for m in map(ITERS.match, text.splitlines()) if m]
+                where = re.search(r"time = (\S+)", line)
+                raise StepCollapse(f"{deck}: {line.strip()} (see {log})", where.group(1) if where else "?",
+                                   dev, its[-1] if its else 0)
             raise BenchError(f"{deck}: {line.strip()} (see {log})")
     figs = {}
     devices = 0
@@ -150,3 +212,5 @@ class Cost:
         print(f"{prefix}devices = {self.devices}")
         print(f"{prefix}newton_iters = {self.iters}")
         print(f"{prefix}device_evals_m = {self.evals / 1e6:.3f}")
+        if RETRIES:
+            print(f"* runs taken again at a tighter step: {', '.join(t for t, _ in RETRIES)}")
