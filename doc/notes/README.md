@@ -20,6 +20,7 @@ for each note.
 | [dco-bias-settling.md](dco-bias-settling.md) | DCO | DCO header: the bias settled for tens of ns, and the DNL read a drift |
 | [dco-bias-spread.md](dco-bias-spread.md) | DCO | DCO header: a strong-inversion reference spread the ring current 0.68x to 1.46x |
 | [dco-bias-startup.md](dco-bias-startup.md) | DCO | DCO header: the bias loop's start-up device stayed on |
+| [dco-decks-fine-gate-start.md](dco-decks-fine-gate-start.md) | DCO | DCO decks: the fine cells' gate started at its level, and a time step that collapsed |
 | [dco-design.md](dco-design.md) | DCO | DCO: first cut (header, ring, bank, tap) |
 | [dco-dnl-mismatch.md](dco-dnl-mismatch.md) | DCO | DCO DNL over mismatch draws |
 | [dco-dnl-timestep.md](dco-dnl-timestep.md) | DCO | DCO DNL: step grid and carry settling |
