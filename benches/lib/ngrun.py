@@ -156,6 +156,13 @@ def run_once(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=()):
         p = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=lf, stderr=subprocess.STDOUT,
                            timeout=timeout_s)
     text = open(log, errors="replace").read()
+    collapse = re.search(r"^.*timestep too small.*$", text, re.I | re.M)
+    if collapse:
+        dev = sum(1 for ln in text.splitlines() if DEVICE.match(ln))
+        its = [int(m.group(1)) for m in map(ITERS.match, text.splitlines()) if m]
+        where = re.search(r"time = (\S+)", collapse.group(0))
+        raise StepCollapse(f"{deck}: {collapse.group(0).strip()} (see {log})", where.group(1) if where else "?",
+                           dev, its[-1] if its else 0)
     if p.returncode != 0:
         raise BenchError(f"ngspice exited {p.returncode} on {deck}; see {log}")
     tolerated = [re.compile(rf"\bmeas\w*\s+\w+\s+{re.escape(n)}\b.*failed|measure\s+{re.escape(n)}\b", re.I)
@@ -166,12 +173,6 @@ def run_once(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=()):
         if any(t.search(line) for t in tolerated):
             continue
         if any(e.search(line) for e in ERROR_PATTERNS):
-            if re.search(r"timestep too small", line, re.I):
-                dev = sum(1 for ln in text.splitlines() if DEVICE.match(ln))
-                its = [int(m.group(1)) for m in map(ITERS.match, text.splitlines()) if m]
-                where = re.search(r"time = (\S+)", line)
-                raise StepCollapse(f"{deck}: {line.strip()} (see {log})", where.group(1) if where else "?",
-                                   dev, its[-1] if its else 0)
             raise BenchError(f"{deck}: {line.strip()} (see {log})")
     figs = {}
     devices = 0
