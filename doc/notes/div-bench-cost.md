@@ -128,3 +128,9 @@ The three benches remain over 60 M, by half to three quarters. Of the sum at tt,
 periods at 1.1 × top take 30 M and the two latency runs 28 M, at 0.45 to 0.65 M a simulated nanosecond of
 the 374-device divider; div_cnt's 32 reference periods take 23 M. None of them shrinks further without
 fewer ratios, fewer checked edges, a shorter window or a longer time step, which stops the run.
+
+**The fault on the latency bench (later).** With the range trim the div bench reads the divider at 1.1 x
+band 31's top at the 6.0 GHz trim (9.5 to 10.4 GHz) and costs 43 to 53 M a point. The swallow slip
+divides every odd ratio by one less, and the latency bench's MASH ratios N - 1 to N + 2 hold odd ratios:
+on a patched copy at tt, wire = 1 it read latency_errors = 10 against 0 (36.9 M). The fault now names
+div_latency, so its six reruns cost the latency bench's 37 M a point, not the div bench's.
