@@ -63,7 +63,7 @@ from ngrun import fail  # noqa: E402
 NBANDS = 32
 F_CHANNEL = 5.9375      # GHz: the channel N = 23.75 at 250 MHz
 F_LOW, F_HIGH = 4.0, 6.0  # GHz: the specification's range
-SETTLE = 0.3e-9         # s after a code edge: vv settles in tens of ps, the band inverters in < 0.1 ns
+SETTLE = 0.15e-9        # s after a code edge: vv settles in tens of ps, the band inverters in < 0.1 ns
 NCYC = 4                # periods timed a segment in the sweep
 NCYC_DETAIL = 16        # periods a code in the detail run: the period is the least-squares slope of
                         # its last 16 edge times, which averages the edges' interpolation error
@@ -105,7 +105,8 @@ def f_guess_ghz(band, code, trim=dcobias.TRIM_PRESET):
 
 
 def seg_len(band, code, ncyc, speed, trim=dcobias.TRIM_PRESET):
-    return SETTLE + ncyc / (MARGIN * speed * f_guess_ghz(band, code, trim) * 1e9)
+    # the first timed edge comes up to a period after SETTLE, so a segment holds ncyc + 1 periods
+    return SETTLE + (ncyc + 1) / (MARGIN * speed * f_guess_ghz(band, code, trim) * 1e9)
 
 
 def pwl(points, vdd):
@@ -183,10 +184,12 @@ def ls_period(times):
     return sum((k - km) * (t - tm) for k, t in enumerate(times)) / sum((k - km) ** 2 for k in range(n))
 
 
-def check_windows(segs, names, figs):
-    """Every timed run of periods must end inside its own segment."""
+def check_windows(segs, names, figs, ncyc):
+    """Every timed run of periods must end inside its own segment, its first edge up to a period after
+    SETTLE (a model tuning deck read code 255 1.6 % low when its last period ran into the next band's,
+    which a check without that period passed)."""
     for (b, c, t0, t1), n in zip(segs, names):
-        if t0 + SETTLE + figs[n] > t1:
+        if t0 + SETTLE + figs[n] * (ncyc + 1) / ncyc > t1:
             raise ngrun.BenchError(f"band {b} code {c}: its periods ran past the segment (too slow for "
                                    f"the window; lower MARGIN)")
 
@@ -232,7 +235,7 @@ def run_codes(work, vdd, cost, picks, trim, pairs, tag, warm, ncyc=NCYC):
                        filter_ic=filter_ic, trim=trim)
     figs, dev, it, _ = ngrun.run(text, work, tag, want=names, retry=True)
     cost.add(dev, it)
-    check_windows(segs, names, figs)
+    check_windows(segs, names, figs, ncyc)
     f = {}
     for (b, c, _, _), n in zip(segs, names):
         if not figs[n] > 0:

@@ -332,7 +332,7 @@ def dco_run(work, vdd, cost, trim=dcobias.TRIM_PRESET):
                                 maxstep=MAXSTEP, filter_ic=filter_ic, trim=trim)
     figs, dev, it, _ = ngrun.run(text, work, "dco_bands", want=names)
     cost.add(dev, it)
-    dcobench.check_windows(segs, names, figs)
+    dcobench.check_windows(segs, names, figs, dcobench.NCYC)
     f128 = {b: dcobench.NCYC / figs[n] for b, n in zip(SWEEP_BANDS, names)}
     for b in SWEEP_BANDS[:-1]:
         if not f128[b + 1] > f128[b]:

@@ -338,17 +338,16 @@ def dco_leaves(n1="n1", n2="n2", n3="n3", vv="vv"):
 def dco_tuning(work, vdd, corner, cost, trim, speed=None):
     """Every band at TUNING_CODES, range trim `trim`: f (Hz), bands by codes."""
     if speed is None:
+        # dco.f_guess_ghz(.., trim) against the corner's expected speed
         speed = dco.SPEED.get(corner, 0.8)
-    # dco.f_guess_ghz is the preset trim's
-    speed *= dcotrim.RATIO[trim] / dcotrim.RATIO[dcobias.TRIM_PRESET]
     pairs = [(b, c) for b in range(NBANDS) for c in TUNING_CODES]
     ncyc = 2
-    segs, t_end = dco.schedule(pairs, ncyc, WARM, speed)
-    fmax = max(dco.f_guess_ghz(b, c) for b, c in pairs) * 1.1e9 * speed
+    segs, t_end = dco.schedule(pairs, ncyc, WARM, speed, trim)
+    fmax = max(dco.f_guess_ghz(b, c, trim) for b, c in pairs) * 1.1e9 * speed
     text, names = dco.deck(segs, vdd, ncyc, tran_end=t_end + dco.TAIL, maxstep=1 / (50 * fmax),
                            filter_ic=dcobias.start_ic(work, vdd, cost, trim=trim), trim=trim)
     figs = run(text, work, f"mm_tuning_t{trim}", cost, want=names)
-    dco.check_windows(segs, names, figs)
+    dco.check_windows(segs, names, figs, ncyc)
     f = np.zeros((NBANDS, len(TUNING_CODES)))
     for (b, c, _, _), n in zip(segs, names):
         per = figs[n] / ncyc
@@ -1149,7 +1148,9 @@ def measure_blocks(work, vdd, cost):
     picks = trim_picks(centre)
     trim = picks[F_CHANNEL / F_REF]
     takes = plant_takes_trims()
-    f = dco_tuning(work, vdd, ngrun.env("SIGNOFF_CORNER"), cost, trim)
+    # windows sized from the centre band's frequency that the pick read at this trim
+    speed = centre(trim) / dco.f_guess_ghz(dcotrim.CENTRE_BAND, dcotrim.CENTRE_CODE, trim)
+    f = dco_tuning(work, vdd, ngrun.env("SIGNOFF_CORNER"), cost, trim, speed=speed)
     band = channel_band(f)
     f_mid = f[band, TUNING_CODES.index(128)]
 

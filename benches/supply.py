@@ -203,7 +203,7 @@ def find_band(work, cost, vdd, picks):
     cost.add(dev, it)
     f = {}
     for (b, t0, t1), n in zip(segs, names):
-        if t0 + dcobench.SETTLE + figs[n] > t1:
+        if t0 + dcobench.SETTLE + figs[n] * (BAND_NCYC + 1) / BAND_NCYC > t1:
             raise ngrun.BenchError(f"band {b}: periods ran past the segment")
         f[b] = 1e-9 * BAND_NCYC / figs[n]
     lo, hi = min(cand), max(cand)
