@@ -60,7 +60,7 @@ mismatch-tdc:
 CROSSINGS := ss_cold ff_hot ss_rc_fast ff_rc_slow
 crossings:
 	mkdir -p build/crossings
-	rc=0; for c in $(CROSSINGS); do for b in bufs dco supply divcnt; do \
+	rc=0; for c in $(CROSSINGS); do for b in bufs dco supply divcnt div tdc; do \
 	  signoff sim $(CROSSINGS_CONFIG) $$b --corner $$c --at wire=1 | tee build/crossings/$$c.$$b.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || rc=1; \
 	done; done; exit $$rc

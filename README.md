@@ -16,7 +16,11 @@ lock is judged in the two-run form that the locked rows allow (a behavioural set
 corner, then transistor cycles from its state). The logic runs through the kit's stock OpenROAD flow. The
 DCO's header filters its bias reference's noise out of the base cell's and the cascode's gates (4 and
 16 kHz, precharged through a bypass during the band search), and the model reads the DCO's phase noise at
-each offset from `.noise`, split by source. The converter's second stage does not yet cancel the first's
+each offset from `.noise`, split by source. The header's reference is V_gs-referenced, so that f at fixed
+codes holds within about 8 % over −40 to 125 °C, and a three-bit range trim, which the logic picks before
+the band search so that the channel sits near the band array's logarithmic centre, absorbs the passives'
+and the process's spread; a second configuration, `signoff/crossings.toml`, holds the DCO's range, push and
+drift rows at the corner crossings. The converter's second stage does not yet cancel the first's
 error, and the routed logic misses its setup slack. What each requirement measured, and what is still
 open, are below, in `doc/datasheet.md` and in `signoff/pending`.
 
@@ -33,7 +37,7 @@ REF_IN ─► ref_buf ─► ref ───────────────�
      │ (ckp, then DCO edge)  ▲ ratio  │ ckp        │    mash: N.f ─► ratio 15..26, ε_acc
      │                       │        └─► div_cnt ──────► seq, band search, cal, lock / loss of lock, regs
      └──────────────────────────────────────────────────► refmon (reference lost)
- band[4:0], fine[7:0], rel ─► dco: header (filtered bias, current cells) ─► ring (bank) ─► tap ─┬─► divider
+ band, fine, trim, rel ─► dco: header (filtered bias, trim, current cells) ─► ring (bank) ─► tap ─┬─► divider
                                                                                              └─► out_buf (en) ─► CLK_OUT, 0.5 pF
 ```
 
@@ -42,7 +46,7 @@ The table below lists the blocks and where each is described.
 | block | files | what it is |
 |---|---|---|
 | reference buffer | `analog/ref_buf.sp` | AC-coupled self-biased inverter and squarers |
-| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` (parent `dco.sp`) | three-inverter ring, five-bit switched-capacitor band bank, PMOS current-source header (8-bit fine word) whose base and cascode gates are filtered at 4 and 16 kHz with a fast-start bypass, tap buffer |
+| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` (parent `dco.sp`) | three-inverter ring, five-bit switched-capacitor band bank, PMOS current-source header (8-bit fine word, 3-bit range trim, V_gs-referenced bias) whose base and cascode gates are filtered at 4 and 16 kHz with a fast-start bypass, tap buffer |
 | divider | `analog/div_presc.sp`, `div_mmd.sp`, `retime_ff.sp`, `div_cnt.sp` (parent `div.sp`) | TSPC 2/3 prescaler, pulse-swallow multi-modulus counter 14 to 28 with aligned release, two-step retiming, ripple counter of the prescaler output for the band search |
 | converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` (parent `tdc.sp`) | 1-1 MASH of five-stage gated rings with clocked, kept state buffers, residue passed as a time interval, transistor edge counter, sign front |
 | output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |
