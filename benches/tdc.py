@@ -134,7 +134,10 @@ RETRIES = ({"xmu": 0.5}, {"tmax": 5e-12})
 # ---- one named draw at each point ----------------------------------------------
 DRAW_OF = {("tt", 1): ("draw1", 1), ("tt", 2): ("draw2", 2),
            ("ss_hot", 1): ("draw3", 3), ("ss_hot", 2): ("draw4", 4),
-           ("ff_cold", 1): ("draw5", 5), ("ff_cold", 2): ("draw6", 6)}
+           ("ff_cold", 1): ("draw5", 5), ("ff_cold", 2): ("draw6", 6),
+           # the corner crossings (signoff/crossings.toml, make crossings; wire = 1 only)
+           ("ss_cold", 1): ("draw7", 7), ("ff_hot", 1): ("draw8", 8),
+           ("ss_rc_fast", 1): ("draw9", 9), ("ff_rc_slow", 1): ("draw10", 10)}
 
 WORDS = (["sgn"] + [f"c1_{k}" for k in range(6)] + [f"p1_{k}" for k in range(5)]
          + [f"p2_{k}" for k in range(5)])
