@@ -1237,14 +1237,16 @@ LEAVES = ("ref_buf", "dco_header", "dco_ring", "dco_bank", "dco_tap", "div_presc
           "div_cnt", "tdc_front", "tdc_gro", "tdc_cnt", "tdc_resid", "out_buf")
 
 
-def dev_env(work, corner, wire):
-    """Header, netlist and environment as signoff gives a command bench (development only)."""
-    proc, vdd, temp, scale = CORNERS[corner]
+def dev_env(work, corner, wire, temp=None):
+    """Header, netlist and environment as signoff gives a command bench (development only); temp: the
+    corner's own unless given."""
+    proc, vdd, t_corner, scale = CORNERS[corner]
+    temp = t_corner if temp is None else temp
     os.makedirs(work, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     hdr = os.path.join(work, "header.spice")
     with open(hdr, "w") as f:
-        f.write(f"* {corner} wire={wire}\n.include {pdk}/asap7/models/ngspice/7nm_{proc}.pm\n"
+        f.write(f"* {corner} {temp:+g} C wire={wire}\n.include {pdk}/asap7/models/ngspice/7nm_{proc}.pm\n"
                 f".option seed=1 method=trap\n.temp {temp}\n.param vdd={vdd}\n.param rscale={scale}\n"
                 f".param cscale={scale}\n.param wire={wire}\n")
     net = os.path.join(work, "cells.spice")

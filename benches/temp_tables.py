@@ -34,20 +34,7 @@ OUT = os.path.join(ROOT, "model", "data", "dco_tables_tt_temp.json")
 def point(temp):
     """Run folder, header and netlist of tt at `temp`, as signoff would give a command bench."""
     work = os.path.join(ROOT, "build", "temp_tables", f"tt_{temp:+.0f}C")
-    os.makedirs(work, exist_ok=True)
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    hdr = os.path.join(work, "header.spice")
-    with open(hdr, "w") as f:
-        f.write(f"* tt {temp:+.0f} C wire=1\n.include {pdk}/asap7/models/ngspice/7nm_TT.pm\n"
-                f".option seed=1 method=trap\n.temp {temp}\n.param vdd={VDD}\n.param rscale=1.0\n"
-                f".param cscale=1.0\n.param wire=1.0\n")
-    net = os.path.join(work, "cells.spice")
-    with open(net, "w") as f:
-        for c in ("dco_header", "dco_ring", "dco_bank", "dco_tap"):
-            f.write(open(os.path.join(ROOT, "analog", f"{c}.sp")).read() + "\n")
-    os.environ.update({"SIGNOFF_DIR": work, "SIGNOFF_HEADER": hdr, "SIGNOFF_NETLIST": net,
-                       "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": str(temp),
-                       "SIGNOFF_WIRE": "1.0"})
+    mm.dev_env(work, "tt", 1.0, temp=temp)
     return work
 
 

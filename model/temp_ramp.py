@@ -81,6 +81,32 @@ def code_for(curve, f):
     return float(np.interp(f, fg, grid))
 
 
+def ramp_step(curves, band, f, t, f_ref, recentre, hops):
+    """One temperature step of a ramp: the code that meets f in the band, and a re-centring hop as the
+    logic makes it (rtl/conrill_seq.sv) when the code leaves RECENTRE_LO..RECENTRE_HI, its transient
+    appended to hops. Returns (band, code, loss of lock fired by the hop)."""
+    c = code_for(curves[band], f)
+    fired = False
+    if recentre and (c is None or c < RECENTRE_LO or c > RECENTRE_HI):
+        up = (c is None and f > curves[band](255.0)) or (c is not None and c > 127.5)
+        nb = band + (1 if up else -1)
+        if nb in curves and c is not None:
+            kd_meas = (curves[band](min(255.0, c + 64)) - curves[band](max(0.0, c - 64))) / (
+                min(255.0, c + 64) - max(0.0, c - 64))
+            jumped = c + (-1 if up else 1) * band_step_lsb(curves, band, up, kd_meas)
+            c2 = code_for(curves[nb], f)
+            if c2 is not None and 0.0 <= jumped <= 255.0:
+                df = float(curves[nb](jumped)) - f
+                phi = hop_transient(f_ref, df, float(curves[nb](c2, 1)), kd_meas)
+                worst, fired = lol_from_phase(phi)
+                hops.append({"temp_c": float(t), "band": nb, "df_hz": df, "code_miss": c2 - jumped,
+                             "peak_ui": float(np.max(np.abs(phi))), "mean16_ui": worst, "lol": fired})
+                band, c = nb, c2
+    if c is None:
+        c = 0.0 if f < curves[band](0.0) else 255.0
+    return band, c, fired
+
+
 def ramp(p, n_int, frac, drift_pct=DRIFT_PCT_PER_C, temps=T_RAMP, recentre=True, hops=None):
     """Ramp from the first to the last temperature after locking at the first. Returns the codes, the
     bands and whether loss of lock fires; each band hop's transient is appended to hops if given."""
@@ -103,25 +129,8 @@ def ramp(p, n_int, frac, drift_pct=DRIFT_PCT_PER_C, temps=T_RAMP, recentre=True,
     codes, used, lol = [], [], False
     hops = [] if hops is None else hops
     for t in temps:
-        c = code_for(curves[band], scaled(t))
-        if recentre and (c is None or c < RECENTRE_LO or c > RECENTRE_HI):
-            up = (c is None and scaled(t) > curves[band](255.0)) or (c is not None and c > 127.5)
-            nb = band + (1 if up else -1)
-            if nb in curves and c is not None:
-                kd_meas = (curves[band](min(255.0, c + 64)) - curves[band](max(0.0, c - 64))) / (
-                    min(255.0, c + 64) - max(0.0, c - 64))
-                jumped = c + (-1 if up else 1) * band_step_lsb(curves, band, up, kd_meas)
-                c2 = code_for(curves[nb], scaled(t))
-                if c2 is not None and 0.0 <= jumped <= 255.0:
-                    df = float(curves[nb](jumped)) - scaled(t)
-                    phi = hop_transient(p["f_ref_hz"], df, float(curves[nb](c2, 1)), kd_meas)
-                    worst, fired = lol_from_phase(phi)
-                    hops.append({"temp_c": float(t), "band": nb, "df_hz": df, "code_miss": c2 - jumped,
-                                 "peak_ui": float(np.max(np.abs(phi))), "mean16_ui": worst, "lol": fired})
-                    lol = lol or fired
-                    band, c = nb, c2
-        if c is None:
-            c = 0.0 if scaled(t) < curves[band](0.0) else 255.0
+        band, c, fired = ramp_step(curves, band, scaled(t), t, p["f_ref_hz"], recentre, hops)
+        lol = lol or fired
         if c <= LOL_CODES or c >= 255 - LOL_CODES:
             lol = True
         codes.append(c)
@@ -184,25 +193,8 @@ def ramp_tables(tb, n, trim, temps, scale=1.0, recentre=True, hops=None):
     hops = [] if hops is None else hops
     for t in temps:
         cur = curves_at(tb, trim, t, scale)
-        c = code_for(cur[band], f)
-        if recentre and (c is None or c < RECENTRE_LO or c > RECENTRE_HI):
-            up = (c is None and f > cur[band](255.0)) or (c is not None and c > 127.5)
-            nb = band + (1 if up else -1)
-            if nb in cur and c is not None:
-                kd_meas = (cur[band](min(255.0, c + 64)) - cur[band](max(0.0, c - 64))) / (
-                    min(255.0, c + 64) - max(0.0, c - 64))
-                jumped = c + (-1 if up else 1) * band_step_lsb(cur, band, up, kd_meas)
-                c2 = code_for(cur[nb], f)
-                if c2 is not None and 0.0 <= jumped <= 255.0:
-                    df = float(cur[nb](jumped)) - f
-                    phi = hop_transient(tb["f_ref_hz"], df, float(cur[nb](c2, 1)), kd_meas)
-                    worst, fired = lol_from_phase(phi)
-                    hops.append({"temp_c": float(t), "band": nb, "df_hz": df, "code_miss": c2 - jumped,
-                                 "peak_ui": float(np.max(np.abs(phi))), "mean16_ui": worst, "lol": fired})
-                    lol = lol or fired
-                    band, c = nb, c2
-        if c is None:
-            c = 0.0 if f < cur[band](0.0) else 255.0
+        band, c, fired = ramp_step(cur, band, f, t, tb["f_ref_hz"], recentre, hops)
+        lol = lol or fired
         if c <= LOL_CODES or c >= 255 - LOL_CODES:
             lol = True
         codes.append(c)
