@@ -40,6 +40,9 @@ def point(temp):
 
 def main(argv):
     out = argv[0] if argv else OUT
+    # the commit whose benches run, read before the runs start
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip()
     cost = ngrun.Cost()
     centre, picks, works = {}, {}, {}
     try:
@@ -61,8 +64,6 @@ def main(argv):
     except ngrun.BenchError as e:
         cost.report()
         ngrun.fail(str(e))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip()
     doc = {"generated": f"by benches/temp_tables.py (tt, {VDD} V, wire 1; working tree at {commit}, "
                         f"{datetime.date.today().isoformat()}); {cost.evals / 1e6:.1f} M device evaluations",
            "corner": "tt", "vdd": VDD, "wire": 1.0, "f_ref_hz": F_REF, "temps_c": list(TEMPS),
