@@ -87,8 +87,9 @@ CAL_HELD = 50e-12                      # s: no word bit moves this close to a ca
 CAL_SPREAD = 16                        # steps (4 %): successive windows alternate by up to 13 at tt
 
 #---- DCO fit (step 2) -----------------------------------------------------------
-SWEEP_BANDS = list(range(16, NBANDS))  # band 15 at code 128: 4.96 GHz at ff_cold, far below the channel; a
-                                       # channel outside bands 16 to 31 stops the bench at the fine code check
+SWEEP_BANDS = list(range(10, 27))      # the trim pick puts the channel within about 8 % of band 18, some
+                                       # 3 bands; a channel outside bands 10 to 26 stops the bench at the
+                                       # fine code check
 KDCO_GUESS = 1.7e6                     # Hz a fine LSB: picks the start code only
 FIT_SPAN = 16                          # LSB above the start code for K_DCO: the codes the closed cycles visit
 FIT_WARM = 40e-9                       # s at the start code from power-up: the DCO alone at ss_hot rises
@@ -321,12 +322,12 @@ def fine_fit(segs, figs, ncyc):
     return fk, kdco
 
 
-def dco_run(work, vdd, cost, trim=dcobias.TRIM_PRESET):
+def dco_run(work, vdd, cost, trim, f_centre_ghz):
     """Band and fine word for the channel, and K_DCO: the dco bench's decks at the loop's step, at range
-    trim `trim`."""
-    speed = dcobench.SPEED.get(ngrun.env("SIGNOFF_CORNER"), 0.8)
+    trim `trim`, their windows sized from the centre band's frequency that the pick read there."""
+    speed = f_centre_ghz / dcobench.f_guess_ghz(18, 128, trim)
     segs, t_end = dcobench.schedule([(b, 128) for b in SWEEP_BANDS], dcobench.NCYC,
-                                    dcobench.WARM_SWEEP, speed)
+                                    dcobench.WARM_SWEEP, speed, trim)
     filter_ic = dcobias.start_ic(work, vdd, cost, trim=trim)
     text, names = dcobench.deck(segs, vdd, dcobench.NCYC, tran_end=t_end + dcobench.TAIL,
                                 maxstep=MAXSTEP, filter_ic=filter_ic, trim=trim)
@@ -343,8 +344,8 @@ def dco_run(work, vdd, cost, trim=dcobias.TRIM_PRESET):
     c0 = int(round(128 + (F_CH - f128[band]) / KDCO_GUESS))
     c0 = min(max(c0, 16), 239 - FIT_SPAN)
     codes = [c0, c0 + FIT_SPAN]
-    w0 = dcobench.seg_len(band, codes[0], dcobench.NCYC_DETAIL, speed)
-    w1 = dcobench.seg_len(band, codes[1], dcobench.NCYC_DETAIL, speed)
+    w0 = dcobench.seg_len(band, codes[0], dcobench.NCYC_DETAIL, speed, trim)
+    w1 = dcobench.seg_len(band, codes[1], dcobench.NCYC_DETAIL, speed, trim)
     t_a = FIT_WARM + w0
     segs2 = [(band, codes[0], FIT_WARM, t_a),
              (band, codes[1], t_a, t_a + FIT_WAIT),                    # the step's tail: not timed
@@ -467,7 +468,7 @@ def main_full():
         khat = q(step_s * F_CH, 16)
         centre = dcotrim.CentreFreq(work, vdd, cost)
         trim = centre.pick(F_CH / 1e9)
-        band, fine0, kdco, fk = dco_run(work, vdd, cost, trim)
+        band, fine0, kdco, fk = dco_run(work, vdd, cost, trim, centre(trim))
         c_fit = min(fk)
         figs = loop_run(work, vdd, band, fine0, kdco, khat, trim, cost)
         r = assess(work, vdd, khat, step_s, figs["t_last"])

@@ -1146,6 +1146,10 @@ def measure_blocks(work, vdd, cost):
     The DCO is measured at the trim the logic picks for the 5.9375 GHz channel."""
     centre = dcotrim.CentreFreq(work, vdd, cost)
     picks = trim_picks(centre)
+    # a pick that ends on trim 0 after three reads above it never reads trim 0 itself, but the
+    # channel's table is scaled by its trim's frequency: read every trim picked
+    for k in sorted(set(picks.values())):
+        centre(k)
     trim = picks[F_CHANNEL / F_REF]
     takes = plant_takes_trims()
     # windows sized from the centre band's frequency that the pick read at this trim

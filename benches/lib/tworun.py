@@ -509,7 +509,7 @@ def fit_point(work, vdd, cost):
     step_s, cal_steps = loop.cal_run(work, vdd, cost)
     centre = dcotrim.CentreFreq(work, vdd, cost)
     trim = centre.pick(loop.F_CH / 1e9)
-    band, fine0, kdco, fk = loop.dco_run(work, vdd, cost, trim)
+    band, fine0, kdco, fk = loop.dco_run(work, vdd, cost, trim, centre(trim))
     fit = {"step_s": step_s, "cal_steps": cal_steps, "khat": q16(step_s * loop.F_CH), "band": band,
            "trim": trim, "trim_ghz": dict(centre.f),
            "fine0": fine0, "kdco": kdco, "f_codes": fk, "nint": loop.N_INT, "frac": loop.q(loop.FRAC, 20),
