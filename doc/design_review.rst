@@ -478,7 +478,8 @@ table below lists the findings taken up so far; the others stay open with the wo
      - ``dco_fmin``, ``dco_fmax``, ``dco_overlap`` at the three corners (dco bench, at the trims the pick
        gives 4.0 and 6.0 GHz) and at the four crossings in ``signoff/crossings.toml`` (range mode), both
        wire loads.
-     - see the README's run
+     - yes at the crossings: fmin 2.32 to 2.87 GHz, fmax 9.21 to 9.60 GHz, top overlap ≥ 41.4 %
+       (rehearsal of commit e46af69, doc/notes/crossings-run.md); the corners in the README's run
    * - V3
      - The temperature ramp ran on an assumed drift of −0.07 %/°C; the crossings showed +0.32 to
        +0.35 %/°C.
@@ -487,7 +488,8 @@ table below lists the findings taken up so far; the others stay open with the wo
        tt at −40 and 125 °C (``make temp-tables``, ``make temp-ramp``; doc/notes/model-temp-ramp-measured.md).
      - ``dco_drift`` at tt in ``signoff/crossings.toml`` (drift bench); ``make temp-ramp`` (N = 16.0 and
        24.0, both directions, at both edges of the trim's window).
-     - see the README's run and the note
+     - yes: drift 3.2 % (rehearsal of commit e46af69); no loss of lock in the 12 ramps with re-centring,
+       3 of 12 run into an end on the fine range alone (doc/notes/model-temp-ramp-measured.md)
    * - V4
      - Supply push 0.61 to 0.70 /V at SS, 0.665 V, 125 °C, R and C ×0.8: 1.7 times tt's current left
        the cascode no headroom.
@@ -496,7 +498,8 @@ table below lists the findings taken up so far; the others stay open with the wo
        capacitor), and the cascode's bias follows the trim (fed from the fine-bias diode).
      - ``dco_push`` at the four crossings (push mode) and at the three corners (supply bench), both wire
        loads.
-     - see the README's run
+     - yes at the crossings: 0.049 /V at SS, 0.665 V, 125 °C, R and C ×0.8, 0.068 /V at worst (rehearsal of
+       commit e46af69); the corners in the README's run
    * - V5
      - Range and LSB were judged on nominal devices only: three draws moved band 24's low end by ×0.93
        to ×1.12, and one draw's LSB read 2.07 MHz at tt.
