@@ -26,3 +26,12 @@ def test_tighter_reads_suffixes_and_leaves_uic():
 def test_garbled_step_fails():
     with pytest.raises(ValueError):
         ngrun._tighter(".tran fast 40n\n", 0.8)
+
+
+def test_gmin_failure_recovered_by_source_stepping():
+    log = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+           "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+           "Note: Starting source stepping", "Note: Source stepping completed"]
+    assert ngrun.stepping_recovered(log[2:])
+    assert not ngrun.stepping_recovered(log[2:5] + ["Warning: source stepping failed"])
+    assert not ngrun.stepping_recovered(log[2:5])

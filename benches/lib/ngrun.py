@@ -48,6 +48,20 @@ rusage totiter
 """
 
 
+GMIN_FAILED = re.compile(r"gmin stepping failed", re.I)
+
+
+def stepping_recovered(rest):
+    """True when, after a failed gmin stepping, ngspice's source stepping completed the same operating
+    point (before any other analysis or failure): ngspice then goes on from a converged point."""
+    for line in rest:
+        if re.search(r"source stepping completed", line, re.I):
+            return True
+        if re.search(r"source stepping failed|starting dynamic gmin|doing analysis|error", line, re.I):
+            return False
+    return False
+
+
 class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a figure it did not print."""
 
@@ -167,10 +181,13 @@ def run_once(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=()):
         raise BenchError(f"ngspice exited {p.returncode} on {deck}; see {log}")
     tolerated = [re.compile(rf"\bmeas\w*\s+\w+\s+{re.escape(n)}\b.*failed|measure\s+{re.escape(n)}\b", re.I)
                  for n in may_fail]
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
         if any(b.search(line) for b in BENIGN):
             continue
         if any(t.search(line) for t in tolerated):
+            continue
+        if GMIN_FAILED.search(line) and stepping_recovered(lines[i + 1:]):
             continue
         if any(e.search(line) for e in ERROR_PATTERNS):
             raise BenchError(f"{deck}: {line.strip()} (see {log})")
