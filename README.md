@@ -57,26 +57,13 @@ The table below lists the blocks and where each is described.
 ## Results
 
 Every figure below comes from one run unless it says otherwise: the clean-clone rehearsal of `.ci/run`
-(`make setup test`, ending with `signoff run signoff/conrill.toml`) on commit 61d5781 of 2026-12-21, at the
-three corners and both wire loads (78.2 minutes of wall time, about 528 core-minutes). Each figure says where
-it comes from: transistors (T), transistors after a behavioural settling run (T2, the two-run form), the
-model (M), or the logic on its cycle plant (L). The worst value over the points is given, with its point;
-`doc/datasheet.md` gives every row with its margin, and `doc/margins.md` how each margin moves from
-wire = 1 to wire = 2 (both generated from this run). "pending" rows stand in `signoff/pending` with the
-reason. That run ended SIGNOFF FAIL on three items, each mended in the final commit and rerun as the next
-paragraph says.
-
-The final commit differs from 61d5781 in the logic's saturation threshold (3/8 of the measured cal count
-instead of a fixed 150 steps, which at ff_cold's 6.8 ps step called a 1.0 ns K_DCO ramp saturated and ended
-the start at N = 16.0 in cal_fail: lock_time read 6 µs there), in a 10 Gohm shunt for the operating points
-that set the bias filters' start levels (two mismatch draws of the dnl bench at ff_cold, and the header
-fault's model runs at ff_cold, found none at 1 Tohm), and in documents. With the final commit, the model
-bench's lock-time runs recomputed from each point's measured parameters give 1.688 to 1.764 µs at all six
-points. `signoff sim` on the final commit, in a clean clone: the model bench at the six points (lock_time
-1.684 to 1.700 µs, dco_pn −87.01 / −87.34 dBc/Hz at ff_cold, wire = 1 / 2, and −88.06 to −88.92 at the other
-four points), the dnl bench at ff_cold (dco_dnl_mm 0.77 to 0.89 LSB at wire = 1, 0.16 to 0.41 at wire = 2)
-and the header fault's model bench at ff_cold, which now runs to its end at both wire loads (supply_ripple
-45 ps there, under the row, and no lock within 6 µs at one channel; the fault is caught at tt and ss_hot) (doc/notes/logic-kdco-reread.md, dco-bias-filter-decks.md).
+(`make setup test`, ending with `signoff run signoff/conrill.toml` and `signoff run signoff/crossings.toml`)
+on commit 2144482 of 2026-12-21, at the three corners and both wire loads, and at the four corner crossings
+(@WALL@ minutes of wall time, @CORE@ core-minutes). Each figure says where it comes from: transistors
+(T), transistors after a behavioural settling run (T2, the two-run form), the model (M), or the logic on
+its cycle plant (L). The worst value over the points is given, with its point; `doc/datasheet.md` gives
+every row with its margin, and `doc/margins.md` how each margin moves from wire = 1 to wire = 2 (both
+generated from this run). "pending" rows stand in `signoff/pending` with the reason.
 
 The table below gives the specification's rows.
 
@@ -126,13 +113,16 @@ The table below gives the project's own rows (architecture budgets and review fi
 | loop_cost (tt) | ≤ 250 M evaluations | 205.6 M | 200.4 M | T2 | yes |
 | flow_power | ≤ 3 mW | not run in CI; 1.96 mW in the flow's last run | | routed logic | pending |
 
-Faults: the logic's (`lms_sign`, caught by logic_failures) and the divider's (`mmd_swallow_stuck`, caught by
-div_errors) were caught in this run. The header's (`dco_cascode_gate_vv`) moved supply_ripple to 88 to
-138 ps against 60 at tt and ss_hot, but at ff_cold the model bench stopped at the operating point of the
-slipped header alone (the bias filters' start levels), and signoff counts a stopped bench as no catch; the
-final commit's shunt mends that operating point. The layout fault is caught outside CI
-(`tests/faults/flow_route_one_pass.patch`, 313 violations) and not listed while the flow stays outside CI
-(pending `layout_fault`).
+Faults: the logic's (`lms_sign`, caught by logic_failures), the divider's (`mmd_swallow_stuck`, now aimed at
+div_latency, whose MASH ratios hold odd ratios, at the latency bench's lower cost) and the header's
+(`dco_cascode_gate_vv`, caught by supply_ripple) in this run: @FAULTS@. The layout fault is caught outside
+CI (`tests/faults/flow_route_one_pass.patch`, 313 violations) and not listed while the flow stays outside
+CI (pending `layout_fault`).
+
+The corner crossings (`signoff/crossings.toml`, the same run): dco_fmin 2.32 to 2.87 GHz, dco_fmax 9.21 to
+9.60 GHz, the top pair's overlap 41.4 % or more and dco_push 0.068 /V or less at the four crossings and
+both wire loads, and dco_drift 3.2 % at tt from −40 to 125 °C; the other blocks' benches there are in
+`doc/notes/crossings-run.md`.
 
 The transistor loop's phase step in lock (tt, wire = 1, two-run form) is in `doc/plots/loop_lock_tt.png`
 (`benches/plot_loop.py`), the DCO's tuning curves in `doc/plots/dco_tuning.png` (`benches/plot_dco.py`), its
@@ -144,9 +134,9 @@ wire = 1; the routed logic in `doc/plots/logic_routed.png` (`flow/plot_routed.py
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
-setup slack and area (its flow takes about an hour, so it runs outside CI), the lock check's scatter
-(ss_hot, wire = 1 at 23.15 % against 20 %), and the cost of the DCO benches, which now run the logic's trim
-pick first (doc/notes/dco-bench-trim-pick.md).
+setup slack and area (its flow takes about an hour, so it runs outside CI), and the simulation cost: the
+DCO benches now run the logic's trim pick first, and the whole run's core-minutes stand against the
+architecture's 540 as the results above say.
 
 ## Commands
 

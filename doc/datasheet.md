@@ -9,7 +9,10 @@ switching current into its supply.
 
 The oscillator is a three-inverter ring fed through a PMOS current header, which sets the fine frequency
 and isolates the ring from the supply: a cascoded base source, and a fine part of six binary cells and
-three unary units of 64 LSB, so that no carry swaps more than one unit. A five-bit switched-capacitor bank on the ring's nodes
+three unary units of 64 LSB, so that no carry swaps more than one unit. Its bias is V_gs-referenced, so that
+the frequency at fixed codes holds within about 8 % from −40 to 125 °C, and a three-bit range trim scales
+the base and fine currents together by about 1.2 a step (the frequency by 2.7 over the eight steps) to
+absorb the passives' and the process's spread. A five-bit switched-capacitor bank on the ring's nodes
 selects one of 32 bands. A time-to-digital converter of gated ring oscillators measures the interval from
 each reference edge to the divider's edge, and the loop's logic turns that interval into the fine word
 through a proportional-integral filter, whose fine word is rounded with the last rounding's remainder fed
@@ -194,7 +197,11 @@ The table below gives the sign-off's record for each row that has no value in th
 
 After reset the sequencer starts by itself on the reset channel (N = 23.75, 5.9375 GHz). The DCO starts at
 mid fine code with its bias filters bypassed (dco_rel low), so that their capacitors precharge from the
-header's bias replica, and the band search counts the prescaler's output against the reference in windows
+header's bias replica. The range trim is picked first: at band 18, the band array's logarithmic centre, and
+mid fine code, a three-step binary search from trim 4 counts the prescaler's output at each trim (24 cycles
+of settling, 16 of counting) and keeps the largest trim whose frequency lies below the channel times
+1 + 1/16 + 1/128, about half a trim step (126 to 150 cycles in all). The band search then counts the
+prescaler's output against the reference in windows
 that lengthen as it narrows, ending on the band nearest mid-code. The filters are released at the search's
 end (never before 128 cycles from reset), and every later band search bypasses them again. The fine word
 is then set by counting (frequency lock). The converter runs in cal mode for one whole reference period to measure its step, which
