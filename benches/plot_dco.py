@@ -10,7 +10,8 @@ the corners wanted; each run leaves build/signoff/conrill.sim.dco/spec/dco/<corn
     python3 benches/plot_dco.py --dnl RUN_DIR "TITLE"
 
 Each band is drawn as a bar from fine code 0 to fine code 255 at its band code, one colour a corner,
-with the 4.0 to 6.0 GHz output range shaded. The title names the runs that made the figure.
+with the 4.0 to 6.0 GHz output range shaded. The title names the runs that made the figure: $PLOT_RUN
+if set.
 With --dnl, the fine steps of every draw in a dnl bench run (its dnl_steps.csv) go to
 doc/plots/dco_dnl_mismatch.png, with the band that DNL <= 1 LSB allows shaded; TITLE names the run.
 """
@@ -86,7 +87,8 @@ def main():
     ax.set_xlim(-1, 32)
     ax.grid(alpha=0.3)
     ax.legend(fontsize=8, loc="upper left")
-    ax.set_title("Conrill DCO tuning, dco bench (signoff sim), transistors", fontsize=9)
+    ax.set_title(os.environ.get("PLOT_RUN", "Conrill DCO tuning, dco bench, transistors")
+                 + " (the trim picked for 5.9375 GHz)", fontsize=9)
     os.makedirs("doc/plots", exist_ok=True)
     fig.tight_layout()
     fig.savefig("doc/plots/dco_tuning.png")

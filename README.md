@@ -125,12 +125,13 @@ both wire loads, and dco_drift 3.2 % at tt from −40 to 125 °C; the other bloc
 `doc/notes/crossings-run.md`.
 
 The transistor loop's phase step in lock (tt, wire = 1, two-run form) is in `doc/plots/loop_lock_tt.png`
-(`benches/plot_loop.py`), the DCO's tuning curves in `doc/plots/dco_tuning.png` (`benches/plot_dco.py`), its
-DNL over mismatch draws in `doc/plots/dco_dnl_mismatch.png` (an earlier run, on the header before its
-filters), phase noise by source in `doc/plots/phase_noise_tt.png`, the DCO's own phase noise by source in
-`doc/plots/dco_pn_by_source_tt.png` and the supply-ripple sweep in `doc/plots/supply_ripple_tt.png`
-(`model/plots.py`), all from the rehearsal of commit 61d5781 at tt (the tuning curves at all three corners),
-wire = 1; the routed logic in `doc/plots/logic_routed.png` (`flow/plot_routed.py`, commit 70041a1).
+(`benches/plot_loop.py`), the DCO's tuning curves at the trim picked for 5.9375 GHz in
+`doc/plots/dco_tuning.png` (`benches/plot_dco.py`), phase noise by source in `doc/plots/phase_noise_tt.png`,
+the DCO's own phase noise by source in `doc/plots/dco_pn_by_source_tt.png` and the supply-ripple sweep in
+`doc/plots/supply_ripple_tt.png` (`model/plots.py`), all from the rehearsal of commit 2144482 at tt (the
+tuning curves at all three corners), wire = 1; the DCO's DNL over mismatch draws in
+`doc/plots/dco_dnl_mismatch.png` (an earlier run, on the header before its filters); the routed logic in
+`doc/plots/logic_routed.png` (`flow/plot_routed.py`, commit 70041a1).
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
