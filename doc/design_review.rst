@@ -478,8 +478,9 @@ table below lists the findings taken up so far; the others stay open with the wo
      - ``dco_fmin``, ``dco_fmax``, ``dco_overlap`` at the three corners (dco bench, at the trims the pick
        gives 4.0 and 6.0 GHz) and at the four crossings in ``signoff/crossings.toml`` (range mode), both
        wire loads.
-     - yes at the crossings: fmin 2.32 to 2.87 GHz, fmax 9.21 to 9.60 GHz, top overlap ≥ 41.4 %
-       (rehearsal of commit e46af69, doc/notes/crossings-run.md); the corners in the README's run
+     - yes: at the crossings fmin 2.32 to 2.87 GHz, fmax 9.21 to 9.60 GHz, top overlap ≥ 41.4 %
+       (rehearsal of commit e46af69, doc/notes/crossings-run.md); at the corners fmin ≤ 2.681 GHz,
+       fmax ≥ 8.560 GHz, overlap ≥ 53.7 % (rehearsal of commit 2144482)
    * - V3
      - The temperature ramp ran on an assumed drift of −0.07 %/°C; the crossings showed +0.32 to
        +0.35 %/°C.
@@ -498,8 +499,8 @@ table below lists the findings taken up so far; the others stay open with the wo
        capacitor), and the cascode's bias follows the trim (fed from the fine-bias diode).
      - ``dco_push`` at the four crossings (push mode) and at the three corners (supply bench), both wire
        loads.
-     - yes at the crossings: 0.049 /V at SS, 0.665 V, 125 °C, R and C ×0.8, 0.068 /V at worst (rehearsal of
-       commit e46af69); the corners in the README's run
+     - yes: 0.049 /V at SS, 0.665 V, 125 °C, R and C ×0.8, 0.068 /V at worst over the crossings (rehearsal
+       of commit e46af69); 0.078 /V at worst over the corners (rehearsal of commit 2144482)
    * - V5
      - Range and LSB were judged on nominal devices only: three draws moved band 24's low end by ×0.93
        to ×1.12, and one draw's LSB read 2.07 MHz at tt.
@@ -507,14 +508,15 @@ table below lists the findings taken up so far; the others stay open with the wo
      - The trim, picked on the part itself, absorbs the range error; the LSB is read on every mismatch
        draw of the dnl bench.
      - Project row ``dco_lsb_mm`` (dnl bench, ≤ 2 MHz, three named draws a point).
-     - see the README's run
+     - no: one draw at ff_cold, wire = 2 reads 2.072 MHz (rehearsal of commit 2144482); the fine bias's
+       copy of the base cell is not yet enlarged (pending ``dco_lsb_mm``, doc/notes/dco-lsb-mismatch.md)
    * - V20
      - ``signoff/crossings.toml`` held no row and CI did not run it.
      - minor
      - The crossings carry the range, overlap and push rows with the specification's limits and the
        drift row; ``make test`` runs both configurations whole and prints both reports.
      - ``.ci/run`` (``make test``): the crossings configuration's report in its output.
-     - see the README's run
+     - yes: SIGNOFF PASS crossings in the rehearsals of commits e46af69 and 2144482
    * - Q1
      - A trim picked at a middle band left the lowest code 0.2 to 2.3 % below 4.0 GHz, so a 10 % drift
        pinned the fine word and every relock repeated it.

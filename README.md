@@ -69,48 +69,49 @@ The table below gives the specification's rows.
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
-| dco_fmin | ≤ 4.0 GHz | 3.704 GHz (ff_cold) | 3.697 GHz (ff_cold) | T | yes |
-| dco_fmax | ≥ 6.0 GHz | 6.248 GHz (ss_hot) | 6.223 GHz (ss_hot) | T | yes |
-| dco_overlap | ≥ 20 % | 55.6 % (ss_hot) | 56.2 % (ss_hot) | T | yes |
+| dco_fmin (at the trim picked for 4.0 GHz) | ≤ 4.0 GHz | 2.681 GHz (ff_cold) | 2.676 GHz (ff_cold) | T | yes |
+| dco_fmax (at the trim picked for 6.0 GHz) | ≥ 6.0 GHz | 8.560 GHz (ff_cold) | 8.571 GHz (ss_hot) | T | yes |
+| dco_overlap | ≥ 20 % | 53.7 % (ss_hot) | 54.0 % (ss_hot) | T | yes |
 | tdc_inband | ≤ 1 ps | not measured (1,024-cycle read out of reach in CI) | not measured | T | pending |
 | tdc_slope | 30 to 50 dB/dec | not measured | not measured | T | pending |
-| bandwidth | 5 to 15 MHz | 10.34 MHz | 10.35 MHz | M | yes |
-| peaking | ≤ 2.5 dB | 1.175 dB | 1.171 dB | M | yes |
-| lock_time | ≤ 3 µs | 6 µs (ff_cold, N = 16.0; 1.688 to 1.764 µs with the final commit's logic) | 1.700 µs (ff_cold) | M with L | yes with the final commit |
-| jitter | ≤ 4 ps | 1.06 ps (ss_hot) | 1.27 ps (ss_hot) | M | yes |
-| frac_spur | ≤ −35 dBc | −44.89 dBc (tt) | −38.75 dBc (ss_hot) | M | yes |
-| supply_ripple | ≤ 60 ps | 15.7 ps (ss_hot) | 16.9 ps (ss_hot) | M | yes |
-| power (tt, locked) | ≤ 50 mW | 4.773 mW | 4.799 mW | T2 | yes |
-| lock_tt | 1 | 1 (phase step followed within 3.29 %) | 1 (within 5.56 %) | T2 | yes |
-| lock_corners | 1 | 1 at tt, ff_cold; 0 at ss_hot (23.15 % against 20 %) | 1 at every corner (worst 19.15 %, ss_hot) | T2 | pending |
-| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 23 / 0 | | L | yes |
+| bandwidth | 5 to 15 MHz | 10.34 MHz | 10.34 MHz | M | yes |
+| peaking | ≤ 2.5 dB | 1.170 dB | 1.171 dB | M | yes |
+| lock_time (trim pick included) | ≤ 3 µs | 2.292 µs (ff_cold) | 2.288 µs (tt) | M with L | yes |
+| jitter | ≤ 4 ps | 1.09 ps (ff_cold) | 1.29 ps (ss_hot) | M | yes |
+| frac_spur | ≤ −35 dBc | −44.94 dBc (tt) | −38.73 dBc (ss_hot) | M | yes |
+| supply_ripple | ≤ 60 ps | 11.6 ps (ss_hot) | 12.7 ps (ss_hot) | M | yes |
+| power (tt, locked) | ≤ 50 mW | 4.967 mW | 4.994 mW | T2 | yes |
+| lock_tt | 1 | 1 (phase step followed within 9.41 %) | 1 (within 8.83 %) | T2 | yes |
+| lock_corners | 1 | 1 at every corner (worst 14.79 %, ss_hot) | 1 at every corner (worst 18.85 %, ff_cold) | T2 | yes |
+| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 30 / 0 | | L | yes |
 | flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not run in CI; the flow's last run (commit 70041a1): 0, −3.787 ns, −0.663 ns | | routed logic | pending |
-| jitter_stretch | ≤ 3 ps | 1.06 ps | 1.27 ps | M | yes |
-| supply_ripple_stretch | ≤ 30 ps | 15.7 ps | 16.9 ps | M | yes |
-| model_agreement | ≤ 20 % | 3.29 % | 5.56 % | T2, M | yes |
+| jitter_stretch | ≤ 3 ps | 1.09 ps | 1.29 ps | M | yes |
+| supply_ripple_stretch | ≤ 30 ps | 11.6 ps | 12.7 ps | M | yes |
+| model_agreement | ≤ 20 % | 9.41 % | 8.83 % | T2, M | yes |
 
 The model's figures are estimates from simulated sensitivities and device noise. The jitter is read from
 the DCO's `.noise` density at each offset (the third cut read it at 1 GHz and its 2.6 ps hid about 10 ps);
-the DCO contributes 0.77 ps at tt, wire = 1 (`doc/plots/phase_noise_tt.png`).
+`doc/plots/phase_noise_tt.png` gives the contributions at tt, wire = 1.
 
 The table below gives the project's own rows (architecture budgets and review findings).
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
-| dco_pn (L at 1 MHz from 6 GHz) | ≤ −86 dBc/Hz | −86.42 dBc/Hz (ff_cold) | −86.90 dBc/Hz (ff_cold) | M | yes |
-| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.107 /V (ss_hot) | 0.112 /V (ss_hot) | T | yes |
-| dco_filter_precharge / dco_filter_release | ≤ 50 µV / within 1 % | 0.82 µV / −0.64 % (ss_hot) | 0.82 µV / −0.64 % (ss_hot) | T | yes |
-| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.857 MHz / 0.56 LSB (ff_cold) | 1.849 MHz / 0.15 LSB (ff_cold) | T | yes |
-| dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.51 LSB (tt) in this run; 0.89 LSB (ff_cold) with the final commit | 0.59 LSB (tt) in this run; 0.41 LSB (ff_cold) with the final commit | T | yes with the final commit |
-| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.6 ps / 2.809 mW | 13.3 ps / 2.812 mW | T | yes |
+| dco_pn (L at 1 MHz from 6 GHz) | ≤ −86 dBc/Hz | −86.23 dBc/Hz (ff_cold) | −86.25 dBc/Hz (ff_cold) | M | yes |
+| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.078 /V (ss_hot) | 0.078 /V (ss_hot) | T | yes |
+| dco_filter_precharge / dco_filter_release | ≤ 50 µV / within 1 % | 4.46 µV (ss_hot) / −0.77 % (ss_hot) | 4.46 µV / −0.77 % (ss_hot) | T | yes |
+| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.904 MHz (ff_cold) / 0.30 LSB (ss_hot) | 1.897 MHz (ff_cold) / 0.30 LSB (ss_hot) | T | yes |
+| dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.98 LSB (ff_cold) | 0.50 LSB (tt) | T | yes |
+| dco_lsb_mm (the same draws) | ≤ 2 MHz | 1.881 MHz (ff_cold) | 2.072 MHz (ff_cold) | T | pending |
+| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.8 ps (ss_hot) / 3.003 mW | 13.5 ps (ss_hot) / 3.006 mW | T | yes |
 | div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | 0 / 0 / 0 | T | yes |
-| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 38.2 % (ss_hot) / 0.044 mW | 37.2 % (ss_hot) / 0.063 mW | T | yes |
+| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 33.8 % (ss_hot) / 0.044 mW | 32.8 % (ss_hot) / 0.063 mW | T | yes |
 | tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.86 ns (ss_hot) | 0.98 ns (ss_hot) | T | yes |
-| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 % / 0.059 ps/mV / 0.098 mW | 49.8 % / 0.066 ps/mV / 0.098 mW | T | yes |
+| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 to 50.1 % / 0.059 ps/mV / 0.098 mW | 49.8 to 50.1 % / 0.066 ps/mV / 0.098 mW | T | yes |
 | out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.4 % (ss_hot) / 0 / 1.82 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
 | behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 60 cycles, 2 of 2, both supply steps recovered, 3.7 % | | behavioural blocks with the RTL | yes |
-| loop_phi_rms (tt) | ≤ 0.15 UI | 0.042 UI | 0.046 UI | T2 | yes |
-| loop_cost (tt) | ≤ 250 M evaluations | 205.6 M | 200.4 M | T2 | yes |
+| loop_phi_rms (tt) | ≤ 0.15 UI | 0.039 UI | 0.046 UI | T2 | yes |
+| loop_cost (tt) | ≤ 250 M evaluations | 210.4 M | 204.0 M | T2 | yes |
 | flow_power | ≤ 3 mW | not run in CI; 1.96 mW in the flow's last run | | routed logic | pending |
 
 Faults: the logic's (`lms_sign`, caught by logic_failures), the divider's (`mmd_swallow_stuck`, now aimed at
