@@ -59,11 +59,14 @@ The table below lists the blocks and where each is described.
 Every figure below comes from one run unless it says otherwise: the clean-clone rehearsal of `.ci/run`
 (`make setup test`, ending with `signoff run signoff/conrill.toml` and `signoff run signoff/crossings.toml`)
 on commit 2144482 of 2026-12-21, at the three corners and both wire loads, and at the four corner crossings
-(@WALL@ minutes of wall time, @CORE@ core-minutes). Each figure says where it comes from: transistors
+(50.6 minutes of wall time, 327 core-minutes). Each figure says where it comes from: transistors
 (T), transistors after a behavioural settling run (T2, the two-run form), the model (M), or the logic on
 its cycle plant (L). The worst value over the points is given, with its point; `doc/datasheet.md` gives
 every row with its margin, and `doc/margins.md` how each margin moves from wire = 1 to wire = 2 (both
-generated from this run). "pending" rows stand in `signoff/pending` with the reason.
+generated from this run). "pending" rows stand in `signoff/pending` with the reason. That run ended
+SIGNOFF FAIL on two items, both in the pending list of the final commit: dco_lsb_mm (one mismatch draw at
+ff_cold, wire = 2, now pending) and the pending row of lock_corners, which was met at every point and is
+removed; the crossings' run ended SIGNOFF PASS.
 
 The table below gives the specification's rows.
 
@@ -116,7 +119,8 @@ The table below gives the project's own rows (architecture budgets and review fi
 
 Faults: the logic's (`lms_sign`, caught by logic_failures), the divider's (`mmd_swallow_stuck`, now aimed at
 div_latency, whose MASH ratios hold odd ratios, at the latency bench's lower cost) and the header's
-(`dco_cascode_gate_vv`, caught by supply_ripple) in this run: @FAULTS@. The layout fault is caught outside
+(`dco_cascode_gate_vv`, caught by supply_ripple) were all caught in this run: latency_errors 10 against
+0 at every point, supply_ripple 102 to 130 ps against 60 at tt and ss_hot (36 ps at ff_cold). The layout fault is caught outside
 CI (`tests/faults/flow_route_one_pass.patch`, 313 violations) and not listed while the flow stays outside
 CI (pending `layout_fault`).
 
