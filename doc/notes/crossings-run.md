@@ -52,8 +52,19 @@ period more (4be4afe, which moved the dco bench's least overlap at tt from 59.5 
 | cost, M: dco, supply, divcnt, div | 30.1, 34.6, 21.2, 46.5 | 28.8, 31.4, 23.7, 45.8 | 27.7, 31.7, 19.1, 42.7 | 30.4, 34.8, 24.8, 48.1 |
 
 The converter's bench (tdc) stopped at once at every crossing on its first run: it holds one named
-mismatch draw a point and had none for these corners. Draws 7 to 10 were added (commit after 68c4f36);
-its results are below when run.
+mismatch draw a point and had none for these corners. With draws 7 to 10 added (commit e5fbd1c; run on
+the working tree of commit 2144482's successors, the converter unchanged) it read, 40 cycles each:
+
+| tdc figure (row) | ss_cold | ff_hot | ss_rc_fast | ff_rc_slow |
+|---|---|---|---|---|
+| settle_ns (<= 1.4) | 0.830 | 0.777 | 0.833 | 0.716 |
+| late_crossings | 0 | 0 | 0 | 0 |
+| step_ps (raw step; at most 14.4 at ss_hot, wire = 2) | 10.82 | 7.61 | 12.31 | 6.81 |
+| err_rms_ps (stage 1 alone) | 5.51 | 4.32 | 6.22 | 3.49 |
+| cost, M | 59.8 | 60.5 | 44.7 | 140.6 |
+
+The converter works at every crossing; its rows that CI cannot measure (tdc_inband, tdc_slope) stay
+pending as at the locked corners. At ff_rc_slow the deck cost 140.6 M, the most of any point.
 
 ## 4 Findings
 
