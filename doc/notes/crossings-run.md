@@ -64,7 +64,8 @@ the working tree of commit 2144482's successors, the converter unchanged) it rea
 | cost, M | 59.8 | 60.5 | 44.7 | 140.6 |
 
 The converter works at every crossing; its rows that CI cannot measure (tdc_inband, tdc_slope) stay
-pending as at the locked corners. At ff_rc_slow the deck cost 140.6 M, the most of any point.
+pending as at the locked corners. At ff_rc_slow the deck stopped on a time step too small at 168 ns and ran
+again with the bench's first change (xmu 0.5), so its cost, 140.6 M, counts both runs.
 
 ## 4 Findings
 
