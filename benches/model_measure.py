@@ -300,10 +300,7 @@ def log_cost(path):
     """(devices, iterations) of a run that stopped, read from its log (zero where it printed none)."""
     if not os.path.isfile(path):
         return 0, 0
-    text = open(path, errors="replace").read().splitlines()
-    dev = sum(1 for ln in text if ngrun.DEVICE.match(ln))
-    its = [int(m.group(1)) for m in map(ngrun.ITERS.match, text) if m]
-    return dev, (its[-1] if its else 0)
+    return ngrun.log_cost(open(path, errors="replace").read())
 
 
 def head(title):

@@ -35,3 +35,9 @@ def test_gmin_failure_recovered_by_source_stepping():
     assert ngrun.stepping_recovered(log[2:])
     assert not ngrun.stepping_recovered(log[2:5] + ["Warning: source stepping failed"])
     assert not ngrun.stepping_recovered(log[2:5])
+
+
+def test_log_cost_reads_devices_and_last_count():
+    log = "  1 : n.xd.m1 nmos\n  2 : n.xd.m2 pmos\nTotal iterations = 10\nTotal iterations = 42\n"
+    assert ngrun.log_cost(log) == (2, 42)
+    assert ngrun.log_cost("no counts here\n") == (0, 0)

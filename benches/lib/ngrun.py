@@ -62,6 +62,13 @@ def stepping_recovered(rest):
     return False
 
 
+def log_cost(text):
+    """(devices, Newton iterations) that a run's log reports, (n, 0) where it printed no count."""
+    lines = text.splitlines()
+    its = [int(m.group(1)) for m in map(ITERS.match, lines) if m]
+    return sum(1 for ln in lines if DEVICE.match(ln)), (its[-1] if its else 0)
+
+
 class BenchError(RuntimeError):
     """A simulation that did not run to its end, or a figure it did not print."""
 
@@ -172,11 +179,9 @@ def run_once(deck_text, workdir, tag, want=(), timeout_s=None, may_fail=()):
     text = open(log, errors="replace").read()
     collapse = re.search(r"^.*timestep too small.*$", text, re.I | re.M)
     if collapse:
-        dev = sum(1 for ln in text.splitlines() if DEVICE.match(ln))
-        its = [int(m.group(1)) for m in map(ITERS.match, text.splitlines()) if m]
         where = re.search(r"time = (\S+)", collapse.group(0))
         raise StepCollapse(f"{deck}: {collapse.group(0).strip()} (see {log})", where.group(1) if where else "?",
-                           dev, its[-1] if its else 0)
+                           *log_cost(text))
     if p.returncode != 0:
         raise BenchError(f"ngspice exited {p.returncode} on {deck}; see {log}")
     tolerated = [re.compile(rf"\bmeas\w*\s+\w+\s+{re.escape(n)}\b.*failed|measure\s+{re.escape(n)}\b", re.I)

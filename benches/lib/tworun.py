@@ -407,12 +407,10 @@ def stopped_on_step(log):
 
 def stopped_cost(log):
     """Devices and Newton iterations of a run that ngspice stopped (ngrun's counts, read from its log)."""
-    text = open(log, errors="replace").read()
-    dev = sum(1 for line in text.splitlines() if ngrun.DEVICE.match(line))
-    its = [int(m.group(1)) for m in map(ngrun.ITERS.match, text.splitlines()) if m]
+    dev, its = ngrun.log_cost(open(log, errors="replace").read())
     if not its or not dev:
         raise ngrun.BenchError(f"{log}: the stopped run left no cost")
-    return dev, its[-1]
+    return dev, its
 
 
 def assess(tdir, vdd, fit, crossings, read_wrdata):
