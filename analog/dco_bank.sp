@@ -3,10 +3,11 @@
 * Ports: n1 n2 n3 b0 b1 b2 b3 b4 vdd vss (bit 0 first). vdd feeds the five bit inverters: a unit is
 * switched in while its bit is LOW, so that the band code counts frequency up.
 * Budget (architecture, Blocks ports and budgets): the bands cover 4.0 to 6.0 GHz at every corner with
-* adjacent bands overlapping by >= 20 % of a band. The ring runs at I/(3*C*vv) and its current comes from
-* a reference that barely moves with the corner, so the corner spread is mostly the capacitors' +-20 %:
-* c0 = 280 fF (top band) and cu = 12 fF (31 units) make each band step at most about 3.5 % of f at ss_hot,
-* well inside a fine range of about 6 % (ss_hot) to 7.5 % (tt).
+* adjacent bands overlapping by >= 20 % of a band. The ring runs at I/(3*C*vv); the header's range trim
+* takes up the passives' and process's spread, and the bands need only span the channel's window:
+* c0 = 170 fF (top band, 280 fF before the trim) puts band 18 at the array's logarithmic centre and lets
+* the slow corners reach 6 GHz with less current; cu = 12 fF (31 units) makes each band step at most about
+* 4 % of f, inside a fine range of about 6 % (ss_hot) to 7.5 % (tt).
 * Capacitors are ideal (*cscale); switches nmos_lvt l=20n, 24 fins a 12 fF unit: 225 ohm, R*C = 2.7 ps,
 * 2 % of the shortest period; their off-state capacitance (about 0.3 fF a unit) adds to the top band.
 .subckt dco_bank n1 n2 n3 b0 b1 b2 b3 b4 vdd vss
