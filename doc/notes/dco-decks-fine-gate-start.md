@@ -27,3 +27,21 @@ started from 0 V it stopped at the same instant, so the stop depends on the edge
 start. DCO decks now run once more at 0.8 of their steps after such a stop (benches/lib/ngrun.py, run with
 retry); the stopped run's iterations count in the bench's cost and the retried runs are listed in its
 output. The converter's and the transistor loop's own retry rules are unchanged.
+
+**A window one period short (found after the warm-ups fell).** The model bench's tuning deck read code 255
+of every band 1.6 % low at tt (3.6 % above code 128 in steady runs, 1.7 % in the deck), and three of its
+lock-time runs then ended in cal_fail: the band search settled the channel near the top of a band whose
+table was low. The timed periods start at the first edge after the settle, up to a period later, and the
+last period ran into the next segment's band; the window check compared the periods' span with the segment
+without that first period, so it passed. Segments now hold one period more than they time (the settle
+halved to 0.15 ns, since the band inverters settle within 0.1 ns) and the check counts the period
+(benches/dco.py seg_len, check_windows); the dco bench's least overlap at tt moved from 59.5 to 63.0 %.
+
+**Three stops in the first rehearsals (commits e46af69, 755028a).** At ff_cold the lock bench's band run
+still sized its windows from the corner's expected speed at trim 4, and the corrected check stopped it: it
+now sizes them from the centre band's frequency that the pick read, over bands 10 to 26 around the centre.
+The model bench's pick for N = 16.0 at ff_cold ended on trim 0 after three reads above it, so trim 0 was
+never read and its table could not be scaled: every picked trim is now read. A dnl draw's header operating
+point at ff_cold, trim 2, printed "gmin stepping failed" before source stepping completed it, which the
+error check counted as a failure; a failed gmin stepping that source stepping completes now counts as the
+converged point ngspice takes it for (benches/lib/ngrun.py).
