@@ -16,7 +16,7 @@
 * square root. DC draws of a 64-LSB unit (60 cells a corner): 0.21 to 0.23 LSB rms (0.15 to 0.17 at
 * 16 fins an LSB, whose gate-drain charge vf could not carry), against 0.95 to 1.8 LSB for the same unit
 * of the binary header's two-high one-fin cells at vb.
-* Every fine cell and its replica drop 0.13 V across R (R*I the same for all), so the cells track the
+* Every fine cell and its replica drop 0.12 V across R (R*I the same for all), so the cells track the
 * replica at every corner and R's spread (rscale) cancels.
 .subckt dco_header vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 vss
 
@@ -40,7 +40,7 @@ Rr   vs vss '4k*rscale'
 * vcd = vdd - V_sg of a narrow diode, about 0.1 V deeper than the cascode's own V_sg. The cascode passes its
 * gate's noise to the ring current only about 9 dB below the base cell's gate, so vc is filtered at 16 kHz as
 * vb is (the reference's noise through nn3 read -77 dBc/Hz at 1 MHz unfiltered) and bypassed with it.
-Nn3   vcd vg vss vss nmos_lvt l=40n nfin=256   $ 4 x the fine-bias diode: follows the trim
+Nn3   vcd vg vss vss nmos_lvt l=40n nfin=256   $ as the fine-bias diode: follows the trim
 Npc   vcd vcd vdd vdd pmos_slvt l=40n nfin=24  $ 24 fins against the cascode's 2600: enough for ss_hot
 Rcf   vcd vc '500k*rscale'                   $ leakage drop 1.6 mV at ss_hot
 Ccf   vc vdd '20p*cscale'
@@ -103,7 +103,7 @@ Nbyp vb rel vp vdd pmos_slvt l=20n nfin=128    $ bypass: about 50 ohm with its p
 Nbyn vb relb vp vss nmos_slvt l=20n nfin=128
 
 *---- base cell -----------------------------------------------------------------
-* the fine cells add 0 to 255 LSB (LSB about 0.8 uA, set by the fine replica), an 8.6 % span: 7.5 % of f at tt
+* the fine cells add 0 to 255 LSB (LSB about 0.75 uA, set by the fine replica), an 8 % span: about 7 % of f at tt
 Nba ba vb vdd vdd pmos_slvt l=40n nfin=1300   $ two-high source, 1300 unit cells (about 2.4 mA)
 Nbb bm vb ba vdd pmos_slvt l=40n nfin=1300
 Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V below vdd, so vv's swing
@@ -112,14 +112,14 @@ Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V bel
 * A copy of the base cell on its filtered gate, mirrored into a degenerated replica of the fine cells, so
 * the reference's noise reaches the fine cells filtered as it reaches the base cell (from vn through nn4 it
 * read -90 dBc/Hz at 1 MHz). vf must follow vdd at 100 MHz against the fine cells' gate-drain capacitance,
-* hence cq; the replica's 36 uA then settles it within about 20 ns of power-up. Tried (ff_cold, wire 2,
+* hence cq; the replica's 34 uA then settles it within about 20 ns of power-up. Tried (ff_cold, wire 2,
 * push at 100 MHz): 100 fF, 0.40 /V; 1 pF, vf still settling at 20 ns; 72 and 144 uA, 0.37 and 0.39 /V.
-Nfsa  fsa vb vdd vdd pmos_slvt l=40n nfin=20  $ 20 base unit cells: about 36 uA
-Nfsb  vg vb fsa vdd pmos_slvt l=40n nfin=20
-Nfd   vg vg vss vss nmos_lvt l=40n nfin=64    $ diode
-Nn4   vf vg vss vss nmos_lvt l=40n nfin=64    $ 36 uA
-Rq    vdd sq '3.6k*rscale'                    $ 0.13 V at 36 uA
-Nq    vf vf sq vdd pmos_lvt l=40n nfin=358    $ 36 uA = 44.7 LSB: sets the LSB to the binary header's
+Nfsa  fsa vb vdd vdd pmos_slvt l=40n nfin=80  $ 80 base unit cells, about 144 uA: 20 let one mismatch
+Nfsb  vg vb fsa vdd pmos_slvt l=40n nfin=80  $ draw's LSB reach 2.07 MHz at ff_cold
+Nfd   vg vg vss vss nmos_lvt l=40n nfin=256   $ diode, at the copy's density
+Nn4   vf vg vss vss nmos_lvt l=40n nfin=60    $ 15/64 of it, 34 uA: 64 fins left one draw's LSB at 2.02 MHz
+Rq    vdd sq '3.6k*rscale'                    $ 0.12 V at 34 uA
+Nq    vf vf sq vdd pmos_lvt l=40n nfin=358    $ 34 uA = 44.7 LSB: sets the LSB to the binary header's
 Cq    vf vdd '500f*cscale'
 Noffq vf en vdd vdd pmos_slvt l=20n nfin=2    $ en low: fine gates to vdd
 

@@ -42,6 +42,10 @@ Printed (every figure measured in this run; a failed run, measure or check stops
   dnl_mm_lsb       one line a draw: largest |f(k+1) - f(k) - LSB| / LSB over the steps read,
                    LSB = (f(255) - f(0)) / 255 of the same draw
   lsb_mhz          one line a draw: that LSB, MHz
+  lsb_6g_mhz       one line a draw: that LSB at 6.0 GHz, LSB x 6.0 GHz / the band's mid frequency. A draw
+                   moves the band by up to 16 % (ff_cold, wire 2: 5.08 to 6.34 GHz mid), so in lock at 6 GHz
+                   it runs at another band, or another trim; LSB / f is a ratio of the fine cells' current
+                   to the base cell's, which neither changes to first order
   dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
   draws, band      how many draws, and the band
   trim, fcentre_t<k>_ghz   the trim picked, and band 18, fine 128 at each trim the pick read
@@ -70,6 +74,7 @@ WINDOW_CODES = list(range(120, 137))
 ENDS = [255, 0]
 F_CHANNEL = 5.9375      # GHz: the trim's channel
 F_BAND = 6.0            # GHz: the band nearest this at code 128
+F_LSB_AT = 6.0e9        # Hz: lsb_6g_mhz scales each draw's LSB to this
 
 RAMP = 100e-12
 # (settle after the code edge, window) a segment, seconds
@@ -276,17 +281,19 @@ def main():
         t, v = read_wave(wave)
         freqs = code_freqs(falling_edges(t, v, vdd / 2), segments)
         worst, lsb, at = dnl(freqs, steps)
-        results.append((seed, worst, lsb))
+        results.append((seed, worst, lsb, lsb * F_LSB_AT / ((freqs[0] + freqs[255]) / 2)))
         table += [f"{tag},{a},{(freqs[b] - freqs[a]) / lsb:.5f}" for a, b in steps]
         print(f"dnl: {corner} wire {wire:g} {tag}: lsb {lsb / 1e6:.4f} MHz, worst step {at} -> {at + 1} "
               f"{(freqs[at + 1] - freqs[at]) / 1e6:.4f} MHz, band {band} spans {freqs[0] / 1e9:.4f} to "
               f"{freqs[255] / 1e9:.4f} GHz",
               file=sys.stderr)
 
-    for seed, worst, _ in results:
+    for seed, worst, _, _ in results:
         print(f"{'dnl_nominal_lsb' if seed is None else 'dnl_mm_lsb'} = {worst:.4f}")
-    for _, _, lsb in results:
+    for _, _, lsb, _ in results:
         print(f"lsb_mhz = {lsb / 1e6:.4f}")
+    for _, _, _, lsb6 in results:
+        print(f"lsb_6g_mhz = {lsb6 / 1e6:.4f}")
     print(f"draws = {len(results)}")
     print(f"band = {band}")
     print(f"trim = {trim}")

@@ -506,10 +506,12 @@ table below lists the findings taken up so far; the others stay open with the wo
        to ×1.12, and one draw's LSB read 2.07 MHz at tt.
      - major
      - The trim, picked on the part itself, absorbs the range error; the LSB is read on every mismatch
-       draw of the dnl bench.
-     - Project row ``dco_lsb_mm`` (dnl bench, ≤ 2 MHz, three named draws a point).
-     - no: one draw at ff_cold, wire = 2 reads 2.072 MHz (rehearsal of commit 2144482); the fine bias's
-       copy of the base cell is not yet enlarged (pending ``dco_lsb_mm``, doc/notes/dco-lsb-mismatch.md)
+       draw of the dnl bench; the fine bias's copy of the base cell enlarged from 20 to 80 cells and the
+       nominal LSB lowered by about 6 % (doc/notes/dco-lsb-mismatch.md).
+     - Project rows ``dco_lsb_mm`` (dnl bench, ≤ 2 MHz, three named draws a point) and ``dco_lsb_mm_6g``
+       (the same draws' LSB scaled to 6.0 GHz by their own LSB / f).
+     - yes at ff_cold, wire = 2, the point that missed: 1.898 and 1.927 MHz at worst (signoff sim of the
+       dnl bench on the fix's working tree); the other points in the final CI run
    * - V20
      - ``signoff/crossings.toml`` held no row and CI did not run it.
      - minor
