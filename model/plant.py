@@ -55,6 +55,10 @@ def check_params(p):
     ttau = p.get("trim_tau_s", TRIM_TAU_S)
     if isinstance(ttau, bool) or not isinstance(ttau, (int, float)) or not math.isfinite(ttau) or ttau <= 0:
         raise ValueError(f"plant parameters: trim_tau_s is not a positive finite number ({ttau!r})")
+    for key in ("fine_gain", "cal_drift_s"):
+        v = p.get(key, 0.0)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise ValueError(f"plant parameters: {key} is not a finite number ({v!r})")
     tref = p.get("trim_ref", TRIM_REF)
     if isinstance(tref, bool) or not isinstance(tref, int) or not 0 <= tref <= 7:
         raise ValueError(f"plant parameters: trim_ref is not a trim 0..7 ({tref!r})")
@@ -89,6 +93,9 @@ class Plant:
         self.trim_ratio = list(params.get("trim_ratio", TRIM_RATIO))
         self.trim_tau = params.get("trim_tau_s", TRIM_TAU_S)
         self.trim_ref = params.get("trim_ref", TRIM_REF)
+        self.fine_gain = params.get("fine_gain", 1.0)      # fine tuning about code 128: 0 dead, < 0 reversed
+        self.cal_drift = params.get("cal_drift_s", 0.0)    # each cal window this much longer than the last
+        self.cal_extra = 0.0
         self.rng = random.Random(seed)
         self.scale = 1.0              # supply step: frequency factor
         self.temp_c = 0.0             # drift from the start, degrees
@@ -132,6 +139,10 @@ class Plant:
         i = max(0, min(i, len(self.codes) - 2))
         c0, c1 = self.codes[i], self.codes[i + 1]
         f = row[i] + (row[i + 1] - row[i]) * (fine - c0) / (c1 - c0)
+        if self.fine_gain != 1.0:
+            j = max(0, min(bisect.bisect_right(self.codes, 128) - 1, len(self.codes) - 2))
+            f128 = row[j] + (row[j + 1] - row[j]) * (128 - self.codes[j]) / (self.codes[j + 1] - self.codes[j])
+            f = f128 + self.fine_gain * (f - f128)
         return f * self.scale * (1.0 + self.drift * self.temp_c) * self.rel_factor()
 
     def trim_factor(self, t):
@@ -219,7 +230,8 @@ class Plant:
         if cal:
             self.cal_odd = not self.cal_odd
             if self.cal_odd:
-                self.th1 += self.t_ref / self.step
+                self.cal_extra += self.cal_drift
+                self.th1 += (self.t_ref + self.cal_extra) / self.step
             return self.encode(0)
         cand = [te for te in self.div_edges if t_ref - self.t_ref / 2 < te <= t_ref + T_SAT_S]
         if cand and not self.force_sat:

@@ -36,8 +36,11 @@ module conrill_core #(
     logic [2:0]  pre_trim;
     logic        pre_trim_en;
     logic [15:0] pre_khat, kp, ki, phi_set_fr, kdco_nom, k_hat, g_dco;
+    logic [7:0]  pre_bstep, bstep;
+    logic        lost;                           // reference monitor, div_rt domain
     logic        set_lol, set_ref_lost, set_cal_fail, set_acq_fail;
     logic [3:0]  state;
+    logic [2:0]  why;
     logic signed [24:0] integ;
 
     conrill_regs u_regs (
@@ -45,9 +48,9 @@ module conrill_core #(
         .n_int(n_int), .frac(frac), .commit(commit), .relock_en(relock_en), .preset(preset),
         .preset_cal(preset_cal), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
         .pre_trim(pre_trim), .pre_trim_en(pre_trim_en), .pre_khat(pre_khat), .kp(kp), .ki(ki),
-        .phi_set_fr(phi_set_fr), .kdco_nom(kdco_nom),
-        .lock(lock), .out_en(out_en), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
-        .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state), .k_hat(k_hat),
+        .phi_set_fr(phi_set_fr), .kdco_nom(kdco_nom), .pre_bstep(pre_bstep), .ref_lost_now(lost),
+        .bstep(bstep), .lock(lock), .out_en(out_en), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
+        .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state), .why(why), .k_hat(k_hat),
         .g_dco(g_dco), .band(band), .fine(fine), .trim(trim), .phi(phi), .integ(integ), .lol_any(lol));
 
     logic [24:0] n_q20;
@@ -72,7 +75,7 @@ module conrill_core #(
     logic [4:0]  band_search;
     logic        band_hold, band_up, band_dn;
     logic signed [8:0] jump;
-    logic        good, lock_flag, lol_pulse, lost, lost_ckl, ref_ack, mon_arm;
+    logic        good, lock_flag, lol_pulse, lost_ckl, ref_ack, mon_arm;
     logic        mash_en, closed, pi_freeze, acq_gear, shift, skip, k_load, k_reload, lms_en, lock_en;
     logic [7:0]  fine_open, integ_open;
     logic [15:0] k_value;
@@ -80,7 +83,7 @@ module conrill_core #(
     conrill_seq #(.AUTO_START(AUTO_START)) u_seq (
         .ckl(ckl), .rst_n(rst_n), .commit(commit), .preset(preset), .preset_cal(preset_cal),
         .relock_en(relock_en), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
-        .pre_khat(pre_khat), .n_q20(n_q20), .n_integer(frac == '0), .kdco_nom(kdco_nom),
+        .pre_khat(pre_khat), .pre_bstep(pre_bstep), .n_q20(n_q20), .n_integer(frac == '0), .kdco_nom(kdco_nom),
         .band_start(band_start), .band_abort(band_abort), .band_done(band_done), .band_err(band_err),
         .band_from_search(band_from_search), .band_step_q20(band_step_q20), .band(band),
         .integ_lsb(integ[23:16]), .band_hold(band_hold), .band_up(band_up), .band_dn(band_dn),
@@ -90,9 +93,9 @@ module conrill_core #(
         .mash_en(mash_en), .tdc_cal(tdc_cal), .closed(closed), .pi_freeze(pi_freeze),
         .acq_gear(acq_gear), .shift(shift), .skip(skip), .fine_open(fine_open),
         .integ_open(integ_open), .k_load(k_load), .k_reload(k_reload), .k_value(k_value),
-        .g_dco(g_dco), .lms_en(lms_en), .lock_en(lock_en), .lock(lock), .out_en(out_en),
+        .g_dco(g_dco), .lms_en(lms_en), .lock_en(lock_en), .lock(lock), .bstep(bstep), .out_en(out_en),
         .dco_rel(dco_rel), .sat_lim(sat_lim), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
-        .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state));
+        .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .why(why), .state(state));
 
     // ---- range trim and band search -------------------------------------------------------------
     // A search start picks the trim unless PRE_TRIM.EN; a preset start takes PRE_TRIM.VALUE.

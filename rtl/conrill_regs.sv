@@ -24,6 +24,7 @@ module conrill_regs (
     output logic        [2:0]  pre_trim,
     output logic               pre_trim_en,
     output logic        [15:0] pre_khat,
+    output logic        [7:0]  pre_bstep,
     output logic        [15:0] kp,
     output logic        [15:0] ki,
     output logic        [15:0] phi_set_fr,
@@ -36,12 +37,15 @@ module conrill_regs (
     input  logic               set_ref_lost,
     input  logic               set_cal_fail,
     input  logic               set_acq_fail,
+    input  logic               ref_lost_now,        // reference monitor, div_rt domain
     input  logic        [3:0]  state,
+    input  logic        [2:0]  why,
     input  logic        [15:0] k_hat,
     input  logic        [15:0] g_dco,
     input  logic        [4:0]  band,
     input  logic        [7:0]  fine,
     input  logic        [2:0]  trim,
+    input  logic        [7:0]  bstep,
     input  logic signed [31:0] phi,
     input  logic signed [24:0] integ,
     output logic               lol_any              // sticky loss of lock or of the reference
@@ -60,6 +64,7 @@ module conrill_regs (
     localparam logic [4:0]  A_PHI_SET             = 5'h0A;
     localparam logic [4:0]  A_KDCO_NOM            = 5'h0B;
     localparam logic [4:0]  A_PRE_TRIM            = 5'h0C;
+    localparam logic [4:0]  A_PRE_BSTEP           = 5'h0D;
     localparam logic [4:0]  A_KHAT                = 5'h10;
     localparam logic [4:0]  A_GDCO                = 5'h11;
     localparam logic [4:0]  A_TUNE                = 5'h12;
@@ -88,6 +93,7 @@ module conrill_regs (
     localparam int          STATUS_ACQ_FAIL_LSB   = 5;
     localparam int          STATUS_WR_ERR_LSB     = 6;
     localparam int          STATUS_STATE_LSB      = 8;
+    localparam int          STATUS_WHY_LSB        = 12;
     localparam logic [31:0] PRE_BAND_MASK         = 32'h0000001F;
     localparam logic [4:0]  PRE_BAND_RESET        = 5'd16;
     localparam logic [31:0] PRE_FINE_MASK         = 32'h000000FF;
@@ -97,7 +103,7 @@ module conrill_regs (
     localparam logic [31:0] PRE_KHAT_MASK         = 32'h0000FFFF;
     localparam logic [15:0] PRE_KHAT_RESET        = 16'd4669;
     localparam logic [31:0] PRE_KHAT_MIN          = 32'd1;
-    localparam logic [31:0] PRE_KHAT_MAX          = 32'd65535;
+    localparam logic [31:0] PRE_KHAT_MAX          = 32'd32767;
     localparam logic [31:0] KP_MASK               = 32'h0000FFFF;
     localparam logic [15:0] KP_RESET              = 16'd5120;
     localparam logic [31:0] KI_MASK               = 32'h0000FFFF;
@@ -115,9 +121,14 @@ module conrill_regs (
     localparam logic [31:0] PRE_TRIM_VALUE_MAX    = 32'd7;
     localparam int          PRE_TRIM_EN_LSB       = 4;
     localparam logic [0:0]  PRE_TRIM_EN_RESET     = 1'd0;
+    localparam logic [31:0] PRE_BSTEP_MASK        = 32'h000000FF;
+    localparam logic [7:0]  PRE_BSTEP_RESET       = 8'd0;
+    localparam logic [31:0] PRE_BSTEP_MIN         = 32'd0;
+    localparam logic [31:0] PRE_BSTEP_MAX         = 32'd200;
     localparam int          TUNE_BAND_LSB         = 0;
     localparam int          TUNE_FINE_LSB         = 8;
     localparam int          TUNE_TRIM_LSB         = 16;
+    localparam int          TUNE_BSTEP_LSB        = 24;
     // ---- end of the generated map --------------------------------------------------------------
 
     logic [4:0]  n_int_wr;            // written, not yet committed
@@ -148,6 +159,7 @@ module conrill_regs (
             A_PRE_BAND:  ok = fits(wdata, PRE_BAND_MASK);
             A_PRE_FINE:  ok = fits(wdata, PRE_FINE_MASK);
             A_PRE_INTEG: ok = fits(wdata, PRE_INTEG_MASK);
+            A_PRE_BSTEP: ok = fits(wdata, PRE_BSTEP_MASK) && in_range(wdata, PRE_BSTEP_MIN, PRE_BSTEP_MAX);
             A_PRE_TRIM:  ok = fits(wdata, PRE_TRIM_MASK) && in_range(32'(wdata[PRE_TRIM_VALUE_LSB +: 4]),
                                                                      PRE_TRIM_VALUE_MIN, PRE_TRIM_VALUE_MAX);
             A_PRE_KHAT:  ok = fits(wdata, PRE_KHAT_MASK) && in_range(wdata, PRE_KHAT_MIN, PRE_KHAT_MAX);
@@ -177,6 +189,7 @@ module conrill_regs (
             pre_band <= PRE_BAND_RESET;  pre_fine  <= PRE_FINE_RESET;
             pre_integ <= PRE_INTEG_RESET; pre_khat <= PRE_KHAT_RESET;
             pre_trim <= 3'(PRE_TRIM_VALUE_RESET); pre_trim_en <= PRE_TRIM_EN_RESET;
+            pre_bstep <= PRE_BSTEP_RESET;
             kp       <= KP_RESET;        ki        <= KI_RESET;
             phi_set_fr <= PHI_SET_RESET; kdco_nom  <= KDCO_NOM_RESET;
             st_lol <= 1'b0; st_ref <= 1'b0; st_cal <= 1'b0; st_acq <= 1'b0; st_wr <= 1'b0;
@@ -211,6 +224,7 @@ module conrill_regs (
                         pre_trim_en <= wdata[PRE_TRIM_EN_LSB];
                     end
                     A_PRE_KHAT:  pre_khat   <= wdata[15:0];
+                    A_PRE_BSTEP: pre_bstep  <= wdata[7:0];
                     A_KP:        kp         <= wdata[15:0];
                     A_KI:        ki         <= wdata[15:0];
                     A_PHI_SET:   phi_set_fr <= wdata[15:0];
@@ -221,9 +235,12 @@ module conrill_regs (
         end
     end
 
-    assign lol_any = st_lol || st_ref;
+    // The live monitor flag enters without a ckl edge: ckl stops with the reference.
+    assign lol_any = st_lol || st_ref || ref_lost_now;
 
     // ---- read ----------------------------------------------------------------------------------
+    // rdata is combinational from addr, so STATUS reads with ckl stopped; lock (conrill_seq) and
+    // REF_LOST take the monitor's div_rt-domain flag directly for that case.
     always_comb begin
         rdata = '0;
         case (addr)
@@ -238,12 +255,13 @@ module conrill_regs (
                 rdata[STATUS_LOCK_LSB]     = lock;
                 rdata[STATUS_OUT_EN_LSB]   = out_en;
                 rdata[STATUS_LOL_LSB]      = st_lol;
-                rdata[STATUS_REF_LOST_LSB] = st_ref;
+                rdata[STATUS_REF_LOST_LSB] = st_ref | ref_lost_now;
                 // the sequencer's set pulse too, so a reason shows in the cycle that STATE reads FAIL
                 rdata[STATUS_CAL_FAIL_LSB] = st_cal | set_cal_fail;
                 rdata[STATUS_ACQ_FAIL_LSB] = st_acq | set_acq_fail;
                 rdata[STATUS_WR_ERR_LSB]   = st_wr;
                 rdata[STATUS_STATE_LSB +: 4] = state;
+                rdata[STATUS_WHY_LSB +: 3]   = why;
             end
             A_PRE_BAND:  rdata[4:0]  = pre_band;
             A_PRE_FINE:  rdata[7:0]  = pre_fine;
@@ -253,6 +271,7 @@ module conrill_regs (
                 rdata[PRE_TRIM_EN_LSB]         = pre_trim_en;
             end
             A_PRE_KHAT:  rdata[15:0] = pre_khat;
+            A_PRE_BSTEP: rdata[7:0]  = pre_bstep;
             A_KP:        rdata[15:0] = kp;
             A_KI:        rdata[15:0] = ki;
             A_PHI_SET:   rdata[15:0] = phi_set_fr;
@@ -263,6 +282,7 @@ module conrill_regs (
                 rdata[TUNE_BAND_LSB +: 5] = band;
                 rdata[TUNE_FINE_LSB +: 8] = fine;
                 rdata[TUNE_TRIM_LSB +: 3] = trim;
+                rdata[TUNE_BSTEP_LSB +: 8] = bstep;
             end
             A_PHI:       rdata = phi;
             A_INTEG:     rdata = {{7{integ[24]}}, integ};

@@ -23,6 +23,7 @@ module conrill_seq #(
     input  logic        [7:0]  pre_fine,
     input  logic        [7:0]  pre_integ,
     input  logic        [15:0] pre_khat,
+    input  logic        [7:0]  pre_bstep,          // preset start: fine LSB in a band step, 0 unknown
     input  logic        [24:0] n_q20,              // running channel, Q5.20
     input  logic               n_integer,          // frac = 0
     input  logic        [15:0] kdco_nom,           // K_DCO,nominal / f_ref, Q0.20
@@ -71,6 +72,7 @@ module conrill_seq #(
     output logic               lms_en,
     output logic               lock_en,
     output logic               lock,
+    output logic        [7:0]  bstep,              // fine LSB in one band step, 0 unknown
     output logic               out_en,
     output logic               dco_rel,            // 1: DCO bias filter released
     output logic        [9:0]  sat_lim,            // converter steps in its 1.5 ns linear range
@@ -79,6 +81,7 @@ module conrill_seq #(
     output logic               set_ref_lost,
     output logic               set_cal_fail,
     output logic               set_acq_fail,
+    output logic        [2:0]  why,                // last failure exit, 0 none
     output logic        [3:0]  state
 );
     typedef enum logic [3:0] {
@@ -100,6 +103,14 @@ module conrill_seq #(
     localparam logic [9:0]  REFRESH_PERIOD = 10'd1023;
     localparam logic [7:0]  RECENTRE_LO = 8'd48;   // integrator codes that move the band
     localparam logic [7:0]  RECENTRE_HI = 8'd207;
+
+    // ---- failure exits (STATUS.WHY) --------------------------------------------------------------
+    localparam logic [2:0]  W_CAL_RANGE    = 3'd1;   // cal step outside CAL_MIN..CAL_MAX
+    localparam logic [2:0]  W_CAL_UNSTABLE = 3'd2;   // no two cal counts agree
+    localparam logic [2:0]  W_RAMP_SAT     = 3'd3;   // K_DCO ramps saturated, read three times
+    localparam logic [2:0]  W_FINE_DEAD    = 3'd4;   // K_DCO ramps show no or reversed fine tuning
+    localparam logic [2:0]  W_GDCO_RANGE   = 3'd5;   // g_dco outside G_MIN..G_MAX
+    localparam logic [2:0]  W_NO_LOCK      = 3'd6;   // no lock within 4 us of the release
 
     // ---- shared divider ------------------------------------------------------------------------
     logic        div_start, div_done;
@@ -124,7 +135,6 @@ module conrill_seq #(
     logic        sample_bad;
     logic [1:0]  k_reads;             // K_DCO ramps read again after a saturated sample
     logic        bs_pending;
-    logic [7:0]  bstep;               // fine LSB in one band step, 0 unknown
     logic [7:0]  cool;                // cycles before the next re-centring
     logic [7:0]  pre_cnt;             // bypass cycles since reset, saturating at 128
     logic        pre_ok;              // this edge completes the precharge
@@ -172,7 +182,7 @@ module conrill_seq #(
             k_value <= '0; g_dco <= 16'd4096; band_from_search <= 1'b1;
             div_start <= 1'b0; div_num <= '0; div_den <= '0;
             set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
-            ref_ack <= 1'b0;
+            ref_ack <= 1'b0; why <= '0;
         end else begin
             band_start <= 1'b0; band_abort <= 1'b0; div_start <= 1'b0; k_load <= 1'b0;
             k_reload <= 1'b0; shift <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
@@ -186,7 +196,7 @@ module conrill_seq #(
 
             if (commit) begin
                 // clean restart on the new channel, whatever the state
-                band_abort <= 1'b1; retried <= 1'b0; band_hold <= 1'b0; bs_pending <= 1'b0;
+                band_abort <= 1'b1; retried <= 1'b0; band_hold <= 1'b0; bs_pending <= 1'b0; why <= '0;
                 bstep <= '0;
                 mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0;
                 rf_pending <= 1'b0;
@@ -230,7 +240,7 @@ module conrill_seq #(
                         if (cnt >= 10'd6 && (cal_steps - cs_prev2 + 10'd1) <= 10'd2) begin
                             tdc_cal <= 1'b0;
                             if (cal_steps < CAL_MIN || cal_steps > CAL_MAX) begin
-                                set_cal_fail <= 1'b1; st <= FAIL;
+                                set_cal_fail <= 1'b1; st <= FAIL; why <= W_CAL_RANGE;
                             end else begin
                                 div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
                                 div_den <= 24'(cal_steps);
@@ -238,7 +248,7 @@ module conrill_seq #(
                                 sat_lim <= range_steps(cal_steps);
                             end
                         end else if (cnt == 10'd19) begin
-                            tdc_cal <= 1'b0; set_cal_fail <= 1'b1; st <= FAIL;
+                            tdc_cal <= 1'b0; set_cal_fail <= 1'b1; st <= FAIL; why <= W_CAL_UNSTABLE;
                         end
                     end
                 end
@@ -279,7 +289,7 @@ module conrill_seq #(
                             k_reads <= k_reads + 2'd1; fine_open <= c0 + 8'd64; st <= KREL;
                             cnt <= '0; sub <= '0;
                         end else if (sample_bad || d_dif <= 0) begin
-                            set_cal_fail <= 1'b1; st <= FAIL;
+                            set_cal_fail <= 1'b1; st <= FAIL; why <= sample_bad ? W_RAMP_SAT : W_FINE_DEAD;
                         end else begin
                             // g = 12 x 128 x K_nom / f_ref / d_dif
                             div_num <= 40'(kdco_nom) * 40'd393216;
@@ -288,7 +298,7 @@ module conrill_seq #(
                         end
                     end else if (sub == 2'd1 && div_done) begin
                         if (div_quo < 40'(G_MIN) || div_quo > 40'(G_MAX)) begin
-                            set_cal_fail <= 1'b1; st <= FAIL;
+                            set_cal_fail <= 1'b1; st <= FAIL; why <= W_GDCO_RANGE;
                         end else begin
                             g_dco <= div_quo[15:0];
                             // frequency lock: c* = c0 + 64 d_sum / d_dif
@@ -312,7 +322,8 @@ module conrill_seq #(
                     if (sub == 2'd0) begin
                         mmd_rst <= 1'b1; closed <= 1'b0; sub <= 2'd1;
                         // fine LSB in a band step: count step x (2 f_ref / 32) / K_DCO, K_DCO = K_nom / g
-                        if (!from_preset && band_step_q20 != '0 && !band_hold) begin
+                        if (from_preset) bstep <= pre_bstep;
+                        else if (band_step_q20 != '0 && !band_hold) begin
                             div_num <= ((40'(band_step_q20) * 40'(g_dco)) >> 8) + 40'({kdco_nom, 7'd0});
                             div_den <= {kdco_nom, 8'd0};
                             div_start <= 1'b1; bs_pending <= 1'b1;
@@ -333,7 +344,7 @@ module conrill_seq #(
                     if (lock_flag) begin
                         st <= TRACK; rf_cnt <= '0; acq_gear <= 1'b0;
                     end else if (cnt == ACQ_LIMIT) begin
-                        set_acq_fail <= 1'b1; closed <= 1'b0; mmd_rst <= 1'b1; acq_gear <= 1'b0;
+                        set_acq_fail <= 1'b1; why <= W_NO_LOCK; closed <= 1'b0; mmd_rst <= 1'b1; acq_gear <= 1'b0;
                         if (!retried) begin
                             retried <= 1'b1; cnt <= '0; sub <= '0;
                             if (from_preset) st <= REL;
@@ -412,7 +423,8 @@ module conrill_seq #(
     end
 
     assign state      = st;
-    assign lock       = lock_flag && (st == TRACK || st == REFRESH);
+    // lock and out_en also drop on the monitor's own flag, since ckl stops with the reference
+    assign lock       = lock_flag && (st == TRACK || st == REFRESH) && !ref_lost_now;
     assign out_en     = lock && !ref_lost_now;
     assign lock_en    = closed && (st == ACQ || st == TRACK || st == REFRESH);
     assign lms_en     = closed && (st == ACQ || st == TRACK);

@@ -58,6 +58,7 @@ constexpr Field    cal_fail = {4, 1, 0u, 1u};
 constexpr Field    acq_fail = {5, 1, 0u, 1u};
 constexpr Field    wr_err   = {6, 1, 0u, 1u};
 constexpr Field    state    = {8, 4, 0u, 15u};
+constexpr Field    why      = {12, 3, 0u, 7u};
 constexpr const char *state_names[] = {
     "IDLE",      // 0
     "BAND",      // 1
@@ -89,6 +90,23 @@ constexpr uint32_t state_track      = 10;
 constexpr uint32_t state_fault      = 11;
 constexpr uint32_t state_fail       = 12;
 constexpr uint32_t state_refresh    = 13;
+constexpr const char *why_names[] = {
+    "NONE",      // 0
+    "CAL_RANGE", // 1
+    "CAL_UNSTABLE",// 2
+    "RAMP_SAT",  // 3
+    "FINE_DEAD", // 4
+    "GDCO_RANGE",// 5
+    "NO_LOCK",   // 6
+};
+constexpr unsigned why_count = 7;
+constexpr uint32_t why_none       = 0;
+constexpr uint32_t why_cal_range  = 1;
+constexpr uint32_t why_cal_unstable = 2;
+constexpr uint32_t why_ramp_sat   = 3;
+constexpr uint32_t why_fine_dead  = 4;
+constexpr uint32_t why_gdco_range = 5;
+constexpr uint32_t why_no_lock    = 6;
 }  // namespace status
 
 // ---- PRE_BAND ----------------------------------------------------------------------------------
@@ -116,7 +134,7 @@ constexpr Field    value = {0, 8, 0u, 255u};
 namespace pre_khat {
 constexpr uint32_t addr  = 0x07;
 constexpr uint32_t reset = 0x0000123d;
-constexpr Field    value = {0, 16, 1u, 65535u};
+constexpr Field    value = {0, 16, 1u, 32767u};
 }  // namespace pre_khat
 
 // ---- KP ----------------------------------------------------------------------------------------
@@ -155,6 +173,13 @@ constexpr Field    value = {0, 4, 0u, 7u};
 constexpr Field    en    = {4, 1, 0u, 1u};
 }  // namespace pre_trim
 
+// ---- PRE_BSTEP ---------------------------------------------------------------------------------
+namespace pre_bstep {
+constexpr uint32_t addr  = 0x0d;
+constexpr uint32_t reset = 0x00000000;
+constexpr Field    value = {0, 8, 0u, 200u};
+}  // namespace pre_bstep
+
 // ---- KHAT --------------------------------------------------------------------------------------
 namespace khat {
 constexpr uint32_t addr  = 0x10;
@@ -176,6 +201,7 @@ constexpr uint32_t reset = 0x00048010;
 constexpr Field    band  = {0, 5, 0u, 31u};
 constexpr Field    fine  = {8, 8, 0u, 255u};
 constexpr Field    trim  = {16, 3, 0u, 7u};
+constexpr Field    bstep = {24, 8, 0u, 255u};
 }  // namespace tune
 
 // ---- PHI ---------------------------------------------------------------------------------------
@@ -212,6 +238,7 @@ constexpr Register registers[] = {
     {"PHI_SET",   0x0a, 0x0000199a, true },
     {"KDCO_NOM",  0x0b, 0x000020c5, true },
     {"PRE_TRIM",  0x0c, 0x00000004, true },
+    {"PRE_BSTEP", 0x0d, 0x00000000, true },
     {"KHAT",      0x10, 0x00000000, false},
     {"GDCO",      0x11, 0x00001000, false},
     {"TUNE",      0x12, 0x00048010, false},

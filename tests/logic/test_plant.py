@@ -183,3 +183,25 @@ def test_bad_trim_parameters_fail():
                    ("trim_tau_s", "13e-9"), ("trim_ref", 8), ("trim_ref", 1.0)):
         with pytest.raises(ValueError):
             plant.Plant(dict(PARAMS, **{key: v}))
+
+
+def test_fine_gain_scales_about_the_mid_code():
+    for g in (0.0, 0.5, -0.25):
+        pl = plant.Plant(dict(PARAMS, fine_gain=g))
+        f128 = 4.0e9 + 128e6
+        assert pl.freq(0, 128) == pytest.approx(f128)
+        assert pl.freq(0, 192) - f128 == pytest.approx(g * 64e6)
+        assert pl.freq(0, 64) - f128 == pytest.approx(-g * 64e6)
+
+
+def test_cal_drift_lengthens_each_window():
+    pl = plant.Plant(dict(PARAMS, cal_drift_s=20e-12))
+    w = [p1_steps(pl.convert(4e-9 * k, cal=True)) for k in range(1, 7)]
+    d = [(b - a) % 640 for a, b in zip(w[::2], w[2::2])]
+    assert d == [404, 406]                 # 4 ns + 40 ps, then + 60 ps, at 10 ps
+
+
+def test_bad_fine_and_cal_parameters_fail():
+    for key, v in (("fine_gain", float("nan")), ("fine_gain", True), ("cal_drift_s", "1")):
+        with pytest.raises(ValueError, match=key):
+            plant.Plant(dict(PARAMS, **{key: v}))

@@ -38,29 +38,32 @@ The table below lists every register with its reset value. It is generated from
 | | | 3 PRESET_CAL | RW | 0 | | in preset mode, measure k̂ in cal mode instead of taking PRE_KHAT |
 | 0x01 | N_INT | 4:0 | RW | 23 | 16 to 24 | integer part of N |
 | 0x02 | FRAC | 19:0 | RW | 786432 | | fractional part of N, 2⁻²⁰ (238 Hz) |
-| 0x03 | STATUS | 0 LOCK | R | 0 | | lock flag |
+| 0x03 | STATUS | 0 LOCK | R | 0 | | lock flag; 0 while the reference monitor sees the reference lost |
 | | | 1 OUT_EN | R | 0 | | output buffer enable |
 | | | 2 LOL | R/W1C | 0 | | sticky: loss of lock |
-| | | 3 REF_LOST | R/W1C | 0 | | sticky: reference lost |
+| | | 3 REF_LOST | R/W1C | 0 | | sticky: reference lost; reads 1 from the monitor's own domain while it is lost |
 | | | 4 CAL_FAIL | R/W1C | 0 | | sticky: converter step or K_DCO outside the corners' range |
 | | | 5 ACQ_FAIL | R/W1C | 0 | | sticky: no lock within 4 µs of the MMD's release |
 | | | 6 WR_ERR | R/W1C | 0 | | sticky: a write was refused |
 | | | 11:8 STATE | R | 1 | | sequencer state (section 4) |
+| | | 14:12 WHY | R | 0 | | last failure exit, cleared by a commit |
 | 0x04 | PRE_BAND | 4:0 | RW | 16 | | preset band |
 | 0x05 | PRE_FINE | 7:0 | RW | 128 | | preset fine word while the loop is open |
 | 0x06 | PRE_INTEG | 7:0 | RW | 128 | | preset integrator at loop close, fine LSB |
-| 0x07 | PRE_KHAT | 15:0 | RW | 4669 | 1 to 65535 | preset k̂, UI per converter step, Q0.16 |
+| 0x07 | PRE_KHAT | 15:0 | RW | 4669 | 1 to 32767 | preset k̂, UI per converter step, Q0.16; at most 32767, since the LMS clamps k̂ to twice the preset in 16 bits |
 | 0x08 | KP | 15:0 | RW | 5120 | | proportional gain at K_DCO,nominal, fine LSB per UI, Q8.8 (20.0) |
 | 0x09 | KI | 15:0 | RW | 154 | | integral gain at K_DCO,nominal, fine LSB per UI, Q8.8 (0.60) |
 | 0x0A | PHI_SET | 15:0 | RW | 6554 | | locked interval ref to div_rt as a share of T_ref, Q0.16 (400 ps) |
 | 0x0B | KDCO_NOM | 15:0 | RW | 8389 | 1 to 65535 | K_DCO,nominal / f_ref per fine LSB, Q0.20 (2 MHz at 250 MHz) |
 | 0x0C | PRE_TRIM | 3:0 VALUE | RW | 4 | 0 to 7 | preset range trim: taken by a preset start, and by a search start with EN |
 | | | 4 EN | RW | 0 | | 1: a search start (commit, relock) takes VALUE instead of picking the trim |
+| 0x0D | PRE_BSTEP | 7:0 | RW | 0 | 0 to 200 | fine LSB in one band step for a preset start's band re-centring (TUNE.BSTEP of a search start); 0: no re-centring |
 | 0x10 | KHAT | 15:0 | R | 0 | | k̂ in use, Q0.16 |
 | 0x11 | GDCO | 15:0 | R | 4096 | | g_dco = K_DCO,nominal / K_DCO,measured, Q4.12 |
 | 0x12 | TUNE | 4:0 BAND | R | 16 | | DCO band |
 | | | 15:8 FINE | R | 128 | | DCO fine word |
 | | | 18:16 TRIM | R | 4 | | DCO range trim in use (picked or preset) |
+| | | 31:24 BSTEP | R | 0 | | fine LSB in one band step, used by the band re-centring; 0 unknown |
 | 0x13 | PHI | 31:0 | R | | | phase error, UI, Q.16, signed |
 | 0x14 | INTEG | 31:0 | R | | | integrator, fine LSB, Q.16, signed |
 <!-- generated table ends -->
