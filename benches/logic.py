@@ -14,7 +14,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "conrill_core"
-CASES_MIN = 30            # cases the module holds (lock_time excluded)
+CASES_MIN = 37            # cases the module holds (lock_time excluded)
 
 
 class BenchError(Exception):

@@ -16,9 +16,12 @@ import plant as plant_mod  # noqa: E402
 A_CTRL, A_NINT, A_FRAC, A_STATUS = 0x00, 0x01, 0x02, 0x03
 A_PBAND, A_PFINE, A_PINTEG, A_PKHAT, A_PHISET, A_PTRIM = 0x04, 0x05, 0x06, 0x07, 0x0A, 0x0C
 A_KHAT, A_GDCO, A_TUNE = 0x10, 0x11, 0x12
+A_KDCO_NOM, A_PBSTEP, A_INTEG = 0x0B, 0x0D, 0x14
 CTRL_COMMIT, CTRL_RELOCK, CTRL_PRESET, CTRL_PRESET_CAL = 1, 2, 4, 8
 ST_LOCK, ST_OUT_EN, ST_LOL, ST_REF, ST_CAL_FAIL, ST_ACQ_FAIL, ST_WR_ERR = (1 << i for i in range(7))
 S_IDLE, S_BAND, S_CAL, S_TRACK, S_FAULT, S_FAIL = 0, 1, 3, 10, 11, 12
+S_KREL, S_REL, S_ACQ = 5, 8, 9
+WHY = ["NONE", "CAL_RANGE", "CAL_UNSTABLE", "RAMP_SAT", "FINE_DEAD", "GDCO_RANGE", "NO_LOCK"]   # STATUS.WHY
 PRECHARGE = 128           # ckl cycles of bias filter bypass from reset before dco_rel may rise
 PTRIM_EN = 1 << 4         # PRE_TRIM: a search start takes the preset instead of picking
 TRIM_BAND, TRIM_CODE = 18, 128
@@ -218,6 +221,79 @@ async def start_and_lock(h, c, n_int, frac, budget_us=3.0, tag=""):
     t_lock = h.now * 1e6
     c.check(f"lock flag within {budget_us} us of reset{tag}", h.locked(), f"{t_lock:.3f} us")
     return t_lock if h.locked() else None
+
+
+# ---- K_DCO legs and failure exits ------------------------------------------------------------------
+class KdcoProbe:
+    """Watches the K_DCO legs: the plant's own K_DCO over the legs' codes (c0 +- 64, on the band and trim
+    in use when the first leg starts) and the converter interval at every leg cycle."""
+
+    def __init__(self):
+        self.k_plant = None               # Hz per fine LSB
+        self.c0 = None
+        self.band = None
+        self.intervals = []
+
+    def watch(self, h):
+        if h.log[-1][6] != 6:             # KLEG
+            return
+        if self.k_plant is None:
+            self.c0 = int(h.dut.u_seq.c0.value)
+            self.band = h.band
+            self.k_plant = (h.pl.freq(self.band, self.c0 + 64) - h.pl.freq(self.band, self.c0 - 64)) / 128
+        self.intervals.append(h.pl.last_interval)
+
+
+async def check_gdco(c, h, probe, tag=""):
+    """GDCO against the plant's K_DCO,nominal / K_DCO over the legs' codes."""
+    g = (await h.read(A_GDCO)) / 4096
+    k_nom = (await h.read(A_KDCO_NOM)) / 2**20 * h.pl.f_ref
+    g_plant = k_nom / probe.k_plant if probe.k_plant else None
+    c.check(f"g_dco read back within 1 % of the plant's{tag}",
+            g_plant is not None and abs(g / g_plant - 1) <= 0.01,
+            f"{g:.4f} vs {g_plant or 0:.4f} (band {probe.band}, c0 {probe.c0})")
+
+
+def mid_code_channel(h, n_guess):
+    """(n_int, frac) of a channel at a band's mid code, on the trim and band that the pick and the search
+    give for it: the search then leaves c0 at 128, whatever the fine tuning does."""
+    n = n_guess
+    for _ in range(3):
+        want, _, _ = rule_trims(h, n)
+        t = min(want)
+        ft = [h.pl.freq_code(b, 128) * h.pl.trim_ratio[t] / h.pl.trim_ratio[h.pl.trim_ref] for b in range(32)]
+        b = min(range(32), key=lambda k: abs(ft[k] - n * h.pl.f_ref))
+        n = round(ft[b] / h.pl.f_ref * 2**20) / 2**20
+    n_int = int(n)
+    return n_int, round((n - n_int) * 2**20)
+
+
+async def run_to_fail(h, us):
+    """Steps until the sequence reaches FAIL or us pass; True when lock or out_en rose on the way."""
+    seen = False
+    for _ in range(int(us * 1e-6 / h.T)):
+        await h.step()
+        seen |= h.log[-1][2] == 1 or h.log[-1][3] == 1
+        if h.log[-1][6] == S_FAIL:
+            break
+    return seen
+
+
+async def check_exit(c, h, why, seen_lock, tag=""):
+    """The status a calibration exit leaves, read at once and again 200 cycles later."""
+    k = len(h.log) - 1
+    st0 = await h.read(A_STATUS)
+    await h.run(200)
+    st = await h.read(A_STATUS)
+    got = (st >> 12) & 7
+    c.check(f"stopped in FAIL with CAL_FAIL, WHY {WHY[why]}{tag}",
+            (st0 >> 8) & 15 == S_FAIL and st0 & ST_CAL_FAIL and (st0 >> 12) & 7 == why
+            and not st0 & (ST_ACQ_FAIL | ST_LOCK | ST_OUT_EN),
+            f"status {st0:#x}, WHY {WHY[(st0 >> 12) & 7]}")
+    c.check(f"held in FAIL for 200 cycles, status kept, cal mode off, lock and out_en never raised{tag}",
+            all(r[6] == S_FAIL and r[2] == 0 and r[3] == 0 for r in h.log[k:]) and st == st0
+            and int(h.dut.tdc_cal.value) == 0 and not seen_lock,
+            f"status {st:#x}, WHY {WHY[got]}")
 
 
 # ---- bias filter release ---------------------------------------------------------------------------
@@ -444,8 +520,10 @@ async def startup(dut, name, n_int, frac):
     await h.set_channel(n_int, frac)
     band_end = None
     cal_khat = None
+    probe = KdcoProbe()
     while h.now < 3.0e-6 and not h.locked():
         await h.step()
+        probe.watch(h)
         st = h.log[-1][6]
         if band_end is None and st not in (S_BAND,) and h.cycle > 5:
             band_end = h.now
@@ -461,6 +539,10 @@ async def startup(dut, name, n_int, frac):
     kt = true_khat(h, n)
     c.check("k_hat within 2 % after cal", cal_khat is not None and abs(cal_khat / kt - 1) <= 0.02,
             f"{cal_khat} vs {kt:.5f}")
+    await check_gdco(c, h, probe)
+    worst = max((abs(x) for x in probe.intervals), default=None)
+    c.check("K_DCO legs within +-1.2 ns of the reference edge", worst is not None and worst <= 1.2e-9,
+            f"{(worst or 0) * 1e9:.3f} ns over {len(probe.intervals)} leg cycles")
     await h.run(2000)
     kh = (await h.read(A_KHAT)) / 65536.0
     c.check("k_hat within 1 % after convergence", abs(kh / kt - 1) <= 0.01, f"{kh:.5f} vs {kt:.5f}")
@@ -485,6 +567,11 @@ async def startup(dut, name, n_int, frac):
 @cocotb.test()
 async def case_startup_16(dut):
     await startup(dut, "startup_16.0", 16, 0)
+
+
+@cocotb.test()
+async def case_startup_20_5(dut):
+    await startup(dut, "startup_20.5+2^-6", 20, 2**19 + 2**14)
 
 
 @cocotb.test()
@@ -604,24 +691,41 @@ async def case_lost_reference(dut):
     await start_and_lock(h, c, 23, 786432)
     await h.run(50)
     f_before = h.fine
-    h.ref_on = False
+    h.ref_on = False                        # ckl stops; div_rt runs on from the plant's DCO
     t_miss = h.now                          # the first missing reference edge
     out_en_drop = None
+    seen = []                               # lock pin, lol pin, STATUS: each period from the drop
     for _ in range(12):
         await h.step()
         if out_en_drop is None and int(h.dut.out_en.value) == 0:
             out_en_drop = h.now
+        if out_en_drop is not None:
+            seen.append((h.out("lock"), h.out("lol"), await h.read(A_STATUS)))
     c.check("out_en low within two periods of the missing edge", out_en_drop is not None and
             round((out_en_drop - t_miss) / h.T) <= 2,     # whole periods: read once a period
             f"{((out_en_drop or 0) - t_miss) * 1e9:.2f} ns, read once a period")
-    c.check("fine word held while the reference is lost", int(h.dut.fine.value) == f_before)
+    c.check("div_rt ran on through the outage", h.pl.div_edges and h.pl.div_edges[-1] > h.now - h.T,
+            f"last divider edge {(h.now - h.pl.div_edges[-1]) * 1e9 if h.pl.div_edges else 0:.2f} ns ago")
+    c.check("while the reference is off: lock pin 0 and lol pin 1 in every period from the drop",
+            len(seen) >= 9 and all(lk == 0 and ll == 1 for lk, ll, _ in seen),
+            f"{len(seen)} periods, lock {[s_[0] for s_ in seen]}, lol {[s_[1] for s_ in seen]}")
+    c.check("while the reference is off: STATUS reads REF_LOST 1, LOCK 0, OUT_EN 0 with ckl stopped",
+            len(seen) >= 9 and all(st & ST_REF and not st & (ST_LOCK | ST_OUT_EN) for _, _, st in seen),
+            f"STATUS {[hex(s_[2] & 0xFF) for s_ in seen]}")
     h.ref_on = True
-    await h.run(4)
+    k_back = len(h.log)
+    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
+    # the monitor's flag freezes the fine word from the first edge back, before the ckl domain has seen
+    # the loss; it stays frozen through the MMD's release until the loop closes again
+    back = h.log[k_back:]
+    k_acq = next((i for i, r in enumerate(back) if r[6] == S_ACQ), None)
+    c.check("fine word frozen from the reference's return until the loop closes again",
+            k_acq is not None and all(r[4] == f_before for r in back[:k_acq + 1]),
+            f"{f_before} before, {[r[4] for r in back[:(k_acq or 8) + 1]]} from the return")
     st = await h.read(A_STATUS)
     c.check("reference-lost status bit set", st & ST_REF)
-    t0 = h.now
-    await h.run(int(3e-6 / h.T), until=lambda s: s.locked())
-    c.check("relock from the MMD release", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    c.check("relock from the MMD release", h.locked() and all(r[6] != S_BAND for r in back)
+            and any(r[6] == S_REL for r in back), f"{(h.now - h.log[k_back][1]) * 1e6:.3f} us")
     c.done()
 
 
@@ -668,6 +772,7 @@ async def case_cal_fail(dut):
             f"{(t_fail or 0) * 1e6:.3f} us, band search from {(t_search or 0) * 1e6:.3f} us")
     c.check("lock and out_en never raised in 5 us", not seen_lock)
     c.check("sequence stopped", (st >> 8) & 15 == S_FAIL)
+    c.check("WHY reads CAL_RANGE (a count of 0)", (st >> 12) & 7 == 1, f"WHY {WHY[(st >> 12) & 7]}")
     c.done()
 
 
@@ -771,9 +876,13 @@ async def case_forced_saturation(dut):
     h.pl.force_sat = True
     await h.run(2)                          # the first saturated word is in: the freeze acts from here
     k0 = await h.read(A_KHAT)
+    i0 = await h.read(A_INTEG)
     await h.run(60)
     k1 = await h.read(A_KHAT)
+    i1 = await h.read(A_INTEG)
     c.check("k_hat unchanged over 60 saturated cycles", k1 == k0, f"{k0} -> {k1}")
+    sx = lambda v: (v - 2**32 if v >> 31 else v) / 65536      # noqa: E731
+    c.check("integrator held over 60 saturated cycles", i1 == i0, f"{sx(i0):.4f} -> {sx(i1):.4f} LSB")
     h.pl.force_sat = False
     c.done()
 
@@ -801,6 +910,7 @@ async def case_acq_fail(dut):
     c.check("one retry, then stopped", len(fails) == 2 and (st >> 8) & 15 == S_FAIL and st & ST_ACQ_FAIL,
             f"{len(fails)} failures, state {(st >> 8) & 15}")
     c.check("lock never raised", not seen_lock)
+    c.check("WHY reads NO_LOCK", (st >> 12) & 7 == 6, f"WHY {WHY[(st >> 12) & 7]}")
     rel_follows_state(c, h)
     c.done()
 
@@ -956,11 +1066,14 @@ async def case_kdco_ramp_read_again(dut):
     h = await new_harness(dut)
     await h.set_channel(23, 786432)
     await h.run(600, until=lambda s: s.log[-1][6] == S_KLEG)
+    probe = KdcoProbe()
+    probe.watch(h)
     h.pl.force_sat = True                   # the first ramp's windows saturate
     await h.run(600, until=lambda s: s.log[-1][6] == S_GDIV)
     h.pl.force_sat = False
     k1 = int(h.dut.u_seq.k_reads.value)
-    await h.run(int(3e-6 / h.T) - h.cycle, until=lambda s: s.locked())
+    await h.run(int(3e-6 / h.T) - h.cycle, until=lambda s: (probe.watch(s), s.locked())[1])
+    await check_gdco(c, h, probe, ", from the ramp read again")
     c.check("the saturated ramp read again, not failed", k1 == 0 and int(h.dut.u_seq.k_reads.value) == 1
             and all(r[6] != S_FAIL for r in h.log), f"reads again {int(h.dut.u_seq.k_reads.value)}")
     c.check("lock flag within 3 us of reset", h.locked(), f"{h.now * 1e6:.3f} us")
@@ -980,5 +1093,158 @@ async def case_kdco_ramp_always_saturated(dut):
     st = await h.read(A_STATUS)
     c.check("three ramps, then cal_fail", ramps == 3 and (st >> 8) & 15 == S_FAIL and st & ST_CAL_FAIL,
             f"{ramps} ramps, state {(st >> 8) & 15}, status {st:#x}")
+    c.check("WHY reads RAMP_SAT", (st >> 12) & 7 == 3, f"WHY {WHY[(st >> 12) & 7]}")
     c.check("lock never raised", not any(r[2] for r in h.log))
+    c.done()
+
+
+# ---- failure exits ---------------------------------------------------------------------------------
+@cocotb.test()
+async def case_cal_step_range(dut):
+    c = Case("cal_step_outside_the_corners_range")
+    # 630 and 182 steps a period, against CAL_MAX 620 and CAL_MIN 200. Stage 1 counts modulo 640, so a step
+    # below 6.25 ps reads short (5 ps reads 160): only 6.26 to 6.45 ps reaches the upper limit.
+    for step, want in ((6.35e-12, "above 620"), (22.0e-12, "below 200")):
+        prm = dict(params())
+        prm["tdc_step_s"] = step
+        h = await new_harness(dut, prm)
+        await h.set_channel(23, 786432)
+        seen = await run_to_fail(h, 3.0)
+        tag = f", step {step * 1e12:.2f} ps"
+        steps = int(h.dut.u_seq.cal_steps.value)
+        c.check(f"the count read {want}{tag}", steps > 620 if want == "above 620" else steps < 200,
+                f"{steps} steps")
+        await check_exit(c, h, 1, seen, tag)
+    c.done()
+
+
+@cocotb.test()
+async def case_cal_count_unstable(dut):
+    c = Case("cal_count_unstable")
+    prm = dict(params())
+    prm["cal_drift_s"] = 30e-12             # each cal window 30 ps longer than the last: no two agree
+    h = await new_harness(dut, prm)
+    await h.set_channel(23, 786432)
+    seen = await run_to_fail(h, 3.0)
+    in_cal = sum(1 for r in h.log if r[6] == S_CAL)
+    c.check("cal mode held its 20 captures before the exit", 19 <= in_cal <= 21, f"{in_cal} cycles in CAL")
+    await check_exit(c, h, 2, seen)
+    c.done()
+
+
+@cocotb.test()
+async def case_fine_tuning_dead(dut):
+    c = Case("fine_tuning_dead_or_reversed")
+    for gain in (-0.25, 0.0):
+        prm = dict(params())
+        prm["fine_gain"] = gain
+        h = await new_harness(dut, prm)
+        n_int, frac = mid_code_channel(h, 21.0)     # the legs stay inside the converter's range
+        await h.set_channel(n_int, frac)
+        seen = await run_to_fail(h, 3.0)
+        tag = f", fine gain {gain:g}, N = {n_int + frac / 2**20:.6f}"
+        d_dif = h.dut.u_seq.d_dif.value.to_signed()
+        if gain < 0:
+            c.check(f"the legs read a reversed slope{tag}", d_dif <= 0, f"d_dif {d_dif}")
+            await check_exit(c, h, 4, seen, tag)
+        else:
+            # a dead bank leaves d_dif at the converter's noise: FINE_DEAD at or below 0, else g_dco far
+            # over G_MAX
+            st = await h.read(A_STATUS)
+            c.check(f"stopped in FAIL with CAL_FAIL, WHY FINE_DEAD or GDCO_RANGE{tag}",
+                    (st >> 8) & 15 == S_FAIL and st & ST_CAL_FAIL and (st >> 12) & 7 in (4, 5) and not seen,
+                    f"status {st:#x}, WHY {WHY[(st >> 12) & 7]}, d_dif {d_dif}")
+    c.done()
+
+
+@cocotb.test()
+async def case_gdco_range(dut):
+    c = Case("gdco_outside_its_range")
+    prm = dict(params())
+    prm["fine_gain"] = 0.5                  # K_DCO half the tuning table's: g_dco about 3 against G_MAX 2.5
+    h = await new_harness(dut, prm)
+    n_int, frac = mid_code_channel(h, 21.0)
+    await h.set_channel(n_int, frac)
+    probe = KdcoProbe()
+    seen = False
+    for _ in range(int(3e-6 / h.T)):
+        await h.step()
+        probe.watch(h)
+        seen |= h.log[-1][2] == 1 or h.log[-1][3] == 1
+        if h.log[-1][6] == S_FAIL:
+            break
+    k_nom = (await h.read(A_KDCO_NOM)) / 2**20 * h.pl.f_ref
+    g_plant = k_nom / probe.k_plant if probe.k_plant else 0
+    c.check("the plant's g_dco lies above G_MAX", g_plant > 2.5, f"{g_plant:.3f}")
+    await check_exit(c, h, 5, seen)
+    c.check("GDCO not loaded from the failed reading", await h.read(A_GDCO) == 4096)
+    c.done()
+
+
+# ---- bad input and preset starts -------------------------------------------------------------------
+@cocotb.test()
+async def case_preset_khat_refused(dut):
+    c = Case("preset_khat_overflow_refused")
+    h = await new_harness(dut)
+    await start_and_lock(h, c, 23, 786432)
+    await h.run(20)
+    k_run = await h.read(A_KHAT)
+    pre0 = await h.read(A_PKHAT)
+    k_w = len(h.log)
+    for what, v in (("32768 (clamp 65536)", 32768), ("65535", 65535), ("0", 0), ("bit 16", 1 << 16)):
+        await h.write(A_PKHAT, v)
+        st = await h.read(A_STATUS)
+        c.check(f"PRE_KHAT {what}: refused with the write-error bit", st & ST_WR_ERR, f"status {st:#x}")
+        pre = await h.read(A_PKHAT)
+        c.check(f"PRE_KHAT {what}: preset kept", pre == pre0, f"reads {pre}")
+        await h.write(A_STATUS, ST_WR_ERR)
+    await h.write(A_PKHAT, 32767)
+    st = await h.read(A_STATUS)
+    c.check("PRE_KHAT 32767 (clamp 65534) taken", not st & ST_WR_ERR and await h.read(A_PKHAT) == 32767,
+            f"status {st:#x}")
+    k_now = await h.read(A_KHAT)
+    c.check("running k_hat kept, lock kept", abs(k_now / k_run - 1) < 0.01 and all(r[2] for r in h.log[k_w:]),
+            f"{k_run} -> {k_now}")
+    c.done()
+
+
+@cocotb.test()
+async def case_preset_temperature(dut):
+    c = Case("preset_start_band_recentring_over_temperature")
+    prm = dict(params())
+    prm["kdco_drift_per_c"] = -0.0007       # as in temperature_ramp_in_lock
+    h = await new_harness(dut, prm)
+    # bring-up: a search start gives the presets
+    await start_and_lock(h, c, 23, 786432, tag=", search start")
+    await h.run(300)
+    tune = await h.read(A_TUNE)
+    band, fine, trim, bstep = tune & 31, (tune >> 8) & 255, (tune >> 16) & 7, tune >> 24
+    khat = await h.read(A_KHAT)
+    c.check("TUNE.BSTEP reads the search's band step", 0 < bstep <= 200, f"{bstep} LSB")
+    for a, v in ((A_PTRIM, trim), (A_PBAND, band), (A_PFINE, fine), (A_PINTEG, fine), (A_PKHAT, khat),
+                 (A_PBSTEP, bstep)):
+        await h.write(a, v)
+    await h.write(A_CTRL, CTRL_RELOCK | CTRL_PRESET | CTRL_COMMIT)
+    k0 = len(h.log)
+    t0 = h.now
+    await h.run(int(1e-6 / h.T), until=lambda s: s.locked())
+    c.check("preset start: lock within 1 us of the commit", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
+    c.check("preset start: no band search", all(r[6] != S_BAND for r in h.log[k0:]))
+    c.check("preset start: TUNE.BSTEP from PRE_BSTEP", (await h.read(A_TUNE)) >> 24 == bstep)
+    await h.run(100)
+    b0 = h.band
+    k1 = len(h.log)
+    for t_end, cycles in ((100.0, 6000), (-65.0, 10000)):      # 25 -> 125 -> -40 degC
+        t_start = h.pl.temp_c
+        for i in range(cycles):
+            h.pl.temp_c = t_start + (t_end - t_start) * (i + 1) / cycles
+            await h.step()
+    after = h.log[k1:]
+    st = await h.read(A_STATUS)
+    bands = sorted({r[5] for r in after})
+    c.check("lock held from 25 to 125 to -40 degC", all(r[2] for r in after) and not st & ST_LOL,
+            f"{sum(1 for r in after if not r[2])} cycles unlocked, status {st:#x}")
+    c.check("band re-centred both ways", min(bands) < b0 < max(bands), f"bands {bands} from {b0}")
+    c.check("fine word never within 2 % of an end", all(5 < r[4] < 250 for r in after),
+            f"{min(r[4] for r in after)} to {max(r[4] for r in after)}")
     c.done()
