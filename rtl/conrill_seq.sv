@@ -129,7 +129,7 @@ module conrill_seq #(
     logic        retried;
     logic        from_preset;         // this start uses the preset registers
     logic [5:0]  good_run;
-    logic signed [31:0] d_a, d_b;     // leg ramps: four end samples less four start samples
+    logic signed [31:0] phi_a0, phi_b0, d_a, d_b;
     logic [9:0]  rf_cnt;
     logic        rf_pending;
     logic        sample_bad;
@@ -152,8 +152,8 @@ module conrill_seq #(
     endfunction
 
     logic signed [31:0] d_sum, d_dif;
-    assign d_dif = d_a - d_b;         // 4 x 9 intervals x 128 LSB x K_DCO / f_ref, Q.16
-    assign d_sum = d_a + d_b;         // 72 x s(c0)
+    assign d_dif = d_a - d_b;         // 12 intervals x 128 LSB x K_DCO / f_ref, Q.16
+    assign d_sum = d_a + d_b;         // 24 x s(c0)
 
     logic release_now;
     assign release_now = ((st == REL) && (sub == 2'd1)) || ((st == KREL) && (cnt == 10'd1));
@@ -174,7 +174,7 @@ module conrill_seq #(
             band_start <= AUTO_START; band_abort <= 1'b0;
             cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
-            d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
+            phi_a0 <= '0; phi_b0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
             sample_bad <= 1'b0; k_reads <= '0; bs_pending <= 1'b0; bstep <= '0; cool <= '0;
             band_hold <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
             mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0; shift <= 1'b0;
@@ -270,22 +270,15 @@ module conrill_seq #(
                     end
                 end
                 KLEG: begin
-                    // Four samples at each end: the first-order shaped error of four consecutive words
-                    // sums to two residues, where the difference of two single words carried up to two
-                    // steps (1.2 % of a leg at 4 GHz).
-                    if (((cnt >= 10'd4 && cnt <= 10'd7) || cnt >= 10'd13) && sat) sample_bad <= 1'b1;
-                    if (cnt >= 10'd4 && cnt <= 10'd7) begin
-                        if (sub == 2'd0) d_a <= ((cnt == 10'd4) ? 32'sd0 : d_a) - phi;
-                        else             d_b <= ((cnt == 10'd4) ? 32'sd0 : d_b) - phi;
-                    end else if (cnt >= 10'd13) begin
-                        if (sub == 2'd0) d_a <= d_a + phi; else d_b <= d_b + phi;
-                        if (cnt == 10'd16) begin
-                            cnt <= '0;
-                            if (sub == 2'd0) begin
-                                sub <= 2'd1; fine_open <= c0 + 8'd64;
-                            end else begin
-                                sub <= 2'd0; mmd_rst <= 1'b1; st <= GDIV;
-                            end
+                    if ((cnt == 10'd4 || cnt == 10'd16) && sat) sample_bad <= 1'b1;
+                    if (cnt == 10'd4) begin
+                        if (sub == 2'd0) phi_a0 <= phi; else phi_b0 <= phi;
+                    end else if (cnt == 10'd16) begin
+                        cnt <= '0;
+                        if (sub == 2'd0) begin
+                            d_a <= phi - phi_a0; sub <= 2'd1; fine_open <= c0 + 8'd64;
+                        end else begin
+                            d_b <= phi - phi_b0; sub <= 2'd0; mmd_rst <= 1'b1; st <= GDIV;
                         end
                     end
                 end
@@ -298,8 +291,8 @@ module conrill_seq #(
                         end else if (sample_bad || d_dif <= 0) begin
                             set_cal_fail <= 1'b1; st <= FAIL; why <= sample_bad ? W_RAMP_SAT : W_FINE_DEAD;
                         end else begin
-                            // g = 36 x 128 x K_nom / f_ref / d_dif
-                            div_num <= 40'(kdco_nom) * 40'd1179648;
+                            // g = 12 x 128 x K_nom / f_ref / d_dif
+                            div_num <= 40'(kdco_nom) * 40'd393216;
                             div_den <= 24'(d_dif);
                             div_start <= 1'b1; sub <= 2'd1;
                         end
