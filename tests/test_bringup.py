@@ -22,7 +22,7 @@ CHANNELS = {"16+2^-6": "16:16384", "20.5+2^-6": "20:540672", "23.75": "23:786432
 SEEDS = [int(s) for s in os.environ.get("BRINGUP_SEEDS", "1").split(",")]
 LOCKS = [(name, seed) for seed in SEEDS for name in CHANNELS]
 CASES = [{"name": f"lock_{name}_seed{seed}", "args": [CHANNELS[name]], "seed": seed} for name, seed in LOCKS] + [
-    {"name": "gdco_seed17", "args": ["20:540672"], "seed": 17},
+    {"name": "gdco_seed16", "args": ["23:786432"], "seed": 16},
     {"name": "refused_commit", "args": ["20:540672", "24:1"]},     # 24 + 2^-20 lies above 24.0
     {"name": "refused_n_int", "args": ["23:786432", "25:0"]},
     {"name": "timeout", "args": ["--polls", "100", "23:786432"]},
@@ -91,11 +91,11 @@ def test_lock_and_read_back(runs, name, seed):
 
 
 # Listed miss: g_dco is measured from four stage-1 reads over legs of 12 cycles, whose difference resolves one
-# converter step in about 160 to 180 (0.55 to 0.62 %); at plant seed 17 the read-back is 1.63 % high
-# (doc/notes/sw-gdco-resolution.md; seed 19, listed before the trim pick, now reads +0.78 %).
-@pytest.mark.xfail(strict=True, reason="g_dco resolution of the K_DCO legs, 1.63 % at seed 17")
-def test_gdco_within_one_percent_at_seed_17(runs):
-    row = case(runs, "gdco_seed17")
+# converter step in about 160 to 180 (0.55 to 0.62 %); at plant seed 16 the read-back at 23.75 is 1.49 % high
+# (doc/notes/sw-gdco-resolution.md; seeds 19 and 17, listed before, moved with the runs' timing).
+@pytest.mark.xfail(strict=True, reason="g_dco resolution of the K_DCO legs, 1.49 % at seed 16")
+def test_gdco_within_one_percent_at_seed_16(runs):
+    row = case(runs, "gdco_seed16")
     fig = figures(row["stdout"])
     assert row["rc"] == 0, row["stderr"]
     g_dco = int(fig["g_dco_q12"]) / 2**12

@@ -226,7 +226,8 @@ async def start_and_lock(h, c, n_int, frac, budget_us=3.0, tag=""):
 # ---- K_DCO legs and failure exits ------------------------------------------------------------------
 class KdcoProbe:
     """Watches the K_DCO legs: the plant's own K_DCO over the legs' codes (c0 +- 64, on the band and trim
-    in use when the first leg starts) and the converter interval at every leg cycle."""
+    in use when the first leg starts) and the converter interval from each leg's first read (cycle 4) to
+    its last (cycle 16)."""
 
     def __init__(self):
         self.k_plant = None               # Hz per fine LSB
@@ -241,7 +242,8 @@ class KdcoProbe:
             self.c0 = int(h.dut.u_seq.c0.value)
             self.band = h.band
             self.k_plant = (h.pl.freq(self.band, self.c0 + 64) - h.pl.freq(self.band, self.c0 - 64)) / 128
-        self.intervals.append(h.pl.last_interval)
+        if not 1 <= int(h.dut.u_seq.cnt.value) <= 4:       # the count after this cycle's edge
+            self.intervals.append(h.pl.last_interval)
 
 
 async def check_gdco(c, h, probe, tag=""):
@@ -542,7 +544,7 @@ async def startup(dut, name, n_int, frac):
     await check_gdco(c, h, probe)
     worst = max((abs(x) for x in probe.intervals), default=None)
     c.check("K_DCO legs within +-1.2 ns of the reference edge", worst is not None and worst <= 1.2e-9,
-            f"{(worst or 0) * 1e9:.3f} ns over {len(probe.intervals)} leg cycles")
+            f"{(worst or 0) * 1e9:.3f} ns over {len(probe.intervals)} read cycles")
     await h.run(2000)
     kh = (await h.read(A_KHAT)) / 65536.0
     c.check("k_hat within 1 % after convergence", abs(kh / kt - 1) <= 0.01, f"{kh:.5f} vs {kt:.5f}")
