@@ -61,11 +61,15 @@ for each note.
 | [lock-two-run-trim.md](lock-two-run-trim.md) | lock bench | Lock and loop benches at the picked trim: figures and cost |
 | [logic-commit-mode-bits.md](logic-commit-mode-bits.md) | logic | Design failure: a preset commit started the band search |
 | [logic-cosim-lost-edge.md](logic-cosim-lost-edge.md) | logic | Design failure: d_cosim lost a DCO edge with a 1 ps output delay (and other d_cosim limits) |
+| [logic-failure-exits.md](logic-failure-exits.md) | logic | Logic: the sequencer's failure exits, their status and their cases |
 | [logic-first-cut.md](logic-first-cut.md) | logic | Logic, first cut: what is there, its interface and how it was checked |
 | [logic-integrator-freeze.md](logic-integrator-freeze.md) | logic | Design failure: the integrator freeze on |phi| > 0.5 UI deadlocked an off-frequency start |
 | [logic-kdco-reread.md](logic-kdco-reread.md) | logic | Logic: K_DCO ramps called saturated at 1.0 ns at ff_cold, and the start ended in cal_fail |
+| [logic-kdco-order.md](logic-kdco-order.md) | logic | Logic: the order of the K_DCO legs against the architecture's |
+| [logic-lost-reference-status.md](logic-lost-reference-status.md) | logic | Design failure: a lost reference left LOCK at 1 and set REF_LOST only on its return |
 | [logic-loop-gains.md](logic-loop-gains.md) | logic | Loop gains of the first closed loop (Kp, Ki) and their L(z) |
 | [logic-phi-set-width.md](logic-phi-set-width.md) | logic | phi_set product wrapped: the loop held 63 ps instead of 400 ps |
+| [logic-preset-band-step.md](logic-preset-band-step.md) | logic | Design failure: a preset start could not re-centre its band, and PRE_KHAT took a k̂ whose clamp overflows |
 | [logic-refmon-delay.md](logic-refmon-delay.md) | logic | Design failure: the reference monitor took three periods |
 | [logic-refmon-false-loss.md](logic-refmon-false-loss.md) | logic | Design failure: the reference monitor called a frequency jump a lost reference |
 | [logic-stage1-decode-24.md](logic-stage1-decode-24.md) | logic | Behavioural loop: lock lost at N = 24 − 2⁻⁶ with the stage-1 decode (open) |

@@ -38,3 +38,10 @@ saturated and calibration failed, where the two single reads at cycles 4 and 16 
 RTL before and after, 2026-12-21 06:25). Reads that avoid the range's end need a leg that starts its ramp
 from the other side of the window, or legs at ±32 codes, which halve the ramp but also the difference
 that sets the resolution; neither was run.
+
+**With PRE_BSTEP.** The bring-up program's power-up check reads every register, so the preset band step
+register (logic-preset-band-step.md) moves every later access by one cycle. Seed 17 then read within 1 %
+and its strict expected failure passed. Over plant seeds 1 to 40 (`BRINGUP_SEEDS=1,...,40 python3 -m
+pytest -q tests/test_bringup.py`, commit 27f4132 in /tmp) 10 of the 120 read-backs lie outside 1 %: +1.17 %
+at 16 + 2⁻⁶ (seeds 6, 29, 37, 38), +1.33 % at 20.5 + 2⁻⁶ (11, 23, 36), +1.28 % and +1.49 % at 23.75
+(22, 16) and −1.43 % at 23.75 (37). The listed miss is now seed 16 at 23.75, the worst of the scan.
