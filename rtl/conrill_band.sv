@@ -23,8 +23,8 @@ module conrill_band (
     output logic        cnt_en,
     output logic        busy,
     output logic        done,           // one-cycle pulse: band final
-    output logic signed [31:0] err_q20, // target - count of the final band, 32-cycle window, Q.20
-    output logic        [31:0] step_q20 // count of band b+1 - count of band b, 32 cycles, Q.20; 0 unknown
+    output logic signed [19:0] err_q8,  // target - count of the final band, 32-cycle window, Q.8
+    output logic        [15:0] step_q8  // count of band b+1 - count of band b, 32 cycles, Q.8; 0 unknown
 );
     typedef enum logic [2:0] {IDLE, SETTLE, GATE, READ, DECIDE} st_t;
     st_t st;
@@ -39,7 +39,7 @@ module conrill_band (
     logic [4:0]  sar;                   // bands decided so far
     logic [5:0]  win, wcnt;
     logic [9:0]  q0, cnt;
-    logic signed [31:0] diff, diff_lo;
+    logic signed [19:0] diff, diff_lo;
     logic [4:0]  b_lo;
 
     // window lengthens as the search narrows
@@ -52,23 +52,22 @@ module conrill_band (
         endcase
     end
 
-    // target - count, Q.20: ckp counts W N / 2 in W reference cycles
-    logic [30:0] target;                // W N / 2, Q.20
-    assign target = (win == 6'd8) ? {3'd0, n_q20, 3'd0} >> 1 :
-                    (win == 6'd16) ? {2'd0, n_q20, 4'd0} >> 1 : {1'd0, n_q20, 5'd0} >> 1;
+    // target - count, Q.8: ckp counts W N / 2 in W reference cycles
+    logic [16:0] target;                // W N / 2, Q.8, below 512 counts
+    assign target = (win == 6'd8) ? 17'(n_q20 >> 10) : (win == 6'd16) ? 17'(n_q20 >> 9) : 17'(n_q20 >> 8);
     // trim steps: target x (1 + 1/16 + 1/128)
-    logic [30:0] thr;
-    assign thr  = tphase ? target + (target >> 4) + (target >> 7) : target;
-    assign diff = $signed({1'b0, thr}) - $signed({2'b0, cnt, 20'd0});
+    logic [18:0] thr;
+    assign thr  = tphase ? 19'(target) + 19'(target >> 4) + 19'(target >> 7) : 19'(target);
+    assign diff = $signed({1'b0, thr}) - $signed({2'b0, cnt, 8'd0});
 
-    function automatic logic [31:0] mag(input logic signed [31:0] x);
-        mag = x[31] ? 32'(-x) : 32'(x);
+    function automatic logic [19:0] mag(input logic signed [19:0] x);
+        mag = x[19] ? 20'(-x) : 20'(x);
     endfunction
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             st <= IDLE; step <= '0; sar <= '0; band <= 5'd16; cnt_en <= 1'b0; wcnt <= '0;
-            q0 <= '0; cnt <= '0; diff_lo <= '0; b_lo <= '0; done <= 1'b0; err_q20 <= '0; step_q20 <= '0;
+            q0 <= '0; cnt <= '0; diff_lo <= '0; b_lo <= '0; done <= 1'b0; err_q8 <= '0; step_q8 <= '0;
             trim <= 3'd4; tphase <= 1'b0; tsettle <= 1'b0; tsar <= '0;
         end else begin
             done <= 1'b0;
@@ -117,14 +116,15 @@ module conrill_band (
                     end else if (step == 3'd5) begin            // band b, then its neighbour above
                         diff_lo <= diff; b_lo <= band;
                         if (band == 5'd31) begin
-                            err_q20 <= diff; step_q20 <= '0; done <= 1'b1; st <= IDLE;
+                            err_q8 <= diff; step_q8 <= '0; done <= 1'b1; st <= IDLE;
                         end else begin
                             band <= band + 5'd1; step <= 3'd6;
                         end
                     end else begin                              // nearest to the target at mid code
-                        step_q20 <= (diff_lo > diff) ? 32'(diff_lo - diff) : '0;
-                        if (mag(diff) < mag(diff_lo)) err_q20 <= diff;
-                        else begin band <= b_lo; err_q20 <= diff_lo; end
+                        step_q8 <= (diff_lo <= diff) ? '0 : (diff_lo - diff > 20'sd65535) ? 16'hFFFF
+                                                         : 16'(diff_lo - diff);
+                        if (mag(diff) < mag(diff_lo)) err_q8 <= diff;
+                        else begin band <= b_lo; err_q8 <= diff_lo; end
                         done <= 1'b1; st <= IDLE;
                     end
                 end

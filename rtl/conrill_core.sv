@@ -54,7 +54,7 @@ module conrill_core #(
     assign n_q20 = {n_int, frac};
 
     // ---- converter decode ----------------------------------------------------------------------
-    logic signed [13:0] y;
+    logic signed [10:0] y;
     logic               sat, sat_fixed_unused;
     logic        [9:0]  cal_steps, sat_lim;
 
@@ -63,12 +63,12 @@ module conrill_core #(
 
     // The range is judged against the measured step (sat_lim, 3/8 of the cal count), not the decode's
     // fixed 150 steps, which at ff_cold's 6.8 ps closed it at 1.0 ns and failed K_DCO ramps.
-    assign sat = ((y < 0) ? -y : y) >= $signed({4'd0, sat_lim});
+    assign sat = ((y < 0) ? -y : y) >= $signed({1'b0, sat_lim});
 
     // ---- sequencer -----------------------------------------------------------------------------
     logic band_start, band_abort, band_done, band_from_search, band_busy;
-    logic signed [31:0] band_err;
-    logic [31:0] band_step_q20;
+    logic signed [19:0] band_err;
+    logic [15:0] band_step_q8;
     logic [4:0]  band_search;
     logic        band_hold, band_up, band_dn;
     logic signed [8:0] jump;
@@ -76,18 +76,20 @@ module conrill_core #(
     logic        mash_en, closed, pi_freeze, acq_gear, shift, skip, k_load, k_reload, lms_en, lock_en;
     logic [7:0]  fine_open, integ_open;
     logic [15:0] k_value;
+    logic        gain_ok;
+    logic signed [16:0] phi_q10;         // UI, Q.10, clamped to +-64 UI
 
     conrill_seq #(.AUTO_START(AUTO_START)) u_seq (
         .ckl(ckl), .rst_n(rst_n), .commit(commit), .preset(preset), .preset_cal(preset_cal),
         .relock_en(relock_en), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
         .pre_khat(pre_khat), .n_q20(n_q20), .n_integer(frac == '0), .kdco_nom(kdco_nom),
         .band_start(band_start), .band_abort(band_abort), .band_done(band_done), .band_err(band_err),
-        .band_from_search(band_from_search), .band_step_q20(band_step_q20), .band(band),
+        .band_from_search(band_from_search), .band_step_q8(band_step_q8), .band(band),
         .integ_lsb(integ[23:16]), .band_hold(band_hold), .band_up(band_up), .band_dn(band_dn),
-        .jump(jump), .cal_steps(cal_steps), .sat(sat), .phi(phi),
+        .jump(jump), .cal_steps(cal_steps), .sat(sat), .phi(phi_q10),
         .fine(fine), .good(good), .lock_flag(lock_flag), .lol(lol_pulse), .ref_lost(lost_ckl),
         .ref_lost_now(lost), .ref_ack(ref_ack), .mon_arm(mon_arm), .mmd_rst(mmd_rst),
-        .mash_en(mash_en), .tdc_cal(tdc_cal), .closed(closed), .pi_freeze(pi_freeze),
+        .mash_en(mash_en), .tdc_cal(tdc_cal), .gain_ok(gain_ok), .closed(closed), .pi_freeze(pi_freeze),
         .acq_gear(acq_gear), .shift(shift), .skip(skip), .fine_open(fine_open),
         .integ_open(integ_open), .k_load(k_load), .k_reload(k_reload), .k_value(k_value),
         .g_dco(g_dco), .lms_en(lms_en), .lock_en(lock_en), .lock(lock), .out_en(out_en),
@@ -99,10 +101,10 @@ module conrill_core #(
     conrill_band u_band (.ckl(ckl), .rst_n(rst_n), .start(band_start), .abort(band_abort),
                          .n_q20(n_q20), .q(q), .pick(!pre_trim_en), .pre_trim(pre_trim),
                          .load_trim(commit && preset), .trim(trim), .band(band_search), .cnt_en(cnt_en),
-                         .busy(band_busy), .done(band_done), .err_q20(band_err), .step_q20(band_step_q20));
+                         .busy(band_busy), .done(band_done), .err_q8(band_err), .step_q8(band_step_q8));
 
-    // on the ref rising edge, with the fine word, so a re-centring step moves both at once
-    always_ff @(negedge ckl or negedge rst_n) begin
+    // with the fine word, so a re-centring step moves both at once
+    always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n)                        band <= 5'd16;
         else if (!band_hold)               band <= band_from_search ? band_search : pre_band;
         else if (band_up && band != 5'd31) band <= band + 5'd1;
@@ -111,7 +113,8 @@ module conrill_core #(
 
     // ---- MASH, and eps_acc two cycles late -----------------------------------------------------
     // A ratio registered on ckl k shapes divider edge k+2.
-    logic signed [20:0] eps_acc, eps_d1, eps_d2;
+    logic signed [20:0] eps_acc;
+    logic signed [15:0] eps_d1, eps_d2;          // UI, Q.14
 
     conrill_mash u_mash (.clk(ckl), .rst_n(rst_n), .en(mash_en), .n_int(n_int), .frac(frac), .r(r),
                          .eps_acc(eps_acc));
@@ -122,34 +125,50 @@ module conrill_core #(
         end else if (!mash_en) begin
             eps_d1 <= '0; eps_d2 <= '0;
         end else begin
-            eps_d1 <= eps_acc;
+            eps_d1 <= 16'((eps_acc + 21'sd32) >>> 6);
             eps_d2 <= eps_d1;
         end
     end
 
-    // ---- phase error ---------------------------------------------------------------------------
-    logic signed [31:0] ky, eps16;
-    logic        [40:0] phi_set_full;            // 25-bit N (Q5.20) x 16-bit interval (Q0.16)
-    logic        [19:0] phi_set;                 // UI, Q4.16: N x the interval in reference periods
+    // ---- slow products: the serial gain unit -----------------------------------------------------
+    logic [23:0] phi_set;                        // UI, Q5.19
+    logic [18:0] k_pg;                           // Kp g_dco, fine LSB per UI, Q7.12
+    logic [15:0] gain;                           // k_hat Kp g_dco, fine LSB per step, Q4.12
+    logic [23:0] k_phi;                          // Kp g_dco phi_set, fine LSB, Q.12
+    logic [15:0] g_prev;
+    logic [13:0] k_hat14;
 
-    // static between commits: registered, so no timing path runs through the product
-    assign phi_set_full = 41'(n_q20) * 41'(phi_set_fr);
     always_ff @(posedge ckl or negedge rst_n) begin
-        if (!rst_n) phi_set <= '0;
-        else        phi_set <= 20'(phi_set_full >> 20);
+        if (!rst_n) g_prev <= 16'd4096;
+        else        g_prev <= g_dco;
     end
-    assign ky    = 32'(y) * $signed({16'd0, k_hat});
-    assign eps16 = (32'(eps_d2) + 32'sd8) >>> 4;
-    assign phi   = ky - eps16 - $signed({12'd0, phi_set});
+
+    conrill_gain u_gain (.ckl(ckl), .rst_n(rst_n), .restart(commit || k_load || k_reload || g_dco != g_prev),
+                         .n_q20(n_q20), .phi_set_fr(phi_set_fr), .kp(kp), .g_dco(g_dco), .k_hat(k_hat14),
+                         .phi_set(phi_set), .k(k_pg), .gain(gain), .k_phi(k_phi), .ok(gain_ok));
+
+    // ---- phase error, on a branch beside the fine word's path -----------------------------------
+    logic signed [25:0] ky;                      // Q.16
+    logic signed [26:0] phi_q16;
+
+    assign ky      = y * $signed({1'b0, k_hat14});
+    assign phi_q16 = 27'(ky) - (27'(eps_d2) <<< 2) - $signed({3'd0, phi_set[23:3]});
+    assign phi     = 32'(phi_q16);
+    assign phi_q10 = (phi_q16 > 27'sd4194303)  ? 17'sd65535  :
+                     (phi_q16 < -27'sd4194304) ? -17'sd65536 : 17'(phi_q16 >>> 6);
 
     // ---- LMS -----------------------------------------------------------------------------------
-    localparam logic signed [31:0] PHI_HALF = 32'sd32768;
     logic phi_big;
-    assign phi_big = (phi > PHI_HALF) || (phi < -PHI_HALF);
+    logic signed [10:0] phi_lms;
+    logic [13:0] k_value14;
+    assign phi_big   = (phi_q10 > 17'sd512) || (phi_q10 < -17'sd512);
+    assign phi_lms   = phi_big ? '0 : 11'(phi_q10);
+    assign k_value14 = (k_value > 16'd16383) ? 14'h3FFF : k_value[13:0];
 
-    conrill_lms u_lms (.ckl(ckl), .rst_n(rst_n), .load(k_load), .reload(k_reload), .k_load(k_value),
-                       .en(lms_en), .freeze(phi_big || sat || skip), .phi(phi), .eps(eps_d2),
-                       .k_hat(k_hat));
+    conrill_lms u_lms (.ckl(ckl), .rst_n(rst_n), .load(k_load), .reload(k_reload), .k_load(k_value14),
+                       .en(lms_en), .freeze(phi_big || sat || skip), .phi(phi_lms),
+                       .eps(14'((eps_d2 + 16'sd2) >>> 2)), .k_hat(k_hat14));
+    assign k_hat = {2'd0, k_hat14};
 
     // ---- loop filter ---------------------------------------------------------------------------
     // Integrator held while the converter saturates, and while |phi| > 0.5 UI only during the first
@@ -158,8 +177,9 @@ module conrill_core #(
     localparam logic [4:0] ACQ_MAX = 5'd31;
     logic        hold, pull_in;
     logic [4:0]  pull_cnt;
-    logic [15:0] kp_eff, ki_eff;
-    logic [31:0] kp_g, ki_g;
+    logic signed [26:0] k_eps;                   // Kp g_dco eps, Q.18
+    logic signed [24:0] off;                     // Kp g_dco (eps + phi_set), fine LSB, Q.12
+    logic [20:0] integ_q13;
 
     assign hold = sat || (pull_in && phi_big);
 
@@ -174,27 +194,22 @@ module conrill_core #(
         end
     end
 
-    // gains scaled by g_dco (Q4.12), registered like phi_set; acquisition gains are twice the normal ones
+    // eps one cycle ahead, so the sum is registered with the eps_d2 it goes with
+    assign k_eps = $signed({1'b0, k_pg[18:6]}) * 14'((eps_d1 + 16'sd2) >>> 2);
     always_ff @(posedge ckl or negedge rst_n) begin
-        if (!rst_n) begin
-            kp_g <= '0; ki_g <= '0;
-        end else begin
-            kp_g <= (32'(kp) * 32'(g_dco) + 32'd2048) >> 12;
-            ki_g <= (32'(ki) * 32'(g_dco) + 32'd2048) >> 12;
-        end
+        if (!rst_n)        off <= '0;
+        else if (!mash_en) off <= $signed({1'b0, k_phi});
+        else               off <= 25'((k_eps + 27'sd32) >>> 6) + $signed({1'b0, k_phi});
     end
-    assign kp_eff = acq_gear ? ((kp_g[31:15] != '0) ? 16'hFFFF : {kp_g[14:0], 1'b0})
-                             : ((kp_g[31:16] != '0) ? 16'hFFFF : kp_g[15:0]);
-    assign ki_eff = acq_gear ? ((ki_g[31:15] != '0) ? 16'hFFFF : {ki_g[14:0], 1'b0})
-                             : ((ki_g[31:16] != '0) ? 16'hFFFF : ki_g[15:0]);
 
     conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .freeze(pi_freeze),
-                     .shift(shift), .jump(jump), .phi(phi), .kp(kp_eff), .ki(ki_eff), .fine_init(fine_open),
-                     .integ_init(integ_open), .fine(fine), .integ(integ));
+                     .shift(shift), .gear(acq_gear), .jump(jump), .y(y), .gain(gain), .off(off),
+                     .fine_init(fine_open), .integ_init(integ_open), .fine(fine), .integ(integ_q13));
+    assign integ = {1'b0, integ_q13, 3'd0};
 
     // ---- lock and loss of lock -----------------------------------------------------------------
-    conrill_lock u_lock (.clk(ckl), .rst_n(rst_n), .en(lock_en), .skip(skip), .phi(phi), .fine(fine),
-                         .good(good), .lock(lock_flag), .lol(lol_pulse), .mean16());
+    conrill_lock u_lock (.clk(ckl), .rst_n(rst_n), .en(lock_en), .skip(skip), .phi(phi_q10), .fine(fine),
+                         .good(good), .lock(lock_flag), .lol(lol_pulse));
 
     // ---- reference monitor ---------------------------------------------------------------------
     conrill_refmon u_refmon (.ckl(ckl), .div_rt(div_rt), .rst_n(rst_n), .arm(mon_arm), .lost(lost),

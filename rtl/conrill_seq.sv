@@ -31,9 +31,9 @@ module conrill_seq #(
     output logic               band_start,
     output logic               band_abort,
     input  logic               band_done,
-    input  logic signed [31:0] band_err,           // target - count, Q.20, 32-cycle window
+    input  logic signed [19:0] band_err,           // target - count, Q.8, 32-cycle window
     output logic               band_from_search,   // band: search result, else preset
-    input  logic        [31:0] band_step_q20,      // count step to the band above, 32 cycles, Q.20
+    input  logic        [15:0] band_step_q8,       // count step to the band above, 32 cycles, Q.8
     input  logic        [4:0]  band,
     input  logic        [7:0]  integ_lsb,          // integrator, whole fine LSB
     output logic               band_hold,          // band re-centred in tracking: hold it
@@ -44,7 +44,7 @@ module conrill_seq #(
     // converter and loop
     input  logic        [9:0]  cal_steps,
     input  logic               sat,
-    input  logic signed [31:0] phi,
+    input  logic signed [16:0] phi,                // UI, Q.10, clamped to +-64 UI
     input  logic        [7:0]  fine,
     input  logic               good,
     input  logic               lock_flag,
@@ -57,6 +57,7 @@ module conrill_seq #(
     output logic               mmd_rst,
     output logic               mash_en,
     output logic               tdc_cal,
+    input  logic               gain_ok,            // the gain unit's products are the current ones
     output logic               closed,
     output logic               pi_freeze,
     output logic               acq_gear,
@@ -103,11 +104,13 @@ module conrill_seq #(
 
     // ---- shared divider ------------------------------------------------------------------------
     logic        div_start, div_done;
-    logic [39:0] div_num, div_quo;
-    logic [23:0] div_den;
+    logic [23:0] div_num, div_quo;
+    logic [15:0] div_den;
+    logic [2:0]  div_ext;
 
-    conrill_udiv #(.WN(40), .WD(24)) u_div (.clk(ckl), .rst_n(rst_n), .start(div_start), .num(div_num),
-                                            .den(div_den), .quo(div_quo), .busy(), .done(div_done));
+    conrill_udiv #(.WN(24), .WD(16)) u_div (.clk(ckl), .rst_n(rst_n), .start(div_start), .num(div_num),
+                                            .den(div_den), .ext(div_ext), .quo(div_quo), .busy(),
+                                            .done(div_done));
 
     // ---- state ---------------------------------------------------------------------------------
     logic [9:0]  cnt;                 // cycles in the state
@@ -118,7 +121,8 @@ module conrill_seq #(
     logic        retried;
     logic        from_preset;         // this start uses the preset registers
     logic [5:0]  good_run;
-    logic signed [31:0] phi_a0, phi_b0, d_a, d_b;
+    logic signed [16:0] phi_a0, phi_b0;           // phase samples, UI, Q.10
+    logic signed [17:0] d_a, d_b;
     logic [9:0]  rf_cnt;
     logic        rf_pending;
     logic        sample_bad;
@@ -141,9 +145,14 @@ module conrill_seq #(
         clamp8 = (x < $signed({4'd0, lo})) ? lo : (x > $signed({4'd0, hi})) ? hi : 8'(x);
     endfunction
 
-    logic signed [31:0] d_sum, d_dif;
-    assign d_dif = d_a - d_b;         // 12 intervals x 128 LSB x K_DCO / f_ref, Q.16
+    logic signed [18:0] d_sum, d_dif;
+    logic        [16:0] d_sum_m;      // |d_sum|, clamped
+    logic        [13:0] bs_c;         // band step, clamped, Q.8
+    assign d_dif = d_a - d_b;         // 12 intervals x 128 LSB x K_DCO / f_ref, Q.10
     assign d_sum = d_a + d_b;         // 24 x s(c0)
+    assign d_sum_m = (d_sum > 19'sd131071 || d_sum < -19'sd131071) ? 17'h1FFFF
+                   : 17'(d_sum[18] ? -d_sum : d_sum);
+    assign bs_c    = (band_step_q8 > 16'd16383) ? 14'h3FFF : band_step_q8[13:0];
 
     logic release_now;
     assign release_now = ((st == REL) && (sub == 2'd1)) || ((st == KREL) && (cnt == 10'd1));
@@ -170,11 +179,11 @@ module conrill_seq #(
             mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0; shift <= 1'b0;
             fine_open <= 8'd128; integ_open <= 8'd128; k_load <= 1'b0; k_reload <= 1'b0;
             k_value <= '0; g_dco <= 16'd4096; band_from_search <= 1'b1;
-            div_start <= 1'b0; div_num <= '0; div_den <= '0;
+            div_start <= 1'b0; div_num <= '0; div_den <= '0; div_ext <= '0;
             set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
             ref_ack <= 1'b0;
         end else begin
-            band_start <= 1'b0; band_abort <= 1'b0; div_start <= 1'b0; k_load <= 1'b0;
+            band_start <= 1'b0; band_abort <= 1'b0; div_start <= 1'b0; div_ext <= '0; k_load <= 1'b0;
             k_reload <= 1'b0; shift <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
             if (cool != '0) cool <= cool - 8'd1;
             set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
@@ -207,15 +216,16 @@ module conrill_seq #(
 
                 // ---- band search, then the fine word from its count ----------------------------
                 BAND: if (band_done) begin
-                    // |err| / (16 K_DCO,nom / f_ref): fine LSB from the mid code
-                    neg <= band_err[31];
-                    div_num <= 40'(band_err[31] ? -band_err : band_err) + 40'({kdco_nom, 3'd0});
-                    div_den <= 24'({kdco_nom, 4'd0});
+                    // |err| / (16 K_DCO,nom / f_ref): fine LSB from the mid code (127 at 128 counts)
+                    neg <= band_err[19];
+                    div_num <= {(band_err > 20'sd32767 || band_err < -20'sd32767) ? 15'h7FFF
+                                : 15'(band_err[19] ? -band_err : band_err), 8'd0} + 24'(kdco_nom >> 1);
+                    div_den <= kdco_nom;
                     div_start <= 1'b1; st <= FEST; cnt <= '0; dco_rel <= pre_ok;
                 end
                 FEST: if (div_done) begin
-                    c0 <= clamp8(neg ? 12'sd128 - 12'(div_quo[10:0] > 11'd127 ? 11'd127 : div_quo[10:0])
-                                     : 12'sd128 + 12'(div_quo[10:0] > 11'd127 ? 11'd127 : div_quo[10:0]),
+                    c0 <= clamp8(neg ? 12'sd128 - 12'(div_quo > 24'd127 ? 24'd127 : div_quo)
+                                     : 12'sd128 + 12'(div_quo > 24'd127 ? 24'd127 : div_quo),
                                  8'd64, 8'd191);
                     st <= CAL; cnt <= '0; cs_prev <= '0; cs_prev2 <= '0;
                 end
@@ -232,8 +242,8 @@ module conrill_seq #(
                             if (cal_steps < CAL_MIN || cal_steps > CAL_MAX) begin
                                 set_cal_fail <= 1'b1; st <= FAIL;
                             end else begin
-                                div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
-                                div_den <= 24'(cal_steps);
+                                div_num <= 24'(n_q20 >> 4) + 24'(cal_steps >> 1);
+                                div_den <= 16'(cal_steps);
                                 div_start <= 1'b1; st <= KDIV; cnt <= '0;
                                 sat_lim <= range_steps(cal_steps);
                             end
@@ -278,28 +288,29 @@ module conrill_seq #(
                             // a ramp that left the converter's range is read again from a new release
                             k_reads <= k_reads + 2'd1; fine_open <= c0 + 8'd64; st <= KREL;
                             cnt <= '0; sub <= '0;
-                        end else if (sample_bad || d_dif <= 0) begin
+                        end else if (sample_bad || d_dif <= 0 || d_dif > 19'sd65535) begin
                             set_cal_fail <= 1'b1; st <= FAIL;
                         end else begin
-                            // g = 12 x 128 x K_nom / f_ref / d_dif
-                            div_num <= 40'(kdco_nom) * 40'd393216;
-                            div_den <= 24'(d_dif);
+                            // g = 12 x 128 x K_nom / f_ref / d_dif: 192 K_nom 2^5 / d_dif, Q4.12
+                            div_num <= (24'(kdco_nom) << 7) + (24'(kdco_nom) << 6);
+                            div_den <= 16'(d_dif);
+                            div_ext <= 3'd5;
                             div_start <= 1'b1; sub <= 2'd1;
                         end
                     end else if (sub == 2'd1 && div_done) begin
-                        if (div_quo < 40'(G_MIN) || div_quo > 40'(G_MAX)) begin
+                        if (div_quo < 24'(G_MIN) || div_quo > 24'(G_MAX)) begin
                             set_cal_fail <= 1'b1; st <= FAIL;
                         end else begin
                             g_dco <= div_quo[15:0];
                             // frequency lock: c* = c0 + 64 d_sum / d_dif
-                            neg <= d_sum[31];
-                            div_num <= (40'(d_sum[31] ? -d_sum : d_sum) << 6) + 40'(d_dif >>> 1);
-                            div_den <= 24'(d_dif);
+                            neg <= d_sum[18];
+                            div_num <= {1'b0, d_sum_m, 6'd0} + 24'(d_dif >>> 1);
+                            div_den <= 16'(d_dif);
                             div_start <= 1'b1; sub <= 2'd2;
                         end
                     end else if (sub == 2'd2 && div_done) begin
-                        cstar <= clamp8(neg ? 12'(c0) - 12'(div_quo > 40'd255 ? 40'd255 : div_quo)
-                                            : 12'(c0) + 12'(div_quo > 40'd255 ? 40'd255 : div_quo),
+                        cstar <= clamp8(neg ? 12'(c0) - 12'(div_quo > 24'd255 ? 24'd255 : div_quo)
+                                            : 12'(c0) + 12'(div_quo > 24'd255 ? 24'd255 : div_quo),
                                         8'd0, 8'd255);
                         sub <= 2'd3;
                     end else if (sub == 2'd3) begin
@@ -311,15 +322,16 @@ module conrill_seq #(
                 REL: begin
                     if (sub == 2'd0) begin
                         mmd_rst <= 1'b1; closed <= 1'b0; sub <= 2'd1;
-                        // fine LSB in a band step: count step x (2 f_ref / 32) / K_DCO, K_DCO = K_nom / g
-                        if (!from_preset && band_step_q20 != '0 && !band_hold) begin
-                            div_num <= ((40'(band_step_q20) * 40'(g_dco)) >> 8) + 40'({kdco_nom, 7'd0});
-                            div_den <= {kdco_nom, 8'd0};
+                        // fine LSB in a band step: count step / (16 K_DCO / f_ref) = 96 x count step
+                        // / d_dif, from the K_DCO legs (d_dif = 1536 K_DCO / f_ref): 384 step_q8 / d_dif
+                        if (!from_preset && band_step_q8 != '0 && !band_hold) begin
+                            div_num <= (24'(bs_c) << 8) + (24'(bs_c) << 7) + 24'(d_dif >>> 1);
+                            div_den <= 16'(d_dif);
                             div_start <= 1'b1; bs_pending <= 1'b1;
                         end
                     end else if (sub == 2'd1) begin
                         mmd_rst <= 1'b0; sub <= 2'd2; cnt <= '0;
-                    end else if (cnt == 10'd1) begin
+                    end else if (cnt >= 10'd1 && gain_ok) begin
                         closed <= 1'b1; acq_gear <= !from_preset; good_run <= '0;
                         st <= ACQ; cnt <= '0; sub <= '0;
                     end
@@ -377,8 +389,8 @@ module conrill_seq #(
                             tdc_cal <= 1'b0; sub <= 2'd1; cnt <= '0;
                             if ((cal_steps - cs_prev2 + 10'd1) <= 10'd2 && cal_steps >= CAL_MIN &&
                                 cal_steps <= CAL_MAX) begin
-                                div_num <= 40'(n_q20 >> 4) + 40'(cal_steps >> 1);
-                                div_den <= 24'(cal_steps);
+                                div_num <= 24'(n_q20 >> 4) + 24'(cal_steps >> 1);
+                                div_den <= 16'(cal_steps);
                                 div_start <= 1'b1; rf_pending <= 1'b1;
                                 sat_lim <= range_steps(cal_steps);
                             end
@@ -396,7 +408,7 @@ module conrill_seq #(
                 k_value <= div_quo[15:0]; k_reload <= 1'b1; rf_pending <= 1'b0;
             end
             if (bs_pending && div_done && !commit) begin
-                bstep <= (div_quo > 40'd200) ? 8'd0 : div_quo[7:0];   // beyond the fine range: unusable
+                bstep <= (div_quo > 24'd200 || bs_c == 14'h3FFF) ? 8'd0 : div_quo[7:0];   // beyond the fine range: unusable
                 bs_pending <= 1'b0;
             end
 
@@ -422,6 +434,6 @@ module conrill_seq #(
     // armed only while the divider edge sits near phi_set, far from every ckl edge
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) mon_arm <= 1'b0;
-        else        mon_arm <= lock && (phi <= 32'sd32768) && (phi >= -32'sd32768);
+        else        mon_arm <= lock && (phi <= 17'sd512) && (phi >= -17'sd512);
     end
 endmodule

@@ -40,7 +40,7 @@ module conrill_tdc_decode #(
     input  logic               clk,        // ckl
     input  logic               rst_n,      // asynchronous reset, active low
     input  logic        [20:0] raw,        // {p2, c2, p1, c1, sgn}
-    output logic signed [13:0] y,          // converter output in steps, + when div_rt is after ref
+    output logic signed [10:0] y,          // converter output in steps, + when div_rt is after ref
     output logic               sat,        // window beyond the linear range
     output logic        [9:0]  cal_steps   // stage-1 steps over the last two windows (cal mode)
 );
@@ -73,7 +73,7 @@ module conrill_tdc_decode #(
     logic [9:0]  y1;
     logic [9:0]  y2w;                                      // y2 at the width of mod_diff
     logic [3:0]  y2;
-    logic signed [13:0] mag;
+    logic signed [10:0] mag;               // below 650 steps
 
     assign p1_pos = 10'd10 * {4'd0, r[6:1]} + {6'd0, ring_state(r[11:7])};   // P1 = 10 c1 + s1
     assign s2     = ring_state(r[20:16]);
@@ -82,8 +82,8 @@ module conrill_tdc_decode #(
     assign y2     = y2w[3:0];
     assign c2_unused  = r[15:12];
     assign y2w_unused = y2w[9:4];
-    assign mag    = SECOND_ORDER ? $signed({4'd0, y1}) + $signed({10'd0, y2}) - $signed({10'd0, y2_d1})
-                                 : $signed({4'd0, y1});
+    assign mag    = SECOND_ORDER ? $signed({1'd0, y1}) + $signed({7'd0, y2}) - $signed({7'd0, y2_d1})
+                                 : $signed({1'd0, y1});
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

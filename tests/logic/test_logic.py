@@ -87,7 +87,8 @@ class Harness:
         self.events.sort()
 
     async def step(self):
-        """One reference cycle: ref rising (ckl falls), the word, ckl rising with a bus write if any."""
+        """One reference cycle: ref rising (ckl falls), the word, ckl rising with a bus write if any; the
+        fine and band words reach the plant at the edge that registers them (ckl rising)."""
         d, pl = self.dut, self.pl
         t0 = self.t_next
         self.t_next += self.T
@@ -118,6 +119,7 @@ class Harness:
             await self.goto(t0 + self.T / 2 + DLY)
             d.we.value = 0
             self.r = self.out("r")
+            self.fine = self.out("fine")
             self.band = self.out("band")
             pl.set_rel(self.out("dco_rel"), t0 + self.T / 2)
             pl.set_trim(self.out("trim"), t0 + self.T / 2)

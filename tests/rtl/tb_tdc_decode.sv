@@ -8,7 +8,7 @@
 module tb_tdc_decode;
     logic clk = 0, rst_n = 0;
     logic [20:0] raw = '0;
-    logic signed [13:0] y1o, y2o;
+    logic signed [10:0] y1o, y2o;
     logic sat1, sat2;
     logic [9:0] cal1, cal2;
     int ncyc, seed;
