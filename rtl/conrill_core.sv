@@ -148,14 +148,14 @@ module conrill_core #(
                          .phi_set(phi_set), .k(k_pg), .gain(gain), .k_phi(k_phi), .ok(gain_ok));
 
     // ---- phase error, on a branch beside the fine word's path -----------------------------------
-    logic signed [25:0] ky;                      // Q.16
-    logic signed [26:0] phi_q16;
+    logic signed [23:0] ky;                      // Q.14
+    logic signed [24:0] phi_q14;
 
-    assign ky      = y * $signed({1'b0, k_hat14});
-    assign phi_q16 = 27'(ky) - (27'(eps_d2) <<< 2) - $signed({3'd0, phi_set[23:3]});
-    assign phi     = 32'(phi_q16);
-    assign phi_q10 = (phi_q16 > 27'sd4194303)  ? 17'sd65535  :
-                     (phi_q16 < -27'sd4194304) ? -17'sd65536 : 17'(phi_q16 >>> 6);
+    assign ky      = y * $signed({1'b0, k_hat14[13:2]});
+    assign phi_q14 = 25'(ky) - 25'(eps_d2) - $signed({1'b0, phi_set[23:5]});
+    assign phi     = 32'(phi_q14) <<< 2;
+    assign phi_q10 = (phi_q14 > 25'sd1048575)  ? 17'sd65535  :
+                     (phi_q14 < -25'sd1048576) ? -17'sd65536 : 17'(phi_q14 >>> 4);
 
     // ---- LMS -----------------------------------------------------------------------------------
     logic phi_big;
@@ -167,7 +167,7 @@ module conrill_core #(
 
     conrill_lms u_lms (.ckl(ckl), .rst_n(rst_n), .load(k_load), .reload(k_reload), .k_load(k_value14),
                        .en(lms_en), .freeze(phi_big || sat || skip), .phi(phi_lms),
-                       .eps(14'((eps_d2 + 16'sd2) >>> 2)), .k_hat(k_hat14));
+                       .eps(6'((eps_d2 + 16'sd512) >>> 10)), .k_hat(k_hat14));
     assign k_hat = {2'd0, k_hat14};
 
     // ---- loop filter ---------------------------------------------------------------------------
@@ -178,7 +178,7 @@ module conrill_core #(
     logic        hold, pull_in;
     logic [4:0]  pull_cnt;
     logic signed [26:0] k_eps;                   // Kp g_dco eps, Q.18
-    logic signed [24:0] off;                     // Kp g_dco (eps + phi_set), fine LSB, Q.12
+    logic signed [23:0] off;                     // Kp g_dco (eps + phi_set), fine LSB, Q.10
     logic [20:0] integ_q13;
 
     assign hold = sat || (pull_in && phi_big);
@@ -198,8 +198,8 @@ module conrill_core #(
     assign k_eps = $signed({1'b0, k_pg[18:6]}) * 14'((eps_d1 + 16'sd2) >>> 2);
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n)        off <= '0;
-        else if (!mash_en) off <= $signed({1'b0, k_phi});
-        else               off <= 25'((k_eps + 27'sd32) >>> 6) + $signed({1'b0, k_phi});
+        else if (!mash_en) off <= $signed({2'b0, k_phi[23:2]});
+        else               off <= 24'((k_eps + 27'sd128) >>> 8) + $signed({2'b0, k_phi[23:2]});
     end
 
     conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .freeze(pi_freeze),

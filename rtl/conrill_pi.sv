@@ -17,55 +17,54 @@ module conrill_pi (
     input  logic               gear,       // acquisition gear: gains doubled
     input  logic signed [8:0]  jump,       // added to the integrator, fine LSB (band re-centring)
     input  logic signed [10:0] y,          // converter word, steps
-    input  logic        [15:0] gain,       // k_hat Kp g_dco, fine LSB per step, Q4.12
-    input  logic signed [24:0] off,        // Kp g_dco (eps + phi_set), fine LSB, Q.12, registered
+    input  logic        [15:0] gain,       // k_hat Kp g_dco, fine LSB per step, Q4.12 (used to 2^-10)
+    input  logic signed [23:0] off,        // Kp g_dco (eps + phi_set), fine LSB, Q.10, registered
     input  logic        [7:0]  fine_init,  // fine word while the loop is open
     input  logic        [7:0]  integ_init, // integrator value at loop close, fine LSB
     output logic        [7:0]  fine,       // DCO fine word, code up = frequency up
     output logic        [20:0] integ       // integrator, fine LSB, Q8.13
 );
-    localparam logic signed [25:0] PMAX = 26'sd16777215;       // 4096 LSB, Q.12: pins both rails
-    localparam logic signed [29:0] IMAX = 30'sd255 <<< 13;
+    localparam logic signed [23:0] PMAX = 24'sd4194303;        // 4096 LSB, Q.10: pins both rails
+    localparam logic signed [20:0] FMAX = 21'sd524287;         // 512 LSB, Q.10: beyond the fine range
+    localparam logic signed [24:0] IMAX = 25'sd255 <<< 13;
 
-    logic signed [27:0] gy;      // gain y, Q.12
-    logic signed [28:0] p_raw;
-    logic signed [25:0] p;       // clamped, Q.12
-    logic signed [26:0] p_g;     // with the gear, Q.12
-    logic signed [29:0] i_sum;   // Q.13
-    logic signed [29:0] i_next;
-    logic signed [29:0] f_sum;   // Q.13
-    logic signed [16:0] f_rnd;   // whole LSB
-    logic signed [13:0] fres;    // remainder of the last rounding, Q.13, -0.5 to 0.5 LSB
-    logic signed [29:0] f_res;
+    logic signed [24:0] gy;      // gain y, Q.10
+    logic signed [25:0] p_raw;
+    logic signed [23:0] p;       // clamped, Q.10
+    logic signed [24:0] p_g;     // with the gear
+    logic signed [20:0] p_f;     // clamped to 512 LSB, for the fine word and the gear shift
+    logic signed [24:0] i_sum;   // Q.13
+    logic signed [24:0] i_next;
+    logic signed [24:0] t;       // integ + p + r + 1/2, Q.13
+    logic        [12:0] fres;    // the last rounding's remainder + 1/2 LSB, Q.13
 
-    assign gy     = y * $signed({1'b0, gain});
-    assign p_raw  = 29'(gy) - 29'(off);
-    assign p      = (p_raw > 29'(PMAX)) ? PMAX : (p_raw < -29'(PMAX)) ? -PMAX : 26'(p_raw);
-    assign p_g    = gear ? (27'(p) <<< 1) : 27'(p);
-    assign i_sum  = $signed({9'd0, integ}) + (hold ? 30'sd0 : 30'((p_g + 27'sd8) >>> 4))
-                  + (shift ? (30'(p_g) <<< 1) : 30'sd0) + (30'(jump) <<< 13);
-    assign i_next = (i_sum < 0) ? 30'sd0 : (i_sum > IMAX) ? IMAX : i_sum;
-    assign f_sum  = i_next + (30'(p_g) <<< 1) + 30'(fres);
-    assign f_rnd  = 17'((f_sum + 30'sd4096) >>> 13);
-    assign f_res  = f_sum - (30'(f_rnd) <<< 13);
+    assign gy     = y * $signed({1'b0, gain[15:2]});
+    assign p_raw  = 26'(gy) - 26'(off);
+    assign p      = (p_raw > 26'(PMAX)) ? PMAX : (p_raw < -26'(PMAX)) ? -PMAX : 24'(p_raw);
+    assign p_g    = gear ? (25'(p) <<< 1) : 25'(p);
+    assign p_f    = (p_g > 25'(FMAX)) ? FMAX : (p_g < -25'(FMAX)) ? -FMAX : 21'(p_g);
+    assign i_sum  = $signed({4'd0, integ}) + (hold ? 25'sd0 : ((p_g + 25'sd2) >>> 2))
+                  + (shift ? (25'(p_f) <<< 3) : 25'sd0) + (25'(jump) <<< 13);
+    assign i_next = (i_sum < 0) ? 25'sd0 : (i_sum > IMAX) ? IMAX : i_sum;
+    assign t      = i_next + (25'(p_f) <<< 3) + $signed({12'd0, fres});
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
             fine  <= 8'd128;
             integ <= 21'(128) << 13;
-            fres  <= '0;
+            fres  <= 13'd4096;
         end else if (!en) begin
             fine  <= fine_init;
             integ <= {integ_init, 13'd0};
-            fres  <= '0;
+            fres  <= 13'd4096;
         end else if (!freeze) begin
             integ <= 21'(i_next);
-            if (f_rnd < 0) begin
-                fine <= 8'd0;   fres <= '0;
-            end else if (f_rnd > 17'sd255) begin
-                fine <= 8'd255; fres <= '0;
+            if (t < 0) begin
+                fine <= 8'd0;   fres <= 13'd4096;
+            end else if (t[24:13] > 12'd255) begin
+                fine <= 8'd255; fres <= 13'd4096;
             end else begin
-                fine <= f_rnd[7:0]; fres <= 14'(f_res);
+                fine <= t[20:13]; fres <= t[12:0];
             end
         end
     end

@@ -37,7 +37,7 @@ def test_gear_doubles_both_gains(tmp_path):
 
 def test_offset_is_subtracted(tmp_path):
     # off = Kp g (eps + phi_set) = 5.0 LSB cancels gain y = 5.0 LSB: nothing moves
-    rows = cycles(run("tb_pi", SRC, {"y": 64, "gain": 320, "off": 5 * 4096, "ncyc": 8}, str(tmp_path)))
+    rows = cycles(run("tb_pi", SRC, {"y": 64, "gain": 320, "off": 5 * 1024, "ncyc": 8}, str(tmp_path)))
     assert all(r == (128, 128 * ONE) for r in rows)
 
 

@@ -7,7 +7,7 @@ module tb_pi;
     logic ckl = 1, rst_n = 0, en = 0, hold = 0, freeze = 0, gear = 0;
     logic signed [10:0] y;
     logic [15:0] gain;
-    logic signed [24:0] off;
+    logic signed [23:0] off;
     logic [7:0] fine;
     logic [20:0] integ;
     int y_v, gain_v, off_v, ncyc, hold_v, init_v, freeze_v, gear_v;
@@ -21,13 +21,13 @@ module tb_pi;
     initial begin
         if (!$value$plusargs("y=%d", y_v)) y_v = 0;              // steps
         if (!$value$plusargs("gain=%d", gain_v)) gain_v = 320;   // Q4.12
-        if (!$value$plusargs("off=%d", off_v)) off_v = 0;        // Q.12
+        if (!$value$plusargs("off=%d", off_v)) off_v = 0;        // Q.10
         if (!$value$plusargs("ncyc=%d", ncyc)) ncyc = 64;
         if (!$value$plusargs("hold=%d", hold_v)) hold_v = 0;
         if (!$value$plusargs("init=%d", init_v)) init_v = 128;
         if (!$value$plusargs("freeze=%d", freeze_v)) freeze_v = 0;
         if (!$value$plusargs("gear=%d", gear_v)) gear_v = 0;
-        y = 0; gain = 16'(gain_v); off = 25'(off_v); hold = hold_v[0]; freeze = freeze_v[0];
+        y = 0; gain = 16'(gain_v); off = 24'(off_v); hold = hold_v[0]; freeze = freeze_v[0];
         gear = gear_v[0];
         repeat (2) @(posedge ckl);
         rst_n = 1;
