@@ -1,12 +1,13 @@
 //------------------------------------------------------------------------------
 // conrill_gain.sv  Serial shift-add unit of the loop's slow products
 //------------------------------------------------------------------------------
-// One 24 x 16 shift-add multiplier, 16 cycles a product and one to load, in a round of four slots:
+// One 24 x 16 shift-add multiplier, two bits of b a cycle: 8 cycles a product and one to load, in a
+// round of four slots:
 //   0  phi_set = N x PHI_SET                    UI, Q5.19
 //   1  k       = Kp x g_dco                     fine LSB per UI, Q7.12 (saturates below 128)
 //   2  gain    = k x k_hat                      fine LSB per converter step, Q4.12 (saturates below 16)
 //   3  k_phi   = k x phi_set                    fine LSB, Q12.12
-// A round takes 68 cycles and runs again at once, so gain follows the LMS's k_hat within 136 cycles.
+// A round takes 36 cycles and runs again at once, so gain follows the LMS's k_hat within 72 cycles.
 // restart (commit, k_hat loaded, g_dco new) starts a round at slot 0; ok is 1 from the end of the first
 // whole round after it.
 `timescale 1ps/1fs
@@ -27,13 +28,13 @@ module conrill_gain (
     output logic               ok
 );
     logic [1:0]  slot;
-    logic [4:0]  n;                        // 0 load, 1..16 shift-add steps
+    logic [3:0]  n;                        // 0 load, 1..8 shift-add steps
     logic [23:0] a;
     logic [15:0] b;
-    logic [24:0] acc;                      // a x b / 2^steps, one carry bit
-    logic [24:0] sum;
+    logic [23:0] acc;                      // a x b / 4^steps
+    logic [25:0] sum;
 
-    assign sum = acc + (b[0] ? {1'b0, a} : 25'd0);
+    assign sum = 26'(acc) + (b[0] ? 26'(a) : 26'd0) + (b[1] ? {1'b0, a, 1'b0} : 26'd0);
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
@@ -41,8 +42,8 @@ module conrill_gain (
             phi_set <= '0; k <= '0; gain <= '0; k_phi <= '0;
         end else if (restart) begin
             slot <= '0; n <= '0; ok <= 1'b0;
-        end else if (n == 5'd0) begin
-            acc <= '0; n <= 5'd1;
+        end else if (n == 4'd0) begin
+            acc <= '0; n <= 4'd1;
             case (slot)
                 2'd0: begin a <= n_q20[24:1];        b <= phi_set_fr;    end
                 2'd1: begin a <= {kp, 8'd0};         b <= g_dco;         end
@@ -50,16 +51,16 @@ module conrill_gain (
                 2'd3: begin a <= phi_set;            b <= k[18:3];       end
             endcase
         end else begin
-            acc <= sum >> 1;
-            b   <= b >> 1;
-            n   <= (n == 5'd16) ? 5'd0 : n + 5'd1;
-            if (n == 5'd16) begin
+            acc <= sum[25:2];
+            b   <= b >> 2;
+            n   <= (n == 4'd8) ? 4'd0 : n + 4'd1;
+            if (n == 4'd8) begin
                 slot <= slot + 2'd1;
                 case (slot)
-                    2'd0: phi_set <= sum[24:1];
-                    2'd1: k       <= (sum[24:20] != '0) ? '1 : sum[19:1];
-                    2'd2: gain    <= (sum[24:21] != '0) ? '1 : sum[20:5];
-                    2'd3: begin k_phi <= sum[24:1]; ok <= 1'b1; end
+                    2'd0: phi_set <= sum[25:2];
+                    2'd1: k       <= (sum[25:21] != '0) ? '1 : sum[20:2];
+                    2'd2: gain    <= (sum[25:22] != '0) ? '1 : sum[21:6];
+                    2'd3: begin k_phi <= sum[25:2]; ok <= 1'b1; end
                 endcase
             end
         end

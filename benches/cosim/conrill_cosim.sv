@@ -31,7 +31,7 @@
 //   ckl rising 10       loop closed in TRACK with the state's integrator, LMS and lock detector
 // Every deposit is made 1 ps after the clock edge of the register's own domain, so it replaces what
 // the edge wrote.
-// +xtrace writes cosim_tracex.txt, one line a ref rising edge: time phi y sat fine lock r eps_d2 k_hat.
+// +xtrace writes cosim_tracex.txt, one line a ref rising edge: time phi y sat fine lock r eps_d2 (Q.20) k_hat.
 `timescale 1ps/1fs
 
 module conrill_cosim (
@@ -129,23 +129,28 @@ module conrill_cosim (
     initial if ($test$plusargs("xtrace")) fx = $fopen("cosim_tracex.txt", "w");
     always @(negedge ckl) if (fx != 0)
         $fdisplay(fx, "%0.3f %0.6f %0d %0d %0d %0d %0d %0d %0d", $realtime, $itor(phi) / 65536.0,
-                  u_core.y, u_core.sat, fine, lock, r_out, u_core.eps_d2, u_core.k_hat);
+                  u_core.y, u_core.sat, fine, lock, r_out, 32'(u_core.eps_d2) <<< 6, u_core.k_hat);
 
     // ---- state log and state load (two-run lock form) ------------------------------------------
     // STATE_FIELDS: band fine integ lms_acc k_pre g_dco acc1 acc2 c2_d r eps_acc eps_d1 eps_d2
-    //               lock good_cnt fill sum abs_sum abs_n bad_wins end_cnt win[0..15] phi
+    //               lock good_cnt fill part abs_sum n bad_wins end_cnt h0 h1 h2
+    //               phi_set k gain k_phi (the gain unit's products) 0 x 9 phi
+    // lms_acc is written at Q.32 and eps_acc at Q.20 as before the words were narrowed; eps_d1 and eps_d2
+    // at their own Q.14.
     int fs = 0;
     initial if ($test$plusargs("logstate")) fs = $fopen("cosim_statelog.txt", "w");
     always @(posedge ckl) if (fs != 0) begin
         #1;
         $fwrite(fs, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime,
-                u_core.band, u_core.fine, u_core.integ, u_core.u_lms.acc, u_core.u_lms.k_pre,
+                u_core.band, u_core.fine, u_core.integ, 64'(u_core.u_lms.acc) << 10, u_core.u_lms.k_pre,
                 u_core.g_dco, u_core.u_mash.acc1, u_core.u_mash.acc2, u_core.u_mash.c2_d,
                 u_core.u_mash.r, u_core.u_mash.eps_acc, u_core.eps_d1, u_core.eps_d2);
         $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.lock, u_core.u_lock.good_cnt,
-                u_core.u_lock.fill, u_core.u_lock.sum, u_core.u_lock.abs_sum, u_core.u_lock.abs_n,
+                u_core.u_lock.fill, u_core.u_lock.part, u_core.u_lock.abs_sum, u_core.u_lock.n,
                 u_core.u_lock.bad_wins, u_core.u_lock.end_cnt);
-        for (int i = 0; i < 16; i++) $fwrite(fs, " %0d", u_core.u_lock.win[i]);
+        $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.h0, u_core.u_lock.h1, u_core.u_lock.h2,
+                u_core.u_gain.phi_set, u_core.u_gain.k, u_core.u_gain.gain, u_core.u_gain.k_phi);
+        for (int i = 0; i < 9; i++) $fwrite(fs, " 0");
         $fwrite(fs, " %0d\n", u_core.phi);
     end
 
@@ -186,7 +191,7 @@ module conrill_cosim (
                 u_core.u_seq.fine_open = 8'(sv[1]);  u_core.u_seq.integ_open = 8'(sv[1]);
                 u_core.u_seq.g_dco = 16'(sv[5]);     u_core.u_seq.acq_gear = 1'b0;
                 u_core.u_seq.closed = 1'b0;          u_core.u_seq.mmd_rst = 1'b1;
-                u_core.u_lms.acc = 36'(sv[3]);       u_core.u_lms.k_pre = 16'(sv[4]);
+                u_core.u_lms.acc = 21'(sv[3] >>> 10); u_core.u_lms.k_pre = 14'(sv[4]);
                 u_core.band = 5'(sv[0]);             u_core.u_pi.fine = 8'(sv[1]);
                 u_core.u_regs.pre_trim = 3'(trim_set); u_core.u_band.trim = 3'(trim_set);
     end
@@ -202,7 +207,9 @@ module conrill_cosim (
                 u_core.u_mash.acc1 = 20'(sv[6]);  u_core.u_mash.acc2 = 20'(sv[7]);
                 u_core.u_mash.c2_d = 1'(sv[8]);   u_core.u_mash.r = 5'(sv[9]);
                 u_core.u_mash.eps_acc = 21'(sv[10]);
-                u_core.eps_d1 = 21'(sv[11]);      u_core.eps_d2 = 21'(sv[12]);
+                u_core.eps_d1 = 16'(sv[11]);      u_core.eps_d2 = 16'(sv[12]);
+                u_core.u_gain.phi_set = 24'(sv[24]); u_core.u_gain.k = 19'(sv[25]);
+                u_core.u_gain.gain = 16'(sv[26]);    u_core.u_gain.k_phi = 24'(sv[27]);
             end
             3: begin
                 u_core.u_seq.st = u_core.u_seq.FAULT;
@@ -230,12 +237,13 @@ module conrill_cosim (
             10: begin
                 u_core.u_seq.st = u_core.u_seq.TRACK; u_core.u_seq.closed = 1'b1;
                 u_core.u_seq.rf_cnt = '0;             u_core.u_seq.cool = '0;
-                u_core.pull_in = 1'b0;                u_core.u_pi.integ = 25'(sv[2]);
-                u_core.u_lock.lock = 1'(sv[13]);      u_core.u_lock.good_cnt = 6'(sv[14]);
-                u_core.u_lock.fill = 5'(sv[15]);      u_core.u_lock.sum = 22'(sv[16]);
-                u_core.u_lock.abs_sum = 22'(sv[17]);  u_core.u_lock.abs_n = 4'(sv[18]);
+                u_core.pull_in = 1'b0;                u_core.u_pi.integ = 21'(sv[2] >>> 3);
+                u_core.u_lock.lock = 1'(sv[13]);      u_core.u_lock.good_cnt = 4'(sv[14]);
+                u_core.u_lock.fill = 2'(sv[15]);      u_core.u_lock.part = 14'(sv[16]);
+                u_core.u_lock.abs_sum = 16'(sv[17]);  u_core.u_lock.n = 4'(sv[18]);
                 u_core.u_lock.bad_wins = 3'(sv[19]);  u_core.u_lock.end_cnt = 7'(sv[20]);
-                for (int i = 0; i < 16; i++) u_core.u_lock.win[i] = 16'(sv[21 + i]);
+                u_core.u_lock.h0 = 14'(sv[21]);       u_core.u_lock.h1 = 14'(sv[22]);
+                u_core.u_lock.h2 = 14'(sv[23]);
             end
             default: ;
         endcase
