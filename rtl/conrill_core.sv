@@ -35,7 +35,7 @@ module conrill_core #(
     logic [7:0]  pre_fine, pre_integ;
     logic [2:0]  pre_trim;
     logic        pre_trim_en;
-    logic [15:0] pre_khat, kp, ki, phi_set_fr, kdco_nom, k_hat, g_dco;
+    logic [15:0] pre_khat, kp, phi_set_fr, kdco_nom, k_hat, g_dco;
     logic        set_lol, set_ref_lost, set_cal_fail, set_acq_fail;
     logic [3:0]  state;
     logic signed [24:0] integ;
@@ -44,7 +44,7 @@ module conrill_core #(
         .ckl(ckl), .rst_n(rst_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .n_int(n_int), .frac(frac), .commit(commit), .relock_en(relock_en), .preset(preset),
         .preset_cal(preset_cal), .pre_band(pre_band), .pre_fine(pre_fine), .pre_integ(pre_integ),
-        .pre_trim(pre_trim), .pre_trim_en(pre_trim_en), .pre_khat(pre_khat), .kp(kp), .ki(ki),
+        .pre_trim(pre_trim), .pre_trim_en(pre_trim_en), .pre_khat(pre_khat), .kp(kp),
         .phi_set_fr(phi_set_fr), .kdco_nom(kdco_nom),
         .lock(lock), .out_en(out_en), .set_lol(set_lol), .set_ref_lost(set_ref_lost),
         .set_cal_fail(set_cal_fail), .set_acq_fail(set_acq_fail), .state(state), .k_hat(k_hat),

@@ -25,7 +25,6 @@ module conrill_regs (
     output logic               pre_trim_en,
     output logic        [15:0] pre_khat,
     output logic        [15:0] kp,
-    output logic        [15:0] ki,
     output logic        [15:0] phi_set_fr,
     output logic        [15:0] kdco_nom,
 
@@ -99,9 +98,7 @@ module conrill_regs (
     localparam logic [31:0] PRE_KHAT_MIN          = 32'd1;
     localparam logic [31:0] PRE_KHAT_MAX          = 32'd65535;
     localparam logic [31:0] KP_MASK               = 32'h0000FFFF;
-    localparam logic [15:0] KP_RESET              = 16'd5120;
-    localparam logic [31:0] KI_MASK               = 32'h0000FFFF;
-    localparam logic [15:0] KI_RESET              = 16'd154;
+    localparam logic [15:0] KP_RESET              = 16'd4608;
     localparam logic [31:0] PHI_SET_MASK          = 32'h0000FFFF;
     localparam logic [15:0] PHI_SET_RESET         = 16'd6554;
     localparam logic [31:0] KDCO_NOM_MASK         = 32'h0000FFFF;
@@ -152,7 +149,6 @@ module conrill_regs (
                                                                      PRE_TRIM_VALUE_MIN, PRE_TRIM_VALUE_MAX);
             A_PRE_KHAT:  ok = fits(wdata, PRE_KHAT_MASK) && in_range(wdata, PRE_KHAT_MIN, PRE_KHAT_MAX);
             A_KP:        ok = fits(wdata, KP_MASK);
-            A_KI:        ok = fits(wdata, KI_MASK);
             A_PHI_SET:   ok = fits(wdata, PHI_SET_MASK);
             A_KDCO_NOM:  ok = fits(wdata, KDCO_NOM_MASK) && in_range(wdata, KDCO_NOM_MIN, KDCO_NOM_MAX);
             default:     ok = 1'b0;   // unknown or read-only
@@ -177,7 +173,7 @@ module conrill_regs (
             pre_band <= PRE_BAND_RESET;  pre_fine  <= PRE_FINE_RESET;
             pre_integ <= PRE_INTEG_RESET; pre_khat <= PRE_KHAT_RESET;
             pre_trim <= 3'(PRE_TRIM_VALUE_RESET); pre_trim_en <= PRE_TRIM_EN_RESET;
-            kp       <= KP_RESET;        ki        <= KI_RESET;
+            kp       <= KP_RESET;
             phi_set_fr <= PHI_SET_RESET; kdco_nom  <= KDCO_NOM_RESET;
             st_lol <= 1'b0; st_ref <= 1'b0; st_cal <= 1'b0; st_acq <= 1'b0; st_wr <= 1'b0;
         end else begin
@@ -212,7 +208,6 @@ module conrill_regs (
                     end
                     A_PRE_KHAT:  pre_khat   <= wdata[15:0];
                     A_KP:        kp         <= wdata[15:0];
-                    A_KI:        ki         <= wdata[15:0];
                     A_PHI_SET:   phi_set_fr <= wdata[15:0];
                     A_KDCO_NOM:  kdco_nom   <= wdata[15:0];
                     default: ;
@@ -254,7 +249,7 @@ module conrill_regs (
             end
             A_PRE_KHAT:  rdata[15:0] = pre_khat;
             A_KP:        rdata[15:0] = kp;
-            A_KI:        rdata[15:0] = ki;
+            A_KI:        rdata[15:0] = kp >> 5;                 // Ki = Kp / 32
             A_PHI_SET:   rdata[15:0] = phi_set_fr;
             A_KDCO_NOM:  rdata[15:0] = kdco_nom;
             A_KHAT:      rdata[15:0] = k_hat;

@@ -122,14 +122,14 @@ constexpr Field    value = {0, 16, 1u, 65535u};
 // ---- KP ----------------------------------------------------------------------------------------
 namespace kp {
 constexpr uint32_t addr  = 0x08;
-constexpr uint32_t reset = 0x00001400;
+constexpr uint32_t reset = 0x00001200;
 constexpr Field    value = {0, 16, 0u, 65535u};
 }  // namespace kp
 
 // ---- KI ----------------------------------------------------------------------------------------
 namespace ki {
 constexpr uint32_t addr  = 0x09;
-constexpr uint32_t reset = 0x0000009a;
+constexpr uint32_t reset = 0x00000090;
 constexpr Field    value = {0, 16, 0u, 65535u};
 }  // namespace ki
 
@@ -207,8 +207,8 @@ constexpr Register registers[] = {
     {"PRE_FINE",  0x05, 0x00000080, true },
     {"PRE_INTEG", 0x06, 0x00000080, true },
     {"PRE_KHAT",  0x07, 0x0000123d, true },
-    {"KP",        0x08, 0x00001400, true },
-    {"KI",        0x09, 0x0000009a, true },
+    {"KP",        0x08, 0x00001200, true },
+    {"KI",        0x09, 0x00000090, false},
     {"PHI_SET",   0x0a, 0x0000199a, true },
     {"KDCO_NOM",  0x0b, 0x000020c5, true },
     {"PRE_TRIM",  0x0c, 0x00000004, true },

@@ -12,8 +12,9 @@
 //      [t2 t1 t0 lock out_en cnt_en tdc_cal mmd_rst r4..r0 f7..f0 b4..b0] logic
 // A deck of the first cut's 33 inputs still runs (d_cosim warns of 33 for 34); div_rt then never ticks
 // and the reference monitor never fires.
-// Plusargs (codes): +band +fine +integ +khat +kp +ki +nint +frac +phiset +trim, +khatcal (measure k_hat
+// Plusargs (codes): +band +fine +integ +khat +kp +nint +frac +phiset +trim, +khatcal (measure k_hat
 // in cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock).
+// +ki is read and ignored: the logic takes Ki = Kp / 32.
 // After reset they are written over the bus, one register a ckl cycle, and a commit starts the loop
 // from them (preset mode): the MMD is released on the 12th ckl rising edge after reset. +trim (PRE_TRIM,
 // the range trim on t2..t0) is written first, and only when it differs from the reset value 4, so a
@@ -87,7 +88,7 @@ module conrill_cosim (
             2:       begin addr = 5'h06; wdata = 32'(integ_init); end
             3:       begin addr = 5'h07; wdata = 32'(k_hat);      end
             4:       begin addr = 5'h08; wdata = 32'(kp);         end
-            5:       begin addr = 5'h09; wdata = 32'(ki);         end
+            5:       begin addr = 5'h03; wdata = '0;              end   // was KI, now Kp / 32 (read-only)
             6:       begin addr = 5'h01; wdata = 32'(n_int);      end
             7:       begin addr = 5'h02; wdata = 32'(frac);       end
             8:       begin addr = 5'h0A; wdata = 32'(phi_fr);     end
@@ -182,7 +183,7 @@ module conrill_cosim (
                 u_core.u_regs.n_int = 5'(n_int);     u_core.u_regs.frac = 20'(frac);
                 u_core.u_regs.pre_band = 5'(sv[0]);  u_core.u_regs.pre_fine = 8'(sv[1]);
                 u_core.u_regs.pre_integ = 8'(sv[1]); u_core.u_regs.pre_khat = 16'(sv[4]);
-                u_core.u_regs.kp = 16'(kp);          u_core.u_regs.ki = 16'(ki);
+                u_core.u_regs.kp = 16'(kp);
                 u_core.u_regs.phi_set_fr = 16'(phi_fr);
                 u_core.u_regs.relock_q = 1'b0;       u_core.u_regs.preset_q = 1'b1;
                 u_core.u_seq.st = u_core.u_seq.IDLE;
