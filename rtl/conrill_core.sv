@@ -167,7 +167,7 @@ module conrill_core #(
 
     conrill_lms u_lms (.ckl(ckl), .rst_n(rst_n), .load(k_load), .reload(k_reload), .k_load(k_value14),
                        .en(lms_en), .freeze(phi_big || sat || skip), .phi(phi_lms),
-                       .eps(6'((eps_d2 + 16'sd512) >>> 10)), .k_hat(k_hat14));
+                       .eps(6'(eps_d2 >>> 10)), .k_hat(k_hat14));
     assign k_hat = {2'd0, k_hat14};
 
     // ---- loop filter ---------------------------------------------------------------------------
@@ -177,7 +177,7 @@ module conrill_core #(
     localparam logic [4:0] ACQ_MAX = 5'd31;
     logic        hold, pull_in;
     logic [4:0]  pull_cnt;
-    logic signed [26:0] k_eps;                   // Kp g_dco eps, Q.18
+    logic signed [24:0] k_eps;                   // Kp g_dco eps, Q.16
     logic signed [23:0] off;                     // Kp g_dco (eps + phi_set), fine LSB, Q.10
     logic [20:0] integ_q13;
 
@@ -195,11 +195,11 @@ module conrill_core #(
     end
 
     // eps one cycle ahead, so the sum is registered with the eps_d2 it goes with
-    assign k_eps = $signed({1'b0, k_pg[18:6]}) * 14'((eps_d1 + 16'sd2) >>> 2);
+    assign k_eps = $signed({1'b0, k_pg[18:7]}) * 13'(eps_d1 >>> 3);
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n)        off <= '0;
         else if (!mash_en) off <= $signed({2'b0, k_phi[23:2]});
-        else               off <= 24'((k_eps + 27'sd128) >>> 8) + $signed({2'b0, k_phi[23:2]});
+        else               off <= 24'(k_eps >>> 6) + $signed({2'b0, k_phi[23:2]});
     end
 
     conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .freeze(pi_freeze),

@@ -35,7 +35,7 @@ module conrill_mash (
             acc2 <= s2[19:0];
             c2_d <= s2[20];
             r <= r_next[4:0];
-            eps_acc <= $signed({1'b0, acc2}) - $signed({1'b0, s2[19:0]});   // e2_{k-1} - e2_k
+            eps_acc <= $signed({s2[20], 20'd0}) - $signed({1'b0, s1[19:0]}); // e2_{k-1} - e2_k = c2 - e1_k
         end
     end
 endmodule

@@ -107,9 +107,10 @@ module conrill_seq #(
     logic [23:0] div_num, div_quo;
     logic [15:0] div_den;
     logic [2:0]  div_ext;
+    logic        div_rnd;
 
     conrill_udiv #(.WN(24), .WD(16)) u_div (.clk(ckl), .rst_n(rst_n), .start(div_start), .num(div_num),
-                                            .den(div_den), .ext(div_ext), .quo(div_quo), .busy(),
+                                            .den(div_den), .ext(div_ext), .rnd(div_rnd), .quo(div_quo), .busy(),
                                             .done(div_done));
 
     // ---- state ---------------------------------------------------------------------------------
@@ -121,7 +122,7 @@ module conrill_seq #(
     logic        retried;
     logic        from_preset;         // this start uses the preset registers
     logic [5:0]  good_run;
-    logic signed [16:0] phi_a0, phi_b0;           // phase samples, UI, Q.10
+    logic signed [16:0] phi0;                     // a leg's first phase sample, UI, Q.10
     logic signed [17:0] d_a, d_b;
     logic [9:0]  rf_cnt;
     logic        rf_pending;
@@ -173,17 +174,18 @@ module conrill_seq #(
             band_start <= AUTO_START; band_abort <= 1'b0;
             cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
-            phi_a0 <= '0; phi_b0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
+            phi0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
             sample_bad <= 1'b0; k_reads <= '0; bs_pending <= 1'b0; bstep <= '0; cool <= '0;
             band_hold <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
             mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0; shift <= 1'b0;
             fine_open <= 8'd128; integ_open <= 8'd128; k_load <= 1'b0; k_reload <= 1'b0;
             k_value <= '0; g_dco <= 16'd4096; band_from_search <= 1'b1;
-            div_start <= 1'b0; div_num <= '0; div_den <= '0; div_ext <= '0;
+            div_start <= 1'b0; div_num <= '0; div_den <= '0; div_ext <= '0; div_rnd <= 1'b0;
             set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
             ref_ack <= 1'b0;
         end else begin
-            band_start <= 1'b0; band_abort <= 1'b0; div_start <= 1'b0; div_ext <= '0; k_load <= 1'b0;
+            band_start <= 1'b0; band_abort <= 1'b0; div_start <= 1'b0; div_ext <= '0; div_rnd <= 1'b1;
+            k_load <= 1'b0;
             k_reload <= 1'b0; shift <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
             if (cool != '0) cool <= cool - 8'd1;
             set_lol <= 1'b0; set_ref_lost <= 1'b0; set_cal_fail <= 1'b0; set_acq_fail <= 1'b0;
@@ -218,8 +220,8 @@ module conrill_seq #(
                 BAND: if (band_done) begin
                     // |err| / (16 K_DCO,nom / f_ref): fine LSB from the mid code (127 at 128 counts)
                     neg <= band_err[19];
-                    div_num <= {(band_err > 20'sd32767 || band_err < -20'sd32767) ? 15'h7FFF
-                                : 15'(band_err[19] ? -band_err : band_err), 8'd0} + 24'(kdco_nom >> 1);
+                    div_num <= {1'b0, (band_err > 20'sd32767 || band_err < -20'sd32767) ? 15'h7FFF
+                                      : 15'(band_err[19] ? -band_err : band_err), 8'd0};
                     div_den <= kdco_nom;
                     div_start <= 1'b1; st <= FEST; cnt <= '0; dco_rel <= pre_ok;
                 end
@@ -242,7 +244,7 @@ module conrill_seq #(
                             if (cal_steps < CAL_MIN || cal_steps > CAL_MAX) begin
                                 set_cal_fail <= 1'b1; st <= FAIL;
                             end else begin
-                                div_num <= 24'(n_q20 >> 4) + 24'(cal_steps >> 1);
+                                div_num <= 24'(n_q20 >> 4);
                                 div_den <= 16'(cal_steps);
                                 div_start <= 1'b1; st <= KDIV; cnt <= '0;
                                 sat_lim <= range_steps(cal_steps);
@@ -272,13 +274,13 @@ module conrill_seq #(
                 KLEG: begin
                     if ((cnt == 10'd4 || cnt == 10'd16) && sat) sample_bad <= 1'b1;
                     if (cnt == 10'd4) begin
-                        if (sub == 2'd0) phi_a0 <= phi; else phi_b0 <= phi;
+                        phi0 <= phi;
                     end else if (cnt == 10'd16) begin
                         cnt <= '0;
                         if (sub == 2'd0) begin
-                            d_a <= phi - phi_a0; sub <= 2'd1; fine_open <= c0 + 8'd64;
+                            d_a <= phi - phi0; sub <= 2'd1; fine_open <= c0 + 8'd64;
                         end else begin
-                            d_b <= phi - phi_b0; sub <= 2'd0; mmd_rst <= 1'b1; st <= GDIV;
+                            d_b <= phi - phi0; sub <= 2'd0; mmd_rst <= 1'b1; st <= GDIV;
                         end
                     end
                 end
@@ -294,7 +296,7 @@ module conrill_seq #(
                             // g = 12 x 128 x K_nom / f_ref / d_dif: 192 K_nom 2^5 / d_dif, Q4.12
                             div_num <= (24'(kdco_nom) << 7) + (24'(kdco_nom) << 6);
                             div_den <= 16'(d_dif);
-                            div_ext <= 3'd5;
+                            div_ext <= 3'd5; div_rnd <= 1'b0;
                             div_start <= 1'b1; sub <= 2'd1;
                         end
                     end else if (sub == 2'd1 && div_done) begin
@@ -304,7 +306,7 @@ module conrill_seq #(
                             g_dco <= div_quo[15:0];
                             // frequency lock: c* = c0 + 64 d_sum / d_dif
                             neg <= d_sum[18];
-                            div_num <= {1'b0, d_sum_m, 6'd0} + 24'(d_dif >>> 1);
+                            div_num <= {1'b0, d_sum_m, 6'd0};
                             div_den <= 16'(d_dif);
                             div_start <= 1'b1; sub <= 2'd2;
                         end
@@ -325,7 +327,7 @@ module conrill_seq #(
                         // fine LSB in a band step: count step / (16 K_DCO / f_ref) = 96 x count step
                         // / d_dif, from the K_DCO legs (d_dif = 1536 K_DCO / f_ref): 384 step_q8 / d_dif
                         if (!from_preset && band_step_q8 != '0 && !band_hold) begin
-                            div_num <= (24'(bs_c) << 8) + (24'(bs_c) << 7) + 24'(d_dif >>> 1);
+                            div_num <= (24'(bs_c) << 8) + (24'(bs_c) << 7);
                             div_den <= 16'(d_dif);
                             div_start <= 1'b1; bs_pending <= 1'b1;
                         end
@@ -389,7 +391,7 @@ module conrill_seq #(
                             tdc_cal <= 1'b0; sub <= 2'd1; cnt <= '0;
                             if ((cal_steps - cs_prev2 + 10'd1) <= 10'd2 && cal_steps >= CAL_MIN &&
                                 cal_steps <= CAL_MAX) begin
-                                div_num <= 24'(n_q20 >> 4) + 24'(cal_steps >> 1);
+                                div_num <= 24'(n_q20 >> 4);
                                 div_den <= 16'(cal_steps);
                                 div_start <= 1'b1; rf_pending <= 1'b1;
                                 sat_lim <= range_steps(cal_steps);

@@ -1,7 +1,8 @@
 //------------------------------------------------------------------------------
 // conrill_udiv.sv  Sequential unsigned divider, one quotient bit a cycle
 //------------------------------------------------------------------------------
-// quo = num 2^ext / den: ext more steps shift zeros in below num (the quotient must fit WN bits)
+// quo = num 2^ext / den: ext more steps shift zeros in below num (the quotient must fit WN bits);
+// rnd adds den/2 to num first, rounding the quotient when ext = 0
 `timescale 1ps/1fs
 
 module conrill_udiv #(
@@ -14,6 +15,7 @@ module conrill_udiv #(
     input  logic [WN-1:0] num,
     input  logic [WD-1:0] den,
     input  logic [2:0]    ext,                 // extra quotient bits below num's
+    input  logic          rnd,                 // round to the nearest
     output logic [WN-1:0] quo,                 // saturates to all ones on a zero divisor
     output logic          busy,
     output logic          done                 // one-cycle pulse, quo valid
@@ -32,7 +34,7 @@ module conrill_udiv #(
         end else begin
             done <= 1'b0;
             if (start) begin
-                n_sh <= num; rem <= '0; d <= den; left <= ($clog2(WN+8))'(WN) + ($clog2(WN+8))'(ext); busy <= 1'b1;
+                n_sh <= num + (rnd ? WN'(den >> 1) : '0); rem <= '0; d <= den; left <= ($clog2(WN+8))'(WN) + ($clog2(WN+8))'(ext); busy <= 1'b1;
             end else if (busy) begin
                 if (d == '0) begin
                     quo <= '1; busy <= 1'b0; done <= 1'b1;

@@ -10,8 +10,8 @@ from rtl_sim import run
 SRC = ["rtl/conrill_udiv.sv", "tests/rtl/tb_udiv.sv"]
 
 
-def divide(tmp_path, num, den, ext=0):
-    out = run("tb_udiv", SRC, {"num": num, "den": den, "ext": ext}, str(tmp_path))
+def divide(tmp_path, num, den, ext=0, rnd=0):
+    out = run("tb_udiv", SRC, {"num": num, "den": den, "ext": ext, "rnd": rnd}, str(tmp_path))
     m = [re.match(r"QUO (\d+) CYCLES (\d+)", l) for l in out]
     m = [x for x in m if x]
     assert len(m) == 1, out
@@ -37,3 +37,10 @@ def test_extra_quotient_bits(tmp_path, num, den, ext):
     q, cycles = divide(tmp_path, num, den, ext)
     assert q == (num << ext) // den
     assert cycles <= 41 + ext
+
+
+@pytest.mark.parametrize("num,den", [(1556480, 400), (1556680, 400), (399, 400), (7, 2), (5, 3)])
+def test_rounded_quotient(tmp_path, num, den):
+    # rnd: (num + den/2) / den, the nearest quotient (halves up for an even den)
+    q, _ = divide(tmp_path, num, den, rnd=1)
+    assert q == (num + den // 2) // den
