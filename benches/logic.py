@@ -1,7 +1,7 @@
 #-------------------------------------------------------------------------------
 # logic.py  Bench of the logic: reset test and cocotb cases
 #-------------------------------------------------------------------------------
-#   python3 benches/logic.py            the bench: failures, cases, unknown_outputs
+#   python3 benches/logic.py            the bench: failures, cases, unknown_outputs, cells
 #   python3 benches/logic.py --plot     doc/notes/logic-startup.png
 #   lock_time_us(params, n_int, frac, seed)   reset to lock flag for the model's bench
 import glob
@@ -52,6 +52,24 @@ def reset_test():
     if len(m) != 1:
         raise BenchError(f"reset test: no unknown_outputs line\n{r.stdout}")
     return int(m[0])
+
+
+# ---- size (make rtl-synth's synthesis) ------------------------------------------------------------
+SYNTH = "synth -top conrill_core; stat"
+
+
+def cell_count():
+    """Cells of conrill_core from Yosys's generic synthesis, the script of `make rtl-synth`."""
+    work = work_dir("synth")
+    log = os.path.join(work, "synth.log")
+    c = subprocess.run(["yosys", "-q", "-l", log, "-p", f"read_slang {' '.join(sources())}; {SYNTH}"],
+                       capture_output=True, text=True, cwd=ROOT)
+    if c.returncode != 0:
+        raise BenchError(f"synthesis failed (rc {c.returncode}, {log})\n{c.stderr[-2000:]}")
+    m = re.findall(r"^\s+(\d+)\s+cells$", open(log).read(), flags=re.M)
+    if not m:
+        raise BenchError(f"synthesis: no cell count in {log}")
+    return int(m[-1])
 
 
 # ---- cocotb ----------------------------------------------------------------------------------------
@@ -162,6 +180,7 @@ def main():
     t0 = time.monotonic()
     try:
         unknown = reset_test()
+        cells = cell_count()
         rows, xml, work = run_cocotb("cases")
     except BenchError as e:
         print(f"logic bench: {e}", file=sys.stderr)
@@ -178,6 +197,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {len(rows)}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cells = {cells}")
     for row in rows:
         if row["extra"].get("lock_time_us") is not None:
             name = re.sub(r"\W", "_", row["case"])

@@ -24,28 +24,27 @@ module conrill_pi (
     output logic        [7:0]  fine,       // DCO fine word, code up = frequency up
     output logic        [20:0] integ       // integrator, fine LSB, Q8.13
 );
-    localparam logic signed [23:0] PMAX = 24'sd4194303;        // 4096 LSB, Q.10: pins both rails
     localparam logic signed [20:0] FMAX = 21'sd524287;         // 512 LSB, Q.10: beyond the fine range
     localparam logic signed [24:0] IMAX = 25'sd255 <<< 13;
 
     logic signed [24:0] gy;      // gain y, Q.10
     logic signed [25:0] p_raw;
-    logic signed [23:0] p;       // clamped, Q.10
-    logic signed [24:0] p_g;     // with the gear
+    logic signed [25:0] p;       // Q.10, below 2^15 LSB
+    logic signed [26:0] p_g;     // with the gear
     logic signed [20:0] p_f;     // clamped to 512 LSB, for the fine word and the gear shift
-    logic signed [24:0] i_sum;   // Q.13
+    logic signed [25:0] i_sum;   // Q.13
     logic signed [24:0] i_next;
     logic signed [24:0] t;       // integ + p + r + 1/2, Q.13
     logic        [12:0] fres;    // the last rounding's remainder + 1/2 LSB, Q.13
 
     assign gy     = y * $signed({1'b0, gain[15:2]});
     assign p_raw  = 26'(gy) - 26'(off);
-    assign p      = (p_raw > 26'(PMAX)) ? PMAX : (p_raw < -26'(PMAX)) ? -PMAX : 24'(p_raw);
-    assign p_g    = gear ? (25'(p) <<< 1) : 25'(p);
-    assign p_f    = (p_g > 25'(FMAX)) ? FMAX : (p_g < -25'(FMAX)) ? -FMAX : 21'(p_g);
-    assign i_sum  = $signed({4'd0, integ}) + (hold ? 25'sd0 : ((p_g + 25'sd2) >>> 2))
-                  + (shift ? (25'(p_f) <<< 3) : 25'sd0) + (25'(jump) <<< 13);
-    assign i_next = (i_sum < 0) ? 25'sd0 : (i_sum > IMAX) ? IMAX : i_sum;
+    assign p      = 26'(p_raw);
+    assign p_g    = gear ? (27'(p) <<< 1) : 27'(p);
+    assign p_f    = (p_g > 27'(FMAX)) ? FMAX : (p_g < -27'(FMAX)) ? -FMAX : 21'(p_g);
+    assign i_sum  = $signed({5'd0, integ}) + (hold ? 26'sd0 : 26'((p_g + 27'sd2) >>> 2))
+                  + (shift ? (26'(p_f) <<< 3) : 26'sd0) + (26'(jump) <<< 13);
+    assign i_next = (i_sum < 0) ? 25'sd0 : (i_sum > 26'(IMAX)) ? IMAX : 25'(i_sum);
     assign t      = i_next + (25'(p_f) <<< 3) + $signed({12'd0, fres});
 
     always_ff @(posedge ckl or negedge rst_n) begin
