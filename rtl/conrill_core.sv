@@ -125,7 +125,7 @@ module conrill_core #(
         end else if (!mash_en) begin
             eps_d1 <= '0; eps_d2 <= '0;
         end else begin
-            eps_d1 <= 16'((eps_acc + 21'sd32) >>> 6);
+            eps_d1 <= 16'(eps_acc >>> 6);
             eps_d2 <= eps_d1;
         end
     end

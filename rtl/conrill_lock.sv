@@ -4,7 +4,7 @@
 // Running sums, no sample history:
 //   good   the mean of phi over the last 16 cycles within 0.1 UI, judged every 4 cycles from four
 //          4-cycle sums (held for the next 4)
-//   lock   good from a whole window on, for 32 cycles (9 judgements in a row)
+//   lock   good from a whole window on, for 32 cycles (9 judgements in a row); phi clamped to +-8 UI
 //   lol    mean |phi| above 0.5 UI in 8 disjoint 16-cycle windows in a row, or the fine word within
 //          2 % of an end for 128 cycles (a pulse, while locked)
 `timescale 1ps/1fs
@@ -20,30 +20,30 @@ module conrill_lock (
     output logic               lock,
     output logic               lol
 );
-    localparam logic signed [15:0] THR      = 16'sd102;     // 1.6 UI, Q.6: 0.1 UI mean
-    localparam logic        [15:0] LOL_THR  = 16'd512;      // 8 UI, Q.6: 0.5 UI mean of |phi|
+    localparam logic signed [13:0] THR      = 14'sd102;     // 1.6 UI, Q.6: 0.1 UI mean
+    localparam logic        [12:0] LOL_THR  = 13'd512;      // 8 UI, Q.6: 0.5 UI mean of |phi|
     localparam logic        [2:0]  LOL_WINS = 3'd7;         // 8 windows in a row
     localparam logic        [7:0]  FINE_LO  = 8'd5;         // 2 % of the range
     localparam logic        [7:0]  FINE_HI  = 8'd250;
 
-    logic signed [11:0] phi_s;          // clamped to +-32 UI, Q.6
-    logic        [10:0] phi_abs;
-    logic signed [13:0] part, part_n;   // phi over the current 4 cycles
-    logic signed [13:0] h0, h1, h2;     // the three 4-cycle sums before it
-    logic signed [15:0] sum_n;          // phi over the last 16 cycles
-    logic        [15:0] abs_sum, abs_n; // |phi| over the window
+    logic signed [9:0]  phi_s;          // clamped to +-8 UI, Q.6
+    logic        [8:0]  phi_abs;
+    logic signed [11:0] part, part_n;   // phi over the current 4 cycles
+    logic signed [11:0] h0, h1, h2;     // the three 4-cycle sums before it
+    logic signed [13:0] sum_n;          // phi over the last 16 cycles
+    logic        [12:0] abs_sum, abs_n; // |phi| over the window
     logic        [3:0]  n;              // cycle in the window
     logic        [1:0]  fill;           // 4-cycle sums held, to 3
     logic        [3:0]  good_cnt;       // good judgements in a row
     logic        [2:0]  bad_wins;
     logic        [6:0]  end_cnt;        // cycles with the fine word near an end
 
-    assign phi_s   = (phi > 17'sd32767)  ? 12'sd2047 :
-                     (phi < -17'sd32768) ? -12'sd2048 : 12'(phi >>> 4);
-    assign phi_abs = phi_s[11] ? 11'(-phi_s) : 11'(phi_s);
-    assign part_n  = part + 14'(phi_s);
-    assign sum_n   = 16'(part_n) + 16'(h0) + 16'(h1) + 16'(h2);
-    assign abs_n   = abs_sum + 16'(phi_abs);
+    assign phi_s   = (phi > 17'sd8191)  ? 10'sd511 :
+                     (phi < -17'sd8192) ? -10'sd512 : 10'(phi >>> 4);
+    assign phi_abs = phi_s[9] ? 9'(-phi_s) : 9'(phi_s);
+    assign part_n  = part + 12'(phi_s);
+    assign sum_n   = 14'(part_n) + 14'(h0) + 14'(h1) + 14'(h2);
+    assign abs_n   = abs_sum + 13'(phi_abs);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
