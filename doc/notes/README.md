@@ -61,9 +61,11 @@ for each note.
 | [lock-two-run-trim.md](lock-two-run-trim.md) | lock bench | Lock and loop benches at the picked trim: figures and cost |
 | [logic-commit-mode-bits.md](logic-commit-mode-bits.md) | logic | Design failure: a preset commit started the band search |
 | [logic-cosim-lost-edge.md](logic-cosim-lost-edge.md) | logic | Design failure: d_cosim lost a DCO edge with a 1 ps output delay (and other d_cosim limits) |
+| [logic-datapath.md](logic-datapath.md) | logic | The fine word in a whole period, the serial gain unit, the words' widths and the size |
 | [logic-first-cut.md](logic-first-cut.md) | logic | Logic, first cut: what is there, its interface and how it was checked |
 | [logic-integrator-freeze.md](logic-integrator-freeze.md) | logic | Design failure: the integrator freeze on |phi| > 0.5 UI deadlocked an off-frequency start |
 | [logic-kdco-reread.md](logic-kdco-reread.md) | logic | Logic: K_DCO ramps called saturated at 1.0 ns at ff_cold, and the start ended in cal_fail |
+| [logic-lock-running-sums.md](logic-lock-running-sums.md) | logic | Design failure: lock declared on converter noise with disjoint 16-cycle windows |
 | [logic-loop-gains.md](logic-loop-gains.md) | logic | Loop gains of the first closed loop (Kp, Ki) and their L(z) |
 | [logic-phi-set-width.md](logic-phi-set-width.md) | logic | phi_set product wrapped: the loop held 63 ps instead of 400 ps |
 | [logic-refmon-delay.md](logic-refmon-delay.md) | logic | Design failure: the reference monitor took three periods |

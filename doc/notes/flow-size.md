@@ -18,10 +18,9 @@ gates with the hierarchy kept (`synth -run :fine; techmap; opt -fast; stat`, 35,
 | conrill_tdc_decode | 419 | 1 % | ring-state decode |
 | conrill_refmon | 17 | 0 % | |
 
-The multipliers and the sequencer's wide operand paths make up about three quarters of the logic. The
-products whose operands change only at a commit or during calibration (N·φ_set, Kp·g_dco, Ki·g_dco, the
-band step) could share one serial multiplier, and the sequencer's 40-bit operands could be narrowed, but
-neither is bit-exact at the ports cycle by cycle, so the RTL was left as it is.
+The multipliers and the sequencer's wide operand paths made up about three quarters of the logic. The
+RTL has since been narrowed, with the slow products on one serial unit and the fine word on ckl rising:
+doc/notes/logic-datapath.md has its widths, its schedule and its size by module.
 
 ## Run time on two cores
 

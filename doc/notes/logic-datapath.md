@@ -1,0 +1,103 @@
+# Logic: the fine word in a whole period, the serial gain unit, and the words' widths
+
+Review V9 (the fine word had half a logic period) and V10 (the logic three times larger than the loop
+needs). Figures from branch s7-rtl, 2026-12-21; commands named with each.
+
+## Latency
+
+The converter word is captured on ckl rising (`conrill_tdc_decode`, 1.4 to 1.8 ns after the reference
+edge), and the fine word is registered on the next ckl rising edge (`conrill_pi`): one ckl period, 4 ns,
+from the capture to the fine register, at any reference duty. From the divider edge it answers (φ_set =
+400 ps after the reference edge) the fine word moves 1.4 reference cycles later, the latency of the
+architecture's L(z). The band is registered on the same edge as the fine word; a re-centring step
+(band_up or band_dn and the integrator's jump, both from the sequencer on one edge) moves band and fine
+word together on the next. Nothing is registered on ckl falling.
+
+The path from the capture to the fine register is one product and one sum:
+
+    p    = gain·y − off                     gain = k̂·Kp·g_dco (registered), y the converter word
+    off  = Kp·g_dco·(ε_acc + φ_set)         registered one cycle ahead, from ε_acc one cycle early
+    I    = clamp(I + p/32)                  Ki = Kp/32
+    fine = clamp(round(I + p + r))          r the last rounding's remainder (error feedback kept)
+
+with p doubled in the acquisition gear. φ = k̂·y − ε_acc − φ_set for the LMS, the lock detector, the
+sequencer's K_DCO legs, the reference monitor's arming and the PHI register is formed on a branch beside
+this path, with its own product.
+
+## The gain unit (`rtl/conrill_gain.sv`)
+
+One 24 × 16 shift-add multiplier taking two bits of the multiplier a cycle: a product in 9 cycles (one
+to load, eight steps), exact to the truncation of (a·b)/2¹⁶. It runs a round of four slots without a
+pause: φ_set = N·PHI_SET, K = Kp·g_dco, gain = K·k̂, K·φ_set; a round is 36 cycles, so gain follows the
+LMS's k̂ within 72 cycles and a KP or PHI_SET write reaches the loop within 72. A commit, a k̂ load
+(calibration, refresh) or a new g_dco restarts the round at slot 0, and the sequencer closes the loop in
+REL only once a whole round has ended since (`gain_ok`): a preset start closes up to 36 cycles later
+than before; after the K_DCO legs the round runs during the frequency-lock division and adds nothing.
+The band step in fine LSB needs no product: 96·(count step)/d_dif from the K_DCO legs' own ramp
+difference, on the shared divider.
+
+## Widths
+
+| Word | Width, format | Range the loop needs | Resolution the loop needs |
+|---|---|---|---|
+| y | 11 bits, steps | stage-1 reads below 650 steps | one step |
+| k̂ | 14 bits, Q0.16 | N/cal steps: 0.026 to 0.12 UI a step, 0.24 at the LMS's 2× clamp | 13 significant bits at 0.12; the branch uses Q0.14 (0.09 % at 0.07) |
+| gain | 16 bits, Q4.12 (the PI uses Q4.10) | up to 5.4 LSB a step (Kp 18, g to 2.5, k̂ to 0.12; the gear by shift) | 0.08 % of the nominal 1.26, within the 1 % the MASH residual allows k̂ |
+| K = Kp·g_dco | 19 bits, Q7.12, saturating | 7 to 45 LSB/UI | 2⁻¹² LSB/UI; K·ε takes Q7.5 |
+| φ (branch) | Q.14 inside, 17 bits at Q.10 out (±64 UI) | K_DCO ramps within ±18 UI, φ_set up to 25 UI | 2⁻¹⁰ UI: 0.01 % of a 12 UI ramp difference, 1 % of the 0.1 UI lock threshold |
+| p into the PI | 26 bits, Q.10 fine LSB | gain·y up to 16,368 LSB (pins both rails at once) | 2⁻¹⁰ LSB, below the integrator's step |
+| integrator | 21 bits, Q8.13 | 0 to 255 LSB | Ki·φ = (18/32)·2⁻¹⁰ ≈ 2⁻¹¹ LSB |
+| ε_acc | 16 bits, Q.14 | (−1, 1] UI | 2⁻¹⁴ UI; K·ε from Q.11 (within 0.04 LSB); the LMS's regressor at Q.4 |
+| phase samples | 17 bits, Q.10 | ±64 UI | as φ |
+| divider | 24 by 16 bits, up to 7 steps more | g_dco = 192·K_nom·2⁵/d_dif (5 more steps), rounding on request | |
+| lock sums | four 4-cycle sums, 12 bits; 16-cycle sum 14 bits; \|φ\| window 13 bits, Q.6 | φ clamped to ±8 UI | 0.1 UI mean = 102 at Q.6 |
+| band search | target and error at Q.8 counts, 20 bits | below 512 counts | a fine LSB is 0.128 counts at 32 cycles |
+
+The LMS takes ε rounded to 2⁻⁴ UI as its regressor only: its update's mean vanishes where φ holds no
+part of ε whatever the regressor's rounding, so k̂ converges to the same value, with a little more wander
+(the logic bench's k̂ checks hold). ε itself is subtracted at 2⁻¹⁴ UI.
+
+## Size
+
+`make rtl-synth` (and `python3 benches/logic.py`, which runs the same script): 11,756 cells, against
+27,456 at commit 2bbdd9f. By module, with the hierarchy kept (`yosys -p 'read_slang --keep-hierarchy
+rtl/*.sv; synth -top conrill_core; stat'`, 11,966 cells in all):
+
+| Module | Cells | Flops | What dominates |
+|---|---|---|---|
+| conrill_core | 2,488 | 81 | k̂·y of the branch (11 × 13, about 800) and K·ε (13 × 13, about 900) |
+| conrill_seq | 2,445 | 283 | the state machine; operands of the divider (24 bits), ramp differences |
+| conrill_pi | 1,899 | 42 | gain·y (11 × 15, about 880), the integrator's and the fine word's sums |
+| conrill_band | 987 | 111 | trim pick and band search, counts at Q.8 |
+| conrill_lms | 820 | 35 | update and clamps; φ·ε is 11 × 6 |
+| conrill_gain | 808 | 154 | operand and result registers of the serial unit |
+| conrill_regs | 773 | 147 | register file and read mux |
+| conrill_lock | 618 | 84 | running sums |
+| conrill_mash | 425 | 66 | two 20-bit accumulators |
+| conrill_udiv | 416 | 87 | 24 / 16 restoring divider, rounding adder |
+| conrill_tdc_decode | 274 | 32 | ring-state decode |
+| conrill_refmon | 13 | 9 | |
+
+The figure stands above the architecture's 8,000 (row logic_cells). Of the 3,750 cells left to remove,
+the three products of the fine path's branch and offset (k̂·y, K·ε: 1,700) and the sequencer with the
+register file (3,200) hold most. K·ε could be an exact scaled copy of the MASH's first accumulator
+(K·e₁, with K·frac from the gain unit; about 450 cells in place of 900), but only if K and K·frac are
+formed before the MMD's release, which moves a preset start's release by a round (the d_cosim wrapper's
+release edge and the behavioural decks' timing).
+
+## What changed at the ports, bit for bit
+
+- fine and band change on ckl rising (they changed on ckl falling).
+- PHI reads Q.16 with its two lowest bits zero; ε_acc and φ_set enter it truncated to 2⁻¹⁴ UI, and k̂ at
+  Q0.14. INTEG reads Q.16 with its three lowest bits zero. KHAT is at most 16,383 (0.25); a PRE_KHAT
+  above it loads 16,383.
+- KP resets to 4,608 (18.0: a = Kp·K_DCO,nominal/f_ref = 0.144, b = a/32); KI is read-only and reads
+  KP/32 (a write is refused with WR_ERR). A KP or PHI_SET write reaches the loop within 72 cycles.
+- Preset starts close the loop up to 36 cycles after the MMD's release (the release edge is unchanged).
+- The lock flag is judged every 4 cycles (doc/notes/logic-lock-running-sums.md); the first lock comes
+  at the same cycle for a settled phase.
+- The sequencer's divisions take 25 cycles (41), the g_dco division 30; the fine estimate after the band
+  search is clamped on its whole quotient (its low 11 bits before).
+
+Logic bench (`python3 benches/logic.py`, this tree): failures = 0, cases = 30, unknown_outputs = 0,
+cells = 11756, lock times 1.584 to 2.084 µs (1.788 to 2.288 µs at commit 2bbdd9f).
