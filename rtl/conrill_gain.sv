@@ -1,15 +1,15 @@
 //------------------------------------------------------------------------------
 // conrill_gain.sv  Serial shift-add unit of the loop's slow products
 //------------------------------------------------------------------------------
-// One 24 x 16 shift-add multiplier, two bits of b a cycle: 8 cycles a product and one to load, in a
-// round of four slots:
+// One 24 x 16 shift-add multiplier, four bits of b a cycle: 4 cycles a product, the next product's
+// operands loaded as one ends, in a round of four slots:
 //   0  phi_set = N x PHI_SET                    UI, Q5.19
 //   1  k       = Kp x g_dco                     fine LSB per UI, Q7.12 (saturates below 128)
 //   2  gain    = k x k_hat                      fine LSB per converter step, Q4.12 (saturates below 16)
 //   3  k_phi   = k x phi_set                    fine LSB, Q12.12
-// A round takes 36 cycles and runs again at once, so gain follows the LMS's k_hat within 72 cycles.
-// restart (commit, k_hat loaded, g_dco new) starts a round at slot 0; ok is 1 from the end of the first
-// whole round after it.
+// A round takes 16 cycles and runs again at once, so gain follows the LMS's k_hat within 32 cycles.
+// restart (commit, k_hat loaded, g_dco new) loads slot 0 on the next edge; ok is 1 from the end of the
+// first whole round after it, 17 cycles on.
 `timescale 1ps/1fs
 
 module conrill_gain (
@@ -28,41 +28,51 @@ module conrill_gain (
     output logic               ok
 );
     logic [1:0]  slot;
-    logic [3:0]  n;                        // 0 load, 1..8 shift-add steps
+    logic [1:0]  n;                        // shift-add step of the product
+    logic        ld;                       // load slot 0's operands on this edge
     logic [23:0] a;
     logic [15:0] b;
-    logic [23:0] acc;                      // a x b / 4^steps
-    logic [25:0] sum;
+    logic [23:0] acc;                      // a x b / 16^steps
+    logic [27:0] sum;
+    logic [18:0] k_new;
+    logic [1:0]  nxt;
+    logic [23:0] a_nxt;
+    logic [15:0] b_nxt;
 
-    assign sum = 26'(acc) + (b[0] ? 26'(a) : 26'd0) + (b[1] ? {1'b0, a, 1'b0} : 26'd0);
+    assign sum   = 28'(acc) + 28'(a) * 28'(b[3:0]);
+    assign k_new = (sum[27:23] != '0) ? '1 : sum[22:4];
+    assign nxt   = ld ? 2'd0 : slot + 2'd1;
+
+    // operands of the next slot; slot 2 takes k as slot 1 ends
+    always_comb begin
+        case (nxt)
+            2'd0:    begin a_nxt = n_q20[24:1];                 b_nxt = phi_set_fr;    end
+            2'd1:    begin a_nxt = {kp, 8'd0};                  b_nxt = g_dco;         end
+            2'd2:    begin a_nxt = {1'b0, k_new, 4'd0};         b_nxt = {2'd0, k_hat}; end
+            default: begin a_nxt = phi_set;                     b_nxt = k[18:3];       end
+        endcase
+    end
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
-            slot <= '0; n <= '0; a <= '0; b <= '0; acc <= '0; ok <= 1'b0;
+            slot <= '0; n <= '0; ld <= 1'b1; a <= '0; b <= '0; acc <= '0; ok <= 1'b0;
             phi_set <= '0; k <= '0; gain <= '0; k_phi <= '0;
         end else if (restart) begin
-            slot <= '0; n <= '0; ok <= 1'b0;
-        end else if (n == 4'd0) begin
-            acc <= '0; n <= 4'd1;
-            case (slot)
-                2'd0: begin a <= n_q20[24:1];        b <= phi_set_fr;    end
-                2'd1: begin a <= {kp, 8'd0};         b <= g_dco;         end
-                2'd2: begin a <= {1'b0, k, 4'd0};    b <= {2'd0, k_hat}; end
-                2'd3: begin a <= phi_set;            b <= k[18:3];       end
-            endcase
-        end else begin
-            acc <= sum[25:2];
-            b   <= b >> 2;
-            n   <= (n == 4'd8) ? 4'd0 : n + 4'd1;
-            if (n == 4'd8) begin
-                slot <= slot + 2'd1;
+            ld <= 1'b1; ok <= 1'b0;
+        end else if (ld || n == 2'd3) begin
+            if (!ld) begin
                 case (slot)
-                    2'd0: phi_set <= sum[25:2];
-                    2'd1: k       <= (sum[25:21] != '0) ? '1 : sum[20:2];
-                    2'd2: gain    <= (sum[25:22] != '0) ? '1 : sum[21:6];
-                    2'd3: begin k_phi <= sum[25:2]; ok <= 1'b1; end
+                    2'd0: phi_set <= sum[27:4];
+                    2'd1: k       <= k_new;
+                    2'd2: gain    <= (sum[27:24] != '0) ? '1 : sum[23:8];
+                    2'd3: begin k_phi <= sum[27:4]; ok <= 1'b1; end
                 endcase
             end
+            ld <= 1'b0; slot <= nxt; n <= '0; acc <= '0; a <= a_nxt; b <= b_nxt;
+        end else begin
+            acc <= sum[27:4];
+            b   <= b >> 4;
+            n   <= n + 2'd1;
         end
     end
 endmodule

@@ -21,17 +21,17 @@ module conrill_lock (
     output logic               lol
 );
     localparam logic signed [13:0] THR      = 14'sd102;     // 1.6 UI, Q.6: 0.1 UI mean
-    localparam logic        [12:0] LOL_THR  = 13'd512;      // 8 UI, Q.6: 0.5 UI mean of |phi|
+    localparam logic        [13:0] LOL_THR  = 14'd512;      // 8 UI, Q.6: 0.5 UI mean of |phi|
     localparam logic        [2:0]  LOL_WINS = 3'd7;         // 8 windows in a row
     localparam logic        [7:0]  FINE_LO  = 8'd5;         // 2 % of the range
     localparam logic        [7:0]  FINE_HI  = 8'd250;
 
     logic signed [9:0]  phi_s;          // clamped to +-8 UI, Q.6
-    logic        [8:0]  phi_abs;
+    logic        [9:0]  phi_abs;        // to 512: the clamp's negative end
     logic signed [11:0] part, part_n;   // phi over the current 4 cycles
     logic signed [11:0] h0, h1, h2;     // the three 4-cycle sums before it
     logic signed [13:0] sum_n;          // phi over the last 16 cycles
-    logic        [12:0] abs_sum, abs_n; // |phi| over the window
+    logic        [13:0] abs_sum, abs_n; // |phi| over the window
     logic        [3:0]  n;              // cycle in the window
     logic        [1:0]  fill;           // 4-cycle sums held, to 3
     logic        [3:0]  good_cnt;       // good judgements in a row
@@ -40,10 +40,10 @@ module conrill_lock (
 
     assign phi_s   = (phi > 17'sd8191)  ? 10'sd511 :
                      (phi < -17'sd8192) ? -10'sd512 : 10'(phi >>> 4);
-    assign phi_abs = phi_s[9] ? 9'(-phi_s) : 9'(phi_s);
+    assign phi_abs = phi_s[9] ? 10'(-11'(phi_s)) : 10'(phi_s);
     assign part_n  = part + 12'(phi_s);
     assign sum_n   = 14'(part_n) + 14'(h0) + 14'(h1) + 14'(h2);
-    assign abs_n   = abs_sum + 13'(phi_abs);
+    assign abs_n   = abs_sum + 14'(phi_abs);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

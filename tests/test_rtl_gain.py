@@ -36,7 +36,7 @@ def test_products(tmp_path, n, phifr, kp, g, khat):
     v = {k: int(x) for k, x in m[0]}
     phi_set, k, gain, k_phi = expected(n, phifr, kp, g, khat)
     assert (v["phi_set"], v["k"], v["gain"], v["k_phi"]) == (phi_set, k, gain, k_phi)
-    assert v["ok_at"] == 36                                # four slots of 9 cycles after the restart
+    assert v["ok_at"] == 17                                # a load, then four slots of 4 cycles
     # the products against the exact ones: each within a few of its last bits
     assert abs(phi_set - n * phifr / 2 ** 17) <= 2           # N loses its last bit, then the truncation
     assert abs(k_phi - (n / 2 ** 20) * (phifr / 2 ** 16) * min(kp * g / 2 ** 20, 128) * 4096) <= 4 + k_phi * 2 ** -9

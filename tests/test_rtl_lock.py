@@ -33,6 +33,14 @@ def test_loss_after_eight_windows_of_large_phi(tmp_path):
     assert lol and 7 * 16 <= lol[0] <= 9 * 16
 
 
+def test_loss_with_phi_beyond_the_clamp(tmp_path):
+    # |phi| of 20 UI, both signs, far beyond the detector's 8 UI clamp: each window's mean |phi| is 8 UI
+    _, lol = events(tmp_path, phi=20 * UI)
+    assert lol and 7 * 16 <= lol[0] <= 9 * 16
+    _, lol = events(tmp_path, phi=-20 * UI, steady=1)
+    assert lol and 7 * 16 <= lol[0] <= 9 * 16
+
+
 def test_no_loss_below_half_ui(tmp_path):
     _, lol = events(tmp_path, phi=int(0.45 * UI))
     assert lol == []

@@ -241,7 +241,7 @@ module conrill_cosim (
                 u_core.pull_in = 1'b0;                u_core.u_pi.integ = 21'(sv[2] >>> 3);
                 u_core.u_lock.lock = 1'(sv[13]);      u_core.u_lock.good_cnt = 4'(sv[14]);
                 u_core.u_lock.fill = 2'(sv[15]);      u_core.u_lock.part = 12'(sv[16]);
-                u_core.u_lock.abs_sum = 13'(sv[17]);  u_core.u_lock.n = 4'(sv[18]);
+                u_core.u_lock.abs_sum = 14'(sv[17]);  u_core.u_lock.n = 4'(sv[18]);
                 u_core.u_lock.bad_wins = 3'(sv[19]);  u_core.u_lock.end_cnt = 7'(sv[20]);
                 u_core.u_lock.h0 = 12'(sv[21]);       u_core.u_lock.h1 = 12'(sv[22]);
                 u_core.u_lock.h2 = 12'(sv[23]);

@@ -18,7 +18,7 @@ module tb_lock;
         if (!$value$plusargs("phi=%d", phi_after)) phi_after = 0;        // alternating sign after
         if (!$value$plusargs("fine=%d", fine_after)) fine_after = 128;
         if (!$value$plusargs("ncyc=%d", ncyc)) ncyc = 300;
-        if (!$value$plusargs("steady=%d", steady)) steady = 0;              // no sign alternation
+        if (!$value$plusargs("steady=%d", steady)) steady = 0;              // no sign alternation, both phases
         #1 rst_n = 0;
         #5000 rst_n = 1;
         @(negedge clk) en = 1;
@@ -28,7 +28,7 @@ module tb_lock;
             if (lock) begin $display("LOCK %0d", k); break; end
         end
         for (int k = 0; k < ncyc; k++) begin
-            phi = 17'(((k % 2) ? phi_after : -phi_after) >>> 6);
+            phi = 17'(((k % 2 || steady) ? phi_after : -phi_after) >>> 6);
             fine = 8'(fine_after);
             @(negedge clk);
             if (lol) $display("LOL %0d", k);

@@ -50,7 +50,7 @@ The table below lists every register with its reset value. It is generated from
 | 0x05 | PRE_FINE | 7:0 | RW | 128 | | preset fine word while the loop is open |
 | 0x06 | PRE_INTEG | 7:0 | RW | 128 | | preset integrator at loop close, fine LSB |
 | 0x07 | PRE_KHAT | 15:0 | RW | 4669 | 1 to 65535 | preset k̂, UI per converter step, Q0.16 |
-| 0x08 | KP | 15:0 | RW | 4608 | | proportional gain at K_DCO,nominal, fine LSB per UI, Q8.8 (18.0: a = Kp K_DCO,nominal / f_ref = 0.144); the gain unit takes a write within 36 cycles |
+| 0x08 | KP | 15:0 | RW | 4608 | | proportional gain at K_DCO,nominal, fine LSB per UI, Q8.8 (18.0: a = Kp K_DCO,nominal / f_ref = 0.144); the gain unit takes a write within 32 cycles |
 | 0x09 | KI | 15:0 | R | 144 | | integral gain at K_DCO,nominal, fine LSB per UI, Q8.8: KP / 32, read-only (0.5625, b = a / 32) |
 | 0x0A | PHI_SET | 15:0 | RW | 6554 | | locked interval ref to div_rt as a share of T_ref, Q0.16 (400 ps) |
 | 0x0B | KDCO_NOM | 15:0 | RW | 8389 | 1 to 65535 | K_DCO,nominal / f_ref per fine LSB, Q0.20 (2 MHz at 250 MHz) |

@@ -65,6 +65,7 @@ for each note.
 | [logic-first-cut.md](logic-first-cut.md) | logic | Logic, first cut: what is there, its interface and how it was checked |
 | [logic-integrator-freeze.md](logic-integrator-freeze.md) | logic | Design failure: the integrator freeze on |phi| > 0.5 UI deadlocked an off-frequency start |
 | [logic-kdco-reread.md](logic-kdco-reread.md) | logic | Logic: K_DCO ramps called saturated at 1.0 ns at ff_cold, and the start ended in cal_fail |
+| [logic-lock-abs-overflow.md](logic-lock-abs-overflow.md) | logic | Design failure: the lock detector read \|phi\| at its clamp's negative end as zero |
 | [logic-lock-running-sums.md](logic-lock-running-sums.md) | logic | Design failure: lock declared on converter noise with disjoint 16-cycle windows |
 | [logic-loop-gains.md](logic-loop-gains.md) | logic | Loop gains of the first closed loop (Kp, Ki) and their L(z) |
 | [logic-phi-set-width.md](logic-phi-set-width.md) | logic | phi_set product wrapped: the loop held 63 ps instead of 400 ps |

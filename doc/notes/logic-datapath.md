@@ -26,15 +26,19 @@ this path, with its own product.
 
 ## The gain unit (`rtl/conrill_gain.sv`)
 
-One 24 × 16 shift-add multiplier taking two bits of the multiplier a cycle: a product in 9 cycles (one
-to load, eight steps), exact to the truncation of (a·b)/2¹⁶. It runs a round of four slots without a
-pause: φ_set = N·PHI_SET, K = Kp·g_dco, gain = K·k̂, K·φ_set; a round is 36 cycles, so gain follows the
-LMS's k̂ within 72 cycles and a KP or PHI_SET write reaches the loop within 72. A commit, a k̂ load
-(calibration, refresh) or a new g_dco restarts the round at slot 0, and the sequencer closes the loop in
-REL only once a whole round has ended since (`gain_ok`): a preset start closes up to 36 cycles later
-than before; after the K_DCO legs the round runs during the frequency-lock division and adds nothing.
-The band step in fine LSB needs no product: 96·(count step)/d_dif from the K_DCO legs' own ramp
-difference, on the shared divider.
+One 24 × 16 shift-add multiplier taking four bits of the multiplier a cycle: a product in 4 cycles,
+exact to the truncation of (a·b)/2¹⁶, the next product's operands loaded on the edge that ends one. It
+runs a round of four slots without a pause: φ_set = N·PHI_SET, K = Kp·g_dco, gain = K·k̂, K·φ_set; a
+round is 16 cycles, so gain follows the LMS's k̂ within 32 cycles and a KP or PHI_SET write reaches the
+loop within 32. A commit, a k̂ load (calibration, refresh) or a new g_dco restarts the round at slot 0,
+and the sequencer closes the loop in REL only once a whole round has ended since (`gain_ok`, 17 cycles
+after the restart): a preset start closes up to 15 cycles later than before; after the K_DCO legs the
+round runs during the frequency-lock division and adds nothing. A first cut took two bits a cycle (a
+36-cycle round, 280 cells fewer): the preset start then closed 36 cycles after its release, and the
+behavioural loop's supply-step deck, which steps the supply 400 ns after reset, met a loop that had
+not yet raised its flag (lock at 444 ns, against 292 ns before; `tests/test_loop_behav.py`). The band
+step in fine LSB needs no product: 96·(count step)/d_dif from the K_DCO legs' own ramp difference, on
+the shared divider.
 
 ## Widths
 
@@ -59,26 +63,26 @@ part of ε whatever the regressor's rounding, so k̂ converges to the same value
 
 ## Size
 
-`make rtl-synth` (and `python3 benches/logic.py`, which runs the same script): 11,756 cells, against
+`make rtl-synth` (and `python3 benches/logic.py`, which runs the same script): 12,099 cells, against
 27,456 at commit 2bbdd9f. By module, with the hierarchy kept (`yosys -p 'read_slang --keep-hierarchy
-rtl/*.sv; synth -top conrill_core; stat'`, 11,966 cells in all):
+rtl/*.sv; synth -top conrill_core; stat'`, 12,279 cells in all):
 
 | Module | Cells | Flops | What dominates |
 |---|---|---|---|
-| conrill_core | 2,488 | 81 | k̂·y of the branch (11 × 13, about 800) and K·ε (13 × 13, about 900) |
-| conrill_seq | 2,445 | 283 | the state machine; operands of the divider (24 bits), ramp differences |
+| conrill_core | 2,479 | 81 | k̂·y of the branch (11 × 13, about 800) and K·ε (13 × 13, about 900) |
+| conrill_seq | 2,475 | 283 | the state machine; operands of the divider (24 bits), ramp differences |
 | conrill_pi | 1,899 | 42 | gain·y (11 × 15, about 880), the integrator's and the fine word's sums |
 | conrill_band | 987 | 111 | trim pick and band search, counts at Q.8 |
 | conrill_lms | 820 | 35 | update and clamps; φ·ε is 11 × 6 |
-| conrill_gain | 808 | 154 | operand and result registers of the serial unit |
+| conrill_gain | 1,086 | 153 | the 24 × 4 step and the operand and result registers |
 | conrill_regs | 773 | 147 | register file and read mux |
-| conrill_lock | 618 | 84 | running sums |
+| conrill_lock | 626 | 85 | running sums |
 | conrill_mash | 425 | 66 | two 20-bit accumulators |
 | conrill_udiv | 416 | 87 | 24 / 16 restoring divider, rounding adder |
 | conrill_tdc_decode | 274 | 32 | ring-state decode |
 | conrill_refmon | 13 | 9 | |
 
-The figure stands above the architecture's 8,000 (row logic_cells). Of the 3,750 cells left to remove,
+The figure stands above the architecture's 8,000 (row logic_cells). Of the 4,100 cells left to remove,
 the three products of the fine path's branch and offset (k̂·y, K·ε: 1,700) and the sequencer with the
 register file (3,200) hold most. K·ε could be an exact scaled copy of the MASH's first accumulator
 (K·e₁, with K·frac from the gain unit; about 450 cells in place of 900), but only if K and K·frac are
@@ -92,12 +96,12 @@ release edge and the behavioural decks' timing).
   Q0.14. INTEG reads Q.16 with its three lowest bits zero. KHAT is at most 16,383 (0.25); a PRE_KHAT
   above it loads 16,383.
 - KP resets to 4,608 (18.0: a = Kp·K_DCO,nominal/f_ref = 0.144, b = a/32); KI is read-only and reads
-  KP/32 (a write is refused with WR_ERR). A KP or PHI_SET write reaches the loop within 72 cycles.
-- Preset starts close the loop up to 36 cycles after the MMD's release (the release edge is unchanged).
+  KP/32 (a write is refused with WR_ERR). A KP or PHI_SET write reaches the loop within 32 cycles.
+- Preset starts close the loop up to 15 cycles later after the MMD's release (the release edge is unchanged).
 - The lock flag is judged every 4 cycles (doc/notes/logic-lock-running-sums.md); the first lock comes
   at the same cycle for a settled phase.
 - The sequencer's divisions take 25 cycles (41), the g_dco division 30; the fine estimate after the band
   search is clamped on its whole quotient (its low 11 bits before).
 
 Logic bench (`python3 benches/logic.py`, this tree): failures = 0, cases = 30, unknown_outputs = 0,
-cells = 11756, lock times 1.584 to 2.084 µs (1.788 to 2.288 µs at commit 2bbdd9f).
+cells = 12099, lock times 1.556 to 2.056 µs (1.788 to 2.288 µs at commit 2bbdd9f).
