@@ -2,7 +2,8 @@
 // conrill_pi.sv  PI loop filter, converter word to the fine word
 //------------------------------------------------------------------------------
 // p = gain y - off = Kp g_dco phi (doubled in the acquisition gear), Ki = Kp/32:
-// integ = clamp(integ + p/32), fine = clamp(round(integ + p + r)), registered on ckl rising, one ckl
+// integ = clamp(integ + p/32), fine = clamp(round(integ + p/32 + p + r)) from the integrator's sum
+// before its clamp (they differ only while the integrator saturates), registered on ckl rising, one ckl
 // period after the converter word's capture; r is the last rounding's remainder (error feedback: the
 // fine word's rounding error reaches the DCO's frequency shaped by 1 - z^-1). Saturates, never wraps.
 `timescale 1ps/1fs
@@ -34,7 +35,7 @@ module conrill_pi (
     logic signed [20:0] p_f;     // clamped to 512 LSB, for the fine word and the gear shift
     logic signed [25:0] i_sum;   // Q.13
     logic signed [24:0] i_next;
-    logic signed [24:0] t;       // integ + p + r + 1/2, Q.13
+    logic signed [26:0] t;       // integ + p/32 + p + r + 1/2, Q.13
     logic        [12:0] fres;    // the last rounding's remainder + 1/2 LSB, Q.13
 
     assign gy     = y * $signed({1'b0, gain[15:2]});
@@ -45,7 +46,7 @@ module conrill_pi (
     assign i_sum  = $signed({5'd0, integ}) + (hold ? 26'sd0 : 26'((p_g + 27'sd2) >>> 2))
                   + (shift ? (26'(p_f) <<< 3) : 26'sd0) + (26'(jump) <<< 13);
     assign i_next = (i_sum < 0) ? 25'sd0 : (i_sum > 26'(IMAX)) ? IMAX : 25'(i_sum);
-    assign t      = i_next + (25'(p_f) <<< 3) + $signed({12'd0, fres});
+    assign t      = 27'(i_sum) + (27'(p_f) <<< 3) + $signed({14'd0, fres});   // the clamp off the path
 
     always_ff @(posedge ckl or negedge rst_n) begin
         if (!rst_n) begin
@@ -60,7 +61,7 @@ module conrill_pi (
             integ <= 21'(i_next);
             if (t < 0) begin
                 fine <= 8'd0;   fres <= 13'd4096;
-            end else if (t[24:13] > 12'd255) begin
+            end else if (t[26:13] > 14'd255) begin
                 fine <= 8'd255; fres <= 13'd4096;
             end else begin
                 fine <= t[20:13]; fres <= t[12:0];

@@ -110,8 +110,8 @@ module conrill_seq #(
     logic        div_rnd;
 
     conrill_udiv #(.WN(24), .WD(16)) u_div (.clk(ckl), .rst_n(rst_n), .start(div_start), .num(div_num),
-                                            .den(div_den), .ext(div_ext), .rnd(div_rnd), .quo(div_quo), .busy(),
-                                            .done(div_done));
+                                            .den(div_den), .ext(div_ext), .rnd(div_rnd), .quo(div_quo),
+                                            .busy(), .done(div_done));
 
     // ---- state ---------------------------------------------------------------------------------
     logic [9:0]  cnt;                 // cycles in the state
@@ -410,7 +410,8 @@ module conrill_seq #(
                 k_value <= div_quo[15:0]; k_reload <= 1'b1; rf_pending <= 1'b0;
             end
             if (bs_pending && div_done && !commit) begin
-                bstep <= (div_quo > 24'd200 || bs_c == 14'h3FFF) ? 8'd0 : div_quo[7:0];   // beyond the fine range: unusable
+                // beyond the fine range, or from a clamped count step: unusable
+                bstep <= (div_quo > 24'd200 || bs_c == 14'h3FFF) ? 8'd0 : div_quo[7:0];
                 bs_pending <= 1'b0;
             end
 

@@ -34,7 +34,8 @@ module conrill_udiv #(
         end else begin
             done <= 1'b0;
             if (start) begin
-                n_sh <= num + (rnd ? WN'(den >> 1) : '0); rem <= '0; d <= den; left <= ($clog2(WN+8))'(WN) + ($clog2(WN+8))'(ext); busy <= 1'b1;
+                n_sh <= num + (rnd ? WN'(den >> 1) : '0); rem <= '0; d <= den; busy <= 1'b1;
+                left <= ($clog2(WN+8))'(WN) + ($clog2(WN+8))'(ext);
             end else if (busy) begin
                 if (d == '0) begin
                     quo <= '1; busy <= 1'b0; done <= 1'b1;

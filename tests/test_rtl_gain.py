@@ -22,7 +22,8 @@ def expected(n, phifr, kp, g, khat):
     return phi_set, k, gain, k_phi
 
 
-CASES = [(24903680, 6554, 4608, 4096, 4669), (16 << 20, 6554, 4608, 1638, 8000), (24 << 20, 65535, 65535, 10240, 16383)]
+CASES = [(24903680, 6554, 4608, 4096, 4669), (16 << 20, 6554, 4608, 1638, 8000),
+         (24 << 20, 65535, 65535, 10240, 16383)]
 rng = random.Random(7)
 CASES += [(rng.randrange(16 << 20, 25 << 20), rng.randrange(1 << 16), rng.randrange(1 << 16),
            rng.randrange(1638, 10241), rng.randrange(1 << 14)) for _ in range(5)]
@@ -39,4 +40,5 @@ def test_products(tmp_path, n, phifr, kp, g, khat):
     assert v["ok_at"] == 17                                # a load, then four slots of 4 cycles
     # the products against the exact ones: each within a few of its last bits
     assert abs(phi_set - n * phifr / 2 ** 17) <= 2           # N loses its last bit, then the truncation
-    assert abs(k_phi - (n / 2 ** 20) * (phifr / 2 ** 16) * min(kp * g / 2 ** 20, 128) * 4096) <= 4 + k_phi * 2 ** -9
+    exact = (n / 2 ** 20) * (phifr / 2 ** 16) * min(kp * g / 2 ** 20, 128) * 4096
+    assert abs(k_phi - exact) <= 4 + k_phi * 2 ** -9      # k enters at 2^-9 LSB/UI

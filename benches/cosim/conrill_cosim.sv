@@ -32,7 +32,8 @@
 //   ckl rising 10       loop closed in TRACK with the state's integrator, LMS and lock detector
 // Every deposit is made 1 ps after the clock edge of the register's own domain, so it replaces what
 // the edge wrote.
-// +xtrace writes cosim_tracex.txt, one line a ref rising edge: time phi y sat fine lock r eps_d2 (Q.20) k_hat.
+// +xtrace writes cosim_tracex.txt, one line a ref rising edge: time phi y sat fine lock r eps_d2 (Q.20)
+// k_hat.
 `timescale 1ps/1fs
 
 module conrill_cosim (

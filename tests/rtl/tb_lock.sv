@@ -18,7 +18,7 @@ module tb_lock;
         if (!$value$plusargs("phi=%d", phi_after)) phi_after = 0;        // alternating sign after
         if (!$value$plusargs("fine=%d", fine_after)) fine_after = 128;
         if (!$value$plusargs("ncyc=%d", ncyc)) ncyc = 300;
-        if (!$value$plusargs("steady=%d", steady)) steady = 0;              // no sign alternation, both phases
+        if (!$value$plusargs("steady=%d", steady)) steady = 0;              // one sign, both phases
         #1 rst_n = 0;
         #5000 rst_n = 1;
         @(negedge clk) en = 1;

@@ -18,7 +18,8 @@ The path from the capture to the fine register is one product and one sum:
     p    = gain·y − off                     gain = k̂·Kp·g_dco (registered), y the converter word
     off  = Kp·g_dco·(ε_acc + φ_set)         registered one cycle ahead, from ε_acc one cycle early
     I    = clamp(I + p/32)                  Ki = Kp/32
-    fine = clamp(round(I + p + r))          r the last rounding's remainder (error feedback kept)
+    fine = clamp(round(I + p/32 + p + r))   from the integrator's sum before its clamp, so the clamp
+                                            stays off the path; r the last rounding's remainder
 
 with p doubled in the acquisition gear. φ = k̂·y − ε_acc − φ_set for the LMS, the lock detector, the
 sequencer's K_DCO legs, the reference monitor's arming and the PHI register is formed on a branch beside
@@ -63,15 +64,15 @@ part of ε whatever the regressor's rounding, so k̂ converges to the same value
 
 ## Size
 
-`make rtl-synth` (and `python3 benches/logic.py`, which runs the same script): 12,099 cells, against
+`make rtl-synth` (and `python3 benches/logic.py`, which runs the same script): 12,093 cells, against
 27,456 at commit 2bbdd9f. By module, with the hierarchy kept (`yosys -p 'read_slang --keep-hierarchy
-rtl/*.sv; synth -top conrill_core; stat'`, 12,279 cells in all):
+rtl/*.sv; synth -top conrill_core; stat'`, 12,274 cells in all):
 
 | Module | Cells | Flops | What dominates |
 |---|---|---|---|
 | conrill_core | 2,479 | 81 | k̂·y of the branch (11 × 13, about 800) and K·ε (13 × 13, about 900) |
 | conrill_seq | 2,475 | 283 | the state machine; operands of the divider (24 bits), ramp differences |
-| conrill_pi | 1,899 | 42 | gain·y (11 × 15, about 880), the integrator's and the fine word's sums |
+| conrill_pi | 1,900 | 42 | gain·y (11 × 15, about 880), the integrator's and the fine word's sums |
 | conrill_band | 987 | 111 | trim pick and band search, counts at Q.8 |
 | conrill_lms | 820 | 35 | update and clamps; φ·ε is 11 × 6 |
 | conrill_gain | 1,086 | 153 | the 24 × 4 step and the operand and result registers |
@@ -97,11 +98,11 @@ release edge and the behavioural decks' timing).
   above it loads 16,383.
 - KP resets to 4,608 (18.0: a = Kp·K_DCO,nominal/f_ref = 0.144, b = a/32); KI is read-only and reads
   KP/32 (a write is refused with WR_ERR). A KP or PHI_SET write reaches the loop within 32 cycles.
-- Preset starts close the loop up to 15 cycles later after the MMD's release (the release edge is unchanged).
+- Preset starts close the loop up to 15 cycles later (the MMD's release edge is unchanged).
 - The lock flag is judged every 4 cycles (doc/notes/logic-lock-running-sums.md); the first lock comes
   at the same cycle for a settled phase.
 - The sequencer's divisions take 25 cycles (41), the g_dco division 30; the fine estimate after the band
   search is clamped on its whole quotient (its low 11 bits before).
 
 Logic bench (`python3 benches/logic.py`, this tree): failures = 0, cases = 30, unknown_outputs = 0,
-cells = 12099, lock times 1.556 to 2.056 µs (1.788 to 2.288 µs at commit 2bbdd9f).
+cells = 12093, lock times 1.556 to 2.056 µs (1.788 to 2.288 µs at commit 2bbdd9f).
