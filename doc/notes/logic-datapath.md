@@ -107,8 +107,9 @@ release edge and the behavioural decks' timing).
 Bring-up g_dco over plant seeds 1 to 40 (`BRINGUP_SEEDS=1,...,40 python3 -m pytest -q
 tests/test_bringup.py`, commit b335e31): 9 of 120 read-backs outside 1 % as at commit 2bbdd9f, rms 0.65,
 0.70 and 0.45 % at 16 + 2⁻⁶, 20.5 + 2⁻⁶ and 23.75 (0.59, 0.60 and 0.42 % at 2bbdd9f), worst +2.05 %
-(20.5 + 2⁻⁶, seed 25; +1.63 % at seed 17 before). Seed 17, the listed miss, reads +1.49 %. The spread
-moved with the reads' timing; its cause stays the one of doc/notes/sw-gdco-resolution.md.
+(20.5 + 2⁻⁶, seed 25; +1.63 % at seed 17 before). Seed 17, the listed miss, reads +1.49 %. The worst
+read lies beyond the four stage-1 reads' quantization (about 1.1 %, doc/notes/sw-gdco-resolution.md);
+what adds the rest was not found (open).
 
 Logic bench (`python3 benches/logic.py`, this tree): failures = 0, cases = 30, unknown_outputs = 0,
 cells = 12093, lock times 1.556 to 2.056 µs (1.788 to 2.288 µs at commit 2bbdd9f).
