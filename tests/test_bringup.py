@@ -23,6 +23,7 @@ SEEDS = [int(s) for s in os.environ.get("BRINGUP_SEEDS", "1").split(",")]
 LOCKS = [(name, seed) for seed in SEEDS for name in CHANNELS]
 CASES = [{"name": f"lock_{name}_seed{seed}", "args": [CHANNELS[name]], "seed": seed} for name, seed in LOCKS] + [
     {"name": "gdco_seed16", "args": ["23:786432"], "seed": 16},
+    {"name": "gdco_seed25", "args": ["20:540672"], "seed": 25},
     {"name": "refused_commit", "args": ["20:540672", "24:1"]},     # 24 + 2^-20 lies above 24.0
     {"name": "refused_n_int", "args": ["23:786432", "25:0"]},
     {"name": "timeout", "args": ["--polls", "100", "23:786432"]},
@@ -90,12 +91,22 @@ def test_lock_and_read_back(runs, name, seed):
     assert abs(g_dco / true["g_dco"] - 1) <= GDCO_TOL, f"g_dco {g_dco:.5f} against {true['g_dco']:.5f}"
 
 
-# Listed miss: g_dco is measured from four stage-1 reads over legs of 12 cycles, whose difference resolves one
-# converter step in about 160 to 180 (0.55 to 0.62 %); at plant seed 16 the read-back at 23.75 is 1.49 % high
-# (doc/notes/sw-gdco-resolution.md; seeds 19 and 17, listed before, moved with the runs' timing).
-@pytest.mark.xfail(strict=True, reason="g_dco resolution of the K_DCO legs, 1.49 % at seed 16")
+# The listed miss of commit 7c8dea1 (23.75, seed 16, 1.49 % high) reads within 1 % since the datapath's
+# narrowing moved the runs' timing; it stays as a check.
 def test_gdco_within_one_percent_at_seed_16(runs):
     row = case(runs, "gdco_seed16")
+    fig = figures(row["stdout"])
+    assert row["rc"] == 0, row["stderr"]
+    g_dco = int(fig["g_dco_q12"]) / 2**12
+    assert abs(g_dco / row["truth"]["g_dco"] - 1) <= GDCO_TOL, f"g_dco {g_dco:.5f} against {row['truth']['g_dco']:.5f}"
+
+
+# Listed miss: g_dco is measured from four stage-1 reads over legs of 12 cycles, whose difference resolves one
+# converter step in about 160 to 180 (0.55 to 0.62 %); over plant seeds 1 to 40 on the merged datapath, 8 of
+# 120 read-backs lie outside 1 %, the worst 1.49 % high at 20.5 + 2^-6, seed 25 (doc/notes/sw-gdco-resolution.md).
+@pytest.mark.xfail(strict=True, reason="g_dco resolution of the K_DCO legs, 1.49 % at 20.5 + 2^-6, seed 25")
+def test_gdco_within_one_percent_at_seed_25(runs):
+    row = case(runs, "gdco_seed25")
     fig = figures(row["stdout"])
     assert row["rc"] == 0, row["stderr"]
     g_dco = int(fig["g_dco_q12"]) / 2**12

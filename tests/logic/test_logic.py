@@ -90,7 +90,8 @@ class Harness:
         self.events.sort()
 
     async def step(self):
-        """One reference cycle: ref rising (ckl falls), the word, ckl rising with a bus write if any."""
+        """One reference cycle: ref rising (ckl falls), the word, ckl rising with a bus write if any; the
+        fine and band words reach the plant at the edge that registers them (ckl rising)."""
         d, pl = self.dut, self.pl
         t0 = self.t_next
         self.t_next += self.T
@@ -121,6 +122,7 @@ class Harness:
             await self.goto(t0 + self.T / 2 + DLY)
             d.we.value = 0
             self.r = self.out("r")
+            self.fine = self.out("fine")
             self.band = self.out("band")
             pl.set_rel(self.out("dco_rel"), t0 + self.T / 2)
             pl.set_trim(self.out("trim"), t0 + self.T / 2)
@@ -1193,16 +1195,17 @@ async def case_preset_khat_refused(dut):
     k_run = await h.read(A_KHAT)
     pre0 = await h.read(A_PKHAT)
     k_w = len(h.log)
-    for what, v in (("32768 (clamp 65536)", 32768), ("65535", 65535), ("0", 0), ("bit 16", 1 << 16)):
+    for what, v in (("8192 (clamp 16384)", 8192), ("32768", 32768), ("65535", 65535), ("0", 0),
+                    ("bit 16", 1 << 16)):
         await h.write(A_PKHAT, v)
         st = await h.read(A_STATUS)
         c.check(f"PRE_KHAT {what}: refused with the write-error bit", st & ST_WR_ERR, f"status {st:#x}")
         pre = await h.read(A_PKHAT)
         c.check(f"PRE_KHAT {what}: preset kept", pre == pre0, f"reads {pre}")
         await h.write(A_STATUS, ST_WR_ERR)
-    await h.write(A_PKHAT, 32767)
+    await h.write(A_PKHAT, 8191)
     st = await h.read(A_STATUS)
-    c.check("PRE_KHAT 32767 (clamp 65534) taken", not st & ST_WR_ERR and await h.read(A_PKHAT) == 32767,
+    c.check("PRE_KHAT 8191 (clamp 16382) taken", not st & ST_WR_ERR and await h.read(A_PKHAT) == 8191,
             f"status {st:#x}")
     k_now = await h.read(A_KHAT)
     c.check("running k_hat kept, lock kept", abs(k_now / k_run - 1) < 0.01 and all(r[2] for r in h.log[k_w:]),

@@ -45,3 +45,12 @@ and its strict expected failure passed. Over plant seeds 1 to 40 (`BRINGUP_SEEDS
 pytest -q tests/test_bringup.py`, commit 27f4132 in /tmp) 10 of the 120 read-backs lie outside 1 %: +1.17 %
 at 16 + 2⁻⁶ (seeds 6, 29, 37, 38), +1.33 % at 20.5 + 2⁻⁶ (11, 23, 36), +1.28 % and +1.49 % at 23.75
 (22, 16) and −1.43 % at 23.75 (37). The listed miss is now seed 16 at 23.75, the worst of the scan.
+
+**With the narrowed datapath.** After the datapath's narrowing and the fine word on ckl rising
+(logic-datapath.md) merged with the sequences of commit 7c8dea1, over plant seeds 1 to 40
+(`BRINGUP_SEEDS=1,...,40 python3 -m pytest -q tests/test_bringup.py -k lock_and_read_back`, merge of
+2026-12-21 23:45) 8 of the 120 read-backs lie outside 1 %: +1.20 to +1.48 % at 16 + 2⁻⁶ (seeds 3, 13, 20, 24,
+37), +1.07 to +1.49 % at 20.5 + 2⁻⁶ (10, 21, 25). Seed 16 at 23.75 now reads within 1 % and stays as a check;
+the listed miss is seed 25 at 20.5 + 2⁻⁶ (+1.49 %), the worst of the scan. At 16 + 2⁻⁶ every miss is one
+level (+1.2 %), the bias of legs centred about 16 codes above the lock code (logic-kdco-order.md). The logic
+bench's start-up at N = 16.0 (seed 1) reads within 1 % on the merge (0 failures of 37 cases).
