@@ -33,6 +33,7 @@ module conrill_pi (
     logic signed [25:0] p;       // Q.10, below 2^15 LSB
     logic signed [26:0] p_g;     // with the gear
     logic signed [20:0] p_f;     // clamped to 512 LSB, for the fine word and the gear shift
+    logic signed [27:0] i_sum4;  // Q.15
     logic signed [25:0] i_sum;   // Q.13
     logic signed [24:0] i_next;
     logic signed [26:0] t;       // integ + p/32 + p + r + 1/2, Q.13
@@ -43,8 +44,11 @@ module conrill_pi (
     assign p      = 26'(p_raw);
     assign p_g    = gear ? (27'(p) <<< 1) : 27'(p);
     assign p_f    = (p_g > 27'(FMAX)) ? FMAX : (p_g < -27'(FMAX)) ? -FMAX : 21'(p_g);
-    assign i_sum  = $signed({5'd0, integ}) + (hold ? 26'sd0 : 26'((p_g + 27'sd2) >>> 2))
-                  + (shift ? (26'(p_f) <<< 3) : 26'sd0) + (26'(jump) <<< 13);
+    // p/32 rounded at Q.13 as the sum's two lowest bits; the gear shift (ACQ) and the band jump (TRACK)
+    // never come on one edge, so one operand carries either
+    assign i_sum4 = $signed({5'd0, integ, 2'd2}) + (hold ? 28'sd0 : 28'(p_g))
+                  + (shift ? (28'(p_f) <<< 5) : (28'(jump) <<< 15));
+    assign i_sum  = 26'(i_sum4 >>> 2);
     assign i_next = (i_sum < 0) ? 25'sd0 : (i_sum > 26'(IMAX)) ? IMAX : 25'(i_sum);
     assign t      = 27'(i_sum) + (27'(p_f) <<< 3) + $signed({14'd0, fres});   // the clamp off the path
 
