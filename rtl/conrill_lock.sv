@@ -27,6 +27,7 @@ module conrill_lock (
     localparam logic        [7:0]  FINE_HI  = 8'd250;
 
     logic signed [9:0]  phi_s;          // clamped to +-8 UI, Q.6
+    logic        [9:0]  phi_abs;        // to 512: the clamp's negative end
     logic signed [11:0] part, part_n;   // phi over the current 4 cycles
     logic signed [11:0] h0, h1, h2;     // the three 4-cycle sums before it
     logic signed [13:0] sum_n;          // phi over the last 16 cycles
@@ -39,9 +40,10 @@ module conrill_lock (
 
     assign phi_s   = (phi > 17'sd8191)  ? 10'sd511 :
                      (phi < -17'sd8192) ? -10'sd512 : 10'(phi >>> 4);
+    assign phi_abs = phi_s[9] ? 10'(-11'(phi_s)) : 10'(phi_s);
     assign part_n  = part + 12'(phi_s);
     assign sum_n   = 14'(part_n) + 14'(h0) + 14'(h1) + 14'(h2);
-    assign abs_n   = abs_sum + {4'd0, phi_s ^ {10{phi_s[9]}}} + {13'd0, phi_s[9]};   // + |phi_s|, to 512
+    assign abs_n   = abs_sum + 14'(phi_abs);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

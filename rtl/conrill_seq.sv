@@ -135,6 +135,7 @@ module conrill_seq #(
     logic [5:0]  good_run;
     logic signed [16:0] phi0;                     // a leg's first phase sample, UI, Q.10
     logic signed [17:0] d_a, d_b;
+    logic [9:0]  rf_cnt;
     logic        rf_pending;
     logic        sample_bad;
     logic [1:0]  k_reads;             // K_DCO ramps read again after a saturated sample
@@ -183,7 +184,7 @@ module conrill_seq #(
             band_start <= AUTO_START; band_abort <= 1'b0;
             cnt <= '0; sub <= '0; cs_prev <= '0; cs_prev2 <= '0; c0 <= 8'd128; cstar <= 8'd128; neg <= 1'b0;
             retried <= 1'b0; from_preset <= 1'b0; good_run <= '0;
-            phi0 <= '0; d_a <= '0; d_b <= '0; rf_pending <= 1'b0;
+            phi0 <= '0; d_a <= '0; d_b <= '0; rf_cnt <= '0; rf_pending <= 1'b0;
             sample_bad <= 1'b0; k_reads <= '0; bs_pending <= 1'b0; bstep <= '0; cool <= '0;
             band_hold <= 1'b0; band_up <= 1'b0; band_dn <= 1'b0; jump <= '0;
             mmd_rst <= 1'b1; tdc_cal <= 1'b0; closed <= 1'b0; acq_gear <= 1'b0; shift <= 1'b0;
@@ -356,7 +357,7 @@ module conrill_seq #(
                         acq_gear <= 1'b0; shift <= 1'b1;
                     end
                     if (lock_flag) begin
-                        st <= TRACK; cnt <= '0; acq_gear <= 1'b0;
+                        st <= TRACK; rf_cnt <= '0; acq_gear <= 1'b0;
                     end else if (cnt == ACQ_LIMIT) begin
                         set_acq_fail <= 1'b1; why <= W_NO_LOCK; closed <= 1'b0; mmd_rst <= 1'b1; acq_gear <= 1'b0;
                         if (!retried) begin
@@ -371,6 +372,7 @@ module conrill_seq #(
 
                 // ---- locked ------------------------------------------------------------------------
                 TRACK: begin
+                    rf_cnt <= rf_cnt + 10'd1;
                     if (lol) begin
                         set_lol <= 1'b1; closed <= 1'b1;
                         if (relock_en) begin
@@ -380,7 +382,7 @@ module conrill_seq #(
                                        integ_open <= 8'd128; band_hold <= 1'b0; bstep <= '0;
                                        dco_rel <= 1'b0; end
                         end else st <= FAULT;
-                    end else if (n_integer && cnt == REFRESH_PERIOD && !rf_pending) begin
+                    end else if (n_integer && rf_cnt == REFRESH_PERIOD && !rf_pending) begin
                         st <= REFRESH; cnt <= '0; sub <= '0; tdc_cal <= 1'b1;
                     end else if (bstep != '0 && cool == '0 && !rf_pending && !bs_pending) begin
                         // band re-centring: the band moves one step and the integrator the other way
@@ -408,7 +410,7 @@ module conrill_seq #(
                             end
                         end
                     end else if (cnt == 10'd3) begin
-                        st <= TRACK; cnt <= '0;
+                        st <= TRACK; rf_cnt <= '0;
                     end
                 end
                 FAULT: ;
