@@ -64,31 +64,78 @@ part of ε whatever the regressor's rounding, so k̂ converges to the same value
 
 ## Size
 
-`make rtl-synth` (and `python3 benches/logic.py`, which runs the same script): 12,093 cells, against
-27,456 at commit 2bbdd9f. By module, with the hierarchy kept (`yosys -p 'read_slang --keep-hierarchy
-rtl/*.sv; synth -top conrill_core; stat'`, 12,274 cells in all):
+`make rtl-synth` (and `python3 benches/logic.py`, which runs the same script): 12,037 cells at commit
+4ab7620 (branch s7-area), against 12,218 at main 70c4ec0 and 27,456 at commit 2bbdd9f. By module, with
+the hierarchy kept (`yosys -p 'read_slang --keep-hierarchy rtl/*.sv; synth -top conrill_core; stat'`,
+12,356 cells in all at 70c4ec0, 12,226 at 4ab7620):
 
-| Module | Cells | Flops | What dominates |
-|---|---|---|---|
-| conrill_core | 2,479 | 81 | k̂·y of the branch (11 × 13, about 800) and K·ε (13 × 13, about 900) |
-| conrill_seq | 2,475 | 283 | the state machine; operands of the divider (24 bits), ramp differences |
-| conrill_pi | 1,900 | 42 | gain·y (11 × 15, about 880), the integrator's and the fine word's sums |
-| conrill_band | 987 | 111 | trim pick and band search, counts at Q.8 |
-| conrill_lms | 820 | 35 | update and clamps; φ·ε is 11 × 6 |
-| conrill_gain | 1,086 | 153 | the 24 × 4 step and the operand and result registers |
-| conrill_regs | 773 | 147 | register file and read mux |
-| conrill_lock | 626 | 85 | running sums |
-| conrill_mash | 425 | 66 | two 20-bit accumulators |
-| conrill_udiv | 416 | 87 | 24 / 16 restoring divider, rounding adder |
-| conrill_tdc_decode | 274 | 32 | ring-state decode |
-| conrill_refmon | 13 | 9 | |
+| Module | Cells, 70c4ec0 | Cells, 4ab7620 | Flops | What dominates |
+|---|---|---|---|---|
+| conrill_core | 2,488 | 2,490 | 81 | k̂·y of the branch (11 × 13) and K·ε (13 × 13) |
+| conrill_seq | 2,491 | 2,491 | 286 | the state machine; operands of the divider (24 bits), ramp differences |
+| conrill_pi | 1,900 | 1,768 | 42 | gain·y (11 × 15), the integrator's and the fine word's sums |
+| conrill_gain | 1,086 | 1,086 | 153 | the 24 × 4 step and the operand and result registers |
+| conrill_band | 987 | 987 | 111 | trim pick and band search, counts at Q.8 |
+| conrill_regs | 830 | 830 | 155 | register file, write checks and read mux |
+| conrill_lms | 820 | 820 | 35 | update and clamps; φ·ε is 11 × 6 |
+| conrill_lock | 626 | 626 | 85 | running sums |
+| conrill_mash | 425 | 425 | 66 | two 20-bit accumulators |
+| conrill_udiv | 416 | 416 | 87 | 24 / 16 restoring divider, rounding adder |
+| conrill_tdc_decode | 274 | 274 | 32 | ring-state decode |
+| conrill_refmon | 13 | 13 | 9 | |
 
-The figure stands above the architecture's 8,000 (row logic_cells). Of the 4,100 cells left to remove,
-the three products of the fine path's branch and offset (k̂·y, K·ε: 1,700) and the sequencer with the
-register file (3,200) hold most. K·ε could be an exact scaled copy of the MASH's first accumulator
-(K·e₁, with K·frac from the gain unit; about 450 cells in place of 900), but only if K and K·frac are
-formed before the MMD's release, which moves a preset start's release by a round (the d_cosim wrapper's
-release edge and the behavioural decks' timing).
+What changed (commit 4ab7620, `rtl/conrill_pi.sv`): the integrator's rounding of p/32 rides as the two
+lowest bits of the integrator's sum (one adder fewer; proven equal to the former form with `equiv_make`,
+`equiv_simple` and `equiv_induct`), and the gear shift's and the band jump's terms share one operand.
+The second holds because the sequencer raises `shift` only in ACQ and `jump` only in TRACK, each for one
+edge; it is not a property of the PI alone, so the PI's own unit bench drives neither.
+
+### The floor, and why 8,000 is out of reach in this architecture
+
+Each product's share of the flat count, from the count with that product replaced by zero (commit
+4ab7620; each figure includes the product's fan-in that goes with it):
+
+| Product | Where | Cells |
+|---|---|---|
+| gain·y | fine path, `conrill_pi` | 1,071 |
+| k̂·y | φ's branch, `conrill_core` | 1,076 |
+| K·ε | the registered offset, `conrill_core` | 1,093 |
+| φ·ε | the LMS's update | 594 |
+| a·b[3:0] | the serial gain unit's step | 692 |
+| all five | | 4,526 |
+
+With 1,142 flops, 4,526 cells of products leave 6,369 for every sum, clamp, multiplexer and the
+sequencer's control. Within 8,000 these would have to fit in 2,332: no narrowing of words does that, and
+the multiplier itself has little slack (a hand-written carry-save 11 × 14 array maps to 819 cells against
+870 for `*`, and a radix-4 Booth form to 993). The routes that remove a product, measured on scratch
+copies (not committed):
+
+- φ into the PI: p = K·φ from the branch's φ (clamped to ±16 UI at Q.10) replaces gain·y and K·ε by one
+  12 × 15 product: 11,134 cells, and the gain slot of the serial unit goes too. It puts two products in
+  series between the capture and the fine register (V9's timing) and drops the architecture's "k̂·Kp·g_dco
+  is one registered gain"; the fine path would take k̂ as the LMS moves it rather than a round later.
+- K·ε as a scaled copy of the MASH's first accumulator (Z ← Z + K·frac − c₁·K, exact at 32 bits for
+  K at Q7.5): about 450 cells in place of K·ε's 1,093. It needs K·frac from the serial unit before the
+  MMD's release and after every KP write; a KP write in TRACK changes K with the MASH running, so the copy
+  would need either a re-anchoring product (K·e₁ at a snapshot, plus a tracker of the steps since) or a
+  restart, and a preset start's release would move by a round (the d_cosim wrapper's release edge and the
+  behavioural decks).
+- φ from the fine path's product by a scale from the serial unit (φ = p·(1/K)) saves nothing: p carries
+  22 significant bits for ±64 UI, so p·(1/K) is a wider product than the 11 × 13 k̂·y it would replace,
+  and it adds a product after gain·y ahead of the LMS and the lock sums.
+
+The first route leaves about 11,000 cells (11,134 less the gain slot), the second about 11,400
+(12,037 − 1,093 + 450, estimated, not built). Without a product removed the floor is about 12,000: five
+products, 1,142 flops, the sequencer and the register file. Either way it stands well above the 8,000 of
+row logic_cells, which would need the control logic cut by half besides.
+
+Smaller rewrites do not show in the flat count: |φ| summed as a ones' complement with its sign as carry
+in the lock detector (626 to 602 cells alone) and the refresh counter merged into the state counter in
+the sequencer (2,516 to 2,468 alone) gave 12,073 cells together with the PI's change, and 12,055 and
+12,041 each, against 12,037 without them (commits 2590323, reverted in 13184a7); a clamp of p by its top
+bits in the PI gave 12,080. ABC maps the flattened design, so a change of a few tens of cells in one
+module moves the total by as much either way; the row is judged on the flat count, and only changes of
+hundreds of cells are worth their review.
 
 ## What changed at the ports, bit for bit
 
@@ -111,5 +158,6 @@ tests/test_bringup.py`, commit b335e31): 9 of 120 read-backs outside 1 % as at c
 read lies beyond the four stage-1 reads' quantization (about 1.1 %, doc/notes/sw-gdco-resolution.md);
 what adds the rest was not found (open).
 
-Logic bench (`python3 benches/logic.py`, this tree): failures = 0, cases = 30, unknown_outputs = 0,
-cells = 12093, lock times 1.556 to 2.056 µs (1.788 to 2.288 µs at commit 2bbdd9f).
+Logic bench (`python3 benches/logic.py`, commit 4ab7620): failures = 0, cases = 37, unknown_outputs = 0,
+cells = 12037, lock times 1.556 to 2.056 µs, each the same as at main 70c4ec0 (12218 cells); 1.788 to
+2.288 µs at commit 2bbdd9f.
