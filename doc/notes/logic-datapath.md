@@ -114,6 +114,9 @@ copies (not committed):
   12 × 15 product: 11,134 cells, and the gain slot of the serial unit goes too. It puts two products in
   series between the capture and the fine register (V9's timing) and drops the architecture's "k̂·Kp·g_dco
   is one registered gain"; the fine path would take k̂ as the LMS moves it rather than a round later.
+  On a scratch mapping to the slow RVT library (yosys `abc -D 4000` on ORFS's ASAP7 SS NLDM files, no
+  sizing, buffering or wires; OpenSTA at a 4 ns ckl) the worst ckl path is 5.67 ns against 4.92 ns for
+  the present form, from the converter's capture register: 0.75 ns more before the flow's repair.
 - K·ε as a scaled copy of the MASH's first accumulator (Z ← Z + K·frac − c₁·K, exact at 32 bits for
   K at Q7.5): about 450 cells in place of K·ε's 1,093. It needs K·frac from the serial unit before the
   MMD's release and after every KP write; a KP write in TRACK changes K with the MASH running, so the copy
