@@ -116,7 +116,8 @@ copies (not committed):
   is one registered gain"; the fine path would take k̂ as the LMS moves it rather than a round later.
   On a scratch mapping to the slow RVT library (yosys `abc -D 4000` on ORFS's ASAP7 SS NLDM files, no
   sizing, buffering or wires; OpenSTA at a 4 ns ckl) the worst ckl path is 5.67 ns against 4.92 ns for
-  the present form, from the converter's capture register: 0.75 ns more before the flow's repair.
+  the present form (whose worst path starts at the converter's capture register): 0.75 ns more before
+  the flow's repair, which these figures leave out.
 - K·ε as a scaled copy of the MASH's first accumulator (Z ← Z + K·frac − c₁·K, exact at 32 bits for
   K at Q7.5): about 450 cells in place of K·ε's 1,093. It needs K·frac from the serial unit before the
   MMD's release and after every KP write; a KP write in TRACK changes K with the MASH running, so the copy
