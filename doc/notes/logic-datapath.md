@@ -106,8 +106,8 @@ Each product's share of the flat count, from the count with that product replace
 
 With 1,142 flops, 4,526 cells of products leave 6,369 for every sum, clamp, multiplexer and the
 sequencer's control. Within 8,000 these would have to fit in 2,332: no narrowing of words does that, and
-the multiplier itself has little slack (a hand-written carry-save 11 × 14 array maps to 819 cells against
-870 for `*`, and a radix-4 Booth form to 993). The routes that remove a product, measured on scratch
+the multiplier itself has little slack (11 × 14 alone: a hand-written unsigned carry-save array maps to
+819 cells against 870 for `*`; signed, a hand-written radix-4 Booth form to 993 against 891). The routes that remove a product, measured on scratch
 copies (not committed):
 
 - φ into the PI: p = K·φ from the branch's φ (clamped to ±16 UI at Q.10) replaces gain·y and K·ε by one
