@@ -168,9 +168,22 @@ module conrill_core #(
     assign phi_lms   = phi_big ? '0 : 11'(phi_q10);
     assign k_value14 = (k_value > 16'd16383) ? 14'h3FFF : k_value[13:0];
 
+    // phi and eps registered into the update: k_hat*y and phi*eps in one period missed setup by 1.0 ns at
+    // the slow library (doc/notes/flow-ci.md); the update is one cycle later, which the LMS does not feel
+    logic signed [10:0] phi_lms_r;
+    logic signed [5:0]  eps_lms_r;
+    logic               freeze_r;
+
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            phi_lms_r <= '0; eps_lms_r <= '0; freeze_r <= 1'b1;
+        end else begin
+            phi_lms_r <= phi_lms; eps_lms_r <= 6'(eps_d2 >>> 10); freeze_r <= phi_big || sat || skip;
+        end
+    end
+
     conrill_lms u_lms (.ckl(ckl), .rst_n(rst_n), .load(k_load), .reload(k_reload), .k_load(k_value14),
-                       .en(lms_en), .freeze(phi_big || sat || skip), .phi(phi_lms),
-                       .eps(6'(eps_d2 >>> 10)), .k_hat(k_hat14));
+                       .en(lms_en), .freeze(freeze_r), .phi(phi_lms_r), .eps(eps_lms_r), .k_hat(k_hat14));
     assign k_hat = {2'd0, k_hat14};
 
     // ---- loop filter ---------------------------------------------------------------------------
