@@ -29,9 +29,3 @@ export PLACE_DENSITY        = 0.45
 export HOLD_SLACK_MARGIN    = 20
 export SETUP_SLACK_MARGIN   = 20
 export SKIP_LAST_GASP       = 1
-# The half-period path into the fine word misses by about 4 ns at the slow library, which no repair
-# closes (doc/notes/flow-half-period.md). Setup repair after the clock tree ran six minutes on its worst
-# endpoint and moved the slack by 0.15 ns, so only hold is repaired from there on.
-export SKIP_CTS_REPAIR_TIMING  = 1
-export SKIP_INCREMENTAL_REPAIR = 1
-export POST_CTS_TCL            = $(CONRILL_ROOT)/flow/post_cts.tcl

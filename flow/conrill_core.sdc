@@ -14,6 +14,16 @@ set_clock_groups -asynchronous -group {ckl} -group {div_rt}
 
 set_clock_uncertainty 20 [all_clocks]
 
+#---- reference duty (45 to 55 %) ----------------------------------------------
+# ckl is the reference inverted, so a half-cycle path has 2000 +/- 200 ps: the duty's 200 ps is added on
+# ckl's rise-to-fall and fall-to-rise paths only, which include the converter word's input (timed from the
+# falling edge, captured on the rising one).
+set duty 200
+set_clock_uncertainty -rise_from ckl -rise_to ckl 20
+set_clock_uncertainty -fall_from ckl -fall_to ckl 20
+set_clock_uncertainty -rise_from ckl -fall_to ckl [expr {20 + $duty}]
+set_clock_uncertainty -fall_from ckl -rise_to ckl [expr {20 + $duty}]
+
 #---- derate --------------------------------------------------------------------
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05

@@ -68,6 +68,19 @@ puts $out "cells = $cells"
 
 close $out
 
+#---- half-cycle paths ----------------------------------------------------------
+# The worst setup path of each of ckl's edge classes at the slow library, with its uncertainty: the
+# half-cycle classes carry the reference's duty (conrill_core.sdc).
+set paths $::env(REPORTS_DIR)/conrill_paths.rpt
+file delete $paths
+foreach {class from to} {rise_rise -rise_from -rise_to fall_fall -fall_from -fall_to
+                         rise_fall -rise_from -fall_to fall_rise -fall_from -rise_to} {
+  set ch [open $paths a]
+  puts $ch "#---- $class"
+  close $ch
+  report_checks -path_delay max -corner slow $from [get_clocks ckl] $to [get_clocks ckl] >> $paths
+}
+
 report_power -corner typ
 report_checks -path_delay min_max -corner slow
 report_checks -path_delay min_max -corner fast

@@ -20,6 +20,8 @@ def case(name):
 
 
 KNOWN = case("flow_signoff_known.rpt")
+PATHS = case("flow_paths_known.rpt")
+GATE = case("flow_gate_known.rpt")
 
 
 # ---- known reports --------------------------------------------------------------------------------
@@ -37,26 +39,120 @@ def test_known_drc():
 
 
 def test_figures_sum_and_worst():
-    f = flow.figures(flow.parse_report(KNOWN), 3)
+    f = flow.figures(flow.parse_report(KNOWN), 3, flow.parse_paths(PATHS))
     assert f["violations"] == 6
     # setup is the worse at slow, hold the worse at fast
     assert f["slack_slow_ns"] == -1.25
     assert f["slack_fast_ns"] == -0.002
     assert f["power_mw"] == 1.875
+    assert (f["uncertainty_half_ps"], f["uncertainty_full_ps"]) == (220.0, 20.0)
+    assert f["routed"] == 1
 
 
 def test_worst_in_both_orders():
     swapped = (KNOWN.replace("slack_slow_setup_ns = -1.2500", "slack_slow_setup_ns = 0.0310")
                     .replace("slack_slow_hold_ns = 0.0310", "slack_slow_hold_ns = -1.2500"))
-    assert flow.figures(flow.parse_report(swapped), 0)["slack_slow_ns"] == -1.25
+    assert flow.figures(flow.parse_report(swapped), 0, flow.parse_paths(PATHS))["slack_slow_ns"] == -1.25
 
 
-def test_collect_from_run_folder(tmp_path):
+# the gate of a known good netlist: GATE with its setup slack lifted above the gate
+GATE_PASSES = (GATE.replace("slack_slow_setup_ns = -4.9874", "slack_slow_setup_ns = 0.6000")
+                   .replace("slack_fast_setup_ns = -1.4544", "slack_fast_setup_ns = 1.9000"))
+
+
+def run_folder(tmp_path, gate=GATE_PASSES, paths=PATHS):
     reports = tmp_path / flow.STAGE.replace("asap7", "reports/asap7", 1)
     reports.mkdir(parents=True)
     shutil.copy(os.path.join(CASES, "flow_signoff_known.rpt"), reports / "conrill_signoff.rpt")
     shutil.copy(os.path.join(CASES, "flow_route_drc_known.rpt"), reports / "5_route_drc.rpt")
-    assert flow.collect(str(tmp_path))["violations"] == 6
+    (reports / "conrill_gate.rpt").write_text(gate)
+    (reports / "conrill_paths.rpt").write_text(paths)
+    return reports
+
+
+def test_collect_from_run_folder(tmp_path):
+    run_folder(tmp_path)
+    found, through = flow.collect(str(tmp_path))
+    assert (found["violations"], through) == (6, "finish")
+
+
+def test_collect_without_path_report_fails(tmp_path):
+    (run_folder(tmp_path) / "conrill_paths.rpt").unlink()
+    with pytest.raises(flow.FlowError):
+        flow.collect(str(tmp_path))
+
+
+# ---- the gate after synthesis ---------------------------------------------------------------------
+def test_known_gate():
+    g = flow.parse_report(GATE, flow.GATE_KEYS)
+    assert (g["slack_slow_setup_ns"], g["nets"], g["cells"]) == (-4.9874, 29066, 24912)
+    assert not flow.gate_passes(g)
+    assert flow.gate_passes(flow.parse_report(GATE_PASSES, flow.GATE_KEYS))
+
+
+def test_gate_at_its_bound():
+    at = GATE_PASSES.replace("slack_slow_setup_ns = 0.6000", f"slack_slow_setup_ns = {flow.GATE_NS:.4f}")
+    assert flow.gate_passes(flow.parse_report(at, flow.GATE_KEYS))
+    below = at.replace(f"slack_slow_setup_ns = {flow.GATE_NS:.4f}", f"slack_slow_setup_ns = {flow.GATE_NS - 0.0001:.4f}")
+    assert not flow.gate_passes(flow.parse_report(below, flow.GATE_KEYS))
+
+
+def test_gated_run_misses_its_rows(tmp_path):
+    run_folder(tmp_path, gate=GATE)
+    found, through = flow.collect(str(tmp_path))
+    assert through == "synth"
+    # nothing routed: every net counts, the slack is the netlist's, and no power is printed
+    assert (found["routed"], found["violations"], found["slack_slow_ns"]) == (0, 29066, -4.9874)
+    assert "power_mw" not in found
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("nets = 29066\n", ""),                             # missing figure
+    lambda t: t + "power_typ_mw = 1.0\n",                                 # a routed run's figure
+    lambda t: t.replace("nets = 29066", "nets = 29066 of 29100"),
+])
+def test_bad_gate_fails(edit):
+    with pytest.raises(flow.FlowError):
+        flow.parse_report(edit(GATE), flow.GATE_KEYS)
+
+
+# ---- half-cycle paths -----------------------------------------------------------------------------
+def test_known_paths():
+    p = flow.parse_paths(PATHS)
+    # the worst of each section's path groups; the duty's 200 ps on the half-cycle classes only
+    assert p["rise_rise"] == pytest.approx((20.0, -1.57298))
+    assert p["fall_fall"] == pytest.approx((20.0, 1.54479))
+    assert p["rise_fall"] == pytest.approx((220.0, -4.98743))
+    assert p["fall_rise"] == pytest.approx((220.0, 0.34472))
+
+
+def test_class_without_paths():
+    body = PATHS.split("#---- rise_fall\n")[1].split("#---- fall_rise")[0]
+    p = flow.parse_paths(PATHS.replace(body, "No paths found.\n\n"))
+    assert p["rise_fall"] is None
+    assert flow.figures(flow.parse_report(KNOWN), 0, p)["uncertainty_half_ps"] == 220.0
+
+
+@pytest.mark.parametrize("edit", [
+    lambda t: t.replace("#---- fall_rise\n", ""),                          # a section missing
+    lambda t: t.replace("#---- fall_fall", "#---- fall_fall_x"),           # a section unknown
+    lambda t: t + "#---- rise_rise\nNo paths found.\n",                   # a section twice
+    lambda t: "report_checks\n" + t,                                       # text before the sections
+    lambda t: t.replace("-220.00 3780.00   inter-clock uncertainty\n", ""),  # a path's uncertainty
+    lambda t: t.replace("344.72   slack (MET)", "344.72   slack"),          # a path's slack
+    lambda t: t.replace("-220.00 1780.00   inter-clock uncertainty", "-20.00 1980.00   inter-clock uncertainty", 1),
+    lambda t: t.replace(t.split("#---- rise_fall\n")[1].split("#---- fall_rise")[0], "No paths.\n"),
+    lambda t: "",
+])
+def test_bad_paths_fail(edit):
+    with pytest.raises(flow.FlowError):
+        flow.parse_paths(edit(PATHS))
+
+
+def test_no_half_cycle_path_fails():
+    p = dict(flow.parse_paths(PATHS), rise_fall=None, fall_rise=None)
+    with pytest.raises(flow.FlowError):
+        flow.figures(flow.parse_report(KNOWN), 0, p)
 
 
 # ---- garbled and missing --------------------------------------------------------------------------
@@ -93,6 +189,19 @@ def test_report_log_error_fails(line):
 
 def test_report_log_clean():
     flow.check_report_log("[WARNING STA-1111] timing group not found\n  -0.42   slack (VIOLATED)\n")
+
+
+def test_stage_log_error_fails(tmp_path):
+    # a real synthesis-step log with one error line put in, the log otherwise ending as a clean one
+    (tmp_path / "1_synth.log").write_text(case("flow_stage_error.log"))
+    with pytest.raises(flow.FlowError):
+        flow.check_logs(str(tmp_path))
+
+
+def test_stage_logs_clean(tmp_path):
+    stage_logs(tmp_path)
+    (tmp_path / "1_synth.log").write_text(case("flow_stage_error.log").replace("[ERROR STA-0164]", "[WARNING STA-0164]"))
+    flow.check_logs(str(tmp_path))
 
 
 def test_missing_reports_fail(tmp_path):
@@ -142,6 +251,17 @@ def test_stage_times_incomplete_fails(tmp_path, skip, extra):
     stage_logs(tmp_path, skip, extra)
     with pytest.raises(flow.FlowError):
         flow.stage_times(str(tmp_path))
+
+
+def test_stage_times_through_synthesis(tmp_path):
+    stage_logs(tmp_path, skip=[n for n in ("2_1_floorplan", "3_3_place_gp", "4_1_cts", "5_1_grt", "5_2_route",
+                                           "5_3_fillcell", "6_report")])
+    (tmp_path / "conrill_gate.log").write_text("gate, no time\n")
+    assert list(flow.stage_times(str(tmp_path), "synth")) == ["synth"]
+    # a later stage's log in a run said to stop at synthesis
+    stage_logs(tmp_path)
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(str(tmp_path), "synth")
 
 
 def test_stage_log_without_time_fails(tmp_path):
