@@ -1,6 +1,12 @@
 # Flow: the layout fault and its run
 
-The layout fault is a slip in the flow's setup: `DETAILED_ROUTE_END_ITERATION = 1` in `flow/config.mk`
+This note is history: the fault it describes was replaced when the flow joined CI, because its run
+costs the clean run less two router passes (48 minutes then). CI's layout fault is now the clock period
+written in nanoseconds in the SDC (`tests/faults/flow_period_unit.patch`), which the flow's gate after
+synthesis stops in about two minutes (doc/notes/flow-ci.md). The patch below no longer applies to
+`flow/config.mk` and is no longer in the repository.
+
+The first layout fault was a slip in the flow's setup: `DETAILED_ROUTE_END_ITERATION = 1` in `flow/config.mk`
 (`tests/faults/flow_route_one_pass.patch`), set to shorten a run in the belief that it leaves one pass of
 the detailed router. The router then stops after its second pass. On the logic the unpatched router
 leaves 4,035 violations after its first pass, 313 after its second, 141 after its third and none after its
