@@ -21,8 +21,9 @@ GATE_LOG = "conrill_gate"
 UNTIMED_LOGS = (REPORT_LOG + ".log", GATE_LOG + ".log")
 
 # The mapped netlist goes on to the floorplan only if its worst setup slack (ideal clocks, no wires) is
-# above a quarter period: the stock repair moved the third cut's worst path by 0.3 ns in all.
-GATE_NS = -1.0
+# above minus half a period. The stock repair moved the third cut's worst path by 0.3 ns in all; a
+# quarter period stopped a netlist that routing might have closed (doc/notes/flow-gate.md).
+GATE_NS = -2.0
 
 # stages by their logs' names, in the flow's order; the report's log (make run) carries no time
 STAGES = (("synth", ("1_",)), ("floorplan", ("2_",)), ("place", ("3_",)), ("cts", ("4_",)),
