@@ -87,7 +87,7 @@ The table below gives the specification's rows.
 | lock_tt | 1 | 1 (phase step followed within 9.41 %) | 1 (within 8.83 %) | T2 | yes |
 | lock_corners | 1 | 1 at every corner (worst 14.79 %, ss_hot) | 1 at every corner (worst 18.85 %, ff_cold) | T2 | yes |
 | logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 30 / 0 | | L | yes |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not run in CI; the flow's last run (commit 70041a1): 0, −3.787 ns, −0.663 ns | | routed logic | pending |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not in this run; the bench's run on commit 53cc582 (RTL milestone 586277e, signoff sim): 0, −1.044 ns, +0.018 ns | | routed logic | flow_slack_slow pending |
 | jitter_stretch | ≤ 3 ps | 1.09 ps | 1.29 ps | M | yes |
 | supply_ripple_stretch | ≤ 30 ps | 11.6 ps | 12.7 ps | M | yes |
 | model_agreement | ≤ 20 % | 9.41 % | 8.83 % | T2, M | yes |
@@ -115,14 +115,15 @@ The table below gives the project's own rows (architecture budgets and review fi
 | behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 60 cycles, 2 of 2, both supply steps recovered, 3.7 % | | behavioural blocks with the RTL | yes |
 | loop_phi_rms (tt) | ≤ 0.15 UI | 0.039 UI | 0.046 UI | T2 | yes |
 | loop_cost (tt) | ≤ 250 M evaluations | 210.4 M | 204.0 M | T2 | yes |
-| flow_power | ≤ 3 mW | not run in CI; 1.96 mW in the flow's last run | | routed logic | pending |
+| flow_power | ≤ 3 mW | not in this run; 1.38 mW in the bench's run on commit 53cc582 | | routed logic | yes |
 
 Faults: the logic's (`lms_sign`, caught by logic_failures), the divider's (`mmd_swallow_stuck`, now aimed at
 div_latency, whose MASH ratios hold odd ratios, at the latency bench's lower cost) and the header's
 (`dco_cascode_gate_vv`, caught by supply_ripple) were all caught in this run: latency_errors 10 against
-0 at every point, supply_ripple 102 to 130 ps against 60 at tt and ss_hot (36 ps at ff_cold). The layout fault is caught outside
-CI (`tests/faults/flow_route_one_pass.patch`, 313 violations) and not listed while the flow stays outside
-CI (pending `layout_fault`).
+0 at every point, supply_ripple 102 to 130 ps against 60 at tt and ss_hot (36 ps at ff_cold). The layout fault, the clock
+period written in nanoseconds in the SDC (`tests/faults/flow_period_unit.patch`), is listed in CI since
+commit 53cc582 and was not in this run; under `signoff sim` it stopped the flow after synthesis in 46 s
+with slack −5.214 ns and −2.511 ns (doc/notes/flow-ci.md).
 
 The corner crossings (`signoff/crossings.toml`, the same run): dco_fmin 2.32 to 2.87 GHz, dco_fmax 9.21 to
 9.60 GHz, the top pair's overlap 41.4 % or more and dco_push 0.068 /V or less at the four crossings and
@@ -136,12 +137,12 @@ the DCO's own phase noise by source in `doc/plots/dco_pn_by_source_tt.png` and t
 `doc/plots/supply_ripple_tt.png` (`model/plots.py`), all from the rehearsal of commit 2144482 at tt (the
 tuning curves at all three corners), wire = 1; the DCO's DNL over mismatch draws in
 `doc/plots/dco_dnl_mismatch.png` (an earlier run, on the header before its filters); the routed logic in
-`doc/plots/logic_routed.png` (`flow/plot_routed.py`, commit 70041a1).
+`doc/plots/logic_routed.png` (`flow/plot_routed.py`, the flow bench on commit 53cc582).
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
-setup slack and area (its flow takes about an hour, so it runs outside CI), and the simulation cost: the
-DCO benches now run the logic's trim pick first, and the whole run's core-minutes stand against the
+setup slack and area (its flow runs in CI but takes 31.5 minutes against 20, and misses setup by 1.04 ns
+at the slow library on the LMS path), and the simulation cost: the DCO benches now run the logic's trim pick first, and the whole run's core-minutes stand against the
 architecture's 540 as the results above say.
 
 ## Commands

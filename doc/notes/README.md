@@ -46,6 +46,7 @@ for each note.
 | [div-step-collapse.md](div-step-collapse.md) | divider | Divider decks: a largest step over T/50 stops on "timestep too small" |
 | [div-swallow-placement.md](div-swallow-placement.md) | divider | Divider: a swallow just after the divider edge moved div_rt by one DCO period |
 | [div-uic-start.md](div-uic-start.md) | divider | Divider decks: no operating point, then a time step too small at start-up |
+| [flow-ci.md](flow-ci.md) | logic flow | Flow: the logic's flow in CI, its first routed run and its fault |
 | [flow-gate.md](flow-gate.md) | logic flow | Flow: the slack gate stopped the first milestone netlist |
 | [flow-half-period.md](flow-half-period.md) | logic flow | Flow: the fine word's half-period path misses timing |
 | [flow-layout-fault.md](flow-layout-fault.md) | logic flow | Flow: the layout fault and its run |

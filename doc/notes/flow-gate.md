@@ -15,5 +15,5 @@ so the gate reported a miss that the flow had not measured.
 **Fix.** The bound is half a period (−2.0 ns). The gate exists only to spare CI a run that cannot close:
 a stopped run always misses flow_violations and the slack rows, so the bound never lets a design pass,
 and a wider bound only sends more netlists through to the routed figures that the rows are about. The
-planted fault (the period written in nanoseconds) misses by 6.99 ns at the gate and is still stopped
-after synthesis.
+planted fault (the period written in nanoseconds) misses by 5.21 ns at the gate on the same netlist and
+is still stopped after synthesis (doc/notes/flow-ci.md).

@@ -23,6 +23,12 @@ and the logic bench must follow: register φ on ckl's rising edge and take the f
 period later (a latency that the model's L(z) must then carry), or split the products into pipelined
 partial sums.
 
+**Outcome.** The RTL milestone of commit 586277e registers fine and band on ckl rising, a whole period
+after the converter word, with one product in the path (bench `flow` on commit 53cc582): ckl has no
+falling-edge register left, and the worst path at the slow library is now a full-cycle one into the LMS
+accumulator, −1.044 ns routed (doc/notes/flow-ci.md). Setup repair runs again after the clock tree and
+after global routing, and `flow/post_cts.tcl` is gone.
+
 ## Attempts
 
 The slack rows stay unmet while these attempts are the best recorded.

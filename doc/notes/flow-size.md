@@ -25,7 +25,7 @@ neither is bit-exact at the ports cycle by cycle, so the RTL was left as it is.
 
 ## Run time on two cores
 
-The flow bench takes about an hour on two cores, three times the twenty minutes in which it could join CI.
+The flow bench took about an hour on two cores, three times the twenty minutes in which it could join CI. It joined CI with the first RTL milestone, whose 15,703 routed cells took 31.5 minutes (doc/notes/flow-ci.md).
 The table below gives the stage times of two runs of `signoff sim signoff/conrill.toml flow`
 (NUM_CORES = 2, on a machine shared with other simulations, load average 5 to 9 in the second), read
 from the stages' logs (the bench prints them since commit 7398c08).

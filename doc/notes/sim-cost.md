@@ -22,7 +22,7 @@ The table gives each bench's cost against the architecture's budget a corner and
 | lock (two-run form) | 1,124 | 123.7 / 120.3 / 118.9 / 109.1 / 141.1 (a rerun at 3.0 ps) / 126.2 | ≤ 120 | no at tt and ff_cold |
 | loop (tt only, two-run form) | 1,124 | wire 1: 205.6; wire 2: 200.4 | ≤ 250 | yes |
 | loop_behav, logic | 0 | no kit devices | | |
-| flow (outside CI) | 26,086 cells | 59 minutes and about 99 core-minutes on 2 cores (commit 70041a1); its layout fault 48 minutes | about 20 minutes aimed for | no |
+| flow (outside CI then; in CI since commit 53cc582) | 26,086 cells | 59 minutes and about 99 core-minutes on 2 cores (commit 70041a1); its layout fault 48 minutes; 15,703 cells: 31.5 minutes and 61 core-minutes, its fault 46 s (commit 53cc582, doc/notes/flow-ci.md) | about 20 minutes aimed for | no |
 
 The divider's ratio walk and latency runs need about 150 ns of the 374- and 555-device decks at 0.45 to
 0.65 M a nanosecond (doc/notes/div-bench-cost.md); the converter's active span alone costs 0.3 to 0.4 M a
@@ -31,8 +31,8 @@ recorded attempts). The planted faults rerun the div bench and the model bench a
 rows (about 15 minutes of wall time).
 
 The rehearsal took 78.2 minutes of wall time and about 528 core-minutes (31,393 s of user and 291 s of
-system CPU), within the 85 minutes and 540 core-minutes that the architecture allows; the flow runs outside
-CI (`make flow`, pending `logic_flow`). For about 15 minutes of it the machine also ran the logic's bench,
+system CPU), within the 85 minutes and 540 core-minutes that the architecture allows; the flow ran outside
+CI then (`make flow`), and is a CI bench since commit 53cc582 (doc/notes/flow-ci.md). For about 15 minutes of it the machine also ran the logic's bench,
 unit tests and short runs of the DCO header alone (cocotb and ngspice on up to six cores). The header's bias
 filters added 15 devices to every DCO deck and about 0.5 M evaluations a deck setting for the filters'
 start levels (doc/notes/dco-bias-filter-decks.md); the third cut's rehearsal (commit 189ac2d) took 57.5
