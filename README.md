@@ -142,8 +142,9 @@ tuning curves at all three corners), wire = 1; the DCO's DNL over mismatch draws
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
 setup slack and area (its flow runs in CI but takes 31.5 minutes against 20, and misses setup by 1.04 ns
-at the slow library on the LMS path), and the simulation cost: the DCO benches now run the logic's trim pick first, and the whole run's core-minutes stand against the
-architecture's 540 as the results above say.
+at the slow library on the LMS path), and the simulation cost: the DCO benches now run the logic's trim
+pick first, and the whole run's core-minutes stand against the architecture's 540 as the results above
+say.
 
 ## Commands
 
