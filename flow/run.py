@@ -6,6 +6,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -269,7 +270,10 @@ def run_step(work, script, stem, outputs):
 
 
 def run_flow(work):
-    os.makedirs(work, exist_ok=True)
+    # from scratch: a stopped run must not be read with a former run's later stages
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    os.makedirs(work)
     make(work, "synth")
     run_step(work, GATE_TCL, GATE_LOG, [GATE_LOG + ".rpt"])
     gate = parse_report(read(os.path.join(work, "reports", STAGE, GATE_LOG + ".rpt")), GATE_KEYS)
