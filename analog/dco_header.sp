@@ -124,7 +124,7 @@ Nfd   vg vg vss vss nmos_lvt l=40n nfin=256   $ diode, at the copy's density
 Nn4   vf vg vss vss nmos_lvt l=40n nfin=240   $ 15/16 of it, 136 uA: 4x the 8-fin replica's
 Rq    vdd sq '860*rscale'                     $ 0.12 V at 136 uA, as 187 LSB
 Nq    vf vf sq vdd pmos_lvt l=40n nfin=5984   $ 136 uA = 187 LSB at 32 fins; as 179 LSB the LSB read 3 % high
-Cq    vf vdd '2p*cscale'                       $ 4x, with the cells' gates
+Cq    vf vdd '2p*cscale'                      $ 4x, with the cells' gates
 Noffq vf en vdd vdd pmos_slvt l=20n nfin=2    $ en low: fine gates to vdd
 
 *---- fine cells ----------------------------------------------------------------
