@@ -11,13 +11,14 @@
 * on while the code is at least 64*(j+1)), so that no carry swaps more than one unit against the binary
 * part (127 -> 128 swaps 64 LSB against 63, where the binary header swapped 128 against 127).
 *
-* Fine cells are degenerated lvt sources at 32 fins an LSB: a draw's threshold error moves a cell's
+* Fine cells are degenerated lvt sources at 64 fins an LSB: a draw's threshold error moves a cell's
 * current by gm/(1 + gm*R) instead of gm, and the fins bring the threshold sigma down as one over their
 * square root. DC draws of a 64-LSB unit (60 cells a corner): 0.21 to 0.23 LSB rms at 8 fins an LSB,
 * against 0.95 to 1.8 LSB for the same unit of the binary header's two-high one-fin cells at vb. At 8 fins
-* the cells' own draws moved a unit carry by up to 0.67 LSB at ff_cold (cold: highest gm/I); 32 fins
-* halve that, and the fine replica is scaled with them (4x the current, 4x cq), so vf carries the 4x
-* gate-drain charge with the same time constant and the same divider against vdd.
+* the cells' own draws moved a unit carry by up to 0.67 LSB at ff_cold (cold: highest gm/I): a unit's
+* current 0.39 LSB a sigma of its threshold, 0.16 at 32 fins. The fine replica is scaled with the fins
+* (8x the current, 8x cq), so vf carries the 8x gate-drain charge with the same time constant and the
+* same divider against vdd.
 * Every fine cell and its replica drop 0.12 V across R (R*I the same for all), so the cells track the
 * replica at every corner and R's spread (rscale) cancels.
 .subckt dco_header vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 vss
@@ -116,15 +117,15 @@ Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V bel
 * read -90 dBc/Hz at 1 MHz). vf must follow vdd at 100 MHz against the fine cells' gate-drain capacitance,
 * hence cq; the replica's current then settles it. At 8 fins an LSB (ff_cold, wire 2, push at 100 MHz):
 * 100 fF, 0.40 /V; 1 pF, vf still settling at 20 ns; 72 and 144 uA from vn, 0.37 and 0.39 /V. The cells'
-* fins, the replica's current and cq are now all 4x the 8-fin design's 500 fF and 34 uA, so vf's time
+* fins, the replica's current and cq are now all 8x the 8-fin design's 500 fF and 34 uA, so vf's time
 * constant and its divider against vdd are unchanged.
 Nfsa  fsa vb vdd vdd pmos_slvt l=40n nfin=80  $ 80 base unit cells, about 144 uA: 20 let one mismatch
 Nfsb  vg vb fsa vdd pmos_slvt l=40n nfin=80  $ draw's LSB reach 2.07 MHz at ff_cold
 Nfd   vg vg vss vss nmos_lvt l=40n nfin=256   $ diode, at the copy's density
-Nn4   vf vg vss vss nmos_lvt l=40n nfin=240   $ 15/16 of it, 136 uA: 4x the 8-fin replica's
-Rq    vdd sq '860*rscale'                     $ 0.12 V at 136 uA, as 187 LSB
-Nq    vf vf sq vdd pmos_lvt l=40n nfin=5984   $ 136 uA = 187 LSB at 32 fins; as 179 LSB the LSB read 3 % high
-Cq    vf vdd '2p*cscale'                      $ 4x, with the cells' gates
+Nn4   vf vg vss vss nmos_lvt l=40n nfin=480   $ 15/8 of it, 270 uA: 8x the 8-fin replica's
+Rq    vdd sq '415*rscale'                     $ 0.11 V at 270 uA, as 387 LSB
+Nq    vf vf sq vdd pmos_lvt l=40n nfin=24768  $ 270 uA = 387 LSB at 64 fins; as 374 the LSB read 3 % high
+Cq    vf vdd '4p*cscale'                      $ 8x, with the cells' gates
 Noffq vf en vdd vdd pmos_slvt l=20n nfin=2    $ en low: fine gates to vdd
 
 *---- fine cells ----------------------------------------------------------------
@@ -134,32 +135,32 @@ Noffq vf en vdd vdd pmos_slvt l=20n nfin=2    $ en low: fine gates to vdd
 * between the two states. At 70 mV the drains' charge kicked vf by 6 mV on a 127-code move.
 * bit 0: 1 LSB
 Rc0  vdd s0 '160k*rscale'                     $ R*I = 0.13 V, as the replica
-Nc0  d0 vf s0 vdd pmos_lvt l=40n nfin=32       $ 32 fins an LSB: draws' spread half of 8 fins'
+Nc0  d0 vf s0 vdd pmos_lvt l=40n nfin=64       $ 64 fins an LSB, for the unit carries' mismatch
 Nv0  d0 f0 vv vss nmos_slvt l=20n nfin=1        $ about 1.2 uA a fin
 Ng0  d0 f0 vss vdd pmos_slvt l=20n nfin=1       $ one fin is the least: 0.2 V at 0.8 uA
 * bit 1: 2 LSB
 Rc1  vdd s1 '80k*rscale'
-Nc1  d1 vf s1 vdd pmos_lvt l=40n nfin=64
+Nc1  d1 vf s1 vdd pmos_lvt l=40n nfin=128
 Nv1  d1 f1 vv vss nmos_slvt l=20n nfin=2
 Ng1  d1 f1 vss vdd pmos_slvt l=20n nfin=1
 * bit 2: 4 LSB
 Rc2  vdd s2 '40k*rscale'
-Nc2  d2 vf s2 vdd pmos_lvt l=40n nfin=128
+Nc2  d2 vf s2 vdd pmos_lvt l=40n nfin=256
 Nv2  d2 f2 vv vss nmos_slvt l=20n nfin=3
 Ng2  d2 f2 vss vdd pmos_slvt l=20n nfin=1
 * bit 3: 8 LSB
 Rc3  vdd s3 '20k*rscale'
-Nc3  d3 vf s3 vdd pmos_lvt l=40n nfin=256
+Nc3  d3 vf s3 vdd pmos_lvt l=40n nfin=512
 Nv3  d3 f3 vv vss nmos_slvt l=20n nfin=6
 Ng3  d3 f3 vss vdd pmos_slvt l=20n nfin=1
 * bit 4: 16 LSB
 Rc4  vdd s4 '10k*rscale'
-Nc4  d4 vf s4 vdd pmos_lvt l=40n nfin=512
+Nc4  d4 vf s4 vdd pmos_lvt l=40n nfin=1024
 Nv4  d4 f4 vv vss nmos_slvt l=20n nfin=12
 Ng4  d4 f4 vss vdd pmos_slvt l=20n nfin=3
 * bit 5: 32 LSB
 Rc5  vdd s5 '5k*rscale'
-Nc5  d5 vf s5 vdd pmos_lvt l=40n nfin=1024
+Nc5  d5 vf s5 vdd pmos_lvt l=40n nfin=2048
 Nv5  d5 f5 vv vss nmos_slvt l=20n nfin=24
 Ng5  d5 f5 vss vdd pmos_slvt l=20n nfin=5       $ about 6 uA a fin
 * unary decode: t0 = f6 or f7, t1 = f7, t2 = f6 and f7
@@ -179,17 +180,17 @@ Nnu2 t2 t2b vss vss nmos_rvt l=20n nfin=4
 * parallel switch pairs in place of the gates moved the unit carries by 0.3 to 0.6 LSB (nominal, tt).
 * unit 0: 64 LSB while t0
 Rcu0 vdd su0 '2.5k*rscale'
-Ncu0 du0 vf su0 vdd pmos_lvt l=40n nfin=2048   $ 64 LSB at 32 fins an LSB
+Ncu0 du0 vf su0 vdd pmos_lvt l=40n nfin=4096   $ 64 LSB at 64 fins an LSB
 Nv6  du0 t0 vv vss nmos_slvt l=20n nfin=48
 Ng6  du0 t0 vss vdd pmos_slvt l=20n nfin=10
 * unit 1: 64 LSB while f7
 Rcu1 vdd su1 '2.5k*rscale'
-Ncu1 du1 vf su1 vdd pmos_lvt l=40n nfin=2048
+Ncu1 du1 vf su1 vdd pmos_lvt l=40n nfin=4096
 Nv7  du1 f7 vv vss nmos_slvt l=20n nfin=48
 Ng7  du1 f7 vss vdd pmos_slvt l=20n nfin=10
 * unit 2: 64 LSB while t2
 Rcu2 vdd su2 '2.5k*rscale'
-Ncu2 du2 vf su2 vdd pmos_lvt l=40n nfin=2048
+Ncu2 du2 vf su2 vdd pmos_lvt l=40n nfin=4096
 Nv8  du2 t2 vv vss nmos_slvt l=20n nfin=48
 Ng8  du2 t2 vss vdd pmos_slvt l=20n nfin=10
 
