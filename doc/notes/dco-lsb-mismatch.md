@@ -59,12 +59,14 @@ read). A fixed 1 mV on Ncu2 alone (every other device nominal) moved 191 -> 192 
 LSB, 0.39 LSB per sigma of the unit's threshold; the cells are in weak inversion at 0.1 uA a fin, where
 gm/I is at its limit at -40 C, so only more fins or more degeneration lower it.
 
-**Fix.** More fins an LSB, since more degeneration takes headroom the cells do not have at the top band
-at ss_hot (the drop across R stays where it was, so nothing moves there). The 16-fin cut of
+**Fix.** More fins an LSB: more degeneration would take headroom from the cells at the top band at
+ss_hot (vv there was not read for this note), while more fins leave the drop across R, and so every
+cell's headroom, where it was. The 16-fin cut of
 doc/notes/dco-header-unary.md failed because vf could not carry the doubled gate-drain charge against the
 replica's 34 uA and 100 fF; here everything on vf is scaled with the fins instead, so that the replica's
 conductance and vf's capacitance grow together: vf's time constant and its capacitive divider against vdd
-(the push at 100 MHz) stay as they were, and no device is added, so the benches' evaluations stay put.
+(the push at 100 MHz) stay about as they were (the push at code 224 still grew a little; see the checks
+below), and no device is added, so the benches' evaluations stay put.
 Two sizes were run:
 
 - B, 32 fins an LSB (Nc0 to Nc5: 32 to 1024 fins, Ncu0 to Ncu2: 2048 fins, resistors unchanged); Nn4 60 ->
@@ -103,8 +105,11 @@ signoff/conrill.toml BENCH --corner C --at wire=W`), beside the same figure befo
 
 | bench, point | figures on C | before |
 |---|---|---|
+| dnl, ff_cold, wire 1 | dnl_mm 0.25 to 0.59, lsb 1.66 to 1.74, lsb_6g 1.69 to 1.82, 33.1 M | 0.89 to 1.28, 1.66 to 1.72, 1.72 to 1.76 (68315ef) |
 | dnl, ff_cold, wire 2 | dnl_mm 0.10 to 0.26, lsb 1.62 to 1.89 MHz, lsb_6g 1.74 to 1.92 MHz, 33.2 M | 0.19 to 0.48, 1.63 to 1.90, 1.76 to 1.93 (68315ef) |
 | dnl, tt, wire 2 | dnl_mm 0.07 to 0.28, lsb 1.53 to 1.54, lsb_6g 1.53 to 1.64, 32.1 M | |
+| dnl, tt, wire 1 | dnl_mm 0.13 to 0.26, lsb 1.57 to 1.67, lsb_6g 1.54 to 1.61, 32.2 M | |
+| dnl, ss_hot, wire 1 | dnl_mm 0.04 to 0.23, lsb 1.43 to 1.48, lsb_6g 1.41 to 1.43, 32.2 M | |
 | dnl, ss_hot, wire 2 | dnl_mm 0.14 to 0.23, lsb 1.42 to 1.44, lsb_6g 1.41 to 1.44, 32.1 M | 0.26 to 0.53, 1.42 to 1.45 (68315ef) |
 | dco, tt, wire 1 | lsb 1.580 MHz, dnl 0.118 LSB, overlap 58.6 %, fmin 2.600, fmax 9.305 GHz, power 3.258 mW, 30.5 M | 1.621, 0.186, 60.7, 2.600, 9.326, 3.076 (56805f7) |
 | dco, ff_cold, wire 1 | lsb 1.769 MHz, dnl 0.105 LSB, overlap 65.1 %, fmin 2.681, fmax 9.585 GHz, power 2.830 mW, 32.1 M | 1.793, overlap 66.9, power 2.68 (68315ef) |
