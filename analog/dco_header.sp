@@ -106,7 +106,7 @@ Nbyp vb rel vp vdd pmos_slvt l=20n nfin=128    $ bypass: about 50 ohm with its p
 Nbyn vb relb vp vss nmos_slvt l=20n nfin=128
 
 *---- base cell -----------------------------------------------------------------
-* the fine cells add 0 to 255 LSB (LSB about 0.75 uA, set by the fine replica), an 8 % span: about 7 % of f at tt
+* the fine cells add 0 to 255 LSB (LSB about 0.7 uA, set by the fine replica), an 8 % span: about 7 % of f at tt
 Nba ba vb vdd vdd pmos_slvt l=40n nfin=1300   $ two-high source, 1300 unit cells (about 2.4 mA)
 Nbb bm vb ba vdd pmos_slvt l=40n nfin=1300
 Nbc vv vc bm vdd pmos_slvt l=40n nfin=2600    $ cascode: holds bm 0.12-0.2 V below vdd, so vv's swing
