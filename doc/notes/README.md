@@ -25,7 +25,7 @@ for each note.
 | [dco-dnl-mismatch.md](dco-dnl-mismatch.md) | DCO | DCO DNL over mismatch draws |
 | [dco-dnl-timestep.md](dco-dnl-timestep.md) | DCO | DCO DNL: step grid and carry settling |
 | [dco-header-unary.md](dco-header-unary.md) | DCO | DCO header: unary upper bits and degenerated fine cells |
-| [dco-lsb-mismatch.md](dco-lsb-mismatch.md) | DCO | DCO: one mismatch draw's fine LSB over 2 MHz at ff_cold (open) |
+| [dco-lsb-mismatch.md](dco-lsb-mismatch.md) | DCO | Design failure: one draw's fine LSB over 2 MHz and the unit carries' DNL at ff_cold; the larger copy and 64-fin cells |
 | [dco-op-convergence.md](dco-op-convergence.md) | DCO | DCO benches: no clean operating point |
 | [dco-ports.md](dco-ports.md) | DCO | DCO leaves: two port lists differ from the architecture's table |
 | [dco-reference-vgs.md](dco-reference-vgs.md) | DCO | DCO header: a V_gs reference and a range trim in place of the beta multiplier |
