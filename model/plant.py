@@ -94,6 +94,7 @@ class Plant:
         self.temp_c = 0.0             # drift from the start, degrees
         self.tdc_stuck = False
         self.force_sat = False        # every window saturates late
+        self.bump_s = 0.0             # added to the next converter read alone (latency measurement)
         # DCO, its bias filter bypassed until released
         self.rel = False
         self.t_rel = 0.0
@@ -228,6 +229,8 @@ class Plant:
             tint = T_SAT_S
         tint += self.rng.gauss(0.0, self.noise)
         self.last_interval = tint
+        tint += self.bump_s
+        self.bump_s = 0.0
         sgn = 1 if tint < 0 else 0
         t = min(abs(tint), T_SAT_S)
         self.th1 += t / self.step

@@ -1,18 +1,24 @@
 #-------------------------------------------------------------------------------
-# loop_lz.py  L(z) of the phase loop with the RTL latency
+# loop_lz.py  L(z) of the phase loop for the decks
 #-------------------------------------------------------------------------------
-# Sampled at the divider edge k (phi_k in UI), the fine word F_k = Kp*phi_k + I_k, I_k = I_{k-1} + Ki*phi_k
-# is registered D = 0.9 reference cycles later (the next ref edge) and held; over the interval to sample
-# k+1 the DCO runs (1 - D) of the cycle on F_k and D on F_{k-1}:
-#     theta_{k+1} - theta_k = Kd * ((1 - D) F_k + D F_{k-1}),      Kd = K_DCO / f_ref  (UI per LSB per cycle)
-#     L(z) = (Kp + Ki / (1 - z^-1)) * Kd * ((1 - D) z^-1 + D z^-2) / (1 - z^-1)
+# The decks' view of model/loop.py (one L(z) for the model and the decks): sampled at the divider edge k
+# (phi_k in UI), the fine word F_k = Kp*phi_k + I_k, I_k = I_{k-1} + Ki*phi_k, is registered d reference
+# cycles later (d = 1.4: ckl rising, 1.5 cycles after the ref edge, the divider edge 0.1 cycle after it):
+#     theta_{k+1} - theta_k = Kd * ((1 - r) F_{k-m} + r F_{k-m-1}),     d = m + r
+#     L(z) = (Kp + Ki / (1 - z^-1)) * Kd * ((1 - r) z^-(m+1) + r z^-(m+2)) / (1 - z^-1)
 # The loop is set by a = Kp*Kd and b = Ki*Kd: Kp = a f_ref / K_DCO, Ki = b f_ref / K_DCO.
+import os
+import sys
+
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from model import loop  # noqa: E402
+
 FREF = 250e6      # Hz
-A = 0.16          # Kp * K_DCO / f_ref
-B = 0.0048        # Ki * K_DCO / f_ref
-D = 0.9           # fine word registered 0.9 reference cycles after the divider edge it answers
+A = loop.A        # Kp * K_DCO / f_ref
+B = loop.B        # Ki * K_DCO / f_ref
+D = loop.D        # design latency, cycles
 
 
 def gains(kdco_hz_per_lsb):
@@ -27,8 +33,7 @@ def gains_q88(kdco_hz_per_lsb):
 
 
 def loop_gain(f_hz, a=A, b=B, d=D):
-    z = np.exp(2j * np.pi * np.asarray(f_hz) / FREF)
-    return (a + b / (1 - 1 / z)) * ((1 - d) / z + d / z ** 2) / (1 - 1 / z)
+    return loop.open_loop(f_hz, FREF, a, b, d)
 
 
 def figures(a=A, b=B, d=D):
@@ -44,23 +49,13 @@ def figures(a=A, b=B, d=D):
 
 def step_error(n, a=A, b=B, d=D):
     """phi_k / S for a reference phase step of S UI seen from sample 0 on (k = 0 .. n-1), continuous gains."""
-    phi = np.zeros(n)
-    o = 0.0          # divider edge phase, UI (later = positive)
-    integ = 0.0
-    f_prev = 0.0
-    for k in range(n):
-        phi[k] = o - 1.0                      # ref 1 UI later: phi drops by the step
-        integ += b * phi[k]
-        f = a * phi[k] + integ                # Kd * F_k
-        o -= (1 - d) * f + d * f_prev         # fine up = DCO faster = divider edges earlier
-        f_prev = f
-    return phi
+    return loop.step(n, a, b, d)
 
 
 if __name__ == "__main__":
     bw, pk, pm, fc = figures()
     kp, ki = gains(2e6)
-    print(f"a = {A}, b = {B}, D = {D}: bandwidth {bw / 1e6:.2f} MHz, peaking {pk:.2f} dB, "
+    print(f"a = {A}, b = {B:.6f}, D = {D}: bandwidth {bw / 1e6:.2f} MHz, peaking {pk:.2f} dB, "
           f"phase margin {pm:.1f} deg, crossover {fc / 1e6:.2f} MHz")
     print(f"K_DCO = 2 MHz/LSB: Kp = {kp:.3f}, Ki = {ki:.4f} LSB/UI; Q8.8 codes {gains_q88(2e6)}")
     for g in (0.85, 1.2):

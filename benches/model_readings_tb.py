@@ -1,0 +1,113 @@
+#-------------------------------------------------------------------------------
+# model_readings_tb.py  Lock time, gain readings and latency on the logic
+#-------------------------------------------------------------------------------
+# One cocotb case around conrill_core and the cycle plant (the logic bench's harness): reset to lock
+# flag, then the logic's own k_hat, g_dco and gain registers with the plant's true values, then the
+# latency from the converter word to the fine word, read on the fine port after two one-cycle bumps of
+# the converter's interval (+BUMP_UI, then -BUMP_UI). The latency counts from the mean divider edge,
+# phi_set after the ref edge (the edge itself moves with eps_acc, which phi removes). benches/model_readings.py
+# runs it for the model.
+import json
+import os
+import re
+import sys
+
+import cocotb
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
+sys.path.insert(0, os.path.join(ROOT, "sw"))
+import regmap  # noqa: E402
+import test_logic as tl  # noqa: E402
+
+LOCK_SEARCH_US = 6.0      # the logic bench's lock-time case
+SETTLE = 256              # cycles after the lock flag before the readings (LMS and integrator)
+BUMP_UI = 0.75            # converter bump, output periods: about 13 LSB of proportional step at Kp 18
+BUMP_GAP = 64             # cycles between the two bumps
+WATCH = 4                 # cycles after a bump searched for the fine word's answer
+
+
+def registers():
+    """(addr, lsb, width, fraction bits) of each field read, from rtl/regmap.toml."""
+    out = {}
+    for reg in regmap.load()["reg"]:
+        for name, f in regmap.fields(reg):
+            q = re.search(r"Q(\d*)\.(\d+)", f.get("desc", ""))
+            out[name] = (reg["addr"], f["bits"][1], regmap.width(f), int(q.group(2)) if q else 0)
+    return out
+
+
+async def field(h, regs, name, signed=False):
+    if name not in regs:
+        raise KeyError(f"rtl/regmap.toml has no field {name}")
+    addr, lsb, width, frac = regs[name]
+    v = ((await h.read(addr)) >> lsb) & ((1 << width) - 1)
+    if signed and v >> (width - 1):
+        v -= 1 << width
+    return v / (1 << frac)
+
+
+def sim_s():
+    return cocotb.simtime.get_sim_time(unit="fs") * 1e-15
+
+
+@cocotb.test()
+async def case_readings(dut):
+    n_int, frac = (int(v) for v in os.environ["MODEL_CHANNEL"].split(","))
+    c = tl.Case("model_readings")
+    h = await tl.new_harness(dut)
+    t_lock = await tl.start_and_lock(h, c, n_int, frac, budget_us=LOCK_SEARCH_US)
+    out = {"lock_time_us": t_lock}
+    if t_lock is None:
+        c.done(out)
+        return
+
+    # ---- readings ---------------------------------------------------------------------------
+    await h.run(SETTLE)
+    regs = registers()
+    n = n_int + frac / (1 << 20)
+    rd = {k: await field(h, regs, k) for k in ("KP", "KI", "KHAT", "GDCO", "KDCO_NOM", "PHI_SET",
+                                               "TUNE_BAND", "TUNE_TRIM")}
+    rd["INTEG"] = await field(h, regs, "INTEG", signed=True)
+    pl = h.pl
+    band, code = int(rd["TUNE_BAND"]), rd["INTEG"]
+    out.update({"kp": rd["KP"], "ki": rd["KI"], "k_hat": rd["KHAT"], "g_dco": rd["GDCO"],
+                "kdco_nom_hz": rd["KDCO_NOM"] * pl.f_ref, "band": band, "code": code, "trim": int(rd["TUNE_TRIM"]),
+                "phi_set_cycles": rd["PHI_SET"], "k_true": pl.step * n * pl.f_ref, "f_ref_hz": pl.f_ref,
+                "kdco_hz": pl.freq(band, code + 0.5) - pl.freq(band, code - 0.5)})
+
+    # ---- latency: the fine port's answer to a one-cycle converter bump -------------------------
+    seen = []
+
+    async def watch():
+        while True:
+            await dut.fine.value_change
+            seen.append((sim_s(), int(dut.fine.value), int(dut.ckl.value)))
+
+    mon = cocotb.start_soon(watch())
+    f_out = n * pl.f_ref
+    jump = out["kp"] * out["g_dco"] * out["k_hat"] / out["k_true"] * BUMP_UI
+    lat = []
+    for sign in (1, -1):
+        await h.run(BUMP_GAP)
+        t0 = h.t_next + sim_s() - h.now        # the harness's clock runs behind the simulator's after reads
+        k0 = len(seen)
+        pl.bump_s = sign * BUMP_UI / f_out
+        await h.step()
+        await h.run(WATCH)
+        after = [s for s in seen[k0:] if s[0] > t0]
+        prev = seen[k0 - 1][1] if k0 else None
+        hit = None
+        for t, v, ck in after:
+            if prev is not None and sign * (v - prev) >= jump / 2:
+                hit = (t, v - prev, ck)
+                break
+            prev = v
+        c.check(f"fine word answers the {'+' if sign > 0 else '-'}{BUMP_UI} UI bump within {WATCH} cycles",
+                hit is not None, f"expected step {sign * jump:+.1f} LSB; changes {[(round((t - t0) * 1e9, 3), v) for t, v, _ in after]}")
+        if hit is not None:
+            lat.append({"d": (hit[0] - t0) / h.T - out["phi_set_cycles"], "edge": "ckl rising" if hit[2] else "ckl falling",
+                        "step_lsb": hit[1], "expected_lsb": sign * jump, "interval_s": pl.last_interval})
+    mon.cancel()
+    out["latency"] = lat
+    c.done(out)
