@@ -19,6 +19,8 @@ import ngrun  # noqa: E402
 from model import plant  # noqa: E402
 from ngrun import fail  # noqa: E402
 
+from model import channels as model_channels  # noqa: E402
+from model import loop  # noqa: E402
 from model import params as model_params  # noqa: E402
 from model import rows  # noqa: E402
 
@@ -104,19 +106,19 @@ def trim_lines(raw, chans):
     return out
 
 
-def lock_times(raw, chans):
-    """lock_us for each channel from the logic's bench, or None with the reason."""
-    mod = bench_module("logic")
-    if mod is None or not hasattr(mod, "lock_time_us"):
-        return None, "the logic's lock-time run (lock_time_us in benches/logic.py) is not in place"
-    lock_time_us = mod.lock_time_us
-    out = []
+def logic_runs(raw, chans):
+    """lock_us and the logic's Reading (gains and latency) for each channel, from one run of the logic on
+    the cycle plant each (benches/model_readings.py); (None, None, reason) when that run is not in place."""
+    mod = bench_module("model_readings")
+    if mod is None or not hasattr(mod, "readings"):
+        return None, None, "the logic's runs (readings in benches/model_readings.py) are not in place"
+    out, reads = [], []
     for seed, ch in enumerate(chans, start=1):
         plant = plant_params(raw, ch.n_int + ch.frac / (1 << 20))
         try:
-            t = lock_time_us(plant, ch.n_int, ch.frac, seed)
+            t, r = mod.readings(plant, ch.n_int, ch.frac, seed)
         except Exception as e:
-            raise ngrun.BenchError(f"the logic's lock-time run failed at {ch.label} (seed {seed}): {e}")
+            raise ngrun.BenchError(f"the logic's run failed at {ch.label} (seed {seed}): {e}")
         if t is None:
             # a run that ended with no lock flag: its search bound is a lower bound of the lock time,
             # printed so that the row fails at this channel instead of losing it
@@ -128,7 +130,27 @@ def lock_times(raw, chans):
         if not math.isfinite(t):
             raise ngrun.BenchError(f"lock time not finite at {ch.label} (seed {seed})")
         out.append(t)
-    return out, None
+        reads.append(r)
+    return out, reads, None
+
+
+def reading_lines(chans):
+    """Comment lines: the latency and loop gain read on the logic at each channel."""
+    out = []
+    for r in chans:
+        g = r["channel"].reading
+        if g is None:
+            out.append(f"# loop at N {r['channel'].n:.6f}: design gains a = {loop.A:.4f}, b = {loop.B:.6f}, "
+                       f"d = {loop.D} (no reading of the logic: development only)")
+            continue
+        x = g.raw
+        out.append(f"# loop at N {r['channel'].n:.6f}: latency {g.d:.4f} cycles ({g.edge}; duty 45 to 55 %: "
+                   f"{', '.join(f'{d:.2f}' for d in g.d_set)}), a = {g.a:.4f} ({g.a / loop.A:.3f} of design), "
+                   f"b = {g.b:.6f}; k_hat/k_true {x['k_hat'] / x['k_true']:.4f}, g_dco {x['g_dco']:.4f}, "
+                   f"K_DCO {x['kdco_hz'] / 1e6:.3f} MHz at band {x['band']} code {x['code']:.1f}; "
+                   f"bump steps {g.kp_step_ratio:.3f} of the read gain; {r['bw_mhz']:.2f} MHz, "
+                   f"{r['peaking_db']:.2f} dB, {r['pm_deg']:.1f} deg")
+    return out
 
 
 def main(argv):
@@ -149,8 +171,11 @@ def main(argv):
         else:
             raw = measured(cost)
             p = model_params.check(raw, measured=True)
-        chans, spurs = rows.evaluate(p)
-        locks, why = (None, "skipped by --no-lock") if args.no_lock else lock_times(raw, [r["channel"] for r in chans])
+        if args.no_lock:
+            locks, reads, why = None, None, "skipped by --no-lock"
+        else:
+            locks, reads, why = logic_runs(raw, [model_channels.select(p, *c) for c in model_channels.CHANNELS])
+        chans, spurs = rows.evaluate(p, readings=reads)
     except (model_params.ParamError, ngrun.BenchError, ValueError) as e:
         fail(str(e))
 
@@ -173,6 +198,8 @@ def main(argv):
                   f"(measured, the header alone), settling over an assumed {FILTER_TAU_S * 1e6:g} us (Rfl Cfl at tt); "
                   f"the bias settles after each trim step of the pick over an assumed {plant.TRIM_TAU_S * 1e9:g} ns "
                   f"(the bypassed replica node at tt)")
+        for line in reading_lines(chans):
+            print(line)
         for line in trim_lines(raw, [r["channel"] for r in chans]):
             print(line)
         emit("dco_pn_1mhz_dbc", p["dco_pn"]["l_1mhz_6ghz_dbc_hz"])

@@ -17,6 +17,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 import logic  # noqa: E402
 
+LOCK_SEARCH_US = 6.0      # reset to lock flag searched this long (the logic bench's lock-time case)
 D_AGREE = 0.02            # the two bumps' latencies agree within this (cycles)
 DUTY_SPREAD = 0.05        # reference duty 45 to 55 %: a ckl-rising register moves by this (cycles)
 
@@ -34,6 +35,16 @@ class Reading:
     d_set: tuple                   # latencies the duty allows
     edge: str                      # register edge of the fine word
     raw: dict = field(repr=False, default_factory=dict)
+
+    @property
+    def t_reg(self):
+        """The fine word's register edge after the ref edge, cycles (d + phi_set)."""
+        return self.d + self.raw["phi_set_cycles"]
+
+    @property
+    def gains_run(self):
+        """Kp and Ki as the loop runs them (the registers times g_dco), fine LSB per UI."""
+        return self.raw["kp"] * self.raw["g_dco"], self.raw["ki"] * self.raw["g_dco"]
 
     @property
     def kp_step_ratio(self):
@@ -61,7 +72,7 @@ def run(plant_params, n_int, frac, seed):
                 build_dir=build, seed=1, results_xml=os.path.join(work, "results.xml"),
                 log_file=os.path.join(work, "test.log"),
                 extra_env={"LOGIC_RESULTS": results, "LOGIC_PARAMS": pfile, "LOGIC_SEED": str(seed),
-                           "MODEL_CHANNEL": f"{n_int},{frac}"})
+                           "MODEL_CHANNEL": f"{n_int},{frac}", "MODEL_LOCK_US": str(LOCK_SEARCH_US)})
     rows = []
     if os.path.exists(results):
         with open(results) as f:

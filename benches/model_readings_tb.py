@@ -20,7 +20,6 @@ sys.path.insert(0, os.path.join(ROOT, "sw"))
 import regmap  # noqa: E402
 import test_logic as tl  # noqa: E402
 
-LOCK_SEARCH_US = 6.0      # the logic bench's lock-time case
 SETTLE = 256              # cycles after the lock flag before the readings (LMS and integrator)
 BUMP_UI = 0.75            # converter bump, output periods: about 13 LSB of proportional step at Kp 18
 BUMP_GAP = 64             # cycles between the two bumps
@@ -56,7 +55,7 @@ async def case_readings(dut):
     n_int, frac = (int(v) for v in os.environ["MODEL_CHANNEL"].split(","))
     c = tl.Case("model_readings")
     h = await tl.new_harness(dut)
-    t_lock = await tl.start_and_lock(h, c, n_int, frac, budget_us=LOCK_SEARCH_US)
+    t_lock = await tl.start_and_lock(h, c, n_int, frac, budget_us=float(os.environ["MODEL_LOCK_US"]))
     out = {"lock_time_us": t_lock}
     if t_lock is None:
         c.done(out)

@@ -47,6 +47,7 @@ class Channel:
     kdco_meas_hz: float # gain the logic measures: secant over code +-KDCO_SPAN
     curve: object       # f(code) of this band
     trim: object = None # range trim the logic picks (None: not in the parameters)
+    reading: object = None  # the logic's lock time, gains and latency at this channel (None: not run)
 
     @property
     def label(self):

@@ -26,8 +26,8 @@ def taps(d):
     """(m, r): the fine word acts r of the way into cycle m + 1 after its sample."""
     if not (math.isfinite(d) and d >= 0):
         raise ValueError(f"latency {d!r} is not a finite number >= 0")
-    m = math.floor(d)
-    return m, d - m
+    m = math.floor(d + 1e-9)           # a read of 0.99999... is the whole cycle it means
+    return m, max(d - m, 0.0)
 
 
 def gains(f_ref, kdco_meas):

@@ -72,10 +72,10 @@ def mash_residue_psd(params, ch, khat_err, n=1 << 15):
     return welch(r, fs=params["f_ref_hz"], nperseg=1 << 13, detrend="constant", window="hann")
 
 
-def mash_residue(params, ch, khat_err, a, b):
+def mash_residue(params, ch, khat_err, a, b, d=loop.D):
     """Output jitter (s rms) of the residue, summed on its own grid, and its density on GRID."""
     fw, pw = mash_residue_psd(params, ch, khat_err)
-    h = np.abs(loop.closed(np.maximum(fw, 1.0), params["f_ref_hz"], a, b)[0]) ** 2
+    h = np.abs(loop.closed(np.maximum(fw, 1.0), params["f_ref_hz"], a, b, d)[0]) ** 2
     m = (fw >= F_LO) & (fw <= F_HI)
     rms = float(np.sqrt(np.sum(pw[m] * h[m]) * (fw[1] - fw[0])))
     return rms, np.interp(GRID, fw, pw * h)
@@ -93,11 +93,11 @@ def fine_lsb(params, ch):
 def sources(params, ch, khat_err=0.01, f=GRID):
     """Output time-jitter density of every source (s^2/Hz at f), and the loop's bandwidth (Hz)."""
     f_ref = params["f_ref_hz"]
-    kp, ki = loop.gains(f_ref, ch.kdco_meas_hz)
-    a, b = loop.coefficients(f_ref, kp, ki, ch.kdco_hz, khat_err)
-    h, e = loop.closed(f, f_ref, a, b)
+    a, b = loop.channel_ab(f_ref, ch, khat_err)
+    d = loop.channel_d(ch)
+    h, e = loop.closed(f, f_ref, a, b, d)
     h2, e2 = np.abs(h) ** 2, np.abs(e) ** 2
-    bw, _ = loop.bandwidth_peaking(f_ref, a, b)
+    bw, _ = loop.bandwidth_peaking(f_ref, a, b, d)
     zi = np.exp(-2j * np.pi * f / f_ref)
     nyq = f_ref / 2
 
@@ -116,7 +116,7 @@ def sources(params, ch, khat_err=0.01, f=GRID):
     lsb = fine_lsb(params, ch)
     s["fine_quant"] = (lsb / f_ref / ch.f_hz) ** 2 / 12 / nyq * e2
 
-    s["mash_residue"] = mash_residue(params, ch, khat_err, a, b)[1]
+    s["mash_residue"] = mash_residue(params, ch, khat_err, a, b, d)[1]
     s["reference"] = l_to_sx(reference_l(f), f_ref) * h2
     for name in ("ref_buf", "retime_ff"):
         bp = params["buf_pn"][name]
@@ -131,7 +131,7 @@ def jitter(params, ch, khat_err=0.01):
     s, _ = sources(params, ch, khat_err)
     by = {k: integrate(v) for k, v in s.items() if k != "mash_residue"}
     f_ref = params["f_ref_hz"]
-    a, b = loop.coefficients(f_ref, *loop.gains(f_ref, ch.kdco_meas_hz), ch.kdco_hz, khat_err)
-    by["mash_residue"] = mash_residue(params, ch, khat_err, a, b)[0]
+    a, b = loop.channel_ab(f_ref, ch, khat_err)
+    by["mash_residue"] = mash_residue(params, ch, khat_err, a, b, loop.channel_d(ch))[0]
     total = float(np.sqrt(sum(v ** 2 for v in by.values())))
     return total, by

@@ -8,9 +8,11 @@
 #   y_k      = Q2(x_k + err(x_k) + n_k) / step           MASH 1-1 converter, second-order shaped
 #   phi_k    = k_hat y_k - eps_k - phi_set               UI (eps two cycles late: folded into k)
 #   I_k      = clamp(I_k-1 + Ki phi_k, 0, 255)
-#   F_k      = clamp(round(I_k + Kp phi_k + r_k-1), 0, 255)  registered at ref_k+1,
+#   F_k      = clamp(round(I_k + Kp phi_k + r_k-1), 0, 255)  registered at ref_k + M + R,
 #   r_k      = I_k + Kp phi_k + r_k-1 - F_k (0 at a rail)   the rounding's remainder, fed back
-#   psi_k+1  = psi_k + f_k / f_ref - N + w_k,    f_k = f(F_k-1)
+#   psi_k+1  = psi_k + f_k / f_ref - N + w_k,    f_k = R f(F_k-M-1) + (1 - R) f(F_k-M)
+# M + R = d + phi_set f_ref: the latency from the divider edge plus the edge's place after ref
+# (1.5 with the fine word on ckl rising).
 # w_k is the DCO's white frequency noise as a per-cycle phase step, from its phase noise at 10 MHz
 # taken as -20 dB/dec there: var(w) = 10^(L/10) (2 pi f)^2 / f_ref / (2 pi)^2 UI^2.
 #
@@ -104,7 +106,7 @@ def simulate(params, ch, khat_err=0.0, ncyc=1 << 16, settle=4096, seed=1,
         return f_code[i] + (word - i) * (f_code[i + 1] - f_code[i])
 
     # register values (Q8.8 gains, Q0.16 k_hat, Q4.16 phi_set)
-    kp, ki = loop.gains(f_ref, ch.kdco_meas_hz)
+    kp, ki = loop.gains(f_ref, ch.kdco_meas_hz) if ch.reading is None else ch.reading.gains_run
     k_hat = round(step * ch.f_hz * (1.0 + khat_err) * 65536) / 65536
     phi_set = round(PHI_SET_S * ch.f_hz * 65536) / 65536
 
@@ -119,13 +121,18 @@ def simulate(params, ch, khat_err=0.0, ncyc=1 << 16, settle=4096, seed=1,
     psi = 0.0
     integ = ch.code
     word = round(ch.code) if quantise_fine else ch.code
+    t_reg = loop.D + PHI_SET_S * f_ref if ch.reading is None else ch.reading.t_reg
+    m_reg, r_reg = loop.taps(t_reg)
+    if m_reg < 1:
+        raise ValueError(f"fine word registered {m_reg + r_reg:.2f} cycles after ref: within its own cycle")
+    hist = [word] * (m_reg + 1)   # F_k-M-1 .. F_k-1
     ring1 = rng.random()          # stage-1 and stage-2 ring phases, steps
     ring2 = rng.random()
     y2_prev = 0
     r_fb = 0.0
     out = np.empty(ncyc)
     for k in range(total):
-        f_k = f_of(word)
+        f_k = r_reg * f_of(hist[-m_reg - 1]) + (1 - r_reg) * f_of(hist[-m_reg])
         x = (c0 + eps[k] - psi) / f_k
         v = (x + err(x) + noise_s[k]) / step
         if quantise:
@@ -147,7 +154,7 @@ def simulate(params, ch, khat_err=0.0, ncyc=1 << 16, settle=4096, seed=1,
         if k >= settle:
             out[k - settle] = psi
         psi += f_k * t_ref - n + walk[k]
-        word = word_new
+        hist = hist[1:] + [word_new]
     return out
 
 

@@ -25,9 +25,8 @@ def push_at(params, fm):
 def deviation(params, ch, khat_err=0.0, fm=F_SWEEP, amplitude=RIPPLE_V):
     """Peak output deviation (s) at each ripple frequency: total, DCO part, delay part, and by block."""
     f_ref = params["f_ref_hz"]
-    kp, ki = loop.gains(f_ref, ch.kdco_meas_hz)
-    a, b = loop.coefficients(f_ref, kp, ki, ch.kdco_hz, khat_err)
-    h, e = loop.closed(fm, f_ref, a, b)
+    a, b = loop.channel_ab(f_ref, ch, khat_err)
+    h, e = loop.closed(fm, f_ref, a, b, loop.channel_d(ch))
     p = params["delay_push_s_per_v"]
     dco = amplitude * np.abs(push_at(params, fm)) / (2 * np.pi * fm) * np.abs(e)
     parts = {"dco": dco,

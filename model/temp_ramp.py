@@ -49,11 +49,12 @@ def hop_transient(f_ref, df, kdco, kdco_meas, ncyc=HOP_CYCLES):
     from the measured K_DCO, run on the local one."""
     kp, ki = loop.gains(f_ref, kdco_meas)
     a, b = loop.coefficients(f_ref, kp, ki, kdco)
+    m, r = loop.taps(loop.D)
     phi = np.zeros(ncyc)
     u = np.zeros(ncyc)
     acc = 0.0
     for n in range(1, ncyc):
-        fb = (1 - loop.D) * u[n - 1] + (loop.D * u[n - 2] if n >= 2 else 0.0)
+        fb = (1 - r) * (u[n - 1 - m] if n >= 1 + m else 0.0) + r * (u[n - 2 - m] if n >= 2 + m else 0.0)
         phi[n] = phi[n - 1] + df / f_ref - fb
         acc += phi[n]
         u[n] = a * phi[n] + b * acc

@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# test_model_bench_lock.py  Model bench: lock times from the logic's runs
+# test_model_bench_lock.py  Model bench: lock times and readings from the logic's runs
 #-------------------------------------------------------------------------------
 import os
 import sys
@@ -18,29 +18,36 @@ CH = [types.SimpleNamespace(n_int=16, frac=0, label="N=16.000000"),
 
 
 def fake_logic(monkeypatch, fn):
-    mod = types.SimpleNamespace(lock_time_us=fn, LOCK_SEARCH_US=6.0)
+    mod = types.SimpleNamespace(readings=fn, LOCK_SEARCH_US=6.0)
     monkeypatch.setattr(model_bench, "bench_module", lambda name: mod)
 
 
 def test_no_lock_prints_the_bound(monkeypatch, capsys):
-    fake_logic(monkeypatch, lambda p, n, f, s: None if n == 16 else 1.69)
-    out, why = model_bench.lock_times(RAW, CH)
-    assert out == [6.0, 1.69] and why is None
+    fake_logic(monkeypatch, lambda p, n, f, s: (None, None) if n == 16 else (1.69, "r"))
+    out, reads, why = model_bench.logic_runs(RAW, CH)
+    assert out == [6.0, 1.69] and reads == [None, "r"] and why is None
     assert "no lock flag within 6 us" in capsys.readouterr().out
 
 
 def test_failed_run_stops_the_bench(monkeypatch):
     def boom(p, n, f, s):
-        raise ngrun.BenchError("lock_time_us: 0 records")
+        raise ngrun.BenchError("0 records")
     fake_logic(monkeypatch, boom)
     with pytest.raises(ngrun.BenchError):
-        model_bench.lock_times(RAW, CH)
+        model_bench.logic_runs(RAW, CH)
 
 
 def test_nan_stops_the_bench(monkeypatch):
-    fake_logic(monkeypatch, lambda p, n, f, s: float("nan"))
+    fake_logic(monkeypatch, lambda p, n, f, s: (float("nan"), None))
     with pytest.raises(ngrun.BenchError):
-        model_bench.lock_times(RAW, CH)
+        model_bench.logic_runs(RAW, CH)
+
+
+def test_missing_reading_stops_the_model():
+    from model import params, rows
+    p = params.load(os.path.join(ROOT, "tests", "cases", "model_params_tt.json"))
+    with pytest.raises(ValueError, match="no reading"):
+        rows.evaluate(p, ncyc=1 << 10, readings=[None] * 6)
 
 
 TRIMS = {"table_trim": 5, "centre_band": 18, "centre_code": 128,

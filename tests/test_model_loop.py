@@ -32,11 +32,42 @@ def test_bandwidth_scales_with_gain():
 
 
 def test_design_point_as_the_logic_has_it():
-    # logic's note on loop gains: a = 0.16, b = 0.0048, D = 0.9 give 10.07 MHz and 1.15 dB
+    # architecture, "Loop": a = 0.144, b = a/32, d = 1.4 give 10.0 MHz, 1.38 dB and 62 deg
+    assert (loop.A, loop.B, loop.D) == (0.144, 0.144 / 32, 1.4)
     bw, pk = loop.bandwidth_peaking(FREF, loop.A, loop.B)
-    assert bw / 1e6 == pytest.approx(10.07, abs=0.05)
-    assert pk == pytest.approx(1.15, abs=0.05)
-    assert loop.phase_margin(FREF, loop.A, loop.B) == pytest.approx(66.6, abs=0.3)
+    assert bw / 1e6 == pytest.approx(10.0, abs=0.05)
+    assert pk == pytest.approx(1.38, abs=0.02)
+    assert loop.phase_margin(FREF, loop.A, loop.B) == pytest.approx(62.1, abs=0.3)
+
+
+def test_acquisition_gear():
+    # the doubled gains keep 52 deg and 1.14 dB
+    bw, pk = loop.bandwidth_peaking(FREF, 2 * loop.A, 2 * loop.B)
+    assert pk == pytest.approx(1.14, abs=0.02)
+    assert loop.phase_margin(FREF, 2 * loop.A, 2 * loop.B) == pytest.approx(52.2, abs=0.3)
+
+
+def test_latency_taps():
+    # d = 1.4: (0.6 z^-2 + 0.4 z^-3); d = 0.9: (0.1 z^-1 + 0.9 z^-2); a whole d is a plain delay
+    f = np.logspace(5, 8, 7)
+    zi = np.exp(-2j * np.pi * f / FREF)
+    pi = (0.1 + 0.003 / (1 - zi)) / (1 - zi)
+    assert np.allclose(loop.open_loop(f, FREF, 0.1, 0.003, 1.4), pi * (0.6 * zi ** 2 + 0.4 * zi ** 3))
+    assert np.allclose(loop.open_loop(f, FREF, 0.1, 0.003, 0.9), pi * (0.1 * zi + 0.9 * zi ** 2))
+    assert np.allclose(loop.open_loop(f, FREF, 0.1, 0.003, 2.0), pi * zi ** 3)
+    with pytest.raises(ValueError):
+        loop.taps(-0.1)
+
+
+def test_step_follows_open_loop():
+    # the time loop's step response against H(z) by its z-transform: phi = -(1 - H) for a unit step
+    n = 4096
+    phi = loop.step(n, loop.A, loop.B, 1.4)
+    f = np.fft.rfftfreq(n, 1 / FREF)[1:40]
+    zi = np.exp(-2j * np.pi * f / FREF)
+    _, e = loop.closed(f, FREF, loop.A, loop.B, 1.4)
+    ph = np.array([np.sum(phi * zi_ ** np.arange(n)) for zi_ in zi])
+    assert np.allclose(ph, -e / (1 - zi), rtol=1e-3, atol=1e-6)
 
 
 def test_constants_follow_the_logic():
@@ -49,7 +80,7 @@ def test_constants_follow_the_logic():
 
 
 def test_latency_costs_phase():
-    assert loop.phase_margin(FREF, loop.A, loop.B, d=0.0) > loop.phase_margin(FREF, loop.A, loop.B, d=0.9) + 5
+    assert loop.phase_margin(FREF, loop.A, loop.B, d=0.9) > loop.phase_margin(FREF, loop.A, loop.B, d=1.4) + 3
 
 
 def test_khat_error_raises_gain():
@@ -61,7 +92,7 @@ def test_khat_error_raises_gain():
 
 def test_gains_normalise_kdco():
     kp, ki = loop.gains(FREF, 2e6)
-    assert kp == pytest.approx(20.0, abs=1 / 256) and ki == pytest.approx(0.6, abs=1 / 256)
+    assert kp == pytest.approx(18.0, abs=1 / 256) and ki == pytest.approx(0.5625, abs=1 / 256)
     kp2, _ = loop.gains(FREF, 1e6)
     assert kp2 == pytest.approx(2 * kp, abs=1 / 256)
 
