@@ -43,6 +43,8 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, os.path.join(HERE, "behav"))
+sys.path.insert(0, HERE)
+import logic  # noqa: E402
 import ngrun  # noqa: E402
 
 # The fixed list of initial DCO phases (degrees of one DCO period): 16 evenly spaced starts (review R1).
@@ -213,9 +215,34 @@ def judge(r, budget):
     return why
 
 
+def deck_loop(text):
+    """a, b and d of the deck's loop as the logic runs it: the gain registers the deck writes (the
+    register map's reset values where it writes none) on the placeholder DCO's K_DCO, k_hat preset
+    exact, and the latency read on the logic (benches/model_readings.py)."""
+    import model_readings
+    sys.path.insert(0, os.path.join(ROOT, "sw"))
+    import regmap
+    resets = {r["name"]: regmap.reset_word(r) for r in regmap.load()["reg"]}
+    gain = {}
+    for key, reg in (("kp", "KP"), ("ki", "KI")):
+        m = re.findall(rf'"\+{key}=(\d+)"', text)
+        if len(m) > 1:
+            raise ngrun.BenchError(f"the deck writes +{key} {len(m)} times")
+        code = int(m[0]) if m else resets.get(reg)
+        if code is None:
+            raise ngrun.BenchError(f"the deck writes no +{key} and rtl/regmap.toml has no {reg} reset")
+        gain[key] = code / 256 * KFINE / FREF              # Q8.8, fine LSB per UI, times K_DCO / f_ref
+    try:
+        d, _ = model_readings.latency()
+    except (model_readings.ReadingError, logic.BenchError) as e:
+        raise ngrun.BenchError(f"the logic's latency: {e}")
+    return gain["kp"], gain["ki"], d
+
+
 def run_step(phase_deg=90.0, step_ps=337, step_cycle=110, n=40, tstop_us=0.8):
     """Reference phase step (later by step_ps, applied at ref edge step_cycle, well after lock): the
-    measured phi after the step, over the step, against L(z)'s step_error (benches/behav/loop_lz.py).
+    measured phi after the step, over the step, against L(z)'s step_error (benches/behav/loop_lz.py) at
+    the deck's gains and the latency read on the logic.
     Returns the figures, with step_error_pct = max |measured - model| over n cycles, in % of the step
     (absent, with 'why', when the loop had not raised its lock flag before the step)."""
     import loop_lz
@@ -241,9 +268,11 @@ def run_step(phase_deg=90.0, step_ps=337, step_cycle=110, n=40, tstop_us=0.8):
     if k0 is None or k0 + n > len(phi):
         raise ngrun.BenchError(f"{work}: the step was not seen in phi, or the run is too short")
     meas = [(p - base) / s_ui for p in phi[k0:k0 + n]]
-    model = loop_lz.step_error(n)
+    a, b, d = deck_loop(text)
+    model = loop_lz.step_error(n, a, b, d)
     err = max(abs(m - mo) for m, mo in zip(meas, model))
-    return dict(out, step_error_pct=100 * err, delay_cycles=k0 - k_first, meas=meas, model=list(model))
+    return dict(out, step_error_pct=100 * err, delay_cycles=k0 - k_first, meas=meas, model=list(model),
+                a=a, b=b, d=d)
 
 
 def run_supply(up=False, phase_deg=SUPPLY_PHASE):

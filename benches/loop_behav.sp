@@ -4,7 +4,8 @@
 * Plain ngspice deck; run from the project's root after `make -f benches/cosim/Makefile`:
 *   ngspice -b benches/loop_behav.sp
 * benches/loop_behav.py runs it with a given initial DCO phase and checks lock (tests/test_loop_behav.py).
-* Blocks: reference = 250 MHz d_osc; DCO = benches/behav/dco_behav.sp (linear placeholder fit);
+* Blocks: reference = 250 MHz d_osc; DCO = benches/behav/dco_behav.sp (linear placeholder fit, 2 MHz a
+* fine LSB: K_DCO,nominal, so the gain registers keep their reset values);
 * divider and converter = benches/behav/div_behav.sv and tdc_behav.sv (12 ps step), which share the one
 * Icarus simulation of this process with the logic wrapper (benches/behav/loop_behav_top.sv).
 * Prints: t_rel_ns (MMD release), t_lock_ns (lock flag), lock_cycles (reference cycles from release
@@ -36,7 +37,7 @@ alogic [rstd refd ckvd] [lockd oend mrd divd fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 bd4
 * before the step's end truncated the step and a DCO edge queued in it was lost (note logic-cosim-lost-edge)
 .model logic d_cosim simulation="ivlng" delay=20e-12
 + sim_args=["build/cosim/loop_behav.vvp" "+band=16" "+fine=128" "+integ=128" "+khat=4669"
-+ "+kp=5120" "+ki=154" "+nint=23" "+frac=786432" "+phiset=155648"]
++ "+nint=23" "+frac=786432" "+phiset=155648"]
 abo [lockd oend mrd divd fd7 fd6 fd5 fd4 fd3 fd2 fd1 fd0 bd4 bd3 bd2 bd1 bd0]
 + [lock out_en mmd_rst div_rt f7 f6 f5 f4 f3 f2 f1 f0 b4 b3 b2 b1 b0] bro
 .model bro dac_bridge out_low=0 out_high={vdd} t_rise=1e-12 t_fall=1e-12

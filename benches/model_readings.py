@@ -109,6 +109,17 @@ def reading(row):
     return Reading(x["lock_time_us"], x["kp"] * g, x["ki"] * g, d, d_set, lat[0]["edge"], x)
 
 
+def latency(n_int=23, frac=3 << 18, seed=1):
+    """(d, register edge) of the logic on the logic bench's plant (tests/cases/logic_plant_tt.json): the
+    latency depends on the logic alone, so the decks take it from here."""
+    with open(os.path.join(ROOT, "tests", "cases", "logic_plant_tt.json")) as f:
+        prm = json.load(f)
+    t, r = readings(prm, n_int, frac, seed)
+    if r is None:
+        raise ReadingError(f"no lock flag within {LOCK_SEARCH_US} us on the logic bench's plant: no latency read")
+    return r.d, r.edge
+
+
 def readings(plant_params, n_int, frac, seed):
     """(lock_us or None, Reading or None) for one channel."""
     row = run(plant_params, n_int, frac, seed)
