@@ -233,7 +233,7 @@ def deck_loop(text):
             raise ngrun.BenchError(f"the deck writes no +{key} and rtl/regmap.toml has no {reg} reset")
         gain[key] = code / 256 * KFINE / FREF              # Q8.8, fine LSB per UI, times K_DCO / f_ref
     try:
-        d, _ = model_readings.latency()
+        d = model_readings.latency().d
     except (model_readings.ReadingError, logic.BenchError) as e:
         raise ngrun.BenchError(f"the logic's latency: {e}")
     return gain["kp"], gain["ki"], d

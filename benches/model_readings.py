@@ -110,14 +110,14 @@ def reading(row):
 
 
 def latency(n_int=23, frac=3 << 18, seed=1):
-    """(d, register edge) of the logic on the logic bench's plant (tests/cases/logic_plant_tt.json): the
-    latency depends on the logic alone, so the decks take it from here."""
+    """The Reading of the logic on the logic bench's plant (tests/cases/logic_plant_tt.json), for its d,
+    t_reg and edge: the latency depends on the logic alone, so the decks take it from here."""
     with open(os.path.join(ROOT, "tests", "cases", "logic_plant_tt.json")) as f:
         prm = json.load(f)
     t, r = readings(prm, n_int, frac, seed)
     if r is None:
         raise ReadingError(f"no lock flag within {LOCK_SEARCH_US} us on the logic bench's plant: no latency read")
-    return r.d, r.edge
+    return r
 
 
 def readings(plant_params, n_int, frac, seed):

@@ -14,7 +14,7 @@ import tworun  # noqa: E402
 
 T_REF = 4e-9
 T_DCO = 1 / 5.9375e9
-A, B, D = 0.16, 0.0048, 0.9
+A, B, D = 0.144, 0.0045, 1.4
 
 
 #---- divider count -------------------------------------------------------------
@@ -79,10 +79,32 @@ def test_count_two_edges_near_one_ref():
 #---- response to the offset ----------------------------------------------------
 
 def test_model_response_first_steps():
-    resp = tworun.model_response(3, A, B, D)
-    assert resp[0] == pytest.approx(1.0)
-    assert resp[1] == pytest.approx(1 - (1 - D) * (A + B))
-    assert resp[2] < resp[1]
+    # d = 1.4: the close's own word acts 0.6 of the way into the second cycle
+    resp = tworun.model_response(4, A, B, D)
+    assert resp[0] == pytest.approx(1.0) and resp[1] == pytest.approx(1.0)
+    assert resp[2] == pytest.approx(1 - 0.6 * (A + B))
+    assert resp[3] < resp[2]
+    old = tworun.model_response(3, 0.16, 0.0048, 0.9)
+    assert old[1] == pytest.approx(1 - 0.1 * (0.16 + 0.0048))
+
+
+#---- the fine word's register edge in the deck ---------------------------------
+
+def test_register_edge_on_ckl_rising_takes_the_deck_duty():
+    ref_r = [k * T_REF for k in range(20)]
+    ref_f = [t + 0.46 * T_REF for t in ref_r]
+    fit = {"t_reg": 1.5000061, "edge": "ckl rising"}
+    assert tworun.register_edge(fit, ref_r, ref_f, T_REF) == pytest.approx(1.46)
+
+
+def test_register_edge_on_ckl_falling_is_whole():
+    fit = {"t_reg": 0.99999, "edge": "ckl falling"}
+    assert tworun.register_edge(fit, [], [], T_REF) == 1.0
+
+
+def test_register_edge_needs_the_ref_edges():
+    with pytest.raises(ngrun.BenchError):
+        tworun.register_edge({"t_reg": 1.5, "edge": "ckl rising"}, [0.0, T_REF], [0.5 * T_REF], T_REF)
 
 
 def samples_for(s_off, c, n_open=4, closed=10, gain=1.0, sign=1.0):

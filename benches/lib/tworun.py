@@ -21,7 +21,9 @@ Checks on the transistor run, from the deck's waveforms and the logic's trace:
   response  psi_k = (ref -> div_rt interval - phi_set)/T_DCO - eps_acc (the logic's eps_d2), the
             physical phase; c = mean(phi - psi) over the open and closed cycles is the converter's own
             offset, so the loop settles at psi = -c; from the offset S = psi + c at the close, L(z) predicts
-            psi_k = -c + S resp_k (benches/behav/loop_lz.py, with the gains and the measured latency);
+            psi_k = -c + S resp_k (benches/behav/loop_lz.py, with the gains and the measured latency:
+            the fine word's register edge read on the logic (benches/model_readings.py), placed at the
+            deck's own ref falling edge when it is ckl rising, less the mean ref -> div_rt interval);
             resp_err_pct = max |psi_k - prediction| / |S| over the closed cycles, at most 20 %
   offset    0.15 <= |S| <= 0.5 UI (about 0.3 UI asked; below 0.5 UI the LMS and integrator run)
 """
@@ -448,7 +450,7 @@ def assess(tdir, vdd, fit, crossings, read_wrdata):
         iv = e - tr
         intervals.append(iv)
         samples.append((r[1], iv / t_dco - phiset_ui - r[7]))
-    d_meas = 1.0 - sum(intervals[n_open:]) / CLOSED / t_ref
+    d_meas = register_edge(fit, ref_r, crossings(t, ref, h, rising=False), t_ref) - sum(intervals[n_open:]) / CLOSED / t_ref
     a = fit["kp"] / 256.0 * dco_fit(fit)["kfine"] / fit["f_ref"]
     b = fit["ki"] / 256.0 * dco_fit(fit)["kfine"] / fit["f_ref"]
     rc = response_check(samples, n_open, a, b, d_meas)
@@ -457,6 +459,19 @@ def assess(tdir, vdd, fit, crossings, read_wrdata):
                "t_close": rows[i0][0] - t_ref, "i_close": i0, "t_rel": rel[0]})
     rc["locked"] = n_err == 0 and rc["resp_ok"] and rc["offset_ok"]
     return rc, rows, cols
+
+
+def register_edge(fit, ref_r, ref_f, t_ref):
+    """The fine word's register edge after the ref rising edge, cycles, in this deck: the logic's whole
+    cycles (fit["t_reg"], "edge"), and on ckl rising the deck's mean ref high time."""
+    whole = math.floor(fit["t_reg"] + 1e-9)
+    if fit["edge"] == "ckl falling":
+        return float(round(fit["t_reg"]))
+    highs = [min((f for f in ref_f if f > r), default=None) for r in ref_r[:-1]]
+    highs = [f - r for f, r in zip(highs, ref_r) if f is not None and f - r < t_ref]
+    if len(highs) < CLOSED:
+        raise ngrun.BenchError(f"ref: {len(highs)} high times read, {CLOSED} needed for the register edge")
+    return whole + sum(highs) / len(highs) / t_ref
 
 
 def print_trim(trim, read):
@@ -513,7 +528,18 @@ def fit_point(work, vdd, cost):
            "fine0": fine0, "kdco": kdco, "f_codes": fk, "nint": loop.N_INT, "frac": loop.q(loop.FRAC, 20),
            "phiset": loop.q(loop.PHI_SET_S * loop.F_CH, 16), "f_ch": loop.F_CH, "f_ref": loop.F_REF}
     fit["kp"], fit["ki"] = loop_lz.gains_q88(dco_fit(fit)["kfine"])
+    fit["t_reg"], fit["edge"] = logic_latency()
     return fit
+
+
+def logic_latency():
+    """The fine word's register edge after the ref edge (cycles) and its clock edge, read on the logic."""
+    import model_readings
+    try:
+        r = model_readings.latency()
+    except Exception as e:
+        raise ngrun.BenchError(f"the logic's latency: {e}")
+    return r.t_reg, r.edge
 
 
 def run(work, vdd, extra, cost):
