@@ -134,9 +134,14 @@ def logic_runs(raw, chans):
     return out, reads, None
 
 
-def reading_lines(chans):
-    """Comment lines: the latency and loop gain read on the logic at each channel."""
+def reading_lines(chans, f_ref):
+    """Comment lines: the design point, then the latency and loop gain read on the logic at each channel."""
     out = []
+    for gear, g in (("normal", 1), ("acquisition", 2)):
+        bw, pk = loop.bandwidth_peaking(f_ref, g * loop.A, g * loop.B, loop.D)
+        pm = loop.phase_margin(f_ref, g * loop.A, g * loop.B, loop.D)
+        out.append(f"# design, {gear} gains: a = {g * loop.A:.4f}, b = {g * loop.B:.6f}, d = {loop.D}: "
+                   f"{bw / 1e6:.2f} MHz, {pk:.2f} dB, {pm:.1f} deg")
     for r in chans:
         g = r["channel"].reading
         if g is None:
@@ -198,7 +203,7 @@ def main(argv):
                   f"(measured, the header alone), settling over an assumed {FILTER_TAU_S * 1e6:g} us (Rfl Cfl at tt); "
                   f"the bias settles after each trim step of the pick over an assumed {plant.TRIM_TAU_S * 1e9:g} ns "
                   f"(the bypassed replica node at tt)")
-        for line in reading_lines(chans):
+        for line in reading_lines(chans, p["f_ref_hz"]):
             print(line)
         for line in trim_lines(raw, [r["channel"] for r in chans]):
             print(line)
