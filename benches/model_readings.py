@@ -5,9 +5,10 @@
 #   python3 benches/model_readings.py [N_INT FRAC]   prints one channel's readings (plant: tests/cases)
 #
 # The loop gain the model runs on is the logic's, against the plant's truth:
-#   a = Kp g_dco (k_hat / k_true) K_DCO / f_ref,     b = Ki g_dco (k_hat / k_true) K_DCO / f_ref
-# with Kp, Ki, k_hat and g_dco read from the registers, k_true = step N f_ref and K_DCO the plant's slope
-# at the lock code. d is the latency read on the fine port, from the divider edge to the fine word.
+#   a = Kp g_dco (k_hat / k_true) K_DCO / f_ref      Kp, g_dco and k_hat read from the registers
+#   b = (dI+ - dI-) / (2 S) K_DCO / f_ref             dI: the integrator's step for a bump of S UI
+# with k_true = step N f_ref and K_DCO the plant's slope at the lock code. d is the latency read on the
+# fine port, from the mean divider edge to the fine word.
 import json
 import os
 import sys
@@ -43,8 +44,9 @@ class Reading:
 
     @property
     def gains_run(self):
-        """Kp and Ki as the loop runs them (the registers times g_dco), fine LSB per UI."""
-        return self.raw["kp"] * self.raw["g_dco"], self.raw["ki"] * self.raw["g_dco"]
+        """Kp and Ki as the loop runs them on the logic's phi, fine LSB per UI: a and b less K_DCO and k_hat."""
+        s = self.raw["kdco_hz"] / self.raw["f_ref_hz"] * self.raw["k_hat"] / self.raw["k_true"]
+        return self.a / s, self.b / s
 
     @property
     def kp_step_ratio(self):
@@ -105,8 +107,13 @@ def reading(row):
         raise ReadingError(f"the two bumps disagree: {lat}")
     d = sum(ds) / 2
     d_set = (d - DUTY_SPREAD, d, d + DUTY_SPREAD) if lat[0]["edge"] == "ckl rising" else (d,)
-    g = x["g_dco"] * x["k_hat"] / x["k_true"] * x["kdco_hz"] / x["f_ref_hz"]
-    return Reading(x["lock_time_us"], x["kp"] * g, x["ki"] * g, d, d_set, lat[0]["edge"], x)
+    kd = x["kdco_hz"] / x["f_ref_hz"]
+    a = x["kp"] * x["g_dco"] * x["k_hat"] / x["k_true"] * kd
+    b = (lat[0]["integ_step_lsb"] - lat[1]["integ_step_lsb"]) / (2 * x["bump_ui"]) * kd
+    if not 0 < b < a:
+        raise ReadingError(f"integrator steps {lat[0]['integ_step_lsb']:.4f} and {lat[1]['integ_step_lsb']:.4f} "
+                           f"LSB give b = {b:.6f} against a = {a:.5f}")
+    return Reading(x["lock_time_us"], a, b, d, d_set, lat[0]["edge"], x)
 
 
 def latency(n_int=23, frac=3 << 18, seed=1):
@@ -134,5 +141,6 @@ if __name__ == "__main__":
     t, r = readings(prm, n_int, frac, 1)
     print(f"lock_us = {t}")
     if r is not None:
-        print(f"a = {r.a:.5f}, b = {r.b:.6f}, d = {r.d:.4f} ({r.edge}), bump step ratio {r.kp_step_ratio:.3f}")
+        print(f"a = {r.a:.5f}, b = {r.b:.6f} (a/b {r.a / r.b:.2f}), d = {r.d:.4f} ({r.edge}), "
+              f"bump step ratio {r.kp_step_ratio:.3f}")
         print(json.dumps({k: v for k, v in r.raw.items()}, indent=1))

@@ -2,11 +2,12 @@
 # model_readings_tb.py  Lock time, gain readings and latency on the logic
 #-------------------------------------------------------------------------------
 # One cocotb case around conrill_core and the cycle plant (the logic bench's harness): reset to lock
-# flag, then the logic's own k_hat, g_dco and gain registers with the plant's true values, then the
-# latency from the converter word to the fine word, read on the fine port after two one-cycle bumps of
-# the converter's interval (+BUMP_UI, then -BUMP_UI). The latency counts from the mean divider edge,
-# phi_set after the ref edge (the edge itself moves with eps_acc, which phi removes). benches/model_readings.py
-# runs it for the model.
+# flag, then the logic's own k_hat, g_dco and Kp registers with the plant's true values, then two
+# one-cycle bumps of the converter's interval (+BUMP_UI, then -BUMP_UI):
+#   latency   the fine port's step, from the mean divider edge (phi_set after the ref edge; the edge
+#             itself moves with eps_acc, which phi removes)
+#   Ki        the integrator's step over the same register edge (INTEG), half the difference of the two
+# benches/model_readings.py runs it for the model.
 import json
 import os
 import re
@@ -21,7 +22,8 @@ import regmap  # noqa: E402
 import test_logic as tl  # noqa: E402
 
 SETTLE = 256              # cycles after the lock flag before the readings (LMS and integrator)
-BUMP_UI = 0.75            # converter bump, output periods: about 13 LSB of proportional step at Kp 18
+BUMP_UI = 1.5             # converter bump, output periods: about 27 LSB of proportional step at Kp 18,
+                          # 0.84 LSB of integrator step at Ki = Kp/32 against about 0.03 of noise
 BUMP_GAP = 64             # cycles between the two bumps
 WATCH = 4                 # cycles after a bump searched for the fine word's answer
 
@@ -89,11 +91,15 @@ async def case_readings(dut):
     lat = []
     for sign in (1, -1):
         await h.run(BUMP_GAP)
-        t0 = h.t_next + sim_s() - h.now        # the harness's clock runs behind the simulator's after reads
+        integ = [await field(h, regs, "INTEG", signed=True)]
         k0 = len(seen)
         pl.bump_s = sign * BUMP_UI / f_out
-        await h.step()
-        await h.run(WATCH)
+        starts = []                            # each step's ref edge in simulator time: a register read
+        for _ in range(WATCH + 1):             # runs past the harness's next edge, which then comes at once
+            starts.append(sim_s() + max(h.t_next - h.now, 0.0))
+            await h.step()
+            integ.append(await field(h, regs, "INTEG", signed=True))
+        t0 = starts[0]
         after = [s for s in seen[k0:] if s[0] > t0]
         prev = seen[k0 - 1][1] if k0 else None
         hit = None
@@ -105,8 +111,11 @@ async def case_readings(dut):
         c.check(f"fine word answers the {'+' if sign > 0 else '-'}{BUMP_UI} UI bump within {WATCH} cycles",
                 hit is not None, f"expected step {sign * jump:+.1f} LSB; changes {[(round((t - t0) * 1e9, 3), v) for t, v, _ in after]}")
         if hit is not None:
-            lat.append({"d": (hit[0] - t0) / h.T - out["phi_set_cycles"], "edge": "ckl rising" if hit[2] else "ckl falling",
-                        "step_lsb": hit[1], "expected_lsb": sign * jump, "interval_s": pl.last_interval})
+            j = max(i for i, s in enumerate(starts) if s <= hit[0])   # the step whose edge took the bump
+            lat.append({"d": j + (hit[0] - starts[j]) / h.T - out["phi_set_cycles"], "edge": "ckl rising" if hit[2] else "ckl falling",
+                        "step_lsb": hit[1], "expected_lsb": sign * jump, "interval_s": pl.last_interval,
+                        "integ_step_lsb": integ[j + 1] - integ[j]})
     mon.cancel()
     out["latency"] = lat
+    out["bump_ui"] = BUMP_UI
     c.done(out)
