@@ -49,11 +49,13 @@ import ngrun  # noqa: E402
 
 # The fixed list of initial DCO phases (degrees of one DCO period): 16 evenly spaced starts (review R1).
 PHASES = [22.5 * k for k in range(16)]
-TSTOP_US = 0.6          # run length: 24 ns of reset and hold, then 144 reference cycles
+TSTOP_US = 0.9          # run length: 24 ns of reset and hold, then 219 reference cycles. The preset
+# start closes the loop after the gain unit's first round (68 cycles from the commit), so the flag comes
+# near 580 ns from reset, whether the MMD is released before that round ends or after it
 BUDGET_CYCLES = 120     # lock within this many reference cycles of the MMD's release
 OFF_FREQ = [(90.0, 98), (270.0, 158)]   # (phase, fine preset): one band step (60 MHz) low and high
 OFF_BUDGET = 200        # cycles, for the starts one band step off
-OFF_TSTOP_US = 1.0
+OFF_TSTOP_US = 1.4
 MEAN16_MAX = 0.1        # UI: the lock flag's own criterion, held after the flag
 PHI_RMS_MAX = 0.15      # UI. Locked phi carries the converter's shaped error (0.71 step rms = 0.05 UI)
 # and the fine word's dither; eps_acc cancelled one cycle off (z^-1) gave 0.82 UI and none at all
@@ -63,11 +65,11 @@ WANT = ("t_rel_ns", "fine_end")
 
 # Supply-step case (doc/notes/logic-supply-step.md): in lock at N = 23.75 the DCO's supply falls from
 # 0.695 to 0.665 V in 2 ns; the DCO's push, 0.011/0.030 /V, makes it a -1.1 % frequency step (0.26 UI a
-# reference cycle). Step at 400 ns (the lock flag rises near 260 ns), then 225 reference cycles.
+# reference cycle). Step at 800 ns (the lock flag rises near 580 ns), then 225 reference cycles.
 SUPPLY_V = (0.695, 0.665)
 SUPPLY_PUSH = 0.011 / 0.030       # 1/V
-SUPPLY_T_NS = 400.0
-SUPPLY_TSTOP_US = 1.3
+SUPPLY_T_NS = 800.0
+SUPPLY_TSTOP_US = 1.7
 SUPPLY_PHASE = 90.0
 RECOVER_MAX = 200                 # cycles
 
@@ -239,7 +241,7 @@ def deck_loop(text):
     return gain["kp"], gain["ki"], d
 
 
-def run_step(phase_deg=90.0, step_ps=337, step_cycle=110, n=40, tstop_us=0.8):
+def run_step(phase_deg=90.0, step_ps=337, step_cycle=200, n=40, tstop_us=1.1):
     """Reference phase step (later by step_ps, applied at ref edge step_cycle, well after lock): the
     measured phi after the step, over the step, against L(z)'s step_error (benches/behav/loop_lz.py) at
     the deck's gains and the latency read on the logic.

@@ -185,7 +185,8 @@ def test_state_round_trip(tmp_path):
     log = tworun.read_statelog(p)
     assert log == [(123456.5, fields)]
     s = tworun.state_summary(fields)
-    assert s["band"] == -5 and s["phi_ui"] == fields[37] / 65536.0
+    assert s["band"] == -5 and s["phi_ui"] == fields[29] / 65536.0 and s["lock"] == fields[17]
+    assert s["integ_lsb"] == fields[2] / 8192.0 and s["khat"] == fields[3] / 2.0 ** 24
 
 
 def test_state_wrong_length(tmp_path):
@@ -193,9 +194,9 @@ def test_state_wrong_length(tmp_path):
         tworun.write_state(str(tmp_path / "s.txt"), 0.0, [1] * (tworun.STATE_FIELDS - 1))
 
 
-@pytest.mark.parametrize("bad", ["1.0 " + " ".join(["1"] * 37) + "\n",
-                                 "1.0 " + " ".join(["1"] * 37) + " x\n",
-                                 "1.0 " + " ".join(["1"] * 37) + " 1.5\n"])
+@pytest.mark.parametrize("bad", ["1.0 " + " ".join(["1"] * 29) + "\n",
+                                 "1.0 " + " ".join(["1"] * 29) + " x\n",
+                                 "1.0 " + " ".join(["1"] * 29) + " 1.5\n"])
 def test_statelog_garbled(tmp_path, bad):
     p = tmp_path / "s.txt"
     p.write_text(bad)
@@ -216,7 +217,7 @@ def test_statelog_missing_or_empty(tmp_path):
 
 def test_tracex_known(tmp_path):
     p = tmp_path / "t.txt"
-    p.write_text("4002.000 0.125000 45 0 101 1 24 524288 3650\n")
+    p.write_text("4002.000 0.125000 45 0 101 1 24 8192 3650\n")          # eps_d2 Q.14
     assert tworun.read_tracex(str(p)) == [(4002e-12, 0.125, 45, 0, 101, 1, 24, 0.5, 3650)]
 
 

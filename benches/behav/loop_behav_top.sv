@@ -60,6 +60,6 @@ module loop_behav_top (
     always @(negedge ckl) if (fd != 0)         // ref rising: phi as the PI uses it
         $fdisplay(fd, "%0.3f %0.6f %0d %0.6f %0d %0d %0d %0.3f %0d %0d", $realtime,
                   $itor(u_logic.u_core.phi) / 65536.0, u_logic.u_core.y,
-                  $itor(u_logic.u_core.eps_d2) / 1048576.0, ldout[12:5], ldout[22], u_logic.u_core.closed,
+                  $itor(u_logic.u_core.eps_d2) / 16384.0, ldout[12:5], ldout[22], u_logic.u_core.closed,
                   u_tdc.t_last, ldout[17:13], u_div.dco_gaps);
 endmodule

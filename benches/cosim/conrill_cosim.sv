@@ -133,24 +133,29 @@ module conrill_cosim (
                   u_core.y, u_core.sat, fine, lock, r_out, u_core.eps_d2, u_core.k_hat);
 
     // ---- state log and state load (two-run lock form) ------------------------------------------
-    // STATE_FIELDS: band fine integ lms_acc k_pre g_dco acc1 acc2 c2_d r eps_acc eps_d1 eps_d2
-    //               lock good_cnt fill sum abs_sum abs_n bad_wins end_cnt win[0..15] phi
+    // STATE_FIELDS: band fine integ(Q8.13) lms_acc(Q0.24) k_pre g_dco acc1 acc2 c2_d r eps_acc eps_d1
+    //               eps_d2 gain.phi_set gain.k gain.gain gain.k_phi lock good_cnt fill part h0 h1 h2
+    //               abs_sum n bad_wins end_cnt good phi
+    // The gain unit's products are loaded with the state and recomputed from it in its next rounds.
     int fs = 0;
     initial if ($test$plusargs("logstate")) fs = $fopen("cosim_statelog.txt", "w");
     always @(posedge ckl) if (fs != 0) begin
         #1;
         $fwrite(fs, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime,
-                u_core.band, u_core.fine, u_core.integ, u_core.u_lms.acc, u_core.u_lms.k_pre,
+                u_core.band, u_core.fine, u_core.u_pi.integ, u_core.u_lms.acc, u_core.u_lms.k_pre,
                 u_core.g_dco, u_core.u_mash.acc1, u_core.u_mash.acc2, u_core.u_mash.c2_d,
                 u_core.u_mash.r, u_core.u_mash.eps_acc, u_core.eps_d1, u_core.eps_d2);
-        $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.lock, u_core.u_lock.good_cnt,
-                u_core.u_lock.fill, u_core.u_lock.sum, u_core.u_lock.abs_sum, u_core.u_lock.abs_n,
-                u_core.u_lock.bad_wins, u_core.u_lock.end_cnt);
-        for (int i = 0; i < 16; i++) $fwrite(fs, " %0d", u_core.u_lock.win[i]);
+        $fwrite(fs, " %0d %0d %0d %0d", u_core.u_gain.phi_set, u_core.u_gain.k, u_core.u_gain.gain,
+                u_core.u_gain.k_phi);
+        $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.lock,
+                u_core.u_lock.good_cnt, u_core.u_lock.fill, u_core.u_lock.part, u_core.u_lock.h0,
+                u_core.u_lock.h1, u_core.u_lock.h2, u_core.u_lock.abs_sum, u_core.u_lock.n,
+                u_core.u_lock.bad_wins, u_core.u_lock.end_cnt, u_core.u_lock.good);
         $fwrite(fs, " %0d\n", u_core.phi);
     end
 
-    longint sv[46];
+    localparam int NSTATE = 30;                    // fields after the time stamp
+    longint sv[NSTATE];
     int     target_q16 = 19661, kdcoui_q16 = 467, ncl = 0;
     int     dphi, dr, rem, dfine, fnew;
 
@@ -162,10 +167,10 @@ module conrill_cosim (
             $display("conrill_cosim: +loadstate given but cosim_state.txt is missing"); $fatal(1);
         end
         n = $fscanf(fd_s, "%f", t_s);
-        for (int i = 0; i < 38; i++) n += $fscanf(fd_s, "%d", sv[i]);
+        for (int i = 0; i < NSTATE; i++) n += $fscanf(fd_s, "%d", sv[i]);
         $fclose(fd_s);
-        if (n != 39) begin
-            $display("conrill_cosim: cosim_state.txt has %0d fields, 39 expected", n); $fatal(1);
+        if (n != NSTATE + 1) begin
+            $display("conrill_cosim: cosim_state.txt has %0d fields, %0d expected", n, NSTATE + 1); $fatal(1);
         end
         void'($value$plusargs("target=%d", target_q16));
         void'($value$plusargs("kdcoui=%d", kdcoui_q16));
@@ -188,8 +193,11 @@ module conrill_cosim (
                 u_core.u_seq.fine_open = 8'(sv[1]);  u_core.u_seq.integ_open = 8'(sv[1]);
                 u_core.u_seq.g_dco = 16'(sv[5]);     u_core.u_seq.acq_gear = 1'b0;
                 u_core.u_seq.closed = 1'b0;          u_core.u_seq.mmd_rst = 1'b1;
-                u_core.u_lms.acc = 36'(sv[3]);       u_core.u_lms.k_pre = 16'(sv[4]);
+                u_core.u_lms.acc = 23'(sv[3]);       u_core.u_lms.k_pre = 14'(sv[4]);
                 u_core.band = 5'(sv[0]);             u_core.u_pi.fine = 8'(sv[1]);
+                u_core.g_prev = 16'(sv[5]);          u_core.u_gain.ok = 1'b1;
+                u_core.u_gain.phi_set = 24'(sv[13]); u_core.u_gain.k = 19'(sv[14]);
+                u_core.u_gain.gain = 16'(sv[15]);    u_core.u_gain.k_phi = 24'(sv[16]);
                 u_core.u_regs.pre_trim = 3'(trim_set); u_core.u_band.trim = 3'(trim_set);
     end
 
@@ -204,7 +212,7 @@ module conrill_cosim (
                 u_core.u_mash.acc1 = 20'(sv[6]);  u_core.u_mash.acc2 = 20'(sv[7]);
                 u_core.u_mash.c2_d = 1'(sv[8]);   u_core.u_mash.r = 5'(sv[9]);
                 u_core.u_mash.eps_acc = 21'(sv[10]);
-                u_core.eps_d1 = 21'(sv[11]);      u_core.eps_d2 = 21'(sv[12]);
+                u_core.eps_d1 = 16'(sv[11]);      u_core.eps_d2 = 16'(sv[12]);
             end
             3: begin
                 u_core.u_seq.st = u_core.u_seq.FAULT;
@@ -232,12 +240,13 @@ module conrill_cosim (
             10: begin
                 u_core.u_seq.st = u_core.u_seq.TRACK; u_core.u_seq.closed = 1'b1;
                 u_core.u_seq.rf_cnt = '0;             u_core.u_seq.cool = '0;
-                u_core.pull_in = 1'b0;                u_core.u_pi.integ = 25'(sv[2]);
-                u_core.u_lock.lock = 1'(sv[13]);      u_core.u_lock.good_cnt = 6'(sv[14]);
-                u_core.u_lock.fill = 5'(sv[15]);      u_core.u_lock.sum = 22'(sv[16]);
-                u_core.u_lock.abs_sum = 22'(sv[17]);  u_core.u_lock.abs_n = 4'(sv[18]);
-                u_core.u_lock.bad_wins = 3'(sv[19]);  u_core.u_lock.end_cnt = 7'(sv[20]);
-                for (int i = 0; i < 16; i++) u_core.u_lock.win[i] = 16'(sv[21 + i]);
+                u_core.pull_in = 1'b0;                u_core.u_pi.integ = 21'(sv[2]);
+                u_core.u_lock.lock = 1'(sv[17]);      u_core.u_lock.good_cnt = 4'(sv[18]);
+                u_core.u_lock.fill = 2'(sv[19]);      u_core.u_lock.part = 14'(sv[20]);
+                u_core.u_lock.h0 = 14'(sv[21]);       u_core.u_lock.h1 = 14'(sv[22]);
+                u_core.u_lock.h2 = 14'(sv[23]);       u_core.u_lock.abs_sum = 16'(sv[24]);
+                u_core.u_lock.n = 4'(sv[25]);         u_core.u_lock.bad_wins = 3'(sv[26]);
+                u_core.u_lock.end_cnt = 7'(sv[27]);   u_core.u_lock.good = 1'(sv[28]);
             end
             default: ;
         endcase

@@ -56,9 +56,9 @@ T_RSTN = 0.2e-9                        # logic reset released, state loaded
 RETRY_STEP = 50 / 56                   # largest step of the one rerun after 'timestep too small' (T_DCO/56)
 
 #---- settling run --------------------------------------------------------------
-SETTLE_TSTOP = 0.7e-6                  # preset start: release near 58 ns, flag within 120 cycles
+SETTLE_TSTOP = 1.0e-6                  # preset start: flag near 580 ns (the gain unit's first round first)
 SETTLE_PHASE = 90.0                    # behavioural DCO start phase, degrees
-STATE_FIELDS = 38                      # after the time stamp (conrill_cosim.sv, STATE_FIELDS)
+STATE_FIELDS = 30                      # after the time stamp (conrill_cosim.sv, STATE_FIELDS)
 
 TRACEX = "cosim_tracex.txt"
 STATELOG = "cosim_statelog.txt"
@@ -98,11 +98,11 @@ def write_state(path, t_ps, fields):
 
 def state_summary(fields):
     """The named parts of a state line (conrill_cosim.sv, STATE_FIELDS)."""
-    return {"band": fields[0], "fine": fields[1], "integ_lsb": fields[2] / 65536.0,
-            "khat": fields[3] / 2.0 ** 32, "khat_pre": fields[4], "g_dco": fields[5] / 4096.0,
+    return {"band": fields[0], "fine": fields[1], "integ_lsb": fields[2] / 8192.0,
+            "khat": fields[3] / 2.0 ** 24, "khat_pre": fields[4], "g_dco": fields[5] / 4096.0,
             "acc1": fields[6], "acc2": fields[7], "c2_d": fields[8], "r": fields[9],
-            "eps_acc": fields[10], "eps_d1": fields[11], "eps_d2": fields[12], "lock": fields[13],
-            "phi_ui": fields[37] / 65536.0}
+            "eps_acc": fields[10], "eps_d1": fields[11], "eps_d2": fields[12], "gain": fields[15] / 4096.0,
+            "lock": fields[17], "phi_ui": fields[29] / 65536.0}
 
 
 #---- trace of the transistor run -----------------------------------------------
@@ -118,7 +118,7 @@ def read_tracex(path):
             if len(f) != 9:
                 raise ValueError
             rows.append((float(f[0]) * 1e-12, float(f[1]), int(f[2]), int(f[3]), int(f[4]), int(f[5]),
-                         int(f[6]), int(f[7]) / 2.0 ** 20, int(f[8])))
+                         int(f[6]), int(f[7]) / 2.0 ** 14, int(f[8])))
         except ValueError:
             raise ngrun.BenchError(f"{path}: unparsed trace line: {line.strip()}") from None
     if not rows:
@@ -266,7 +266,7 @@ def settle(work, fit, cost):
         raise ngrun.BenchError("settling run: no lock flag within the run")
     log = read_statelog(os.path.join(sdir, STATELOG))
     t_ps, fields = log[-1]
-    if fields[13] != 1:
+    if fields[17] != 1:
         raise ngrun.BenchError("settling run: the lock flag is low at the end of the run")
     rows = []
     for line in open(os.path.join(sdir, "loop_trace.txt")):
