@@ -18,8 +18,8 @@ corner and wire load, from the project's root. Three plain ngspice decks in $SIG
    f_ch, preset into the logic.
 2. dco: the DCO alone: bands 16 to 31 at code 128 pick the band; then the start code is held from
    power-up and timed once settled, and 16 codes above it after the step's tail (doc/notes/lock-dco-fit.md).
-   The fine word for the channel and K_DCO, which sets Kp and Ki (benches/behav/loop_lz.py), come from
-   those two codes; the integrator starts at that fine word.
+   The fine word for the channel and K_DCO, which sets Kp (benches/behav/loop_lz.py; the logic's Ki is
+   Kp/32), come from those two codes; the integrator starts at that fine word.
 3. loop: analog/conrill_analog.sp with the logic (rtl/, d_cosim and Icarus), a 0.3 Vpp sine on the pad,
    0.5 pF on the clock output, the DCO enabled at a seeded random instant. It runs until the lock flag has
    held for the power window (W = 16 reference cycles, 64 ns: the lock detector's own window, about
@@ -364,10 +364,10 @@ def dco_run(work, vdd, cost, trim, f_centre_ghz):
 #---- step 3: the loop ----------------------------------------------------------
 
 def loop_deck(vdd, band, fine0, kdco, khat, t_en, vvp, filter_ic, trim):
-    kp, ki = loop_lz.gains_q88(kdco)
+    kp = loop_lz.gains_q88(kdco)[0]
     phiset = q(PHI_SET_S * F_CH, 16)
     args = [vvp, f"+band={band}", f"+fine={fine0}", f"+integ={fine0}", f"+khat={khat}", f"+kp={kp}",
-            f"+ki={ki}", f"+nint={N_INT}", f"+frac={q(FRAC, 20)}", f"+phiset={phiset}", f"+trim={trim}",
+            f"+nint={N_INT}", f"+frac={q(FRAC, 20)}", f"+phiset={phiset}", f"+trim={trim}",
             "+trace"]
     sim_args = " ".join(f'"{a}"' for a in args)
     h = vdd / 2

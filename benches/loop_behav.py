@@ -218,27 +218,25 @@ def judge(r, budget):
 
 
 def deck_loop(text):
-    """a, b and d of the deck's loop as the logic runs it: the gain registers the deck writes (the
-    register map's reset values where it writes none) on the placeholder DCO's K_DCO, k_hat preset
-    exact, and the latency read on the logic (benches/model_readings.py)."""
+    """a, b and d of the deck's loop as the logic runs it: a from the KP register the deck writes (the
+    register map's reset value where it writes none) on the placeholder DCO's K_DCO, k_hat preset exact;
+    Ki/Kp and the latency read on the logic (benches/model_readings.py)."""
     import model_readings
     sys.path.insert(0, os.path.join(ROOT, "sw"))
     import regmap
     resets = {r["name"]: regmap.reset_word(r) for r in regmap.load()["reg"]}
-    gain = {}
-    for key, reg in (("kp", "KP"), ("ki", "KI")):
-        m = re.findall(rf'"\+{key}=(\d+)"', text)
-        if len(m) > 1:
-            raise ngrun.BenchError(f"the deck writes +{key} {len(m)} times")
-        code = int(m[0]) if m else resets.get(reg)
-        if code is None:
-            raise ngrun.BenchError(f"the deck writes no +{key} and rtl/regmap.toml has no {reg} reset")
-        gain[key] = code / 256 * KFINE / FREF              # Q8.8, fine LSB per UI, times K_DCO / f_ref
+    m = re.findall(r'"\+kp=(\d+)"', text)
+    if len(m) > 1:
+        raise ngrun.BenchError(f"the deck writes +kp {len(m)} times")
+    code = int(m[0]) if m else resets.get("KP")
+    if code is None:
+        raise ngrun.BenchError("the deck writes no +kp and rtl/regmap.toml has no KP reset")
+    a = code / 256 * KFINE / FREF                         # Q8.8, fine LSB per UI, times K_DCO / f_ref
     try:
-        d = model_readings.latency().d
+        r = model_readings.latency()
     except (model_readings.ReadingError, logic.BenchError) as e:
         raise ngrun.BenchError(f"the logic's latency: {e}")
-    return gain["kp"], gain["ki"], d
+    return a, a * r.b / r.a, r.d
 
 
 def run_step(phase_deg=90.0, step_ps=337, step_cycle=200, n=40, tstop_us=1.1):

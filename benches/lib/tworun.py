@@ -203,7 +203,7 @@ def settle_deck(fit, vvp):
     kband = 0.06
     f0g = lm["f128"] / 1e9 - kband * (fit["band"] - 16)
     args = [vvp, f"+band={fit['band']}", f"+fine={fit['fine0']}", f"+integ={fit['fine0']}",
-            f"+khat={fit['khat']}", f"+kp={fit['kp']}", f"+ki={fit['ki']}", f"+nint={fit['nint']}",
+            f"+khat={fit['khat']}", f"+kp={fit['kp']}", f"+nint={fit['nint']}",
             f"+frac={fit['frac']}", f"+phiset={fit['phiset']}",
             f"+tdcstep={int(round(fit['step_s'] * 1e15))}", "+trace", "+logstate"]
     sim_args = " ".join(f'"{a}"' for a in args)
@@ -339,7 +339,7 @@ def loop_core(vdd, sim_args, filter_ic, trim):
 def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol, filter_ic):
     kdcoui = q16(dco_fit(fit)["kfine"] / fit["f_ref"])
     args = [vvp, f"+nint={fit['nint']}", f"+frac={fit['frac']}", f"+phiset={fit['phiset']}",
-            f"+kp={fit['kp']}", f"+ki={fit['ki']}", "+loadstate", f"+trim={fit['trim']}", "+xtrace",
+            f"+kp={fit['kp']}", "+loadstate", f"+trim={fit['trim']}", "+xtrace",
             f"+target={q16(TARGET_UI)}",
             f"+kdcoui={kdcoui}"]
     sim_args = " ".join(f'"{a}"' for a in args)
@@ -452,7 +452,7 @@ def assess(tdir, vdd, fit, crossings, read_wrdata):
         samples.append((r[1], iv / t_dco - phiset_ui - r[7]))
     d_meas = register_edge(fit, ref_r, crossings(t, ref, h, rising=False), t_ref) - sum(intervals[n_open:]) / CLOSED / t_ref
     a = fit["kp"] / 256.0 * dco_fit(fit)["kfine"] / fit["f_ref"]
-    b = fit["ki"] / 256.0 * dco_fit(fit)["kfine"] / fit["f_ref"]
+    b = a * fit["ki_ratio"]
     rc = response_check(samples, n_open, a, b, d_meas)
     rc.update({"count_intervals": n_cnt, "count_errors": n_err, "count_detail": detail,
                "latency_cycles": d_meas, "a": a, "b": b, "samples": samples,
@@ -527,19 +527,20 @@ def fit_point(work, vdd, cost):
            "trim": trim, "trim_ghz": dict(centre.f),
            "fine0": fine0, "kdco": kdco, "f_codes": fk, "nint": loop.N_INT, "frac": loop.q(loop.FRAC, 20),
            "phiset": loop.q(loop.PHI_SET_S * loop.F_CH, 16), "f_ch": loop.F_CH, "f_ref": loop.F_REF}
-    fit["kp"], fit["ki"] = loop_lz.gains_q88(dco_fit(fit)["kfine"])
-    fit["t_reg"], fit["edge"] = logic_latency()
+    fit["kp"] = loop_lz.gains_q88(dco_fit(fit)["kfine"])[0]
+    fit["t_reg"], fit["edge"], fit["ki_ratio"] = logic_latency()
     return fit
 
 
 def logic_latency():
-    """The fine word's register edge after the ref edge (cycles) and its clock edge, read on the logic."""
+    """The fine word's register edge after the ref edge (cycles), its clock edge and Ki/Kp, read on the
+    logic (Ki is Kp/32 by a shift in the logic: no register sets it)."""
     import model_readings
     try:
         r = model_readings.latency()
     except Exception as e:
         raise ngrun.BenchError(f"the logic's latency: {e}")
-    return r.t_reg, r.edge
+    return r.t_reg, r.edge, r.b / r.a
 
 
 def run(work, vdd, extra, cost):
