@@ -72,6 +72,7 @@ for each note.
 | [logic-startup.md](logic-startup.md) | logic | Logic: start-up, calibration and supervision, as built and as measured |
 | [logic-supply-step.md](logic-supply-step.md) | logic | Supply step in lock: the behavioural loop recovers with the present integrator rule |
 | [logic-trim-pick.md](logic-trim-pick.md) | logic | The range trim pick before the band search: rule, cycles, cases |
+| [loop-behav-preset-gain-round.md](loop-behav-preset-gain-round.md) | loop (behavioural) | Behavioural loop: a preset start locks 125 to 129 cycles after the MMD's release (budget 120) (open) |
 | [loop-cost.md](loop-cost.md) | loop bench | loop bench: Newton iterations, not steps, set the cost |
 | [loop-operating-point.md](loop-operating-point.md) | loop bench | loop bench: no operating point for the whole transistor loop |
 | [loop-wire2-lock.md](loop-wire2-lock.md) | loop bench | loop: no lock flag at tt with doubled wire loads |
@@ -85,6 +86,7 @@ for each note.
 | [model-fine-quantisation.md](model-fine-quantisation.md) | model | Model: the fine word's rounding costs 0.64 ps, against 0.3 ps in the jitter table |
 | [model-frac-spur.md](model-frac-spur.md) | model | Model: fractional spur at 2⁻¹⁰ near −38 dBc, against −45 dBc planned |
 | [model-known-answers.md](model-known-answers.md) | model | Model: three readings that were off until their known-answer tests |
+| [model-latency-from-rtl.md](model-latency-from-rtl.md) | model | Model: the latency and loop gain read on the logic, with the fine word on ckl rising |
 | [model-measure-dco-flicker.md](model-measure-dco-flicker.md) | model | DCO phase noise: 9 dB over the budget at 1 MHz, from the header's bias reference |
 | [model-measure-noise-op.md](model-measure-noise-op.md) | model | Model bench: operating points of the .noise decks |
 | [model-measure-push.md](model-measure-push.md) | model | Model bench: the DCO's supply push read up to 25 % low at ss_hot |
