@@ -34,6 +34,9 @@ the lock code. Bandwidth is the highest half-power crossing of H = L/(1+L). The 
 each channel, the worst of nine cases (K_DCO measured −1, 0, +1 % off, k̂ −1, 0, +1 % off), that is the
 value with the least margin to 5 and 15 MHz; peaking prints the largest of the nine.
 
+(Superseded for the loop with the fine word on ckl rising: the model now reads d, Kp·g_dco·k̂ and Ki on
+the logic itself, doc/notes/model-latency-from-rtl.md; the nine cases remain only for `--no-lock`.)
+
 ## 3 Noise and jitter
 
 Every source is turned into an output time-jitter density and integrated from 10 kHz to 100 MHz. The
