@@ -28,7 +28,7 @@
 //   ckl rising 5        phase moved to +target UI in whole UI: a one-cycle ratio offset
 //   ckl rising 7        the rest, from that edge's phi (now small, so the converter's gain error stays
 //                       small in it): a one-cycle fine offset through +kdcoui = K_DCO / f_ref in UI a
-//                       fine LSB, Q0.16; +target in UI, Q.16
+//                       fine LSB, Q0.16; +target in UI, Q.16 (the open loop's edge 8 restores the word)
 //   ckl rising 10       loop closed in TRACK with the state's integrator, LMS and lock detector
 // Every deposit is made 1 ps after the clock edge of the register's own domain, so it replaces what
 // the edge wrote.
@@ -233,10 +233,11 @@ module conrill_cosim (
                 fnew = int'(sv[1]) + dfine;
                 if (fnew < 0) fnew = 0;
                 if (fnew > 255) fnew = 255;
-                u_core.u_seq.fine_open = 8'(fnew);
+                // into the fine register itself: through fine_open it would wait for the next edge and
+                // straddle the last open sample, which the check takes for the settled offset
+                u_core.u_pi.fine = 8'(fnew);
                 $display("conrill_cosim steer: phi %0d fine %0d", u_core.phi, fnew);
             end
-            8: u_core.u_seq.fine_open = 8'(sv[1]);
             10: begin
                 u_core.u_seq.st = u_core.u_seq.TRACK; u_core.u_seq.closed = 1'b1;
                 u_core.u_seq.rf_cnt = '0;             u_core.u_seq.cool = '0;
