@@ -67,12 +67,12 @@ async def case_readings(dut):
     await h.run(SETTLE)
     regs = registers()
     n = n_int + frac / (1 << 20)
-    rd = {k: await field(h, regs, k) for k in ("KP", "KI", "KHAT", "GDCO", "KDCO_NOM", "PHI_SET",
+    rd = {k: await field(h, regs, k) for k in ("KP", "KHAT", "GDCO", "KDCO_NOM", "PHI_SET",
                                                "TUNE_BAND", "TUNE_TRIM")}
     rd["INTEG"] = await field(h, regs, "INTEG", signed=True)
     pl = h.pl
     band, code = int(rd["TUNE_BAND"]), rd["INTEG"]
-    out.update({"kp": rd["KP"], "ki": rd["KI"], "k_hat": rd["KHAT"], "g_dco": rd["GDCO"],
+    out.update({"kp": rd["KP"], "k_hat": rd["KHAT"], "g_dco": rd["GDCO"],
                 "kdco_nom_hz": rd["KDCO_NOM"] * pl.f_ref, "band": band, "code": code, "trim": int(rd["TUNE_TRIM"]),
                 "phi_set_cycles": rd["PHI_SET"], "k_true": pl.step * n * pl.f_ref, "f_ref_hz": pl.f_ref,
                 "kdco_hz": pl.freq(band, code + 0.5) - pl.freq(band, code - 0.5)})

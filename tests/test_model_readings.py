@@ -18,7 +18,7 @@ LAT = [{"d": 1.4, "edge": "ckl rising", "step_lsb": 27, "expected_lsb": 27.0, "i
         "integ_step_lsb": -0.82}]
 ROW = {"case": "model_readings",
        "checks": [["lock flag within 6.0 us of reset", True, "2.3 us"], ["bump +", True, ""], ["bump -", True, ""]],
-       "extra": {"lock_time_us": 2.3, "kp": 18.0, "ki": 0.5625, "k_hat": 0.0556, "g_dco": 1.2,
+       "extra": {"lock_time_us": 2.3, "kp": 18.0, "k_hat": 0.0556, "g_dco": 1.2,
                  "kdco_nom_hz": 2e6, "band": 15, "code": 123.0, "trim": 6, "phi_set_cycles": 0.1,
                  "k_true": 0.0552, "f_ref_hz": 250e6, "kdco_hz": 1.65e6, "latency": LAT, "bump_ui": 1.5}}
 
