@@ -57,6 +57,7 @@ for each note.
 | [lock-phase-set-gain.md](lock-phase-set-gain.md) | lock bench | Design failure: the phase set missed its target at ss_hot, wire = 2 |
 | [lock-phi-set-overflow.md](lock-phi-set-overflow.md) | lock bench | Design failure: the logic holds the interval at 63 ps, not at phi_set = 400 ps |
 | [lock-ss-hot-response.md](lock-ss-hot-response.md) | lock bench | Design failure: the response check missed at ss_hot |
+| [lock-two-run-steer-edge.md](lock-two-run-steer-edge.md) | lock bench | Two-run lock form: the phase set straddled the last open sample once the fine word moved to ckl rising |
 | [lock-two-run.md](lock-two-run.md) | lock bench | Lock on transistors in the two-run form |
 | [lock-two-run-trim.md](lock-two-run-trim.md) | lock bench | Lock and loop benches at the picked trim: figures and cost |
 | [logic-commit-mode-bits.md](logic-commit-mode-bits.md) | logic | Design failure: a preset commit started the band search |

@@ -69,22 +69,36 @@ KP = 4608 (18.0, Q8.8) gives the design point. The KI register no longer acts.
 
 ## 4 Runs
 
-`signoff sim signoff/conrill.toml model --corner tt --at wire=1 --out /tmp/s7-model-tt`, code of commit
-d9a1567 (logic of 586277e, KP = 20.0):
+The model bench, `signoff sim signoff/conrill.toml model --corner C --at wire=W --out DIR`, one point at a
+time, at commits 0418366 (tt), d9a1567 (ss_hot) and 009a7f5 (ff_cold), which hold the same model, bench
+and logic (logic of 586277e, KP = 20.0, so the loop ran at 1.08 to 1.13 of the design
+gain). The table below gives each row's range over the channel set; the phase margin is printed by the
+bench and has no row.
 
-| row | figures over the set | limit |
-|---|---|---|
-| bandwidth | 11.35 to 11.98 MHz | 5 to 15 |
-| peaking | 1.29 to 1.32 dB | 2.5 |
-| phase margin (printed, no row) | 60.8 to 61.1° | — |
-| lock_time | 2.12 to 2.21 µs | 3.0 |
-| jitter | 0.93 to 0.99 ps | 4.0 |
-| frac_spur | −59.2 to −44.6 dBc | −35 |
-| supply_ripple | 8.99 to 9.14 ps | 60 |
-| dco_pn | −88.39 dBc/Hz | −86 |
+| row | tt, wire 1 | ss_hot, wire 2 | ff_cold, wire 2 | limit |
+|---|---|---|---|---|
+| bandwidth | 11.35 to 11.98 MHz | 11.26 to 11.71 MHz | 11.44 to 11.89 MHz | 5 to 15 |
+| peaking | 1.29 to 1.32 dB | 1.27 to 1.34 dB | 1.28 to 1.32 dB | 2.5 |
+| phase margin | 60.8 to 61.1° | 61.0 to 61.5° | 60.9 to 61.1° | — |
+| lock_time | 2.12 to 2.21 µs | 2.12 to 2.21 µs | 2.12 to 2.21 µs | 3.0 |
+| jitter | 0.93 to 0.99 ps | 1.02 to 1.23 ps | 1.10 to 1.17 ps | 4.0 |
+| frac_spur, worst | −44.6 dBc | −38.4 dBc | −42.5 dBc | −35 |
+| supply_ripple | 8.99 to 9.14 ps | 12.87 to 13.11 ps | 8.62 to 8.76 ps | 60 |
+| dco_pn | −88.39 dBc/Hz | −88.43 dBc/Hz | −86.25 dBc/Hz | −86 |
+| device_evals_m | 63.955 | 54.963 | 69.868 | — |
 
-The bench took 63.955 M device evaluations. model_agreement (loop.step_error_pct) comes from the
-transistor loop bench, which was not run here.
+The latency read 1.4000 cycles on ckl rising at every channel and point, and the bumps' fine steps were
+0.99 to 1.07 of the steps the read gains predict.
+
+The behavioural loop, `signoff sim signoff/conrill.toml loop_behav --out /tmp/s7-loop-behav` (commit d9a1567):
+behav_step_error 3.75 % (L(z) at the deck's Kp, the logic's Ki/Kp and d = 1.4), phi rms 0.0298 UI, both
+supply steps recovered (92 and 91 cycles), but no start locked within its budget: lock_cycles_max 129
+against 120, band_step_locked 0 of 2 (doc/notes/loop-behav-preset-gain-round.md, in the logic).
+
+The lock bench, `signoff sim signoff/conrill.toml lock --corner tt --at wire=1 --out /tmp/s7-lock-tt2`
+(commit fe1d9c9, with the wrapper's phase-set fix, doc/notes/lock-two-run-steer-edge.md): locked = 1,
+resp_err_pct 6.85 (the transistors' phase against the model's L(z) at d = 1.3966), 127.9 M device
+evaluations. model_agreement (loop.step_error_pct) belongs to the loop bench, which was not run.
 
 ## 5 Open
 
