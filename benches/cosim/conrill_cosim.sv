@@ -12,9 +12,9 @@
 //      [t2 t1 t0 lock out_en cnt_en tdc_cal mmd_rst r4..r0 f7..f0 b4..b0] logic
 // A deck of the first cut's 33 inputs still runs (d_cosim warns of 33 for 34); div_rt then never ticks
 // and the reference monitor never fires.
-// Plusargs (codes): +band +fine +integ +khat +kp +ki +nint +frac +phiset +trim, +khatcal (measure k_hat
-// in cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock). Without +kp or +ki
-// the gain register keeps its reset value (its slot rewrites PRE_BAND).
+// Plusargs (codes): +band +fine +integ +khat +kp +nint +frac +phiset +trim, +khatcal (measure k_hat
+// in cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock). Without +kp the gain
+// register keeps its reset value (its slot rewrites PRE_BAND); Ki is Kp/32 in the logic.
 // After reset they are written over the bus, one register a ckl cycle, and a commit starts the loop
 // from them (preset mode): the MMD is released on the 12th ckl rising edge after reset. +trim (PRE_TRIM,
 // the range trim on t2..t0) is written first, and only when it differs from the reset value 4, so a
@@ -42,7 +42,7 @@ module conrill_cosim (
     output logic [25:0] dout
 );
     // ---- presets -------------------------------------------------------------------------------
-    int band_set = 16, fine_init = 128, integ_init = 128, k_hat = 4669, kp = -1, ki = -1;   // -1: not written
+    int band_set = 16, fine_init = 128, integ_init = 128, k_hat = 4669, kp = -1;   // -1: not written
     int n_int = 23, frac = 786432, phi_set = 155648, trim_set = 4;
     bit khat_cal = 0;
     bit state_mode = 0;
@@ -54,15 +54,14 @@ module conrill_cosim (
         if ($value$plusargs("integ=%d", v))  integ_init = v;
         if ($value$plusargs("khat=%d", v))   k_hat      = v;
         if ($value$plusargs("kp=%d", v))     kp         = v;
-        if ($value$plusargs("ki=%d", v))     ki         = v;
         if ($value$plusargs("nint=%d", v))   n_int      = v;
         if ($value$plusargs("frac=%d", v))   frac       = v;
         if ($value$plusargs("phiset=%d", v)) phi_set    = v;
         if ($value$plusargs("trim=%d", v))   trim_set   = v;
         khat_cal = $test$plusargs("khatcal");
         state_mode = $test$plusargs("loadstate");
-        $display("conrill_cosim presets: band %0d fine %0d integ %0d khat %0d kp %0d ki %0d nint %0d frac %0d phiset %0d khatcal %0d trim %0d",
-                 band_set, fine_init, integ_init, k_hat, kp, ki, n_int, frac, phi_set, khat_cal, trim_set);
+        $display("conrill_cosim presets: band %0d fine %0d integ %0d khat %0d kp %0d nint %0d frac %0d phiset %0d khatcal %0d trim %0d",
+                 band_set, fine_init, integ_init, k_hat, kp, n_int, frac, phi_set, khat_cal, trim_set);
     end
 
     // ---- bus writes of the preset start ----------------------------------------------------------
@@ -88,7 +87,7 @@ module conrill_cosim (
             2:       begin addr = 5'h06; wdata = 32'(integ_init); end
             3:       begin addr = 5'h07; wdata = 32'(k_hat);      end
             4:       begin addr = (kp < 0) ? 5'h04 : 5'h08; wdata = (kp < 0) ? 32'(band_set) : 32'(kp); end
-            5:       begin addr = (ki < 0) ? 5'h04 : 5'h09; wdata = (ki < 0) ? 32'(band_set) : 32'(ki); end
+            5:       begin addr = 5'h04; wdata = 32'(band_set);   end   // once KI: Ki is Kp/32 in the logic
             6:       begin addr = 5'h01; wdata = 32'(n_int);      end
             7:       begin addr = 5'h02; wdata = 32'(frac);       end
             8:       begin addr = 5'h0A; wdata = 32'(phi_fr);     end
@@ -184,7 +183,6 @@ module conrill_cosim (
                 u_core.u_regs.pre_band = 5'(sv[0]);  u_core.u_regs.pre_fine = 8'(sv[1]);
                 u_core.u_regs.pre_integ = 8'(sv[1]); u_core.u_regs.pre_khat = 16'(sv[4]);
                 if (kp >= 0) u_core.u_regs.kp = 16'(kp);
-                if (ki >= 0) u_core.u_regs.ki = 16'(ki);
                 u_core.u_regs.phi_set_fr = 16'(phi_fr);
                 u_core.u_regs.relock_q = 1'b0;       u_core.u_regs.preset_q = 1'b1;
                 u_core.u_seq.st = u_core.u_seq.IDLE;
