@@ -100,6 +100,14 @@ The lock bench, `signoff sim signoff/conrill.toml lock --corner tt --at wire=1 -
 resp_err_pct 6.85 (the transistors' phase against the model's L(z) at d = 1.3966), 127.9 M device
 evaluations. model_agreement (loop.step_error_pct) belongs to the loop bench, which was not run.
 
+A preview on the logic branch's later head (564b736, not a milestone and not merged here: its rtl/, sw/
+and logic tests exported with this branch's commit bcbbc30 and the wrapper of e182cac into a folder of
+their own, KP = 18.0): the model bench at tt, wire 1 read a = 0.979 to 1.020 of the design, 9.61 to
+10.35 MHz, 1.35 to 1.41 dB and 61.6 to 61.8°, lock_time 1.96 to 2.06 µs, jitter 0.94 to 1.00 ps, worst
+spur −44.7 dBc, supply_ripple 9.41 to 9.60 ps; the behavioural bench (`python3 benches/loop_behav.py
+--bench` in that folder) locked 16 of 16 starts within 78 cycles, both band-step starts, both supply
+steps, and read step_error 3.51 %.
+
 ## 5 Open
 
 - The architecture's supply estimate, 1.3·S·A/(2π·BW), no longer holds with d = 1.4: the model gives
