@@ -21,4 +21,7 @@ repository, built by hand into the behavioural deck), the same decks gave 59 to 
 runs are 0.9 µs (1.4 µs one band step off, 1.7 µs with the supply step at 800 ns, 1.1 µs with the phase
 step at cycle 200) and the two-run form's settling run is 1.0 µs.
 
-**Open.** The behavioural bench's lock counts stay over budget until the logic holds the release.
+**Open.** The behavioural bench's lock counts stay over budget on the merged logic. The logic branch's
+later head (564b736, not yet a milestone) shortens the gain unit's round to 16 cycles instead; with it
+(exported beside this branch, not merged) the bench locked 16 of 16 starts within 78 cycles and both
+band-step starts, with the 0.9 µs runs.
