@@ -1,5 +1,5 @@
 #-------------------------------------------------------------------------------
-# model_readings.py  The logic's lock time, gains and latency for the model
+# model_readings.py  Lock time, gains and latency read on the logic
 #-------------------------------------------------------------------------------
 #   readings(plant_params, n_int, frac, seed)   one cocotb run (benches/model_readings_tb.py)
 #   python3 benches/model_readings.py [N_INT FRAC]   prints one channel's readings (plant: tests/cases)
