@@ -43,15 +43,19 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, os.path.join(HERE, "behav"))
+sys.path.insert(0, HERE)
+import logic  # noqa: E402
 import ngrun  # noqa: E402
 
 # The fixed list of initial DCO phases (degrees of one DCO period): 16 evenly spaced starts (review R1).
 PHASES = [22.5 * k for k in range(16)]
-TSTOP_US = 0.6          # run length: 24 ns of reset and hold, then 144 reference cycles
+TSTOP_US = 0.9          # run length: 24 ns of reset and hold, then 219 reference cycles. The preset
+# start closes the loop after the gain unit's first round (68 cycles from the commit), so the flag comes
+# near 580 ns from reset, whether the MMD is released before that round ends or after it
 BUDGET_CYCLES = 120     # lock within this many reference cycles of the MMD's release
 OFF_FREQ = [(90.0, 98), (270.0, 158)]   # (phase, fine preset): one band step (60 MHz) low and high
 OFF_BUDGET = 200        # cycles, for the starts one band step off
-OFF_TSTOP_US = 1.0
+OFF_TSTOP_US = 1.4
 MEAN16_MAX = 0.1        # UI: the lock flag's own criterion, held after the flag
 PHI_RMS_MAX = 0.15      # UI. Locked phi carries the converter's shaped error (0.71 step rms = 0.05 UI)
 # and the fine word's dither; eps_acc cancelled one cycle off (z^-1) gave 0.82 UI and none at all
@@ -61,11 +65,11 @@ WANT = ("t_rel_ns", "fine_end")
 
 # Supply-step case (doc/notes/logic-supply-step.md): in lock at N = 23.75 the DCO's supply falls from
 # 0.695 to 0.665 V in 2 ns; the DCO's push, 0.011/0.030 /V, makes it a -1.1 % frequency step (0.26 UI a
-# reference cycle). Step at 400 ns (the lock flag rises near 260 ns), then 225 reference cycles.
+# reference cycle). Step at 800 ns (the lock flag rises near 580 ns), then 225 reference cycles.
 SUPPLY_V = (0.695, 0.665)
 SUPPLY_PUSH = 0.011 / 0.030       # 1/V
-SUPPLY_T_NS = 400.0
-SUPPLY_TSTOP_US = 1.3
+SUPPLY_T_NS = 800.0
+SUPPLY_TSTOP_US = 1.7
 SUPPLY_PHASE = 90.0
 RECOVER_MAX = 200                 # cycles
 
@@ -213,9 +217,32 @@ def judge(r, budget):
     return why
 
 
-def run_step(phase_deg=90.0, step_ps=337, step_cycle=110, n=40, tstop_us=0.8):
+def deck_loop(text):
+    """a, b and d of the deck's loop as the logic runs it: a from the KP register the deck writes (the
+    register map's reset value where it writes none) on the placeholder DCO's K_DCO, k_hat preset exact;
+    Ki/Kp and the latency read on the logic (benches/model_readings.py)."""
+    import model_readings
+    sys.path.insert(0, os.path.join(ROOT, "sw"))
+    import regmap
+    resets = {r["name"]: regmap.reset_word(r) for r in regmap.load()["reg"]}
+    m = re.findall(r'"\+kp=(\d+)"', text)
+    if len(m) > 1:
+        raise ngrun.BenchError(f"the deck writes +kp {len(m)} times")
+    code = int(m[0]) if m else resets.get("KP")
+    if code is None:
+        raise ngrun.BenchError("the deck writes no +kp and rtl/regmap.toml has no KP reset")
+    a = code / 256 * KFINE / FREF                         # Q8.8, fine LSB per UI, times K_DCO / f_ref
+    try:
+        r = model_readings.latency()
+    except (model_readings.ReadingError, logic.BenchError) as e:
+        raise ngrun.BenchError(f"the logic's latency: {e}")
+    return a, a * r.b / r.a, r.d
+
+
+def run_step(phase_deg=90.0, step_ps=337, step_cycle=200, n=40, tstop_us=1.1):
     """Reference phase step (later by step_ps, applied at ref edge step_cycle, well after lock): the
-    measured phi after the step, over the step, against L(z)'s step_error (benches/behav/loop_lz.py).
+    measured phi after the step, over the step, against L(z)'s step_error (benches/behav/loop_lz.py) at
+    the deck's gains and the latency read on the logic.
     Returns the figures, with step_error_pct = max |measured - model| over n cycles, in % of the step
     (absent, with 'why', when the loop had not raised its lock flag before the step)."""
     import loop_lz
@@ -241,9 +268,11 @@ def run_step(phase_deg=90.0, step_ps=337, step_cycle=110, n=40, tstop_us=0.8):
     if k0 is None or k0 + n > len(phi):
         raise ngrun.BenchError(f"{work}: the step was not seen in phi, or the run is too short")
     meas = [(p - base) / s_ui for p in phi[k0:k0 + n]]
-    model = loop_lz.step_error(n)
+    a, b, d = deck_loop(text)
+    model = loop_lz.step_error(n, a, b, d)
     err = max(abs(m - mo) for m, mo in zip(meas, model))
-    return dict(out, step_error_pct=100 * err, delay_cycles=k0 - k_first, meas=meas, model=list(model))
+    return dict(out, step_error_pct=100 * err, delay_cycles=k0 - k_first, meas=meas, model=list(model),
+                a=a, b=b, d=d)
 
 
 def run_supply(up=False, phase_deg=SUPPLY_PHASE):

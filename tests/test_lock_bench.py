@@ -14,7 +14,7 @@ import tworun  # noqa: E402
 
 T_REF = 4e-9
 T_DCO = 1 / 5.9375e9
-A, B, D = 0.16, 0.0048, 0.9
+A, B, D = 0.144, 0.0045, 1.4
 
 
 #---- divider count -------------------------------------------------------------
@@ -79,10 +79,32 @@ def test_count_two_edges_near_one_ref():
 #---- response to the offset ----------------------------------------------------
 
 def test_model_response_first_steps():
-    resp = tworun.model_response(3, A, B, D)
-    assert resp[0] == pytest.approx(1.0)
-    assert resp[1] == pytest.approx(1 - (1 - D) * (A + B))
-    assert resp[2] < resp[1]
+    # d = 1.4: the close's own word acts 0.6 of the way into the second cycle
+    resp = tworun.model_response(4, A, B, D)
+    assert resp[0] == pytest.approx(1.0) and resp[1] == pytest.approx(1.0)
+    assert resp[2] == pytest.approx(1 - 0.6 * (A + B))
+    assert resp[3] < resp[2]
+    old = tworun.model_response(3, 0.16, 0.0048, 0.9)
+    assert old[1] == pytest.approx(1 - 0.1 * (0.16 + 0.0048))
+
+
+#---- the fine word's register edge in the deck ---------------------------------
+
+def test_register_edge_on_ckl_rising_takes_the_deck_duty():
+    ref_r = [k * T_REF for k in range(20)]
+    ref_f = [t + 0.46 * T_REF for t in ref_r]
+    fit = {"t_reg": 1.5000061, "edge": "ckl rising"}
+    assert tworun.register_edge(fit, ref_r, ref_f, T_REF) == pytest.approx(1.46)
+
+
+def test_register_edge_on_ckl_falling_is_whole():
+    fit = {"t_reg": 0.99999, "edge": "ckl falling"}
+    assert tworun.register_edge(fit, [], [], T_REF) == 1.0
+
+
+def test_register_edge_needs_the_ref_edges():
+    with pytest.raises(ngrun.BenchError):
+        tworun.register_edge({"t_reg": 1.5, "edge": "ckl rising"}, [0.0, T_REF], [0.5 * T_REF], T_REF)
 
 
 def samples_for(s_off, c, n_open=4, closed=10, gain=1.0, sign=1.0):
@@ -163,7 +185,8 @@ def test_state_round_trip(tmp_path):
     log = tworun.read_statelog(p)
     assert log == [(123456.5, fields)]
     s = tworun.state_summary(fields)
-    assert s["band"] == -5 and s["phi_ui"] == fields[37] / 65536.0
+    assert s["band"] == -5 and s["phi_ui"] == fields[29] / 65536.0 and s["lock"] == fields[17]
+    assert s["integ_lsb"] == fields[2] / 8192.0 and s["khat"] == fields[3] / 2.0 ** 24
 
 
 def test_state_wrong_length(tmp_path):
@@ -171,9 +194,9 @@ def test_state_wrong_length(tmp_path):
         tworun.write_state(str(tmp_path / "s.txt"), 0.0, [1] * (tworun.STATE_FIELDS - 1))
 
 
-@pytest.mark.parametrize("bad", ["1.0 " + " ".join(["1"] * 37) + "\n",
-                                 "1.0 " + " ".join(["1"] * 37) + " x\n",
-                                 "1.0 " + " ".join(["1"] * 37) + " 1.5\n"])
+@pytest.mark.parametrize("bad", ["1.0 " + " ".join(["1"] * 29) + "\n",
+                                 "1.0 " + " ".join(["1"] * 29) + " x\n",
+                                 "1.0 " + " ".join(["1"] * 29) + " 1.5\n"])
 def test_statelog_garbled(tmp_path, bad):
     p = tmp_path / "s.txt"
     p.write_text(bad)
@@ -194,7 +217,7 @@ def test_statelog_missing_or_empty(tmp_path):
 
 def test_tracex_known(tmp_path):
     p = tmp_path / "t.txt"
-    p.write_text("4002.000 0.125000 45 0 101 1 24 524288 3650\n")
+    p.write_text("4002.000 0.125000 45 0 101 1 24 8192 3650\n")          # eps_d2 Q.14
     assert tworun.read_tracex(str(p)) == [(4002e-12, 0.125, 45, 0, 101, 1, 24, 0.5, 3650)]
 
 

@@ -13,8 +13,8 @@
 // A deck of the first cut's 33 inputs still runs (d_cosim warns of 33 for 34); div_rt then never ticks
 // and the reference monitor never fires.
 // Plusargs (codes): +band +fine +integ +khat +kp +nint +frac +phiset +trim, +khatcal (measure k_hat
-// in cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock).
-// +ki is read and ignored: the logic takes Ki = Kp / 32.
+// in cal mode instead of +khat), +trace (cosim_trace.txt: time phi y sat fine lock). Without +kp the gain
+// register keeps its reset value (its slot rewrites PRE_BAND); Ki is Kp/32 in the logic.
 // After reset they are written over the bus, one register a ckl cycle, and a commit starts the loop
 // from them (preset mode): the MMD is released on the 12th ckl rising edge after reset. +trim (PRE_TRIM,
 // the range trim on t2..t0) is written first, and only when it differs from the reset value 4, so a
@@ -28,12 +28,11 @@
 //   ckl rising 5        phase moved to +target UI in whole UI: a one-cycle ratio offset
 //   ckl rising 7        the rest, from that edge's phi (now small, so the converter's gain error stays
 //                       small in it): a one-cycle fine offset through +kdcoui = K_DCO / f_ref in UI a
-//                       fine LSB, Q0.16; +target in UI, Q.16
+//                       fine LSB, Q0.16; +target in UI, Q.16 (the open loop's edge 8 restores the word)
 //   ckl rising 10       loop closed in TRACK with the state's integrator, LMS and lock detector
 // Every deposit is made 1 ps after the clock edge of the register's own domain, so it replaces what
 // the edge wrote.
-// +xtrace writes cosim_tracex.txt, one line a ref rising edge: time phi y sat fine lock r eps_d2 (Q.20)
-// k_hat.
+// +xtrace writes cosim_tracex.txt, one line a ref rising edge: time phi y sat fine lock r eps_d2 k_hat.
 `timescale 1ps/1fs
 
 module conrill_cosim (
@@ -43,7 +42,7 @@ module conrill_cosim (
     output logic [25:0] dout
 );
     // ---- presets -------------------------------------------------------------------------------
-    int band_set = 16, fine_init = 128, integ_init = 128, k_hat = 4669, kp = 5120, ki = 154;
+    int band_set = 16, fine_init = 128, integ_init = 128, k_hat = 4669, kp = -1;   // -1: not written
     int n_int = 23, frac = 786432, phi_set = 155648, trim_set = 4;
     bit khat_cal = 0;
     bit state_mode = 0;
@@ -55,15 +54,14 @@ module conrill_cosim (
         if ($value$plusargs("integ=%d", v))  integ_init = v;
         if ($value$plusargs("khat=%d", v))   k_hat      = v;
         if ($value$plusargs("kp=%d", v))     kp         = v;
-        if ($value$plusargs("ki=%d", v))     ki         = v;
         if ($value$plusargs("nint=%d", v))   n_int      = v;
         if ($value$plusargs("frac=%d", v))   frac       = v;
         if ($value$plusargs("phiset=%d", v)) phi_set    = v;
         if ($value$plusargs("trim=%d", v))   trim_set   = v;
         khat_cal = $test$plusargs("khatcal");
         state_mode = $test$plusargs("loadstate");
-        $display("conrill_cosim presets: band %0d fine %0d integ %0d khat %0d kp %0d ki %0d nint %0d frac %0d phiset %0d khatcal %0d trim %0d",
-                 band_set, fine_init, integ_init, k_hat, kp, ki, n_int, frac, phi_set, khat_cal, trim_set);
+        $display("conrill_cosim presets: band %0d fine %0d integ %0d khat %0d kp %0d nint %0d frac %0d phiset %0d khatcal %0d trim %0d",
+                 band_set, fine_init, integ_init, k_hat, kp, n_int, frac, phi_set, khat_cal, trim_set);
     end
 
     // ---- bus writes of the preset start ----------------------------------------------------------
@@ -88,8 +86,8 @@ module conrill_cosim (
             1:       begin addr = 5'h05; wdata = 32'(fine_init);  end
             2:       begin addr = 5'h06; wdata = 32'(integ_init); end
             3:       begin addr = 5'h07; wdata = 32'(k_hat);      end
-            4:       begin addr = 5'h08; wdata = 32'(kp);         end
-            5:       begin addr = 5'h03; wdata = '0;              end   // was KI, now Kp / 32 (read-only)
+            4:       begin addr = (kp < 0) ? 5'h04 : 5'h08; wdata = (kp < 0) ? 32'(band_set) : 32'(kp); end
+            5:       begin addr = 5'h04; wdata = 32'(band_set);   end   // once KI: Ki is Kp/32 in the logic
             6:       begin addr = 5'h01; wdata = 32'(n_int);      end
             7:       begin addr = 5'h02; wdata = 32'(frac);       end
             8:       begin addr = 5'h0A; wdata = 32'(phi_fr);     end
@@ -131,32 +129,32 @@ module conrill_cosim (
     initial if ($test$plusargs("xtrace")) fx = $fopen("cosim_tracex.txt", "w");
     always @(negedge ckl) if (fx != 0)
         $fdisplay(fx, "%0.3f %0.6f %0d %0d %0d %0d %0d %0d %0d", $realtime, $itor(phi) / 65536.0,
-                  u_core.y, u_core.sat, fine, lock, r_out, 32'(u_core.eps_d2) <<< 6, u_core.k_hat);
+                  u_core.y, u_core.sat, fine, lock, r_out, u_core.eps_d2, u_core.k_hat);
 
     // ---- state log and state load (two-run lock form) ------------------------------------------
-    // STATE_FIELDS: band fine integ lms_acc k_pre g_dco acc1 acc2 c2_d r eps_acc eps_d1 eps_d2
-    //               lock good_cnt fill part abs_sum n bad_wins end_cnt h0 h1 h2
-    //               phi_set k gain k_phi (the gain unit's products) 0 x 9 phi
-    // lms_acc is written at Q.32 and eps_acc at Q.20 as before the words were narrowed; eps_d1 and eps_d2
-    // at their own Q.14.
+    // STATE_FIELDS: band fine integ(Q8.13) lms_acc(Q0.22) k_pre g_dco acc1 acc2 c2_d r eps_acc eps_d1
+    //               eps_d2 gain.phi_set gain.k gain.gain gain.k_phi lock good_cnt fill part h0 h1 h2
+    //               abs_sum n bad_wins end_cnt good phi
+    // The gain unit's products are loaded with the state and recomputed from it in its next rounds.
     int fs = 0;
     initial if ($test$plusargs("logstate")) fs = $fopen("cosim_statelog.txt", "w");
     always @(posedge ckl) if (fs != 0) begin
         #1;
         $fwrite(fs, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", $realtime,
-                u_core.band, u_core.fine, u_core.integ, 64'(u_core.u_lms.acc) << 10, u_core.u_lms.k_pre,
+                u_core.band, u_core.fine, u_core.u_pi.integ, u_core.u_lms.acc, u_core.u_lms.k_pre,
                 u_core.g_dco, u_core.u_mash.acc1, u_core.u_mash.acc2, u_core.u_mash.c2_d,
                 u_core.u_mash.r, u_core.u_mash.eps_acc, u_core.eps_d1, u_core.eps_d2);
-        $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.lock, u_core.u_lock.good_cnt,
-                u_core.u_lock.fill, u_core.u_lock.part, u_core.u_lock.abs_sum, u_core.u_lock.n,
-                u_core.u_lock.bad_wins, u_core.u_lock.end_cnt);
-        $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.h0, u_core.u_lock.h1, u_core.u_lock.h2,
-                u_core.u_gain.phi_set, u_core.u_gain.k, u_core.u_gain.gain, u_core.u_gain.k_phi);
-        for (int i = 0; i < 9; i++) $fwrite(fs, " 0");
+        $fwrite(fs, " %0d %0d %0d %0d", u_core.u_gain.phi_set, u_core.u_gain.k, u_core.u_gain.gain,
+                u_core.u_gain.k_phi);
+        $fwrite(fs, " %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", u_core.u_lock.lock,
+                u_core.u_lock.good_cnt, u_core.u_lock.fill, u_core.u_lock.part, u_core.u_lock.h0,
+                u_core.u_lock.h1, u_core.u_lock.h2, u_core.u_lock.abs_sum, u_core.u_lock.n,
+                u_core.u_lock.bad_wins, u_core.u_lock.end_cnt, u_core.u_lock.good);
         $fwrite(fs, " %0d\n", u_core.phi);
     end
 
-    longint sv[46];
+    localparam int NSTATE = 30;                    // fields after the time stamp
+    longint sv[NSTATE];
     int     target_q16 = 19661, kdcoui_q16 = 467, ncl = 0;
     int     dphi, dr, rem, dfine, fnew;
 
@@ -168,10 +166,10 @@ module conrill_cosim (
             $display("conrill_cosim: +loadstate given but cosim_state.txt is missing"); $fatal(1);
         end
         n = $fscanf(fd_s, "%f", t_s);
-        for (int i = 0; i < 38; i++) n += $fscanf(fd_s, "%d", sv[i]);
+        for (int i = 0; i < NSTATE; i++) n += $fscanf(fd_s, "%d", sv[i]);
         $fclose(fd_s);
-        if (n != 39) begin
-            $display("conrill_cosim: cosim_state.txt has %0d fields, 39 expected", n); $fatal(1);
+        if (n != NSTATE + 1) begin
+            $display("conrill_cosim: cosim_state.txt has %0d fields, %0d expected", n, NSTATE + 1); $fatal(1);
         end
         void'($value$plusargs("target=%d", target_q16));
         void'($value$plusargs("kdcoui=%d", kdcoui_q16));
@@ -184,7 +182,7 @@ module conrill_cosim (
                 u_core.u_regs.n_int = 5'(n_int);     u_core.u_regs.frac = 20'(frac);
                 u_core.u_regs.pre_band = 5'(sv[0]);  u_core.u_regs.pre_fine = 8'(sv[1]);
                 u_core.u_regs.pre_integ = 8'(sv[1]); u_core.u_regs.pre_khat = 16'(sv[4]);
-                u_core.u_regs.kp = 16'(kp);
+                if (kp >= 0) u_core.u_regs.kp = 16'(kp);
                 u_core.u_regs.phi_set_fr = 16'(phi_fr);
                 u_core.u_regs.relock_q = 1'b0;       u_core.u_regs.preset_q = 1'b1;
                 u_core.u_seq.st = u_core.u_seq.IDLE;
@@ -193,8 +191,11 @@ module conrill_cosim (
                 u_core.u_seq.fine_open = 8'(sv[1]);  u_core.u_seq.integ_open = 8'(sv[1]);
                 u_core.u_seq.g_dco = 16'(sv[5]);     u_core.u_seq.acq_gear = 1'b0;
                 u_core.u_seq.closed = 1'b0;          u_core.u_seq.mmd_rst = 1'b1;
-                u_core.u_lms.acc = 21'(sv[3] >>> 10); u_core.u_lms.k_pre = 14'(sv[4]);
+                u_core.u_lms.acc = 21'(sv[3]);       u_core.u_lms.k_pre = 14'(sv[4]);
                 u_core.band = 5'(sv[0]);             u_core.u_pi.fine = 8'(sv[1]);
+                u_core.g_prev = 16'(sv[5]);          u_core.u_gain.ok = 1'b1;
+                u_core.u_gain.phi_set = 24'(sv[13]); u_core.u_gain.k = 19'(sv[14]);
+                u_core.u_gain.gain = 16'(sv[15]);    u_core.u_gain.k_phi = 24'(sv[16]);
                 u_core.u_regs.pre_trim = 3'(trim_set); u_core.u_band.trim = 3'(trim_set);
     end
 
@@ -210,8 +211,6 @@ module conrill_cosim (
                 u_core.u_mash.c2_d = 1'(sv[8]);   u_core.u_mash.r = 5'(sv[9]);
                 u_core.u_mash.eps_acc = 21'(sv[10]);
                 u_core.eps_d1 = 16'(sv[11]);      u_core.eps_d2 = 16'(sv[12]);
-                u_core.u_gain.phi_set = 24'(sv[24]); u_core.u_gain.k = 19'(sv[25]);
-                u_core.u_gain.gain = 16'(sv[26]);    u_core.u_gain.k_phi = 24'(sv[27]);
             end
             3: begin
                 u_core.u_seq.st = u_core.u_seq.FAULT;
@@ -232,20 +231,21 @@ module conrill_cosim (
                 fnew = int'(sv[1]) + dfine;
                 if (fnew < 0) fnew = 0;
                 if (fnew > 255) fnew = 255;
-                u_core.u_seq.fine_open = 8'(fnew);
+                // into the fine register itself: through fine_open it would wait for the next edge and
+                // straddle the last open sample, which the check takes for the settled offset
+                u_core.u_pi.fine = 8'(fnew);
                 $display("conrill_cosim steer: phi %0d fine %0d", u_core.phi, fnew);
             end
-            8: u_core.u_seq.fine_open = 8'(sv[1]);
             10: begin
                 u_core.u_seq.st = u_core.u_seq.TRACK; u_core.u_seq.closed = 1'b1;
                 u_core.u_seq.rf_cnt = '0;             u_core.u_seq.cool = '0;
-                u_core.pull_in = 1'b0;                u_core.u_pi.integ = 21'(sv[2] >>> 3);
-                u_core.u_lock.lock = 1'(sv[13]);      u_core.u_lock.good_cnt = 4'(sv[14]);
-                u_core.u_lock.fill = 2'(sv[15]);      u_core.u_lock.part = 12'(sv[16]);
-                u_core.u_lock.abs_sum = 14'(sv[17]);  u_core.u_lock.n = 4'(sv[18]);
-                u_core.u_lock.bad_wins = 3'(sv[19]);  u_core.u_lock.end_cnt = 7'(sv[20]);
+                u_core.pull_in = 1'b0;                u_core.u_pi.integ = 21'(sv[2]);
+                u_core.u_lock.lock = 1'(sv[17]);      u_core.u_lock.good_cnt = 4'(sv[18]);
+                u_core.u_lock.fill = 2'(sv[19]);      u_core.u_lock.part = 12'(sv[20]);
                 u_core.u_lock.h0 = 12'(sv[21]);       u_core.u_lock.h1 = 12'(sv[22]);
-                u_core.u_lock.h2 = 12'(sv[23]);
+                u_core.u_lock.h2 = 12'(sv[23]);       u_core.u_lock.abs_sum = 14'(sv[24]);
+                u_core.u_lock.n = 4'(sv[25]);         u_core.u_lock.bad_wins = 3'(sv[26]);
+                u_core.u_lock.end_cnt = 7'(sv[27]);   u_core.u_lock.good = 1'(sv[28]);
             end
             default: ;
         endcase

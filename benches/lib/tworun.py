@@ -21,7 +21,9 @@ Checks on the transistor run, from the deck's waveforms and the logic's trace:
   response  psi_k = (ref -> div_rt interval - phi_set)/T_DCO - eps_acc (the logic's eps_d2), the
             physical phase; c = mean(phi - psi) over the open and closed cycles is the converter's own
             offset, so the loop settles at psi = -c; from the offset S = psi + c at the close, L(z) predicts
-            psi_k = -c + S resp_k (benches/behav/loop_lz.py, with the gains and the measured latency);
+            psi_k = -c + S resp_k (benches/behav/loop_lz.py, with the gains and the measured latency:
+            the fine word's register edge read on the logic (benches/model_readings.py), placed at the
+            deck's own ref falling edge when it is ckl rising, less the mean ref -> div_rt interval);
             resp_err_pct = max |psi_k - prediction| / |S| over the closed cycles, at most 20 %
   offset    0.15 <= |S| <= 0.5 UI (about 0.3 UI asked; below 0.5 UI the LMS and integrator run)
 """
@@ -54,9 +56,9 @@ T_RSTN = 0.2e-9                        # logic reset released, state loaded
 RETRY_STEP = 50 / 56                   # largest step of the one rerun after 'timestep too small' (T_DCO/56)
 
 #---- settling run --------------------------------------------------------------
-SETTLE_TSTOP = 0.7e-6                  # preset start: release near 58 ns, flag within 120 cycles
+SETTLE_TSTOP = 1.0e-6                  # preset start: flag near 580 ns (the gain unit's first round first)
 SETTLE_PHASE = 90.0                    # behavioural DCO start phase, degrees
-STATE_FIELDS = 38                      # after the time stamp (conrill_cosim.sv, STATE_FIELDS)
+STATE_FIELDS = 30                      # after the time stamp (conrill_cosim.sv, STATE_FIELDS)
 
 TRACEX = "cosim_tracex.txt"
 STATELOG = "cosim_statelog.txt"
@@ -96,11 +98,11 @@ def write_state(path, t_ps, fields):
 
 def state_summary(fields):
     """The named parts of a state line (conrill_cosim.sv, STATE_FIELDS)."""
-    return {"band": fields[0], "fine": fields[1], "integ_lsb": fields[2] / 65536.0,
-            "khat": fields[3] / 2.0 ** 32, "khat_pre": fields[4], "g_dco": fields[5] / 4096.0,
+    return {"band": fields[0], "fine": fields[1], "integ_lsb": fields[2] / 8192.0,
+            "khat": fields[3] / 2.0 ** 24, "khat_pre": fields[4], "g_dco": fields[5] / 4096.0,
             "acc1": fields[6], "acc2": fields[7], "c2_d": fields[8], "r": fields[9],
-            "eps_acc": fields[10], "eps_d1": fields[11], "eps_d2": fields[12], "lock": fields[13],
-            "phi_ui": fields[37] / 65536.0}
+            "eps_acc": fields[10], "eps_d1": fields[11], "eps_d2": fields[12], "gain": fields[15] / 4096.0,
+            "lock": fields[17], "phi_ui": fields[29] / 65536.0}
 
 
 #---- trace of the transistor run -----------------------------------------------
@@ -116,7 +118,7 @@ def read_tracex(path):
             if len(f) != 9:
                 raise ValueError
             rows.append((float(f[0]) * 1e-12, float(f[1]), int(f[2]), int(f[3]), int(f[4]), int(f[5]),
-                         int(f[6]), int(f[7]) / 2.0 ** 20, int(f[8])))
+                         int(f[6]), int(f[7]) / 2.0 ** 14, int(f[8])))
         except ValueError:
             raise ngrun.BenchError(f"{path}: unparsed trace line: {line.strip()}") from None
     if not rows:
@@ -201,7 +203,7 @@ def settle_deck(fit, vvp):
     kband = 0.06
     f0g = lm["f128"] / 1e9 - kband * (fit["band"] - 16)
     args = [vvp, f"+band={fit['band']}", f"+fine={fit['fine0']}", f"+integ={fit['fine0']}",
-            f"+khat={fit['khat']}", f"+kp={fit['kp']}", f"+ki={fit['ki']}", f"+nint={fit['nint']}",
+            f"+khat={fit['khat']}", f"+kp={fit['kp']}", f"+nint={fit['nint']}",
             f"+frac={fit['frac']}", f"+phiset={fit['phiset']}",
             f"+tdcstep={int(round(fit['step_s'] * 1e15))}", "+trace", "+logstate"]
     sim_args = " ".join(f'"{a}"' for a in args)
@@ -264,7 +266,7 @@ def settle(work, fit, cost):
         raise ngrun.BenchError("settling run: no lock flag within the run")
     log = read_statelog(os.path.join(sdir, STATELOG))
     t_ps, fields = log[-1]
-    if fields[13] != 1:
+    if fields[17] != 1:
         raise ngrun.BenchError("settling run: the lock flag is low at the end of the run")
     rows = []
     for line in open(os.path.join(sdir, "loop_trace.txt")):
@@ -337,7 +339,7 @@ def loop_core(vdd, sim_args, filter_ic, trim):
 def tran_deck(vdd, fit, vvp, t_end, maxstep, options, xtrtol, filter_ic):
     kdcoui = q16(dco_fit(fit)["kfine"] / fit["f_ref"])
     args = [vvp, f"+nint={fit['nint']}", f"+frac={fit['frac']}", f"+phiset={fit['phiset']}",
-            f"+kp={fit['kp']}", f"+ki={fit['ki']}", "+loadstate", f"+trim={fit['trim']}", "+xtrace",
+            f"+kp={fit['kp']}", "+loadstate", f"+trim={fit['trim']}", "+xtrace",
             f"+target={q16(TARGET_UI)}",
             f"+kdcoui={kdcoui}"]
     sim_args = " ".join(f'"{a}"' for a in args)
@@ -448,15 +450,28 @@ def assess(tdir, vdd, fit, crossings, read_wrdata):
         iv = e - tr
         intervals.append(iv)
         samples.append((r[1], iv / t_dco - phiset_ui - r[7]))
-    d_meas = 1.0 - sum(intervals[n_open:]) / CLOSED / t_ref
+    d_meas = register_edge(fit, ref_r, crossings(t, ref, h, rising=False), t_ref) - sum(intervals[n_open:]) / CLOSED / t_ref
     a = fit["kp"] / 256.0 * dco_fit(fit)["kfine"] / fit["f_ref"]
-    b = fit["ki"] / 256.0 * dco_fit(fit)["kfine"] / fit["f_ref"]
+    b = a * fit["ki_ratio"]
     rc = response_check(samples, n_open, a, b, d_meas)
     rc.update({"count_intervals": n_cnt, "count_errors": n_err, "count_detail": detail,
                "latency_cycles": d_meas, "a": a, "b": b, "samples": samples,
                "t_close": rows[i0][0] - t_ref, "i_close": i0, "t_rel": rel[0]})
     rc["locked"] = n_err == 0 and rc["resp_ok"] and rc["offset_ok"]
     return rc, rows, cols
+
+
+def register_edge(fit, ref_r, ref_f, t_ref):
+    """The fine word's register edge after the ref rising edge, cycles, in this deck: the logic's whole
+    cycles (fit["t_reg"], "edge"), and on ckl rising the deck's mean ref high time."""
+    whole = math.floor(fit["t_reg"] + 1e-9)
+    if fit["edge"] == "ckl falling":
+        return float(round(fit["t_reg"]))
+    highs = [min((f for f in ref_f if f > r), default=None) for r in ref_r[:-1]]
+    highs = [f - r for f, r in zip(highs, ref_r) if f is not None and f - r < t_ref]
+    if len(highs) < CLOSED:
+        raise ngrun.BenchError(f"ref: {len(highs)} high times read, {CLOSED} needed for the register edge")
+    return whole + sum(highs) / len(highs) / t_ref
 
 
 def print_trim(trim, read):
@@ -512,8 +527,20 @@ def fit_point(work, vdd, cost):
            "trim": trim, "trim_ghz": dict(centre.f),
            "fine0": fine0, "kdco": kdco, "f_codes": fk, "nint": loop.N_INT, "frac": loop.q(loop.FRAC, 20),
            "phiset": loop.q(loop.PHI_SET_S * loop.F_CH, 16), "f_ch": loop.F_CH, "f_ref": loop.F_REF}
-    fit["kp"], fit["ki"] = loop_lz.gains_q88(dco_fit(fit)["kfine"])
+    fit["kp"] = loop_lz.gains_q88(dco_fit(fit)["kfine"])[0]
+    fit["t_reg"], fit["edge"], fit["ki_ratio"] = logic_latency()
     return fit
+
+
+def logic_latency():
+    """The fine word's register edge after the ref edge (cycles), its clock edge and Ki/Kp, read on the
+    logic (Ki is Kp/32 by a shift in the logic: no register sets it)."""
+    import model_readings
+    try:
+        r = model_readings.latency()
+    except Exception as e:
+        raise ngrun.BenchError(f"the logic's latency: {e}")
+    return r.t_reg, r.edge, r.b / r.a
 
 
 def run(work, vdd, extra, cost):
