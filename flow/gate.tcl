@@ -16,7 +16,7 @@ define_corners slow fast
 foreach lib $::env(WC_NLDM_LIB_FILES) { read_liberty -corner slow $lib }
 foreach lib $::env(BC_NLDM_LIB_FILES) { read_liberty -corner fast $lib }
 read_sdc $results/1_synth.sdc
-# The reset's net has no buffer tree before placement (a recovery miss of 1.6 ns at 1,500 flops), so its
+# The reset's net has no buffer tree before placement (a recovery miss of 1.6 ns on the third cut), so its
 # checks are left to the routed report.
 set sta_recovery_removal_checks_enabled 0
 
