@@ -39,6 +39,11 @@ def test_dco_deviation_doubles_with_push():
     assert supply.peak(p2, ch)[0] == pytest.approx(2 * supply.peak(p1, ch)[0], rel=1e-9)
 
 
+# Listed miss: the architecture's 1.3 S A / (2 pi BW) was worked out for the first loop's latency (0.9
+# cycles); with the fine word on ckl rising (1.4 cycles) the model gives about 1.84 S A / (2 pi BW), 64 ps at
+# S = 0.37 /V and 8.5 MHz against the 60 ps row (doc/notes/model-supply-latency.md). The measured pushes keep
+# supply_ripple at 9 to 13 ps.
+@pytest.mark.xfail(strict=True, reason="the architecture's 1.3 coefficient predates the 1.4-cycle latency (model: 1.84)")
 def test_architecture_estimate():
     # about 1.3 S A / (2 pi BW): 45 ps at S = 0.37 /V, BW = 8.5 MHz; here BW is near 10 MHz
     p, ch = setup(0.37)

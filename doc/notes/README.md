@@ -103,6 +103,7 @@ for each note.
 | [model-measure-retime-ff-cold.md](model-measure-retime-ff-cold.md) | model | Model bench: retime_ff's noise deck found no operating point at ff_cold |
 | [model-measure-tdc-cal.md](model-measure-tdc-cal.md) | model | Model bench: converter cal counts disagreed by three steps |
 | [model-measure-tdc-sign.md](model-measure-tdc-sign.md) | model | Model bench: the converter's sign sticks at ss_hot, wire = 2 (mended in the converter's front) |
+| [model-supply-latency.md](model-supply-latency.md) | model | Model: the supply estimate's coefficient with the 1.4-cycle latency (a listed miss) |
 | [model-tdc-err-curve.md](model-tdc-err-curve.md) | model | Model: the converter's error curve was set by read scatter |
 | [model-temp-ramp.md](model-temp-ramp.md) | model | Model: temperature ramp after lock on an assumed drift (superseded) |
 | [model-temp-ramp-measured.md](model-temp-ramp-measured.md) | model | Model: temperature ramp on tables measured at -40 and 125 C, at the picked trim and its window's edges |
