@@ -544,3 +544,74 @@ table below lists the findings taken up so far; the others stay open with the wo
        release cases (±1 % step, bypass on every band search, preset start after 128 cycles);
        ``dco_push`` and ``supply_ripple`` with the filters released.
      - yes (see the README's run)
+   * - V9
+     - The fine and band words were registered on ckl falling, 2.0 ns after the converter word, for a chain
+       that arrived 5.84 ns after launch at the slow library (−3.787 ns).
+     - critical
+     - Fine and band on ckl rising (1.4 reference cycles); one product and one sum in the path, with
+       k̂·Kp·g_dco one registered gain from the serial unit (``rtl/conrill_gain.sv``), Ki = Kp/32, a = 0.144
+       and b = a/32; φ for the LMS, the lock detector and the saturation flag on a branch beside it, and
+       registered into the LMS's update (doc/notes/logic-datapath.md, flow-ci.md).
+     - ``flow_slack_slow`` and ``flow_slack_fast`` (flow bench, in CI); ``bandwidth`` and ``peaking`` with
+       the latency read from the RTL (model bench, d = 1.40 at every channel and point,
+       doc/notes/model-latency-from-rtl.md).
+     - see the README's run and ``signoff/pending``
+   * - V10
+     - 26,086 cells, about 1,490 flip-flops and eight multipliers side by side kept the flow at 59 minutes
+       and out of CI.
+     - major
+     - Words of the amended Loop section, lock windows as running sums, one 24 by 16 divider, five
+       products (27,456 to 12,011 cells from ``make rtl-synth``); the flow in CI on 2 cores with its
+       layout fault.
+     - Project row ``logic_cells`` (≤ 8,000, logic bench); the flow bench's stage times (``stage_total_min``)
+       against the architecture's 20 minutes.
+     - no: 12,011 cells, three attempts recorded (pending ``logic_cells``, doc/notes/logic-datapath.md);
+       the flow took 20.4 minutes and 37.4 core-minutes on 2 cores (signoff sim of the flow bench on main,
+       2026-12-22 00:00)
+   * - V11
+     - The timing constraints assumed a 50 % reference duty: a ckl rise-to-fall path gets 1.8 ns at 55 %,
+       the converter word's input 0.4 ns at 45 %.
+     - major
+     - The duty's ±10 % of a half period (200 ps) as uncertainty on ckl's rise-to-fall and fall-to-rise
+       paths only (``flow/conrill_core.sdc``); the flow's path report gives each edge class's worst path
+       with its uncertainty (doc/notes/flow-ci.md).
+     - ``flow_slack_slow`` and ``flow_slack_fast``; the flow bench's ``uncertainty_half_ps`` and
+       ``slack_slow_fall_rise_ns`` lines.
+     - yes: the converter word's input path (fall to rise) +0.46 ns with 220 ps at the slow library (same
+       run as V10); no register is on ckl's falling edge
+   * - V12
+     - A lost reference left ``lock`` at 1 while ckl stopped; ``lol`` and the lost-reference bit were set
+       only three ckl edges after the reference returned.
+     - major
+     - ``lock`` gated by the monitor's own flag (div_rt domain), ``lol`` and STATUS.REF_LOST from it
+       while ckl is stopped; the bus's status read does not need ckl (doc/notes/logic-lost-reference-status.md).
+     - The logic bench's lost-reference case: every period of the outage checks lock 0, lol 1 and REF_LOST
+       1, div_rt running; the fine word's freeze from the return until the loop closes again.
+     - yes (logic bench, 0 failures of 37 cases on main after the merges; see the README's run)
+   * - V13
+     - Some logic checks could not fail: forced saturation passed with the saturation flag removed from the
+       LMS freeze and never read the integrator; the fine word's hold was checked with ckl stopped; five
+       failure exits were never reached.
+     - major
+     - The forced-saturation case reads the integrator (held while the converter saturates); the fine word's
+       freeze is checked while ckl runs again; a case reaches each exit and reads STATUS.WHY (cal step out
+       of range, unstable count, saturated ramps, dead or reversed fine tuning, g_dco out of range, no lock).
+       Each new check was run against a broken copy of the RTL (doc/notes/logic-failure-exits.md). The
+       saturation flag's part of the LMS freeze cannot be shown alone: a saturated word already means
+       |φ| > 0.5 UI, which freezes the LMS. The logic fault stays one patch; four faults are listed in CI
+       (divider, logic, DCO header, layout).
+     - ``logic_failures`` and ``logic_cases`` (37 cases); the faults.
+     - yes (see the README's run)
+   * - Q2
+     - K_DCO was read before the divider was aligned and the MASH cleared; a fixed ratio with ε_acc not
+       subtracted erred by about 40 % at N = 23.75.
+     - major
+     - K_DCO is read after the MMD's aligned release, with ε_acc subtracted and k̂ from cal; a ramp with a
+       saturated read is read again from a new release (at most twice). The legs run lower code first,
+       after 7 cycles at the upper code that move the phase to the far side of the window: from the
+       release itself every lower leg reached the converter's 1.5 ns end at 20 plant points
+       (doc/notes/logic-kdco-order.md).
+     - The logic bench's start-ups at N = 16.0, 20.5 + 2⁻⁶, 23.75 and 24 − 2⁻⁶ with g_dco read back within
+       1 % and the legs within ±1.2 ns; the saturated-ramp case; ``tests/test_bringup.py`` over plant seeds.
+     - partly: the logic bench's start-ups read g_dco within 1 %; over plant seeds 1 to 40, 8 of 120
+       bring-up read-backs lie outside 1 % (pending ``gdco_resolution``)
