@@ -10,13 +10,18 @@ module tb_tdc_decode;
     logic [20:0] raw = '0;
     logic signed [10:0] y1o, y2o;
     logic sat1, sat2;
-    logic [9:0] cal1, cal2;
+    logic [9:0] cal1, cal2, abs1, abs2;
+    logic [5:0] cnt1, cnt2;
+    logic signed [5:0] st1, st2;
+    logic neg1, neg2;
     int ncyc, seed;
 
     conrill_tdc_decode #(.SECOND_ORDER(1'b0)) u1 (.clk(clk), .rst_n(rst_n), .raw(raw), .y(y1o), .sat(sat1),
-                                                  .cal_steps(cal1));
+                                                  .cal_steps(cal1), .y_cnt(cnt1), .y_st(st1),
+                                                  .y_neg(neg1), .y_abs(abs1));
     conrill_tdc_decode #(.SECOND_ORDER(1'b1)) u2 (.clk(clk), .rst_n(rst_n), .raw(raw), .y(y2o), .sat(sat2),
-                                                  .cal_steps(cal2));
+                                                  .cal_steps(cal2), .y_cnt(cnt2), .y_st(st2),
+                                                  .y_neg(neg2), .y_abs(abs2));
 
     always #2000 clk = ~clk;
 
@@ -31,6 +36,8 @@ module tb_tdc_decode;
             @(posedge clk) #1;
             $display("W raw=%0d y1=%0d y2=%0d sat=%0d cal=%0d sat2=%0d cal2=%0d", raw, y1o, y2o, sat1, cal1,
                      sat2, cal2);
+            $display("P cnt1=%0d st1=%0d neg1=%0d abs1=%0d cnt2=%0d st2=%0d neg2=%0d abs2=%0d", cnt1, st1,
+                     neg1, abs1, cnt2, st2, neg2, abs2);
         end
         $finish;
     end
