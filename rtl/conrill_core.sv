@@ -66,7 +66,8 @@ module conrill_core #(
     logic        [9:0]  cal_steps, sat_lim;
 
     conrill_tdc_decode u_dec (.clk(ckl), .rst_n(rst_n), .raw(raw), .y(y), .y_cnt(y_cnt), .y_st(y_st),
-                              .y_neg(y_neg), .y_abs(y_abs), .sat(sat_fixed_unused), .cal_steps(cal_steps));
+                              .y_neg(y_neg), .y_abs(y_abs), .sat(sat_fixed_unused),
+                              .cal_steps(cal_steps));
 
     // The range is judged against the measured step (sat_lim, 3/8 of the cal count), not the decode's
     // fixed 150 steps, which at ff_cold's 6.8 ps closed it at 1.0 ns and failed K_DCO ramps.
@@ -155,15 +156,11 @@ module conrill_core #(
                          .phi_set(phi_set), .k(k_pg), .gain(gain), .k_phi(k_phi), .ok(gain_ok));
 
     // ---- phase error, on a branch beside the fine word's path -----------------------------------
-    // k_hat y over y's parts, one product-sum tree with the offsets
-    logic signed [13:0] kh1;                     // +-k_hat, Q.14 a step
-    logic signed [17:0] kh10;                    // 10 kh1
+    logic signed [23:0] ky;                      // Q.14
     logic signed [24:0] phi_q14;
 
-    assign kh1     = y_neg ? -$signed({2'b0, k_hat14[13:2]}) : $signed({2'b0, k_hat14[13:2]});
-    assign kh10    = 18'(kh1) * 18'sd10;
-    assign phi_q14 = 25'(kh10) * $signed({1'b0, y_cnt}) + 25'(kh1) * 25'(y_st) - 25'(eps_d2)
-                   - $signed({1'b0, phi_set[23:5]});
+    assign ky      = y * $signed({1'b0, k_hat14[13:2]});
+    assign phi_q14 = 25'(ky) - 25'(eps_d2) - $signed({1'b0, phi_set[23:5]});
     assign phi     = 32'(phi_q14) <<< 2;
     assign phi_q10 = (phi_q14 > 25'sd1048575)  ? 17'sd65535  :
                      (phi_q14 < -25'sd1048576) ? -17'sd65536 : 17'(phi_q14 >>> 4);
@@ -172,7 +169,8 @@ module conrill_core #(
     logic phi_big;
     logic signed [10:0] phi_lms;
     logic [13:0] k_value14;
-    assign phi_big   = (phi_q10 > 17'sd512) || (phi_q10 < -17'sd512);
+    // |phi_q10| > 512 read before the clamp and the shift: the clamp's bounds lie beyond
+    assign phi_big   = (phi_q14 > 25'sd8207) || (phi_q14 < -25'sd8192);
     assign phi_lms   = phi_big ? '0 : 11'(phi_q10);
     assign k_value14 = (k_value > 16'd16383) ? 14'h3FFF : k_value[13:0];
 
@@ -228,8 +226,8 @@ module conrill_core #(
 
     conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .freeze(pi_freeze),
                      .shift(shift), .gear(acq_gear), .jump(jump), .y_cnt({1'b0, y_cnt}), .y_st(y_st),
-                     .y_neg(y_neg), .gain(gain), .off(off),
-                     .fine_init(fine_open), .integ_init(integ_open), .fine(fine), .integ(integ_q13));
+                     .y_neg(y_neg), .gain(gain), .off(off), .fine_init(fine_open),
+                     .integ_init(integ_open), .fine(fine), .integ(integ_q13));
     assign integ = {1'b0, integ_q13, 3'd0};
 
     // ---- lock and loss of lock -----------------------------------------------------------------

@@ -26,9 +26,10 @@
 //                                   y is negative when sgn (divider early), in converter steps
 //   y1 is formed from its parts, each a short difference against the previous window's registered
 //   count and state: with b = s1[n] < s1[n-1],
-//     y_cnt = c1[n] - c1[n-1] - b   modulo 64
-//     y_st  = s1[n] - s1[n-1] + 10 b          (0..9; plus y2[n] - y2[n-1] when SECOND_ORDER)
-//     y     = +-(10 y_cnt + y_st)             the consumers multiply the parts, not y
+//     cnt   = c1[n] - c1[n-1] - b   modulo 64
+//     st    = s1[n] - s1[n-1] + 10 b          (0..9; plus y2[n] - y2[n-1] when SECOND_ORDER)
+//     y     = +-(10 y_cnt + y_st), y_cnt = cnt, y_st = st, y_neg = sgn   the consumers multiply the
+//                                                                      parts, not y
 //   cal_steps = P1[n] - P1[n-2]  modulo 640: in cal mode stage 1 runs one whole reference period every
 //                                other period, so this is the steps in one reference period (on the
 //                                captures that follow a cal window, and on the others too unless a
@@ -48,7 +49,7 @@ module conrill_tdc_decode #(
     output logic signed [10:0] y,          // converter output in steps, + when div_rt is after ref
     output logic        [5:0]  y_cnt,      // y = +-(10 y_cnt + y_st)
     output logic signed [5:0]  y_st,
-    output logic               y_neg,      // y's sign (the window's)
+    output logic               y_neg,      // the window's sign
     output logic        [9:0]  y_abs,      // |y|
     output logic               sat,        // window beyond the linear range
     output logic        [9:0]  cal_steps   // stage-1 steps over the last two windows (cal mode)
@@ -84,6 +85,8 @@ module conrill_tdc_decode #(
     logic [4:0]  ds;                                       // s1 - s1_d1, borrow on top
     logic        b;
     logic [3:0]  e;                                        // stage-1 state steps, 0..9
+    logic [5:0]  dc0, dc1, cnt;                            // count difference without/with the borrow
+    logic signed [5:0] st;                                 // state steps, with stage 2's when MASH
     logic [9:0]  y1;
     logic [9:0]  y2w;                                      // y2 at the width of mod_diff
     logic [3:0]  y2;
@@ -98,18 +101,19 @@ module conrill_tdc_decode #(
     assign y2w_unused = y2w[9:4];
 
     // parts of y1 (both candidates of the count's difference are formed beside the state's borrow)
-    logic [5:0] dc0, dc1;
     assign ds    = {1'b0, s1} - {1'b0, s1_d1};
     assign b     = ds[4];
     assign e     = b ? ds[3:0] + 4'd10 : ds[3:0];
     assign dc0   = r[6:1] + c1n_d1 + 6'd1;                                    // c1 - c1_d1
     assign dc1   = r[6:1] + c1n_d1;                                           // c1 - c1_d1 - 1
-    assign y_cnt = b ? dc1 : dc0;
-    assign y_st  = SECOND_ORDER ? $signed({2'd0, e}) + $signed({2'd0, y2}) - $signed({2'd0, y2_d1})
+    assign cnt   = b ? dc1 : dc0;
+    assign st    = SECOND_ORDER ? $signed({2'd0, e}) + $signed({2'd0, y2}) - $signed({2'd0, y2_d1})
                                 : $signed({2'd0, e});
+    assign y_cnt = cnt;
+    assign y_st  = st;
     assign y_neg = r[0];
-    assign y1    = 10'd10 * {4'd0, y_cnt} + {6'd0, e};                        // y1, modulo 640
-    assign mag   = $signed({1'd0, 10'd10 * {4'd0, y_cnt}}) + 11'(y_st);
+    assign y1    = 10'd10 * {4'd0, cnt} + {6'd0, e};                          // y1, modulo 640
+    assign mag   = $signed({1'd0, 10'd10 * {4'd0, cnt}}) + 11'(st);
     assign y_abs = SECOND_ORDER ? 10'((mag < 0) ? -mag : mag) : y1;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -127,7 +131,7 @@ module conrill_tdc_decode #(
     end
 
     // outputs follow the registered raw word combinationally: valid one ckl after the capture
-    assign y         = y_neg ? -mag : mag;                                    // sign of the window
+    assign y         = r[0] ? -mag : mag;                                     // sign of the window
     assign sat       = (y1 >= 10'(SAT_STEPS));
     assign cal_steps = mod_diff(p1_pos, p1_d2, 10'd640);
 endmodule

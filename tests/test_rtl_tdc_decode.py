@@ -2,8 +2,8 @@
 # test_rtl_tdc_decode.py  Converter decode: RTL against the bench's decode
 #-------------------------------------------------------------------------------
 """conrill_tdc_decode at both orders gives, on seeded random raw words, the y, sat and cal_steps that the
-converter bench's own decode (benches/tdc.py) computes from the same words, and y's parts (count,
-state steps, sign, magnitude) rebuild it."""
+converter bench's own decode (benches/tdc.py) computes from the same words, and y's parts (count, state
+steps, sign and magnitude) rebuild it."""
 import importlib.util
 import os
 import re
@@ -55,8 +55,9 @@ def test_decode(seed, tmp_path):
     parts = [{k: int(v) for k, v in re.findall(r"(\w+)=(-?\d+)", l)} for l in lines if l.startswith("P ")]
     assert len(parts) == 300, lines[-5:]
     for r, p in zip(rows, parts):
+        sg = -1 if r["raw"] & 1 else 1
         for k, y in (("1", r["y1"]), ("2", r["y2"])):
-            sg = -1 if p["neg" + k] else 1
+            assert p["neg" + k] == (r["raw"] & 1), (r, p)
             assert 0 <= p["cnt" + k] < 64 and sg * (10 * p["cnt" + k] + p["st" + k]) == y, (r, p)
             assert p["abs" + k] == abs(y), (r, p)
         assert 0 <= p["st1"] <= 9, p

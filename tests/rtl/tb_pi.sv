@@ -15,8 +15,8 @@ module tb_pi;
     int y_v, gain_v, off_v, ncyc, hold_v, init_v, freeze_v, gear_v;
 
     conrill_pi dut (.ckl(ckl), .rst_n(rst_n), .en(en), .hold(hold), .freeze(freeze), .shift(1'b0),
-                    .gear(gear), .jump(9'sd0), .y_cnt(y_cnt), .y_st(y_st),
-                    .y_neg(y_neg), .gain(gain), .off(off), .fine_init(8'(init_v)),
+                    .gear(gear), .jump(9'sd0), .y_cnt(y_cnt), .y_st(y_st), .y_neg(y_neg),
+                    .gain(gain), .off(off), .fine_init(8'(init_v)),
                     .integ_init(8'(init_v)), .fine(fine), .integ(integ));
 
     always #2000 ckl = ~ckl;
@@ -30,14 +30,15 @@ module tb_pi;
         if (!$value$plusargs("init=%d", init_v)) init_v = 128;
         if (!$value$plusargs("freeze=%d", freeze_v)) freeze_v = 0;
         if (!$value$plusargs("gear=%d", gear_v)) gear_v = 0;
-        y_cnt = 0; y_st = 0; y_neg = 0; gain = 16'(gain_v); off = 24'(off_v); hold = hold_v[0]; freeze = freeze_v[0];
+        y_cnt = 0; y_st = 0; y_neg = 0; gain = 16'(gain_v); off = 24'(off_v); hold = hold_v[0];
+        freeze = freeze_v[0];
         gear = gear_v[0];
         repeat (2) @(posedge ckl);
         rst_n = 1;
         @(posedge ckl);                   // open loop: presets load
         #1 $display("OPEN fine=%0d integ=%0d", fine, integ);
         @(negedge ckl); en = 1;
-        y_neg = y_v < 0; y_cnt = 7'((y_v < 0 ? -y_v : y_v) / 10); y_st = 6'((y_v < 0 ? -y_v : y_v) % 10);
+        y_neg = y_v < 0; y_cnt = 7'((y_neg ? -y_v : y_v) / 10); y_st = 6'((y_neg ? -y_v : y_v) % 10);
         for (int k = 0; k < ncyc; k++) begin
             @(posedge ckl); #1;
             $display("CYC %0d fine=%0d integ=%0d", k, fine, integ);

@@ -17,11 +17,11 @@ module tb_tdc_decode;
     int ncyc, seed;
 
     conrill_tdc_decode #(.SECOND_ORDER(1'b0)) u1 (.clk(clk), .rst_n(rst_n), .raw(raw), .y(y1o), .sat(sat1),
-                                                  .cal_steps(cal1), .y_cnt(cnt1), .y_st(st1),
-                                                  .y_neg(neg1), .y_abs(abs1));
+                                                  .cal_steps(cal1), .y_cnt(cnt1), .y_st(st1), .y_neg(neg1),
+                                                  .y_abs(abs1));
     conrill_tdc_decode #(.SECOND_ORDER(1'b1)) u2 (.clk(clk), .rst_n(rst_n), .raw(raw), .y(y2o), .sat(sat2),
-                                                  .cal_steps(cal2), .y_cnt(cnt2), .y_st(st2),
-                                                  .y_neg(neg2), .y_abs(abs2));
+                                                  .cal_steps(cal2), .y_cnt(cnt2), .y_st(st2), .y_neg(neg2),
+                                                  .y_abs(abs2));
 
     always #2000 clk = ~clk;
 
