@@ -61,12 +61,13 @@ module conrill_core #(
     logic        [5:0]  y_cnt;               // y = +-(10 y_cnt + y_st)
     logic signed [5:0]  y_st;
     logic               y_neg;
+    logic signed [10:0] y_mag;
     logic        [9:0]  y_abs;
     logic               sat, sat_fixed_unused;
     logic        [9:0]  cal_steps, sat_lim;
 
     conrill_tdc_decode u_dec (.clk(ckl), .rst_n(rst_n), .raw(raw), .y(y), .y_cnt(y_cnt), .y_st(y_st),
-                              .y_neg(y_neg), .y_abs(y_abs), .sat(sat_fixed_unused),
+                              .y_neg(y_neg), .y_mag(y_mag), .y_abs(y_abs), .sat(sat_fixed_unused),
                               .cal_steps(cal_steps));
 
     // The range is judged against the measured step (sat_lim, 3/8 of the cal count), not the decode's
@@ -156,14 +157,17 @@ module conrill_core #(
                          .phi_set(phi_set), .k(k_pg), .gain(gain), .k_phi(k_phi), .ok(gain_ok));
 
     // ---- phase error, on a branch beside the fine word's path -----------------------------------
-    logic signed [23:0] ky;                      // Q.14
+    // k_hat y = kx |y| + (y < 0 ? |y| : 0), kx = k_hat or its complement: y's negation off the path
+    logic signed [13:0] kx;
     logic signed [24:0] phi_q14;
 
-    assign ky      = y * $signed({1'b0, k_hat14[13:2]});
-    assign phi_q14 = 25'(ky) - 25'(eps_d2) - $signed({1'b0, phi_set[23:5]});
+    assign kx      = y_neg ? ~$signed({2'b0, k_hat14[13:2]}) : $signed({2'b0, k_hat14[13:2]});
+    assign phi_q14 = 25'(kx) * 25'(y_mag) + (y_neg ? 25'(y_mag) : 25'sd0) - 25'(eps_d2)
+                   - $signed({1'b0, phi_set[23:5]});
     assign phi     = 32'(phi_q14) <<< 2;
-    assign phi_q10 = (phi_q14 > 25'sd1048575)  ? 17'sd65535  :
-                     (phi_q14 < -25'sd1048576) ? -17'sd65536 : 17'(phi_q14 >>> 4);
+    assign phi_q10 = (!phi_q14[24] && phi_q14[23:20] != '0) ? 17'sd65535  :      // above 2^20 - 1
+                     ( phi_q14[24] && phi_q14[23:20] != '1) ? -17'sd65536 :      // below -2^20
+                     17'(phi_q14 >>> 4);
 
     // ---- LMS -----------------------------------------------------------------------------------
     logic phi_big;

@@ -50,6 +50,7 @@ module conrill_tdc_decode #(
     output logic        [5:0]  y_cnt,      // y = +-(10 y_cnt + y_st)
     output logic signed [5:0]  y_st,
     output logic               y_neg,      // the window's sign
+    output logic signed [10:0] y_mag,      // 10 y_cnt + y_st
     output logic        [9:0]  y_abs,      // |y|
     output logic               sat,        // window beyond the linear range
     output logic        [9:0]  cal_steps   // stage-1 steps over the last two windows (cal mode)
@@ -112,6 +113,7 @@ module conrill_tdc_decode #(
     assign y_cnt = cnt;
     assign y_st  = st;
     assign y_neg = r[0];
+    assign y_mag = mag;
     assign y1    = 10'd10 * {4'd0, cnt} + {6'd0, e};                          // y1, modulo 640
     assign mag   = $signed({1'd0, 10'd10 * {4'd0, cnt}}) + 11'(st);
     assign y_abs = SECOND_ORDER ? 10'((mag < 0) ? -mag : mag) : y1;
