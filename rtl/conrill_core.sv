@@ -58,7 +58,7 @@ module conrill_core #(
 
     // ---- converter decode ----------------------------------------------------------------------
     logic signed [10:0] y;
-    logic        [5:0]  y_cnt;               // y = +-(10 y_cnt + y_st)
+    logic        [6:0]  y_cnt;               // y = +-(10 y_cnt + y_st)
     logic signed [5:0]  y_st;
     logic               y_neg;
     logic signed [10:0] y_mag;
@@ -229,7 +229,7 @@ module conrill_core #(
     end
 
     conrill_pi u_pi (.ckl(ckl), .rst_n(rst_n), .en(closed), .hold(hold), .freeze(pi_freeze),
-                     .shift(shift), .gear(acq_gear), .jump(jump), .y_cnt({1'b0, y_cnt}), .y_st(y_st),
+                     .shift(shift), .gear(acq_gear), .jump(jump), .y_cnt(y_cnt), .y_st(y_st),
                      .y_neg(y_neg), .gain(gain), .off(off), .fine_init(fine_open),
                      .integ_init(integ_open), .fine(fine), .integ(integ_q13));
     assign integ = {1'b0, integ_q13, 3'd0};

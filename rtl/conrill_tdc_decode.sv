@@ -25,11 +25,11 @@
 //                                   y2 makes the word worse (doc/notes/tdc-residue.md)
 //                                   y is negative when sgn (divider early), in converter steps
 //   y1 is formed from its parts, each a short difference against the previous window's registered
-//   count and state: with b = s1[n] < s1[n-1],
-//     cnt   = c1[n] - c1[n-1] - b   modulo 64
-//     st    = s1[n] - s1[n-1] + 10 b          (0..9; plus y2[n] - y2[n-1] when SECOND_ORDER)
-//     y     = +-(10 y_cnt + y_st), y_cnt = cnt, y_st = st, y_neg = sgn   the consumers multiply the
-//                                                                      parts, not y
+//   count and state, with no borrow between them:
+//     cnt   = c1[n] - c1[n-1] modulo 64, or 64 when that is 0 and ds < 0 (y1 wraps)
+//     st    = ds = s1[n] - s1[n-1]            (-9..9; plus y2[n] - y2[n-1] when SECOND_ORDER)
+//     y1    = 10 cnt + ds,  y = +-(10 y_cnt + y_st), y_cnt = cnt, y_st = st, y_neg = sgn: the consumers
+//             multiply the parts, not y
 //   cal_steps = P1[n] - P1[n-2]  modulo 640: in cal mode stage 1 runs one whole reference period every
 //                                other period, so this is the steps in one reference period (on the
 //                                captures that follow a cal window, and on the others too unless a
@@ -47,7 +47,7 @@ module conrill_tdc_decode #(
     input  logic               rst_n,      // asynchronous reset, active low
     input  logic        [20:0] raw,        // {p2, c2, p1, c1, sgn}
     output logic signed [10:0] y,          // converter output in steps, + when div_rt is after ref
-    output logic        [5:0]  y_cnt,      // y = +-(10 y_cnt + y_st)
+    output logic        [6:0]  y_cnt,      // y = +-(10 y_cnt + y_st)
     output logic signed [5:0]  y_st,
     output logic               y_neg,      // the window's sign
     output logic signed [10:0] y_mag,      // 10 y_cnt + y_st
@@ -81,12 +81,11 @@ module conrill_tdc_decode #(
     logic [9:0]  p1_pos, p1_d1, p1_d2;                     // stage-1 position now, 1 and 2 windows back
     logic [5:0]  c1n_d1;                                   // ~c1, 1 window back
     logic [3:0]  s1, s1_d1;                                // stage-1 state now, 1 window back
+    logic signed [4:0] ds;                                 // s1 - s1_d1
     logic [3:0]  s2, s2_d1;                                // stage-2 state now, 1 window back
     logic [3:0]  y2_d1;                                    // stage-2 steps, 1 window back
-    logic [4:0]  ds;                                       // s1 - s1_d1, borrow on top
-    logic        b;
-    logic [3:0]  e;                                        // stage-1 state steps, 0..9
-    logic [5:0]  dc0, dc1, cnt;                            // count difference without/with the borrow
+    logic [5:0]  dc;                                       // count difference, modulo 64
+    logic [6:0]  cnt;
     logic signed [5:0] st;                                 // state steps, with stage 2's when MASH
     logic [9:0]  y1;
     logic [9:0]  y2w;                                      // y2 at the width of mod_diff
@@ -101,21 +100,17 @@ module conrill_tdc_decode #(
     assign c2_unused  = r[15:12];
     assign y2w_unused = y2w[9:4];
 
-    // parts of y1 (both candidates of the count's difference are formed beside the state's borrow)
-    assign ds    = {1'b0, s1} - {1'b0, s1_d1};
-    assign b     = ds[4];
-    assign e     = b ? ds[3:0] + 4'd10 : ds[3:0];
-    assign dc0   = r[6:1] + c1n_d1 + 6'd1;                                    // c1 - c1_d1
-    assign dc1   = r[6:1] + c1n_d1;                                           // c1 - c1_d1 - 1
-    assign cnt   = b ? dc1 : dc0;
-    assign st    = SECOND_ORDER ? $signed({2'd0, e}) + $signed({2'd0, y2}) - $signed({2'd0, y2_d1})
-                                : $signed({2'd0, e});
+    // parts of y1: the count's difference from registers alone, the state's beside it
+    assign dc    = r[6:1] + c1n_d1 + 6'd1;                                    // c1 - c1_d1
+    assign ds    = $signed({1'b0, s1}) - $signed({1'b0, s1_d1});
+    assign cnt   = {(dc == '0) && ds[4], dc};                                 // 64: y1 wraps
+    assign st    = SECOND_ORDER ? 6'(ds) + $signed({2'd0, y2}) - $signed({2'd0, y2_d1}) : 6'(ds);
     assign y_cnt = cnt;
     assign y_st  = st;
     assign y_neg = r[0];
     assign y_mag = mag;
-    assign y1    = 10'd10 * {4'd0, cnt} + {6'd0, e};                          // y1, modulo 640
-    assign mag   = $signed({1'd0, 10'd10 * {4'd0, cnt}}) + 11'(st);
+    assign y1    = 10'($signed(11'd10 * {4'd0, cnt}) + 11'(ds));              // y1, modulo 640
+    assign mag   = $signed(11'd10 * {4'd0, cnt}) + 11'(st);
     assign y_abs = SECOND_ORDER ? 10'((mag < 0) ? -mag : mag) : y1;
 
     always_ff @(posedge clk or negedge rst_n) begin

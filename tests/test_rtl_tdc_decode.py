@@ -58,6 +58,6 @@ def test_decode(seed, tmp_path):
         sg = -1 if r["raw"] & 1 else 1
         for k, y in (("1", r["y1"]), ("2", r["y2"])):
             assert p["neg" + k] == (r["raw"] & 1), (r, p)
-            assert 0 <= p["cnt" + k] < 64 and sg * (10 * p["cnt" + k] + p["st" + k]) == y, (r, p)
+            assert 0 <= p["cnt" + k] <= 64 and sg * (10 * p["cnt" + k] + p["st" + k]) == y, (r, p)
             assert p["abs" + k] == abs(y), (r, p)
-        assert 0 <= p["st1"] <= 9, p
+        assert -9 <= p["st1"] <= 9, p

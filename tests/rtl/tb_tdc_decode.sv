@@ -11,7 +11,7 @@ module tb_tdc_decode;
     logic signed [10:0] y1o, y2o;
     logic sat1, sat2;
     logic [9:0] cal1, cal2, abs1, abs2;
-    logic [5:0] cnt1, cnt2;
+    logic [6:0] cnt1, cnt2;
     logic signed [5:0] st1, st2;
     logic neg1, neg2;
     int ncyc, seed;
