@@ -94,9 +94,9 @@ module conrill_pi (
 
     // integrator clamp to 0..255 LSB, fine word clamp to 0..255 with its remainder
     function automatic logic signed [24:0] i_clamp(input logic signed [27:0] i);
-        if (i[27])                                               i_clamp = 25'sd0;
-        else if (i[26:21] != '0 || (i[20:13] == '1 && i[12:0] != '0)) i_clamp = IMAX;
-        else                                                     i_clamp = 25'(i);
+        if (i[27])                                                      i_clamp = 25'sd0;
+        else if (i[26:21] != '0 || (i[20:13] == '1 && i[12:0] != '0))  i_clamp = IMAX;
+        else                                                            i_clamp = 25'(i);
     endfunction
     function automatic logic [20:0] f_clamp(input logic signed [27:0] t);   // {fine, remainder}
         if (t[27])                f_clamp = {8'd0, 13'd4096};
@@ -104,7 +104,7 @@ module conrill_pi (
         else                      f_clamp = t[20:0];
     endfunction
 
-    assign i_next          = hold ? i_clamp(i_h1) : i_clamp(i_h0);
+    assign i_next           = hold ? i_clamp(i_h1) : i_clamp(i_h0);
     assign {f_next, r_next} = hold ? f_clamp(t_h1) : f_clamp(t_h0);
 
     always_ff @(posedge ckl or negedge rst_n) begin

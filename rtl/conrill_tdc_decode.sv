@@ -36,7 +36,7 @@
 //                                capture met the counter rippling; the sequencer takes two equal ones)
 //   sat     = y1 >= SAT_STEPS    the window is beyond the linear range (about 1.5 ns; the front closes
 //                                every window by 2 ns after ref rising)
-// Synthesisable; all arithmetic is unsigned modulo, then one signed sum.
+// Synthesisable; the count's difference is modulo 64, the state's and the parts' sums signed.
 `timescale 1ps/1fs
 
 module conrill_tdc_decode #(

@@ -63,7 +63,7 @@ for each note.
 | [lock-two-run-trim.md](lock-two-run-trim.md) | lock bench | Lock and loop benches at the picked trim: figures and cost |
 | [logic-commit-mode-bits.md](logic-commit-mode-bits.md) | logic | Design failure: a preset commit started the band search |
 | [logic-cosim-lost-edge.md](logic-cosim-lost-edge.md) | logic | Design failure: d_cosim lost a DCO edge with a 1 ps output delay (and other d_cosim limits) |
-| [logic-datapath.md](logic-datapath.md) | logic | The fine word in a whole period, the serial gain unit, the words' widths and the size |
+| [logic-datapath.md](logic-datapath.md) | logic | The fine word in a whole period, the serial gain unit, the words' widths and the size; timing at the slow library |
 | [logic-failure-exits.md](logic-failure-exits.md) | logic | Logic: the sequencer's failure exits, their status and their cases |
 | [logic-first-cut.md](logic-first-cut.md) | logic | Logic, first cut: what is there, its interface and how it was checked |
 | [logic-integrator-freeze.md](logic-integrator-freeze.md) | logic | Design failure: the integrator freeze on |phi| > 0.5 UI deadlocked an off-frequency start |

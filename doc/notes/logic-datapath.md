@@ -25,6 +25,68 @@ with p doubled in the acquisition gear. φ = k̂·y − ε_acc − φ_set for th
 sequencer's K_DCO legs, the reference monitor's arming and the PHI register is formed on a branch beside
 this path, with its own product.
 
+## Timing at the slow library
+
+**Seen.** The mapped netlist of main 5fcc753 (the stock flow's synthesis, `make -f $FLOW_HOME/Makefile
+DESIGN_CONFIG=flow/config.mk synth`, then OpenSTA on `1_synth.odb` with the RVT libraries, ideal clocks,
+no wires, the flow's SDC) missed setup at the slow library by 0.433 ns. The worst path ran from the
+converter word's capture (`u_dec.r[7]`) through the ring-state decode, the modulo-640 difference and y's
+negation (1.5 ns to y), gain·y, the subtraction of off, the gear, the clamp of p, the integrator's sum
+and the fine word's sum, each a separate carry-propagate adder in series, to `u_pi.fres` at 4.40 ns
+against 3.96 ns required.
+
+**Cause.** Every `+` of the datapath mapped to its own carry chain, so the path held six of them in
+series after the product, and the hold (from |φ| > 0.5 UI, itself a product of k̂ and y) gated p into
+the integrator's sum ahead of two of them.
+
+**Fix.** What the logic computes at its ports is unchanged; the path from the capture to the fine word
+is still one product and one sum, registered one ckl period after the capture.
+
+- Decode (`rtl/conrill_tdc_decode.sv`): y reaches its consumers as parts, y = ±(10·cnt + st), with
+  cnt = c1[n] − c1[n−1] modulo 64 from registers alone (the previous count is held complemented) and
+  st = s1[n] − s1[n−1] signed beside it, with no borrow between them; cnt reads 64 where y1 wraps
+  (cnt = 0 and st < 0). Nobody negates y.
+- PI (`rtl/conrill_pi.sv`): (gear ? 2 : 1)·(gain·y − off) is one product-sum tree over the parts, with
+  the multiplicands 10·g and g formed from registers and complemented for y < 0 (−g·m = ~g·m + m, the
+  m rows added in the same tree). p's clamp is read from its top bits. The integrator's and the fine
+  word's sums are each one carry-save sum and one adder, written out so that synthesis neither merges
+  their common terms into a chain nor orders them; p/32 rounded at Q.13 enters as (p >>> 2) + p[1]. Both
+  sums are formed with and without the hold, which only selects, and both clamps are read from top bits.
+- Phase error (`rtl/conrill_core.sv`): k̂·y = kx·|y| + (y < 0 ? |y| : 0), kx = k̂ or its complement, in
+  one tree with ε and φ_set; its clamp to ±64 UI and |φ| > 0.5 UI are read from φ_Q14's top bits before
+  the clamp (the clamp's bounds lie beyond 0.5 UI).
+
+The table below gives the mapped netlist's worst slack before and after, from the same synthesis step
+and OpenSTA script (ORFS synth in a scratch WORK_HOME, single core).
+
+| Netlist | Slow setup | Slow hold | Fast setup | Fast hold | Cells (ORFS synth) | Cells (`make rtl-synth`) |
+|---|---|---|---|---|---|---|
+| main 5fcc753 | −0.433 ns | +0.043 ns | +0.364 ns | +0.009 ns | 13,092 | 12,011 |
+| commit 862a7d3 | +0.024 ns | +0.043 ns | +0.364 ns | +0.007 ns | 14,746 | 14,071 |
+
+After the change the worst endpoints at the slow library are, by class: `u_lock.good_cnt` +0.024 ns,
+`u_lock.lock` +0.030, `u_lock.good` +0.046, `u_pi.fres` +0.197, `u_pi.fine` +0.232, `u_lock.bad_wins`
++0.256, `u_lock.lol` +0.263, `u_pi.integ` +0.289, `u_lock.abs_sum` +0.319, the converter word's capture
+`u_dec.r` (from `raw`) +0.345, `rdata` +0.352, `phi` +0.426; every one starts at `u_dec.r`. The lock
+detector's endpoints lead: φ_Q10 arrives at about 2.9 ns and the detector spends about 1.0 ns after it
+(its ±8 UI clamp, the 4-cycle part and the 16-cycle sum, the comparison). The aim of +0.3 ns on the
+mapped netlist is not met: the fine word's endpoints have +0.20 to +0.29 ns and the lock detector's
++0.02 ns. The next step is in the lock detector (`rtl/conrill_lock.sv`, not part of this change).
+
+The logic bench (`python3 benches/logic.py`, commit 862a7d3) prints failures = 0, cases = 37,
+unknown_outputs = 0, cells = 14071, and every lock time equal to main 5fcc753's (1.556 to 2.056 µs).
+Outside the repository, an Icarus bench drove main's `conrill_pi` and this one side by side with 2,000,000
+seeded random cycles (enable, hold, freeze, gear shift, jump, gear, words to ±658 steps, full-range gains
+and offsets, so both clamps): no cycle differed. A second drove main's phase-error expressions and these
+with 3,000,000 seeded random draws: φ_Q14, φ_Q10 and |φ| > 0.5 UI never differed.
+
+Two attempts made the mapped netlist worse and were dropped. With 10·g and ±g formed by negation in
+series, and the integrator's and fine word's sums written as expressions sharing their first terms
+(synthesis built the second from the first), the slack was −0.710 ns. A decode with the state's
+difference and borrow as tables over the one-hot state, registered from the previous state, moved the
+worst slack from +0.075 to −0.363 ns: the weak half-adder cells that mapping chose drove the tables'
+fan-out unbuffered. The mapped netlist has no repair; these figures are before placement's sizing.
+
 ## The gain unit (`rtl/conrill_gain.sv`)
 
 One 24 × 16 shift-add multiplier taking four bits of the multiplier a cycle: a product in 4 cycles,
