@@ -62,12 +62,13 @@ and OpenSTA script (ORFS synth in a scratch WORK_HOME, single core).
 | Netlist | Slow setup | Slow hold | Fast setup | Fast hold | Cells (ORFS synth) | Cells (`make rtl-synth`) |
 |---|---|---|---|---|---|---|
 | main 5fcc753 | −0.433 ns | +0.043 ns | +0.364 ns | +0.009 ns | 13,092 | 12,011 |
-| commit 862a7d3 | +0.024 ns | +0.043 ns | +0.364 ns | +0.007 ns | 14,746 | 14,071 |
+| commits 862a7d3 and 0664d3e | +0.024 ns | +0.043 ns | +0.364 ns | +0.007 ns | 14,746 | 14,071 |
 
 After the change the worst endpoints at the slow library are, by class: `u_lock.good_cnt` +0.024 ns,
 `u_lock.lock` +0.030, `u_lock.good` +0.046, `u_pi.fres` +0.197, `u_pi.fine` +0.232, `u_lock.bad_wins`
 +0.256, `u_lock.lol` +0.263, `u_pi.integ` +0.289, `u_lock.abs_sum` +0.319, the converter word's capture
-`u_dec.r` (from `raw`) +0.345, `rdata` +0.352, `phi` +0.426; every one starts at `u_dec.r`. The lock
+`u_dec.r` (from `raw`) +0.345, `rdata` +0.352, `phi` +0.426; every one starts at `u_dec.r`. At the fast library the worst path is the converter word's input to its
+capture (`raw` → `u_dec.r`, +0.364 ns before and after). The lock
 detector's endpoints lead: φ_Q10 arrives at about 2.9 ns and the detector spends about 1.0 ns after it
 (its ±8 UI clamp, the 4-cycle part and the 16-cycle sum, the comparison). The aim of +0.3 ns on the
 mapped netlist is not met: the fine word's endpoints have +0.20 to +0.29 ns and the lock detector's
