@@ -15,7 +15,7 @@ CONFIG = os.path.join(ROOT, "flow", "config.mk")
 REPORT_TCL = os.path.join(ROOT, "flow", "report.tcl")
 GATE_TCL = os.path.join(ROOT, "flow", "gate.tcl")
 STAGE = os.path.join("asap7", "conrill_core", "base")
-CORES = "2"
+CORES = "4"
 
 REPORT_LOG = "conrill_signoff"
 GATE_LOG = "conrill_gate"

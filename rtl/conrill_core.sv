@@ -235,7 +235,20 @@ module conrill_core #(
     assign integ = {1'b0, integ_q13, 3'd0};
 
     // ---- lock and loss of lock -----------------------------------------------------------------
-    conrill_lock u_lock (.clk(ckl), .rst_n(rst_n), .en(lock_en), .skip(skip), .phi(phi_q10), .fine(fine),
+    // phi registered into the detector: k_hat*y, its clamp, the window sums and the compare in one period
+    // left +0.02 ns at the slow library (mapped netlist); the flags come one cycle later
+    logic signed [16:0] phi_lk;
+    logic               skip_lk, en_lk;
+
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) begin
+            phi_lk <= '0; skip_lk <= 1'b0; en_lk <= 1'b0;
+        end else begin
+            phi_lk <= phi_q10; skip_lk <= skip; en_lk <= lock_en;
+        end
+    end
+
+    conrill_lock u_lock (.clk(ckl), .rst_n(rst_n), .en(en_lk), .skip(skip_lk), .phi(phi_lk), .fine(fine),
                          .good(good), .lock(lock_flag), .lol(lol_pulse));
 
     // ---- reference monitor ---------------------------------------------------------------------
