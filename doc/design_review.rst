@@ -555,19 +555,20 @@ table below lists the findings taken up so far; the others stay open with the wo
      - ``flow_slack_slow`` and ``flow_slack_fast`` (flow bench, in CI); ``bandwidth`` and ``peaking`` with
        the latency read from the RTL (model bench, d = 1.40 at every channel and point,
        doc/notes/model-latency-from-rtl.md).
-     - see the README's run and ``signoff/pending``
+     - yes: setup +0.205 and +0.435 ns, hold +0.061 and +0.016 ns at the slow and fast libraries, routed, 0
+       violations (signoff sim of the flow bench on main, 2026-12-22 00:47); see the README's run
    * - V10
      - 26,086 cells, about 1,490 flip-flops and eight multipliers side by side kept the flow at 59 minutes
        and out of CI.
      - major
      - Words of the amended Loop section, lock windows as running sums, one 24 by 16 divider, five
-       products (27,456 to 12,011 cells from ``make rtl-synth``); the flow in CI on 2 cores with its
-       layout fault.
+       products (27,456 to 12,011 cells from ``make rtl-synth``, 13,984 once the slow library's setup
+       was met); the flow in CI on 4 cores with its layout fault.
      - Project row ``logic_cells`` (≤ 8,000, logic bench); the flow bench's stage times (``stage_total_min``)
        against the architecture's 20 minutes.
-     - no: 12,011 cells, three attempts recorded (pending ``logic_cells``, doc/notes/logic-datapath.md);
-       the flow took 20.4 minutes and 37.4 core-minutes on 2 cores (signoff sim of the flow bench on main,
-       2026-12-22 00:00)
+     - no: 13,984 cells, three attempts recorded (pending ``logic_cells``, doc/notes/logic-datapath.md);
+       the flow took 13.6 minutes and 38.9 core-minutes on 4 cores, within the 20 (signoff sim of the
+       flow bench on main, 2026-12-22 00:47)
    * - V11
      - The timing constraints assumed a 50 % reference duty: a ckl rise-to-fall path gets 1.8 ns at 55 %,
        the converter word's input 0.4 ns at 45 %.

@@ -21,7 +21,7 @@ codes holds within about 8 % over −40 to 125 °C, and a three-bit range trim, 
 the band search so that the channel sits near the band array's logarithmic centre, absorbs the passives'
 and the process's spread; a second configuration, `signoff/crossings.toml`, holds the DCO's range, push and
 drift rows at the corner crossings. The converter's second stage does not yet cancel the first's
-error, and the routed logic misses its setup slack. What each requirement measured, and what is still
+error, and the logic stays above its area row. What each requirement measured, and what is still
 open, are below, in `doc/datasheet.md` and in `signoff/pending`.
 
 ## Block diagram
@@ -51,7 +51,7 @@ The table below lists the blocks and where each is described.
 | converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` (parent `tdc.sp`) | 1-1 MASH of five-stage gated rings with clocked, kept state buffers, residue passed as a time interval, transistor edge counter, sign front |
 | output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |
 | top | `analog/conrill_analog.sp` | wires the blocks |
-| logic | `rtl/conrill_core.sv` (top), `conrill_seq.sv`, `conrill_band.sv`, `conrill_tdc_decode.sv`, `conrill_mash.sv`, `conrill_lms.sv`, `conrill_pi.sv`, `conrill_lock.sv`, `conrill_refmon.sv`, `conrill_regs.sv`, `conrill_udiv.sv` | sequencer, band search, decode, MASH 1-1, LMS, PI filter with g_dco, lock and loss of lock, reference monitor, register block (`doc/registers.md`) |
+| logic | `rtl/conrill_core.sv` (top), `conrill_seq.sv`, `conrill_band.sv`, `conrill_tdc_decode.sv`, `conrill_mash.sv`, `conrill_lms.sv`, `conrill_pi.sv`, `conrill_lock.sv`, `conrill_refmon.sv`, `conrill_regs.sv`, `conrill_udiv.sv`, `conrill_gain.sv` | sequencer, band search, decode, MASH 1-1, LMS, PI filter with g_dco (fine word one ckl period after the converter word), serial gain unit, lock and loss of lock, reference monitor, register block (`doc/registers.md`) |
 | model | `model/` | L(z) with the measured latency, noise by source, per-cycle spur loop, supply ripple, the cycle plant around the logic |
 
 ## Results
@@ -141,8 +141,8 @@ tuning curves at all three corners), wire = 1; the DCO's DNL over mismatch draws
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
-setup slack and area (its flow runs in CI but takes 31.5 minutes against 20, and misses setup by 1.04 ns
-at the slow library on the LMS path), and the simulation cost: the DCO benches now run the logic's trim
+area (13,984 cells against the row's 8,000; its flow runs in CI in 13.6 minutes on 4 cores and meets
+every flow row), and the simulation cost: the DCO benches now run the logic's trim
 pick first, and the whole run's core-minutes stand against the architecture's 540 as the results above
 say.
 

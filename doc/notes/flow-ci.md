@@ -70,3 +70,27 @@ ABC takes `$period` literally and comes out empty), so the netlist is the clean 
 flow_slack_fast missed, flow_violations missed (16,197 unrouted nets), flow_power not measured. The
 `[[fault]]` names `spec:flow_slack_*`: the fast row is met without the fault and missed with it; the slow
 row misses without the fault too until the LMS path closes.
+
+## 4 The routed run with the slow library met
+
+Bench `flow`, `signoff sim signoff/conrill.toml flow` on main of 2026-12-22 00:47 (the LMS's update and
+the lock detector's phi registered, the decode's parts and the PI's sums with and without the hold,
+doc/notes/logic-datapath.md), NUM_CORES = 4, 00:47 to 01:01 on a machine shared with other runs.
+
+| Stage | Wall (min) |
+|---|---|
+| synthesis | 0.60 |
+| floorplan | 0.43 |
+| placement | 1.86 |
+| clock tree | 0.72 |
+| global routing | 1.60 |
+| detailed routing and fill | 7.54 |
+| finish and report | 0.79 |
+| all stages | 13.56 (38.9 core-minutes) |
+
+14,634 cells routed, 0 violations; setup +0.205 ns and hold +0.061 ns at the slow library, setup
++0.435 ns and hold +0.016 ns at the fast one (flow_slack_slow reads the smaller of each pair: +0.061 and
++0.016 ns); the converter word's input (fall to rise, 220 ps) +0.464 ns; power 1.338 mW at the typical
+library. Every flow row is met, within the architecture's 20 minutes. With only the LMS's update
+registered (main of 2026-12-22 00:00, 2 cores) the run took 20.4 minutes and missed setup by 0.080 ns on
+the decode-to-fine path.
