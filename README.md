@@ -8,21 +8,29 @@ logic is synthesisable SystemVerilog, simulated with the transistors through ngs
 cycle-level plant under cocotb. A phase-domain model in Python takes its parameters from block simulations
 at every corner and wire load.
 
-This is the third cut. The logic starts the loop by itself (band search, converter calibration, K_DCO
-measured through the converter, LMS, lock and loss of lock, a reference monitor, a register block kept in
-one source with C++ bring-up code that runs against the logic and the model). The model judges the loop's
-rows at every corner and wire load. The whole transistor loop locks at tt; at every corner and wire load
-lock is judged in the two-run form that the locked rows allow (a behavioural settling run fitted to the
-corner, then transistor cycles from its state). The logic runs through the kit's stock OpenROAD flow. The
-DCO's header filters its bias reference's noise out of the base cell's and the cascode's gates (4 and
-16 kHz, precharged through a bypass during the band search), and the model reads the DCO's phase noise at
-each offset from `.noise`, split by source. The header's reference is V_gs-referenced, so that f at fixed
-codes holds within about 8 % over −40 to 125 °C, and a three-bit range trim, which the logic picks before
-the band search so that the channel sits near the band array's logarithmic centre, absorbs the passives'
-and the process's spread; a second configuration, `signoff/crossings.toml`, holds the DCO's range, push and
-drift rows at the corner crossings. The converter's second stage does not yet cancel the first's
-error, and the logic stays above its area row. What each requirement measured, and what is still
-open, are below, in `doc/datasheet.md` and in `signoff/pending`.
+This is the third cut. The logic starts the loop by itself (range trim pick, band search, converter
+calibration, K_DCO measured through the converter, LMS, lock and loss of lock, a reference monitor, a
+register block kept in one source with C++ bring-up code that runs against the logic and the model), and
+names the exit it took when a start fails. Its fine word and band are registered on the logic clock's
+rising edge, 1.4 reference cycles after the divider edge they answer, through one product and one sum
+from the converter's word; a serial gain unit forms the one registered gain, and Ki is Kp/32. The model
+reads that latency and the gains from one run of the logic at each channel and judges the loop's rows at
+every corner and wire load. The whole transistor loop locks at tt; at every corner and wire load lock is
+judged in the two-run form that the locked rows allow (a behavioural settling run fitted to the corner,
+then transistor cycles from its state). The logic is placed and routed in CI by the kit's stock OpenROAD
+flow (bench `flow`), which met every flow row in its run on main of 2026-12-22 00:47 (`signoff sim`, 4
+cores, 13.6 minutes; `doc/notes/flow-ci.md`). The DCO's header filters its bias reference's noise out of
+the base cell's and the cascode's gates (4 and 16 kHz, precharged through a bypass during the band
+search), and the model reads the DCO's phase noise at each offset from `.noise`, split by source. Its
+fine cells are 64 fins an LSB and their bias replica copies 80 base cells, against the mismatch of the
+fine LSB and its unit carries (`doc/notes/dco-lsb-mismatch.md`). The header's reference is
+V_gs-referenced, so that f at fixed codes holds within about 8 % over −40 to 125 °C, and a three-bit range
+trim, which the logic picks before the band search so that the channel sits near the band array's
+logarithmic centre, absorbs the passives' and the process's spread; a second configuration,
+`signoff/crossings.toml`, holds the DCO's range, push and drift rows at the corner crossings. The
+converter's second stage does not yet cancel the first's error, and the logic stays above its area row
+(13,984 cells against 8,000, `make rtl-synth` on main of 2026-12-22 00:46). What each requirement
+measured, and what is still open, are below, in `doc/datasheet.md` and in `signoff/pending`.
 
 ## Block diagram
 
@@ -33,7 +41,7 @@ REF_IN ─► ref_buf ─► ref ───────────────�
           tdc: front (sign) ─► gro1 ─► cnt1 ─┐        logic (rtl/, SystemVerilog)
                   ▲    resid ─► gro2 ────────┼──────► decode: y = ±y1 (stage 1; the MASH word when stage 2 works)
                   │ stop                     │        lms: φ = k̂·y − ε_acc(z⁻²) − φ_set, k̂ learned
-   div_rt ◄─ retime_ff ◄─ div_mmd ◄─ div_presc ◄──┤    pi: (Kp + Ki/(1−z⁻¹))·g_dco·φ ─► fine
+   div_rt ◄─ retime_ff ◄─ div_mmd ◄─ div_presc ◄──┤    pi: Kp·(1 + 1/(32(1−z⁻¹)))·g_dco·φ ─► fine (ckl rising)
      │ (ckp, then DCO edge)  ▲ ratio  │ ckp        │    mash: N.f ─► ratio 15..26, ε_acc
      │                       │        └─► div_cnt ──────► seq, band search, cal, lock / loss of lock, regs
      └──────────────────────────────────────────────────► refmon (reference lost)
@@ -46,13 +54,14 @@ The table below lists the blocks and where each is described.
 | block | files | what it is |
 |---|---|---|
 | reference buffer | `analog/ref_buf.sp` | AC-coupled self-biased inverter and squarers |
-| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` (parent `dco.sp`) | three-inverter ring, five-bit switched-capacitor band bank, PMOS current-source header (8-bit fine word, 3-bit range trim, V_gs-referenced bias) whose base and cascode gates are filtered at 4 and 16 kHz with a fast-start bypass, tap buffer |
+| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` (parent `dco.sp`) | three-inverter ring, five-bit switched-capacitor band bank, PMOS current-source header (8-bit fine word at 64 fins an LSB, its bias replica copied from 80 base cells, 3-bit range trim, V_gs-referenced bias) whose base and cascode gates are filtered at 4 and 16 kHz with a fast-start bypass, tap buffer |
 | divider | `analog/div_presc.sp`, `div_mmd.sp`, `retime_ff.sp`, `div_cnt.sp` (parent `div.sp`) | TSPC 2/3 prescaler, pulse-swallow multi-modulus counter 14 to 28 with aligned release, two-step retiming, ripple counter of the prescaler output for the band search |
 | converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` (parent `tdc.sp`) | 1-1 MASH of five-stage gated rings with clocked, kept state buffers, residue passed as a time interval, transistor edge counter, sign front |
 | output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |
 | top | `analog/conrill_analog.sp` | wires the blocks |
-| logic | `rtl/conrill_core.sv` (top), `conrill_seq.sv`, `conrill_band.sv`, `conrill_tdc_decode.sv`, `conrill_mash.sv`, `conrill_lms.sv`, `conrill_pi.sv`, `conrill_lock.sv`, `conrill_refmon.sv`, `conrill_regs.sv`, `conrill_udiv.sv`, `conrill_gain.sv` | sequencer, band search, decode, MASH 1-1, LMS, PI filter with g_dco (fine word one ckl period after the converter word), serial gain unit, lock and loss of lock, reference monitor, register block (`doc/registers.md`) |
-| model | `model/` | L(z) with the measured latency, noise by source, per-cycle spur loop, supply ripple, the cycle plant around the logic |
+| logic | `rtl/conrill_core.sv` (top), `conrill_seq.sv`, `conrill_band.sv`, `conrill_tdc_decode.sv`, `conrill_mash.sv`, `conrill_lms.sv`, `conrill_pi.sv`, `conrill_lock.sv`, `conrill_refmon.sv`, `conrill_regs.sv`, `conrill_udiv.sv`, `conrill_gain.sv` | sequencer with named failure exits (STATUS.WHY), range trim pick and band search, decode, MASH 1-1, LMS, PI filter with g_dco and Ki = Kp/32 (fine word and band on ckl rising, one ckl period after the converter word), serial gain unit (k̂·Kp·g_dco), lock and loss of lock as running sums, reference monitor (lock, lol and REF_LOST while ckl is stopped), register block (`doc/registers.md`) |
+| logic layout | `flow/` | the kit's stock OpenROAD flow on ASAP7: the logic's SDC, a slack gate after synthesis, the routed reports and plot |
+| model | `model/` | L(z) with the latency and gains read from the logic, noise by source, per-cycle spur loop, supply ripple, the cycle plant around the logic |
 
 ## Results
 
@@ -141,19 +150,22 @@ tuning curves at all three corners), wire = 1; the DCO's DNL over mismatch draws
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
-area (13,984 cells against the row's 8,000; its flow runs in CI in 13.6 minutes on 4 cores and meets
-every flow row), and the simulation cost: the DCO benches now run the logic's trim
-pick first, and the whole run's core-minutes stand against the architecture's 540 as the results above
-say.
+area (13,984 cells against the row's 8,000, `make rtl-synth` on main of 2026-12-22 00:46: five products and
+about 1,150 flops leave no narrowing that reaches it, `doc/notes/logic-datapath.md`; its flow runs in CI and
+met every flow row in 13.6 minutes on 4 cores in the flow bench's run on main of 2026-12-22 00:47), and the
+simulation cost: the DCO benches now run the logic's trim pick first, and the whole run's core-minutes stand
+against the architecture's 540 as the results above say.
 
 ## Commands
 
 Two commands, from a fresh clone, on a machine of this kind (ngspice 45 with d_cosim, Icarus, Yosys, the
-ASAP7 kit under `$PDK_ROOT`, and `signoff`):
+ASAP7 kit under `$PDK_ROOT`, OpenROAD, KLayout and OpenROAD-flow-scripts under `$FLOW_HOME`, by default
+`/opt/orfs/flow`, and `signoff`):
 
 ```
 make setup loop     # the main job: installs the Python packages, then runs the whole transistor loop at tt
 make setup test     # the tests: unit tests, the behavioural loop, logic synthesis, then both sign-off runs
+                    # (the main one routes the logic through the flow)
 ```
 
 `make test` ends with two sign-off runs side by side, `signoff run signoff/conrill.toml` (the locked
@@ -172,6 +184,7 @@ and runs `make setup test`. Outside CI:
   the datasheet's tables from one whole run;
 - `make sw`: the C++ bring-up program (`sw/`), which `tests/test_bringup.py` runs against the logic and the
   cycle plant;
+- `make flow`: the flow bench alone, outside the sign-off (CI runs it as bench `flow`);
 - `make bench B=NAME C=CORNER W=WIRE`: one bench at one point.
 
 ## Sign-off
@@ -191,10 +204,10 @@ the pending list; it is not a sign-off.
   the behavioural models and the d_cosim wrapper used by benches (not product).
 - `rtl/`: the logic; `rtl/regmap.toml` is the register map's one source (`sw/regmap.py` generates the
   RTL's constants, `sw/conrill_regs.h` and the table in `doc/registers.md`). `model/`: the phase-domain
-  model and the cycle plant. `flow/`: the logic's OpenROAD flow on ASAP7 (bench `flow`). `sw/`: the C++
-  driver and bring-up program.
-- `tests/`: unit tests, the logic's cocotb bench (`tests/logic/`), the behavioural loop, the planted
-  faults (`tests/faults/`), inputs the project writes (`tests/cases/`).
+  model and the cycle plant. `flow/`: the logic's OpenROAD flow on ASAP7 (bench `flow`, in CI), its SDC,
+  the slack gate after synthesis and the routed reports. `sw/`: the C++ driver and bring-up program.
+- `tests/`: unit tests, the logic's cocotb bench (`tests/logic/`), the behavioural loop, the four planted
+  faults (`tests/faults/`: divider, logic, DCO header, layout), inputs the project writes (`tests/cases/`).
 - `signoff/`: the configuration, the locked limits and the pending list.
 - `doc/`: `datasheet.md`, `margins.md` (generated), `conventions.md` (forms and interfaces),
   `registers.md` (the register map), `design_review.rst` (each review finding, its severity and its

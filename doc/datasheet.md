@@ -7,24 +7,43 @@ delivers 4.0 to 6.0 GHz in 238 Hz steps into the root of a clock tree (0.5 pF). 
 FinFETs (predictive models, pre-layout) for 0.7 V ±5 % and −40 to 125 °C, next to cores that dump their
 switching current into its supply.
 
-The oscillator is a three-inverter ring fed through a PMOS current header, which sets the fine frequency
-and isolates the ring from the supply: a cascoded base source, and a fine part of six binary cells and
-three unary units of 64 LSB, so that no carry swaps more than one unit. Its bias is V_gs-referenced, so that
-the frequency at fixed codes holds within about 8 % from −40 to 125 °C, and a three-bit range trim scales
-the base and fine currents together by about 1.2 a step (the frequency by 2.7 over the eight steps) to
-absorb the passives' and the process's spread. A five-bit switched-capacitor bank on the ring's nodes
-selects one of 32 bands. A time-to-digital converter of gated ring oscillators measures the interval from
-each reference edge to the divider's edge, and the loop's logic turns that interval into the fine word
-through a proportional-integral filter, whose fine word is rounded with the last rounding's remainder fed
-back. A MASH 1-1 modulator dithers the divider's ratio for the fractional
-part, and its accumulated error is subtracted from the converter's word, scaled by a gain that an LMS loop
-learns. The same learned gain, with the oscillator's gain measured at start-up, normalizes the filter's
-coefficients, so that the bandwidth is designed for 10 MHz over bands, channels and corners. The logic starts the loop by itself after reset, with a band search, a calibration of
-the converter and a measurement of the oscillator's gain.
+The oscillator is a three-inverter ring fed through a PMOS current header, which sets the fine frequency and
+isolates the ring from the supply: a cascoded base source, and a fine part of six binary cells and three
+unary units of 64 LSB, so that no carry swaps more than one unit. Each fine LSB is 64 fins wide against the
+cells' own threshold mismatch, which carried most of a unit carry's error at 8 fins, and the fine cells'
+bias replica takes its current from a copy of 80 base cells, whose threshold sigma (about 1.7 mV) is half
+that of the 20-cell copy before it (doc/notes/dco-lsb-mismatch.md). Its bias is V_gs-referenced, so that the
+frequency at fixed codes holds within about 8 % from −40 to 125 °C, and a three-bit range trim scales the
+base and fine currents together by about 1.2 a step (the frequency by 2.7 over the eight steps) to absorb
+the passives' and the process's spread. A five-bit switched-capacitor bank on the ring's nodes selects one
+of 32 bands.
+
+A time-to-digital converter of gated ring oscillators measures the interval from each reference edge to the
+divider's edge, and the loop's logic turns that interval into the fine word through a proportional-integral
+filter, whose fine word is rounded with the last rounding's remainder fed back. A MASH 1-1 modulator dithers
+the divider's ratio for the fractional part, and its accumulated error is subtracted from the converter's
+word, scaled by a gain that an LMS loop learns. The same learned gain, with the oscillator's gain measured
+at start-up, normalizes the filter's coefficients: a serial gain unit multiplies the learned gain, the
+proportional gain and the oscillator's correction into one registered gain, so that the path from the
+converter's word to the fine word holds one product and one sum. The fine word and the band are registered
+on the logic clock's rising edge, one logic period after the converter's word is captured and 1.4 reference
+cycles after the divider edge that they answer. The proportional gain resets to 18.0 fine LSB per UI and the
+integral gain is fixed at a 32nd of it, so that at the nominal oscillator gain a = 0.144 and b = a/32, which
+at that latency give 9.98 MHz of bandwidth, 1.38 dB of peaking and 62.1° of phase margin
+(`benches/behav/loop_lz.py`; doc/notes/model-latency-from-rtl.md); the normalization is designed to hold
+that point over bands, channels and corners. The logic starts the loop by itself after reset, with a range
+trim pick, a band search, a calibration of the converter and a measurement of the oscillator's gain, and
+names the exit it took when a start fails.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's transistors, and the logic is
-synthesisable SystemVerilog. A phase-domain model in Python, whose parameters come from block simulations
-at every corner and wire load, judges the loop's noise, spur, bandwidth and supply rows.
+synthesisable SystemVerilog, placed and routed by the kit's stock OpenROAD flow on the ASAP7 libraries in
+the sign-off's flow bench. That bench's run on main of 2026-12-22 00:47 (`signoff sim`, 4 cores, 13.6
+minutes) routed 14,634 cells with no violations, met setup and hold at the slow and fast libraries with 5 %
+derate and drew 1.338 mW at the typical library (doc/notes/flow-ci.md); synthesis alone (`make rtl-synth`)
+gives 13,984 cells against the project's row of 8,000 (logic bench on main of 2026-12-22 00:46; open,
+doc/notes/logic-datapath.md). A phase-domain model in Python, whose parameters come from block simulations
+at every corner and wire load and whose latency and gains are read from one run of the logic at each
+channel, judges the loop's noise, spur, bandwidth and supply rows.
 
 ## 2 Block diagram
 
@@ -37,7 +56,7 @@ REF_IN ─► ref_buf ─► ref ───────────────�
           tdc: front (sign) ─► gro1 ─► cnt1 ─┐        logic (SystemVerilog)
                   ▲    resid ─► gro2 ────────┼──────► decode: converter word y
                   │ stop                     │        lms: φ = k̂·y − ε_acc(z⁻²) − φ_set, k̂ learned
-   div_rt ◄─ retime_ff ◄─ div_mmd ◄─ div_presc ◄──┤    pi: (Kp + Ki/(1−z⁻¹))·g_dco·φ ─► fine
+   div_rt ◄─ retime_ff ◄─ div_mmd ◄─ div_presc ◄──┤    pi: Kp·(1 + 1/(32(1−z⁻¹)))·g_dco·φ ─► fine (ckl rising)
      │ (ckp, then DCO edge)  ▲ ratio  │ ckp        │    mash: N.f ─► ratio 15..26, ε_acc
      │                       │        └─► div_cnt ──────► seq, band search, cal, lock / loss of lock, regs
      └──────────────────────────────────────────────────► refmon (reference lost)
@@ -50,12 +69,13 @@ The table below lists the blocks and their sources.
 | Block | Sources | Contents |
 |---|---|---|
 | Reference buffer | `analog/ref_buf.sp` | AC-coupled self-biased inverter and squarers, 0.3 Vpp to rail-to-rail in |
-| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` | current header with an 8-bit fine word, its base and cascode gates filtered at 4 and 16 kHz with a fast-start bypass, three-inverter ring, 5-bit band bank, tap buffer |
+| DCO | `analog/dco_header.sp`, `dco_ring.sp`, `dco_bank.sp`, `dco_tap.sp` | current header with an 8-bit fine word at 64 fins an LSB, its fine bias copied from 80 base cells, its base and cascode gates filtered at 4 and 16 kHz with a fast-start bypass, three-inverter ring, 5-bit band bank, tap buffer |
 | Divider | `analog/div_presc.sp`, `div_mmd.sp`, `retime_ff.sp`, `div_cnt.sp` | TSPC 2/3 prescaler, pulse-swallow counter 14 to 28 with aligned release, two-step retiming, ripple counter for the band search |
 | Converter | `analog/tdc_front.sp`, `tdc_gro.sp`, `tdc_cnt.sp`, `tdc_resid.sp` | sign front, two five-stage gated rings, residue passed as a time interval, transistor edge counter |
 | Output buffer | `analog/out_buf.sp` | tapered inverters into 0.5 pF, enable retimed on the DCO clock |
-| Logic | `rtl/conrill_core.sv` and its modules | sequencer, band search, decode, MASH 1-1, LMS, PI filter, lock and loss of lock, reference monitor, registers |
-| Model | `model/` | loop transfer with the measured latency, noise by source, spur loop, supply ripple, cycle plant |
+| Logic | `rtl/conrill_core.sv` and its modules | sequencer with named failure exits, range trim pick and band search, decode, MASH 1-1, LMS, PI filter (fine word and band on ckl rising), serial gain unit, lock and loss of lock as running sums, reference monitor, registers |
+| Logic layout | `flow/` | the kit's stock OpenROAD flow on ASAP7: the logic's SDC, a slack gate after synthesis, the routed reports |
+| Model | `model/` | loop transfer with the latency and gains read from the logic, noise by source, spur loop, supply ripple, cycle plant |
 
 ## 3 Frequency plan and timing
 
@@ -74,9 +94,13 @@ The table below gives the channels at the ends and at the reset channel.
 
 In lock the mean interval from ref to the retimed divider edge (div_rt) is held at φ_set = 400 ps, so the
 converter reads 150 to 650 ps. Its words settle within 1.4 ns of the reference's rising edge and are
-captured on ckl, the reference inverted. The fine word is registered on the next rising edge of the
-reference, and a ratio registered on ckl shapes the divider edge two cycles later, so ε_acc is subtracted
-two cycles late.
+captured on the rising edge of ckl, the reference inverted. The fine word and the band are registered on
+the next rising edge of ckl, one ckl period (4 ns) after the capture at any reference duty: 1.5 reference
+cycles after the reference edge and 1.4 after the mean divider edge that they answer, which is the
+latency of the loop's transfer. Since ckl's rising edge moves with the reference's duty (45 to 55 %), the
+model judges the loop at that latency and 0.05 cycles either side. No register of the logic is on ckl's
+falling edge. A ratio registered on ckl shapes the divider edge two cycles later, so ε_acc is subtracted
+two cycles late; its product with the loop gain is registered a cycle ahead of the fine word's sum.
 
 ## 4 Operating conditions
 
@@ -108,6 +132,13 @@ positive when met; for a row with two bounds it is taken to the nearer one. Wher
 transistors on the schematic, from the model (whose parameters are measured on the schematic), or from the
 logic. The model's figures are estimates from simulated sensitivities and device noise, since ngspice has
 no periodic noise analysis and its devices are silent in a transient.
+
+The sign-off also plants four faults, one in each kind of source, and fails unless each makes its rows
+miss: the divider's swallow stuck (`tests/faults/mmd_swallow_stuck.patch`, div_latency), the LMS update's
+sign reversed (`lms_sign.patch`, logic_failures), the header's cascode gate tied to the wrong node
+(`dco_cascode_gate_vv.patch`, supply_ripple), and the clock period written in nanoseconds in the logic's
+SDC (`flow_period_unit.patch`, flow_slack_slow and flow_slack_fast), which the flow's gate stops after
+synthesis.
 
 <!-- generated by doc/gen_datasheet.py: characteristics (begin) -->
 The table below gives every row of the specification with its worst figure at each wire load (the corner in parentheses) and its least margin over both.
@@ -207,10 +238,13 @@ end (never before 128 cycles from reset), and every later band search bypasses t
 is then set by counting (frequency lock). The converter runs in cal mode for one whole reference period to measure its step, which
 gives k̂. The oscillator's gain is measured through the converter, with the loop held open for 16 cycles at
 each of two fine codes, and sets g_dco; a ramp with a saturated sample is read again from a new
-release, at most twice, before cal_fail. The divider is then released aligned to the reference, the MASH and
-ε_acc pipeline are cleared, and the loop closes with acquisition gains and the LMS on. Normal gains follow
-once the 16-cycle mean of φ stays below 0.1 UI, the lock flag follows 32 such cycles later, and the output
-buffer is enabled with it. The specification allows 3 µs from reset to the lock flag.
+release, at most twice, before CAL_FAIL. The divider is then released aligned to the reference, the MASH
+and ε_acc pipeline are cleared, and the loop closes with acquisition gains and the LMS on, once the serial
+gain unit has finished a whole round on the new k̂ and g_dco. The lock detector forms the 16-cycle mean of
+φ from four 4-cycle running sums and judges it every four cycles. Normal gains follow once that mean has
+stayed below 0.1 UI for eight cycles, the lock flag once it has stayed there for a whole window and 32
+cycles more (nine judgements in a row), and the output buffer is enabled with the lock flag. The
+specification allows 3 µs from reset to the lock flag.
 
 A channel is programmed in three writes, after which the loop restarts from the band search:
 
@@ -219,24 +253,39 @@ A channel is programmed in three writes, after which the loop restarts from the 
 3. Write CTRL with COMMIT set. LOCK and OUT_EN drop on the same edge.
 
 Bring-up software then polls STATUS until LOCK is set and reads the learned gain from KHAT. A write outside
-a field's range, or a commit of a channel outside 16.0 to 24.0, is refused and sets WR_ERR, and the running
-channel is kept.
+a field's range, a write to a read-only register, or a commit of a channel outside 16.0 to 24.0, is refused
+and sets WR_ERR, and the running channel is kept. KP, reset to 18.0, reaches the loop within 32 cycles of
+a write through the gain unit; KI reads KP/32 and is read-only.
+
+A preset start (CTRL.PRESET) takes the band, fine word, integrator, k̂ and trim from the preset registers
+and skips the band search and the oscillator's gain measurement. For the band's re-centring in lock it
+takes the band step from PRE_BSTEP, which bring-up software copies from TUNE.BSTEP after a search start;
+0 leaves the band where it starts. PRE_KHAT takes 1 to 8191, since the LMS clamps k̂ to twice its preset
+and k̂ has 14 bits.
 
 Every sequence ends. A converter step or oscillator gain outside the corners' range sets CAL_FAIL and stops
 the sequence. No lock within 4 µs of the divider's release sets ACQ_FAIL, and the sequence stops after one
-retry. Loss of lock (the 16-cycle mean of |φ| above 0.5 UI in eight windows in a row, or the fine word within
-2 % of an end for 128 cycles) sets LOL, and a reference edge missing for two periods sets REF_LOST. Either drops OUT_EN and freezes the fine word, and the loop relocks
-only while RELOCK_EN is set. In lock the band follows temperature, moving one step when the integrator
-leaves codes 48 to 207.
+retry. STATUS.WHY names the exit last taken until the next commit: 1 a converter step outside its range,
+2 calibration counts that do not agree, 3 every K_DCO ramp saturated, 4 fine tuning dead or reversed,
+5 g_dco outside its range, 6 no lock within 4 µs of the divider's release.
+
+Loss of lock (the 16-cycle mean of |φ| above 0.5 UI in eight disjoint windows in a row, or the fine word
+within 2 % of an end for 128 cycles) sets LOL, and a reference edge missing for two periods sets REF_LOST.
+Either drops OUT_EN and freezes the fine word, and the loop relocks only while RELOCK_EN is set. The logic
+clock stops with the reference, so the reference monitor's own flag acts without it: while the reference
+is missing the lock pin reads 0, the lol pin 1, and STATUS reads LOCK 0, OUT_EN 0 and REF_LOST 1. In lock
+the band follows temperature, moving one step when the integrator leaves codes 48 to 207, with the
+integrator moved the other way by the band step on the same ckl edge.
 
 ## 7 Register map
 
 The register block sits on ckl. A write takes one rising edge of ckl with `we` high and `addr[4:0]` and
-`wdata[31:0]` set up before it, and `rdata[31:0]` follows `addr`. Addresses are word addresses, and writing
-1 to a sticky bit clears it.
+`wdata[31:0]` set up before it, and `rdata[31:0]` follows `addr` combinationally, so STATUS can be read
+while a lost reference has stopped ckl; a write then takes no effect, since it needs a ckl edge.
+Addresses are word addresses, and writing 1 to a sticky bit clears it.
 
 <!-- The register tables below are copied from doc/registers.md by doc/gen_datasheet.py (--registers);
-     point that option at the register map's single source once it is generated. -->
+     doc/registers.md's table is generated from rtl/regmap.toml by sw/regmap.py. -->
 <!-- generated by doc/gen_datasheet.py: registers (begin) -->
 The table below lists every register with its reset value (bus and field rules in `doc/registers.md`).
 
@@ -445,6 +494,15 @@ The table below gives the stretch rows in the same form.
 
 A row or part that is not yet met or not yet built stands in `signoff/pending`, from which this section is
 generated. No release is cut while a binding row stands there.
+
+Two listed misses stand in the unit tests as strict expected failures, each with its note. The bring-up
+program's read-back of g_dco at N = 20.5 + 2⁻⁶, plant seed 25, lies 1.49 % from the plant's against 1 %,
+since the K_DCO legs resolve one converter step in about 160 (item gdco_resolution below;
+`tests/test_bringup.py`, scan of seeds 1 to 40 on the merge of 2026-12-21 23:45;
+doc/notes/sw-gdco-resolution.md). The peak deviation after a supply step that the Conrill architecture
+estimates in its section "Budgets", 1.3·S·A/(2π·BW), was worked out for a latency of 0.9 cycles; at
+1.4 cycles the model gives about 1.84·S·A/(2π·BW) (`tests/test_model_supply.py`, pytest on main of
+2026-12-22 00:30; doc/notes/model-supply-latency.md).
 
 <!-- generated by doc/gen_datasheet.py: open (begin) -->
 The table below lists the rows that stand open, with their best figures and the reasons.
