@@ -85,7 +85,7 @@ margins:
 datasheet:
 	$(PYTHON) doc/gen_datasheet.py --run $(RUN) $(RUN_ID)
 
-# The logic through the kit's stock OpenROAD flow on ASAP7 (bench flow in CI; about half an hour on 2 cores)
+# The logic through the kit's stock OpenROAD flow on ASAP7 (bench flow in CI; about 14 minutes on 4 cores)
 flow:
 	mkdir -p build/flow-run
 	FLOW_HOME=$${FLOW_HOME:-/opt/orfs/flow} SIGNOFF_DIR=$(CURDIR)/build/flow-run $(PYTHON) flow/run.py

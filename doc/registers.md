@@ -80,8 +80,8 @@ dropped, so the fine word does not jump). A preset start keeps g_dco at 1 and st
 In lock the band follows temperature. When the integrator leaves codes 48 to 207, the band moves one
 step towards it and the integrator moves the other way by the band step in fine LSB, measured in the
 band search (the count step between the two final bands, scaled by the measured K_DCO). Band and fine
-word change on the same reference edge, and the next move waits 255 cycles. A preset start has no
-measured step and does not re-centre.
+word change on the same ckl edge, and the next move waits 255 cycles. A preset start has no measured step:
+it takes PRE_BSTEP (0: no re-centring), which bring-up copies from TUNE.BSTEP after a search start.
 
 ## 4 Sequencer states
 

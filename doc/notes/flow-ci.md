@@ -1,7 +1,7 @@
 # Flow: the logic's flow in CI, its first routed run and its fault
 
-The flow bench (`python3 flow/run.py`, bench `flow`) runs in CI on 2 cores (NUM_CORES = 2, the limit a
-worker has on the shared machine; 3 or 4 were not tried). Setup repair runs again after the clock tree
+The flow bench (`python3 flow/run.py`, bench `flow`) runs in CI on 4 cores (NUM_CORES = 4; the first
+runs below were on 2). Setup repair runs again after the clock tree
 and after global routing, in the stock `repair_timing` calls that also repair hold (the hold-only
 `flow/post_cts.tcl` is gone), and the SDC keeps the 5 % derate at both corners.
 
@@ -71,7 +71,7 @@ flow_slack_fast missed, flow_violations missed (16,197 unrouted nets), flow_powe
 `[[fault]]` names `spec:flow_slack_*`: the fast row is met without the fault and missed with it; the slow
 row misses without the fault too until the LMS path closes.
 
-## 4 The routed run with the slow library met
+## 5 The routed run with the slow library met
 
 Bench `flow`, `signoff sim signoff/conrill.toml flow` on main of 2026-12-22 00:47 (the LMS's update and
 the lock detector's phi registered, the decode's parts and the PI's sums with and without the hold,
