@@ -88,15 +88,20 @@ def run_cocotb(tag, testcase=None, env=None):
                       build_dir=os.path.join(work, "sim_build"), testcase=testcase, seed=1,
                       extra_env=extra, results_xml=os.path.join(work, "results.xml"),
                       log_file=os.path.join(work, "test.log"))
+    return read_records(results, BenchError), str(xml), work
+
+
+def read_records(path, error):
+    """The JSON lines a cocotb run wrote (none if it wrote no file); an unparsed line raises error."""
     rows = []
-    if os.path.exists(results):
-        with open(results) as f:
+    if os.path.exists(path):
+        with open(path) as f:
             for line in f:
                 try:
                     rows.append(json.loads(line))
                 except json.JSONDecodeError:
-                    raise BenchError(f"{results}: unparsed line {line.strip()}") from None
-    return rows, str(xml), work
+                    raise error(f"{path}: unparsed line {line.strip()}") from None
+    return rows
 
 
 def crashed_tests(xml):

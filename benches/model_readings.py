@@ -75,14 +75,7 @@ def run(plant_params, n_int, frac, seed):
                 log_file=os.path.join(work, "test.log"),
                 extra_env={"LOGIC_RESULTS": results, "LOGIC_PARAMS": pfile, "LOGIC_SEED": str(seed),
                            "MODEL_CHANNEL": f"{n_int},{frac}", "MODEL_LOCK_US": str(LOCK_SEARCH_US)})
-    rows = []
-    if os.path.exists(results):
-        with open(results) as f:
-            for line in f:
-                try:
-                    rows.append(json.loads(line))
-                except json.JSONDecodeError:
-                    raise ReadingError(f"{results}: unparsed line {line.strip()}") from None
+    rows = logic.read_records(results, ReadingError)
     if len(rows) != 1:
         raise ReadingError(f"{len(rows)} records for N = {n_int} + {frac}/2^20 (seed {seed}); log {work}/test.log")
     return rows[0]

@@ -952,17 +952,12 @@ async def case_preset_start(dut):
     c.done()
 
 
-@cocotb.test()
-async def case_temperature_ramp(dut):
-    c = Case("temperature_ramp_in_lock")
-    prm = dict(params())
-    prm["kdco_drift_per_c"] = -0.0007       # the ring's drift, -0.07 %/degC (review R10)
-    h = await new_harness(dut, prm)
-    await start_and_lock(h, c, 23, 786432)
+async def ramp_in_lock(h, c):
+    """25 -> 125 -> -40 degC after lock: lock held, the band re-centred both ways, the fine word off its ends."""
     await h.run(100)
     b0 = h.band
     k0 = len(h.log)
-    for t_end, cycles in ((100.0, 6000), (-65.0, 10000)):      # 25 -> 125 -> -40 degC
+    for t_end, cycles in ((100.0, 6000), (-65.0, 10000)):
         t_start = h.pl.temp_c
         for i in range(cycles):
             h.pl.temp_c = t_start + (t_end - t_start) * (i + 1) / cycles
@@ -971,10 +966,20 @@ async def case_temperature_ramp(dut):
     st = await h.read(A_STATUS)
     bands = sorted({r[5] for r in after})
     c.check("lock held from 25 to 125 to -40 degC", all(r[2] for r in after) and not st & ST_LOL,
-            f"{sum(1 for r in after if not r[2])} cycles unlocked")
+            f"{sum(1 for r in after if not r[2])} cycles unlocked, status {st:#x}")
     c.check("band re-centred both ways", min(bands) < b0 < max(bands), f"bands {bands} from {b0}")
     c.check("fine word never within 2 % of an end", all(5 < r[4] < 250 for r in after),
             f"{min(r[4] for r in after)} to {max(r[4] for r in after)}")
+
+
+@cocotb.test()
+async def case_temperature_ramp(dut):
+    c = Case("temperature_ramp_in_lock")
+    prm = dict(params())
+    prm["kdco_drift_per_c"] = -0.0007       # the ring's drift, -0.07 %/degC (review R10)
+    h = await new_harness(dut, prm)
+    await start_and_lock(h, c, 23, 786432)
+    await ramp_in_lock(h, c)
     c.done()
 
 
@@ -1236,20 +1241,5 @@ async def case_preset_temperature(dut):
     c.check("preset start: lock within 1 us of the commit", h.locked(), f"{(h.now - t0) * 1e6:.3f} us")
     c.check("preset start: no band search", all(r[6] != S_BAND for r in h.log[k0:]))
     c.check("preset start: TUNE.BSTEP from PRE_BSTEP", (await h.read(A_TUNE)) >> 24 == bstep)
-    await h.run(100)
-    b0 = h.band
-    k1 = len(h.log)
-    for t_end, cycles in ((100.0, 6000), (-65.0, 10000)):      # 25 -> 125 -> -40 degC
-        t_start = h.pl.temp_c
-        for i in range(cycles):
-            h.pl.temp_c = t_start + (t_end - t_start) * (i + 1) / cycles
-            await h.step()
-    after = h.log[k1:]
-    st = await h.read(A_STATUS)
-    bands = sorted({r[5] for r in after})
-    c.check("lock held from 25 to 125 to -40 degC", all(r[2] for r in after) and not st & ST_LOL,
-            f"{sum(1 for r in after if not r[2])} cycles unlocked, status {st:#x}")
-    c.check("band re-centred both ways", min(bands) < b0 < max(bands), f"bands {bands} from {b0}")
-    c.check("fine word never within 2 % of an end", all(5 < r[4] < 250 for r in after),
-            f"{min(r[4] for r in after)} to {max(r[4] for r in after)}")
+    await ramp_in_lock(h, c)
     c.done()
