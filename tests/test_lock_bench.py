@@ -186,7 +186,7 @@ def test_state_round_trip(tmp_path):
     assert log == [(123456.5, fields)]
     s = tworun.state_summary(fields)
     assert s["band"] == -5 and s["phi_ui"] == fields[29] / 65536.0 and s["lock"] == fields[17]
-    assert s["integ_lsb"] == fields[2] / 8192.0 and s["khat"] == fields[3] / 2.0 ** 24
+    assert s["integ_lsb"] == fields[2] / 8192.0 and s["khat"] == fields[3] / 2.0 ** 22
 
 
 def test_state_wrong_length(tmp_path):

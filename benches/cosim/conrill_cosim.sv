@@ -246,6 +246,9 @@ module conrill_cosim (
                 u_core.u_lock.h2 = 12'(sv[23]);       u_core.u_lock.abs_sum = 14'(sv[24]);
                 u_core.u_lock.n = 4'(sv[25]);         u_core.u_lock.bad_wins = 3'(sv[26]);
                 u_core.u_lock.end_cnt = 7'(sv[27]);   u_core.u_lock.good = 1'(sv[28]);
+                // the detector's registered inputs: enabled, with the loaded phi (Q.16 to Q.10)
+                u_core.en_lk = 1'b1;                  u_core.skip_lk = 1'b0;
+                u_core.phi_lk = 17'(sv[29] >>> 6);
             end
             default: ;
         endcase

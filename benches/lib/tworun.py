@@ -99,7 +99,7 @@ def write_state(path, t_ps, fields):
 def state_summary(fields):
     """The named parts of a state line (conrill_cosim.sv, STATE_FIELDS)."""
     return {"band": fields[0], "fine": fields[1], "integ_lsb": fields[2] / 8192.0,
-            "khat": fields[3] / 2.0 ** 24, "khat_pre": fields[4], "g_dco": fields[5] / 4096.0,
+            "khat": fields[3] / 2.0 ** 22, "khat_pre": fields[4], "g_dco": fields[5] / 4096.0,
             "acc1": fields[6], "acc2": fields[7], "c2_d": fields[8], "r": fields[9],
             "eps_acc": fields[10], "eps_d1": fields[11], "eps_d2": fields[12], "gain": fields[15] / 4096.0,
             "lock": fields[17], "phi_ui": fields[29] / 65536.0}
