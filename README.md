@@ -65,41 +65,41 @@ The table below lists the blocks and where each is described.
 
 ## Results
 
-Every figure below comes from one run unless it says otherwise: the clean-clone rehearsal of `.ci/run`
+Every figure below comes from one run unless it says otherwise: the clean-clone run of `.ci/run`
 (`make setup test`, ending with `signoff run signoff/conrill.toml` and `signoff run signoff/crossings.toml`)
-on commit 2144482 of 2026-12-21, at the three corners and both wire loads, and at the four corner crossings
-(50.6 minutes of wall time, 327 core-minutes). Each figure says where it comes from: transistors
-(T), transistors after a behavioural settling run (T2, the two-run form), the model (M), or the logic on
-its cycle plant (L). The worst value over the points is given, with its point; `doc/datasheet.md` gives
-every row with its margin, and `doc/margins.md` how each margin moves from wire = 1 to wire = 2 (both
-generated from this run). "pending" rows stand in `signoff/pending` with the reason. That run ended
-SIGNOFF FAIL on two items, both in the pending list of the final commit: dco_lsb_mm (one mismatch draw at
-ff_cold, wire = 2, now pending) and the pending row of lock_corners, which was met at every point and is
-removed; the crossings' run ended SIGNOFF PASS.
+on commit 864769c of 2026-12-22, at the three corners and both wire loads, and at the four corner crossings
+(49.6 minutes of wall time, 321 core-minutes). Each figure says where it comes from: transistors
+(T), transistors after a behavioural settling run (T2, the two-run form), the model (M), the logic on
+its cycle plant (L), or the routed logic (R). The worst value over the points is given, with its point;
+`doc/datasheet.md` gives every row with its margin, and `doc/margins.md` how each margin moves from
+wire = 1 to wire = 2 (both generated from this run). "pending" rows stand in `signoff/pending` with the
+reason. That run ended SIGNOFF FAIL on one item, div_errors (4 periods at tt and ss_hot, wire = 2), which
+the final commit lists as pending (doc/notes/div-walk-late-ratio.md); every other failed row was pending;
+the crossings' run ended SIGNOFF PASS.
 
 The table below gives the specification's rows.
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
 | dco_fmin (at the trim picked for 4.0 GHz) | ≤ 4.0 GHz | 2.681 GHz (ff_cold) | 2.676 GHz (ff_cold) | T | yes |
-| dco_fmax (at the trim picked for 6.0 GHz) | ≥ 6.0 GHz | 8.560 GHz (ff_cold) | 8.571 GHz (ss_hot) | T | yes |
-| dco_overlap | ≥ 20 % | 53.7 % (ss_hot) | 54.0 % (ss_hot) | T | yes |
+| dco_fmax (at the trim picked for 6.0 GHz) | ≥ 6.0 GHz | 8.576 GHz (ss_hot) | 8.528 GHz (ss_hot) | T | yes |
+| dco_overlap | ≥ 20 % | 49.5 % (ss_hot) | 50.0 % (ss_hot) | T | yes |
 | tdc_inband | ≤ 1 ps | not measured (1,024-cycle read out of reach in CI) | not measured | T | pending |
 | tdc_slope | 30 to 50 dB/dec | not measured | not measured | T | pending |
-| bandwidth | 5 to 15 MHz | 10.34 MHz | 10.34 MHz | M | yes |
-| peaking | ≤ 2.5 dB | 1.170 dB | 1.171 dB | M | yes |
-| lock_time (trim pick included) | ≤ 3 µs | 2.292 µs (ff_cold) | 2.288 µs (tt) | M with L | yes |
-| jitter | ≤ 4 ps | 1.09 ps (ff_cold) | 1.29 ps (ss_hot) | M | yes |
-| frac_spur | ≤ −35 dBc | −44.94 dBc (tt) | −38.73 dBc (ss_hot) | M | yes |
-| supply_ripple | ≤ 60 ps | 11.6 ps (ss_hot) | 12.7 ps (ss_hot) | M | yes |
-| power (tt, locked) | ≤ 50 mW | 4.967 mW | 4.994 mW | T2 | yes |
-| lock_tt | 1 | 1 (phase step followed within 9.41 %) | 1 (within 8.83 %) | T2 | yes |
-| lock_corners | 1 | 1 at every corner (worst 14.79 %, ss_hot) | 1 at every corner (worst 18.85 %, ff_cold) | T2 | yes |
-| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 30 / 0 | | L | yes |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | not in this run; the bench's run on commit 53cc582 (RTL milestone 586277e, signoff sim): 0, −1.044 ns, +0.018 ns | | routed logic | flow_slack_slow pending |
-| jitter_stretch | ≤ 3 ps | 1.09 ps | 1.29 ps | M | yes |
-| supply_ripple_stretch | ≤ 30 ps | 11.6 ps | 12.7 ps | M | yes |
-| model_agreement | ≤ 20 % | 9.41 % | 8.83 % | T2, M | yes |
+| bandwidth | 5 to 15 MHz | 9.20 MHz (ss_hot) | 9.50 MHz (ss_hot) | M | yes |
+| peaking | ≤ 2.5 dB | 1.447 dB (ss_hot) | 1.438 dB (ss_hot) | M | yes |
+| lock_time (trim pick included) | ≤ 3 µs | 2.06 µs (tt) | 2.06 µs (tt) | M with L | yes |
+| jitter | ≤ 4 ps | 1.01 ps (ff_cold) | 1.18 ps (ss_hot) | M | yes |
+| frac_spur | ≤ −35 dBc | −44.77 dBc (tt) | −38.52 dBc (ss_hot) | M | yes |
+| supply_ripple | ≤ 60 ps | 12.8 ps (ss_hot) | 13.8 ps (ss_hot) | M | yes |
+| power (tt, locked) | ≤ 50 mW | 5.219 mW | 5.247 mW | T2 | yes |
+| lock_tt | 1 | 1 (phase step followed within 6.53 %) | 1 (within 5.71 %) | T2 | yes |
+| lock_corners | 1 | 1 at every corner (worst 17.79 %, ss_hot) | 1 at every corner (worst 18.79 %, ff_cold) | T2 | yes |
+| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 37 / 0 | | L | yes |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, +0.061 ns (hold; setup +0.205), +0.016 ns (hold; setup +0.435) | | R | yes |
+| jitter_stretch | ≤ 3 ps | 1.01 ps | 1.18 ps | M | yes |
+| supply_ripple_stretch | ≤ 30 ps | 12.8 ps | 13.8 ps | M | yes |
+| model_agreement | ≤ 20 % | 6.53 % | 5.71 % | T2, M | yes |
 
 The model's figures are estimates from simulated sensitivities and device noise. The jitter is read from
 the DCO's `.noise` density at each offset (the third cut read it at 1 GHz and its 2.6 ps hid about 10 ps);
@@ -109,33 +109,31 @@ The table below gives the project's own rows (architecture budgets and review fi
 
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
-| dco_pn (L at 1 MHz from 6 GHz) | ≤ −86 dBc/Hz | −86.23 dBc/Hz (ff_cold) | −86.25 dBc/Hz (ff_cold) | M | yes |
-| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.078 /V (ss_hot) | 0.078 /V (ss_hot) | T | yes |
-| dco_filter_precharge / dco_filter_release | ≤ 50 µV / within 1 % | 4.46 µV (ss_hot) / −0.77 % (ss_hot) | 4.46 µV / −0.77 % (ss_hot) | T | yes |
-| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.904 MHz (ff_cold) / 0.30 LSB (ss_hot) | 1.897 MHz (ff_cold) / 0.30 LSB (ss_hot) | T | yes |
-| dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.98 LSB (ff_cold) | 0.50 LSB (tt) | T | yes |
-| dco_lsb_mm (the same draws) | ≤ 2 MHz | 1.881 MHz (ff_cold) | 2.072 MHz (ff_cold) | T | pending |
-| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.8 ps (ss_hot) / 3.003 mW | 13.5 ps (ss_hot) / 3.006 mW | T | yes |
-| div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | 0 / 0 / 0 | T | yes |
-| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 33.8 % (ss_hot) / 0.044 mW | 32.8 % (ss_hot) / 0.063 mW | T | yes |
+| dco_pn (L at 1 MHz from 6 GHz) | ≤ −86 dBc/Hz | −87.29 dBc/Hz (ff_cold) | −87.16 dBc/Hz (ff_cold) | M | yes |
+| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.089 /V (ff_cold) | 0.090 /V (ff_cold) | T | yes |
+| dco_filter_precharge / dco_filter_release | ≤ 50 µV / within 1 % | 4.48 µV (ss_hot) / −0.81 % (ss_hot) | 4.48 µV / −0.81 % (ss_hot) | T | yes |
+| dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.769 MHz (ff_cold) / 0.32 LSB (ss_hot) | 1.764 MHz (ff_cold) / 0.44 LSB (ss_hot) | T | yes |
+| dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.59 LSB (ff_cold) | 0.28 LSB (tt) | T | yes |
+| dco_lsb_mm / dco_lsb_mm_6g (the same draws; at 6.0 GHz by each draw's LSB / f) | ≤ 2 MHz | 1.741 / 1.818 MHz (ff_cold) | 1.889 / 1.921 MHz (ff_cold) | T | yes |
+| dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.8 ps (ss_hot) / 3.258 mW | 13.5 ps (ss_hot) / 3.258 mW | T | yes |
+| div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | 4 (tt and ss_hot) / 0 / 0 | T | div_errors pending |
+| div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 33.9 % (ss_hot) / 0.044 mW | 33.0 % (ss_hot) / 0.063 mW | T | yes |
 | tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.86 ns (ss_hot) | 0.98 ns (ss_hot) | T | yes |
-| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 to 50.1 % / 0.059 ps/mV / 0.098 mW | 49.8 to 50.1 % / 0.066 ps/mV / 0.098 mW | T | yes |
+| ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 % (ss_hot) / 0.059 ps/mV / 0.098 mW | 49.8 % (ss_hot) / 0.066 ps/mV / 0.098 mW | T | yes |
 | out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.4 % (ss_hot) / 0 / 1.82 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
-| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 60 cycles, 2 of 2, both supply steps recovered, 3.7 % | | behavioural blocks with the RTL | yes |
-| loop_phi_rms (tt) | ≤ 0.15 UI | 0.039 UI | 0.046 UI | T2 | yes |
-| loop_cost (tt) | ≤ 250 M evaluations | 210.4 M | 204.0 M | T2 | yes |
-| flow_power | ≤ 3 mW | not in this run; 1.38 mW in the bench's run on commit 53cc582 | | routed logic | yes |
+| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 79 cycles, 2 of 2, both supply steps recovered, 3.1 % | | behavioural blocks with the RTL | yes |
+| loop_phi_rms (tt) | ≤ 0.15 UI | 0.052 UI | 0.045 UI | T2 | yes |
+| loop_cost (tt) | ≤ 250 M evaluations | 209.8 M | 204.0 M | T2 | yes |
+| logic_cells (`make rtl-synth`) | ≤ 8,000 cells | 13,984 | | L | pending |
+| flow_power | ≤ 3 mW | 1.338 mW (routed, 14,634 cells, 17.6 minutes on 4 cores in this run) | | R | yes |
 
-Faults: the logic's (`lms_sign`, caught by logic_failures), the divider's (`mmd_swallow_stuck`, now aimed at
-div_latency, whose MASH ratios hold odd ratios, at the latency bench's lower cost) and the header's
-(`dco_cascode_gate_vv`, caught by supply_ripple) were all caught in this run: latency_errors 10 against
-0 at every point, supply_ripple 102 to 130 ps against 60 at tt and ss_hot (36 ps at ff_cold). The layout fault, the clock
-period written in nanoseconds in the SDC (`tests/faults/flow_period_unit.patch`), is listed in CI since
-commit 53cc582 and was not in this run; under `signoff sim` it stopped the flow after synthesis in 46 s
-with slack −5.214 ns and −2.511 ns (doc/notes/flow-ci.md).
+Faults: all four listed were caught in this run: the logic's (`lms_sign`, logic_failures 3 checks), the
+divider's (`mmd_swallow_stuck`, div_latency 10 edges at every point), the header's (`dco_cascode_gate_vv`,
+supply_ripple up to 150 ps against 60) and the layout's (`flow_period_unit`, the clock period in
+nanoseconds in the SDC: flow_slack_slow −3.739 ns, stopped by the flow's gate after synthesis).
 
-The corner crossings (`signoff/crossings.toml`, the same run): dco_fmin 2.32 to 2.87 GHz, dco_fmax 9.21 to
-9.60 GHz, the top pair's overlap 41.4 % or more and dco_push 0.068 /V or less at the four crossings and
+The corner crossings (`signoff/crossings.toml`, the same run): dco_fmin 2.32 to 2.87 GHz, dco_fmax 9.17 to
+9.55 GHz, the top pair's overlap 35.8 % or more and dco_push 0.070 /V or less at the four crossings and
 both wire loads, and dco_drift 3.2 % at tt from −40 to 125 °C; the other blocks' benches there are in
 `doc/notes/crossings-run.md`.
 
@@ -152,9 +150,10 @@ What is furthest from its rows: the converter (its second stage does not yet can
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
 area (13,984 cells against the row's 8,000, `make rtl-synth` on main of 2026-12-22 00:46: five products and
 about 1,150 flops leave no narrowing that reaches it, `doc/notes/logic-datapath.md`; its flow runs in CI and
-met every flow row in 13.6 minutes on 4 cores in the flow bench's run on main of 2026-12-22 00:47), and the
-simulation cost: the DCO benches now run the logic's trim pick first, and the whole run's core-minutes stand
-against the architecture's 540 as the results above say.
+met every flow row in 17.6 minutes on 4 cores in the run above), the divider's ratio walk at 1.1 x the top
+band (4 error periods at tt and ss_hot, wire = 2, `doc/notes/div-walk-late-ratio.md`), and the simulation
+cost: several benches stand over their budgets a point (`signoff/pending`), while the whole run took 321
+core-minutes against the architecture's 540.
 
 ## Commands
 

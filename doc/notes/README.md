@@ -44,6 +44,7 @@ for each note.
 | [div-retime-margin.md](div-retime-margin.md) | divider | Divider: no fixed DCO edge gives the retimer 25 % over the DCO's range |
 | [div-sine-drive-timestep.md](div-sine-drive-timestep.md) | divider | Divider decks: a sinusoidal ckv stops on "timestep too small" |
 | [div-step-collapse.md](div-step-collapse.md) | divider | Divider decks: a largest step over T/50 stops on "timestep too small" |
+| [div-walk-late-ratio.md](div-walk-late-ratio.md) | divider | Design failure (open): the ratio walk at 1.1 x the top band missed at tt and ss_hot, wire = 2 |
 | [div-swallow-placement.md](div-swallow-placement.md) | divider | Divider: a swallow just after the divider edge moved div_rt by one DCO period |
 | [div-uic-start.md](div-uic-start.md) | divider | Divider decks: no operating point, then a time step too small at start-up |
 | [flow-ci.md](flow-ci.md) | logic flow | Flow: the logic's flow in CI, its first routed run and its fault |
