@@ -516,7 +516,7 @@ The table below lists the rows that stand open, with their best figures and the 
 | tdc_inband | not measured in CI: the 1,024-cycle read costs about 1,300 M device evaluations a point at the bench's step setting (1.24 M a cycle at tt, 420 devices, plus the tighter read) against the architecture's 200 M; the cheapest setting tried (0.53 M a cycle) disagrees with a tighter one (doc/notes/tdc-step-agreement.md); CI reads 40 cycles (stage 1 counts every edge, error 0.41 to 0.71 step rms); outside CI one 256-cycle segment at tt ran over the bench's 28-minute time-out at 734 of 1,058 ns |
 | tdc_slope | not measured in CI, as tdc_inband; the decode reads stage 1 alone (first order, about 20 dB/dec expected), because stage 2 does not measure stage 1's error: en2's width changes window to window by 0.64 (tt, wire = 1) and 0.84 (ss_hot, wire = 2) of minus stage 1's error with 9.9 and 22.8 ps rms left over, where the MASH needs 1 and well under a step (1.05 and 3.9 ps at ff_cold, wire = 1); C1 differs by the last edge's direction by 6.9, 13.8 and 4.3 ps (40-cycle reads, signoff sim at commit 2769ef8; doc/notes/tdc-second-order.md, tdc-residue.md) |
 | logic_cells | design failure, three attempts recorded: 13,984 cells from make rtl-synth (logic bench on main, 2026-12-22 00:46) against the row's 8,000; words narrowed to the amended Loop section (27,456 -> 12,218), the PI's sums merged (12,037), and phi into the PI (11,134 on a scratch copy, not landed: two products in series before the fine word, 0.75 ns more on the slow library's worst path); the slow library's setup then took the PI's sums built with and without the hold and the decode's parts (+2,060 cells, -0.433 -> +0.024 ns mapped); five products take about 4,500 cells and about 1,150 flops stand (doc/notes/logic-datapath.md) |
-| div_errors | design failure, open: 4 error periods at tt, wire = 2 (10.194 GHz) and at ss_hot, wire = 2 (9.394 GHz), 0 at the other points (clean-clone .ci/run on commit 864769c): at ss_hot two ratio changes took the old ratio for one more period, which the architecture allows but the walk's plan counts; at tt one period read 31 DCO cycles, neither ratio, and one went missing; the divider did not change, the test frequency moved with the top band and the first edge came 589 and 664 ps after the release against the plan's 680 ps; not separated between the walk's plan and the divider (doc/notes/div-walk-late-ratio.md) |
+| div_errors | design failure, open: 4 error periods at tt, wire = 2 (10.194 GHz) and at ss_hot, wire = 2 (9.394 GHz), 0 at the other points (clean-clone .ci/run on commit 864769c): the walk's plan assumes 680 ps from the release to the first divider edge, 589 ps measured at tt, so changes fell near a reload; with the measured delay the walk reads 0 at tt, wire = 2 (scratch signoff sim); at ss_hot two changes took the old ratio once more (allowed), at tt one gave a 31-cycle period, which a change at any instant must not (doc/notes/div-walk-late-ratio.md) |
 
 The table below lists the parts and design items that stand open.
 

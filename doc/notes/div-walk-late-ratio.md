@@ -11,9 +11,14 @@ and one period went missing. The divider's netlist did not change in this work; 
 with the DCO's top band, and the first divider edge came 588.7 ps after the release at tt, wire = 2 and
 663.7 ps at ss_hot, wire = 2, against the 680 ps that the walk's plan assumes.
 
-**Cause.** Open: not separated between the walk's plan (ratio changes placed from an assumed release
-delay) and the divider's own window for a ratio change near a reload at these frequencies.
+**Cause.** The walk plans every change from an assumed release delay (WALK_DREL, 680 ps). With it set to
+the 589 ps measured at tt, wire = 2 (a scratch copy of the bench, `signoff sim signoff/conrill.toml div
+--corner tt --at wire=2`, 2026-12-22 02:15) the same walk read 0 errors; the unchanged bench read the 4
+again. So the misses come from changes that the plan, 91 ps off, put near a reload. At ss_hot the late
+changes took the old ratio for one more period, which the architecture allows; at tt one change near a
+reload gave a 31-cycle period, which it does not ("a ratio change at any instant gives one whole cycle
+of the old or new ratio"). The divider's window for a change near a reload at 10.2 GHz is the open item.
 
-**Next.** Plan each change from the first divider edge measured in the same run (or sweep the change's
-place over a reload) and read which periods are old-ratio periods, which are allowed, and which are
-malformed, which are not; pending as div_errors.
+**Next.** Sweep the change's place over a reload at 1.1 x the top band and read which periods are
+old-ratio periods (allowed) and which are malformed (not), then mend the MMD's reload window; plan the
+walk's mid-window changes from the release delay measured in the same run. Pending as div_errors.
