@@ -19,7 +19,7 @@
 * current 0.39 LSB a sigma of its threshold, 0.16 at 32 fins. The fine replica is scaled with the fins
 * (8x the current, 8x cq), so vf carries the 8x gate-drain charge with the same time constant and the
 * same divider against vdd.
-* Every fine cell and its replica drop 0.12 V across R (R*I the same for all), so the cells track the
+* Every fine cell and its replica drop 0.11 V across R (R*I the same for all), so the cells track the
 * replica at every corner and R's spread (rscale) cancels.
 .subckt dco_header vdd vv en rel f0 f1 f2 f3 f4 f5 f6 f7 r0 r1 r2 vss
 
@@ -134,7 +134,7 @@ Noffq vf en vdd vdd pmos_slvt l=20n nfin=2    $ en low: fine gates to vdd
 * vv) and the PMOS about 6 uA a fin (one V_sg, 0.31 V at tt), so a cell's drain moves by about 15 mV
 * between the two states. At 70 mV the drains' charge kicked vf by 6 mV on a 127-code move.
 * bit 0: 1 LSB
-Rc0  vdd s0 '160k*rscale'                     $ R*I = 0.13 V, as the replica
+Rc0  vdd s0 '160k*rscale'                     $ R*I = 0.11 V, as the replica
 Nc0  d0 vf s0 vdd pmos_lvt l=40n nfin=64       $ 64 fins an LSB, for the unit carries' mismatch
 Nv0  d0 f0 vv vss nmos_slvt l=20n nfin=1        $ about 1.2 uA a fin
 Ng0  d0 f0 vss vdd pmos_slvt l=20n nfin=1       $ one fin is the least: 0.2 V at 0.8 uA

@@ -43,9 +43,9 @@ Printed (every figure measured in this run; a failed run, measure or check stops
                    LSB = (f(255) - f(0)) / 255 of the same draw
   lsb_mhz          one line a draw: that LSB, MHz
   lsb_6g_mhz       one line a draw: that LSB at 6.0 GHz, LSB x 6.0 GHz / the band's mid frequency. A draw
-                   moves the band by up to 16 % (ff_cold, wire 2: 5.08 to 6.34 GHz mid), so in lock at 6 GHz
-                   it runs at another band, or another trim; LSB / f is a ratio of the fine cells' current
-                   to the base cell's, which neither changes to first order
+                   moves the band by up to 16 % (ff_cold, wire 2, header of 68315ef: 5.08 to 6.34 GHz mid),
+                   so at 6 GHz the loop runs at another band, or another trim; LSB / f is a ratio of the fine
+                   cells' current to the base cell's, which neither changes to first order
   dnl_nominal_lsb  the same without mismatch (CONRILL_DNL_DRAWS=nominal only)
   draws, band      how many draws, and the band
   trim, fcentre_t<k>_ghz   the trim picked, and band 18, fine 128 at each trim the pick read
