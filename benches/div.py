@@ -32,6 +32,7 @@ LAT_MASH0 = (2 / 16, 0.0)
 LAT_NREG = 4                     # ratios registered after the release
 LAT_DUTY = [0.55] * 2 + [0.45] * 3   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4, 5 at 45 %
 LAT_TPRE = 2.5e-9                # hold to release: 2.5 ckp periods high, 2.5 low at 3.9375 GHz
+REL_SHIFTS = 4                   # release decks: ckv started 0 to 3 DCO periods late
 
 
 def deck_head(title, slow=False):
@@ -115,10 +116,11 @@ def divider(with_cnt):
             "nlr1 vdd ref vdd vdd pmos_lvt l=20n nfin=2\nnlr2 0 ref 0 0 nmos_lvt l=20n nfin=2\n")
 
 
-def div_deck(title, f, rises, falls, regs, rst_fall, t_stop, vdd, tail, with_cnt=False, cnt_en=0, slow=False):
+def div_deck(title, f, rises, falls, regs, rst_fall, t_stop, vdd, tail, with_cnt=False, cnt_en=0, slow=False,
+             ckv_start=0.5e-9):
     d = deck_head(title, slow) + divider(with_cnt)
     d += "vdd vdd 0 pwl(0 0 300p {vdd})\nvdrv vdrv 0 pwl(0 0 300p {vdd})\n"
-    d += ckv_drive(f) + ref_drive(rises, falls, vdd) + ratio_drive(regs, vdd)
+    d += ckv_drive(f, ckv_start) + ref_drive(rises, falls, vdd) + ratio_drive(regs, vdd)
     d += logic_drive("rst", [(0.0, 1), (rst_fall, 0)], vdd)
     if with_cnt:
         d += logic_drive("en", [(0.0, cnt_en)], vdd)
@@ -477,6 +479,65 @@ def cnt_errors(counts, windows, f):
         print(f"cnt: window {w}: {got} counts, ideal {ideal:.2f}", file=sys.stderr)
         out.append(abs(got - ideal))
     return out
+
+
+def release_latency(t, ckv, ref, div_rt, th, t_from, tag):
+    """One release deck's latency: the first divider edge after ref rises at its pin (after t_from), from
+    the first falling ckv edge after that ref edge, the DCO edge that aligns the release."""
+    pin = crossings(t, ref, th)
+    pin = pin[pin > t_from]
+    if len(pin) == 0:
+        raise ngrun.BenchError(f"{tag}: no ref edge at the pin after the release")
+    ckf = crossings(t, ckv, th, rising=False)
+    ckf = ckf[ckf > pin[0]]
+    edge = crossings(t, div_rt, th)
+    edge = edge[edge > pin[0]]
+    if len(ckf) == 0 or len(edge) == 0:
+        raise ngrun.BenchError(f"{tag}: no DCO edge or no divider edge after the release")
+    return float(edge[0] - ckf[0])
+
+
+def release_fit(lat):
+    """{f: [earlier, later]} at two frequencies: the plant's {"fixed_s": [..], "periods": [..]}, each
+    phase's latency = fixed + periods x T_DCO through the two points."""
+    if len(lat) != 2:
+        raise ngrun.BenchError(f"release latency: {len(lat)} frequencies, 2 needed")
+    f_lo, f_hi = sorted(lat)
+    out = {"fixed_s": [], "periods": []}
+    for ph in (0, 1):
+        periods = (lat[f_hi][ph] - lat[f_lo][ph]) / (1 / f_hi - 1 / f_lo)
+        out["periods"].append(float(periods))
+        out["fixed_s"].append(float(lat[f_lo][ph] - periods / f_lo))
+    return out
+
+
+def release_delay(work, cost, vdd):
+    """The divider's release latency for the cycle plant, at the latency runs' two frequencies and both
+    phases of the prescaler, which runs free while the MMD is held. ckv is started one DCO period later
+    at a time until that phase flips (at power-up the prescaler can miss an edge, so one period does not
+    always flip it); the earlier phase first (release_fit)."""
+    rises, falls = lat_pre(LAT_DUTY[0])
+    t_stop = rises[1] + 2.0e-9
+    lat = {}
+    for nint, tag in LAT_RUNS:
+        f = (nint + LAT_ALPHA) / TREF
+        seen = []
+        for shift in range(REL_SHIFTS):
+            name = f"rel{tag}_{shift}"
+            tail = f"wrdata {name}.txt v(ckv) v(ref) v(div_rt)\n"
+            _, dev, it, _ = ngrun.run(div_deck(f"div bench: {name} release", f, rises, falls, [(0.0, nint)],
+                                               falls[0] + CLKQ, t_stop, vdd, tail, slow=True,
+                                               ckv_start=0.5e-9 + shift / f), work, name)
+            cost.add(dev, it)
+            t, (ck, rf, rt) = read_wrdata(os.path.join(work, f"{name}.txt"), 3)
+            seen.append(release_latency(t, ck, rf, rt, vdd / 2, rises[1], name))
+            if abs(abs(seen[-1] - seen[0]) * f - 1) < 0.15:
+                break
+        else:
+            raise ngrun.BenchError(f"release latency at {f / 1e9:.4f} GHz: no two prescaler phases one DCO "
+                                   f"period apart in {REL_SHIFTS} starts ({[round(v * 1e12, 1) for v in seen]} ps)")
+        lat[f] = sorted((seen[0], seen[-1]))
+    return release_fit(lat)
 
 
 def power_run(work, cost, vdd):

@@ -3,7 +3,7 @@
 #-------------------------------------------------------------------------------
 #   python3 benches/logic.py            the bench: failures, cases, unknown_outputs, cells
 #   python3 benches/logic.py --plot     doc/notes/logic-startup.png
-#   lock_time_us(params, n_int, frac, seed)   reset to lock flag for the model's bench
+#   lock_time_record(params, n_int, frac, seed)   reset to lock flag for the model's bench
 import glob
 import json
 import os
@@ -14,7 +14,7 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = "conrill_core"
-CASES_MIN = 37            # cases the module holds (lock_time excluded)
+CASES_MIN = 38            # cases the module holds (lock_time excluded)
 
 
 class BenchError(Exception):
@@ -113,12 +113,13 @@ def crashed_tests(xml):
 LOCK_SEARCH_US = 6.0     # tests/logic/test_logic.py case_lock_time: start_and_lock(..., budget_us=6.0)
 
 
-def lock_time_us(params, n_int, frac, seed):
+def lock_time_record(params, n_int, frac, seed):
     """RTL from reset under cocotb with the plant: reset to lock flag in us, band search included.
     The plant follows the logic's dco_rel with the step and time constant of params (dco_release_step,
     dco_filter_tau_s; defaults 0 and 10 us).
-    Returns None when the run ends with no lock flag within LOCK_SEARCH_US (its check recorded false);
-    raises BenchError when the run gives no such record."""
+    Returns the case's record: lock_time_us (None when the run ends with no lock flag within
+    LOCK_SEARCH_US, its check recorded false), STATUS.WHY, the K_DCO ramps read again, c0 and the
+    converter interval's range over the legs' reads; raises BenchError when the run gives no such record."""
     tag = f"lock_time_{n_int}_{frac}_{seed}_{os.getpid()}"
     work = work_dir(tag)
     pfile = os.path.join(work, "plant.json")
@@ -128,15 +129,14 @@ def lock_time_us(params, n_int, frac, seed):
                               env={"LOGIC_PARAMS": pfile, "LOGIC_SEED": str(seed),
                                    "LOGIC_LOCK_TIME": f"{n_int},{frac}"})
     if len(rows) != 1:
-        raise BenchError(f"lock_time_us: {len(rows)} records for N = {n_int} + {frac}/2^20 (seed {seed})")
-    t = rows[0]["extra"].get("lock_time_us")
-    if t is None:
+        raise BenchError(f"lock_time_record: {len(rows)} records for N = {n_int} + {frac}/2^20 (seed {seed})")
+    x = rows[0]["extra"]
+    if x.get("lock_time_us") is None:
         checks = rows[0].get("checks", [])
         if not (len(checks) == 1 and checks[0][0].startswith("lock flag within") and checks[0][1] is False):
-            raise BenchError(f"lock_time_us: no lock time and no failed lock check for N = {n_int} + "
+            raise BenchError(f"lock_time_record: no lock time and no failed lock check for N = {n_int} + "
                              f"{frac}/2^20 (seed {seed})")
-        return None
-    return t
+    return x
 
 
 def plot():

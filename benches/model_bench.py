@@ -78,6 +78,8 @@ def plant_params(raw, n):
     tr = raw.get("trims")
     base = {"f_ref_hz": raw["f_ref_hz"], "tdc_step_s": raw["tdc"]["step_s"], "tdc_noise_s": raw["tdc"]["noise_s_rms"],
             "dco_release_step": raw.get("dco_release_step", 0.0), "dco_filter_tau_s": FILTER_TAU_S}
+    if "div_release" in raw:
+        base["div_release"] = raw["div_release"]
     if tr is None:
         return {**base, "tuning": tun}
     if "trim_ratio" in tr:
@@ -134,6 +136,39 @@ def logic_runs(raw, chans):
     return out, reads, None
 
 
+def lock_sweep(raw):
+    """The slowest start of each sweep channel over the plant seeds (model/channels.py LOCK_SWEEP), a start
+    with no lock flag counted as the search bound; and one comment line a channel."""
+    mod = bench_module("logic")
+    if mod is None or not hasattr(mod, "lock_time_record"):
+        raise ngrun.BenchError("benches/logic.py (lock_time_record) is not in place")
+    worst, lines = [], []
+    for n_int, frac in model_channels.LOCK_SWEEP:
+        n = n_int + frac / model_channels.F
+        plant = plant_params(raw, n)
+        parts, ts, legs = [], [], []
+        for seed in model_channels.LOCK_SWEEP_SEEDS:
+            try:
+                x = mod.lock_time_record(plant, n_int, frac, seed)
+            except Exception as e:
+                raise ngrun.BenchError(f"the logic's lock-time run failed at N = {n:.4f} (seed {seed}): {e}")
+            t = x["lock_time_us"]
+            if t is None:
+                t = mod.LOCK_SEARCH_US
+                parts.append(f"none (WHY {x['why']}, read again {x['reads_again']})")
+                print(f"bench model: no lock flag at N = {n:.4f} (seed {seed}) within {t:g} us", file=sys.stderr)
+            else:
+                parts.append(f"{t:.3f}")
+            ts.append(t)
+            if x["leg_interval_s"]:
+                legs += x["leg_interval_s"]
+        worst.append(max(ts))
+        span = f"{min(legs) * 1e9:+.2f} to {max(legs) * 1e9:+.2f} ns" if legs else "not reached"
+        lines.append(f"# lock sweep N {n:.2f}: {', '.join(parts)} us (seeds "
+                     f"{', '.join(map(str, model_channels.LOCK_SWEEP_SEEDS))}); K_DCO legs' intervals {span}")
+    return worst, lines
+
+
 def reading_lines(chans, f_ref):
     """Comment lines: the design point, then the latency and loop gain read on the logic at each channel."""
     out = []
@@ -178,8 +213,10 @@ def main(argv):
             p = model_params.check(raw, measured=True)
         if args.no_lock:
             locks, reads, why = None, None, "skipped by --no-lock"
+            sweep = None
         else:
             locks, reads, why = logic_runs(raw, [model_channels.select(p, *c) for c in model_channels.CHANNELS])
+            sweep = lock_sweep(raw)
         chans, spurs = rows.evaluate(p, readings=reads)
     except (model_params.ParamError, ngrun.BenchError, ValueError) as e:
         fail(str(e))
@@ -203,6 +240,18 @@ def main(argv):
                   f"(measured, the header alone), settling over an assumed {FILTER_TAU_S * 1e6:g} us (Rfl Cfl at tt); "
                   f"the bias settles after each trim step of the pick over an assumed {plant.TRIM_TAU_S * 1e9:g} ns "
                   f"(the bypassed replica node at tt)")
+        if sweep is not None:
+            print("# lock_range_us: N = 16.0 to 24.0 in steps of 0.25, in order; the slowest of the seeds, "
+                  "a start with no lock flag printed as the search bound")
+            for t in sweep[0]:
+                emit("lock_range_us", t)
+            for line in sweep[1]:
+                print(line)
+            rel = raw.get("div_release")
+            if rel:
+                print("# divider release latency to the plant: " + ", ".join(
+                    f"{a * 1e12:.1f} ps + {m:.2f} T_DCO" for a, m in zip(rel["fixed_s"], rel["periods"]))
+                    + " (the prescaler's two phases, one drawn a release)")
         for line in reading_lines(chans, p["f_ref_hz"]):
             print(line)
         for line in trim_lines(raw, [r["channel"] for r in chans]):

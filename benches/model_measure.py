@@ -20,6 +20,7 @@ sys.path.insert(0, os.path.join(HERE, "lib"))
 sys.path.insert(0, HERE)
 sys.path.insert(0, ROOT)
 import dco  # noqa: E402
+import div as divb  # noqa: E402
 import tdc as tdcb  # noqa: E402
 import dcobias  # noqa: E402
 import dcotrim  # noqa: E402
@@ -1089,6 +1090,10 @@ SOURCES = {
               "by block and by the header's section titles; the tap's own edge noise is not included",
     "dco_release_step": "the header's current released against bypassed, from two operating points of the "
                         "header alone (benches/lib/dcobias.py), taken as the frequency's step at the release",
+    "div_release": "the div bench's release deck (benches/div.py release_delay): the first divider edge "
+                   "after the MMD's release, from the falling ckv edge that aligns it, at 3.9375 and "
+                   "5.9375 GHz and both phases of the free-running prescaler; fixed part and DCO periods "
+                   "through the two frequencies",
     "buf_pn": "input-referred .noise of the first stage at its switching point over the input "
               "edge's slope, per rising edge (ref_buf: the whole self-biased chain)",
     "tdc": f"stage-1 words at {len(INTERVALS)} intervals in 150..650 ps, each read once at vdd - 10 mV "
@@ -1192,6 +1197,7 @@ def measure(work, vdd, cost):
     """Measure the blocks at this corner and wire load; return the model's parameter dict and write
     it as model_params.json in work. Raises BenchError on any failed measure."""
     blocks = measure_blocks(work, vdd, cost)
+    release = divb.release_delay(work, cost, vdd)
     tdc = tdc_measure(work, vdd, cost)
     blocks["delay_push_s_per_v"]["tdc"] = tdc["push"]
     # opening and closing edges of the window, the closing one taken equal to the opening one
@@ -1209,6 +1215,7 @@ def measure(work, vdd, cost):
         "tdc": {"step_s": tdc["step_s"], "noise_s_rms": tdc_noise, "err_curve": tdc["err_curve"]},
         "fine_lsb_hz": blocks["fine_lsb_hz"],
         "dco_release_step": blocks["dco_release_step"],
+        "div_release": release,
         "sources": SOURCES,
         "diagnostics": blocks["diagnostics"],
     }

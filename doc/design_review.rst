@@ -436,6 +436,13 @@ below.
        ``kdco_ramp_saturated_read_again`` and ``kdco_ramp_always_saturated_cal_fail``.
      - yes: 1.684 to 1.764 µs at every point with the final commit (lock-time runs recomputed from the
        rehearsal's parameters, and the model bench at six points)
+   * - W12
+     - The plant lacked the divider's 0.6 to 1.2 ns release latency; with it, starts ended in CAL_FAIL
+       at 13 to 18 of 33 channels.
+     - critical
+     - Legs start once φ reaches −0.125 ns, after at least 7 cycles.
+     - ``lock_time_range``; ``startup_release_latency``.
+     - yes
 
 7 Review of the third cut (V1 to V20) and of the plan amended after it (Q1 to Q5)
 =================================================================================
@@ -601,7 +608,7 @@ table below lists the findings taken up so far; the others stay open with the wo
        saturation flag's part of the LMS freeze cannot be shown alone: a saturated word already means
        |φ| > 0.5 UI, which freezes the LMS. The logic fault stays one patch; four faults are listed in CI
        (divider, logic, DCO header, layout).
-     - ``logic_failures`` and ``logic_cases`` (37 cases); the faults.
+     - ``logic_failures`` and ``logic_cases`` (38 cases); the faults.
      - yes (see the README's run)
    * - Q2
      - K_DCO was read before the divider was aligned and the MASH cleared; a fixed ratio with ε_acc not
@@ -609,7 +616,7 @@ table below lists the findings taken up so far; the others stay open with the wo
      - major
      - K_DCO is read after the MMD's aligned release, with ε_acc subtracted and k̂ from cal; a ramp with a
        saturated read is read again from a new release (at most twice). The legs run lower code first,
-       after 7 cycles at the upper code that move the phase to the far side of the window: from the
+       after at least 7 cycles at the upper code that move the phase to the far side of the window: from the
        release itself every lower leg reached the converter's 1.5 ns end at 20 plant points
        (doc/notes/logic-kdco-order.md).
      - The logic bench's start-ups at N = 16.0, 20.5 + 2⁻⁶, 23.75 and 24 − 2⁻⁶ with g_dco read back within

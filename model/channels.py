@@ -19,6 +19,10 @@ CHANNELS = [(16, 0),
 # The spur set adds fractions 2^-10 and 1/2 + 2^-8 with no integer part named: 20 is used, mid-range.
 SPUR_CHANNELS = CHANNELS + [(20, F >> 10), (20, (F >> 1) + (F >> 8))]
 
+# lock-time sweep over the whole channel range: N = 16.0 to 24.0 in steps of 1/4, three plant seeds each
+LOCK_SWEEP = [(16 + k // 4, (k % 4) * (F >> 2)) for k in range(33)]
+LOCK_SWEEP_SEEDS = (1, 2, 3)
+
 KDCO_SPAN = 64       # K_DCO read at the lock code +-1/4 of the range (architecture, "Logic")
 
 

@@ -59,6 +59,15 @@ def check_params(p):
         v = p.get(key, 0.0)
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise ValueError(f"plant parameters: {key} is not a finite number ({v!r})")
+    rel = p.get("div_release")
+    if rel is not None:
+        for key in ("fixed_s", "periods"):
+            v = rel.get(key) if isinstance(rel, dict) else None
+            if (not isinstance(v, list) or len(v) != 2
+                    or any(isinstance(x, bool) or not isinstance(x, (int, float)) or not math.isfinite(x) for x in v)):
+                raise ValueError(f"plant parameters: div_release.{key} needs 2 finite numbers ({v!r})")
+        if any(x < 0 for x in rel["periods"]):
+            raise ValueError(f"plant parameters: div_release.periods holds a negative count ({rel['periods']!r})")
     tref = p.get("trim_ref", TRIM_REF)
     if isinstance(tref, bool) or not isinstance(tref, int) or not 0 <= tref <= 7:
         raise ValueError(f"plant parameters: trim_ref is not a trim 0..7 ({tref!r})")
@@ -113,7 +122,12 @@ class Plant:
         self.t_trim = 0.0
         self.f = self.freq(16, 128)
         self.f_code = self.f
-        # divider
+        # divider: release latency (fixed part, DCO periods) for each phase of the free-running prescaler
+        rel = params.get("div_release")
+        self.rel_draw = rel is not None
+        self.rel_fixed = list(rel["fixed_s"]) if rel else [0.0, 0.0]
+        self.rel_periods = list(rel["periods"]) if rel else [0.0, 0.0]
+        self.d_fixed = 0.0
         self.running = False
         self.start_pending = False
         self.next_edge = None         # theta of the next output edge
@@ -183,8 +197,11 @@ class Plant:
         """Run the DCO to t_to; the divider loads `ratio` at each output edge. Returns new edge times."""
         new = []
         if self.running and self.start_pending:
-            # the MMD starts on the first DCO edge after the reference edge
-            self.next_edge = math.floor(self.theta) + 1 + ratio
+            # The MMD starts on the first DCO edge after the reference edge and gives its first edge the
+            # release latency later, then one every ratio; the prescaler's phase picks one of two latencies.
+            ph = self.rng.randrange(2) if self.rel_draw else 0
+            self.d_fixed = self.rel_fixed[ph]
+            self.next_edge = math.floor(self.theta) + 1 + self.rel_periods[ph]
             self.start_pending = False
         while self.t < t_to:
             if self.trim_settling():
@@ -205,7 +222,7 @@ class Plant:
         if self.gate:
             self.theta_g += theta_end - self.theta
         while self.running and self.next_edge is not None and self.next_edge <= theta_end:
-            new.append(self.t + (self.next_edge - self.theta) / self.f)
+            new.append(self.t + (self.next_edge - self.theta) / self.f + self.d_fixed)
             self.next_edge += ratio
         self.theta, self.t = theta_end, t_to
         return new

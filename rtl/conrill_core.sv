@@ -87,6 +87,8 @@ module conrill_core #(
     logic [15:0] k_value;
     logic        gain_ok;
     logic signed [16:0] phi_q10;         // UI, Q.10, clamped to +-64 UI
+    logic signed [16:0] phi_lk;          // phi_q10 one cycle later
+    logic signed [16:0] phi_go;          // K_DCO legs' starting phase, UI, Q.10
 
     conrill_seq #(.AUTO_START(AUTO_START)) u_seq (
         .ckl(ckl), .rst_n(rst_n), .commit(commit), .preset(preset), .preset_cal(preset_cal),
@@ -95,7 +97,7 @@ module conrill_core #(
         .band_start(band_start), .band_abort(band_abort), .band_done(band_done), .band_err(band_err),
         .band_from_search(band_from_search), .band_step_q8(band_step_q8), .band(band),
         .integ_lsb(integ[23:16]), .band_hold(band_hold), .band_up(band_up), .band_dn(band_dn),
-        .jump(jump), .cal_steps(cal_steps), .sat(sat), .phi(phi_q10),
+        .jump(jump), .cal_steps(cal_steps), .sat(sat), .phi(phi_q10), .phi_r(phi_lk), .phi_go(phi_go),
         .fine(fine), .good(good), .lock_flag(lock_flag), .lol(lol_pulse), .ref_lost(lost_ckl),
         .ref_lost_now(lost), .ref_ack(ref_ack), .mon_arm(mon_arm), .mmd_rst(mmd_rst),
         .mash_en(mash_en), .tdc_cal(tdc_cal), .gain_ok(gain_ok), .closed(closed), .pi_freeze(pi_freeze),
@@ -155,6 +157,12 @@ module conrill_core #(
     conrill_gain u_gain (.ckl(ckl), .rst_n(rst_n), .restart(commit || k_load || k_reload || g_dco != g_prev),
                          .n_q20(n_q20), .phi_set_fr(phi_set_fr), .kp(kp), .g_dco(g_dco), .k_hat(k_hat14),
                          .phi_set(phi_set), .k(k_pg), .gain(gain), .k_phi(k_phi), .ok(gain_ok));
+
+    // ---- K_DCO legs' start: phi at the divider edge 0.125 ns (T_ref / 32) before ref ------------------
+    always_ff @(posedge ckl or negedge rst_n) begin
+        if (!rst_n) phi_go <= '0;
+        else        phi_go <= -$signed({1'b0, 16'({1'b0, phi_set[23:9]} + {6'd0, n_q20[24:15]})});
+    end
 
     // ---- phase error, on a branch beside the fine word's path -----------------------------------
     // k_hat y = kx |y| + (y < 0 ? |y| : 0), kx = k_hat or its complement: y's negation off the path
@@ -237,7 +245,6 @@ module conrill_core #(
     // ---- lock and loss of lock -----------------------------------------------------------------
     // phi registered into the detector: k_hat*y, its clamp, the window sums and the compare in one period
     // left +0.02 ns at the slow library (mapped netlist); the flags come one cycle later
-    logic signed [16:0] phi_lk;
     logic               skip_lk, en_lk;
 
     always_ff @(posedge ckl or negedge rst_n) begin

@@ -46,6 +46,8 @@ module conrill_seq #(
     input  logic        [9:0]  cal_steps,
     input  logic               sat,
     input  logic signed [16:0] phi,                // UI, Q.10, clamped to +-64 UI
+    input  logic signed [16:0] phi_r,              // phi one cycle later
+    input  logic signed [16:0] phi_go,             // K_DCO legs start at or below it, UI, Q.10
     input  logic        [7:0]  fine,
     input  logic               good,
     input  logic               lock_flag,
@@ -99,6 +101,7 @@ module conrill_seq #(
     localparam logic [15:0] G_MAX     = 16'd10240; // 2.5
     localparam logic [9:0]  ACQ_LIMIT = 10'd999;   // 4 us from the MMD's release
     localparam logic [1:0]  K_READS_MAX = 2'd2;    // K_DCO ramps read again at most twice
+    localparam logic [9:0]  CENTRE_MAX = 10'd79;   // K_DCO legs start by then, phase reached or not
     localparam logic [9:0]  SAT_LIM_TT = 10'd150;  // 1.5 ns at the tt step, until cal has run
     localparam logic [5:0]  GEAR_GOOD = 6'd8;
     localparam logic [9:0]  REFRESH_PERIOD = 10'd1023;
@@ -274,9 +277,12 @@ module conrill_seq #(
 
                 // ---- K_DCO through the converter: open loop at c0 +- 64 -------------------------
                 KREL: begin
+                    // At least 7 cycles at c0 + 64, then on until phi reaches phi_go: the divider's release
+                    // latency (0.6 to 1.2 ns, one of two by the prescaler's phase) leaves the phase later than
+                    // a fixed count assumes, and the lower leg then ran out of the converter's range.
                     if (cnt == 10'd0) mmd_rst <= 1'b1;
                     else if (cnt == 10'd1) mmd_rst <= 1'b0;   // MASH steps from here (mash_en)
-                    else if (cnt == 10'd8) begin               // 7 cycles at c0 + 64: phase centred
+                    else if (cnt >= 10'd8 && (phi_r <= phi_go || cnt == CENTRE_MAX)) begin
                         fine_open <= c0 - 8'd64; st <= KLEG; cnt <= '0; sub <= '0;
                         sample_bad <= 1'b0;
                     end

@@ -186,3 +186,39 @@ def test_walk_errors():
     bad, _, _ = div.walk_errors(np.concatenate([[2e-9], walk_edges(f, div.RATIOS)[0]]), f, div.RATIOS,
                                 t_rel, "t")
     assert bad == 1                                          # an edge while the divider is held
+
+
+def release_wave(t_pin, t_ckf, t_edge, T=250e-12, vdd=0.7):
+    """ref rising at t_pin, ckv falling at t_ckf (then every T), div_rt rising at t_edge; 1 ps grid."""
+    t = np.arange(0.0, 3e-9, 1e-12)
+    ref = np.where(t >= t_pin, vdd, 0.0)
+    ckv = np.where(((t - t_ckf) % T) < T / 2, 0.0, vdd)
+    ckv[t < t_ckf - T / 2] = 0.0
+    rt = np.where(t >= t_edge, vdd, 0.0)
+    return t, ckv, ref, rt
+
+
+def test_release_latency_from_the_aligning_edge():
+    t, ckv, ref, rt = release_wave(1.0e-9, 1.1e-9, 2.0e-9)
+    assert div.release_latency(t, ckv, ref, rt, 0.35, 0.5e-9, "x") == pytest.approx(0.9e-9, abs=2e-12)
+    # a ckv fall before ref does not align it: the next one does
+    t, ckv, ref, rt = release_wave(1.0e-9, 0.95e-9, 2.0e-9)
+    assert div.release_latency(t, ckv, ref, rt, 0.35, 0.5e-9, "x") == pytest.approx(0.8e-9, abs=2e-12)
+
+
+def test_release_latency_without_a_divider_edge_fails():
+    t, ckv, ref, rt = release_wave(1.0e-9, 1.1e-9, 5.0e-9)
+    with pytest.raises(ngrun.BenchError):
+        div.release_latency(t, ckv, ref, rt, 0.35, 0.5e-9, "x")
+    with pytest.raises(ngrun.BenchError):
+        div.release_latency(t, ckv, ref, rt, 0.35, 2.5e-9, "x")
+
+
+def test_release_fit_known_answer():
+    f4, f6 = 3.9375e9, 5.9375e9
+    lat = {f6: [60e-12 + 3 / f6, 60e-12 + 4 / f6], f4: [60e-12 + 3 / f4, 60e-12 + 4 / f4]}
+    out = div.release_fit(lat)
+    assert out["periods"] == pytest.approx([3.0, 4.0], abs=1e-6)
+    assert out["fixed_s"] == pytest.approx([60e-12, 60e-12], abs=1e-15)
+    with pytest.raises(ngrun.BenchError):
+        div.release_fit({f4: lat[f4]})

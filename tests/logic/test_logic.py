@@ -215,11 +215,12 @@ async def new_harness(dut, prm=None, sd=None):
     return h
 
 
-async def start_and_lock(h, c, n_int, frac, budget_us=3.0, tag=""):
-    """Channel write and commit right after reset, then run to the lock flag. Returns lock time, us."""
+async def start_and_lock(h, c, n_int, frac, budget_us=3.0, tag="", watch=None):
+    """Channel write and commit right after reset, then run to the lock flag (watch(h) after each cycle).
+    Returns lock time, us."""
     await h.set_channel(n_int, frac)
     left = int(budget_us * 1e-6 / h.T) - h.cycle
-    await h.run(max(left, 0), until=lambda s: s.locked())
+    await h.run(max(left, 0), until=lambda s: (watch and watch(s), s.locked())[1])
     t_lock = h.now * 1e6
     c.check(f"lock flag within {budget_us} us of reset{tag}", h.locked(), f"{t_lock:.3f} us")
     return t_lock if h.locked() else None
@@ -610,14 +611,18 @@ async def case_startup_step_extremes(dut):
 
 @cocotb.test()
 async def case_lock_time(dut):
-    """Reset to lock flag for benches/logic.py lock_time_us()."""
+    """Reset to lock flag for benches/logic.py lock_time_record()."""
     if os.environ.get("LOGIC_LOCK_TIME") is None:
         return
     n_int, frac = (int(v) for v in os.environ["LOGIC_LOCK_TIME"].split(","))
     c = Case("lock_time")
     h = await new_harness(dut)
-    t = await start_and_lock(h, c, n_int, frac, budget_us=6.0)
-    c.done({"lock_time_us": t})
+    probe = KdcoProbe()
+    t = await start_and_lock(h, c, n_int, frac, budget_us=6.0, watch=probe.watch)
+    st = await h.read(A_STATUS)
+    iv = probe.intervals
+    c.done({"lock_time_us": t, "why": (st >> 12) & 7, "reads_again": int(h.dut.u_seq.k_reads.value),
+            "c0": probe.c0, "leg_interval_s": [min(iv), max(iv)] if iv else None})
 
 
 @cocotb.test()
@@ -1067,6 +1072,33 @@ async def case_release_step_down(dut):
 
 # ---- K_DCO ramp read again after a saturated sample -------------------------------------------------
 S_KLEG, S_GDIV = 6, 7
+
+
+# the divider's release latency as the div bench's deck reads it at tt: fixed part and DCO periods, for
+# each phase of the free-running prescaler
+RELEASE_TT = {"fixed_s": [59e-12, 59e-12], "periods": [3.0, 4.0]}
+CONVERTER_RANGE_S = 1.5e-9
+
+
+@cocotb.test()
+async def case_startup_release_latency(dut):
+    """Start-ups over the channel range with the transistor divider's release latency in the plant."""
+    c = Case("startup_release_latency")
+    prm = dict(params(), div_release=RELEASE_TT)
+    reads, wide = [], []
+    for k in range(17):
+        n_int, frac = 16 + k // 2, (k % 2) << 19
+        h = await new_harness(dut, prm, sd=k + 1)
+        probe = KdcoProbe()
+        await start_and_lock(h, c, n_int, frac, budget_us=3.0, tag=f" at N = {n_int + frac / 2**20}",
+                             watch=probe.watch)
+        if int(h.dut.u_seq.k_reads.value):
+            reads.append(n_int + frac / 2**20)
+        if probe.intervals and max(abs(v) for v in probe.intervals) >= CONVERTER_RANGE_S:
+            wide.append((n_int + frac / 2**20, round(max(abs(v) for v in probe.intervals) * 1e9, 2)))
+    c.check("every K_DCO ramp read once", not reads, f"read again at N = {reads}")
+    c.check("K_DCO legs inside the converter's 1.5 ns range", not wide, f"{wide}")
+    c.done()
 
 
 @cocotb.test()

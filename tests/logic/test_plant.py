@@ -205,3 +205,40 @@ def test_bad_fine_and_cal_parameters_fail():
     for key, v in (("fine_gain", float("nan")), ("fine_gain", True), ("cal_drift_s", "1")):
         with pytest.raises(ValueError, match=key):
             plant.Plant(dict(PARAMS, **{key: v}))
+
+
+def release_edges(prm, seed):
+    pl = plant.Plant(prm, seed=seed)
+    pl.set_code(16, 128)
+    pl.advance(4e-9, 24)
+    t0 = pl.t
+    theta0 = pl.theta
+    pl.ref_edge(0, 0)
+    edges = pl.advance(t0 + 12e-9, 24)
+    first = (math.floor(theta0) + 1 - theta0) / pl.f
+    return [e - t0 - first for e in edges], 1 / pl.f
+
+
+def test_release_latency_delays_every_edge():
+    prm = copy.deepcopy(PARAMS)
+    base, T = release_edges(prm, 3)
+    assert base[0] == pytest.approx(0.0, abs=1e-15)
+    prm["div_release"] = {"fixed_s": [50e-12, 50e-12], "periods": [3.0, 4.0]}
+    seen = set()
+    for seed in range(1, 9):
+        late, T = release_edges(prm, seed)
+        m = round((late[0] - 50e-12) / T)
+        seen.add(m)
+        assert late[0] == pytest.approx(50e-12 + m * T, abs=1e-15)
+        assert late[1] - late[0] == pytest.approx(24 * T, rel=1e-9)
+    assert seen == {3, 4}
+
+
+@pytest.mark.parametrize("rel", [{"fixed_s": [50e-12]}, {"fixed_s": [50e-12, 50e-12], "periods": [3, "4"]},
+                                 {"fixed_s": [50e-12, float("nan")], "periods": [3, 4]},
+                                 {"fixed_s": [50e-12, 50e-12], "periods": [-1, 4]}, [3, 4]])
+def test_bad_release_latency_fails(rel):
+    prm = copy.deepcopy(PARAMS)
+    prm["div_release"] = rel
+    with pytest.raises(ValueError):
+        plant.Plant(prm)

@@ -235,7 +235,10 @@ that lengthen as it narrows, ending on the band nearest mid-code. The filters ar
 end (never before 128 cycles from reset), and every later band search bypasses them again. The fine word
 is then set by counting (frequency lock). The converter runs in cal mode for one whole reference period to measure its step, which
 gives k̂. The oscillator's gain is measured through the converter, with the loop held open for 16 cycles at
-each of two fine codes, and sets g_dco; a ramp with a saturated sample is read again from a new
+each of two fine codes 64 apart on each side of the counted code, and sets g_dco. The divider is released
+at the upper code, and the lower code's leg starts after at least 7 cycles, once φ shows the divider edge
+0.125 ns or more before the reference, because the divider's first edge comes 3 or 4 DCO periods and a
+further 45 to 110 ps after its release. A ramp with a saturated sample is read again from a new
 release, at most twice, before CAL_FAIL. The divider is then released aligned to the reference, the MASH
 and ε_acc pipeline are cleared, and the loop closes with acquisition gains and the LMS on, once the serial
 gain unit has finished a whole round on the new k̂ and g_dco. The lock detector forms the 16-cycle mean of

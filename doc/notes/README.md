@@ -71,6 +71,7 @@ for each note.
 | [logic-integrator-freeze.md](logic-integrator-freeze.md) | logic | Design failure: the integrator freeze on |phi| > 0.5 UI deadlocked an off-frequency start |
 | [logic-kdco-order.md](logic-kdco-order.md) | logic | Logic: the order of the K_DCO legs against the architecture's |
 | [logic-kdco-reread.md](logic-kdco-reread.md) | logic | Logic: K_DCO ramps called saturated at 1.0 ns at ff_cold, and the start ended in cal_fail |
+| [logic-kdco-release-latency.md](logic-kdco-release-latency.md) | logic | Design failure: the K_DCO legs left the converter's range with the divider's release latency |
 | [logic-lock-abs-overflow.md](logic-lock-abs-overflow.md) | logic | Design failure: the lock detector read \|phi\| at its clamp's negative end as zero |
 | [logic-lock-running-sums.md](logic-lock-running-sums.md) | logic | Design failure: lock declared on converter noise with disjoint 16-cycle windows |
 | [logic-lost-reference-status.md](logic-lost-reference-status.md) | logic | Design failure: a lost reference left LOCK at 1 and set REF_LOST only on its return |
