@@ -2,6 +2,7 @@
 # div.py  Divider ratios, latency, retiming, power and counter
 #-------------------------------------------------------------------------------
 import os
+import re
 import sys
 
 import numpy as np
@@ -32,6 +33,7 @@ LAT_MASH0 = (2 / 16, 0.0)
 LAT_NREG = 4                     # ratios registered after the release
 LAT_DUTY = [0.55] * 2 + [0.45] * 3   # ckl 2, 3 (with 0, 1) at 55 %, ckl 4, 5 at 45 %
 LAT_TPRE = 2.5e-9                # hold to release: 2.5 ckp periods high, 2.5 low at 3.9375 GHz
+SDC = os.path.join(ROOT, "flow", "conrill_core.sdc")
 REL_SHIFTS = 4                   # release decks: ckv started 0 to 3 DCO periods late
 
 
@@ -363,6 +365,52 @@ def release_meas(t_rel, vdd):
             f"let d_ref = tpin - {t_rel:.6e}\nprint d_ref\n")  # from the ref source's edge
 
 
+def sdc_value(name, path=SDC):
+    """A `set NAME VALUE` of the logic's SDC, in seconds (the SDC is in ps)."""
+    with open(path) as f:
+        for line in f:
+            m = re.match(rf"\s*set\s+{name}\s+([-+0-9.eE]+)\s*$", line)
+            if m:
+                return float(m.group(1)) * 1e-12
+    raise ngrun.BenchError(f"{path} sets no {name}")
+
+
+def ratio_times(rises, n, early):
+    """When r for ckl 1..n changes at the divider, as the logic drives it: on ckl's falling edge before
+    ckl k (ref_to_ckl after ref rises), then the wiring, and within the SDC's ratio_budget. Alternate
+    changes come at the earliest (a flop's clock-to-q) and at the latest the SDC allows."""
+    top = sdc_value("ref_to_ckl") + sdc_value("to_block")
+    late = sdc_value("ratio_budget")
+    return [rises[k] + top + (CLKQ if (k % 2 == 1) == early else late) for k in range(1, n + 1)]
+
+
+def copy_window(t, ckp, en, ref, rbits, th):
+    """The divider's ratio copies (the ckp rising edge that ends each en pulse) against ref and r:
+    (earliest copy after ref falls, least time from r's last change to a copy, least time from a copy to
+    r's next change), seconds."""
+    ends = crossings(t, en, th, rising=False)
+    ck = crossings(t, ckp, th)
+    falls = crossings(t, ref, th, rising=False)
+    moves = np.sort(np.concatenate([crossings(t, b, th) for b in rbits]
+                                   + [crossings(t, b, th, rising=False) for b in rbits]))
+    copies = [ck[ck < e][-1] for e in ends if np.any(ck < e)]
+    if not copies or len(falls) == 0 or len(moves) == 0:
+        raise ngrun.BenchError("copy window: no ratio copy, ref fall or ratio change in the run")
+    after, setup, hold = [], [], []
+    for c in copies:
+        fl = falls[falls < c]
+        if len(fl):
+            after.append(c - fl[-1])
+        before, later = moves[moves < c], moves[moves > c]
+        if len(before):
+            setup.append(c - before[-1])
+        if len(later):
+            hold.append(later[0] - c)
+    if not after or not setup or not hold:
+        raise ngrun.BenchError("copy window: a copy with no ref fall or ratio change around it")
+    return min(after), min(setup), min(hold)
+
+
 def latency_run(work, cost, vdd, nint, tag, cal=None):
     """The MASH run, after a release run that gives (d_rel, d_ref) unless cal has them (the power run's, at
     the same frequency and release instant)."""
@@ -378,13 +426,16 @@ def latency_run(work, cost, vdd, nint, tag, cal=None):
         cal = (figs["d_rel"], figs["d_ref"])
     d_rel = cal[0]
     f, regs, rises, falls = lat_plan(nint, d_rel, cal[1])
-    regt = [(0.0, regs[0])] + [(falls[k], r) for k, r in enumerate(regs[1:], start=1)]
+    changes = ratio_times(rises, len(regs) - 1, early=(tag.endswith("4ghz")))
+    regt = [(0.0, regs[0])] + [(t - CLKQ, r) for t, r in zip(changes, regs[1:])]
     t_stop = rises[-1] + PHI + 1e-9
-    tail = f"wrdata {tag}.txt v(div_rt) v(ref)\n"
+    tail = (f"wrdata {tag}.txt v(div_rt) v(ref) v(ckp) v(xmmd.en) "
+            + " ".join(f"v(r{b})" for b in range(5)) + "\n")
     _, dev, it, _ = ngrun.run(div_deck(f"div bench: {tag}", f, rises, falls, regt, falls[0] + CLKQ,
                                        t_stop, vdd, tail, slow=True), work, tag)
     cost.add(dev, it)
-    t, (rt, rf) = read_wrdata(os.path.join(work, f"{tag}.txt"), 2)
+    t, (rt, rf, ckp, en, *rbits) = read_wrdata(os.path.join(work, f"{tag}.txt"), 9)
+    window = copy_window(t, ckp, en, rf, rbits, vdd / 2)
     edges = crossings(t, rt, vdd / 2)
     edges = edges[edges > rises[1]]
     pins = crossings(t, rf, vdd / 2)
@@ -398,7 +449,7 @@ def latency_run(work, cost, vdd, nint, tag, cal=None):
         if not ee:
             raise ngrun.BenchError(f"{tag}: no divider edge after a {d:.0%} duty cycle")
         lo[d], hi[d] = min(ee), max(ee)
-    return errors, f, lo, hi, d_rel
+    return errors, f, lo, hi, d_rel, window
 
 
 def count_windows(work, cost, vdd):
@@ -576,7 +627,12 @@ def main():
             cal = cal6 if abs((nint + LAT_ALPHA) / TREF - F_CNT) < 1.0 else None
             lat[tag] = latency_run(work, cost, vdd, nint, f"lat{tag}", cal)
         print(f"latency_errors = {sum(v[0] for v in lat.values())}")
-        for tag, (e, f, lo, hi, d_rel) in lat.items():
+        wins = [v[5] for v in lat.values()]
+        # the divider's copy window against r driven at the SDC's two ends (ratio_times)
+        print(f"ratio_copy_ps = {min(w[0] for w in wins) * 1e12:.1f}")
+        print(f"ratio_setup_ps = {min(w[1] for w in wins) * 1e12:.1f}")
+        print(f"ratio_hold_ps = {min(w[2] for w in wins) * 1e12:.1f}")
+        for tag, (e, f, lo, hi, d_rel, _) in lat.items():
             print(f"latency_errors_{tag} = {e}")
             print(f"latency_f_{tag}_ghz = {f / 1e9:.4f}")
             for d in (55, 45):

@@ -443,6 +443,12 @@ below.
      - Legs start once φ reaches −0.125 ns, after at least 7 cycles.
      - ``lock_time_range``; ``startup_release_latency``.
      - yes
+   * - W13
+     - r reached div_mmd's copy 0 to 40 ps early at the slow library; the SDC allowed 3.2 ns.
+     - major
+     - r registered on ckl's falling edge, held within 1.2 ns of it by the SDC.
+     - ``ratio_setup``, ``ratio_hold``, ``div_latency``.
+     - yes
 
 7 Review of the third cut (V1 to V20) and of the plan amended after it (Q1 to Q5)
 =================================================================================

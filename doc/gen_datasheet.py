@@ -68,6 +68,10 @@ def status(row, report_items, pending):
     return word
 
 
+# what a row's name leaves out and a reader needs
+ROW_NOTES = {"dco_push": "push from 1 to 100 MHz", "dco_push_stretch": "push from 1 to 100 MHz"}
+
+
 def characteristics(rows, report_items, pending):
     out = ["| Row | Limit | Worst, wire = 1 | Worst, wire = 2 | Least margin | Source | Status |",
            "|---|---|---|---|---|---|---|"]
@@ -83,7 +87,8 @@ def characteristics(rows, report_items, pending):
         else:
             ((where, w),) = r["points"].items()
             cells = [f"{num(w['value'])} ({where}, no wire load)", "—", f"{num(w['margin'])} ({pct(w['share'])})"]
-        out.append(f"| {r['name']} | {limit_text(r)} | " + " | ".join(cells) +
+        name = f"{r['name']} ({ROW_NOTES[r['name']]})" if r["name"] in ROW_NOTES else r["name"]
+        out.append(f"| {name} | {limit_text(r)} | " + " | ".join(cells) +
                    f" | {source(r)} | {status(r, report_items, pending)} |")
     return out
 

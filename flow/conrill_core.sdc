@@ -32,7 +32,20 @@ set_timing_derate -late  1.05
 # converter words settle 1.4 ns after the ref rising edge, which is ckl's falling edge
 set_input_delay 1400 -clock ckl -clock_fall [get_ports {raw[*]}]
 set_input_delay 800  -clock ckl [get_ports {addr[*] wdata[*] we rst_n q[*]}]
-set_output_delay 800 -clock ckl [all_outputs]
+set_output_delay 800 -clock ckl [get_ports {rdata[*] band[*] fine[*] trim[*] out_en lock lol dco_rel phi[*]}]
+
+#---- outputs sampled against the reference --------------------------------------
+# mmd_rst, cnt_en and tdc_cal are sampled as ref rises, which comes ref_to_ckl before ckl falls. r is
+# registered on ckl's falling edge and div_mmd copies it one to two ckp periods after ref falls, so it is
+# held within ratio_budget of that edge (the datasheet's bound on r; the divlat bench drives r there).
+# ref_to_ckl: the top level's inverter from ref to ckl; to_block: the wiring from the logic to the blocks.
+set ref_to_ckl   50
+set to_block     20
+set ref_setup    300
+set ratio_budget 1200
+set_output_delay [expr {$ref_to_ckl + $to_block + $ref_setup}] -clock ckl -clock_fall \
+    [get_ports {mmd_rst cnt_en tdc_cal}]
+set_output_delay [expr {$period - $ratio_budget}] -clock ckl -clock_fall [get_ports {r[*]}]
 
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]

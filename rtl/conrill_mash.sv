@@ -4,12 +4,12 @@
 `timescale 1ps/1fs
 
 module conrill_mash (
-    input  logic               clk,      // ckl (ref inverted), rising edge
+    input  logic               clk,      // ckl (ref inverted): state on rising edges, r on falling ones
     input  logic               rst_n,    // asynchronous reset, active low
     input  logic               en,       // 1: step every cycle; 0: hold cleared (r = n_int, eps = 0)
     input  logic        [4:0]  n_int,    // integer part, 16..24
     input  logic        [19:0] frac,     // fractional part, 2^-20 steps (238 Hz at 250 MHz)
-    output logic        [4:0]  r,        // divider ratio for the divider (n_int-1 .. n_int+2)
+    output logic        [4:0]  r,        // divider ratio (n_int-1 .. n_int+2), half a cycle early
     output logic signed [20:0] eps_acc   // accumulated error of the edge r shapes, 2^-20 UI
 );
     logic [19:0] acc1, acc2;   // accumulator states e1, e2 (fractions of one UI)
@@ -26,16 +26,25 @@ module conrill_mash (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc1 <= '0; acc2 <= '0; c2_d <= 1'b0;
-            r <= 5'd16; eps_acc <= '0;
+            eps_acc <= '0;
         end else if (!en) begin
             acc1 <= '0; acc2 <= '0; c2_d <= 1'b0;
-            r <= n_int; eps_acc <= '0;                 // held: no fractional stepping yet
+            eps_acc <= '0;                             // held: no fractional stepping yet
         end else begin
             acc1 <= s1[19:0];
             acc2 <= s2[19:0];
             c2_d <= s2[20];
-            r <= r_next[4:0];
             eps_acc <= $signed({s2[20], 20'd0}) - $signed({1'b0, s1[19:0]}); // e2_{k-1} - e2_k = c2 - e1_k
         end
+    end
+
+    // The ratio that the rising edge would register, taken on the falling edge before it (ref rising),
+    // because div_mmd copies r one to two ckp periods after ref falls and a ratio from the rising edge
+    // arrived there with tens of ps to spare. en and the state change on rising edges only, so the
+    // sequence of r is the same, half a cycle earlier.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)   r <= 5'd16;
+        else if (!en) r <= n_int;
+        else          r <= r_next[4:0];
     end
 endmodule

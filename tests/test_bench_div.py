@@ -222,3 +222,55 @@ def test_release_fit_known_answer():
     assert out["fixed_s"] == pytest.approx([60e-12, 60e-12], abs=1e-15)
     with pytest.raises(ngrun.BenchError):
         div.release_fit({f4: lat[f4]})
+
+
+def copy_wave(copies_en, falls, changes, T=1e-9, vdd=0.7):
+    """ckp rising every T from 0.1 ns; en high over the ckp period before each copy edge; ref falling at
+    falls (high from 1 ns before); r0 toggling at changes; 1 ps grid."""
+    t = np.arange(0.0, 12e-9, 1e-12)
+    ckp = np.where(((t - 0.1e-9) % T) < T / 2, vdd, 0.0)
+    en = np.zeros_like(t)
+    for c in copies_en:
+        en[(t > c - T + 0.05e-9) & (t < c + 0.05e-9)] = vdd
+    ref = np.zeros_like(t)
+    for f in falls:
+        ref[(t > f - 1e-9) & (t < f)] = vdd
+    r0 = np.zeros_like(t)
+    for k, c in enumerate(changes):
+        r0[t >= c] = vdd * ((k + 1) % 2)
+    return t, ckp, en, ref, [r0]
+
+
+def test_copy_window_known_answer():
+    # copies on the ckp edges at 3.1 and 8.1 ns; ref falls at 2.7 and 7.5 ns; r moves at 1.0, 4.0 and 7.9 ns
+    t, ckp, en, ref, rb = copy_wave([3.1e-9, 8.1e-9], [2.7e-9, 7.5e-9], [1.0e-9, 4.0e-9, 7.9e-9])
+    after, setup, hold = div.copy_window(t, ckp, en, ref, rb, 0.35)
+    assert after == pytest.approx(0.4e-9, abs=3e-12)
+    assert setup == pytest.approx(0.2e-9, abs=3e-12)
+    assert hold == pytest.approx(0.9e-9, abs=3e-12)
+
+
+def test_copy_window_late_ratio_reads_as_a_short_hold():
+    # r moves 20 ps after the copy at 3.1 ns: the copy took the old ratio
+    t, ckp, en, ref, rb = copy_wave([3.1e-9, 8.1e-9], [2.7e-9, 7.5e-9], [1.0e-9, 3.12e-9, 6.0e-9])
+    _, _, hold = div.copy_window(t, ckp, en, ref, rb, 0.35)
+    assert hold == pytest.approx(20e-12, abs=3e-12)
+
+
+def test_copy_window_without_copies_fails():
+    t, ckp, en, ref, rb = copy_wave([], [2.7e-9], [1.0e-9])
+    with pytest.raises(ngrun.BenchError):
+        div.copy_window(t, ckp, en, ref, rb, 0.35)
+
+
+def test_sdc_values_and_ratio_times(tmp_path):
+    sdc = tmp_path / "x.sdc"
+    sdc.write_text("set period 4000\nset ratio_budget 1200\n")
+    assert div.sdc_value("ratio_budget", str(sdc)) == pytest.approx(1.2e-9)
+    with pytest.raises(ngrun.BenchError):
+        div.sdc_value("ref_to_ckl", str(sdc))
+    rises = [0.0, 4e-9, 8e-9, 12e-9]
+    top = div.sdc_value("ref_to_ckl") + div.sdc_value("to_block")
+    late = div.sdc_value("ratio_budget")
+    got = div.ratio_times(rises, 3, early=True)
+    assert got == pytest.approx([4e-9 + top + div.CLKQ, 8e-9 + top + late, 12e-9 + top + div.CLKQ])

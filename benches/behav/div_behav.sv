@@ -2,9 +2,10 @@
 // div_behav.sv  Behavioural divider for the behavioural loop
 //------------------------------------------------------------------------------
 // MMD: while mmd_rst is high it is held. Once mmd_rst is low, the first DCO (ckv) rising edge after
-// a ref rising edge starts it (aligned loop close, review R1); that edge is count 0. It loads the ratio
-// r then, and again at every output edge: the output edge comes r DCO edges after the previous one.
-// So a ratio registered on ckl k (ref falling) is loaded by divider edge k+1 and shapes edge k+2.
+// a ref rising edge starts it (aligned loop close, review R1); that edge is count 0. r is copied as ref
+// falls (div_mmd copies it one to two ckp periods later), and the copy is loaded at the start and at
+// every output edge: the output edge comes r DCO edges after the previous one. So the ratio copied after
+// ckl k rises (ref falling) is loaded by divider edge k+1 and shapes edge k+2.
 // div_rt rises on the DCO edge that ends the count (the retimed edge; no extra delay in this model)
 // and falls RT_HIGH DCO edges later.
 // div_cnt: q counts the prescaler output ckp = ckv/P while cnt_en, retimed on ref, is high; frozen
@@ -28,12 +29,15 @@ module div_behav #(
     bit  ref_seen = 0;             // a ref edge came with mmd_rst low: start on the next DCO edge
     int  cnt = 0;                  // DCO edges since the last output edge
     int  ratio = 16;               // ratio loaded at the last output edge
+    int  r_copy = 16;              // r as ref last fell
     int  pre = 0;                  // prescaler phase
     bit  cnt_en_rt = 0;            // cnt_en retimed on ref
     real t_ckv = 0.0, per = 0.0;   // last DCO edge and period, ps
     int  dco_gaps = 0;             // DCO periods 1.5x longer than the one before: a lost edge (self-check)
 
     initial begin div_rt = 0; q = '0; end
+
+    always @(negedge refc) r_copy = int'(r);
 
     always @(posedge refc) begin
         cnt_en_rt = cnt_en;
@@ -48,14 +52,14 @@ module div_behav #(
             running = 0; ref_seen = 0; cnt = 0; div_rt = 0;
         end else if (!running) begin
             if (ref_seen) begin
-                running = 1; cnt = 0; ratio = int'(r);   // count 0, first ratio loaded
+                running = 1; cnt = 0; ratio = r_copy;    // count 0, first ratio loaded
             end
         end else begin
             cnt = cnt + 1;
             if (cnt == ratio) begin
                 div_rt = 1;                               // output edge
                 cnt = 0;
-                ratio = int'(r);                          // next ratio
+                ratio = r_copy;                           // next ratio
             end else if (cnt == RT_HIGH) begin
                 div_rt = 0;
             end

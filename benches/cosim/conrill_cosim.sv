@@ -207,6 +207,8 @@ module conrill_cosim (
                 u_core.u_seq.st = u_core.u_seq.REL; u_core.u_seq.sub = '0; u_core.u_seq.cnt = '0;
             end
             2: begin
+                // r sits on ckl's falling edge: deposited here, it is what the divider copies after ref
+                // falls, and the next falling edge steps it from the deposited state
                 u_core.u_mash.acc1 = 20'(sv[6]);  u_core.u_mash.acc2 = 20'(sv[7]);
                 u_core.u_mash.c2_d = 1'(sv[8]);   u_core.u_mash.r = 5'(sv[9]);
                 u_core.u_mash.eps_acc = 21'(sv[10]);

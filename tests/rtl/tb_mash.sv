@@ -27,7 +27,7 @@ module tb_mash;
         rst_n = 1;
         repeat (2) @(posedge clk);
         if (r != n_int || eps_acc != 0) $display("HELD_WRONG r=%0d eps=%0d", r, eps_acc);
-        @(negedge clk) en = 1;
+        @(posedge clk) #1 en = 1;            // as the sequencer's: after a rising edge
         for (int k = 0; k < ncyc; k++) begin
             @(posedge clk); #1;
             if ($test$plusargs("trace")) $display("STEP %0d %0d", r, eps_acc);

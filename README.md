@@ -110,7 +110,7 @@ The table below gives the project's own rows (architecture budgets and review fi
 | Row | Limit | Wire = 1 | Wire = 2 | Source | Met |
 |---|---|---|---|---|---|
 | dco_pn (L at 1 MHz from 6 GHz) | ≤ −86 dBc/Hz | −87.29 dBc/Hz (ff_cold) | −87.16 dBc/Hz (ff_cold) | M | yes |
-| dco_push, codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.089 /V (ff_cold) | 0.090 /V (ff_cold) | T | yes |
+| dco_push (push from 1 to 100 MHz), codes 32, 128, 224, both edges | ≤ 0.37 /V | 0.089 /V (ff_cold) | 0.090 /V (ff_cold) | T | yes |
 | dco_filter_precharge / dco_filter_release | ≤ 50 µV / within 1 % | 4.48 µV (ss_hot) / −0.81 % (ss_hot) | 4.48 µV / −0.81 % (ss_hot) | T | yes |
 | dco_lsb / dco_dnl (nominal) | ≤ 2 MHz / ≤ 1 LSB | 1.769 MHz (ff_cold) / 0.32 LSB (ss_hot) | 1.764 MHz (ff_cold) / 0.44 LSB (ss_hot) | T | yes |
 | dco_dnl_mm (three mismatch draws a point, the header's unit carries) | ≤ 1 LSB | 0.59 LSB (ff_cold) | 0.28 LSB (tt) | T | yes |

@@ -98,9 +98,14 @@ captured on the rising edge of ckl, the reference inverted. The fine word and th
 the next rising edge of ckl, one ckl period (4 ns) after the capture at any reference duty: 1.5 reference
 cycles after the reference edge and 1.4 after the mean divider edge that they answer, which is the
 latency of the loop's transfer. Since ckl's rising edge moves with the reference's duty (45 to 55 %), the
-model judges the loop at that latency and 0.05 cycles either side. No register of the logic is on ckl's
-falling edge. A ratio registered on ckl shapes the divider edge two cycles later, so ε_acc is subtracted
-two cycles late; its product with the loop gain is registered a cycle ahead of the fine word's sum.
+model judges the loop at that latency and 0.05 cycles either side. The ratio that ckl's rising edge k
+steps the MASH to is registered on the falling edge before it (the reference's rising edge), the logic's
+only falling-edge register, and div_mmd copies it one to two ckp periods after the reference falls, so it
+shapes divider edge k + 2 and ε_acc is subtracted two cycles late; its product with the loop gain is
+registered a cycle ahead of the fine word's sum. r must be settled at the divider by that copy, which came
+COPY_PS or more after the reference's fall at every corner and wire load (divlat, RUN), and the logic's
+SDC holds r within 1.2 ns of ckl's falling edge, so r settles at the divider by 1.27 ns after the
+reference rises, 0.53 ns before it falls at 45 % duty.
 
 ## 4 Operating conditions
 
@@ -132,6 +137,11 @@ positive when met; for a row with two bounds it is taken to the nearer one. Wher
 transistors on the schematic, from the model (whose parameters are measured on the schematic), or from the
 logic. The model's figures are estimates from simulated sensitivities and device noise, since ngspice has
 no periodic noise analysis and its devices are silent in a transient.
+
+The DCO's supply push (dco_push) is the push from 1 to 100 MHz: (df/f)/dV at 1, 10 and 30 MHz from a 10 mV
+step's response and at 100 MHz from a 5 mV sinusoid. The static push is several times larger, because the
+header's bias is V_gs-referenced and its filters sit at a few kHz, and at ff_cold's 4.0 GHz point it
+exceeds 0.37 /V. No row reads it, since the loop tracks slow supply changes and the supply-ripple row holds.
 
 The sign-off also plants four faults, one in each kind of source, and fails unless each makes its rows
 miss: the divider's swallow stuck (`tests/faults/mmd_swallow_stuck.patch`, div_latency), the LMS update's
@@ -190,7 +200,7 @@ The table below gives the project's own rows, from the architecture's budgets an
 | div_power | ≤ 2 mW | 0.0435 (tt) | 0.0631 (tt) | 1.937 (96.8 %) | transistors (schematic) | met |
 | div_cnt_err | ≤ 1 counts | 0 (tt) | 0 (tt) | 1 (100.0 %) | transistors (schematic) | met |
 | div_latency | ≤ 0 edges | 0 (tt) | 0 (tt) | 0 (—) | transistors (schematic) | met |
-| dco_push | ≤ 0.37 /V | 0.0888 (ff_cold) | 0.0897 (ff_cold) | 0.2803 (75.8 %) | transistors (schematic) | met |
+| dco_push (push from 1 to 100 MHz) | ≤ 0.37 /V | 0.0888 (ff_cold) | 0.0897 (ff_cold) | 0.2803 (75.8 %) | transistors (schematic) | met |
 | dco_lsb | ≤ 2 MHz | 1.769 (ff_cold) | 1.764 (ff_cold) | 0.2308 (11.5 %) | transistors (schematic) | met |
 | dco_dnl | ≤ 1 LSB | 0.3155 (ss_hot) | 0.4433 (ss_hot) | 0.5567 (55.7 %) | transistors (schematic) | met |
 | dco_dnl_mm | ≤ 1 LSB | 0.59 (ff_cold) | 0.2795 (tt) | 0.41 (41.0 %) | transistors (schematic) | met |
@@ -212,7 +222,7 @@ The table below gives the stretch rows, which gate nothing.
 | jitter_stretch | ≤ 3 ps | 1.009 (ff_cold) | 1.175 (ss_hot) | 1.825 (60.8 %) | model (schematic) | met |
 | supply_ripple_stretch | ≤ 30 ps | 12.83 (ss_hot) | 13.77 (ss_hot) | 16.23 (54.1 %) | model (schematic) | met |
 | model_agreement | ≤ 20 % | 6.53 (tt) | 5.71 (tt) | 13.47 (67.3 %) | transistors, whole loop (schematic) | met |
-| dco_push_stretch | ≤ 0.25 /V | 0.0888 (ff_cold) | 0.0897 (ff_cold) | 0.1603 (64.1 %) | transistors (schematic) | met |
+| dco_push_stretch (push from 1 to 100 MHz) | ≤ 0.25 /V | 0.0888 (ff_cold) | 0.0897 (ff_cold) | 0.1603 (64.1 %) | transistors (schematic) | met |
 
 The table below gives the sign-off's record for each row that has no value in this run. Where some of a row's runs gave no value, the sign-off keeps none of that row's values, so the row has no figure here even at the points that ran.
 

@@ -42,6 +42,7 @@ for each note.
 | [div-lowfreq-timestep.md](div-lowfreq-timestep.md) | divider | Divider decks: "timestep too small" at the lowest band |
 | [div-ratio-latency.md](div-ratio-latency.md) | divider | Divider: a ratio took effect one edge late at ss_hot |
 | [div-retime-margin.md](div-retime-margin.md) | divider | Divider: no fixed DCO edge gives the retimer 25 % over the DCO's range |
+| [div-ratio-window.md](div-ratio-window.md) | divider, logic | Design failure: the ratio reached the divider with tens of ps to spare, and no constraint held it |
 | [div-sine-drive-timestep.md](div-sine-drive-timestep.md) | divider | Divider decks: a sinusoidal ckv stops on "timestep too small" |
 | [div-step-collapse.md](div-step-collapse.md) | divider | Divider decks: a largest step over T/50 stops on "timestep too small" |
 | [div-walk-late-ratio.md](div-walk-late-ratio.md) | divider | Design failure (open): the ratio walk at 1.1 x the top band missed at tt and ss_hot, wire = 2 |
