@@ -13,13 +13,15 @@ calibration, K_DCO measured through the converter, LMS, lock and loss of lock, a
 register block kept in one source with C++ bring-up code that runs against the logic and the model), and
 names the exit it took when a start fails. Its fine word and band are registered on the logic clock's
 rising edge, 1.4 reference cycles after the divider edge they answer, through one product and one sum
-from the converter's word; a serial gain unit forms the one registered gain, and Ki is Kp/32. The model
-reads that latency and the gains from one run of the logic at each channel and judges the loop's rows at
-every corner and wire load. The whole transistor loop locks at tt; at every corner and wire load lock is
+from the converter's word; a serial gain unit forms the one registered gain, and Ki is Kp/32. The divider's
+ratio is registered on the falling edge, half a cycle ahead of the divider's copy, and the SDC holds it
+there. The model reads that latency and the gains from one run of the logic at each channel and judges the
+loop's rows at every corner and wire load; the logic's start-up is run on the cycle plant over the whole
+channel range with the divider's release latency read at each corner and wire load. The whole transistor loop locks at tt; at every corner and wire load lock is
 judged in the two-run form that the locked rows allow (a behavioural settling run fitted to the corner,
 then transistor cycles from its state). The logic is placed and routed in CI by the kit's stock OpenROAD
-flow (bench `flow`), which met every flow row in its run on main of 2026-12-22 00:47 (`signoff sim`, 4
-cores, 13.6 minutes; `doc/notes/flow-ci.md`). The DCO's header filters its bias reference's noise out of
+flow (bench `flow`), which met every flow row in the run given below (4 cores, 17.1 minutes;
+`doc/notes/flow-ci.md`). The DCO's header filters its bias reference's noise out of
 the base cell's and the cascode's gates (4 and 16 kHz, precharged through a bypass during the band
 search), and the model reads the DCO's phase noise at each offset from `.noise`, split by source. Its
 fine cells are 64 fins an LSB and their bias replica copies 80 base cells, against the mismatch of the
@@ -29,7 +31,7 @@ trim, which the logic picks before the band search so that the channel sits near
 logarithmic centre, absorbs the passives' and the process's spread; a second configuration,
 `signoff/crossings.toml`, holds the DCO's range, push and drift rows at the corner crossings. The
 converter's second stage does not yet cancel the first's error, and the logic stays above its area row
-(13,984 cells against 8,000, `make rtl-synth` on main of 2026-12-22 00:46). What each requirement
+(14,289 cells against 8,000 in the run given below). What each requirement
 measured, and what is still open, are below, in `doc/datasheet.md` and in `signoff/pending`.
 
 ## Block diagram
@@ -67,15 +69,14 @@ The table below lists the blocks and where each is described.
 
 Every figure below comes from one run unless it says otherwise: the clean-clone run of `.ci/run`
 (`make setup test`, ending with `signoff run signoff/conrill.toml` and `signoff run signoff/crossings.toml`)
-on commit 864769c of 2026-12-22, at the three corners and both wire loads, and at the four corner crossings
-(49.6 minutes of wall time, 321 core-minutes). Each figure says where it comes from: transistors
+on commit bdc7ed6 of 2026-12-22, at the three corners and both wire loads, and at the four corner crossings
+(50.8 minutes of wall time, 309 core-minutes). Each figure says where it comes from: transistors
 (T), transistors after a behavioural settling run (T2, the two-run form), the model (M), the logic on
 its cycle plant (L), or the routed logic (R). The worst value over the points is given, with its point;
 `doc/datasheet.md` gives every row with its margin, and `doc/margins.md` how each margin moves from
 wire = 1 to wire = 2 (both generated from this run). "pending" rows stand in `signoff/pending` with the
-reason. That run ended SIGNOFF FAIL on one item, div_errors (4 periods at tt and ss_hot, wire = 2), which
-the final commit lists as pending (doc/notes/div-walk-late-ratio.md); every other failed row was pending;
-the crossings' run ended SIGNOFF PASS.
+reason. That run ended SIGNOFF OPEN, every failed row being pending, and the crossings' run ended
+SIGNOFF PASS.
 
 The table below gives the specification's rows.
 
@@ -86,20 +87,20 @@ The table below gives the specification's rows.
 | dco_overlap | ≥ 20 % | 49.5 % (ss_hot) | 50.0 % (ss_hot) | T | yes |
 | tdc_inband | ≤ 1 ps | not measured (1,024-cycle read out of reach in CI) | not measured | T | pending |
 | tdc_slope | 30 to 50 dB/dec | not measured | not measured | T | pending |
-| bandwidth | 5 to 15 MHz | 9.20 MHz (ss_hot) | 9.50 MHz (ss_hot) | M | yes |
-| peaking | ≤ 2.5 dB | 1.447 dB (ss_hot) | 1.438 dB (ss_hot) | M | yes |
-| lock_time (trim pick included) | ≤ 3 µs | 2.06 µs (tt) | 2.06 µs (tt) | M with L | yes |
+| bandwidth | 5 to 15 MHz | 9.04 MHz (ss_hot) | 10.56 MHz (tt) | M | yes |
+| peaking | ≤ 2.5 dB | 1.489 dB (ss_hot) | 1.417 dB (ss_hot) | M | yes |
+| lock_time (trim pick included) | ≤ 3 µs | 2.148 µs (ss_hot) | 2.144 µs (tt) | M with L | yes |
 | jitter | ≤ 4 ps | 1.01 ps (ff_cold) | 1.18 ps (ss_hot) | M | yes |
-| frac_spur | ≤ −35 dBc | −44.77 dBc (tt) | −38.52 dBc (ss_hot) | M | yes |
-| supply_ripple | ≤ 60 ps | 12.8 ps (ss_hot) | 13.8 ps (ss_hot) | M | yes |
-| power (tt, locked) | ≤ 50 mW | 5.219 mW | 5.247 mW | T2 | yes |
-| lock_tt | 1 | 1 (phase step followed within 6.53 %) | 1 (within 5.71 %) | T2 | yes |
-| lock_corners | 1 | 1 at every corner (worst 17.79 %, ss_hot) | 1 at every corner (worst 18.79 %, ff_cold) | T2 | yes |
-| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 37 / 0 | | L | yes |
-| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, +0.061 ns (hold; setup +0.205), +0.016 ns (hold; setup +0.435) | | R | yes |
+| frac_spur | ≤ −35 dBc | −44.71 dBc (tt) | −38.46 dBc (ss_hot) | M | yes |
+| supply_ripple | ≤ 60 ps | 13.0 ps (ss_hot) | 13.6 ps (ss_hot) | M | yes |
+| power (tt, locked) | ≤ 50 mW | 5.219 mW | 5.246 mW | T2 | yes |
+| lock_tt | 1 | 1 (phase step followed within 6.16 %) | 1 (within 5.81 %) | T2 | yes |
+| lock_corners | 1 | 1 at every corner (worst 17.84 %, ss_hot) | 1 at every corner (worst 18.81 %, ff_cold) | T2 | yes |
+| logic_failures / logic_cases / logic_reset | 0 / ≥ 6 / 0 | 0 / 38 / 0 | | L | yes |
+| flow_violations, flow_slack_slow, flow_slack_fast | 0, ≥ 0, ≥ 0 | 0, +0.063 ns (hold; setup +0.183), +0.016 ns (hold; setup +0.437) | | R | yes |
 | jitter_stretch | ≤ 3 ps | 1.01 ps | 1.18 ps | M | yes |
-| supply_ripple_stretch | ≤ 30 ps | 12.8 ps | 13.8 ps | M | yes |
-| model_agreement | ≤ 20 % | 6.53 % | 5.71 % | T2, M | yes |
+| supply_ripple_stretch | ≤ 30 ps | 13.0 ps | 13.6 ps | M | yes |
+| model_agreement | ≤ 20 % | 6.16 % | 5.81 % | T2, M | yes |
 
 The model's figures are estimates from simulated sensitivities and device noise. The jitter is read from
 the DCO's `.noise` density at each offset (the third cut read it at 1 GHz and its 2.6 ps hid about 10 ps);
@@ -117,20 +118,22 @@ The table below gives the project's own rows (architecture budgets and review fi
 | dco_lsb_mm / dco_lsb_mm_6g (the same draws; at 6.0 GHz by each draw's LSB / f) | ≤ 2 MHz | 1.741 / 1.818 MHz (ff_cold) | 1.889 / 1.921 MHz (ff_cold) | T | yes |
 | dco_tap_delay / dco_power (tt) | ≤ 15 ps / ≤ 5 mW | 12.8 ps (ss_hot) / 3.258 mW | 13.5 ps (ss_hot) / 3.258 mW | T | yes |
 | div_errors / div_latency / div_cnt_err | 0 / 0 / ≤ 1 | 0 / 0 / 0 | 4 (tt and ss_hot) / 0 / 0 | T | div_errors pending |
+| ratio_setup / ratio_hold (r at the SDC's two ends against div_mmd's copies) | ≥ 100 ps / ≥ 100 ps | 1,088 ps (ss_hot) / 1,281 ps (ff_cold) | 1,063 ps / 648 ps (ss_hot) | T | yes |
 | div_retime_margin / div_power (tt) | ≥ 25 % / ≤ 2 mW | 33.9 % (ss_hot) / 0.044 mW | 33.0 % (ss_hot) / 0.063 mW | T | yes |
 | tdc_settle (40-cycle read) | ≤ 1.4 ns | 0.86 ns (ss_hot) | 0.98 ns (ss_hot) | T | yes |
 | ref_duty / ref_push / ref_power (tt) | 45 to 55 % / ≤ 0.3 ps/mV / ≤ 0.3 mW | 49.8 % (ss_hot) / 0.059 ps/mV / 0.098 mW | 49.8 % (ss_hot) / 0.066 ps/mV / 0.098 mW | T | yes |
 | out_slew / out_runt / out_power (tt) | ≤ 25 % / 0 / ≤ 4 mW | 22.4 % (ss_hot) / 0 / 1.82 mW | 22.5 % (ss_hot) / 0 / 1.83 mW | T | yes |
-| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 79 cycles, 2 of 2, both supply steps recovered, 3.1 % | | behavioural blocks with the RTL | yes |
-| loop_phi_rms (tt) | ≤ 0.15 UI | 0.052 UI | 0.045 UI | T2 | yes |
-| loop_cost (tt) | ≤ 250 M evaluations | 209.8 M | 204.0 M | T2 | yes |
-| logic_cells (`make rtl-synth`) | ≤ 8,000 cells | 13,984 | | L | pending |
-| flow_power | ≤ 3 mW | 1.338 mW (routed, 14,634 cells, 17.6 minutes on 4 cores in this run) | | R | yes |
+| behavioural loop (16 phases, band steps, supply steps, step error) | see the configuration | 16 of 16 within 79 cycles, 2 of 2, both supply steps recovered, 3.0 % | | behavioural blocks with the RTL | yes |
+| loop_phi_rms (tt) | ≤ 0.15 UI | 0.052 UI | 0.047 UI | T2 | yes |
+| lock_time_range (N = 16.0 to 24.0 by 0.25, three plant seeds, the divider's release latency) | ≤ 3 µs | 2.232 µs (tt) | 2.196 µs (ss_hot) | M with L | yes |
+| loop_cost (tt) | ≤ 250 M evaluations | 209.9 M | 204.0 M | T2 | yes |
+| logic_cells (`make rtl-synth`) | ≤ 8,000 cells | 14,289 | | L | pending |
+| flow_power | ≤ 3 mW | 1.379 mW (routed, 15,049 cells, 17.1 minutes on 4 cores in this run) | | R | yes |
 
 Faults: all four listed were caught in this run: the logic's (`lms_sign`, logic_failures 3 checks), the
 divider's (`mmd_swallow_stuck`, div_latency 10 edges at every point), the header's (`dco_cascode_gate_vv`,
 supply_ripple up to 150 ps against 60) and the layout's (`flow_period_unit`, the clock period in
-nanoseconds in the SDC: flow_slack_slow −3.739 ns, stopped by the flow's gate after synthesis).
+nanoseconds in the SDC: flow_slack_slow −3.795 ns, stopped by the flow's gate after synthesis).
 
 The corner crossings (`signoff/crossings.toml`, the same run): dco_fmin 2.32 to 2.87 GHz, dco_fmax 9.17 to
 9.55 GHz, the top pair's overlap 35.8 % or more and dco_push 0.070 /V or less at the four crossings and
@@ -148,11 +151,11 @@ tuning curves at all three corners), wire = 1; the DCO's DNL over mismatch draws
 
 What is furthest from its rows: the converter (its second stage does not yet cancel the first's error, so
 the decode reads stage 1 alone, and its 1,024-cycle read costs five to ten times its budget), the logic's
-area (13,984 cells against the row's 8,000, `make rtl-synth` on main of 2026-12-22 00:46: five products and
-about 1,150 flops leave no narrowing that reaches it, `doc/notes/logic-datapath.md`; its flow runs in CI and
-met every flow row in 17.6 minutes on 4 cores in the run above), the divider's ratio walk at 1.1 x the top
+area (14,289 cells against the row's 8,000 in the run above: five products and about 1,150 flops leave no
+narrowing that reaches it, `doc/notes/logic-datapath.md`; its flow runs in CI and met every flow row in
+17.1 minutes on 4 cores in the run above), the divider's ratio walk at 1.1 x the top
 band (4 error periods at tt and ss_hot, wire = 2, `doc/notes/div-walk-late-ratio.md`), and the simulation
-cost: several benches stand over their budgets a point (`signoff/pending`), while the whole run took 321
+cost: several benches stand over their budgets a point (`signoff/pending`), while the whole run took 309
 core-minutes against the architecture's 540.
 
 ## Commands

@@ -28,3 +28,9 @@ copies r as ref falls, as div_mmd does, since it had loaded r at its output edge
 fall class; r's own paths +0.799 ns, so r reaches its port about 0.40 ns after ckl falls) and +0.016 ns
 at the fast one; the logic bench 0 failures of 38 cases; the behavioural loop 16 of 16 phases within
 79 cycles, step error 2.98 %; the lock bench at tt, wire = 1, locked with the response within 6.15 %.
+
+**In CI.** The clean-clone run of `.ci/run` on commit bdc7ed6: div_latency 0 at every point; the earliest
+copy 386.2 ps (ss_hot, wire = 1) to 429.4 ps (ff_cold, wire = 1) after ref's fall; ratio_setup 1,063 ps at
+worst (ss_hot, wire = 2); ratio_hold 1,281 to 1,305 ps at five points and 648 ps at ss_hot, wire = 2
+(the copy times behind that figure were not read further); the flow 15,049 cells, slack +0.063 ns (slow,
+hold) and +0.016 ns (fast, hold), 17.1 minutes.

@@ -55,3 +55,7 @@ tt 58.9 ps + 3.01 or 4.01 T_DCO (wire = 1), 78.0 ps (wire = 2); ss_hot 78.4 and 
 evaluations a point, 4 to 5 release decks of about 3.2 M each among them. The flow bench on the same tree:
 15,060 cells, 0 violations, slack +0.059 ns at the slow library (hold; setup +0.218) and +0.016 ns at the
 fast one (hold; setup +0.433).
+
+**In CI.** The clean-clone run of `.ci/run` on commit bdc7ed6: lock_time_range 2.232 µs at worst (tt,
+wire = 1; 2.140 to 2.232 µs over the six points), lock_time 2.148 µs (ss_hot, wire = 1), logic bench 0
+failures of 38 cases, logic_cells 14,289.
