@@ -38,10 +38,9 @@ module conrill_mash (
         end
     end
 
-    // The ratio that the rising edge would register, taken on the falling edge before it (ref rising),
-    // because div_mmd copies r one to two ckp periods after ref falls and a ratio from the rising edge
-    // arrived there with tens of ps to spare. en and the state change on rising edges only, so the
-    // sequence of r is the same, half a cycle earlier.
+    // r is registered on the falling edge (ref rising), so that it settles about 1.5 ns before div_mmd
+    // copies it, one to two ckp periods after ref falls. en and the state change on rising edges only,
+    // so r holds what the next rising edge would register, half a cycle early.
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)   r <= 5'd16;
         else if (!en) r <= n_int;

@@ -278,8 +278,8 @@ module conrill_seq #(
                 // ---- K_DCO through the converter: open loop at c0 +- 64 -------------------------
                 KREL: begin
                     // At least 7 cycles at c0 + 64, then on until phi reaches phi_go: the divider's release
-                    // latency (0.6 to 1.2 ns, one of two by the prescaler's phase) leaves the phase later than
-                    // a fixed count assumes, and the lower leg then ran out of the converter's range.
+                    // latency (0.6 to 1.2 ns, one of two by the prescaler's phase) sets where the phase
+                    // starts, so a fixed count cannot keep the lower leg inside the converter's range.
                     if (cnt == 10'd0) mmd_rst <= 1'b1;
                     else if (cnt == 10'd1) mmd_rst <= 1'b0;   // MASH steps from here (mash_en)
                     else if (cnt >= 10'd8 && (phi_r <= phi_go || cnt == CENTRE_MAX)) begin
